@@ -1,0 +1,42 @@
+"""Locations in the IHP SG13G2 kit under $PDK_ROOT, with a clear error when the kit is missing."""
+import os
+from pathlib import Path
+
+REPO = Path(__file__).resolve().parent.parent
+BUILD = REPO / "build"
+
+
+class KitError(RuntimeError):
+    pass
+
+
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    kit = Path(root) / "ihp-sg13g2"
+    if not kit.is_dir():
+        raise KitError(f"IHP SG13G2 kit not found: {kit} (set PDK_ROOT to the folder holding ihp-sg13g2)")
+    return kit
+
+
+def kit_path(*parts) -> Path:
+    p = pdk_root().joinpath(*parts)
+    if not p.exists():
+        raise KitError(f"missing kit file: {p}")
+    return p
+
+
+def ngspice_dir() -> Path:
+    return kit_path("libs.tech", "ngspice")
+
+
+def stdcell(*parts) -> Path:
+    return kit_path("libs.ref", "sg13g2_stdcell", *parts)
+
+
+def klayout_tech() -> Path:
+    return kit_path("libs.tech", "klayout", "tech")
+
+
+def eda_python() -> str:
+    """The Python that the kit's run_drc.py / run_lvs.py want (klayout, docopt, pandas)."""
+    return os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
