@@ -1,0 +1,58 @@
+# Dulow: low-leakage subthreshold cells for IHP SG13G2.
+#   make        set up the venvs, build the library (and the macro)
+#   make test   everything CI checks, with a per-stage time summary
+SHELL := /bin/bash
+.DEFAULT_GOAL := all
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+export PYTHONPATH := $(CURDIR)
+
+PY311  ?= $(firstword $(wildcard /root/.pyenv/versions/3.11.*/bin/python3) python3.11)
+PY312  ?= $(firstword $(wildcard /root/.pyenv/versions/3.12.*/bin/python3) python3.12)
+VENV   := .venv
+PY     := $(VENV)/bin/python
+LCL_PY := .venv-lclayout/bin/python
+KPEX   := .venv-kpex/bin/kpex
+BUILD  := build
+NPROC  ?= $(shell nproc)
+
+# Each stage adds its own rules, and its outputs to ALL_TARGETS, in mk/*.mk.
+ALL_TARGETS :=
+
+venvs: $(VENV)/.stamp .venv-lclayout/.stamp .venv-kpex/.stamp
+
+$(VENV)/.stamp: requirements.txt
+	$(PY311) -m venv $(VENV)
+	$(PY) -m pip install -q --upgrade pip
+	$(PY) -m pip install -q -r requirements.txt
+	touch $@
+
+.venv-lclayout/.stamp: requirements-lclayout.txt
+	$(PY311) -m venv .venv-lclayout
+	$(LCL_PY) -m pip install -q -r requirements-lclayout.txt
+	touch $@
+
+.venv-kpex/.stamp: requirements-kpex.txt
+	$(PY312) -m venv .venv-kpex
+	.venv-kpex/bin/python -m pip install -q -r requirements-kpex.txt
+	touch $@
+
+# The references, copied unchanged (index included).
+REFS_SRC := $(wildcard ../shared/references/*)
+docs/references/.stamp: $(REFS_SRC)
+	mkdir -p docs/references
+	cp ../shared/references/* docs/references/
+	touch $@
+docs: docs/references/.stamp
+
+include $(sort $(wildcard mk/*.mk))
+
+all: venvs $(ALL_TARGETS)
+
+test: venvs
+	$(PY) -m dulow.ci
+
+clean:
+	rm -rf $(BUILD)
+
+.PHONY: all test venvs docs clean
