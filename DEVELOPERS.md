@@ -1,0 +1,21 @@
+# Dulow conventions (read before adding a stage)
+
+- Python package `dulow/`, one module per stage. Run as `PYTHONPATH=. .venv/bin/python -m dulow.<module>`
+  (the Makefile exports PYTHONPATH). CLI entry `python -m dulow <command>`.
+- Venvs (made by `make venvs`): `.venv` (Python 3.11: klayout 0.30, numpy, matplotlib, pytest),
+  `.venv-lclayout` (lclayout 0.0.18 + klayout==0.29.12), `.venv-kpex` (Python 3.12, klayout-pex).
+  Add a package to the right requirements file, pinned.
+- Kit paths only through `dulow/kit.py` (clear error if the kit is missing). ngspice only
+  through `dulow/spice.py` (copies the kit .spiceinit, sets PDK). Batch measurements per deck.
+- Library VDD, corners, names: `dulow/library.py`.
+- Cells: `cells/<name>/<name>.cdl` (hand-written, kit device names sg13_lv_nmos/pmos, pins:
+  inputs, outputs, VDD, VSS) and `cells/<name>/recipe.toml`; read them with `dulow/cells.py`.
+- Make: each stage has `mk/<stage>.mk` adding its rules and appending its outputs to
+  `ALL_TARGETS`. Outputs go to `build/` (ignored). Committed views: `lib/`, `macro/`, `reports/`.
+- Tests: `tests/test_<stage>.py`, real tool runs only; inputs we write in `tests/cases/`,
+  taken from elsewhere in `tests/fixtures/`. `make test` runs `python -m dulow.ci`, which
+  runs `make all` then pytest and prints the per-stage time table. CI budget: 60 min on 2 cores.
+- Kit DRC: `$PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=X.gds
+  --topcell=T --run_dir=D --no_density` (record the exact invocation in reports). Kit LVS:
+  `run_lvs.py --layout --netlist --topcell --run_dir`; it exits 0 on mismatch: read the verdict.
+- Never commit GDS, raw, extraction output, routed results.
