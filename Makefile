@@ -17,7 +17,7 @@ BUILD  := build
 NPROC  ?= $(shell nproc)
 
 # Each stage adds its own rules, and its outputs to ALL_TARGETS, in mk/*.mk.
-ALL_TARGETS :=
+ALL_TARGETS := docs/references/.stamp
 
 venvs: $(VENV)/.stamp .venv-lclayout/.stamp .venv-kpex/.stamp
 

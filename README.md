@@ -1,0 +1,45 @@
+# Dulow
+
+Low-leakage, subthreshold standard cells for the IHP SG13G2 open kit
+(`$PDK_ROOT/ihp-sg13g2`), and a tiler that builds a bit-sliced datapath macro from them, for an
+always-on sensor front end sampling at 1 kHz. At that rate the kit's `sg13g2_stdcell` cells leak
+far more energy than they switch; Dulow cells trade leakage against switching (stacking, chosen
+L, fingers instead of width, balanced noise margins) and run at the lowest VDD that meets the
+speed rule (t_FO4 <= 20 us at the ss corner, i.e. a 250-deep gate chain at 1 kHz).
+The method follows the papers in `docs/references/` (copied from `../shared/references/` by `make`).
+
+## Set-up: two commands
+
+    make          # creates the venvs, installs pinned packages, builds the library (and macro)
+    make test     # everything CI checks; prints a per-stage time summary
+
+`.ci/run` calls `make test` and nothing else. A second `make` with nothing changed does nothing.
+
+Needs, as on the `chip` machines: the IHP kit in `$PDK_ROOT` (default `/opt/pdk`), ngspice,
+KLayout, Magic/netgen, OpenROAD-flow-scripts in `$FLOW_HOME`, Icarus Verilog, Yosys, OpenSTA,
+and the kit's Python (`$PYTHON_EXE`, `/opt/eda/bin/python3`) for its `run_drc.py`/`run_lvs.py`.
+
+Venvs made by `make`:
+
+| venv | Python | what |
+|---|---|---|
+| `.venv` | 3.11 | the project: klayout, numpy, matplotlib, pytest (`requirements.txt`) |
+| `.venv-lclayout` | 3.11 | LibreCell's lclayout 0.0.18 pinned to `klayout==0.29.12` (it crashes with 0.30 in `fill_all_notches`) |
+| `.venv-kpex` | 3.12 | klayout-pex (`kpex --pdk ihp-sg13g2 --2.5D`) for extraction |
+
+LibreCell's characteriser **lctime is not served** by the package registry here, so Dulow's
+characteriser is its own ngspice driver (`dulow/characterise.py`).
+
+## Layout
+
+| path | what |
+|---|---|
+| `dulow/` | the Python package, one module per stage |
+| `cells/<name>/` | each cell's hand-written CDL and its recipe (`recipe.toml`) |
+| `lib/` | committed library views: `lef/`, `lib/` (one Liberty per corner), `verilog/`, `cdl/`, `doc/` |
+| `macro/` | the tiler's committed LEF and Verilog |
+| `reports/` | Markdown reports the build regenerates |
+| `tests/` | pytest; our own inputs in `tests/cases/`, others' in `tests/fixtures/` |
+| `build/` | everything rebuilt: GDS, extraction, simulations, routed blocks (never committed) |
+
+See `DEVELOPERS.md` for conventions.
