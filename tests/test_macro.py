@@ -1,0 +1,194 @@
+"""Issue 9: the dulow_acc16 macro.
+
+* Streams: Icarus runs macro/dulow_acc16_gl.v with the cells' Verilog models (lib/verilog/dulow.v)
+  on the streams in tests/cases/acc16/ (made by gen_streams.py); every cycle, bit for bit, the sum
+  equals a Python reference of the running sum (also checked mid-cycle, to see the async clear).
+* DRC: the kit deck (--no_density) reports zero violations on build/macro/dulow_acc16.gds.
+* LVS: the kit deck (deep) matches the layout against macro/dulow_acc16.cdl (written from the netlist).
+"""
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import pytest
+
+from dulow import tile
+from dulow.kit import REPO, BUILD, eda_python, klayout_tech
+
+N = 16
+TOP = f"dulow_acc{N}"
+CASES = REPO / "tests" / "cases" / "acc16"
+MODELS = REPO / "lib" / "verilog" / "dulow.v"
+GL = REPO / "macro" / f"{TOP}_gl.v"
+BEH = REPO / "macro" / f"{TOP}.v"
+CDL = REPO / "macro" / f"{TOP}.cdl"
+LEF = REPO / "macro" / f"{TOP}.lef"
+GDS = BUILD / "macro" / f"{TOP}.gds"
+KINDS = ("random", "all_ones", "alternating", "overflow_wrap", "reset_mid")
+
+
+def read_stream(path: Path):
+    out = []
+    for no, line in enumerate(path.read_text().splitlines(), 1):
+        s = line.split("//")[0].strip()
+        if not s:
+            continue
+        m = re.fullmatch(r"([01])_([0-9a-fA-F]{4})", s)
+        if not m:
+            raise ValueError(f"{path}:{no}: bad sample {s!r} (want R_XXXX)")
+        out.append((int(m.group(1)), int(m.group(2), 16)))
+    return out
+
+
+def reference(samples, n=N):
+    """(mid, end) of sum per cycle: mid is after the async clear, end after the rising clk."""
+    s, out = None, []
+    for rst_n, x in samples:
+        if not rst_n:
+            s = 0
+            out.append((0, 0))
+        else:
+            mid = s
+            s = None if s is None else (s + x) % (1 << n)
+            out.append((mid, s))
+    return out
+
+
+def run_streams(sources, workdir: Path, top=TOP):
+    """Compile the testbench with `sources`, run every stream; return {stream: [mismatch lines]}."""
+    workdir.mkdir(parents=True, exist_ok=True)
+    exe = workdir / "tb.vvp"
+    cmd = ["iverilog", "-g2012", "-gspecify", f"-DDUT={top}", f"-Ptb.N={N}", "-o", str(exe),
+           str(CASES / "tb_acc.v")] + [str(s) for s in sources]
+    r = subprocess.run(cmd, capture_output=True, text=True)
+    assert r.returncode == 0, f"iverilog failed: {' '.join(cmd)}\n{r.stdout}\n{r.stderr}"
+    result = {}
+    for st in sorted(CASES.glob("*.mem")):
+        out = workdir / f"{st.stem}.txt"
+        r = subprocess.run(["vvp", "-n", str(exe), f"+stream={st}", f"+out={out}"],
+                           capture_output=True, text=True, timeout=600)
+        assert r.returncode == 0 and "DONE" in r.stdout, f"vvp failed on {st}:\n{r.stdout}\n{r.stderr}"
+        got = out.read_text().split()
+        exp = reference(read_stream(st))
+        assert len(got) == 2 * len(exp), f"{st.name}: {len(got)} values logged, expected {2 * len(exp)}"
+        bad = []
+        for k, (mid, end) in enumerate(exp):
+            for tag, want, have in (("mid", mid, got[2 * k]), ("end", end, got[2 * k + 1])):
+                if want is None:
+                    continue
+                if have != format(want, f"0{N}b"):
+                    bad.append(f"cycle {k} {tag}: got {have} want {format(want, f'0{N}b')}")
+        result[st.name] = bad
+    return result
+
+
+def _assert_streams(result):
+    msgs = [f"{s}: {len(b)} mismatches, first: {b[:3]}" for s, b in result.items() if b]
+    assert not msgs, "\n".join(msgs)
+
+
+def test_streams_are_generated_and_cover_the_cases(tmp_path):
+    sys.path.insert(0, str(CASES))
+    try:
+        import gen_streams
+    finally:
+        sys.path.pop(0)
+    gen_streams.main(tmp_path)
+    for f in CASES.glob("*.mem"):
+        assert (tmp_path / f.name).read_text() == f.read_text(), f"{f} differs from gen_streams.py output"
+    names = {f.stem for f in CASES.glob("*.mem")}
+    assert names == set(KINDS)
+    samples = {k: read_stream(CASES / f"{k}.mem") for k in KINDS}
+    assert sum(len(s) for s in samples.values()) >= 10000
+    assert all(x == 0xFFFF for r, x in samples["all_ones"][2:])
+    wraps = 0
+    for kind, s in samples.items():
+        acc = 0
+        for r, x in s:
+            if r and acc + x >= 1 << N:
+                wraps += 1
+            acc = 0 if not r else (acc + x) % (1 << N)
+    assert wraps > 1000
+    mid = samples["reset_mid"]
+    assert sum(1 for r, _ in mid[2:] if r == 0) >= 10
+
+
+def test_netlists_are_current(tmp_path):
+    nl = tile.build_netlist(N, 4)
+    tile.write_gl_verilog(nl, tmp_path / "gl.v")
+    tile.write_behavioural(nl, tmp_path / "beh.v")
+    assert (tmp_path / "gl.v").read_text() == GL.read_text(), f"{GL} is stale: run make macro"
+    assert (tmp_path / "beh.v").read_text() == BEH.read_text(), f"{BEH} is stale: run make macro"
+
+
+def test_behavioural_model_streams(tmp_path):
+    _assert_streams(run_streams([BEH], tmp_path))
+
+
+def test_gate_level_streams(tmp_path):
+    assert MODELS.exists(), f"cell Verilog models missing: {MODELS} (the views stage builds it)"
+    _assert_streams(run_streams([MODELS, GL], tmp_path))
+
+
+def test_gate_level_catches_a_wrong_netlist(tmp_path):
+    """The stream check is not vacuous: a netlist with two carry nets swapped must fail it."""
+    assert MODELS.exists(), f"cell Verilog models missing: {MODELS}"
+    bad = tmp_path / "bad_gl.v"
+    bad.write_text(GL.read_text().replace(".CI(c5)", ".CI(c6)", 1).replace(".CO(c6)", ".CO(c5)", 1))
+    assert bad.read_text() != GL.read_text()
+    result = run_streams([MODELS, bad], tmp_path / "run")
+    assert any(result.values()), "a broken carry chain passed the stream test"
+
+
+# ------------------------------------------------------------------------------ DRC and LVS
+def _kit(script: str) -> Path:
+    sub = "drc" if script == "run_drc.py" else "lvs"
+    return klayout_tech() / sub / script
+
+
+def test_macro_views_exist():
+    for f in (GDS, LEF, CDL):
+        assert f.exists(), f"{f} missing: run make macro"
+    text = LEF.read_text()
+    m = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text)
+    assert m and "CLASS BLOCK" in text
+    w, h = float(m.group(1)), float(m.group(2))
+    assert abs(w / 0.48 - round(w / 0.48)) < 1e-6 and abs(h / 3.78 - round(h / 3.78)) < 1e-6
+    for p in ["clk", "rst_n", "VDD", "VSS"] + [f"x[{i}]" for i in range(N)] + [f"sum[{i}]" for i in range(N)]:
+        assert f"PIN {p}\n" in text, f"{LEF}: no PIN {p}"
+
+
+def test_macro_drc(tmp_path):
+    assert GDS.exists(), f"{GDS} missing: run make macro"
+    run = BUILD / "macro" / "drc"
+    shutil.rmtree(run, ignore_errors=True)
+    run.mkdir(parents=True)
+    cmd = [eda_python(), str(_kit("run_drc.py")), f"--path={GDS}", f"--topcell={TOP}",
+           f"--run_dir={run}", "--no_density"]
+    t = time.time()
+    r = subprocess.run(cmd, capture_output=True, text=True)
+    (run / "invocation.txt").write_text(" ".join(cmd) + f"\nrc={r.returncode} seconds={time.time() - t:.1f}\n")
+    assert r.returncode == 0, r.stdout[-3000:] + r.stderr[-3000:]
+    dbs = list(run.glob("*.lyrdb"))
+    assert dbs, f"no DRC report in {run}"
+    count = sum(x.read_text().count("<item>") for x in dbs)
+    assert count == 0, f"{count} DRC violations, see {dbs}"
+
+
+def test_macro_lvs():
+    assert GDS.exists() and CDL.exists(), "run make macro"
+    run = BUILD / "macro" / "lvs"
+    shutil.rmtree(run, ignore_errors=True)
+    run.mkdir(parents=True)
+    cmd = [eda_python(), str(_kit("run_lvs.py")), f"--layout={GDS}", f"--netlist={CDL}",
+           f"--topcell={TOP}", f"--run_dir={run}", "--run_mode=deep"]
+    t = time.time()
+    r = subprocess.run(cmd, capture_output=True, text=True)
+    log = r.stdout + r.stderr
+    (run / "invocation.txt").write_text(" ".join(cmd) + f"\nrc={r.returncode} seconds={time.time() - t:.1f}\n")
+    (run / "run.log").write_text(log)
+    assert r.returncode == 0, log[-3000:]
+    assert "Congratulations! Netlists match" in log, "LVS mismatch:\n" + log[-3000:]
