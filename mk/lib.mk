@@ -1,0 +1,28 @@
+# Characterisation and views (issue 5). `make lib` characterises every cell at every corner
+# (python -m dulow.characterise --build) into $(BUILD)/dulow-lib/ and copies the views to lib/
+# (committed); tests/test_lib.py checks the committed files equal the regenerated ones.
+# The layout (GDS from the cells stage, if that stage defines CELLS_GDS) is a dependency: LEF
+# and area come from it and the extracted netlists are characterised when it exists.
+LIB_OUT  := $(BUILD)/dulow-lib
+LIB_DEPS := dulow/characterise.py $(wildcard dulow/views/*.py) dulow/cells.py dulow/kit.py \
+            dulow/spice.py dulow/library.py $(wildcard cells/*/*) $(CELLS_GDS) \
+            $(wildcard $(BUILD)/gds/*.gds)
+LIB_JOBS ?= 2
+
+$(LIB_OUT)/.stamp: $(LIB_DEPS) | $(VENV)/.stamp
+	rm -rf $(LIB_OUT).tmp
+	$(PY) -m dulow.characterise --build $(LIB_OUT).tmp -j $(LIB_JOBS) --report $(LIB_OUT).tmp/characterisation.md
+	rm -rf $(LIB_OUT) && mv $(LIB_OUT).tmp $(LIB_OUT)
+	mkdir -p lib/lib lib/verilog lib/lef lib/cdl lib/doc reports
+	rm -f lib/lib/*.lib lib/doc/*.md
+	cp $(LIB_OUT)/lib/*.lib lib/lib/
+	cp $(LIB_OUT)/verilog/dulow.v lib/verilog/
+	cp $(LIB_OUT)/cdl/dulow.cdl lib/cdl/
+	if [ -f $(LIB_OUT)/lef/dulow.lef ]; then cp $(LIB_OUT)/lef/dulow.lef lib/lef/; fi
+	if ls $(LIB_OUT)/doc/*.md >/dev/null 2>&1; then cp $(LIB_OUT)/doc/*.md lib/doc/; fi
+	cp $(LIB_OUT)/characterisation.md reports/characterisation.md
+	touch $@
+
+lib: $(LIB_OUT)/.stamp
+ALL_TARGETS += $(LIB_OUT)/.stamp
+.PHONY: lib
