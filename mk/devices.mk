@@ -1,0 +1,19 @@
+# Device study, supply rule and sizing (issues 2 and 4). Outputs: reports/devices.md,
+# reports/supply.md, reports/sizing.md; plots in build/.
+DULOW_CORE := dulow/__init__.py dulow/kit.py dulow/spice.py dulow/library.py
+
+reports/devices.md: dulow/devices.py $(DULOW_CORE) | $(VENV)/.stamp
+	$(PY) -m dulow.devices --out $@ --plots $(BUILD)/devices
+
+devices: reports/devices.md
+ALL_TARGETS += reports/devices.md
+.PHONY: devices
+
+SUPPLY_DEPS := dulow/supply.py dulow/cells.py $(DULOW_CORE) cells/dulow_inv_1/dulow_inv_1.cdl \
+               $(wildcard dulow/sizing.py dulow/sizing_choice.toml)
+reports/supply.md: $(SUPPLY_DEPS) | $(VENV)/.stamp
+	$(PY) -m dulow.supply --report $@ --workdir $(BUILD)/supply
+
+supply: reports/supply.md
+ALL_TARGETS += reports/supply.md
+.PHONY: supply
