@@ -96,8 +96,11 @@ def lclayout_netlist(cell, tech=None) -> tuple:
 # ----------------------------------------------------------------------------- lclayout run
 
 
-def _run_lclayout(cell_name: str, netlist: Path, workdir: Path, log: Path,
-                  place_candidates: int, route_iter: int) -> float:
+def run_lclayout(cell_name: str, netlist: Path, workdir: Path, log: Path,
+                 place_candidates: int = 2, route_iter: int = 300) -> float:
+    """Run lclayout on an lclayout netlist (models nmos/pmos) -> <workdir>/<cell_name>.gds (raw,
+    lclayout layers mapped by the tech module). Returns the run time in s; LclayoutError with
+    the reason from lclayout's log on failure."""
     if not LCL_PYTHON.exists():
         raise LclayoutError(f"{LCL_PYTHON} missing: run `make venvs` (lclayout 0.0.18 + klayout 0.29.12)")
     env = dict(os.environ)
@@ -229,7 +232,7 @@ def generate(cell, outdir, place_candidates: int = 2, route_iter: int = 300) -> 
         tmp = Path(tmp)
         net = tmp / f"{cell.name}.sp"
         net.write_text(text)
-        dt = _run_lclayout(cell.name, net, tmp, tmp / "lclayout.log", place_candidates, route_iter)
+        dt = run_lclayout(cell.name, net, tmp, tmp / "lclayout.log", place_candidates, route_iter)
         conv = tmp / f"{cell.name}.conv.gds"
         info = _convert(tmp / f"{cell.name}.gds", conv, cell, tech, len(names))
         side = {

@@ -1,0 +1,95 @@
+"""lclayout path: real lclayout runs (in .venv-lclayout) on dulow_inv_1 and on bad inputs."""
+import json
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from dulow import cells
+from dulow.layout import lclayout_driver as drv
+from dulow.tech import sg13g2 as tech
+
+CASES = Path(__file__).resolve().parent / "cases" / "lclayout"
+
+pytestmark = pytest.mark.skipif(not drv.LCL_PYTHON.exists(), reason="no .venv-lclayout (make venvs)")
+
+
+@pytest.fixture(scope="module")
+def inv(tmp_path_factory):
+    out = tmp_path_factory.mktemp("lcl")
+    return drv.generate(cells.load("dulow_inv_1"), out)
+
+
+def _region(cell, layer):
+    return db.Region(cell.begin_shapes_rec(cell.layout().layer(*layer)))
+
+
+def test_inv_layout(inv):
+    ly = db.Layout()
+    ly.read(str(inv))
+    assert inv.name == "dulow_inv_1.gds"
+    top = ly.cell("dulow_inv_1")
+    assert top is not None and [c.name for c in ly.top_cells()] == ["dulow_inv_1"]
+    # Transistors: gate = GatPoly over Activ; PMOS = gate inside NWell.
+    act = _region(top, tech.output_map[tech.l_ndiffusion])
+    poly = _region(top, tech.output_map[tech.l_poly])
+    nwell = _region(top, tech.output_map[tech.l_nwell])
+    gates = (act & poly).merged()
+    p = gates.inside(nwell)
+    n = gates.outside(nwell)
+    assert (n.count(), p.count()) == (1, 1)
+    # Outline on the site grid, row height, rails centred on the row edges.
+    bnd = _region(top, tech.output_map[tech.l_abutment_box]).bbox()
+    assert (bnd.left, bnd.bottom, bnd.height()) == (0, 0, 3780)
+    assert bnd.width() % 480 == 0
+    m1 = _region(top, tech.output_map[tech.l_metal1])
+    for y in (0, 3780):
+        rail = db.Region(db.Box(0, y - 220, bnd.width(), y + 220))
+        assert (rail - m1).is_empty(), f"rail at y={y} not fully drawn on Metal1"
+    # Pins on the LEF grid, labelled on Metal1.text, on Metal1.pin.
+    pins = _region(top, tech.output_map[tech.l_metal1_pin])
+    labels = {t.string: t for t in (s.text for s in top.shapes(ly.layer(*tech.output_map[tech.l_metal1_label])).each())}
+    assert set(labels) == {"A", "Y", "VDD", "VSS"}
+    for name in ("A", "Y"):
+        x, y = labels[name].x, labels[name].y
+        assert x % 480 == 0 and y % 420 == 0, (name, x, y)
+        assert not pins.interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))).is_empty()
+    # Only kit layers, no lclayout debug texts outside Metal1.text.
+    for li in ly.layer_indexes():
+        info = ly.get_info(li)
+        if (info.layer, info.datatype) != tech.output_map[tech.l_metal1_label]:
+            assert not any(s.is_text() for s in top.shapes(li).each()), info
+    meta = json.loads(inv.with_name("dulow_inv_1.lclayout.json").read_text())
+    assert meta["models"] == {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+    assert meta["devices"] == {"MN0": "MN0", "MP0": "MP0"}
+
+
+def test_netlist_mapping_and_fingers():
+    c = cells.parse_cdl(CASES / "unused_pin.cdl")["dulow_unused_pin"]
+    c.mos[0].ng, c.mos[0].w = 2, 0.72
+    text, names = drv.lclayout_netlist(c, tech)
+    assert "sg13_lv" not in text and " nmos W=0.36u" in text and " pmos W=0.36u" in text
+    assert names == {"MN0_F0": "MN0", "MN0_F1": "MN0", "MP0": "MP0"}
+
+
+def test_malformed_netlist_is_named(tmp_path):
+    with pytest.raises(drv.LclayoutError) as e:
+        drv.run_lclayout("dulow_bad", CASES / "malformed.sp", tmp_path, tmp_path / "log")
+    msg = str(e.value)
+    assert "malformed.sp" in msg and "line 4" in msg, msg
+    assert not (tmp_path / "dulow_bad.gds").exists()
+
+
+def test_failure_leaves_nothing(tmp_path):
+    c = cells.parse_cdl(CASES / "unused_pin.cdl")["dulow_unused_pin"]
+    c.recipe = {"function": {"Y": "!A"}}
+    with pytest.raises(drv.LclayoutError, match="pin B"):
+        drv.generate(c, tmp_path)
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_thick_oxide_refused(tmp_path):
+    c = cells.parse_cdl(CASES / "thick_oxide.cdl")["dulow_hv_inv"]
+    with pytest.raises(drv.LclayoutError, match=r"thick_oxide\.cdl.*sg13_hv_nmos"):
+        drv.generate(c, tmp_path)
+    assert list(tmp_path.iterdir()) == []
