@@ -186,15 +186,20 @@ def _pins_line(cell, k, net):
     return " ".join([net(p) for p in cell.pins] + [cell.name])
 
 
-def build_deck(corner, cells_by_name, insts, leak_insts, slews, loads, period, title):
-    """One deck: the given timing instances and leakage instances. Returns (deck, meas names)."""
-    v = library.VDD
+def build_deck(corner, cells_by_name, insts, leak_insts, slews, loads, period, title,
+               vdd=None, subckts=None):
+    """One deck: the given timing instances and leakage instances. `subckts` replaces the
+    cell subcircuits (e.g. an .include of the kit library)."""
+    v = library.VDD if vdd is None else vdd
     t1, t2 = period * 0.1, period * 1.1
     tend = period * 2.2
     d = [_header(corner, title)]
     used = sorted({x.arc.cell for x in insts} | {c for c, _ in leak_insts})
-    for name in used:
-        d.append(spice_subckt(cells_by_name[name]))
+    if subckts is not None:
+        d.append(subckts)
+    else:
+        for name in used:
+            d.append(spice_subckt(cells_by_name[name]))
     meas = []
     for x in insts:
         a, k = x.arc, x.key

@@ -126,6 +126,15 @@ def _cell(cname, c, dt, pt, slews, loads):
     L = [f"  cell ({cname}) {{", f"    area : {fmt(cell_area(cell))};"]
     if cell.kind == "fill":
         L += ["    dont_touch : true;", "    dont_use : true;"]
+    if cell.kind == "seq":
+        r = cell.recipe
+        L += ["    ff (IQ, IQN) {", f'      next_state : "{r["next_state"]}";',
+              f'      clocked_on : "{r["clock"]}";']
+        if r.get("clear"):
+            L.append(f'      clear : "{r["clear"]}";')
+        if r.get("preset"):
+            L.append(f'      preset : "{r["preset"]}";')
+        L.append("    }")
     if c["leakage"]:
         avg = sum(x for _, x in c["leakage"]) / len(c["leakage"])
         L.append(f"    cell_leakage_power : {fmt(avg)};")
@@ -137,6 +146,8 @@ def _cell(cname, c, dt, pt, slews, loads):
     for p in cell.inputs:
         cr, cf = c["caps"][p]
         L += [f"    pin ({p}) {{", "      direction : input;"]
+        if cell.kind == "seq" and p == cell.recipe.get("clock"):
+            L.append("      clock : true;")
         if cr is not None:
             L += [f"      capacitance : {fmt((cr + cf) / 2)};",
                   f"      rise_capacitance : {fmt(cr)};",

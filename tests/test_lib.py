@@ -1,0 +1,365 @@
+"""Characterisation and views (issue 5): the committed lib/ files equal the regenerated ones,
+the tables agree with separate simple benches, planted faults are caught, and the tools
+(OpenSTA, Yosys, Icarus) read the views."""
+import concurrent.futures as cf
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from dulow import cells as cellsmod
+from dulow import characterise, kit, library, spice
+from dulow.views import liberty
+
+REPO = kit.REPO
+OUT = REPO / "build" / "dulow-lib"        # what `make lib` regenerated in this run
+LIBDIR = REPO / "lib"
+TOL = 0.10
+
+
+def lib_path(corner, root=LIBDIR):
+    return root / "lib" / library.liberty_name(corner)
+
+
+def committed(rel: str) -> str:
+    p = subprocess.run(["git", "show", f"HEAD:{rel}"], cwd=REPO, capture_output=True, text=True)
+    assert p.returncode == 0, f"{rel} is not committed: {p.stderr.strip()}"
+    return p.stdout
+
+
+# ---------------------------------------------------------------- byte for byte
+
+def regenerated_files():
+    files = sorted(p for p in OUT.rglob("*") if p.is_file() and p.suffix in (".lib", ".v", ".lef", ".cdl", ".md")
+                   and p.name != "characterisation.md")
+    return files
+
+
+def test_regenerated_equal_committed():
+    assert (OUT / ".stamp").exists(), "run `make lib` first (make test does)"
+    files = regenerated_files()
+    assert any(f.suffix == ".lib" for f in files)
+    bad = []
+    for f in files:
+        rel = "lib/" + str(f.relative_to(OUT))
+        if f.read_text() != committed(rel):
+            bad.append(rel)
+    assert not bad, f"regenerated views differ from the committed ones: {bad}"
+    # and nothing committed that is no longer generated
+    ls = subprocess.run(["git", "ls-files", "lib"], cwd=REPO, capture_output=True, text=True).stdout.split()
+    gen = {"lib/" + str(f.relative_to(OUT)) for f in files}
+    stale = [x for x in ls if x not in gen and not x.endswith(".gitkeep")]
+    assert not stale, f"committed views no longer generated: {stale}"
+
+
+# ---------------------------------------------------------------- independent benches
+
+def _bench_delay(cell, inp, out, state, sense, slew_us, load_ff, edge, corner, workdir):
+    """One cell, one input edge, one load: the 50 % delay in us. A plain bench of its own."""
+    v = library.VDD
+    full = slew_us / 0.6
+    t0 = 10 * slew_us + 0.1
+    if edge == "rise":
+        src = f"PWL(0 0 {t0}u 0 {t0 + full}u {v})"
+    else:
+        src = f"PWL(0 {v} {t0}u {v} {t0 + full}u 0)"
+    nets = {p: p.lower() for p in cell.pins}
+    nets["VSS"] = "0"
+    lines = [f"* bench {cell.name} {inp}->{out}", spice.lib_lines(corner).strip(),
+             f".option temp={library.TEMP} tnom={library.TEMP}", characterise.spice_subckt(cell),
+             f"Vdd vdd 0 {v}"]
+    for p in cell.inputs:
+        lines.append(f"V{p} {nets[p]} 0 {src if p == inp else (v if state[p] else 0)}")
+    lines.append("X1 " + " ".join(nets[p] for p in cell.pins) + f" {cell.name}")
+    lines.append(f"C1 {nets[out]} 0 {load_ff}f")
+    out_rises = (edge == "rise") == (sense == "positive_unate")
+    lines.append(f".meas tran d TRIG v({nets[inp]}) VAL={v / 2} {edge.upper()}=1 "
+                 f"TARG v({nets[out]}) VAL={v / 2} {'RISE' if out_rises else 'FALL'}=1")
+    lines += [f".tran {slew_us / 50}u {t0 + full + 200 * slew_us}u", ".end"]
+    m = spice.measures(spice.run("\n".join(lines) + "\n", workdir, f"bench_{cell.name}_{edge}"))
+    return m["d"] * 1e6, out_rises
+
+
+def _timing_groups(lib, cname):
+    c = liberty.groups(lib, "cell", cname)[0]
+    out = []
+    for pin in liberty.groups(c, "pin"):
+        for t in liberty.groups(pin, "timing"):
+            if t["attrs"].get("timing_type", "combinational") == "combinational":
+                out.append((pin["name"], t))
+    return out
+
+
+def check_delays(lib_file: Path, corner: str, workdir: Path) -> list:
+    """For every cell with arcs: its first arc at the middle table point, both edges, re-simulated
+    in a separate bench. Returns failure messages naming cell, arc, edge."""
+    lib = liberty.read(lib_file)
+    tmpl = liberty.groups(lib, "lu_table_template")[0]["attrs"]
+    slews = [float(x) for x in tmpl["index_1"][0].split(",")]
+    loads = [float(x) for x in tmpl["index_2"][0].split(",")]
+    i, j = len(slews) // 2, len(loads) // 2
+    jobs = []
+    for c in liberty.groups(lib, "cell"):
+        tg = _timing_groups(lib, c["name"])
+        if not tg:
+            continue
+        cell = cellsmod.load(c["name"])
+        out, t = tg[0]
+        inp = t["attrs"]["related_pin"]
+        others = [p for p in cell.inputs if p != inp]
+        when = t["attrs"].get("when", "")
+        if when:
+            state = {}
+            for lit in when.split("&"):
+                state[lit.lstrip("!")] = 0 if lit.startswith("!") else 1
+        else:   # the only sensitising state
+            arc = [a for a in characterise.arcs_of(cell) if a.inp == inp and a.out == out][0]
+            state = arc.state
+        assert set(state) == set(others)
+        tabs = {g["type"]: liberty.values(g) for g in t["groups"]}
+        for edge in ("rise", "fall"):
+            jobs.append((cell, inp, out, state, t["attrs"]["timing_sense"], edge, tabs, when))
+    fails = []
+
+    def one(job):
+        cell, inp, out, state, sense, edge, tabs, when = job
+        d, out_rises = _bench_delay(cell, inp, out, state, sense, slews[i], loads[j], edge, corner, workdir)
+        table = tabs["cell_rise" if out_rises else "cell_fall"][i][j]
+        if abs(table - d) > TOL * d:
+            return (f"{cell.name} {inp}->{out}{' when ' + when if when else ''} input {edge}: table "
+                    f"{table:.4g} us, bench {d:.4g} us (slew {slews[i]} us, load {loads[j]} fF)")
+        return None
+
+    with cf.ThreadPoolExecutor(max_workers=4) as ex:
+        fails = [r for r in ex.map(one, jobs) if r]
+    return fails, len(jobs)
+
+
+def check_leakage(lib_file: Path, corner: str, workdir: Path) -> list:
+    """Every leakage_power state of every cell, by .op in a separate deck (one per cell)."""
+    lib = liberty.read(lib_file)
+    v = library.VDD
+    fails, n = [], 0
+    for c in liberty.groups(lib, "cell"):
+        lps = liberty.groups(c, "leakage_power")
+        if not lps:
+            continue
+        cell = cellsmod.load(c["name"])
+        lines = [f"* leakage {cell.name}", spice.lib_lines(corner).strip(),
+                 f".option temp={library.TEMP} tnom={library.TEMP}", characterise.spice_subckt(cell)]
+        ctl = []
+        for k, lp in enumerate(lps):
+            when = lp["attrs"].get("when", "")
+            state = {lit.lstrip("!"): 0 if lit.startswith("!") else 1 for lit in when.split("&") if lit}
+            lines.append(f"Vdd{k} vdd{k} 0 {v}")
+            nets = {p: f"{p.lower()}_{k}" for p in cell.pins}
+            nets["VSS"], nets["VDD"] = "0", f"vdd{k}"
+            for p in cell.inputs:
+                lines.append(f"V{p}_{k} {nets[p]} 0 {v if state[p] else 0}")
+            lines.append(f"X{k} " + " ".join(nets[p] for p in cell.pins) + f" {cell.name}")
+            ctl += [f"let leak{k} = -i(vdd{k})*{v}", f"print leak{k}"]
+        lines += [".control", "op"] + ctl + [".endc", ".end"]
+        m = spice.measures(spice.run("\n".join(lines) + "\n", workdir, f"leak_{cell.name}"))
+        for k, lp in enumerate(lps):
+            n += 1
+            val = float(lp["attrs"]["value"])
+            sim = m[f"leak{k}"] * 1e12
+            if abs(val - sim) > TOL * abs(sim):
+                fails.append(f"{cell.name} leakage when {lp['attrs'].get('when', '(always)')}: table "
+                             f"{val:.4g} pW, .op {sim:.4g} pW")
+    return fails, n
+
+
+@pytest.fixture(scope="module")
+def work(tmp_path_factory):
+    os.environ["OMP_NUM_THREADS"] = "1"
+    return tmp_path_factory.mktemp("libbench")
+
+
+def test_every_cell_has_arc_and_leakage():
+    lib = liberty.read(lib_path("tt"))
+    names = [c["name"] for c in liberty.groups(lib, "cell")]
+    assert names == cellsmod.names()
+    for n in names:
+        cell = cellsmod.load(n)
+        if cell.kind in ("logic", "seq"):
+            assert _timing_groups(lib, n) or cell.kind == "seq", f"{n}: no timing arc"
+        if cell.kind in ("logic", "tie", "seq"):
+            assert liberty.groups(liberty.groups(lib, "cell", n)[0], "leakage_power"), f"{n}: no leakage"
+
+
+@pytest.mark.parametrize("corner", library.CORNERS)
+def test_delays_agree_with_bench(corner, work):
+    fails, n = check_delays(lib_path(corner), corner, work)
+    assert n > 0
+    assert not fails, "\n".join(fails)
+
+
+@pytest.mark.parametrize("corner", library.CORNERS)
+def test_leakage_agrees_with_op(corner, work):
+    fails, n = check_leakage(lib_path(corner), corner, work)
+    assert n > 0
+    assert not fails, "\n".join(fails)
+
+
+def _planted(tmp, mutate):
+    """Copy of the tt Liberty with one number changed; returns (path, description)."""
+    text = lib_path("tt").read_text()
+    new, what = mutate(text)
+    assert new != text
+    p = tmp / "planted.lib"
+    p.write_text(new)
+    return p, what
+
+
+def test_halved_delay_is_caught(work):
+    lib = liberty.read(lib_path("tt"))
+    cname = next(c["name"] for c in liberty.groups(lib, "cell") if _timing_groups(lib, c["name"]))
+    out, t = _timing_groups(lib, cname)[0]
+    tabs = {g["type"]: liberty.values(g) for g in t["groups"]}
+    cr = tabs["cell_rise"]
+    i = len(cr) // 2
+    row = cr[i]
+    j = len(row) // 2
+
+    def mutate(text):
+        # the first cell_rise table of that cell: halve its middle entry
+        start = text.index(f"cell ({cname})")
+        k = text.index("cell_rise", start)
+        rs = text.index('"', text.index("values", k))
+        lines = text[rs:].split("\n")
+        vals = lines[i].strip().strip('", \\').split(", ")
+        vals[j] = liberty.fmt(float(vals[j]) / 2)
+        lines[i] = lines[i].split('"')[0] + '"' + ", ".join(vals) + '"' + lines[i].split('"')[-1]
+        return text[:rs] + "\n".join(lines), f"{cname} cell_rise"
+
+    p, what = _planted(work, mutate)
+    fails, _ = check_delays(p, "tt", work)
+    assert len(fails) == 1, fails
+    assert fails[0].startswith(f"{cname} {t['attrs']['related_pin']}->{out}"), fails
+
+
+def test_leakage_times_ten_is_caught(work):
+    lib = liberty.read(lib_path("tt"))
+    c = next(c for c in liberty.groups(lib, "cell") if len(liberty.groups(c, "leakage_power")) > 1)
+    lp = liberty.groups(c, "leakage_power")[1]
+    when = lp["attrs"]["when"]
+
+    def mutate(text):
+        start = text.index(f"cell ({c['name']})")
+        k = text.index(f'when : "{when}";', start)
+        vs = text.index("value : ", k) + len("value : ")
+        ve = text.index(";", vs)
+        return text[:vs] + liberty.fmt(float(text[vs:ve]) * 10) + text[ve:], when
+
+    p, _ = _planted(work, mutate)
+    fails, _ = check_leakage(p, "tt", work)
+    assert len(fails) == 1, fails
+    assert fails[0].startswith(f"{c['name']} leakage when {when}:"), fails
+
+
+# ---------------------------------------------------------------- tools read the views
+
+def test_opensta_reads_and_times(tmp_path):
+    if not shutil.which("sta"):
+        pytest.fail("OpenSTA (sta) not installed")
+    names = cellsmod.names()
+    logic = [cellsmod.load(n) for n in names if cellsmod.load(n).kind == "logic"]
+    # a chain: every logic cell, first input from the previous output, other inputs from ports
+    L, prev, k = ["module top(input a, input b, output y);"], "a", 0
+    for c in logic:
+        out = c.outputs[0]
+        conns = []
+        for p in c.inputs:
+            conns.append(f".{p}({prev if p == c.inputs[0] else 'b'})")
+        L.append(f"  wire n{k};")
+        conns.append(f".{out}(n{k})")
+        for o in c.outputs[1:]:
+            L.append(f"  wire u{k}_{o};")
+            conns.append(f".{o}(u{k}_{o})")
+        L.append(f"  {c.name} u{k} ({', '.join(conns)});")
+        prev = f"n{k}"
+        k += 1
+    L += [f"  assign y = {prev};", "endmodule"]
+    (tmp_path / "top.v").write_text("\n".join(L) + "\n")
+    for corner in library.CORNERS:
+        tcl = tmp_path / f"{corner}.tcl"
+        tcl.write_text(f"read_liberty {lib_path(corner)}\nread_verilog {tmp_path / 'top.v'}\n"
+                       "link_design top\ncreate_clock -name v -period 10000\n"
+                       "set_input_delay 0 -clock v [all_inputs]\nset_output_delay 0 -clock v [all_outputs]\n"
+                       "set_load 2 [all_outputs]\nreport_checks -digits 4\nexit\n")
+        p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True,
+                           text=True, timeout=120)
+        text = p.stdout + p.stderr
+        assert p.returncode == 0, text
+        assert "Warning" not in text and "Error" not in text, text
+        assert "data arrival time" in text and "slack (MET)" in text, text
+        assert f"u{k - 1}/" in text, text
+
+
+def test_yosys_maps_onto_dulow(tmp_path):
+    lib = lib_path("tt")
+    has_ff = any(liberty.groups(c, "ff") for c in liberty.groups(liberty.read(lib), "cell"))
+    src = tmp_path / "d.v"
+    if has_ff:
+        src.write_text("module d(input clk, input rst_n, input [1:0] a, input [1:0] b, output reg [1:0] q);\n"
+                       "always @(posedge clk or negedge rst_n) if (!rst_n) q <= 0; else q <= a ^ (b & q);\n"
+                       "endmodule\n")
+        script = (f"read_verilog {src}; synth -top d -flatten; dfflibmap -liberty {lib}; "
+                  f"abc -liberty {lib}; opt_clean; stat -liberty {lib}")
+    else:
+        src.write_text("module d(input [2:0] a, input [2:0] b, output [2:0] y);\n"
+                       "assign y = ~(a & b) ^ {a[0], b[2:1]};\nendmodule\n")
+        script = f"read_verilog {src}; synth -top d -flatten; abc -liberty {lib}; opt_clean; stat -liberty {lib}"
+    p = subprocess.run(["yosys", "-q", "-p", script + f"; tee -o {tmp_path / 'stat.txt'} stat"],
+                       capture_output=True, text=True, timeout=300)
+    text = p.stdout + p.stderr
+    assert p.returncode == 0, text
+    assert "Warning" not in text and "ERROR" not in text, text
+    stat = (tmp_path / "stat.txt").read_text()
+    cells = [ln.split()[-2 if ln.split()[-1].isdigit() and False else 0] for ln in stat.splitlines()]
+    used = [ln.split() for ln in stat.splitlines() if "$" in ln or "dulow_" in ln]
+    assert any("dulow_" in " ".join(u) for u in used), stat
+    assert not any(u for u in used if any(w.startswith("$_") for w in u)), f"unmapped cells:\n{stat}"
+    if not has_ff:
+        pytest.skip("abc mapped onto Dulow cells; no flip-flop in the Liberty yet, dfflibmap untested")
+
+
+def test_verilog_compiles_in_icarus(tmp_path):
+    v = LIBDIR / "verilog" / f"{library.NAME}.v"
+    tb = tmp_path / "tb.v"
+    inv = "dulow_inv_1"
+    tb.write_text("`timescale 1ns/1ps\nmodule tb; reg a; wire y;\n"
+                  f"{inv} u (.A(a), .Y(y));\n"
+                  "initial begin a = 0; #1000; if (y !== 1) $fatal(1, \"inv0\"); a = 1; #10;\n"
+                  "  if (y !== 1) $fatal(1, \"no specify delay\"); #2000; if (y !== 0) $fatal(1, \"inv1\");\n"
+                  "  $display(\"PASS\"); $finish; end\nendmodule\n")
+    p = subprocess.run(["iverilog", "-gspecify", "-o", str(tmp_path / "sim"), str(v), str(tb)],
+                       capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    r = subprocess.run(["vvp", str(tmp_path / "sim")], capture_output=True, text=True, timeout=60)
+    assert "PASS" in r.stdout, r.stdout + r.stderr
+
+
+def test_lef_reproduces_kit_cell():
+    """The LEF writer on a kit cell gives the kit LEF's pin geometry and antenna areas."""
+    from dulow.views import lef
+    gds = kit.stdcell("gds", "sg13g2_stdcell.gds")
+    f = lef.macro_facts(gds, "sg13g2_nand2_1")
+    assert f["w"] * f["dbu"] == pytest.approx(1.92) and f["h"] * f["dbu"] == pytest.approx(3.78)
+    assert f["pins"]["A"]["gate"] == pytest.approx(0.2418, abs=1e-4)
+    assert f["pins"]["Y"]["diff"] == pytest.approx(0.6772, abs=1e-4)
+    assert [tuple(round(x * f["dbu"], 3) for x in r) for r in f["pins"]["A"]["rects"]] == [(1.27, 1.47, 1.6, 1.9)]
+    area = sum((r[2] - r[0]) * (r[3] - r[1]) for r in f["pins"]["Y"]["rects"]) * f["dbu"] ** 2
+    # kit LEF Y: 0.83 1.06 1.6 1.245 / 1.34 0.62 1.6 1.245 / 0.83 1.06 1.09 3.16 (overlapping)
+    assert area == pytest.approx(0.77 * 0.185 + 0.26 * 0.44 + 0.26 * 1.915, abs=1e-3)
+
+
+def test_lef_has_every_laid_out_cell():
+    lef = (LIBDIR / "lef" / f"{library.NAME}.lef").read_text()
+    from dulow.views import gds_path
+    for n in cellsmod.names():
+        if gds_path(n).exists():
+            assert f"MACRO {n}\n" in lef, n
