@@ -87,11 +87,17 @@ def build_netlist(bits: int, group: int = 4, lib: Lib = None) -> Netlist:
     fp, dp, bp = lib.fa_pins, lib.ff_pins, lib.buf_pins
     insts = []
     ng = (bits + group - 1) // group
+    if 2 * ng > bits:
+        raise TileError(f"--group {group}: {ng} clock + {ng} reset buffers do not fit in the "
+                        f"{bits} row slots (one buffer per row); use a larger group")
+    free = list(range(bits))
     for g in range(ng):
-        insts.append(Inst(f"clkbuf_{g}", lib.buf, {bp["A"]: "clk", bp["X"]: f"clk_g{g}"},
-                          row=g * group, slot="clkbuf"))
-        insts.append(Inst(f"rstbuf_{g}", lib.buf, {bp["A"]: "rst_n", bp["X"]: f"rst_g{g}"},
-                          row=min(g * group + 1, bits - 1), slot="rstbuf"))
+        for kind, src in (("clk", "clk"), ("rst", "rst_n")):
+            # the free slot nearest the group's first row (ties: upwards)
+            row = min(free, key=lambda r: (abs(r - g * group), -r))
+            free.remove(row)
+            insts.append(Inst(f"{kind}buf_{g}", lib.buf, {bp["A"]: src, bp["X"]: f"{kind}_g{g}"},
+                              row=row, slot=f"{kind}buf"))
     for i in range(bits):
         g = i // group
         insts.append(Inst(f"s{i}_fa", lib.fa, {
@@ -102,11 +108,6 @@ def build_netlist(bits: int, group: int = 4, lib: Lib = None) -> Netlist:
         insts.append(Inst(f"s{i}_ff", lib.ff, {
             dp["D"]: f"d{i}", dp["CLK"]: f"clk_g{g}", dp["RB"]: f"rst_g{g}",
             dp["Q"]: f"sum[{i}]", dp["QN"]: None}, row=i, slot="ff"))
-    # the two buffers of a group must not share a row when group == 1
-    if group == 1:
-        for ins in insts:
-            if ins.slot == "rstbuf":
-                ins.row = int(ins.name.split("_")[1])
     return Netlist(f"dulow_acc{bits}", bits, group, insts)
 
 
@@ -257,6 +258,7 @@ def main(argv=None) -> int:
     ap.add_argument("--out-gds", type=Path, default=None)
     ap.add_argument("--netlist-only", action="store_true", help="write the two Verilog views only")
     a = ap.parse_args(argv)
+    from . import tile_layout
     try:
         nl = build_netlist(a.bits, a.group)
         write_gl_verilog(nl, a.macro_dir / f"{nl.name}_gl.v")
@@ -265,10 +267,9 @@ def main(argv=None) -> int:
             return 0
         lib = Lib()
         write_cdl(nl, a.macro_dir / f"{nl.name}.cdl", a.cdl or default_cdl(lib), lib)
-        from . import tile_layout
         gds = a.out_gds or BUILD / "macro" / f"{nl.name}.gds"
         tile_layout.build(nl, lib, a.gds_dir, gds, a.macro_dir / f"{nl.name}.lef")
-    except (TileError, OSError) as e:
+    except (TileError, tile_layout.LayoutError, OSError) as e:
         print(f"dulow tile: error: {e}", file=sys.stderr)
         return 1
     return 0

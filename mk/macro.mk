@@ -1,13 +1,27 @@
 # The tiler (issue 9): dulow_acc16, a 16-bit running-sum accumulator macro of Dulow cells.
-# Committed: macro/dulow_acc16{.v,_gl.v} (netlists). Layout views: see MACRO_LAYOUT below.
-MACRO_BITS := 16
-MACRO      := dulow_acc$(MACRO_BITS)
-MACRO_SRC  := dulow/tile.py dulow/cells.py dulow/kit.py dulow/library.py
-
-macro/$(MACRO)_gl.v macro/$(MACRO).v &: $(MACRO_SRC) | $(VENV)/.stamp
-	$(PY) -m dulow.tile --bits $(MACRO_BITS) --netlist-only
+#   make macro   netlists (macro/dulow_acc16{.v,_gl.v}), LVS schematic (macro/dulow_acc16.cdl),
+#                abstract (macro/dulow_acc16.lef) and build/macro/dulow_acc16.gds
+MACRO_BITS  := 16
+MACRO       := dulow_acc$(MACRO_BITS)
+MACRO_SRC   := dulow/tile.py dulow/tile_layout.py dulow/cells.py dulow/kit.py dulow/library.py
+MACRO_CELLS := dulow_fa_1 dulow_dfrbp_1 dulow_buf_2
+MACRO_GDS   := $(MACRO_CELLS:%=$(BUILD)/gds/%.gds)
+MACRO_CDL   := $(wildcard lib/cdl/dulow.cdl) $(foreach c,$(MACRO_CELLS),$(wildcard cells/$(c)/$(c).cdl))
 
 MACRO_NETLISTS := macro/$(MACRO)_gl.v macro/$(MACRO).v
-macro: $(MACRO_NETLISTS)
+MACRO_LAYOUT   := macro/$(MACRO).cdl macro/$(MACRO).lef $(BUILD)/macro/$(MACRO).gds
+
+$(MACRO_NETLISTS) &: $(MACRO_SRC) | $(VENV)/.stamp
+	$(PY) -m dulow.tile --bits $(MACRO_BITS) --netlist-only
+
+$(MACRO_LAYOUT) &: $(MACRO_SRC) $(MACRO_GDS) $(MACRO_CDL) $(MACRO_NETLISTS) | $(VENV)/.stamp
+	$(PY) -m dulow.tile --bits $(MACRO_BITS)
+
+macro: $(MACRO_NETLISTS) $(MACRO_LAYOUT)
 ALL_TARGETS += $(MACRO_NETLISTS)
+# The layout joins `make all` once the cells it tiles have sources (their GDS come from the
+# layout stage); until then tests/test_macro.py fails on the missing views.
+ifneq ($(and $(wildcard cells/dulow_fa_1/recipe.toml),$(wildcard cells/dulow_dfrbp_1/recipe.toml),$(wildcard cells/dulow_buf_2/recipe.toml)),)
+ALL_TARGETS += $(MACRO_LAYOUT)
+endif
 .PHONY: macro
