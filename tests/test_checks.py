@@ -1,0 +1,80 @@
+"""Cell checks of issue 3, run for real with the kit's tools on the cells `make cells` built:
+kit DRC (no density) on all Dulow cells in one GDS and on the abutment array, kit LVS of
+every cell against cells/<c>/<c>.cdl, and the XOR against every sg13g2_stdcell cell."""
+import os
+from concurrent.futures import ThreadPoolExecutor
+
+import pytest
+
+from dulow import abut, cells, checks
+from dulow.kit import BUILD
+
+GDS = BUILD / "gds"
+OUT = BUILD / "checks" / "test"
+NAMES = cells.names()
+JOBS = max(1, len(os.sched_getaffinity(0)))
+
+
+def _gds(n):
+    p = GDS / f"{n}.gds"
+    assert p.exists(), f"{p} missing: the test session runs after `make all` (make cells)"
+    return p
+
+
+@pytest.fixture(scope="module")
+def runs():
+    """Both DRC runs and every LVS run, all at once on the available cores."""
+    srcs = [(_gds(n), n) for n in NAMES]
+    packed = OUT / "cells_all.gds"
+    where = checks.pack_cells(srcs, packed)
+    dulow_gds = GDS / "dulow.gds"
+    assert dulow_gds.exists(), f"{dulow_gds} missing (make cells)"
+    placed = abut.build(dulow_gds, GDS / "abut.gds")
+    with ThreadPoolExecutor(max_workers=JOBS) as ex:
+        d_cells = ex.submit(checks.run_drc, packed, "dulow_drc_all", OUT / "drc_cells")
+        d_abut = ex.submit(checks.run_drc, GDS / "abut.gds", abut.TOP, OUT / "drc_abut")
+        lvs = {n: ex.submit(checks.run_lvs, _gds(n), cells.CELLS / n / f"{n}.cdl", n,
+                            OUT / "lvs" / n) for n in NAMES}
+        return {"where": where, "placed": placed, "drc_cells": d_cells.result(),
+                "drc_abut": d_abut.result(), "lvs": {n: f.result() for n, f in lvs.items()}}
+
+
+def test_cell_list_is_the_library():
+    assert "dulow_inv_1" in NAMES and len(NAMES) >= 10, NAMES
+
+
+def test_drc_cells_alone(runs):
+    r = runs["drc_cells"]
+    assert r.rules_checked > 500, f"the kit deck ran only {r.rules_checked} rules: {r.command}"
+    per = checks.locate(r, runs["where"])
+    assert set(runs["where"]) == set(NAMES)
+    assert r.clean, f"{r.command}\n" + "\n".join(f"{c}: {v}" for c, v in per.items() if v)
+
+
+def test_drc_abutment_array(runs):
+    r, placed = runs["drc_abut"], runs["placed"]
+    n = len(NAMES) + len(abut.KIT_CELLS)
+    assert len(placed) == 2 * (n * n + 1)
+    # every ordered pair (a, b) appears abutted in row 0
+    row0 = [c for c, row, _, _ in placed if row == 0]
+    pairs = set(zip(row0, row0[1:]))
+    missing = {(a, b) for a in NAMES + list(abut.KIT_CELLS) for b in NAMES + list(abut.KIT_CELLS)} - pairs
+    assert not missing, missing
+    assert r.rules_checked > 500
+    assert r.clean, f"{r.command}: {r.counts} first at " + str(
+        {k: [str(b) for _, b in v[:3]] for k, v in r.violations.items()})
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_lvs_matches_cdl(runs, name):
+    r = runs["lvs"][name]
+    assert r.match, f"{name}: {r.summary()}\n{r.command}\nrun dir {r.run_dir}"
+
+
+def test_no_cell_equals_a_kit_cell():
+    ours = {}
+    for n in NAMES:
+        ours.update(checks._regions_of(_gds(n), [n]))
+    res = checks.xor_against_kit(ours)
+    assert res.pairs >= len(NAMES) * 80
+    assert not res.equal, f"Dulow cells equal to kit cells (Activ, GatPoly, Metal1): {res.equal}"

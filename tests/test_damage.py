@@ -1,0 +1,81 @@
+"""Planted faults (issue 10): damaged copies under build/damage/ must be caught by the check
+that should catch them, for the planted reason."""
+import klayout.db as db
+import pytest
+
+from dulow import cells, checks
+from dulow.kit import BUILD
+
+DAMAGE = BUILD / "damage"
+CELL = "dulow_nand2_1"          # a logic cell: two inputs, each one gate-poly contact
+
+
+def _src(cell=CELL):
+    p = BUILD / "gds" / f"{cell}.gds"
+    assert p.exists(), f"{p} missing: the test session runs after `make all` (make cells)"
+    return p
+
+
+def spacing_case(src, cell, out_dir):
+    """One Metal1 gap cut 0.02 um below M1.b: the kit DRC flags M1.b there."""
+    bad = out_dir / f"{cell}_m1space.gds"
+    box = checks.damage_spacing(src, cell, bad, rule="M1_b", cut_um=0.02)
+    r = checks.run_drc(bad, cell, out_dir / f"drc_{cell}_m1space")
+    assert "M1.b" in r.counts, f"{r.command}: {r.counts}"
+    hits = [b for _, b in r.violations["M1.b"] if b.overlaps(box.enlarged(0.2)) or b.touches(box)]
+    assert hits, f"M1.b found, but not at the cut {box}: {r.violations['M1.b']}"
+    return r
+
+
+def contact_case(src, cell, netlist, out_dir):
+    """The only contact of a gate node removed: the kit LVS reports a mismatch naming it."""
+    bad = out_dir / f"{cell}_nocont.gds"
+    label, box = checks.damage_contact(src, cell, bad)
+    r = checks.run_lvs(bad, netlist, cell, out_dir / f"lvs_{cell}_nocont")
+    assert not r.match, f"{r.command}: matched although the contact at {box} is gone"
+    assert label in r.names, f"mismatch does not name {label}: {r.summary()}"
+    return r
+
+
+def xor_case(kit_cell, out_dir):
+    """A kit cell renamed and moved is found equal to itself: the XOR check can fail."""
+    ly = db.Layout()
+    ly.read(str(checks.kit_gds()))
+    out = db.Layout()
+    out.dbu = ly.dbu
+    top = out.create_cell("dulow_copy_of_kit")
+    src = ly.cell(kit_cell)
+    tmp = out.create_cell("tmp")
+    tmp.copy_tree(src)
+    top.insert(db.CellInstArray(tmp.cell_index(), db.Trans(12345, -6780)))
+    top.flatten(True)
+    p = out_dir / "kit_copy.gds"
+    checks._write(out, p)
+    res = checks.xor_against_kit(p, ["dulow_copy_of_kit"])
+    assert ("dulow_copy_of_kit", kit_cell) in res.equal, res.nearest
+    return res
+
+
+def test_damage_spacing_fails_drc():
+    DAMAGE.mkdir(parents=True, exist_ok=True)
+    spacing_case(_src(), CELL, DAMAGE)
+
+
+def test_damage_contact_fails_lvs():
+    DAMAGE.mkdir(parents=True, exist_ok=True)
+    contact_case(_src(), CELL, cells.CELLS / CELL / f"{CELL}.cdl", DAMAGE)
+
+
+def test_xor_flags_kit_cell_against_itself():
+    DAMAGE.mkdir(parents=True, exist_ok=True)
+    res = xor_case("sg13g2_nand2_1", DAMAGE)
+    # and a one-shape change is no longer equal
+    changed = DAMAGE / "kit_nand2_m1space.gds"
+    checks.damage_spacing(checks.kit_gds(), "sg13g2_nand2_1", changed)
+    # damage_spacing keeps the cell name; compare under a new one
+    ly = db.Layout()
+    ly.read(str(changed))
+    ly.rename_cell(ly.cell("sg13g2_nand2_1").cell_index(), "dulow_changed")
+    ly.write(str(changed))
+    res2 = checks.xor_against_kit(changed, ["dulow_changed"])
+    assert not res2.equal and res2.nearest["dulow_changed"][0] == "sg13g2_nand2_1", res2.nearest
