@@ -1,0 +1,565 @@
+"""Issue 8: a real block. OpenROAD-flow-scripts (stock ihp-sg13g2 platform) places and
+routes every Dulow row cell mixed with sg13g2_stdcell cells; the kit's KLayout DRC and
+LVS check the final GDS; OpenSTA reports timing at tt and ss.
+
+    python -m dulow.block [--kit-only] [--lef X.lef] [--variant NAME] [--no-report]
+
+Steps (all outputs in build/block/<variant>/):
+  0. pin check: every Dulow LEF pin shape lies on the GDS shape carrying that pin's label
+     (a LEF copy with a pin moved off its shape fails here, naming cell and pin);
+  1. generate src/dulow_block.v: the kit-cell core (flow/block/core.v) plus two explicit,
+     kept instances of every Dulow row cell (list from dulow.cells.names());
+  2. ORFS `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/block/config.mk finish`;
+  3. CDL from OpenROAD `write_cdl -include_fillers` with the kit and Dulow CDLs as masters;
+  4. kit run_drc.py --no_density, kit run_lvs.py --run_mode=deep (verdict read from the log);
+  5. OpenSTA at tt and ss (kit + Dulow Liberty);
+  6. reports/block.md (only for the default variant).
+
+The Dulow cells run at ~0.3 V and the kit cells at 1.2 V; here both share the VDD/VSS
+rails. The block proves abutment, pin access, routing, DRC and LVS, not a power domain.
+"""
+import argparse
+import collections
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from . import cells as dcells
+from . import library
+from .kit import BUILD, REPO, eda_python, kit_path, stdcell
+
+FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+BLOCK_CFG = REPO / "flow" / "block"
+TOP = "dulow_block"
+REPORT = REPO / "reports" / "block.md"
+KIT_FILL = ["sg13g2_fill_1", "sg13g2_fill_2"]
+DULOW_FILL = ["dulow_fill_1", "dulow_fill_2", "dulow_fill_4", "dulow_fill_8"]
+CLOCK_PINS = ("CLK", "CK", "C", "CLK_N", "GATE", "G")
+
+
+class BlockError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------- Dulow views
+def dulow_views(lef: Path = None) -> dict:
+    """Paths of the Dulow views; BlockError naming every missing one."""
+    v = {
+        "lef": Path(lef) if lef else REPO / "lib" / "lef" / "dulow.lef",
+        "gds": BUILD / "gds" / "dulow.gds",
+        "cdl": REPO / "lib" / "cdl" / "dulow.cdl",
+    }
+    for c in library.CORNERS:
+        v[f"lib_{c}"] = REPO / "lib" / "lib" / library.liberty_name(c)
+    missing = [f"{k}: {p}" for k, p in v.items() if not p.exists()]
+    if missing:
+        raise BlockError("Dulow views missing (run `make cells lib`):\n  " + "\n  ".join(missing))
+    return v
+
+
+def row_cells() -> list:
+    """Dulow cells instantiated in the Verilog: every cell except fill cells (placed by
+    the filler step), each loaded from cells/<name>."""
+    out = []
+    for n in dcells.names():
+        c = dcells.load(n)
+        if c.kind != "fill":
+            out.append(c)
+    return out
+
+
+def fill_cells() -> list:
+    return [n for n in dcells.names() if dcells.load(n).kind == "fill"]
+
+
+# ---------------------------------------------------------------- LEF vs GDS pins
+# sg13g2 metal stack (GDS layer numbers, drawing datatype 0; labels on datatype 25 or 0,
+# pins on 2): metal, via above it.
+STACK = [("Metal1", 8), ("Via1", 19), ("Metal2", 10), ("Via2", 29), ("Metal3", 30),
+         ("Via3", 49), ("Metal4", 50), ("Via4", 66), ("Metal5", 67), ("TopVia1", 125),
+         ("TopMetal1", 126), ("TopVia2", 133), ("TopMetal2", 134)]
+LABEL_DTS = (25, 0, 2)
+
+
+def parse_lef_pins(lef: Path) -> dict:
+    """{macro: {pin: [(layer, x1, y1, x2, y2), ...]}} from RECTs in PIN ... PORT blocks."""
+    macros, macro, pin, layer, in_port = {}, None, None, None, False
+    for raw in Path(lef).read_text().splitlines():
+        t = raw.replace(";", " ; ").split()
+        if not t:
+            continue
+        k = t[0].upper()
+        if k == "MACRO" and len(t) == 2:
+            macro = t[1]
+            macros[macro] = {}
+        elif k == "PIN" and macro:
+            pin = t[1]
+            macros[macro][pin] = []
+        elif k == "PORT" and pin:
+            in_port = True
+        elif k == "END" and len(t) > 1 and pin and t[1] == pin:
+            pin, in_port = None, False
+        elif k == "END" and len(t) > 1 and macro and t[1] == macro:
+            macro = None
+        elif k == "END" and in_port:
+            in_port = False
+        elif k == "LAYER" and in_port:
+            layer = t[1]
+        elif k == "RECT" and in_port:
+            nums = [float(x) for x in t[1:] if x != ";" and x.upper() != "MASK"][:4]
+            macros[macro][pin].append((layer,) + tuple(nums))
+    return macros
+
+
+def _pin_regions(lay, cell, pin: str) -> dict:
+    """{layer: Region} of the GDS shapes of `pin`: drawing polygons touching a label
+    `pin`, grown through the via stack until nothing changes."""
+    import klayout.db as db
+    draw, reg = {}, {}
+    for name, gl in STACK:
+        li = lay.find_layer(gl, 0)
+        draw[name] = db.Region() if li is None else db.Region(cell.begin_shapes_rec(li)).merged()
+        probes = db.Region()
+        for dt in LABEL_DTS:
+            tl = lay.find_layer(gl, dt)
+            if tl is None:
+                continue
+            it = cell.begin_shapes_rec(tl)
+            while not it.at_end():
+                s = it.shape()
+                if s.is_text() and s.text.string == pin:
+                    p = it.trans() * s.text.trans.disp
+                    probes.insert(db.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1))
+                it.next()
+        reg[name] = draw[name].interacting(probes) if not probes.is_empty() else db.Region()
+    names = [n for n, _ in STACK]
+    changed = True
+    while changed:
+        changed = False
+        for i in range(0, len(names) - 2, 2):
+            lo, via, hi = names[i], names[i + 1], names[i + 2]
+            v = draw[via].interacting(reg[lo]) + draw[via].interacting(reg[hi])
+            for m in (lo, hi):
+                grown = draw[m].interacting(v) + reg[m]
+                grown.merge()
+                if grown.area() != reg[m].area():
+                    reg[m] = grown
+                    changed = True
+            vv = (draw[via].interacting(reg[lo]) & draw[via].interacting(reg[hi])).merged()
+            if vv.area() != reg[via].area():
+                reg[via] = vv
+                changed = True
+    return reg
+
+
+def check_lef_pins(lef: Path, gds: Path, cells=None) -> list:
+    """Every LEF pin RECT must lie inside GDS drawing shapes of the same layer that
+    belong to that pin (connected, through vias, to a GDS label with the pin's name).
+    Returns error strings naming cell, pin, layer and rectangle; [] when all pins sit
+    on their shapes."""
+    import klayout.db as db
+    lay = db.Layout()
+    lay.read(str(gds))
+    dbu = lay.dbu
+    known = {n for n, _ in STACK}
+    errors = []
+    for name, pins in sorted(parse_lef_pins(lef).items()):
+        if cells is not None and name not in cells:
+            continue
+        cell = lay.cell(name)
+        if cell is None:
+            errors.append(f"{name}: in LEF {Path(lef).name} but not in GDS {Path(gds).name}")
+            continue
+        for pin, rects in sorted(pins.items()):
+            if not rects:
+                errors.append(f"{name} pin {pin}: no PORT RECT in LEF")
+                continue
+            reg = _pin_regions(lay, cell, pin)
+            if all(r.is_empty() for r in reg.values()):
+                errors.append(f"{name} pin {pin}: no '{pin}' label on any metal in GDS")
+                continue
+            for (layer, x1, y1, x2, y2) in rects:
+                if layer not in known:
+                    errors.append(f"{name} pin {pin}: unknown LEF layer {layer}")
+                    continue
+                r = db.Region(db.Box(round(x1 / dbu), round(y1 / dbu), round(x2 / dbu), round(y2 / dbu)))
+                off = r - reg[layer]
+                if not off.is_empty():
+                    b = off.bbox()
+                    errors.append(
+                        f"{name} pin {pin}: LEF RECT {layer} ({x1:g} {y1:g} {x2:g} {y2:g}) is off the "
+                        f"GDS {layer} shape of {pin} (uncovered {b.left*dbu:g},{b.bottom*dbu:g} "
+                        f"{b.right*dbu:g},{b.top*dbu:g})")
+    return errors
+
+
+# ---------------------------------------------------------------- Verilog
+def generate_verilog(out: Path, kit_only: bool) -> dict:
+    """Top module: the kit core plus two kept instances of every Dulow row cell.
+    Dulow inputs take core signals (rotating), outputs are XOR-reduced by kit logic into
+    output `dl`. Returns {cell: count}."""
+    srcs = [f"din[{i}]" for i in range(16)] + [f"acc[{i}]" for i in range(16)] + \
+           [f"cnt[{i}]" for i in range(16)]
+    inst, outs, counts = [], [], {}
+    k = 0
+    if not kit_only:
+        for c in row_cells():
+            counts[c.name] = 2
+            for j in range(2):
+                conns = []
+                for p in c.inputs:
+                    if c.kind == "seq" and (p.upper() in CLOCK_PINS or p == c.recipe.get("clock")):
+                        conns.append(f".{p}(clk)")
+                    elif c.kind == "seq" and p.upper() in ("RESET_B", "RN", "R_N", "RST_N", "SET_B", "SN"):
+                        conns.append(f".{p}(rst_n)")
+                    else:
+                        conns.append(f".{p}({srcs[k % len(srcs)]})")
+                        k += 1
+                for p in c.outputs:
+                    w = f"dl_w[{len(outs)}]"
+                    outs.append(w)
+                    conns.append(f".{p}({w})")
+                inst.append(f"  (* keep *) {c.name} u_{c.name}_{j} ({', '.join(conns)});")
+    n = max(1, len(outs))
+    v = [
+        "// Generated by dulow/block.py -- do not edit.",
+        f"// Dulow row cells instantiated twice each: {', '.join(counts) or '(none: kit-only)'}",
+        f"module {TOP} (",
+        "  input wire clk, input wire rst_n, input wire en, input wire [15:0] din,",
+        "  output wire [15:0] acc, output wire [15:0] cnt, output wire par, output wire hit,",
+        "  output wire dl);",
+        "  dulow_block_core u_core (.clk(clk), .rst_n(rst_n), .en(en), .din(din),",
+        "    .acc(acc), .cnt(cnt), .par(par), .hit(hit));",
+        f"  wire [{n - 1}:0] dl_w;",
+    ]
+    v += inst
+    if not outs:
+        v.append("  assign dl_w = 1'b0;")
+    v += ["  assign dl = ^dl_w;", "endmodule", ""]
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(v))
+    return counts
+
+
+# ---------------------------------------------------------------- tools
+def _run(cmd, log: Path, env=None, cwd=None) -> float:
+    t = time.time()
+    log.parent.mkdir(parents=True, exist_ok=True)
+    with open(log, "w") as f:
+        rc = subprocess.call([str(c) for c in cmd], stdout=f, stderr=subprocess.STDOUT,
+                             env=env, cwd=cwd)
+    dt = time.time() - t
+    if rc:
+        tail = "\n".join(log.read_text(errors="replace").splitlines()[-30:])
+        raise BlockError(f"command failed ({rc}), log {log}:\n{' '.join(map(str, cmd))}\n{tail}")
+    return dt
+
+
+def _nproc() -> int:
+    return int(os.environ.get("NUM_CORES") or os.cpu_count() or 2)
+
+
+def run_flow(d: Path, env: dict, nproc: int) -> float:
+    cmd = ["make", "--no-print-directory", "-f", FLOW_HOME / "Makefile",
+           f"DESIGN_CONFIG={BLOCK_CFG / 'config.mk'}", f"WORK_HOME={d / 'work'}",
+           f"NUM_CORES={nproc}", "finish"]
+    return _run(cmd, d / "flow.log", env=env, cwd=FLOW_HOME)
+
+
+def results_dir(d: Path) -> Path:
+    return d / "work" / "results" / "ihp-sg13g2" / TOP / "base"
+
+
+def write_cdl(d: Path, masters: list) -> (Path, float):
+    res = results_dir(d)
+    out = d / f"{TOP}.cdl"
+    tcl = d / "write_cdl.tcl"
+    tcl.write_text(
+        f"read_db {res / '6_final.odb'}\n"
+        f"write_cdl -include_fillers -masters {{{' '.join(map(str, masters))}}} {out}\n"
+        "exit\n")
+    dt = _run(["openroad", "-no_init", "-exit", tcl], d / "write_cdl.log")
+    # the LVS netlist: the block plus every master subcircuit
+    full = d / f"{TOP}_lvs.cdl"
+    full.write_text("".join(Path(m).read_text() + "\n" for m in masters) + out.read_text())
+    return full, dt
+
+
+def run_drc(gds: Path, d: Path, nproc: int) -> dict:
+    run_dir = d / "drc"
+    shutil.rmtree(run_dir, ignore_errors=True)
+    run_dir.mkdir(parents=True)
+    script = kit_path("libs.tech", "klayout", "tech", "drc", "run_drc.py")
+    cmd = [eda_python(), script, f"--path={gds}", f"--topcell={TOP}", f"--run_dir={run_dir}",
+           "--no_density", f"--mp={nproc}"]
+    dt = _run(cmd, d / "drc.log")
+    dbs = sorted(run_dir.glob("*.lyrdb"))
+    if not dbs:
+        raise BlockError(f"DRC wrote no .lyrdb in {run_dir} (log {d / 'drc.log'})")
+    by_rule = collections.Counter()
+    for db in dbs:
+        text = db.read_text(errors="replace")
+        for m in re.finditer(r"<item>.*?<category>'?([^<']+)'?</category>", text, re.S):
+            by_rule[m.group(1)] += 1
+    return {"seconds": dt, "violations": sum(by_rule.values()), "by_rule": dict(by_rule),
+            "cmd": " ".join(map(str, cmd)), "reports": [str(p) for p in dbs]}
+
+
+def run_lvs(gds: Path, cdl: Path, d: Path, nproc: int) -> dict:
+    run_dir = d / "lvs"
+    shutil.rmtree(run_dir, ignore_errors=True)
+    run_dir.mkdir(parents=True)
+    script = kit_path("libs.tech", "klayout", "tech", "lvs", "run_lvs.py")
+    cmd = [eda_python(), script, f"--layout={gds}", f"--netlist={cdl}", f"--topcell={TOP}",
+           f"--run_dir={run_dir}", "--run_mode=deep"]
+    dt = _run(cmd, d / "lvs.log")
+    log = (d / "lvs.log").read_text(errors="replace")
+    # run_lvs.py exits 0 on mismatch: the verdict is in its log.
+    if re.search(r"Congratulations! Netlists match", log):
+        verdict = "match"
+    elif re.search(r"ERROR : Netlists don't match", log):
+        verdict = "mismatch"
+    else:
+        verdict = "unknown"
+    return {"seconds": dt, "verdict": verdict, "cmd": " ".join(map(str, cmd)),
+            "log": str(d / "lvs.log")}
+
+
+def run_sta(d: Path, libs: dict) -> dict:
+    """OpenSTA (inside openroad) on the routed block at each corner in libs
+    {corner: [liberty files]}; returns {corner: {wns_ns, tns_ns, worst_path_ns}}."""
+    res = results_dir(d)
+    out = {}
+    for corner, files in libs.items():
+        rpt = d / f"sta_{corner}.rpt"
+        spef = res / "6_final.spef"
+        tcl = d / f"sta_{corner}.tcl"
+        lines = [f"read_liberty {f}" for f in files]
+        lines += [f"read_db {res / '6_final.odb'}", f"read_sdc {res / '6_final.sdc'}"]
+        if spef.exists():
+            lines.append(f"read_spef {spef}")
+        lines += [
+            f"set f [open {rpt} w]",
+            "puts $f \"corner " + corner + "\"",
+            "puts $f \"wns_ns [sta::format_time [sta::worst_slack_cmd max] 6]\"",
+            "puts $f \"tns_ns [sta::format_time [sta::total_negative_slack_cmd max] 6]\"",
+            "puts $f \"hold_wns_ns [sta::format_time [sta::worst_slack_cmd min] 6]\"",
+            "close $f",
+            f"report_checks -path_delay max -group_path_count 3 -fields {{slew cap}} -digits 3 >> {rpt}",
+            f"report_checks -path_delay min -digits 3 >> {rpt}",
+            "exit",
+        ]
+        tcl.write_text("\n".join(lines) + "\n")
+        _run(["openroad", "-no_init", "-exit", tcl], d / f"sta_{corner}.log")
+        text = rpt.read_text()
+        vals = dict(re.findall(r"^(\w+_ns) (\S+)", text, re.M))
+        out[corner] = {k: float(v) for k, v in vals.items()}
+    return out
+
+
+# ---------------------------------------------------------------- stats
+def instance_stats(d: Path) -> dict:
+    """Instances per library (kit / Dulow), per master, and areas from the final ODB."""
+    res = results_dir(d)
+    js = d / "stats.json"
+    tcl = d / "stats.tcl"
+    tcl.write_text(f"""read_db {res / '6_final.odb'}
+set block [ord::get_db_block]
+set f [open {js} w]
+set die [$block getDieArea]
+set core [$block getCoreArea]
+puts $f "{{\\"dbu\\": [$block getDbUnitsPerMicron], \\"die\\": \\[[$die xMin], [$die yMin], [$die xMax], [$die yMax]\\], \\"core\\": \\[[$core xMin], [$core yMin], [$core xMax], [$core yMax]\\], \\"insts\\": \\["
+set first 1
+foreach i [$block getInsts] {{
+  set m [$i getMaster]
+  if {{!$first}} {{ puts $f "," }}
+  set first 0
+  puts -nonewline $f "\\[\\"[$m getName]\\", [$m getWidth], [$m getHeight]\\]"
+}}
+puts $f "\\]}}"
+close $f
+exit
+""")
+    _run(["openroad", "-no_init", "-exit", tcl], d / "stats.log")
+    data = json.loads(js.read_text())
+    dbu = data["dbu"]
+    per_master = collections.Counter()
+    area = collections.Counter()
+    libs = collections.Counter()
+    for m, w, h in data["insts"]:
+        lib = "dulow" if m.startswith("dulow_") else "sg13g2" if m.startswith("sg13g2_") else "other"
+        per_master[m] += 1
+        libs[lib] += 1
+        area[lib] += w * h / dbu / dbu
+    dx = lambda b: (b[2] - b[0]) / dbu
+    dy = lambda b: (b[3] - b[1]) / dbu
+    return {"per_master": dict(per_master), "per_lib": dict(libs), "area_um2": dict(area),
+            "die_um": (dx(data["die"]), dy(data["die"])),
+            "core_um": (dx(data["core"]), dy(data["core"]))}
+
+
+# ---------------------------------------------------------------- driver
+def run(variant: str = "base", kit_only: bool = False, lef: Path = None,
+        nproc: int = None) -> dict:
+    """The whole block. Raises BlockError on a tool failure or a failed pin check; DRC
+    and LVS verdicts are returned (the caller decides)."""
+    nproc = nproc or _nproc()
+    d = BUILD / "block" / variant
+    t0 = time.time()
+    r = {"variant": variant, "kit_only": kit_only, "nproc": nproc, "times": {}}
+    env = dict(os.environ, FLOW_HOME=str(FLOW_HOME), DULOW_BLOCK_SRC=str(d / "src"),
+               DULOW_VIEWS="0" if kit_only else "1")
+    env.pop("MAKEFLAGS", None)
+    env.pop("MFLAGS", None)
+    env.pop("MAKELEVEL", None)
+    masters = [stdcell("cdl", "sg13g2_stdcell.cdl")]
+    tt_libs = [FLOW_HOME / "platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib"]
+    ss_libs = [FLOW_HOME / "platforms/ihp-sg13g2/lib/sg13g2_stdcell_slow_1p08V_125C.lib"]
+    if not kit_only:
+        v = dulow_views(lef)
+        t = time.time()
+        errs = check_lef_pins(v["lef"], v["gds"])
+        r["times"]["pin check"] = time.time() - t
+        if errs:
+            raise BlockError(f"LEF/GDS pin check failed ({v['lef']} vs {v['gds']}):\n  " +
+                             "\n  ".join(errs))
+        env.update(DULOW_LEF=str(v["lef"]), DULOW_GDS=str(v["gds"]),
+                   DULOW_LIB_TT=str(v["lib_tt"]), DULOW_LIB_SS=str(v["lib_ss"]),
+                   DULOW_LIB_FF=str(v["lib_ff"]))
+        masters.append(v["cdl"])
+        tt_libs.append(v["lib_tt"])
+        ss_libs.append(v["lib_ss"])
+        r["fill_cells"] = fill_cells()
+        missing_fill = sorted(set(DULOW_FILL) - set(r["fill_cells"]))
+        if missing_fill:
+            raise BlockError(f"Dulow fill cells missing from cells/: {missing_fill}")
+    shutil.rmtree(d, ignore_errors=True)
+    r["generated"] = generate_verilog(d / "src" / f"{TOP}.v", kit_only)
+    r["times"]["flow"] = run_flow(d, env, nproc)
+    gds = results_dir(d) / "6_final.gds"
+    if not gds.exists():
+        raise BlockError(f"flow finished without {gds}")
+    r["gds"] = str(gds)
+    cdl, r["times"]["write_cdl"] = write_cdl(d, masters)
+    r["stats"] = instance_stats(d)
+    t = time.time()
+    r["sta"] = run_sta(d, {"tt": tt_libs, "ss": ss_libs})
+    r["times"]["sta"] = time.time() - t
+    r["drc"] = run_drc(gds, d, nproc)
+    r["times"]["drc"] = r["drc"]["seconds"]
+    r["lvs"] = run_lvs(gds, cdl, d, nproc)
+    r["times"]["lvs"] = r["lvs"]["seconds"]
+    r["times"]["total"] = time.time() - t0
+    r["fill_placed"] = {m: n for m, n in r["stats"]["per_master"].items()
+                        if m in KIT_FILL + DULOW_FILL}
+    if not kit_only:
+        placed = r["stats"]["per_master"]
+        r["under_two"] = sorted(n for n in list(r["generated"]) + DULOW_FILL
+                                if placed.get(n, 0) < 2)
+    (d / "result.json").write_text(json.dumps(r, indent=1, default=str))
+    return r
+
+
+def write_report(r: dict, path: Path = REPORT):
+    s = r["stats"]
+    t = r["times"]
+    pm = s["per_master"]
+    lines = [
+        "# Block: Dulow cells placed and routed with sg13g2_stdcell (issue 8)",
+        "",
+        "Written by `python -m dulow.block` (`make block`); the run lives in `build/block/base/`.",
+        "",
+        "**What this proves and what not.** The Dulow cells are characterised at "
+        f"{library.VDD} V (subthreshold), the kit cells at 1.2 V. In this block both share "
+        "the same VDD/VSS rails: it proves that the Dulow cells abut the kit cells in rows, "
+        "that the router reaches their pins, and that the merged GDS is DRC-clean and "
+        "LVS-matches the netlist. It is not a power domain; the timing below is each "
+        "cell at its own Liberty corner, not a working mixed-supply circuit.",
+        "",
+        f"Mode: {'kit cells only (Dulow views not yet built)' if r['kit_only'] else 'kit + Dulow'}; "
+        f"NUM_CORES={r['nproc']}.",
+        "",
+        "## Instances",
+        "",
+        "| library | instances | cell area (um^2) |",
+        "|---|---:|---:|",
+    ]
+    for lib in sorted(s["per_lib"]):
+        lines.append(f"| {lib} | {s['per_lib'][lib]} | {s['area_um2'].get(lib, 0):.1f} |")
+    lines += [
+        "",
+        f"Die {s['die_um'][0]:.2f} x {s['die_um'][1]:.2f} um "
+        f"({s['die_um'][0] * s['die_um'][1]:.0f} um^2); core {s['core_um'][0]:.2f} x "
+        f"{s['core_um'][1]:.2f} um.",
+        "",
+    ]
+    dl = sorted(m for m in pm if m.startswith("dulow_"))
+    if dl:
+        lines += ["Dulow masters placed:", "", "| cell | placed |", "|---|---:|"]
+        lines += [f"| {m} | {pm[m]} |" for m in dl]
+        lines.append("")
+        if r.get("under_two"):
+            lines.append(f"**Placed fewer than twice:** {', '.join(r['under_two'])}")
+            lines.append("")
+    lines += ["Fill cells placed: " + ", ".join(f"{m} {n}" for m, n in sorted(r["fill_placed"].items())), ""]
+    lines += [
+        "## Checks",
+        "",
+        f"- DRC (kit `run_drc.py --no_density`): **{r['drc']['violations']} violations**"
+        + (f" {r['drc']['by_rule']}" if r["drc"]["by_rule"] else ""),
+        f"  `{_short(r['drc']['cmd'])}`",
+        f"- LVS (kit `run_lvs.py --run_mode=deep`, netlist from `write_cdl -include_fillers`): "
+        f"**{r['lvs']['verdict']}**",
+        f"  `{_short(r['lvs']['cmd'])}`",
+        "",
+        "## Timing (OpenSTA on the routed block, SPEF from OpenRCX)",
+        "",
+        "| corner | setup WNS (ns) | setup TNS (ns) | hold WNS (ns) |",
+        "|---|---:|---:|---:|",
+    ]
+    for c, v in r["sta"].items():
+        lines.append(f"| {c} | {v.get('wns_ns', float('nan')):.3f} | {v.get('tns_ns', float('nan')):.3f} "
+                     f"| {v.get('hold_wns_ns', float('nan')):.3f} |")
+    lines += [
+        "",
+        "## Run time",
+        "",
+        "| step | seconds |",
+        "|---|---:|",
+    ]
+    lines += [f"| {k} | {v:.1f} |" for k, v in t.items()]
+    lines.append("")
+    path.write_text("\n".join(lines))
+
+
+def _short(cmd: str) -> str:
+    return cmd.replace(str(REPO) + "/", "").replace(str(kit_path()) + "/", "$PDK_ROOT/ihp-sg13g2/")
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--kit-only", action="store_true", help="kit cells only (no Dulow views)")
+    ap.add_argument("--lef", type=Path, help="Dulow LEF to use instead of lib/lef/dulow.lef")
+    ap.add_argument("--variant", default="base")
+    ap.add_argument("--no-report", action="store_true")
+    a = ap.parse_args(argv)
+    try:
+        r = run(a.variant, a.kit_only, a.lef)
+    except BlockError as e:
+        print(f"block: {e}", file=sys.stderr)
+        return 1
+    if not a.no_report:
+        write_report(r)
+    ok = r["drc"]["violations"] == 0 and r["lvs"]["verdict"] == "match" and not r.get("under_two")
+    print(json.dumps({"drc": r["drc"]["violations"], "lvs": r["lvs"]["verdict"],
+                      "times": r["times"]}, indent=1))
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

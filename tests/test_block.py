@@ -1,0 +1,66 @@
+"""Issue 8: the block through OpenROAD-flow-scripts, kit DRC and LVS.
+
+Interim (Dulow views not built yet): kit cells only. The moved-pin case uses a damaged
+copy of the kit LEF; it becomes a Dulow LEF copy once lib/lef/dulow.lef exists.
+"""
+import os
+from pathlib import Path
+
+import pytest
+
+from dulow import block
+from dulow.kit import stdcell
+
+KIT_ONLY = True     # interim: flip to False when the Dulow views exist
+
+
+@pytest.fixture(scope="module")
+def result():
+    return block.run("test", kit_only=KIT_ONLY)
+
+
+def test_drc_clean(result):
+    assert result["drc"]["violations"] == 0, result["drc"]["by_rule"]
+
+
+def test_lvs_match(result):
+    assert result["lvs"]["verdict"] == "match", result["lvs"]["log"]
+
+
+def test_timing_reported_tt_ss(result):
+    for corner in ("tt", "ss"):
+        assert "wns_ns" in result["sta"][corner], corner
+
+
+def test_instances(result):
+    per = result["stats"]["per_master"]
+    assert sum(n for m, n in per.items() if m.startswith("sg13g2_")) > 200
+    if not KIT_ONLY:
+        assert not result["under_two"], result["under_two"]
+
+
+def _move_pin(lef: Path, out: Path, cell: str, pin: str, dx: float) -> Path:
+    """Copy `lef` with the first RECT of `cell`/`pin` moved by dx um."""
+    lines = lef.read_text().splitlines()
+    in_cell = in_pin = False
+    for i, line in enumerate(lines):
+        t = line.split()
+        if t[:2] == ["MACRO", cell]:
+            in_cell = True
+        elif in_cell and t[:2] == ["PIN", pin]:
+            in_pin = True
+        elif in_pin and t and t[0] == "RECT":
+            x1, y1, x2, y2 = map(float, t[1:5])
+            lines[i] = line[:line.index("RECT")] + f"RECT {x1 + dx:g} {y1:g} {x2 + dx:g} {y2:g} ;"
+            out.write_text("\n".join(lines) + "\n")
+            return out
+    raise AssertionError(f"no RECT for {cell}/{pin} in {lef}")
+
+
+def test_moved_pin_is_caught(tmp_path):
+    lef = stdcell("lef", "sg13g2_stdcell.lef")
+    gds = stdcell("gds", "sg13g2_stdcell.gds")
+    assert block.check_lef_pins(lef, gds) == []
+    bad = _move_pin(lef, tmp_path / "moved.lef", "sg13g2_nand2_1", "B", 0.7)
+    errs = block.check_lef_pins(bad, gds)
+    assert errs and all("sg13g2_nand2_1 pin B" in e for e in errs), errs
