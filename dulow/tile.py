@@ -21,6 +21,7 @@ Outputs (for --bits 16):
 """
 import argparse
 import re
+import time
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -184,7 +185,7 @@ def _cdl_net(net, open_names, ins, pin):
     return net
 
 
-def write_cdl(nl: Netlist, path: Path, cell_cdl: list, lib: Lib = None):
+def cdl_text(nl: Netlist, cell_cdl: list, lib: Lib = None) -> str:
     """LVS schematic from the netlist (not from layout): the cells' subcircuits, then the macro."""
     from . import cells as cellsmod
     lib = lib or Lib()
@@ -219,7 +220,7 @@ def write_cdl(nl: Netlist, path: Path, cell_cdl: list, lib: Lib = None):
                 raise TileError(f"{sub.cdl}: {ins.cell} has no pin {p} (pins: {sub.pins})")
         out.append(f"X{ins.name} " + " ".join(nets) + f" {ins.cell}")
     out.append(".ENDS")
-    _write(path, "\n".join(out) + "\n")
+    return "\n".join(out) + "\n"
 
 
 def _extract_subckt(path: Path, name: str) -> str:
@@ -266,9 +267,16 @@ def main(argv=None) -> int:
         if a.netlist_only:
             return 0
         lib = Lib()
-        write_cdl(nl, a.macro_dir / f"{nl.name}.cdl", a.cdl or default_cdl(lib), lib)
+        # everything is made in memory first: a failure leaves the previous views untouched
+        cdl = cdl_text(nl, a.cdl or default_cdl(lib), lib)
+        t = time.time()
+        ly, lef = tile_layout.build(nl, lib, a.gds_dir)
         gds = a.out_gds or BUILD / "macro" / f"{nl.name}.gds"
-        tile_layout.build(nl, lib, a.gds_dir, gds, a.macro_dir / f"{nl.name}.lef")
+        tile_layout.write_gds(ly, gds)
+        _write(a.macro_dir / f"{nl.name}.cdl", cdl)
+        _write(a.macro_dir / f"{nl.name}.lef", lef)
+        print(f"dulow tile: {nl.name} -> {gds}, {a.macro_dir}/{nl.name}.{{lef,cdl,v}} "
+              f"({time.time() - t:.1f} s)")
     except (TileError, tile_layout.LayoutError, OSError) as e:
         print(f"dulow tile: error: {e}", file=sys.stderr)
         return 1

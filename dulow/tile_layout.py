@@ -344,7 +344,8 @@ class Router:
 
 
 # --------------------------------------------------------------------------------- the macro
-def build(nl, lib, gds_dir: Path, out_gds: Path, out_lef: Path):
+def build(nl, lib, gds_dir: Path):
+    """-> (klayout Layout with top cell nl.name, LEF text). Writes nothing."""
     masters = {c: load_master(c, gds_dir) for c in lib.cells()}
     for role, cellname, pins in (("fa", lib.fa, lib.fa_pins), ("ff", lib.ff, lib.ff_pins),
                                  ("buf", lib.buf, lib.buf_pins)):
@@ -482,13 +483,15 @@ def build(nl, lib, gds_dir: Path, out_gds: Path, out_lef: Path):
         top.shapes(lay[l]).clear()
         top.shapes(lay[l]).insert(reg)
 
-    out_gds = Path(out_gds)
-    out_gds.parent.mkdir(parents=True, exist_ok=True)
-    tmp = out_gds.with_name(out_gds.name + ".tmp.gds")
+    return ly, _lef_text(nl, ly, top, lay, W, Ht, pins, strap_box, rails)
+
+
+def write_gds(ly, path: Path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_name(path.name + ".tmp.gds")
     ly.write(str(tmp))
-    tmp.replace(out_gds)
-    _write_lef(nl, ly, top, lay, W, Ht, pins, strap_box, rails, out_lef)
-    return W, Ht
+    tmp.replace(path)
 
 
 def _um(v):
@@ -499,8 +502,7 @@ def _rect(b):
     return f"RECT {_um(b.left)} {_um(b.bottom)} {_um(b.right)} {_um(b.top)} ;"
 
 
-def _write_lef(nl, ly, top, lay, W, Ht, pins, strap_box, rails, path):
-    from .tile import _write
+def _lef_text(nl, ly, top, lay, W, Ht, pins, strap_box, rails):
     out = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
            f"MACRO {nl.name}", "  CLASS BLOCK ;", "  ORIGIN 0 0 ;", f"  FOREIGN {nl.name} 0 0 ;",
            f"  SIZE {_um(W)} BY {_um(Ht)} ;", "  SYMMETRY X Y ;"]
@@ -533,4 +535,4 @@ def _write_lef(nl, ly, top, lay, W, Ht, pins, strap_box, rails, path):
         bb = b.bbox()
         out.append(f"      {_rect(bb)}")
     out += ["    LAYER Metal3 ;", f"      {_rect(full)}", "  END", f"END {nl.name}", "", "END LIBRARY"]
-    _write(path, "\n".join(out) + "\n")
+    return "\n".join(out) + "\n"

@@ -192,3 +192,24 @@ def test_macro_lvs():
     (run / "run.log").write_text(log)
     assert r.returncode == 0, log[-3000:]
     assert "Congratulations! Netlists match" in log, "LVS mismatch:\n" + log[-3000:]
+
+
+def test_tiler_bad_input_names_the_file_and_writes_nothing(tmp_path):
+    """A cell GDS that is not a layout: the tiler stops naming it and leaves no views behind."""
+    gds_dir = tmp_path / "gds"
+    gds_dir.mkdir()
+    bad = gds_dir / "dulow_fa_1.gds"
+    bad.write_text("not a GDS file\n")
+    out = tmp_path / "macro"
+    cdl = tmp_path / "cells.cdl"
+    cdl.write_text("".join(f".SUBCKT {c} {' '.join(p)} VDD VSS\n.ENDS\n" for c, p in (
+        ("dulow_fa_1", "A B CI CO S".split()), ("dulow_dfrbp_1", "D CLK RESET_B Q Q_N".split()),
+        ("dulow_buf_2", "A X".split()))))
+    r = subprocess.run([sys.executable, "-m", "dulow.tile", "--bits", "4", "--gds-dir", str(gds_dir),
+                        "--cdl", str(cdl), "--macro-dir", str(out), "--out-gds", str(tmp_path / "m.gds")],
+                       capture_output=True, text=True, cwd=REPO)
+    assert r.returncode == 1
+    assert str(bad) in r.stderr, r.stderr
+    assert not (tmp_path / "m.gds").exists()
+    assert not (out / "dulow_acc4.lef").exists() and not (out / "dulow_acc4.cdl").exists()
+    assert not list(out.glob("*.tmp*"))
