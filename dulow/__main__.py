@@ -10,6 +10,7 @@ COMMANDS = {
     "supply": ("dulow.supply", "lowest VDD with t_FO4 <= 20 us for an inverter netlist"),
     "devices": ("dulow.devices", "device study -> reports/devices.md"),
     "sizing": ("dulow.sizing", "gate sizing search -> reports/sizing.md"),
+    "tile": ("dulow.tile", "accumulator macro dulow_acc<N> (--bits N) -> macro/, build/macro/"),
 }
 
 

@@ -6,7 +6,8 @@ MACRO       := dulow_acc$(MACRO_BITS)
 MACRO_SRC   := dulow/tile.py dulow/tile_layout.py dulow/cells.py dulow/kit.py dulow/library.py
 MACRO_CELLS := dulow_fa_1 dulow_dfrbp_1 dulow_buf_2
 MACRO_GDS   := $(MACRO_CELLS:%=$(BUILD)/gds/%.gds)
-MACRO_CDL   := $(wildcard lib/cdl/dulow.cdl) $(foreach c,$(MACRO_CELLS),$(wildcard cells/$(c)/$(c).cdl))
+MACRO_CDL   := $(wildcard lib/cdl/dulow.cdl) $(foreach c,$(MACRO_CELLS),$(wildcard cells/$(c)/$(c).cdl)) \
+               $(if $(LIB_OUT),$(LIB_OUT)/.stamp)
 
 MACRO_NETLISTS := macro/$(MACRO)_gl.v macro/$(MACRO).v
 MACRO_LAYOUT   := macro/$(MACRO).cdl macro/$(MACRO).lef $(BUILD)/macro/$(MACRO).gds
