@@ -1,0 +1,8 @@
+* dulow_nand2_1 -- provisional sizing (the sizing issue decides)
+.SUBCKT dulow_nand2_1 A B Y VDD VSS
+*.PININFO A:I B:I Y:O VDD:B VSS:B
+MN0 n0 A VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MN1 Y B n0 VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
+MP0 Y A VDD VDD sg13_lv_pmos W=0.36u L=0.13u ng=1 m=1
+MP1 Y B VDD VDD sg13_lv_pmos W=0.36u L=0.13u ng=1 m=1
+.ENDS

@@ -1,0 +1,812 @@
+"""Dulow's own klayout.db cell generator (the fallback behind lclayout).
+
+Input: a dulow.cells.Cell (transistors with W, L, ng, m; nets; ports). Output: a klayout.db cell.
+
+Design
+------
+* One row, NMOS band at the bottom (Activ from geom.n_bot up), PMOS band at the top (Activ down
+  from geom.p_top), a gate-contact channel between them. Devices wider than a band are folded into
+  fingers; ng>1 and m>1 become fingers too (they share diffusion).
+* Placement: each NMOS is paired with a PMOS on the same gate net into a gate column (one poly
+  strip); unpaired devices get a column of their own. Columns are ordered and devices oriented by a
+  greedy chain search (every start tried) that maximises diffusion sharing in both bands
+  (Euler-path style). Gate columns are then swept left to right at the smallest pitch the rules
+  allow (contacted pitch Cnt.f + Cont + Cnt.f, or a diffusion break with Act.b).
+* Per-transistor L: each gate's poly has its own L; the channel pitch adapts.
+* Routing: a grid router (Metal1; Metal2 only when Metal1 fails) on the columns (diffusion
+  contacts, gates, the Metal2 track grid x = k*0.48) x the Metal1 tracks (y = k*0.21, every
+  other one a LEF Metal1 track). Clearances are checked geometrically against every committed
+  shape with the kit's spacing rules, so adjacent columns closer than the Metal1 pitch are never
+  both used. Terminals: diffusion contact strips, gate contacts (any channel track where the
+  contact keeps Cnt.e from Activ), and for ports a pin box on a Metal2-track x and a Metal1-track y.
+  Failing nets are ripped up and routed first on the next try.
+* The row parts shared with the lclayout path (rails, ties, wells, pSD, boundary, Metal1 area)
+  are added by dulow.layout.postpass.
+"""
+import heapq
+import math
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from .geom import geom, layer_numbers, up5
+
+
+class LayoutError(RuntimeError):
+    pass
+
+
+RAILS = ("VDD", "VSS")
+
+
+@dataclass
+class Dev:
+    name: str
+    p: bool
+    d: str
+    g: str
+    s: str
+    w: int
+    l: int
+
+
+@dataclass
+class Col:
+    n: object = None          # Dev or None
+    p: object = None
+    nflip: bool = False       # True: left = d, right = s ; False: left = s, right = d
+    pflip: bool = False
+    x: int = 0                # gate centre
+
+    def dev(self, row):
+        return self.n if row == "n" else self.p
+
+    def nets(self, row):
+        d = self.dev(row)
+        if d is None:
+            return None
+        flip = self.nflip if row == "n" else self.pflip
+        return (d.d, d.s) if flip else (d.s, d.d)
+
+
+# ----------------------------------------------------------------------------- devices
+def expand(cell, g=None) -> list:
+    """CDL devices -> unit fingers (ng, m and folding of widths wider than the band)."""
+    g = g or geom()
+    out = []
+    for m in cell.mos:
+        where = f"{cell.cdl}: {m.name}"
+        w, l = int(round(m.w * 1000)), int(round(m.l * 1000))
+        if l % 5 or w % 5:
+            raise LayoutError(f"{where}: W={m.w}u L={m.l}u not on the 5 nm grid")
+        if l < g.gat_a:
+            raise LayoutError(f"{where}: L={m.l}u below Gat.a {g.gat_a/1000}u")
+        wmax = (g.n_top_max - g.n_bot) if not m.is_p else (g.p_top - g.p_bot_min)
+        nf = max(1, m.ng)
+        while w / nf > wmax:
+            nf += max(1, m.ng)
+        if w % nf or (w // nf) % 5:
+            raise LayoutError(f"{where}: W={m.w}u cannot be split into {nf} fingers on the 5 nm grid")
+        wf = w // nf
+        if wf < g.act_a or wf < g.cnt + 2 * g.cnt_c:
+            raise LayoutError(f"{where}: finger width {wf/1000}u below Act.a / contact width")
+        for k in range(nf * max(1, m.m)):
+            out.append(Dev(f"{m.name}.{k}", m.is_p, m.d, m.g, m.s, wf, l))
+    return out
+
+
+# ----------------------------------------------------------------------------- placement
+def _pair(devs):
+    ns = [d for d in devs if not d.p]
+    ps = [d for d in devs if d.p]
+    cols = []
+    for n in ns:
+        mate = next((p for p in ps if p.g == n.g), None)
+        if mate is not None:
+            ps.remove(mate)
+        cols.append(Col(n=n, p=mate))
+    cols += [Col(p=p) for p in ps]
+    return cols
+
+
+def _orients(c):
+    for nf in ((False, True) if c.n else (False,)):
+        for pf in ((False, True) if c.p else (False,)):
+            yield nf, pf
+
+
+def place(devs) -> list:
+    """Order and orient the gate columns for the most diffusion sharing."""
+    cols = _pair(devs)
+    if not cols:
+        return []
+    best, best_score = None, None
+    for start in range(len(cols)):
+        for o in _orients(cols[start]):
+            seq, score = _greedy(cols, start, o)
+            if best_score is None or score > best_score:
+                best, best_score = seq, score
+    return best
+
+
+def _greedy(cols, start, o0):
+    left = list(range(len(cols)))
+    seq, score = [], 0
+    last = {"n": None, "p": None}
+
+    def take(i, o):
+        c = cols[i]
+        nc = Col(n=c.n, p=c.p, nflip=o[0], pflip=o[1])
+        for row in "np":
+            nets = nc.nets(row)
+            if nets:
+                last[row] = nets[1]
+        seq.append(nc)
+        left.remove(i)
+
+    def gain(i, o):
+        c = Col(n=cols[i].n, p=cols[i].p, nflip=o[0], pflip=o[1])
+        s = 0
+        for row in "np":
+            nets = c.nets(row)
+            if nets and last[row] is not None:
+                s += 2 if nets[0] == last[row] else -1
+        return s
+
+    take(start, o0)
+    while left:
+        g, i, o = max(((gain(i, o), -i, o) for i in left for o in _orients(cols[i])),
+                      key=lambda t: (t[0], t[1]))
+        score += g
+        take(-i, o)
+    return seq, score
+
+
+# ----------------------------------------------------------------------------- router
+class Grid:
+    def __init__(self, xs, ys, layers):
+        self.xs, self.ys = sorted(set(xs)), sorted(set(ys))
+        self.nl = layers
+        self.block = [[[set() for _ in self.ys] for _ in self.xs] for _ in range(layers)]
+        self.shapes = [[] for _ in range(layers)]   # (net, box, spacing)
+        self.ix = {x: i for i, x in enumerate(self.xs)}
+        self.iy = {y: i for i, y in enumerate(self.ys)}
+
+    def add(self, layer, net, box, spacing, hw):
+        """commit a shape; mark the nodes within `spacing` of it (node footprint +-hw)."""
+        self.shapes[layer].append((net, box, spacing))
+        x1, y1, x2, y2 = box
+        for i, x in enumerate(self.xs):
+            dx = max(0, x1 - (x + hw), (x - hw) - x2)
+            if dx >= spacing:
+                continue
+            for j, y in enumerate(self.ys):
+                dy = max(0, y1 - (y + hw), (y - hw) - y2)
+                if math.hypot(dx, dy) < spacing:
+                    self.block[layer][i][j].add(net)
+
+    def free(self, layer, i, j, net):
+        b = self.block[layer][i][j]
+        return not b or b == {net}
+
+    def clear(self, layer, net, box, spacing_default):
+        """box keeps every other net's shape at its spacing."""
+        x1, y1, x2, y2 = box
+        for n, (a1, b1, a2, b2), sp in self.shapes[layer]:
+            if n == net:
+                continue
+            s = max(sp, spacing_default)
+            dx = max(0, a1 - x2, x1 - a2)
+            dy = max(0, b1 - y2, y1 - b2)
+            if math.hypot(dx, dy) < s:
+                return False
+        return True
+
+
+@dataclass
+class Term:
+    kind: str                 # diff | gate | pin
+    nodes: list               # [(layer, i, j)]
+    info: dict = field(default_factory=dict)
+
+
+class Router:
+    M1, M2 = 0, 1
+
+    def __init__(self, g, xs, ys, metal2):
+        self.g = g
+        self.grid = Grid(xs, ys, 2)
+        self.metal2 = metal2
+        self.wires = []        # (layer, net, box)
+        self.vias = []         # (net, box)
+        self.contacts = []     # gate contacts: (net, term, x, y)
+
+    hw = property(lambda self: (self.g.m1_a // 2, self.g.m2_a // 2))
+
+    def commit(self, layer, net, box, spacing=None):
+        g = self.g
+        sp = spacing if spacing is not None else (g.m1_b if layer == 0 else g.m2_b)
+        self.grid.add(layer, net, box, sp, self.hw[layer])
+        self.wires.append((layer, net, box))
+
+    def node_xy(self, node):
+        layer, i, j = node
+        return self.grid.xs[i], self.grid.ys[j]
+
+    def _pad_ok(self, node, net, term):
+        """extra shapes a terminal adds at its node must be clear."""
+        g = self.g
+        x, y = self.node_xy(node)
+        if term.kind == "gate":
+            h = g.cnt // 2 + g.m1_c1
+            return self.grid.clear(0, net, (x - h, y - h, x + h, y + h), g.m1_b)
+        if term.kind == "pin":
+            hx, hy = term.info["hx"], term.info["hy"]
+            return self.grid.clear(0, net, (x - hx, y - hy, x + hx, y + hy), g.m1_b)
+        return True
+
+    def _via_ok(self, node, net):
+        g = self.g
+        x, y = self.node_xy(node)
+        h1 = g.v1 // 2 + g.v1_c1
+        h2 = g.v1 // 2 + g.m2_c1
+        return (self.grid.clear(0, net, (x - h1, y - h1, x + h1, y + h1), g.m1_b)
+                and self.grid.clear(1, net, (x - h2, y - h2, x + h2, y + h2), g.m2_b))
+
+    def search(self, net, sources, targets):
+        """Dijkstra from the tree `sources` to any target node. -> path or None."""
+        grid, g = self.grid, self.g
+        tmap = {}
+        for t in targets:
+            for nd in t.nodes:
+                tmap.setdefault(nd, []).append(t)
+        dist, prev, heap = {}, {}, []
+        for s in sources:
+            dist[s] = 0
+            heapq.heappush(heap, (0, s))
+        nx, ny = len(grid.xs), len(grid.ys)
+        while heap:
+            d, nd = heapq.heappop(heap)
+            if d > dist.get(nd, 1e18):
+                continue
+            if nd in tmap and nd not in sources:
+                hit = [t for t in tmap[nd] if self._pad_ok(nd, net, t)]
+                if hit:
+                    path = [nd]
+                    while path[-1] in prev:
+                        path.append(prev[path[-1]])
+                    return path[::-1], hit[0]
+            layer, i, j = nd
+            cand = []
+            for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+                a, b = i + di, j + dj
+                if 0 <= a < nx and 0 <= b < ny:
+                    step = abs(grid.xs[a] - grid.xs[i]) + abs(grid.ys[b] - grid.ys[j])
+                    if layer == 1:
+                        step *= 2
+                    cand.append(((layer, a, b), step))
+            if self.metal2:
+                cand.append(((1 - layer, i, j), 1500))
+            for nn, step in cand:
+                if not grid.free(nn[0], nn[1], nn[2], net):
+                    continue
+                if nn[0] != layer and not self._via_ok(nd, net):
+                    continue
+                nd2 = d + step
+                if nd2 < dist.get(nn, 1e18):
+                    dist[nn] = nd2
+                    prev[nn] = nd
+                    heapq.heappush(heap, (nd2, nn))
+        return None, None
+
+    def lay_path(self, net, path):
+        g = self.g
+        hw = self.hw
+        for k, nd in enumerate(path):
+            x, y = self.node_xy(nd)
+            h = hw[nd[0]]
+            self.commit(nd[0], net, (x - h, y - h, x + h, y + h))
+            if k:
+                p = path[k - 1]
+                px, py = self.node_xy(p)
+                if p[0] == nd[0]:
+                    self.commit(nd[0], net, (min(px, x) - h, min(py, y) - h, max(px, x) + h, max(py, y) + h))
+                else:
+                    v = g.v1 // 2
+                    self.vias.append((net, (x - v, y - v, x + v, y + v)))
+                    h1, h2 = v + g.v1_c1, v + g.m2_c1
+                    self.commit(0, net, (x - h1, y - h1, x + h1, y + h1))
+                    self.commit(1, net, (x - h2, y - h2, x + h2, y + h2))
+
+    def connect_term(self, net, term, node):
+        g = self.g
+        x, y = self.node_xy(node)
+        if term.kind == "gate":
+            h = g.cnt // 2 + g.m1_c1
+            self.commit(0, net, (x - h, y - h, x + h, y + h))
+            self.contacts.append((net, term, x, y))
+        elif term.kind == "pin":
+            hx, hy = term.info["hx"], term.info["hy"]
+            self.commit(0, net, (x - hx, y - hy, x + hx, y + hy))
+            term.info["box"] = (x - hx, y - hy, x + hx, y + hy)
+
+    def route_net(self, net, terms):
+        """connect all terminals of one net; the first must be a fixed (diff) one or any."""
+        terms = sorted(terms, key=lambda t: {"diff": 0, "gate": 1, "pin": 2}[t.kind])
+        first = terms[0]
+        rest = list(terms[1:])
+        if first.kind == "diff":
+            tree = set(first.nodes)
+        else:
+            # no diffusion on this net: start from the first gate terminal's candidates
+            tree = None
+        while rest or tree is None:
+            if tree is None:
+                # connect first (gate) with the nearest other terminal; the path's start picks
+                # the contact
+                srcs = [nd for nd in first.nodes if self.grid.free(*nd, net) and self._pad_ok(nd, net, first)]
+                if not rest:
+                    if not srcs:
+                        return False
+                    self.connect_term(net, first, srcs[0])
+                    self.lay_path(net, [srcs[0]])
+                    return True
+                path, t = self.search(net, set(srcs), rest)
+                if path is None:
+                    return False
+                self.connect_term(net, first, path[0])
+                tree = set()
+            else:
+                path, t = self.search(net, tree, rest)
+                if path is None:
+                    return False
+            self.lay_path(net, path)
+            self.connect_term(net, t, path[-1])
+            tree.update(path)
+            if t.kind == "diff":
+                tree.update(t.nodes)
+            rest.remove(t)
+        return self.fill_notches(net)
+
+    def fill_notches(self, net):
+        """same-net shapes closer than the spacing form a notch: fill it, if that stays clear."""
+        g = self.g
+        for layer, sp in ((0, g.m1_b), (1, g.m2_b)):
+            reg = db.Region()
+            for la, n, b in self.wires:
+                if la == layer and n == net:
+                    reg.insert(db.Box(*[int(v) for v in b]))
+            reg.merge()
+            for _ in range(6):
+                ep = reg.space_check(sp)
+                if ep.is_empty():
+                    break
+                for e in ep.each():
+                    bb = e.bbox()
+                    box = (bb.left // 5 * 5, bb.bottom // 5 * 5, -(-bb.right // 5) * 5, -(-bb.top // 5) * 5)
+                    bb = db.Box(*box)
+                    if not self.grid.clear(layer, net, box, sp):
+                        return False
+                    self.commit(layer, net, box)
+                    reg.insert(bb)
+                reg.merge()
+            else:
+                return False
+        return True
+
+
+# ----------------------------------------------------------------------------- generator
+class Gen:
+    def __init__(self, cell, metal2=False, extra_sites=0):
+        self.cell = cell
+        self.g = geom()
+        self.metal2 = metal2 or bool(cell.recipe.get("layout", {}).get("metal2", False))
+        self.extra_sites = extra_sites
+        self.ports = [p for p in cell.pins if p not in RAILS]
+        for r in RAILS:
+            if r not in cell.pins:
+                raise LayoutError(f"{cell.cdl}: {cell.name} has no {r} pin")
+
+    # ---- geometry of the placed columns
+    def build_rows(self, cols):
+        g = self.g
+        # sweep gate centres
+        last = {"n": None, "p": None}     # (col index, right net)
+        prev_x, prev_pw = None, None
+        for ci, c in enumerate(cols):
+            L = max(d.l for d in (c.n, c.p) if d)
+            pw = max(g.pad, L)
+            lo = g.edge_act + g.cnt_c + g.sd_len + L / 2
+            lo = max(lo, g.edge_poly + pw / 2)
+            if prev_x is not None:
+                lo = max(lo, prev_x + prev_pw / 2 + g.gat_b + pw / 2)
+            for row in "np":
+                d = c.dev(row)
+                if d is None or last[row] is None:
+                    continue
+                a, rnet = last[row]
+                La = cols[a].dev(row).l
+                if c.nets(row)[0] == rnet:
+                    need = La / 2 + g.cnt_f + g.cnt + g.cnt_f + d.l / 2
+                else:
+                    need = La / 2 + g.sd_len + g.cnt_c + g.act_b + g.cnt_c + g.sd_len + d.l / 2
+                lo = max(lo, cols[a].x + need)
+            c.x = up5(lo)
+            prev_x, prev_pw = c.x, pw
+            for row in "np":
+                if c.dev(row):
+                    last[row] = (ci, c.nets(row)[1])
+        right = 0
+        for row in "np":
+            if last[row]:
+                a, _ = last[row]
+                right = max(right, cols[a].x + cols[a].dev(row).l / 2 + g.sd_len + g.cnt_c)
+        right = max([right] + [c.x + max(g.pad, max(d.l for d in (c.n, c.p) if d)) / 2 for c in cols])
+        width = max(1, math.ceil((right + g.edge_act) / g.site)) * g.site if cols else g.site
+        return width + self.extra_sites * g.site
+
+    def gate_box(self, c, row):
+        d = c.dev(row)
+        x1 = (c.x - d.l // 2) // 5 * 5
+        g = self.g
+        if row == "n":
+            return (x1, g.n_bot, x1 + d.l, g.n_bot + d.w)
+        return (x1, g.p_top - d.w, x1 + d.l, g.p_top)
+
+    def regions(self, cols, row):
+        """diffusion regions of a band: dicts(net, x1, x2, left dev box, right dev box)."""
+        g = self.g
+        out = []
+        cur = None                   # (col idx)
+        for ci, c in enumerate(cols):
+            d = c.dev(row)
+            if d is None:
+                continue
+            lnet, rnet = c.nets(row)
+            gb = self.gate_box(c, row)
+            if cur is not None and cols[cur].nets(row)[1] == lnet:
+                pb = self.gate_box(cols[cur], row)
+                out.append(dict(net=lnet, x1=pb[2], x2=gb[0], lbox=pb, rbox=gb,
+                                cx=pb[2] + g.cnt_f + g.cnt // 2))
+            else:
+                if cur is not None:
+                    pb = self.gate_box(cols[cur], row)
+                    out.append(dict(net=cols[cur].nets(row)[1], x1=pb[2], x2=pb[2] + g.sd_len + g.cnt_c,
+                                    lbox=pb, rbox=None, cx=pb[2] + g.cnt_f + g.cnt // 2))
+                out.append(dict(net=lnet, x1=gb[0] - g.sd_len - g.cnt_c, x2=gb[0], lbox=None, rbox=gb,
+                                cx=gb[0] - g.cnt_f - g.cnt // 2))
+            cur = ci
+        if cur is not None:
+            pb = self.gate_box(cols[cur], row)
+            out.append(dict(net=cols[cur].nets(row)[1], x1=pb[2], x2=pb[2] + g.sd_len + g.cnt_c,
+                            lbox=pb, rbox=None, cx=pb[2] + g.cnt_f + g.cnt // 2))
+        for r in out:
+            r["row"] = row
+        return out
+
+    def activ_boxes(self, cols, regs):
+        g = self.g
+        boxes = []
+        for row in "np":
+            for c in cols:
+                if c.dev(row):
+                    boxes.append(self.gate_box(c, row))
+        for r in regs:
+            lb, rb = r["lbox"], r["rbox"]
+            hs = [b for b in (lb, rb) if b]
+            if len(hs) == 1 or (lb[1], lb[3]) == (rb[1], rb[3]):
+                b = hs[0]
+                boxes.append((r["x1"], b[1], r["x2"], b[3]))
+            else:
+                tall, short = (lb, rb) if (lb[3] - lb[1]) > (rb[3] - rb[1]) else (rb, lb)
+                # the taller part keeps Gat.d from the shorter device's gate poly
+                if tall is lb:
+                    boxes.append((r["x1"], tall[1], r["x2"] - g.gat_d, tall[3]))
+                else:
+                    boxes.append((r["x1"] + g.gat_d, tall[1], r["x2"], tall[3]))
+                boxes.append((r["x1"], short[1], r["x2"], short[3]))
+        return boxes
+
+    def contact_span(self, r):
+        hs = [b for b in (r["lbox"], r["rbox"]) if b]
+        y1 = max(b[1] for b in hs)
+        y2 = min(b[3] for b in hs)
+        return y1, y2
+
+    def run(self):
+        cell, g = self.cell, self.g
+        devs = expand(cell, g)
+        cols = place(devs)
+        width = self.build_rows(cols)
+        regs = self.regions(cols, "n") + self.regions(cols, "p")
+        act = self.activ_boxes(cols, regs)
+
+        # which diffusion regions need a contact
+        uses = {}
+        for r in regs:
+            uses.setdefault(r["net"], []).append(("diff", r))
+        for c in cols:
+            for row in "np":
+                if c.dev(row):
+                    uses.setdefault(c.dev(row).g, []).append(("gate", c))
+        for r in regs:
+            n = r["net"]
+            r["contact"] = n in RAILS or n in self.ports or len(uses[n]) > 1
+        nets = sorted(uses)
+        for n in nets:
+            if n in RAILS and any(k == "gate" for k, _ in uses[n]):
+                raise LayoutError(f"{cell.cdl}: gate tied to rail {n} is not supported by the generator")
+
+        # grid
+        xs = set(range(g.m2_offset + g.m2_pitch, width, g.m2_pitch))
+        for c in cols:
+            xs.add(c.x)
+        for r in regs:
+            xs.add(r["cx"])
+        half = g.m1_pitch // 2
+        ys = [k * half + g.m1_offset for k in range(1, g.height // half + 1) if k * half < g.height]
+        xs = [x for x in xs if g.edge_m1 + g.m1_a // 2 <= x <= width - g.edge_m1 - g.m1_a // 2]
+        self.width, self.cols, self.regs, self.act = width, cols, regs, act
+        self.xs, self.ys = xs, ys
+        return self
+
+    # ---- routing setup (rebuilt for every try)
+    def setup(self, metal2):
+        g, cols, regs, width = self.g, self.cols, self.regs, self.width
+        rt = Router(g, self.xs, self.ys, metal2)
+        grid = rt.grid
+        # rails (M1.e: wide lines keep the larger spacing)
+        rt.commit(0, "VSS", (-g.rail_hw, -g.rail_hw, width + g.rail_hw, g.rail_hw), g.m1_e)
+        rt.commit(0, "VDD", (-g.rail_hw, g.height - g.rail_hw, width + g.rail_hw, g.height + g.rail_hw), g.m1_e)
+        self.cont_boxes = []
+        terms = {}
+        h = g.cnt // 2
+        for r in regs:
+            if not r["contact"]:
+                continue
+            y1, y2 = self.contact_span(r)
+            span = y2 - y1 - 2 * g.cnt_c
+            n = max(1, (span - g.cnt) // (g.cnt + g.cnt_b) + 1)
+            used = n * g.cnt + (n - 1) * g.cnt_b
+            y0 = y1 + g.cnt_c + up5((span - used) / 2) if span > used else y1 + g.cnt_c
+            cys = [y0 + k * (g.cnt + g.cnt_b) + h for k in range(n)]
+            x = r["cx"]
+            for cy in cys:
+                self.cont_boxes.append((x - h, cy - h, x + h, cy + h))
+            lo, hi = cys[0] - h - g.m1_c1, cys[-1] + h + g.m1_c1
+            net = r["net"]
+            if net == "VSS":
+                lo = 0
+            elif net == "VDD":
+                hi = g.height
+            else:
+                # reach at least one track node, toward the channel
+                hw = g.m1_a // 2
+                inside = [y for y in self.ys if lo <= y - hw and y + hw <= hi]
+                if not inside:
+                    if r["row"] == "n":
+                        y = min(y for y in self.ys if y + hw >= hi)
+                        hi = y + hw
+                    else:
+                        y = max(y for y in self.ys if y - hw <= lo)
+                        lo = y - hw
+            box = (x - g.m1_a // 2, lo, x + g.m1_a // 2, hi)
+            rt.commit(0, net, box)
+            if net in RAILS:
+                continue
+            i = grid.ix.get(x)
+            nodes = [(0, i, j) for j, y in enumerate(self.ys) if lo <= y - g.m1_a // 2 and y + g.m1_a // 2 <= hi]
+            terms.setdefault(net, []).append(Term("diff", nodes))
+        # gate terminals
+        for c in cols:
+            parts = []
+            if c.n and c.p and c.n.g == c.p.g:
+                parts.append(("np", c.n.g))
+            else:
+                if c.n:
+                    parts.append(("n", c.n.g))
+                if c.p:
+                    parts.append(("p", c.p.g))
+            i = grid.ix[c.x]
+            for kind, net in parts:
+                cand = []
+                for j, y in enumerate(self.ys):
+                    if self._gate_contact_ok(c, kind, y):
+                        cand.append(j)
+                if not cand:
+                    raise LayoutError(f"{self.cell.name}: no room for the gate contact of {net} at x={c.x}")
+                if len(parts) == 2:
+                    cand = [min(cand)] if kind == "n" else [max(cand)]
+                t = Term("gate", [(0, i, j) for j in cand], dict(col=c, part=kind))
+                terms.setdefault(net, []).append(t)
+            if len(parts) == 2:
+                yn = self.ys[min(j for j in range(len(self.ys)) if self._gate_contact_ok(c, "n", self.ys[j]))]
+                yp = self.ys[max(j for j in range(len(self.ys)) if self._gate_contact_ok(c, "p", self.ys[j]))]
+                if yp - yn < g.pad + g.gat_b:
+                    raise LayoutError(f"{self.cell.name}: the channel has no room for split gates at x={c.x}")
+        # pin terminals
+        for net in self.ports:
+            if net not in terms:
+                raise LayoutError(f"{self.cell.cdl}: port {net} touches no transistor")
+            hx = up5((g.v1 + 2 * g.v1_c) / 2 + 5)
+            hy = g.m1_pitch // 2
+            nodes = []
+            for x in range(g.m2_offset + g.m2_pitch, width, g.m2_pitch):
+                if x - hx < g.edge_m1 or x + hx > width - g.edge_m1:
+                    continue
+                for j, y in enumerate(self.ys):
+                    if (y - g.m1_offset) % g.m1_pitch == 0 and x in grid.ix:
+                        nodes.append((0, grid.ix[x], j))
+            terms[net].append(Term("pin", nodes, dict(hx=hx, hy=hy)))
+        return rt, terms
+
+    def _gate_contact_ok(self, c, kind, y):
+        g = self.g
+        h = g.cnt // 2
+        cb = (c.x - h, y - h, c.x + h, y + h)
+        L = max(d.l for d in (c.n, c.p) if d)
+        ph = max(g.pad, L) // 2
+        pb = (c.x - ph, y - g.pad // 2, c.x + ph, y + g.pad // 2)
+        for a in self.act:
+            if _dist(cb, a) < g.cnt_e or _dist(pb, a) < g.gat_d:
+                return False
+        # the stub must leave its own Activ toward the channel
+        if kind in ("n", "np") and c.n and y - h < g.n_bot + c.n.w:
+            return False
+        if kind in ("p", "np") and c.p and y + h > g.p_top - c.p.w:
+            return False
+        if kind == "n" and c.p and y + g.pad // 2 > g.p_top - c.p.w:
+            return False
+        if kind == "p" and c.n and y - g.pad // 2 < g.n_bot + c.n.w:
+            return False
+        return True
+
+    def route(self):
+        order = None
+        tries = []
+        for metal2 in ((False, True) if not self.metal2 else (True,)):
+            for attempt in range(12):
+                rt, terms = self.setup(metal2)
+                if order is None:
+                    order = sorted(terms, key=lambda n: (-len(terms[n]), n))
+                failed = None
+                for net in order:
+                    if not rt.route_net(net, terms[net]):
+                        failed = net
+                        break
+                if failed is None:
+                    self.router, self.terms, self.used_metal2 = rt, terms, metal2
+                    return rt
+                tries.append(failed)
+                order = [failed] + [n for n in order if n != failed]
+        raise LayoutError(f"{self.cell.name}: routing failed (nets that failed, by try: {tries})")
+
+    def merged_metal(self):
+        return _merged_metal(self.g, self.router.wires, self.cell.name)
+
+    # ---- drawing
+    def draw(self, layout, top):
+        g, rt = self.g, self.router
+        L = {k: layout.layer(*v) for k, v in layer_numbers().items()}
+        B = lambda b: db.Box(*[int(v) for v in b])
+        for b in self.act:
+            top.shapes(L["Activ"]).insert(B(b))
+        for b in self.cont_boxes:
+            top.shapes(L["Cont"]).insert(B(b))
+        # poly: gate strips + end caps, stubs to the contacts
+        contacts = {}
+        for net, t, x, y in rt.contacts:
+            contacts[(id(t.info["col"]), t.info["part"])] = y
+        for c in self.cols:
+            nb = self.gate_box(c, "n") if c.n else None
+            pb = self.gate_box(c, "p") if c.p else None
+            if nb:
+                top.shapes(L["GatPoly"]).insert(B((nb[0], nb[1] - g.gat_c, nb[2], nb[3] + g.gat_c)))
+            if pb:
+                top.shapes(L["GatPoly"]).insert(B((pb[0], pb[1] - g.gat_c, pb[2], pb[3] + g.gat_c)))
+            for part in ("np", "n", "p"):
+                y = contacts.get((id(c), part))
+                if y is None:
+                    continue
+                Lm = max(d.l for d in (c.n, c.p) if d)
+                ph = max(g.pad, Lm) // 2
+                top.shapes(L["GatPoly"]).insert(B((c.x - ph, y - g.pad // 2, c.x + ph, y + g.pad // 2)))
+                h = g.cnt // 2
+                top.shapes(L["Cont"]).insert(B((c.x - h, y - h, c.x + h, y + h)))
+                if part in ("n", "np") and nb:
+                    top.shapes(L["GatPoly"]).insert(B((nb[0], nb[3], nb[2], y)))
+                if part in ("p", "np") and pb:
+                    top.shapes(L["GatPoly"]).insert(B((pb[0], y, pb[2], pb[1])))
+            if nb and pb and c.n.g == c.p.g and (id(c), "np") not in contacts:
+                raise LayoutError(f"{self.cell.name}: gate column at x={c.x} got no contact")
+        names = {0: "Metal1", 1: "Metal2"}
+        for layer, reg in self.merged_metal().items():
+            top.shapes(L[names[layer]]).insert(reg)
+        for net, b in rt.vias:
+            top.shapes(L["Via1"]).insert(B(b))
+        # pins and labels
+        for net, ts in self.terms.items():
+            for t in ts:
+                if t.kind == "pin" and "box" in t.info:
+                    b = t.info["box"]
+                    top.shapes(L["Metal1.pin"]).insert(B(b))
+                    top.shapes(L["Metal1.text"]).insert(
+                        db.Text(net, db.Trans((b[0] + b[2]) // 2, (b[1] + b[3]) // 2)))
+        return top
+
+
+def _fill_notches(reg, space):
+    """Same-net Metal closer than its spacing: fill the gap (it is the same net)."""
+    for _ in range(6):
+        ep = reg.space_check(space)
+        if ep.is_empty():
+            return reg
+        for e in ep.each():
+            bb = e.bbox()
+            reg.insert(db.Box(bb.left // 5 * 5, bb.bottom // 5 * 5, -(-bb.right // 5) * 5, -(-bb.top // 5) * 5))
+        reg = reg.merged()
+    return reg
+
+
+def _merged_metal(g, wires, name):
+    per = {}
+    for layer, net, b in wires:
+        per.setdefault((layer, net), db.Region()).insert(db.Box(*[int(v) for v in b]))
+    out = {}
+    for (layer, net), reg in per.items():
+        sp = g.m1_b if layer == 0 else g.m2_b
+        per[(layer, net)] = _fill_notches(reg.merged(), sp)
+    keys = sorted(per)
+    for a in range(len(keys)):
+        for b in range(a + 1, len(keys)):
+            (la, na), (lb, nb) = keys[a], keys[b]
+            if la != lb:
+                continue
+            sp = g.m1_b if la == 0 else g.m2_b
+            if not per[keys[a]].separation_check(per[keys[b]], sp).is_empty() or \
+                    not (per[keys[a]] & per[keys[b]]).is_empty():
+                raise LayoutError(f"{name}: nets {na} and {nb} too close on layer {la} after notch fill")
+    for (layer, net), reg in per.items():
+        out.setdefault(layer, db.Region()).insert(reg)
+    return out
+
+
+def _dist(a, b):
+    dx = max(0, b[0] - a[2], a[0] - b[2])
+    dy = max(0, b[1] - a[3], a[1] - b[3])
+    return math.hypot(dx, dy)
+
+
+def generate(cell, layout=None):
+    """Lay out `cell` (dulow.cells.Cell) -> (layout, top cell, info dict)."""
+    from . import postpass
+    layout = layout or db.Layout()
+    layout.dbu = 0.001
+    if cell.kind == "fill" or not cell.mos:
+        sites = int(cell.recipe.get("sites", 0))
+        if sites <= 0:
+            raise LayoutError(f"{cell.cdl}: a cell without transistors needs `sites = N` in recipe.toml")
+        top = layout.create_cell(cell.name)
+        width = sites * geom().site
+        postpass.finish(layout, top, width, ports=[])
+        return layout, top, dict(width_sites=sites, metal2=False)
+    last = None
+    for extra in (0, 1, 2):
+        try:
+            gen = Gen(cell, extra_sites=extra).run()
+            gen.route()
+            break
+        except LayoutError as e:
+            last = e
+            if "routing failed" not in str(e):
+                raise
+    else:
+        raise last
+    sites = int(cell.recipe.get("sites", 0))
+    if sites and sites * geom().site < gen.width:
+        raise LayoutError(f"{cell.cdl}: recipe sites={sites} is narrower than the layout ({gen.width / 480:.0f} sites)")
+    width = max(gen.width, sites * geom().site)
+    top = layout.create_cell(cell.name)
+    gen.draw(layout, top)
+    postpass.finish(layout, top, width, ports=gen.ports)
+    return layout, top, dict(width_sites=width // geom().site, metal2=gen.used_metal2)
