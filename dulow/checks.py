@@ -402,8 +402,19 @@ class XorResult:
     pairs: int
 
 
-def _norm_regions(ly, cell) -> dict:
+def _norm_regions(ly, cell, mirror=False) -> dict:
+    """Layers of `cell` in 1 nm units, prBoundary lower-left at the origin; mirror=True flips
+    the cell left-right inside its prBoundary (as a placer may place it, MY)."""
     pr = pr_box(cell)
+    if mirror:
+        s = ly.dbu / 0.001
+        t = db.ICplxTrans(s, 180, True, pr.right * s, -pr.bottom * s)
+        out = {}
+        for name, (l, d) in LAYERS.items():
+            li = ly.find_layer(l, d)
+            r = db.Region() if li is None else db.Region(cell.begin_shapes_rec(li))
+            out[name] = r.transformed(t).merged()
+        return out
     t = db.ICplxTrans(ly.dbu / 0.001, 0, False, -pr.left * ly.dbu / 0.001, -pr.bottom * ly.dbu / 0.001)
     out = {}
     for name, (l, d) in LAYERS.items():
@@ -413,7 +424,7 @@ def _norm_regions(ly, cell) -> dict:
     return out
 
 
-def _regions_of(gds, cells=None) -> dict:
+def _regions_of(gds, cells=None, mirrored=False) -> dict:
     ly = db.Layout()
     ly.read(str(gds))
     if cells is None:
@@ -429,6 +440,8 @@ def _regions_of(gds, cells=None) -> dict:
         if c is None:
             raise CheckError(f"{gds}: no cell {n!r}")
         out[n] = _norm_regions(ly, c)
+        if mirrored:
+            out[n + " (MY)"] = _norm_regions(ly, c, mirror=True)
     return out
 
 
@@ -450,9 +463,10 @@ def xor_regions(ours: dict, theirs: dict) -> XorResult:
 
 def xor_against_kit(gds_or_regions, cells=None, kit=None) -> XorResult:
     """Every cell of `cells` in gds (all cells with a prBoundary when None) against every cell of
-    the kit's sg13g2_stdcell.gds (or `kit` GDS)."""
+    the kit's sg13g2_stdcell.gds (or `kit` GDS), each kit cell also mirrored left-right
+    (reported as "<kit cell> (MY)")."""
     ours = gds_or_regions if isinstance(gds_or_regions, dict) else _regions_of(gds_or_regions, cells)
-    theirs = _regions_of(kit or kit_gds())
+    theirs = _regions_of(kit or kit_gds(), mirrored=True)
     return xor_regions(ours, theirs)
 
 
