@@ -72,7 +72,8 @@ def arcs_of(cell) -> list:
         ast = parse(cell.function[o])
         unknown = [v for v in variables(ast) if v not in ins]
         if unknown:
-            raise CharError(f"{cell.cdl.parent / 'recipe.toml'}: function {o} uses {unknown}, "
+            where = cell.cdl.parent / "recipe.toml" if cell.cdl else cell.name
+            raise CharError(f"{where}: function {o} uses {unknown}, "
                             f"not input pins of {cell.name} ({ins})")
         for i in ins:
             others = [x for x in ins if x != i]
@@ -276,7 +277,8 @@ def set_jobs(n: int):
 
 def run_deck(deck, workdir, name):
     with _SLOTS:
-        return spice.measures(spice.run(deck, workdir, name))
+        # one folder per deck: spice.run copies .spiceinit into it, parallel runs must not share
+        return spice.measures(spice.run(deck, Path(workdir) / name, name))
 
 
 def characterise_corner(corner: str, names=None, workdir=None, jobs=8, keep=False) -> dict:

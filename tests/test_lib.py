@@ -78,7 +78,8 @@ def _bench_delay(cell, inp, out, state, sense, slew_us, load_ff, edge, corner, w
     lines.append(f".meas tran d TRIG v({nets[inp]}) VAL={v / 2} {edge.upper()}=1 "
                  f"TARG v({nets[out]}) VAL={v / 2} {'RISE' if out_rises else 'FALL'}=1")
     lines += [f".tran {slew_us / 50}u {t0 + full + 200 * slew_us}u", ".end"]
-    m = spice.measures(spice.run("\n".join(lines) + "\n", workdir, f"bench_{cell.name}_{edge}"))
+    m = spice.measures(spice.run("\n".join(lines) + "\n", workdir / f"bench_{cell.name}_{edge}",
+                                 "bench"))
     return m["d"] * 1e6, out_rises
 
 
@@ -161,7 +162,7 @@ def check_leakage(lib_file: Path, corner: str, workdir: Path) -> list:
             lines.append(f"X{k} " + " ".join(nets[p] for p in cell.pins) + f" {cell.name}")
             ctl += [f"let leak{k} = -i(vdd{k})*{v}", f"print leak{k}"]
         lines += [".control", "op"] + ctl + [".endc", ".end"]
-        m = spice.measures(spice.run("\n".join(lines) + "\n", workdir, f"leak_{cell.name}"))
+        m = spice.measures(spice.run("\n".join(lines) + "\n", workdir / f"leak_{cell.name}", "leak"))
         for k, lp in enumerate(lps):
             n += 1
             val = float(lp["attrs"]["value"])
@@ -313,16 +314,15 @@ def test_yosys_maps_onto_dulow(tmp_path):
         src.write_text("module d(input [2:0] a, input [2:0] b, output [2:0] y);\n"
                        "assign y = ~(a & b) ^ {a[0], b[2:1]};\nendmodule\n")
         script = f"read_verilog {src}; synth -top d -flatten; abc -liberty {lib}; opt_clean; stat -liberty {lib}"
-    p = subprocess.run(["yosys", "-q", "-p", script + f"; tee -o {tmp_path / 'stat.txt'} stat"],
-                       capture_output=True, text=True, timeout=300)
+    lib_cells = liberty.groups(liberty.read(lib), "cell")
+    bufs = [c["name"] for c in lib_cells for p in liberty.groups(c, "pin")
+            if p["attrs"].get("function") in ("A", "(A)")]
+    assert bufs, "no buffer cell in the Liberty: ABC cannot map without one"
+    p = subprocess.run(["yosys", "-q", "-p", script + "; select -assert-none t:$*; "
+                        "select -assert-any t:dulow_*"], capture_output=True, text=True, timeout=300)
     text = p.stdout + p.stderr
     assert p.returncode == 0, text
     assert "Warning" not in text and "ERROR" not in text, text
-    stat = (tmp_path / "stat.txt").read_text()
-    cells = [ln.split()[-2 if ln.split()[-1].isdigit() and False else 0] for ln in stat.splitlines()]
-    used = [ln.split() for ln in stat.splitlines() if "$" in ln or "dulow_" in ln]
-    assert any("dulow_" in " ".join(u) for u in used), stat
-    assert not any(u for u in used if any(w.startswith("$_") for w in u)), f"unmapped cells:\n{stat}"
     if not has_ff:
         pytest.skip("abc mapped onto Dulow cells; no flip-flop in the Liberty yet, dfflibmap untested")
 

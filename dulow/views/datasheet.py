@@ -67,7 +67,11 @@ def simulate_kit(kit_cells: list, vdd: float, slew: float, load: float, period: 
         f = {o: e for o, e in funcs.get(n, {}).items()}
         c = cellsmod.Cell(n, subckts[n], recipe={"kind": "logic" if f else "fill", "function": f})
         cells[n] = c
-        arcs = ch.arcs_of(c)
+        try:
+            arcs = ch.arcs_of(c)
+        except ch.CharError:       # sequential kit cell (function of internal state)
+            res[n] = {}
+            continue
         if arcs:
             a = arcs[0]
             a.key = len(insts)
