@@ -178,12 +178,10 @@ def test_macro_drc(tmp_path):
     assert count == 0, f"{count} DRC violations, see {dbs}"
 
 
-def test_macro_lvs():
-    assert GDS.exists() and CDL.exists(), "run make macro"
-    run = BUILD / "macro" / "lvs"
+def _run_lvs(gds: Path, run: Path):
     shutil.rmtree(run, ignore_errors=True)
     run.mkdir(parents=True)
-    cmd = [eda_python(), str(_kit("run_lvs.py")), f"--layout={GDS}", f"--netlist={CDL}",
+    cmd = [eda_python(), str(_kit("run_lvs.py")), f"--layout={gds}", f"--netlist={CDL}",
            f"--topcell={TOP}", f"--run_dir={run}", "--run_mode=deep"]
     t = time.time()
     r = subprocess.run(cmd, capture_output=True, text=True)
@@ -191,7 +189,32 @@ def test_macro_lvs():
     (run / "invocation.txt").write_text(" ".join(cmd) + f"\nrc={r.returncode} seconds={time.time() - t:.1f}\n")
     (run / "run.log").write_text(log)
     assert r.returncode == 0, log[-3000:]
-    assert "Congratulations! Netlists match" in log, "LVS mismatch:\n" + log[-3000:]
+    if "Congratulations! Netlists match." in log and "Netlists don't match" not in log:
+        return True
+    assert "Netlists don't match" in log, "LVS gave no verdict:\n" + log[-3000:]
+    return False
+
+
+def test_macro_lvs():
+    assert GDS.exists() and CDL.exists(), "run make macro"
+    assert _run_lvs(GDS, BUILD / "macro" / "lvs"), f"LVS mismatch, see {BUILD / 'macro' / 'lvs'}"
+
+
+def test_macro_lvs_catches_an_open(tmp_path):
+    """Planted fault: the macro with three Via2 cuts removed must not match."""
+    import klayout.db as db
+    assert GDS.exists() and CDL.exists(), "run make macro"
+    ly = db.Layout()
+    ly.read(str(GDS))
+    top = ly.cell(TOP)
+    v2 = top.shapes(ly.layer(29, 0))
+    gone = [s for s in v2.each()][:3]
+    assert len(gone) == 3
+    for s in gone:
+        v2.erase(s)
+    bad = tmp_path / "open.gds"
+    ly.write(str(bad))
+    assert not _run_lvs(bad, tmp_path / "lvs"), "LVS matched a macro with three vias removed"
 
 
 def test_tiler_bad_input_names_the_file_and_writes_nothing(tmp_path):
