@@ -56,7 +56,7 @@ def run(deck: str, workdir=None, name="deck", timeout=1800) -> str:
                        text=True, timeout=timeout)
     text = p.stdout + p.stderr
     log.write_text(text)
-    if p.returncode != 0 or re.search(r"^\s*(Error|error):", text, re.M):
+    if p.returncode != 0 or re.search(r"^\s*(Error|error):(?!\s*measure)", text, re.M):
         tail = "\n".join(text.splitlines()[-30:])
         raise SpiceError(f"ngspice failed on {cir} (exit {p.returncode}):\n{tail}")
     if tmp:

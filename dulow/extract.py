@@ -1,0 +1,91 @@
+"""Parasitic extraction of cell layouts with klayout-pex (2.5D engine, in .venv-kpex).
+
+`extract(cell)` runs `kpex --pdk ihp-sg13g2 --2.5D` on build/gds/<cell>.gds against the
+cell's hand-written CDL and leaves build/pex/<cell>.spice: one .SUBCKT named like the cell,
+device lines as sg13_lv_* subcircuit calls with the extracted capacitances, node names made
+ngspice-safe. Extraction output stays in build/.
+"""
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import cells, kit
+
+KPEX = kit.REPO / ".venv-kpex" / "bin" / "kpex"
+GDS = kit.BUILD / "gds"
+PEX = kit.BUILD / "pex"
+
+
+class ExtractError(RuntimeError):
+    pass
+
+
+def _safe(text: str) -> str:
+    # kpex writes KLayout's anonymous nets as \$6 and instances as X$1
+    return text.replace("\\$", "n_").replace("$", "_")
+
+
+def extract(name: str, gds: Path = None, cdl: Path = None, out: Path = None) -> Path:
+    gds = Path(gds or GDS / f"{name}.gds")
+    cdl = Path(cdl or cells.CELLS / name / f"{name}.cdl")
+    out = Path(out or PEX / f"{name}.spice")
+    if not gds.exists():
+        raise ExtractError(f"{gds}: layout missing (run `make cells`)")
+    if not KPEX.exists():
+        raise ExtractError(f"{KPEX}: klayout-pex missing (run `make venvs`)")
+    run = out.parent / f"{out.stem}.kpex"
+    shutil.rmtree(run, ignore_errors=True)
+    run.mkdir(parents=True)
+    tmp = run / "netlist.spice"
+    cmd = [str(KPEX), "extract", "--pdk", "ihp-sg13g2", "--2.5D", "--gds", str(gds),
+           "--schematic", str(cdl), "--cell", name, "--out-dir", str(run),
+           "--out-netlist", str(tmp), "--cache-lvs", "False", "--threads", "1"]
+    env = dict(**__import__("os").environ)
+    env["PDK"] = "ihp-sg13g2"
+    p = subprocess.run(cmd, capture_output=True, text=True, env=env)
+    (run / "kpex.cmd").write_text(" ".join(cmd) + "\n")
+    (run / "kpex.out").write_text(p.stdout + p.stderr)
+    if p.returncode != 0 or not tmp.exists():
+        raise ExtractError(f"kpex failed on {gds} (exit {p.returncode}); log {run / 'kpex.out'}")
+    text = _safe(tmp.read_text())
+    if not re.search(rf"^\.SUBCKT {re.escape(name)}\b", text, re.M | re.I):
+        raise ExtractError(f"{tmp}: no .SUBCKT {name} in the extracted netlist")
+    out.write_text(text)
+    return out
+
+
+def subckt_ports(path: Path, name: str) -> list:
+    """Port order of .SUBCKT `name` in a netlist (continuation lines joined)."""
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
+    m = re.search(rf"^\.SUBCKT\s+{re.escape(name)}\s+(.*)$", text, re.M | re.I)
+    if not m:
+        raise ExtractError(f"{path}: no .SUBCKT {name}")
+    return [t for t in m.group(1).split() if "=" not in t]
+
+
+def total_caps(path: Path) -> dict:
+    """Sum of extracted capacitance (fF) attached to each net."""
+    caps = {}
+    for line in Path(path).read_text().splitlines():
+        t = line.split()
+        if t and t[0].upper().startswith("C") and len(t) >= 4:
+            v = t[3].lower()
+            val = float(v[:-1]) if v.endswith("f") else float(v) * 1e15
+            for n in t[1:3]:
+                caps[n] = caps.get(n, 0.0) + val
+    return caps
+
+
+def extract_all(names=None, jobs=None) -> dict:
+    names = names or cells.names()
+    jobs = jobs or max(1, min(len(names), __import__("os").cpu_count() or 2))
+    with ThreadPoolExecutor(jobs) as ex:
+        return dict(zip(names, ex.map(extract, names)))
+
+
+if __name__ == "__main__":
+    for n, p in extract_all(sys.argv[1:] or None).items():
+        print(n, p)

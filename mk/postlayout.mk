@@ -1,0 +1,10 @@
+# Post-layout proof (issue 7): klayout-pex extraction of every cell, ngspice against the
+# Verilog models at tt and ss; reports/postlayout.md. Needs the GDS and lib/verilog/dulow.v.
+PEX_DIR := $(BUILD)/pex
+reports/postlayout.md: dulow/postlayout.py dulow/extract.py $(wildcard $(BUILD)/gds/*.gds) \
+                       $(wildcard cells/*/*) lib/verilog/dulow.v $(LIB_OUT)/.stamp | $(VENV)/.stamp
+	$(PY) -m dulow.postlayout
+
+postlayout: reports/postlayout.md
+ALL_TARGETS += reports/postlayout.md
+.PHONY: postlayout
