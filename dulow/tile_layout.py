@@ -520,7 +520,7 @@ def _lef_text(nl, ly, top, lay, W, Ht, pins, strap_box, rails):
                 "      LAYER Metal2 ;", f"        {_rect(strap_box[net])}", "      LAYER Metal1 ;"]
         for k, r in enumerate(rails):
             if ("VSS" if k % 2 == 0 else "VDD") == net:
-                out.append(f"        {_rect(r)}")
+                out.append(f"        {_rect(r & db.Box(0, 0, W, Ht))}")   # clipped to SIZE
         out += ["    END", f"  END {net}"]
     # obstructions: Metal1 and Metal3 everywhere; Metal2 where the macro has Metal2 (not pins)
     full = db.Box(0, 0, W, Ht)
