@@ -1,4 +1,4 @@
-"""Abutment array for DRC: build/gds/abut.gds, top cell dulow_abut.
+"""Abutment array for DRC: build/checks/abut.gds (not build/gds/: mk/lib.mk depends on build/gds/*.gds), top cell dulow_abut.
 
 Every Dulow cell and the kit cells KIT_CELLS form the set S. Row 0 is an Eulerian circuit of
 the complete directed graph on S with self-loops, so every ordered pair (a, b) of S, a == b
@@ -7,7 +7,7 @@ sequence, mirrored about x (MX) and placed on top of row 0 so that the two rows 
 VDD rail. Cells are placed by their prBoundary (189/4): each starts where the previous
 prBoundary ends; the kit cells come from the kit GDS read into the same layout.
 
-  python -m dulow.abut [--dulow build/gds/dulow.gds] [--out build/gds/abut.gds]
+  python -m dulow.abut [--dulow build/gds | build/gds/dulow.gds] [--out build/checks/abut.gds]
 """
 import argparse
 import sys
@@ -16,7 +16,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import cells as cellsrc
-from .checks import CheckError, kit_gds, pr_box, _write
+from .checks import CheckError, import_cell, kit_gds, pr_box, _write
 from .kit import BUILD
 
 KIT_CELLS = ("sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_dfrbp_1")
@@ -37,26 +37,21 @@ def euler_sequence(names) -> list:
     return seq[::-1]
 
 
-def build(dulow_gds, out_gds, dulow_cells=None, kit_cells=KIT_CELLS) -> list:
-    """Writes the array; returns the placements [(cell, row, x0_um, x1_um)]."""
-    dulow_gds = Path(dulow_gds)
-    if not dulow_gds.exists():
-        raise CheckError(f"{dulow_gds}: no such layout (run `make cells` first)")
-    ly = db.Layout()
-    ly.read(str(dulow_gds))
+def build(dulow_src, out_gds, dulow_cells=None, kit_cells=KIT_CELLS) -> list:
+    """dulow_src: build/gds/dulow.gds (all cells) or the folder build/gds/ (one <cell>.gds per
+    cell). Writes the array; returns the placements [(cell, row, x0_um, x1_um)]."""
+    dulow_src = Path(dulow_src)
+    if not dulow_src.exists():
+        raise CheckError(f"{dulow_src}: no such layout or folder (run `make cells` first)")
     ours = list(dulow_cells) if dulow_cells is not None else cellsrc.names()
+    ly = db.Layout()
+    ly.dbu = 0.001
     for n in ours:
-        if ly.cell(n) is None:
-            raise CheckError(f"{dulow_gds}: no cell {n!r}")
-    clash = [n for n in kit_cells if ly.cell(n) is not None]
-    if clash:
-        raise CheckError(f"{dulow_gds}: already holds kit cell names {clash}")
-    ly.read(str(kit_gds()))
+        import_cell(ly, dulow_src / f"{n}.gds" if dulow_src.is_dir() else dulow_src, n)
     for n in kit_cells:
-        if ly.cell(n) is None:
-            raise CheckError(f"{kit_gds()}: no cell {n!r}")
+        import_cell(ly, kit_gds(), n)
     if ly.cell(TOP) is not None:
-        raise CheckError(f"{dulow_gds}: holds a cell named {TOP}")
+        raise CheckError(f"{dulow_src}: holds a cell named {TOP}")
     names = ours + list(kit_cells)
     boxes = {n: pr_box(ly.cell(n)) for n in names}
     heights = {b.height() for b in boxes.values()}
@@ -78,18 +73,15 @@ def build(dulow_gds, out_gds, dulow_cells=None, kit_cells=KIT_CELLS) -> list:
             top.insert(db.CellInstArray(ly.cell(n).cell_index(), t))
             placed.append((n, row, x * ly.dbu, (x + b.width()) * ly.dbu))
             x += b.width()
-    keep = {top.cell_index()}
-    for tc in list(ly.top_cells()):
-        if tc.cell_index() not in keep:
-            ly.delete_cell_rec(tc.cell_index())
     _write(ly, out_gds)
     return placed
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--dulow", default=str(BUILD / "gds" / "dulow.gds"))
-    ap.add_argument("--out", default=str(BUILD / "gds" / "abut.gds"))
+    ap.add_argument("--dulow", default=str(BUILD / "gds"),
+                    help="dulow.gds or the folder of <cell>.gds (default build/gds)")
+    ap.add_argument("--out", default=str(BUILD / "checks" / "abut.gds"))
     a = ap.parse_args(argv)
     try:
         placed = build(a.dulow, a.out)

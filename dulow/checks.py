@@ -345,34 +345,43 @@ def pr_box(cell) -> db.Box:
     return cell.bbox_per_layer(li)
 
 
+def import_cell(ly, gds, name):
+    """Copy cell `name` (with its tree) from file `gds` into layout `ly` under the same name.
+    Each file is read into its own layout first, so same-named sub-cells of different files
+    are never merged. The dbu must agree."""
+    gds = Path(gds)
+    if not gds.exists():
+        raise CheckError(f"{gds}: no such layout")
+    src = db.Layout()
+    src.read(str(gds))
+    c = src.cell(name)
+    if c is None:
+        raise CheckError(f"{gds}: no cell {name!r}")
+    if abs(src.dbu - ly.dbu) > 1e-12:
+        raise CheckError(f"{gds}: dbu {src.dbu} differs from {ly.dbu}")
+    if ly.cell(name) is not None:
+        raise CheckError(f"{gds}: cell {name!r} is already in the layout (two sources of it)")
+    new = ly.create_cell(name)
+    new.copy_tree(c)
+    return new
+
+
 def pack_cells(sources, out_gds, top="dulow_drc_all", gap_um=10.0) -> dict:
     """sources: list of (gds, cell). Places every cell side by side, gap_um apart, under one top
     cell, for one DRC run. Returns {cell: (x0, x1)} in um of each placed bounding box."""
     ly = db.Layout()
     ly.dbu = 0.001
-    seen = set()
-    for gds, _ in sources:
-        if str(gds) not in seen:
-            seen.add(str(gds))
-            ly.read(str(gds))
-    # reading several files merges cells by name; the top cell name must be new
-    if ly.cell(top) is not None:
-        raise CheckError(f"{out_gds}: top cell name {top!r} clashes with a source cell")
     t = ly.create_cell(top)
     x, where = 0, {}
     gap = int(round(gap_um / ly.dbu))
     for gds, name in sources:
-        c = ly.cell(name)
-        if c is None:
-            raise CheckError(f"{gds}: no cell {name!r}")
+        if name == top:
+            raise CheckError(f"{gds}: cell name {name!r} clashes with the packing top cell")
+        c = import_cell(ly, gds, name)
         bb = c.bbox()
         t.insert(db.CellInstArray(c.cell_index(), db.Trans(x - bb.left, -bb.bottom)))
         where[name] = (x * ly.dbu, (x + bb.width()) * ly.dbu)
         x += bb.width() + gap
-    # drop top cells that are not placed (other cells of the source files)
-    for tc in list(ly.top_cells()):
-        if tc.cell_index() != t.cell_index():
-            ly.delete_cell_rec(tc.cell_index())
     _write(ly, out_gds)
     return where
 
@@ -654,7 +663,7 @@ def write_report(s: dict, path) -> None:
     lines += ["", f"Unattributed DRC violations: {s['drc_cells']['per_cell'].get('?', {})}", ""]
     if "drc_abut" in s:
         a = s["drc_abut"]
-        lines += [f"Abutment array (build/gds/abut.gds, top dulow_abut): "
+        lines += [f"Abutment array (build/checks/abut.gds, top dulow_abut): "
                   f"{sum(a['counts'].values())} violations {a['counts'] or ''} "
                   f"({a['rules_checked']} rules, {a['seconds']} s)", ""]
     lines += ["## Invocations", "", "```", s["drc_cells"]["command"]]
@@ -675,7 +684,7 @@ def main(argv=None) -> int:
     from . import cells as cellsrc
     ap = argparse.ArgumentParser(description="make check-cells")
     ap.add_argument("--gds-dir", default=str(kit.BUILD / "gds"))
-    ap.add_argument("--abut", default=str(kit.BUILD / "gds" / "abut.gds"))
+    ap.add_argument("--abut", default=str(kit.BUILD / "checks" / "abut.gds"))
     ap.add_argument("--out", default=str(kit.BUILD / "checks"))
     ap.add_argument("--report", default=str(kit.REPO / "reports" / "checks.md"))
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)

@@ -27,12 +27,10 @@ def runs():
     srcs = [(_gds(n), n) for n in NAMES]
     packed = OUT / "cells_all.gds"
     where = checks.pack_cells(srcs, packed)
-    dulow_gds = GDS / "dulow.gds"
-    assert dulow_gds.exists(), f"{dulow_gds} missing (make cells)"
-    placed = abut.build(dulow_gds, GDS / "abut.gds")
+    placed = abut.build(GDS, OUT / "abut.gds")
     with ThreadPoolExecutor(max_workers=JOBS) as ex:
         d_cells = ex.submit(checks.run_drc, packed, "dulow_drc_all", OUT / "drc_cells")
-        d_abut = ex.submit(checks.run_drc, GDS / "abut.gds", abut.TOP, OUT / "drc_abut")
+        d_abut = ex.submit(checks.run_drc, OUT / "abut.gds", abut.TOP, OUT / "drc_abut")
         lvs = {n: ex.submit(checks.run_lvs, _gds(n), cells.CELLS / n / f"{n}.cdl", n,
                             OUT / "lvs" / n) for n in NAMES}
         return {"where": where, "placed": placed, "drc_cells": d_cells.result(),
