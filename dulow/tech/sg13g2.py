@@ -297,7 +297,9 @@ connectable_layers = {l_nwell}
 
 wire_width = {
     l_poly: rule("Gat.a"),     # GatPoly route = min gate width; Cont pads are drawn by lclayout
-    l_metal1: M1_PAD,          # Metal1 route = contacted width (Cnt.a + 2*M1.c1)
+    # Metal1 route = M1.a; lclayout draws the M1_PAD around each Cont itself. A route of M1_PAD
+    # width (0.26) left dulow_aoi21_1 unroutable (both Euler placements); M1.a routes it.
+    l_metal1: rule("M1.a"),
     l_metal2: rule("Mn.a"),
 }
 wire_width_horizontal = dict(wire_width)
