@@ -93,3 +93,23 @@ def test_thick_oxide_refused(tmp_path):
     with pytest.raises(drv.LclayoutError, match=r"thick_oxide\.cdl.*sg13_hv_nmos"):
         drv.generate(c, tmp_path)
     assert list(tmp_path.iterdir()) == []
+
+
+def test_too_wide_finger_refused(tmp_path):
+    c = cells.parse_cdl(CASES / "unused_pin.cdl")["dulow_unused_pin"]
+    c.mos[0].w = 2.0
+    with pytest.raises(drv.LclayoutError, match=r"unused_pin\.cdl: MN0: finger W=2\.000"):
+        drv.generate(c, tmp_path)
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_layer_names_match_lclayout():
+    """The tech module's fallback layer names (project venv) are lclayout's own."""
+    import subprocess
+    names = ("l_ndiffusion l_pdiffusion l_nwell l_pwell l_nplus l_pplus l_poly l_pdiff_contact "
+             "l_ndiff_contact l_poly_contact l_metal1 l_metal1_label l_metal1_pin l_via1 l_metal2 "
+             "l_metal2_label l_metal2_pin l_abutment_box l_border_horizontal l_border_vertical").split()
+    out = subprocess.run([str(drv.LCL_PYTHON), "-c",
+                          f"import lclayout.layout.layers as L; print(' '.join(getattr(L, n) for n in {names!r}))"],
+                         capture_output=True, text=True, check=True).stdout.split()
+    assert out == [getattr(tech, n) for n in names]

@@ -68,8 +68,7 @@ def lclayout_netlist(cell, tech=None) -> tuple:
             raise LclayoutError(f"{where}: {cell.name} has no {p} pin (lclayout needs VDD and VSS)")
     gp = tech.GATE_PITCH / 1000
     max_l = gp - (tech.CONT + 2 * tech.rule("Cnt.f")) / 1000
-    half = tech.unit_cell_height / 2000
-    max_w = half - tech.rule("NW.d") / 1000 - tech.transistor_offset_y / 1000
+    max_w = _max_finger_w(tech)
     lines = [f"* lclayout input for {cell.name}, from {where}",
              f".SUBCKT {cell.name} {' '.join(cell.pins)}"]
     names = {}
@@ -82,15 +81,32 @@ def lclayout_netlist(cell, tech=None) -> tuple:
                                 f"{gp} um (max L {max_l:.3f} um = pitch - Cnt.a - 2*Cnt.f)")
         n = max(1, t.ng) * max(1, t.m)
         wf = t.w / max(1, t.ng)
-        if wf > max_w + 1e-9:
-            raise LclayoutError(f"{where}: {t.name}: finger W={wf:.3f} um exceeds {max_w:.3f} um "
-                                f"(half row - NW.d - transistor offset); add fingers (ng=)")
+        lim, why = max_w["p" if t.is_p else "n"]
+        if wf > lim + 1e-9:
+            raise LclayoutError(f"{where}: {t.name}: finger W={wf:.3f} um exceeds {lim:.3f} um ({why}); "
+                                f"add fingers (ng=)")
         for k in range(n):
             nm = t.name if n == 1 else f"{t.name}_F{k}"
             names[nm] = t.name
             lines.append(f"{nm} {t.d} {t.g} {t.s} {t.b} {MODEL_MAP[t.model]} W={_fmt_um(wf)} L={_fmt_um(t.l)}")
     lines += [".ENDS", ""]
     return "\n".join(lines), names
+
+
+def _max_finger_w(tech) -> dict:
+    """Widest finger per type, um: lclayout puts NMOS Activ at transistor_offset_y above VSS and
+    PMOS Activ as far below VDD; the other edge must stay inside the post-pass's bands
+    (dulow.layout.geom: n_top_max, p_bot_min) or, without it, NW.d/NW.c off lclayout's NWell
+    edge at half the row."""
+    off, H = tech.transistor_offset_y, tech.unit_cell_height
+    try:
+        from dulow.layout.geom import geom
+        g = geom()
+        n_top, p_bot, why = g.n_top_max, g.p_bot_min, "post-pass band split, dulow.layout.geom"
+    except ImportError:
+        n_top, p_bot = H // 2 - tech.rule("NW.d"), H // 2 + tech.rule("NW.c")
+        why = "NW.d / NW.c from the NWell edge at half the row"
+    return {"n": ((n_top - off) / 1000, why), "p": ((H - off - p_bot) / 1000, why)}
 
 
 # ----------------------------------------------------------------------------- lclayout run
