@@ -156,7 +156,7 @@ def build_cell(name: str, outdir: Path = GDS, use_lclayout=True) -> dict:
     if result is None:
         if want == "lclayout":
             raise BuildError(f"{name}: lclayout required by recipe but failed: {reason}")
-        ly, top, info = gen.generate(cell)
+        ly, top, ginfo = gen.generate(cell)
         prob = quick_check(ly, top, cell)
         if prob:
             raise BuildError(f"{name}: klayout.db generator result fails its check: {'; '.join(prob)}")
@@ -166,7 +166,8 @@ def build_cell(name: str, outdir: Path = GDS, use_lclayout=True) -> dict:
     g = geom()
     info = dict(cell=name, generator=generator, width_sites=width // g.site,
                 area_um2=round(width * g.height / 1e6, 4), seconds=round(time.time() - t0, 2),
-                lclayout_failure_reason=reason)
+                lclayout_failure_reason=reason,
+                metal2=bool(db.Region(top.begin_shapes_rec(ly.layer(*layer_numbers()["Metal2"]))).count()))
     _atomic_write_layout(ly, outdir / f"{name}.gds")
     _atomic_write_text(outdir / f"{name}.json", json.dumps(info, indent=1) + "\n")
     return info
@@ -209,7 +210,7 @@ def main(argv=None):
             info = build_cell(n, outdir, use_lclayout=not a.no_lclayout)
             why = f"  (lclayout: {info['lclayout_failure_reason']})" if info["lclayout_failure_reason"] else ""
             print(f"{n:22s} {info['generator']:10s} {info['width_sites']:3d} sites "
-                  f"{info['area_um2']:7.3f} um2 {info['seconds']:6.2f} s{why}", flush=True)
+                  f"{info['area_um2']:7.3f} um2 {info['seconds']:6.2f} s{' M2' if info['metal2'] else ''}{why}", flush=True)
         except (cells.CellError, gen.LayoutError, postpass.PostpassError, BuildError) as e:
             print(f"{n}: FAILED: {e}", file=sys.stderr)
             rc = 1

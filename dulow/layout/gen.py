@@ -220,6 +220,52 @@ class Router:
         self.wires = []        # (layer, net, box)
         self.vias = []         # (net, box)
         self.contacts = []     # gate contacts: (net, term, x, y)
+        self.pending = {}      # net -> [Term] not yet connected (gate and pin terminals)
+        self.penalty = {}      # node -> cost of blocking other nets' pending terminals
+        self._infl = {}
+
+    PENALTY = 3000
+
+    def influence(self, node, hx, hy):
+        """M1 nodes whose wire would come within spacing of a pad (+-hx, +-hy) at `node`."""
+        key = (node, hx, hy)
+        if key not in self._infl:
+            g, grid = self.g, self.grid
+            x, y = self.node_xy(node)
+            hw = g.m1_a // 2
+            out = []
+            for i, xx in enumerate(grid.xs):
+                dx = max(0, abs(xx - x) - hx - hw)
+                if dx >= g.m1_b:
+                    continue
+                for j, yy in enumerate(grid.ys):
+                    dy = max(0, abs(yy - y) - hy - hw)
+                    if math.hypot(dx, dy) < g.m1_b:
+                        out.append((0, i, j))
+            self._infl[key] = out
+        return self._infl[key]
+
+    def make_penalty(self, net):
+        g = self.g
+        pen = {}
+        for other, ts in self.pending.items():
+            if other == net:
+                continue
+            for t in ts:
+                if t.kind == "gate":
+                    hx = hy = g.cnt // 2 + g.m1_c1
+                elif t.kind == "pin":
+                    hx, hy = t.info["hx"], t.info["hy"]
+                else:
+                    continue
+                free = [nd for nd in t.nodes if self.grid.free(*nd, other)]
+                if not free:
+                    continue
+                w = self.PENALTY / len(free)
+                for nd in free:
+                    for m in self.influence(nd, hx, hy):
+                        pen[m] = pen.get(m, 0) + w
+        self.penalty = pen
 
     hw = property(lambda self: (self.g.m1_a // 2, self.g.m2_a // 2))
 
@@ -292,7 +338,7 @@ class Router:
                     continue
                 if nn[0] != layer and not self._via_ok(nd, net):
                     continue
-                nd2 = d + step
+                nd2 = d + step + self.penalty.get(nn, 0)
                 if nd2 < dist.get(nn, 1e18):
                     dist[nn] = nd2
                     prev[nn] = nd
@@ -332,6 +378,7 @@ class Router:
 
     def route_net(self, net, terms):
         """connect all terminals of one net; the first must be a fixed (diff) one or any."""
+        self.make_penalty(net)
         terms = sorted(terms, key=lambda t: {"diff": 0, "gate": 1, "pin": 2}[t.kind])
         first = terms[0]
         rest = list(terms[1:])
@@ -597,7 +644,9 @@ class Gen:
             i = grid.ix.get(x)
             nodes = [(0, i, j) for j, y in enumerate(self.ys) if lo <= y - g.m1_a // 2 and y + g.m1_a // 2 <= hi]
             terms.setdefault(net, []).append(Term("diff", nodes))
-        # gate terminals
+        # gate terminals; consecutive columns on the same gate net share one contact through a
+        # GatPoly strap across the channel at the contact's height
+        groups = []
         for c in cols:
             parts = []
             if c.n and c.p and c.n.g == c.p.g:
@@ -607,23 +656,30 @@ class Gen:
                     parts.append(("n", c.n.g))
                 if c.p:
                     parts.append(("p", c.p.g))
-            i = grid.ix[c.x]
+            ok = {kind: [j for j, y in enumerate(self.ys) if self._gate_contact_ok(c, kind, y)]
+                  for kind, _ in parts}
             for kind, net in parts:
-                cand = []
-                for j, y in enumerate(self.ys):
-                    if self._gate_contact_ok(c, kind, y):
-                        cand.append(j)
-                if not cand:
+                if not ok[kind]:
                     raise LayoutError(f"{self.cell.name}: no room for the gate contact of {net} at x={c.x}")
-                if len(parts) == 2:
-                    cand = [min(cand)] if kind == "n" else [max(cand)]
-                t = Term("gate", [(0, i, j) for j in cand], dict(col=c, part=kind))
-                terms.setdefault(net, []).append(t)
             if len(parts) == 2:
-                yn = self.ys[min(j for j in range(len(self.ys)) if self._gate_contact_ok(c, "n", self.ys[j]))]
-                yp = self.ys[max(j for j in range(len(self.ys)) if self._gate_contact_ok(c, "p", self.ys[j]))]
-                if yp - yn < g.pad + g.gat_b:
+                jn, jp = min(ok["n"]), max(ok["p"])
+                if self.ys[jp] - self.ys[jn] < g.pad + g.gat_b:
                     raise LayoutError(f"{self.cell.name}: the channel has no room for split gates at x={c.x}")
+                ok = {"n": [jn], "p": [jp]}
+                for kind, net in parts:
+                    groups.append(dict(net=net, members=[(c, kind)], js=set(ok[kind]), split=True))
+                continue
+            kind, net = parts[0]
+            last = groups[-1] if groups else None
+            if last and not last["split"] and last["net"] == net and set(ok[kind]) & last["js"]:
+                last["members"].append((c, kind))
+                last["js"] &= set(ok[kind])
+            else:
+                groups.append(dict(net=net, members=[(c, kind)], js=set(ok[kind]), split=False))
+        self.groups = groups
+        for gr in groups:
+            nodes = [(0, grid.ix[c.x], j) for c, _ in gr["members"] for j in sorted(gr["js"])]
+            terms.setdefault(gr["net"], []).append(Term("gate", nodes, dict(group=gr)))
         # pin terminals
         for net in self.ports:
             if net not in terms:
@@ -670,8 +726,11 @@ class Gen:
                 if order is None:
                     order = sorted(terms, key=lambda n: (-len(terms[n]), n))
                 failed = None
+                rt.pending = {n: [t for t in ts if t.kind != "diff"] for n, ts in terms.items()}
                 for net in order:
-                    if not rt.route_net(net, terms[net]):
+                    ok = rt.route_net(net, terms[net])
+                    rt.pending.pop(net, None)
+                    if not ok:
                         failed = net
                         break
                 if failed is None:
@@ -694,31 +753,34 @@ class Gen:
         for b in self.cont_boxes:
             top.shapes(L["Cont"]).insert(B(b))
         # poly: gate strips + end caps, stubs to the contacts
-        contacts = {}
-        for net, t, x, y in rt.contacts:
-            contacts[(id(t.info["col"]), t.info["part"])] = y
+        P = lambda b: top.shapes(L["GatPoly"]).insert(B(b))
         for c in self.cols:
-            nb = self.gate_box(c, "n") if c.n else None
-            pb = self.gate_box(c, "p") if c.p else None
-            if nb:
-                top.shapes(L["GatPoly"]).insert(B((nb[0], nb[1] - g.gat_c, nb[2], nb[3] + g.gat_c)))
-            if pb:
-                top.shapes(L["GatPoly"]).insert(B((pb[0], pb[1] - g.gat_c, pb[2], pb[3] + g.gat_c)))
-            for part in ("np", "n", "p"):
-                y = contacts.get((id(c), part))
-                if y is None:
-                    continue
+            for row in "np":
+                if c.dev(row):
+                    gb = self.gate_box(c, row)
+                    P((gb[0], gb[1] - g.gat_c, gb[2], gb[3] + g.gat_c))
+        done = set()
+        for net, t, x, y in rt.contacts:
+            gr = t.info["group"]
+            done.add(id(gr))
+            xl, xr = None, None
+            for c, part in gr["members"]:
                 Lm = max(d.l for d in (c.n, c.p) if d)
                 ph = max(g.pad, Lm) // 2
-                top.shapes(L["GatPoly"]).insert(B((c.x - ph, y - g.pad // 2, c.x + ph, y + g.pad // 2)))
-                h = g.cnt // 2
-                top.shapes(L["Cont"]).insert(B((c.x - h, y - h, c.x + h, y + h)))
-                if part in ("n", "np") and nb:
-                    top.shapes(L["GatPoly"]).insert(B((nb[0], nb[3], nb[2], y)))
-                if part in ("p", "np") and pb:
-                    top.shapes(L["GatPoly"]).insert(B((pb[0], y, pb[2], pb[1])))
-            if nb and pb and c.n.g == c.p.g and (id(c), "np") not in contacts:
-                raise LayoutError(f"{self.cell.name}: gate column at x={c.x} got no contact")
+                xl = c.x - ph if xl is None else min(xl, c.x - ph)
+                xr = c.x + ph if xr is None else max(xr, c.x + ph)
+                if part in ("n", "np"):
+                    nb = self.gate_box(c, "n")
+                    P((nb[0], nb[3], nb[2], y))
+                if part in ("p", "np"):
+                    pb = self.gate_box(c, "p")
+                    P((pb[0], y, pb[2], pb[1]))
+            P((xl, y - g.pad // 2, xr, y + g.pad // 2))
+            h = g.cnt // 2
+            top.shapes(L["Cont"]).insert(B((x - h, y - h, x + h, y + h)))
+        for gr in self.groups:
+            if id(gr) not in done:
+                raise LayoutError(f"{self.cell.name}: gate {gr['net']} at x={gr['members'][0][0].x} got no contact")
         names = {0: "Metal1", 1: "Metal2"}
         for layer, reg in self.merged_metal().items():
             top.shapes(L[names[layer]]).insert(reg)
