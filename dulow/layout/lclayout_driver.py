@@ -120,6 +120,7 @@ def run_lclayout(cell_name: str, netlist: Path, workdir: Path, log: Path,
     if not LCL_PYTHON.exists():
         raise LclayoutError(f"{LCL_PYTHON} missing: run `make venvs` (lclayout 0.0.18 + klayout 0.29.12)")
     env = dict(os.environ)
+    env["PYTHONHASHSEED"] = "0"   # lclayout iterates over sets of net names: make runs repeatable
     env["PYTHONPATH"] = str(REPO) + (os.pathsep + env["PYTHONPATH"] if env.get("PYTHONPATH") else "")
     cmd = [str(LCL_PYTHON), str(Path(__file__).resolve()), "--run",
            "--cell", cell_name, "--netlist", str(netlist), "--tech", str(TECH_FILE),

@@ -6,9 +6,9 @@ lclayout loads this file by path (``lclayout --tech dulow/tech/sg13g2.py``) insi
 
 Where the values come from -- read from the kit, not retyped:
   * rule values: the kit's DRC rule values (``libs.tech/klayout/tech/drc/rule_decks/
-    sg13g2_tech_default.json``), through ``dulow.tech.rules`` when that module exists, else
-    through the private reader ``_kit_rules_fallback`` below. Each value names its rule.
-  * GDS layer numbers: the kit's layer properties ``libs.tech/klayout/tech/sg13g2.lyp``.
+    sg13g2_tech_default.json``) through ``dulow.tech.rules.rule``. Each value names its rule.
+  * GDS layer numbers: the kit's layer properties ``libs.tech/klayout/tech/sg13g2.lyp``
+    through ``dulow.tech.rules.layer``.
   * row height, routing pitches: ``libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef`` (Metal1
     PITCH/OFFSET, Metal2 PITCH); SITE CoreSite and the power-rail width of the kit's own
     ``sg13g2_inv_1`` from ``sg13g2_stdcell.lef`` (the rails must abut with the kit cells).
@@ -39,9 +39,7 @@ What lclayout's output contains and what it does not (for dulow/layout/postpass.
   * NOT drawn: pSD (PMOS and the VSS tie), the ties under the rails, Metal1 minimum area (M1.d)
     is not guaranteed. lclayout's own well-tap step is switched off by the driver.
 """
-import json
 import re
-import xml.etree.ElementTree as ET
 from functools import lru_cache
 
 try:
@@ -59,38 +57,14 @@ except ImportError:
         "neighbour_cells_vertical")
 
 from dulow import kit
+from dulow.tech import rules as R
 
 # ----------------------------------------------------------------------------- kit readers
+# Rule values, layer numbers and LEF values come from dulow.tech.rules (the kit's own files).
 
 
-class TechError(RuntimeError):
+class TechError(R.TechError):
     pass
-
-
-@lru_cache(maxsize=None)
-def _kit_rules_fallback() -> dict:
-    """The DRC rule values of the kit (rule name 'Act.b' -> um). Used only until
-    dulow.tech.rules exists."""
-    p = kit.klayout_tech() / "drc" / "rule_decks" / "sg13g2_tech_default.json"
-    try:
-        data = json.loads(p.read_text())["drc_rules"]
-    except (OSError, ValueError, KeyError) as e:
-        raise TechError(f"{p}: cannot read the DRC rule values ({e})") from None
-    return {k.replace("_", ".", 1): v for k, v in data.items()}
-
-
-def _rule_um(name: str) -> float:
-    """Value of kit rule `name` (e.g. 'Act.b') in um."""
-    try:
-        from dulow.tech import rules as _rules  # the shared reader, once it exists
-    except ImportError:
-        _rules = None
-    if _rules is not None and hasattr(_rules, "rule"):
-        return float(_rules.rule(name))
-    table = _kit_rules_fallback()
-    if name not in table:
-        raise TechError(f"rule {name} not in the kit's sg13g2_tech_default.json")
-    return float(table[name])
 
 
 def nm(um: float) -> int:
@@ -100,61 +74,31 @@ def nm(um: float) -> int:
     return v
 
 
+def _rule_um(name: str) -> float:
+    """Kit rule `name` (e.g. 'Act.b') in um."""
+    return R.rule(name)
+
+
 def rule(name: str) -> int:
     """Kit rule value in nm."""
-    return nm(_rule_um(name))
-
-
-@lru_cache(maxsize=None)
-def kit_layers() -> dict:
-    """'Activ.drawing' -> (1, 0), read from the kit's sg13g2.lyp."""
-    p = kit.klayout_tech() / "sg13g2.lyp"
-    out = {}
-    try:
-        root = ET.parse(p).getroot()
-    except (OSError, ET.ParseError) as e:
-        raise TechError(f"{p}: cannot read layer properties ({e})") from None
-    for props in root.iter("properties"):
-        name, src = props.findtext("name"), props.findtext("source")
-        if not name or not src:
-            continue
-        m = re.fullmatch(r"\s*(\d+)/(\d+)(@\d+)?\s*", src)
-        if m:
-            out[name.strip()] = (int(m.group(1)), int(m.group(2)))
-    return out
+    return nm(R.rule(name))
 
 
 def _layer(name: str):
-    lay = kit_layers()
-    if name not in lay:
-        raise TechError(f"layer {name} not in the kit's sg13g2.lyp")
-    return lay[name]
+    return R.layer(name)
 
 
 @lru_cache(maxsize=None)
 def lef_values() -> dict:
-    """Routing pitches from sg13g2_tech.lef; CoreSite size and the rail width (the kit's
-    sg13g2_inv_1) from sg13g2_stdcell.lef."""
-    tech_lef = kit.stdcell("lef", "sg13g2_tech.lef")
-    text = tech_lef.read_text()
+    """CoreSite size and routing pitches (dulow.tech.rules.lef: sg13g2_tech.lef and
+    sg13g2_stdcell.lef); the rail width of the kit's own sg13g2_inv_1 (sg13g2_stdcell.lef), so
+    that Dulow rails continue into kit cells."""
     out = {}
+    out["site_w"], out["site_h"] = R.lef()["SITE CoreSite"]["SIZE"]
+    for lay in ("Metal1", "Metal2"):
+        out[lay] = (R.lef_value(lay, "PITCH"), R.lef().get(lay, {}).get("OFFSET", 0.0))
     cells_lef = kit.stdcell("lef", "sg13g2_stdcell.lef")
     ctext = cells_lef.read_text()
-    m = re.search(r"SITE\s+CoreSite\b.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", ctext, re.S)
-    if not m:
-        raise TechError(f"{cells_lef}: no SITE CoreSite SIZE")
-    out["site_w"], out["site_h"] = float(m.group(1)), float(m.group(2))
-    for lay in ("Metal1", "Metal2"):
-        m = re.search(rf"LAYER\s+{lay}\s*\n(.*?)END\s+{lay}", text, re.S)
-        if not m:
-            raise TechError(f"{tech_lef}: no LAYER {lay}")
-        body = m.group(1)
-        d = re.search(r"DIRECTION\s+(\w+)", body)
-        p = re.search(r"PITCH\s+([\d.]+)", body)
-        o = re.search(r"OFFSET\s+([\d.]+)", body)
-        if not (d and p):
-            raise TechError(f"{tech_lef}: LAYER {lay} without DIRECTION/PITCH")
-        out[lay] = (d.group(1), float(p.group(1)), float(o.group(1)) if o else 0.0)
     m = re.search(r"MACRO\s+sg13g2_inv_1\s*\n(.*?)END\s+sg13g2_inv_1", ctext, re.S)
     v = m and re.search(r"PIN\s+VSS\b.*?LAYER\s+Metal1\s*;\s*RECT\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)",
                         m.group(1), re.S)
@@ -164,11 +108,7 @@ def lef_values() -> dict:
     return out
 
 
-# ----------------------------------------------------------------------------- technology
-
 _lef = lef_values()
-if _lef["Metal1"][0] != "HORIZONTAL":
-    raise TechError("sg13g2_tech.lef: Metal1 is expected to be the horizontal layer")
 
 # Physical size of one data base unit in metres.
 db_unit = 1e-9
@@ -176,8 +116,8 @@ transistor_channel_width_sizing = 1.0
 
 SITE_WIDTH = nm(_lef["site_w"])                       # 480 (LEF SITE CoreSite)
 unit_cell_height = nm(_lef["site_h"])                 # 3780 (LEF SITE CoreSite)
-M1_PITCH_Y, M1_OFFSET_Y = nm(_lef["Metal1"][1]), nm(_lef["Metal1"][2])   # 420, 0
-TRACK_PITCH_X = nm(_lef["Metal2"][1])                 # 480 (LEF Metal2 PITCH; tracks.info Metal1 X)
+M1_PITCH_Y, M1_OFFSET_Y = nm(_lef["Metal1"][0]), nm(_lef["Metal1"][1])   # 420, 0
+TRACK_PITCH_X = nm(_lef["Metal2"][0])                 # 480 (LEF Metal2 PITCH; tracks.info Metal1 X)
 POWER_RAIL_WIDTH = nm(_lef["rail_w"])                 # 440 (kit sg13g2_inv_1 rails)
 
 # Contacted-pad sizes derived from rules.
@@ -284,7 +224,7 @@ min_spacing = {
     (l_ndiff_contact, l_pdiff_contact): rule("Cnt.b"),
     (l_metal1, l_metal1): rule("M1.b"),
     (l_via1, l_via1): rule("V1.b"),
-    (l_metal2, l_metal2): rule("Mn.b"),
+    (l_metal2, l_metal2): rule("M2.b"),
     # Half spacings to the left/right neighbour cell (abutment).
     (l_ndiffusion, l_border_horizontal): _half_up(_act_b),
     (l_pdiffusion, l_border_horizontal): _half_up(_act_b),
@@ -300,7 +240,7 @@ wire_width = {
     # Metal1 route = M1.a; lclayout draws the M1_PAD around each Cont itself. A route of M1_PAD
     # width (0.26) left dulow_aoi21_1 unroutable (both Euler placements); M1.a routes it.
     l_metal1: rule("M1.a"),
-    l_metal2: rule("Mn.a"),
+    l_metal2: rule("M2.a"),
 }
 wire_width_horizontal = dict(wire_width)
 
@@ -314,7 +254,7 @@ via_size = {
 minimum_width = {
     l_poly: rule("Gat.a"),
     l_metal1: rule("M1.a"),
-    l_metal2: rule("Mn.a"),
+    l_metal2: rule("M2.a"),
 }
 
 _m1_cont = max(rule("M1.c"), rule("M1.c1"))
@@ -328,7 +268,7 @@ minimum_enclosure = {
     (l_metal1, l_pdiff_contact): _m1_cont,
     (l_metal1, l_poly_contact): _m1_cont,
     (l_metal1, l_via1): rule("V1.c1"),
-    (l_metal2, l_via1): rule("Mn.c"),
+    (l_metal2, l_via1): rule("M2.c"),
     (l_nwell, l_pdiffusion): rule("NW.c"),
 }
 
@@ -337,7 +277,7 @@ minimum_notch = {
     l_pdiffusion: _act_b,
     l_poly: rule("Gat.b"),
     l_metal1: rule("M1.b"),
-    l_metal2: rule("Mn.b"),
+    l_metal2: rule("M2.b"),
     l_nwell: rule("NW.b"),
 }
 
