@@ -608,12 +608,14 @@ def check_cells(names, gds_dir, out_dir, abut_gds=None, jobs=2, netlist_of=None)
     gds_dir, out_dir = Path(gds_dir), Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     from . import cells as cellsrc
-    srcs = []
-    for n in names:
-        g = gds_dir / f"{n}.gds"
-        if not g.exists():
-            raise CheckError(f"{g}: missing (run `make cells`)")
-        srcs.append((g, n))
+    missing = [n for n in names if not (gds_dir / f"{n}.gds").exists()]
+    names = [n for n in names if n not in missing]
+    if not names:
+        raise CheckError(f"{gds_dir}: no cell GDS (run `make cells`)")
+    srcs = [(gds_dir / f"{n}.gds", n) for n in names]
+    if abut_gds:
+        from . import abut
+        abut.build(gds_dir, abut_gds, names)
     packed = out_dir / "cells_all.gds"
     where = pack_cells(srcs, packed)
     drc_jobs = [(packed, "dulow_drc_all", out_dir / "drc_cells")]
@@ -630,6 +632,7 @@ def check_cells(names, gds_dir, out_dir, abut_gds=None, jobs=2, netlist_of=None)
     xr = xor_against_kit({n: _regions_of(g, [n])[n] for g, n in srcs})
     per = locate(drc[0], where)
     summary = {
+        "missing": missing,
         "drc_cells": {"command": drc[0].command, "seconds": round(drc[0].seconds, 1),
                       "rules_checked": drc[0].rules_checked, "counts": drc[0].counts,
                       "per_cell": per},
@@ -640,7 +643,9 @@ def check_cells(names, gds_dir, out_dir, abut_gds=None, jobs=2, netlist_of=None)
     }
     if abut_gds:
         summary["drc_abut"] = {"command": drc[1].command, "seconds": round(drc[1].seconds, 1),
-                               "rules_checked": drc[1].rules_checked, "counts": drc[1].counts}
+                               "rules_checked": drc[1].rules_checked, "counts": drc[1].counts,
+                               "first": {r: [str(b) for _, b in v[:4]]
+                                         for r, v in drc[1].violations.items()}}
     return summary
 
 
@@ -660,12 +665,15 @@ def write_report(s: dict, path) -> None:
         kb, area = s["xor"]["nearest"][c]
         x = f"EQUAL to {kb}" if c in equal else f"differs ({kb}, {area:g})"
         lines.append(f"| {c} | {n} | {v['summary']} | {x} |")
+    for c in s.get("missing", []):
+        lines.append(f"| {c} | not built | not built | not built |")
     lines += ["", f"Unattributed DRC violations: {s['drc_cells']['per_cell'].get('?', {})}", ""]
     if "drc_abut" in s:
         a = s["drc_abut"]
         lines += [f"Abutment array (build/checks/abut.gds, top dulow_abut): "
                   f"{sum(a['counts'].values())} violations {a['counts'] or ''} "
                   f"({a['rules_checked']} rules, {a['seconds']} s)", ""]
+        lines += [f"- {r} at (um) {', '.join(b)}" for r, b in a.get("first", {}).items()] + [""]
     lines += ["## Invocations", "", "```", s["drc_cells"]["command"]]
     if "drc_abut" in s:
         lines.append(s["drc_abut"]["command"])
@@ -698,7 +706,8 @@ def main(argv=None) -> int:
     Path(a.out, "results.json").write_text(json.dumps(s, indent=1))
     write_report(s, a.report)
     bad = (sum(s["drc_cells"]["counts"].values()) + sum(s.get("drc_abut", {}).get("counts", {}).values())
-           + sum(v["verdict"] != "match" for v in s["lvs"].values()) + len(s["xor"]["equal"]))
+           + sum(v["verdict"] != "match" for v in s["lvs"].values()) + len(s["xor"]["equal"])
+           + len(s["missing"]))
     print(f"checks: {a.report}: {'all clean' if not bad else f'{bad} problems'}")
     return 1 if bad else 0
 

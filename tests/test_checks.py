@@ -16,23 +16,27 @@ JOBS = max(1, len(os.sched_getaffinity(0)))
 
 
 def _gds(n):
-    p = GDS / f"{n}.gds"
-    assert p.exists(), f"{p} missing: the test session runs after `make all` (make cells)"
-    return p
+    return GDS / f"{n}.gds"
+
+
+# Cells whose GDS exists; a missing one fails test_every_cell_is_built and its own LVS case,
+# while the shared DRC/abutment/XOR runs still check all the others.
+BUILT = [n for n in NAMES if _gds(n).exists()]
 
 
 @pytest.fixture(scope="module")
 def runs():
     """Both DRC runs and every LVS run, all at once on the available cores."""
-    srcs = [(_gds(n), n) for n in NAMES]
+    assert BUILT, f"no cell GDS in {GDS}: the test session runs after `make all` (make cells)"
+    srcs = [(_gds(n), n) for n in BUILT]
     packed = OUT / "cells_all.gds"
     where = checks.pack_cells(srcs, packed)
-    placed = abut.build(GDS, OUT / "abut.gds")
+    placed = abut.build(GDS, OUT / "abut.gds", BUILT)
     with ThreadPoolExecutor(max_workers=JOBS) as ex:
         d_cells = ex.submit(checks.run_drc, packed, "dulow_drc_all", OUT / "drc_cells")
         d_abut = ex.submit(checks.run_drc, OUT / "abut.gds", abut.TOP, OUT / "drc_abut")
         lvs = {n: ex.submit(checks.run_lvs, _gds(n), cells.CELLS / n / f"{n}.cdl", n,
-                            OUT / "lvs" / n) for n in NAMES}
+                            OUT / "lvs" / n) for n in BUILT}
         return {"where": where, "placed": placed, "drc_cells": d_cells.result(),
                 "drc_abut": d_abut.result(), "lvs": {n: f.result() for n, f in lvs.items()}}
 
@@ -41,22 +45,28 @@ def test_cell_list_is_the_library():
     assert "dulow_inv_1" in NAMES and len(NAMES) >= 10, NAMES
 
 
+def test_every_cell_is_built():
+    missing = [str(_gds(n)) for n in NAMES if n not in BUILT]
+    assert not missing, f"cells/<name>/recipe.toml without a built GDS: {missing}"
+
+
 def test_drc_cells_alone(runs):
     r = runs["drc_cells"]
     assert r.rules_checked > 500, f"the kit deck ran only {r.rules_checked} rules: {r.command}"
     per = checks.locate(r, runs["where"])
-    assert set(runs["where"]) == set(NAMES)
+    assert set(runs["where"]) == set(BUILT)
     assert r.clean, f"{r.command}\n" + "\n".join(f"{c}: {v}" for c, v in per.items() if v)
 
 
 def test_drc_abutment_array(runs):
     r, placed = runs["drc_abut"], runs["placed"]
-    n = len(NAMES) + len(abut.KIT_CELLS)
+    n = len(BUILT) + len(abut.KIT_CELLS)
     assert len(placed) == 2 * (n * n + 1)
     # every ordered pair (a, b) appears abutted in row 0
     row0 = [c for c, row, _, _ in placed if row == 0]
     pairs = set(zip(row0, row0[1:]))
-    missing = {(a, b) for a in NAMES + list(abut.KIT_CELLS) for b in NAMES + list(abut.KIT_CELLS)} - pairs
+    everything = BUILT + list(abut.KIT_CELLS)
+    missing = {(a, b) for a in everything for b in everything} - pairs
     assert not missing, missing
     assert r.rules_checked > 500
     assert r.clean, f"{r.command}: {r.counts} first at " + str(
@@ -65,14 +75,15 @@ def test_drc_abutment_array(runs):
 
 @pytest.mark.parametrize("name", NAMES)
 def test_lvs_matches_cdl(runs, name):
+    assert name in runs["lvs"], f"{_gds(name)} missing: not built, so not LVS-checked"
     r = runs["lvs"][name]
     assert r.match, f"{name}: {r.summary()}\n{r.command}\nrun dir {r.run_dir}"
 
 
 def test_no_cell_equals_a_kit_cell():
     ours = {}
-    for n in NAMES:
+    for n in BUILT:
         ours.update(checks._regions_of(_gds(n), [n]))
     res = checks.xor_against_kit(ours)
-    assert res.pairs >= len(NAMES) * 80
+    assert res.pairs >= len(BUILT) * 80
     assert not res.equal, f"Dulow cells equal to kit cells (Activ, GatPoly, Metal1): {res.equal}"
