@@ -198,6 +198,38 @@ def check_lef_pins(lef: Path, gds: Path, cells=None) -> list:
     return errors
 
 
+def check_fill_metal(gds: Path, names) -> list:
+    """Fill cells go in after detailed routing, so the router never sees them: a fill
+    cell with Metal1 besides its VDD/VSS rails can land within M1.b (0.18 um) of a
+    routed Via1 landing pad next to it (the stock FILL_CELLS' sg13g2_decap_4/_8 do
+    exactly that: their strap 0.13 um from the cell edge vs a pad 0.035 um inside the
+    neighbour). Returns an error per fill cell with Metal1 outside the rail bands."""
+    import klayout.db as db
+    lay = db.Layout()
+    lay.read(str(gds))
+    dbu = lay.dbu
+    m1 = lay.find_layer(8, 0)
+    bnd = lay.find_layer(189, 4)
+    errors = []
+    for n in names:
+        cell = lay.cell(n)
+        if cell is None:
+            errors.append(f"fill cell {n}: not in {Path(gds).name}")
+            continue
+        b = cell.bbox_per_layer(bnd) if bnd is not None and not cell.bbox_per_layer(bnd).empty() \
+            else cell.bbox()
+        half = round(0.22 / dbu) + 1
+        rails = db.Region([db.Box(b.left, b.bottom - half, b.right, b.bottom + half),
+                           db.Box(b.left, b.top - half, b.right, b.top + half)])
+        metal = db.Region(cell.begin_shapes_rec(m1)) if m1 is not None else db.Region()
+        extra = metal - rails
+        if not extra.is_empty():
+            e = extra.bbox()
+            errors.append(f"fill cell {n}: Metal1 besides the rails at ({e.left*dbu:g},{e.bottom*dbu:g};"
+                          f"{e.right*dbu:g},{e.top*dbu:g}); not usable as post-route fill (M1.b)")
+    return errors
+
+
 # ---------------------------------------------------------------- Verilog
 def generate_verilog(out: Path, kit_only: bool) -> dict:
     """Top module: the kit core plus two kept instances of every Dulow row cell.
@@ -247,13 +279,24 @@ def generate_verilog(out: Path, kit_only: bool) -> dict:
 
 
 # ---------------------------------------------------------------- tools
+CPU = {}     # log name -> CPU seconds (user+sys of the children), for the 2-core estimate
+
+
+def _cpu() -> float:
+    import resource
+    u = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return u.ru_utime + u.ru_stime
+
+
 def _run(cmd, log: Path, env=None, cwd=None) -> float:
     t = time.time()
+    c0 = _cpu()
     log.parent.mkdir(parents=True, exist_ok=True)
     with open(log, "w") as f:
         rc = subprocess.call([str(c) for c in cmd], stdout=f, stderr=subprocess.STDOUT,
                              env=env, cwd=cwd)
     dt = time.time() - t
+    CPU[log.stem] = _cpu() - c0
     if rc:
         tail = "\n".join(log.read_text(errors="replace").splitlines()[-30:])
         raise BlockError(f"command failed ({rc}), log {log}:\n{' '.join(map(str, cmd))}\n{tail}")
@@ -420,6 +463,9 @@ def run(variant: str = "base", kit_only: bool = False, lef: Path = None,
     masters = [stdcell("cdl", "sg13g2_stdcell.cdl")]
     tt_libs = [FLOW_HOME / "platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib"]
     ss_libs = [FLOW_HOME / "platforms/ihp-sg13g2/lib/sg13g2_stdcell_slow_1p08V_125C.lib"]
+    errs = check_fill_metal(stdcell("gds", "sg13g2_stdcell.gds"), KIT_FILL)
+    if errs:
+        raise BlockError("\n  ".join(["kit fill cells:"] + errs))
     if not kit_only:
         v = dulow_views(lef)
         t = time.time()
@@ -434,6 +480,15 @@ def run(variant: str = "base", kit_only: bool = False, lef: Path = None,
         masters.append(v["cdl"])
         tt_libs.append(v["lib_tt"])
         ss_libs.append(v["lib_ss"])
+        in_lef = set(parse_lef_pins(v["lef"]))
+        want = [c.name for c in row_cells()] + fill_cells()
+        no_view = [n for n in want if n not in in_lef]
+        if no_view:
+            raise BlockError(f"Dulow cells without a LEF macro in {v['lef']} (no layout yet?): "
+                             + ", ".join(no_view))
+        errs = check_fill_metal(v["gds"], DULOW_FILL)
+        if errs:
+            raise BlockError("\n  ".join(["Dulow fill cells:"] + errs))
         r["fill_cells"] = fill_cells()
         missing_fill = sorted(set(DULOW_FILL) - set(r["fill_cells"]))
         if missing_fill:
@@ -455,6 +510,7 @@ def run(variant: str = "base", kit_only: bool = False, lef: Path = None,
     r["lvs"] = run_lvs(gds, cdl, d, nproc)
     r["times"]["lvs"] = r["lvs"]["seconds"]
     r["times"]["total"] = time.time() - t0
+    r["cpu"] = {k: CPU.get(k, 0.0) for k in ("flow", "drc", "lvs")}
     r["fill_placed"] = {m: n for m, n in r["stats"]["per_master"].items()
                         if m in KIT_FILL + DULOW_FILL}
     if not kit_only:
@@ -508,6 +564,35 @@ def write_report(r: dict, path: Path = REPORT):
             lines.append("")
     lines += ["Fill cells placed: " + ", ".join(f"{m} {n}" for m, n in sorted(r["fill_placed"].items())), ""]
     lines += [
+        "## Flow settings (`flow/block/config.mk`)",
+        "",
+        "- ORFS stock platform `ihp-sg13g2`; design `dulow_block` = `flow/block/core.v` (16-bit "
+        "accumulator + counter, kit cells by Yosys/ABC) plus the generated top "
+        "(`build/block/<variant>/src/dulow_block.v`) holding two `(* keep *)` instances of every "
+        "Dulow row cell (list from `dulow.cells.names()`, fill cells excepted).",
+        "- Dulow views: `ADDITIONAL_LEFS` lib/lef/dulow.lef, `ADDITIONAL_GDS` build/gds/dulow.gds, "
+        "`ADDITIONAL_TYP_LIBS`/`ADDITIONAL_SLOW_LIBS`/`ADDITIONAL_FAST_LIBS` = Dulow tt/ss/ff "
+        "Liberty (plain `ADDITIONAL_LIBS` would only black-box them). `DONT_USE_CELLS += dulow_*` "
+        "so Yosys/ABC and the resizer never pick Dulow cells on their own; `PRE_FLOORPLAN_TCL` "
+        "(`flow/block/dont_touch.tcl`) sets dont_touch on the Dulow instances so remove_buffers "
+        "and sizing leave them alone.",
+        "- `FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 dulow_fill_1 dulow_fill_2 dulow_fill_4 "
+        "dulow_fill_8` (no decaps, see below); `CORE_UTILIZATION 50`, `PLACE_DENSITY 0.60`, "
+        "routing Metal2-Metal5 (platform default), clock period 20 us (`flow/block/constraint.sdc`: "
+        "Dulow delays are microseconds).",
+        "",
+        "## M1.b in the stock flow: cause and fix",
+        "",
+        "The platform's `FILL_CELLS` contains `sg13g2_decap_4` and `sg13g2_decap_8`. Fill cells are "
+        "placed by `filler_placement` after detailed routing, so the router never sees them. The "
+        "decaps carry Metal1 straps besides the VDD/VSS rails, 0.13 um from the cell edge; the "
+        "router, seeing empty space beside a pin, may put a Via1 landing pad 0.035 um inside the "
+        "neighbouring cell's edge. When a flipped decap lands there the spacing is 0.165 um < 0.18 "
+        "um (M1.b). Seen on the stock `gcd` design (one M1.b at (102.59-102.755, 64.7) between "
+        "sg13g2_decap_4 and the Via1 pad on sg13g2_and2_1 pin B). Fix: `FILL_CELLS` holds true "
+        "fill cells only (rails and nothing else on Metal1); `dulow.block.check_fill_metal` refuses "
+        "any fill cell, kit or Dulow, with Metal1 outside the rail bands before the flow runs.",
+        "",
         "## Checks",
         "",
         f"- DRC (kit `run_drc.py --no_density`): **{r['drc']['violations']} violations**"
@@ -533,6 +618,14 @@ def write_report(r: dict, path: Path = REPORT):
         "|---|---:|",
     ]
     lines += [f"| {k} | {v:.1f} |" for k, v in t.items()]
+    cpu = r.get("cpu", {})
+    if cpu:
+        lines += [
+            "",
+            f"CPU seconds (user+sys of the tools): flow {cpu['flow']:.0f}, DRC {cpu['drc']:.0f}, "
+            f"LVS {cpu['lvs']:.0f}. Measured on a shared machine (other jobs running), so wall "
+            "times above are pessimistic; the CPU seconds are the load-independent part.",
+        ]
     lines.append("")
     path.write_text("\n".join(lines))
 

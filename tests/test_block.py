@@ -64,3 +64,11 @@ def test_moved_pin_is_caught(tmp_path):
     bad = _move_pin(lef, tmp_path / "moved.lef", "sg13g2_nand2_1", "B", 0.7)
     errs = block.check_lef_pins(bad, gds)
     assert errs and all("sg13g2_nand2_1 pin B" in e for e in errs), errs
+
+
+def test_decaps_are_not_post_route_fill():
+    """The stock FILL_CELLS' M1.b cause: decaps carry Metal1 straps besides the rails."""
+    gds = stdcell("gds", "sg13g2_stdcell.gds")
+    assert block.check_fill_metal(gds, block.KIT_FILL) == []
+    errs = block.check_fill_metal(gds, ["sg13g2_decap_4", "sg13g2_decap_8"])
+    assert len(errs) == 2 and "sg13g2_decap_4" in errs[0], errs

@@ -28,7 +28,7 @@ export FILL_CELLS += dulow_fill_1 dulow_fill_2 dulow_fill_4 dulow_fill_8
 export DONT_USE_CELLS += dulow_*
 endif
 
-export CORE_UTILIZATION = 35
+export CORE_UTILIZATION = 50
 export PLACE_DENSITY    = 0.60
 export TNS_END_PERCENT  = 100
 
