@@ -715,3 +715,71 @@ def main(argv=None) -> int:
 if __name__ == "__main__":
     import sys
     sys.exit(main())
+
+
+# --------------------------------------------------------------- cells without devices
+
+@dataclass
+class FillResult:
+    gds: Path
+    topcell: str
+    devices: int                 # GatPoly over Activ: transistor gates
+    nets: dict                   # label -> net id
+    shorted: bool
+    problems: list = field(default_factory=list)
+
+    @property
+    def ok(self) -> bool:
+        return not self.problems
+
+
+def run_fill_check(gds, topcell, pins=("VDD", "VSS")) -> FillResult:
+    """The connectivity check for cells that hold no device (fillers). The kit LVS deck
+    extracts no circuit from a device-less layout (the kit's own sg13g2_fill_1 fails it the
+    same way), so for these cells: no gate (GatPoly over Activ) may exist, every supply label
+    must sit on a net, and the supply nets must be distinct (Activ-Cont-Metal1 connectivity,
+    labels from Metal1 text as the kit deck reads them)."""
+    from .tech import rules
+    gds = Path(gds)
+    if not gds.exists():
+        raise CheckError(f"{gds}: no such file")
+    ly = db.Layout()
+    ly.read(str(gds))
+    if not ly.has_cell(topcell):
+        raise CheckError(f"{gds}: no cell {topcell}")
+    top = ly.cell(topcell)
+
+    def reg(name):
+        return db.Region(top.begin_shapes_rec(ly.layer(*rules.layer(name))))
+
+    gates = reg("GatPoly") & reg("Activ")
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, top, []))
+    act = l2n.make_layer(ly.layer(*rules.layer("Activ")), "activ")
+    cont = l2n.make_layer(ly.layer(*rules.layer("Cont")), "cont")
+    m1 = l2n.make_layer(ly.layer(*rules.layer("Metal1")), "m1")
+    m1pin = l2n.make_layer(ly.layer(*rules.layer("Metal1.pin")), "m1pin")
+    txt = l2n.make_text_layer(ly.layer(*rules.layer("Metal1.text")), "m1txt")
+    for a, b in ((act, cont), (cont, m1), (m1, m1pin), (m1, txt), (m1pin, txt)):
+        l2n.connect(a, b)
+    for l in (act, cont, m1, m1pin):
+        l2n.connect(l)
+    l2n.extract_netlist()
+    nl = l2n.netlist()
+    circ = nl.circuit_by_name(topcell)
+    nets = {}
+    if circ:
+        for net in circ.each_net():
+            if net.name:
+                for n in net.name.split(","):
+                    nets[n] = net.cluster_id
+    res = FillResult(gds, topcell, gates.count(), nets, False)
+    if res.devices:
+        res.problems.append(f"{res.devices} transistor gate(s) (GatPoly over Activ) in a filler")
+    for p in pins:
+        if p not in nets:
+            res.problems.append(f"supply label {p} is on no net")
+    ids = [nets[p] for p in pins if p in nets]
+    if len(set(ids)) < len(ids):
+        res.shorted = True
+        res.problems.append(f"{' and '.join(pins)} are shorted")
+    return res

@@ -73,7 +73,10 @@ def test_drc_abutment_array(runs):
         {k: [str(b) for _, b in v[:3]] for k, v in r.violations.items()})
 
 
-@pytest.mark.parametrize("name", NAMES)
+FILLS = [n for n in NAMES if cells.load(n).kind == "fill"]
+
+
+@pytest.mark.parametrize("name", [n for n in NAMES if n not in FILLS])
 def test_lvs_matches_cdl(runs, name):
     assert name in runs["lvs"], f"{_gds(name)} missing: not built, so not LVS-checked"
     r = runs["lvs"][name]
@@ -87,3 +90,32 @@ def test_no_cell_equals_a_kit_cell():
     res = checks.xor_against_kit(ours)
     assert res.pairs >= len(BUILT) * 80
     assert not res.equal, f"Dulow cells equal to kit cells (Activ, GatPoly, Metal1): {res.equal}"
+
+
+@pytest.mark.parametrize("name", FILLS)
+def test_fill_cells_connectivity(runs, name):
+    """Fillers hold no device, and the kit deck extracts no circuit from such a layout (its
+    own sg13g2_fill_1 fails LVS the same way): assert exactly that, then check what LVS would
+    have proven: no transistor, VDD and VSS each labelled on a net, not shorted."""
+    assert name in runs["lvs"], f"{_gds(name)} missing: not built"
+    r = runs["lvs"][name]
+    assert not r.match and "no layout circuit extracted" in r.summary(), r.summary()
+    f = checks.run_fill_check(_gds(name), name)
+    assert f.ok, f.problems
+
+
+def test_fill_check_catches_a_short(tmp_path):
+    import klayout.db as db
+    from dulow.tech import rules
+    name = FILLS[0]
+    ly = db.Layout()
+    ly.read(str(_gds(name)))
+    top = ly.cell(name)
+    bb = top.bbox()
+    w = ly.dbu and int(0.2 / ly.dbu)
+    top.shapes(ly.layer(*rules.layer("Metal1"))).insert(
+        db.Box(bb.center().x - w // 2, bb.bottom, bb.center().x + w // 2, bb.top))
+    out = tmp_path / f"{name}.gds"
+    ly.write(str(out))
+    f = checks.run_fill_check(out, name)
+    assert f.shorted and any("VDD and VSS are shorted" in p for p in f.problems), f.problems
