@@ -172,29 +172,41 @@ def _crossing(vs, ds, target=TARGET):
                 return v1 - 0.004
             a = (math.log(d0) - math.log(target)) / (math.log(d0) - math.log(d1))
             return v0 + a * (v1 - v0)
-    if pts and math.isfinite(pts[0][1]) and pts[0][1] <= target:
-        return pts[0][0]
-    return None
+    fin = [(v, d) for v, d in pts if math.isfinite(d) and d > 0]
+    if len(fin) >= 2 and fin[0][1] <= target:            # all fast enough: extrapolate down
+        (v0, d0), (v1, d1) = fin[0], fin[1]
+    elif len(fin) >= 2 and fin[-1][1] > target:          # all too slow: extrapolate up
+        (v0, d0), (v1, d1) = fin[-2], fin[-1]
+    else:
+        return None
+    if d0 <= d1:
+        return None
+    return v0 + (math.log(d0) - math.log(target)) / (math.log(d0) - math.log(d1)) * (v1 - v0)
 
 
-def min_vdd_many(invs, corner="ss", workdir=None, target=TARGET):
+def min_vdd_many(invs, corner="ss", workdir=None, target=TARGET, coarse=COARSE, guess=None,
+                 drop=False):
     """Lowest VDD (mV) with t_FO4 <= target for each inverter; few ngspice runs in all.
     -> {name: {"vdd": V, "t": t_FO4 at V, "t_below": t_FO4 at V - 1 mV, "grid": [(V, tr, tf)]}}"""
     wd = Path(workdir or BUILD / "supply" / corner)
-    pts = [(i, v) for i in invs for v in COARSE]
-    res = delays(pts, corner, wd, name="coarse")
     est = {}
-    for i in invs:
+    if guess:      # a known VDD (V) per inverter: skip the coarse deck
+        est = {i.name: int(round(guess[i.name] * 1000)) for i in invs}
+    pts = [(i, v) for i in invs for v in coarse] if not guess else []
+    res = delays(pts, corner, wd, name="coarse") if pts else []
+    for i in (invs if not guess else []):
         rows = [(v, tfo4(rf)) for (j, v), rf in zip(pts, res) if j is i]
         e = _crossing([r[0] for r in rows], [r[1] for r in rows], target)
+        if e is None and drop:     # the search drops such candidates (reported as dropped)
+            continue
         if e is None:
             raise SupplyError(f"{i.source}: {i.name} never reaches t_FO4 <= {target * 1e6:g} us "
-                              f"at {corner} between {COARSE[0]} and {COARSE[-1]} V")
+                              f"at {corner} between {coarse[0]} and {coarse[-1]} V")
         est[i.name] = int(round(e * 1000))
     out = {}
-    todo = {i.name: (est[i.name] - FINE_HALF, est[i.name] + FINE_HALF) for i in invs}
+    todo = {n: (e - FINE_HALF, e + FINE_HALF) for n, e in est.items()}
     byname = {i.name: i for i in invs}
-    for attempt in range(3):
+    for attempt in range(4):
         pts = [(byname[n], mv / 1000) for n, (lo, hi) in todo.items() for mv in range(lo, hi + 1)]
         res = delays(pts, corner, wd, name=f"fine{attempt}", half=FINE_HALF_T, tmax=FINE_TMAX)
         nxt = {}
@@ -218,6 +230,8 @@ def min_vdd_many(invs, corner="ss", workdir=None, target=TARGET):
         if not nxt:
             return out
         todo = nxt
+    if drop:
+        return out
     raise SupplyError(f"no 1 mV crossing found for {sorted(todo)} at {corner}")
 
 
