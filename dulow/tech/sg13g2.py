@@ -21,8 +21,8 @@ Design choices (not kit rules; each is checked against the rules it depends on a
     of 0.48 only for an odd number of columns; the driver widens the others by one half pitch.
   * Routing grid: x every 0.24 um (half the Metal1/Metal2 X track pitch of the kit's
     ``tracks.info``/LEF Metal2 PITCH 0.48, so every gate column and every 0.48 track is a node), y
-    on the LEF Metal1 horizontal tracks (PITCH 0.42, OFFSET 0), plus the contact rows lclayout adds
-    itself. The driver only lets I/O pins sit on nodes that are on both LEF grids (x = k*0.48,
+    on the LEF Metal1 horizontal tracks (PITCH 0.42, OFFSET 0) including the two under the rails
+    (the rails are reached through them), plus the contact rows lclayout adds itself. The driver only lets I/O pins sit on nodes that are on both LEF grids (x = k*0.48,
     y = j*0.42), so OpenROAD finds them on its tracks.
   * TRANSISTOR_OFFSET_Y = 0.48 um from the row edge to the nearest Activ: room for the post-pass
     taps under the rails: a tap Activ of Cnt.a + 2*Cnt.c (0.30) centred on the edge, its pSD
@@ -37,7 +37,12 @@ What lclayout's output contains and what it does not (for dulow/layout/postpass.
     beyond the row edge (the post-pass must extend it over the n+ tie: NW.e).
   * Activ, GatPoly, Cont, Metal1 (+ pin/text), prBoundary (189/4) = (0, 0; W, H).
   * NOT drawn: pSD (PMOS and the VSS tie), the ties under the rails, Metal1 minimum area (M1.d)
-    is not guaranteed. lclayout's own well-tap step is switched off by the driver.
+    is not guaranteed (lclayout's SMT fix logs "UNSAT"; the post-pass lengthens the islands).
+    lclayout's own well-tap step is switched off by the driver.
+  * Activ bands: NMOS Activ from TRANSISTOR_OFFSET_Y up, PMOS Activ from H - TRANSISTOR_OFFSET_Y
+    down (= dulow.layout.geom n_bot / p_top); the driver refuses fingers that would cross the
+    post-pass's band split (geom n_top_max / p_bot_min).
+  * Texts: lclayout writes net names on every layer; the driver keeps only Metal1.text pin labels.
 """
 import re
 from functools import lru_cache
