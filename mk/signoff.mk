@@ -1,0 +1,14 @@
+# Sign-off of the macro (issue 9): kit metal fill, full kit DRC with density, kit antenna deck,
+# placement-grid check; reports/signoff.md. Not in ALL_TARGETS: tests/test_signoff.py runs it.
+#   make signoff                                    on build/macro/dulow_acc16.gds + macro/dulow_acc16.lef
+#   make signoff SIGNOFF_GDS=x.gds SIGNOFF_LEF=x.lef  on another layout of the same macro
+# It exits non-zero when any verdict fails (the report is written either way).
+SIGNOFF_GDS ?= $(BUILD)/macro/$(MACRO).gds
+SIGNOFF_LEF ?= macro/$(MACRO).lef
+SIGNOFF_DIR ?= $(BUILD)/signoff
+SIGNOFF_REPORT ?= reports/signoff.md
+
+signoff: $(SIGNOFF_GDS) $(SIGNOFF_LEF) dulow/signoff.py | $(VENV)/.stamp
+	$(PY) -m dulow.signoff --top $(MACRO) --gds $(SIGNOFF_GDS) --lef $(SIGNOFF_LEF) \
+	    --out-dir $(SIGNOFF_DIR) --report $(SIGNOFF_REPORT)
+.PHONY: signoff

@@ -1,0 +1,129 @@
+"""Issue 9 sign-off: `make signoff` on the macro (kit fill, full kit DRC with density, kit antenna
+deck, placement grid), one run shared by the verdict tests; plus planted faults for the grid check.
+
+The layout is build/macro/dulow_acc16.gds + macro/dulow_acc16.lef (make's defaults); SIGNOFF_GDS /
+SIGNOFF_LEF in the environment point make at another layout of the same macro.
+"""
+import json
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from dulow import signoff
+from dulow.kit import REPO, BUILD
+
+TOP = "dulow_acc16"
+OUT = BUILD / "signoff"
+
+
+@pytest.fixture(scope="module")
+def run(tmp_path_factory):
+    rep = tmp_path_factory.mktemp("signoff") / "signoff.md"
+    shutil.rmtree(OUT, ignore_errors=True)
+    p = subprocess.run(["make", "--no-print-directory", "signoff", f"SIGNOFF_REPORT={rep}"],
+                       cwd=REPO, capture_output=True, text=True, timeout=600)
+    js = OUT / "verdicts.json"
+    assert js.exists(), f"make signoff gave no verdicts (exit {p.returncode}):\n{p.stdout[-3000:]}\n{p.stderr[-3000:]}"
+    v = json.loads(js.read_text())
+    assert rep.exists()
+    assert p.returncode == (0 if not any(v["verdicts"].values()) else 2), p.stderr[-2000:]
+    return v
+
+
+def _gds_lef(v):
+    return REPO / v["gds"], REPO / v["lef"]
+
+
+def test_fill_inserted_and_design_unchanged(run):
+    """The kit filler added fill, and the filled layout equals the macro on every drawn layer."""
+    import klayout.db as db
+    assert sum(run["fill_areas"].values()) > 0, "the kit filler inserted nothing"
+    gds, _ = _gds_lef(run)
+    a, b = db.Layout(), db.Layout()
+    a.read(str(gds))
+    b.read(str(REPO / run["filled"]))
+    ca, cb = a.cell(TOP), b.cell(TOP)
+    for li in a.layer_indexes():
+        info = a.get_info(li)
+        lb = b.find_layer(info.layer, info.datatype)
+        ra = db.Region(ca.begin_shapes_rec(li))
+        rb = db.Region(cb.begin_shapes_rec(lb)) if lb is not None else db.Region()
+        assert (ra ^ rb).is_empty(), f"layer {info} differs after fill"
+    es = b.find_layer(39, 0)
+    assert es is None or db.Region(cb.begin_shapes_rec(es)).is_empty(), "temporary EdgeSeal frame left in"
+
+
+def test_kit_drc_main_deck_clean(run):
+    assert run["main_rules"] > 100
+    bad = {k: n for k, (d, n) in run["violations"].items() if not k.startswith("Ant.") and "density" not in d.lower()}
+    assert run["verdicts"]["drc"] == 0, f"kit DRC violations on the filled macro: {bad}"
+
+
+def test_kit_density_clean_after_fill(run):
+    """Density rules are checked, not waived: the filled macro must meet every one."""
+    assert run["density_rules"] > 5 and run["density"], "density deck did not run"
+    bad = {k: d for k, (d, n) in run["violations"].items() if "density" in d.lower()}
+    assert run["verdicts"]["density"] == 0, (
+        "kit density rules fail after the kit fill: " + "; ".join(f"{k}: {d}" for k, d in sorted(bad.items()))
+        + " | densities: " + ", ".join(f"{k} {p:.1f}%" for k, (p, _) in run["density"].items()))
+
+
+def test_kit_antenna_clean(run):
+    assert run["antenna_rules"] > 10, "antenna deck did not run"
+    assert run["verdicts"]["antenna"] == 0, {k: v for k, v in run["violations"].items() if k.startswith("Ant.")}
+
+
+def test_grid(run):
+    assert run["verdicts"]["grid"] == 0, "\n".join(run["grid"])
+
+
+# ------------------------------------------------------------------------- planted faults
+def _lef_with(run, tmp_path, old, new):
+    _, lef = _gds_lef(run)
+    text = lef.read_text()
+    assert old in text
+    bad = tmp_path / "bad.lef"
+    bad.write_text(text.replace(old, new, 1))
+    return bad
+
+
+def test_grid_catches_an_off_track_pin(run, tmp_path):
+    gds, lef = _gds_lef(run)
+    m = re.search(r"PIN (x\[3\]).*?RECT ([\d.]+) ([\d.]+) ([\d.]+) ([\d.]+) ;", lef.read_text(), re.S)
+    x1, y1, x2, y2 = m.groups()[1:]
+    old = f"RECT {x1} {y1} {x2} {y2} ;"
+    new = f"RECT {x1} {float(y1) + 0.1:.3f} {x2} {float(y2) + 0.1:.3f} ;"
+    probs = signoff.grid_check(gds, _lef_with(run, tmp_path, old, new), TOP)
+    assert any("pin x[3]" in p and "track grid" in p for p in probs), probs
+    assert any("pin x[3]" in p and "not covered" in p for p in probs), probs
+
+
+def test_grid_catches_an_off_grid_size(run, tmp_path):
+    gds, lef = _gds_lef(run)
+    m = re.search(r"SIZE ([\d.]+) BY ([\d.]+) ;", lef.read_text())
+    new = f"SIZE {float(m.group(1)) + 0.24:.3f} BY {m.group(2)} ;"
+    probs = signoff.grid_check(gds, _lef_with(run, tmp_path, m.group(0), new), TOP)
+    assert any("LEF SIZE" in p and "grid" in p for p in probs), probs
+
+
+def test_bad_lef_names_file_and_line(run, tmp_path):
+    gds, lef = _gds_lef(run)
+    lines = lef.read_text().splitlines()
+    k = next(i for i, l in enumerate(lines) if l.strip().startswith("RECT"))
+    lines[k] = "        RECT 1.0 zz 2.0 3.0 ;"
+    bad = tmp_path / "bad.lef"
+    bad.write_text("\n".join(lines) + "\n")
+    with pytest.raises(signoff.SignoffError, match=re.escape(f"{bad}:{k + 1}:")):
+        signoff.grid_check(gds, bad, TOP)
+
+
+def test_missing_layout_is_named_and_nothing_written(tmp_path):
+    r = subprocess.run([str(REPO / ".venv" / "bin" / "python"), "-m", "dulow.signoff",
+                        "--gds", str(tmp_path / "none.gds"), "--lef", str(tmp_path / "none.lef"),
+                        "--out-dir", str(tmp_path / "out"), "--report", str(tmp_path / "r.md")],
+                       cwd=REPO, capture_output=True, text=True)
+    assert r.returncode == 1 and str(tmp_path / "none.gds") in r.stderr, r.stderr
+    assert not (tmp_path / "r.md").exists()
