@@ -12,3 +12,11 @@ signoff: $(SIGNOFF_GDS) $(SIGNOFF_LEF) dulow/signoff.py | $(VENV)/.stamp
 	$(PY) -m dulow.signoff --top $(MACRO) --gds $(SIGNOFF_GDS) --lef $(SIGNOFF_LEF) \
 	    --out-dir $(SIGNOFF_DIR) --report $(SIGNOFF_REPORT)
 .PHONY: signoff
+
+# Liberty timing abstract of the macro per corner (OpenSTA write_timing_model on the cells'
+# Liberty and the gate-level netlist): macro/dulow_acc16_<corner>_<VDD>_<T>C.lib.
+# MACRO_LIB_EXTRA: further CORNER=FILE Liberty files (e.g. stand-in cells while developing).
+MACRO_LIB_EXTRA ?=
+macro-lib: macro/$(MACRO)_gl.v dulow/macro_lib.py $(wildcard lib/lib/*.lib) | $(VENV)/.stamp
+	$(PY) -m dulow.macro_lib --top $(MACRO) --bits $(MACRO_BITS) $(if $(MACRO_LIB_EXTRA),--extra-lib $(MACRO_LIB_EXTRA))
+.PHONY: macro-lib

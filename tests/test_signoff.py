@@ -127,3 +127,37 @@ def test_missing_layout_is_named_and_nothing_written(tmp_path):
                        cwd=REPO, capture_output=True, text=True)
     assert r.returncode == 1 and str(tmp_path / "none.gds") in r.stderr, r.stderr
     assert not (tmp_path / "r.md").exists()
+
+
+# ------------------------------------------------------------------------- Liberty abstract
+def test_macro_liberty_per_corner(tmp_path):
+    """The abstract builds at every corner from the cells' Liberty and OpenSTA reads it cleanly
+    (MACRO_LIB_EXTRA in the environment: further CORNER=FILE libraries, as for make)."""
+    import os
+    from dulow import library, macro_lib
+    extra = os.environ.get("MACRO_LIB_EXTRA", "").split()
+    r = subprocess.run([str(REPO / ".venv" / "bin" / "python"), "-m", "dulow.macro_lib",
+                        "--out-dir", str(tmp_path)] + (["--extra-lib", *extra] if extra else []),
+                       cwd=REPO, capture_output=True, text=True, timeout=600)
+    assert r.returncode == 0, r.stderr[-3000:]
+    for c in library.CORNERS:
+        f = tmp_path / f"{macro_lib.lib_name(c)}.lib"
+        text = f.read_text()
+        assert 'bus("x")' in text and 'bus("sum")' in text
+        assert re.search(r"cell_leakage_power : [1-9]", text)
+        p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "/dev/stdin"], input=f"read_liberty {f}\n",
+                           capture_output=True, text=True)
+        assert p.returncode == 0 and "Warning" not in p.stdout + p.stderr, p.stdout + p.stderr
+        # setup of x[0] covers the carry chain: larger than that of the top bit
+        def setup(i):
+            m = re.search(rf'pin\("x\[{i}\]"\).*?setup_rising.*?values\("([-\d.]+)"\)', text, re.S)
+            return float(m.group(1))
+        assert setup(0) > setup(15), (c, setup(0), setup(15))
+
+
+def test_macro_liberty_missing_cell_is_named(tmp_path):
+    from dulow import macro_lib
+    lib = tmp_path / "only_buf.lib"
+    lib.write_text("library (x) {\n  cell (dulow_buf_2) {\n  }\n}\n")
+    with pytest.raises(macro_lib.MacroLibError, match=r"dulow_fa_1 \(line \d+\)"):
+        macro_lib.build("tt", [lib], REPO / "macro" / f"{TOP}_gl.v", tmp_path / "wd")
