@@ -6,6 +6,9 @@ post-pass, then a quick in-process check of the result (rule widths/spacings of 
 Metal1 area, pins on the routing grid, labels); if any of that fails, the klayout.db generator
 (dulow.layout.gen). recipe generator = "klayout" skips lclayout.
 
+When lclayout succeeds, the klayout.db generator (well under a second) is run too and the
+narrower of the two checked layouts is kept (lclayout on a tie); the .json says why.
+
 Writes build/gds/<cell>.gds (top cell = cell name) and build/gds/<cell>.json
 {generator, width_sites, area_um2, seconds, lclayout_failure_reason}; with --merge (default
 when --all) build/gds/dulow.gds with every built cell. Files are written to a temporary name and
@@ -116,7 +119,8 @@ def quick_check(layout, top, cell) -> list:
 # ----------------------------------------------------------------------------- generators
 def _try_lclayout(cell, workdir: Path):
     """-> (layout, top) after the post-pass, or raises with the reason."""
-    os.environ.setdefault("DULOW_LCLAYOUT_TIMEOUT", "60")
+    # lclayout's SAT placement/routing grows fast with the cell; past this it falls back
+    os.environ.setdefault("DULOW_LCLAYOUT_TIMEOUT", "20")
     from .layout import lclayout_driver      # lazily: another module, may be missing
     raw = lclayout_driver.generate(cell, workdir)
     ly = db.Layout()
@@ -131,6 +135,10 @@ def _try_lclayout(cell, workdir: Path):
         top.shapes(li).clear()
     postpass.finish(ly, top, width, ports=[p for p in cell.pins if p not in ("VDD", "VSS")])
     return ly, top
+
+
+def _width(ly, top):
+    return db.Region(top.begin_shapes_rec(ly.layer(*layer_numbers()["prBoundary.boundary"]))).bbox().width()
 
 
 def build_cell(name: str, outdir: Path = GDS, use_lclayout=True) -> dict:
@@ -153,6 +161,17 @@ def build_cell(name: str, outdir: Path = GDS, use_lclayout=True) -> dict:
                 reason = f"{type(e).__name__}: {e}".strip()[:400]
     elif want == "klayout":
         reason = "recipe asks for the klayout.db generator"
+    if result is not None and want == "auto":
+        # the klayout.db generator takes well under a second: keep whichever layout is smaller
+        # (lclayout on a tie), both checked the same way
+        try:
+            kly, ktop, _ = gen.generate(cell)
+            if not quick_check(kly, ktop, cell) and _width(kly, ktop) < _width(result[1], result[2]):
+                reason = (f"lclayout result {_width(result[1], result[2]) // geom().site} sites, "
+                          f"klayout.db {_width(kly, ktop) // geom().site} sites: smaller kept")
+                result = ("klayout.db", kly, ktop)
+        except (gen.LayoutError, postpass.PostpassError):
+            pass
     if result is None:
         if want == "lclayout":
             raise BuildError(f"{name}: lclayout required by recipe but failed: {reason}")
@@ -194,6 +213,55 @@ def merge(names, outdir: Path = GDS, out: Path = None) -> Path:
     return out
 
 
+# nearest sg13g2_stdcell cell by function (name without the dulow_ prefix unless listed)
+KIT_NEAREST = {"aoi21_1": "a21oi_1", "oai21_1": "o21ai_1", "fa_1": None}
+
+
+def kit_areas() -> dict:
+    from .kit import stdcell
+    out, name = {}, None
+    for line in stdcell("lef", "sg13g2_stdcell.lef").read_text().splitlines():
+        t = line.split()
+        if len(t) >= 2 and t[0] == "MACRO":
+            name = t[1]
+        elif len(t) >= 4 and t[0] == "SIZE" and name:
+            out[name] = (float(t[1]), float(t[3]))
+    return out
+
+
+def report(names, outdir: Path, path: Path):
+    ka = kit_areas()
+    g = geom()
+    rows = ["# Cell layouts", "",
+            "Written by `make cells` (`python -m dulow.build --report`): per cell the generator that",
+            "made the layout (lclayout first, the klayout.db generator `dulow/layout/gen.py` when",
+            "lclayout fails or its result fails the build check), width in 0.48 um sites, area",
+            "(row height 3.78 um), build time, and the nearest sg13g2_stdcell cell's area.",
+            "Metal2 = the cell uses Metal2 inside (the LEF must declare it as OBS).",
+            "Kit DRC / LVS / XOR / abutment results: reports/checks.md (`make check-cells`).", "",
+            "| cell | generator | sites | area um2 | time s | Metal2 | nearest kit cell | kit area um2 | ratio | lclayout failure |",
+            "|---|---|---|---|---|---|---|---|---|---|"]
+    for n in names:
+        p = outdir / f"{n}.json"
+        if not p.exists():
+            rows.append(f"| {n} | NOT BUILT | | | | | | | | |")
+            continue
+        d = json.loads(p.read_text())
+        short = n.replace("dulow_", "", 1)
+        kit = KIT_NEAREST.get(short, "dfrbp_1" if short.startswith("dfrbp") else short)
+        kname = f"sg13g2_{kit}" if kit else None
+        if kname not in ka:
+            kname = None
+        ksz = ka.get(kname) if kname else None
+        karea = f"{ksz[0] * ksz[1]:.3f}" if ksz else "-"
+        ratio = f"{d['area_um2'] / (ksz[0] * ksz[1]):.2f}" if ksz else "-"
+        why = (d.get("lclayout_failure_reason") or "").replace("|", "/")[:120]
+        rows.append(f"| {n} | {d['generator']} | {d['width_sites']} | {d['area_um2']:.3f} | {d['seconds']:.2f} | "
+                    f"{'yes' if d.get('metal2') else 'no'} | {kname or '-'} | {karea} | {ratio} | {why} |")
+    rows += ["", f"Row {g.height / 1000} um, site {g.site / 1000} um (kit CoreSite).", ""]
+    _atomic_write_text(path, "\n".join(rows))
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="dulow build", description=__doc__.split("\n")[0])
     ap.add_argument("cells", nargs="*")
@@ -201,9 +269,17 @@ def main(argv=None):
     ap.add_argument("--merge", action="store_true", help="write build/gds/dulow.gds of all built cells")
     ap.add_argument("--no-lclayout", action="store_true", help="klayout.db generator only")
     ap.add_argument("--outdir", default=str(GDS))
+    ap.add_argument("--merge-only", action="store_true", help="only merge the given (built) cells")
+    ap.add_argument("--report", help="only write the cells report (markdown) for the given cells")
     a = ap.parse_args(argv)
     outdir = Path(a.outdir)
     names = cells.names() if a.all else a.cells
+    if a.merge_only:
+        print(f"merged {len(names)} cells -> {merge(names, outdir)}")
+        return 0
+    if a.report:
+        report(names, outdir, Path(a.report))
+        return 0
     rc = 0
     for n in names:
         try:

@@ -23,6 +23,7 @@ Design
 * The row parts shared with the lclayout path (rails, ties, wells, pSD, boundary, Metal1 area)
   are added by dulow.layout.postpass.
 """
+import bisect
 import heapq
 import math
 from dataclasses import dataclass, field
@@ -82,11 +83,15 @@ def expand(cell, g=None) -> list:
         if l < g.gat_a:
             raise LayoutError(f"{where}: L={m.l}u below Gat.a {g.gat_a/1000}u")
         wmax = (g.n_top_max - g.n_bot) if not m.is_p else (g.p_top - g.p_bot_min)
-        nf = max(1, m.ng)
-        while w / nf > wmax:
-            nf += max(1, m.ng)
-        if w % nf or (w // nf) % 5:
-            raise LayoutError(f"{where}: W={m.w}u cannot be split into {nf} fingers on the 5 nm grid")
+        ng = max(1, m.ng)
+        if w % ng or (w // ng) % 5:
+            raise LayoutError(f"{where}: W={m.w}u cannot be split into ng={ng} fingers on the 5 nm grid")
+        nf = ng
+        while w / nf > wmax or w % nf or (w // nf) % 5:     # fold into more fingers (multiple of ng)
+            nf += ng
+            if nf > 64 * ng:
+                raise LayoutError(f"{where}: W={m.w}u cannot be folded into fingers of at most "
+                                  f"{wmax / 1000}u on the 5 nm grid")
         wf = w // nf
         if wf < g.act_a or wf < g.cnt + 2 * g.cnt_c:
             raise LayoutError(f"{where}: finger width {wf/1000}u below Act.a / contact width")
@@ -164,11 +169,13 @@ def _greedy(cols, start, o0):
 
 # ----------------------------------------------------------------------------- router
 class Grid:
+    BUCKET = 1000
     def __init__(self, xs, ys, layers):
         self.xs, self.ys = sorted(set(xs)), sorted(set(ys))
         self.nl = layers
         self.block = [[[set() for _ in self.ys] for _ in self.xs] for _ in range(layers)]
         self.shapes = [[] for _ in range(layers)]   # (net, box, spacing)
+        self.buckets = [{} for _ in range(layers)]  # coarse spatial index of shapes
         self.ix = {x: i for i, x in enumerate(self.xs)}
         self.iy = {y: i for i, y in enumerate(self.ys)}
 
@@ -176,11 +183,21 @@ class Grid:
         """commit a shape; mark the nodes within `spacing` of it (node footprint +-hw)."""
         self.shapes[layer].append((net, box, spacing))
         x1, y1, x2, y2 = box
-        for i, x in enumerate(self.xs):
+        B = self.BUCKET
+        for bx in range((x1 - 300) // B, (x2 + 300) // B + 1):
+            for by in range((y1 - 300) // B, (y2 + 300) // B + 1):
+                self.buckets[layer].setdefault((bx, by), []).append((net, box, spacing))
+        i0 = bisect.bisect_left(self.xs, x1 - hw - spacing)
+        i1 = bisect.bisect_right(self.xs, x2 + hw + spacing)
+        j0 = bisect.bisect_left(self.ys, y1 - hw - spacing)
+        j1 = bisect.bisect_right(self.ys, y2 + hw + spacing)
+        for i in range(i0, i1):
+            x = self.xs[i]
             dx = max(0, x1 - (x + hw), (x - hw) - x2)
             if dx >= spacing:
                 continue
-            for j, y in enumerate(self.ys):
+            for j in range(j0, j1):
+                y = self.ys[j]
                 dy = max(0, y1 - (y + hw), (y - hw) - y2)
                 if math.hypot(dx, dy) < spacing:
                     self.block[layer][i][j].add(net)
@@ -192,7 +209,12 @@ class Grid:
     def clear(self, layer, net, box, spacing_default):
         """box keeps every other net's shape at its spacing."""
         x1, y1, x2, y2 = box
-        for n, (a1, b1, a2, b2), sp in self.shapes[layer]:
+        B = self.BUCKET
+        seen = []
+        for bx in range(x1 // B, x2 // B + 1):
+            for by in range(y1 // B, y2 // B + 1):
+                seen.extend(self.buckets[layer].get((bx, by), ()))
+        for n, (a1, b1, a2, b2), sp in seen:
             if n == net:
                 continue
             s = max(sp, spacing_default)
@@ -270,6 +292,7 @@ class Router:
     hw = property(lambda self: (self.g.m1_a // 2, self.g.m2_a // 2))
 
     def commit(self, layer, net, box, spacing=None):
+        self._cache = {}
         g = self.g
         sp = spacing if spacing is not None else (g.m1_b if layer == 0 else g.m2_b)
         self.grid.add(layer, net, box, sp, self.hw[layer])
@@ -292,11 +315,20 @@ class Router:
         return True
 
     def _via_ok(self, node, net):
+        key = ("via", node, net)
+        c = getattr(self, "_cache", None)
+        if c is None:
+            c = self._cache = {}
+        if key not in c:
+            c[key] = self._via_ok_(node, net)
+        return c[key]
+
+    def _via_ok_(self, node, net):
         g = self.g
         x, y = self.node_xy(node)
-        h1 = g.v1 // 2 + g.v1_c1
+        h1x, h1 = g.v1 // 2 + g.v1_c, g.v1 // 2 + g.v1_c1     # V1.c sides, V1.c1 ends (vertical)
         h2 = g.v1 // 2 + g.m2_c1
-        return (self.grid.clear(0, net, (x - h1, y - h1, x + h1, y + h1), g.m1_b)
+        return (self.grid.clear(0, net, (x - h1x, y - h1, x + h1x, y + h1), g.m1_b)
                 and self.grid.clear(1, net, (x - h2, y - h2, x + h2, y + h2), g.m2_b))
 
     def search(self, net, sources, targets):
@@ -360,8 +392,8 @@ class Router:
                 else:
                     v = g.v1 // 2
                     self.vias.append((net, (x - v, y - v, x + v, y + v)))
-                    h1, h2 = v + g.v1_c1, v + g.m2_c1
-                    self.commit(0, net, (x - h1, y - h1, x + h1, y + h1))
+                    h1x, h1, h2 = v + g.v1_c, v + g.v1_c1, v + g.m2_c1
+                    self.commit(0, net, (x - h1x, y - h1, x + h1x, y + h1))
                     self.commit(1, net, (x - h2, y - h2, x + h2, y + h2))
 
     def connect_term(self, net, term, node):
@@ -439,7 +471,45 @@ class Router:
                 reg.merge()
             else:
                 return False
-        return True
+        return self.fix_area(net)
+
+    def fix_area(self, net):
+        """every Metal1 piece of the net reaches M1.d: grow small pieces along free grid nodes."""
+        g, grid = self.g, self.grid
+        min_area = g.m1_area * 1e6
+        hw = g.m1_a // 2
+        for _ in range(12):
+            reg = db.Region()
+            for la, n, b in self.wires:
+                if la == 0 and n == net:
+                    reg.insert(db.Box(*[int(v) for v in b]))
+            reg.merge()
+            small = [p for p in reg.each() if p.area() < min_area]
+            if not small:
+                return True
+            poly = small[0]
+            inside = [(i, j) for i, x in enumerate(grid.xs) for j, y in enumerate(grid.ys)
+                      if poly.inside(db.Point(x, y))]
+            best = None
+            for i, j in inside:
+                for di, dj in ((0, 1), (0, -1), (1, 0), (-1, 0)):
+                    a, b = i + di, j + dj
+                    if not (0 <= a < len(grid.xs) and 0 <= b < len(grid.ys)) or (a, b) in inside:
+                        continue
+                    if not grid.free(0, a, b, net):
+                        continue
+                    x0, y0, x1, y1 = grid.xs[i], grid.ys[j], grid.xs[a], grid.ys[b]
+                    box = (min(x0, x1) - hw, min(y0, y1) - hw, max(x0, x1) + hw, max(y0, y1) + hw)
+                    if best is None or dj != 0:
+                        best = box
+                        if dj != 0:
+                            break
+                if best is not None and best[3] - best[1] > best[2] - best[0]:
+                    break
+            if best is None:
+                return False
+            self.commit(0, net, best)
+        return False
 
 
 # ----------------------------------------------------------------------------- generator
@@ -717,11 +787,19 @@ class Gen:
             return False
         return True
 
+    TRIES_M1, TRIES_M2 = 8, 40
+
     def route(self):
-        order = None
+        """Route all nets; a failed net goes first on the next try (rip-up and reroute of all).
+        Metal1 only first; then with Metal2; after the first half of the Metal2 tries the order
+        is also shuffled (fixed seed: the result is reproducible)."""
+        import random
+        rnd = random.Random(1)
         tries = []
         for metal2 in ((False, True) if not self.metal2 else (True,)):
-            for attempt in range(12):
+            order = None
+            n_tries = self.TRIES_M2 if metal2 else self.TRIES_M1
+            for attempt in range(n_tries):
                 rt, terms = self.setup(metal2)
                 if order is None:
                     order = sorted(terms, key=lambda n: (-len(terms[n]), n))
@@ -737,7 +815,10 @@ class Gen:
                     self.router, self.terms, self.used_metal2 = rt, terms, metal2
                     return rt
                 tries.append(failed)
-                order = [failed] + [n for n in order if n != failed]
+                rest = [n for n in order if n != failed]
+                if attempt >= n_tries // 2:
+                    rnd.shuffle(rest)
+                order = [failed] + rest
         raise LayoutError(f"{self.cell.name}: routing failed (nets that failed, by try: {tries})")
 
     def merged_metal(self):
@@ -853,7 +934,7 @@ def generate(cell, layout=None):
         postpass.finish(layout, top, width, ports=[])
         return layout, top, dict(width_sites=sites, metal2=False)
     last = None
-    for extra in (0, 1, 2):
+    for extra in (0,):        # (wider cells did not route better: the right edge is not where the jam is)
         try:
             gen = Gen(cell, extra_sites=extra).run()
             gen.route()

@@ -65,21 +65,37 @@ def fix_metal1_area(layout, cell, width):
         if poly.area() >= min_area:
             continue
         b = poly.bbox()
-        need = -(-(min_area - poly.area()) // max(1, min(b.width(), b.height())))
-        need = -(-need // 5) * 5
         others = m1 - db.Region(poly)
+        deficit = min_area - poly.area()
         done = False
-        vertical = b.height() >= b.width()
-        for grow in ((0, need), (need, 0), (need // 10 * 5 + 5, need // 10 * 5 + 5)):
-            if vertical:
-                # lengthen the narrowest vertical part: a strip of the box's own width
-                ext = db.Box(b.left, b.bottom - grow[0], b.right, b.top + grow[1])
-            else:
-                ext = db.Box(b.left - grow[0], b.bottom, b.right + grow[1], b.top)
+        w = g.m1_a
+        # lengthen the polygon by a Metal1-wide stub from the middle of its top/bottom/left/right
+        # edge, or widen it as a whole: first candidate that keeps M1.b to everything else wins
+        cands = []
+        for side in ("top", "bottom", "right", "left"):
+            edges = [e for e in poly.each_edge()
+                     if (side in ("top", "bottom") and e.dy() == 0 and e.y1 == getattr(b, side))
+                     or (side in ("left", "right") and e.dx() == 0 and e.x1 == getattr(b, side))]
+            for e in edges:
+                ln = -(-deficit // w)
+                ln = -(-ln // 5) * 5
+                if side in ("top", "bottom"):
+                    cx = ((e.x1 + e.x2) // 2) // 5 * 5
+                    y0 = b.top if side == "top" else b.bottom - ln
+                    cands.append(db.Box(cx - w // 2, y0 - (5 if side == "top" else 0), cx + w // 2, y0 + ln + (0 if side == "top" else 5)))
+                else:
+                    cy = ((e.y1 + e.y2) // 2) // 5 * 5
+                    x0 = b.right if side == "right" else b.left - ln
+                    cands.append(db.Box(x0 - (5 if side == "right" else 0), cy - w // 2, x0 + ln + (0 if side == "right" else 5), cy + w // 2))
+        for ext in cands:
             if ext.left < g.edge_m1 or ext.right > width - g.edge_m1:
                 continue
             er = db.Region(ext)
-            if others.separation_check(er, g.m1_b).is_empty() and (others & er).is_empty():
+            if not others.separation_check(er, g.m1_b).is_empty() or not (others & er).is_empty():
+                continue
+            merged = (db.Region(poly) + er).merged()
+            if merged.count() == 1 and merged.space_check(g.m1_b).is_empty() and \
+                    sum(p.area() for p in merged.each()) >= min_area:
                 cell.shapes(L["Metal1"]).insert(ext)
                 done = True
                 break

@@ -1,0 +1,112 @@
+"""Fast unit tests of the klayout.db cell generator (dulow/layout/gen.py) and the kit-read rules.
+Real generator runs on the committed cells and on cases written here; no kit DRC/LVS (that is
+tests/test_checks.py)."""
+import textwrap
+
+import klayout.db as db
+import pytest
+
+from dulow import cells
+from dulow.build import quick_check
+from dulow.layout import gen
+from dulow.layout.geom import geom, layer_numbers
+from dulow.tech import rules as R
+
+LOGIC = ["dulow_inv_1", "dulow_nand2_1", "dulow_nor2_1", "dulow_aoi21_1", "dulow_tiehi", "dulow_tielo",
+         "dulow_inv_2", "dulow_inv_4", "dulow_buf_2", "dulow_nand3_1", "dulow_oai21_1", "dulow_xor2_1",
+         "dulow_mux2_1"]
+
+
+def _cell(tmp_path, name, body, recipe='kind = "logic"\n'):
+    d = tmp_path / name
+    d.mkdir()
+    (d / f"{name}.cdl").write_text(textwrap.dedent(body))
+    (d / "recipe.toml").write_text(recipe)
+    c = cells.parse_cdl(d / f"{name}.cdl")[name]
+    c.recipe = {"kind": "logic"}
+    return c
+
+
+def _layer(ly, top, name):
+    return db.Region(top.begin_shapes_rec(ly.layer(*layer_numbers()[name])))
+
+
+def test_rules_read_from_kit():
+    r = R.rules()
+    assert r["Cnt.f"].value == pytest.approx(0.11) and "GatPoly" in r["Cnt.f"].description
+    assert r["Act.b"].value > 0 and r["M1.b"].value > 0 and r["pSD.c"].value > 0
+    assert R.layer("Activ") == (1, 0) and R.layer("prBoundary.boundary") == (189, 4)
+    assert R.lef()["SITE CoreSite"]["SIZE"] == (0.48, 3.78)
+    with pytest.raises(R.TechError, match="no rule"):
+        R.rule("Xyz.q")
+
+
+@pytest.mark.parametrize("name", LOGIC + ["dulow_fill_1", "dulow_fill_8"])
+def test_cell_builds_on_grid(name):
+    g = geom()
+    c = cells.load(name)
+    ly, top, info = gen.generate(c)
+    assert top.name == name
+    b = _layer(ly, top, "prBoundary.boundary").bbox()
+    assert b.left == 0 and b.bottom == 0 and b.height() == g.height
+    assert b.width() % g.site == 0, "width on the 0.48 um site grid"
+    assert quick_check(ly, top, c) == []
+    # every signal pin holds a Metal2-track x / Metal1-track y point with room for a via
+    pins = _layer(ly, top, "Metal1.pin")
+    for port in c.inputs + c.outputs:
+        hit = False
+        for p in pins.each():
+            bb = p.bbox()
+            for x in range(0, b.width() + 1, g.m2_pitch):
+                for y in range(0, g.height + 1, g.m1_pitch):
+                    if bb.left + 105 <= x <= bb.right - 105 and bb.bottom + 145 <= y <= bb.top - 145:
+                        hit = True
+        assert hit, f"{name}: pin {port} off the routing grid"
+
+
+def test_long_l_stacks_fingers(tmp_path):
+    c = _cell(tmp_path, "t_mix", """\
+        .SUBCKT t_mix A B Y VDD VSS
+        MN0 n0 A VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1
+        MN1 Y B n0 VSS sg13_lv_nmos W=0.5u L=0.13u ng=1
+        MP0 Y A VDD VDD sg13_lv_pmos W=0.72u L=0.4u ng=2
+        MP1 Y B VDD VDD sg13_lv_pmos W=0.36u L=0.3u ng=1
+        .ENDS
+        """)
+    ly, top, info = gen.generate(c)
+    assert quick_check(ly, top, c) == []
+    gates = _layer(ly, top, "GatPoly") & _layer(ly, top, "Activ")
+    ls = sorted(p.bbox().width() for p in gates.merged().each())
+    assert ls.count(400) == 2 and ls.count(300) == 1 and ls.count(130) == 2
+
+
+def test_wide_device_is_folded(tmp_path):
+    c = _cell(tmp_path, "t_wide", """\
+        .SUBCKT t_wide A Y VDD VSS
+        MN0 Y A VSS VSS sg13_lv_nmos W=2.0u L=0.13u
+        MP0 Y A VDD VDD sg13_lv_pmos W=2.0u L=0.13u
+        .ENDS
+        """)
+    ly, top, _ = gen.generate(c)
+    gates = (_layer(ly, top, "GatPoly") & _layer(ly, top, "Activ")).merged()
+    assert sum(p.bbox().height() for p in gates.each()) == 4000
+
+
+@pytest.mark.parametrize("body,msg", [
+    (".SUBCKT t_bad A Y VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos W=0.3333u L=0.13u\n.ENDS\n", "5 nm grid"),
+    (".SUBCKT t_bad A Y VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos W=0.36u L=0.1u\n.ENDS\n", "Gat.a"),
+    (".SUBCKT t_bad A Y VDD\nMN0 Y A VDD VDD sg13_lv_nmos W=0.36u L=0.13u\n.ENDS\n", "no VSS pin"),
+    (".SUBCKT t_bad A B Y VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos W=0.36u L=0.13u\n.ENDS\n", "port B"),
+])
+def test_recipe_errors_name_the_file(tmp_path, body, msg):
+    c = _cell(tmp_path, "t_bad", body)
+    with pytest.raises(gen.LayoutError, match=msg) as e:
+        gen.generate(c)
+    assert "t_bad" in str(e.value)
+
+
+def test_fill_needs_sites(tmp_path):
+    c = _cell(tmp_path, "t_fill", ".SUBCKT t_fill VDD VSS\n.ENDS\n")
+    c.recipe = {"kind": "fill"}
+    with pytest.raises(gen.LayoutError, match="sites"):
+        gen.generate(c)
