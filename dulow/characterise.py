@@ -92,18 +92,33 @@ def arcs_of(cell) -> list:
 # ---------------------------------------------------------------- netlists
 
 def netlist_source(name: str) -> tuple:
-    """(kind, path): the extracted netlist when the layout exists, else the hand-written CDL."""
-    pex = kit.BUILD / "pex" / name / f"{name}.pex.spice"
+    """(kind, path): the extracted netlist dulow.extract wrote (build/pex/<cell>.spice, the
+    same file the post-layout proof uses) when it exists, else the hand-written CDL."""
+    from . import extract
+    pex = extract.PEX / f"{name}.spice"
     if pex.exists():
         return "klayout-pex", pex
     return "cdl", cellsmod.CELLS / name / f"{name}.cdl"
 
 
 def spice_subckt(cell) -> str:
-    """The cell as an ngspice subcircuit: the kit devices are subcircuits (X), CDL says M."""
+    """The cell as an ngspice subcircuit with the ports in CDL order. The kit devices are
+    subcircuits (X), CDL says M. An extracted netlist keeps its own port order: it is renamed
+    <cell>__pex and wrapped in a subcircuit with the CDL port order."""
     kind, path = netlist_source(cell.name)
     if kind != "cdl":
-        return path.read_text()
+        from . import extract
+        import re
+        ports = extract.subckt_ports(path, cell.name)
+        if sorted(ports) != sorted(cell.pins):
+            raise CharError(f"{path}: ports {ports} of .SUBCKT {cell.name} differ from the CDL "
+                            f"pins {cell.pins} ({cell.cdl})")
+        inner = f"{cell.name}__pex"
+        text = re.sub(rf"^(\.SUBCKT\s+){re.escape(cell.name)}\b", rf"\g<1>{inner}",
+                      path.read_text(), count=1, flags=re.M | re.I)
+        text = re.sub(rf"^(\.ENDS)\s+{re.escape(cell.name)}\b", r"\1", text, flags=re.M | re.I)
+        return (text + f"\n.subckt {cell.name} {' '.join(cell.pins)}\n"
+                f"Xpex {' '.join(ports)} {inner}\n.ends\n")
     lines = [f".subckt {cell.name} {' '.join(cell.pins)}"]
     for m in cell.mos:
         lines.append(f"X{m.name} {m.d} {m.g} {m.s} {m.b} {m.model} w={m.w:.4g}u l={m.l:.4g}u "
@@ -264,6 +279,336 @@ def leak_key(cell, st):
     return f"lk_{cell.name}_{''.join(str(st[p]) for p in cell.inputs)}".lower()
 
 
+# ---------------------------------------------------------------- flip-flops (kind "seq")
+#
+# Pins from recipe.toml: clock (rising edge), next_state (the data pin), clear ("!PIN": active
+# low). Event times are in units of the window P (the combinational `period`); every edge is a
+# linear ramp whose 50 % point sits at the event time.
+#   clock-to-Q instance (CLK slew i, load j on Q and on Q_N): reset released at 1P with D=1;
+#     CLK rises at 2P (Q rises: edge a), D falls at 3.5P, CLK rises at 4P (Q falls: edge b),
+#     D rises at 5.5P, CLK rises at 6P (Q rises), RESET falls at 8P with slew i (clear: edge c);
+#     CLK falls at 3P, 5P, 7P. End 9P.
+#   constraint instances (all edges at the middle slew, Q loaded with the middle load): one
+#     instance per offset of a sweep; pass = Q reaches the expected value and, where Q moves,
+#     CLK->Q grows by at most 10 % over the unconstrained value (the sweep's last point).
+#     Two rounds: a coarse sweep, then a fine sweep over the coarse bracket.
+#   leakage: one instance per state (D, CLK, RESET_B, stored Q), state set by a clock edge,
+#     inputs then held; average supply current over the last P.
+
+FF_TEND = 9.0
+NSWEEP = 12
+PUSHOUT = 1.10
+
+
+def ff_pins(cell):
+    r = cell.recipe
+    clear = r.get("clear", "")
+    rb = clear.lstrip("!").strip()
+    if not clear.startswith("!") or rb not in cell.inputs:
+        raise CharError(f"{cell.cdl.parent / 'recipe.toml'}: clear must be '!<input pin>' "
+                        f"(active-low asynchronous clear), got {clear!r}")
+    ck, d = r.get("clock"), r.get("next_state")
+    if ck not in cell.inputs or d not in cell.inputs:
+        raise CharError(f"{cell.cdl.parent / 'recipe.toml'}: clock {ck!r} and next_state {d!r} "
+                        f"must be input pins of {cell.name} ({cell.inputs})")
+    q = next(o for o in cell.outputs if cell.function[o].strip() == "IQ")
+    qn = next((o for o in cell.outputs if cell.function[o].replace(" ", "") == "!IQ"), None)
+    return ck, d, rb, q, qn
+
+
+def _pwl(init, events, P, v):
+    """events: [(t in units of P, new level 0/1, slew us)] -> PWL text."""
+    pts = [f"0 {init * v}"]
+    lvl = init
+    for t, new, s in sorted(events):
+        full = s / (VTH_HI - VTH_LO)
+        t50 = t * P
+        pts.append(f"{t50 - full / 2:.6g}u {lvl * v}")
+        pts.append(f"{t50 + full / 2:.6g}u {new * v}")
+        lvl = new
+    return "PWL(" + " ".join(pts) + ")"
+
+
+@dataclass
+class FFInst:
+    key: str
+    cell: str
+    kind: str              # clkq | setup_r | setup_f | hold_r | hold_f | recovery | removal |
+                           # mpwh | mpwl | mpwr | leak
+    x: float = 0.0         # offset / width (us)
+    i: int = 0
+    j: int = 0
+    state: dict = None     # leakage: {pin: 0/1, 'Q': 0/1}
+
+
+def ff_instance(cell, x: FFInst, slews, loads, P, v):
+    """Deck lines and measurements of one flip-flop instance."""
+    ck, d, rb, q, qn = ff_pins(cell)
+    k = x.key
+    net = lambda p: "0" if p == "VSS" else (f"vdd_{k}" if p == "VDD" else f"{p.lower()}_{k}")
+    sm = slews[len(slews) // 2]
+    s0 = slews[0]
+    load = loads[len(loads) // 2]
+    X = x.x / P                     # offset in units of P
+    # default schedule: reset released at 1P, CLK rises at 2P and 4P (falls 3P, 5P)
+    clk = [(2, 1, sm), (3, 0, sm), (4, 1, sm), (5, 0, sm)]
+    rst = [(1, 1, sm)]
+    dat, dinit = [], 1
+    meas, m_edge = [], None         # m_edge: (output rising?, clock event time) to time CLK->Q
+    expect = None                   # expected final Q
+    if x.kind == "clkq":
+        s = slews[x.i]
+        load = loads[x.j]
+        clk = [(2, 1, s), (3, 0, s), (4, 1, s), (5, 0, s), (6, 1, s), (7, 0, s)]
+        rst = [(1, 1, s0), (8, 0, s)]
+        dat = [(3.5, 0, s0), (5.5, 1, s0)]
+    elif x.kind in ("setup_r", "setup_f", "hold_r", "hold_f"):
+        new = 1 if x.kind.endswith("_r") else 0
+        if x.kind.startswith("setup"):
+            # edge 1 captures !new; D moves to new X before edge 2
+            dinit = 1 - new
+            dat = [(4 - X, new, sm)]
+            expect, m_edge = new, (new == 1, 4)
+        else:
+            # hold, D rising (new=1): edge 1 captures 1, D falls at 3.2P, edge 2 must capture 0;
+            # D rises again X after edge 2
+            dinit = new
+            dat = [(3.2, 1 - new, sm), (4 + X, new, sm)]
+            expect, m_edge = 1 - new, (new == 0, 4)
+    elif x.kind == "recovery":
+        rst = [(4 - X, 1, sm)]
+        expect, m_edge = 1, (True, 4)
+    elif x.kind == "removal":
+        rst = [(4 + X, 1, sm)]
+        expect = 0
+        meas.append(f".meas tran mx_{k} MAX v({net(q)}) FROM={3 * P:.6g}u TO={FF_TEND * P:.6g}u")
+    elif x.kind == "mpwh":
+        clk = [(2, 1, sm), (3, 0, sm), (4, 1, sm), (4 + X, 0, sm)]
+        dinit = 0
+        dat = [(3.2, 1, sm)]
+        expect = 1
+    elif x.kind == "mpwl":
+        clk = [(2, 1, sm), (4 - X, 0, sm), (4, 1, sm), (5, 0, sm)]
+        dinit = 0
+        dat = [(2.5, 1, sm)]
+        expect = 1
+    elif x.kind == "mpwr":
+        clk = [(2, 1, sm), (3, 0, sm)]
+        rst = [(1, 1, sm), (4, 0, sm), (4 + X, 1, sm)]
+        expect = 0
+    elif x.kind == "leak":
+        st = x.state
+        # the edge at 2P stores Q; CLK then stays high (CLK=1 states) or falls, D moves after
+        clk = [(2, 1, s0)] + ([] if st[ck] else [(3, 0, s0)])
+        dinit = st["Q"]
+        dat = [(3.5, st[d], s0)] if st[d] != st["Q"] else []
+        rst = [(1, 1, s0)] + ([(4, 0, s0)] if not st[rb] else [])
+    else:
+        raise CharError(f"unknown flip-flop instance kind {x.kind}")
+    lines = [f"Vdd_{k} {net('VDD')} 0 {v}",
+             f"Vck_{k} {net(ck)} 0 {_pwl(0, clk, P, v)}",
+             f"Vd_{k} {net(d)} 0 {_pwl(dinit, dat, P, v)}",
+             f"Vrb_{k} {net(rb)} 0 {_pwl(0, rst, P, v)}",
+             f"X_{k} {_pins_line(cell, k, net)}"]
+    for o in (q, qn):
+        if o:
+            lines.append(f"Cl_{k}_{o.lower()} {net(o)} 0 {load}f")
+    mid, lo, hi = VTH_DELAY * v, VTH_LO * v, VTH_HI * v
+    tend = FF_TEND * P
+    if x.kind == "clkq":
+        # edge a: CLK 2P rise -> Q rise; b: 4P -> Q fall; c: RESET 8P fall -> Q fall
+        for o, pol in ((q, 1), (qn, 0)):
+            if not o:
+                continue
+            on = net(o)
+            tag = o.lower()
+            for e, (src, t, srcedge, up) in {"a": (ck, 2, "RISE", pol == 1),
+                                             "b": (ck, 4, "RISE", pol == 0),
+                                             "c": (rb, 8, "FALL", pol == 0)}.items():
+                t0, t1 = (t - 0.5) * P, (t + 0.9) * P
+                oe = "RISE" if up else "FALL"
+                meas.append(f".meas tran d{e}{tag}_{k} TRIG v({net(src)}) VAL={mid} {srcedge}=1 "
+                            f"TD={t0:.6g}u TARG v({on}) VAL={mid} {oe}=1 TD={t0:.6g}u")
+                a_, b_ = (lo, hi) if up else (hi, lo)
+                meas.append(f".meas tran t{e}{tag}_{k} TRIG v({on}) VAL={a_} {oe}=1 TD={t0:.6g}u "
+                            f"TARG v({on}) VAL={b_} {oe}=1 TD={t0:.6g}u")
+                meas.append(f".meas tran s{e}{tag}_{k} FIND v({on}) AT={t1:.6g}u")
+        # input charge of CLK (rise at 2P), D (fall 3.5P, rise 5.5P), RESET (rise 1P, fall 8P)
+        for tag, src, t in (("ckr", "ck", 2), ("ckf", "ck", 3), ("df", "d", 3.5), ("dr", "d", 5.5),
+                            ("rr", "rb", 1), ("rf", "rb", 8)):
+            a_, b_ = (t - 0.2) * P, (t + 0.3) * P
+            meas.append(f".meas tran q{tag}_{k} INTEG i(v{src}_{k}) FROM={a_:.6g}u TO={b_:.6g}u")
+            meas.append(f".meas tran g{tag}_{k} AVG i(v{src}_{k}) FROM={b_:.6g}u TO={b_ + 0.1 * P:.6g}u")
+    elif x.kind == "leak":
+        meas.append(f".meas tran {k} AVG i(vdd_{k}) FROM={(FF_TEND - 1) * P:.6g}u TO={tend:.6g}u")
+    else:
+        meas.append(f".meas tran f_{k} FIND v({net(q)}) AT={tend:.6g}u")
+        if m_edge:
+            up, t = m_edge
+            t0 = (t - 0.5) * P
+            meas.append(f".meas tran d_{k} TRIG v({net(ck)}) VAL={mid} RISE=1 TD={t0:.6g}u "
+                        f"TARG v({net(q)}) VAL={mid} {'RISE' if up else 'FALL'}=1 TD={t0:.6g}u")
+    x.expect = expect
+    return lines, meas
+
+
+def ff_leak_states(cell):
+    ck, d, rb, q, qn = ff_pins(cell)
+    out = []
+    for st in states([d, ck, rb]):
+        for qv in (0, 1):
+            if not st[rb] and qv:
+                continue
+            out.append({**st, "Q": qv})
+    return out
+
+
+def ff_when(cell, st):
+    ck, d, rb, q, qn = ff_pins(cell)
+    s = {p: st[p] for p in cell.inputs}
+    s[q] = st["Q"]
+    return state_expr(s)
+
+
+def ff_deck(corner, cell, insts, slews, loads, P, title):
+    v = library.VDD
+    d = [_header(corner, title), spice_subckt(cell)]
+    meas = []
+    for x in insts:
+        lines, m = ff_instance(cell, x, slews, loads, P, v)
+        d += lines
+        meas += m
+    d += meas
+    d.append(f".tran {P / 50:.6g}u {FF_TEND * P:.6g}u")
+    d.append(".end")
+    return "\n".join(d) + "\n"
+
+
+FF_CONSTRAINTS = ("setup_r", "setup_f", "hold_r", "hold_f", "recovery", "removal",
+                  "mpwh", "mpwl", "mpwr")
+
+
+def _passes(x, m, v, nominal):
+    f = m.get(f"f_{x.key}")
+    if f is None or abs(f - x.expect * v) > 0.1 * v:
+        return False
+    if x.kind == "removal":
+        return m.get(f"mx_{x.key}", v) < 0.5 * v
+    if x.kind in ("setup_r", "setup_f", "hold_r", "hold_f", "recovery"):
+        dl = m.get(f"d_{x.key}")
+        return dl is not None and nominal is not None and dl <= PUSHOUT * nominal
+    return True
+
+
+def characterise_ff(corner, cell, slews, loads, P, tmp, run):
+    """Clock-to-Q and clear tables, constraints (setup, hold, recovery, removal, minimum pulse
+    widths), pin capacitances and leakage per state of one flip-flop. `run(deck, name)` runs a
+    deck and returns its measurements."""
+    v = library.VDD
+    ck, d, rb, q, qn = ff_pins(cell)
+    n = cell.name
+    nsim = 0
+    # timing tables + leakage: one deck per CLK-slew index pair (small matrices)
+    lk = [FFInst(f"lk{s}", n, "leak", state=st) for s, st in enumerate(ff_leak_states(cell))]
+    tdecks = []
+    for i in range(NSLEW):
+        insts = [FFInst(f"c{i}_{j}", n, "clkq", i=i, j=j) for j in range(NLOAD)]
+        tdecks.append(insts + (lk if i == 0 else []))
+    # constraints, coarse sweep: offsets over [-P/2, P/2], widths over (0, P]
+    def sweep(kind, a, b, tag):
+        return [FFInst(f"{kind}_{tag}{s}", n, kind, x=a + (b - a) * s / (NSWEEP - 1))
+                for s in range(NSWEEP)]
+    coarse = {}
+    for kind in FF_CONSTRAINTS:
+        if kind.startswith("mpw"):
+            coarse[kind] = sweep(kind, P / NSWEEP, P, "a")
+        else:
+            coarse[kind] = sweep(kind, -P / 2, P / 2, "a")
+    decks = [(f"ff_{corner}_{n}_t{i}", insts) for i, insts in enumerate(tdecks)]
+    decks += [(f"ff_{corner}_{n}_c{g}", [x for kind in FF_CONSTRAINTS[g::3] for x in coarse[kind]])
+              for g in range(3)]
+    with cf.ThreadPoolExecutor(max_workers=len(decks)) as ex:
+        res = list(ex.map(lambda dk: run(ff_deck(corner, cell, dk[1], slews, loads, P, dk[0]), dk[0]),
+                          decks))
+    m = {}
+    for r in res:
+        m.update(r)
+    nsim += sum(len(x) for _, x in decks)
+
+    def get(name, what):
+        if name not in m:
+            raise CharError(f"{corner}: {n}: measurement {name} ({what}) failed; logs in {tmp}")
+        return m[name]
+
+    # tables: rising_edge (CLK->Q, CLK->Q_N) and clear (RESET->Q fall, RESET->Q_N rise)
+    tabs = {}
+    for o, pol in ((q, 1), (qn, 0)):
+        if not o:
+            continue
+        tag = o.lower()
+        t = {kk: [[None] * NLOAD for _ in range(NSLEW)] for kk in
+             ("ck_rise", "ck_rise_tr", "ck_fall", "ck_fall_tr", "clr", "clr_tr")}
+        for i in range(NSLEW):
+            for j in range(NLOAD):
+                k = f"c{i}_{j}"
+                for e, final in (("a", pol), ("b", 1 - pol), ("c", 1 - pol)):
+                    s = get(f"s{e}{tag}_{k}", f"{o} settle")
+                    if abs(s - final * v) > 0.02 * v:
+                        raise CharError(f"{corner}: {n} {o} event {e} slew {slews[i]} load {loads[j]}: "
+                                        f"output did not settle ({s:.4g} V) within {P} us")
+                up_e, dn_e = ("a", "b") if pol == 1 else ("b", "a")
+                t["ck_rise"][i][j] = get(f"d{up_e}{tag}_{k}", f"{n} CLK->{o}") * 1e6
+                t["ck_rise_tr"][i][j] = get(f"t{up_e}{tag}_{k}", f"{n} CLK->{o}") * 1e6
+                t["ck_fall"][i][j] = get(f"d{dn_e}{tag}_{k}", f"{n} CLK->{o}") * 1e6
+                t["ck_fall_tr"][i][j] = get(f"t{dn_e}{tag}_{k}", f"{n} CLK->{o}") * 1e6
+                t["clr"][i][j] = get(f"dc{tag}_{k}", f"{n} {rb}->{o}") * 1e6
+                t["clr_tr"][i][j] = get(f"tc{tag}_{k}", f"{n} {rb}->{o}") * 1e6
+        tabs[o] = (pol, t)
+    # pin capacitances from the smallest-slew, smallest-load instance
+    w = 0.5 * P * 1e-6
+    cap = lambda tag: abs(get(f"q{tag}_c0_0", "input charge") - get(f"g{tag}_c0_0", "input charge") * w) / v * 1e15
+    caps = {ck: (cap("ckr"), cap("ckf")), d: (cap("dr"), cap("df")), rb: (cap("rr"), cap("rf"))}
+    leak = [(ff_when(cell, x.state), -get(x.key, f"{n} leakage") * v * 1e12) for x in lk]
+
+    # constraints: coarse bracket, then a fine sweep inside it
+    def nominal(insts):
+        return m.get(f"d_{insts[-1].key}")
+
+    def threshold(insts, nom):
+        ok = [_passes(x, m, v, nom) for x in insts]
+        if not ok[-1]:
+            raise CharError(f"{corner}: {n} {insts[-1].kind}: fails even at {insts[-1].x:.4g} us "
+                            f"(logs in {tmp})")
+        k = len(ok) - 1
+        while k > 0 and ok[k - 1]:
+            k -= 1
+        return k, ok
+
+    fine, noms, first = {}, {}, {}
+    for kind, insts in coarse.items():
+        noms[kind] = nominal(insts)
+        k, ok = threshold(insts, noms[kind])
+        if k == 0:
+            raise CharError(f"{corner}: {n} {kind}: passes at the whole sweep down to "
+                            f"{insts[0].x:.4g} us; widen the sweep")
+        a, b = insts[k - 1].x, insts[k].x
+        fine[kind] = sweep(kind, a + (b - a) / NSWEEP, b, "b")
+    fdecks = [(f"ff_{corner}_{n}_f{g}", [x for kind in FF_CONSTRAINTS[g::3] for x in fine[kind]])
+              for g in range(3)]
+    with cf.ThreadPoolExecutor(max_workers=len(fdecks)) as ex:
+        res = list(ex.map(lambda dk: run(ff_deck(corner, cell, dk[1], slews, loads, P, dk[0]), dk[0]),
+                          fdecks))
+    for r in res:
+        m.update(r)
+    nsim += sum(len(x) for _, x in fdecks)
+    cons = {}
+    for kind, insts in fine.items():
+        k, ok = threshold(insts, noms[kind])
+        cons[kind] = insts[k].x
+    return {"tables": tabs, "caps": caps, "leakage": leak, "constraints": cons, "nsim": nsim,
+            "ndecks": len(decks) + len(fdecks), "pins": (ck, d, rb, q, qn)}
+
+
 # ---------------------------------------------------------------- a corner
 
 _SLOTS = threading.BoundedSemaphore(2)
@@ -314,8 +659,16 @@ def characterise_corner(corner: str, names=None, workdir=None, jobs=8, keep=Fals
                           f"dulow characterisation {corner} slew index {idx}")
         return run_deck(deck, tmp, f"char_{corner}_{idx}")
 
-    with cf.ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
+    seqs = [n for n in names if cells[n].kind == "seq"]
+
+    def run_ff(n):
+        return characterise_ff(corner, cells[n], slews, loads, period, tmp,
+                               lambda deck, name: run_deck(deck, tmp, name))
+
+    with cf.ThreadPoolExecutor(max_workers=max(1, jobs) + len(seqs)) as ex:
+        ffs = {n: ex.submit(run_ff, n) for n in seqs}
         results = list(ex.map(run_one, range(len(decks))))
+        ffs = {n: f.result() for n, f in ffs.items()}
     m = {}
     for r in results:
         m.update(r)
@@ -361,13 +714,17 @@ def characterise_corner(corner: str, names=None, workdir=None, jobs=8, keep=Fals
         if c.kind in ("logic", "tie"):
             for st in states(c.inputs):
                 lk.append((state_expr(st), -get(leak_key(c, st), f"{n} leakage") * v * 1e12))
-        out_cells[n] = {"cell": c, "arcs": ca, "caps": caps, "leakage": lk,
+        ff = ffs.get(n)
+        if ff:
+            caps, lk = ff["caps"], ff["leakage"]
+        out_cells[n] = {"cell": c, "arcs": ca, "caps": caps, "leakage": lk, "ff": ff,
                         "netlist": netlist_source(n)[0]}
     if not keep and workdir is None:
         shutil.rmtree(tmp, ignore_errors=True)
+    nsim += sum(f["nsim"] for f in ffs.values())
     return {"corner": corner, "vdd": v, "temp": library.TEMP, "slews": slews, "loads": loads,
             "period": period, "probe": pr, "cells": out_cells, "nsim": nsim,
-            "ndecks": len(decks) + 1, "seconds": time.time() - t_start}
+            "ndecks": len(decks) + 1 + sum(f["ndecks"] for f in ffs.values()), "seconds": time.time() - t_start}
 
 
 def build(outdir: Path, jobs: int = 2, names=None, report: Path = None) -> dict:

@@ -1,12 +1,20 @@
 # Characterisation and views (issue 5). `make lib` characterises every cell at every corner
 # (python -m dulow.characterise --build) into $(BUILD)/dulow-lib/ and copies the views to lib/
 # (committed); tests/test_lib.py checks the committed files equal the regenerated ones.
-# The layout (GDS from the cells stage, if that stage defines CELLS_GDS) is a dependency: LEF
-# and area come from it and the extracted netlists are characterised when it exists.
+# The layout (GDS from the cells stage, CELLS_GDS/CELL_NAMES from mk/cells.mk) is a dependency:
+# LEF and area come from it, and every cell is extracted by dulow.extract (klayout-pex 2.5D,
+# the same build/pex/<cell>.spice the post-layout proof uses); the characteriser simulates
+# those extracted netlists and names them in the Liberty header.
 LIB_OUT  := $(BUILD)/dulow-lib
+LIB_PEX  := $(CELL_NAMES:%=$(BUILD)/pex/%.spice)
 LIB_DEPS := dulow/characterise.py $(wildcard dulow/views/*.py) dulow/cells.py dulow/kit.py \
-            dulow/spice.py dulow/library.py $(wildcard cells/*/*) $(CELLS_GDS) \
-            $(wildcard $(BUILD)/gds/*.gds)
+            dulow/spice.py dulow/library.py $(wildcard cells/*/*) $(CELLS_GDS) $(LIB_PEX)
+
+define LIB_PEX_RULE
+$(BUILD)/pex/$(1).spice: $(BUILD)/gds/$(1).gds cells/$(1)/$(1).cdl dulow/extract.py | .venv-kpex/.stamp
+	$(PY) -m dulow.extract $(1)
+endef
+$(foreach c,$(CELL_NAMES),$(eval $(call LIB_PEX_RULE,$(c))))
 LIB_JOBS ?= 2
 
 $(LIB_OUT)/.stamp: $(LIB_DEPS) | $(VENV)/.stamp
