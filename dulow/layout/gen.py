@@ -514,8 +514,9 @@ class Router:
 
 # ----------------------------------------------------------------------------- generator
 class Gen:
-    def __init__(self, cell, metal2=False, extra_sites=0):
+    def __init__(self, cell, metal2=False, extra_sites=0, spread=0):
         self.cell = cell
+        self.spread = spread      # extra nm between adjacent gate columns (more routing tracks)
         self.g = geom()
         self.metal2 = metal2 or bool(cell.recipe.get("layout", {}).get("metal2", False))
         self.extra_sites = extra_sites
@@ -536,7 +537,7 @@ class Gen:
             lo = g.edge_act + g.cnt_c + g.sd_len + L / 2
             lo = max(lo, g.edge_poly + pw / 2)
             if prev_x is not None:
-                lo = max(lo, prev_x + prev_pw / 2 + g.gat_b + pw / 2)
+                lo = max(lo, prev_x + prev_pw / 2 + g.gat_b + pw / 2 + self.spread)
             for row in "np":
                 d = c.dev(row)
                 if d is None or last[row] is None:
@@ -547,7 +548,7 @@ class Gen:
                     need = La / 2 + g.cnt_f + g.cnt + g.cnt_f + d.l / 2
                 else:
                     need = La / 2 + g.sd_len + g.cnt_c + g.act_b + g.cnt_c + g.sd_len + d.l / 2
-                lo = max(lo, cols[a].x + need)
+                lo = max(lo, cols[a].x + need + self.spread)
             c.x = up5(lo)
             prev_x, prev_pw = c.x, pw
             for row in "np":
@@ -920,6 +921,9 @@ def _dist(a, b):
     return math.hypot(dx, dy)
 
 
+SPREADS = (0, 160, 200, 220, 240, 260, 320, 480)
+
+
 def generate(cell, layout=None):
     """Lay out `cell` (dulow.cells.Cell) -> (layout, top cell, info dict)."""
     from . import postpass
@@ -934,9 +938,12 @@ def generate(cell, layout=None):
         postpass.finish(layout, top, width, ports=[])
         return layout, top, dict(width_sites=sites, metal2=False)
     last = None
-    for extra in (0,):        # (wider cells did not route better: the right edge is not where the jam is)
+    # a cell that does not route at the smallest pitch is spread: extra space between all gate
+    # columns gives more vertical Metal1/Metal2 tracks where the jam is (extra sites at the right
+    # edge did not help). Routing success is not monotonic in the spread: a few values are tried.
+    for spread in SPREADS:
         try:
-            gen = Gen(cell, extra_sites=extra).run()
+            gen = Gen(cell, spread=spread).run()
             gen.route()
             break
         except LayoutError as e:
@@ -952,4 +959,4 @@ def generate(cell, layout=None):
     top = layout.create_cell(cell.name)
     gen.draw(layout, top)
     postpass.finish(layout, top, width, ports=gen.ports)
-    return layout, top, dict(width_sites=width // geom().site, metal2=gen.used_metal2)
+    return layout, top, dict(width_sites=width // geom().site, metal2=gen.used_metal2, spread=gen.spread)
