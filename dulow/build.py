@@ -7,7 +7,8 @@ Metal1 area, pins on the routing grid, labels); if any of that fails, the klayou
 (dulow.layout.gen). recipe generator = "klayout" skips lclayout.
 
 When lclayout succeeds, the klayout.db generator (well under a second) is run too and the
-narrower of the two checked layouts is kept (lclayout on a tie); the .json says why.
+narrower of the two checked layouts is kept (klayout.db on a tie: lclayout's output is not
+reproducible run to run); the .json says why.
 
 Writes build/gds/<cell>.gds (top cell = cell name) and build/gds/<cell>.json
 {generator, width_sites, area_um2, seconds, lclayout_failure_reason}; with --merge (default
@@ -150,6 +151,7 @@ def build_cell(name: str, outdir: Path = GDS, use_lclayout=True) -> dict:
     if want not in ("auto", "klayout", "lclayout"):
         raise BuildError(f"{cell.cdl.parent / 'recipe.toml'}: generator must be auto, klayout or lclayout, not {want!r}")
     if want != "klayout" and use_lclayout and cell.mos:
+        BUILD.mkdir(parents=True, exist_ok=True)
         with tempfile.TemporaryDirectory(prefix=f"lcl_{name}_", dir=BUILD) as tmp:
             try:
                 ly, top = _try_lclayout(cell, Path(tmp))
@@ -162,13 +164,17 @@ def build_cell(name: str, outdir: Path = GDS, use_lclayout=True) -> dict:
     elif want == "klayout":
         reason = "recipe asks for the klayout.db generator"
     if result is not None and want == "auto":
-        # the klayout.db generator takes well under a second: keep whichever layout is smaller
-        # (lclayout on a tie), both checked the same way
+        # the klayout.db generator takes well under a second: keep whichever layout is smaller,
+        # both checked the same way. On a tie the klayout.db layout is kept: lclayout's output
+        # varies from run to run (measured: the same cell came out mirrored/re-routed across
+        # runs with PYTHONHASHSEED fixed), and the committed LEF must equal the rebuilt one.
         try:
             kly, ktop, _ = gen.generate(cell)
-            if not quick_check(kly, ktop, cell) and _width(kly, ktop) < _width(result[1], result[2]):
+            if not quick_check(kly, ktop, cell) and _width(kly, ktop) <= _width(result[1], result[2]):
+                tie = _width(kly, ktop) == _width(result[1], result[2])
                 reason = (f"lclayout result {_width(result[1], result[2]) // geom().site} sites, "
-                          f"klayout.db {_width(kly, ktop) // geom().site} sites: smaller kept")
+                          f"klayout.db {_width(kly, ktop) // geom().site} sites: "
+                          + ("tie, the reproducible klayout.db layout kept" if tie else "smaller kept"))
                 result = ("klayout.db", kly, ktop)
         except (gen.LayoutError, postpass.PostpassError):
             pass

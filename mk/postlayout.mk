@@ -2,7 +2,7 @@
 # Verilog models at tt and ss; reports/postlayout.md. Needs the GDS and lib/verilog/dulow.v.
 PEX_DIR := $(BUILD)/pex
 reports/postlayout.md: dulow/postlayout.py dulow/extract.py $(wildcard $(BUILD)/gds/*.gds) \
-                       $(wildcard cells/*/*) lib/verilog/dulow.v $(LIB_OUT)/.stamp | $(VENV)/.stamp
+                       $(wildcard cells/*/*) $(LIB_OUT)/.stamp | $(VENV)/.stamp
 	$(PY) -m dulow.postlayout
 
 postlayout: reports/postlayout.md
