@@ -270,6 +270,8 @@ def build_deck(corner, cells_by_name, insts, leak_insts, slews, loads, period, t
         d.append(f"X_{k} {_pins_line(cell, k, net)}")
         meas.append(f".meas tran {k} AVG i(vdd_{k}) FROM={tend * 0.9:.6g}u TO={tend:.6g}u")
     d += meas
+    # the step caps the internal step: period/10 moved 20-80 % transitions by up to 44 % against
+    # period/100 (nand2/xor2, tt, middle slew), so it stays period/100
     d.append(f".tran {period / 100:.6g}u {tend:.6g}u")
     d.append(".end")
     return "\n".join(d) + "\n"
@@ -647,16 +649,24 @@ def characterise_corner(corner: str, names=None, workdir=None, jobs=8, keep=Fals
         a.key = n
     leaks = [(n, st) for n in names for st in states(cells[n].inputs)
              if cells[n].kind in ("logic", "tie")]
+    # small decks: one per (cell, input-transition index), one per cell for leakage; each
+    # ngspice matrix stays small and steps only for its own edges (model loading is < 1 s)
     decks = []
-    for i in range(NSLEW):
-        insts = [Inst(f"a{a.key}_{i}_{j}", a, i, j) for a in arcs for j in range(NLOAD)]
-        decks.append((insts, leaks if i == 0 else []))
+    for n in names:
+        for i in range(NSLEW):
+            insts = [Inst(f"a{a.key}_{i}_{j}", a, i, j) for a in arcs if a.cell == n
+                     for j in range(NLOAD)]
+            if insts:
+                decks.append((insts, []))
+        lk = [x for x in leaks if x[0] == n]
+        if lk:
+            decks.append(([], lk))
     nsim = sum(len(x) for x, _ in decks) + len(leaks)
 
     def run_one(idx):
         insts, lk = decks[idx]
         deck = build_deck(corner, cells, insts, lk, slews, loads, period,
-                          f"dulow characterisation {corner} slew index {idx}")
+                          f"dulow characterisation {corner} deck {idx}")
         return run_deck(deck, tmp, f"char_{corner}_{idx}")
 
     seqs = [n for n in names if cells[n].kind == "seq"]

@@ -15,7 +15,7 @@ $(BUILD)/pex/$(1).spice: $(BUILD)/gds/$(1).gds cells/$(1)/$(1).cdl dulow/extract
 	$(PY) -m dulow.extract $(1)
 endef
 $(foreach c,$(CELL_NAMES),$(eval $(call LIB_PEX_RULE,$(c))))
-LIB_JOBS ?= 2
+LIB_JOBS ?= $(NPROC)
 
 $(LIB_OUT)/.stamp: $(LIB_DEPS) | $(VENV)/.stamp
 	rm -rf $(LIB_OUT).tmp

@@ -148,6 +148,11 @@ def check_leakage(lib_file: Path, corner: str, workdir: Path) -> list:
         if not lps:
             continue
         cell = cellsmod.load(c["name"])
+        if cell.kind == "seq":
+            f, k = _check_ff_leakage(cell, lps, corner, workdir)
+            fails += f
+            n += k
+            continue
         lines = [f"* leakage {cell.name}", spice.lib_lines(corner).strip(),
                  f".option temp={library.TEMP} tnom={library.TEMP}", characterise.spice_subckt(cell)]
         ctl = []
@@ -171,6 +176,44 @@ def check_leakage(lib_file: Path, corner: str, workdir: Path) -> list:
                 fails.append(f"{cell.name} leakage when {lp['attrs'].get('when', '(always)')}: table "
                              f"{val:.4g} pW, .op {sim:.4g} pW")
     return fails, n
+
+
+def _check_ff_leakage(cell, lps, corner, workdir):
+    """Flip-flop leakage per state (when over D, CLK, RESET_B and Q): a transient bench of its
+    own per state: reset, D set to the wanted Q, one clock edge, then the inputs moved to the
+    state (CLK kept high for CLK=1, so the stored value holds); supply current averaged over
+    the last 20 us of 200 us."""
+    v = library.VDD
+    r = cell.recipe
+    ck, d, rb = r["clock"], r["next_state"], r["clear"].lstrip("!")
+    q = next(o for o in cell.outputs if cell.function[o].strip() == "IQ")
+    lines = [f"* ff leakage {cell.name}", spice.lib_lines(corner).strip(),
+             f".option temp={library.TEMP} tnom={library.TEMP}", characterise.spice_subckt(cell)]
+    meas = []
+    for k, lp in enumerate(lps):
+        when = lp["attrs"]["when"]
+        st = {lit.lstrip("!"): 0 if lit.startswith("!") else 1 for lit in when.split("&")}
+        nets = {p: f"{p.lower()}_{k}" for p in cell.pins}
+        nets["VSS"], nets["VDD"] = "0", f"vdd{k}"
+        pw = lambda pts: "PWL(" + " ".join(f"{t}u {x * v}" for t, x in pts) + ")"
+        lines.append(f"Vdd{k} vdd{k} 0 {v}")
+        lines.append(f"Vr{k} {nets[rb]} 0 " + pw([(0, 0), (10, 0), (11, 1)] +
+                                                 ([] if st[rb] else [(60, 1), (61, 0)])))
+        lines.append(f"Vc{k} {nets[ck]} 0 " + pw([(0, 0), (30, 0), (31, 1)] +
+                                                 ([] if st[ck] else [(50, 1), (51, 0)])))
+        lines.append(f"Vd{k} {nets[d]} 0 " + pw([(0, st[q]), (70, st[q]), (71, st[d])]))
+        lines.append(f"X{k} " + " ".join(nets[p] for p in cell.pins) + f" {cell.name}")
+        meas.append(f".meas tran leak{k} AVG i(vdd{k}) FROM=180u TO=200u")
+    lines += meas + [".tran 0.5u 200u", ".end"]
+    m = spice.measures(spice.run("\n".join(lines) + "\n", workdir / f"leak_{cell.name}", "leak"))
+    fails = []
+    for k, lp in enumerate(lps):
+        val = float(lp["attrs"]["value"])
+        sim = -m[f"leak{k}"] * v * 1e12
+        if abs(val - sim) > TOL * abs(sim):
+            fails.append(f"{cell.name} leakage when {lp['attrs']['when']}: table "
+                         f"{val:.4g} pW, transient bench {sim:.4g} pW")
+    return fails, len(lps)
 
 
 @pytest.fixture(scope="module")
