@@ -20,3 +20,9 @@ MACRO_LIB_EXTRA ?=
 macro-lib: macro/$(MACRO)_gl.v dulow/macro_lib.py $(wildcard lib/lib/*.lib) | $(VENV)/.stamp
 	$(PY) -m dulow.macro_lib --top $(MACRO) --bits $(MACRO_BITS) $(if $(MACRO_LIB_EXTRA),--extra-lib $(MACRO_LIB_EXTRA))
 .PHONY: macro-lib
+
+# Energy per cycle at 1 kHz, Dulow extracted macro vs sg13g2_stdcell (reports/energy.md; slow:
+# klayout-pex of the whole macro takes ~9 min). Not in ALL_TARGETS.
+energy: $(BUILD)/macro/$(MACRO).gds macro/$(MACRO).cdl macro/$(MACRO).v dulow/energy.py | $(VENV)/.stamp
+	$(PY) -m dulow.energy
+.PHONY: energy
