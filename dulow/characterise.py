@@ -298,7 +298,10 @@ def leak_key(cell, st):
 #     inputs then held; average supply current over the last P.
 
 FF_TEND = 9.0
-NSWEEP = 12
+FF_TEND_CONS = 6.0          # constraint instances: the last event is at 4P + P/2
+FF_P_DIV = 3                # the flip-flop window P is the combinational window / 3
+NSWEEP = 5                  # points of the first constraint round (ends included)
+NROUNDS = 3                 # bisection rounds: 5 points, then 4 inside the bracket, twice
 PUSHOUT = 1.10
 
 
@@ -343,7 +346,7 @@ class FFInst:
     state: dict = None     # leakage: {pin: 0/1, 'Q': 0/1}
 
 
-def ff_instance(cell, x: FFInst, slews, loads, P, v):
+def ff_instance(cell, x: FFInst, slews, loads, P, v, tend_p=FF_TEND):
     """Deck lines and measurements of one flip-flop instance."""
     ck, d, rb, q, qn = ff_pins(cell)
     k = x.key
@@ -383,20 +386,21 @@ def ff_instance(cell, x: FFInst, slews, loads, P, v):
     elif x.kind == "removal":
         rst = [(4 + X, 1, sm)]
         expect = 0
-        meas.append(f".meas tran mx_{k} MAX v({net(q)}) FROM={3 * P:.6g}u TO={FF_TEND * P:.6g}u")
+        meas.append(f".meas tran mx_{k} MAX v({net(q)}) FROM={3 * P:.6g}u TO={tend_p * P:.6g}u")
     elif x.kind == "mpwh":
-        clk = [(2, 1, sm), (3, 0, sm), (4, 1, sm), (4 + X, 0, sm)]
+        # pulses use the fastest slew: the 50 %-to-50 % width must exceed the full ramp
+        clk = [(2, 1, sm), (3, 0, sm), (4, 1, s0), (4 + X, 0, s0)]
         dinit = 0
         dat = [(3.2, 1, sm)]
         expect = 1
     elif x.kind == "mpwl":
-        clk = [(2, 1, sm), (4 - X, 0, sm), (4, 1, sm), (5, 0, sm)]
+        clk = [(2, 1, sm), (4 - X, 0, s0), (4, 1, s0), (5, 0, sm)]
         dinit = 0
         dat = [(2.5, 1, sm)]
         expect = 1
     elif x.kind == "mpwr":
         clk = [(2, 1, sm), (3, 0, sm)]
-        rst = [(1, 1, sm), (4, 0, sm), (4 + X, 1, sm)]
+        rst = [(1, 1, sm), (4, 0, s0), (4 + X, 1, s0)]
         expect = 0
     elif x.kind == "leak":
         st = x.state
@@ -416,7 +420,7 @@ def ff_instance(cell, x: FFInst, slews, loads, P, v):
         if o:
             lines.append(f"Cl_{k}_{o.lower()} {net(o)} 0 {load}f")
     mid, lo, hi = VTH_DELAY * v, VTH_LO * v, VTH_HI * v
-    tend = FF_TEND * P
+    tend = tend_p * P
     if x.kind == "clkq":
         # edge a: CLK 2P rise -> Q rise; b: 4P -> Q fall; c: RESET 8P fall -> Q fall
         for o, pol in ((q, 1), (qn, 0)):
@@ -472,16 +476,16 @@ def ff_when(cell, st):
     return state_expr(s)
 
 
-def ff_deck(corner, cell, insts, slews, loads, P, title):
+def ff_deck(corner, cell, insts, slews, loads, P, title, tend=FF_TEND):
     v = library.VDD
     d = [_header(corner, title), spice_subckt(cell)]
     meas = []
     for x in insts:
-        lines, m = ff_instance(cell, x, slews, loads, P, v)
+        lines, m = ff_instance(cell, x, slews, loads, P, v, tend)
         d += lines
         meas += m
     d += meas
-    d.append(f".tran {P / 50:.6g}u {FF_TEND * P:.6g}u")
+    d.append(f".tran {P / 50:.6g}u {tend * P:.6g}u")
     d.append(".end")
     return "\n".join(d) + "\n"
 
@@ -516,26 +520,33 @@ def characterise_ff(corner, cell, slews, loads, P, tmp, run):
     for i in range(NSLEW):
         insts = [FFInst(f"c{i}_{j}", n, "clkq", i=i, j=j) for j in range(NLOAD)]
         tdecks.append(insts + (lk if i == 0 else []))
-    # constraints, coarse sweep: offsets over [-P/2, P/2], widths over (0, P]
-    def sweep(kind, a, b, tag):
-        return [FFInst(f"{kind}_{tag}{s}", n, kind, x=a + (b - a) * s / (NSWEEP - 1))
-                for s in range(NSWEEP)]
+    # constraints, first round: offsets over [-P/2, P/2], widths over [P/8, P]; then
+    # NROUNDS - 1 bisection rounds of NSWEEP - 1 points inside the bracket (one deck per round
+    # and kind group: every point of a round is an instance of its own)
+    def sweep(kind, a, b, tag, first=True):
+        if first:       # NSWEEP points, both ends included
+            return [FFInst(f"{kind}_{tag}{s}", n, kind, x=a + (b - a) * s / (NSWEEP - 1))
+                    for s in range(NSWEEP)]
+        # NSWEEP - 1 points strictly inside (a, b): b is known to pass, a to fail
+        return [FFInst(f"{kind}_{tag}{s}", n, kind, x=a + (b - a) * s / NSWEEP)
+                for s in range(1, NSWEEP)]
     coarse = {}
     for kind in FF_CONSTRAINTS:
         if kind.startswith("mpw"):
-            coarse[kind] = sweep(kind, P / NSWEEP, P, "a")
+            coarse[kind] = sweep(kind, P / 8, P, "a")
         else:
             coarse[kind] = sweep(kind, -P / 2, P / 2, "a")
     decks = [(f"ff_{corner}_{n}_t{i}", insts) for i, insts in enumerate(tdecks)]
-    decks += [(f"ff_{corner}_{n}_c{g}", [x for kind in FF_CONSTRAINTS[g::3] for x in coarse[kind]])
-              for g in range(3)]
+    decks = [(nm, x, FF_TEND) for nm, x in decks]
+    decks += [(f"ff_{corner}_{n}_c{g}", [x for kind in FF_CONSTRAINTS[g::3] for x in coarse[kind]],
+               FF_TEND_CONS) for g in range(3)]
     with cf.ThreadPoolExecutor(max_workers=len(decks)) as ex:
-        res = list(ex.map(lambda dk: run(ff_deck(corner, cell, dk[1], slews, loads, P, dk[0]), dk[0]),
-                          decks))
+        res = list(ex.map(lambda dk: run(ff_deck(corner, cell, dk[1], slews, loads, P, dk[0], dk[2]),
+                                         dk[0]), decks))
     m = {}
     for r in res:
         m.update(r)
-    nsim += sum(len(x) for _, x in decks)
+    nsim += sum(len(dk[1]) for dk in decks)
 
     def get(name, what):
         if name not in m:
@@ -586,29 +597,41 @@ def characterise_ff(corner, cell, slews, loads, P, tmp, run):
             k -= 1
         return k, ok
 
-    fine, noms, first = {}, {}, {}
+    # bracket (a, b]: a fails, b passes; each round puts NSWEEP - 1 instances inside it
+    noms, cur, ndecks, br = {}, dict(coarse), len(decks), {}
     for kind, insts in coarse.items():
         noms[kind] = nominal(insts)
         k, ok = threshold(insts, noms[kind])
-        if k == 0:
+        if k > 0:
+            br[kind] = (insts[k - 1].x, insts[k].x)
+        elif kind.startswith("mpw"):
+            # narrower pulses than one full ramp of the fastest slew cannot be described
+            br[kind] = (slews[0] / (VTH_HI - VTH_LO), insts[0].x)
+        else:
             raise CharError(f"{corner}: {n} {kind}: passes at the whole sweep down to "
                             f"{insts[0].x:.4g} us; widen the sweep")
-        a, b = insts[k - 1].x, insts[k].x
-        fine[kind] = sweep(kind, a + (b - a) / NSWEEP, b, "b")
-    fdecks = [(f"ff_{corner}_{n}_f{g}", [x for kind in FF_CONSTRAINTS[g::3] for x in fine[kind]])
-              for g in range(3)]
-    with cf.ThreadPoolExecutor(max_workers=len(fdecks)) as ex:
-        res = list(ex.map(lambda dk: run(ff_deck(corner, cell, dk[1], slews, loads, P, dk[0]), dk[0]),
-                          fdecks))
-    for r in res:
-        m.update(r)
-    nsim += sum(len(x) for _, x in fdecks)
-    cons = {}
-    for kind, insts in fine.items():
-        k, ok = threshold(insts, noms[kind])
-        cons[kind] = insts[k].x
+    for rnd in range(1, NROUNDS):
+        nxt = {kind: sweep(kind, a, b, "bcdefgh"[rnd - 1], first=False) for kind, (a, b) in br.items()}
+        fdecks = [(f"ff_{corner}_{n}_r{rnd}{g}", [x for kind in FF_CONSTRAINTS[g::3] for x in nxt[kind]])
+                  for g in range(3)]
+        with cf.ThreadPoolExecutor(max_workers=len(fdecks)) as ex:
+            res = list(ex.map(lambda dk: run(ff_deck(corner, cell, dk[1], slews, loads, P, dk[0],
+                                                     FF_TEND_CONS), dk[0]), fdecks))
+        for r in res:
+            m.update(r)
+        nsim += sum(len(x) for _, x in fdecks)
+        ndecks += len(fdecks)
+        for kind, insts in nxt.items():
+            a, b = br[kind]
+            xs = [a] + [x.x for x in insts] + [b]
+            ok = [False] + [_passes(x, m, v, noms[kind]) for x in insts] + [True]
+            k = len(ok) - 1
+            while ok[k - 1]:
+                k -= 1
+            br[kind] = (xs[k - 1], xs[k])
+    cons = {kind: b for kind, (a, b) in br.items()}      # the smallest passing value found
     return {"tables": tabs, "caps": caps, "leakage": leak, "constraints": cons, "nsim": nsim,
-            "ndecks": len(decks) + len(fdecks), "pins": (ck, d, rb, q, qn)}
+            "ndecks": ndecks, "pins": (ck, d, rb, q, qn)}
 
 
 # ---------------------------------------------------------------- a corner
@@ -672,7 +695,9 @@ def characterise_corner(corner: str, names=None, workdir=None, jobs=8, keep=Fals
     seqs = [n for n in names if cells[n].kind == "seq"]
 
     def run_ff(n):
-        return characterise_ff(corner, cells[n], slews, loads, period, tmp,
+        # the flip-flop's own window: clock-to-Q is ~1/10 of the combinational window (tt,
+        # slowest slew and load); the settle check on every clock-to-Q point proves it long enough
+        return characterise_ff(corner, cells[n], slews, loads, sig2(period / FF_P_DIV), tmp,
                                lambda deck, name: run_deck(deck, tmp, name))
 
     with cf.ThreadPoolExecutor(max_workers=max(1, jobs) + len(seqs)) as ex:
