@@ -176,7 +176,8 @@ class Deck:
         if self.mismatch:
             lib = f".lib cornerMOSlv.lib mos_{self.corner}_mismatch\n"
         s = f"* {self.title}\n.option seed={MC_SEED}\n" if self.mismatch else f"* {self.title}\n"
-        s += lib + f".temp {library.TEMP}\n"
+        # gear: trapezoidal integration hit "timestep too small" on regenerating latch nodes
+        s += lib + f".temp {library.TEMP}\n.option method=gear\n"
         s += "".join(f".include {p}\n" for p in self.includes)
         s += "".join(self.lines) + "".join(self.meas)
         s += f".tran {tmax:.6g} {tstop:.9g} 0 {tmax:.6g}\n.end\n"
@@ -287,7 +288,8 @@ def capture(netlist, corner="ss", vdd=None, period=PERIOD, tr=None, workdir=None
     _capture_ff(deck, nl, "0", "0", period)
     m, secs = _run(deck, SEQ_STOP * period, period * TMAX_FRAC, wd, "capture")
     fails = _judge(m, "0", vdd)
-    tcq = [m.get(f"tcq{k}_0") for k in range(3)]
+    # edge 0 may see Q already at 1 (DC start state), so only edges 1 (1->0) and 2 (0->1)
+    tcq = [m.get(f"tcq{k}_0") for k in (1, 2)]
     return Capture(not fails, fails, tcq, secs)
 
 
@@ -350,7 +352,7 @@ def timing(netlist, corner="tt", vdd=None, tcq_hint=None, workdir=None):
     vdd = library.VDD if vdd is None else vdd
     wd = Path(workdir or WORK / f"timing_{Path(netlist).stem}_{corner}")
     nl = prepare_netlist(netlist, wd)
-    c = tcq_hint or capture(netlist, corner, vdd, workdir=wd / "hint").tcq[0]
+    c = tcq_hint or max(capture(netlist, corner, vdd, workdir=wd / "hint").tcq)
     if not c:
         raise BenchError(f"{netlist}: no clock-to-Q at {corner} {vdd} V; cannot scale the timing bench")
     tr = c / 10
@@ -538,8 +540,7 @@ def compare(names=FLOPS):
         t = time.time()
         caps = {c: capture(cdl, c, vdd) for c in spice.CORNERS}
         r["capture"] = {c: (k.ok, k.fails[:3]) for c, k in caps.items()}
-        r["timing"] = timing(cdl, "tt", vdd, tcq_hint=caps["tt"].tcq[0]) if caps["tt"].ok else None
-        r["timing_ss"] = timing(cdl, "ss", vdd, tcq_hint=caps["ss"].tcq[0]) if caps["ss"].ok else None
+        r["timing"] = timing(cdl, "tt", vdd, tcq_hint=max(caps["tt"].tcq)) if caps["tt"].ok else None
         r["energy"] = energy(cdl, "tt", vdd)
         r["area"] = area(name)
         low, passed, _ = vmin(cdl, "ss")
@@ -601,7 +602,7 @@ def write_report(res, total_s, path=REPORT):
 
     def tim(key, field_, rr="timing"):
         return lambda r: _us(r[rr][key][field_]) if r.get(rr) and r[rr].get(key) else "-"
-    for rr, lab in (("timing", "tt"), ("timing_ss", "ss")):
+    for rr, lab in (("timing", "tt"),):
         row(f"t_d-q rise Q, us ({lab})", tim("rise", "tdq", rr))
         row(f"t_d-q fall Q, us ({lab})", tim("fall", "tdq", rr))
         row(f"  at t_setup rise / fall, us ({lab})",

@@ -1,0 +1,86 @@
+"""Flip-flops (issue 6): real ngspice runs of the capture / reset sequence.
+
+The same bench takes the schematic CDL and, once it exists, the extracted netlist of
+dulow_dfrbp_1 (any build/ netlist named dulow_dfrbp_1*.{spice,sp,cir,cdl} outside
+build/flipflops/)."""
+from pathlib import Path
+
+import pytest
+
+from dulow import flipflops as ff
+from dulow import library
+
+REPO = Path(__file__).resolve().parent.parent
+WIN = REPO / "cells" / ff.WINNER_NAME / f"{ff.WINNER_NAME}.cdl"
+SAFF = REPO / "cells" / "dulow_dfrbp_saff" / "dulow_dfrbp_saff.cdl"
+WORK = REPO / "build" / "test_flipflops"
+
+
+def _extracted():
+    out = []
+    for ext in ("spice", "sp", "cir", "cdl"):
+        for p in (REPO / "build").rglob(f"{ff.WINNER_NAME}*.{ext}"):
+            if "flipflops" not in p.parts and "test_flipflops" not in p.parts:
+                out.append(p)
+    return sorted(out)
+
+
+def _check(r):
+    assert r.ok, "capture sequence failed: " + "; ".join(r.fails)
+
+
+def test_winner_schematic_captures_0_1_and_resets_at_ss():
+    r = ff.capture(WIN, "ss", library.VDD, workdir=WORK / "winner_ss")
+    _check(r)
+    # the sequence really contains both captures and both reset cases
+    names = {n for n, _, _ in ff.SEQ_SAMPLES}
+    assert {"cap1_lo", "cap0_lo", "rst_clk0", "rst_clk1", "rst_rel1", "rec1_lo"} <= names
+    assert all(t and 0 < t < 0.4 * ff.PERIOD for t in r.tcq)
+
+
+@pytest.mark.parametrize("netlist", _extracted() or [None], ids=lambda p: p.name if p else "none")
+def test_winner_extracted_captures_at_ss(netlist):
+    if netlist is None:
+        pytest.skip(f"no extracted netlist of {ff.WINNER_NAME} under build/ yet")
+    _check(ff.capture(netlist, "ss", library.VDD, workdir=WORK / f"extracted_{netlist.stem}",
+                      subckt=ff.WINNER_NAME))
+
+
+def test_planted_fault_saff_latch_node_cut_fails_capture():
+    """Split the SAFF output-latch node QI: the NOR keeps driving QI (and Q_N's inverter),
+    the feedback gates of the QNI gate move to a floating QI_CUT. The intact cell passes."""
+    _check(ff.capture(SAFF, "ss", library.VDD, workdir=WORK / "saff_ok"))
+    bad = ff.cut_net(SAFF, WORK / "fault" / "dulow_dfrbp_saff.cdl", "QI", ["MPB1", "MNB2"])
+    assert "QI_CUT" in bad.read_text()
+    r = ff.capture(bad, "ss", library.VDD, workdir=WORK / "saff_cut")
+    assert not r.ok
+    # holding a captured 1 after CLK falls needs the latch loop
+    assert any(f.startswith(("cap1_lo", "cap1b_lo", "rec1_lo")) for f in r.fails), r.fails
+
+
+def test_bad_netlist_named_with_line(tmp_path):
+    p = tmp_path / "x.cdl"
+    p.write_text("* no flip-flop\n.SUBCKT x D CLK Q VDD VSS\nMN0 Q D VSS VSS sg13_lv_nmos W=1u L=0.13u\n.ENDS\n")
+    with pytest.raises(ff.BenchError, match=r"x\.cdl:2: .*lacks pins"):
+        ff.prepare_netlist(p, tmp_path / "w")
+    p.write_text(".SUBCKT x D CLK RESET_B Q Q_N VDD VSS\nMN0 Q D VSS\n.ENDS\n")
+    with pytest.raises(ff.BenchError, match=r"x\.cdl:2: MOS line"):
+        ff.prepare_netlist(p, tmp_path / "w")
+
+
+def test_monte_carlo_step_matches_fine_step():
+    """The Monte Carlo deck's coarse max step gives the same samples as a 20x finer one
+    (same seed, so the same mismatch draws), and the draws differ between instances."""
+    a = ff.monte_carlo(WIN, n=4, workdir=WORK / "mc_coarse")
+    b = ff.monte_carlo(WIN, n=4, workdir=WORK / "mc_fine", tmax_frac=ff.MC_TMAX_FRAC / 20)
+    assert a[0] == b[0] == 0
+    qa, qb = _q_values(WORK / "mc_coarse" / "mc.log"), _q_values(WORK / "mc_fine" / "mc.log")
+    assert qa.keys() == qb.keys() and len(qa) == 4 * 2 * len(ff.SHORT.samples)
+    assert max(abs(qa[k] - qb[k]) for k in qa) < 0.02 * library.VDD
+    deck = (WORK / "mc_coarse" / "mc.cir").read_text()
+    assert "mos_tt_mismatch" in deck
+
+
+def _q_values(log):
+    from dulow import spice
+    return {k: v for k, v in spice.measures(Path(log).read_text()).items() if k.startswith(("q_", "qn_"))}
