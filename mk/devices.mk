@@ -17,3 +17,17 @@ reports/supply.md: $(SUPPLY_DEPS) | $(VENV)/.stamp
 supply: reports/supply.md
 ALL_TARGETS += reports/supply.md
 .PHONY: supply
+
+# Sizing: the full search (minutes) is `make sizing`; it rewrites dulow/sizing_choice.toml.
+# The build regenerates reports/sizing.md from a rerun of the candidates stored there.
+SIZING_DEPS := dulow/sizing.py dulow/supply.py dulow/sizing_choice.toml $(DULOW_CORE)
+reports/sizing.md: $(SIZING_DEPS) | $(VENV)/.stamp
+	$(PY) -m dulow.sizing --report $@ --workdir $(BUILD)/sizing
+
+sizing: | $(VENV)/.stamp
+	$(PY) -m dulow.sizing --search --workdir $(BUILD)/sizing
+	$(MAKE) --no-print-directory reports/sizing.md reports/supply.md
+
+# Not in ALL_TARGETS yet: the rerun of the stored candidates takes ~10 min (gate energy deck);
+# it must be cut before it can join the CI build.
+.PHONY: sizing
