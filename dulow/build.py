@@ -120,8 +120,10 @@ def quick_check(layout, top, cell) -> list:
 # ----------------------------------------------------------------------------- generators
 def _try_lclayout(cell, workdir: Path):
     """-> (layout, top) after the post-pass, or raises with the reason."""
-    # lclayout's SAT placement/routing grows fast with the cell; past this it falls back
-    os.environ.setdefault("DULOW_LCLAYOUT_TIMEOUT", "20")
+    # lclayout's SAT placement/routing grows fast with the cell; past this it falls back.
+    # Measured (lclayout + post-pass, 1 core): inv/buf/nand/nor/aoi/oai/tie 1.4-3.6 s, xor2_1
+    # 12 s (its 11 sites lose to klayout.db's 8 anyway), mux2_1 and bigger do not finish.
+    os.environ.setdefault("DULOW_LCLAYOUT_TIMEOUT", "6")
     from .layout import lclayout_driver      # lazily: another module, may be missing
     raw = lclayout_driver.generate(cell, workdir)
     ly = db.Layout()

@@ -14,7 +14,7 @@ from dulow.tech import rules as R
 
 LOGIC = ["dulow_inv_1", "dulow_nand2_1", "dulow_nor2_1", "dulow_aoi21_1", "dulow_tiehi", "dulow_tielo",
          "dulow_inv_2", "dulow_inv_4", "dulow_buf_2", "dulow_nand3_1", "dulow_oai21_1", "dulow_xor2_1",
-         "dulow_mux2_1"]
+         "dulow_mux2_1", "dulow_fa_1"]
 
 
 def _cell(tmp_path, name, body, recipe='kind = "logic"\n'):

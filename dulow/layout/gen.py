@@ -24,6 +24,8 @@ Design
   are added by dulow.layout.postpass.
 """
 import bisect
+import os
+import time
 import heapq
 import math
 from dataclasses import dataclass, field
@@ -247,6 +249,10 @@ class Router:
         self._infl = {}
 
     PENALTY = 3000
+    M2_COST = (2, 2)        # (horizontal, vertical) step factor on Metal2
+    M1_H_COST = 1           # horizontal step factor on Metal1 when Metal2 is on
+    VIA_COST = 1500
+    ACCESS_PENALTY = 0      # >0 penalises the way into unrouted terminals (did not help fa_1 or the flip-flops; off)
 
     def influence(self, node, hx, hy):
         """M1 nodes whose wire would come within spacing of a pad (+-hx, +-hy) at `node`."""
@@ -270,6 +276,7 @@ class Router:
     def make_penalty(self, net):
         g = self.g
         pen = {}
+        nx, ny = len(self.grid.xs), len(self.grid.ys)
         for other, ts in self.pending.items():
             if other == net:
                 continue
@@ -287,6 +294,22 @@ class Router:
                 for nd in free:
                     for m in self.influence(nd, hx, hy):
                         pen[m] = pen.get(m, 0) + w
+            # the way in: free grid neighbours of every terminal (diffusion strips included) and
+            # the Metal2 node above it; the fewer there are, the more each costs to take
+            for t in ts:
+                own = set(t.nodes)
+                acc = set()
+                for (la, i, j) in t.nodes:
+                    for a, b in ((i + 1, j), (i - 1, j), (i, j + 1), (i, j - 1)):
+                        if 0 <= a < nx and 0 <= b < ny and (0, a, b) not in own:
+                            acc.add((0, a, b))
+                    if self.metal2:
+                        acc.add((1, i, j))
+                acc = [nd for nd in acc if self.grid.free(*nd, other)]
+                if acc:
+                    w = self.ACCESS_PENALTY / len(acc)
+                    for nd in acc:
+                        pen[nd] = pen.get(nd, 0) + w
         self.penalty = pen
 
     hw = property(lambda self: (self.g.m1_a // 2, self.g.m2_a // 2))
@@ -360,11 +383,14 @@ class Router:
                 a, b = i + di, j + dj
                 if 0 <= a < nx and 0 <= b < ny:
                     step = abs(grid.xs[a] - grid.xs[i]) + abs(grid.ys[b] - grid.ys[j])
+                    # preferred directions when Metal2 is on: Metal1 vertical, Metal2 horizontal
                     if layer == 1:
-                        step *= 2
+                        step *= self.M2_COST[0] if di else self.M2_COST[1]
+                    elif self.metal2 and di:
+                        step *= self.M1_H_COST
                     cand.append(((layer, a, b), step))
             if self.metal2:
-                cand.append(((1 - layer, i, j), 1500))
+                cand.append(((1 - layer, i, j), self.VIA_COST))
             for nn, step in cand:
                 if not grid.free(nn[0], nn[1], nn[2], net):
                     continue
@@ -788,7 +814,7 @@ class Gen:
             return False
         return True
 
-    TRIES_M1, TRIES_M2 = 8, 40
+    TRIES_M1, TRIES_M2, TRIES_M2_TIGHT = 8, 40, 20
 
     def route(self):
         """Route all nets; a failed net goes first on the next try (rip-up and reroute of all).
@@ -797,15 +823,17 @@ class Gen:
         import random
         rnd = random.Random(1)
         tries = []
+        hist = {}
         for metal2 in ((False, True) if not self.metal2 else (True,)):
             order = None
-            n_tries = self.TRIES_M2 if metal2 else self.TRIES_M1
+            # at the minimum pitch fewer Metal2 tries: a cell that needs many is spread anyway
+            n_tries = (self.TRIES_M2 if self.spread else self.TRIES_M2_TIGHT) if metal2 else self.TRIES_M1
             for attempt in range(n_tries):
                 rt, terms = self.setup(metal2)
                 if order is None:
                     order = sorted(terms, key=lambda n: (-len(terms[n]), n))
                 failed = None
-                rt.pending = {n: [t for t in ts if t.kind != "diff"] for n, ts in terms.items()}
+                rt.pending = {n: list(ts) for n, ts in terms.items()}
                 for net in order:
                     ok = rt.route_net(net, terms[net])
                     rt.pending.pop(net, None)
@@ -816,9 +844,13 @@ class Gen:
                     self.router, self.terms, self.used_metal2 = rt, terms, metal2
                     return rt
                 tries.append(failed)
+                # failure history (negotiated-congestion style): nets that failed more often
+                # are routed earlier; the last failed one goes first
+                hist[failed] = hist.get(failed, 0) + 1
                 rest = [n for n in order if n != failed]
                 if attempt >= n_tries // 2:
                     rnd.shuffle(rest)
+                rest.sort(key=lambda n: -hist.get(n, 0))
                 order = [failed] + rest
         raise LayoutError(f"{self.cell.name}: routing failed (nets that failed, by try: {tries})")
 
@@ -922,6 +954,7 @@ def _dist(a, b):
 
 
 SPREADS = (0, 160, 200, 220, 240, 260, 320, 480)
+SPREAD_BUDGET_S = float(os.environ.get("DULOW_GEN_BUDGET", "8"))   # keeps `make cells` short when a cell cannot route
 
 
 def generate(cell, layout=None):
@@ -941,7 +974,10 @@ def generate(cell, layout=None):
     # a cell that does not route at the smallest pitch is spread: extra space between all gate
     # columns gives more vertical Metal1/Metal2 tracks where the jam is (extra sites at the right
     # edge did not help). Routing success is not monotonic in the spread: a few values are tried.
-    for spread in SPREADS:
+    t0 = time.time()
+    for k, spread in enumerate(SPREADS):
+        if k >= 2 and time.time() - t0 > SPREAD_BUDGET_S:     # the first two are always tried
+            raise LayoutError(f"{last} [gave up after {time.time() - t0:.0f} s, spreads from {spread} nm not tried]")
         try:
             gen = Gen(cell, spread=spread).run()
             gen.route()
