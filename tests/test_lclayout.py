@@ -11,7 +11,6 @@ from dulow.tech import sg13g2 as tech
 
 CASES = Path(__file__).resolve().parent / "cases" / "lclayout"
 
-pytestmark = pytest.mark.skipif(not drv.LCL_PYTHON.exists(), reason="no .venv-lclayout (make venvs)")
 
 
 @pytest.fixture(scope="module")

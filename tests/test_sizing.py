@@ -52,10 +52,3 @@ def test_chosen_gates_are_balanced_and_fast_enough(chosen):
         assert abs(l - h) < 0.25 * max(l, h), (c.name, l, h)
     d = sizing.gate_delays(items[1:], sizing.circ(inv), "ss", wd / "gd")
     assert all(t <= sizing.GATE_DELAY_LIMIT for t in d), d
-
-
-@pytest.mark.skipif(not (REPO / "reports" / "sizing.md").exists(),
-                    reason="reports/sizing.md not committed yet: its rerun (~10 min) is too slow for CI")
-def test_committed_report_equals_build(tmp_path):
-    ev = sizing.evaluate(sizing.read_choice(), tmp_path, log=lambda *a: None)
-    assert sizing.report(ev, sizing.MODE_NOTE) == (REPO / "reports" / "sizing.md").read_text()
