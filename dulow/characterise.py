@@ -203,7 +203,7 @@ def _pins_line(cell, k, net):
 
 
 def build_deck(corner, cells_by_name, insts, leak_insts, slews, loads, period, title,
-               vdd=None, subckts=None):
+               vdd=None, subckts=None, step=None):
     """One deck: the given timing instances and leakage instances. `subckts` replaces the
     cell subcircuits (e.g. an .include of the kit library)."""
     v = library.VDD if vdd is None else vdd
@@ -270,11 +270,25 @@ def build_deck(corner, cells_by_name, insts, leak_insts, slews, loads, period, t
         d.append(f"X_{k} {_pins_line(cell, k, net)}")
         meas.append(f".meas tran {k} AVG i(vdd_{k}) FROM={tend * 0.9:.6g}u TO={tend:.6g}u")
     d += meas
-    # the step caps the internal step: period/10 moved 20-80 % transitions by up to 44 % against
-    # period/100 (nand2/xor2, tt, middle slew), so it stays period/100
-    d.append(f".tran {period / 100:.6g}u {tend:.6g}u")
+    # the maximum step is tied to the fastest edge of the deck (see deck_timing)
+    d.append(f".tran {(step or period / 100):.6g}u {tend:.6g}u")
     d.append(".end")
     return "\n".join(d) + "\n"
+
+
+STEP_DIV = 10
+
+
+def deck_timing(slews, i, pr):
+    """(window, maximum step) in us of a deck whose input transition is slews[i].
+    Window: the full input ramp plus 8 FO8 output transitions (the slowest arc, a 3-stack into
+    the largest load, settles well inside it; the settle check at the end of every window
+    proves it for every point). Step: a tenth of the faster of the input transition and the
+    FO1 output transition. Against a reference at slew/50 over the old 10x-slowest-slew window
+    (nand2, xor2; slews 1, 3, 5; loads 1, 3, 5; tt) delays and 20-80 % transitions differ by at
+    most 1.8 %; /5 gave 2.2 %, /3 4.4 %, and the old window/100 step up to 73 %."""
+    w = sig2(slews[i] / (VTH_HI - VTH_LO) + 8 * pr["tr8"])
+    return w, min(slews[i], pr["tr1"]) / STEP_DIV
 
 
 def leak_key(cell, st):
@@ -476,7 +490,7 @@ def ff_when(cell, st):
     return state_expr(s)
 
 
-def ff_deck(corner, cell, insts, slews, loads, P, title, tend=FF_TEND):
+def ff_deck(corner, cell, insts, slews, loads, P, title, tend=FF_TEND, step=None):
     v = library.VDD
     d = [_header(corner, title), spice_subckt(cell)]
     meas = []
@@ -485,7 +499,7 @@ def ff_deck(corner, cell, insts, slews, loads, P, title, tend=FF_TEND):
         d += lines
         meas += m
     d += meas
-    d.append(f".tran {P / 50:.6g}u {tend * P:.6g}u")
+    d.append(f".tran {(step or P / 50):.6g}u {tend * P:.6g}u")
     d.append(".end")
     return "\n".join(d) + "\n"
 
@@ -506,7 +520,7 @@ def _passes(x, m, v, nominal):
     return True
 
 
-def characterise_ff(corner, cell, slews, loads, P, tmp, run):
+def characterise_ff(corner, cell, slews, loads, P, tmp, run, timing):
     """Clock-to-Q and clear tables, constraints (setup, hold, recovery, removal, minimum pulse
     widths), pin capacitances and leakage per state of one flip-flop. `run(deck, name)` runs a
     deck and returns its measurements."""
@@ -516,10 +530,11 @@ def characterise_ff(corner, cell, slews, loads, P, tmp, run):
     nsim = 0
     # timing tables + leakage: one deck per CLK-slew index pair (small matrices)
     lk = [FFInst(f"lk{s}", n, "leak", state=st) for s, st in enumerate(ff_leak_states(cell))]
+    # clock-to-Q decks: the window and step of the combinational deck of the same CLK slew
+    # (timing(i) -> (P_i, step_i)); leakage and constraints: window P, step P/50
     tdecks = []
     for i in range(NSLEW):
-        insts = [FFInst(f"c{i}_{j}", n, "clkq", i=i, j=j) for j in range(NLOAD)]
-        tdecks.append(insts + (lk if i == 0 else []))
+        tdecks.append([FFInst(f"c{i}_{j}", n, "clkq", i=i, j=j) for j in range(NLOAD)])
     # constraints, first round: offsets over [-P/2, P/2], widths over [P/8, P]; then
     # NROUNDS - 1 bisection rounds of NSWEEP - 1 points inside the bracket (one deck per round
     # and kind group: every point of a round is an instance of its own)
@@ -537,12 +552,13 @@ def characterise_ff(corner, cell, slews, loads, P, tmp, run):
         else:
             coarse[kind] = sweep(kind, -P / 2, P / 2, "a")
     decks = [(f"ff_{corner}_{n}_t{i}", insts) for i, insts in enumerate(tdecks)]
-    decks = [(nm, x, FF_TEND) for nm, x in decks]
+    decks = [(nm, x, FF_TEND, *timing(i)) for i, (nm, x) in enumerate(decks)]
+    decks.append((f"ff_{corner}_{n}_lk", lk, FF_TEND, P, None))
     decks += [(f"ff_{corner}_{n}_c{g}", [x for kind in FF_CONSTRAINTS[g::3] for x in coarse[kind]],
-               FF_TEND_CONS) for g in range(3)]
+               FF_TEND_CONS, P, None) for g in range(3)]
     with cf.ThreadPoolExecutor(max_workers=len(decks)) as ex:
-        res = list(ex.map(lambda dk: run(ff_deck(corner, cell, dk[1], slews, loads, P, dk[0], dk[2]),
-                                         dk[0]), decks))
+        res = list(ex.map(lambda dk: run(ff_deck(corner, cell, dk[1], slews, loads, dk[3], dk[0], dk[2],
+                                                 dk[4]), dk[0]), decks))
     m = {}
     for r in res:
         m.update(r)
@@ -568,7 +584,7 @@ def characterise_ff(corner, cell, slews, loads, P, tmp, run):
                     s = get(f"s{e}{tag}_{k}", f"{o} settle")
                     if abs(s - final * v) > 0.02 * v:
                         raise CharError(f"{corner}: {n} {o} event {e} slew {slews[i]} load {loads[j]}: "
-                                        f"output did not settle ({s:.4g} V) within {P} us")
+                                        f"output did not settle ({s:.4g} V) within {timing(i)[0]} us")
                 up_e, dn_e = ("a", "b") if pol == 1 else ("b", "a")
                 t["ck_rise"][i][j] = get(f"d{up_e}{tag}_{k}", f"{n} CLK->{o}") * 1e6
                 t["ck_rise_tr"][i][j] = get(f"t{up_e}{tag}_{k}", f"{n} CLK->{o}") * 1e6
@@ -578,7 +594,7 @@ def characterise_ff(corner, cell, slews, loads, P, tmp, run):
                 t["clr_tr"][i][j] = get(f"tc{tag}_{k}", f"{n} {rb}->{o}") * 1e6
         tabs[o] = (pol, t)
     # pin capacitances from the smallest-slew, smallest-load instance
-    w = 0.5 * P * 1e-6
+    w = 0.5 * timing(0)[0] * 1e-6
     cap = lambda tag: abs(get(f"q{tag}_c0_0", "input charge") - get(f"g{tag}_c0_0", "input charge") * w) / v * 1e15
     caps = {ck: (cap("ckr"), cap("ckf")), d: (cap("dr"), cap("df")), rb: (cap("rr"), cap("rf"))}
     leak = [(ff_when(cell, x.state), -get(x.key, f"{n} leakage") * v * 1e12) for x in lk]
@@ -666,7 +682,7 @@ def characterise_corner(corner: str, names=None, workdir=None, jobs=8, keep=Fals
     slews, loads = axes(pr)
     # the slowest edge: the largest input transition into the largest load through a 3-stack;
     # the settle check below proves the window long enough for every instance
-    period = sig2(10 * max(slews))
+    period = sig2(10 * max(slews))       # the flip-flop windows are derived from it
     arcs = [a for n in names for a in arcs_of(cells[n])]
     for n, a in enumerate(arcs):
         a.key = n
@@ -688,8 +704,11 @@ def characterise_corner(corner: str, names=None, workdir=None, jobs=8, keep=Fals
 
     def run_one(idx):
         insts, lk = decks[idx]
-        deck = build_deck(corner, cells, insts, lk, slews, loads, period,
-                          f"dulow characterisation {corner} deck {idx}")
+        w, step = deck_timing(slews, insts[0].i if insts else 0, pr)
+        if not insts:           # leakage only: DC inputs, the step does not matter
+            step = w / 100
+        deck = build_deck(corner, cells, insts, lk, slews, loads, w,
+                          f"dulow characterisation {corner} deck {idx}", step=step)
         return run_deck(deck, tmp, f"char_{corner}_{idx}")
 
     seqs = [n for n in names if cells[n].kind == "seq"]
@@ -698,7 +717,8 @@ def characterise_corner(corner: str, names=None, workdir=None, jobs=8, keep=Fals
         # the flip-flop's own window: clock-to-Q is ~1/10 of the combinational window (tt,
         # slowest slew and load); the settle check on every clock-to-Q point proves it long enough
         return characterise_ff(corner, cells[n], slews, loads, sig2(period / FF_P_DIV), tmp,
-                               lambda deck, name: run_deck(deck, tmp, name))
+                               lambda deck, name: run_deck(deck, tmp, name),
+                               lambda i: deck_timing(slews, i, pr))
 
     with cf.ThreadPoolExecutor(max_workers=max(1, jobs) + len(seqs)) as ex:
         ffs = {n: ex.submit(run_ff, n) for n in seqs}
@@ -720,13 +740,14 @@ def characterise_corner(corner: str, names=None, workdir=None, jobs=8, keep=Fals
         for i in range(NSLEW):
             for j in range(NLOAD):
                 k = f"a{a.key}_{i}_{j}"
+                win = deck_timing(slews, i, pr)[0]
                 for tag in "ab":
                     out_high = (tag == "a") == (a.sense == "positive_unate")
                     s = get(f"s{tag}_{k}", f"{a.label} settle")
                     if abs(s - (v if out_high else 0)) > 0.02 * v:
                         raise CharError(f"{corner}: {a.label} slew {slews[i]} load {loads[j]}: output "
-                                        f"did not settle ({s:.4g} V) within {period} us")
-                    w = period * 0.95
+                                        f"did not settle ({s:.4g} V) within {win} us")
+                    w = win * 0.95
                     e = -(get(f"e{tag}_{k}", a.label) - get(f"l{tag}_{k}", a.label) * w * 1e-6) * v
                     e = e * 1e15 - (loads[j] * v * v if out_high else 0.0)     # fJ
                     q = -(get(f"q{tag}_{k}", a.label) - get(f"g{tag}_{k}", a.label) * w * 1e-6)
@@ -758,7 +779,8 @@ def characterise_corner(corner: str, names=None, workdir=None, jobs=8, keep=Fals
         shutil.rmtree(tmp, ignore_errors=True)
     nsim += sum(f["nsim"] for f in ffs.values())
     return {"corner": corner, "vdd": v, "temp": library.TEMP, "slews": slews, "loads": loads,
-            "period": period, "probe": pr, "cells": out_cells, "nsim": nsim,
+            "period": period, "windows": [deck_timing(slews, i, pr) for i in range(NSLEW)],
+            "ff_period": sig2(period / FF_P_DIV), "probe": pr, "cells": out_cells, "nsim": nsim,
             "ndecks": len(decks) + 1 + sum(f["ndecks"] for f in ffs.values()), "seconds": time.time() - t_start}
 
 
@@ -804,17 +826,25 @@ def write_report(path: Path, results: dict, wall: float, jobs: int):
          f"Written by `make lib` (`python -m dulow.characterise --build lib`), {jobs} ngspice "
          f"processes at a time, corners in parallel; wall time {wall:.1f} s for all corners.", "",
          "| corner | VDD | simulations (instances) | ngspice decks | seconds (corner, wall, "
-         "sharing the cores) | slews (us) | loads (fF) | window (us) |",
-         "|---|---:|---:|---:|---:|---|---|---:|"]
+         "sharing the cores) | slews (us) | loads (fF) | windows / max steps per slew (us) | "
+         "flip-flop window P (us) |",
+         "|---|---:|---:|---:|---:|---|---|---|---:|"]
     for c, r in results.items():
+        ws = ", ".join(f"{w:g}/{st:.3g}" for w, st in r["windows"])
         L.append(f"| {c} | {r['vdd']:g} | {r['nsim']} | {r['ndecks']} | {r['seconds']:.1f} | "
                  f"{', '.join(f'{x:g}' for x in r['slews'])} | "
-                 f"{', '.join(f'{x:g}' for x in r['loads'])} | {r['period']:g} |")
+                 f"{', '.join(f'{x:g}' for x in r['loads'])} | {ws} | {r['ff_period']:g} |")
     L += ["", "Netlist characterised per cell:", ""]
     for n, c in r0["cells"].items():
         L.append(f"- {n}: {c['netlist']}, {len(c['arcs'])} arcs, {len(c['leakage'])} leakage states")
     L += ["", "One simulation = one independent cell instance in a deck (one arc at one table point, "
-          "both input edges; or one leakage state). Decks are grouped by input-transition index.", ""]
+          "both input edges; or one leakage state). Decks are grouped by input-transition index.", "",
+          "Time step: the maximum step of a deck is a tenth of the faster of its input transition "
+          "and the FO1 output transition; the window is the input ramp plus 8 FO8 output transitions "
+          "(settle check on every point). Against a reference at slew/50 over the old "
+          "10x-slowest-slew window (nand2, xor2 arcs; slews 1, 3, 5; loads 1, 3, 5; tt) delays and "
+          "20-80 % transitions differ by at most 1.8 %; the previous window/100 step was off by up "
+          "to 73 % on transitions at the smallest load.", ""]
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(L))
 
