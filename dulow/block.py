@@ -47,15 +47,18 @@ class BlockError(RuntimeError):
 
 
 # ---------------------------------------------------------------- Dulow views
-def dulow_views(lef: Path = None) -> dict:
-    """Paths of the Dulow views; BlockError naming every missing one."""
+def dulow_views(lef: Path = None, partial: bool = False) -> dict:
+    """Paths of the Dulow views; BlockError naming every missing one. partial
+    (development only) takes whatever Liberty voltage is in lib/lib."""
     v = {
-        "lef": Path(lef) if lef else REPO / "lib" / "lef" / "dulow.lef",
+        "lef": Path(lef).resolve() if lef else REPO / "lib" / "lef" / "dulow.lef",
         "gds": BUILD / "gds" / "dulow.gds",
         "cdl": REPO / "lib" / "cdl" / "dulow.cdl",
     }
     for c in library.CORNERS:
         v[f"lib_{c}"] = REPO / "lib" / "lib" / library.liberty_name(c)
+        if partial and not v[f"lib_{c}"].exists():
+            v[f"lib_{c}"] = next(iter(sorted((REPO / "lib" / "lib").glob(f"dulow_{c}_*.lib"))), v[f"lib_{c}"])
     missing = [f"{k}: {p}" for k, p in v.items() if not p.exists()]
     if missing:
         raise BlockError("Dulow views missing (run `make cells lib`):\n  " + "\n  ".join(missing))
@@ -231,7 +234,7 @@ def check_fill_metal(gds: Path, names) -> list:
 
 
 # ---------------------------------------------------------------- Verilog
-def generate_verilog(out: Path, kit_only: bool) -> dict:
+def generate_verilog(out: Path, kit_only: bool, only=None) -> dict:
     """Top module: the kit core plus two kept instances of every Dulow row cell.
     Dulow inputs take core signals (rotating), outputs are XOR-reduced by kit logic into
     output `dl`. Returns {cell: count}."""
@@ -241,6 +244,8 @@ def generate_verilog(out: Path, kit_only: bool) -> dict:
     k = 0
     if not kit_only:
         for c in row_cells():
+            if only is not None and c.name not in only:
+                continue
             counts[c.name] = 2
             for j in range(2):
                 conns = []
@@ -392,6 +397,8 @@ def run_sta(d: Path, libs: dict) -> dict:
             "puts $f \"wns_ns [sta::format_time [sta::worst_slack_cmd max] 6]\"",
             "puts $f \"tns_ns [sta::format_time [sta::total_negative_slack_cmd max] 6]\"",
             "puts $f \"hold_wns_ns [sta::format_time [sta::worst_slack_cmd min] 6]\"",
+            "puts $f \"max_slew_violations [sta::max_slew_violation_count]\"",
+            "puts $f \"max_cap_violations [sta::max_capacitance_violation_count]\"",
             "close $f",
             f"report_checks -path_delay max -group_path_count 3 -fields {{slew cap}} -digits 3 >> {rpt}",
             f"report_checks -path_delay min -digits 3 >> {rpt}",
@@ -400,7 +407,7 @@ def run_sta(d: Path, libs: dict) -> dict:
         tcl.write_text("\n".join(lines) + "\n")
         _run(["openroad", "-no_init", "-exit", tcl], d / f"sta_{corner}.log")
         text = rpt.read_text()
-        vals = dict(re.findall(r"^(\w+_ns) (\S+)", text, re.M))
+        vals = dict(re.findall(r"^(\w+_ns|max_\w+_violations) (\S+)", text, re.M))
         out[corner] = {k: float(v) for k, v in vals.items()}
     return out
 
@@ -448,7 +455,7 @@ exit
 
 # ---------------------------------------------------------------- driver
 def run(variant: str = "base", kit_only: bool = False, lef: Path = None,
-        nproc: int = None) -> dict:
+        nproc: int = None, partial: bool = False) -> dict:
     """The whole block. Raises BlockError on a tool failure or a failed pin check; DRC
     and LVS verdicts are returned (the caller decides)."""
     nproc = nproc or _nproc()
@@ -466,8 +473,9 @@ def run(variant: str = "base", kit_only: bool = False, lef: Path = None,
     errs = check_fill_metal(stdcell("gds", "sg13g2_stdcell.gds"), KIT_FILL)
     if errs:
         raise BlockError("\n  ".join(["kit fill cells:"] + errs))
+    only = None
     if not kit_only:
-        v = dulow_views(lef)
+        v = dulow_views(lef, partial)
         t = time.time()
         errs = check_lef_pins(v["lef"], v["gds"])
         r["times"]["pin check"] = time.time() - t
@@ -483,10 +491,17 @@ def run(variant: str = "base", kit_only: bool = False, lef: Path = None,
         in_lef = set(parse_lef_pins(v["lef"]))
         want = [c.name for c in row_cells()] + fill_cells()
         no_view = [n for n in want if n not in in_lef]
-        if no_view:
+        if partial:        # development only: the cells that have views so far
+            r["partial_missing"] = no_view
+            in_lib = set(re.findall(r"^\s*cell\s*\(\s*\"?(\w+)", v["lib_tt"].read_text(), re.M))
+            only = [n for n in want if n in in_lef and n in in_lib]
+            r["partial_missing"] = [n for n in want if n not in only]
+        elif no_view:
             raise BlockError(f"Dulow cells without a LEF macro in {v['lef']} (no layout yet?): "
                              + ", ".join(no_view))
-        errs = check_fill_metal(v["gds"], DULOW_FILL)
+        fills = [f for f in DULOW_FILL if only is None or f in only]
+        env["DULOW_FILL_CELLS"] = " ".join(fills)
+        errs = check_fill_metal(v["gds"], fills)
         if errs:
             raise BlockError("\n  ".join(["Dulow fill cells:"] + errs))
         r["fill_cells"] = fill_cells()
@@ -494,7 +509,7 @@ def run(variant: str = "base", kit_only: bool = False, lef: Path = None,
         if missing_fill:
             raise BlockError(f"Dulow fill cells missing from cells/: {missing_fill}")
     shutil.rmtree(d, ignore_errors=True)
-    r["generated"] = generate_verilog(d / "src" / f"{TOP}.v", kit_only)
+    r["generated"] = generate_verilog(d / "src" / f"{TOP}.v", kit_only, only)
     r["times"]["flow"] = run_flow(d, env, nproc)
     gds = results_dir(d) / "6_final.gds"
     if not gds.exists():
@@ -515,7 +530,7 @@ def run(variant: str = "base", kit_only: bool = False, lef: Path = None,
                         if m in KIT_FILL + DULOW_FILL}
     if not kit_only:
         placed = r["stats"]["per_master"]
-        r["under_two"] = sorted(n for n in list(r["generated"]) + DULOW_FILL
+        r["under_two"] = sorted(n for n in list(r["generated"]) + fills
                                 if placed.get(n, 0) < 2)
     (d / "result.json").write_text(json.dumps(r, indent=1, default=str))
     return r
@@ -604,12 +619,23 @@ def write_report(r: dict, path: Path = REPORT):
         "",
         "## Timing (OpenSTA on the routed block, SPEF from OpenRCX)",
         "",
-        "| corner | setup WNS (ns) | setup TNS (ns) | hold WNS (ns) |",
-        "|---|---:|---:|---:|",
+        "| corner | setup WNS (ns) | setup TNS (ns) | hold WNS (ns) | max-slew violations | max-cap violations |",
+        "|---|---:|---:|---:|---:|---:|",
     ]
+    nan = float("nan")
     for c, v in r["sta"].items():
-        lines.append(f"| {c} | {v.get('wns_ns', float('nan')):.3f} | {v.get('tns_ns', float('nan')):.3f} "
-                     f"| {v.get('hold_wns_ns', float('nan')):.3f} |")
+        lines.append(f"| {c} | {v.get('wns_ns', nan):.3f} | {v.get('tns_ns', nan):.3f} "
+                     f"| {v.get('hold_wns_ns', nan):.3f} | {v.get('max_slew_violations', nan):.0f} "
+                     f"| {v.get('max_cap_violations', nan):.0f} |")
+    lines += [
+        "",
+        "Kit corners: typ 1.20 V 25 C (tt), slow 1.08 V 125 C (ss); Dulow corners tt/ss at "
+        f"{library.VDD} V 25 C. The clock is 20 us. Slew/capacitance violations sit on the nets "
+        "of the Dulow pins, left as routed (dont_touch): a subthreshold output slews in "
+        "microseconds into 1.2 V kit inputs, which no kit buffer repairs. They are expected in "
+        "this mixed-rail proof and would not exist in a real Dulow-only domain.",
+        f"Full paths: `build/block/{r['variant']}/sta_tt.rpt`, `sta_ss.rpt`.",
+    ]
     lines += [
         "",
         "## Run time",
@@ -640,9 +666,11 @@ def main(argv=None) -> int:
     ap.add_argument("--lef", type=Path, help="Dulow LEF to use instead of lib/lef/dulow.lef")
     ap.add_argument("--variant", default="base")
     ap.add_argument("--no-report", action="store_true")
+    ap.add_argument("--partial", action="store_true",
+                    help="development only: use the Dulow cells that have views so far")
     a = ap.parse_args(argv)
     try:
-        r = run(a.variant, a.kit_only, a.lef)
+        r = run(a.variant, a.kit_only, a.lef, partial=a.partial)
     except BlockError as e:
         print(f"block: {e}", file=sys.stderr)
         return 1

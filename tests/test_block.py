@@ -58,12 +58,28 @@ def _move_pin(lef: Path, out: Path, cell: str, pin: str, dx: float) -> Path:
 
 
 def test_moved_pin_is_caught(tmp_path):
-    lef = stdcell("lef", "sg13g2_stdcell.lef")
-    gds = stdcell("gds", "sg13g2_stdcell.gds")
-    assert block.check_lef_pins(lef, gds) == []
-    bad = _move_pin(lef, tmp_path / "moved.lef", "sg13g2_nand2_1", "B", 0.7)
-    errs = block.check_lef_pins(bad, gds)
-    assert errs and all("sg13g2_nand2_1 pin B" in e for e in errs), errs
+    """A LEF copy with one pin rectangle moved off its layout shape fails the block,
+    and the failure names the cell and pin."""
+    if KIT_ONLY:
+        lef = stdcell("lef", "sg13g2_stdcell.lef")
+        gds = stdcell("gds", "sg13g2_stdcell.gds")
+        cell, pin = "sg13g2_nand2_1", "B"
+        assert block.check_lef_pins(lef, gds) == []
+        bad = _move_pin(lef, tmp_path / "moved.lef", cell, pin, 0.7)
+        errs = block.check_lef_pins(bad, gds)
+        assert errs and all(f"{cell} pin {pin}" in e for e in errs), errs
+        return
+    views = block.dulow_views()
+    assert block.check_lef_pins(views["lef"], views["gds"]) == []
+    c = next(c for c in block.row_cells() if c.inputs)
+    cell, pin = c.name, c.inputs[0]
+    bad = _move_pin(views["lef"], tmp_path / "moved.lef", cell, pin, 0.7)
+    with pytest.raises(block.BlockError) as e:
+        block.run("moved", lef=bad)
+    msg = str(e.value)
+    assert f"{cell} pin {pin}:" in msg and "off the GDS" in msg, msg
+    other = [l for l in msg.splitlines()[1:] if f"{cell} pin {pin}:" not in l]
+    assert not other, other
 
 
 def test_decaps_are_not_post_route_fill():

@@ -2,6 +2,7 @@
 # Driven by dulow/block.py, which sets (environment):
 #   DULOW_BLOCK_SRC  folder holding the generated dulow_block.v
 #   DULOW_VIEWS      1: add the Dulow LEF/GDS/Liberty/fill cells; 0: kit cells only
+#   DULOW_FILL_CELLS the Dulow fill cells (dulow_fill_1 _2 _4 _8)
 #   DULOW_LEF, DULOW_GDS, DULOW_LIB_TT, DULOW_LIB_SS, DULOW_LIB_FF  Dulow views
 export DESIGN_NAME     = dulow_block
 export DESIGN_NICKNAME = dulow_block
@@ -22,7 +23,7 @@ export ADDITIONAL_GDS       += $(DULOW_GDS)
 export ADDITIONAL_TYP_LIBS  += $(DULOW_LIB_TT)
 export ADDITIONAL_SLOW_LIBS += $(DULOW_LIB_SS)
 export ADDITIONAL_FAST_LIBS += $(DULOW_LIB_FF)
-export FILL_CELLS += dulow_fill_1 dulow_fill_2 dulow_fill_4 dulow_fill_8
+export FILL_CELLS += $(DULOW_FILL_CELLS)
 # Synthesis must not map generic logic onto the Dulow cells: they are only
 # placed where the generated Verilog instantiates them (kept by (* keep *)).
 export DONT_USE_CELLS += dulow_*
