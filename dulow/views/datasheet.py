@@ -59,7 +59,7 @@ def nearest_kit(cell, subckts) -> str:
 
 
 def simulate_kit(kit_cells: list, vdd: float, slew: float, load: float, period: float,
-                 workdir: Path) -> dict:
+                 workdir: Path, step: float = None) -> dict:
     """First arc (middle point) and leakage of each kit cell at vdd. -> {name: {...}}."""
     subckts, funcs = _kit_subckts(), _kit_functions()
     cells, insts, leaks, res = {}, [], [], {}
@@ -82,7 +82,8 @@ def simulate_kit(kit_cells: list, vdd: float, slew: float, load: float, period: 
         if c.inputs or f:
             leaks += [(n, st) for st in states(c.inputs)]
     deck = ch.build_deck("tt", cells, insts, leaks, [slew], [load], period,
-                         f"kit cells at {vdd} V", vdd=vdd, subckts=".include sg13g2_stdcell.spice\n")
+                         f"kit cells at {vdd} V", vdd=vdd, subckts=".include sg13g2_stdcell.spice\n",
+                         step=step)
     m = ch.run_deck(deck, workdir, f"kit_{str(vdd).replace('.', 'p')}")
     for n, r in res.items():
         if "arc" in r:
@@ -176,7 +177,9 @@ def write_all(outdir: Path, r: dict, tt_liberty: Path = None, jobs: int = 2):
     i, j = len(slews) // 2, len(loads) // 2
     with tempfile.TemporaryDirectory(prefix="dulow_kit_") as tmp:
         with cf.ThreadPoolExecutor(max_workers=2) as ex:
-            f0 = ex.submit(simulate_kit, wanted, r["vdd"], slews[i], loads[j], r["period"], Path(tmp))
+            # the window and maximum step of the characteriser's deck at this slew
+            w, st = r["windows"][i]
+            f0 = ex.submit(simulate_kit, wanted, r["vdd"], slews[i], loads[j], w, Path(tmp), st)
             f1 = ex.submit(simulate_kit, wanted, KIT_VDD, KIT_SLEW_US, KIT_LOAD_FF, 0.01, Path(tmp))
             kitres = (f0.result(), f1.result())
     for n, c in r["cells"].items():
