@@ -34,9 +34,9 @@ from . import cells as cellsmod
 from . import kit, library, spice
 from .views import evaluate, parse, state_expr, states, variables
 
-NSLEW = 5
-NLOAD = 5
-LOAD_MULT = (0.5, 1, 2, 4, 8)        # x inverter input capacitance
+NSLEW = 4
+NLOAD = 4
+LOAD_MULT = (0.5, 1, 3, 8)           # x inverter input capacitance (4x4 tables: CI time)
 VTH_DELAY = 0.5
 VTH_LO, VTH_HI = 0.2, 0.8
 
