@@ -17,6 +17,7 @@ from . import gds_path
 
 M1, M1_PIN, M1_TEXT, PRB = (8, 0), (8, 2), (8, 25), (189, 4)
 ACTIV, GATPOLY, CONT = (1, 0), (5, 0), (6, 0)
+UPPER = [("Via1", (19, 0)), ("Metal2", (10, 0)), ("Via2", (29, 0)), ("Metal3", (30, 0))]
 
 
 class LefError(ValueError):
@@ -80,8 +81,15 @@ def macro_facts(gds: Path, name: str) -> dict:
         diff = (activ - poly).merged().interacting(c).area() * dbu * dbu
         pins[pname] = {"rects": _rects(shapes), "gate": gate, "diff": diff}
     obs = _rects(m1 - used.merged())
+    # Layout above Metal1 (cell-internal Metal2 straps and their Via1) is OBS too: the
+    # router sees the cell only through the LEF (issue 8: M2.b/V1 errors in the block).
+    obs_up = {}
+    for lname, lp in UPPER:
+        r = reg(lp).merged()
+        if not r.is_empty():
+            obs_up[lname] = _rects(r)
     return {"name": name, "dbu": dbu, "origin": (bb.left, bb.bottom), "w": bb.width(),
-            "h": bb.height(), "pins": pins, "obs": obs}
+            "h": bb.height(), "pins": pins, "obs": obs, "obs_up": obs_up}
 
 
 def macro_text(facts: dict, directions: dict, klass: str = "CORE") -> list:
@@ -108,9 +116,13 @@ def macro_text(facts: dict, directions: dict, klass: str = "CORE") -> list:
         L += ["    PORT", "      LAYER Metal1 ;"]
         L += [f"        RECT {f(a - ox)} {f(b - oy)} {f(c - ox)} {f(e - oy)} ;" for a, b, c, e in d["rects"]]
         L += ["    END", f"  END {p}"]
-    if facts["obs"]:
-        L += ["  OBS", "    LAYER Metal1 ;"]
-        L += [f"      RECT {f(a - ox)} {f(b - oy)} {f(c - ox)} {f(e - oy)} ;" for a, b, c, e in facts["obs"]]
+    up = facts.get("obs_up", {})
+    if facts["obs"] or up:
+        L.append("  OBS")
+        for lname, rects in [("Metal1", facts["obs"])] + list(up.items()):
+            if rects:
+                L.append(f"    LAYER {lname} ;")
+                L += [f"      RECT {f(a - ox)} {f(b - oy)} {f(c - ox)} {f(e - oy)} ;" for a, b, c, e in rects]
         L.append("  END")
     L += [f"END {n}", ""]
     return L
