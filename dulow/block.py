@@ -47,12 +47,12 @@ class BlockError(RuntimeError):
 
 
 # ---------------------------------------------------------------- Dulow views
-def dulow_views(lef: Path = None, partial: bool = False) -> dict:
+def dulow_views(lef: Path = None, partial: bool = False, gds: Path = None) -> dict:
     """Paths of the Dulow views; BlockError naming every missing one. partial
     (development only) takes whatever Liberty voltage is in lib/lib."""
     v = {
         "lef": Path(lef).resolve() if lef else REPO / "lib" / "lef" / "dulow.lef",
-        "gds": BUILD / "gds" / "dulow.gds",
+        "gds": Path(gds).resolve() if gds else BUILD / "gds" / "dulow.gds",
         "cdl": REPO / "lib" / "cdl" / "dulow.cdl",
     }
     for c in library.CORNERS:
@@ -89,34 +89,80 @@ STACK = [("Metal1", 8), ("Via1", 19), ("Metal2", 10), ("Via2", 29), ("Metal3", 3
 LABEL_DTS = (25, 0, 2)
 
 
-def parse_lef_pins(lef: Path) -> dict:
-    """{macro: {pin: [(layer, x1, y1, x2, y2), ...]}} from RECTs in PIN ... PORT blocks."""
-    macros, macro, pin, layer, in_port = {}, None, None, None, False
+def parse_lef(lef: Path) -> dict:
+    """{macro: {"pins": {pin: [(layer, x1, y1, x2, y2)]}, "obs": [(layer, x1, y1, x2, y2)]}}
+    from the RECTs of PIN ... PORT and OBS blocks."""
+    macros, macro, pin, layer, where = {}, None, None, None, None
     for raw in Path(lef).read_text().splitlines():
         t = raw.replace(";", " ; ").split()
         if not t:
             continue
         k = t[0].upper()
-        if k == "MACRO" and len(t) == 2:
+        if k == "MACRO" and len(t) >= 2 and t[1] != ";" and (len(t) == 2 or t[2] == ";" or t[2] == "#"):
             macro = t[1]
-            macros[macro] = {}
+            macros[macro] = {"pins": {}, "obs": []}
         elif k == "PIN" and macro:
             pin = t[1]
-            macros[macro][pin] = []
+            macros[macro]["pins"][pin] = []
         elif k == "PORT" and pin:
-            in_port = True
+            where = "port"
+        elif k == "OBS" and macro:
+            where = "obs"
         elif k == "END" and len(t) > 1 and pin and t[1] == pin:
-            pin, in_port = None, False
+            pin, where = None, None
         elif k == "END" and len(t) > 1 and macro and t[1] == macro:
-            macro = None
-        elif k == "END" and in_port:
-            in_port = False
-        elif k == "LAYER" and in_port:
+            macro, where = None, None
+        elif k == "END" and where:
+            where = None
+        elif k == "LAYER" and where:
             layer = t[1]
-        elif k == "RECT" and in_port:
+        elif k == "RECT" and where:
             nums = [float(x) for x in t[1:] if x != ";" and x.upper() != "MASK"][:4]
-            macros[macro][pin].append((layer,) + tuple(nums))
+            rec = (layer,) + tuple(nums)
+            if where == "port":
+                macros[macro]["pins"][pin].append(rec)
+            else:
+                macros[macro]["obs"].append(rec)
     return macros
+
+
+def parse_lef_pins(lef: Path) -> dict:
+    """{macro: {pin: [(layer, x1, y1, x2, y2), ...]}}."""
+    return {m: v["pins"] for m, v in parse_lef(lef).items()}
+
+
+def check_lef_obs(lef: Path, gds: Path, cells=None) -> list:
+    """The router sees a cell only through its LEF: every GDS drawing shape on a routing
+    or via layer (Metal1 ... TopMetal2) must be covered by that layer's pin or OBS
+    rectangles. Returns an error per cell and layer with uncovered layout."""
+    import klayout.db as db
+    lay = db.Layout()
+    lay.read(str(gds))
+    dbu = lay.dbu
+    errors = []
+    for name, m in sorted(parse_lef(lef).items()):
+        if cells is not None and name not in cells:
+            continue
+        cell = lay.cell(name)
+        if cell is None:
+            continue            # reported by check_lef_pins
+        rects = [r for p in m["pins"].values() for r in p] + m["obs"]
+        for layer, gl in STACK:
+            li = lay.find_layer(gl, 0)
+            if li is None:
+                continue
+            drawn = db.Region(cell.begin_shapes_rec(li)).merged()
+            if drawn.is_empty():
+                continue
+            cover = db.Region([db.Box(round(x1 / dbu), round(y1 / dbu), round(x2 / dbu), round(y2 / dbu))
+                               for (l, x1, y1, x2, y2) in rects if l == layer])
+            off = drawn - cover
+            if not off.is_empty():
+                b = off.bbox()
+                errors.append(f"{name}: {layer} layout not in LEF pins/OBS ({off.count()} pieces, "
+                              f"bbox {b.left*dbu:g},{b.bottom*dbu:g} {b.right*dbu:g},{b.top*dbu:g}); "
+                              "the router will not avoid it")
+    return errors
 
 
 def _pin_regions(lay, cell, pin: str) -> dict:
@@ -293,7 +339,7 @@ def _cpu() -> float:
     return u.ru_utime + u.ru_stime
 
 
-def _run(cmd, log: Path, env=None, cwd=None) -> float:
+def _run(cmd, log: Path, env=None, cwd=None, ok=(0,)) -> float:
     t = time.time()
     c0 = _cpu()
     log.parent.mkdir(parents=True, exist_ok=True)
@@ -302,7 +348,7 @@ def _run(cmd, log: Path, env=None, cwd=None) -> float:
                              env=env, cwd=cwd)
     dt = time.time() - t
     CPU[log.stem] = _cpu() - c0
-    if rc:
+    if rc not in ok:
         tail = "\n".join(log.read_text(errors="replace").splitlines()[-30:])
         raise BlockError(f"command failed ({rc}), log {log}:\n{' '.join(map(str, cmd))}\n{tail}")
     return dt
@@ -345,7 +391,8 @@ def run_drc(gds: Path, d: Path, nproc: int) -> dict:
     script = kit_path("libs.tech", "klayout", "tech", "drc", "run_drc.py")
     cmd = [eda_python(), script, f"--path={gds}", f"--topcell={TOP}", f"--run_dir={run_dir}",
            "--no_density", f"--mp={nproc}"]
-    dt = _run(cmd, d / "drc.log")
+    # run_drc.py exits 1 when it found violations: counted below from the report.
+    dt = _run(cmd, d / "drc.log", ok=(0, 1))
     dbs = sorted(run_dir.glob("*.lyrdb"))
     if not dbs:
         raise BlockError(f"DRC wrote no .lyrdb in {run_dir} (log {d / 'drc.log'})")
@@ -455,7 +502,7 @@ exit
 
 # ---------------------------------------------------------------- driver
 def run(variant: str = "base", kit_only: bool = False, lef: Path = None,
-        nproc: int = None, partial: bool = False) -> dict:
+        nproc: int = None, partial: bool = False, gds: Path = None) -> dict:
     """The whole block. Raises BlockError on a tool failure or a failed pin check; DRC
     and LVS verdicts are returned (the caller decides)."""
     nproc = nproc or _nproc()
@@ -475,10 +522,11 @@ def run(variant: str = "base", kit_only: bool = False, lef: Path = None,
         raise BlockError("\n  ".join(["kit fill cells:"] + errs))
     only = None
     if not kit_only:
-        v = dulow_views(lef, partial)
+        v = dulow_views(lef, partial, gds)
         t = time.time()
         errs = check_lef_pins(v["lef"], v["gds"])
         r["times"]["pin check"] = time.time() - t
+        errs += check_lef_obs(v["lef"], v["gds"])
         if errs:
             raise BlockError(f"LEF/GDS pin check failed ({v['lef']} vs {v['gds']}):\n  " +
                              "\n  ".join(errs))
@@ -664,13 +712,14 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--kit-only", action="store_true", help="kit cells only (no Dulow views)")
     ap.add_argument("--lef", type=Path, help="Dulow LEF to use instead of lib/lef/dulow.lef")
+    ap.add_argument("--gds", type=Path, help="Dulow GDS to use instead of build/gds/dulow.gds")
     ap.add_argument("--variant", default="base")
     ap.add_argument("--no-report", action="store_true")
     ap.add_argument("--partial", action="store_true",
                     help="development only: use the Dulow cells that have views so far")
     a = ap.parse_args(argv)
     try:
-        r = run(a.variant, a.kit_only, a.lef, partial=a.partial)
+        r = run(a.variant, a.kit_only, a.lef, partial=a.partial, gds=a.gds)
     except BlockError as e:
         print(f"block: {e}", file=sys.stderr)
         return 1
