@@ -5,6 +5,7 @@ recipe.toml keys:
   function  = { Y = "!A" }          # Liberty function per output (logic, tie)
   generator = "auto" | "klayout"    # auto: lclayout first, klayout.db fallback
   sites     = 0                     # optional fixed width in 0.48 um sites (fill cells)
+  status    = "candidate"           # optional: under study, not (yet) a library cell
   [layout]                          # optional generator hints
 
 Errors name the file and line.
@@ -142,8 +143,17 @@ def parse_cdl(path: Path) -> dict:
     return cells
 
 
-def names() -> list:
-    return sorted(p.name for p in CELLS.iterdir() if (p / "recipe.toml").exists())
+def is_candidate(name: str) -> bool:
+    """A cell under study whose layout is not in the library yet (recipe: status = "candidate")."""
+    rec = CELLS / name / "recipe.toml"
+    return bool(re.search(r'^status\s*=\s*"candidate"', rec.read_text(), re.M))
+
+
+def names(candidates: bool = False) -> list:
+    """Library cells (every cells/<name>/recipe.toml); with candidates=True also the cells
+    under study that are not in the library yet (status = "candidate" in the recipe)."""
+    return sorted(p.name for p in CELLS.iterdir() if (p / "recipe.toml").exists()
+                  and (candidates or not is_candidate(p.name)))
 
 
 def load(name: str) -> Cell:

@@ -2,7 +2,9 @@
 # cells/<name>/recipe.toml (lclayout first, klayout.db generator as fallback: dulow/build.py),
 # merges build/gds/dulow.gds and writes reports/cells.md. Per-cell rules: a cell is rebuilt only
 # when its CDL/recipe or the generator sources change.
-CELL_NAMES := $(sort $(notdir $(patsubst %/recipe.toml,%,$(wildcard cells/*/recipe.toml))))
+# Cells whose recipe says status = "candidate" are under study and not in the library.
+CELL_NAMES := $(sort $(notdir $(patsubst %/recipe.toml,%,$(filter-out \
+                $(shell grep -l '^status *= *"candidate"' cells/*/recipe.toml),$(wildcard cells/*/recipe.toml)))))
 CELLS_GDS  := $(CELL_NAMES:%=$(BUILD)/gds/%.gds)
 CELLS_SRC  := dulow/build.py dulow/cells.py dulow/kit.py $(wildcard dulow/layout/*.py) \
               $(wildcard dulow/tech/*.py)
