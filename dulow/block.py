@@ -362,7 +362,16 @@ def run_flow(d: Path, env: dict, nproc: int) -> float:
     cmd = ["make", "--no-print-directory", "-f", FLOW_HOME / "Makefile",
            f"DESIGN_CONFIG={BLOCK_CFG / 'config.mk'}", f"WORK_HOME={d / 'work'}",
            f"NUM_CORES={nproc}", "finish"]
-    return _run(cmd, d / "flow.log", env=env, cwd=FLOW_HOME)
+    try:
+        return _run(cmd, d / "flow.log", env=env, cwd=FLOW_HOME)
+    except BlockError as e:
+        errs = []
+        for log in sorted((d / "work" / "logs").rglob("*.log")):
+            errs += [f"{log.name}: {l.strip()}" for l in log.read_text(errors="replace").splitlines()
+                     if l.startswith("[ERROR") or l.startswith("Error:")]
+        if errs:
+            raise BlockError("ORFS flow failed:\n  " + "\n  ".join(errs[:40]) + f"\n(full log {d / 'flow.log'})") from None
+        raise
 
 
 def results_dir(d: Path) -> Path:
@@ -502,7 +511,7 @@ exit
 
 # ---------------------------------------------------------------- driver
 def run(variant: str = "base", kit_only: bool = False, lef: Path = None,
-        nproc: int = None, partial: bool = False, gds: Path = None) -> dict:
+        nproc: int = None, partial: bool = False, gds: Path = None, exclude=()) -> dict:
     """The whole block. Raises BlockError on a tool failure or a failed pin check; DRC
     and LVS verdicts are returned (the caller decides)."""
     nproc = nproc or _nproc()
@@ -542,7 +551,7 @@ def run(variant: str = "base", kit_only: bool = False, lef: Path = None,
         if partial:        # development only: the cells that have views so far
             r["partial_missing"] = no_view
             in_lib = set(re.findall(r"^\s*cell\s*\(\s*\"?(\w+)", v["lib_tt"].read_text(), re.M))
-            only = [n for n in want if n in in_lef and n in in_lib]
+            only = [n for n in want if n in in_lef and n in in_lib and n not in exclude]
             r["partial_missing"] = [n for n in want if n not in only]
         elif no_view:
             raise BlockError(f"Dulow cells without a LEF macro in {v['lef']} (no layout yet?): "
@@ -713,13 +722,14 @@ def main(argv=None) -> int:
     ap.add_argument("--kit-only", action="store_true", help="kit cells only (no Dulow views)")
     ap.add_argument("--lef", type=Path, help="Dulow LEF to use instead of lib/lef/dulow.lef")
     ap.add_argument("--gds", type=Path, help="Dulow GDS to use instead of build/gds/dulow.gds")
+    ap.add_argument("--exclude", nargs="*", default=[], help="with --partial: cells left out")
     ap.add_argument("--variant", default="base")
     ap.add_argument("--no-report", action="store_true")
     ap.add_argument("--partial", action="store_true",
                     help="development only: use the Dulow cells that have views so far")
     a = ap.parse_args(argv)
     try:
-        r = run(a.variant, a.kit_only, a.lef, partial=a.partial, gds=a.gds)
+        r = run(a.variant, a.kit_only, a.lef, partial=a.partial, gds=a.gds, exclude=a.exclude)
     except BlockError as e:
         print(f"block: {e}", file=sys.stderr)
         return 1

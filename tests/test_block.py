@@ -1,7 +1,8 @@
-"""Issue 8: the block through OpenROAD-flow-scripts, kit DRC and LVS.
-
-Interim (Dulow views not built yet): kit cells only. The moved-pin case uses a damaged
-copy of the kit LEF; it becomes a Dulow LEF copy once lib/lef/dulow.lef exists.
+"""Issue 8: every Dulow row cell placed and routed with sg13g2_stdcell through
+OpenROAD-flow-scripts, kit DRC (zero violations) and LVS (match) on the final GDS,
+OpenSTA at tt and ss. Missing or inconsistent Dulow views make these tests fail (never
+skip): block.run raises naming the cells/pins. KIT_ONLY = True is the plumbing check on
+kit cells alone (used before the Dulow views existed).
 """
 import os
 from pathlib import Path
@@ -11,7 +12,7 @@ import pytest
 from dulow import block
 from dulow.kit import stdcell
 
-KIT_ONLY = True     # interim: flip to False when the Dulow views exist
+KIT_ONLY = False
 
 
 @pytest.fixture(scope="module")
