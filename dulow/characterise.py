@@ -580,6 +580,11 @@ def characterise_ff(corner, cell, slews, loads, P, tmp, run, timing):
         for i in range(NSLEW):
             for j in range(NLOAD):
                 k = f"c{i}_{j}"
+                # settle: within 2 % of the rail. A static 0 of a restoring output in
+                # subthreshold sits at about Vt*Ioff/Ion above VSS; measured on dulow_dfrbp_tg
+                # (tt, 0.28 V, Q after its falling clock edge, every load and slew): 0.07 mV,
+                # 0.025 % of VDD, so the 7.35 mV seen with the old 16 us window and 0.32 us step
+                # was an unsettled edge, not a static level; the rail criterion stays
                 for e, final in (("a", pol), ("b", 1 - pol), ("c", 1 - pol)):
                     s = get(f"s{e}{tag}_{k}", f"{o} settle")
                     if abs(s - final * v) > 0.02 * v:
