@@ -611,6 +611,14 @@ def write_report(r: dict, path: Path = REPORT):
         "",
         f"Mode: {'kit cells only (Dulow views not yet built)' if r['kit_only'] else 'kit + Dulow'}; "
         f"NUM_CORES={r['nproc']}.",
+    ]
+    if r.get("partial_missing"):
+        lines += [
+            "",
+            "**PARTIAL development run (`--partial`), not the issue's proof:** left out "
+            + ", ".join(r["partial_missing"]) + ".",
+        ]
+    lines += [
         "",
         "## Instances",
         "",
