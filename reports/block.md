@@ -6,7 +6,7 @@ Written by `python -m dulow.block` (`make block`); the run lives in `build/block
 
 Mode: kit + Dulow; NUM_CORES=4.
 
-**PARTIAL development run (`--partial`), not the issue's proof:** left out dulow_fa_1, dulow_mux2_1, dulow_xor2_1.
+**PARTIAL development run (`--partial`), not the issue's proof:** placed dulow_aoi21_1, buf_2, inv_1/2/4, nand2_1, nand3_1, nor2_1, oai21_1, tiehi, tielo (2 each) and dulow_fill_1/2/4/8; left out dulow_fa_1, dulow_mux2_1, dulow_xor2_1, dulow_dfrbp_clff/saff/tg.
 
 ## Status (interim, written by hand around the generated part)
 
