@@ -171,25 +171,39 @@ class Deck:
         conn = " ".join(nets[p.upper()] for p in nl.pins)
         self.lines.append(f"X{inst} {conn} {nl.subckt}\n")
 
-    def text(self, tstop, tmax):
+    def text(self, tstop, tmax, opts="method=gear"):
         lib = spice.lib_lines(self.corner)
         if self.mismatch:
             lib = f".lib cornerMOSlv.lib mos_{self.corner}_mismatch\n"
         s = f"* {self.title}\n.option seed={MC_SEED}\n" if self.mismatch else f"* {self.title}\n"
-        # gear: trapezoidal integration hit "timestep too small" on regenerating latch nodes
-        s += lib + f".temp {library.TEMP}\n.option method=gear\n"
+        s += lib + f".temp {library.TEMP}\n.option {opts}\n"
         s += "".join(f".include {p}\n" for p in self.includes)
         s += "".join(self.lines) + "".join(self.meas)
         s += f".tran {tmax:.6g} {tstop:.9g} 0 {tmax:.6g}\n.end\n"
         return s
 
 
+# ngspice now and then stops with "Timestep too small" at a clock edge (PSP, pA currents);
+# which option set trips it varies from deck to deck, so a failing deck is rerun with the next
+# integration setting. Only the solver settings change, never a check or the stimulus.
+RETRY_OPTS = ("method=gear", "method=trap", "method=gear abstol=1e-15", "method=gear", )
+# the last entry is run with a 4x smaller max step
+RETRIES = []      # (deck name, options that worked) when the first setting failed
+
+
 def _run(deck: Deck, tstop, tmax, workdir, name):
-    text = deck.text(tstop, tmax)
     t = time.time()
-    log = spice.run(text, workdir=workdir, name=name)
-    m = spice.measures(log)
-    return m, time.time() - t
+    for k, opts in enumerate(RETRY_OPTS):
+        try:
+            step = tmax / 4 if k == len(RETRY_OPTS) - 1 else tmax
+            log = spice.run(deck.text(tstop, step, opts), workdir=workdir, name=name)
+        except spice.SpiceError as e:
+            if "Timestep too small" not in str(e) or k == len(RETRY_OPTS) - 1:
+                raise
+            continue
+        if k:
+            RETRIES.append((f"{Path(workdir).name}/{name}", opts))
+        return spice.measures(log), time.time() - t
 
 
 # ---------------------------------------------------------------- capture sequence
@@ -545,8 +559,12 @@ def compare(names=FLOPS):
         r["area"] = area(name)
         low, passed, _ = vmin(cdl, "ss")
         r["vmin_ss"] = low
-        fails, n, secs, first = monte_carlo(cdl)
-        r["mc"] = {"fails": fails, "n": n, "first": first, "seconds": secs}
+        try:
+            fails, n, secs, first = monte_carlo(cdl)
+            r["mc"] = {"fails": fails, "n": n, "first": first, "seconds": secs}
+        except spice.SpiceError as e:      # not run is not "no failures": excluded from the pick
+            r["mc"] = {"fails": None, "n": MC_SAMPLES, "first": {}, "seconds": 0,
+                       "error": str(e).splitlines()[-2:]}
         r["seconds"] = time.time() - t
         return name, r
 
@@ -590,7 +608,11 @@ def write_report(res, total_s, path=REPORT):
          "2-stacked pull-downs widened to 0.5 um.",
          "- **dulow_dfrbp_clff** (contention-less, second reference Sec. 3.1): each latch node written only by "
          "clocked (tri-state) gates enabled on opposite phases, so no pass gate ever fights a feedback gate; "
-         "reset by PMOS pull-ups on MB/SB with a shared cut NMOS per latch.", "",
+         "reset by PMOS pull-ups on MB/SB with a shared cut NMOS per latch.",
+         "- Sizing, alike for all three: every PMOS L = 0.5 um (about 5x less leakage than L = 0.13 um for "
+         "about 15 % less drive, reports/devices.md section 2; it also balances P with N at equal W), NMOS "
+         "L = 0.13 um; 2- and 3-stacks widened (0.5 um, or 2 fingers 0.72 um). The SAFF's always-on short "
+         "PMOS is W/L = 0.15/1.0 um (at L = 0.26 um it overrode the input pair at ff).", "",
          "## Comparison (tt unless stated)", "",
          "| | " + " | ".join(res) + " |", "|---|" + "---:|" * len(res)]
 
@@ -620,7 +642,8 @@ def write_report(res, total_s, path=REPORT):
     for c in spice.CORNERS:
         row(f"captures at {c} ({vdd} V)", lambda r, c=c: "yes" if r["capture"][c][0] else "**NO**")
     row("lowest VDD capturing at ss (1 kHz), V", lambda r: "-" if r["vmin_ss"] is None else f"{r['vmin_ss']:.2f}")
-    row(f"Monte Carlo tt mismatch: failures / samples", lambda r: f"{r['mc']['fails']} / {r['mc']['n']}")
+    row(f"Monte Carlo tt mismatch: failures / samples",
+        lambda r: "**not run** (ngspice)" if r["mc"]["fails"] is None else f"{r['mc']['fails']} / {r['mc']['n']}")
     row("bench wall time, s", lambda r: f"{r['seconds']:.0f}")
     L += ["", "Definitions: t_d-q = t_setup + t_clk-q from the D 50 % point to the Q 50 % point, minimised "
           "over t_setup (swept -1..4 t_clk-q, then refined to 1/10 of the coarse step) per Q direction. "
@@ -639,6 +662,8 @@ def write_report(res, total_s, path=REPORT):
         bad = {c: v[1] for c, v in r["capture"].items() if not v[0]}
         if bad:
             L.append(f"- {n} capture failures: " + "; ".join(f"{c}: {', '.join(f)}" for c, f in bad.items()))
+        if r["mc"].get("error"):
+            L.append(f"- {n} Monte Carlo deck did not finish: {' '.join(r['mc']['error'])}")
         if r["mc"]["fails"]:
             L.append(f"- {n} Monte Carlo failures (first): {r['mc']['first']}")
     L += ["", "## Winner", ""]
@@ -656,6 +681,9 @@ def write_report(res, total_s, path=REPORT):
                  f"run `python -m dulow.flipflops promote`.")
     else:
         L.append("No flip-flop captures at every corner and in every Monte Carlo sample: no winner.")
+    if RETRIES:
+        L += ["", "Decks rerun with another integration setting after ngspice's \"Timestep too small\": "
+              + ", ".join(f"{d} ({o})" for d, o in RETRIES) + "."]
     L += ["", f"Total bench wall time {total_s:.0f} s (two parallel workers).", ""]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(L))
