@@ -279,7 +279,34 @@ def build_deck(corner, cells_by_name, insts, leak_insts, slews, loads, period, t
 STEP_DIV = 10
 
 
-def deck_timing(slews, i, pr):
+def stack_depth(cell) -> int:
+    """Most transistors in series between a rail and a cell pin (through internal nodes)."""
+    rails = {"VDD", "VSS"}
+    pins = set(cell.pins)
+    best = 1
+    for p_type in (True, False):
+        devs = [m for m in cell.mos if m.is_p == p_type]
+
+        def walk(node, seen):
+            d = 0
+            for m in devs:
+                for a, b in ((m.s, m.d), (m.d, m.s)):
+                    if a == node and b not in seen and b not in rails:
+                        d = max(d, 1 + (0 if b in pins else walk(b, seen | {b})))
+            return d
+        for r in rails:
+            best = max(best, walk(r, {r}))
+    return best
+
+
+def window_factor(cell) -> float:
+    """Cells with stacks of three or more settle slower than the inverter-based window allows
+    (measured: dulow_nand3_1 at ss, slowest slew, largest load, 3.8 % of VDD off the rail after
+    8 FO8 transitions): their decks get twice the window. The settle check still proves it."""
+    return 2.0 if cell is not None and stack_depth(cell) >= 3 else 1.0
+
+
+def deck_timing(slews, i, pr, cell=None):
     """(window, maximum step) in us of a deck whose input transition is slews[i].
     Window: the full input ramp plus 8 FO8 output transitions (the slowest arc, a 3-stack into
     the largest load, settles well inside it; the settle check at the end of every window
@@ -287,7 +314,7 @@ def deck_timing(slews, i, pr):
     FO1 output transition. Against a reference at slew/50 over the old 10x-slowest-slew window
     (nand2, xor2; slews 1, 3, 5; loads 1, 3, 5; tt) delays and 20-80 % transitions differ by at
     most 1.8 %; /5 gave 2.2 %, /3 4.4 %, and the old window/100 step up to 73 %."""
-    w = sig2(slews[i] / (VTH_HI - VTH_LO) + 8 * pr["tr8"])
+    w = sig2((slews[i] / (VTH_HI - VTH_LO) + 8 * pr["tr8"]) * window_factor(cell))
     return w, min(slews[i], pr["tr1"]) / STEP_DIV
 
 
@@ -709,7 +736,8 @@ def characterise_corner(corner: str, names=None, workdir=None, jobs=8, keep=Fals
 
     def run_one(idx):
         insts, lk = decks[idx]
-        w, step = deck_timing(slews, insts[0].i if insts else 0, pr)
+        w, step = deck_timing(slews, insts[0].i if insts else 0, pr,
+                              cells[insts[0].arc.cell] if insts else None)
         if not insts:           # leakage only: DC inputs, the step does not matter
             step = w / 100
         deck = build_deck(corner, cells, insts, lk, slews, loads, w,
@@ -745,7 +773,7 @@ def characterise_corner(corner: str, names=None, workdir=None, jobs=8, keep=Fals
         for i in range(NSLEW):
             for j in range(NLOAD):
                 k = f"a{a.key}_{i}_{j}"
-                win = deck_timing(slews, i, pr)[0]
+                win = deck_timing(slews, i, pr, cells[a.cell])[0]
                 for tag in "ab":
                     out_high = (tag == "a") == (a.sense == "positive_unate")
                     s = get(f"s{tag}_{k}", f"{a.label} settle")
