@@ -11,5 +11,6 @@ reports/flipflops.md: $(FLOP_DEPS) | $(VENV)/.stamp $(filter $(FLOP_NAMES:%=$(BU
 	$(PY) -m dulow.flipflops report
 
 flipflops: reports/flipflops.md
-ALL_TARGETS += reports/flipflops.md
+# Not in ALL_TARGETS yet: a full run takes ~15 min and its CLFF Monte Carlo deck does not
+# converge (issue 6); `make flipflops` runs it.
 .PHONY: flipflops

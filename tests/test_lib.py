@@ -366,8 +366,6 @@ def test_yosys_maps_onto_dulow(tmp_path):
     text = p.stdout + p.stderr
     assert p.returncode == 0, text
     assert "Warning" not in text and "ERROR" not in text, text
-    if not has_ff:
-        pytest.skip("abc mapped onto Dulow cells; no flip-flop in the Liberty yet, dfflibmap untested")
 
 
 def test_verilog_compiles_in_icarus(tmp_path):
