@@ -326,7 +326,11 @@ def report(res: dict) -> str:
     return "\n".join(L) + "\n"
 
 
-def main() -> int:
+def main(argv=None) -> int:
+    """Writes reports/postlayout.md (the build's report, failures included); with --check
+    the exit status is 1 when any cell fails (the tests are the gate in `make test`)."""
+    import sys
+    argv = sys.argv[1:] if argv is None else argv
     extract.extract_all()
     res = run_all()
     (kit.REPO / "reports" / "postlayout.md").write_text(report(res))
@@ -334,7 +338,7 @@ def main() -> int:
     bad += [f"{n} {c}: {t}" for (n, c), (_, ok, t) in res["dc"].items() if not ok]
     for b in bad:
         print("FAIL", b)
-    return 1 if bad else 0
+    return 1 if bad and "--check" in argv else 0
 
 
 if __name__ == "__main__":

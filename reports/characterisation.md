@@ -1,35 +1,34 @@
 # Characterisation run
 
-Written by `make lib` (`python -m dulow.characterise --build lib`), 2 ngspice processes at a time, corners in parallel; wall time 436.2 s for all corners.
+Written by `make lib` (`python -m dulow.characterise --build lib`), 8 ngspice processes at a time, corners in parallel; wall time 497.4 s for all corners.
 
-| corner | VDD | simulations (instances) | ngspice decks | seconds (corner, wall, sharing the cores) | slews (us) | loads (fF) | window (us) |
-|---|---:|---:|---:|---:|---|---|---:|
-| tt | 0.3 | 1287 | 6 | 363.6 | 0.033, 0.073, 0.16, 0.36, 0.81 | 0.65, 1.3, 2.6, 5.2, 10 | 8.1 |
-| ss | 0.3 | 1287 | 6 | 213.9 | 0.45, 0.9, 1.8, 3.6, 7.3 | 0.59, 1.2, 2.4, 4.7, 9.4 | 73 |
-| ff | 0.3 | 1287 | 6 | 436.2 | 0.0041, 0.0092, 0.021, 0.046, 0.1 | 0.65, 1.3, 2.6, 5.2, 10 | 1 |
+| corner | VDD | simulations (instances) | ngspice decks | seconds (corner, wall, sharing the cores) | slews (us) | loads (fF) | windows / max steps per slew (us) | flip-flop window P (us) |
+|---|---:|---:|---:|---:|---|---|---|---:|
+| tt | 0.28 | 846 | 63 | 437.7 | 0.062, 0.18, 0.54, 1.6 | 0.84, 1.7, 5, 13 | 3.3/0.0062, 3.5/0.0125, 4.1/0.0125, 5.8/0.0125 | 5.3 |
+| ss | 0.28 | 846 | 63 | 483.8 | 0.63, 1.9, 5.6, 16 | 0.83, 1.7, 5, 13 | 34/0.063, 36/0.127, 42/0.127, 60/0.127 | 53 |
+| ff | 0.28 | 846 | 63 | 497.4 | 0.0079, 0.023, 0.068, 0.2 | 0.63, 1.3, 3.8, 10 | 0.41/0.00079, 0.43/0.00159, 0.51/0.00159, 0.73/0.00159 | 0.67 |
 
 Netlist characterised per cell:
 
-- dulow_aoi21_1: cdl, 5 arcs, 8 leakage states
-- dulow_buf_2: cdl, 1 arcs, 2 leakage states
-- dulow_dfrbp_clff: cdl, 0 arcs, 0 leakage states
-- dulow_dfrbp_saff: cdl, 0 arcs, 0 leakage states
-- dulow_dfrbp_tg: cdl, 0 arcs, 0 leakage states
-- dulow_fa_1: cdl, 18 arcs, 8 leakage states
-- dulow_fill_1: cdl, 0 arcs, 0 leakage states
-- dulow_fill_2: cdl, 0 arcs, 0 leakage states
-- dulow_fill_4: cdl, 0 arcs, 0 leakage states
-- dulow_fill_8: cdl, 0 arcs, 0 leakage states
-- dulow_inv_1: cdl, 1 arcs, 2 leakage states
-- dulow_inv_2: cdl, 1 arcs, 2 leakage states
-- dulow_inv_4: cdl, 1 arcs, 2 leakage states
-- dulow_mux2_1: cdl, 6 arcs, 8 leakage states
-- dulow_nand2_1: cdl, 2 arcs, 4 leakage states
-- dulow_nand3_1: cdl, 3 arcs, 8 leakage states
-- dulow_nor2_1: cdl, 2 arcs, 4 leakage states
-- dulow_oai21_1: cdl, 5 arcs, 8 leakage states
-- dulow_tiehi: cdl, 0 arcs, 1 leakage states
-- dulow_tielo: cdl, 0 arcs, 1 leakage states
-- dulow_xor2_1: cdl, 4 arcs, 4 leakage states
+- dulow_aoi21_1: klayout-pex, 5 arcs, 8 leakage states
+- dulow_buf_2: klayout-pex, 1 arcs, 2 leakage states
+- dulow_fa_1: klayout-pex, 18 arcs, 8 leakage states
+- dulow_fill_1: klayout-pex, 0 arcs, 0 leakage states
+- dulow_fill_2: klayout-pex, 0 arcs, 0 leakage states
+- dulow_fill_4: klayout-pex, 0 arcs, 0 leakage states
+- dulow_fill_8: klayout-pex, 0 arcs, 0 leakage states
+- dulow_inv_1: klayout-pex, 1 arcs, 2 leakage states
+- dulow_inv_2: klayout-pex, 1 arcs, 2 leakage states
+- dulow_inv_4: klayout-pex, 1 arcs, 2 leakage states
+- dulow_mux2_1: klayout-pex, 6 arcs, 8 leakage states
+- dulow_nand2_1: klayout-pex, 2 arcs, 4 leakage states
+- dulow_nand3_1: klayout-pex, 3 arcs, 8 leakage states
+- dulow_nor2_1: klayout-pex, 2 arcs, 4 leakage states
+- dulow_oai21_1: klayout-pex, 5 arcs, 8 leakage states
+- dulow_tiehi: klayout-pex, 0 arcs, 1 leakage states
+- dulow_tielo: klayout-pex, 0 arcs, 1 leakage states
+- dulow_xor2_1: klayout-pex, 4 arcs, 4 leakage states
 
 One simulation = one independent cell instance in a deck (one arc at one table point, both input edges; or one leakage state). Decks are grouped by input-transition index.
+
+Time step: the maximum step of a deck is a tenth of the faster of its input transition and the FO1 output transition; the window is the input ramp plus 8 FO8 output transitions (settle check on every point). Against a reference at slew/50 over the old 10x-slowest-slew window (nand2, xor2 arcs; slews 1, 3, 5; loads 1, 3, 5; tt) delays and 20-80 % transitions differ by at most 1.8 %; the previous window/100 step was off by up to 73 % on transitions at the smallest load.

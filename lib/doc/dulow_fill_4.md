@@ -1,0 +1,20 @@
+# dulow_fill_4
+
+fill cell, dulow library, IHP SG13G2 (lv devices). Characterised at tt, VDD 0.28 V, 25 C (klayout-pex netlist).
+
+Size 1.92 um x 3.78 um, area 7.258 um^2; 0 transistors.
+
+## Pins
+
+| pin | direction | capacitance (fF) |
+|---|---|---:|
+| VDD, VSS | supply | - |
+
+## Nearest sg13g2_stdcell cell
+
+`sg13g2_fill_4`, simulated by us from the kit netlist with the same bench (first arc; mean leakage over all input states):
+
+| | VDD | input transition | load | rise delay | fall delay | mean leakage (pW) |
+|---|---:|---:|---:|---:|---:|---:|
+| sg13g2_fill_4  | 0.28 V | 0.54 us | 5 fF | - | - | - |
+| sg13g2_fill_4  | 1.2 V | 0.1 ns | 5 fF | - | - | - |
