@@ -20,9 +20,11 @@ $(MACRO_LAYOUT) &: $(MACRO_SRC) $(MACRO_GDS) $(MACRO_CDL) $(MACRO_NETLISTS) | $(
 
 macro: $(MACRO_NETLISTS) $(MACRO_LAYOUT)
 ALL_TARGETS += $(MACRO_NETLISTS)
-# The layout joins `make all` once the cells it tiles have sources (their GDS come from the
+# The layout joins `make all` once the cells it tiles are library cells (CELL_NAMES, mk/cells.mk) (their GDS come from the
 # layout stage); until then tests/test_macro.py fails on the missing views.
-ifneq ($(and $(wildcard cells/dulow_fa_1/recipe.toml),$(wildcard cells/dulow_dfrbp_1/recipe.toml),$(wildcard cells/dulow_buf_2/recipe.toml)),)
+ifneq ($(filter $(MACRO_CELLS),$(CELL_NAMES)),)
+ifeq ($(sort $(filter $(MACRO_CELLS),$(CELL_NAMES))),$(sort $(MACRO_CELLS)))
 ALL_TARGETS += $(MACRO_LAYOUT)
+endif
 endif
 .PHONY: macro
