@@ -24,8 +24,37 @@ class ExtractError(RuntimeError):
 
 
 def _safe(text: str) -> str:
-    # kpex writes KLayout's anonymous nets as \$6 and instances as X$1
-    return text.replace("\\$", "n_").replace("$", "_")
+    """kpex writes KLayout's anonymous nets as \\$6 and instances as X$1. The anonymous net
+    numbers, and with them the order of the capacitor lines, vary from run to run on the same
+    layout (measured on dulow_fa_1), which reorders ngspice's matrix and moved a Liberty value in
+    its 4th digit. So the text is made canonical: anonymous nets renumbered in order of first
+    appearance on the device lines (whose order is stable), capacitors written in sorted order of
+    their net pair, and the header's date dropped. The same layout gives the same netlist text."""
+    text = re.sub(r"\n\+", " ", text)
+    lines = text.splitlines()
+    order = {}
+    for l in lines:
+        if l[:1].upper() == "X":
+            for m in re.finditer(r"\\\$(\d+)\b", l):
+                order.setdefault(m.group(1), len(order) + 1)
+    for l in lines:
+        for m in re.finditer(r"\\\$(\d+)\b", l):
+            order.setdefault(m.group(1), len(order) + 1)
+    ren = [re.sub(r"\\\$(\d+)\b", lambda m: f"n_{order[m.group(1)]}", l).replace("$", "_")
+           for l in lines if "Date:" not in l]
+    caps = []
+    out = []
+    for l in ren:
+        t = l.split()
+        if t and t[0].upper().startswith("C") and len(t) >= 4:
+            a, b = sorted(t[1:3])
+            caps.append((a, b, t[3]))
+            continue
+        if t and t[0].upper() == ".ENDS" and caps:
+            out += [f"Cext_{k} {a} {b} {v}" for k, (a, b, v) in enumerate(sorted(caps), 1)]
+            caps = []
+        out.append(l)
+    return "\n".join(out) + "\n"
 
 
 def extract(name: str, gds: Path = None, cdl: Path = None, out: Path = None) -> Path:

@@ -68,11 +68,16 @@ class Geom:
     n_top_max: int = 1150
     p_bot_min: int = 2400
 
+    # library decision: the NWell lower edge of sg13g2_stdcell rows (sg13g2_inv_1, nand2_1,
+    # fill_2: y = 1.750 um), so that a Dulow cell between kit cells leaves no NWell notch
+    # (NW.b: a 25 nm step at 1.775 um around dulow_fill_2 failed the abutment array)
+    kit_nwell_bot: int = 1750
+
     @property
     def nwell_bot(self):  # between NW.d (to N+Activ) and NW.c (enclosure of P+Activ)
         lo, hi = self.n_top_max + self.nw_d, self.p_bot_min - self.nw_c
-        assert lo <= hi, "row split leaves no room for the NWell edge"
-        return up5((lo + hi) / 2)
+        assert lo <= self.kit_nwell_bot <= hi, "the kit's NWell edge violates NW.d/NW.c in our row split"
+        return self.kit_nwell_bot
 
     @property
     def psd_bot(self):    # between pSD.j (to NFET gate) and pSD.i (enclosure of PFET gate)
