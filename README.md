@@ -43,3 +43,19 @@ characteriser is its own ngspice driver (`dulow/characterise.py`).
 | `build/` | everything rebuilt: GDS, extraction, simulations, routed blocks (never committed) |
 
 See `DEVELOPERS.md` for conventions.
+
+## Status
+
+| stage | command | where |
+|---|---|---|
+| device study, supply rule | `make` (reports) / `python -m dulow supply --cell NETLIST --corner ss` | `reports/devices.md`, `reports/supply.md` |
+| sizing search | `make sizing` (minutes; not in the build yet) | `dulow/sizing_choice.toml` |
+| cell layouts (lclayout first, klayout.db generator) | `make cells` | `build/gds/`, `reports/cells.md` (generator per cell) |
+| kit DRC / LVS / XOR / abutment | `make check-cells` and `make test` | `reports/checks.md` |
+| extraction + characterisation + views | `make lib` | `lib/`, `reports/characterisation.md` |
+| post-layout proof | `make` | `reports/postlayout.md` |
+| flip-flop study | `make flipflops` (not in the build yet) | `reports/flipflops.md` |
+| OpenROAD block, macro, sign-off | `make block`, `make macro`, `make signoff` | work in progress |
+
+Stages still failing their checks are listed, with the reason, in `tests/conftest.py` (PENDING);
+the flip-flops are `status = "candidate"` cells until the generator routes them.
