@@ -1,12 +1,12 @@
 # Characterisation run
 
-Written by `make lib` (`python -m dulow.characterise --build lib`), 8 ngspice processes at a time, corners in parallel; wall time 497.4 s for all corners.
+Written by `make lib` (`python -m dulow.characterise --build lib`), 8 ngspice processes at a time, corners in parallel; wall time 372.7 s for all corners.
 
 | corner | VDD | simulations (instances) | ngspice decks | seconds (corner, wall, sharing the cores) | slews (us) | loads (fF) | windows / max steps per slew (us) | flip-flop window P (us) |
 |---|---:|---:|---:|---:|---|---|---|---:|
-| tt | 0.28 | 846 | 63 | 437.7 | 0.062, 0.18, 0.54, 1.6 | 0.84, 1.7, 5, 13 | 3.3/0.0062, 3.5/0.0125, 4.1/0.0125, 5.8/0.0125 | 5.3 |
-| ss | 0.28 | 846 | 63 | 483.8 | 0.63, 1.9, 5.6, 16 | 0.83, 1.7, 5, 13 | 34/0.063, 36/0.127, 42/0.127, 60/0.127 | 53 |
-| ff | 0.28 | 846 | 63 | 497.4 | 0.0079, 0.023, 0.068, 0.2 | 0.63, 1.3, 3.8, 10 | 0.41/0.00079, 0.43/0.00159, 0.51/0.00159, 0.73/0.00159 | 0.67 |
+| tt | 0.28 | 846 | 63 | 372.1 | 0.062, 0.18, 0.54, 1.6 | 0.84, 1.7, 5, 13 | 3.3/0.0062, 3.5/0.0125, 4.1/0.0125, 5.8/0.0125 | 5.3 |
+| ss | 0.28 | 846 | 63 | 372.3 | 0.63, 1.9, 5.6, 16 | 0.83, 1.7, 5, 13 | 34/0.063, 36/0.127, 42/0.127, 60/0.127 | 53 |
+| ff | 0.28 | 846 | 63 | 372.7 | 0.0079, 0.023, 0.068, 0.2 | 0.69, 1.4, 4.1, 11 | 0.41/0.00079, 0.43/0.00159, 0.51/0.00159, 0.73/0.00159 | 0.67 |
 
 Netlist characterised per cell:
 

@@ -22,11 +22,11 @@ Size 2.4 um x 3.78 um, area 9.072 um^2; 6 transistors.
 
 | arc | when | sense | rise delay | fall delay | rise transition | fall transition | internal energy rise/fall (fJ) |
 |---|---|---|---:|---:|---:|---:|---:|
-| A1 -> Y | - | negative | 0.5328 us | 0.7083 us | 0.2484 us | 0.5007 us | 0.221 / -8.121e-05 |
-| A2 -> Y | - | negative | 0.5463 us | 0.7754 us | 0.2603 us | 0.5006 us | 0.2575 / 0.00338 |
-| B1 -> Y | !A1&!A2 | negative | 0.4498 us | 0.561 us | 0.2165 us | 0.2958 us | 0.173 / -0.0222 |
-| B1 -> Y | !A1&A2 | negative | 0.4826 us | 0.561 us | 0.267 us | 0.2957 us | 0.1725 / -0.02151 |
-| B1 -> Y | A1&!A2 | negative | 0.4985 us | 0.562 us | 0.2744 us | 0.3159 us | 0.2124 / -0.0215 |
+| A1 -> Y | - | negative | 0.5328 us | 0.7083 us | 0.2484 us | 0.5007 us | 0.2211 / -0.0001515 |
+| A2 -> Y | - | negative | 0.5463 us | 0.7754 us | 0.2603 us | 0.5006 us | 0.2576 / 0.00333 |
+| B1 -> Y | !A1&!A2 | negative | 0.4498 us | 0.561 us | 0.2165 us | 0.2958 us | 0.173 / -0.02229 |
+| B1 -> Y | !A1&A2 | negative | 0.4826 us | 0.561 us | 0.267 us | 0.2957 us | 0.1726 / -0.02161 |
+| B1 -> Y | A1&!A2 | negative | 0.4985 us | 0.562 us | 0.2744 us | 0.3159 us | 0.2125 / -0.0216 |
 
 ## Leakage (tt)
 

@@ -20,7 +20,7 @@ Size 2.4 um x 3.78 um, area 9.072 um^2; 4 transistors.
 
 | arc | when | sense | rise delay | fall delay | rise transition | fall transition | internal energy rise/fall (fJ) |
 |---|---|---|---:|---:|---:|---:|---:|
-| A -> X | - | positive | 0.682 us | 0.6171 us | 0.1368 us | 0.1714 us | 0.1986 / 0.3356 |
+| A -> X | - | positive | 0.682 us | 0.6171 us | 0.1368 us | 0.1714 us | 0.1987 / 0.3356 |
 
 ## Leakage (tt)
 
@@ -30,7 +30,7 @@ Size 2.4 um x 3.78 um, area 9.072 um^2; 4 transistors.
 | A | 3.629 |
 | mean | 4.311 |
 
-Energy per cycle at 1 kHz (output X toggling up and down once via A, load 5 fF): leakage 4.311 fJ + switching 0.9262 fJ = 5.237 fJ.
+Energy per cycle at 1 kHz (output X toggling up and down once via A, load 5 fF): leakage 4.311 fJ + switching 0.9263 fJ = 5.237 fJ.
 
 ## Nearest sg13g2_stdcell cell
 

@@ -20,7 +20,7 @@ Size 1.44 um x 3.78 um, area 5.443 um^2; 2 transistors.
 
 | arc | when | sense | rise delay | fall delay | rise transition | fall transition | internal energy rise/fall (fJ) |
 |---|---|---|---:|---:|---:|---:|---:|
-| A -> Y | - | negative | 0.4557 us | 0.5392 us | 0.193 us | 0.2721 us | 0.1169 / -0.01709 |
+| A -> Y | - | negative | 0.4557 us | 0.5392 us | 0.193 us | 0.2721 us | 0.117 / -0.01717 |
 
 ## Leakage (tt)
 

@@ -20,7 +20,7 @@ Size 1.92 um x 3.78 um, area 7.258 um^2; 2 transistors.
 
 | arc | when | sense | rise delay | fall delay | rise transition | fall transition | internal energy rise/fall (fJ) |
 |---|---|---|---:|---:|---:|---:|---:|
-| A -> Y | - | negative | 0.3836 us | 0.4513 us | 0.1628 us | 0.1767 us | 0.2007 / -0.05258 |
+| A -> Y | - | negative | 0.3836 us | 0.4513 us | 0.1628 us | 0.1767 us | 0.2009 / -0.05281 |
 
 ## Leakage (tt)
 

@@ -20,7 +20,7 @@ Size 2.88 um x 3.78 um, area 10.89 um^2; 2 transistors.
 
 | arc | when | sense | rise delay | fall delay | rise transition | fall transition | internal energy rise/fall (fJ) |
 |---|---|---|---:|---:|---:|---:|---:|
-| A -> Y | - | negative | 0.3281 us | 0.4001 us | 0.1542 us | 0.1513 us | 0.3885 / -0.1051 |
+| A -> Y | - | negative | 0.3281 us | 0.4001 us | 0.1542 us | 0.1513 us | 0.389 / -0.1055 |
 
 ## Leakage (tt)
 

@@ -22,12 +22,12 @@ Size 4.8 um x 3.78 um, area 18.14 um^2; 12 transistors.
 
 | arc | when | sense | rise delay | fall delay | rise transition | fall transition | internal energy rise/fall (fJ) |
 |---|---|---|---:|---:|---:|---:|---:|
-| A0 -> X | !A1&!S | positive | 0.9037 us | 0.7439 us | 0.2488 us | 0.3431 us | 0.1974 / 0.3958 |
-| A0 -> X | A1&!S | positive | 0.9692 us | 0.8147 us | 0.269 us | 0.3561 us | 0.1984 / 0.4424 |
+| A0 -> X | !A1&!S | positive | 0.9037 us | 0.7439 us | 0.2488 us | 0.3431 us | 0.1975 / 0.3957 |
+| A0 -> X | A1&!S | positive | 0.9692 us | 0.8147 us | 0.269 us | 0.3561 us | 0.1985 / 0.4424 |
 | A1 -> X | !A0&S | positive | 1.014 us | 0.8158 us | 0.266 us | 0.3448 us | 0.2524 / 0.4764 |
-| A1 -> X | A0&S | positive | 1.066 us | 0.8978 us | 0.2834 us | 0.356 us | 0.2476 / 0.5127 |
-| S -> X | !A0&A1 | positive | 1.005 us | 0.8572 us | 0.2625 us | 0.356 us | 0.2748 / 0.6851 |
-| S -> X | A0&!A1 | negative | 1.138 us | 1.111 us | 0.248 us | 0.3561 us | 0.5536 / 0.4233 |
+| A1 -> X | A0&S | positive | 1.066 us | 0.8978 us | 0.2834 us | 0.356 us | 0.2477 / 0.5127 |
+| S -> X | !A0&A1 | positive | 1.005 us | 0.8572 us | 0.2625 us | 0.356 us | 0.275 / 0.6848 |
+| S -> X | A0&!A1 | negative | 1.138 us | 1.111 us | 0.248 us | 0.3561 us | 0.5537 / 0.4232 |
 
 ## Leakage (tt)
 

@@ -21,8 +21,8 @@ Size 1.92 um x 3.78 um, area 7.258 um^2; 4 transistors.
 
 | arc | when | sense | rise delay | fall delay | rise transition | fall transition | internal energy rise/fall (fJ) |
 |---|---|---|---:|---:|---:|---:|---:|
-| A -> Y | - | negative | 0.4732 us | 0.7073 us | 0.2018 us | 0.4379 us | 0.1812 / -0.009142 |
-| B -> Y | - | negative | 0.4657 us | 0.6427 us | 0.1966 us | 0.4389 us | 0.1468 / -0.01451 |
+| A -> Y | - | negative | 0.4732 us | 0.7073 us | 0.2018 us | 0.4379 us | 0.1812 / -0.009173 |
+| B -> Y | - | negative | 0.4657 us | 0.6427 us | 0.1966 us | 0.4389 us | 0.1468 / -0.01455 |
 
 ## Leakage (tt)
 

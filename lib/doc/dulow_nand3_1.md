@@ -22,9 +22,9 @@ Size 2.4 um x 3.78 um, area 9.072 um^2; 6 transistors.
 
 | arc | when | sense | rise delay | fall delay | rise transition | fall transition | internal energy rise/fall (fJ) |
 |---|---|---|---:|---:|---:|---:|---:|
-| A -> Y | - | negative | 0.4865 us | 0.9992 us | 0.212 us | 0.722 us | 0.2381 / 0.002944 |
-| B -> Y | - | negative | 0.482 us | 0.9501 us | 0.2089 us | 0.722 us | 0.2081 / 0.002456 |
-| C -> Y | - | negative | 0.4738 us | 0.8544 us | 0.2037 us | 0.722 us | 0.1661 / -0.00231 |
+| A -> Y | - | negative | 0.4865 us | 0.9992 us | 0.212 us | 0.722 us | 0.2381 / 0.002878 |
+| B -> Y | - | negative | 0.482 us | 0.9501 us | 0.2089 us | 0.722 us | 0.2082 / 0.002409 |
+| C -> Y | - | negative | 0.4738 us | 0.8544 us | 0.2037 us | 0.722 us | 0.1662 / -0.002437 |
 
 ## Leakage (tt)
 

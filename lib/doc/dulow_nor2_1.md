@@ -21,8 +21,8 @@ Size 1.92 um x 3.78 um, area 7.258 um^2; 4 transistors.
 
 | arc | when | sense | rise delay | fall delay | rise transition | fall transition | internal energy rise/fall (fJ) |
 |---|---|---|---:|---:|---:|---:|---:|
-| A -> Y | - | negative | 0.5082 us | 0.5691 us | 0.2472 us | 0.3031 us | 0.1845 / -0.009672 |
-| B -> Y | - | negative | 0.4774 us | 0.5547 us | 0.2623 us | 0.2875 us | 0.1584 / -0.02359 |
+| A -> Y | - | negative | 0.5081 us | 0.5691 us | 0.2472 us | 0.3031 us | 0.1846 / -0.009763 |
+| B -> Y | - | negative | 0.4774 us | 0.5547 us | 0.2623 us | 0.2875 us | 0.1585 / -0.02365 |
 
 ## Leakage (tt)
 

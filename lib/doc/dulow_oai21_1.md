@@ -22,11 +22,11 @@ Size 2.4 um x 3.78 um, area 9.072 um^2; 6 transistors.
 
 | arc | when | sense | rise delay | fall delay | rise transition | fall transition | internal energy rise/fall (fJ) |
 |---|---|---|---:|---:|---:|---:|---:|
-| A1 -> Y | - | negative | 0.5375 us | 0.7745 us | 0.2654 us | 0.4766 us | 0.2536 / -0.003609 |
-| A2 -> Y | - | negative | 0.5047 us | 0.7461 us | 0.2764 us | 0.4478 us | 0.2231 / -0.01388 |
-| B1 -> Y | !A1&A2 | negative | 0.4686 us | 0.6488 us | 0.199 us | 0.4482 us | 0.1563 / -0.01304 |
-| B1 -> Y | A1&!A2 | negative | 0.4694 us | 0.6795 us | 0.2119 us | 0.4764 us | 0.1862 / -0.0009383 |
-| B1 -> Y | A1&A2 | negative | 0.4688 us | 0.5655 us | 0.199 us | 0.3304 us | 0.1565 / -0.01187 |
+| A1 -> Y | - | negative | 0.5375 us | 0.7745 us | 0.2654 us | 0.4766 us | 0.2536 / -0.003616 |
+| A2 -> Y | - | negative | 0.5047 us | 0.7461 us | 0.2764 us | 0.4478 us | 0.2231 / -0.01387 |
+| B1 -> Y | !A1&A2 | negative | 0.4686 us | 0.6488 us | 0.199 us | 0.4482 us | 0.1563 / -0.0131 |
+| B1 -> Y | A1&!A2 | negative | 0.4694 us | 0.6795 us | 0.2119 us | 0.4764 us | 0.1862 / -0.00099 |
+| B1 -> Y | A1&A2 | negative | 0.4688 us | 0.5655 us | 0.199 us | 0.3304 us | 0.1565 / -0.01192 |
 
 ## Leakage (tt)
 

@@ -21,10 +21,10 @@ Size 3.84 um x 3.78 um, area 14.52 um^2; 10 transistors.
 
 | arc | when | sense | rise delay | fall delay | rise transition | fall transition | internal energy rise/fall (fJ) |
 |---|---|---|---:|---:|---:|---:|---:|
-| A -> X | !B | positive | 0.7863 us | 0.7522 us | 0.267 us | 0.3226 us | 0.1415 / 0.3817 |
-| A -> X | B | negative | 0.5601 us | 0.7882 us | 0.2795 us | 0.5195 us | 0.3286 / -0.04145 |
-| B -> X | !A | positive | 0.7742 us | 0.7215 us | 0.2782 us | 0.3235 us | 0.15 / 0.3759 |
-| B -> X | A | negative | 0.5449 us | 0.7202 us | 0.2669 us | 0.5195 us | 0.2603 / -0.01805 |
+| A -> X | !B | positive | 0.7863 us | 0.7522 us | 0.267 us | 0.3226 us | 0.1414 / 0.3818 |
+| A -> X | B | negative | 0.5601 us | 0.7882 us | 0.2795 us | 0.5195 us | 0.3288 / -0.0416 |
+| B -> X | !A | positive | 0.7742 us | 0.7215 us | 0.2782 us | 0.3235 us | 0.1498 / 0.3761 |
+| B -> X | A | negative | 0.5449 us | 0.7202 us | 0.2669 us | 0.5195 us | 0.2606 / -0.01833 |
 
 ## Leakage (tt)
 
