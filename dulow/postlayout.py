@@ -331,7 +331,11 @@ def main(argv=None) -> int:
     the exit status is 1 when any cell fails (the tests are the gate in `make test`)."""
     import sys
     argv = sys.argv[1:] if argv is None else argv
-    extract.extract_all()
+    # the extracted netlists come from the lib stage's make rules (build/pex/<cell>.spice);
+    # extracting again here would make them newer than the lib stamp and a second `make` rebuild
+    missing = [n for n in cells.names() if not (extract.PEX / f"{n}.spice").exists()]
+    if missing:
+        raise PostLayoutError(f"extracted netlists missing for {missing} (make lib extracts them)")
     res = run_all()
     (kit.REPO / "reports" / "postlayout.md").write_text(report(res))
     bad = [m for v in res["verdict"].values() for m in v]
