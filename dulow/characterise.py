@@ -19,6 +19,7 @@ Design
 Units in the result: time us, capacitance fF, energy fJ, leakage power pW.
 """
 import argparse
+import functools
 import concurrent.futures as cf
 import math
 import os
@@ -202,6 +203,15 @@ def _pins_line(cell, k, net):
     return " ".join([net(p) for p in cell.pins] + [cell.name])
 
 
+def _inst_net(p, k):
+    """Net of pin `p` in instance `k`: VSS is ground, VDD the instance's own supply."""
+    if p == "VSS":
+        return "0"
+    if p == "VDD":
+        return f"vdd_{k}"
+    return f"{p.lower()}_{k}"
+
+
 def build_deck(corner, cells_by_name, insts, leak_insts, slews, loads, period, title,
                vdd=None, subckts=None, step=None):
     """One deck: the given timing instances and leakage instances. `subckts` replaces the
@@ -222,12 +232,7 @@ def build_deck(corner, cells_by_name, insts, leak_insts, slews, loads, period, t
         cell = cells_by_name[a.cell]
         tr = slews[x.i]
 
-        def net(p):
-            if p == "VSS":
-                return "0"
-            if p == "VDD":
-                return f"vdd_{k}"
-            return f"{p.lower()}_{k}"
+        net = functools.partial(_inst_net, k=k)
         d.append(f"Vdd_{k} vdd_{k} 0 {v}")
         for p in cell.inputs:
             if p == a.inp:
@@ -258,12 +263,7 @@ def build_deck(corner, cells_by_name, insts, leak_insts, slews, loads, period, t
         cell = cells_by_name[cname]
         k = f"lk_{cname}_{''.join(str(st[p]) for p in cell.inputs)}"
 
-        def net(p):
-            if p == "VSS":
-                return "0"
-            if p == "VDD":
-                return f"vdd_{k}"
-            return f"{p.lower()}_{k}"
+        net = functools.partial(_inst_net, k=k)
         d.append(f"Vdd_{k} vdd_{k} 0 {v}")
         for p in cell.inputs:
             d.append(f"V{p}_{k} {net(p)} 0 {v if st[p] else 0}")

@@ -316,6 +316,12 @@ def run_lvs_many(jobs, workers: int = 2) -> list:
 
 def extract_cell(src_gds, cell, out_gds) -> Path:
     """Copy one cell and its tree into its own file (top cell = cell)."""
+    out, _ = _copy(src_gds, cell)
+    return _write(out, out_gds)
+
+
+def _copy(src_gds, cell):
+    """A new layout holding `cell` of `src_gds` and its tree: (layout, top cell)."""
     ly = db.Layout()
     ly.read(str(src_gds))
     c = ly.cell(cell)
@@ -323,8 +329,9 @@ def extract_cell(src_gds, cell, out_gds) -> Path:
         raise CheckError(f"{src_gds}: no cell {cell!r}")
     out = db.Layout()
     out.dbu = ly.dbu
-    out.create_cell(cell).copy_tree(c)
-    return _write(out, out_gds)
+    t = out.create_cell(cell)
+    t.copy_tree(c)
+    return out, t
 
 
 def _write(ly, out_gds) -> Path:
@@ -508,15 +515,7 @@ def kit_rule(name: str) -> float:
 
 
 def _flat_copy(src_gds, cell):
-    ly = db.Layout()
-    ly.read(str(src_gds))
-    c = ly.cell(cell)
-    if c is None:
-        raise CheckError(f"{src_gds}: no cell {cell!r}")
-    out = db.Layout()
-    out.dbu = ly.dbu
-    t = out.create_cell(cell)
-    t.copy_tree(c)
+    out, t = _copy(src_gds, cell)
     t.flatten(True)
     return out, t
 
