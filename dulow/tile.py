@@ -258,6 +258,8 @@ def main(argv=None) -> int:
                     help="CDL files with the cells' subcircuits (default: lib/cdl/dulow.cdl or cells/*/*.cdl)")
     ap.add_argument("--out-gds", type=Path, default=None)
     ap.add_argument("--netlist-only", action="store_true", help="write the two Verilog views only")
+    ap.add_argument("--label-nets", action="store_true",
+                    help="name the internal nets on Metal3 (for an extraction that probes them)")
     a = ap.parse_args(argv)
     from . import tile_layout
     try:
@@ -270,7 +272,7 @@ def main(argv=None) -> int:
         # everything is made in memory first: a failure leaves the previous views untouched
         cdl = cdl_text(nl, a.cdl or default_cdl(lib), lib)
         t = time.time()
-        ly, lef = tile_layout.build(nl, lib, a.gds_dir)
+        ly, lef = tile_layout.build(nl, lib, a.gds_dir, label_nets=a.label_nets)
         gds = a.out_gds or BUILD / "macro" / f"{nl.name}.gds"
         tile_layout.write_gds(ly, gds)
         _write(a.macro_dir / f"{nl.name}.cdl", cdl)

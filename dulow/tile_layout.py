@@ -39,7 +39,7 @@ L_M1, L_M1PIN, L_M1TXT = (8, 0), (8, 2), (8, 25)
 L_V1 = (19, 0)
 L_M2, L_M2PIN, L_M2TXT = (10, 0), (10, 2), (10, 25)
 L_V2 = (29, 0)
-L_M3 = (30, 0)
+L_M3, L_M3TXT = (30, 0), (30, 25)
 L_BND = (189, 4)
 
 # rules used (kit DRC deck values / sg13g2_tech.lef)
@@ -344,8 +344,10 @@ class Router:
 
 
 # --------------------------------------------------------------------------------- the macro
-def build(nl, lib, gds_dir: Path):
-    """-> (klayout Layout with top cell nl.name, LEF text). Writes nothing."""
+def build(nl, lib, gds_dir: Path, label_nets: bool = False):
+    """-> (klayout Layout with top cell nl.name, LEF text). Writes nothing.
+    label_nets: also put each routed net's name on its Metal3 (text layer 30/25), so that an
+    extraction names the internal nets (used by dulow.slice on a copy; the macro has none)."""
     masters = {c: load_master(c, gds_dir) for c in lib.cells()}
     for role, cellname, pins in (("fa", lib.fa, lib.fa_pins), ("ff", lib.ff, lib.ff_pins),
                                  ("buf", lib.buf, lib.buf_pins)):
@@ -460,10 +462,15 @@ def build(nl, lib, gds_dir: Path):
         pins += router.route_spine(net, terms, bottom_pin=bp)
 
     # write routing shapes
+    labelled = set()
     for l, items in router.s.by.items():
         for b, net in items:
             if net is not None:
                 top.shapes(lay[l]).insert(b)
+                if label_nets and l == L_M3 and net not in labelled and net not in ("VDD", "VSS"):
+                    labelled.add(net)
+                    c = b.center()
+                    top.shapes(ly.layer(*L_M3TXT)).insert(db.Text(net, db.Trans(c.x, c.y)))
     for name, box in pins:
         top.shapes(lay[L_M2PIN]).insert(box)
         c = box.center()

@@ -28,3 +28,9 @@ ALL_TARGETS += $(MACRO_LAYOUT)
 endif
 endif
 .PHONY: macro
+
+# Two chained slices, extracted and simulated against the Liberty tables (issue 9):
+# reports/slice.md. tests/test_slice.py runs the same in `make test`.
+slice: | $(VENV)/.stamp
+	$(PY) -m dulow.slice
+.PHONY: slice

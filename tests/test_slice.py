@@ -1,0 +1,38 @@
+"""Issue 9 (and issue 7's macro slice): two chained slices of the accumulator, laid out by the
+tiler, extracted by klayout-pex and simulated in ngspice at tt and ss at the library VDD. The
+flip-flops must capture the running sum every cycle, and every stage of the carry path must
+agree with its Liberty table within 10 % (dulow.slice.TOL)."""
+import pytest
+
+from dulow import slice as slc
+
+
+@pytest.fixture(scope="module")
+def res():
+    return slc.run(("tt", "ss"))
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_flipflops_capture_every_cycle(res, corner):
+    caps = res["corners"][corner]["captures"]
+    assert len(caps) >= 4
+    assert all(want == got for _, want, got in caps), caps
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_carry_path_matches_liberty(res, corner):
+    rows = res["corners"][corner]["stages"]
+    kinds = {r["stage"] for r in rows}
+    # the clock buffer, the flip-flop, the carry (A->CO), the sum of slice 0 and slice 1 (CI->S)
+    assert {"clkbuf_0 A->X", "s0_ff CLK->Q", "s0_fa A->CO", "s0_fa A->S", "s1_fa CI->S"} <= kinds, kinds
+    bad = [r for r in rows if not r["ok"]]
+    assert not bad, bad
+
+
+def test_liberty_lookup_interpolates():
+    """The table lookup reproduces grid points and interpolates linearly between them."""
+    xs, ys = [1.0, 2.0, 4.0], [10.0, 20.0]
+    t = [[1.0, 2.0], [3.0, 5.0], [7.0, 11.0]]
+    assert slc._interp(xs, ys, t, 2.0, 20.0) == 5.0
+    assert slc._interp(xs, ys, t, 3.0, 15.0) == pytest.approx((3.0 + 5.0 + 7.0 + 11.0) / 4)
+    assert slc._interp(xs, ys, t, 8.0, 20.0) == pytest.approx(11.0 + (11.0 - 5.0) * 2)
