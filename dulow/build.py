@@ -246,6 +246,8 @@ def report(names, outdir: Path, path: Path):
             "lclayout fails or its result fails the build check), width in 0.48 um sites, area",
             "(row height 3.78 um), build time, and the nearest sg13g2_stdcell cell's area.",
             "Metal2 = the cell uses Metal2 inside (the LEF must declare it as OBS).",
+            "Cells marked (study) are laid out and checked but not in the library views",
+            "(recipe status, dulow/cells.py).",
             "Kit DRC / LVS / XOR / abutment results: reports/checks.md (`make check-cells`).", "",
             "| cell | generator | sites | area um2 | time s | Metal2 | nearest kit cell | kit area um2 | ratio | lclayout failure |",
             "|---|---|---|---|---|---|---|---|---|---|"]
@@ -264,7 +266,8 @@ def report(names, outdir: Path, path: Path):
         karea = f"{ksz[0] * ksz[1]:.3f}" if ksz else "-"
         ratio = f"{d['area_um2'] / (ksz[0] * ksz[1]):.2f}" if ksz else "-"
         why = (d.get("lclayout_failure_reason") or "").replace("|", "/")[:120]
-        rows.append(f"| {n} | {d['generator']} | {d['width_sites']} | {d['area_um2']:.3f} | {d['seconds']:.2f} | "
+        st = cells.status(n)
+        rows.append(f"| {n}{'' if st == 'library' else f' ({st}, not in the library)'} | {d['generator']} | {d['width_sites']} | {d['area_um2']:.3f} | {d['seconds']:.2f} | "
                     f"{'yes' if d.get('metal2') else 'no'} | {kname or '-'} | {karea} | {ratio} | {why} |")
     rows += ["", f"Row {g.height / 1000} um, site {g.site / 1000} um (kit CoreSite).", ""]
     _atomic_write_text(path, "\n".join(rows))

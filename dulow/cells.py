@@ -5,7 +5,9 @@ recipe.toml keys:
   function  = { Y = "!A" }          # Liberty function per output (logic, tie)
   generator = "auto" | "klayout"    # auto: lclayout first, klayout.db fallback
   sites     = 0                     # optional fixed width in 0.48 um sites (fill cells)
-  status    = "candidate"           # optional: under study, not (yet) a library cell
+  status    = "candidate" | "study" # optional, not (yet) a library cell: "candidate" is not
+                                    # built; "study" is built and checked (make cells, make
+                                    # check-cells) but stays out of the library views
   [layout]                          # optional generator hints
 
 Errors name the file and line.
@@ -143,17 +145,36 @@ def parse_cdl(path: Path) -> dict:
     return cells
 
 
-def is_candidate(name: str) -> bool:
-    """A cell under study whose layout is not in the library yet (recipe: status = "candidate")."""
+STATUSES = ("library", "study", "candidate")
+
+
+def status(name: str) -> str:
+    """recipe `status`: "library" (no status line), "study" or "candidate"."""
     rec = CELLS / name / "recipe.toml"
-    return bool(re.search(r'^status\s*=\s*"candidate"', rec.read_text(), re.M))
+    text = rec.read_text()
+    m = re.search(r'^status\s*=(.*)$', text, re.M)
+    if m is None:
+        return "library"
+    v = re.fullmatch(r'\s*"([^"]*)"\s*(#.*)?', m.group(1))
+    if v is None or v.group(1) not in STATUSES[1:]:
+        no = text[:m.start()].count("\n") + 1
+        raise CellError(f"{rec}:{no}: status must be \"study\" or \"candidate\" (or absent), "
+                        f"not {m.group(1).strip()!r}")
+    return v.group(1)
 
 
-def names(candidates: bool = False) -> list:
-    """Library cells (every cells/<name>/recipe.toml); with candidates=True also the cells
-    under study that are not in the library yet (status = "candidate" in the recipe)."""
+def is_candidate(name: str) -> bool:
+    """A cell under study whose layout is not built (recipe: status = "candidate")."""
+    return status(name) == "candidate"
+
+
+def names(candidates: bool = False, study: bool = False) -> list:
+    """Library cells (every cells/<name>/recipe.toml without a status); with study=True also
+    the cells with status = "study" (laid out and checked, not in the library views); with
+    candidates=True also those with status = "candidate" (not laid out)."""
+    want = {"library"} | ({"study"} if study else set()) | ({"candidate"} if candidates else set())
     return sorted(p.name for p in CELLS.iterdir() if (p / "recipe.toml").exists()
-                  and (candidates or not is_candidate(p.name)))
+                  and status(p.name) in want)
 
 
 def load(name: str) -> Cell:

@@ -698,7 +698,7 @@ def main(argv=None) -> int:
     ap.add_argument("cells", nargs="*")
     a = ap.parse_args(argv)
     try:
-        s = check_cells(a.cells or cellsrc.names(), a.gds_dir, a.out, a.abut, a.jobs)
+        s = check_cells(a.cells or cellsrc.names(study=True), a.gds_dir, a.out, a.abut, a.jobs)
     except (CheckError, cellsrc.CellError, kit.KitError) as e:
         print(f"checks: {e}", file=sys.stderr)
         return 1

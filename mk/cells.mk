@@ -2,10 +2,17 @@
 # cells/<name>/recipe.toml (lclayout first, klayout.db generator as fallback: dulow/build.py),
 # merges build/gds/dulow.gds and writes reports/cells.md. Per-cell rules: a cell is rebuilt only
 # when its CDL/recipe or the generator sources change.
-# Cells whose recipe says status = "candidate" are under study and not in the library.
-CELL_NAMES := $(sort $(notdir $(patsubst %/recipe.toml,%,$(filter-out \
-                $(shell grep -l '^status *= *"candidate"' cells/*/recipe.toml),$(wildcard cells/*/recipe.toml)))))
+# Recipe status (dulow/cells.py): none = a library cell (CELL_NAMES: merged into dulow.gds,
+# extracted, characterised); status = "study" = laid out and checked like a library cell but
+# kept out of the library views (STUDY_NAMES: the flip-flop study of issue 6);
+# status = "candidate" = not built.
+_STATUS_OF = $(shell grep -l '^status *= *"$(1)"' cells/*/recipe.toml)
+_NAMES_OF  = $(sort $(notdir $(patsubst %/recipe.toml,%,$(1))))
+STUDY_NAMES := $(call _NAMES_OF,$(call _STATUS_OF,study))
+CELL_NAMES  := $(call _NAMES_OF,$(filter-out $(call _STATUS_OF,candidate) $(call _STATUS_OF,study),\
+                $(wildcard cells/*/recipe.toml)))
 CELLS_GDS  := $(CELL_NAMES:%=$(BUILD)/gds/%.gds)
+STUDY_GDS  := $(STUDY_NAMES:%=$(BUILD)/gds/%.gds)
 CELLS_SRC  := dulow/build.py dulow/cells.py dulow/kit.py $(wildcard dulow/layout/*.py) \
               $(wildcard dulow/tech/*.py)
 
@@ -13,13 +20,13 @@ define CELL_RULE
 $(BUILD)/gds/$(1).gds: cells/$(1)/$(1).cdl cells/$(1)/recipe.toml $(CELLS_SRC) | $(VENV)/.stamp
 	$(PY) -m dulow.build $(1)
 endef
-$(foreach c,$(CELL_NAMES),$(eval $(call CELL_RULE,$(c))))
+$(foreach c,$(CELL_NAMES) $(STUDY_NAMES),$(eval $(call CELL_RULE,$(c))))
 
 $(BUILD)/gds/dulow.gds: $(CELLS_GDS)
 	$(PY) -m dulow.build --merge-only $(CELL_NAMES)
 
-reports/cells.md: $(CELLS_GDS)
-	$(PY) -m dulow.build --report $@ $(CELL_NAMES)
+reports/cells.md: $(CELLS_GDS) $(STUDY_GDS)
+	$(PY) -m dulow.build --report $@ $(CELL_NAMES) $(STUDY_NAMES)
 
 cells: $(BUILD)/gds/dulow.gds reports/cells.md
 ALL_TARGETS += $(BUILD)/gds/dulow.gds reports/cells.md

@@ -7,7 +7,7 @@ FLOP_DEPS  := dulow/flipflops.py dulow/cells.py dulow/kit.py dulow/spice.py dulo
               $(foreach f,$(FLOP_NAMES),cells/$(f)/$(f).cdl cells/$(f)/recipe.toml) \
               $(wildcard $(FLOP_NAMES:%=$(BUILD)/gds/%.json))
 
-reports/flipflops.md: $(FLOP_DEPS) | $(VENV)/.stamp $(filter $(FLOP_NAMES:%=$(BUILD)/gds/%.gds),$(CELLS_GDS))
+reports/flipflops.md: $(FLOP_DEPS) | $(VENV)/.stamp $(filter $(FLOP_NAMES:%=$(BUILD)/gds/%.gds),$(CELLS_GDS) $(STUDY_GDS))
 	$(PY) -m dulow.flipflops report
 
 flipflops: reports/flipflops.md

@@ -11,7 +11,7 @@ from dulow.kit import BUILD
 
 GDS = BUILD / "gds"
 OUT = BUILD / "checks" / "test"
-NAMES = cells.names()
+NAMES = cells.names(study=True)      # library cells and the flip-flop study cells
 JOBS = max(1, len(os.sched_getaffinity(0)))
 
 

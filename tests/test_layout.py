@@ -110,3 +110,55 @@ def test_fill_needs_sites(tmp_path):
     c.recipe = {"kind": "fill"}
     with pytest.raises(gen.LayoutError, match="sites"):
         gen.generate(c)
+
+
+def test_recipe_router_must_be_known(tmp_path):
+    c = _cell(tmp_path, "t_rt", """\
+        .SUBCKT t_rt A Y VDD VSS
+        MN0 Y A VSS VSS sg13_lv_nmos W=0.36u L=0.13u
+        MP0 Y A VDD VDD sg13_lv_pmos W=0.36u L=0.13u
+        .ENDS
+        """)
+    c.recipe = {"kind": "logic", "layout": {"router": "maze"}}
+    with pytest.raises(gen.LayoutError, match="t_rt.*router") as e:
+        gen.generate(c)
+    assert "recipe.toml" in str(e.value)
+
+
+def test_recipe_status_error_names_file_and_line(tmp_path, monkeypatch):
+    for n, st in (("t_ok", ""), ("t_st", 'status = "study"\n'), ("t_bad", 'status = "maybe"\n')):
+        d = tmp_path / n
+        d.mkdir()
+        (d / "recipe.toml").write_text('kind = "logic"\n' + st)
+    monkeypatch.setattr(cells, "CELLS", tmp_path)
+    assert cells.status("t_ok") == "library" and cells.status("t_st") == "study"
+    with pytest.raises(cells.CellError, match=r"t_bad/recipe.toml:2: status must be"):
+        cells.names()
+    (tmp_path / "t_bad" / "recipe.toml").write_text('kind = "logic"\nstatus = "candidate"\n')
+    assert cells.names() == ["t_ok"] and cells.names(study=True) == ["t_ok", "t_st"]
+    assert cells.names(candidates=True, study=True) == ["t_bad", "t_ok", "t_st"]
+
+
+def test_merged_metal_fills_a_diagonal_neck():
+    # same-net Metal1 pieces overlapping only in a 65 x 65 nm corner (a via pad, a notch fill
+    # and a wire, as the negotiated router left them in dulow_dfrbp_tg): M1.a would fail
+    g = geom()
+    wires = [(0, "D", (14145, 695, 14355, 985)), (0, "D", (14145, 985, 14510, 1050)),
+             (0, "D", (14290, 1050, 14510, 1470))]
+    raw = db.Region()
+    for _, _, b in wires:
+        raw.insert(db.Box(*b))
+    assert not raw.merged().width_check(g.m1_a).is_empty()
+    m1 = gen._merged_metal(g, wires, "t")[0]
+    assert m1.width_check(g.m1_a).is_empty() and m1.space_check(g.m1_b).is_empty()
+
+
+def test_via_conflicts_keep_v1b():
+    g = geom()
+    v = g.v1 // 2
+    via = lambda x, y: ("N", (x - v, y - v, x + v, y + v))
+    # the same place twice is one via; 10 nm apart merges into an illegal shape; a V1.b gap is fine
+    assert gen._via_conflicts(g, [via(0, 0), via(0, 0)]) == []
+    assert gen._via_conflicts(g, [via(0, 0), via(10, 0)])
+    assert gen._via_conflicts(g, [via(0, 0), via(g.v1 + g.v1_b - 5, 0)])
+    assert gen._via_conflicts(g, [via(0, 0), via(g.v1 + g.v1_b, 0)]) == []

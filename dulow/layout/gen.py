@@ -136,6 +136,128 @@ def place(devs) -> list:
     return best
 
 
+def _seq_cost(seq):
+    """(diffusion breaks, weighted net span) of an ordered, oriented column sequence. The span of a
+    net is the distance in columns between its leftmost and rightmost use (gate or diffusion);
+    nets with more gate uses (clocks) weigh more."""
+    breaks = 0
+    pos, gates = {}, {}
+    last = {"n": None, "p": None}
+    for k, c in enumerate(seq):
+        for row in "np":
+            nets = c.nets(row)
+            if not nets:
+                continue
+            if last[row] is not None and nets[0] != last[row]:
+                breaks += 1
+            last[row] = nets[1]
+            for n in nets:
+                if n not in RAILS:
+                    pos.setdefault(n, []).append(k)
+            d = c.dev(row)
+            pos.setdefault(d.g, []).append(k)
+            gates[d.g] = gates.get(d.g, 0) + 1
+    span = sum((max(v) - min(v)) * (1 + gates.get(n, 0) / 2) for n, v in pos.items())
+    return breaks, span
+
+
+def place_alternatives(devs, n=12):
+    """Alternative column orders for a cell that does not route with place(): greedy chains whose
+    gain also counts the growth of every net's span (keeps each net's gates and diffusions close
+    together, the clock nets especially), with several weights and random tie-breaking (fixed
+    seed), ranked by breaks and span; the n best distinct ones."""
+    import random
+    cols = _pair(devs)
+    if not cols:
+        return []
+    rnd = random.Random(7)
+    tab = _span_tables(cols)
+    seen, cands = set(), []
+    for wspan in (0.05, 0.1, 0.2, 0.4, 0.8):
+        for rep in range(6):
+            noise = 0.0 if rep == 0 else 0.5
+            for start in range(len(cols)):
+                for o in _orients(cols[start]):
+                    seq = _greedy_span(cols, start, o, wspan, noise, rnd, tab)
+                    key = tuple((c.n.name if c.n else "", c.p.name if c.p else "", c.nflip, c.pflip)
+                                for c in seq)
+                    if key in seen:
+                        continue
+                    seen.add(key)
+                    b, sp = _seq_cost(seq)
+                    cands.append((b * 6 + sp, len(cands), seq))
+    cands.sort(key=lambda t: (t[0], t[1]))
+    return [s for _, _, s in cands[:n]]
+
+
+def _greedy_span(cols, start, o0, wspan, noise, rnd, tab=None):
+    """tab: _span_tables(cols), shared by the calls on the same columns."""
+    tab = tab or _span_tables(cols)
+    ends, mine, uses = tab
+    left = list(range(len(cols)))
+    seq = []
+    last = {"n": None, "p": None}
+    seen = {}                  # net -> uses placed so far
+
+    def take(i, o):
+        (ln, rn), (lp, rp) = ends[i][o]
+        if rn is not None:
+            last["n"] = rn
+        if rp is not None:
+            last["p"] = rp
+        for n in mine[i][1]:
+            seen[n] = seen.get(n, 0) + 1
+        c = cols[i]
+        seq.append(Col(n=c.n, p=c.p, nflip=o[0], pflip=o[1]))
+        left.remove(i)
+
+    take(start, o0)
+    while left:
+        # open nets (started, not finished) grow by one column for every column placed; taking
+        # a column that closes or advances them is rewarded:
+        # wspan * sum over open nets of uses * (1 if the column has the net else -0.2)
+        open_w = {n for n in seen if seen[n] < uses[n]}
+        base = -0.2 * sum(uses[n] for n in open_w)
+        best = None
+        for i in left:
+            span = wspan * (1.2 * sum(uses[n] for n in mine[i][0] if n in open_w) + base)
+            for o, ((ln, rn), (lp, rp)) in ends[i].items():
+                s = 0.0
+                if ln is not None and last["n"] is not None:
+                    s += 2 if ln == last["n"] else -1
+                if lp is not None and last["p"] is not None:
+                    s += 2 if lp == last["p"] else -1
+                s += span
+                if noise:
+                    s += rnd.uniform(0, noise)
+                key = (s, -i)
+                if best is None or key > best[0]:
+                    best = (key, i, o)
+        take(best[1], best[2])
+    return seq
+
+
+def _span_tables(cols):
+    """per column: {orientation: ((n left, n right), (p left, p right))}, (set of its non-rail
+    nets, list of them with repeats), and per net its total uses in the cell."""
+    ends, mine, uses = [], [], {}
+    for c in cols:
+        e = {}
+        for o in _orients(c):
+            cc = Col(n=c.n, p=c.p, nflip=o[0], pflip=o[1])
+            e[o] = tuple(cc.nets(row) or (None, None) for row in "np")
+        ends.append(e)
+        lst = []
+        for row in "np":
+            d = c.dev(row)
+            if d:
+                lst += [n for n in (d.g, d.s, d.d) if n not in RAILS]
+        mine.append((set(lst), lst))
+        for n in lst:
+            uses[n] = uses.get(n, 0) + 1
+    return ends, mine, uses
+
+
 def _greedy(cols, start, o0):
     left = list(range(len(cols)))
     seq, score = [], 0
@@ -247,6 +369,13 @@ class Router:
         self.pending = {}      # net -> [Term] not yet connected (gate and pin terminals)
         self.penalty = {}      # node -> cost of blocking other nets' pending terminals
         self._infl = {}
+        self._cache = {}
+        # negotiated congestion (PathFinder fallback, see negotiate()): when `sgrid` is set, routed
+        # wires go to this soft grid; a node near another net's routed wire is not blocked but
+        # costs `pres` per sharing net plus its history cost `hist`
+        self.sgrid = None
+        self.pres, self.hist = 0.0, {}
+        self.used = {}         # net -> grid nodes its routed wires occupy (soft mode)
 
     PENALTY = 3000
     M2_COST = (2, 2)        # (horizontal, vertical) step factor on Metal2
@@ -318,7 +447,7 @@ class Router:
         self._cache = {}
         g = self.g
         sp = spacing if spacing is not None else (g.m1_b if layer == 0 else g.m2_b)
-        self.grid.add(layer, net, box, sp, self.hw[layer])
+        (self.grid if self.sgrid is None else self.sgrid).add(layer, net, box, sp, self.hw[layer])
         self.wires.append((layer, net, box))
 
     def node_xy(self, node):
@@ -326,16 +455,48 @@ class Router:
         return self.grid.xs[i], self.grid.ys[j]
 
     def _pad_ok(self, node, net, term):
-        """extra shapes a terminal adds at its node must be clear."""
+        """extra shapes a terminal adds at its node must be clear (in negotiated mode also of
+        the pads and wires other nets routed so far in this pass: the node blocks only model
+        wires)."""
         g = self.g
         x, y = self.node_xy(node)
         if term.kind == "gate":
             h = g.cnt // 2 + g.m1_c1
-            return self.grid.clear(0, net, (x - h, y - h, x + h, y + h), g.m1_b)
-        if term.kind == "pin":
+            box = (x - h, y - h, x + h, y + h)
+        elif term.kind == "pin":
             hx, hy = term.info["hx"], term.info["hy"]
-            return self.grid.clear(0, net, (x - hx, y - hy, x + hx, y + hy), g.m1_b)
-        return True
+            box = (x - hx, y - hy, x + hx, y + hy)
+        else:
+            return True
+        return self.grid.clear(0, net, box, g.m1_b) and \
+            (self.sgrid is None or self.sgrid.clear(0, net, box, g.m1_b))
+
+    def _via_near(self, x, y, net=None):
+        """a via (of `net` only, when given) at another place closer than V1.b to one at x, y."""
+        g = self.g
+        for n, (a1, b1, a2, b2) in self.vias:
+            if net is not None and n != net:
+                continue
+            cx, cy = (a1 + a2) // 2, (b1 + b2) // 2
+            if (cx, cy) != (x, y) and math.hypot(max(0, abs(cx - x) - g.v1),
+                                                 max(0, abs(cy - y) - g.v1)) < g.v1_b:
+                return True
+        return False
+
+    def _via_soft(self, node, net):
+        """negotiated mode: the via's pads are clear of what other nets routed so far in this
+        pass (a via pad next to another net's pad is not seen by the node blocks)."""
+        key = ("vsoft", node, net)
+        c = self._cache
+        if key not in c:
+            g = self.g
+            x, y = self.node_xy(node)
+            h1x, h1 = g.v1 // 2 + g.v1_c, g.v1 // 2 + g.v1_c1
+            h2 = g.v1 // 2 + g.m2_c1
+            c[key] = (not self._via_near(x, y)
+                      and self.sgrid.clear(0, net, (x - h1x, y - h1, x + h1x, y + h1), g.m1_b)
+                      and self.sgrid.clear(1, net, (x - h2, y - h2, x + h2, y + h2), g.m2_b))
+        return c[key]
 
     def _via_ok(self, node, net):
         key = ("via", node, net)
@@ -351,6 +512,10 @@ class Router:
         x, y = self.node_xy(node)
         h1x, h1 = g.v1 // 2 + g.v1_c, g.v1 // 2 + g.v1_c1     # V1.c sides, V1.c1 ends (vertical)
         h2 = g.v1 // 2 + g.m2_c1
+        # another via (any net) keeps V1.b; two same-net vias closer than that would merge into
+        # an illegal via shape (V1.a) or break V1.b
+        if self._via_near(x, y, net if self.sgrid is not None else None):
+            return False
         return (self.grid.clear(0, net, (x - h1x, y - h1, x + h1x, y + h1), g.m1_b)
                 and self.grid.clear(1, net, (x - h2, y - h2, x + h2, y + h2), g.m2_b))
 
@@ -363,8 +528,8 @@ class Router:
                 tmap.setdefault(nd, []).append(t)
         dist, prev, heap = {}, {}, []
         for s in sources:
-            dist[s] = 0
-            heapq.heappush(heap, (0, s))
+            dist[s] = 0 if self.sgrid is None else self.share_cost(s, net)
+            heapq.heappush(heap, (dist[s], s))
         nx, ny = len(grid.xs), len(grid.ys)
         while heap:
             d, nd = heapq.heappop(heap)
@@ -397,15 +562,25 @@ class Router:
                 if nn[0] != layer and not self._via_ok(nd, net):
                     continue
                 nd2 = d + step + self.penalty.get(nn, 0)
+                if self.sgrid is not None:
+                    nd2 += self.share_cost(nn, net)
+                    if nn[0] != layer and not self._via_soft(nd, net):
+                        nd2 += self.pres
                 if nd2 < dist.get(nn, 1e18):
                     dist[nn] = nd2
                     prev[nn] = nd
                     heapq.heappush(heap, (nd2, nn))
         return None, None
 
+    def share_cost(self, nd, net):
+        b = self.sgrid.block[nd[0]][nd[1]][nd[2]]
+        n = len(b) - (net in b)
+        return self.pres * n + self.hist.get(nd, 0)
+
     def lay_path(self, net, path):
         g = self.g
         hw = self.hw
+        self.used.setdefault(net, set()).update(path)
         for k, nd in enumerate(path):
             x, y = self.node_xy(nd)
             h = hw[nd[0]]
@@ -526,22 +701,43 @@ class Router:
                         continue
                     x0, y0, x1, y1 = grid.xs[i], grid.ys[j], grid.xs[a], grid.ys[b]
                     box = (min(x0, x1) - hw, min(y0, y1) - hw, max(x0, x1) + hw, max(y0, y1) + hw)
+                    if self.sgrid is not None:
+                        # negotiated mode: the growth that shares the least with other nets
+                        c = (self.share_cost((0, a, b), net), dj == 0)
+                        if best is None or c < best_c:
+                            best, best_c = box, c
+                        continue
                     if best is None or dj != 0:
                         best = box
                         if dj != 0:
                             break
-                if best is not None and best[3] - best[1] > best[2] - best[0]:
+                if self.sgrid is None and best is not None and best[3] - best[1] > best[2] - best[0]:
                     break
             if best is None:
                 return False
             self.commit(0, net, best)
+            if self.sgrid is not None:
+                self.used.setdefault(net, set()).update(
+                    (0, a, b) for a, x in enumerate(grid.xs) for b, y in enumerate(grid.ys)
+                    if best[0] <= x - hw and x + hw <= best[2] and best[1] <= y - hw and y + hw <= best[3])
         return False
+
+    def conflicts(self):
+        """soft mode: grid nodes where a net's routed wire comes within spacing of another net's."""
+        out = set()
+        for net, nodes in self.used.items():
+            for nd in nodes:
+                b = self.sgrid.block[nd[0]][nd[1]][nd[2]]
+                if len(b) - (net in b):
+                    out.add(nd)
+        return out
 
 
 # ----------------------------------------------------------------------------- generator
 class Gen:
-    def __init__(self, cell, metal2=False, extra_sites=0, spread=0):
+    def __init__(self, cell, metal2=False, extra_sites=0, spread=0, cols=None):
         self.cell = cell
+        self.fixed_cols = cols    # a given column order (place_alternatives) instead of place()
         self.spread = spread      # extra nm between adjacent gate columns (more routing tracks)
         self.g = geom()
         self.metal2 = metal2 or bool(cell.recipe.get("layout", {}).get("metal2", False))
@@ -660,7 +856,10 @@ class Gen:
     def run(self):
         cell, g = self.cell, self.g
         devs = expand(cell, g)
-        cols = place(devs)
+        if self.fixed_cols is not None:
+            cols = [Col(n=c.n, p=c.p, nflip=c.nflip, pflip=c.pflip) for c in self.fixed_cols]
+        else:
+            cols = place(devs)
         width = self.build_rows(cols)
         regs = self.regions(cols, "n") + self.regions(cols, "p")
         act = self.activ_boxes(cols, regs)
@@ -854,6 +1053,69 @@ class Gen:
                 order = [failed] + rest
         raise LayoutError(f"{self.cell.name}: routing failed (nets that failed, by try: {tries})")
 
+    # ---- fallback: negotiated-congestion routing (PathFinder)
+    PF_PRES0, PF_PRES_GROW, PF_HIST = (float(v) for v in os.environ.get("DULOW_PF_PARAMS", "300 1.15 2000").split())
+
+    def negotiate(self, iters):
+        """Route every net, letting nets share grid nodes at a cost; after each pass the shared
+        nodes get a history cost that grows while they stay shared and the sharing cost grows; all
+        nets are rerouted until no node (and no drawn shape) is shared. Metal2 on. Used only when
+        route() fails. -> Router or raises LayoutError."""
+        hist, pres = {}, self.PF_PRES0
+        sgrid = Grid(self.xs, self.ys, 2)     # every net's latest route; kept across passes
+        order = None
+        best = None
+        for it in range(iters):
+            rt, terms = self.setup(True)
+            rt.sgrid = sgrid
+            rt.pres, rt.hist = pres, hist
+            if order is None:
+                order = sorted(terms, key=lambda n: (-len(terms[n]), n))
+            rt.pending = {n: list(ts) for n, ts in terms.items()}
+            failed = []
+            for net in order:
+                # rip up the net's previous route, reroute it against all the others' routes
+                for plane in sgrid.block:
+                    for col in plane:
+                        for b in col:
+                            b.discard(net)
+                ok = rt.route_net(net, terms[net])
+                rt.pending.pop(net, None)
+                if not ok:
+                    failed.append(net)
+            sgrid.shapes = [[] for _ in range(2)]
+            sgrid.buckets = [{} for _ in range(2)]
+            conf = rt.conflicts()
+            if not failed and not conf:
+                boxes = _metal_conflicts(self.g, rt.wires) + _via_conflicts(self.g, rt.vias)
+                for layer, b in boxes:
+                    conf |= _nodes_near(rt.grid, layer, b, 2 * self.g.m1_b)
+                if not boxes:
+                    # legal: move the soft wires into the hard grid's bookkeeping and finish
+                    rt.sgrid = None
+                    self.router, self.terms, self.used_metal2 = rt, terms, True
+                    self.pf_iters = it + 1
+                    return rt
+            if os.environ.get("DULOW_PF_DEBUG"):
+                print(f"pf it {it} pres {pres:.0f} failed {failed} shared {len(conf)} t {time.time():.1f}")
+                if os.environ.get("DULOW_PF_DEBUG") == "3":
+                    for layer, b in _metal_conflicts(self.g, rt.wires) + _via_conflicts(self.g, rt.vias):
+                        near = sorted({(n, bb) for la, n, bb in rt.wires if la == layer and _dist(bb, b) < 200})
+                        print("   conflict", layer, b, near)
+                if os.environ.get("DULOW_PF_DEBUG") == "2":
+                    for nd in sorted(conf)[:40]:
+                        own = [n for n, u in rt.used.items() if nd in u]
+                        print("   ", nd, rt.node_xy(nd), "used by", own, "near", sgrid.block[nd[0]][nd[1]][nd[2]], "hist", hist.get(nd))
+            if best is None or (len(failed), len(conf)) < best:
+                best = (len(failed), len(conf))
+            for nd in conf:
+                hist[nd] = hist.get(nd, 0) + self.PF_HIST
+            pres *= self.PF_PRES_GROW
+            if failed:
+                order = failed + [n for n in order if n not in failed]
+        raise LayoutError(f"{self.cell.name}: routing failed (negotiated routing: best pass left "
+                          f"{best} failed nets / shared nodes)")
+
     def merged_metal(self):
         return _merged_metal(self.g, self.router.wires, self.cell.name)
 
@@ -911,15 +1173,23 @@ class Gen:
         return top
 
 
-def _fill_notches(reg, space):
-    """Same-net Metal closer than its spacing: fill the gap (it is the same net)."""
+def _fill_notches(reg, space, width=None):
+    """Same-net Metal closer than its spacing: fill the gap (it is the same net); with `width`
+    also a neck narrower than that (two same-net shapes touching at a corner) is filled."""
     for _ in range(6):
         ep = reg.space_check(space)
-        if ep.is_empty():
-            return reg
         for e in ep.each():
             bb = e.bbox()
             reg.insert(db.Box(bb.left // 5 * 5, bb.bottom // 5 * 5, -(-bb.right // 5) * 5, -(-bb.top // 5) * 5))
+        wp = reg.width_check(width) if width else db.EdgePairs()
+        for e in wp.each():
+            # a diagonal neck: a box of the full width over it
+            bb = e.bbox()
+            cx, cy = bb.center().x, bb.center().y
+            hx, hy = max(bb.width(), width) // 2, max(bb.height(), width) // 2
+            reg.insert(db.Box((cx - hx) // 5 * 5, (cy - hy) // 5 * 5, -(-(cx + hx) // 5) * 5, -(-(cy + hy) // 5) * 5))
+        if ep.is_empty() and wp.is_empty():
+            return reg
         reg = reg.merged()
     return reg
 
@@ -931,7 +1201,7 @@ def _merged_metal(g, wires, name):
     out = {}
     for (layer, net), reg in per.items():
         sp = g.m1_b if layer == 0 else g.m2_b
-        per[(layer, net)] = _fill_notches(reg.merged(), sp)
+        per[(layer, net)] = _fill_notches(reg.merged(), sp, g.m1_a if layer == 0 else g.m2_a)
     keys = sorted(per)
     for a in range(len(keys)):
         for b in range(a + 1, len(keys)):
@@ -947,6 +1217,51 @@ def _merged_metal(g, wires, name):
     return out
 
 
+def _metal_conflicts(g, wires):
+    """[(layer, bbox)] where two nets' metal (after same-net notch fill) is closer than spacing."""
+    per = {}
+    for layer, net, b in wires:
+        per.setdefault((layer, net), db.Region()).insert(db.Box(*[int(v) for v in b]))
+    for k, reg in per.items():
+        per[k] = _fill_notches(reg.merged(), g.m1_b if k[0] == 0 else g.m2_b, g.m1_a if k[0] == 0 else g.m2_a)
+    out = []
+    for layer in (0, 1):
+        sp = g.m1_b if layer == 0 else g.m2_b
+        keys = sorted(k for k in per if k[0] == layer)
+        for a in range(len(keys)):
+            others = db.Region()
+            for b in range(a + 1, len(keys)):
+                others.insert(per[keys[b]])
+            if others.is_empty():
+                continue
+            ra = per[keys[a]]
+            for e in ra.separation_check(others, sp).each():
+                bb = e.bbox()
+                out.append((layer, (bb.left, bb.bottom, bb.right, bb.top)))
+            for p in (ra & others).each():
+                bb = p.bbox()
+                out.append((layer, (bb.left, bb.bottom, bb.right, bb.top)))
+    return out
+
+
+def _via_conflicts(g, vias):
+    """[(layer, bbox)] (layer 0: the Metal1 nodes around it are marked) of vias closer than V1.b
+    to another via at a different place."""
+    out = []
+    pts = sorted({((b[0] + b[2]) // 2, (b[1] + b[3]) // 2) for _, b in vias})
+    for k, (x, y) in enumerate(pts):
+        for (u, v) in pts[k + 1:]:
+            if math.hypot(max(0, abs(u - x) - g.v1), max(0, abs(v - y) - g.v1)) < g.v1_b:
+                out.append((0, (min(x, u), min(y, v), max(x, u), max(y, v))))
+    return out
+
+
+def _nodes_near(grid, layer, box, d):
+    x1, y1, x2, y2 = box
+    return {(layer, i, j) for i, x in enumerate(grid.xs) if x1 - d <= x <= x2 + d
+            for j, y in enumerate(grid.ys) if y1 - d <= y <= y2 + d}
+
+
 def _dist(a, b):
     dx = max(0, b[0] - a[2], a[0] - b[2])
     dy = max(0, b[1] - a[3], a[1] - b[3])
@@ -955,6 +1270,53 @@ def _dist(a, b):
 
 SPREADS = (0, 160, 200, 220, 240, 260, 320, 480)
 SPREAD_BUDGET_S = float(os.environ.get("DULOW_GEN_BUDGET", "8"))   # keeps `make cells` short when a cell cannot route
+
+
+# (place_alternatives rank, spread) tried in this order by the negotiated router, narrowest
+# first; each try is bounded by an iteration count (not a clock), so the result is reproducible
+PF_TRIES = ((0, 0), (1, 0), (2, 0), (3, 0), (0, 160), (1, 160), (0, 240), (2, 240), (0, 480))
+PF_ITERS = 30
+
+
+def _negotiated(cell, last=None):
+    """Negotiated-congestion routing (Gen.negotiate) over the column orders of
+    place_alternatives() and the spreads of PF_TRIES; the first legal result is kept."""
+    t0 = time.time()
+    errs = []
+    alts = place_alternatives(expand(cell))
+    for k, spread in PF_TRIES:
+        if k >= len(alts):
+            continue
+        gen = Gen(cell, spread=spread, cols=alts[k]).run()
+        try:
+            gen.negotiate(PF_ITERS)
+            return gen
+        except LayoutError as e:
+            errs.append(f"order {k} spread {spread}: {e}")
+    raise LayoutError(f"{(str(last) + ' ') if last else ''}[negotiated routing, {time.time() - t0:.0f} s: "
+                      f"{'; '.join(errs)}]")
+
+
+def _ripup(cell):
+    """The rip-up-and-reroute router over SPREADS; when it fails, the negotiated router."""
+    last = None
+    # a cell that does not route at the smallest pitch is spread: extra space between all gate
+    # columns gives more vertical Metal1/Metal2 tracks where the jam is (extra sites at the right
+    # edge did not help). Routing success is not monotonic in the spread: a few values are tried.
+    t0 = time.time()
+    for k, spread in enumerate(SPREADS):
+        if k >= 2 and time.time() - t0 > SPREAD_BUDGET_S:     # the first two are always tried
+            return _negotiated(cell, LayoutError(
+                f"{last} [gave up after {time.time() - t0:.0f} s, spreads from {spread} nm not tried]"))
+        try:
+            gen = Gen(cell, spread=spread).run()
+            gen.route()
+            return gen
+        except LayoutError as e:
+            last = e
+            if "routing failed" not in str(e):
+                raise
+    return _negotiated(cell, last)
 
 
 def generate(cell, layout=None):
@@ -970,24 +1332,15 @@ def generate(cell, layout=None):
         width = sites * geom().site
         postpass.finish(layout, top, width, ports=[])
         return layout, top, dict(width_sites=sites, metal2=False)
-    last = None
-    # a cell that does not route at the smallest pitch is spread: extra space between all gate
-    # columns gives more vertical Metal1/Metal2 tracks where the jam is (extra sites at the right
-    # edge did not help). Routing success is not monotonic in the spread: a few values are tried.
-    t0 = time.time()
-    for k, spread in enumerate(SPREADS):
-        if k >= 2 and time.time() - t0 > SPREAD_BUDGET_S:     # the first two are always tried
-            raise LayoutError(f"{last} [gave up after {time.time() - t0:.0f} s, spreads from {spread} nm not tried]")
-        try:
-            gen = Gen(cell, spread=spread).run()
-            gen.route()
-            break
-        except LayoutError as e:
-            last = e
-            if "routing failed" not in str(e):
-                raise
+    router = cell.recipe.get("layout", {}).get("router", "ripup")
+    if router not in ("ripup", "negotiated"):
+        raise LayoutError(f"{cell.cdl.parent / 'recipe.toml'}: [layout] router must be "
+                          f"\"ripup\" or \"negotiated\", not {router!r}")
+    if router == "negotiated":
+        # cells known not to route with the rip-up router (the flip-flops): skip its tries
+        gen = _negotiated(cell)
     else:
-        raise last
+        gen = _ripup(cell)
     sites = int(cell.recipe.get("sites", 0))
     if sites and sites * geom().site < gen.width:
         raise LayoutError(f"{cell.cdl}: recipe sites={sites} is narrower than the layout ({gen.width / 480:.0f} sites)")
