@@ -43,7 +43,9 @@ def build_layout(out: Path = OUT) -> dict:
     """Tile and extract dulow_acc2; -> paths."""
     mdir = out / "macro"
     gds = out / f"{TOP}.gds"
-    rc = tile.main(["--bits", str(BITS), "--macro-dir", str(mdir), "--out-gds", str(gds), "--label-nets"])
+    cdls = [str(cellsmod.CELLS / c / f"{c}.cdl") for c in tile.Lib().cells()]
+    rc = tile.main(["--bits", str(BITS), "--macro-dir", str(mdir), "--out-gds", str(gds), "--label-nets",
+                    "--cdl", *cdls])
     if rc:
         raise SliceError(f"the tiler failed on {TOP} (see above)")
     cdl = mdir / f"{TOP}.cdl"
@@ -90,10 +92,9 @@ def stages(seq, x: int = 1):
 
 
 def _node(net):
-    """ngspice name of a macro net: ports at the top level, internal nets inside XDUT."""
-    if net == "clk" or net.startswith("sum["):
-        return net.replace("[", "_").replace("]", "")
-    return f"xdut.{net}"
+    """ngspice name of a macro net. The labelled internal nets are ports of the extracted
+    subcircuit (kpex makes every labelled net a port), so every probed net is a top-level node."""
+    return net.replace("[", "_").replace("]", "").replace("\\", "")
 
 
 def deck(pex: Path, corner: str, seq, slew: float, x: int = 1) -> tuple:
@@ -119,11 +120,8 @@ def deck(pex: Path, corner: str, seq, slew: float, x: int = 1) -> tuple:
             conn.append("vdd")
         elif p in ("VSS", "VSUBS", "sub!"):
             conn.append("0")
-        elif re.fullmatch(r"x\[?_?(\d+)\]?", p):
-            i = int(re.findall(r"\d+", p)[0])
-            conn.append(f"x_{i}")
         else:
-            conn.append(p.replace("[", "_").replace("]", ""))
+            conn.append(_node(p))
     for i in range(BITS):
         L.append(f"VX{i} x_{i} 0 {vdd * bits(x, i)}")
     L.append(f"XDUT {' '.join(conn)} {TOP}")
@@ -225,21 +223,30 @@ def receivers(nl) -> dict:
 
 
 def wire_caps(pex: Path, nl) -> dict:
-    """Extracted capacitance of each macro net minus the pin caps of the cells' own extraction (fF)."""
-    tot = extract.total_caps(pex)
-    cellcap = {c: extract.total_caps(extract.PEX / f"{c}.spice") for c in {i.cell for i in nl.insts}}
+    """Capacitance (fF) the extraction puts on each macro net in the top subcircuit: klayout-pex
+    keeps the cells as subcircuits with their own parasitics (which the Liberty tables include),
+    so what the top level adds is the routing."""
+    text = re.sub(r"\n\+", " ", pex.read_text())
+    m = re.search(rf"^\.SUBCKT\s+{TOP}\b.*?^\.ENDS", text, re.M | re.S | re.I)
+    if not m:
+        raise SliceError(f"{pex}: no .SUBCKT {TOP}")
+    tot = {}
+    for line in m.group(0).splitlines():
+        t = line.split()
+        if t and t[0].upper().startswith("C") and len(t) >= 4:
+            v = t[3].lower()
+            val = float(v[:-1]) if v.endswith("f") else float(v) * 1e15
+            for n in t[1:3]:
+                tot[n] = tot.get(n, 0.0) + val
     out = {}
     for net in {n for i in nl.insts for n in i.conns.values() if n}:
-        key = _node(net).replace("xdut.", "").replace("[", "_").replace("]", "")
-        cands = [k for k in tot if k.lower() in (net.lower(), key.lower())]
-        if not cands:
-            continue
-        own = sum(cellcap[i.cell].get(p, 0.0) for i in nl.insts for p, n in i.conns.items() if n == net)
-        out[net] = max(0.0, tot[cands[0]] - own)
+        cands = [k for k in tot if k.lower() in (net.lower(), _node(net).lower())]
+        if cands:
+            out[net] = tot[cands[0]]
     return out
 
 
-def run(corners=("tt", "ss"), out: Path = OUT) -> dict:
+def run(corners=("tt", "ss"), out: Path = OUT, lib_dir: Path = None) -> dict:
     t0 = time.time()
     paths = build_layout(out)
     t_build = time.time() - t0
@@ -250,7 +257,7 @@ def run(corners=("tt", "ss"), out: Path = OUT) -> dict:
     st = stages(seq)
     res = dict(paths={k: str(v) for k, v in paths.items()}, build_s=t_build, corners={}, wires=wires)
     for corner in corners:
-        lib = liberty.read(kit.REPO / "lib" / "lib" / library.liberty_name(corner))
+        lib = liberty.read(Path(lib_dir or kit.REPO / "lib" / "lib") / library.liberty_name(corner))
         tu, cu = units(lib)
         tmpl = liberty.groups(lib, "lu_table_template")[0]["attrs"]
         slews = [float(v) for v in tmpl["index_1"][0].split(",")]
@@ -318,9 +325,10 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="dulow slice", description=__doc__.split("\n")[0])
     ap.add_argument("--corners", nargs="*", default=["tt", "ss"])
     ap.add_argument("--report", type=Path, default=REPORT)
+    ap.add_argument("--lib-dir", type=Path, default=None, help="Liberty folder (default lib/lib)")
     a = ap.parse_args(argv)
     try:
-        res = run(a.corners)
+        res = run(a.corners, lib_dir=a.lib_dir)
     except (SliceError, extract.ExtractError, spice.SpiceError, kit.KitError, liberty.LibertyError,
             tile.TileError, OSError) as e:
         print(f"dulow slice: error: {e}", file=sys.stderr)

@@ -2,7 +2,7 @@
 
 Floorplan (all lengths in nm, data-base unit 1 nm):
 
-    x: | left margin (4 sites) | slot (buffer width) | FA | DFF | right margin (4 sites) |
+    x: | left margin (4 sites) | slot (buffer width) | FA | channel (6 sites) | DFF | right margin (4 sites) |
     y: one bit slice per row (3.78 um), row i at y = i*H; odd rows mirrored (MX) so that adjacent
        rows share their rail: VSS at y = 0, 2H, 4H..., VDD at H, 3H, ...
 
@@ -33,6 +33,8 @@ SITE = round(SITE_WIDTH * 1000)         # 480
 TRK3 = 420                              # Metal3 (and Metal1) horizontal track pitch, offset 0
 TRK2 = 480                              # Metal2 vertical track pitch, offset 0
 MARGIN = 4 * SITE
+CHANNEL = 6 * SITE     # empty column between FA and DFF for the vertical Metal2 spines: the cells'
+                       # own Metal2 leaves no column free across a row boundary inside them
 
 # layers (GDS layer/datatype of the kit: sg13g2.lyp)
 L_M1, L_M1PIN, L_M1TXT = (8, 0), (8, 2), (8, 25)
@@ -49,7 +51,9 @@ VENC_END = 50            # V1.c1 / V2.c1: endcap enclosure
 W2 = 200                 # Metal2 / Metal3 wire width (M2.a, M3.a)
 HALF = W2 // 2
 END = VIA // 2 + VENC_END          # 145: wire end beyond a via centre
-S2 = 240                 # Metal2 spacing used everywhere (M2.b 0.21, 0.24 next to the wide straps)
+S2 = 210                 # Metal2 spacing (M2.b)
+S2_WIDE = 240            # Metal2 spacing next to a line wider than WIDE (M2.e, the power straps)
+WIDE = 390
 S3 = 210                 # Metal3 spacing (M3.b)
 MIN_LEN = 720            # 0.144 um^2 / 0.2 um: minimum wire length (M2.d, M3.d area)
 RAIL = 440               # rail width (kit cells)
@@ -69,7 +73,7 @@ class Master:
     cell: db.Cell
     width: int
     pins: dict                       # pin -> list of (x, y) via1 centres, best first
-    obstacles: dict = field(default_factory=dict)   # layer -> [Box]
+    obstacles: dict = field(default_factory=dict)   # layer -> [(Box, wide)]
 
 
 def load_master(name: str, gds_dir: Path) -> Master:
@@ -121,7 +125,14 @@ def load_master(name: str, gds_dir: Path) -> Master:
         m.pins[pin] = _via_sites(shape, pts[0], f"{gds}: pin {pin}")
     for lay in (L_V1, L_M2, L_V2, L_M3):
         r = _region(ly, cell, lay)
-        m.obstacles[lay] = [p.bbox() for p in r.each()]
+        # rectangles, not the bounding boxes of whole (L- or U-shaped) polygons
+        # rectangles, not the bounding boxes of whole (L- or U-shaped) polygons; each piece
+        # remembers whether its polygon is wide (Mn.e: wider than WIDE keeps S2_WIDE)
+        m.obstacles[lay] = []
+        for poly in r.each():
+            pr = db.Region(poly)
+            wide = not pr.sized(-(WIDE // 2)).is_empty()
+            m.obstacles[lay] += [(p.bbox(), wide) for p in pr.decompose_trapezoids_to_region().each()]
     return m
 
 
@@ -177,19 +188,24 @@ class Shapes:
         self.by = {L_M2: [], L_M3: [], L_V1: [], L_V2: []}
         self.reserved = []      # Metal2 landing of every pin not yet routed: (box, net)
 
-    def add(self, lay, box, net):
-        self.by[lay].append((box, net))
+    def add(self, lay, box, net, wide=None):
+        if wide is None:
+            wide = min(box.width(), box.height()) >= WIDE
+        self.by[lay].append((box, net, wide))
 
     def ok(self, lay, box, net):
         space = S2 if lay == L_M2 else S3 if lay == L_M3 else 220
-        big = box.enlarged(space - 1, space - 1)
-        for b, n in self.by[lay]:
-            if not big.overlaps(b):
+        if lay == L_M2 and min(box.width(), box.height()) >= WIDE:
+            space = S2_WIDE
+        for b, n, wide in self.by[lay]:
+            sp = S2_WIDE if (lay == L_M2 and wide) else space
+            if not box.enlarged(sp - 1, sp - 1).overlaps(b):
                 continue
             if n is not None and n == net and (box.overlaps(b) or box.touches(b)):
                 continue              # same net, merges
             return False
         if lay == L_M2:
+            big = box.enlarged(space - 1, space - 1)
             for b, n in self.reserved:
                 if n != net and big.overlaps(b):
                     return False
@@ -242,12 +258,21 @@ class Router:
         for l, b in items:
             self.s.add(l, b, net)
 
-    def jog(self, site, ty):
-        """Via1 at the pin, Metal2 from the pin to track ty, Via2 there."""
+    def jogs(self, site, ty):
+        """Ways from a pin to Metal3 track ty: Via1 at the pin, Metal2 from the pin to the track,
+        Via2 there. A pin on the track itself gets Via1 and Via2 stacked on a minimum-area
+        Metal2 patch, vertical or horizontal (the cell generator keeps one of them clear)."""
         x, y = site
-        if ty == y:
-            return None
-        return [(L_V1, _via(x, y)), (L_M2, _vbox(x, y, ty)), (L_V2, _via(x, ty))]
+        if ty != y:
+            return [[(L_V1, _via(x, y)), (L_M2, _vbox(x, y, ty)), (L_V2, _via(x, ty))]]
+        hl, hy, hp = MIN_LEN // 2, TRK3 // 2, VIA // 2 + VENC_END
+        patches = [db.Box(x - HALF, y - hl, x + HALF, y + hl),              # vertical: centred,
+                   db.Box(x - HALF, y - hy, x + HALF, y - hy + 2 * hl),     # flush with the pin's
+                   db.Box(x - HALF, y + hy - 2 * hl, x + HALF, y + hy),     # lower / upper end
+                   db.Box(x - hl, y - HALF, x + hl, y + HALF),              # horizontal: centred,
+                   db.Box(x - hp, y - HALF, x - hp + 2 * hl, y + HALF),     # to the right,
+                   db.Box(x + hp - 2 * hl, y - HALF, x + hp, y + HALF)]     # to the left
+        return [[(L_V1, _via(x, y)), (L_M2, m2), (L_V2, _via(x, y))] for m2 in patches]
 
     def route_row_net(self, net, terms, left=None, right=None):
         """All terminals in one row: one Metal3 track; optional edge stubs (pins)."""
@@ -281,8 +306,8 @@ class Router:
         items, xs = [], []
         for tm in terms:
             for site in tm.sites:
-                j = self.jog(site, ty)
-                if j and self._try(j) and self._self_ok(items + j):
+                j = next((j for j in self.jogs(site, ty) if self._try(j) and self._self_ok(items + j)), None)
+                if j:
                     items += j
                     xs.append(site[0])
                     break
@@ -334,12 +359,10 @@ class Router:
         order = sorted(self.tracks(tm.row), key=lambda t: abs(t - tm.sites[0][1]))
         for site in tm.sites:
             for ty in order:
-                j = self.jog(site, ty)
-                if j is None:
-                    continue
-                br = j + [(L_M3, _hbox(site[0], xs, ty)), (L_V2, _via(xs, ty))]
-                if self._try(br) and self._self_ok(sofar + br):
-                    return br, ty
+                for j in self.jogs(site, ty):
+                    br = j + [(L_M3, _hbox(site[0], xs, ty)), (L_V2, _via(xs, ty))]
+                    if self._try(br) and self._self_ok(sofar + br):
+                        return br, ty
         return None
 
 
@@ -358,7 +381,7 @@ def build(nl, lib, gds_dir: Path, label_nets: bool = False):
     fa, ff, buf = masters[lib.fa], masters[lib.ff], masters[lib.buf]
     x_slot = MARGIN
     x_fa = x_slot + buf.width
-    x_ff = x_fa + fa.width
+    x_ff = x_fa + fa.width + CHANNEL
     W = x_ff + ff.width + MARGIN
     rows = nl.bits
     Ht = rows * H
@@ -388,8 +411,8 @@ def build(nl, lib, gds_dir: Path, label_nets: bool = False):
         top.insert(db.CellInstArray(idx[ins.cell], t))
         ins.trans = t
         for l, boxes in m.obstacles.items():
-            for b in boxes:
-                router.s.add(l, b.transformed(t), None)
+            for b, wide in boxes:
+                router.s.add(l, b.transformed(t), None, wide)
 
     def term(ins, pin):
         m = masters[ins.cell]
@@ -441,7 +464,11 @@ def build(nl, lib, gds_dir: Path, label_nets: bool = False):
                 router.commit("VSS", items)
                 break
         else:
-            raise LayoutError(f"{tm.label}: no room to tie to VSS")
+            # cell Metal2 in the way down to the rail: a Metal3 branch to the VSS strap instead
+            got = router._branch(tm, straps["VSS"], [])
+            if got is None:
+                raise LayoutError(f"{tm.label}: no room to tie to VSS")
+            router.commit("VSS", got[0])
     # 2. single-row nets, most terminals first
     multi = []
     single = []
@@ -449,22 +476,27 @@ def build(nl, lib, gds_dir: Path, label_nets: bool = False):
         rowsof = {ins.row for ins, _ in tl}
         (single if len(rowsof) == 1 and net != "clk" and net != "rst_n" else multi).append(net)
     single.sort(key=lambda n: (-len(by_net[n]), n))
-    for net in single:
-        terms = [term(i, p) for i, p in by_net[net]]
-        left = net if net.startswith("x[") else None
-        right = net if net.startswith("sum[") else None
-        pins += router.route_row_net(net, terms, left=left, right=right)
-    # 3. multi-row nets: carries, group clock/reset, then the roots (bottom pins)
     multi.sort(key=lambda n: (n in ("clk", "rst_n"), len(by_net[n]), n))
-    for net in multi:
+    # Order: the carries first (two pins in adjacent rows, whose cell pins often leave a single
+    # way up: a stacked via onto the pin's own Metal3 track), then the single-row nets (most
+    # terminals first), then the clock/reset group nets, then the roots (bottom pins).
+    carries = [n for n in multi if len(by_net[n]) == 2 and n not in ("clk", "rst_n")]
+    plan = ([("spine", n) for n in carries] + [("row", n) for n in single]
+            + [("spine", n) for n in multi if n not in carries])
+    for kind, net in plan:
         terms = [term(i, p) for i, p in by_net[net]]
-        bp = net if net in ("clk", "rst_n") else None
-        pins += router.route_spine(net, terms, bottom_pin=bp)
+        if kind == "row":
+            left = net if net.startswith("x[") else None
+            right = net if net.startswith("sum[") else None
+            pins += router.route_row_net(net, terms, left=left, right=right)
+        else:
+            bp = net if net in ("clk", "rst_n") else None
+            pins += router.route_spine(net, terms, bottom_pin=bp)
 
     # write routing shapes
     labelled = set()
     for l, items in router.s.by.items():
-        for b, net in items:
+        for b, net, _ in items:
             if net is not None:
                 top.shapes(lay[l]).insert(b)
                 if label_nets and l == L_M3 and net not in labelled and net not in ("VDD", "VSS"):

@@ -659,6 +659,7 @@ class Router:
             hx, hy = term.info["hx"], term.info["hy"]
             self.commit(0, net, (x - hx, y - hy, x + hx, y + hy))
             term.info["box"] = (x - hx, y - hy, x + hx, y + hy)
+            term.info["node"] = node
             # reserve (not drawn) the first clear access keep-out; the path is committed already
             opt = next((o for o in self.access_options(node, term) if self._access_clear(o)), None)
             if opt is None:
@@ -1143,7 +1144,7 @@ class Gen:
                     failed.append(net)
             sgrid.shapes = [[] for _ in range(2)]
             sgrid.buckets = [{} for _ in range(2)]
-            conf = rt.conflicts()
+            conf = rt.conflicts() | self._access_conflicts(rt, terms)
             if not failed and not conf:
                 boxes = _metal_conflicts(self.g, rt.wires) + _via_conflicts(self.g, rt.vias)
                 for layer, b in boxes:
@@ -1173,6 +1174,25 @@ class Gen:
                 order = failed + [n for n in order if n not in failed]
         raise LayoutError(f"{self.cell.name}: routing failed (negotiated routing: best pass left "
                           f"{best} failed nets / shared nodes)")
+
+    def _access_conflicts(self, rt, terms):
+        """negotiated mode: the pin keep-outs (Router.access_options) are reserved in the hard grid
+        of one pass only, so a net routed earlier in the pass may run its Metal2 there. A pin whose
+        every keep-out touches cell Metal2 (any net: the LEF makes all of it OBS) makes the grid
+        nodes near its first keep-out shared, for the next pass to avoid."""
+        g = self.g
+        m2 = [b for la, n, b in rt.wires if la == 1]
+        out = set()
+        for ts in terms.values():
+            for t in ts:
+                if t.kind != "pin" or "node" not in t.info:
+                    continue
+                opts = rt.access_options(t.info["node"], t)
+                if any(all(_dist(a, b) >= g.m2_b for a in m2 for b in opt) for opt in opts):
+                    continue
+                for b in opts[0]:
+                    out |= _nodes_near(rt.grid, 1, b, g.m2_b)
+        return out
 
     def merged_metal(self):
         return _merged_metal(self.g, self.router.wires, self.cell.name)
