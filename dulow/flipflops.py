@@ -612,7 +612,8 @@ def write_report(res, total_s, path=REPORT):
          "- Sizing, alike for all three: every PMOS L = 0.5 um (about 5x less leakage than L = 0.13 um for "
          "about 15 % less drive, reports/devices.md section 2; it also balances P with N at equal W), NMOS "
          "L = 0.13 um; 2- and 3-stacks widened (0.5 um, or 2 fingers 0.72 um). The SAFF's always-on short "
-         "PMOS is W/L = 0.15/1.0 um (at L = 0.26 um it overrode the input pair at ff).", "",
+         "PMOS is W/L = 0.3/2.0 um (the ratio of the first 0.15/1.0 um, widened so that its diffusion "
+         "can be contacted; at L = 0.26 um it overrode the input pair at ff).", "",
          "## Comparison (tt unless stated)", "",
          "| | " + " | ".join(res) + " |", "|---|" + "---:|" * len(res)]
 

@@ -2,8 +2,12 @@
 * with a static NOR-type output latch and asynchronous active-low reset. Rising-edge triggered.
 * Sense stage: PMOS tail (on when CLK=1) feeds a PMOS input pair; outputs S/R are discharged
 * to 0 while CLK=0 and one of them rises on the rising edge (S when D=1, R when D=0).
-* A weak always-on PMOS (W=0.15 L=1.0) between the pair drains keeps S/R static if D changes
+* A weak always-on PMOS (W=0.3 L=2.0) between the pair drains keeps S/R static if D changes
 * while CLK=1; it must stay much weaker than the input pair (at L=0.26 it flipped the ff corner).
+* It was W=0.15 L=1.0: same W/L (same weakness), widened so that the layout generator can
+* contact its diffusion (a finger needs Cont + 2 Cnt.c = 0.30 um); measured with
+* dulow.flipflops.capture at tt/ss/ff/sf/fs, 0.28 V: every corner still captures and resets,
+* clock-to-Q within 1 % of the W=0.15 device at tt/ss/sf/fs (ff 414 vs 446 ns for Q rising).
 * Output latch (no contention): QI = NOR(R, QNI); QNI = !((S | QI) & RESET_B) (RESET_B=0 forces QNI=1, QI=0).
 * Q = !QNI, Q_N = !QI (output inverters isolate the latch from the load).
 * Reset also forces the sense stage to R=1, S=0 (MPK0, with R's pull-downs cut by MNK0), so a
@@ -31,7 +35,7 @@ MNP1 R CN NK VSS sg13_lv_nmos W=0.36u L=0.13u ng=1
 * the stage stays resolved to R after RESET_B rises while CLK is high (no contention)
 MNK0 NK RESET_B VSS VSS sg13_lv_nmos W=0.72u L=0.13u ng=2
 MPK0 R RESET_B VDD VDD sg13_lv_pmos W=0.36u L=0.5u ng=1
-MPS0 XS VSS XR VDD sg13_lv_pmos W=0.15u L=1.0u ng=1
+MPS0 XS VSS XR VDD sg13_lv_pmos W=0.3u L=2.0u ng=1
 * output latch: QI = NOR(R, QNI)
 MPA0 NA R VDD VDD sg13_lv_pmos W=0.5u L=0.5u ng=1
 MPA1 QI QNI NA VDD sg13_lv_pmos W=0.5u L=0.5u ng=1

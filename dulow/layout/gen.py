@@ -374,7 +374,7 @@ class Router:
         # wires go to this soft grid; a node near another net's routed wire is not blocked but
         # costs `pres` per sharing net plus its history cost `hist`
         self.sgrid = None
-        self.pres, self.hist = 0.0, {}
+        self.pres, self.hist, self.hist_via = 0.0, {}, {}
         self.used = {}         # net -> grid nodes its routed wires occupy (soft mode)
 
     PENALTY = 3000
@@ -564,8 +564,10 @@ class Router:
                 nd2 = d + step + self.penalty.get(nn, 0)
                 if self.sgrid is not None:
                     nd2 += self.share_cost(nn, net)
-                    if nn[0] != layer and not self._via_soft(nd, net):
-                        nd2 += self.pres
+                    if nn[0] != layer:
+                        nd2 += self.hist_via.get((i, j), 0)
+                        if not self._via_soft(nd, net):
+                            nd2 += self.pres
                 if nd2 < dist.get(nn, 1e18):
                     dist[nn] = nd2
                     prev[nn] = nd
@@ -876,9 +878,6 @@ class Gen:
             n = r["net"]
             r["contact"] = n in RAILS or n in self.ports or len(uses[n]) > 1
         nets = sorted(uses)
-        for n in nets:
-            if n in RAILS and any(k == "gate" for k, _ in uses[n]):
-                raise LayoutError(f"{cell.cdl}: gate tied to rail {n} is not supported by the generator")
 
         # grid
         xs = set(range(g.m2_offset + g.m2_pitch, width, g.m2_pitch))
@@ -940,6 +939,14 @@ class Gen:
             i = grid.ix.get(x)
             nodes = [(0, i, j) for j, y in enumerate(self.ys) if lo <= y - g.m1_a // 2 and y + g.m1_a // 2 <= hi]
             terms.setdefault(net, []).append(Term("diff", nodes))
+        # a gate tied to a rail (an always-on device): the rail is the net's fixed terminal, as
+        # the grid nodes whose Metal1 overlaps it
+        hw = g.m1_a // 2
+        for net, inside in (("VSS", lambda y: y - hw < g.rail_hw),
+                            ("VDD", lambda y: y + hw > g.height - g.rail_hw)):
+            if any(c.dev(row) and c.dev(row).g == net for c in cols for row in "np"):
+                nodes = [(0, i, j) for i in range(len(self.xs)) for j, y in enumerate(self.ys) if inside(y)]
+                terms.setdefault(net, []).append(Term("diff", nodes))
         # gate terminals; consecutive columns on the same gate net share one contact through a
         # GatPoly strap across the channel at the contact's height
         groups = []
@@ -1061,35 +1068,63 @@ class Gen:
         nodes get a history cost that grows while they stay shared and the sharing cost grows; all
         nets are rerouted until no node (and no drawn shape) is shared. Metal2 on. Used only when
         route() fails. -> Router or raises LayoutError."""
-        hist, pres = {}, self.PF_PRES0
+        hist, pres, hist_via = {}, self.PF_PRES0, {}
         sgrid = Grid(self.xs, self.ys, 2)     # every net's latest route; kept across passes
         order = None
         best = None
+        done = {}          # net -> its route of the last pass (replayed while it conflicts with nothing)
+        reroute = None     # nets to reroute in this pass (None: all)
         for it in range(iters):
             rt, terms = self.setup(True)
             rt.sgrid = sgrid
-            rt.pres, rt.hist = pres, hist
+            rt.pres, rt.hist, rt.hist_via = pres, hist, hist_via
             if order is None:
                 order = sorted(terms, key=lambda n: (-len(terms[n]), n))
             rt.pending = {n: list(ts) for n, ts in terms.items()}
             failed = []
             for net in order:
+                if reroute is not None and net not in reroute and net in done:
+                    self._replay(rt, net, terms[net], done[net])
+                    rt.pending.pop(net, None)
+                    continue
                 # rip up the net's previous route, reroute it against all the others' routes
                 for plane in sgrid.block:
                     for col in plane:
                         for b in col:
                             b.discard(net)
+                mark = (len(rt.wires), len(rt.vias), len(rt.contacts))
                 ok = rt.route_net(net, terms[net])
                 rt.pending.pop(net, None)
                 if not ok:
                     failed.append(net)
+                    done.pop(net, None)
+                else:
+                    done[net] = self._record(rt, net, terms[net], mark)
             sgrid.shapes = [[] for _ in range(2)]
             sgrid.buckets = [{} for _ in range(2)]
             conf = rt.conflicts()
-            if not failed and not conf:
-                boxes = _metal_conflicts(self.g, rt.wires) + _via_conflicts(self.g, rt.vias)
+            # drawn shapes closer than their spacing (pads, notch fills: the node blocks model
+            # wires only), every pass: their nodes and the vias next to them get history costs
+            boxes = _metal_conflicts(self.g, rt.wires) + _via_conflicts(self.g, rt.vias)
+            for layer, b in boxes:
+                conf |= _nodes_near(rt.grid, layer, b, 2 * self.g.m1_b)
+                for n, vb in rt.vias:
+                    if _dist(vb, b) < self.g.m2_b + self.g.m2_c1:
+                        k = (rt.grid.ix[(vb[0] + vb[2]) // 2], rt.grid.iy[(vb[1] + vb[3]) // 2])
+                        hist_via[k] = hist_via.get(k, 0) + self.PF_HIST
+            if self.PF_INCREMENTAL:
+                # next pass reroutes only the nets involved in a conflict (and the failed ones)
+                reroute = set(failed)
+                for nd in conf:
+                    reroute |= sgrid.block[nd[0]][nd[1]][nd[2]]
+                    reroute |= {n for n, u in rt.used.items() if nd in u}
                 for layer, b in boxes:
-                    conf |= _nodes_near(rt.grid, layer, b, 2 * self.g.m1_b)
+                    reroute |= {n for la, n, bb in rt.wires if la == layer and _dist(bb, b) < 2 * self.g.m1_b}
+                for n, (a1, b1, a2, b2) in rt.vias:
+                    for layer, b in boxes:
+                        if _dist((a1, b1, a2, b2), b) < 2 * self.g.m1_b:
+                            reroute.add(n)
+            if not failed and not conf:
                 if not boxes:
                     # legal: move the soft wires into the hard grid's bookkeeping and finish
                     rt.sgrid = None
@@ -1115,6 +1150,28 @@ class Gen:
                 order = failed + [n for n in order if n not in failed]
         raise LayoutError(f"{self.cell.name}: routing failed (negotiated routing: best pass left "
                           f"{best} failed nets / shared nodes)")
+
+    # reroute only the conflicting nets in the next pass (faster passes, but in the flip-flops it
+    # got stuck where rerouting every net converged): off
+    PF_INCREMENTAL = os.environ.get("DULOW_PF_INCREMENTAL", "0") == "1"
+
+    def _record(self, rt, net, terms, mark):
+        """what route_net added for `net` (to replay it in a later pass)."""
+        w0, v0, c0 = mark
+        idx = {id(t): k for k, t in enumerate(terms)}
+        return dict(wires=rt.wires[w0:], vias=rt.vias[v0:],
+                    contacts=[(n, idx[id(t)], x, y) for n, t, x, y in rt.contacts[c0:]],
+                    boxes={k: t.info["box"] for k, t in enumerate(terms) if "box" in t.info},
+                    used=set(rt.used.get(net, ())))
+
+    def _replay(self, rt, net, terms, rec):
+        for layer, n, box in rec["wires"]:
+            rt.commit(layer, n, box)
+        rt.vias.extend(rec["vias"])
+        rt.contacts.extend((n, terms[k], x, y) for n, k, x, y in rec["contacts"])
+        for k, box in rec["boxes"].items():
+            terms[k].info["box"] = box
+        rt.used[net] = set(rec["used"])
 
     def merged_metal(self):
         return _merged_metal(self.g, self.router.wires, self.cell.name)
@@ -1275,7 +1332,7 @@ SPREAD_BUDGET_S = float(os.environ.get("DULOW_GEN_BUDGET", "8"))   # keeps `make
 # (place_alternatives rank, spread) tried in this order by the negotiated router, narrowest
 # first; each try is bounded by an iteration count (not a clock), so the result is reproducible
 PF_TRIES = ((0, 0), (1, 0), (2, 0), (3, 0), (0, 160), (1, 160), (0, 240), (2, 240), (0, 480))
-PF_ITERS = 30
+PF_ITERS = 40
 
 
 def _negotiated(cell, last=None):
