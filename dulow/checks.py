@@ -234,7 +234,8 @@ def parse_lvsdb(path, topcell=None) -> dict:
     def nm(o, attr="name"):
         if o is None:
             return "-"
-        n = o.expanded_name() if hasattr(o, "expanded_name") else getattr(o, attr)()
+        n = o.expanded_name() if hasattr(o, "expanded_name") else getattr(o, attr)
+        n = n() if callable(n) else n        # Circuit.name is a property, Net.name a method
         return n or "-"
 
     pairs = list(xref.each_circuit_pair())
@@ -597,6 +598,45 @@ def damage_contact(src_gds, cell, out_gds):
         _write(ly, out_gds)
         return names[0], box
     raise CheckError(f"{src_gds}:{cell}: no gate node with exactly one contact and a label")
+
+
+def damage_net_cut(src_gds, cell, lvsdb, net, out_gds):
+    """Cut schematic net `net` inside the layout: remove one gate-poly contact of the layout net
+    that the kit LVS run `lvsdb` (of the undamaged layout) matched to `net`, so that the gates on
+    that poly lose the node. Internal nets carry no label, hence the cross reference. Returns the
+    removed contact's box (um)."""
+    lvs = db.LayoutVsSchematic()
+    lvs.read(str(lvsdb))
+    lnet = None
+    xref = lvs.xref()
+    for cp in xref.each_circuit_pair():
+        for pair in xref.each_net_pair(cp):
+            if pair.second() is not None and pair.second().name == net and pair.first() is not None:
+                lnet = pair.first()
+    if lnet is None:
+        raise CheckError(f"{lvsdb}: no layout net matched to schematic net {net}")
+    ly, t = _flat_copy(src_gds, cell)
+    cont = ly.layer(*CONT)
+    poly = db.Region(t.shapes(ly.layer(*LAYERS["GatPoly"]))).merged()
+    activ = db.Region(t.shapes(ly.layer(*LAYERS["Activ"])))
+    conts = db.Region(t.shapes(cont))
+    mine = db.Region()
+    for li in lvs.layer_indexes():          # the deck's contact layer: shapes all on Cont
+        r = lvs.shapes_of_net(lnet, lvs.layer_by_index(li), True)
+        if not r.is_empty() and (r - conts).is_empty():
+            mine += r
+    gate_c = sorted((s for s in t.shapes(cont).each()
+                     if not mine.interacting(db.Region(s.polygon)).is_empty()
+                     and not poly.interacting(db.Region(s.polygon)).is_empty()
+                     and activ.interacting(db.Region(s.polygon)).is_empty()),
+                    key=lambda s: (s.bbox().left, s.bbox().bottom))
+    if not gate_c:
+        raise CheckError(f"{src_gds}:{cell}: net {net} has no gate-poly contact to cut")
+    s = gate_c[0]
+    box = s.bbox().to_dtype(ly.dbu)
+    t.shapes(cont).erase(s)
+    _write(ly, out_gds)
+    return box
 
 
 # ------------------------------------------------------------------------ make check-cells

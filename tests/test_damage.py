@@ -79,3 +79,20 @@ def test_xor_flags_kit_cell_against_itself():
     ly.write(str(changed))
     res2 = checks.xor_against_kit(changed, ["dulow_changed"])
     assert not res2.equal and res2.nearest["dulow_changed"][0] == "sg13g2_nand2_1", res2.nearest
+
+
+def test_damage_saff_latch_node_cut_fails_lvs():
+    """Issue 6/10: a copy of the SAFF layout with its output-latch node QI cut (one gate-poly
+    contact of QI removed: MPB1/MNB2 lose the node, as in the schematic fault of
+    tests/test_flipflops.py) fails the kit LVS, and the report names QI. The undamaged layout
+    matches first (its cross reference locates the unlabelled internal net)."""
+    cell = "dulow_dfrbp_saff"
+    DAMAGE.mkdir(parents=True, exist_ok=True)
+    cdl = cells.CELLS / cell / f"{cell}.cdl"
+    good = checks.run_lvs(_src(cell), cdl, cell, DAMAGE / f"lvs_{cell}_good")
+    assert good.match, f"{good.command}: {good.summary()}"
+    bad = DAMAGE / f"{cell}_qi_cut.gds"
+    box = checks.damage_net_cut(_src(cell), cell, good.run_dir / f"{cell}.lvsdb", "QI", bad)
+    r = checks.run_lvs(bad, cdl, cell, DAMAGE / f"lvs_{cell}_qi_cut")
+    assert not r.match, f"{r.command}: matched although the QI contact at {box} is gone"
+    assert "QI" in r.names, f"mismatch does not name QI: {r.summary()}"

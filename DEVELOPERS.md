@@ -10,6 +10,18 @@
 - Library VDD, corners, names: `dulow/library.py`.
 - Cells: `cells/<name>/<name>.cdl` (hand-written, kit device names sg13_lv_nmos/pmos, pins:
   inputs, outputs, VDD, VSS) and `cells/<name>/recipe.toml`; read them with `dulow/cells.py`.
+- Cell status (recipe `status`, `dulow.cells.status()`): none = a library cell
+  (`dulow.cells.names()`, `CELL_NAMES` in mk/cells.mk: merged into build/gds/dulow.gds,
+  extracted, characterised, in every view); `"study"` = laid out by `make cells` and checked by
+  `make check-cells` / tests/test_checks.py (DRC, LVS, abutment array, XOR) like a library cell,
+  but in no library view (`names(study=True)`, `STUDY_NAMES`: the issue-6 flip-flop study);
+  `"candidate"` = not built at all. Anything else is an error naming the recipe line.
+- Layout generator hints (`[layout]` in the recipe): `metal2 = true` (Metal2 from the start);
+  `router = "negotiated"` skips the rip-up router's tries and goes straight to the
+  negotiated-congestion router (`Gen.negotiate`, PathFinder style; the flip-flops). The
+  negotiated router is also the fallback when the rip-up router fails; its tries (column orders
+  from `place_alternatives` x spreads, `PF_TRIES`) are bounded by iteration counts, not by a
+  clock, so its result does not depend on the machine's load.
 - Make: each stage has `mk/<stage>.mk` adding its rules and appending its outputs to
   `ALL_TARGETS`. Outputs go to `build/` (ignored). Committed views: `lib/`, `macro/`, `reports/`.
 - Tests: `tests/test_<stage>.py`, real tool runs only; inputs we write in `tests/cases/`,

@@ -58,4 +58,6 @@ See `DEVELOPERS.md` for conventions.
 | OpenROAD block, macro, sign-off | `make block`, `make macro`, `make signoff` | work in progress |
 
 Stages still failing their checks are listed, with the reason, in `tests/conftest.py` (PENDING);
-the flip-flops are `status = "candidate"` cells until the generator routes them.
+`dulow_dfrbp_1` (the transmission-gate flip-flop) is a library cell; `dulow_dfrbp_tg` and
+`dulow_dfrbp_saff` are `status = "study"` cells (laid out and checked, not in the library views);
+`dulow_dfrbp_clff` stays `status = "candidate"` (not built) until the generator routes it.
