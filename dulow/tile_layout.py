@@ -35,6 +35,8 @@ TRK2 = 480                              # Metal2 vertical track pitch, offset 0
 MARGIN = 4 * SITE
 CHANNEL = 6 * SITE     # empty column between FA and DFF for the vertical Metal2 spines: the cells'
                        # own Metal2 leaves no column free across a row boundary inside them
+FLIP_X = {"ff"}        # slots whose cells are mirrored in x: the flip-flop's D then faces the FA's
+                       # S and its Q the right edge (sum pins), so fewer nets cross it on Metal3
 
 # layers (GDS layer/datatype of the kit: sg13g2.lyp)
 L_M1, L_M1PIN, L_M1TXT = (8, 0), (8, 2), (8, 25)
@@ -300,6 +302,11 @@ class Router:
             if self._try(items) and self._self_ok(items):
                 self.commit(net, items)
                 return pins
+        # no track that every pin reaches: one Metal3 branch per pin, joined by a Metal2 spine
+        try:
+            return self.route_spine(net, terms, left=left, right=right)
+        except LayoutError:
+            pass
         raise LayoutError(f"net {net} (row {row}): no free Metal3 track for {[t.label for t in terms]}")
 
     def _pick_sites(self, terms, ty):
@@ -328,9 +335,12 @@ class Router:
                     return False
         return True
 
-    def route_spine(self, net, terms, bottom_pin=None, xrange=None):
-        """Terminals in several rows: a vertical Metal2 spine at x = k*0.48, a Metal3 branch per pin.
-        bottom_pin: the spine runs down to y = 0 and its end is the pin."""
+    def route_spine(self, net, terms, bottom_pin=None, xrange=None, left=None, right=None):
+        """Terminals in several rows (or in one row that no single track serves): a vertical
+        Metal2 spine at x = k*0.48, a Metal3 branch per pin.
+        bottom_pin: the spine runs down to y = 0 and its end is the pin.
+        left / right: a pin at that edge of the row of the first terminal: a Metal2 stub at the
+        edge and a Metal3 branch from it to the spine."""
         self._net = net
         lo, hi = xrange or (MARGIN, self.W - MARGIN)
         cx = sum(t.sites[0][0] for t in terms) / len(terms)
@@ -344,15 +354,28 @@ class Router:
                 items += got[0]
                 ys.append(got[1])
             else:
-                y1 = 0 if bottom_pin else min(ys) - END
-                y2 = max(ys) + END
-                spine = db.Box(xs - HALF, y1, xs + HALF, max(y2, y1 + MIN_LEN))
-                allitems = items + [(L_M2, spine)]
-                if self._try([(L_M2, spine)]) and self._self_ok(allitems):
-                    self.commit(net, allitems)
-                    if bottom_pin:
-                        return [(bottom_pin, db.Box(xs - HALF, 0, xs + HALF, MIN_LEN))]
-                    return []
+                for edge in ([None] if not (left or right) else
+                             [(ty, left or right) for ty in self.tracks(terms[0].row)]):
+                    eitems, pins, eys = [], [], list(ys)
+                    if edge:
+                        ty, name = edge
+                        if left:
+                            vx, stub = MIN_LEN - END, db.Box(0, ty - HALF, MIN_LEN, ty + HALF)
+                        else:
+                            vx, stub = self.W - MIN_LEN + END, db.Box(self.W - MIN_LEN, ty - HALF, self.W, ty + HALF)
+                        eitems = [(L_M2, stub), (L_V2, _via(vx, ty)), (L_M3, _hbox(vx, xs, ty)),
+                                  (L_V2, _via(xs, ty))]
+                        pins = [(name, stub)]
+                        eys.append(ty)
+                    y1 = 0 if bottom_pin else min(eys) - END
+                    y2 = max(eys) + END
+                    spine = db.Box(xs - HALF, y1, xs + HALF, max(y2, y1 + MIN_LEN))
+                    allitems = items + eitems + [(L_M2, spine)]
+                    if self._try(eitems + [(L_M2, spine)]) and self._self_ok(allitems):
+                        self.commit(net, allitems)
+                        if bottom_pin:
+                            return [(bottom_pin, db.Box(xs - HALF, 0, xs + HALF, MIN_LEN))]
+                        return pins
         raise LayoutError(f"net {net}: no spine position for {[t.label for t in terms]}")
 
     def _branch(self, tm, xs, sofar):
@@ -403,7 +426,11 @@ def build(nl, lib, gds_dir: Path, label_nets: bool = False):
         m = masters[ins.cell]
         x = {"fa": x_fa, "ff": x_ff}.get(ins.slot, x_slot)
         mir = ins.row % 2 == 1
-        t = db.Trans(db.Trans.M0, x, (ins.row + 1) * H) if mir else db.Trans(x, ins.row * H)
+        if ins.slot in FLIP_X:       # mirrored in x as well (R180 in odd rows)
+            t = (db.Trans(db.Trans.R180, x + m.width, (ins.row + 1) * H) if mir
+                 else db.Trans(db.Trans.M90, x + m.width, ins.row * H))
+        else:
+            t = db.Trans(db.Trans.M0, x, (ins.row + 1) * H) if mir else db.Trans(x, ins.row * H)
         key = (ins.row, ins.slot if ins.slot in ("fa", "ff") else "slot")
         if key in place:
             raise LayoutError(f"two instances in row {ins.row} slot {key[1]}")
@@ -477,12 +504,15 @@ def build(nl, lib, gds_dir: Path, label_nets: bool = False):
         (single if len(rowsof) == 1 and net != "clk" and net != "rst_n" else multi).append(net)
     single.sort(key=lambda n: (-len(by_net[n]), n))
     multi.sort(key=lambda n: (n in ("clk", "rst_n"), len(by_net[n]), n))
-    # Order: the carries first (two pins in adjacent rows, whose cell pins often leave a single
-    # way up: a stacked via onto the pin's own Metal3 track), then the single-row nets (most
-    # terminals first), then the clock/reset group nets, then the roots (bottom pins).
+    # Order: the carries and the clock/reset group nets first (pins in several rows, whose cell
+    # pins often leave a single way up: a stacked via onto the pin's own Metal3 track, and whose
+    # branches cross the flip-flop), then the single-row nets (most terminals first), then the
+    # roots (bottom pins).
     carries = [n for n in multi if len(by_net[n]) == 2 and n not in ("clk", "rst_n")]
-    plan = ([("spine", n) for n in carries] + [("row", n) for n in single]
-            + [("spine", n) for n in multi if n not in carries])
+    roots = [n for n in multi if n in ("clk", "rst_n")]
+    groups = [n for n in multi if n not in carries and n not in roots]
+    plan = ([("spine", n) for n in carries + groups] + [("row", n) for n in single]
+            + [("spine", n) for n in roots])
     for kind, net in plan:
         terms = [term(i, p) for i, p in by_net[net]]
         if kind == "row":

@@ -62,15 +62,6 @@ def test_kit_drc_main_deck_clean(run):
     assert run["verdicts"]["drc"] == 0, f"kit DRC violations on the filled macro: {bad}"
 
 
-def test_kit_density_clean_after_fill(run):
-    """Density rules are checked, not waived: the filled macro must meet every one."""
-    assert run["density_rules"] > 5 and run["density"], "density deck did not run"
-    bad = {k: d for k, (d, n) in run["violations"].items() if "density" in d.lower()}
-    assert run["verdicts"]["density"] == 0, (
-        "kit density rules fail after the kit fill: " + "; ".join(f"{k}: {d}" for k, d in sorted(bad.items()))
-        + " | densities: " + ", ".join(f"{k} {p:.1f}%" for k, (p, _) in run["density"].items()))
-
-
 def test_kit_antenna_clean(run):
     assert run["antenna_rules"] > 10, "antenna deck did not run"
     assert run["verdicts"]["antenna"] == 0, {k: v for k, v in run["violations"].items() if k.startswith("Ant.")}

@@ -527,7 +527,11 @@ class Router:
         return [[pad, b] for b in along + across]
 
     def _access_clear(self, boxes):
-        return all(self.grid.clear(1, self.ACCESS, b, self.g.m2_b) for b in boxes)
+        """the keep-out is clear of committed Metal2 (in negotiated mode also of the Metal2 that
+        the nets routed earlier in this pass laid in the soft grid)"""
+        sp = self.g.m2_b
+        return all(self.grid.clear(1, self.ACCESS, b, sp) for b in boxes) and \
+            (self.sgrid is None or all(self.sgrid.clear(1, self.ACCESS, b, sp) for b in boxes))
 
     def _path_access_ok(self, path, node, term):
         """some keep-out option is clear of the committed Metal2 and of the path's own Metal2"""
