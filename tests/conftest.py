@@ -7,13 +7,16 @@ repeat this list. A stage leaves the list in the commit that makes its tests pas
 PENDING = {
     "test_block.py": "issue 8: the router finds no access point on dulow_mux2_1/S, dulow_xor2_1/A "
                      "and dulow_fa_1/CI (Metal1 pins under cell-internal Metal2, ORFS DRT-0073)",
-    "test_macro.py": "issue 9: the tiler needs dulow_dfrbp_1, whose layout does not route yet "
-                     "(issue 6); DRC/LVS-clean only with stand-in cells so far",
-    "test_signoff.py": "issue 9: needs the real macro; on the stand-in macro the kit density deck "
-                       "fails after the kit filler (9 global-density rules)",
+    "test_signoff_density.py": "issue 9: the kit's global density rules are chip-level (normalised "
+                               "by the whole layout); on the 16-bit macro after the kit filler even "
+                               "the empty Metal4/Metal5 reach only 31.6 % (35 % needed) and Activ "
+                               "20.5 % (the cell rows leave no room for Activ fill): "
+                               "reports/signoff.md",
     "test_tie_dc.py": "issue 7: the stated tie test (within 1 % of the rail with a 10 nA load) "
-                      "fails at every corner: a subthreshold tie at 0.28 V sources far less than "
-                      "10 nA within 2.8 mV (reports/postlayout.md has the measured levels)",
+                      "fails at every corner: at 0.28 V with 2.8 mV across it an on lv device "
+                      "passes 0.17 nA/um (PMOS) and 0.11 nA/um (NMOS) at ss, so a tie meeting it "
+                      "needs ~60 um of PMOS / ~92 um of NMOS (measured, issue 7 note); "
+                      "reports/postlayout.md has the levels",
 }
 
 collect_ignore = sorted(PENDING)
