@@ -19,6 +19,8 @@ Design
   shape with the kit's spacing rules, so adjacent columns closer than the Metal1 pitch are never
   both used. Terminals: diffusion contact strips, gate contacts (any channel track where the
   contact keeps Cnt.e from Activ), and for ports a pin box on a Metal2-track x and a Metal1-track y.
+  Each pin keeps the Metal2 above it free for the block router's access via (no cell Metal2 of
+  any net within M2.b of a Via1 pad stretched to M2.d; the LEF makes all cell Metal2 OBS).
   Failing nets are ripped up and routed first on the next try.
 * The row parts shared with the lclayout path (rails, ties, wells, pSD, boundary, Metal1 area)
   are added by dulow.layout.postpass.
@@ -334,8 +336,53 @@ class Router:
             return self.grid.clear(0, net, (x - h, y - h, x + h, y + h), g.m1_b)
         if term.kind == "pin":
             hx, hy = term.info["hx"], term.info["hy"]
-            return self.grid.clear(0, net, (x - hx, y - hy, x + hx, y + hy), g.m1_b)
+            return (self.grid.clear(0, net, (x - hx, y - hy, x + hx, y + hy), g.m1_b)
+                    and any(self._access_clear(opt) for opt in self.access_options(node, term)))
         return True
+
+    # Pin access for the block router (issue 8): the Metal2 that a Via1 onto the pin needs.
+    # The LEF declares all cell-internal Metal2 as OBS (whatever its net), so no Metal2 of the
+    # cell may come within M2.b of it. Kept out: the Via1 Metal2 pad (V1 + M2.c1 each side) at
+    # every via position inside the pin, plus the pad stretched to M2.d (minimum area at M2.a
+    # width) along the pin's Metal2 track or, failing that, across it, so that the access via
+    # alone is a legal Metal2 shape.
+    ACCESS = "<pin access>"     # pseudo net of the keep-out: blocks Metal2 of every net
+
+    def access_options(self, node, term):
+        """-> [[box, ...], ...]: alternative keep-outs, any one of which gives access"""
+        g = self.g
+        x, y = self.node_xy(node)
+        hp = g.v1 // 2 + g.m2_c1
+        hl = up5(g.m2_area * 1e6 / g.m2_a / 2)
+        hw = g.m2_a // 2
+        hy = term.info["hy"]
+        pad = (x - hp, y - hy, x + hp, y + hy)
+        # the stretch overlaps the pad: centred on it, or flush with one of its ends
+        along = [(x - hw, y - hl, x + hw, y + hl), (x - hw, y - hy, x + hw, y - hy + 2 * hl),
+                 (x - hw, y + hy - 2 * hl, x + hw, y + hy)]
+        across = [(x - hl, y - hw, x + hl, y + hw), (x - hp, y - hw, x - hp + 2 * hl, y + hw),
+                  (x + hp - 2 * hl, y - hw, x + hp, y + hw)]
+        return [[pad, b] for b in along + across]
+
+    def _access_clear(self, boxes):
+        return all(self.grid.clear(1, self.ACCESS, b, self.g.m2_b) for b in boxes)
+
+    def _path_access_ok(self, path, node, term):
+        """some keep-out option is clear of the committed Metal2 and of the path's own Metal2"""
+        g = self.g
+        hp = g.v1 // 2 + g.m2_c1
+        shapes = []
+        for k, nd in enumerate(path):
+            if nd[0] != 1:
+                continue
+            x, y = self.node_xy(nd)
+            shapes.append((x - hp, y - hp, x + hp, y + hp))
+            if k and path[k - 1][0] == 1:
+                px, py = self.node_xy(path[k - 1])
+                h = g.m2_a // 2
+                shapes.append((min(px, x) - h, min(py, y) - h, max(px, x) + h, max(py, y) + h))
+        return any(self._access_clear(opt) and all(_dist(a, b) >= g.m2_b for a in shapes for b in opt)
+                   for opt in self.access_options(node, term))
 
     def _via_ok(self, node, net):
         key = ("via", node, net)
@@ -376,7 +423,10 @@ class Router:
                     path = [nd]
                     while path[-1] in prev:
                         path.append(prev[path[-1]])
-                    return path[::-1], hit[0]
+                    path = path[::-1]
+                    hit = [t for t in hit if t.kind != "pin" or self._path_access_ok(path, nd, t)]
+                    if hit:
+                        return path, hit[0]
             layer, i, j = nd
             cand = []
             for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
@@ -433,6 +483,13 @@ class Router:
             hx, hy = term.info["hx"], term.info["hy"]
             self.commit(0, net, (x - hx, y - hy, x + hx, y + hy))
             term.info["box"] = (x - hx, y - hy, x + hx, y + hy)
+            # reserve (not drawn) the first clear access keep-out; the path is committed already
+            opt = next((o for o in self.access_options(node, term) if self._access_clear(o)), None)
+            if opt is None:
+                raise LayoutError(f"pin {net} at {x},{y}: no Metal2 access left")
+            self._cache = {}
+            for b in opt:
+                self.grid.add(1, self.ACCESS, b, g.m2_b, g.m2_a // 2)
 
     def route_net(self, net, terms):
         """connect all terminals of one net; the first must be a fixed (diff) one or any."""
