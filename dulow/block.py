@@ -157,6 +157,16 @@ def check_lef_obs(lef: Path, gds: Path, cells=None) -> list:
             cover = db.Region([db.Box(round(x1 / dbu), round(y1 / dbu), round(x2 / dbu), round(y2 / dbu))
                                for (l, x1, y1, x2, y2) in rects if l == layer])
             off = drawn - cover
+            if off.is_empty():
+                continue
+            # uncovered layout of a pin (its LEF RECT moved or missing): name the pin
+            for pin in sorted(m["pins"]):
+                part = off & _pin_regions(lay, cell, pin)[layer]
+                if not part.is_empty():
+                    b = part.bbox()
+                    errors.append(f"{name} pin {pin}: {layer} layout of the pin not in its LEF RECTs "
+                                  f"(bbox {b.left*dbu:g},{b.bottom*dbu:g} {b.right*dbu:g},{b.top*dbu:g})")
+                    off -= part
             if not off.is_empty():
                 b = off.bbox()
                 errors.append(f"{name}: {layer} layout not in LEF pins/OBS ({off.count()} pieces, "
@@ -244,6 +254,67 @@ def check_lef_pins(lef: Path, gds: Path, cells=None) -> list:
                         f"{name} pin {pin}: LEF RECT {layer} ({x1:g} {y1:g} {x2:g} {y2:g}) is off the "
                         f"GDS {layer} shape of {pin} (uncovered {b.left*dbu:g},{b.bottom*dbu:g} "
                         f"{b.right*dbu:g},{b.top*dbu:g})")
+    return errors
+
+
+def _tech_lef_access() -> dict:
+    """Via1 access geometry from the platform tech LEF (um): the cut, the Metal1/Metal2 pads
+    of its Via1 definitions (as (half x, half y)), Metal2 and Via1 spacing."""
+    text = (FLOW_HOME / "platforms" / "ihp-sg13g2" / "lef" / "sg13g2_tech.lef").read_text()
+    pads = {"Metal1": set(), "Metal2": set()}
+    cut = None
+    for body in re.findall(r"^Via\s+Via1_\w+\s+DEFAULT(.*?)^\s*END\s+Via1_", text, re.S | re.M):
+        for layer, rect in re.findall(r"LAYER\s+(\w+)\s*;\s*RECT\s+([-\d.\s]+);", body):
+            x1, y1, x2, y2 = map(float, rect.split())
+            if layer in pads:
+                pads[layer].add(((x2 - x1) / 2, (y2 - y1) / 2))
+            elif layer == "Via1":
+                cut = (x2 - x1) / 2
+    def sp(layer):       # minimum spacing: SPACING, or the first SPACINGTABLE entry
+        body = re.search(rf"^LAYER {layer}\s*$(.*?)^END {layer}", text, re.S | re.M).group(1)
+        m = re.search(r"^\s*SPACING\s+([\d.]+)\s*;", body, re.M) or \
+            re.search(r"SPACINGTABLE.*?WIDTH\s+0(?:\.0*)?\s+([\d.]+)", body, re.S)
+        return float(m.group(1))
+
+    if cut is None or not pads["Metal1"] or not pads["Metal2"]:
+        raise BlockError("sg13g2_tech.lef: no Via1 definitions found")
+    return {"cut": cut, "m1": sorted(pads["Metal1"]), "m2": sorted(pads["Metal2"]),
+            "m2_space": sp("Metal2"), "v1_space": sp("Via1")}
+
+
+def check_pin_access(lef: Path, cells=None) -> list:
+    """The router reaches a Metal1 pin through a Via1: some platform Via1 must sit inside the
+    pin's Metal1 with its Metal2 pad M2 spacing and its cut Via1 spacing away from the
+    cell's Metal2/Via1 OBS (DRT-0073 otherwise). Returns an error per pin without such a spot."""
+    import klayout.db as db
+    a = _tech_lef_access()
+    nm = lambda v: int(round(v * 1000))
+    errors = []
+    for name, m in sorted(parse_lef(lef).items()):
+        if cells is not None and name not in cells:
+            continue
+        obs = {l: db.Region([db.Box(nm(x1), nm(y1), nm(x2), nm(y2)) for (ll, x1, y1, x2, y2) in m["obs"]
+                             if ll == l]).merged() for l in ("Metal2", "Via1")}
+        # via centres a Metal2 pad / a cut may not take
+        bad_m2 = {pad: obs["Metal2"].sized(nm(pad[0] + a["m2_space"]), nm(pad[1] + a["m2_space"]), 2)
+                  for pad in a["m2"]}
+        bad_v1 = obs["Via1"].sized(nm(a["cut"] + a["v1_space"]), 2)
+        for pin, rects in sorted(m["pins"].items()):
+            if pin in ("VDD", "VSS"):
+                continue
+            metal = db.Region([db.Box(nm(x1), nm(y1), nm(x2), nm(y2)) for (l, x1, y1, x2, y2) in rects
+                               if l == "Metal1"]).merged()
+            if metal.is_empty():
+                continue
+            ok = False
+            for p1 in a["m1"]:
+                centres = metal.sized(-nm(p1[0]), -nm(p1[1])) - bad_v1
+                if any(not (centres - bad).is_empty() for bad in bad_m2.values()):
+                    ok = True
+                    break
+            if not ok:
+                errors.append(f"{name} pin {pin}: no Via1 access (every Via1 spot on the pin's Metal1 "
+                              f"is within Metal2/Via1 spacing of the cell's OBS)")
     return errors
 
 
@@ -355,7 +426,13 @@ def _run(cmd, log: Path, env=None, cwd=None, ok=(0,)) -> float:
 
 
 def _nproc() -> int:
-    return int(os.environ.get("NUM_CORES") or os.cpu_count() or 2)
+    """NUM_CORES, else the CPUs this process may run on (taskset), not the machine's count"""
+    if os.environ.get("NUM_CORES"):
+        return int(os.environ["NUM_CORES"])
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except AttributeError:
+        return os.cpu_count() or 2
 
 
 def run_flow(d: Path, env: dict, nproc: int) -> float:
@@ -517,7 +594,8 @@ def run(variant: str = "base", kit_only: bool = False, lef: Path = None,
     nproc = nproc or _nproc()
     d = BUILD / "block" / variant
     t0 = time.time()
-    r = {"variant": variant, "kit_only": kit_only, "nproc": nproc, "times": {}}
+    r = {"variant": variant, "kit_only": kit_only, "nproc": nproc, "times": {},
+         "cpus": len(os.sched_getaffinity(0)), "load_start": os.getloadavg()[0]}
     env = dict(os.environ, FLOW_HOME=str(FLOW_HOME), DULOW_BLOCK_SRC=str(d / "src"),
                DULOW_VIEWS="0" if kit_only else "1")
     env.pop("MAKEFLAGS", None)
@@ -536,6 +614,7 @@ def run(variant: str = "base", kit_only: bool = False, lef: Path = None,
         errs = check_lef_pins(v["lef"], v["gds"])
         r["times"]["pin check"] = time.time() - t
         errs += check_lef_obs(v["lef"], v["gds"])
+        errs += check_pin_access(v["lef"])
         if errs:
             raise BlockError(f"LEF/GDS pin check failed ({v['lef']} vs {v['gds']}):\n  " +
                              "\n  ".join(errs))
@@ -582,6 +661,7 @@ def run(variant: str = "base", kit_only: bool = False, lef: Path = None,
     r["lvs"] = run_lvs(gds, cdl, d, nproc)
     r["times"]["lvs"] = r["lvs"]["seconds"]
     r["times"]["total"] = time.time() - t0
+    r["load_end"] = os.getloadavg()[0]
     r["cpu"] = {k: CPU.get(k, 0.0) for k in ("flow", "drc", "lvs")}
     r["fill_placed"] = {m: n for m, n in r["stats"]["per_master"].items()
                         if m in KIT_FILL + DULOW_FILL}
@@ -656,8 +736,9 @@ def write_report(r: dict, path: Path = REPORT):
         "so Yosys/ABC and the resizer never pick Dulow cells on their own; `PRE_FLOORPLAN_TCL` "
         "(`flow/block/dont_touch.tcl`) sets dont_touch on the Dulow instances so remove_buffers "
         "and sizing leave them alone.",
-        "- `FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 dulow_fill_1 dulow_fill_2 dulow_fill_4 "
-        "dulow_fill_8` (no decaps, see below); `CORE_UTILIZATION 50`, `PLACE_DENSITY 0.60`, "
+        "- `FILL_CELLS = dulow_fill_1 dulow_fill_2 dulow_fill_4 dulow_fill_8 sg13g2_fill_1 "
+        "sg13g2_fill_2` (no decaps, see below; among fill cells of one width the filler takes the "
+        "first listed, so the Dulow fills are the ones placed); `CORE_UTILIZATION 50`, `PLACE_DENSITY 0.60`, "
         "routing Metal2-Metal5 (platform default), clock period 20 us (`flow/block/constraint.sdc`: "
         "Dulow delays are microseconds).",
         "",
@@ -672,6 +753,19 @@ def write_report(r: dict, path: Path = REPORT):
         "sg13g2_decap_4 and the Via1 pad on sg13g2_and2_1 pin B). Fix: `FILL_CELLS` holds true "
         "fill cells only (rails and nothing else on Metal1); `dulow.block.check_fill_metal` refuses "
         "any fill cell, kit or Dulow, with Metal1 outside the rail bands before the flow runs.",
+        "",
+        "## Pin access (DRT-0073): cause and fix",
+        "",
+        "The LEF declares all cell-internal Metal2 and Via1 as OBS (the router must avoid them). "
+        "With that, the first full run stopped in pin access (DRT-0073) on dulow_mux2_1/S, "
+        "dulow_xor2_1/A and dulow_fa_1/CI: the cell router had run Metal2 straps over those "
+        "Metal1 pins, so no Via1 could land on them. Fix in the cell generator "
+        "(`dulow/layout/gen.py`): every pin reserves the Metal2 its access via needs (the Via1 "
+        "Metal2 pad at every via position in the pin, stretched to M2.d along or across the "
+        "track) and no cell Metal2 of any net comes within M2.b of it. Cells routed on Metal1 "
+        "alone are unchanged. `dulow.block.check_pin_access` refuses, before the flow, a LEF "
+        "pin on which no platform Via1 fits clear of the Metal2/Via1 OBS (the old LEF fails it "
+        "on 7 pins of those three cells).",
         "",
         "## Checks",
         "",
@@ -714,8 +808,11 @@ def write_report(r: dict, path: Path = REPORT):
         lines += [
             "",
             f"CPU seconds (user+sys of the tools): flow {cpu['flow']:.0f}, DRC {cpu['drc']:.0f}, "
-            f"LVS {cpu['lvs']:.0f}. Measured on a shared machine (other jobs running), so wall "
-            "times above are pessimistic; the CPU seconds are the load-independent part.",
+            f"LVS {cpu['lvs']:.0f}. Run with NUM_CORES={r['nproc']} on {r.get('cpus', '?')} CPUs "
+            f"(process affinity; `taskset -c 0,1` gives 2); machine load average "
+            f"{r.get('load_start', float('nan')):.1f} at the start, {r.get('load_end', float('nan')):.1f} "
+            "at the end. Other jobs share those CPUs when the load is high, so the wall times "
+            "above are then pessimistic; the CPU seconds are the load-independent part.",
         ]
     lines.append("")
     path.write_text("\n".join(lines))

@@ -34,3 +34,9 @@ $(LIB_OUT)/.stamp: $(LIB_DEPS) | $(VENV)/.stamp
 lib: $(LIB_OUT)/.stamp
 ALL_TARGETS += $(LIB_OUT)/.stamp
 .PHONY: lib
+
+# The LEF alone (cell abstracts from build/gds, no characterisation): for layout changes that
+# leave the electrical views alone. `make lib` writes the same lib/lef/dulow.lef.
+lef: $(CELLS_GDS) dulow/views/lef.py | $(VENV)/.stamp
+	$(PY) -m dulow.views.lef lib/lef/dulow.lef
+.PHONY: lef

@@ -89,3 +89,24 @@ def test_decaps_are_not_post_route_fill():
     assert block.check_fill_metal(gds, block.KIT_FILL) == []
     errs = block.check_fill_metal(gds, ["sg13g2_decap_4", "sg13g2_decap_8"])
     assert len(errs) == 2 and "sg13g2_decap_4" in errs[0], errs
+
+
+def test_pin_access_check(tmp_path):
+    """The DRT-0073 cause caught before the flow: Metal2 OBS over a Metal1 pin leaves the
+    router no Via1 onto it. The library LEF and the kit LEF pass; a copy with a Metal2 OBS
+    rectangle over one pin fails, naming that cell and pin."""
+    views = block.dulow_views()
+    assert block.check_pin_access(views["lef"]) == []
+    assert block.check_pin_access(stdcell("lef", "sg13g2_stdcell.lef")) == []
+    c = next(c for c in block.row_cells() if c.inputs)
+    cell, pin = c.name, c.inputs[0]
+    (layer, x1, y1, x2, y2) = block.parse_lef(views["lef"])[cell]["pins"][pin][0]
+    lines = views["lef"].read_text().splitlines()
+    end = lines.index(f"END {cell}")
+    lines[end:end] = ["  OBS", "    LAYER Metal2 ;",
+                      f"      RECT {x1:g} {y1:g} {x2:g} {y2:g} ;", "  END"]
+    bad = tmp_path / "covered.lef"
+    bad.write_text("\n".join(lines) + "\n")
+    errs = block.check_pin_access(bad)
+    assert any(e.startswith(f"{cell} pin {pin}:") for e in errs), errs
+    assert all(e.startswith(f"{cell} pin ") for e in errs), errs

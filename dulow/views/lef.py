@@ -163,3 +163,22 @@ def write(path: Path, names=None) -> str:
     tmp.write_text(text)
     tmp.replace(path)
     return text
+
+
+def main(argv=None) -> int:
+    """python -m dulow.views.lef [OUT]: the LEF alone from build/gds (no characterisation);
+    `make lef` writes lib/lef/dulow.lef, the same file `make lib` writes."""
+    import sys
+    argv = sys.argv[1:] if argv is None else argv
+    out = Path(argv[0]) if argv else Path("lib/lef") / f"{library.NAME}.lef"
+    try:
+        write(out)
+    except LefError as e:
+        print(f"lef: {e}", file=sys.stderr)
+        return 1
+    print(f"lef: wrote {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -23,13 +23,15 @@ export ADDITIONAL_GDS       += $(DULOW_GDS)
 export ADDITIONAL_TYP_LIBS  += $(DULOW_LIB_TT)
 export ADDITIONAL_SLOW_LIBS += $(DULOW_LIB_SS)
 export ADDITIONAL_FAST_LIBS += $(DULOW_LIB_FF)
-export FILL_CELLS += $(DULOW_FILL_CELLS)
+# Dulow fill cells first: the filler takes, among fill cells of one width, the first
+# listed, so the 1- and 2-site Dulow fills are placed too (the kit ones then are not).
+export FILL_CELLS := $(DULOW_FILL_CELLS) $(FILL_CELLS)
 # Synthesis must not map generic logic onto the Dulow cells: they are only
 # placed where the generated Verilog instantiates them (kept by (* keep *)).
 export DONT_USE_CELLS += dulow_*
 endif
 
-export CORE_UTILIZATION = 50
+export CORE_UTILIZATION ?= 50
 export PLACE_DENSITY    = 0.60
 export TNS_END_PERCENT  = 100
 
