@@ -31,7 +31,7 @@ export FILL_CELLS := $(DULOW_FILL_CELLS) $(FILL_CELLS)
 export DONT_USE_CELLS += dulow_*
 endif
 
-export CORE_UTILIZATION ?= 50
+export CORE_UTILIZATION = 50
 export PLACE_DENSITY    = 0.60
 export TNS_END_PERCENT  = 100
 
