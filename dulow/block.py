@@ -476,7 +476,10 @@ def run_drc(gds: Path, d: Path, nproc: int) -> dict:
     run_dir.mkdir(parents=True)
     script = kit_path("libs.tech", "klayout", "tech", "drc", "run_drc.py")
     cmd = [eda_python(), script, f"--path={gds}", f"--topcell={TOP}", f"--run_dir={run_dir}",
-           "--no_density", f"--mp={nproc}"]
+           "--no_density"]
+    # No --mp: with it run_drc.py starts one KLayout per rule table (about 45, each loading the
+    # layout and the deck); the single run checks the same 862 rules in one pass. Measured on
+    # this block: 89 s on one core against 308 s with --mp=2.
     # run_drc.py exits 1 when it found violations: counted below from the report.
     dt = _run(cmd, d / "drc.log", ok=(0, 1))
     dbs = sorted(run_dir.glob("*.lyrdb"))
@@ -542,6 +545,14 @@ def run_sta(d: Path, libs: dict) -> dict:
         text = rpt.read_text()
         vals = dict(re.findall(r"^(\w+_ns|max_\w+_violations) (\S+)", text, re.M))
         out[corner] = {k: float(v) for k, v in vals.items()}
+        # the Dulow cells on the worst setup path in the report
+        paths = []
+        for blk in text.split("Startpoint:")[1:]:
+            m = re.search(r"(-?[\d.]+)\s+slack \(", blk)
+            if "Path Type: max" in blk and m:
+                paths.append((float(m.group(1)), blk))
+        worst = min(paths, key=lambda p: p[0])[1] if paths else ""
+        out[corner]["worst_dulow"] = sorted(set(re.findall(r"\((dulow_\w+)\)", worst)))
     return out
 
 
@@ -786,6 +797,12 @@ def write_report(r: dict, path: Path = REPORT):
         lines.append(f"| {c} | {v.get('wns_ns', nan):.3f} | {v.get('tns_ns', nan):.3f} "
                      f"| {v.get('hold_wns_ns', nan):.3f} | {v.get('max_slew_violations', nan):.0f} "
                      f"| {v.get('max_cap_violations', nan):.0f} |")
+    for c, v in r["sta"].items():
+        if v.get("wns_ns", 0) < 0:
+            lines += ["", f"At {c} the worst setup path (negative slack) runs through "
+                      + (", ".join(v.get("worst_dulow") or []) or "kit cells only")
+                      + ": the Dulow cell delay at its own corner, microseconds at "
+                      f"{library.VDD} V, against the 20 us clock with 4 us input and output delays."]
     lines += [
         "",
         "Kit corners: typ 1.20 V 25 C (tt), slow 1.08 V 125 C (ss); Dulow corners tt/ss at "

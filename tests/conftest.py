@@ -5,8 +5,6 @@ collected: their tests exist and fail today for exactly that reason, so running 
 repeat this list. A stage leaves the list in the commit that makes its tests pass.
 """
 PENDING = {
-    "test_block.py": "issue 8: the router finds no access point on dulow_mux2_1/S, dulow_xor2_1/A "
-                     "and dulow_fa_1/CI (Metal1 pins under cell-internal Metal2, ORFS DRT-0073)",
     "test_macro.py": "issue 9: the tiler needs dulow_dfrbp_1, whose layout does not route yet "
                      "(issue 6); DRC/LVS-clean only with stand-in cells so far",
     "test_signoff.py": "issue 9: needs the real macro; on the stand-in macro the kit density deck "
