@@ -633,6 +633,7 @@ def run(variant: str = "base", kit_only: bool = False, lef: Path = None,
                    DULOW_LIB_TT=str(v["lib_tt"]), DULOW_LIB_SS=str(v["lib_ss"]),
                    DULOW_LIB_FF=str(v["lib_ff"]))
         masters.append(v["cdl"])
+        r["view_mismatch"] = view_mismatch(v["lef"], v["lib_tt"])
         tt_libs.append(v["lib_tt"])
         ss_libs.append(v["lib_ss"])
         in_lef = set(parse_lef_pins(v["lef"]))
@@ -684,6 +685,17 @@ def run(variant: str = "base", kit_only: bool = False, lef: Path = None,
     return r
 
 
+def view_mismatch(lef: Path, lib: Path) -> list:
+    """Cells whose Liberty area differs from their LEF SIZE (views made from different
+    layouts: the LEF rebuilt by `make lef`, the Liberty not yet by `make lib`)."""
+    sizes = {m: float(w) * float(h) for m, w, h in
+             re.findall(r"^MACRO (\S+).*?^\s*SIZE ([\d.]+) BY ([\d.]+)", Path(lef).read_text(), re.S | re.M)}
+    areas = {c: float(a) for c, a in
+             re.findall(r"^\s*cell\s*\(\s*\"?(\w+)\"?\s*\)\s*\{.*?area\s*:\s*([\d.]+)", Path(lib).read_text(), re.S | re.M)}
+    return sorted(f"{c} (Liberty {areas[c]:g} um^2, LEF {sizes[c]:.3f} um^2)"
+                  for c in sizes if c in areas and abs(sizes[c] - areas[c]) > 0.01)
+
+
 def write_report(r: dict, path: Path = REPORT):
     s = r["stats"]
     t = r["times"]
@@ -725,6 +737,10 @@ def write_report(r: dict, path: Path = REPORT):
         f"{s['core_um'][1]:.2f} um.",
         "",
     ]
+    if r.get("view_mismatch"):
+        lines += ["**Views from different layouts:** Liberty area and LEF size differ for "
+                  + "; ".join(r["view_mismatch"]) + ". `make lib` rebuilds the Liberty, CDL "
+                  "and LEF together from the current layout.", ""]
     dl = sorted(m for m in pm if m.startswith("dulow_"))
     if dl:
         lines += ["Dulow masters placed:", "", "| cell | placed |", "|---|---:|"]
