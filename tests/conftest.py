@@ -5,8 +5,6 @@ collected: their tests exist and fail today for exactly that reason, so running 
 repeat this list. A stage leaves the list in the commit that makes its tests pass.
 """
 PENDING = {
-    "test_block.py": "issue 8: the router finds no access point on dulow_mux2_1/S, dulow_xor2_1/A "
-                     "and dulow_fa_1/CI (Metal1 pins under cell-internal Metal2, ORFS DRT-0073)",
     "test_signoff_density.py": "issue 9: the kit's global density rules are chip-level (normalised "
                                "by the whole layout); on the 16-bit macro after the kit filler even "
                                "the empty Metal4/Metal5 reach only 31.6 % (35 % needed) and Activ "
