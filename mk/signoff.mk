@@ -21,8 +21,12 @@ macro-lib: macro/$(MACRO)_gl.v dulow/macro_lib.py $(wildcard lib/lib/*.lib) | $(
 	$(PY) -m dulow.macro_lib --top $(MACRO) --bits $(MACRO_BITS) $(if $(MACRO_LIB_EXTRA),--extra-lib $(MACRO_LIB_EXTRA))
 .PHONY: macro-lib
 
-# Energy per cycle at 1 kHz, Dulow extracted macro vs sg13g2_stdcell (reports/energy.md; slow:
-# klayout-pex of the whole macro takes ~9 min). Not in ALL_TARGETS.
-energy: $(BUILD)/macro/$(MACRO).gds macro/$(MACRO).cdl macro/$(MACRO).v dulow/energy.py | $(VENV)/.stamp
+# Energy per cycle at 1 kHz, Dulow macro vs sg13g2_stdcell (reports/energy.md; slow: six
+# transistor-level runs of a few 1 ms cycles, ~4-6 min each, 2 at a time). Not in ALL_TARGETS.
+# The Dulow side is extracted (klayout-pex of the whole macro, ~9 min) when the macro layout is
+# part of the build (or exists), else the schematic from the tiler's netlist and the cells' CDL.
+ENERGY_CELL_CDL := $(foreach c,$(MACRO_CELLS),cells/$(c)/$(c).cdl)
+ENERGY_LAYOUT   := $(if $(filter $(BUILD)/macro/$(MACRO).gds,$(ALL_TARGETS)),$(BUILD)/macro/$(MACRO).gds macro/$(MACRO).cdl,$(wildcard $(BUILD)/macro/$(MACRO).gds))
+energy: $(ENERGY_LAYOUT) $(ENERGY_CELL_CDL) macro/$(MACRO).v macro/$(MACRO)_gl.v dulow/energy.py | $(VENV)/.stamp
 	$(PY) -m dulow.energy
 .PHONY: energy
