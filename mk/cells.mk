@@ -17,7 +17,7 @@ CELLS_SRC  := dulow/build.py dulow/cells.py dulow/kit.py $(wildcard dulow/layout
               $(wildcard dulow/tech/*.py)
 
 define CELL_RULE
-$(BUILD)/gds/$(1).gds: cells/$(1)/$(1).cdl cells/$(1)/recipe.toml $(CELLS_SRC) | $(VENV)/.stamp
+$(BUILD)/gds/$(1).gds: cells/$(1)/$(1).cdl cells/$(1)/recipe.toml $(CELLS_SRC) | $(VENV)/.stamp .venv-lclayout/.stamp
 	$(PY) -m dulow.build $(1)
 endef
 $(foreach c,$(CELL_NAMES) $(STUDY_NAMES),$(eval $(call CELL_RULE,$(c))))
