@@ -92,6 +92,46 @@ def test_wide_device_is_folded(tmp_path):
     assert sum(p.bbox().height() for p in gates.each()) == 4000
 
 
+def test_narrow_fingers_get_dog_bone_contacts(tmp_path):
+    """W = 0.15 um is narrower than a contacted diffusion (Cont + 2 Cnt.c): the gate keeps its
+    width, the Activ is widened only at contacts, and a stack's internal nodes get no contact."""
+    g = geom()
+    c = _cell(tmp_path, "t_narrow", """\
+        .SUBCKT t_narrow A Y VDD VSS
+        MN0 Y A n0 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1
+        MN1 n0 A n1 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1
+        MN2 n1 A VSS VSS sg13_lv_nmos W=0.15u L=0.13u ng=1
+        MP0 Y A VDD VDD sg13_lv_pmos W=0.15u L=1u ng=1
+        .ENDS
+        """)
+    ly, top, _ = gen.generate(c)
+    assert quick_check(ly, top, c) == []
+    act, poly = _layer(ly, top, "Activ"), _layer(ly, top, "GatPoly")
+    gates = (act & poly).merged()
+    assert sorted((p.bbox().width(), p.bbox().height()) for p in gates.each()) == \
+        [(130, 150)] * 3 + [(1000, 150)]
+    conts = [p for p in (_layer(ly, top, "Cont") & act).each()      # not the rail ties
+             if g.n_bot <= p.bbox().bottom and p.bbox().top <= g.p_top]
+    assert len(conts) == 4                 # Y and VSS (N), Y and VDD (P): n0, n1 have none
+    for ct in conts:                       # Cnt.c enclosure everywhere (widened Activ)
+        assert (db.Region(ct.bbox().enlarged(g.cnt_c, g.cnt_c)) - act).is_empty()
+    # the widened parts keep Gat.d from the gate poly: near a gate the Activ is the gate's width
+    near = (act & poly.sized(g.gat_d - 1)).merged()
+    assert {p.bbox().height() for p in near.each()} == {150}
+    assert max(p.bbox().height() for p in act.merged().each()) >= g.cnt + 2 * g.cnt_c
+
+
+def test_finger_below_act_a_is_refused(tmp_path):
+    c = _cell(tmp_path, "t_thin", """\
+        .SUBCKT t_thin A Y VDD VSS
+        MN0 Y A VSS VSS sg13_lv_nmos W=0.1u L=0.13u
+        MP0 Y A VDD VDD sg13_lv_pmos W=0.15u L=0.13u
+        .ENDS
+        """)
+    with pytest.raises(gen.LayoutError, match="Act.a"):
+        gen.generate(c)
+
+
 @pytest.mark.parametrize("body,msg", [
     (".SUBCKT t_bad A Y VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos W=0.3333u L=0.13u\n.ENDS\n", "5 nm grid"),
     (".SUBCKT t_bad A Y VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos W=0.36u L=0.1u\n.ENDS\n", "Gat.a"),

@@ -95,11 +95,23 @@ def expand(cell, g=None) -> list:
                 raise LayoutError(f"{where}: W={m.w}u cannot be folded into fingers of at most "
                                   f"{wmax / 1000}u on the 5 nm grid")
         wf = w // nf
-        if wf < g.act_a or wf < g.cnt + 2 * g.cnt_c:
-            raise LayoutError(f"{where}: finger width {wf/1000}u below Act.a / contact width")
+        if wf < g.act_a:
+            raise LayoutError(f"{where}: finger width {wf/1000}u below Act.a {g.act_a/1000}u")
         for k in range(nf * max(1, m.m)):
             out.append(Dev(f"{m.name}.{k}", m.is_p, m.d, m.g, m.s, wf, l))
     return out
+
+
+def cont_w(g) -> int:
+    """Activ height a diffusion contact needs: Cont plus Cnt.c on both sides."""
+    return g.cnt + 2 * g.cnt_c
+
+
+def gap(g, w) -> int:
+    """Gate edge to the near edge of a diffusion contact beside a finger of width `w`.
+    A finger narrower than a contact (dog-bone): the Activ is widened at the contact only,
+    keeping Gat.d from the gate poly, and the contact keeps Cnt.c inside the widened part."""
+    return g.cnt_f if w >= cont_w(g) else max(g.cnt_f, g.gat_d + g.cnt_c)
 
 
 # ----------------------------------------------------------------------------- placement
@@ -554,13 +566,15 @@ class Gen:
     # ---- geometry of the placed columns
     def build_rows(self, cols):
         g = self.g
+        bare = getattr(self, "bare", set())
+        sd = lambda d: gap(g, d.w) + g.cnt          # gate edge to the far side of its contact
         # sweep gate centres
         last = {"n": None, "p": None}     # (col index, right net)
         prev_x, prev_pw = None, None
         for ci, c in enumerate(cols):
             L = max(d.l for d in (c.n, c.p) if d)
             pw = max(g.pad, L)
-            lo = g.edge_act + g.cnt_c + g.sd_len + L / 2
+            lo = max(g.edge_act + g.cnt_c + sd(d) + L / 2 for d in (c.n, c.p) if d)
             lo = max(lo, g.edge_poly + pw / 2)
             if prev_x is not None:
                 lo = max(lo, prev_x + prev_pw / 2 + g.gat_b + pw / 2 + self.spread)
@@ -569,11 +583,14 @@ class Gen:
                 if d is None or last[row] is None:
                     continue
                 a, rnet = last[row]
-                La = cols[a].dev(row).l
-                if c.nets(row)[0] == rnet:
+                da = cols[a].dev(row)
+                La = da.l
+                if c.nets(row)[0] == rnet and rnet in bare:     # shared, no contact
                     need = La / 2 + g.cnt_f + g.cnt + g.cnt_f + d.l / 2
+                elif c.nets(row)[0] == rnet:
+                    need = La / 2 + gap(g, da.w) + g.cnt + gap(g, d.w) + d.l / 2
                 else:
-                    need = La / 2 + g.sd_len + g.cnt_c + g.act_b + g.cnt_c + g.sd_len + d.l / 2
+                    need = La / 2 + sd(da) + g.cnt_c + g.act_b + g.cnt_c + sd(d) + d.l / 2
                 lo = max(lo, cols[a].x + need + self.spread)
             c.x = up5(lo)
             prev_x, prev_pw = c.x, pw
@@ -584,7 +601,8 @@ class Gen:
         for row in "np":
             if last[row]:
                 a, _ = last[row]
-                right = max(right, cols[a].x + cols[a].dev(row).l / 2 + g.sd_len + g.cnt_c)
+                d = cols[a].dev(row)
+                right = max(right, cols[a].x + d.l / 2 + sd(d) + g.cnt_c)
         right = max([right] + [c.x + max(g.pad, max(d.l for d in (c.n, c.p) if d)) / 2 for c in cols])
         width = max(1, math.ceil((right + g.edge_act) / g.site)) * g.site if cols else g.site
         return width + self.extra_sites * g.site
@@ -600,8 +618,15 @@ class Gen:
     def regions(self, cols, row):
         """diffusion regions of a band: dicts(net, x1, x2, left dev box, right dev box)."""
         g = self.g
+        h = lambda b: b[3] - b[1]
         out = []
         cur = None                   # (col idx)
+
+        def right_end(pb, net):      # region right of a gate, ending the diffusion
+            k = gap(g, h(pb))
+            return dict(net=net, x1=pb[2], x2=pb[2] + k + g.cnt + g.cnt_c, lbox=pb, rbox=None,
+                        cx=pb[2] + k + g.cnt // 2)
+
         for ci, c in enumerate(cols):
             d = c.dev(row)
             if d is None:
@@ -611,19 +636,17 @@ class Gen:
             if cur is not None and cols[cur].nets(row)[1] == lnet:
                 pb = self.gate_box(cols[cur], row)
                 out.append(dict(net=lnet, x1=pb[2], x2=gb[0], lbox=pb, rbox=gb,
-                                cx=pb[2] + g.cnt_f + g.cnt // 2))
+                                cx=pb[2] + (g.cnt_f if lnet in getattr(self, "bare", ()) else gap(g, h(pb)))
+                                + g.cnt // 2))
             else:
                 if cur is not None:
-                    pb = self.gate_box(cols[cur], row)
-                    out.append(dict(net=cols[cur].nets(row)[1], x1=pb[2], x2=pb[2] + g.sd_len + g.cnt_c,
-                                    lbox=pb, rbox=None, cx=pb[2] + g.cnt_f + g.cnt // 2))
-                out.append(dict(net=lnet, x1=gb[0] - g.sd_len - g.cnt_c, x2=gb[0], lbox=None, rbox=gb,
-                                cx=gb[0] - g.cnt_f - g.cnt // 2))
+                    out.append(right_end(self.gate_box(cols[cur], row), cols[cur].nets(row)[1]))
+                k = gap(g, d.w)
+                out.append(dict(net=lnet, x1=gb[0] - k - g.cnt - g.cnt_c, x2=gb[0], lbox=None, rbox=gb,
+                                cx=gb[0] - k - g.cnt // 2))
             cur = ci
         if cur is not None:
-            pb = self.gate_box(cols[cur], row)
-            out.append(dict(net=cols[cur].nets(row)[1], x1=pb[2], x2=pb[2] + g.sd_len + g.cnt_c,
-                            lbox=pb, rbox=None, cx=pb[2] + g.cnt_f + g.cnt // 2))
+            out.append(right_end(self.gate_box(cols[cur], row), cols[cur].nets(row)[1]))
         for r in out:
             r["row"] = row
         return out
@@ -649,21 +672,43 @@ class Gen:
                 else:
                     boxes.append((r["x1"] + g.gat_d, tall[1], r["x2"], tall[3]))
                 boxes.append((r["x1"], short[1], r["x2"], short[3]))
+            if r.get("contact"):
+                # dog-bone: a contact beside fingers narrower than Cont + 2 Cnt.c gets its own
+                # widened Activ, Gat.d away from every narrower gate's poly
+                y1, y2 = self.contact_span(r)
+                narrow = lambda b: b is not None and b[3] - b[1] < y2 - y1
+                x1 = r["x1"] + (g.gat_d if narrow(lb) else 0)
+                x2 = r["x2"] - (g.gat_d if narrow(rb) else 0)
+                if any(narrow(b) for b in hs):
+                    boxes.append((x1, y1, x2, y2))
         return boxes
 
     def contact_span(self, r):
         hs = [b for b in (r["lbox"], r["rbox"]) if b]
         y1 = max(b[1] for b in hs)
         y2 = min(b[3] for b in hs)
+        if y2 - y1 < cont_w(self.g):         # narrow fingers: the dog-bone widens toward the channel
+            if r["row"] == "n":
+                y2 = y1 + cont_w(self.g)
+            else:
+                y1 = y2 - cont_w(self.g)
         return y1, y2
 
     def run(self):
         cell, g = self.cell, self.g
         devs = expand(cell, g)
         cols = place(devs)
+        # nets on exactly two diffusion terminals and nothing else (internal stack nodes): where
+        # the two share a diffusion region it needs no contact, so no contact pitch either
+        terms = {}
+        for d in devs:
+            for n in (d.d, d.s):
+                terms[n] = terms.get(n, 0) + 1
+        gates = {d.g for d in devs}
+        self.bare = {n for n, k in terms.items()
+                     if k == 2 and n not in gates and n not in RAILS and n not in self.ports}
         width = self.build_rows(cols)
         regs = self.regions(cols, "n") + self.regions(cols, "p")
-        act = self.activ_boxes(cols, regs)
 
         # which diffusion regions need a contact
         uses = {}
@@ -676,6 +721,7 @@ class Gen:
         for r in regs:
             n = r["net"]
             r["contact"] = n in RAILS or n in self.ports or len(uses[n]) > 1
+        act = self.activ_boxes(cols, regs)
         nets = sorted(uses)
         for n in nets:
             if n in RAILS and any(k == "gate" for k, _ in uses[n]):
