@@ -1,17 +1,20 @@
-"""Sizing engine (issue 4, "Sizing") -> reports/sizing.md and dulow/sizing_choice.toml.
+"""Sizing engine (issue 4, "Sizing") -> dulow/sizing_choice.toml, the logic cells' CDLs, reports/sizing.md.
 
-Design space (as in the reference paper, without body bias, which the kit cells cannot use):
+Design space (as in the first reference, without body bias, which the kit cells cannot use):
 forced stack depth per network (each logical transistor -> 1, 2 or 3 series devices), L per
-device type, finger width W (minimum 0.15 um or 0.3 um) and the finger count of the weak network.
+device type, finger width W per type (0.15 um minimum, narrower than a contacted diffusion: the
+generator draws dog-bone contacts; or 0.3 um) and the finger count of the weak network.
 
 Per candidate topology the weak network's fingers are chosen to balance NM_L = NM_H (VTC
 unity-gain points, worst input, tt); the inverter's VDD is its own supply-rule VDD (lowest VDD
 with t_FO4 <= 20 us at ss); energy at 1 kHz = E_dyn (activity 0.2) + E_leak (1 ms), at tt.
 The chosen inverter fixes the library VDD; gates are then sized at that VDD.
 
-  python -m dulow.sizing --search          full search (make sizing, minutes) -> build/sizing/search.json
-  python -m dulow.sizing --report PATH     cheap rerun of the chosen candidates and the candidate
-                                           list stored in dulow/sizing_choice.toml -> report
+  python -m dulow.sizing --search          full search (make sizing, about an hour on 2 cores)
+                                           -> dulow/sizing_choice.toml (choice + every candidate's numbers)
+  python -m dulow.sizing --cdls            the chosen sizes -> cells/*/ CDLs of the logic cells
+  python -m dulow.sizing --report PATH     the build: re-simulate the chosen cells from their CDLs
+                                           and the kit's nearest cells -> report (a few CPU-minutes)
 """
 import argparse
 import itertools
@@ -291,7 +294,7 @@ def nm(vin, vout, vdd):
 def gate_delays(items, inv: Circ, corner, workdir, name="gdel"):
     """items: [(Circ, vdd)] -> [t_FO4] = (max rise + max fall)/2 over inputs; the input is driven
     by `inv` (itself loaded FO4 by the gate input and three inverters), the output drives 4 x inv."""
-    half, t0, te = supply.FINE_HALF_T * 2, 1e-6, 1e-6
+    half, t0, te = supply.FINE_HALF_T, 1e-6, 1e-6     # 150 us per edge: > 3 x GATE_DELAY_LIMIT
     parts = [f"* Dulow gate FO4, corner {corner}", spice.lib_lines(corner).rstrip(),
              f".temp {library.TEMP}", supply.OPTIONS]
     done = set()
@@ -397,22 +400,31 @@ def energy(items, corner, workdir, load: Circ = None, name="energy"):
 
 # ------------------------------------------------------------------ search
 
+INV_LN = (0.13,)
+INV_LP = (0.5, 1.0, 1.25, 1.5, 1.75, 2.0)
+INV_W = (0.15, 0.3)
+
+
 def inv_space():
-    """Inverter topologies (PUN stack, PDN stack, L_P, L_N, finger W). Pruned by the device study
-    to keep `make sizing` within minutes: minimum-width fingers (best Ion/Ioff per um for both
-    types), L_P in {0.13, 0.5, 1.0} (a longer L lowers PMOS Ioff at flat Ion), L_N in {0.13, 0.3}
-    (a longer L raises NMOS Ioff, but 0.3 um has the best NMOS Ion/Ioff)."""
-    for sp, sn, lp, ln in itertools.product((1, 2, 3), (1, 2, 3), (0.13, 0.5, 1.0), (0.13, 0.3)):
-        yield (sp, sn, lp, ln, 0.15)
+    """Inverter topologies (PUN stack, PDN stack, L_P, L_N, W_N, W_P). Pruned to keep `make sizing`
+    within the hour, by the device study and an earlier full search: PUN stack 1..2 (3 never ranked),
+    L_N 0.13 um (NMOS Ioff rises with L; L_N = 0.3 um never ranked among the best 12 of the earlier
+    search over L_N in {0.13, 0.3}), L_P 0.5..2 um (a longer L lowers PMOS Ioff at nearly flat Ion
+    until the PMOS needs fingers to balance; 0.13 um never ranked; the earlier grid stopped at
+    1 um, which was its own edge and its optimum), finger W 0.15 um (minimum; narrow-channel
+    Ioff is lowest per Ion) or 0.3 um (the narrowest contacted diffusion)."""
+    for sp, sn, lp, ln, wn, wp in itertools.product((1, 2), (1, 2, 3), INV_LP, INV_LN, INV_W, INV_W):
+        yield (sp, sn, lp, ln, wn, wp)
 
 
 NG_MAX = 5
 
 
-def finger_options(kind, sp, sn, lp, ln, w):
+def finger_options(kind, sp, sn, lp, ln, wn, wp=None):
     """Weak-network fingers: either NMOS fingers 1..NG_MAX with one PMOS finger, or the reverse."""
-    opts = [Gate(kind, Net(sn, w, ln, g), Net(sp, w, lp, 1)) for g in range(1, NG_MAX + 1)]
-    opts += [Gate(kind, Net(sn, w, ln, 1), Net(sp, w, lp, g)) for g in range(2, NG_MAX + 1)]
+    wp = wn if wp is None else wp
+    opts = [Gate(kind, Net(sn, wn, ln, g), Net(sp, wp, lp, 1)) for g in range(1, NG_MAX + 1)]
+    opts += [Gate(kind, Net(sn, wn, ln, 1), Net(sp, wp, lp, g)) for g in range(2, NG_MAX + 1)]
     return opts
 
 
@@ -427,7 +439,8 @@ def balance(groups, vdds, corner, workdir, name):
     res = vtc(items, corner, workdir, name, npts=101)
     best = {}
     for (key, g), (l, h, _) in zip(keys, res):
-        score = (abs(l - h) - 1e-9 * (g.n.ng + g.p.ng), g.n.ng + g.p.ng)
+        # |NM_L - NM_H| to 0.1 mV; ties: fewer fingers (less capacitance)
+        score = (round(abs(l - h) * 1e4), g.n.ng + g.p.ng)
         if min(l, h) <= 0:
             continue
         if key not in best or score < best[key][0]:
@@ -439,7 +452,19 @@ def _split(lst, n=2):
     return [lst[i::n] for i in range(n)]
 
 
+CHUNK = 6      # gates per transient deck: ngspice slows down far more than linearly with deck size
+
+
+def chunked(fn, items, workdir, size=CHUNK, **kw):
+    """fn(items, workdir=..., **kw) -> list, run on decks of at most `size` items, 2 threads."""
+    parts = [items[i:i + size] for i in range(0, len(items), size)]
+    r = supply.parallel({k: (lambda k=k: fn(parts[k], workdir=Path(workdir) / f"c{k}", **kw))
+                         for k in range(len(parts))})
+    return [x for k in range(len(parts)) for x in r[k]]
+
+
 def search(workdir=None, log=print):
+    """The full search (`make sizing`). -> (inverter rows, library VDD, {gate kind: rows}, chosen)."""
     wd = Path(workdir or BUILD / "sizing")
     topo = list(inv_space())
     groups = {t: finger_options("inv", *t) for t in topo}
@@ -477,14 +502,41 @@ def search(workdir=None, log=print):
     log(f"inverters evaluated: {len(rows)}; best {rows[0]['gate'].name} at {rows[0]['vdd']} V")
     inv = rows[0]["gate"]
     vlib = math.ceil(round(rows[0]["vdd"] * 100, 6)) / 100
+    gate_rows, chosen = search_gates(inv, vlib, wd, log)
+    return rows, vlib, gate_rows, chosen
+
+
+def search_gates(inv: Gate, vlib, wd, log=print):
+    """Every gate: stack depth 1..3 per network, the inverter's finger W and L per device type,
+    the weak network's fingers balancing NM_L = NM_H at the library VDD (tt); each balanced
+    candidate simulated (t_FO4 ss, energy tt); the lowest energy within GATE_DELAY_LIMIT wins."""
+    wd = Path(wd)
+
     def one(kind):
-        gg = {(sp, sn): finger_options(kind, sp, sn, inv.p.l, inv.n.l, inv.n.w)
+        gg = {(sp, sn): finger_options(kind, sp, sn, inv.p.l, inv.n.l, inv.n.w, inv.p.w)
               for sp, sn in itertools.product((1, 2, 3), (1, 2, 3))}
         b = balance(gg, {k: vlib for k in gg}, "tt", wd / f"bal_{kind}", "vtc")
-        return [b[k][0] for k in sorted(b)]
-    gates = supply.parallel({k: (lambda k=k: one(k)) for k in GATES if k != "inv"})
-    log("gates balanced: " + ", ".join(f"{k} {len(v)}" for k, v in gates.items()))
-    return rows, vlib, gates
+        return [b[k] for k in sorted(b)]
+    bal = supply.parallel({k: (lambda k=k: one(k)) for k in GATES if k != "inv"})
+    log("gates balanced: " + ", ".join(f"{k} {len(v)}" for k, v in bal.items()))
+    allg = [(k, g, l, h) for k, v in bal.items() for g, l, h in v]
+    items = [(circ(g), vlib) for _, g, _, _ in allg]
+    ic = circ(inv)
+    d = chunked(gate_delays, items, wd / "g_d", inv=ic, corner="ss")
+    e = chunked(energy, items, wd / "g_e", corner="tt", load=ic)
+    rows = {}
+    for (k, g, l, h), (c, _), t, (ed, el) in zip(allg, items, d, e):
+        rows.setdefault(k, []).append({"gate": g, "nml": l, "nmh": h, "t_ss": t, "edyn": ed,
+                                       "eleak": el, "etot": ed + el, "area": c.area})
+    chosen = {}
+    for k, rr in rows.items():
+        rr.sort(key=lambda x: x["etot"])
+        ok = [x for x in rr if x["t_ss"] <= GATE_DELAY_LIMIT]
+        if not ok:
+            raise SizingError(f"{k}: no candidate meets t_FO4(ss) <= {GATE_DELAY_LIMIT * 1e6:g} us")
+        chosen[k] = ok[0]["gate"]
+    log("gates chosen: " + ", ".join(f"{k} {g.name}" for k, g in chosen.items()))
+    return rows, chosen
 
 
 def _vmin(cands: dict, wd):
@@ -504,63 +556,66 @@ COARSE_SEARCH = (0.21, 0.29)
 
 
 def evaluate_inverters(gates, vdds: dict, wd):
-    """Energy (tt, own VDD), NM (tt), t_FO4 (tt) for inverters at their VDDs."""
+    """Energy (tt, own VDD) and NM (tt, own VDD) for inverters at their VDDs."""
     wd = Path(wd)
     cs = [circ(g) for g in gates]
     items = [(c, vdds[c.name]) for c in cs]
-    halves = _split(list(range(len(items))))
-    jobs = {}
-    for h, idx in enumerate(halves):
-        if idx:
-            jobs[("e", h)] = lambda idx=idx, h=h: energy([items[i] for i in idx], "tt", wd / f"en_{h}")
-    jobs[("nm",)] = lambda: vtc(items, "tt", wd / "nm_tt", "vtc")
-    r = supply.parallel(jobs)
-    en = {}
-    for h, idx in enumerate(halves):
-        if idx:
-            for i, e in zip(idx, r[("e", h)]):
-                en[i] = e
+    en = chunked(energy, items, wd / "en", size=3 * CHUNK, corner="tt")
+    nms = vtc(items, "tt", wd / "nm_tt", "vtc")
     rows = []
-    for i, (g, (c, v)) in enumerate(zip(gates, items)):
-        ed, el = en[i]
-        nml, nmh, _ = r[("nm",)][i]
+    for g, (c, v), (ed, el), (nml, nmh, _) in zip(gates, items, en, nms):
         rows.append({"gate": g, "vdd": v, "edyn": ed, "eleak": el, "etot": ed + el,
                      "nml": nml, "nmh": nmh, "area": c.area})
     rows.sort(key=lambda x: x["etot"])
     return rows
 
 
+# ------------------------------------------------------------------ choice file
 
-
-# ------------------------------------------------------------------ choice file and report
-
-N_KEEP = 12      # inverter candidates kept in the choice file (best energies) for the report rerun
+N_KEEP = 16      # inverter candidates kept in the choice file (best energies)
 
 
 def _net_toml(n: Net):
     return f"{{ stack = {n.stack}, w = {n.w:g}, l = {n.l:g}, ng = {n.ng} }}"
 
 
-def write_choice(inv_rows, vlib, gates, chosen_gates, path=CHOICE):
-    L = ["# Written by `python -m dulow.sizing --search` (make sizing). Per gate: per network",
+def _nums(r, keys):
+    conv = {"vdd": ("vdd", 1, 3), "edyn": ("edyn_aj", 1e18, 3), "eleak": ("eleak_aj", 1e18, 3),
+            "nml": ("nml_mv", 1e3, 2), "nmh": ("nmh_mv", 1e3, 2), "t_ss": ("t_ss_us", 1e6, 3)}
+    out = []
+    for k in keys:
+        name, f, nd = conv[k]
+        v = r[k] * f
+        out.append(f"{name} = {v:.{nd}f}" if math.isfinite(v) else f"{name} = inf")
+    return ", ".join(out)
+
+
+INV_KEYS = ("vdd", "edyn", "eleak", "nml", "nmh")
+GATE_KEYS = ("t_ss", "edyn", "eleak", "nml", "nmh")
+
+
+def write_choice(inv_rows, vlib, gate_rows, chosen_gates, path=CHOICE):
+    """The search's result: the chosen sizes and every candidate with its measured numbers."""
+    L = ["# Written by `python -m dulow.sizing --search` (make sizing); do not edit. Per network:",
          "# stack = series devices per logical transistor, w = um per finger, l = um, ng = fingers.",
-         "# [chosen.*] are the sizes for the CDLs; [tried.*] the candidates the report re-evaluates.",
+         "# [chosen.*]: the sizes in the cell CDLs (tests/test_sizing.py checks them).",
+         "# [tried.*]: the candidates with the numbers the search measured (inverters at their own",
+         "# VDD_min(ss), gates at the library VDD): E in aJ at 1 kHz (tt), NM in mV (tt), t_ss = t_FO4",
+         "# at ss in us. reports/sizing.md lists them and re-simulates the chosen cells.",
          f"vdd = {vlib:.2f}", ""]
     kinds = ["inv"] + [k for k in GATES if k != "inv"]
     for k in kinds:
-        g = inv_rows[0]["gate"] if k == "inv" else chosen_gates.get(k)
-        if g is None:
-            continue
+        g = inv_rows[0]["gate"] if k == "inv" else chosen_gates[k]
         L += [f"[chosen.{k}]", f"n = {_net_toml(g.n)}", f"p = {_net_toml(g.p)}", ""]
     L.append("[tried]")
-    inv_list = [r["gate"] for r in inv_rows[:N_KEEP]]
     L.append("inv = [")
-    L += [f"  {{ n = {_net_toml(g.n)}, p = {_net_toml(g.p)}, vdd_min = {r['vdd']:.3f} }},"
-          for g, r in zip(inv_list, inv_rows)]
+    L += [f"  {{ n = {_net_toml(r['gate'].n)}, p = {_net_toml(r['gate'].p)}, {_nums(r, INV_KEYS)} }},"
+          for r in inv_rows[:N_KEEP]]
     L.append("]")
     for k in kinds[1:]:
         L.append(f"{k} = [")
-        L += [f"  {{ n = {_net_toml(g.n)}, p = {_net_toml(g.p)} }}," for g in gates[k]]
+        L += [f"  {{ n = {_net_toml(r['gate'].n)}, p = {_net_toml(r['gate'].p)}, {_nums(r, GATE_KEYS)} }},"
+              for r in gate_rows[k]]
         L.append("]")
     tmp = Path(path).with_suffix(".tmp")
     tmp.write_text("\n".join(L) + "\n")
@@ -578,6 +633,9 @@ def read_choice(path=CHOICE):
     for key in ("vdd", "chosen", "tried"):
         if key not in d:
             raise SizingError(f"{path}: missing {key!r}")
+    for k in GATES:
+        if k not in d["chosen"] or k not in d["tried"]:
+            raise SizingError(f"{path}: missing [chosen.{k}] or tried.{k}")
     return d
 
 
@@ -588,68 +646,180 @@ def gate_from(kind, d, where="sizing_choice.toml"):
         raise SizingError(f"{where}: bad {kind} entry {d}: {e}") from None
 
 
-def chosen_inverters():
-    """The chosen Dulow inverter (for the supply report)."""
-    return [gate_from("inv", read_choice()["chosen"]["inv"]).inverter()]
+def stored_rows(choice, kind):
+    """The [tried.kind] candidates with their stored numbers (SI units), as the search's rows."""
+    back = {"vdd": 1, "edyn_aj": 1e-18, "eleak_aj": 1e-18, "nml_mv": 1e-3, "nmh_mv": 1e-3, "t_ss_us": 1e-6}
+    rows = []
+    for d in choice["tried"][kind]:
+        g = gate_from(kind, d)
+        r = {"gate": g, "area": g.area()}
+        for key, f in back.items():
+            if key in d:
+                r[key.split("_")[0] if key != "t_ss_us" else "t_ss"] = float(d[key]) * f
+        r["etot"] = r["edyn"] + r["eleak"]
+        rows.append(r)
+    return rows
+
+
+# ------------------------------------------------------------------ the cells
+
+CELL_OF = {"inv": "dulow_inv_1", "nand2": "dulow_nand2_1", "nor2": "dulow_nor2_1",
+           "nand3": "dulow_nand3_1", "aoi21": "dulow_aoi21_1", "oai21": "dulow_oai21_1"}
+
+
+def cell_circ(kind: str) -> Circ:
+    """The library cell of a gate kind, from its committed CDL (cells/<name>/<name>.cdl)."""
+    from . import cells
+    c = cells.load(CELL_OF[kind])
+    proto = Gate(kind, Net(1, 1, 1, 1), Net(1, 1, 1, 1))
+    if set(c.inputs) != set(proto.inputs) or c.outputs != ["Y"]:
+        raise SizingError(f"{c.cdl}: pins {c.pins} are not those of a {kind} ({proto.pins})")
+    lines = [f".subckt {c.name} {' '.join(c.pins)}"]
+    for m in c.mos:
+        lines.append(f"X{m.name} {m.d} {m.g} {m.s} {m.b} {m.model} w={m.w:.4g}u l={m.l:.4g}u ng={m.ng} m={m.m}")
+    lines.append(".ends")
+    area = sum(m.w * m.l * m.m for m in c.mos)
+    return Circ(c.name, "\n".join(lines), tuple(c.pins), proto.inputs, proto.logic, area)
+
+
+# ------------------------------------------------------------------ cell netlists
+
+# Logical transistors (type, drain, gate, source, drive) of the sized logic cells; every logical
+# device becomes the chosen stack of its type (gates: their own [chosen.kind]; the rest: the
+# inverter's). drive multiplies the fingers (ng), never the finger width. Not here: dulow_fa_1
+# (the generator does not route the mirror adder with stacked NMOS: 42 NMOS fingers; it keeps
+# its provisional sizing, reports/sizing.md), the tie cells (a DC level, not switching energy).
+LOGICAL = {
+    "dulow_inv_1": ("inv", "A Y", "Y = !A", [("n", "Y", "A", "VSS", 1), ("p", "Y", "A", "VDD", 1)]),
+    "dulow_inv_2": ("inv", "A Y", "Y = !A, drive 2: twice the fingers of dulow_inv_1",
+                    [("n", "Y", "A", "VSS", 2), ("p", "Y", "A", "VDD", 2)]),
+    "dulow_inv_4": ("inv", "A Y", "Y = !A, drive 4: four times the fingers of dulow_inv_1",
+                    [("n", "Y", "A", "VSS", 4), ("p", "Y", "A", "VDD", 4)]),
+    "dulow_buf_2": ("inv", "A X", "X = A: a dulow_inv_1 stage into a drive-2 stage (two fingers)",
+                    [("n", "an", "A", "VSS", 1), ("p", "an", "A", "VDD", 1),
+                     ("n", "X", "an", "VSS", 2), ("p", "X", "an", "VDD", 2)]),
+    "dulow_nand2_1": ("nand2", "A B Y", "Y = !(A & B)",
+                      [("n", "Y", "A", "n0", 1), ("n", "n0", "B", "VSS", 1),
+                       ("p", "Y", "A", "VDD", 1), ("p", "Y", "B", "VDD", 1)]),
+    "dulow_nand3_1": ("nand3", "A B C Y", "Y = !(A & B & C)",
+                      [("n", "Y", "A", "n0", 1), ("n", "n0", "B", "n1", 1), ("n", "n1", "C", "VSS", 1),
+                       ("p", "Y", "A", "VDD", 1), ("p", "Y", "B", "VDD", 1), ("p", "Y", "C", "VDD", 1)]),
+    "dulow_nor2_1": ("nor2", "A B Y", "Y = !(A | B)",
+                     [("n", "Y", "A", "VSS", 1), ("n", "Y", "B", "VSS", 1),
+                      ("p", "p0", "A", "VDD", 1), ("p", "Y", "B", "p0", 1)]),
+    "dulow_aoi21_1": ("aoi21", "A1 A2 B1 Y", "Y = !((A1 & A2) | B1)",
+                      [("n", "Y", "A1", "n0", 1), ("n", "n0", "A2", "VSS", 1), ("n", "Y", "B1", "VSS", 1),
+                       ("p", "p0", "A1", "VDD", 1), ("p", "p0", "A2", "VDD", 1), ("p", "Y", "B1", "p0", 1)]),
+    "dulow_oai21_1": ("oai21", "A1 A2 B1 Y", "Y = !((A1 | A2) & B1)",
+                      [("n", "n0", "A1", "VSS", 1), ("n", "n0", "A2", "VSS", 1), ("n", "Y", "B1", "n0", 1),
+                       ("p", "p0", "A1", "VDD", 1), ("p", "Y", "A2", "p0", 1), ("p", "Y", "B1", "VDD", 1)]),
+    "dulow_xor2_1": ("inv", "A B X", "X = A ^ B: NOR2 into an AOI21 (X = !((A & B) | nor(A,B))), static CMOS",
+                     [("n", "nr", "A", "VSS", 1), ("n", "nr", "B", "VSS", 1),
+                      ("p", "p0", "A", "VDD", 1), ("p", "nr", "B", "p0", 1),
+                      ("n", "n1", "A", "VSS", 1), ("n", "X", "B", "n1", 1), ("n", "X", "nr", "VSS", 1),
+                      ("p", "p1", "A", "VDD", 1), ("p", "p1", "B", "VDD", 1), ("p", "X", "nr", "p1", 1)]),
+    "dulow_mux2_1": ("inv", "A0 A1 S X",
+                     "X = S ? A1 : A0, static CMOS: sn = !S ; xn = !((S & A1) | (sn & A0)) (AOI22) ; X = !xn",
+                     [("n", "sn", "S", "VSS", 1), ("p", "sn", "S", "VDD", 1),
+                      ("n", "n1", "S", "VSS", 1), ("n", "xn", "A1", "n1", 1),
+                      ("n", "n2", "sn", "VSS", 1), ("n", "xn", "A0", "n2", 1),
+                      ("p", "p1", "S", "VDD", 1), ("p", "p1", "A1", "VDD", 1),
+                      ("p", "xn", "sn", "p1", 1), ("p", "xn", "A0", "p1", 1),
+                      ("n", "X", "xn", "VSS", 1), ("p", "X", "xn", "VDD", 1)]),
+}
+
+
+def cell_cdl(name, choice=None) -> str:
+    """The CDL text of a sized logic cell: LOGICAL expanded with the chosen stacks."""
+    choice = choice or read_choice()
+    kind, pins, what, devs = LOGICAL[name]
+    g = gate_from(kind, choice["chosen"][kind])
+    outs = {x for _, d, _, src, _ in devs for x in (d, src)}      # pins on a diffusion: outputs
+    lines = [f"* {name} -- {what}",
+             f"* Sizes from dulow/sizing_choice.toml [chosen.{kind}] (reports/sizing.md): every logical "
+             f"NMOS a stack of {g.n.stack} x W/L {g.n.w:g}/{g.n.l:g} um, every logical PMOS {g.p.stack} x "
+             f"{g.p.w:g}/{g.p.l:g} um;",
+             "* written by `python -m dulow.sizing --cdls` (tests/test_sizing.py checks the sizes).",
+             f".SUBCKT {name} {pins} VDD VSS",
+             "*.PININFO " + " ".join(f"{p}:{'O' if p in outs else 'I'}" for p in pins.split()) + " VDD:B VSS:B"]
+    cnt = {"n": 0, "p": 0}
+    inner = 0
+    for typ, d, gate, src, drive in devs:
+        net = g.n if typ == "n" else g.p
+        nodes = [d]
+        for _ in range(net.stack - 1):
+            nodes.append(f"{typ}s{inner}")
+            inner += 1
+        nodes.append(src)
+        ng = net.ng * drive
+        model, body = ("sg13_lv_nmos", "VSS") if typ == "n" else ("sg13_lv_pmos", "VDD")
+        for a, b in zip(nodes, nodes[1:]):
+            lines.append(f"M{typ.upper()}{cnt[typ]} {a} {gate} {b} {body} {model} "
+                         f"W={round(net.w * ng, 4):g}u L={net.l:g}u ng={ng} m=1")
+            cnt[typ] += 1
+    return "\n".join(lines + [".ENDS", ""])
+
+
+def write_cdls(choice=None):
+    from .cells import CELLS
+    for name in LOGICAL:
+        path = CELLS / name / f"{name}.cdl"
+        if not path.parent.is_dir():
+            raise SizingError(f"{path.parent}: no such cell directory")
+        supply.write(path, cell_cdl(name, choice))
+        print(f"wrote {path}")
+
+
+# ------------------------------------------------------------------ the report rerun
+
+CORNERS5 = ("tt", "ss", "ff", "sf", "fs")
 
 
 def evaluate(choice, wd, log=print):
-    """The cheap rerun behind reports/sizing.md: every stored candidate re-simulated."""
+    """The build's rerun behind reports/sizing.md: the chosen cells (from their CDLs) and the kit's
+    nearest cells, at the library VDD; candidates come with their stored search numbers."""
     wd = Path(wd)
     vlib = choice["vdd"]
-    invs = [gate_from("inv", d) for d in choice["tried"]["inv"]]
-    stored = {g.name: d["vdd_min"] for g, d in zip(invs, choice["tried"]["inv"])}
-    inv = gate_from("inv", choice["chosen"]["inv"])
-    if inv.name not in stored:
-        raise SizingError(f"{CHOICE}: the chosen inverter is not among [tried].inv")
-    # supply rule for the candidates (ss), from their stored VDD (fine decks only)
-    vm = {}
-    for part in supply.parallel({h: (lambda h=h: supply.min_vdd_many(
-            [g.inverter() for g in invs[h::2]], "ss", wd / f"vmin_{h}", guess=stored))
-            for h in range(2)}).values():
-        vm.update(part)
-    log(f"supply rule rerun for {len(invs)} inverters")
-    inv_rows = evaluate_inverters(invs, {g.name: vm[g.name]["vdd"] for g in invs}, wd / "inv")
-    # Table II: chosen inverter and the kit's inv_1 at the library VDD
-    kc, ic = kit_circ("inv"), circ(inv)
-    t2 = [(ic, vlib), (kc, vlib)]
-    jobs = {"e": lambda: energy(t2, "tt", wd / "t2_e"),
-            "d": lambda: supply.delays([(inv.inverter(), vlib), (_as_inv(kc), vlib)], "tt", wd / "t2_d",
-                                       half=supply.FINE_HALF_T, tmax=supply.FINE_TMAX / 10)}
-    for c in ("tt", "ss", "ff", "sf", "fs"):
-        jobs[("nm", c)] = lambda c=c: vtc(t2, c, wd / f"t2_nm_{c}", "vtc")
-    t2r = supply.parallel(jobs)
-    # gates at the library VDD: NM tt, delay ss, energy tt
-    gate_rows = {}
-    allg = [(k, gate_from(k, d)) for k in GATES if k != "inv" for d in choice["tried"].get(k, [])]
-    items = [(circ(g), vlib) for _, g in allg]
-    kref = [(kit_circ(k), vlib) for k in GATES if k != "inv"]
-    r = supply.parallel({
-        "nm": lambda: vtc(items + kref, "tt", wd / "g_nm", "vtc"),
-        "d": lambda: gate_delays(items, ic, "ss", wd / "g_d"),
-        "e": lambda: energy(items + kref, "tt", wd / "g_e", load=ic),
-        "dk": lambda: gate_delays(kref, ic, "ss", wd / "g_dk")})
-    for n, ((k, g), (c, _)) in enumerate(zip(allg, items)):
-        ed, el = r["e"][n]
-        gate_rows.setdefault(k, []).append({"gate": g, "nml": r["nm"][n][0], "nmh": r["nm"][n][1],
-                                            "t_ss": r["d"][n], "edyn": ed, "eleak": el, "etot": ed + el,
-                                            "area": c.area})
-    kit_rows = {}
-    for n, (k, (c, _)) in enumerate(zip([k for k in GATES if k != "inv"], kref)):
-        ed, el = r["e"][len(items) + n]
-        kit_rows[k] = {"name": c.name, "nml": r["nm"][len(items) + n][0], "nmh": r["nm"][len(items) + n][1],
-                       "t_ss": r["dk"][n], "edyn": ed, "eleak": el, "etot": ed + el, "area": c.area}
-    chosen_gates = {}
-    for k, rows in gate_rows.items():
-        ok = [x for x in rows if x["t_ss"] <= GATE_DELAY_LIMIT]
-        rows.sort(key=lambda x: x["etot"])
-        if ok:
-            chosen_gates[k] = min(ok, key=lambda x: x["etot"])["gate"]
-    # NM at all corners for the chosen gates
-    cg = [(circ(g), vlib) for g in chosen_gates.values()]
-    nmc = supply.parallel({c: (lambda c=c: vtc(cg, c, wd / f"cg_nm_{c}", "vtc")) for c in ("tt", "ss", "ff", "sf", "fs")})
-    return {"vlib": vlib, "inv": inv, "inv_rows": inv_rows, "vm": vm, "t2": t2r, "kit": kc,
-            "gates": gate_rows, "kit_gates": kit_rows, "chosen": chosen_gates, "nm_corners": nmc}
+    kinds = list(GATES)
+    chosen = {k: gate_from(k, choice["chosen"][k]) for k in kinds}
+    mine = {k: cell_circ(k) for k in kinds}
+    kit = {k: kit_circ(k) for k in kinds}
+    inv = mine["inv"]
+    both = [(mine[k], vlib) for k in kinds] + [(kit[k], vlib) for k in kinds]
+    gates2 = [(mine[k], vlib) for k in kinds[1:]] + [(kit[k], vlib) for k in kinds[1:]]
+    invs2 = [(mine["inv"], vlib), (kit["inv"], vlib)]
+    jobs = {"e": lambda: chunked(energy, gates2, wd / "e", corner="tt", load=inv),
+            "ei": lambda: energy(invs2, "tt", wd / "ei"),      # each inverter loaded by itself
+            "d": lambda: chunked(gate_delays, gates2, wd / "d", inv=inv, corner="ss"),
+            "inv_tt": lambda: supply.delays([(_as_inv(inv), vlib), (_as_inv(kit["inv"]), vlib)], "tt",
+                                            wd / "inv_tt", half=20e-6, tmax=0.02e-6),
+            "vmin": lambda: supply.min_vdd_many([_as_inv(inv)], "ss", wd / "vmin",
+                                                guess={inv.name: [r for r in stored_rows(choice, "inv")
+                                                                  if r["gate"] == chosen["inv"]][0]["vdd"]})}
+    for c in CORNERS5:
+        jobs[("nm", c)] = lambda c=c: vtc(both, c, wd / f"nm_{c}", "vtc")
+    r = supply.parallel(jobs)
+    # the inverter's t_FO4 at ss (supply-rule bench) at the library VDD
+    (inv_ss,) = supply.delays([(_as_inv(inv), vlib)], "ss", wd / "inv_ss",
+                              half=supply.FINE_HALF_T, tmax=supply.FINE_TMAX)
+    rows = {}
+    n = len(kinds)
+    for j, k in enumerate(kinds):
+        for who, idx in (("dulow", j), ("kit", n + j)):
+            ed, el = (r["ei"][0 if who == "dulow" else 1] if k == "inv" else
+                      r["e"][(j - 1) if who == "dulow" else (n - 1 + j - 1)])
+            row = {"cell": (mine if who == "dulow" else kit)[k].name, "edyn": ed, "eleak": el,
+                   "etot": ed + el, "area": (mine if who == "dulow" else kit)[k].area,
+                   "nm": {c: r[("nm", c)][idx][:2] for c in CORNERS5}}
+            if k == "inv":
+                row["t_tt"] = supply.tfo4(r["inv_tt"][0 if who == "dulow" else 1])
+                row["t_ss"] = supply.tfo4(inv_ss) if who == "dulow" else float("nan")
+            else:
+                row["t_ss"] = r["d"][(j - 1) if who == "dulow" else (n - 1 + j - 1)]
+            rows[(k, who)] = row
+    return {"vlib": vlib, "rows": rows, "vmin": r["vmin"][inv.name],
+            "stored": {k: stored_rows(choice, k) for k in kinds},
+            "chosen": chosen}
 
 
 def _as_inv(c: Circ):
@@ -669,97 +839,152 @@ def _desc(g: Gate):
             f"N: stack {g.n.stack}, {g.n.ng} x {g.n.w:g}/{g.n.l:g}")
 
 
-def report(ev, mode_note) -> str:
-    vlib, inv = ev["vlib"], ev["inv"]
-    best = ev["inv_rows"][0]
+def report(ev) -> str:
+    vlib = ev["vlib"]
+    inv = ev["chosen"]["inv"]
+    st_inv = ev["stored"]["inv"]
+    ch = [r for r in st_inv if r["gate"] == inv][0]
+    vm = ev["vmin"]
     L = ["# Sizing: stacking, L and fingers for minimum energy at 1 kHz", "",
          "Generated by `python -m dulow.sizing --report` (make target `reports/sizing.md`); do not edit.",
-         mode_note, "",
+         "Method of the first reference (Feyerick et al., *Exploration and Design of Low-Energy Logic "
+         "Cells for 1 kHz Always-on Systems*), without body bias (the kit cells have no separate "
+         "wells to bias): forced stacking, L and finger W per device type, fingers (not width) to "
+         "strengthen the weak network until NM_L = NM_H, the supply set by t_FO4 = 20 us at ss, and "
+         "minimum energy per operation at 1 kHz.", "",
          f"Objective: E = E_dyn + E_leak per operation at {FCLK / 1e3:g} kHz, E_dyn at activity {ALPHA} "
-         "(supply energy of the gate per full output cycle, driven by and loading a copy of the "
-         "driving inverter, leakage removed), E_leak = mean leakage over all input states (DC) x "
-         f"VDD x 1 ms; tt, {library.TEMP} C. Noise margins from the VTC unity-gain points "
-         "(NM_L = V_IL - V_OL, NM_H = V_OH - V_IH, V_OH/V_OL the outputs at input 0/VDD), worst input, "
-         "other inputs sensitising. Each topology's weak network gets the finger count that best "
-         "balances NM_L = NM_H. Constraint: t_FO4 <= 20 us at ss (reports/supply.md); an inverter "
-         "candidate is evaluated at its own lowest such VDD (1 mV). Area: sum of W x L over the "
-         "devices [um^2] (diffusion and wiring not included).", "",
-         "## Inverter candidates (best energies of the search), each at its own VDD_min(ss)", "",
+         "(supply energy of the gate per full output cycle, leakage removed; an inverter is driven by "
+         "and loads a copy of itself, a gate (Dulow or kit) is driven by and loads one dulow_inv_1, "
+         "each input toggled in turn, mean), E_leak = mean "
+         f"leakage over all input states (DC) x VDD x 1 ms; tt, {library.TEMP} C. Noise margins from the "
+         "VTC unity-gain points (NM_L = V_IL - V_OL, NM_H = V_OH - V_IH, V_OH/V_OL the outputs at input "
+         "0/VDD), worst input, other inputs sensitising. Area: sum of W x L over the devices [um^2] "
+         "(the reference's measure; diffusion and wiring not included).", "",
+         "Two parts: the **search** (`make sizing`, about an hour on 2 cores) tried the candidates below "
+         "and stored each one's numbers in `dulow/sizing_choice.toml`; the candidate tables print those "
+         "stored numbers. The **build** (this report) re-simulates the chosen cells from their CDLs "
+         "(`cells/<name>/<name>.cdl`) and the kit's nearest cells at the library VDD; those numbers are "
+         "the tables from \"Table II\" on.", "",
+         "## Search space", "",
+         "- Inverter: stack depth per network 1..3, L_N in {" + ", ".join(f"{x:g}" for x in INV_LN) +
+         "} um, L_P in {" + ", ".join(f"{x:g}" for x in INV_LP) + "} um, finger W per type in {" +
+         ", ".join(f"{x:g}" for x in INV_W) + "} um (W below 0.3 um is narrower than a contacted "
+         "diffusion: the layout generator draws those with dog-bone contacts); fingers 1.."
+         f"{NG_MAX} on the weak network, the count with the smallest |NM_L - NM_H| kept (at {VREF} V, "
+         "then again at the candidate's own VDD). Each balanced candidate gets its own VDD_min(ss) "
+         "(1 mV) and is compared at it, as in the reference; candidates whose VDD_min(ss) lies outside "
+         f"{COARSE_SEARCH[0] - 0.04:.2f}..{COARSE_SEARCH[-1] + 0.04:.2f} V are dropped (too slow to be "
+         "near the optimum).",
+         "- Gates: the chosen inverter's finger W and L per device type; stack depth per network 1..3; "
+         "the weak network's fingers balance NM at the library VDD; delay t_FO4 at ss = (max rise + "
+         "max fall)/2 over the inputs, input driven by the chosen inverter, output loading four of "
+         f"them; constraint t_FO4(ss) <= {GATE_DELAY_LIMIT * 1e6:g} us (a complex gate counts as two "
+         "FO4 stages of the depth-250 budget).", "",
+         f"## Inverter candidates (best {len(st_inv)} energies of the search), each at its own VDD_min(ss)", "",
          "| # | sizing (W/L in um per finger) | VDD_min ss [V] | E_dyn [aJ] | E_leak [aJ] | E_tot [aJ] "
-         "| E_leak/E_dyn | NM_L [mV] | NM_H [mV] | area [um^2] |",
-         "|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|"]
-    for k, r in enumerate(ev["inv_rows"], 1):
+         "| E_leak/E_dyn | NM_L [mV] | NM_H [mV] | area [um^2] | |",
+         "|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|---|"]
+    for k, r in enumerate(st_inv, 1):
         L.append(f"| {k} | {_desc(r['gate'])} | {r['vdd']:.3f} | {_aj(r['edyn'])} | {_aj(r['eleak'])} | "
-                 f"{_aj(r['etot'])} | {r['eleak'] / r['edyn']:.1f} | {_mv(r['nml'])} | {_mv(r['nmh'])} | "
-                 f"{r['area']:.4f} |")
-    ch = [r for r in ev["inv_rows"] if r["gate"] == inv][0]
-    L += ["", f"Chosen inverter: {_desc(inv)}; VDD_min(ss) = {ch['vdd']:.3f} V, so the library VDD is "
-          f"**{vlib:.2f} V** (rounded up to the 10 mV of the library's voltage tag; the rounding is the "
-          "timing margin kept, ss 25 C being the rule's worst corner).", ""]
-    # Table II
-    e, d = ev["t2"]["e"], ev["t2"]["d"]
-    L += [f"## Table II analogue: chosen inverter next to sg13g2_inv_1, tt, FO4 load, {vlib:.2f} V", "",
-          "| cell | t_d tt [us] (mean of rise, fall) | E_leak [aJ] | E_dyn [aJ] | E_tot 1 kHz [aJ] | NM_L [mV] "
-          "| NM_H [mV] | area [um^2] |", "|---|---:|---:|---:|---:|---:|---:|---:|"]
-    for k, (c, _) in enumerate([(circ(inv), vlib), (ev["kit"], vlib)]):
-        nm_ = ev["t2"][("nm", "tt")][k]
-        L.append(f"| {'dulow inverter' if k == 0 else c.name} | {supply._us(supply.tfo4(d[k]))} | "
-                 f"{_aj(e[k][1])} | {_aj(e[k][0])} | {_aj(e[k][0] + e[k][1])} | {_mv(nm_[0])} | "
-                 f"{_mv(nm_[1])} | {c.area:.4f} |")
-    L += ["", "Noise margins of these two at the corners (NM_L / NM_H, mV):", "",
-          "| cell | tt | ss | ff | sf | fs |", "|---|---|---|---|---|---|"]
-    for k, nmv in enumerate(("dulow inverter", "sg13g2_inv_1")):
-        L.append(f"| {nmv} | " + " | ".join(f"{_mv(ev['t2'][('nm', c)][k][0])} / {_mv(ev['t2'][('nm', c)][k][1])}"
-                                           for c in ("tt", "ss", "ff", "sf", "fs")) + " |")
-    L += ["", f"## Gates at the library VDD = {vlib:.2f} V", "",
-          f"L and finger width from the chosen inverter; forced stack depth per network 1..3; the weak "
-          f"network's fingers balance NM. Delay: t_FO4 at ss = (max rise + max fall)/2 over the inputs, "
-          "input driven by the chosen inverter, output loading four of them. Constraint for gates: "
-          f"t_FO4(ss) <= {GATE_DELAY_LIMIT * 1e6:g} us (two inverter stages of the depth-250 budget: a "
-          "complex gate counts as two FO4 inverter delays). E_dyn: toggling each input in turn, mean.", ""]
-    for k, rows in ev["gates"].items():
-        kr = ev["kit_gates"][k]
-        chosen = ev["chosen"].get(k)
+                 f"{_aj(r['etot'])} | {r['eleak'] / r['edyn']:.2f} | {_mv(r['nml'])} | {_mv(r['nmh'])} | "
+                 f"{r['area']:.4f} | {'**chosen**' if r['gate'] == inv else ''} |")
+    L += ["", f"Chosen inverter: {_desc(inv)} (`cells/dulow_inv_1/dulow_inv_1.cdl`). Its VDD_min(ss) "
+          f"re-simulated from the CDL: **{vm['vdd']:.3f} V** (t_FO4 {supply._us(vm['t'])} us; "
+          f"{supply._us(vm['t_below'])} us at 1 mV less; the search stored {ch['vdd']:.3f} V). The library "
+          f"VDD is that rounded up to the 10 mV of the library's voltage tag: **{vlib:.2f} V** "
+          "(`dulow/library.py`; reports/supply.md applies the rule to the cells).", ""]
+    rows = ev["rows"]
+    mi, ki = rows[("inv", "dulow")], rows[("inv", "kit")]
+    L += [f"## Table II analogue: dulow_inv_1 next to sg13g2_inv_1, tt, FO4 load, {vlib:.2f} V", "",
+          "| cell | t_d tt [us] (mean of max rise, fall) | E_leak [aJ] | E_dyn [aJ] | E_tot 1 kHz [aJ] "
+          "| NM_L [mV] | NM_H [mV] | area [um^2] |", "|---|---:|---:|---:|---:|---:|---:|---:|"]
+    for r in (mi, ki):
+        L.append(f"| {r['cell']} | {supply._us(r['t_tt'])} | {_aj(r['eleak'])} | {_aj(r['edyn'])} | "
+                 f"{_aj(r['etot'])} | {_mv(r['nm']['tt'][0])} | {_mv(r['nm']['tt'][1])} | {r['area']:.4f} |")
+    L += ["", f"dulow_inv_1 at ss, {vlib:.2f} V: t_FO4 = {supply._us(mi['t_ss'])} us (rule: <= 20 us). "
+          f"Energy per operation: dulow_inv_1 {mi['etot'] / ki['etot']:.2f} x sg13g2_inv_1 "
+          f"(leakage {mi['eleak'] / ki['eleak']:.2f} x, dynamic {mi['edyn'] / ki['edyn']:.2f} x).", "",
+          "## Noise margins at the corners (NM_L / NM_H, mV), library VDD", "",
+          "| cell | " + " | ".join(CORNERS5) + " |", "|---|" + "---|" * len(CORNERS5)]
+    for k in GATES:
+        for who in ("dulow", "kit"):
+            r = rows[(k, who)]
+            L.append(f"| {r['cell']} | " + " | ".join(f"{_mv(r['nm'][c][0])} / {_mv(r['nm'][c][1])}"
+                                                   for c in CORNERS5) + " |")
+    L += ["", f"## Chosen gates next to the kit, {vlib:.2f} V (re-simulated from the CDLs)", "",
+          "| cell | sizing | t_FO4 ss [us] | E_dyn [aJ] | E_leak [aJ] | E_tot [aJ] | NM_L tt [mV] "
+          "| NM_H tt [mV] | area [um^2] |", "|---|---|---:|---:|---:|---:|---:|---:|---:|"]
+    for k in list(GATES)[1:]:
+        for who in ("dulow", "kit"):
+            r = rows[(k, who)]
+            L.append(f"| {r['cell']} | {_desc(ev['chosen'][k]) if who == 'dulow' else 'kit'} | "
+                     f"{supply._us(r['t_ss'])} | {_aj(r['edyn'])} | {_aj(r['eleak'])} | {_aj(r['etot'])} | "
+                     f"{_mv(r['nm']['tt'][0])} | {_mv(r['nm']['tt'][1])} | {r['area']:.4f} |")
+    L += ["", f"## Gate candidates of the search (stored numbers), {vlib:.2f} V", ""]
+    for k in list(GATES)[1:]:
         L += [f"### {k}", "", "| sizing | t_FO4 ss [us] | E_dyn [aJ] | E_leak [aJ] | E_tot [aJ] | NM_L [mV] "
               "| NM_H [mV] | area [um^2] | choice |", "|---|---:|---:|---:|---:|---:|---:|---:|---|"]
-        for r in rows:
+        for r in ev["stored"][k]:
+            mark = ("**chosen**" if r["gate"] == ev["chosen"][k] else
+                    "too slow" if r["t_ss"] > GATE_DELAY_LIMIT else "")
             L.append(f"| {_desc(r['gate'])} | {supply._us(r['t_ss'])} | {_aj(r['edyn'])} | {_aj(r['eleak'])} | "
-                     f"{_aj(r['etot'])} | {_mv(r['nml'])} | {_mv(r['nmh'])} | {r['area']:.4f} | "
-                     f"{'**chosen**' if r['gate'] == chosen else ('too slow' if r['t_ss'] > GATE_DELAY_LIMIT else '')} |")
-        L.append(f"| kit {kr['name']} | {supply._us(kr['t_ss'])} | {_aj(kr['edyn'])} | {_aj(kr['eleak'])} | "
-                 f"{_aj(kr['etot'])} | {_mv(kr['nml'])} | {_mv(kr['nmh'])} | {kr['area']:.4f} | reference |")
+                     f"{_aj(r['etot'])} | {_mv(r['nml'])} | {_mv(r['nmh'])} | {r['area']:.4f} | {mark} |")
         L.append("")
-    L += ["## Noise margins of the chosen cells at the corners (NM_L / NM_H, mV)", "",
-          "| gate | tt | ss | ff | sf | fs |", "|---|---|---|---|---|---|"]
-    for n, k in enumerate(ev["chosen"]):
-        L.append(f"| {k} | " + " | ".join(f"{_mv(ev['nm_corners'][c][n][0])} / {_mv(ev['nm_corners'][c][n][1])}"
-                                        for c in ("tt", "ss", "ff", "sf", "fs")) + " |")
-    L += ["", "The sizes are in `dulow/sizing_choice.toml` ([chosen.*]) for the cell CDLs.", ""]
+    # issue 4 (c): is "every gate chose the inverter's networks" an optimum or an artefact?
+    same = [k for k in list(GATES)[1:] if (ev["chosen"][k].n, ev["chosen"][k].p) == (inv.n, inv.p)]
+    lp_edge = inv.p.l in (min(INV_LP), max(INV_LP))
+    L += ["## Check of the result", "",
+          f"- L_P of the chosen inverter, {inv.p.l:g} um, is {'on the edge' if lp_edge else 'inside'} of the "
+          f"searched range {min(INV_LP):g}..{max(INV_LP):g} um. (An earlier search stopped at L_P = 1 um and "
+          "chose 1 um, i.e. its own edge; extending the range moved the optimum. Past it the PMOS is "
+          "too weak for one finger: the balanced candidates need more PMOS fingers, and VDD_min and "
+          "E_dyn rise.)",
+          f"- Gates choosing the inverter's networks ({len(same)} of {len(GATES) - 1}: {', '.join(same) or 'none'}): "
+          "each gate's choice comes from its own simulated, individually balanced candidates (tables "
+          "above). Runner-up per gate (E_tot over the choice): " +
+          ", ".join(f"{k} {_runner_up(ev, k)}" for k in list(GATES)[1:]) + ". Deep NMOS stacks with "
+          "a single long-L PMOS have the lowest leakage in every gate while meeting the delay limit; "
+          "the energies are measured per gate at the library VDD, not carried over from the inverter.",
+          ""]
+    L += ["## Cells", "",
+          "The CDLs of " + ", ".join(sorted(LOGICAL)) + " carry these sizes (written by `python -m "
+          "dulow.sizing --cdls`; `tests/test_sizing.py` checks them): every logical NMOS is a stack of "
+          f"{inv.n.stack} x {inv.n.w:g}/{inv.n.l:g} um, every logical PMOS {inv.p.stack} x "
+          f"{inv.p.w:g}/{inv.p.l:g} um, as chosen for each gate above; xor2 (NOR2 + AOI21), mux2 (inverter, "
+          "AOI22, inverter) and buf_2 use the inverter's stacks per logical device. Drive _2 and _4 "
+          "multiply the fingers (ng = 2, 4) of every device, not the width. Narrow fingers (W < 0.3 um) "
+          "are drawn with dog-bone contacts (Activ widened at the contact only; internal stack nodes "
+          "have no contact).", "",
+          "Not sized here: dulow_fa_1 keeps its provisional sizing: with the unit stacks the mirror "
+          "adder has 42 NMOS fingers (28 with stacks of 2) and the layout generator does not route it "
+          "(tried with every spread); the tie cells keep theirs (their job is a DC level under load, not "
+          "switching energy; reports/postlayout.md).", ""]
     return "\n".join(L)
 
 
-MODE_NOTE = ("The full search (`make sizing`: every topology of `inv_space()` balanced, supply rule and "
-             "energy for each, then the gate stack combinations) writes `dulow/sizing_choice.toml`; "
-             "the build re-simulates only the candidates stored there (all numbers below are from that "
-             "rerun).")
+def _runner_up(ev, k):
+    rows = sorted((r for r in ev["stored"][k] if r["t_ss"] <= GATE_DELAY_LIMIT), key=lambda r: r["etot"])
+    if len(rows) < 2:
+        return "none"
+    return f"{rows[1]['etot'] / rows[0]['etot']:.2f} x"
 
 
 def cli(argv=None):
     ap = argparse.ArgumentParser(prog="dulow sizing", description=__doc__.split("\n")[0])
     ap.add_argument("--search", action="store_true", help="full search; rewrites dulow/sizing_choice.toml")
-    ap.add_argument("--report", help="re-evaluate the stored candidates and write the report here")
+    ap.add_argument("--report", help="re-simulate the chosen cells and write the report here")
+    ap.add_argument("--cdls", action="store_true", help="write the chosen sizes into the logic cells' CDLs")
     ap.add_argument("--workdir", default=str(BUILD / "sizing"))
     a = ap.parse_args(argv)
     try:
         if a.search:
-            rows, vlib, gates = search(Path(a.workdir) / "search")
-            # gate choice needs delays/energy: evaluate the stored candidates once
-            write_choice(rows, vlib, gates, {})
-            ev = evaluate(read_choice(), Path(a.workdir) / "pick")
-            write_choice(rows, vlib, gates, ev["chosen"])
+            rows, vlib, gate_rows, chosen = search(Path(a.workdir) / "search")
+            write_choice(rows, vlib, gate_rows, chosen)
+        if a.cdls:
+            write_cdls()
         if a.report:
             ev = evaluate(read_choice(), Path(a.workdir) / "report")
-            supply.write(a.report, report(ev, MODE_NOTE))
+            supply.write(a.report, report(ev))
     except (SizingError, supply.SupplyError, spice.SpiceError, kit.KitError) as e:
         print(f"dulow sizing: {e}", file=sys.stderr)
         return 2

@@ -326,18 +326,9 @@ def write(path: Path, text: str):
 
 
 def default_inverters():
-    invs = [kit_inv1(), dulow_inv1()]
-    try:
-        from . import sizing
-        invs += sizing.chosen_inverters()
-    except (ImportError, AttributeError, FileNotFoundError):
-        pass
-    seen, out = set(), []
-    for i in invs:
-        if i.name not in seen:
-            seen.add(i.name)
-            out.append(i)
-    return out
+    """The kit's sg13g2_inv_1 and the library's dulow_inv_1 (its CDL carries the sizes the
+    sizing search chose, dulow/sizing_choice.toml; tests/test_sizing.py checks that)."""
+    return [kit_inv1(), dulow_inv1()]
 
 
 def cli(argv=None):

@@ -9,8 +9,7 @@ devices: reports/devices.md
 ALL_TARGETS += reports/devices.md
 .PHONY: devices
 
-SUPPLY_DEPS := dulow/supply.py dulow/cells.py $(DULOW_CORE) cells/dulow_inv_1/dulow_inv_1.cdl \
-               $(wildcard dulow/sizing.py dulow/sizing_choice.toml)
+SUPPLY_DEPS := dulow/supply.py dulow/cells.py $(DULOW_CORE) cells/dulow_inv_1/dulow_inv_1.cdl
 reports/supply.md: $(SUPPLY_DEPS) | $(VENV)/.stamp
 	$(PY) -m dulow.supply --report $@ --workdir $(BUILD)/supply
 
@@ -18,16 +17,19 @@ supply: reports/supply.md
 ALL_TARGETS += reports/supply.md
 .PHONY: supply
 
-# Sizing: the full search (minutes) is `make sizing`; it rewrites dulow/sizing_choice.toml.
-# The build regenerates reports/sizing.md from a rerun of the candidates stored there.
-SIZING_DEPS := dulow/sizing.py dulow/supply.py dulow/sizing_choice.toml $(DULOW_CORE)
+# Sizing: the full search (`make sizing`, about an hour on 2 cores) rewrites dulow/sizing_choice.toml
+# (chosen sizes + every candidate's numbers); `python -m dulow.sizing --cdls` writes the chosen
+# sizes into the logic cells' CDLs. The build re-simulates only the chosen cells (from their
+# CDLs) and the kit's nearest cells for reports/sizing.md (a few CPU-minutes).
+SIZED_CDLS := $(foreach c,inv_1 nand2_1 nor2_1 nand3_1 aoi21_1 oai21_1,cells/dulow_$(c)/dulow_$(c).cdl)
+SIZING_DEPS := dulow/sizing.py dulow/supply.py dulow/cells.py dulow/sizing_choice.toml $(SIZED_CDLS) $(DULOW_CORE)
 reports/sizing.md: $(SIZING_DEPS) | $(VENV)/.stamp
 	$(PY) -m dulow.sizing --report $@ --workdir $(BUILD)/sizing
 
 sizing: | $(VENV)/.stamp
 	$(PY) -m dulow.sizing --search --workdir $(BUILD)/sizing
+	$(PY) -m dulow.sizing --cdls
 	$(MAKE) --no-print-directory reports/sizing.md reports/supply.md
 
-# Not in ALL_TARGETS yet: the rerun of the stored candidates takes ~10 min (gate energy deck);
-# it must be cut before it can join the CI build.
+ALL_TARGETS += reports/sizing.md
 .PHONY: sizing

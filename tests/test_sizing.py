@@ -1,9 +1,13 @@
-"""Sizing: real ngspice runs on the chosen sizes; the committed report equals a rerun."""
+"""Sizing (issue 4): real ngspice runs of the chosen cells from their CDLs; the committed report
+equals a rebuild; the CDLs carry the chosen sizes; every sized cell's CDL computes its Boolean
+function at tt and ss over all input combinations."""
+import math
+from collections import Counter
 from pathlib import Path
 
 import pytest
 
-from dulow import library, sizing, supply
+from dulow import cells, library, postlayout, sizing, supply
 
 REPO = Path(__file__).resolve().parent.parent
 
@@ -23,32 +27,96 @@ def test_gate_netlists_follow_topology():
 def test_choice_matches_library_vdd():
     ch = sizing.read_choice()
     assert abs(ch["vdd"] - library.VDD) < 1e-9
-    vmin = [d["vdd_min"] for d in ch["tried"]["inv"]
-            if sizing.gate_from("inv", d) == sizing.gate_from("inv", ch["chosen"]["inv"])][0]
-    assert vmin <= library.VDD < vmin + 0.01 + 1e-9
+    inv = sizing.gate_from("inv", ch["chosen"]["inv"])
+    (row,) = [r for r in sizing.stored_rows(ch, "inv") if r["gate"] == inv]
+    assert row["vdd"] <= library.VDD < row["vdd"] + 0.01 + 1e-9
+    # the chosen inverter is the lowest-energy stored candidate; each chosen gate the lowest-energy
+    # stored candidate within the delay limit
+    assert row["etot"] == min(r["etot"] for r in sizing.stored_rows(ch, "inv"))
+    for k in list(sizing.GATES)[1:]:
+        rows = [r for r in sizing.stored_rows(ch, k) if r["t_ss"] <= sizing.GATE_DELAY_LIMIT]
+        best = min(rows, key=lambda r: r["etot"])
+        assert best["gate"] == sizing.gate_from(k, ch["chosen"][k]), k
+
+
+def _devs(text_or_cell):
+    return Counter((m.model, round(m.w, 4), round(m.l, 4), m.ng, m.m) for m in text_or_cell.mos)
+
+
+@pytest.mark.parametrize("name", sorted(sizing.LOGICAL))
+def test_cdl_carries_chosen_sizes(name, tmp_path):
+    committed = cells.load(name)
+    p = tmp_path / f"{name}.cdl"
+    p.write_text(sizing.cell_cdl(name))
+    want = cells.parse_cdl(p)[name]
+    assert committed.pins == want.pins
+    assert _devs(committed) == _devs(want)
+    kind = sizing.LOGICAL[name][0]
+    if sizing.CELL_OF.get(kind) == name:            # the gate itself: the same devices the search sized
+        g = sizing.gate_from(kind, sizing.read_choice()["chosen"][kind])
+        assert _devs(committed) == Counter((d[5], round(d[6], 4), round(d[7], 4), d[8], 1)
+                                           for d in g.devices())
 
 
 @pytest.fixture(scope="module")
-def chosen(tmp_path_factory):
-    ch = sizing.read_choice()
-    inv = sizing.gate_from("inv", ch["chosen"]["inv"])
-    gates = [sizing.gate_from(k, ch["chosen"][k]) for k in sizing.GATES if k in ch["chosen"] and k != "inv"]
-    return inv, gates, tmp_path_factory.mktemp("sizing")
+def ev(tmp_path_factory):
+    return sizing.evaluate(sizing.read_choice(), tmp_path_factory.mktemp("sizing"))
 
 
-def test_chosen_inverter_meets_rule_at_library_vdd(chosen):
-    inv, _, wd = chosen
-    (rf,) = supply.delays([(inv.inverter(), library.VDD)], "ss", wd / "d",
-                          half=supply.FINE_HALF_T, tmax=supply.FINE_TMAX)
-    assert supply.tfo4(rf) <= supply.TARGET
+def test_committed_report_equals_build(ev):
+    assert sizing.report(ev) == (REPO / "reports" / "sizing.md").read_text()
 
 
-def test_chosen_gates_are_balanced_and_fast_enough(chosen):
-    inv, gates, wd = chosen
-    items = [(sizing.circ(g), library.VDD) for g in [inv] + gates]
-    nms = sizing.vtc(items, "tt", wd / "nm", npts=101)
-    for (c, _), (l, h, _) in zip(items, nms):
-        assert l > 0.2 * library.VDD and h > 0.2 * library.VDD, (c.name, l, h)
-        assert abs(l - h) < 0.25 * max(l, h), (c.name, l, h)
-    d = sizing.gate_delays(items[1:], sizing.circ(inv), "ss", wd / "gd")
-    assert all(t <= sizing.GATE_DELAY_LIMIT for t in d), d
+def test_cells_agree_with_the_search(ev):
+    """The stored search numbers of the chosen gates are what their CDLs simulate to."""
+    for k in list(sizing.GATES)[1:]:
+        (st,) = [r for r in ev["stored"][k] if r["gate"] == ev["chosen"][k]]
+        got = ev["rows"][(k, "dulow")]
+        for key in ("t_ss", "edyn", "eleak"):
+            assert got[key] == pytest.approx(st[key], rel=0.03), (k, key)
+        assert got["nm"]["tt"][0] == pytest.approx(st["nml"], abs=3e-3), k
+        assert got["nm"]["tt"][1] == pytest.approx(st["nmh"], abs=3e-3), k
+    inv = [r for r in ev["stored"]["inv"] if r["gate"] == ev["chosen"]["inv"]][0]
+    assert ev["vmin"]["vdd"] == pytest.approx(inv["vdd"], abs=1e-6)
+
+
+def test_rule_balance_and_leakage(ev):
+    vdd = library.VDD
+    mi, ki = ev["rows"][("inv", "dulow")], ev["rows"][("inv", "kit")]
+    assert mi["t_ss"] <= supply.TARGET                        # the supply rule at the library VDD
+    assert mi["eleak"] < ki["eleak"] and mi["etot"] < ki["etot"]
+    for k in sizing.GATES:
+        r = ev["rows"][(k, "dulow")]
+        l, h = r["nm"]["tt"]
+        assert l > 0.2 * vdd and h > 0.2 * vdd, (k, l, h)
+        assert abs(l - h) < 0.25 * max(l, h), (k, l, h)
+        assert all(min(r["nm"][c]) > 0 for c in sizing.CORNERS5), (k, r["nm"])
+        if k != "inv":
+            assert r["t_ss"] <= sizing.GATE_DELAY_LIMIT, (k, r["t_ss"])
+            assert math.isfinite(r["etot"])
+
+
+def boolean(expr: str, vals: dict) -> int:
+    """A recipe function (Liberty syntax: ! & | ^ and parentheses) on 0/1 inputs."""
+    py = expr.replace("!", "~")
+    return eval(py, {"__builtins__": {}}, dict(vals)) & 1
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_cdl_function_all_inputs(corner):
+    """Every combinational logic cell's CDL in ngspice, all input combinations, library VDD,
+    against the Boolean function of its recipe."""
+    names = sorted(n for n in cells.names() if cells.load(n).kind == "logic")
+    assert set(sizing.LOGICAL) <= set(names)
+    res = postlayout.simulate(names, corner, "cdl")
+    bad = []
+    for n in names:
+        c = cells.load(n)
+        vecs = postlayout.vectors(c)
+        assert len(vecs) == 2 ** len(c.inputs) == len(res[n].spice)
+        for v, got in zip(vecs, res[n].spice):
+            for o in c.outputs:
+                want = boolean(c.function[o], v)
+                if got[o] != want:
+                    bad.append(f"{n} {corner} inputs {v}: {o} = {got[o]}, function {c.function[o]} = {want}")
+    assert not bad, "\n".join(bad)

@@ -53,3 +53,11 @@ def test_bad_netlist_names_file_and_line(tmp_path):
     p = subprocess.run([sys.executable, "-m", "dulow", "supply", "--cell", str(bad)],
                        cwd=REPO, capture_output=True, text=True)
     assert p.returncode == 2 and f"{bad}:2" in p.stderr
+
+
+def test_library_vdd_is_the_rule_on_dulow_inv_1(rows):
+    """The library VDD is dulow_inv_1's VDD_min(ss) rounded up to 10 mV (reports/sizing.md)."""
+    import math
+    from dulow import library
+    (r,) = [r for r in rows if r["inv"].name == "dulow_inv_1"]
+    assert library.VDD == math.ceil(round(r["vdd"] * 100, 6)) / 100

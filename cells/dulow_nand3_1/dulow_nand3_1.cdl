@@ -1,10 +1,18 @@
-* dulow_nand3_1 -- provisional sizing
+* dulow_nand3_1 -- Y = !(A & B & C)
+* Sizes from dulow/sizing_choice.toml [chosen.nand3] (reports/sizing.md): every logical NMOS a stack of 3 x W/L 0.15/0.13 um, every logical PMOS 1 x 0.15/1.5 um;
+* written by `python -m dulow.sizing --cdls` (tests/test_sizing.py checks the sizes).
 .SUBCKT dulow_nand3_1 A B C Y VDD VSS
 *.PININFO A:I B:I C:I Y:O VDD:B VSS:B
-MN0 n0 A VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
-MN1 n1 B n0 VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
-MN2 Y C n1 VSS sg13_lv_nmos W=0.5u L=0.13u ng=1 m=1
-MP0 Y A VDD VDD sg13_lv_pmos W=0.36u L=0.13u ng=1 m=1
-MP1 Y B VDD VDD sg13_lv_pmos W=0.36u L=0.13u ng=1 m=1
-MP2 Y C VDD VDD sg13_lv_pmos W=0.36u L=0.13u ng=1 m=1
+MN0 Y A ns0 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
+MN1 ns0 A ns1 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
+MN2 ns1 A n0 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
+MN3 n0 B ns2 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
+MN4 ns2 B ns3 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
+MN5 ns3 B n1 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
+MN6 n1 C ns4 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
+MN7 ns4 C ns5 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
+MN8 ns5 C VSS VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
+MP0 Y A VDD VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
+MP1 Y B VDD VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
+MP2 Y C VDD VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
 .ENDS

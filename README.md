@@ -49,7 +49,7 @@ See `DEVELOPERS.md` for conventions.
 | stage | command | where |
 |---|---|---|
 | device study, supply rule | `make` (reports) / `python -m dulow supply --cell NETLIST --corner ss` | `reports/devices.md`, `reports/supply.md` |
-| sizing search | `make sizing` (minutes; not in the build yet) | `dulow/sizing_choice.toml` |
+| sizing | search: `make sizing` (about an hour; rewrites the choice and the logic cells' CDLs); report: `make` | `dulow/sizing_choice.toml`, `reports/sizing.md` |
 | cell layouts (lclayout first, klayout.db generator) | `make cells` | `build/gds/`, `reports/cells.md` (generator per cell) |
 | kit DRC / LVS / XOR / abutment | `make check-cells` and `make test` | `reports/checks.md` |
 | extraction + characterisation + views | `make lib` | `lib/`, `reports/characterisation.md` |
