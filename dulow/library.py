@@ -1,7 +1,7 @@
 """Library-wide decisions. VDD is set by the supply rule applied to the chosen inverter
 (reports/supply.md, reports/sizing.md); every later stage reads it from here."""
 NAME = "dulow"
-VDD = 0.28          # volts; decided by sizing: chosen inverter VDD_min(ss) 0.272 V rounded up (reports/sizing.md)
+VDD = 0.28          # volts; decided by sizing: dulow_inv_1 VDD_min(ss) 0.279 V rounded up (reports/sizing.md)
 TEMP = 25           # deg C
 CORNERS = ("tt", "ss", "ff")
 ROW_HEIGHT = 3.78   # um, sg13g2 CoreSite

@@ -33,6 +33,8 @@ from .kit import BUILD, REPO
 ALPHA = 0.2
 FCLK = 1e3
 CHOICE = REPO / "dulow" / "sizing_choice.toml"
+ENERGY_HALF_T = supply.FINE_HALF_T     # s per edge of the energy decks (40 us would be 2.5x faster but
+                                       # misses ~1.5 % of E_dyn: slow settling of the stack nodes)
 GATE_DELAY_LIMIT = 2 * supply.TARGET   # s, complex gates at ss at the library VDD (see report)
 VREF = 0.25                            # V, first balancing pass of the search
 
@@ -340,7 +342,7 @@ def energy(items, corner, workdir, load: Circ = None, name="energy"):
     output loaded by one `load`; load None: the item itself, i.e. a chain of identical inverters),
     leakage removed, averaged over inputs, times ALPHA.
     E_leak: leakage current averaged over all input states (DC operating point) x VDD / 1 kHz."""
-    half, t0, te = supply.FINE_HALF_T, 1e-6, 1e-6
+    half, t0, te = ENERGY_HALF_T, 1e-6, 1e-6
     parts = [f"* Dulow energy, corner {corner}", spice.lib_lines(corner).rstrip(),
              f".temp {library.TEMP}", supply.OPTIONS]
     done = set()
@@ -788,11 +790,12 @@ def evaluate(choice, wd, log=print):
     both = [(mine[k], vlib) for k in kinds] + [(kit[k], vlib) for k in kinds]
     gates2 = [(mine[k], vlib) for k in kinds[1:]] + [(kit[k], vlib) for k in kinds[1:]]
     invs2 = [(mine["inv"], vlib), (kit["inv"], vlib)]
-    jobs = {"e": lambda: chunked(energy, gates2, wd / "e", corner="tt", load=inv),
+    half = (len(gates2) + 1) // 2          # two decks, one per thread
+    jobs = {"e": lambda: chunked(energy, gates2, wd / "e", size=half, corner="tt", load=inv),
             "ei": lambda: energy(invs2, "tt", wd / "ei"),      # each inverter loaded by itself
-            "d": lambda: chunked(gate_delays, gates2, wd / "d", inv=inv, corner="ss"),
+            "d": lambda: chunked(gate_delays, gates2, wd / "d", size=half, inv=inv, corner="ss"),
             "inv_tt": lambda: supply.delays([(_as_inv(inv), vlib), (_as_inv(kit["inv"]), vlib)], "tt",
-                                            wd / "inv_tt", half=20e-6, tmax=0.02e-6),
+                                            wd / "inv_tt", half=20e-6, tmax=0.05e-6),
             "vmin": lambda: supply.min_vdd_many([_as_inv(inv)], "ss", wd / "vmin",
                                                 guess={inv.name: [r for r in stored_rows(choice, "inv")
                                                                   if r["gate"] == chosen["inv"]][0]["vdd"]})}

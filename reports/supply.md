@@ -7,17 +7,15 @@ Rule: a chain of depth 250 at 1 kHz needs t_FO4 <= (4+1)/(250 x 1 kHz) = 20 us. 
 
 | inverter | netlist | VDD_min ss [V] | t_FO4 ss at VDD_min [us] | t_FO4 ss at VDD_min - 1 mV [us] | t_rise / t_fall ss [us] | t_FO4 tt at VDD_min [us] | t_FO4 ff at VDD_min [us] |
 |---|---|---:|---:|---:|---:|---:|---:|
-| sg13g2_inv_1 | `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice` | 0.208 | 19.794 | 20.291 | 20.595 / 18.993 | 1.570 | 0.275 |
-| dulow_inv_1 | `cells/dulow_inv_1/dulow_inv_1.cdl` | 0.215 | 19.874 | 20.365 | 20.592 / 19.155 | 1.352 | 0.215 |
-| z_inv_ns3ng1w0p15l0p13_ps1ng1w0p15l1 | `dulow.sizing candidate z_inv_ns3ng1w0p15l0p13_ps1ng1w0p15l1` | 0.272 | 19.877 | 20.427 | 19.471 / 20.282 | 1.334 | 0.160 |
+| sg13g2_inv_1 | `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice` | 0.208 | 19.794 | 20.291 | 20.595 / 18.993 | 1.568 | 0.276 |
+| dulow_inv_1 | `cells/dulow_inv_1/dulow_inv_1.cdl` | 0.279 | 19.912 | 20.469 | 19.593 / 20.230 | 1.408 | 0.168 |
 
 ## At the library VDD = 0.28 V (`dulow/library.py`)
 
 | inverter | t_FO4 ss [us] | t_FO4 tt [us] | t_FO4 ff [us] | margin to 20 us at ss |
 |---|---:|---:|---:|---:|
-| sg13g2_inv_1 | 3.138 | 0.305 | 0.116 | 84.3 % |
-| dulow_inv_1 | 3.889 | 0.315 | 0.115 | 80.6 % |
-| z_inv_ns3ng1w0p15l0p13_ps1ng1w0p15l1 | 15.966 | 1.085 | 0.145 | 20.2 % |
+| sg13g2_inv_1 | 3.136 | 0.305 | 0.117 | 84.3 % |
+| dulow_inv_1 | 19.369 | 1.372 | 0.165 | 3.2 % |
 
 ## Library VDD
 
