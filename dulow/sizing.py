@@ -691,6 +691,8 @@ def cell_circ(kind: str) -> Circ:
 # inverter's). drive multiplies the fingers (ng), never the finger width. Not here: dulow_fa_1
 # (the generator does not route the mirror adder with stacked NMOS: 42 NMOS fingers; it keeps
 # its provisional sizing, reports/sizing.md), the tie cells (a DC level, not switching energy).
+# The gates' series order is the one the search simulated (Gate.devices(): the first input of a
+# series group next to the output).
 LOGICAL = {
     "dulow_inv_1": ("inv", "A Y", "Y = !A", [("n", "Y", "A", "VSS", 1), ("p", "Y", "A", "VDD", 1)]),
     "dulow_inv_2": ("inv", "A Y", "Y = !A, drive 2: twice the fingers of dulow_inv_1",
@@ -708,13 +710,13 @@ LOGICAL = {
                        ("p", "Y", "A", "VDD", 1), ("p", "Y", "B", "VDD", 1), ("p", "Y", "C", "VDD", 1)]),
     "dulow_nor2_1": ("nor2", "A B Y", "Y = !(A | B)",
                      [("n", "Y", "A", "VSS", 1), ("n", "Y", "B", "VSS", 1),
-                      ("p", "p0", "A", "VDD", 1), ("p", "Y", "B", "p0", 1)]),
+                      ("p", "Y", "A", "p0", 1), ("p", "p0", "B", "VDD", 1)]),
     "dulow_aoi21_1": ("aoi21", "A1 A2 B1 Y", "Y = !((A1 & A2) | B1)",
                       [("n", "Y", "A1", "n0", 1), ("n", "n0", "A2", "VSS", 1), ("n", "Y", "B1", "VSS", 1),
-                       ("p", "p0", "A1", "VDD", 1), ("p", "p0", "A2", "VDD", 1), ("p", "Y", "B1", "p0", 1)]),
+                       ("p", "Y", "A1", "p0", 1), ("p", "Y", "A2", "p0", 1), ("p", "p0", "B1", "VDD", 1)]),
     "dulow_oai21_1": ("oai21", "A1 A2 B1 Y", "Y = !((A1 | A2) & B1)",
-                      [("n", "n0", "A1", "VSS", 1), ("n", "n0", "A2", "VSS", 1), ("n", "Y", "B1", "n0", 1),
-                       ("p", "p0", "A1", "VDD", 1), ("p", "Y", "A2", "p0", 1), ("p", "Y", "B1", "VDD", 1)]),
+                      [("n", "Y", "A1", "n0", 1), ("n", "Y", "A2", "n0", 1), ("n", "n0", "B1", "VSS", 1),
+                       ("p", "Y", "A1", "p0", 1), ("p", "p0", "A2", "VDD", 1), ("p", "Y", "B1", "VDD", 1)]),
     "dulow_xor2_1": ("inv", "A B X", "X = A ^ B: NOR2 into an AOI21 (X = !((A & B) | nor(A,B))), static CMOS",
                      [("n", "nr", "A", "VSS", 1), ("n", "nr", "B", "VSS", 1),
                       ("p", "p0", "A", "VDD", 1), ("p", "nr", "B", "p0", 1),
@@ -790,10 +792,13 @@ def evaluate(choice, wd, log=print):
     both = [(mine[k], vlib) for k in kinds] + [(kit[k], vlib) for k in kinds]
     gates2 = [(mine[k], vlib) for k in kinds[1:]] + [(kit[k], vlib) for k in kinds[1:]]
     invs2 = [(mine["inv"], vlib), (kit["inv"], vlib)]
-    half = (len(gates2) + 1) // 2          # two decks, one per thread
-    jobs = {"e": lambda: chunked(energy, gates2, wd / "e", size=half, corner="tt", load=inv),
+    half = (len(gates2) + 1) // 2          # two decks each; all decks share one 2-thread pool
+    parts = [gates2[:half], gates2[half:]]
+    jobs = {("e", 0): lambda: energy(parts[0], "tt", wd / "e0", load=inv),
+            ("e", 1): lambda: energy(parts[1], "tt", wd / "e1", load=inv),
+            ("d", 0): lambda: gate_delays(parts[0], inv, "ss", wd / "d0"),
+            ("d", 1): lambda: gate_delays(parts[1], inv, "ss", wd / "d1"),
             "ei": lambda: energy(invs2, "tt", wd / "ei"),      # each inverter loaded by itself
-            "d": lambda: chunked(gate_delays, gates2, wd / "d", size=half, inv=inv, corner="ss"),
             "inv_tt": lambda: supply.delays([(_as_inv(inv), vlib), (_as_inv(kit["inv"]), vlib)], "tt",
                                             wd / "inv_tt", half=20e-6, tmax=0.05e-6),
             "vmin": lambda: supply.min_vdd_many([_as_inv(inv)], "ss", wd / "vmin",
@@ -802,6 +807,8 @@ def evaluate(choice, wd, log=print):
     for c in CORNERS5:
         jobs[("nm", c)] = lambda c=c: vtc(both, c, wd / f"nm_{c}", "vtc")
     r = supply.parallel(jobs)
+    r["e"] = r[("e", 0)] + r[("e", 1)]
+    r["d"] = r[("d", 0)] + r[("d", 1)]
     # the inverter's t_FO4 at ss (supply-rule bench) at the library VDD
     (inv_ss,) = supply.delays([(_as_inv(inv), vlib)], "ss", wd / "inv_ss",
                               half=supply.FINE_HALF_T, tmax=supply.FINE_TMAX)

@@ -12,7 +12,7 @@ MN5 ns3 A2 VSS VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN6 Y B1 ns4 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN7 ns4 B1 ns5 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN8 ns5 B1 VSS VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
-MP0 p0 A1 VDD VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
-MP1 p0 A2 VDD VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
-MP2 Y B1 p0 VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
+MP0 Y A1 p0 VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
+MP1 Y A2 p0 VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
+MP2 p0 B1 VDD VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
 .ENDS

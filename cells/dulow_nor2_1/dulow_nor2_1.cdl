@@ -9,6 +9,6 @@ MN2 ns1 A VSS VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN3 Y B ns2 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN4 ns2 B ns3 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN5 ns3 B VSS VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
-MP0 p0 A VDD VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
-MP1 Y B p0 VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
+MP0 Y A p0 VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
+MP1 p0 B VDD VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
 .ENDS
