@@ -55,7 +55,11 @@ See `DEVELOPERS.md` for conventions.
 | extraction + characterisation + views | `make lib` | `lib/`, `reports/characterisation.md` |
 | post-layout proof | `make` | `reports/postlayout.md` |
 | flip-flop study | `make flipflops` (not in the build yet) | `reports/flipflops.md` |
-| OpenROAD block, macro, sign-off | `make block`, `make macro`, `make signoff` | work in progress |
+| OpenROAD block (every Dulow cell with sg13g2_stdcell) | `make block` (run by `make test`) | `reports/block.md` |
+| accumulator macro (tiler) | `make macro` (in `make`) | `macro/`, `build/macro/` |
+| two extracted slices against the Liberty tables | `make slice` (run by `make test`) | `reports/slice.md` |
+| macro sign-off (kit fill, DRC with density, antenna, grid) | `make signoff` (run by `make test`) | `reports/signoff.md` (density fails: PENDING) |
+| energy at 1 kHz, Dulow vs sg13g2_stdcell | `make energy` (not in CI: minutes of transistor-level simulation) | `reports/energy.md` |
 
 Stages still failing their checks are listed, with the reason, in `tests/conftest.py` (PENDING);
 `dulow_dfrbp_1` (the transmission-gate flip-flop) is a library cell; `dulow_dfrbp_tg` and
