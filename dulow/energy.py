@@ -29,13 +29,14 @@ below), and in the full deck Newton then fails at an edge ("Timestep too small .
 With abstol=1e-15 A added, the 1.2 V deck still stopped at an edge with chgtol
 1e-17 (t=1.5 ms, even with itl4=100) and 1e-18 (t=4.9 ms), but ran with 1e-19 (likely: that
 current tolerance is below the numerical noise of the capacitive currents at small steps), hence
-the default abstol first. The stdcell deck at ss 1.2 V stops with gear
-order 2 (both settings above) at the first data edge, t=1 ms, where rst_n rises together with x
-(a cause not found: the node voltages there are ordinary; with rst_n released 0.2 us later, or
-with trap, or with backward Euler, the deck gets past that edge - checked to 1.05 ms, KLU and
-pivrel=1e-2 did not help); backward Euler runs the whole deck. On
+the default abstol first. At ss, gear order 2 stopped at an edge on every deck
+so far (both designs, both VDD; e.g. the stdcell deck at 1.2 V at t=1 ms, where rst_n rises
+together with x: the node voltages there are ordinary, and with rst_n released 0.2 us later, or
+with trap, or with backward Euler, it gets past that edge - checked to 1.05 ms; KLU and
+pivrel=1e-2 did not help; cause not found). Backward Euler ran them all. On
 the 4-cycle tt stdcell decks the settings agree in energy: 1.2 V 19.94 (gear, chgtol 1e-17),
-19.94 (chgtol 1e-19 abstol 1e-15), 19.93 pJ (backward Euler); 0.28 V 1.123 and 1.125 pJ; the
+19.94 (chgtol 1e-19 abstol 1e-15), 19.93 pJ (backward Euler); 0.28 V 1.123 and 1.125 pJ (the
+first two); the
 sums are the same. Other setting changes (trap, maxord=2,
 a shunt cshunt) leave chgtol at 1e-14 and do not help. The circuit is unchanged.
 """
@@ -281,6 +282,16 @@ def report(rows, info, xs) -> str:
                  f"{r['energy'] / PERIOD * 1e9:.4g} | {len(xs) - r['wrong']}/{len(xs)} | "
                  f"{r['seconds']:.0f} | {r['options']}"
                  + "".join(f" (after {f})" for f in r["failed"]) + " |")
+    ok = {(n, r["corner"], round(r["vdd"], 2)): r["energy"] for n, _, r in rows
+          if not r["error"] and not r["wrong"]}
+    for c in ("tt", "ss"):
+        d = ok.get(("Dulow", c, round(library.VDD, 2)))
+        same, hi = ok.get(("sg13g2_stdcell", c, round(library.VDD, 2))), ok.get(("sg13g2_stdcell", c, 1.2))
+        if d and (same or hi):
+            L.append("")
+            L.append(f"{c}: Dulow uses " + " and ".join(
+                f"{d / ref:.3g}x the energy per cycle of sg13g2_stdcell at {v:.2f} V"
+                for ref, v in ((same, library.VDD), (hi, 1.2)) if ref) + ".")
     L += ["", "sum sampled at 95 % of each cycle (hex; `?` = a bit between 10 % and 90 % of VDD):", "",
           "| cycle | x | running sum | " + " | ".join(f"{n} {r['corner']} {r['vdd']:.2f} V"
                                                   for n, _, r in rows) + " |",
