@@ -4,6 +4,7 @@ Stages are make targets (the build) followed by the pytest suite, one stage per 
 file. The run fails if any stage fails; the summary is printed either way and written to
 build/ci-times.md.
 """
+import os
 import subprocess
 import sys
 import time
@@ -11,7 +12,7 @@ from pathlib import Path
 
 from .kit import REPO, BUILD
 
-BUILD_STAGES = [("build (make all)", ["make", "--no-print-directory", "all"])]
+BUILD_STAGES = [("build (make all)", ["make", "--no-print-directory", f"-j{len(os.sched_getaffinity(0))}", "all"])]
 
 
 def main() -> int:
