@@ -8,12 +8,15 @@ Design
 - Table axes are derived per corner from a probe deck (the library inverter driving FO1 and FO8
   loads of itself): loads are multiples of the inverter's input capacitance, input transitions
   span half the FO1 to twice the FO8 output transition. Rounded to two significant digits.
-- Every (arc, transition, load) point is one independent instance in a big deck with its own
-  supply source, input sources and load capacitor. The sensitised input rises at T1 and falls at
-  T2; .meas gives delay (50 %), transition (20-80 %), supply charge and input charge per edge,
-  and a settle check (the output must reach the rail before the next edge). Decks are grouped by
-  input-transition index (instances with similar timing share a deck), corners run in parallel.
-- Leakage: one instance per cell and input state, DC inputs, in the same decks.
+- Every (arc, transition, load) point is an independent instance in a deck with its own
+  supply source, input sources and load capacitor (arcs of different outputs with the same
+  input and state, dulow_fa_1's S and CO, share one instance). The sensitised input rises at T1
+  and falls at T2. One deck per arc and input transition (its four loads switch together, see
+  plan_decks), corners run in parallel. ngspice's error control picks the time steps (tran_lines); the deck writes the
+  waveforms, and delay (50 %), transition (20-80 %, output crossings on a cubic through the
+  nearest samples), supply and input charge per edge and the settle check (the output must
+  reach the rail before the next edge) come from them (wave_measures).
+- Leakage: one instance per cell and input state, DC inputs, all in one operating-point deck.
 - Nothing is cached: every run simulates everything.
 
 Units in the result: time us, capacitance fF, energy fJ, leakage power pW.
@@ -30,6 +33,8 @@ import threading
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
+
+import numpy as np
 
 from . import cells as cellsmod
 from . import kit, library, spice
@@ -197,6 +202,12 @@ class Inst:
     arc: Arc
     i: int                 # slew index
     j: int                 # load index
+    also: list = field(default_factory=list)   # [(arc, key)]: arcs of other outputs with the
+                                               # same input and state, measured on this instance
+
+    def measured(self):
+        """[(arc, measurement key)] of every arc this instance measures."""
+        return [(self.arc, self.key)] + self.also
 
 
 def _pins_line(cell, k, net):
@@ -213,9 +224,12 @@ def _inst_net(p, k):
 
 
 def build_deck(corner, cells_by_name, insts, leak_insts, slews, loads, period, title,
-               vdd=None, subckts=None, step=None):
+               vdd=None, subckts=None, step=None, raw=None):
     """One deck: the given timing instances and leakage instances. `subckts` replaces the
-    cell subcircuits (e.g. an .include of the kit library)."""
+    cell subcircuits (e.g. an .include of the kit library). `step` is the maximum time step
+    (the simulator's error control takes smaller ones, see tran_lines). raw: a file name; the
+    deck then writes the waveforms of every timing instance to it instead of measuring them
+    (wave_measures gives the same results from the file); leakage stays a .meas."""
     v = library.VDD if vdd is None else vdd
     t1, t2 = period * 0.1, period * 1.1
     tend = period * 2.2
@@ -242,11 +256,17 @@ def build_deck(corner, cells_by_name, insts, leak_insts, slews, loads, period, t
         d.append(f"X_{k} {_pins_line(cell, k, net)}")
         o = net(a.out)
         d.append(f"Cl_{k} {o} 0 {loads[x.j]}f")
+        for b, _ in x.also:         # every output measured here carries the same load
+            if not raw:
+                raise CharError(f"{x.key}: shared instances need raw waveforms")
+            d.append(f"Cl_{k}_{b.out.lower()} {net(b.out)} 0 {loads[x.j]}f")
         i_ = net(a.inp)
         first = "RISE" if a.sense == "positive_unate" else "FALL"   # output edge at input rise
         second = "FALL" if first == "RISE" else "RISE"
         lo, hi, mid = VTH_LO * v, VTH_HI * v, VTH_DELAY * v
         for tag, iedge, oedge, t0 in (("a", "RISE", first, t1), ("b", "FALL", second, t2)):
+            if raw:
+                continue
             meas.append(f".meas tran d{tag}_{k} TRIG v({i_}) VAL={mid} {iedge}=1 "
                         f"TARG v({o}) VAL={mid} {oedge}=1")
             if oedge == "RISE":
@@ -261,7 +281,7 @@ def build_deck(corner, cells_by_name, insts, leak_insts, slews, loads, period, t
             meas.append(f".meas tran s{tag}_{k} FIND v({o}) AT={te:.6g}u")
     for cname, st in leak_insts:
         cell = cells_by_name[cname]
-        k = f"lk_{cname}_{''.join(str(st[p]) for p in cell.inputs)}"
+        k = leak_key(cell, st)
 
         net = functools.partial(_inst_net, k=k)
         d.append(f"Vdd_{k} vdd_{k} 0 {v}")
@@ -269,14 +289,155 @@ def build_deck(corner, cells_by_name, insts, leak_insts, slews, loads, period, t
             d.append(f"V{p}_{k} {net(p)} 0 {v if st[p] else 0}")
         d.append(f"X_{k} {_pins_line(cell, k, net)}")
         meas.append(f".meas tran {k} AVG i(vdd_{k}) FROM={tend * 0.9:.6g}u TO={tend:.6g}u")
+    if not insts and leak_insts and raw is None and step == "op":
+        # leakage only: the DC operating point (what the flat transient would average)
+        d += [".control", "op"]
+        for cname, st in leak_insts:
+            k = leak_key(cells_by_name[cname], st)
+            d += [f"let {k} = i(vdd_{k})", f"print {k}"]
+        d += [".endc", ".end"]
+        return "\n".join(d) + "\n"
     d += meas
     # the maximum step is tied to the fastest edge of the deck (see deck_timing)
-    d.append(f".tran {(step or period / 100):.6g}u {tend:.6g}u")
+    d += tran_lines(tend, step or period / 100)
+    if raw:
+        # breakpoints (a timepoint exactly on every bound of wave_measures' integrals and
+        # samples): with steps chosen by the error control the few samples of a quiet stretch
+        # then still give exact charges (trapezoid sums of a trapezoidal integration)
+        ticks = [t1, 1.05 * period, t2, 2.05 * period, 2.1 * period]
+        d.append("Vtick tick 0 PWL(0 0 " + " ".join(f"{t:.6g}u 0" for t in ticks) + ")")
+        vecs = []
+        for x in insts:
+            vecs += [f"v({_inst_net(x.arc.inp, x.key)})", f"i(vdd_{x.key})", f"i(vi_{x.key})"]
+            vecs += [f"v({_inst_net(b.out, x.key)})" for b, _ in x.measured()]
+        vecs += [f"i(vdd_lk_{c}_{''.join(str(st[p]) for p in cells_by_name[c].inputs)})"
+                 for c, st in leak_insts]
+        d += save_lines(vecs, raw)
     d.append(".end")
     return "\n".join(d) + "\n"
 
 
-STEP_DIV = 10
+# Time stepping. ngspice's local truncation error control decides the step; its default
+# charge tolerance (chgtol 1e-14 C) is above every charge of a subthreshold cell (~1e-16 C), so
+# it is set below them, and trtol (default 7) tightened to 0.3; `step` is only the upper bound.
+# With edge times read from the waveforms by cubic interpolation (edge_times), this measured
+# (reports/characterisation.md, "Accuracy") within ~1 % of a fine fixed-step reference at about
+# a quarter of the time points of the former fixed step min(slew, FO1 transition)/10.
+TRTOL = 0.3
+CHGTOL = 1e-18
+
+
+def tran_lines(tend, tmax):
+    return [f".option trtol={TRTOL:g} chgtol={CHGTOL:g}",
+            f".tran {tmax / 10:.6g}u {tend:.6g}u 0 {tmax:.6g}u"]
+
+
+def save_lines(vecs, raw):
+    """Save only `vecs` and write them to `raw` after the run (.meas still works: ngspice
+    refuses .meas in batch mode with -r, not with a control-block write)."""
+    out = []
+    for k in range(0, len(vecs), 8):
+        out.append(".save " + " ".join(vecs[k:k + 8]))
+    return out + [".control", "set filetype=binary", "run", f"write {raw}", ".endc"]
+
+
+def crossing(t, y, val, rising, cubic=True, after=None):
+    """First time y crosses val in the given direction (the .meas RISE=1/FALL=1 crossing; with
+    `after`, the first one after that time, like TD=), on the cubic through the two samples
+    either side of it (linear at the ends of the record, or with cubic=False: exact for the
+    piecewise-linear input sources). None if it never crosses."""
+    s = y - val
+    hit = (s[:-1] < 0) & (s[1:] >= 0) if rising else (s[:-1] > 0) & (s[1:] <= 0)
+    if after is not None:
+        hit &= t[1:] > after
+    for k in np.flatnonzero(hit):
+        tc = _cross_at(t, s, int(k), cubic)
+        if after is None or tc >= after:
+            return tc
+    return None
+
+
+def _cross_at(t, s, k, cubic):
+    """Zero of s between samples k and k + 1 (s[k], s[k + 1] of opposite signs)."""
+    t0, t1_, s0, s1 = float(t[k]), float(t[k + 1]), float(s[k]), float(s[k + 1])
+    if not cubic or k < 1 or k + 2 >= len(t):
+        return t0 + (t1_ - t0) * (-s0) / (s1 - s0)
+    xs = (float(t[k - 1]) - t0, 0.0, t1_ - t0, float(t[k + 2]) - t0)
+    if not xs[0] < 0 < xs[2] < xs[3]:       # repeated time points: no cubic through them
+        return t0 + (t1_ - t0) * (-s0) / (s1 - s0)
+    c0, c1, c2, c3 = float(s[k - 1]), s0, s1, float(s[k + 2])
+    # Newton divided differences of the cubic through the four samples
+    d01, d12, d23 = (c1 - c0) / (xs[1] - xs[0]), (c2 - c1) / (xs[2] - xs[1]), (c3 - c2) / (xs[3] - xs[2])
+    d012, d123 = (d12 - d01) / (xs[2] - xs[0]), (d23 - d12) / (xs[3] - xs[1])
+    d0123 = (d123 - d012) / (xs[3] - xs[0])
+
+    def p(x):
+        return c0 + (x - xs[0]) * (d01 + (x - xs[1]) * (d012 + (x - xs[2]) * d0123))
+    lo, hi, plo = 0.0, xs[2], s0            # p(0) = s0, p(xs[2]) = s1: a sign change
+    for _ in range(40):
+        mid = 0.5 * (lo + hi)
+        pm = p(mid)
+        if (pm < 0) == (plo < 0) and pm != 0:
+            lo, plo = mid, pm
+        else:
+            hi = mid
+    return t0 + 0.5 * (lo + hi)
+
+
+def _integ(t, y, a, b):
+    """Trapezoidal integral of samples y(t) from a to b (linear at the bounds), like .meas INTEG."""
+    inside = (t > a) & (t < b)
+    ts = np.concatenate(([a], t[inside], [b]))
+    ys = np.concatenate(([np.interp(a, t, y)], y[inside], [np.interp(b, t, y)]))
+    return float(np.sum((ts[1:] - ts[:-1]) * (ys[1:] + ys[:-1]) * 0.5))
+
+
+def wave_measures(raw_path, insts, v, period) -> dict:
+    """The measurements of every timing instance of a build_deck(raw=...) deck from its
+    waveforms, under the names and in the units (s, C, A, V) of the .meas lines they replace:
+    d/t = 50 % delay and 20-80 % transition (output crossings on a cubic through four samples,
+    see crossing), e/q = supply/input charge over the edge's window, l/g = their average
+    current over its last 5 %, s = output voltage at its end; a = input rise, b = input fall."""
+    R = spice.read_raw(raw_path)
+    t = R["time"]
+    out = {}
+    lo, hi, mid = VTH_LO * v, VTH_HI * v, VTH_DELAY * v
+    us = 1e-6
+    for x in insts:
+        k = x.key
+        try:
+            vi = R[f"v({_inst_net(x.arc.inp, k)})"]
+            idd, iin = R[f"i(vdd_{k})"], R[f"i(vi_{k})"]
+        except KeyError as e:
+            raise CharError(f"{raw_path}: waveform {e} of instance {k} ({x.arc.label}) missing") from None
+        for tag, in_up, t0 in (("a", True, 0.1 * period), ("b", False, 1.1 * period)):
+            ti = crossing(t, vi, mid, in_up, cubic=False)
+            # the bounds as the deck's breakpoints (Vtick) were written: on timepoints
+            t0_, te, tq = (float(f"{x_:.6g}") for x_ in (t0, t0 + period, t0 + 0.95 * period))
+            e = _integ(t, idd, t0_ * us, tq * us)
+            ll = _integ(t, idd, tq * us, te * us) / ((te - tq) * us)
+            q = _integ(t, iin, t0_ * us, tq * us)
+            g = _integ(t, iin, tq * us, te * us) / ((te - tq) * us)
+            for a, mk in x.measured():
+                vo = R.get(f"v({_inst_net(a.out, k)})")
+                if vo is None:
+                    raise CharError(f"{raw_path}: output waveform of {a.label} ({k}) missing")
+                out_up = (a.sense == "positive_unate") == in_up
+                to = crossing(t, vo, mid, out_up)
+                if ti is not None and to is not None:
+                    out[f"d{tag}_{mk}"] = to - ti
+                ta = crossing(t, vo, lo if out_up else hi, out_up)
+                tb = crossing(t, vo, hi if out_up else lo, out_up)
+                if ta is not None and tb is not None:
+                    out[f"t{tag}_{mk}"] = tb - ta
+                out[f"e{tag}_{mk}"], out[f"l{tag}_{mk}"] = e, ll
+                out[f"q{tag}_{mk}"], out[f"g{tag}_{mk}"] = q, g
+                out[f"s{tag}_{mk}"] = float(np.interp(te * us, t, vo))
+    return out
+
+
+STEP_DIV = 1
+REF_STEP_DIV = 20         # the fine reference (--accuracy): fixed steps of a twentieth
 
 
 def stack_depth(cell) -> int:
@@ -299,23 +460,64 @@ def stack_depth(cell) -> int:
     return best
 
 
-def window_factor(cell) -> float:
+def window_factor(cells) -> float:
     """Cells with stacks of three or more settle slower than the inverter-based window allows
     (measured: dulow_nand3_1 at ss, slowest slew, largest load, 3.8 % of VDD off the rail after
     8 FO8 transitions): their decks get twice the window. The settle check still proves it."""
-    return 2.0 if cell is not None and stack_depth(cell) >= 3 else 1.0
+    if cells is None:
+        return 1.0
+    cells = cells if isinstance(cells, (list, tuple)) else [cells]
+    return 2.0 if any(stack_depth(c) >= 3 for c in cells) else 1.0
 
 
 def deck_timing(slews, i, pr, cell=None):
     """(window, maximum step) in us of a deck whose input transition is slews[i].
-    Window: the full input ramp plus 8 FO8 output transitions (the slowest arc, a 3-stack into
-    the largest load, settles well inside it; the settle check at the end of every window
-    proves it for every point). Step: a tenth of the faster of the input transition and the
-    FO1 output transition. Against a reference at slew/50 over the old 10x-slowest-slew window
-    (nand2, xor2; slews 1, 3, 5; loads 1, 3, 5; tt) delays and 20-80 % transitions differ by at
-    most 1.8 %; /5 gave 2.2 %, /3 4.4 %, and the old window/100 step up to 73 %."""
+    Window: the full input ramp plus 8 FO8 output transitions, twice that for cells with
+    3-stacks (window_factor); the settle check at the end of every window proves it for every
+    point. Step: the faster of the input transition and the FO1 output transition, divided by
+    STEP_DIV; an upper bound only, the error control (tran_lines) takes the steps."""
     w = sig2((slews[i] / (VTH_HI - VTH_LO) + 8 * pr["tr8"]) * window_factor(cell))
     return w, min(slews[i], pr["tr1"]) / STEP_DIV
+
+
+SHARE = True
+
+
+def instances(arcs, i, j) -> list:
+    """The instances of these arcs at table point (i, j): arcs of different outputs driven by
+    the same input in the same state of the other inputs (dulow_fa_1: A->S and A->CO when
+    B != CI) share one instance, every output loaded."""
+    out, by = [], {}
+    for a in arcs:
+        key = f"a{a.key}_{i}_{j}"
+        stim = (a.cell, a.inp, tuple(sorted(a.state.items())))
+        if SHARE and stim in by:
+            by[stim].also.append((a, key))
+            continue
+        x = Inst(key, a, i, j)
+        by[stim] = x
+        out.append(x)
+    return out
+
+
+def plan_decks(names, cells, arcs, leaks) -> list:
+    """[(timing instances, leakage instances)] per ngspice deck: one deck per instance group
+    (an input in one state of the others, all its outputs) and input transition, with its four
+    loads; all leakage states in one more deck. A deck is stepped through the edges of all its
+    instances: small decks whose instances switch together cost the least (measured on
+    dulow_fa_1, tt, fastest slew: 12 such decks 18.4 s CPU, one deck with the 48 instances
+    30.2 s, 48 one-instance decks 22.6 s)."""
+    decks = []
+    for n in names:
+        for i in range(NSLEW):
+            by = {}
+            for j in range(NLOAD):
+                for x in instances([a for a in arcs if a.cell == n], i, j):
+                    by.setdefault(x.arc.key, []).append(x)
+            decks += [(v, []) for v in by.values()]
+    if leaks:
+        decks.append(([], leaks))
+    return decks
 
 
 def leak_key(cell, st):
@@ -334,15 +536,18 @@ def leak_key(cell, st):
 #   constraint instances (all edges at the middle slew, Q loaded with the middle load): one
 #     instance per offset of a sweep; pass = Q reaches the expected value and, where Q moves,
 #     CLK->Q grows by at most 10 % over the unconstrained value (the sweep's last point).
-#     Two rounds: a coarse sweep, then a fine sweep over the coarse bracket.
+#     A coarse sweep of NSWEEP points brackets the threshold, bisection narrows the bracket to
+#     P / FF_RES; every point is a deck of its own (see characterise_ff).
 #   leakage: one instance per state (D, CLK, RESET_B, stored Q), state set by a clock edge,
 #     inputs then held; average supply current over the last P.
 
 FF_TEND = 9.0
+FF_CONS_DIV = 10            # leakage and constraint decks: maximum step P / 10 (clock-to-Q
+                            # decks: that of the combinational deck of their CLK slew)
 FF_TEND_CONS = 6.0          # constraint instances: the last event is at 4P + P/2
 FF_P_DIV = 3                # the flip-flop window P is the combinational window / 3
-NSWEEP = 5                  # points of the first constraint round (ends included)
-NROUNDS = 3                 # bisection rounds: 5 points, then 4 inside the bracket, twice
+NSWEEP = 5                  # points of the coarse constraint sweep (ends included)
+FF_RES = 256                # constraints: bisection down to P / FF_RES
 PUSHOUT = 1.10
 
 
@@ -427,7 +632,6 @@ def ff_instance(cell, x: FFInst, slews, loads, P, v, tend_p=FF_TEND):
     elif x.kind == "removal":
         rst = [(4 + X, 1, sm)]
         expect = 0
-        meas.append(f".meas tran mx_{k} MAX v({net(q)}) FROM={3 * P:.6g}u TO={tend_p * P:.6g}u")
     elif x.kind == "mpwh":
         # pulses use the fastest slew: the 50 %-to-50 % width must exceed the full ramp
         clk = [(2, 1, sm), (3, 0, sm), (4, 1, s0), (4 + X, 0, s0)]
@@ -462,39 +666,38 @@ def ff_instance(cell, x: FFInst, slews, loads, P, v, tend_p=FF_TEND):
             lines.append(f"Cl_{k}_{o.lower()} {net(o)} 0 {load}f")
     mid, lo, hi = VTH_DELAY * v, VTH_LO * v, VTH_HI * v
     tend = tend_p * P
+    # measurements as specs (see wave_specs), times in us
     if x.kind == "clkq":
         # edge a: CLK 2P rise -> Q rise; b: 4P -> Q fall; c: RESET 8P fall -> Q fall
         for o, pol in ((q, 1), (qn, 0)):
             if not o:
                 continue
-            on = net(o)
+            on = f"v({net(o)})"
             tag = o.lower()
-            for e, (src, t, srcedge, up) in {"a": (ck, 2, "RISE", pol == 1),
-                                             "b": (ck, 4, "RISE", pol == 0),
-                                             "c": (rb, 8, "FALL", pol == 0)}.items():
+            for e, (src, t, srcup, up) in {"a": (ck, 2, True, pol == 1),
+                                           "b": (ck, 4, True, pol == 0),
+                                           "c": (rb, 8, False, pol == 0)}.items():
                 t0, t1 = (t - 0.5) * P, (t + 0.9) * P
-                oe = "RISE" if up else "FALL"
-                meas.append(f".meas tran d{e}{tag}_{k} TRIG v({net(src)}) VAL={mid} {srcedge}=1 "
-                            f"TD={t0:.6g}u TARG v({on}) VAL={mid} {oe}=1 TD={t0:.6g}u")
                 a_, b_ = (lo, hi) if up else (hi, lo)
-                meas.append(f".meas tran t{e}{tag}_{k} TRIG v({on}) VAL={a_} {oe}=1 TD={t0:.6g}u "
-                            f"TARG v({on}) VAL={b_} {oe}=1 TD={t0:.6g}u")
-                meas.append(f".meas tran s{e}{tag}_{k} FIND v({on}) AT={t1:.6g}u")
+                meas += [("delay", f"d{e}{tag}_{k}", f"v({net(src)})", mid, srcup, on, mid, up, t0),
+                         ("delay", f"t{e}{tag}_{k}", on, a_, up, on, b_, up, t0),
+                         ("find", f"s{e}{tag}_{k}", on, t1)]
         # input charge of CLK (rise at 2P), D (fall 3.5P, rise 5.5P), RESET (rise 1P, fall 8P)
         for tag, src, t in (("ckr", "ck", 2), ("ckf", "ck", 3), ("df", "d", 3.5), ("dr", "d", 5.5),
                             ("rr", "rb", 1), ("rf", "rb", 8)):
             a_, b_ = (t - 0.2) * P, (t + 0.3) * P
-            meas.append(f".meas tran q{tag}_{k} INTEG i(v{src}_{k}) FROM={a_:.6g}u TO={b_:.6g}u")
-            meas.append(f".meas tran g{tag}_{k} AVG i(v{src}_{k}) FROM={b_:.6g}u TO={b_ + 0.1 * P:.6g}u")
+            meas += [("integ", f"q{tag}_{k}", f"i(v{src}_{k})", a_, b_),
+                     ("avg", f"g{tag}_{k}", f"i(v{src}_{k})", b_, b_ + 0.1 * P)]
     elif x.kind == "leak":
-        meas.append(f".meas tran {k} AVG i(vdd_{k}) FROM={(FF_TEND - 1) * P:.6g}u TO={tend:.6g}u")
+        meas.append(("avg", k, f"i(vdd_{k})", (FF_TEND - 1) * P, tend))
     else:
-        meas.append(f".meas tran f_{k} FIND v({net(q)}) AT={tend:.6g}u")
+        meas.append(("find", f"f_{k}", f"v({net(q)})", tend))
+        if x.kind == "removal":
+            meas.append(("max", f"mx_{k}", f"v({net(q)})", 3 * P, tend))
         if m_edge:
             up, t = m_edge
-            t0 = (t - 0.5) * P
-            meas.append(f".meas tran d_{k} TRIG v({net(ck)}) VAL={mid} RISE=1 TD={t0:.6g}u "
-                        f"TARG v({net(q)}) VAL={mid} {'RISE' if up else 'FALL'}=1 TD={t0:.6g}u")
+            meas.append(("delay", f"d_{k}", f"v({net(ck)})", mid, True, f"v({net(q)})", mid, up,
+                         (t - 0.5) * P))
     x.expect = expect
     return lines, meas
 
@@ -517,18 +720,66 @@ def ff_when(cell, st):
     return state_expr(s)
 
 
-def ff_deck(corner, cell, insts, slews, loads, P, title, tend=FF_TEND, step=None):
+def ff_deck(corner, cell, insts, slews, loads, P, title, tend=FF_TEND, step=None, raw="ff.raw"):
+    """(deck text, measurement specs): the deck writes the waveforms the specs need to `raw`,
+    with a breakpoint on every integration bound and sampling time (exact charges)."""
     v = library.VDD
     d = [_header(corner, title), spice_subckt(cell)]
-    meas = []
+    specs = []
     for x in insts:
         lines, m = ff_instance(cell, x, slews, loads, P, v, tend)
         d += lines
-        meas += m
-    d += meas
-    d.append(f".tran {(step or P / 50):.6g}u {tend * P:.6g}u")
+        specs += m
+    vecs, ticks = [], set()
+    for sp in specs:
+        if sp[0] == "delay":
+            vecs += [sp[2], sp[5]]
+        else:
+            vecs.append(sp[2])
+            ticks.update(float(f"{x:.6g}") for x in sp[3:])
+    d.append("Vtick tick 0 PWL(0 0 " + " ".join(f"{t:.6g}u 0" for t in sorted(ticks) if 0 < t < tend * P)
+             + f" {tend * P:.6g}u 0)")
+    d += tran_lines(tend * P, step or P / FF_CONS_DIV)
+    d += save_lines(list(dict.fromkeys(vecs)), raw)
     d.append(".end")
-    return "\n".join(d) + "\n"
+    return "\n".join(d) + "\n", specs
+
+
+def wave_specs(raw_path, specs) -> dict:
+    """Measurements from a raw file, in seconds/volts/coulombs/amperes like .meas. Specs
+    (times in us): ("delay", name, trig vector, value, rising, targ vector, value, rising, td):
+    first crossings after td (trigger on a source: linear, target: cubic unless it is the same
+    vector); ("find", name, vector, t); ("integ" | "avg" | "max", name, vector, from, to)."""
+    R = spice.read_raw(raw_path)
+    t = R["time"]
+    us = 1e-6
+    out = {}
+    for sp in specs:
+        kind, name = sp[0], sp[1]
+        try:
+            if kind == "delay":
+                v1, val1, up1, v2, val2, up2, td = sp[2:]
+                same = v1 == v2
+                a = crossing(t, R[v1], val1, up1, cubic=same, after=td * us)
+                b = crossing(t, R[v2], val2, up2, after=td * us)
+                if a is not None and b is not None:
+                    out[name] = b - a
+            elif kind == "find":
+                out[name] = float(np.interp(float(f"{sp[3]:.6g}") * us, t, R[sp[2]]))
+            else:
+                a, b = (float(f"{x:.6g}") * us for x in sp[3:5])
+                y = R[sp[2]]
+                if kind == "integ":
+                    out[name] = _integ(t, y, a, b)
+                elif kind == "avg":
+                    out[name] = _integ(t, y, a, b) / (b - a)
+                else:
+                    inside = y[(t > a) & (t < b)]
+                    out[name] = float(max(np.interp(a, t, y), np.interp(b, t, y),
+                                          inside.max() if len(inside) else -np.inf))
+        except KeyError as e:
+            raise CharError(f"{raw_path}: waveform {e} for {name} missing") from None
+    return out
 
 
 FF_CONSTRAINTS = ("setup_r", "setup_f", "hold_r", "hold_f", "recovery", "removal",
@@ -562,30 +813,31 @@ def characterise_ff(corner, cell, slews, loads, P, tmp, run, timing):
     tdecks = []
     for i in range(NSLEW):
         tdecks.append([FFInst(f"c{i}_{j}", n, "clkq", i=i, j=j) for j in range(NLOAD)])
-    # constraints, first round: offsets over [-P/2, P/2], widths over [P/8, P]; then
-    # NROUNDS - 1 bisection rounds of NSWEEP - 1 points inside the bracket (one deck per round
-    # and kind group: every point of a round is an instance of its own)
-    def sweep(kind, a, b, tag, first=True):
-        if first:       # NSWEEP points, both ends included
-            return [FFInst(f"{kind}_{tag}{s}", n, kind, x=a + (b - a) * s / (NSWEEP - 1))
-                    for s in range(NSWEEP)]
-        # NSWEEP - 1 points strictly inside (a, b): b is known to pass, a to fail
-        return [FFInst(f"{kind}_{tag}{s}", n, kind, x=a + (b - a) * s / NSWEEP)
-                for s in range(1, NSWEEP)]
+    # constraints: a coarse sweep of NSWEEP points (offsets over [-P/2, P/2], widths over
+    # [P/8, P]) brackets each, then bisection down to P / FF_RES. Every point is a deck of its
+    # own: its events happen at times of its own, and in a shared deck every instance would be
+    # stepped through the events of all the others
     coarse = {}
     for kind in FF_CONSTRAINTS:
-        if kind.startswith("mpw"):
-            coarse[kind] = sweep(kind, P / 8, P, "a")
-        else:
-            coarse[kind] = sweep(kind, -P / 2, P / 2, "a")
+        a, b = (P / 8, P) if kind.startswith("mpw") else (-P / 2, P / 2)
+        coarse[kind] = [FFInst(f"{kind}_a{s}", n, kind, x=a + (b - a) * s / (NSWEEP - 1))
+                        for s in range(NSWEEP)]
     decks = [(f"ff_{corner}_{n}_t{i}", insts) for i, insts in enumerate(tdecks)]
     decks = [(nm, x, FF_TEND, *timing(i)) for i, (nm, x) in enumerate(decks)]
     decks.append((f"ff_{corner}_{n}_lk", lk, FF_TEND, P, None))
-    decks += [(f"ff_{corner}_{n}_c{g}", [x for kind in FF_CONSTRAINTS[g::3] for x in coarse[kind]],
-               FF_TEND_CONS, P, None) for g in range(3)]
+    decks += [(f"ff_{corner}_{n}_{x.key}", [x], FF_TEND_CONS, P, None)
+              for kind in FF_CONSTRAINTS for x in coarse[kind]]
+
+    def go(name, insts, tend, P_, step):
+        text, specs = ff_deck(corner, cell, insts, slews, loads, P_, name, tend, step, f"{name}.raw")
+        m_ = run(text, name)
+        raw = Path(tmp) / name / f"{name}.raw"
+        m_.update(wave_specs(raw, specs))
+        raw.unlink()
+        return m_
+
     with cf.ThreadPoolExecutor(max_workers=len(decks)) as ex:
-        res = list(ex.map(lambda dk: run(ff_deck(corner, cell, dk[1], slews, loads, dk[3], dk[0], dk[2],
-                                                 dk[4]), dk[0]), decks))
+        res = list(ex.map(lambda dk: go(*dk), decks))
     m = {}
     for r in res:
         m.update(r)
@@ -631,53 +883,41 @@ def characterise_ff(corner, cell, slews, loads, P, tmp, run, timing):
     caps = {ck: (cap("ckr"), cap("ckf")), d: (cap("dr"), cap("df")), rb: (cap("rr"), cap("rf"))}
     leak = [(ff_when(cell, x.state), -get(x.key, f"{n} leakage") * v * 1e12) for x in lk]
 
-    # constraints: coarse bracket, then a fine sweep inside it
-    def nominal(insts):
-        return m.get(f"d_{insts[-1].key}")
-
-    def threshold(insts, nom):
+    # constraints: the coarse bracket (a, b]: a fails, b passes; then bisection
+    def bracket(kind):
+        insts = coarse[kind]
+        nom = m.get(f"d_{insts[-1].key}")      # CLK->Q at the largest offset: unconstrained
         ok = [_passes(x, m, v, nom) for x in insts]
         if not ok[-1]:
-            raise CharError(f"{corner}: {n} {insts[-1].kind}: fails even at {insts[-1].x:.4g} us "
+            raise CharError(f"{corner}: {n} {kind}: fails even at {insts[-1].x:.4g} us "
                             f"(logs in {tmp})")
         k = len(ok) - 1
         while k > 0 and ok[k - 1]:
             k -= 1
-        return k, ok
-
-    # bracket (a, b]: a fails, b passes; each round puts NSWEEP - 1 instances inside it
-    noms, cur, ndecks, br = {}, dict(coarse), len(decks), {}
-    for kind, insts in coarse.items():
-        noms[kind] = nominal(insts)
-        k, ok = threshold(insts, noms[kind])
         if k > 0:
-            br[kind] = (insts[k - 1].x, insts[k].x)
+            a, b = insts[k - 1].x, insts[k].x
         elif kind.startswith("mpw"):
             # narrower pulses than one full ramp of the fastest slew cannot be described
-            br[kind] = (slews[0] / (VTH_HI - VTH_LO), insts[0].x)
+            a, b = slews[0] / (VTH_HI - VTH_LO), insts[0].x
         else:
             raise CharError(f"{corner}: {n} {kind}: passes at the whole sweep down to "
                             f"{insts[0].x:.4g} us; widen the sweep")
-    for rnd in range(1, NROUNDS):
-        nxt = {kind: sweep(kind, a, b, "bcdefgh"[rnd - 1], first=False) for kind, (a, b) in br.items()}
-        fdecks = [(f"ff_{corner}_{n}_r{rnd}{g}", [x for kind in FF_CONSTRAINTS[g::3] for x in nxt[kind]])
-                  for g in range(3)]
-        with cf.ThreadPoolExecutor(max_workers=len(fdecks)) as ex:
-            res = list(ex.map(lambda dk: run(ff_deck(corner, cell, dk[1], slews, loads, P, dk[0],
-                                                     FF_TEND_CONS), dk[0]), fdecks))
-        for r in res:
-            m.update(r)
-        nsim += sum(len(x) for _, x in fdecks)
-        ndecks += len(fdecks)
-        for kind, insts in nxt.items():
-            a, b = br[kind]
-            xs = [a] + [x.x for x in insts] + [b]
-            ok = [False] + [_passes(x, m, v, noms[kind]) for x in insts] + [True]
-            k = len(ok) - 1
-            while ok[k - 1]:
-                k -= 1
-            br[kind] = (xs[k - 1], xs[k])
-    cons = {kind: b for kind, (a, b) in br.items()}      # the smallest passing value found
+        sims = 0
+        while b - a > P / FF_RES:
+            x = FFInst(f"{kind}_b{sims}", n, kind, x=0.5 * (a + b))
+            r = go(f"ff_{corner}_{n}_{x.key}", [x], FF_TEND_CONS, P, None)
+            sims += 1
+            if _passes(x, r, v, nom):
+                b = x.x
+            else:
+                a = x.x
+        return b, sims
+
+    with cf.ThreadPoolExecutor(max_workers=len(FF_CONSTRAINTS)) as ex:
+        found = dict(zip(FF_CONSTRAINTS, ex.map(bracket, FF_CONSTRAINTS)))
+    ndecks = len(decks) + sum(k for _, k in found.values())
+    nsim += sum(k for _, k in found.values())
+    cons = {kind: b for kind, (b, _) in found.items()}     # the smallest passing value found
     return {"tables": tabs, "caps": caps, "leakage": leak, "constraints": cons, "nsim": nsim,
             "ndecks": ndecks, "pins": (ck, d, rb, q, qn)}
 
@@ -696,7 +936,8 @@ def set_jobs(n: int):
 def run_deck(deck, workdir, name):
     with _SLOTS:
         # one folder per deck: spice.run copies .spiceinit into it, parallel runs must not share
-        return spice.measures(spice.run(deck, Path(workdir) / name, name))
+        # one thread per ngspice: the parallelism is in the number of decks run at a time
+        return spice.measures(spice.run(deck, Path(workdir) / name, name, threads=1))
 
 
 def characterise_corner(corner: str, names=None, workdir=None, jobs=8, keep=False) -> dict:
@@ -720,29 +961,34 @@ def characterise_corner(corner: str, names=None, workdir=None, jobs=8, keep=Fals
         a.key = n
     leaks = [(n, st) for n in names for st in states(cells[n].inputs)
              if cells[n].kind in ("logic", "tie")]
-    # small decks: one per (cell, input-transition index), one per cell for leakage; each
-    # ngspice matrix stays small and steps only for its own edges (model loading is < 1 s)
-    decks = []
-    for n in names:
-        for i in range(NSLEW):
-            insts = [Inst(f"a{a.key}_{i}_{j}", a, i, j) for a in arcs if a.cell == n
-                     for j in range(NLOAD)]
-            if insts:
-                decks.append((insts, []))
-        lk = [x for x in leaks if x[0] == n]
-        if lk:
-            decks.append(([], lk))
+    decks = plan_decks(names, cells, arcs, leaks)
     nsim = sum(len(x) for x, _ in decks) + len(leaks)
+    timing = [deck_timing(slews, insts[0].i if insts else 0, pr, [cells[x.arc.cell] for x in insts])
+              for insts, _ in decks]
+    windows = {(a.key, x.i, x.j): timing[k][0] for k, (insts, _) in enumerate(decks)
+               for x in insts for a, _ in x.measured()}
+    # the outputs loaded on the instance that measures each arc (their load energy is taken
+    # out of the supply energy of every arc the instance measures)
+    shared = {(a.key, x.i, x.j): [b for b, _ in x.measured()] for insts, _ in decks
+              for x in insts for a, _ in x.measured()}
 
     def run_one(idx):
         insts, lk = decks[idx]
-        w, step = deck_timing(slews, insts[0].i if insts else 0, pr,
-                              cells[insts[0].arc.cell] if insts else None)
-        if not insts:           # leakage only: DC inputs, the step does not matter
-            step = w / 100
+        w, step = timing[idx]
+        if not insts:           # leakage only: DC inputs, the operating point
+            step = "op"
+        name = f"char_{corner}_{idx}"
         deck = build_deck(corner, cells, insts, lk, slews, loads, w,
-                          f"dulow characterisation {corner} deck {idx}", step=step)
-        return run_deck(deck, tmp, f"char_{corner}_{idx}")
+                          f"dulow characterisation {corner} deck {idx}", step=step,
+                          raw=f"{name}.raw" if insts else None)
+        m = run_deck(deck, tmp, name)
+        if insts:
+            # every timing measurement from the waveforms (cubic edge interpolation)
+            raw = Path(tmp) / name / f"{name}.raw"
+            m.update(wave_measures(raw, insts, library.VDD, w))
+            if not keep:
+                raw.unlink()
+        return m
 
     seqs = [n for n in names if cells[n].kind == "seq"]
 
@@ -773,7 +1019,7 @@ def characterise_corner(corner: str, names=None, workdir=None, jobs=8, keep=Fals
         for i in range(NSLEW):
             for j in range(NLOAD):
                 k = f"a{a.key}_{i}_{j}"
-                win = deck_timing(slews, i, pr, cells[a.cell])[0]
+                win = windows[(a.key, i, j)]
                 for tag in "ab":
                     out_high = (tag == "a") == (a.sense == "positive_unate")
                     s = get(f"s{tag}_{k}", f"{a.label} settle")
@@ -782,7 +1028,10 @@ def characterise_corner(corner: str, names=None, workdir=None, jobs=8, keep=Fals
                                         f"did not settle ({s:.4g} V) within {win} us")
                     w = win * 0.95
                     e = -(get(f"e{tag}_{k}", a.label) - get(f"l{tag}_{k}", a.label) * w * 1e-6) * v
-                    e = e * 1e15 - (loads[j] * v * v if out_high else 0.0)     # fJ
+                    # fJ; the load energy of every output of the instance that rose
+                    rose = sum(1 for b in shared[(a.key, i, j)]
+                               if (tag == "a") == (b.sense == "positive_unate"))
+                    e = e * 1e15 - loads[j] * v * v * rose
                     q = -(get(f"q{tag}_{k}", a.label) - get(f"g{tag}_{k}", a.label) * w * 1e-6)
                     a.tables[f"delay_{tag}"][i][j] = get(f"d{tag}_{k}", a.label) * 1e6
                     a.tables[f"tran_{tag}"][i][j] = get(f"t{tag}_{k}", a.label) * 1e6
@@ -824,11 +1073,11 @@ def build(outdir: Path, jobs: int = 2, names=None, report: Path = None) -> dict:
     os.environ["OMP_NUM_THREADS"] = "1"      # deterministic and fair on shared cores
     set_jobs(jobs)
     outdir = Path(outdir)
-    t0 = time.time()
+    t0, c0 = time.time(), _cpu()
     with cf.ThreadPoolExecutor(max_workers=len(library.CORNERS)) as ex:
         futs = {c: ex.submit(characterise_corner, c, names) for c in library.CORNERS}
         results = {c: f.result() for c, f in futs.items()}
-    wall = time.time() - t0
+    wall, cpu = time.time() - t0, _cpu() - c0
     for c, r in results.items():
         liberty.write(r, outdir / "lib" / library.liberty_name(c))
     tt = outdir / "lib" / library.liberty_name("tt")
@@ -847,17 +1096,23 @@ def build(outdir: Path, jobs: int = 2, names=None, report: Path = None) -> dict:
     if datasheet:
         datasheet.write_all(outdir / "doc", results["tt"], tt, jobs=jobs)
     if report:
-        write_report(report, results, wall, jobs)
+        write_report(report, results, wall, jobs, cpu)
     return results
 
 
-def write_report(path: Path, results: dict, wall: float, jobs: int):
+ACCURACY = Path(__file__).resolve().parent.parent / "reports" / "characterisation-accuracy.md"
+
+
+def write_report(path: Path, results: dict, wall: float, jobs: int, cpu: float = None):
     """reports/characterisation.md. Run times vary from run to run; this report is written by
-    `make lib` but is not part of the byte-for-byte check."""
+    `make lib` but is not part of the byte-for-byte check. The accuracy table is the one
+    `--accuracy` wrote (reports/characterisation-accuracy.md), quoted."""
     r0 = next(iter(results.values()))
     L = ["# Characterisation run", "",
          f"Written by `make lib` (`python -m dulow.characterise --build lib`), {jobs} ngspice "
-         f"processes at a time, corners in parallel; wall time {wall:.1f} s for all corners.", "",
+         f"processes at a time, corners in parallel; wall time {wall:.1f} s for all corners"
+         + (f", ngspice CPU time {cpu:.0f} s ({cpu / 60:.1f} min)" if cpu is not None else "")
+         + ".", "",
          "| corner | VDD | simulations (instances) | ngspice decks | seconds (corner, wall, "
          "sharing the cores) | slews (us) | loads (fF) | windows / max steps per slew (us) | "
          "flip-flop window P (us) |",
@@ -870,16 +1125,96 @@ def write_report(path: Path, results: dict, wall: float, jobs: int):
     L += ["", "Netlist characterised per cell:", ""]
     for n, c in r0["cells"].items():
         L.append(f"- {n}: {c['netlist']}, {len(c['arcs'])} arcs, {len(c['leakage'])} leakage states")
-    L += ["", "One simulation = one independent cell instance in a deck (one arc at one table point, "
-          "both input edges; or one leakage state). Decks are grouped by input-transition index.", "",
-          "Time step: the maximum step of a deck is a tenth of the faster of its input transition "
-          "and the FO1 output transition; the window is the input ramp plus 8 FO8 output transitions "
-          "(settle check on every point). Against a reference at slew/50 over the old "
-          "10x-slowest-slew window (nand2, xor2 arcs; slews 1, 3, 5; loads 1, 3, 5; tt) delays and "
-          "20-80 % transitions differ by at most 1.8 %; the previous window/100 step was off by up "
-          "to 73 % on transitions at the smallest load.", ""]
+    L += ["", "One simulation = one independent cell instance in a deck (one input edge pair at one "
+          "table point, measuring every arc of that input and state: dulow_fa_1's S and CO arcs "
+          "of one input share an instance, both outputs loaded; or one leakage state). One deck per "
+          "instance group (an input in one state of the others) and input transition, holding "
+          "its four loads; all leakage states share one DC operating-point deck.", "",
+          f"Time step: ngspice's error control (trtol {TRTOL:g}, chgtol {CHGTOL:g} C: the default "
+          "1e-14 C is above every charge of these cells, so the default control did not act), "
+          "bounded by the faster of the input transition and the FO1 output transition; "
+          "breakpoints on every integration bound. Delays and transitions come from the "
+          "waveforms: output crossings on the cubic through the four nearest samples (linear "
+          "interpolation as in .meas needs about twice the samples for the same error). The "
+          "window is the input ramp plus 8 FO8 output transitions (twice that for 3-stacks; "
+          "settle check on every point).", "", "## Accuracy", ""]
+    if ACCURACY.exists():
+        L += [ACCURACY.read_text().rstrip(), ""]
+    else:
+        L += ["(no accuracy run recorded: `python -m dulow.characterise --accuracy "
+              "reports/characterisation-accuracy.md`)", ""]
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(L))
+
+
+def _cpu():
+    import resource
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
+def compare(r, ref) -> dict:
+    """Largest deviations of result r from reference ref, per cell: {cell: {quantity: (rel,
+    where)}}. Delays, transitions: relative to the reference value; internal energy: relative
+    to the largest |value| of the reference table (it crosses zero); input capacitance: the
+    entry the pin capacitance is taken from ([0][0])."""
+    out = {}
+    for n, c in ref["cells"].items():
+        worst = {}
+        arcs = {(a.inp, a.out, a.when): a for a in r["cells"][n]["arcs"]}
+        for a0 in c["arcs"]:
+            a = arcs[(a0.inp, a0.out, a0.when)]
+            for key, t0 in a0.tables.items():
+                q = key.rsplit("_", 1)[0]
+                scale = max(abs(x) for row in t0 for x in row) if q == "energy" else None
+                pts = [(0, 0)] if q == "cin" else [(i, j) for i in range(NSLEW) for j in range(NLOAD)]
+                for i, j in pts:
+                    x0, x = t0[i][j], a.tables[key][i][j]
+                    e = abs(x - x0) / (scale if scale else abs(x0))
+                    if e >= worst.get(q, (-1,))[0]:
+                        worst[q] = (e, f"{a0.inp}->{a0.out}{' ' + a0.when if a0.when else ''} "
+                                       f"{key}[{i}][{j}]")
+        out[n] = worst
+    return out
+
+
+def accuracy(names, corners, jobs, path: Path):
+    """Characterise `names` at `corners` as `make lib` does and again with the fine reference
+    (fixed maximum step min(slew, FO1 transition) / REF_STEP_DIV, every arc on an instance of
+    its own); write the largest deviations and the CPU times to `path` (markdown)."""
+    global STEP_DIV, SHARE
+    set_jobs(jobs)
+    rows = []
+    for corner in corners:
+        c0 = _cpu()
+        r = characterise_corner(corner, names, jobs=jobs)
+        c1 = _cpu()
+        saved = STEP_DIV, SHARE
+        STEP_DIV, SHARE = REF_STEP_DIV, False
+        try:
+            ref = characterise_corner(corner, names, jobs=jobs)
+        finally:
+            STEP_DIV, SHARE = saved
+        c2 = _cpu()
+        for n, w in compare(r, ref).items():
+            if w:
+                rows.append((corner, n, w, c1 - c0, c2 - c1))
+    cmd = " ".join([f"python -m dulow.characterise --accuracy {path}"]
+                   + [f"--corner {c}" for c in corners] + [f"--cell {n}" for n in names])
+    L = [f"`{cmd}`: the characterisation of `make lib` against a fine reference (fixed maximum step "
+         f"min(input transition, FO1 transition) / {REF_STEP_DIV}, error control as in make lib, "
+         "each arc on an instance of its own with only its output loaded). Largest deviation per "
+         "cell over all arcs and table points; delay and 20-80 % transition relative to the "
+         "reference value, internal energy relative to the largest value of its table (it "
+         "crosses zero), input capacitance at the entry the pin capacitance comes from.", "",
+         "| corner | cell | delay | transition | internal energy | input cap | ngspice CPU s (make lib settings / reference, all listed cells) |",
+         "|---|---|---|---|---|---|---|"]
+    for corner, n, w, ca, cb in rows:
+        f = lambda q: f"{w[q][0] * 100:.2f} % ({w[q][1]})" if q in w else "-"
+        L.append(f"| {corner} | {n} | {f('delay')} | {f('tran')} | {f('energy')} | {f('cin')} | "
+                 f"{ca:.0f} / {cb:.0f} |")
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(L) + "\n")
 
 
 def main(argv=None):
@@ -890,7 +1225,13 @@ def main(argv=None):
     ap.add_argument("--workdir")
     ap.add_argument("--build", metavar="DIR", help="characterise all corners, write every view under DIR")
     ap.add_argument("--report", help="with --build: the run-time report to write")
+    ap.add_argument("--accuracy", metavar="MD", help="compare with the fine reference, write MD")
     args = ap.parse_args(argv)
+    if args.accuracy:
+        os.environ["OMP_NUM_THREADS"] = "1"
+        accuracy(args.cell or cellsmod.names(), args.corner or list(library.CORNERS), args.jobs,
+                 Path(args.accuracy))
+        return 0
     if args.build:
         build(Path(args.build), args.jobs, args.cell, Path(args.report) if args.report else None)
         return 0

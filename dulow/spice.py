@@ -28,10 +28,16 @@ def lib_lines(corner: str, hv: bool = False) -> str:
     return s
 
 
-def prepare_dir(workdir: Path) -> Path:
+def prepare_dir(workdir: Path, threads: int = None) -> Path:
+    """The kit's .spiceinit beside the deck. threads: ngspice's OpenMP device-evaluation
+    threads (`set num_threads`; ngspice takes 2 when unset, whatever OMP_NUM_THREADS says:
+    two such runs side by side on two cores then fight over them, measured 2x the CPU)."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     shutil.copy(kit.ngspice_dir() / ".spiceinit", workdir / ".spiceinit")
+    if threads:
+        with open(workdir / ".spiceinit", "a") as f:
+            f.write(f"\nset num_threads={int(threads)}\n")
     return workdir
 
 
@@ -42,13 +48,15 @@ def env() -> dict:
     return e
 
 
-def run(deck: str, workdir=None, name="deck", timeout=1800) -> str:
-    """Run `deck` (full netlist text, ending in .end) in batch mode; return the log text."""
+def run(deck: str, workdir=None, name="deck", timeout=1800, threads=None) -> str:
+    """Run `deck` (full netlist text, ending in .end) in batch mode; return the log text.
+    A deck that wants its waveforms writes them itself (.control: run, write <name>.raw;
+    ngspice does no .meas in batch mode with -r) and reads them back with read_raw."""
     tmp = None
     if workdir is None:
         tmp = tempfile.mkdtemp(prefix="dulow_spice_")
         workdir = tmp
-    wd = prepare_dir(Path(workdir))
+    wd = prepare_dir(Path(workdir), threads)
     cir = wd / f"{name}.cir"
     log = wd / f"{name}.log"
     cir.write_text(deck)
@@ -62,6 +70,34 @@ def run(deck: str, workdir=None, name="deck", timeout=1800) -> str:
     if tmp:
         shutil.rmtree(tmp, ignore_errors=True)
     return text
+
+
+def read_raw(path) -> dict:
+    """Vectors of an ngspice binary raw file (one real transient plot): {name: numpy array},
+    names lower case as ngspice writes them (time, v(node), i(source))."""
+    import numpy as np
+    path = Path(path)
+    b = path.read_bytes()
+    mark = b"Binary:\n"
+    at = b.find(mark)
+    if at < 0:
+        raise SpiceError(f"{path}: not a binary ngspice raw file")
+    hdr = b[:at].decode(errors="replace")
+    try:
+        nv = int(re.search(r"^No\. Variables:\s*(\d+)", hdr, re.M).group(1))
+        npts = int(re.search(r"^No\. Points:\s*(\d+)", hdr, re.M).group(1))
+    except AttributeError:
+        raise SpiceError(f"{path}: raw header without variable/point counts") from None
+    if "complex" in re.search(r"^Flags:(.*)$", hdr, re.M).group(1):
+        raise SpiceError(f"{path}: complex raw data (not a transient)")
+    names = re.findall(r"^\s+\d+\s+(\S+)\s+\S+", hdr.split("\nVariables:", 1)[1], re.M)
+    if len(names) != nv:
+        raise SpiceError(f"{path}: {len(names)} variable names, header says {nv}")
+    body = b[at + len(mark):]
+    if len(body) < nv * npts * 8:
+        raise SpiceError(f"{path}: truncated ({len(body)} bytes for {npts} points of {nv} vectors)")
+    data = np.frombuffer(body[:nv * npts * 8], dtype="<f8").reshape(npts, nv)
+    return {n.lower(): data[:, k].copy() for k, n in enumerate(names)}
 
 
 _MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)", re.M)

@@ -404,3 +404,80 @@ def test_lef_has_every_laid_out_cell():
     for n in cellsmod.names():
         if gds_path(n).exists():
             assert f"MACRO {n}\n" in lef, n
+
+
+# ---------------------------------------------------------------- flip-flop characterisation
+
+FF_NAME = "dulow_dfrbp_1"
+
+
+@pytest.fixture(scope="module")
+def ff_tt(tmp_path_factory):
+    """dulow_dfrbp_1 characterised at tt (its extracted netlist once it routes, until then its
+    schematic CDL), with the library inverter for the table axes; its Liberty written."""
+    os.environ["OMP_NUM_THREADS"] = "1"
+    tmp = tmp_path_factory.mktemp("ff_tt")
+    r = characterise.characterise_corner("tt", ["dulow_inv_1", FF_NAME], workdir=tmp / "work")
+    lib = tmp / "ff_tt.lib"
+    liberty.write(r, lib)
+    return r, lib
+
+
+def test_flipflop_values_sane(ff_tt):
+    r, _ = ff_tt
+    c = r["cells"][FF_NAME]
+    ff = c["ff"]
+    P = r["ff_period"]
+    inv = r["cells"]["dulow_inv_1"]["arcs"][0].tables
+    for o, (pol, t) in ff["tables"].items():
+        for key in ("ck_rise", "ck_fall", "clr"):
+            for i, row in enumerate(t[key]):
+                for j, x in enumerate(row):
+                    # clock-to-Q passes at least the clock inverters and an output inverter:
+                    # slower than one inverter at the same point, well inside the window
+                    assert inv["delay_a"][i][j] < x < P, (o, key, i, j, x)
+        for key in ("ck_rise_tr", "ck_fall_tr", "clr_tr"):
+            assert all(0 < x < P for row in t[key] for x in row), (o, key)
+    k = ff["constraints"]
+    assert all(abs(x) < P / 2 for x in k.values()), k
+    # sampling windows of positive width, pulse widths positive
+    assert k["setup_r"] + k["hold_f"] > 0 and k["setup_f"] + k["hold_r"] > 0, k
+    assert k["recovery"] + k["removal"] > 0, k
+    assert min(k["mpwh"], k["mpwl"], k["mpwr"]) > 0, k
+    assert all(0 < cr < 20 and 0 < cf < 20 for cr, cf in ff["caps"].values()), ff["caps"]
+    assert len(c["leakage"]) == 12 and all(x > 0 for _, x in c["leakage"]), c["leakage"]
+
+
+def test_flipflop_liberty_read_by_opensta_and_mapped_by_yosys(ff_tt, tmp_path):
+    _, lib = ff_tt
+    v = tmp_path / "ff.v"
+    v.write_text(f"module top(input clk, input rst_n, input d, output q);\n"
+                 f"  wire q1, q1n, q2n, n;\n"
+                 f"  {FF_NAME} f1 (.D(d), .CLK(clk), .RESET_B(rst_n), .Q(q1), .Q_N(q1n));\n"
+                 f"  dulow_inv_1 u (.A(q1), .Y(n));\n"
+                 f"  {FF_NAME} f2 (.D(n), .CLK(clk), .RESET_B(rst_n), .Q(q), .Q_N(q2n));\n"
+                 "endmodule\n")
+    tcl = tmp_path / "sta.tcl"
+    tcl.write_text(f"read_liberty {lib}\nread_verilog {v}\nlink_design top\n"
+                   "create_clock -name clk -period 100 [get_ports clk]\n"
+                   "set_input_delay 0 -clock clk [list [get_ports d] [get_ports rst_n]]\n"
+                   "set_output_delay 0 -clock clk [get_ports q]\nset_load 2 [all_outputs]\n"
+                   "report_checks -path_delay min_max -digits 4\n"
+                   "report_check_types -max_slew -max_capacitance -min_pulse_width -verbose\nexit\n")
+    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True,
+                       text=True, timeout=120)
+    text = p.stdout + p.stderr
+    assert p.returncode == 0, text
+    assert "Warning" not in text and "Error" not in text, text
+    # the register-to-register path through the inverter, with its setup and hold checks
+    assert "f2/D" in text and "library setup time" in text and "library hold time" in text, text
+    src = tmp_path / "d.v"
+    src.write_text("module d(input clk, input rst_n, input a, output reg q);\n"
+                   "always @(posedge clk or negedge rst_n) if (!rst_n) q <= 0; else q <= a;\n"
+                   "endmodule\n")
+    p = subprocess.run(["yosys", "-p", f"read_verilog {src}; synth -top d; dfflibmap -liberty {lib}; "
+                        f"select -assert-none t:$_DFF_*; select -assert-count 1 t:{FF_NAME}"],
+                       capture_output=True, text=True, timeout=300)
+    text = p.stdout + p.stderr
+    assert p.returncode == 0, text
+    assert "Warning" not in text and "ERROR" not in text, text

@@ -81,10 +81,13 @@ def simulate_kit(kit_cells: list, vdd: float, slew: float, load: float, period: 
             res[n] = {}
         if c.inputs or f:
             leaks += [(n, st) for st in states(c.inputs)]
+    name = f"kit_{str(vdd).replace('.', 'p')}"
     deck = ch.build_deck("tt", cells, insts, leaks, [slew], [load], period,
                          f"kit cells at {vdd} V", vdd=vdd, subckts=".include sg13g2_stdcell.spice\n",
-                         step=step)
-    m = ch.run_deck(deck, workdir, f"kit_{str(vdd).replace('.', 'p')}")
+                         step=step, raw=f"{name}.raw")
+    m = ch.run_deck(deck, workdir, name)
+    # delays from the waveforms, as the characteriser measures its own cells
+    m.update(ch.wave_measures(Path(workdir) / name / f"{name}.raw", insts, vdd, period))
     for n, r in res.items():
         if "arc" in r:
             k = f"k{r['arc'].key}"

@@ -61,7 +61,7 @@ def write(result: dict, path: Path) -> str:
           " output only).",
           " Flip-flops: rising_edge CLK->Q/Q_N and clear tables (index_1 = transition of the related",
           " pin, both outputs loaded with index_2); setup, hold, recovery, removal and minimum pulse",
-          " widths are scalar, at the middle transition and load, from a two-round offset sweep:",
+          " widths are scalar, at the middle transition and load, from an offset sweep and bisection:",
           " pass = Q reaches the expected value and CLK->Q grows by at most 10 %. No internal power",
           " tables for flip-flops; leakage per state of D, CLK, RESET_B and the stored Q.",
           "*/",
