@@ -463,11 +463,15 @@ def stack_depth(cell) -> int:
 def window_factor(cells) -> float:
     """Cells with stacks of three or more settle slower than the inverter-based window allows
     (measured: dulow_nand3_1 at ss, slowest slew, largest load, 3.8 % of VDD off the rail after
-    8 FO8 transitions): their decks get twice the window. The settle check still proves it."""
+    8 FO8 transitions): their decks get a longer window. The settle check still proves it."""
     if cells is None:
         return 1.0
     cells = cells if isinstance(cells, (list, tuple)) else [cells]
-    return 2.0 if any(stack_depth(c) >= 3 for c in cells) else 1.0
+    # deeper stacks settle slower in proportion (the sized gates stack 3 devices per logical
+    # transistor: dulow_nand3_1 has 9 in series and at ss, slowest slew, largest load was 9 % of
+    # VDD off the rail at the end of a twice-as-long window): 2 x depth / 3 from depth 3 on
+    depth = max((stack_depth(c) for c in cells), default=1)
+    return 2.0 * depth / 3 if depth >= 3 else 1.0
 
 
 def deck_timing(slews, i, pr, cell=None):
@@ -597,8 +601,12 @@ def ff_instance(cell, x: FFInst, slews, loads, P, v, tend_p=FF_TEND):
     ck, d, rb, q, qn = ff_pins(cell)
     k = x.key
     net = lambda p: "0" if p == "VSS" else (f"vdd_{k}" if p == "VDD" else f"{p.lower()}_{k}")
-    sm = slews[len(slews) // 2]
     s0 = slews[0]
+    # constraint decks run their clock, data and reset edges at the fastest table slew: with the
+    # middle slew (a 50 us clock ramp at ss) the routed dulow_dfrbp_1 does not capture a 0 after
+    # a slow falling clock edge (measured at ss: a 10 us falling ramp captures, 50 us does not);
+    # the Liberty then limits the clock pin's transition to that slew (max_transition)
+    sm = slews[len(slews) // 2] if x.kind in ("clkq", "leak") else s0
     load = loads[len(loads) // 2]
     X = x.x / P                     # offset in units of P
     # default schedule: reset released at 1P, CLK rises at 2P and 4P (falls 3P, 5P)
@@ -919,7 +927,7 @@ def characterise_ff(corner, cell, slews, loads, P, tmp, run, timing):
     nsim += sum(k for _, k in found.values())
     cons = {kind: b for kind, (b, _) in found.items()}     # the smallest passing value found
     return {"tables": tabs, "caps": caps, "leakage": leak, "constraints": cons, "nsim": nsim,
-            "ndecks": ndecks, "pins": (ck, d, rb, q, qn)}
+            "ndecks": ndecks, "pins": (ck, d, rb, q, qn), "cons_slew": slews[0]}
 
 
 # ---------------------------------------------------------------- a corner
@@ -933,11 +941,34 @@ def set_jobs(n: int):
     _SLOTS = threading.BoundedSemaphore(max(1, n))
 
 
+# ngspice now and then stops with "Timestep too small" on an extracted flip-flop (pA currents,
+# aF nodes, measured on dulow_dfrbp_1's setup decks at tt); such a deck is rerun with Gear, then
+# backward Euler (solver settings only: the circuit, step bound and tolerances stay), in the same folder (the
+# waveforms are read from it). The decks
+# that needed it are listed in the report (RETRIED).
+RETRY_METHODS = ("method=gear", "method=gear maxord=1")
+RETRIED = []
+
+
 def run_deck(deck, workdir, name):
     with _SLOTS:
         # one folder per deck: spice.run copies .spiceinit into it, parallel runs must not share
         # one thread per ngspice: the parallelism is in the number of decks run at a time
-        return spice.measures(spice.run(deck, Path(workdir) / name, name, threads=1))
+        try:
+            return spice.measures(spice.run(deck, Path(workdir) / name, name, threads=1))
+        except spice.SpiceError as e:
+            err = e
+        for k, m in enumerate(RETRY_METHODS):
+            if "Timestep too small" not in str(err) or f".option trtol=" not in deck:
+                raise err
+            try:
+                out = spice.measures(spice.run(deck.replace(".option trtol=", f".option {m} trtol=", 1),
+                                               Path(workdir) / name, name, threads=1))
+                RETRIED.append((name, m))
+                return out
+            except spice.SpiceError as e2:
+                err = e2
+        raise err
 
 
 def characterise_corner(corner: str, names=None, workdir=None, jobs=8, keep=False) -> dict:
@@ -1137,7 +1168,11 @@ def write_report(path: Path, results: dict, wall: float, jobs: int, cpu: float =
           "waveforms: output crossings on the cubic through the four nearest samples (linear "
           "interpolation as in .meas needs about twice the samples for the same error). The "
           "window is the input ramp plus 8 FO8 output transitions (twice that for 3-stacks; "
-          "settle check on every point).", "", "## Accuracy", ""]
+          "settle check on every point).", ""]
+    if RETRIED:
+        L += ["Decks rerun with another integration method after ngspice's \"Timestep too small\" "
+              "(solver setting only): " + ", ".join(f"{n} ({m})" for n, m in sorted(RETRIED)) + ".", ""]
+    L += ["## Accuracy", ""]
     if ACCURACY.exists():
         L += [ACCURACY.read_text().rstrip(), ""]
     else:

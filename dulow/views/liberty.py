@@ -199,13 +199,16 @@ def _scalar(kind, value, ind):
 
 def _ff_input(ff, p):
     """Constraints of a flip-flop input: setup/hold on the data pin, recovery/removal on the
-    clear pin, minimum pulse widths on the clock and clear pins (scalar, middle slew)."""
+    clear pin, minimum pulse widths on the clock and clear pins (scalar, fastest slew), and the
+    clock pin's max_transition: the slew the constraints were characterised at."""
     ck, d, rb, q, qn = ff["pins"]
     k = ff["constraints"]
     L = []
     if p == ck:
         L += [f"      min_pulse_width_high : {fmt(k['mpwh'])};",
               f"      min_pulse_width_low : {fmt(k['mpwl'])};"]
+        if "cons_slew" in ff:      # the clock slew the constraints (and capture) are proven at
+            L.append(f"      max_transition : {fmt(ff['cons_slew'])};")
     if p == rb:
         L.append(f"      min_pulse_width_low : {fmt(k['mpwr'])};")
     groups = []

@@ -77,10 +77,13 @@ def write(path: Path, tt_liberty: Path, names=None) -> str:
                 continue
             for t in liberty.groups(pin, "timing"):
                 tabs = {g["type"]: liberty.values(g) for g in t["groups"]}
-                if "cell_rise" not in tabs:
+                if "cell_rise" not in tabs and "cell_fall" not in tabs:
                     continue
-                r = tabs["cell_rise"][len(tabs["cell_rise"]) // 2]
-                f = tabs["cell_fall"][len(tabs["cell_fall"]) // 2]
+                # a clear arc has one edge only (Q falls, Q_N rises): the same delay both ways
+                rt = tabs.get("cell_rise", tabs.get("cell_fall"))
+                ft = tabs.get("cell_fall", rt)
+                r = rt[len(rt) // 2]
+                f = ft[len(ft) // 2]
                 rise, fall = r[len(r) // 2], f[len(f) // 2]
                 rel = t["attrs"]["related_pin"]
                 tt = t["attrs"].get("timing_type", "combinational")

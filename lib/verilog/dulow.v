@@ -2,6 +2,28 @@
 // Specify delays: tt table value at the middle input transition and load, in ns.
 `timescale 1ns/1ps
 
+// Rising-edge D flip-flop with active-low asynchronous reset and notifier.
+primitive dulow_udp_dff_r (Q, D, CLK, RESET_B, NOTIFIER);
+  output Q;
+  reg Q;
+  input D, CLK, RESET_B, NOTIFIER;
+  table
+  // D  CLK  RESET_B  NOTIFIER : Q : Q+
+     ?   ?      0        ?     : ? : 0 ;
+     ?   ?    (?1)       ?     : ? : - ;
+     0  (01)    1        ?     : ? : 0 ;
+     1  (01)    x        ?     : ? : x ;
+     1  (01)    1        ?     : ? : 1 ;
+     0  (01)    x        ?     : ? : 0 ;
+     ?  (1?)    ?        ?     : ? : - ;
+     ?  (?0)    ?        ?     : ? : - ;
+     ?  (x1)    1        ?     : ? : x ;
+     ?  (0x)    1        ?     : ? : x ;
+     *    ?     ?        ?     : ? : - ;
+     ?    ?     ?        *     : ? : x ;
+  endtable
+endprimitive
+
 module dulow_aoi21_1 (A1, A2, B1, Y);
   input A1;
   input A2;
@@ -9,11 +31,11 @@ module dulow_aoi21_1 (A1, A2, B1, Y);
   output Y;
   assign Y = ~(((A1 & A2) | B1));
   specify
-    (A1 => Y) = (532.8, 708.3);
-    (A2 => Y) = (546.3, 775.4);
-    if ((~A1 & ~A2)) (B1 => Y) = (449.8, 561);
-    if ((~A1 & A2)) (B1 => Y) = (482.6, 561);
-    if ((A1 & ~A2)) (B1 => Y) = (498.5, 562);
+    (A1 => Y) = (5061, 5505);
+    (A2 => Y) = (5158, 5802);
+    if ((~A1 & ~A2)) (B1 => Y) = (4793, 4335);
+    if ((~A1 & A2)) (B1 => Y) = (5353, 4311);
+    if ((A1 & ~A2)) (B1 => Y) = (5536, 4319);
   endspecify
 endmodule
 
@@ -22,7 +44,26 @@ module dulow_buf_2 (A, X);
   output X;
   assign X = A;
   specify
-    (A => X) = (682, 617.1);
+    (A => X) = (4945, 4875);
+  endspecify
+endmodule
+
+module dulow_dfrbp_1 (D, CLK, RESET_B, Q, Q_N);
+  input D;
+  input CLK;
+  input RESET_B;
+  output Q;
+  output Q_N;
+  reg notifier;
+  wire q_int;
+  dulow_udp_dff_r u0 (q_int, D, CLK, RESET_B, notifier);
+  buf (Q, q_int);
+  not (Q_N, q_int);
+  specify
+    (posedge CLK => (Q +: D)) = (4491, 3854);
+    (RESET_B => Q) = (3363, 3363);
+    (posedge CLK => (Q_N +: D)) = (4157, 4858);
+    (RESET_B => Q_N) = (3665, 3665);
   endspecify
 endmodule
 
@@ -35,24 +76,24 @@ module dulow_fa_1 (A, B, CI, CO, S);
   assign CO = (((A & B) | (A & CI)) | (B & CI));
   assign S = ((A ^ B) ^ CI);
   specify
-    if ((~B & CI)) (A => CO) = (1374, 1058);
-    if ((B & ~CI)) (A => CO) = (1384, 1055);
-    if ((~A & CI)) (B => CO) = (1364, 1036);
-    if ((A & ~CI)) (B => CO) = (1321, 1046);
-    if ((~A & B)) (CI => CO) = (1258, 984.8);
-    if ((A & ~B)) (CI => CO) = (1247, 992);
-    if ((~B & ~CI)) (A => S) = (1180, 1115);
-    if ((~B & CI)) (A => S) = (1544, 1791);
-    if ((B & ~CI)) (A => S) = (1531, 1810);
-    if ((B & CI)) (A => S) = (1532, 932.6);
-    if ((~A & ~CI)) (B => S) = (1162, 1099);
-    if ((~A & CI)) (B => S) = (1502, 1802);
-    if ((A & ~CI)) (B => S) = (1551, 1743);
-    if ((A & CI)) (B => S) = (1502, 922.2);
-    if ((~A & ~B)) (CI => S) = (1164, 1065);
-    if ((~A & B)) (CI => S) = (1457, 1692);
-    if ((A & ~B)) (CI => S) = (1489, 1664);
-    if ((A & B)) (CI => S) = (1412, 930.5);
+    if ((~B & CI)) (A => CO) = (3449, 2737);
+    if ((B & ~CI)) (A => CO) = (3463, 2722);
+    if ((~A & CI)) (B => CO) = (3460, 2689);
+    if ((A & ~CI)) (B => CO) = (3344, 2711);
+    if ((~A & B)) (CI => CO) = (3269, 2588);
+    if ((A & ~B)) (CI => CO) = (3247, 2599);
+    if ((~B & ~CI)) (A => S) = (3244, 2672);
+    if ((~B & CI)) (A => S) = (3150, 3836);
+    if ((B & ~CI)) (A => S) = (3111, 3859);
+    if ((B & CI)) (A => S) = (3539, 2527);
+    if ((~A & ~CI)) (B => S) = (3184, 2601);
+    if ((~A & CI)) (B => S) = (3089, 3858);
+    if ((A & ~CI)) (B => S) = (3118, 3736);
+    if ((A & CI)) (B => S) = (3446, 2439);
+    if ((~A & ~B)) (CI => S) = (3177, 2514);
+    if ((~A & B)) (CI => S) = (2952, 3653);
+    if ((A & ~B)) (CI => S) = (2989, 3615);
+    if ((A & B)) (CI => S) = (3270, 2412);
   endspecify
 endmodule
 
@@ -73,7 +114,7 @@ module dulow_inv_1 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (455.7, 539.2);
+    (A => Y) = (3897, 4036);
   endspecify
 endmodule
 
@@ -82,7 +123,7 @@ module dulow_inv_2 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (383.6, 451.3);
+    (A => Y) = (3356, 3423);
   endspecify
 endmodule
 
@@ -91,7 +132,7 @@ module dulow_inv_4 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (328.1, 400.1);
+    (A => Y) = (2985, 3013);
   endspecify
 endmodule
 
@@ -102,12 +143,12 @@ module dulow_mux2_1 (A0, A1, S, X);
   output X;
   assign X = ((S & A1) | (~S & A0));
   specify
-    if ((~A1 & ~S)) (A0 => X) = (903.7, 743.9);
-    if ((A1 & ~S)) (A0 => X) = (969.2, 814.7);
-    if ((~A0 & S)) (A1 => X) = (1014, 815.8);
-    if ((A0 & S)) (A1 => X) = (1066, 897.8);
-    if ((~A0 & A1)) (S => X) = (1005, 857.2);
-    if ((A0 & ~A1)) (S => X) = (1138, 1111);
+    if ((~A1 & ~S)) (A0 => X) = (6431, 5641);
+    if ((A1 & ~S)) (A0 => X) = (6845, 6340);
+    if ((~A0 & S)) (A1 => X) = (7069, 6263);
+    if ((A0 & S)) (A1 => X) = (7429, 7054);
+    if ((~A0 & A1)) (S => X) = (6946, 6692);
+    if ((A0 & ~A1)) (S => X) = (8285, 7977);
   endspecify
 endmodule
 
@@ -117,8 +158,8 @@ module dulow_nand2_1 (A, B, Y);
   output Y;
   assign Y = ~((A & B));
   specify
-    (A => Y) = (473.2, 707.3);
-    (B => Y) = (465.7, 642.7);
+    (A => Y) = (3915, 5120);
+    (B => Y) = (3968, 5452);
   endspecify
 endmodule
 
@@ -129,9 +170,9 @@ module dulow_nand3_1 (A, B, C, Y);
   output Y;
   assign Y = ~(((A & B) & C));
   specify
-    (A => Y) = (486.5, 999.2);
-    (B => Y) = (482, 950.1);
-    (C => Y) = (473.8, 854.4);
+    (A => Y) = (4023, 6678);
+    (B => Y) = (4099, 7253);
+    (C => Y) = (4139, 7622);
   endspecify
 endmodule
 
@@ -141,8 +182,8 @@ module dulow_nor2_1 (A, B, Y);
   output Y;
   assign Y = ~((A | B));
   specify
-    (A => Y) = (508.1, 569.1);
-    (B => Y) = (477.4, 554.7);
+    (A => Y) = (4920, 4183);
+    (B => Y) = (4864, 4112);
   endspecify
 endmodule
 
@@ -153,11 +194,11 @@ module dulow_oai21_1 (A1, A2, B1, Y);
   output Y;
   assign Y = ~(((A1 | A2) & B1));
   specify
-    (A1 => Y) = (537.5, 774.5);
-    (A2 => Y) = (504.7, 746.1);
-    if ((~A1 & A2)) (B1 => Y) = (468.6, 648.8);
-    if ((A1 & ~A2)) (B1 => Y) = (469.4, 679.5);
-    if ((A1 & A2)) (B1 => Y) = (468.8, 565.5);
+    (A1 => Y) = (4909, 5280);
+    (A2 => Y) = (4952, 5323);
+    if ((~A1 & A2)) (B1 => Y) = (4101, 5984);
+    if ((A1 & ~A2)) (B1 => Y) = (4100, 5922);
+    if ((A1 & A2)) (B1 => Y) = (4168, 5410);
   endspecify
 endmodule
 
@@ -177,9 +218,9 @@ module dulow_xor2_1 (A, B, X);
   output X;
   assign X = (A ^ B);
   specify
-    if (~B) (A => X) = (786.3, 752.2);
-    if (B) (A => X) = (560.1, 788.2);
-    if (~A) (B => X) = (774.2, 721.5);
-    if (A) (B => X) = (544.9, 720.2);
+    if (~B) (A => X) = (6453, 6451);
+    if (B) (A => X) = (5456, 5854);
+    if (~A) (B => X) = (6528, 6404);
+    if (A) (B => X) = (5399, 5635);
   endspecify
 endmodule

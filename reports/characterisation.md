@@ -1,17 +1,18 @@
 # Characterisation run
 
-Written by `make lib` (`python -m dulow.characterise --build lib`), 8 ngspice processes at a time, corners in parallel; wall time 372.7 s for all corners.
+Written by `make lib` (`python -m dulow.characterise --build lib`), 8 ngspice processes at a time, corners in parallel; wall time 189.2 s for all corners, ngspice CPU time 832 s (13.9 min).
 
 | corner | VDD | simulations (instances) | ngspice decks | seconds (corner, wall, sharing the cores) | slews (us) | loads (fF) | windows / max steps per slew (us) | flip-flop window P (us) |
 |---|---:|---:|---:|---:|---|---|---|---:|
-| tt | 0.28 | 846 | 63 | 372.1 | 0.062, 0.18, 0.54, 1.6 | 0.84, 1.7, 5, 13 | 3.3/0.0062, 3.5/0.0125, 4.1/0.0125, 5.8/0.0125 | 5.3 |
-| ss | 0.28 | 846 | 63 | 372.3 | 0.63, 1.9, 5.6, 16 | 0.83, 1.7, 5, 13 | 34/0.063, 36/0.127, 42/0.127, 60/0.127 | 53 |
-| ff | 0.28 | 846 | 63 | 372.7 | 0.0079, 0.023, 0.068, 0.2 | 0.69, 1.4, 4.1, 11 | 0.41/0.00079, 0.43/0.00159, 0.51/0.00159, 0.73/0.00159 | 0.67 |
+| tt | 0.28 | 874 | 275 | 180.0 | 0.47, 1.4, 4.3, 13 | 1.4, 2.8, 8.4, 22 | 27/0.47, 28/0.947, 33/0.947, 48/0.947 | 43 |
+| ss | 0.28 | 874 | 275 | 189.2 | 2.8, 9.1, 30, 99 | 1.4, 2.7, 8.1, 22 | 200/2.8, 210/5.57, 250/5.57, 360/5.57 | 330 |
+| ff | 0.28 | 874 | 275 | 181.8 | 0.054, 0.16, 0.5, 1.5 | 2, 4, 12, 32 | 3.1/0.054, 3.3/0.108, 3.9/0.108, 5.5/0.108 | 5 |
 
 Netlist characterised per cell:
 
 - dulow_aoi21_1: klayout-pex, 5 arcs, 8 leakage states
 - dulow_buf_2: klayout-pex, 1 arcs, 2 leakage states
+- dulow_dfrbp_1: klayout-pex, 0 arcs, 12 leakage states
 - dulow_fa_1: klayout-pex, 18 arcs, 8 leakage states
 - dulow_fill_1: klayout-pex, 0 arcs, 0 leakage states
 - dulow_fill_2: klayout-pex, 0 arcs, 0 leakage states
@@ -29,6 +30,10 @@ Netlist characterised per cell:
 - dulow_tielo: klayout-pex, 0 arcs, 1 leakage states
 - dulow_xor2_1: klayout-pex, 4 arcs, 4 leakage states
 
-One simulation = one independent cell instance in a deck (one arc at one table point, both input edges; or one leakage state). Decks are grouped by input-transition index.
+One simulation = one independent cell instance in a deck (one input edge pair at one table point, measuring every arc of that input and state: dulow_fa_1's S and CO arcs of one input share an instance, both outputs loaded; or one leakage state). One deck per instance group (an input in one state of the others) and input transition, holding its four loads; all leakage states share one DC operating-point deck.
 
-Time step: the maximum step of a deck is a tenth of the faster of its input transition and the FO1 output transition; the window is the input ramp plus 8 FO8 output transitions (settle check on every point). Against a reference at slew/50 over the old 10x-slowest-slew window (nand2, xor2 arcs; slews 1, 3, 5; loads 1, 3, 5; tt) delays and 20-80 % transitions differ by at most 1.8 %; the previous window/100 step was off by up to 73 % on transitions at the smallest load.
+Time step: ngspice's error control (trtol 0.3, chgtol 1e-18 C: the default 1e-14 C is above every charge of these cells, so the default control did not act), bounded by the faster of the input transition and the FO1 output transition; breakpoints on every integration bound. Delays and transitions come from the waveforms: output crossings on the cubic through the four nearest samples (linear interpolation as in .meas needs about twice the samples for the same error). The window is the input ramp plus 8 FO8 output transitions (twice that for 3-stacks; settle check on every point).
+
+## Accuracy
+
+(no accuracy run recorded: `python -m dulow.characterise --accuracy reports/characterisation-accuracy.md`)

@@ -6,43 +6,43 @@ logic cell, dulow library, IHP SG13G2 (lv devices). Characterised at tt, VDD 0.2
 |---|---|
 | Y | `!((A1&A2)|B1)` |
 
-Size 2.4 um x 3.78 um, area 9.072 um^2; 6 transistors.
+Size 9.12 um x 3.78 um, area 34.47 um^2; 12 transistors.
 
 ## Pins
 
 | pin | direction | capacitance (fF) |
 |---|---|---:|
-| A1 | input | 2.084 |
-| A2 | input | 1.931 |
-| B1 | input | 1.98 |
+| A1 | input | 2.95 |
+| A2 | input | 2.54 |
+| B1 | input | 2.476 |
 | Y | output | - |
 | VDD, VSS | supply | - |
 
-## Timing at input transition 0.54 us, load 5 fF
+## Timing at input transition 4.3 us, load 8.4 fF
 
 | arc | when | sense | rise delay | fall delay | rise transition | fall transition | internal energy rise/fall (fJ) |
 |---|---|---|---:|---:|---:|---:|---:|
-| A1 -> Y | - | negative | 0.5328 us | 0.7083 us | 0.2484 us | 0.5007 us | 0.2211 / -0.0001515 |
-| A2 -> Y | - | negative | 0.5463 us | 0.7754 us | 0.2603 us | 0.5006 us | 0.2576 / 0.00333 |
-| B1 -> Y | !A1&!A2 | negative | 0.4498 us | 0.561 us | 0.2165 us | 0.2958 us | 0.173 / -0.02229 |
-| B1 -> Y | !A1&A2 | negative | 0.4826 us | 0.561 us | 0.267 us | 0.2957 us | 0.1726 / -0.02161 |
-| B1 -> Y | A1&!A2 | negative | 0.4985 us | 0.562 us | 0.2744 us | 0.3159 us | 0.2125 / -0.0216 |
+| A1 -> Y | - | negative | 5.061 us | 5.505 us | 2.932 us | 3.66 us | 0.2614 / -0.02705 |
+| A2 -> Y | - | negative | 5.158 us | 5.802 us | 3.08 us | 3.659 us | 0.3158 / -0.02737 |
+| B1 -> Y | !A1&!A2 | negative | 4.793 us | 4.335 us | 2.193 us | 1.94 us | 0.2824 / 0.03039 |
+| B1 -> Y | !A1&A2 | negative | 5.353 us | 4.311 us | 2.932 us | 1.925 us | 0.2754 / 0.02477 |
+| B1 -> Y | A1&!A2 | negative | 5.536 us | 4.319 us | 3.081 us | 2.054 us | 0.3404 / 0.02475 |
 
 ## Leakage (tt)
 
 | state | leakage (pW) |
 |---|---:|
-| !A1&!A2&!B1 | 1.263 |
-| !A1&!A2&B1 | 2.928 |
-| !A1&A2&!B1 | 1.87 |
-| !A1&A2&B1 | 2.894 |
-| A1&!A2&!B1 | 1.77 |
-| A1&!A2&B1 | 2.894 |
-| A1&A2&!B1 | 5.319 |
-| A1&A2&B1 | 1.785 |
-| mean | 2.59 |
+| !A1&!A2&!B1 | 0.2185 |
+| !A1&!A2&B1 | 0.05027 |
+| !A1&A2&!B1 | 0.2751 |
+| !A1&A2&B1 | 0.05023 |
+| A1&!A2&!B1 | 0.2727 |
+| A1&!A2&B1 | 0.05023 |
+| A1&A2&!B1 | 0.1083 |
+| A1&A2&B1 | 0.03331 |
+| mean | 0.1323 |
 
-Energy per cycle at 1 kHz (output Y toggling up and down once via A1, load 5 fF): leakage 2.59 fJ + switching 0.6129 fJ = 3.203 fJ.
+Energy per cycle at 1 kHz (output Y toggling up and down once via A1, load 8.4 fF): leakage 0.1323 fJ + switching 0.8929 fJ = 1.025 fJ.
 
 ## Nearest sg13g2_stdcell cell
 
@@ -50,5 +50,5 @@ Energy per cycle at 1 kHz (output Y toggling up and down once via A1, load 5 fF)
 
 | | VDD | input transition | load | rise delay | fall delay | mean leakage (pW) |
 |---|---:|---:|---:|---:|---:|---:|
-| sg13g2_a21oi_1 A1->Y | 0.28 V | 0.54 us | 5 fF | 0.4275 us | 0.6232 us | 4.843 |
-| sg13g2_a21oi_1 A1->Y | 1.2 V | 0.1 ns | 5 fF | 0.09892 ns | 0.08592 ns | 75.77 |
+| sg13g2_a21oi_1 A1->Y | 0.28 V | 4.3 us | 8.4 fF | 1.362 us | 2.387 us | 4.843 |
+| sg13g2_a21oi_1 A1->Y | 1.2 V | 0.1 ns | 5 fF | 0.09814 ns | 0.08738 ns | 75.77 |

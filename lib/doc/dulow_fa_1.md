@@ -13,35 +13,35 @@ Size 10.56 um x 3.78 um, area 39.92 um^2; 28 transistors.
 
 | pin | direction | capacitance (fF) |
 |---|---|---:|
-| A | input | 6.25 |
-| B | input | 6.204 |
-| CI | input | 4.736 |
+| A | input | 6.531 |
+| B | input | 6.188 |
+| CI | input | 4.811 |
 | CO | output | - |
 | S | output | - |
 | VDD, VSS | supply | - |
 
-## Timing at input transition 0.54 us, load 5 fF
+## Timing at input transition 4.3 us, load 8.4 fF
 
 | arc | when | sense | rise delay | fall delay | rise transition | fall transition | internal energy rise/fall (fJ) |
 |---|---|---|---:|---:|---:|---:|---:|
-| A -> CO | !B&CI | positive | 1.374 us | 1.058 us | 0.3094 us | 0.3361 us | 0.3129 / 0.8314 |
-| A -> CO | B&!CI | positive | 1.384 us | 1.055 us | 0.315 us | 0.3301 us | 0.3144 / 0.829 |
-| B -> CO | !A&CI | positive | 1.364 us | 1.036 us | 0.3248 us | 0.3365 us | 0.3486 / 0.8077 |
-| B -> CO | A&!CI | positive | 1.321 us | 1.046 us | 0.3153 us | 0.3286 us | 0.3741 / 0.7709 |
-| CI -> CO | !A&B | positive | 1.258 us | 0.9848 us | 0.3397 us | 0.3302 us | 0.4043 / 0.7389 |
-| CI -> CO | A&!B | positive | 1.247 us | 0.992 us | 0.3094 us | 0.3295 us | 0.389 / 0.7476 |
-| A -> S | !B&!CI | positive | 1.18 us | 1.115 us | 0.2433 us | 0.329 us | 0.01835 / 0.5488 |
-| A -> S | !B&CI | negative | 1.544 us | 1.791 us | 0.2637 us | 0.3017 us | 0.8295 / 0.3129 |
-| A -> S | B&!CI | negative | 1.531 us | 1.81 us | 0.2379 us | 0.3021 us | 0.8266 / 0.3147 |
-| A -> S | B&CI | positive | 1.532 us | 0.9326 us | 0.3085 us | 0.3045 us | 0.01314 / 0.5516 |
-| B -> S | !A&!CI | positive | 1.162 us | 1.099 us | 0.2389 us | 0.3291 us | 0.04004 / 0.5177 |
-| B -> S | !A&CI | negative | 1.502 us | 1.802 us | 0.2571 us | 0.3054 us | 0.806 / 0.3479 |
-| B -> S | A&!CI | negative | 1.551 us | 1.743 us | 0.2423 us | 0.3027 us | 0.7681 / 0.3746 |
-| B -> S | A&CI | positive | 1.502 us | 0.9222 us | 0.3107 us | 0.301 us | 0.06919 / 0.4657 |
-| CI -> S | !A&!B | positive | 1.164 us | 1.065 us | 0.2562 us | 0.3299 us | 0.084 / 0.4715 |
-| CI -> S | !A&B | negative | 1.457 us | 1.692 us | 0.2384 us | 0.3062 us | 0.7371 / 0.404 |
-| CI -> S | A&!B | negative | 1.489 us | 1.664 us | 0.2429 us | 0.3025 us | 0.7455 / 0.3893 |
-| CI -> S | A&B | positive | 1.412 us | 0.9305 us | 0.3091 us | 0.3 us | 0.1018 / 0.4166 |
+| A -> CO | !B&CI | positive | 3.449 us | 2.737 us | 0.4718 us | 0.593 us | 0.3727 / 0.8801 |
+| A -> CO | B&!CI | positive | 3.463 us | 2.722 us | 0.4696 us | 0.5982 us | 0.3658 / 0.8734 |
+| B -> CO | !A&CI | positive | 3.46 us | 2.689 us | 0.5084 us | 0.6064 us | 0.4014 / 0.8751 |
+| B -> CO | A&!CI | positive | 3.344 us | 2.711 us | 0.4986 us | 0.6222 us | 0.4378 / 0.8157 |
+| CI -> CO | !A&B | positive | 3.269 us | 2.588 us | 0.5521 us | 0.6208 us | 0.4864 / 0.7951 |
+| CI -> CO | A&!B | positive | 3.247 us | 2.599 us | 0.5147 us | 0.6258 us | 0.4816 / 0.786 |
+| A -> S | !B&!CI | positive | 3.244 us | 2.672 us | 0.3926 us | 0.5481 us | 0.06204 / 0.5738 |
+| A -> S | !B&CI | negative | 3.15 us | 3.836 us | 0.3426 us | 0.4526 us | 0.8801 / 0.3727 |
+| A -> S | B&!CI | negative | 3.111 us | 3.859 us | 0.3228 us | 0.4506 us | 0.8734 / 0.3658 |
+| A -> S | B&CI | positive | 3.539 us | 2.527 us | 0.4307 us | 0.5327 us | 0.01617 / 0.6128 |
+| B -> S | !A&!CI | positive | 3.184 us | 2.601 us | 0.3962 us | 0.5577 us | 0.06847 / 0.5632 |
+| B -> S | !A&CI | negative | 3.089 us | 3.858 us | 0.34 us | 0.4568 us | 0.8751 / 0.4014 |
+| B -> S | A&!CI | negative | 3.118 us | 3.736 us | 0.3279 us | 0.4522 us | 0.8157 / 0.4378 |
+| B -> S | A&CI | positive | 3.446 us | 2.439 us | 0.4435 us | 0.5436 us | 0.07972 / 0.5313 |
+| CI -> S | !A&!B | positive | 3.177 us | 2.514 us | 0.4402 us | 0.5644 us | 0.1197 / 0.5021 |
+| CI -> S | !A&B | negative | 2.952 us | 3.653 us | 0.324 us | 0.4599 us | 0.7951 / 0.4864 |
+| CI -> S | A&!B | negative | 2.989 us | 3.615 us | 0.3289 us | 0.4547 us | 0.786 / 0.4816 |
+| CI -> S | A&B | positive | 3.27 us | 2.412 us | 0.4644 us | 0.572 us | 0.1386 / 0.4659 |
 
 ## Leakage (tt)
 
@@ -57,7 +57,7 @@ Size 10.56 um x 3.78 um, area 39.92 um^2; 28 transistors.
 | A&B&CI | 10.23 |
 | mean | 8.742 |
 
-Energy per cycle at 1 kHz (output CO toggling up and down once via A, load 5 fF): leakage 8.742 fJ + switching 1.536 fJ = 10.28 fJ.
+Energy per cycle at 1 kHz (output CO toggling up and down once via A, load 8.4 fF): leakage 8.742 fJ + switching 1.911 fJ = 10.65 fJ.
 
 ## Nearest sg13g2_stdcell cell
 

@@ -6,31 +6,31 @@ logic cell, dulow library, IHP SG13G2 (lv devices). Characterised at tt, VDD 0.2
 |---|---|
 | Y | `!A` |
 
-Size 1.44 um x 3.78 um, area 5.443 um^2; 2 transistors.
+Size 3.36 um x 3.78 um, area 12.7 um^2; 4 transistors.
 
 ## Pins
 
 | pin | direction | capacitance (fF) |
 |---|---|---:|
-| A | input | 1.683 |
+| A | input | 2.81 |
 | Y | output | - |
 | VDD, VSS | supply | - |
 
-## Timing at input transition 0.54 us, load 5 fF
+## Timing at input transition 4.3 us, load 8.4 fF
 
 | arc | when | sense | rise delay | fall delay | rise transition | fall transition | internal energy rise/fall (fJ) |
 |---|---|---|---:|---:|---:|---:|---:|
-| A -> Y | - | negative | 0.4557 us | 0.5392 us | 0.193 us | 0.2721 us | 0.117 / -0.01717 |
+| A -> Y | - | negative | 3.897 us | 4.036 us | 1.361 us | 1.645 us | 0.165 / -0.0567 |
 
 ## Leakage (tt)
 
 | state | leakage (pW) |
 |---|---:|
-| !A | 0.7598 |
-| A | 2.106 |
-| mean | 1.433 |
+| !A | 0.1376 |
+| A | 0.0497 |
+| mean | 0.09365 |
 
-Energy per cycle at 1 kHz (output Y toggling up and down once via A, load 5 fF): leakage 1.433 fJ + switching 0.4918 fJ = 1.925 fJ.
+Energy per cycle at 1 kHz (output Y toggling up and down once via A, load 8.4 fF): leakage 0.09365 fJ + switching 0.7669 fJ = 0.8605 fJ.
 
 ## Nearest sg13g2_stdcell cell
 
@@ -38,5 +38,5 @@ Energy per cycle at 1 kHz (output Y toggling up and down once via A, load 5 fF):
 
 | | VDD | input transition | load | rise delay | fall delay | mean leakage (pW) |
 |---|---:|---:|---:|---:|---:|---:|
-| sg13g2_inv_1 A->Y | 0.28 V | 0.54 us | 5 fF | 0.3274 us | 0.4379 us | 3.531 |
-| sg13g2_inv_1 A->Y | 1.2 V | 0.1 ns | 5 fF | 0.06 ns | 0.05623 ns | 47.38 |
+| sg13g2_inv_1 A->Y | 0.28 V | 4.3 us | 8.4 fF | 1.059 us | 2.033 us | 3.531 |
+| sg13g2_inv_1 A->Y | 1.2 V | 0.1 ns | 5 fF | 0.0618 ns | 0.05868 ns | 47.38 |

@@ -6,31 +6,31 @@ logic cell, dulow library, IHP SG13G2 (lv devices). Characterised at tt, VDD 0.2
 |---|---|
 | Y | `!A` |
 
-Size 1.92 um x 3.78 um, area 7.258 um^2; 2 transistors.
+Size 6.72 um x 3.78 um, area 25.4 um^2; 4 transistors.
 
 ## Pins
 
 | pin | direction | capacitance (fF) |
 |---|---|---:|
-| A | input | 3.2 |
+| A | input | 5.257 |
 | Y | output | - |
 | VDD, VSS | supply | - |
 
-## Timing at input transition 0.54 us, load 5 fF
+## Timing at input transition 4.3 us, load 8.4 fF
 
 | arc | when | sense | rise delay | fall delay | rise transition | fall transition | internal energy rise/fall (fJ) |
 |---|---|---|---:|---:|---:|---:|---:|
-| A -> Y | - | negative | 0.3836 us | 0.4513 us | 0.1628 us | 0.1767 us | 0.2009 / -0.05281 |
+| A -> Y | - | negative | 3.356 us | 3.423 us | 1.016 us | 1.154 us | 0.3138 / -0.1447 |
 
 ## Leakage (tt)
 
 | state | leakage (pW) |
 |---|---:|
-| !A | 1.52 |
-| A | 4.213 |
-| mean | 2.866 |
+| !A | 0.2752 |
+| A | 0.0994 |
+| mean | 0.1873 |
 
-Energy per cycle at 1 kHz (output Y toggling up and down once via A, load 5 fF): leakage 2.866 fJ + switching 0.5401 fJ = 3.406 fJ.
+Energy per cycle at 1 kHz (output Y toggling up and down once via A, load 8.4 fF): leakage 0.1873 fJ + switching 0.8277 fJ = 1.015 fJ.
 
 ## Nearest sg13g2_stdcell cell
 
@@ -38,5 +38,5 @@ Energy per cycle at 1 kHz (output Y toggling up and down once via A, load 5 fF):
 
 | | VDD | input transition | load | rise delay | fall delay | mean leakage (pW) |
 |---|---:|---:|---:|---:|---:|---:|
-| sg13g2_inv_2 A->Y | 0.28 V | 0.54 us | 5 fF | 0.2635 us | 0.3772 us | 7.063 |
-| sg13g2_inv_2 A->Y | 1.2 V | 0.1 ns | 5 fF | 0.04644 ns | 0.04516 ns | 94.47 |
+| sg13g2_inv_2 A->Y | 0.28 V | 4.3 us | 8.4 fF | 0.6411 us | 1.64 us | 7.063 |
+| sg13g2_inv_2 A->Y | 1.2 V | 0.1 ns | 5 fF | 0.04664 ns | 0.04527 ns | 94.47 |

@@ -6,44 +6,44 @@ logic cell, dulow library, IHP SG13G2 (lv devices). Characterised at tt, VDD 0.2
 |---|---|
 | X | `(S&A1)|(!S&A0)` |
 
-Size 4.8 um x 3.78 um, area 18.14 um^2; 12 transistors.
+Size 18.24 um x 3.78 um, area 68.95 um^2; 24 transistors.
 
 ## Pins
 
 | pin | direction | capacitance (fF) |
 |---|---|---:|
-| A0 | input | 2.144 |
-| A1 | input | 2.045 |
-| S | input | 3.497 |
+| A0 | input | 2.698 |
+| A1 | input | 2.681 |
+| S | input | 5.11 |
 | X | output | - |
 | VDD, VSS | supply | - |
 
-## Timing at input transition 0.54 us, load 5 fF
+## Timing at input transition 4.3 us, load 8.4 fF
 
 | arc | when | sense | rise delay | fall delay | rise transition | fall transition | internal energy rise/fall (fJ) |
 |---|---|---|---:|---:|---:|---:|---:|
-| A0 -> X | !A1&!S | positive | 0.9037 us | 0.7439 us | 0.2488 us | 0.3431 us | 0.1975 / 0.3957 |
-| A0 -> X | A1&!S | positive | 0.9692 us | 0.8147 us | 0.269 us | 0.3561 us | 0.1985 / 0.4424 |
-| A1 -> X | !A0&S | positive | 1.014 us | 0.8158 us | 0.266 us | 0.3448 us | 0.2524 / 0.4764 |
-| A1 -> X | A0&S | positive | 1.066 us | 0.8978 us | 0.2834 us | 0.356 us | 0.2477 / 0.5127 |
-| S -> X | !A0&A1 | positive | 1.005 us | 0.8572 us | 0.2625 us | 0.356 us | 0.275 / 0.6848 |
-| S -> X | A0&!A1 | negative | 1.138 us | 1.111 us | 0.248 us | 0.3561 us | 0.5537 / 0.4232 |
+| A0 -> X | !A1&!S | positive | 6.431 us | 5.641 us | 1.431 us | 1.601 us | 0.1426 / 0.4135 |
+| A0 -> X | A1&!S | positive | 6.845 us | 6.34 us | 1.481 us | 1.663 us | 0.1435 / 0.4701 |
+| A1 -> X | !A0&S | positive | 7.069 us | 6.263 us | 1.487 us | 1.609 us | 0.2341 / 0.4881 |
+| A1 -> X | A0&S | positive | 7.429 us | 7.054 us | 1.537 us | 1.665 us | 0.224 / 0.5448 |
+| S -> X | !A0&A1 | positive | 6.946 us | 6.692 us | 1.488 us | 1.661 us | 0.2341 / 0.8059 |
+| S -> X | A0&!A1 | negative | 8.285 us | 7.977 us | 1.429 us | 1.665 us | 0.696 / 0.3813 |
 
 ## Leakage (tt)
 
 | state | leakage (pW) |
 |---|---:|
-| !A0&!A1&!S | 4.473 |
-| !A0&!A1&S | 5.819 |
-| !A0&A1&!S | 4.982 |
-| !A0&A1&S | 8.295 |
-| A0&!A1&!S | 7.326 |
-| A0&!A1&S | 6.328 |
-| A0&A1&!S | 7.287 |
-| A0&A1&S | 8.191 |
-| mean | 6.588 |
+| !A0&!A1&!S | 0.4118 |
+| !A0&!A1&S | 0.3225 |
+| !A0&A1&!S | 0.4659 |
+| !A0&A1&S | 0.2872 |
+| A0&!A1&!S | 0.3971 |
+| A0&!A1&S | 0.3766 |
+| A0&A1&!S | 0.3882 |
+| A0&A1&S | 0.2872 |
+| mean | 0.3671 |
 
-Energy per cycle at 1 kHz (output X toggling up and down once via A0, load 5 fF): leakage 6.588 fJ + switching 0.9852 fJ = 7.573 fJ.
+Energy per cycle at 1 kHz (output X toggling up and down once via A0, load 8.4 fF): leakage 0.3671 fJ + switching 1.215 fJ = 1.582 fJ.
 
 ## Nearest sg13g2_stdcell cell
 
@@ -51,5 +51,5 @@ Energy per cycle at 1 kHz (output X toggling up and down once via A0, load 5 fF)
 
 | | VDD | input transition | load | rise delay | fall delay | mean leakage (pW) |
 |---|---:|---:|---:|---:|---:|---:|
-| sg13g2_mux2_1 A0->X | 0.28 V | 0.54 us | 5 fF | 0.7676 us | 0.5908 us | 11.95 |
-| sg13g2_mux2_1 A0->X | 1.2 V | 0.1 ns | 5 fF | 0.1195 ns | 0.1411 ns | 194.4 |
+| sg13g2_mux2_1 A0->X | 0.28 V | 4.3 us | 8.4 fF | 2.431 us | 1.623 us | 11.95 |
+| sg13g2_mux2_1 A0->X | 1.2 V | 0.1 ns | 5 fF | 0.1213 ns | 0.1421 ns | 194.4 |

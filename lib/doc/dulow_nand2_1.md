@@ -6,35 +6,35 @@ logic cell, dulow library, IHP SG13G2 (lv devices). Characterised at tt, VDD 0.2
 |---|---|
 | Y | `!(A&B)` |
 
-Size 1.92 um x 3.78 um, area 7.258 um^2; 4 transistors.
+Size 6.24 um x 3.78 um, area 23.59 um^2; 8 transistors.
 
 ## Pins
 
 | pin | direction | capacitance (fF) |
 |---|---|---:|
-| A | input | 1.792 |
-| B | input | 1.981 |
+| A | input | 2.625 |
+| B | input | 2.375 |
 | Y | output | - |
 | VDD, VSS | supply | - |
 
-## Timing at input transition 0.54 us, load 5 fF
+## Timing at input transition 4.3 us, load 8.4 fF
 
 | arc | when | sense | rise delay | fall delay | rise transition | fall transition | internal energy rise/fall (fJ) |
 |---|---|---|---:|---:|---:|---:|---:|
-| A -> Y | - | negative | 0.4732 us | 0.7073 us | 0.2018 us | 0.4379 us | 0.1812 / -0.009173 |
-| B -> Y | - | negative | 0.4657 us | 0.6427 us | 0.1966 us | 0.4389 us | 0.1468 / -0.01455 |
+| A -> Y | - | negative | 3.915 us | 5.12 us | 1.396 us | 3.258 us | 0.1683 / -0.03988 |
+| B -> Y | - | negative | 3.968 us | 5.452 us | 1.448 us | 3.257 us | 0.2208 / -0.0327 |
 
 ## Leakage (tt)
 
 | state | leakage (pW) |
 |---|---:|
-| !A&!B | 0.4744 |
-| !A&B | 0.9914 |
-| A&!B | 1.091 |
-| A&B | 4.212 |
-| mean | 1.692 |
+| !A&!B | 0.08095 |
+| !A&B | 0.1375 |
+| A&!B | 0.1351 |
+| A&B | 0.0994 |
+| mean | 0.1132 |
 
-Energy per cycle at 1 kHz (output Y toggling up and down once via A, load 5 fF): leakage 1.692 fJ + switching 0.564 fJ = 2.256 fJ.
+Energy per cycle at 1 kHz (output Y toggling up and down once via A, load 8.4 fF): leakage 0.1132 fJ + switching 0.787 fJ = 0.9002 fJ.
 
 ## Nearest sg13g2_stdcell cell
 
@@ -42,5 +42,5 @@ Energy per cycle at 1 kHz (output Y toggling up and down once via A, load 5 fF):
 
 | | VDD | input transition | load | rise delay | fall delay | mean leakage (pW) |
 |---|---:|---:|---:|---:|---:|---:|
-| sg13g2_nand2_1 A->Y | 0.28 V | 0.54 us | 5 fF | 0.3409 us | 0.562 us | 3.693 |
-| sg13g2_nand2_1 A->Y | 1.2 V | 0.1 ns | 5 fF | 0.06316 ns | 0.07383 ns | 58.59 |
+| sg13g2_nand2_1 A->Y | 0.28 V | 4.3 us | 8.4 fF | 1.101 us | 2.25 us | 3.693 |
+| sg13g2_nand2_1 A->Y | 1.2 V | 0.1 ns | 5 fF | 0.06544 ns | 0.07714 ns | 58.59 |
