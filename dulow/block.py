@@ -368,7 +368,10 @@ def generate_verilog(out: Path, kit_only: bool, only=None) -> dict:
                 conns = []
                 for p in c.inputs:
                     if c.kind == "seq" and (p.upper() in CLOCK_PINS or p == c.recipe.get("clock")):
-                        conns.append(f".{p}(clk)")
+                        # not the block clock: CTS would have to reconnect the clock pin of a
+                        # dont_touch instance (ODB-0370); the input `en` clocks the Dulow
+                        # flip-flops outside the clock tree
+                        conns.append(f".{p}(en)")
                     elif c.kind == "seq" and p.upper() in ("RESET_B", "RN", "R_N", "RST_N", "SET_B", "SN"):
                         conns.append(f".{p}(rst_n)")
                     else:

@@ -49,8 +49,23 @@ def build_layout(out: Path = OUT) -> dict:
     if rc:
         raise SliceError(f"the tiler failed on {TOP} (see above)")
     cdl = mdir / f"{TOP}.cdl"
-    pex = extract.extract(TOP, gds=gds, cdl=cdl, out=out / f"{TOP}.spice")
-    return dict(gds=gds, cdl=cdl, pex=pex, gl=mdir / f"{TOP}_gl.v")
+    # klayout-pex keeps the cells as subcircuits but writes parasitic capacitance only for the
+    # top cell's nets: the cells came out without their own capacitors (measured: dulow_buf_2 in
+    # the macro 41 us against 59 us for its cell-level extraction, same bench, ss). The slice is
+    # extracted flat, so every wire and cell-internal net gets its capacitance.
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell(TOP)
+    top.flatten(True)
+    # the cells' own pin labels (Metal1 text) would join their names to the macro's net names
+    li = ly.find_layer(8, 25)
+    if li is not None:
+        top.shapes(li).clear()
+    flat = out / f"{TOP}_flat.gds"
+    ly.write(str(flat))
+    pex = extract.extract(TOP, gds=flat, cdl=cdl, out=out / f"{TOP}.spice")
+    return dict(gds=flat, cdl=cdl, pex=pex, gl=mdir / f"{TOP}_gl.v")
 
 
 # ------------------------------------------------------------------------------- the stimulus
@@ -223,9 +238,9 @@ def receivers(nl) -> dict:
 
 
 def wire_caps(pex: Path, nl) -> dict:
-    """Capacitance (fF) the extraction puts on each macro net in the top subcircuit: klayout-pex
-    keeps the cells as subcircuits with their own parasitics (which the Liberty tables include),
-    so what the top level adds is the routing."""
+    """Routing capacitance (fF) of each macro net: what the flat extraction puts on the net, less
+    what the cells' own extractions put on the pins it connects (the Liberty tables include
+    those: the pin's own parasitics load the driver in the characterisation)."""
     text = re.sub(r"\n\+", " ", pex.read_text())
     m = re.search(rf"^\.SUBCKT\s+{TOP}\b.*?^\.ENDS", text, re.M | re.S | re.I)
     if not m:
@@ -238,11 +253,13 @@ def wire_caps(pex: Path, nl) -> dict:
             val = float(v[:-1]) if v.endswith("f") else float(v) * 1e15
             for n in t[1:3]:
                 tot[n] = tot.get(n, 0.0) + val
+    cellcap = {c: extract.total_caps(extract.PEX / f"{c}.spice") for c in {i.cell for i in nl.insts}}
     out = {}
     for net in {n for i in nl.insts for n in i.conns.values() if n}:
         cands = [k for k in tot if k.lower() in (net.lower(), _node(net).lower())]
         if cands:
-            out[net] = tot[cands[0]]
+            own = sum(cellcap[i.cell].get(p, 0.0) for i in nl.insts for p, n in i.conns.items() if n == net)
+            out[net] = max(0.0, tot[cands[0]] - own)
     return out
 
 

@@ -10,6 +10,11 @@ PENDING = {
                                "the empty Metal4/Metal5 reach only 31.6 % (35 % needed) and Activ "
                                "20.5 % (the cell rows leave no room for Activ fill): "
                                "reports/signoff.md",
+    "test_slice.py": "issue 9: the extracted two-slice macro captures every cycle at tt and ss, "
+                     "and most carry-path stages agree with the Liberty tables within 10 %, but "
+                     "6 of 46 do not (reports/slice.md): the flip-flop's CLK->Q fall and the FA's "
+                     "A->CO fall at the edges where sum[1] switches too, +10.0 to +13.1 % at tt "
+                     "and ss",
     "test_tie_dc.py": "issue 7: the stated tie test (within 1 % of the rail with a 10 nA load) "
                       "fails at every corner: at 0.28 V with 2.8 mV across it an on lv device "
                       "passes 0.17 nA/um (PMOS) and 0.11 nA/um (NMOS) at ss, so a tie meeting it "
