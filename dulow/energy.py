@@ -225,7 +225,8 @@ def dulow_netlist(gds: Path, cdl: Path) -> tuple:
     t = time.time()
     if not Path(cdl).exists():
         raise EnergyError(f"{cdl}: macro LVS schematic missing (make macro)")
-    p = extract.extract(TOP, gds=gds, cdl=cdl, out=out)
+    flat = extract.flat_copy(gds, TOP, OUT / "pex" / f"{TOP}_flat.gds")   # see extract.flat_copy
+    p = extract.extract(TOP, gds=flat, cdl=cdl, out=out)
     text = p.read_text()
     text = re.sub(rf"^(\.SUBCKT\s+){TOP}\b", rf"\g<1>{TOP}_pex", text, flags=re.M | re.I)
     text = re.sub(rf"^(\.ENDS)\s+{TOP}\b", r"\1", text, flags=re.M | re.I)

@@ -86,6 +86,29 @@ def extract(name: str, gds: Path = None, cdl: Path = None, out: Path = None) -> 
     return out
 
 
+def flat_copy(gds: Path, top: str, out: Path) -> Path:
+    """A flat copy of a block layout for extraction, without the cells' own pin labels.
+    klayout-pex keeps a hierarchical layout's cells as subcircuits but writes parasitic
+    capacitance only for the top cell's nets, so the cells come out without their capacitors
+    (measured: dulow_buf_2 in the accumulator, 41 us against 59 us for its cell-level extraction,
+    same bench, ss); flat, every wire and cell-internal net gets its capacitance. The cells'
+    Metal1 pin texts are dropped, or their names would join the block's net names."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    cell = ly.cell(top)
+    if cell is None:
+        raise ExtractError(f"{gds}: no cell {top}")
+    cell.flatten(True)
+    li = ly.find_layer(8, 25)
+    if li is not None:
+        cell.shapes(li).clear()
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(out))
+    return out
+
+
 def subckt_ports(path: Path, name: str) -> list:
     """Port order of .SUBCKT `name` in a netlist (continuation lines joined)."""
     text = re.sub(r"\n\+", " ", Path(path).read_text())

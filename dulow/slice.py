@@ -49,21 +49,8 @@ def build_layout(out: Path = OUT) -> dict:
     if rc:
         raise SliceError(f"the tiler failed on {TOP} (see above)")
     cdl = mdir / f"{TOP}.cdl"
-    # klayout-pex keeps the cells as subcircuits but writes parasitic capacitance only for the
-    # top cell's nets: the cells came out without their own capacitors (measured: dulow_buf_2 in
-    # the macro 41 us against 59 us for its cell-level extraction, same bench, ss). The slice is
-    # extracted flat, so every wire and cell-internal net gets its capacitance.
-    import klayout.db as db
-    ly = db.Layout()
-    ly.read(str(gds))
-    top = ly.cell(TOP)
-    top.flatten(True)
-    # the cells' own pin labels (Metal1 text) would join their names to the macro's net names
-    li = ly.find_layer(8, 25)
-    if li is not None:
-        top.shapes(li).clear()
-    flat = out / f"{TOP}_flat.gds"
-    ly.write(str(flat))
+    # flat: see extract.flat_copy (the hierarchical extraction drops the cells' capacitors)
+    flat = extract.flat_copy(gds, TOP, out / f"{TOP}_flat.gds")
     pex = extract.extract(TOP, gds=flat, cdl=cdl, out=out / f"{TOP}.spice")
     return dict(gds=flat, cdl=cdl, pex=pex, gl=mdir / f"{TOP}_gl.v")
 

@@ -1,4 +1,4 @@
-"""lclayout path: real lclayout runs (in .venv-lclayout) on dulow_inv_1 and on bad inputs."""
+"""lclayout path: real lclayout runs (in .venv-lclayout) on an inverter and on bad inputs."""
 import json
 from pathlib import Path
 
@@ -16,7 +16,16 @@ CASES = Path(__file__).resolve().parent / "cases" / "lclayout"
 @pytest.fixture(scope="module")
 def inv(tmp_path_factory):
     out = tmp_path_factory.mktemp("lcl")
-    return drv.generate(cells.load("dulow_inv_1"), out)
+    return drv.generate(cells.parse_cdl(CASES / "inv_short_l.cdl")["dulow_inv_lcl"], out)
+
+
+def test_sized_inverter_is_refused(tmp_path):
+    """The library inverter's 1.5 um PMOS does not fit lclayout's gate pitch: a clear error
+    naming the CDL and the device, and no layout written."""
+    c = cells.load("dulow_inv_1")
+    with pytest.raises(drv.LclayoutError, match=r"dulow_inv_1\.cdl: MP0: L=1\.5 um"):
+        drv.generate(c, tmp_path)
+    assert not list(tmp_path.glob("*.gds"))
 
 
 def _region(cell, layer):
@@ -26,9 +35,9 @@ def _region(cell, layer):
 def test_inv_layout(inv):
     ly = db.Layout()
     ly.read(str(inv))
-    assert inv.name == "dulow_inv_1.gds"
-    top = ly.cell("dulow_inv_1")
-    assert top is not None and [c.name for c in ly.top_cells()] == ["dulow_inv_1"]
+    assert inv.name == "dulow_inv_lcl.gds"
+    top = ly.cell("dulow_inv_lcl")
+    assert top is not None and [c.name for c in ly.top_cells()] == ["dulow_inv_lcl"]
     # Transistors: gate = GatPoly over Activ; PMOS = gate inside NWell.
     act = _region(top, tech.output_map[tech.l_ndiffusion])
     poly = _region(top, tech.output_map[tech.l_poly])
@@ -58,7 +67,7 @@ def test_inv_layout(inv):
         info = ly.get_info(li)
         if (info.layer, info.datatype) != tech.output_map[tech.l_metal1_label]:
             assert not any(s.is_text() for s in top.shapes(li).each()), info
-    meta = json.loads(inv.with_name("dulow_inv_1.lclayout.json").read_text())
+    meta = json.loads(inv.with_name("dulow_inv_lcl.lclayout.json").read_text())
     assert meta["models"] == {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
     assert meta["devices"] == {"MN0": "MN0", "MP0": "MP0"}
 

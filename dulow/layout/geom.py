@@ -79,11 +79,16 @@ class Geom:
         assert lo <= self.kit_nwell_bot <= hi, "the kit's NWell edge violates NW.d/NW.c in our row split"
         return self.kit_nwell_bot
 
+    # library decision: the pSD lower edge of sg13g2_stdcell rows (y = 1.760 um), so that a
+    # Dulow cell between kit cells leaves no pSD notch (pSD.b: a 15 nm step at 1.775 um around
+    # dulow_fill_1 between sg13g2_a21o_2 and sg13g2_or2_1 failed the routed block)
+    kit_psd_bot: int = 1760
+
     @property
     def psd_bot(self):    # between pSD.j (to NFET gate) and pSD.i (enclosure of PFET gate)
         lo, hi = self.n_top_max + max(self.psd_j, self.psd_d), self.p_bot_min - max(self.psd_i, self.psd_c)
-        assert lo <= hi
-        return up5((lo + hi) / 2)
+        assert lo <= self.kit_psd_bot <= hi, "the kit's pSD edge violates pSD.j/pSD.i in our row split"
+        return self.kit_psd_bot
 
     @property
     def nwell_top(self):  # NW.e enclosure of the VDD n+ tie
