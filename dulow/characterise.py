@@ -320,15 +320,19 @@ def build_deck(corner, cells_by_name, insts, leak_insts, slews, loads, period, t
 # Time stepping. ngspice's local truncation error control decides the step; its default
 # charge tolerance (chgtol 1e-14 C) is above every charge of a subthreshold cell (~1e-16 C), so
 # it is set below them, and trtol (default 7) tightened to 0.3; `step` is only the upper bound.
+# abstol (default 1e-12 A) is also the current floor of that control: at ss the capacitor
+# currents are ~1e-11 A, and transitions were off by up to 5 % against the fine reference;
+# at 1e-14 A within 1 % (inv_1, inv_2, nand2_1, xor2_1, oai21_1 at ss).
 # With edge times read from the waveforms by cubic interpolation (edge_times), this measured
 # (reports/characterisation.md, "Accuracy") within ~1 % of a fine fixed-step reference at about
 # a quarter of the time points of the former fixed step min(slew, FO1 transition)/10.
 TRTOL = 0.3
 CHGTOL = 1e-18
+ABSTOL = 1e-14
 
 
 def tran_lines(tend, tmax):
-    return [f".option trtol={TRTOL:g} chgtol={CHGTOL:g}",
+    return [f".option trtol={TRTOL:g} chgtol={CHGTOL:g} abstol={ABSTOL:g}",
             f".tran {tmax / 10:.6g}u {tend:.6g}u 0 {tmax:.6g}u"]
 
 
@@ -1131,7 +1135,8 @@ def write_report(path: Path, results: dict, wall: float, jobs: int, cpu: float =
           "instance group (an input in one state of the others) and input transition, holding "
           "its four loads; all leakage states share one DC operating-point deck.", "",
           f"Time step: ngspice's error control (trtol {TRTOL:g}, chgtol {CHGTOL:g} C: the default "
-          "1e-14 C is above every charge of these cells, so the default control did not act), "
+          f"1e-14 C is above every charge of these cells, so the default control did not act; "
+          f"abstol {ABSTOL:g} A, below the capacitor currents at ss), "
           "bounded by the faster of the input transition and the FO1 output transition; "
           "breakpoints on every integration bound. Delays and transitions come from the "
           "waveforms: output crossings on the cubic through the four nearest samples (linear "
