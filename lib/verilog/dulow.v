@@ -31,11 +31,11 @@ module dulow_aoi21_1 (A1, A2, B1, Y);
   output Y;
   assign Y = ~(((A1 & A2) | B1));
   specify
-    (A1 => Y) = (5061, 5505);
-    (A2 => Y) = (5158, 5802);
-    if ((~A1 & ~A2)) (B1 => Y) = (4793, 4335);
-    if ((~A1 & A2)) (B1 => Y) = (5353, 4311);
-    if ((A1 & ~A2)) (B1 => Y) = (5536, 4319);
+    (A1 => Y) = (5078, 5533);
+    (A2 => Y) = (5175, 5828);
+    if ((~A1 & ~A2)) (B1 => Y) = (4810, 4357);
+    if ((~A1 & A2)) (B1 => Y) = (5373, 4333);
+    if ((A1 & ~A2)) (B1 => Y) = (5555, 4342);
   endspecify
 endmodule
 
@@ -44,7 +44,7 @@ module dulow_buf_2 (A, X);
   output X;
   assign X = A;
   specify
-    (A => X) = (4945, 4875);
+    (A => X) = (4989, 4915);
   endspecify
 endmodule
 
@@ -60,10 +60,10 @@ module dulow_dfrbp_1 (D, CLK, RESET_B, Q, Q_N);
   buf (Q, q_int);
   not (Q_N, q_int);
   specify
-    (posedge CLK => (Q +: D)) = (4491, 3854);
-    (RESET_B => Q) = (3363, 3363);
-    (posedge CLK => (Q_N +: D)) = (4157, 4858);
-    (RESET_B => Q_N) = (3665, 3665);
+    (posedge CLK => (Q +: D)) = (4518, 3893);
+    (RESET_B => Q) = (3384, 3384);
+    (posedge CLK => (Q_N +: D)) = (4196, 4885);
+    (RESET_B => Q_N) = (3686, 3686);
   endspecify
 endmodule
 
@@ -76,24 +76,24 @@ module dulow_fa_1 (A, B, CI, CO, S);
   assign CO = (((A & B) | (A & CI)) | (B & CI));
   assign S = ((A ^ B) ^ CI);
   specify
-    if ((~B & CI)) (A => CO) = (3449, 2737);
-    if ((B & ~CI)) (A => CO) = (3463, 2722);
-    if ((~A & CI)) (B => CO) = (3460, 2689);
-    if ((A & ~CI)) (B => CO) = (3344, 2711);
-    if ((~A & B)) (CI => CO) = (3269, 2588);
-    if ((A & ~B)) (CI => CO) = (3247, 2599);
-    if ((~B & ~CI)) (A => S) = (3244, 2672);
-    if ((~B & CI)) (A => S) = (3150, 3836);
-    if ((B & ~CI)) (A => S) = (3111, 3859);
-    if ((B & CI)) (A => S) = (3539, 2527);
-    if ((~A & ~CI)) (B => S) = (3184, 2601);
-    if ((~A & CI)) (B => S) = (3089, 3858);
-    if ((A & ~CI)) (B => S) = (3118, 3736);
-    if ((A & CI)) (B => S) = (3446, 2439);
-    if ((~A & ~B)) (CI => S) = (3177, 2514);
-    if ((~A & B)) (CI => S) = (2952, 3653);
-    if ((A & ~B)) (CI => S) = (2989, 3615);
-    if ((A & B)) (CI => S) = (3270, 2412);
+    if ((~B & CI)) (A => CO) = (3477, 2757);
+    if ((B & ~CI)) (A => CO) = (3490, 2741);
+    if ((~A & CI)) (B => CO) = (3486, 2714);
+    if ((A & ~CI)) (B => CO) = (3360, 2740);
+    if ((~A & B)) (CI => CO) = (3282, 2615);
+    if ((A & ~B)) (CI => CO) = (3262, 2624);
+    if ((~B & ~CI)) (A => S) = (3275, 2692);
+    if ((~B & CI)) (A => S) = (3171, 3866);
+    if ((B & ~CI)) (A => S) = (3131, 3887);
+    if ((B & CI)) (A => S) = (3564, 2548);
+    if ((~A & ~CI)) (B => S) = (3215, 2631);
+    if ((~A & CI)) (B => S) = (3114, 3886);
+    if ((A & ~CI)) (B => S) = (3150, 3752);
+    if ((A & CI)) (B => S) = (3472, 2476);
+    if ((~A & ~B)) (CI => S) = (3195, 2540);
+    if ((~A & B)) (CI => S) = (2982, 3666);
+    if ((A & ~B)) (CI => S) = (3015, 3632);
+    if ((A & B)) (CI => S) = (3285, 2447);
   endspecify
 endmodule
 
@@ -114,7 +114,7 @@ module dulow_inv_1 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (3897, 4036);
+    (A => Y) = (3906, 4048);
   endspecify
 endmodule
 
@@ -123,7 +123,7 @@ module dulow_inv_2 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (3356, 3423);
+    (A => Y) = (3362, 3433);
   endspecify
 endmodule
 
@@ -132,7 +132,7 @@ module dulow_inv_4 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (2985, 3013);
+    (A => Y) = (2990, 3024);
   endspecify
 endmodule
 
@@ -143,12 +143,12 @@ module dulow_mux2_1 (A0, A1, S, X);
   output X;
   assign X = ((S & A1) | (~S & A0));
   specify
-    if ((~A1 & ~S)) (A0 => X) = (6431, 5641);
-    if ((A1 & ~S)) (A0 => X) = (6845, 6340);
-    if ((~A0 & S)) (A1 => X) = (7069, 6263);
-    if ((A0 & S)) (A1 => X) = (7429, 7054);
-    if ((~A0 & A1)) (S => X) = (6946, 6692);
-    if ((A0 & ~A1)) (S => X) = (8285, 7977);
+    if ((~A1 & ~S)) (A0 => X) = (6466, 5704);
+    if ((A1 & ~S)) (A0 => X) = (6880, 6387);
+    if ((~A0 & S)) (A1 => X) = (7106, 6310);
+    if ((A0 & S)) (A1 => X) = (7465, 7098);
+    if ((~A0 & A1)) (S => X) = (6980, 6735);
+    if ((A0 & ~A1)) (S => X) = (8335, 8020);
   endspecify
 endmodule
 
@@ -158,8 +158,8 @@ module dulow_nand2_1 (A, B, Y);
   output Y;
   assign Y = ~((A & B));
   specify
-    (A => Y) = (3915, 5120);
-    (B => Y) = (3968, 5452);
+    (A => Y) = (3924, 5142);
+    (B => Y) = (3978, 5475);
   endspecify
 endmodule
 
@@ -170,9 +170,9 @@ module dulow_nand3_1 (A, B, C, Y);
   output Y;
   assign Y = ~(((A & B) & C));
   specify
-    (A => Y) = (4023, 6678);
-    (B => Y) = (4099, 7253);
-    (C => Y) = (4139, 7622);
+    (A => Y) = (4033, 6705);
+    (B => Y) = (4109, 7281);
+    (C => Y) = (4152, 7657);
   endspecify
 endmodule
 
@@ -182,8 +182,8 @@ module dulow_nor2_1 (A, B, Y);
   output Y;
   assign Y = ~((A | B));
   specify
-    (A => Y) = (4920, 4183);
-    (B => Y) = (4864, 4112);
+    (A => Y) = (4937, 4199);
+    (B => Y) = (4882, 4129);
   endspecify
 endmodule
 
@@ -194,11 +194,11 @@ module dulow_oai21_1 (A1, A2, B1, Y);
   output Y;
   assign Y = ~(((A1 | A2) & B1));
   specify
-    (A1 => Y) = (4909, 5280);
-    (A2 => Y) = (4952, 5323);
-    if ((~A1 & A2)) (B1 => Y) = (4101, 5984);
-    if ((A1 & ~A2)) (B1 => Y) = (4100, 5922);
-    if ((A1 & A2)) (B1 => Y) = (4168, 5410);
+    (A1 => Y) = (4925, 5305);
+    (A2 => Y) = (4968, 5350);
+    if ((~A1 & A2)) (B1 => Y) = (4113, 6028);
+    if ((A1 & ~A2)) (B1 => Y) = (4111, 5966);
+    if ((A1 & A2)) (B1 => Y) = (4180, 5452);
   endspecify
 endmodule
 
@@ -218,9 +218,9 @@ module dulow_xor2_1 (A, B, X);
   output X;
   assign X = (A ^ B);
   specify
-    if (~B) (A => X) = (6453, 6451);
-    if (B) (A => X) = (5456, 5854);
-    if (~A) (B => X) = (6528, 6404);
-    if (A) (B => X) = (5399, 5635);
+    if (~B) (A => X) = (6493, 6492);
+    if (B) (A => X) = (5496, 5879);
+    if (~A) (B => X) = (6570, 6446);
+    if (A) (B => X) = (5425, 5663);
   endspecify
 endmodule

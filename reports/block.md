@@ -4,18 +4,16 @@ Written by `python -m dulow.block` (`make block`); the run lives in `build/block
 
 **What this proves and what not.** The Dulow cells are characterised at 0.28 V (subthreshold), the kit cells at 1.2 V. In this block both share the same VDD/VSS rails: it proves that the Dulow cells abut the kit cells in rows, that the router reaches their pins, and that the merged GDS is DRC-clean and LVS-matches the netlist. It is not a power domain; the timing below is each cell at its own Liberty corner, not a working mixed-supply circuit.
 
-Mode: kit + Dulow; NUM_CORES=2.
+Mode: kit + Dulow; NUM_CORES=8.
 
 ## Instances
 
 | library | instances | cell area (um^2) |
 |---|---:|---:|
-| dulow | 537 | 4534.2 |
-| sg13g2 | 306 | 4673.9 |
+| dulow | 601 | 6003.8 |
+| sg13g2 | 304 | 4675.7 |
 
-Die 132.95 x 132.95 um (17676 um^2); core 97.44 x 94.50 um.
-
-**Views from different layouts:** Liberty area and LEF size differ for dulow_xor2_1 (Liberty 14.52 um^2, LEF 16.330 um^2). `make lib` rebuilds the Liberty, CDL and LEF together from the current layout.
+Die 140.12 x 140.12 um (19632 um^2); core 104.64 x 102.06 um.
 
 Dulow masters placed:
 
@@ -23,11 +21,12 @@ Dulow masters placed:
 |---|---:|
 | dulow_aoi21_1 | 2 |
 | dulow_buf_2 | 2 |
+| dulow_dfrbp_1 | 2 |
 | dulow_fa_1 | 2 |
-| dulow_fill_1 | 109 |
-| dulow_fill_2 | 117 |
-| dulow_fill_4 | 71 |
-| dulow_fill_8 | 212 |
+| dulow_fill_1 | 121 |
+| dulow_fill_2 | 108 |
+| dulow_fill_4 | 83 |
+| dulow_fill_8 | 259 |
 | dulow_inv_1 | 2 |
 | dulow_inv_2 | 2 |
 | dulow_inv_4 | 2 |
@@ -40,7 +39,7 @@ Dulow masters placed:
 | dulow_tielo | 2 |
 | dulow_xor2_1 | 2 |
 
-Fill cells placed: dulow_fill_1 109, dulow_fill_2 117, dulow_fill_4 71, dulow_fill_8 212
+Fill cells placed: dulow_fill_1 121, dulow_fill_2 108, dulow_fill_4 83, dulow_fill_8 259
 
 ## Flow settings (`flow/block/config.mk`)
 
@@ -58,7 +57,7 @@ The LEF declares all cell-internal Metal2 and Via1 as OBS (the router must avoid
 
 ## Checks
 
-- DRC (kit `run_drc.py --no_density`): **0 violations**
+- DRC (kit `run_drc.py --no_density`): **2 violations** {'pSD.b': 2}
   `/opt/eda/bin/python3 $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=build/block/base/work/results/ihp-sg13g2/dulow_block/base/6_final.gds --topcell=dulow_block --run_dir=build/block/base/drc --no_density`
 - LVS (kit `run_lvs.py --run_mode=deep`, netlist from `write_cdl -include_fillers`): **match**
   `/opt/eda/bin/python3 $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py --layout=build/block/base/work/results/ihp-sg13g2/dulow_block/base/6_final.gds --netlist=build/block/base/dulow_block_lvs.cdl --topcell=dulow_block --run_dir=build/block/base/lvs --run_mode=deep`
@@ -67,10 +66,10 @@ The LEF declares all cell-internal Metal2 and Via1 as OBS (the router must avoid
 
 | corner | setup WNS (ns) | setup TNS (ns) | hold WNS (ns) | max-slew violations | max-cap violations |
 |---|---:|---:|---:|---:|---:|
-| tt | 10446.940 | 0.000 | 0.323 | 68 | 0 |
-| ss | -7795.658 | -7795.658 | 0.516 | 78 | 0 |
+| tt | 7999.622 | 0.000 | 0.305 | 78 | 0 |
+| ss | -78530.539 | -78530.539 | 0.487 | 86 | 0 |
 
-At ss the worst setup path (negative slack) runs through dulow_fa_1: the Dulow cell delay at its own corner, microseconds at 0.28 V, against the 20 us clock with 4 us input and output delays.
+At ss the worst setup path (negative slack) runs through dulow_nand3_1: the Dulow cell delay at its own corner, microseconds at 0.28 V, against the 20 us clock with 4 us input and output delays.
 
 Kit corners: typ 1.20 V 25 C (tt), slow 1.08 V 125 C (ss); Dulow corners tt/ss at 0.28 V 25 C. The clock is 20 us. Slew/capacitance violations sit on the nets of the Dulow pins, left as routed (dont_touch): a subthreshold output slews in microseconds into 1.2 V kit inputs, which no kit buffer repairs. They are expected in this mixed-rail proof and would not exist in a real Dulow-only domain.
 Full paths: `build/block/base/sta_tt.rpt`, `sta_ss.rpt`.
@@ -79,12 +78,12 @@ Full paths: `build/block/base/sta_tt.rpt`, `sta_ss.rpt`.
 
 | step | seconds |
 |---|---:|
-| pin check | 0.1 |
-| flow | 283.6 |
+| pin check | 0.3 |
+| flow | 362.3 |
 | write_cdl | 0.2 |
-| sta | 0.7 |
-| drc | 95.3 |
-| lvs | 15.0 |
-| total | 395.9 |
+| sta | 1.0 |
+| drc | 122.5 |
+| lvs | 17.0 |
+| total | 504.1 |
 
-CPU seconds (user+sys of the tools): flow 407, DRC 96, LVS 15. Run with NUM_CORES=2 on 2 CPUs (process affinity; `taskset -c 0,1` gives 2); machine load average 19.4 at the start, 10.4 at the end. Other jobs share those CPUs when the load is high, so the wall times above are then pessimistic; the CPU seconds are the load-independent part.
+CPU seconds (user+sys of the tools): flow 744, DRC 108, LVS 16. Run with NUM_CORES=8 on 8 CPUs (process affinity; `taskset -c 0,1` gives 2); machine load average 14.9 at the start, 17.9 at the end. Other jobs share those CPUs when the load is high, so the wall times above are then pessimistic; the CPU seconds are the load-independent part.

@@ -12,8 +12,8 @@ Size 9.12 um x 3.78 um, area 34.47 um^2; 12 transistors.
 
 | pin | direction | capacitance (fF) |
 |---|---|---:|
-| A1 | input | 2.95 |
-| A2 | input | 2.54 |
+| A1 | input | 2.952 |
+| A2 | input | 2.541 |
 | B1 | input | 2.476 |
 | Y | output | - |
 | VDD, VSS | supply | - |
@@ -22,11 +22,11 @@ Size 9.12 um x 3.78 um, area 34.47 um^2; 12 transistors.
 
 | arc | when | sense | rise delay | fall delay | rise transition | fall transition | internal energy rise/fall (fJ) |
 |---|---|---|---:|---:|---:|---:|---:|
-| A1 -> Y | - | negative | 5.061 us | 5.505 us | 2.932 us | 3.66 us | 0.2614 / -0.02705 |
-| A2 -> Y | - | negative | 5.158 us | 5.802 us | 3.08 us | 3.659 us | 0.3158 / -0.02737 |
-| B1 -> Y | !A1&!A2 | negative | 4.793 us | 4.335 us | 2.193 us | 1.94 us | 0.2824 / 0.03039 |
-| B1 -> Y | !A1&A2 | negative | 5.353 us | 4.311 us | 2.932 us | 1.925 us | 0.2754 / 0.02477 |
-| B1 -> Y | A1&!A2 | negative | 5.536 us | 4.319 us | 3.081 us | 2.054 us | 0.3404 / 0.02475 |
+| A1 -> Y | - | negative | 5.078 us | 5.533 us | 2.93 us | 3.657 us | 0.2613 / -0.02699 |
+| A2 -> Y | - | negative | 5.175 us | 5.828 us | 3.077 us | 3.657 us | 0.3157 / -0.02744 |
+| B1 -> Y | !A1&!A2 | negative | 4.81 us | 4.357 us | 2.191 us | 1.934 us | 0.2824 / 0.03027 |
+| B1 -> Y | !A1&A2 | negative | 5.373 us | 4.333 us | 2.93 us | 1.919 us | 0.2754 / 0.02465 |
+| B1 -> Y | A1&!A2 | negative | 5.555 us | 4.342 us | 3.079 us | 2.049 us | 0.3405 / 0.02465 |
 
 ## Leakage (tt)
 
@@ -50,5 +50,5 @@ Energy per cycle at 1 kHz (output Y toggling up and down once via A1, load 8.4 f
 
 | | VDD | input transition | load | rise delay | fall delay | mean leakage (pW) |
 |---|---:|---:|---:|---:|---:|---:|
-| sg13g2_a21oi_1 A1->Y | 0.28 V | 4.3 us | 8.4 fF | 1.362 us | 2.387 us | 4.843 |
+| sg13g2_a21oi_1 A1->Y | 0.28 V | 4.3 us | 8.4 fF | 1.364 us | 2.389 us | 4.843 |
 | sg13g2_a21oi_1 A1->Y | 1.2 V | 0.1 ns | 5 fF | 0.09814 ns | 0.08738 ns | 75.77 |

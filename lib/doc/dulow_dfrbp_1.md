@@ -13,9 +13,9 @@ Size 16.32 um x 3.78 um, area 61.69 um^2; 28 transistors.
 
 | pin | direction | capacitance (fF) |
 |---|---|---:|
-| D | input | 6.559 |
-| CLK | input | 2.087 |
-| RESET_B | input | 5.02 |
+| D | input | 6.56 |
+| CLK | input | 2.088 |
+| RESET_B | input | 5.021 |
 | Q | output | - |
 | Q_N | output | - |
 | VDD, VSS | supply | - |
@@ -24,21 +24,21 @@ Size 16.32 um x 3.78 um, area 61.69 um^2; 28 transistors.
 
 | state | leakage (pW) |
 |---|---:|
-| !D&!CLK&!RESET_B&!Q | 4.205 |
+| !D&!CLK&!RESET_B&!Q | 4.206 |
 | !D&!CLK&RESET_B&!Q | 5.554 |
 | !D&!CLK&RESET_B&Q | 6.524 |
-| !D&CLK&!RESET_B&!Q | 4.218 |
+| !D&CLK&!RESET_B&!Q | 4.219 |
 | !D&CLK&RESET_B&!Q | 5.031 |
 | !D&CLK&RESET_B&Q | 6.514 |
-| D&!CLK&!RESET_B&!Q | 4.495 |
+| D&!CLK&!RESET_B&!Q | 4.496 |
 | D&!CLK&RESET_B&!Q | 6.287 |
 | D&!CLK&RESET_B&Q | 4.93 |
 | D&CLK&!RESET_B&!Q | 4.21 |
 | D&CLK&RESET_B&!Q | 5.024 |
 | D&CLK&RESET_B&Q | 5.34 |
-| mean | 5.194 |
+| mean | 5.195 |
 
-Energy per cycle at 1 kHz (leakage only): 5.194 fJ.
+Energy per cycle at 1 kHz (leakage only): 5.195 fJ.
 
 ## Nearest sg13g2_stdcell cell
 

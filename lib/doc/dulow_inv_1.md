@@ -12,7 +12,7 @@ Size 3.36 um x 3.78 um, area 12.7 um^2; 4 transistors.
 
 | pin | direction | capacitance (fF) |
 |---|---|---:|
-| A | input | 2.81 |
+| A | input | 2.811 |
 | Y | output | - |
 | VDD, VSS | supply | - |
 
@@ -20,7 +20,7 @@ Size 3.36 um x 3.78 um, area 12.7 um^2; 4 transistors.
 
 | arc | when | sense | rise delay | fall delay | rise transition | fall transition | internal energy rise/fall (fJ) |
 |---|---|---|---:|---:|---:|---:|---:|
-| A -> Y | - | negative | 3.897 us | 4.036 us | 1.361 us | 1.645 us | 0.165 / -0.0567 |
+| A -> Y | - | negative | 3.906 us | 4.048 us | 1.354 us | 1.637 us | 0.1651 / -0.05681 |
 
 ## Leakage (tt)
 
@@ -38,5 +38,5 @@ Energy per cycle at 1 kHz (output Y toggling up and down once via A, load 8.4 fF
 
 | | VDD | input transition | load | rise delay | fall delay | mean leakage (pW) |
 |---|---:|---:|---:|---:|---:|---:|
-| sg13g2_inv_1 A->Y | 0.28 V | 4.3 us | 8.4 fF | 1.059 us | 2.033 us | 3.531 |
+| sg13g2_inv_1 A->Y | 0.28 V | 4.3 us | 8.4 fF | 1.061 us | 2.035 us | 3.531 |
 | sg13g2_inv_1 A->Y | 1.2 V | 0.1 ns | 5 fF | 0.0618 ns | 0.05868 ns | 47.38 |

@@ -12,7 +12,7 @@ Size 6.72 um x 3.78 um, area 25.4 um^2; 4 transistors.
 
 | pin | direction | capacitance (fF) |
 |---|---|---:|
-| A | input | 5.257 |
+| A | input | 5.256 |
 | Y | output | - |
 | VDD, VSS | supply | - |
 
@@ -20,7 +20,7 @@ Size 6.72 um x 3.78 um, area 25.4 um^2; 4 transistors.
 
 | arc | when | sense | rise delay | fall delay | rise transition | fall transition | internal energy rise/fall (fJ) |
 |---|---|---|---:|---:|---:|---:|---:|
-| A -> Y | - | negative | 3.356 us | 3.423 us | 1.016 us | 1.154 us | 0.3138 / -0.1447 |
+| A -> Y | - | negative | 3.362 us | 3.433 us | 1.008 us | 1.141 us | 0.3138 / -0.1449 |
 
 ## Leakage (tt)
 
@@ -30,7 +30,7 @@ Size 6.72 um x 3.78 um, area 25.4 um^2; 4 transistors.
 | A | 0.0994 |
 | mean | 0.1873 |
 
-Energy per cycle at 1 kHz (output Y toggling up and down once via A, load 8.4 fF): leakage 0.1873 fJ + switching 0.8277 fJ = 1.015 fJ.
+Energy per cycle at 1 kHz (output Y toggling up and down once via A, load 8.4 fF): leakage 0.1873 fJ + switching 0.8275 fJ = 1.015 fJ.
 
 ## Nearest sg13g2_stdcell cell
 
@@ -38,5 +38,5 @@ Energy per cycle at 1 kHz (output Y toggling up and down once via A, load 8.4 fF
 
 | | VDD | input transition | load | rise delay | fall delay | mean leakage (pW) |
 |---|---:|---:|---:|---:|---:|---:|
-| sg13g2_inv_2 A->Y | 0.28 V | 4.3 us | 8.4 fF | 0.6411 us | 1.64 us | 7.063 |
+| sg13g2_inv_2 A->Y | 0.28 V | 4.3 us | 8.4 fF | 0.6427 us | 1.642 us | 7.063 |
 | sg13g2_inv_2 A->Y | 1.2 V | 0.1 ns | 5 fF | 0.04664 ns | 0.04527 ns | 94.47 |

@@ -12,9 +12,9 @@ Size 9.12 um x 3.78 um, area 34.47 um^2; 12 transistors.
 
 | pin | direction | capacitance (fF) |
 |---|---|---:|
-| A | input | 2.66 |
-| B | input | 2.584 |
-| C | input | 2.539 |
+| A | input | 2.659 |
+| B | input | 2.583 |
+| C | input | 2.538 |
 | Y | output | - |
 | VDD, VSS | supply | - |
 
@@ -22,9 +22,9 @@ Size 9.12 um x 3.78 um, area 34.47 um^2; 12 transistors.
 
 | arc | when | sense | rise delay | fall delay | rise transition | fall transition | internal energy rise/fall (fJ) |
 |---|---|---|---:|---:|---:|---:|---:|
-| A -> Y | - | negative | 4.023 us | 6.678 us | 1.493 us | 5.38 us | 0.2036 / -0.0001973 |
-| B -> Y | - | negative | 4.099 us | 7.253 us | 1.542 us | 5.379 us | 0.2676 / 0.002974 |
-| C -> Y | - | negative | 4.139 us | 7.622 us | 1.568 us | 5.38 us | 0.3142 / 0.009064 |
+| A -> Y | - | negative | 4.033 us | 6.705 us | 1.488 us | 5.374 us | 0.2035 / -6.401e-05 |
+| B -> Y | - | negative | 4.109 us | 7.281 us | 1.537 us | 5.374 us | 0.2674 / 0.003062 |
+| C -> Y | - | negative | 4.152 us | 7.657 us | 1.563 us | 5.374 us | 0.3142 / 0.009144 |
 
 ## Leakage (tt)
 
@@ -40,7 +40,7 @@ Size 9.12 um x 3.78 um, area 34.47 um^2; 12 transistors.
 | A&B&C | 0.1491 |
 | mean | 0.1083 |
 
-Energy per cycle at 1 kHz (output Y toggling up and down once via A, load 8.4 fF): leakage 0.1083 fJ + switching 0.8619 fJ = 0.9702 fJ.
+Energy per cycle at 1 kHz (output Y toggling up and down once via A, load 8.4 fF): leakage 0.1083 fJ + switching 0.862 fJ = 0.9703 fJ.
 
 ## Nearest sg13g2_stdcell cell
 
@@ -48,5 +48,5 @@ Energy per cycle at 1 kHz (output Y toggling up and down once via A, load 8.4 fF
 
 | | VDD | input transition | load | rise delay | fall delay | mean leakage (pW) |
 |---|---:|---:|---:|---:|---:|---:|
-| sg13g2_nand3_1 A->Y | 0.28 V | 4.3 us | 8.4 fF | 1.139 us | 2.489 us | 2.984 |
+| sg13g2_nand3_1 A->Y | 0.28 V | 4.3 us | 8.4 fF | 1.141 us | 2.491 us | 2.984 |
 | sg13g2_nand3_1 A->Y | 1.2 V | 0.1 ns | 5 fF | 0.06888 ns | 0.09549 ns | 60.43 |

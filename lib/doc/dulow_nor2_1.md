@@ -12,8 +12,8 @@ Size 6.72 um x 3.78 um, area 25.4 um^2; 8 transistors.
 
 | pin | direction | capacitance (fF) |
 |---|---|---:|
-| A | input | 3.625 |
-| B | input | 2.628 |
+| A | input | 3.623 |
+| B | input | 2.63 |
 | Y | output | - |
 | VDD, VSS | supply | - |
 
@@ -21,8 +21,8 @@ Size 6.72 um x 3.78 um, area 25.4 um^2; 8 transistors.
 
 | arc | when | sense | rise delay | fall delay | rise transition | fall transition | internal energy rise/fall (fJ) |
 |---|---|---|---:|---:|---:|---:|---:|
-| A -> Y | - | negative | 4.92 us | 4.183 us | 2.724 us | 1.705 us | 0.2428 / -0.06829 |
-| B -> Y | - | negative | 4.864 us | 4.112 us | 2.726 us | 1.766 us | 0.2205 / -0.04826 |
+| A -> Y | - | negative | 4.937 us | 4.199 us | 2.72 us | 1.701 us | 0.243 / -0.06826 |
+| B -> Y | - | negative | 4.882 us | 4.129 us | 2.723 us | 1.759 us | 0.2206 / -0.04842 |
 
 ## Leakage (tt)
 
@@ -34,7 +34,7 @@ Size 6.72 um x 3.78 um, area 25.4 um^2; 8 transistors.
 | A&B | 0.02486 |
 | mean | 0.1022 |
 
-Energy per cycle at 1 kHz (output Y toggling up and down once via A, load 8.4 fF): leakage 0.1022 fJ + switching 0.8331 fJ = 0.9353 fJ.
+Energy per cycle at 1 kHz (output Y toggling up and down once via A, load 8.4 fF): leakage 0.1022 fJ + switching 0.8333 fJ = 0.9354 fJ.
 
 ## Nearest sg13g2_stdcell cell
 
@@ -42,5 +42,5 @@ Energy per cycle at 1 kHz (output Y toggling up and down once via A, load 8.4 fF
 
 | | VDD | input transition | load | rise delay | fall delay | mean leakage (pW) |
 |---|---:|---:|---:|---:|---:|---:|
-| sg13g2_nor2_1 A->Y | 0.28 V | 4.3 us | 8.4 fF | 1.343 us | 2.174 us | 4.068 |
+| sg13g2_nor2_1 A->Y | 0.28 V | 4.3 us | 8.4 fF | 1.344 us | 2.176 us | 4.068 |
 | sg13g2_nor2_1 A->Y | 1.2 V | 0.1 ns | 5 fF | 0.09397 ns | 0.06743 ns | 53.97 |

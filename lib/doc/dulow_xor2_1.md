@@ -12,7 +12,7 @@ Size 15.84 um x 3.78 um, area 59.88 um^2; 20 transistors.
 
 | pin | direction | capacitance (fF) |
 |---|---|---:|
-| A | input | 5.5 |
+| A | input | 5.499 |
 | B | input | 5.595 |
 | X | output | - |
 | VDD, VSS | supply | - |
@@ -21,10 +21,10 @@ Size 15.84 um x 3.78 um, area 59.88 um^2; 20 transistors.
 
 | arc | when | sense | rise delay | fall delay | rise transition | fall transition | internal energy rise/fall (fJ) |
 |---|---|---|---:|---:|---:|---:|---:|
-| A -> X | !B | positive | 6.453 us | 6.451 us | 2.628 us | 1.69 us | 0.1382 / 0.5113 |
-| A -> X | B | negative | 5.456 us | 5.854 us | 2.745 us | 3.576 us | 0.3745 / -0.04492 |
-| B -> X | !A | positive | 6.528 us | 6.404 us | 2.749 us | 1.691 us | 0.1509 / 0.5348 |
-| B -> X | A | negative | 5.399 us | 5.635 us | 2.622 us | 3.577 us | 0.3397 / -0.05016 |
+| A -> X | !B | positive | 6.493 us | 6.492 us | 2.624 us | 1.689 us | 0.1382 / 0.5111 |
+| A -> X | B | negative | 5.496 us | 5.879 us | 2.741 us | 3.573 us | 0.3746 / -0.04502 |
+| B -> X | !A | positive | 6.57 us | 6.446 us | 2.746 us | 1.689 us | 0.1512 / 0.5347 |
+| B -> X | A | negative | 5.425 us | 5.663 us | 2.618 us | 3.573 us | 0.3397 / -0.0501 |
 
 ## Leakage (tt)
 
@@ -44,5 +44,5 @@ Energy per cycle at 1 kHz (output X toggling up and down once via A, load 8.4 fF
 
 | | VDD | input transition | load | rise delay | fall delay | mean leakage (pW) |
 |---|---:|---:|---:|---:|---:|---:|
-| sg13g2_xor2_1 A->X | 0.28 V | 4.3 us | 8.4 fF | 2.481 us | 1.451 us | 9.103 |
+| sg13g2_xor2_1 A->X | 0.28 V | 4.3 us | 8.4 fF | 2.482 us | 1.452 us | 9.103 |
 | sg13g2_xor2_1 A->X | 1.2 V | 0.1 ns | 5 fF | 0.1288 ns | 0.1282 ns | 139.3 |
