@@ -228,18 +228,7 @@ def wire_caps(pex: Path, nl) -> dict:
     """Routing capacitance (fF) of each macro net: what the flat extraction puts on the net, less
     what the cells' own extractions put on the pins it connects (the Liberty tables include
     those: the pin's own parasitics load the driver in the characterisation)."""
-    text = re.sub(r"\n\+", " ", pex.read_text())
-    m = re.search(rf"^\.SUBCKT\s+{TOP}\b.*?^\.ENDS", text, re.M | re.S | re.I)
-    if not m:
-        raise SliceError(f"{pex}: no .SUBCKT {TOP}")
-    tot = {}
-    for line in m.group(0).splitlines():
-        t = line.split()
-        if t and t[0].upper().startswith("C") and len(t) >= 4:
-            v = t[3].lower()
-            val = float(v[:-1]) if v.endswith("f") else float(v) * 1e15
-            for n in t[1:3]:
-                tot[n] = tot.get(n, 0.0) + val
+    tot = extract.total_caps(pex)            # the slice is extracted flat: one subcircuit
     cellcap = {c: extract.total_caps(extract.PEX / f"{c}.spice") for c in {i.cell for i in nl.insts}}
     out = {}
     for net in {n for i in nl.insts for n in i.conns.values() if n}:
