@@ -10,7 +10,7 @@ Mode: kit + Dulow; NUM_CORES=8.
 
 | library | instances | cell area (um^2) |
 |---|---:|---:|
-| dulow | 601 | 6003.8 |
+| dulow | 594 | 6003.8 |
 | sg13g2 | 304 | 4675.7 |
 
 Die 140.12 x 140.12 um (19632 um^2); core 104.64 x 102.06 um.
@@ -23,10 +23,10 @@ Dulow masters placed:
 | dulow_buf_2 | 2 |
 | dulow_dfrbp_1 | 2 |
 | dulow_fa_1 | 2 |
-| dulow_fill_1 | 121 |
-| dulow_fill_2 | 108 |
-| dulow_fill_4 | 83 |
-| dulow_fill_8 | 259 |
+| dulow_fill_1 | 101 |
+| dulow_fill_2 | 116 |
+| dulow_fill_4 | 92 |
+| dulow_fill_8 | 255 |
 | dulow_inv_1 | 2 |
 | dulow_inv_2 | 2 |
 | dulow_inv_4 | 2 |
@@ -39,7 +39,7 @@ Dulow masters placed:
 | dulow_tielo | 2 |
 | dulow_xor2_1 | 2 |
 
-Fill cells placed: dulow_fill_1 121, dulow_fill_2 108, dulow_fill_4 83, dulow_fill_8 259
+Fill cells placed: dulow_fill_1 101, dulow_fill_2 116, dulow_fill_4 92, dulow_fill_8 255
 
 ## Flow settings (`flow/block/config.mk`)
 
@@ -57,7 +57,7 @@ The LEF declares all cell-internal Metal2 and Via1 as OBS (the router must avoid
 
 ## Checks
 
-- DRC (kit `run_drc.py --no_density`): **2 violations** {'pSD.b': 2}
+- DRC (kit `run_drc.py --no_density`): **0 violations**
   `/opt/eda/bin/python3 $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=build/block/base/work/results/ihp-sg13g2/dulow_block/base/6_final.gds --topcell=dulow_block --run_dir=build/block/base/drc --no_density`
 - LVS (kit `run_lvs.py --run_mode=deep`, netlist from `write_cdl -include_fillers`): **match**
   `/opt/eda/bin/python3 $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py --layout=build/block/base/work/results/ihp-sg13g2/dulow_block/base/6_final.gds --netlist=build/block/base/dulow_block_lvs.cdl --topcell=dulow_block --run_dir=build/block/base/lvs --run_mode=deep`
@@ -66,8 +66,8 @@ The LEF declares all cell-internal Metal2 and Via1 as OBS (the router must avoid
 
 | corner | setup WNS (ns) | setup TNS (ns) | hold WNS (ns) | max-slew violations | max-cap violations |
 |---|---:|---:|---:|---:|---:|
-| tt | 7999.622 | 0.000 | 0.305 | 78 | 0 |
-| ss | -78530.539 | -78530.539 | 0.487 | 86 | 0 |
+| tt | 7976.993 | 0.000 | 0.304 | 78 | 0 |
+| ss | -86548.516 | -86548.516 | 0.485 | 86 | 0 |
 
 At ss the worst setup path (negative slack) runs through dulow_nand3_1: the Dulow cell delay at its own corner, microseconds at 0.28 V, against the 20 us clock with 4 us input and output delays.
 
@@ -78,12 +78,12 @@ Full paths: `build/block/base/sta_tt.rpt`, `sta_ss.rpt`.
 
 | step | seconds |
 |---|---:|
-| pin check | 0.3 |
-| flow | 362.3 |
-| write_cdl | 0.2 |
-| sta | 1.0 |
-| drc | 122.5 |
-| lvs | 17.0 |
-| total | 504.1 |
+| pin check | 0.1 |
+| flow | 342.9 |
+| write_cdl | 0.3 |
+| sta | 1.4 |
+| drc | 135.3 |
+| lvs | 16.8 |
+| total | 497.5 |
 
-CPU seconds (user+sys of the tools): flow 744, DRC 108, LVS 16. Run with NUM_CORES=8 on 8 CPUs (process affinity; `taskset -c 0,1` gives 2); machine load average 14.9 at the start, 17.9 at the end. Other jobs share those CPUs when the load is high, so the wall times above are then pessimistic; the CPU seconds are the load-independent part.
+CPU seconds (user+sys of the tools): flow 773, DRC 111, LVS 16. Run with NUM_CORES=8 on 8 CPUs (process affinity; `taskset -c 0,1` gives 2); machine load average 1.3 at the start, 8.8 at the end. Other jobs share those CPUs when the load is high, so the wall times above are then pessimistic; the CPU seconds are the load-independent part.
