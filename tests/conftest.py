@@ -7,8 +7,8 @@ repeat this list. A stage leaves the list in the commit that makes its tests pas
 PENDING = {
     "test_signoff_density.py": "issue 9: the kit's global density rules are chip-level (normalised "
                                "by the whole layout); on the 16-bit macro after the kit filler even "
-                               "the empty Metal4/Metal5 reach only 31.6 % (35 % needed) and Activ "
-                               "20.5 % (the cell rows leave no room for Activ fill): "
+                               "the empty Metal4/Metal5 reach only 34.0 % (35 % needed) and Activ "
+                               "18.6 % (the cell rows leave no room for Activ fill): "
                                "reports/signoff.md",
     "test_slice.py": "issue 9: the extracted two-slice macro captures every cycle at tt and ss, "
                      "and most carry-path stages agree with the Liberty tables within 10 %, but "
