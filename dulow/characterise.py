@@ -550,6 +550,7 @@ def leak_key(cell, st):
 #     inputs then held; average supply current over the last P.
 
 FF_TEND = 9.0
+FF_LEAK_US = 2000.0        # flip-flop leakage decks run at least this long (us)
 FF_CONS_DIV = 10            # leakage and constraint decks: maximum step P / 10 (clock-to-Q
                             # decks: that of the combinational deck of their CLK slew)
 FF_TEND_CONS = 6.0          # constraint instances: the last event is at 4P + P/2
@@ -701,7 +702,7 @@ def ff_instance(cell, x: FFInst, slews, loads, P, v, tend_p=FF_TEND):
             meas += [("integ", f"q{tag}_{k}", f"i(v{src}_{k})", a_, b_),
                      ("avg", f"g{tag}_{k}", f"i(v{src}_{k})", b_, b_ + 0.1 * P)]
     elif x.kind == "leak":
-        meas.append(("avg", k, f"i(vdd_{k})", (FF_TEND - 1) * P, tend))
+        meas.append(("avg", k, f"i(vdd_{k})", 0.9 * tend, tend))
     else:
         meas.append(("find", f"f_{k}", f"v({net(q)})", tend))
         if x.kind == "removal":
@@ -836,7 +837,11 @@ def characterise_ff(corner, cell, slews, loads, P, tmp, run, timing):
                         for s in range(NSWEEP)]
     decks = [(f"ff_{corner}_{n}_t{i}", insts) for i, insts in enumerate(tdecks)]
     decks = [(nm, x, FF_TEND, *timing(i)) for i, (nm, x) in enumerate(decks)]
-    decks.append((f"ff_{corner}_{n}_lk", lk, FF_TEND, P, None))
+    # leakage: the off stacks' internal nodes of a flip-flop settle over hundreds of us whatever
+    # the corner (measured: at ff, 9 P = 45 us still read 50.2 pW in one state where a 2 ms bench
+    # reads 43.1 pW), so the leakage deck runs FF_LEAK_US at least, averaging its last tenth
+    tl = max(FF_TEND, FF_LEAK_US / P)
+    decks.append((f"ff_{corner}_{n}_lk", lk, tl, P, tl * P / 400))
     decks += [(f"ff_{corner}_{n}_{x.key}", [x], FF_TEND_CONS, P, None)
               for kind in FF_CONSTRAINTS for x in coarse[kind]]
 

@@ -138,8 +138,10 @@ def check_delays(lib_file: Path, corner: str, workdir: Path) -> list:
     return fails, len(jobs)
 
 
-def check_leakage(lib_file: Path, corner: str, workdir: Path) -> list:
-    """Every leakage_power state of every cell, by .op in a separate deck (one per cell)."""
+def check_leakage(lib_file: Path, corner: str, workdir: Path, seq=None) -> list:
+    """Every leakage_power state of every cell, by .op in a separate deck (one per cell);
+    flip-flops by a transient bench. seq: None every cell, False combinational only, True
+    flip-flops only (tests/test_ff_leakage.py)."""
     lib = liberty.read(lib_file)
     v = library.VDD
     fails, n = [], 0
@@ -148,6 +150,8 @@ def check_leakage(lib_file: Path, corner: str, workdir: Path) -> list:
         if not lps:
             continue
         cell = cellsmod.load(c["name"])
+        if seq is not None and (cell.kind == "seq") != seq:
+            continue
         if cell.kind == "seq":
             f, k = _check_ff_leakage(cell, lps, corner, workdir)
             fails += f
@@ -246,7 +250,8 @@ def test_delays_agree_with_bench(corner, work):
 
 @pytest.mark.parametrize("corner", library.CORNERS)
 def test_leakage_agrees_with_op(corner, work):
-    fails, n = check_leakage(lib_path(corner), corner, work)
+    # combinational cells here; the flip-flop's states in tests/test_ff_leakage.py
+    fails, n = check_leakage(lib_path(corner), corner, work, seq=False)
     assert n > 0
     assert not fails, "\n".join(fails)
 

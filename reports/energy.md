@@ -42,22 +42,22 @@ a shunt cshunt) leave chgtol at 1e-14 and do not help. The circuit is unchanged.
 
 Stream: 4 random 16-bit words (seed 9) after one reset cycle, 5 ms simulated per run (a few cycles, to bound the run time).
 
-Dulow netlist: **schematic** -- schematic (`build/macro/dulow_acc16.gds` does not exist yet): the tiler's netlist (equal to `macro/dulow_acc16_gl.v`) with the cells' CDL from `cells/dulow_fa_1/dulow_fa_1.cdl`, `cells/dulow_dfrbp_1/dulow_dfrbp_1.cdl`, `cells/dulow_buf_2/dulow_buf_2.cdl`; no wiring parasitics. Rerun once the macro layout exists to get the extracted figures.
+Dulow netlist: **extracted** -- klayout-pex (2.5D) of `build/macro/dulow_acc16.gds` against `macro/dulow_acc16.cdl`, extraction 1577 s.
 Reference: Yosys on sg13g2_stdcell, 89 cells.
-ngspice: ngspice-45; 6 runs, 2 at a time; wall time of the whole command 743 s.
+ngspice: ngspice-45; 6 runs, 2 at a time; wall time of the whole command 2655 s.
 
 | design | netlist | corner | VDD (V) | energy per cycle (pJ) | mean power at 1 kHz (nW) | sum correct | ngspice (s) | .option |
 |---|---|---|---:|---:|---:|---|---:|---|
-| Dulow | schematic | tt | 0.28 | 0.3309 | 0.3309 | 4/4 | 46 | method=gear chgtol=1e-17 |
-| Dulow | schematic | ss | 0.28 | 0.05342 | 0.05342 | 4/4 | 90 | method=gear maxord=1 chgtol=1e-17 (after method=gear chgtol=1e-17: stopped at t=0.905337 ms, timestep too small, trouble with node "sum_0") |
-| sg13g2_stdcell | kit schematic | tt | 0.28 | 1.123 | 1.123 | 4/4 | 82 | method=gear chgtol=1e-17 |
-| sg13g2_stdcell | kit schematic | ss | 0.28 | 0.1201 | 0.1201 | 4/4 | 132 | method=gear maxord=1 chgtol=1e-17 (after method=gear chgtol=1e-17: stopped at t=1.02213 ms, timestep too small, trouble with node "sum_7") |
-| sg13g2_stdcell | kit schematic | tt | 1.20 | 19.94 | 19.94 | 4/4 | 114 | method=gear chgtol=1e-17 |
-| sg13g2_stdcell | kit schematic | ss | 1.20 | 4.122 | 4.122 | 4/4 | 521 | method=gear maxord=1 chgtol=1e-17 (after method=gear chgtol=1e-17: stopped at t=1 ms, timestep too small, trouble with node "sum_0") |
+| Dulow | extracted | tt | 0.28 | 0.327 | 0.327 | 4/4 | 289 | method=gear maxord=1 chgtol=1e-17 (after method=gear chgtol=1e-17: stopped at t=1.50654 ms, timestep too small, trouble with node "sum_1") |
+| Dulow | extracted | ss | 0.28 | 0.08062 | 0.08062 | 4/4 | 244 | method=gear chgtol=1e-19 abstol=1e-15 (after method=gear chgtol=1e-17: stopped at t=1.57343 ms, timestep too small, trouble with node "sum_0") (after method=gear maxord=1 chgtol=1e-17: stopped at t=1.56767 ms, timestep too small, trouble with node "sum_0") |
+| sg13g2_stdcell | kit schematic | tt | 0.28 | 1.123 | 1.123 | 4/4 | 52 | method=gear chgtol=1e-17 |
+| sg13g2_stdcell | kit schematic | ss | 0.28 | 0.1201 | 0.1201 | 4/4 | 142 | method=gear maxord=1 chgtol=1e-17 (after method=gear chgtol=1e-17: stopped at t=1.02213 ms, timestep too small, trouble with node "sum_7") |
+| sg13g2_stdcell | kit schematic | tt | 1.20 | 19.94 | 19.94 | 4/4 | 138 | method=gear chgtol=1e-17 |
+| sg13g2_stdcell | kit schematic | ss | 1.20 | 4.122 | 4.122 | 4/4 | 647 | method=gear maxord=1 chgtol=1e-17 (after method=gear chgtol=1e-17: stopped at t=1 ms, timestep too small, trouble with node "sum_0") |
 
-tt: Dulow uses 0.295x the energy per cycle of sg13g2_stdcell at 0.28 V and 0.0166x the energy per cycle of sg13g2_stdcell at 1.20 V.
+tt: Dulow uses 0.291x the energy per cycle of sg13g2_stdcell at 0.28 V and 0.0164x the energy per cycle of sg13g2_stdcell at 1.20 V.
 
-ss: Dulow uses 0.445x the energy per cycle of sg13g2_stdcell at 0.28 V and 0.013x the energy per cycle of sg13g2_stdcell at 1.20 V.
+ss: Dulow uses 0.671x the energy per cycle of sg13g2_stdcell at 0.28 V and 0.0196x the energy per cycle of sg13g2_stdcell at 1.20 V.
 
 sum sampled at 95 % of each cycle (hex; `?` = a bit between 10 % and 90 % of VDD):
 

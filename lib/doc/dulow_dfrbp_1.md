@@ -24,21 +24,21 @@ Size 16.32 um x 3.78 um, area 61.69 um^2; 28 transistors.
 
 | state | leakage (pW) |
 |---|---:|
-| !D&!CLK&!RESET_B&!Q | 4.206 |
+| !D&!CLK&!RESET_B&!Q | 4.205 |
 | !D&!CLK&RESET_B&!Q | 5.554 |
 | !D&!CLK&RESET_B&Q | 6.524 |
-| !D&CLK&!RESET_B&!Q | 4.219 |
+| !D&CLK&!RESET_B&!Q | 4.217 |
 | !D&CLK&RESET_B&!Q | 5.031 |
 | !D&CLK&RESET_B&Q | 6.514 |
-| D&!CLK&!RESET_B&!Q | 4.496 |
+| D&!CLK&!RESET_B&!Q | 4.495 |
 | D&!CLK&RESET_B&!Q | 6.287 |
 | D&!CLK&RESET_B&Q | 4.93 |
-| D&CLK&!RESET_B&!Q | 4.21 |
+| D&CLK&!RESET_B&!Q | 4.208 |
 | D&CLK&RESET_B&!Q | 5.024 |
 | D&CLK&RESET_B&Q | 5.34 |
-| mean | 5.195 |
+| mean | 5.194 |
 
-Energy per cycle at 1 kHz (leakage only): 5.195 fJ.
+Energy per cycle at 1 kHz (leakage only): 5.194 fJ.
 
 ## Nearest sg13g2_stdcell cell
 
