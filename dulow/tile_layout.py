@@ -276,6 +276,12 @@ class Router:
                    db.Box(x + hp - 2 * hl, y - HALF, x + hp, y + HALF)]     # to the left
         return [[(L_V1, _via(x, y)), (L_M2, m2), (L_V2, _via(x, y))] for m2 in patches]
 
+    def _edge_stub(self, ty, at_left):
+        """(Via2 x, Metal2 pin stub) of an edge pin on Metal3 track ty."""
+        if at_left:
+            return MIN_LEN - END, db.Box(0, ty - HALF, MIN_LEN, ty + HALF)
+        return self.W - MIN_LEN + END, db.Box(self.W - MIN_LEN, ty - HALF, self.W, ty + HALF)
+
     def route_row_net(self, net, terms, left=None, right=None):
         """All terminals in one row: one Metal3 track; optional edge stubs (pins)."""
         self._net = net
@@ -286,18 +292,12 @@ class Router:
             if items is None:
                 continue
             pins = []
-            if left:
-                vx = MIN_LEN - END
-                xs.append(vx)
-                stub = db.Box(0, ty - HALF, MIN_LEN, ty + HALF)
-                items += [(L_M2, stub), (L_V2, _via(vx, ty))]
-                pins.append((left, stub))
-            if right:
-                vx = self.W - MIN_LEN + END
-                xs.append(vx)
-                stub = db.Box(self.W - MIN_LEN, ty - HALF, self.W, ty + HALF)
-                items += [(L_M2, stub), (L_V2, _via(vx, ty))]
-                pins.append((right, stub))
+            for name, at_left in ((left, True), (right, False)):
+                if name:
+                    vx, stub = self._edge_stub(ty, at_left)
+                    xs.append(vx)
+                    items += [(L_M2, stub), (L_V2, _via(vx, ty))]
+                    pins.append((name, stub))
             items.append((L_M3, _hbox(min(xs), max(xs), ty)))
             if self._try(items) and self._self_ok(items):
                 self.commit(net, items)
@@ -359,10 +359,7 @@ class Router:
                     eitems, pins, eys = [], [], list(ys)
                     if edge:
                         ty, name = edge
-                        if left:
-                            vx, stub = MIN_LEN - END, db.Box(0, ty - HALF, MIN_LEN, ty + HALF)
-                        else:
-                            vx, stub = self.W - MIN_LEN + END, db.Box(self.W - MIN_LEN, ty - HALF, self.W, ty + HALF)
+                        vx, stub = self._edge_stub(ty, bool(left))
                         eitems = [(L_M2, stub), (L_V2, _via(vx, ty)), (L_M3, _hbox(vx, xs, ty)),
                                   (L_V2, _via(xs, ty))]
                         pins = [(name, stub)]
