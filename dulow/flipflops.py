@@ -38,6 +38,7 @@ MC_SEED = 6
 HI, LO = 0.8, 0.2      # logic thresholds as fractions of VDD
 TMAX_FRAC = 1 / 400    # max tran step as a fraction of the 1 kHz period (edges: breakpoints + LTE)
 MC_TMAX_FRAC = 1 / 20  # Monte Carlo deck (checked against 1/400 in tests/test_flipflops.py)
+CAPTURE_TMAX_FRAC = 1 / 20   # capture deck (the same check); the energy deck keeps TMAX_FRAC
 
 
 class BenchError(RuntimeError):
@@ -171,16 +172,18 @@ class Deck:
         conn = " ".join(nets[p.upper()] for p in nl.pins)
         self.lines.append(f"X{inst} {conn} {nl.subckt}\n")
 
-    def text(self, tstop, tmax, opts="method=gear"):
+    def netlist(self, opts="method=gear"):
         lib = spice.lib_lines(self.corner)
         if self.mismatch:
             lib = f".lib cornerMOSlv.lib mos_{self.corner}_mismatch\n"
-        s = f"* {self.title}\n.option seed={MC_SEED}\n" if self.mismatch else f"* {self.title}\n"
-        s += lib + f".temp {library.TEMP}\n.option {opts}\n"
+        # no `.option seed` (mc_source re-reads the netlist: it would restart the same draws);
+        # the Monte Carlo loop sets the seed once (setseed)
+        s = f"* {self.title}\n" + lib + f".temp {library.TEMP}\n.option {opts}\n"
         s += "".join(f".include {p}\n" for p in self.includes)
-        s += "".join(self.lines) + "".join(self.meas)
-        s += f".tran {tmax:.6g} {tstop:.9g} 0 {tmax:.6g}\n.end\n"
-        return s
+        return s + "".join(self.lines) + "".join(self.meas)
+
+    def text(self, tstop, tmax, opts="method=gear"):
+        return self.netlist(opts) + f".tran {tmax:.6g} {tstop:.9g} 0 {tmax:.6g}\n.end\n"
 
 
 # ngspice now and then stops with "Timestep too small" at a clock edge (PSP, pA currents);
@@ -189,6 +192,7 @@ class Deck:
 RETRY_OPTS = ("method=gear", "method=trap", "method=gear abstol=1e-15", "method=gear", )
 # the last entry is run with a 4x smaller max step
 RETRIES = []      # (deck name, options that worked) when the first setting failed
+_OPT_DEFAULTS = {"method": "gear", "abstol": "1e-12"}   # restored after a retry setting
 
 
 def _run(deck: Deck, tstop, tmax, workdir, name):
@@ -196,13 +200,13 @@ def _run(deck: Deck, tstop, tmax, workdir, name):
     for k, opts in enumerate(RETRY_OPTS):
         try:
             step = tmax / 4 if k == len(RETRY_OPTS) - 1 else tmax
-            log = spice.run(deck.text(tstop, step, opts), workdir=workdir, name=name)
+            log = spice.run(deck.text(tstop, step, opts), workdir=workdir, name=name, threads=1)
         except spice.SpiceError as e:
             if "Timestep too small" not in str(e) or k == len(RETRY_OPTS) - 1:
                 raise
             continue
         if k:
-            RETRIES.append((f"{Path(workdir).name}/{name}", opts))
+            RETRIES.append((f"{Path(workdir).parent.name}/{Path(workdir).name}/{name}", opts))
         return spice.measures(log), time.time() - t
 
 
@@ -232,21 +236,24 @@ class Seq:
     edges: int
     samples: list
     stop: float
+    d0: int = 0           # D before its first event
 
 
 FULL = Seq(SEQ_D, SEQ_RB, SEQ_EDGES, SEQ_SAMPLES, SEQ_STOP)
-# Shorter sequence for the 200-instance Monte Carlo deck: capture 1, 0, 1, then reset while
-# CLK is high and release while CLK is still high (the hardest reset case for every topology).
-SHORT = Seq([(0.2, 1), (1.2, 0), (2.2, 1)], [(2.75, 0), (2.85, 1)], 3,
-            [("cap1_hi", 0.95, 1), ("cap1_lo", 1.15, 1), ("cap0_hi", 1.95, 0), ("cap0_lo", 2.15, 0),
+# Shorter sequence for the Monte Carlo samples: capture 1, 0, 1, then reset while CLK is high and
+# release while CLK is still high (the hardest reset case for every topology). D changes at the
+# falling CLK edges (a legal time for a rising-edge flip-flop; the slave must hold while the
+# master follows the new D), so that 8 event times (each costs ngspice ~14 timepoints) cover it.
+SHORT = Seq([(1.0, 0), (2.0, 1)], [(2.75, 0), (2.85, 1)], 3,
+            [("cap1_hi", 0.95, 1), ("cap1_lo", 1.45, 1), ("cap0_hi", 1.95, 0), ("cap0_lo", 2.45, 0),
              ("cap1b_hi", 2.72, 1), ("rst_clk1", 2.83, 0), ("rst_rel1", 2.98, 0), ("rst_lo", 3.15, 0)],
-            3.2)
+            3.2, d0=1)
 
 
 def _capture_sources(deck, tag, vdd, period, tr, seq=FULL):
     clk = [(k + 0.5, 1) for k in range(seq.edges)] + [(k + 1.0, 0) for k in range(seq.edges)]
     deck.lines.append(pwl(f"clk{tag}", f"clk{tag}", 0, [(t * period, v) for t, v in clk], vdd, tr))
-    deck.lines.append(pwl(f"d{tag}", f"d{tag}", 0, [(t * period, v) for t, v in seq.d], vdd, tr))
+    deck.lines.append(pwl(f"d{tag}", f"d{tag}", seq.d0, [(t * period, v) for t, v in seq.d], vdd, tr))
     deck.lines.append(pwl(f"rb{tag}", f"rb{tag}", 1, [(t * period, v) for t, v in seq.rb], vdd, tr))
     deck.lines.append(f"Vdd{tag} vdd{tag} 0 {vdd}\n")
 
@@ -290,7 +297,8 @@ class Capture:
     seconds: float = 0.0
 
 
-def capture(netlist, corner="ss", vdd=None, period=PERIOD, tr=None, workdir=None, subckt=None) -> Capture:
+def capture(netlist, corner="ss", vdd=None, period=PERIOD, tr=None, workdir=None, subckt=None,
+            tmax_frac=CAPTURE_TMAX_FRAC) -> Capture:
     """Reset / capture-1 / capture-0 / reset-with-CLK-high / recovery sequence on one netlist."""
     vdd = library.VDD if vdd is None else vdd
     tr = period / 2000 if tr is None else tr
@@ -300,7 +308,7 @@ def capture(netlist, corner="ss", vdd=None, period=PERIOD, tr=None, workdir=None
     deck.lines.append(f".param v50={vdd / 2}\n")
     _capture_sources(deck, "0", vdd, period, tr)
     _capture_ff(deck, nl, "0", "0", period)
-    m, secs = _run(deck, SEQ_STOP * period, period * TMAX_FRAC, wd, "capture")
+    m, secs = _run(deck, SEQ_STOP * period, period * tmax_frac, wd, "capture")
     fails = _judge(m, "0", vdd)
     # edge 0 may see Q already at 1 (DC start state), so only edges 1 (1->0) and 2 (0->1)
     tcq = [m.get(f"tcq{k}_0") for k in (1, 2)]
@@ -315,54 +323,118 @@ def capture_corners(netlist, corners, vdd=None, workdir=None, subckt=None) -> di
 
 
 def vmin(netlist, corner="ss", vdds=None, period=PERIOD, workdir=None):
-    """Lowest VDD (all higher ones passing too) at which the capture sequence passes."""
-    vdds = vdds or [round(0.30 - 0.01 * k, 2) for k in range(21)]   # 0.30 .. 0.10
+    """Lowest VDD of the grid `vdds` at which the capture sequence passes, by bisection (one
+    flip-flop per deck; capture is taken as monotonic in VDD: passing at the top of the grid,
+    failing below the result). -> (lowest or None, {vdd: passed} for the VDDs run, seconds)."""
+    vdds = sorted(vdds or [round(0.10 + 0.01 * k, 2) for k in range(21)])   # 0.10 .. 0.30
     wd = Path(workdir or WORK / f"vmin_{Path(netlist).stem}_{corner}")
-    nl = prepare_netlist(netlist, wd)
-    deck = Deck(corner, title=f"vmin {nl.subckt} {corner}")
-    deck.lines.append(f".param v50=0\n")
-    for i, v in enumerate(vdds):
-        _capture_sources(deck, f"v{i}", v, period, period / 2000)
-        _capture_ff(deck, nl, f"v{i}", f"v{i}", period)
-    deck.meas = [x for x in deck.meas if not x.startswith(".meas tran tcq")]
-    m, secs = _run(deck, SEQ_STOP * period, period * MC_TMAX_FRAC, wd, "vmin")
-    passed = {v: not _judge(m, f"v{i}", v) for i, v in enumerate(vdds)}
-    low = None
-    for v in sorted(vdds, reverse=True):
-        if not passed[v]:
-            break
-        low = v
-    return low, passed, secs
+    passed, secs = {}, 0.0
+
+    def ok(i):
+        nonlocal secs
+        v = vdds[i]
+        r = capture(netlist, corner, v, period, workdir=wd / f"{v:.2f}")
+        passed[v] = r.ok
+        secs += r.seconds
+        return r.ok
+    lo, hi = 0, len(vdds) - 1
+    if not ok(hi):
+        return None, passed, secs
+    if ok(lo):
+        return vdds[lo], passed, secs
+    while hi - lo > 1:            # lo fails, hi passes
+        mid = (lo + hi) // 2
+        if ok(mid):
+            hi = mid
+        else:
+            lo = mid
+    return vdds[hi], passed, secs
 
 
 def monte_carlo(netlist, n=MC_SAMPLES, corner="tt", vdd=None, period=PERIOD, workdir=None,
                 tmax_frac=MC_TMAX_FRAC):
-    """n mismatch samples (kit mismatch library, one random draw per device instance) running
-    the capture sequence in one deck; returns (failures, n, seconds, first failure texts)."""
+    """n mismatch samples (kit mismatch library: one agauss draw per device instance) of the
+    SHORT capture sequence; returns (failures, n, seconds, first failure texts).
+
+    One ngspice process, one flip-flop instance: a `.control` loop runs the transient, measures,
+    and `mc_source` re-reads the netlist (new draws, the seed stream continuing) for the next
+    sample. One instance per run: in a deck of many instances every timepoint waits for the
+    slowest instance's Newton iterations (measured 0.43 s per sample alone, 0.48 s per sample
+    for 20 in one deck, 0.95 s for 200). A sample whose transient stops early ("Timestep too
+    small") is rerun with the next RETRY_OPTS setting, same draws."""
     vdd = library.VDD if vdd is None else vdd
     wd = Path(workdir or WORK / f"mc_{Path(netlist).stem}_{corner}")
     nl = prepare_netlist(netlist, wd)
     deck = Deck(corner, mismatch=True, title=f"monte carlo {nl.subckt} {corner} {vdd} V")
-    deck.lines.append(f".param v50={vdd / 2}\n")
     _capture_sources(deck, "s", vdd, period, period / 2000, SHORT)
-    for i in range(n):
-        _capture_ff(deck, nl, f"m{i}", "s", period, SHORT)
-    m, secs = _run(deck, SHORT.stop * period, period * tmax_frac, wd, "mc")
+    _capture_ff(deck, nl, "m", "s", period, SHORT)
+    deck.meas = []                        # measured in the .control loop
+    tstop = SHORT.stop * period
+    tmax = period * tmax_frac
+    names = [f"{q}_{name}" for name, _, _ in SHORT.samples for q in ("q", "qn")]
+    meas = "".join(f"    meas tran {q}_{name} find v({q}m) at={t * period:.9g}\n"
+                   for name, t, _ in SHORT.samples for q in ("q", "qn"))
+    ctl = [".control", f"setseed {MC_SEED}", "let k = 0", f"dowhile k < {n}", "  let ok = 0"]
+    for r, opts in enumerate(RETRY_OPTS):
+        step = tmax / 4 if r == len(RETRY_OPTS) - 1 else tmax
+        ctl += ["  if ok = 0"] + [f"    option {o}" for o in opts.split()] + \
+               [f"    tran {step:.6g} {tstop:.9g} 0 {step:.6g}",
+                f"    if time[length(time) - 1] > {tstop * 0.9999:.9g}", "      let ok = 1",
+                f"      echo MCTRY $&k {r}", "    end"] + \
+               [f"    option {o.split('=')[0]}={_OPT_DEFAULTS[o.split('=')[0]]}" for o in opts.split()] + ["  end"]
+    ctl += ["  if ok = 1", meas.rstrip("\n"),
+            "    echo MCSAMPLE $&k " + " ".join(f"$&{x}" for x in names), "  else",
+            "    echo MCNOTRAN $&k", "  end", "  destroy all", "  mc_source", "  let k = k + 1",
+            "end", "quit", ".endc"]
+    text = deck.netlist() + "\n".join(ctl) + "\n.end\n"
+    t0 = time.time()
+    log = spice.run(text, workdir=wd, name="mc", threads=1)
+    secs = time.time() - t0
+    samples, tries, notran = {}, {}, []
+    for line in log.splitlines():
+        tok = line.split()
+        if not tok:
+            continue
+        if tok[0] == "MCSAMPLE" and len(tok) == 2 + len(names):
+            samples[int(tok[1])] = dict(zip(names, map(float, tok[2:])))
+        elif tok[0] == "MCTRY":
+            tries[int(tok[1])] = int(tok[2])
+        elif tok[0] == "MCNOTRAN":
+            notran.append(int(tok[1]))
+    if notran or len(samples) != n:
+        raise BenchError(f"{wd}/mc.log: {n} samples asked, {len(samples)} measured"
+                         + (f"; no transient finished for samples {notran}" if notran else ""))
+    for k, r in tries.items():
+        if r:
+            RETRIES.append((f"{wd.name}/mc sample {k}", RETRY_OPTS[r]))
     bad = {}
-    for i in range(n):
-        f = _judge(m, f"m{i}", vdd, SHORT)
+    for k in range(n):
+        f = _judge({f"{x}_m": v for x, v in samples[k].items()}, "m", vdd, SHORT)
         if f:
-            bad[i] = f
+            bad[k] = f
     return len(bad), n, secs, {k: v[:2] for k, v in list(bad.items())[:5]}
 
 
 # ---------------------------------------------------------------- timing
-def timing(netlist, corner="tt", vdd=None, tcq_hint=None, workdir=None):
+TIMING_TMAX = 1 / 20    # max step of a timing deck in units of t_clk-q (dulow_dfrbp_tg: t_d-q within
+                        # 0.8 % of the search with t_clk-q/50 and a 10 t_clk-q half period)
+TIMING_GRID = 6         # coarse setup points over -1..4 t_clk-q per direction
+TIMING_GOLDEN = 7       # golden-section refinements of t_setup around the best coarse point
+TIMING_BISECT = 6       # bisection steps of the hold time over -2..2 t_clk-q
+TIMING_UNIT = 5         # half period of the timing clock in units of t_clk-q
+
+
+def timing(netlist, corner="tt", vdd=None, tcq_hint=None, workdir=None, tmax_frac=TIMING_TMAX):
     """t_setup minimising t_d-q = t_setup + t_clk-q (per data direction), t_clk-q there,
     and hold time (smallest D-change delay after the edge that still keeps the old value).
 
-    Each instance: an edge at E0 captures v0; D switches to !v0 at E1 - ts (setup sweep)
-    or D = !v0 before E1 and switches back to v0 at E1 + th (hold sweep)."""
+    One flip-flop per deck (in a deck of many, each instance's own D edge adds its timepoints to
+    all the others): an edge at E0 captures v0; D switches to !v0 at E1 - ts (setup) or D = !v0
+    before E1 and switches back to v0 at E1 + th (hold). t_setup: a coarse grid (TIMING_GRID
+    points, -1..4 t_clk-q), then golden-section search within one coarse step of the best point;
+    a point that does not capture counts as infinitely slow. Hold: bisection over -2..2 t_clk-q
+    for the smallest delay that still keeps the old value (the kept/lost boundary is assumed to
+    be single)."""
     vdd = library.VDD if vdd is None else vdd
     wd = Path(workdir or WORK / f"timing_{Path(netlist).stem}_{corner}")
     nl = prepare_netlist(netlist, wd)
@@ -370,91 +442,108 @@ def timing(netlist, corner="tt", vdd=None, tcq_hint=None, workdir=None):
     if not c:
         raise BenchError(f"{netlist}: no clock-to-Q at {corner} {vdd} V; cannot scale the timing bench")
     tr = c / 10
-    unit = 10 * c              # half period of the timing clock
+    unit = TIMING_UNIT * c     # half period of the timing clock
     E0, E1 = unit, 3 * unit
+    runs = [0, 0.0]            # decks, seconds
 
-    def build(setup_grids, hold_grid, grids):
-        """setup_grids: {v0: [ts, ...]}; hold_grid: [th, ...] for both v0."""
-        deck = Deck(corner, title=f"timing {nl.subckt} {corner}")
+    def run(points):
+        """points: [(kind, v0, t)], one instance each, in one deck -> [result]. Setup: (t_d-q,
+        t_clk-q) or None; hold: kept or not."""
+        deck = Deck(corner, title=f"timing {nl.subckt} {corner} {points}")
         deck.lines.append(f".param v50={vdd / 2}\n")
         deck.lines.append(pwl("clk", "clk", 0, [(E0, 1), (E0 + unit, 0), (E1, 1), (E1 + unit, 0)], vdd, tr))
         deck.lines.append(f"Vdd vdd 0 {vdd}\nVrb rb 0 {vdd}\n")
-
-        def inst(tag, v0, events):
+        for tag, (kind, v0, t) in enumerate(points):
+            events = [(E1 - t, 1 - v0)] if kind == "setup" else [(E0 + unit, 1 - v0), (E1 + t, v0)]
             deck.lines.append(pwl(f"d{tag}", f"d{tag}", v0, events, vdd, tr))
             deck.ff(nl, f"f{tag}", {"D": f"d{tag}", "CLK": "clk", "RESET_B": "rb",
                                     "Q": f"q{tag}", "Q_N": f"qn{tag}", "VDD": "vdd", "VSS": "0"})
             deck.lines.append(f"Cq{tag} q{tag} 0 {CLOAD}\nCqn{tag} qn{tag} 0 {CLOAD}\n")
             deck.meas.append(f".meas tran qend_{tag} find v(q{tag}) at={E1 + unit * 0.95:.9g}\n")
             deck.meas.append(f".meas tran qlow_{tag} find v(q{tag}) at={E1 + unit * 1.95:.9g}\n")
-
-        k = 0
-        for v0, grid in setup_grids.items():
-            for ts in grid:
-                tag = f"s{k}"
-                inst(tag, v0, [(E1 - ts, 1 - v0)])
+            if kind == "setup":
                 edge = "rise" if v0 == 0 else "fall"
                 deck.meas.append(f".meas tran tq_{tag} when v(q{tag})={{v50}} {edge}=1 td={E0 + unit:.9g}\n")
-                grids[tag] = (v0, "setup", ts)
-                k += 1
-        for v0 in (0, 1):
-            for th in hold_grid:
-                tag = f"h{k}"
-                inst(tag, v0, [(E0 + unit, 1 - v0), (E1 + th, v0)])
-                grids[tag] = (v0, "hold", th)
-                k += 1
-        return deck
-
-    def setup_result(m, grids):
-        best = {}
-        for tag, (v0, kind, ts) in grids.items():
-            if kind != "setup":
-                continue
+        m, secs = _run(deck, E1 + 2 * unit, c * tmax_frac, wd, f"timing{runs[0]}")
+        runs[0] += 1
+        runs[1] += secs
+        out = []
+        for tag, (kind, v0, t) in enumerate(points):
+            ok = _hold_ok(m, tag, 1 - v0, vdd)
             tq = m.get(f"tq_{tag}")
-            if not _hold_ok(m, tag, 1 - v0, vdd) or tq is None or tq < E1 - ts:
-                continue
-            tdq = tq - (E1 - ts)
-            if v0 not in best or tdq < best[v0][0]:
-                best[v0] = (tdq, ts, tq - E1)
-        return best
+            if kind == "hold":
+                out.append(ok)
+            elif not ok or tq is None or tq < E1 - t:
+                out.append(None)
+            else:
+                out.append((tq - (E1 - t), tq - E1))      # t_d-q, t_clk-q
+        return out
 
-    # stage 1: coarse setup grid -c..4c, hold grid -2c..2c, both directions
-    n1 = 16
-    sg = [-c + 5 * c * i / (n1 - 1) for i in range(n1)]
-    hg = [-2 * c + 4 * c * i / (n1 - 1) for i in range(n1)]
-    g1 = {}
-    m, secs = _run(build({0: sg, 1: sg}, hg, g1), E1 + 2 * unit, c / 10, wd, "timing1")
-    best = setup_result(m, g1)
-    hold = {}
-    for v0 in (0, 1):
-        # before E1, D = !v0 (to be captured); D returns to v0 at E1 + th
-        oks = sorted((th, _hold_ok(m, t, 1 - v0, vdd)) for t, (w, kind, th) in g1.items()
-                     if kind == "hold" and w == v0)
-        h = None                      # smallest th such that every later th keeps !v0
-        for th, ok in reversed(oks):
-            if not ok:
-                break
-            h = th
-        hold[v0] = h
-    # stage 2: refine the setup optimum per direction (+-1 coarse step, 21 points each)
-    step = 5 * c / (n1 - 1)
-    fine = {}
-    for v0 in (0, 1):
-        if v0 not in best:
+    def search(v0):
+        """one direction's searches; yields (kind, t), receives the result"""
+        seen = {}
+
+        def tdq(t):
+            return math.inf if seen[t] is None else seen[t][0]
+        step = 5 * c / (TIMING_GRID - 1)
+        for i in range(TIMING_GRID):
+            t = -c + step * i
+            seen[t] = yield ("setup", t)
+        best = min(seen, key=tdq)
+        if tdq(best) == math.inf:
             raise BenchError(f"{netlist}: no setup point captures {1 - v0} at {corner} {vdd} V")
-        fine[v0] = [best[v0][1] - step + 2 * step * i / 10 for i in range(11)]
-    g2 = {}
-    m2, s2 = _run(build(fine, [], g2), E1 + 2 * unit, c / 20, wd, "timing2")
-    b2 = setup_result(m2, g2)
-    res = {}
+        # golden section on [best - step, best + step]
+        g = (math.sqrt(5) - 1) / 2
+        a, b = best - step, best + step
+        x1, x2 = b - g * (b - a), a + g * (b - a)
+        for t in (x1, x2):
+            seen[t] = yield ("setup", t)
+        for _ in range(TIMING_GOLDEN):
+            if tdq(x1) <= tdq(x2):
+                b, x2 = x2, x1
+                x1 = b - g * (b - a)
+                seen[x1] = yield ("setup", x1)
+            else:
+                a, x1 = x1, x2
+                x2 = a + g * (b - a)
+                seen[x2] = yield ("setup", x2)
+        ts = min(seen, key=tdq)
+        out = {"tdq": seen[ts][0], "tsetup": ts, "tcq": seen[ts][1]}
+        # hold: D = !v0 captured at E1, back to v0 at E1 + th; smallest th keeping !v0
+        lo, hi = -2 * c, 2 * c
+        if not (yield ("hold", hi)):
+            h = None
+        elif (yield ("hold", lo)):
+            h = lo
+        else:
+            for _ in range(TIMING_BISECT):
+                mid = (lo + hi) / 2
+                if (yield ("hold", mid)):
+                    hi = mid
+                else:
+                    lo = mid
+            h = hi
+        return out, h
+
+    # one instance per deck: two in one deck (both directions) cost more CPU than two decks
+    done = {}
     for v0 in (0, 1):
-        bb = b2.get(v0) or best[v0]
-        res["rise" if v0 == 0 else "fall"] = {"tdq": bb[0], "tsetup": bb[1], "tcq": bb[2]}
-    # hold_rise: Q captured 1 (D was 1 before the edge) and D falls back after the edge
-    res["hold_rise"] = hold[0]
-    res["hold_fall"] = hold[1]
+        gen = search(v0)
+        r = next(gen)
+        while True:
+            try:
+                r = gen.send(run([(r[0], v0, r[1])])[0])
+            except StopIteration as e:
+                done[v0] = e.value
+                break
+    res = {}
+    for v0, (st, h) in done.items():
+        res["rise" if v0 == 0 else "fall"] = st
+        # hold_rise: Q captured 1 (D was 1 before the edge) and D falls back after the edge
+        res["hold_rise" if v0 == 0 else "hold_fall"] = h
     res["tcq_hint"] = c
-    res["seconds"] = secs + s2
+    res["seconds"] = runs[1]
+    res["decks"] = runs[0]
     return res
 
 
@@ -559,10 +648,11 @@ def compare(names=FLOPS):
         r["area"] = area(name)
         low, passed, _ = vmin(cdl, "ss")
         r["vmin_ss"] = low
+        r["vmin_runs"] = {f"{v:.2f}": ok for v, ok in sorted(passed.items())}
         try:
             fails, n, secs, first = monte_carlo(cdl)
             r["mc"] = {"fails": fails, "n": n, "first": first, "seconds": secs}
-        except spice.SpiceError as e:      # not run is not "no failures": excluded from the pick
+        except (spice.SpiceError, BenchError) as e:   # not run is not "no failures": excluded from the pick
             r["mc"] = {"fails": None, "n": MC_SAMPLES, "first": {}, "seconds": 0,
                        "error": str(e).splitlines()[-2:]}
         r["seconds"] = time.time() - t
@@ -590,11 +680,13 @@ def _fj(x):
     return f"{x * 1e15:.3f}"
 
 
-def write_report(res, total_s, path=REPORT):
+def render(data):
+    """reports/flipflops.md from the build's results (build/flipflops/results.json, as loaded)"""
+    res, retries = data["results"], data["retries"]
     vdd = library.VDD
     win, ok = pick(res)
     L = ["# Flip-flops with asynchronous reset compared (issue 6)", "",
-         f"Generated by `python -m dulow.flipflops report` (make target `{path.relative_to(REPO)}`). "
+         f"Generated by `python -m dulow.flipflops report` (make target `{REPORT.relative_to(REPO)}`). "
          f"Schematic netlists (hand-written CDL) until extracted netlists exist; library VDD = {vdd} V, "
          f"{library.TEMP} C, load {CLOAD * 1e15:.0f} fF on Q and on Q_N, inputs driven by ideal "
          f"ramps (transition P/2000 = 0.5 us at 1 kHz; timing bench: t_clk-q/10).", "",
@@ -645,9 +737,8 @@ def write_report(res, total_s, path=REPORT):
     row("lowest VDD capturing at ss (1 kHz), V", lambda r: "-" if r["vmin_ss"] is None else f"{r['vmin_ss']:.2f}")
     row(f"Monte Carlo tt mismatch: failures / samples",
         lambda r: "**not run** (ngspice)" if r["mc"]["fails"] is None else f"{r['mc']['fails']} / {r['mc']['n']}")
-    row("bench wall time, s", lambda r: f"{r['seconds']:.0f}")
     L += ["", "Definitions: t_d-q = t_setup + t_clk-q from the D 50 % point to the Q 50 % point, minimised "
-          "over t_setup (swept -1..4 t_clk-q, then refined to 1/10 of the coarse step) per Q direction. "
+          "over t_setup per Q direction (search below). "
           "Hold time: smallest delay after the CLK 50 % point at which D may change back and the old "
           "value is still kept (Q checked at the end of CLK high and of the next CLK low); negative means "
           "D may change before the edge. Energy: VDD charge over 8 cycles of the pattern "
@@ -655,10 +746,18 @@ def write_report(res, total_s, path=REPORT):
           "static current measured in each settled half period, weighted by time; dynamic = the rest. "
           "Capture: reset with CLK low, reset with CLK high (released while CLK high: Q must stay 0), "
           "capture 1, 0, 1, recovery; Q and Q_N checked high > 0.8 VDD, low < 0.2 VDD, during CLK high "
-          "and after CLK falls. Lowest VDD: one deck with 21 instances 0.30..0.10 V at ss, 1 kHz. "
-          f"Monte Carlo: {MC_SAMPLES} instances in one deck with `.lib cornerMOSlv.lib mos_tt_mismatch` "
-          "(the kit's agauss per device instance: delvto, factuo, w, l), seed "
-          f"{MC_SEED}, capture sequence at the library VDD.", ""]
+          "and after CLK falls. Lowest VDD: the capture sequence at ss, 1 kHz, bisection over a 10 mV grid "
+          "0.10..0.30 V (capture taken as monotonic in VDD; the VDDs run are in build/flipflops/results.json). "
+          f"Monte Carlo: {MC_SAMPLES} samples with `.lib cornerMOSlv.lib mos_tt_mismatch` "
+          "(the kit's agauss per device instance: delvto, factuo, w, l), one flip-flop in one ngspice run, "
+          f"its `.control` loop redrawing the mismatch with `mc_source` (setseed {MC_SEED}); per sample a "
+          "shorter capture sequence at the library VDD: capture 1, 0, 1 (D changing at the falling CLK "
+          "edges), reset while CLK is high and released while CLK is high, Q and Q_N checked as above. "
+          "t_setup search: one flip-flop per deck, 6 setup points over -1..4 t_clk-q, then 7 golden-section "
+          "steps within one grid step of the best; hold: bisection (6 steps) over -2..2 t_clk-q, so "
+          "resolution t_clk-q/16 (a hold of 0.000 is the bisection's first midpoint); max step "
+          f"t_clk-q/{round(1 / TIMING_TMAX)}. Capture and Monte Carlo decks: max step P/{round(1 / CAPTURE_TMAX_FRAC)} "
+          f"(checked against a 20x smaller one in tests/test_flipflops.py); energy deck P/{round(1 / TMAX_FRAC)}.", ""]
     for n, r in res.items():
         bad = {c: v[1] for c, v in r["capture"].items() if not v[0]}
         if bad:
@@ -682,13 +781,36 @@ def write_report(res, total_s, path=REPORT):
                  f"run `python -m dulow.flipflops promote`.")
     else:
         L.append("No flip-flop captures at every corner and in every Monte Carlo sample: no winner.")
-    if RETRIES:
+    if retries:
+        groups = {}
+        for d, o in retries:
+            deck, _, sample = d.partition(" sample ")
+            groups.setdefault((deck, o), []).append(sample)
         L += ["", "Decks rerun with another integration setting after ngspice's \"Timestep too small\": "
-              + ", ".join(f"{d} ({o})" for d, o in RETRIES) + "."]
-    L += ["", f"Total bench wall time {total_s:.0f} s (two parallel workers).", ""]
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(L))
-    return win
+              + "; ".join(f"{d}{' samples ' + ', '.join(sorted((x for x in v if x), key=int)) if any(v) else ''} ({o})"
+                          for (d, o), v in sorted(groups.items())) + "."]
+    L += [""]
+    return "\n".join(L)
+
+
+RESULTS = WORK / "results.json"
+BUILT_REPORT = WORK / "flipflops.md"
+
+
+def write_report(res, seconds, cpu):
+    """results.json (the numbers), build/flipflops/flipflops.md and reports/flipflops.md (both
+    rendered from the JSON as stored, so a test can render it again and compare)."""
+    data = {"results": res, "retries": [list(x) for x in sorted(set(RETRIES))],
+            "wall_s": round(seconds, 1), "cpu_s": round(cpu, 1)}
+    WORK.mkdir(parents=True, exist_ok=True)
+    RESULTS.write_text(json.dumps(data, indent=1, default=str) + "\n")
+    text = render(json.loads(RESULTS.read_text()))
+    for p in (BUILT_REPORT, REPORT):
+        p.parent.mkdir(parents=True, exist_ok=True)
+        tmp = p.with_suffix(".md.tmp")
+        tmp.write_text(text)
+        tmp.replace(p)
+    return pick(json.loads(RESULTS.read_text())["results"])[0]
 
 
 def _renamed_cdl(win):
@@ -721,11 +843,12 @@ def main(argv=None):
     pr.add_argument("--cell", default=None, help="default: the winner in build/flipflops/results.json")
     a = ap.parse_args(argv)
     if a.cmd == "report":
+        import resource
         res, total = compare()
-        WORK.mkdir(parents=True, exist_ok=True)
-        (WORK / "results.json").write_text(json.dumps(res, indent=1, default=str))
-        win = write_report(res, total)
-        print(f"wrote {REPORT} (winner {win}, {total:.0f} s)")
+        ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = ru.ru_utime + ru.ru_stime
+        win = write_report(res, total, cpu)
+        print(f"wrote {REPORT} and {RESULTS} (winner {win}, {total:.0f} s wall, {cpu:.0f} s ngspice CPU)")
         return 0
     if a.cmd == "capture":
         r = capture(a.netlist, a.corner, a.vdd)
@@ -734,7 +857,7 @@ def main(argv=None):
     if a.cmd == "promote":
         win = a.cell
         if not win:
-            res = json.loads((WORK / "results.json").read_text())
+            res = json.loads(RESULTS.read_text())["results"]
             win, _ = pick(res)
         if not win:
             print("no winner", file=sys.stderr)

@@ -3,7 +3,8 @@ that should catch them, for the planted reason."""
 import klayout.db as db
 import pytest
 
-from dulow import cells, checks
+from dulow import cells, checks, extract, library
+from dulow import flipflops as ff
 from dulow.kit import BUILD
 
 DAMAGE = BUILD / "damage"
@@ -81,11 +82,9 @@ def test_xor_flags_kit_cell_against_itself():
     assert not res2.equal and res2.nearest["dulow_changed"][0] == "sg13g2_nand2_1", res2.nearest
 
 
-def test_damage_saff_latch_node_cut_fails_lvs():
-    """Issue 6/10: a copy of the SAFF layout with its output-latch node QI cut (one gate-poly
-    contact of QI removed: MPB1/MNB2 lose the node, as in the schematic fault of
-    tests/test_flipflops.py) fails the kit LVS, and the report names QI. The undamaged layout
-    matches first (its cross reference locates the unlabelled internal net)."""
+@pytest.fixture(scope="module")
+def saff_cut():
+    """The SAFF layout (good LVS match) and its copy with the latch node QI cut."""
     cell = "dulow_dfrbp_saff"
     DAMAGE.mkdir(parents=True, exist_ok=True)
     cdl = cells.CELLS / cell / f"{cell}.cdl"
@@ -93,6 +92,32 @@ def test_damage_saff_latch_node_cut_fails_lvs():
     assert good.match, f"{good.command}: {good.summary()}"
     bad = DAMAGE / f"{cell}_qi_cut.gds"
     box = checks.damage_net_cut(_src(cell), cell, good.run_dir / f"{cell}.lvsdb", "QI", bad)
-    r = checks.run_lvs(bad, cdl, cell, DAMAGE / f"lvs_{cell}_qi_cut")
-    assert not r.match, f"{r.command}: matched although the QI contact at {box} is gone"
+    return dict(cell=cell, cdl=cdl, good=good, bad=bad, box=box)
+
+
+def test_damage_saff_latch_node_cut_fails_lvs(saff_cut):
+    """Issue 6/10: a copy of the SAFF layout with its output-latch node QI cut (one gate-poly
+    contact of QI removed: MPB1/MNB2 lose the node, as in the schematic fault of
+    tests/test_flipflops.py) fails the kit LVS, and the report names QI. The undamaged layout
+    matches first (its cross reference locates the unlabelled internal net)."""
+    c = saff_cut
+    r = checks.run_lvs(c["bad"], c["cdl"], c["cell"], DAMAGE / f"lvs_{c['cell']}_qi_cut")
+    assert not r.match, f"{r.command}: matched although the QI contact at {c['box']} is gone"
     assert "QI" in r.names, f"mismatch does not name QI: {r.summary()}"
+
+
+def test_damage_saff_latch_node_cut_fails_extracted_capture(saff_cut):
+    """Issue 6: the same damaged SAFF copy, extracted with kpex like the good cell, fails the
+    capture bench at ss for the planted reason (a captured 1 is lost once CLK falls: the QNI gate's
+    feedback from QI is cut), while the good layout's extraction passes the same bench."""
+    c, cell = saff_cut, saff_cut["cell"]
+    pex = DAMAGE / "pex"
+    good = extract.extract(cell, out=pex / f"{cell}.spice")
+    bad = extract.extract(cell, gds=c["bad"], out=pex / f"{cell}_qi_cut.spice")
+    assert good.read_text() != bad.read_text()
+    ok = ff.capture(good, "ss", library.VDD, workdir=DAMAGE / "cap_saff_good", subckt=cell)
+    assert ok.ok, "extracted SAFF fails capture: " + "; ".join(ok.fails)
+    r = ff.capture(bad, "ss", library.VDD, workdir=DAMAGE / "cap_saff_qi_cut", subckt=cell)
+    assert not r.ok, f"the SAFF layout with QI cut at {c['box']} captured at ss"
+    # holding a captured 1 after CLK falls needs the latch loop
+    assert any(f.startswith(("cap1_lo", "cap1b_lo", "rec1_lo")) for f in r.fails), r.fails

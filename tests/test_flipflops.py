@@ -3,6 +3,8 @@
 The same bench takes the schematic CDL and, once it exists, the extracted netlist of
 dulow_dfrbp_1 (any build/ netlist named dulow_dfrbp_1*.{spice,sp,cir,cdl} outside
 build/flipflops/)."""
+import json
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -64,18 +66,63 @@ def test_bad_netlist_named_with_line(tmp_path):
 
 
 def test_monte_carlo_step_matches_fine_step():
-    """The Monte Carlo deck's coarse max step gives the same samples as a 20x finer one
-    (same seed, so the same mismatch draws), and the draws differ between instances."""
+    """The Monte Carlo loop's coarse max step gives the same samples as a 20x finer one
+    (same seed, so the same mismatch draws), and the draws differ between samples."""
     a = ff.monte_carlo(WIN, n=4, workdir=WORK / "mc_coarse")
     b = ff.monte_carlo(WIN, n=4, workdir=WORK / "mc_fine", tmax_frac=ff.MC_TMAX_FRAC / 20)
     assert a[0] == b[0] == 0
-    qa, qb = _q_values(WORK / "mc_coarse" / "mc.log"), _q_values(WORK / "mc_fine" / "mc.log")
-    assert qa.keys() == qb.keys() and len(qa) == 4 * 2 * len(ff.SHORT.samples)
-    assert max(abs(qa[k] - qb[k]) for k in qa) < 0.02 * library.VDD
+    qa, qb = _mc_values(WORK / "mc_coarse" / "mc.log"), _mc_values(WORK / "mc_fine" / "mc.log")
+    assert qa.keys() == qb.keys() == set(range(4))
+    assert all(len(v) == 2 * len(ff.SHORT.samples) for v in qa.values())
+    assert max(abs(x - y) for k in qa for x, y in zip(qa[k], qb[k])) < 0.02 * library.VDD
+    # different draws: the settled low levels (pV-precise leakage balances) differ per sample
+    assert len({v for v in qa.values()}) == 4
     deck = (WORK / "mc_coarse" / "mc.cir").read_text()
-    assert "mos_tt_mismatch" in deck
+    assert "mos_tt_mismatch" in deck and "mc_source" in deck and ".option seed" not in deck
+
+
+def _mc_values(log):
+    out = {}
+    for line in Path(log).read_text().splitlines():
+        tok = line.split()
+        if tok and tok[0] == "MCSAMPLE":
+            out[int(tok[1])] = tuple(float(x) for x in tok[2:])
+    return out
+
+
+def test_capture_step_matches_fine_step():
+    """The capture deck's max step P/20 gives the Q / Q_N samples of a P/400 deck."""
+    a = ff.capture(WIN, "ss", library.VDD, workdir=WORK / "cap_coarse")
+    b = ff.capture(WIN, "ss", library.VDD, workdir=WORK / "cap_fine", tmax_frac=ff.CAPTURE_TMAX_FRAC / 20)
+    _check(a)
+    _check(b)
+    qa, qb = _q_values(WORK / "cap_coarse" / "capture.log"), _q_values(WORK / "cap_fine" / "capture.log")
+    assert qa.keys() == qb.keys() and len(qa) == 2 * len(ff.SEQ_SAMPLES)
+    assert max(abs(qa[k] - qb[k]) for k in qa) < 0.02 * library.VDD
 
 
 def _q_values(log):
     from dulow import spice
     return {k: v for k, v in spice.measures(Path(log).read_text()).items() if k.startswith(("q_", "qn_"))}
+
+
+def _committed(rel):
+    p = subprocess.run(["git", "show", f"HEAD:{rel}"], cwd=REPO, capture_output=True, text=True)
+    assert p.returncode == 0, f"{rel} is not committed: {p.stderr.strip()}"
+    return p.stdout
+
+
+def test_committed_report_equals_build():
+    """`make all` ran the benches (build/flipflops/results.json) and rendered the report from
+    them; the committed reports/flipflops.md is that report, and it renders from the numbers."""
+    assert ff.RESULTS.exists(), f"{ff.RESULTS} missing: the test session runs after `make all`"
+    data = json.loads(ff.RESULTS.read_text())
+    assert set(data["results"]) == set(ff.FLOPS)
+    built = ff.BUILT_REPORT.read_text()
+    assert ff.render(data) == built
+    assert built == _committed("reports/flipflops.md"), \
+        "reports/flipflops.md differs from the rebuilt build/flipflops/flipflops.md: commit the rebuild"
+    for r in data["results"].values():
+        assert r["mc"]["n"] == ff.MC_SAMPLES and r["mc"]["fails"] is not None
+        assert set(r["capture"]) == {"tt", "ss", "ff", "sf", "fs"}
+        assert r["timing"] and r["timing"]["rise"]["tdq"] > 0 and r["energy"]["e_leak"] > 0

@@ -54,7 +54,7 @@ See `DEVELOPERS.md` for conventions.
 | kit DRC / LVS / XOR / abutment | `make check-cells` and `make test` | `reports/checks.md` |
 | extraction + characterisation + views | `make lib` | `lib/`, `reports/characterisation.md` |
 | post-layout proof | `make` | `reports/postlayout.md` |
-| flip-flop study | `make flipflops` (not in the build yet) | `reports/flipflops.md` |
+| flip-flop study (3-4 CPU-minutes) | `make` (`make flipflops`) | `reports/flipflops.md` |
 | OpenROAD block (every Dulow cell with sg13g2_stdcell) | `make block` (run by `make test`) | `reports/block.md` |
 | accumulator macro (tiler) | `make macro` (in `make`) | `macro/`, `build/macro/` |
 | two extracted slices against the Liberty tables | `make slice` (run by `make test`) | `reports/slice.md` |
@@ -62,6 +62,6 @@ See `DEVELOPERS.md` for conventions.
 | energy at 1 kHz, Dulow vs sg13g2_stdcell | `make energy` (not in CI: minutes of transistor-level simulation) | `reports/energy.md` |
 
 Stages still failing their checks are listed, with the reason, in `tests/conftest.py` (PENDING);
-`dulow_dfrbp_1` (the transmission-gate flip-flop) is a library cell; `dulow_dfrbp_tg` and
-`dulow_dfrbp_saff` are `status = "study"` cells (laid out and checked, not in the library views);
-`dulow_dfrbp_clff` stays `status = "candidate"` (not built) until the generator routes it.
+`dulow_dfrbp_1` (the transmission-gate flip-flop) is a library cell; `dulow_dfrbp_tg`,
+`dulow_dfrbp_saff` and `dulow_dfrbp_clff` are `status = "study"` cells (laid out and checked, not
+in the library views).
