@@ -133,6 +133,36 @@ def spice_subckt(cell) -> str:
     return "\n".join(lines) + "\n"
 
 
+def internal_nodes(cell) -> list:
+    """The internal nets of spice_subckt(cell), named from an instance of it (`xpex.n_3` in an
+    extracted netlist's wrapper, the CDL net name otherwise), lower case as ngspice names them:
+    what a .nodeset or a saved vector can name."""
+    kind, path = netlist_source(cell.name)
+    if kind == "cdl":
+        nets = [n for m in cell.mos for n in (m.d, m.g, m.s, m.b)]
+        prefix = ""
+    else:
+        nets, inside, prefix = [], False, "xpex."
+        for line in path.read_text().replace("\n+", " ").splitlines():
+            tok = line.split()
+            if not tok or tok[0].startswith("*"):
+                continue
+            head = tok[0].upper()
+            if head == ".SUBCKT":
+                inside = tok[1] == cell.name
+            elif head.startswith(".ENDS"):
+                inside = False
+            elif inside and head[0] == "X":
+                nets += [t for t in tok[1:] if "=" not in t][:-1]
+            elif inside and head[0] in "CRL":
+                nets += tok[1:3]
+        from . import extract
+        ports = {p.upper() for p in extract.subckt_ports(path, cell.name)}
+        nets = [n for n in nets if n.upper() not in ports]
+    pins = {p.upper() for p in cell.pins} | {"0"}
+    return [prefix + n.lower() for n in dict.fromkeys(nets) if n.upper() not in pins]
+
+
 def sig2(x: float) -> float:
     """Round to two significant digits."""
     if x <= 0:
@@ -546,11 +576,13 @@ def leak_key(cell, st):
 #     CLK->Q grows by at most 10 % over the unconstrained value (the sweep's last point).
 #     A coarse sweep of NSWEEP points brackets the threshold, bisection narrows the bracket to
 #     P / FF_RES; every point is a deck of its own (see characterise_ff).
-#   leakage: one instance per state (D, CLK, RESET_B, stored Q), state set by a clock edge,
-#     inputs then held; average supply current over the last P.
+#   leakage: one instance per state (D, CLK, RESET_B, stored Q), reached by FF_LEAK_SEQUENCE
+#     (shared with the transient bench of tests/test_lib.py), then the DC operating point at the
+#     state's inputs, seeded (.nodeset) with every node's voltage at the end of the sequence
+#     (see characterise_ff).
 
 FF_TEND = 9.0
-FF_LEAK_US = 2000.0        # flip-flop leakage decks run at least this long (us)
+FF_TEND_LEAK = 5.0          # leakage sequence: last event at 4P, one P of hold
 FF_CONS_DIV = 10            # leakage and constraint decks: maximum step P / 10 (clock-to-Q
                             # decks: that of the combinational deck of their CLK slew)
 FF_TEND_CONS = 6.0          # constraint instances: the last event is at 4P + P/2
@@ -574,6 +606,29 @@ def ff_pins(cell):
     q = next(o for o in cell.outputs if cell.function[o].strip() == "IQ")
     qn = next((o for o in cell.outputs if cell.function[o].replace(" ", "") == "!IQ"), None)
     return ck, d, rb, q, qn
+
+
+# How each flip-flop leakage state (D, CLK, RESET_B, stored Q) is reached, in time units u
+# (the characteriser's window P; the bench in tests/test_lib.py uses a unit of its own):
+#   0: RESET_B low (clear), D at the Q to store, CLK low
+#   1u: RESET_B rises; 2u: CLK rises (stores D = Q); 3u: CLK falls (CLK=0 states only);
+#   3.5u: D moves to the state's D (if it differs from Q); 4u: RESET_B falls (RESET_B=0 states,
+#   which store Q=0); then every input is held.
+# The level after it is unique per state: from the end of this sequence, .op runs seeded with
+# each internal node of dulow_dfrbp_1 set to 0 or VDD instead (tt and ff, every state) either
+# return the same leakage (within 0.1 %) or land in the other stored value (Q flipped: the
+# latch's two stable points, the other state's leakage) or on the latch's unstable middle
+# point; no node held only by leakage (e.g. the stack nodes NF, NH) has a second level. Only the
+# settling takes time: after RESET_B falls the clear path's stack nodes settle over hundreds of
+# us (ff: 37.0 pW 1P after the edge, 32.1 pW settled), hence the operating point.
+def ff_leak_sequence(cell, st) -> dict:
+    """{pin: (initial level, [(time in units u, new level)])} of FF_LEAK_SEQUENCE (above)."""
+    ck, d, rb, q, qn = ff_pins(cell)
+    if not st[rb] and st["Q"]:
+        raise CharError(f"{cell.name}: leakage state {st} stores Q=1 under an active clear")
+    return {rb: (0, [(1, 1)] + ([] if st[rb] else [(4, 0)])),
+            ck: (0, [(2, 1)] + ([] if st[ck] else [(3, 0)])),
+            d: (st["Q"], [(3.5, st[d])] if st[d] != st["Q"] else [])}
 
 
 def _pwl(init, events, P, v):
@@ -661,12 +716,10 @@ def ff_instance(cell, x: FFInst, slews, loads, P, v, tend_p=FF_TEND):
         rst = [(1, 1, sm), (4, 0, s0), (4 + X, 1, s0)]
         expect = 0
     elif x.kind == "leak":
-        st = x.state
-        # the edge at 2P stores Q; CLK then stays high (CLK=1 states) or falls, D moves after
-        clk = [(2, 1, s0)] + ([] if st[ck] else [(3, 0, s0)])
-        dinit = st["Q"]
-        dat = [(3.5, st[d], s0)] if st[d] != st["Q"] else []
-        rst = [(1, 1, s0)] + ([(4, 0, s0)] if not st[rb] else [])
+        seq = ff_leak_sequence(cell, x.state)
+        clk = [(t, lv, s0) for t, lv in seq[ck][1]]
+        dinit, dat = seq[d][0], [(t, lv, s0) for t, lv in seq[d][1]]
+        rst = [(t, lv, s0) for t, lv in seq[rb][1]]
     else:
         raise CharError(f"unknown flip-flop instance kind {x.kind}")
     lines = [f"Vdd_{k} {net('VDD')} 0 {v}",
@@ -702,7 +755,9 @@ def ff_instance(cell, x: FFInst, slews, loads, P, v, tend_p=FF_TEND):
             meas += [("integ", f"q{tag}_{k}", f"i(v{src}_{k})", a_, b_),
                      ("avg", f"g{tag}_{k}", f"i(v{src}_{k})", b_, b_ + 0.1 * P)]
     elif x.kind == "leak":
-        meas.append(("avg", k, f"i(vdd_{k})", 0.9 * tend, tend))
+        # every node at the end of the sequence: the .nodeset of the operating point
+        for nd in [net(o) for o in (q, qn) if o] + [f"x_{k}.{n_}" for n_ in internal_nodes(cell)]:
+            meas.append(("find", f"{nd}", f"v({nd})", tend))
     else:
         meas.append(("find", f"f_{k}", f"v({net(q)})", tend))
         if x.kind == "removal":
@@ -731,6 +786,28 @@ def ff_when(cell, st):
     s = {p: st[p] for p in cell.inputs}
     s[q] = st["Q"]
     return state_expr(s)
+
+
+def ff_leak_op_deck(corner, cell, insts, finals, title):
+    """The DC operating point of the leakage instances at their states' inputs, every node
+    seeded (.nodeset) with its voltage at the end of FF_LEAK_SEQUENCE (`finals`, volts by node
+    name): the settled level of the state the sequence reached. Prints <key> (supply current)
+    and <key>_q (Q voltage) per instance."""
+    v = library.VDD
+    ck, d, rb, q, qn = ff_pins(cell)
+    lines, ns, ctl = [_header(corner, title), spice_subckt(cell)], [], []
+    for x in insts:
+        k = x.key
+        net = functools.partial(_inst_net, k=k)
+        lines.append(f"Vdd_{k} {net('VDD')} 0 {v}")
+        lines += [f"V{r}_{k} {net(p)} 0 {v if x.state[p] else 0}" for r, p in (("ck", ck), ("d", d), ("rb", rb))]
+        lines.append(f"X_{k} {_pins_line(cell, k, net)}")
+        nodes = [net(o) for o in (q, qn) if o] + [f"x_{k}.{n_}" for n_ in internal_nodes(cell)]
+        ns += [f"v({nd})={finals[nd]:.6g}" for nd in nodes]
+        ctl += [f"let {k} = i(vdd_{k})", f"print {k}", f"let {k}_q = v({net(q)})", f"print {k}_q"]
+    lines += [".nodeset " + " ".join(ns[i:i + 6]) for i in range(0, len(ns), 6)]
+    lines += [".control", "op"] + ctl + [".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
 def ff_deck(corner, cell, insts, slews, loads, P, title, tend=FF_TEND, step=None, raw="ff.raw"):
@@ -837,11 +914,11 @@ def characterise_ff(corner, cell, slews, loads, P, tmp, run, timing):
                         for s in range(NSWEEP)]
     decks = [(f"ff_{corner}_{n}_t{i}", insts) for i, insts in enumerate(tdecks)]
     decks = [(nm, x, FF_TEND, *timing(i)) for i, (nm, x) in enumerate(decks)]
-    # leakage: the off stacks' internal nodes of a flip-flop settle over hundreds of us whatever
-    # the corner (measured: at ff, 9 P = 45 us still read 50.2 pW in one state where a 2 ms bench
-    # reads 43.1 pW), so the leakage deck runs FF_LEAK_US at least, averaging its last tenth
-    tl = max(FF_TEND, FF_LEAK_US / P)
-    decks.append((f"ff_{corner}_{n}_lk", lk, tl, P, tl * P / 400))
+    # leakage: FF_LEAK_SEQUENCE in a transient (every node's voltage at its end), then the
+    # operating point from there (see go). Not a long hold: after RESET_B falls the clear
+    # path's stack nodes settle over hundreds of us (ff: 37.0 pW 1P after the edge, 32.1 pW
+    # settled; the 2 ms hold this replaces read the same 32.1 pW)
+    decks.append((f"ff_{corner}_{n}_lk", lk, FF_TEND_LEAK, P, None))
     decks += [(f"ff_{corner}_{n}_{x.key}", [x], FF_TEND_CONS, P, None)
               for kind in FF_CONSTRAINTS for x in coarse[kind]]
 
@@ -851,6 +928,8 @@ def characterise_ff(corner, cell, slews, loads, P, tmp, run, timing):
         raw = Path(tmp) / name / f"{name}.raw"
         m_.update(wave_specs(raw, specs))
         raw.unlink()
+        if insts[0].kind == "leak":
+            m_.update(run(ff_leak_op_deck(corner, cell, insts, m_, f"{name}_op"), f"{name}_op"))
         return m_
 
     with cf.ThreadPoolExecutor(max_workers=len(decks)) as ex:
@@ -898,6 +977,11 @@ def characterise_ff(corner, cell, slews, loads, P, tmp, run, timing):
     w = 0.5 * timing(0)[0] * 1e-6
     cap = lambda tag: abs(get(f"q{tag}_c0_0", "input charge") - get(f"g{tag}_c0_0", "input charge") * w) / v * 1e15
     caps = {ck: (cap("ckr"), cap("ckf")), d: (cap("dr"), cap("df")), rb: (cap("rr"), cap("rf"))}
+    for x in lk:
+        vq = get(f"{x.key}_q", f"{n} leakage state Q")
+        if abs(vq - x.state["Q"] * v) > 0.1 * v:
+            raise CharError(f"{corner}: {n}: the leakage sequence did not reach "
+                            f"{ff_when(cell, x.state)}: Q at {vq:.4g} V (logs in {tmp})")
     leak = [(ff_when(cell, x.state), -get(x.key, f"{n} leakage") * v * 1e12) for x in lk]
 
     # constraints: the coarse bracket (a, b]: a fails, b passes; then bisection
@@ -932,7 +1016,7 @@ def characterise_ff(corner, cell, slews, loads, P, tmp, run, timing):
 
     with cf.ThreadPoolExecutor(max_workers=len(FF_CONSTRAINTS)) as ex:
         found = dict(zip(FF_CONSTRAINTS, ex.map(bracket, FF_CONSTRAINTS)))
-    ndecks = len(decks) + sum(k for _, k in found.values())
+    ndecks = len(decks) + 1 + sum(k for _, k in found.values())      # + 1: the leakage .op
     nsim += sum(k for _, k in found.values())
     cons = {kind: b for kind, (b, _) in found.items()}     # the smallest passing value found
     return {"tables": tabs, "caps": caps, "leakage": leak, "constraints": cons, "nsim": nsim,
@@ -1170,6 +1254,21 @@ def write_report(path: Path, results: dict, wall: float, jobs: int, cpu: float =
           "of one input share an instance, both outputs loaded; or one leakage state). One deck per "
           "instance group (an input in one state of the others) and input transition, holding "
           "its four loads; all leakage states share one DC operating-point deck.", "",
+          "Flip-flop leakage: every state (D, CLK, RESET_B, stored Q) is reached by one documented "
+          "sequence (`ff_leak_sequence`: clear, release, a CLK edge storing Q, then CLK, D and "
+          "RESET_B moved to the state), shared with the transient bench of tests/test_lib.py; "
+          "its level is the DC operating point at the state's inputs, seeded (.nodeset) with every "
+          "node's voltage at the end of the sequence (a short transient of 5 P, then one .op "
+          "deck). A long hold was not enough: a stack node held only by leakage (NJ, between the "
+          "slave feedback's two off NMOS in CLK=1, Q=0 states) settles with a time constant of "
+          "~1.5 ms at ss (the former 9 P = 3 ms hold read 0.4252 pW for !D&CLK&RESET_B&!Q, the "
+          "settled level is 0.4373 pW). The level is unique per state: operating points seeded "
+          "with each internal node at 0 or VDD instead (tt, ff, ss) give the same leakage or "
+          "flip the stored Q; the characteriser fails if Q at the operating point is not the "
+          "state's. The former 16 % disagreement at ff (!D&!CLK&RESET_B&Q: 50.2 pW in the Liberty, "
+          "43.1 pW in the bench) was the bench's: with ngspice's default charge tolerance (1e-14 C, "
+          "above every node charge of the cell) its 5 us steps lost the stored 1 when D fell, and "
+          "it measured the !Q state (43.09 pW in the Liberty).", "",
           f"Time step: ngspice's error control (trtol {TRTOL:g}, chgtol {CHGTOL:g} C: the default "
           f"1e-14 C is above every charge of these cells, so the default control did not act; "
           f"abstol {ABSTOL:g} A, below the capacitor currents at ss), "

@@ -5,9 +5,6 @@ collected: their tests exist and fail today for exactly that reason, so running 
 repeat this list. A stage leaves the list in the commit that makes its tests pass.
 """
 PENDING = {
-    "test_ff_leakage.py": "issue 5: dulow_dfrbp_1 leakage in state !D&!CLK&RESET_B&Q at ff: "
-                          "Liberty 50.2 pW, transient bench 43.1 pW (16 %); unchanged with a 2 ms "
-                          "characterisation window: the level depends on the state's history",
     "test_signoff_density.py": "issue 9: the kit's global density rules are chip-level (normalised "
                                "by the whole layout); on the 16-bit macro after the kit filler even "
                                "the empty Metal4/Metal5 reach only 34.0 % (35 % needed) and Activ "

@@ -1,10 +1,11 @@
 """Issue 5: the flip-flop's leakage per state in the Liberty files against a transient bench of
 its own (tests/test_lib.py check_leakage, flip-flops only), at every corner.
 
-Listed in tests/conftest.py PENDING: at ff one state (!D&!CLK&RESET_B&Q) reads 50.2 pW in the
-Liberty and 43.1 pW in the bench, the same after lengthening the characteriser's leakage window
-from 9 P to 2 ms: the level depends on the state's history (a node held only by leakage, e.g.
-the stack node between the master feedback's two off PMOS), which neither deck pins down.
+Both reach each state by characterise.ff_leak_sequence; the characteriser then takes the DC
+operating point seeded from the sequence's end, the bench holds to 10 ms and averages the supply
+current (and fails if Q is not the state's). This was PENDING on a 16 % disagreement at ff
+(!D&!CLK&RESET_B&Q: Liberty 50.2 pW, bench 43.1 pW): the bench's, not the Liberty's: at ngspice's
+default charge tolerance its 5 us steps lost the stored 1 when D fell, so it measured the !Q state.
 """
 import pytest
 

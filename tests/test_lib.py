@@ -184,37 +184,46 @@ def check_leakage(lib_file: Path, corner: str, workdir: Path, seq=None) -> list:
 
 def _check_ff_leakage(cell, lps, corner, workdir):
     """Flip-flop leakage per state (when over D, CLK, RESET_B and Q): a transient bench of its
-    own per state: reset, D set to the wanted Q, one clock edge, then the inputs moved to the
-    state (CLK kept high for CLK=1, so the stored value holds); supply current averaged over
-    the last 10 % of the bench (200 us x S)."""
-    S = 10
+    own, every state reached by the characteriser's documented sequence
+    (characterise.ff_leak_sequence) on a time unit of 200 us with 10 us edges, then held to
+    2 ms; supply current averaged over the last 10 %, Q read at the end (a bench that did not
+    reach the state is a failure, not a leakage value). Its time step is ngspice's error control
+    with chgtol 1e-18 C: at the default 1e-14 C (above every node charge of the cell) the
+    control does not act, 5 us steps crossed the edges and, at ff, the latch lost its stored 1
+    when D fell (the bench then read the !Q state's 43.1 pW for !D&!CLK&RESET_B&Q)."""
+    U, EDGE, TEND = 200.0, 10.0, 10000.0
     v = library.VDD
-    r = cell.recipe
-    ck, d, rb = r["clock"], r["next_state"], r["clear"].lstrip("!")
-    q = next(o for o in cell.outputs if cell.function[o].strip() == "IQ")
+    ck, d, rb, q, qn = characterise.ff_pins(cell)
     lines = [f"* ff leakage {cell.name}", spice.lib_lines(corner).strip(),
              f".option temp={library.TEMP} tnom={library.TEMP}", characterise.spice_subckt(cell)]
     meas = []
+    states = []
     for k, lp in enumerate(lps):
         when = lp["attrs"]["when"]
-        st = {lit.lstrip("!"): 0 if lit.startswith("!") else 1 for lit in when.split("&")}
+        lit = {x.lstrip("!"): 0 if x.startswith("!") else 1 for x in when.split("&")}
+        st = {p: lit[p] for p in cell.inputs}
+        st["Q"] = lit[q]
+        states.append(st)
         nets = {p: f"{p.lower()}_{k}" for p in cell.pins}
         nets["VSS"], nets["VDD"] = "0", f"vdd{k}"
-        # times scaled by S: at ss the flip-flop's internal nodes settle to their leakage levels
-        # over hundreds of microseconds (a 200 us bench was still 10 % off in two states)
-        pw = lambda pts: "PWL(" + " ".join(f"{t * S}u {x * v}" for t, x in pts) + ")"
         lines.append(f"Vdd{k} vdd{k} 0 {v}")
-        lines.append(f"Vr{k} {nets[rb]} 0 " + pw([(0, 0), (10, 0), (11, 1)] +
-                                                 ([] if st[rb] else [(60, 1), (61, 0)])))
-        lines.append(f"Vc{k} {nets[ck]} 0 " + pw([(0, 0), (30, 0), (31, 1)] +
-                                                 ([] if st[ck] else [(50, 1), (51, 0)])))
-        lines.append(f"Vd{k} {nets[d]} 0 " + pw([(0, st[q]), (70, st[q]), (71, st[d])]))
+        for p, (init, events) in characterise.ff_leak_sequence(cell, st).items():
+            pts, lvl = [(0, init)], init
+            for t, new in events:
+                pts += [(t * U, lvl), (t * U + EDGE, new)]
+                lvl = new
+            lines.append(f"V{p}_{k} {nets[p]} 0 PWL(" + " ".join(f"{t:g}u {x * v:g}" for t, x in pts) + ")")
         lines.append(f"X{k} " + " ".join(nets[p] for p in cell.pins) + f" {cell.name}")
-        meas.append(f".meas tran leak{k} AVG i(vdd{k}) FROM={180 * S}u TO={200 * S}u")
-    lines += meas + [f".tran {0.5 * S}u {200 * S}u", ".end"]
+        meas.append(f".meas tran leak{k} AVG i(vdd{k}) FROM={0.9 * TEND:g}u TO={TEND:g}u")
+        meas.append(f".meas tran q{k} FIND v({nets[q]}) AT={TEND:g}u")
+    lines += meas + [".option chgtol=1e-18 abstol=1e-14 trtol=1", f".tran 0.2u {TEND:g}u 0 10u", ".end"]
     m = spice.measures(spice.run("\n".join(lines) + "\n", workdir / f"leak_{cell.name}", "leak"))
     fails = []
     for k, lp in enumerate(lps):
+        if abs(m[f"q{k}"] - states[k]["Q"] * v) > 0.1 * v:
+            fails.append(f"{cell.name}: the bench did not reach {lp['attrs']['when']} "
+                         f"(Q at {m[f'q{k}']:.4g} V)")
+            continue
         val = float(lp["attrs"]["value"])
         sim = -m[f"leak{k}"] * v * 1e12
         if abs(val - sim) > TOL * abs(sim):
