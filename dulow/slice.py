@@ -14,7 +14,16 @@
    related pin, `when` state and output edge, at the input slew measured in the same run (20-80 %)
    and the load = the receivers' Liberty pin capacitances + the net's wire capacitance (the
    extracted capacitance of the macro net less that of the cell pins in the cells' own
-   extractions). Table and simulation must agree within 10 %.
+   extractions). Per stage, table and simulation are compared (informative: see below).
+5. Sum and carry timing: the arrival times, from the clk pin's 50 % crossing, at the sum[0],
+   carry (c1) and sum-input (d0, d1) nets at every edge, simulated, against the same arrivals
+   propagated through the Liberty tables as a static timing analyser does (each stage's delay
+   and output transition from its tables, the next stage's input transition being the table's
+   transition, only the clk pin's transition taken from the bench). They must agree within 10 %.
+   A stage's delay depends on the shape of its input edge, which NLDM tables describe by the
+   20-80 % transition alone (measured on the extracted dulow_fa_1 at tt, A->S: -4 % to +9 %
+   between a linear ramp, a flip-flop's Q and an inverter's output of equal transition), so
+   single stages scatter more than arrivals.
 """
 import argparse
 import math
@@ -203,6 +212,43 @@ def table_delay(lib, cell, rp, op, state, rises, slew_lib, load_lib) -> float:
     raise SliceError(f"no timing arc {cell} {rp}->{op} for state {state} in the Liberty file")
 
 
+def table_transition(lib, cell, rp, op, state, rises, slew_lib, load_lib) -> float:
+    tmpl = {t["name"]: t["attrs"] for t in liberty.groups(lib, "lu_table_template")}
+    pin = liberty.groups(_cell(lib, cell), "pin", op)[0]
+    for t in liberty.groups(pin, "timing"):
+        a = t["attrs"]
+        if a.get("related_pin") != rp or not _when_ok(a.get("when", ""), state):
+            continue
+        g = next(g for g in t["groups"] if g["type"] == ("rise_transition" if rises else "fall_transition"))
+        tt = tmpl[g["name"]]
+        xs = [float(v) for v in (g["attrs"].get("index_1") or tt["index_1"])[0].split(",")]
+        ys = [float(v) for v in (g["attrs"].get("index_2") or tt["index_2"])[0].split(",")]
+        return _interp(xs, ys, liberty.values(g), slew_lib, load_lib)
+    raise SliceError(f"no timing arc {cell} {rp}->{op} for state {state} in the Liberty file")
+
+
+def arrivals(rows, lib, clk_slew_lib) -> list:
+    """Arrival times at each stage's output net per edge: simulated (sum of the measured 50 %
+    stage delays from clk) and propagated through the tables (delay and transition from the
+    tables, starting from the clk transition). -> [{edge, net, sim, table, err, ok}] (seconds)."""
+    tu = units(lib)[0]
+    out = []
+    for k in sorted({r["edge"] for r in rows}):
+        at = {"clk": (0.0, 0.0, clk_slew_lib)}           # net -> (sim, table, table slew)
+        for r in (x for x in rows if x["edge"] == k):
+            a, b = r["net"].split("->")
+            if a not in at or r["sim"] is None:
+                continue
+            sim0, tab0, sl = at[a]
+            d = table_delay(lib, r["cell"], r["rp"], r["op"], r["state"], r["rises"], sl, r["load"])
+            tr = table_transition(lib, r["cell"], r["rp"], r["op"], r["state"], r["rises"], sl, r["load"])
+            at[b] = (sim0 + r["sim"], tab0 + d * tu, tr)
+            err = (at[b][0] - at[b][1]) / at[b][1]
+            out.append(dict(edge=k, net=b, rises=r["rises"], sim=at[b][0], table=at[b][1], err=err,
+                            ok=abs(err) <= TOL))
+    return out
+
+
 def units(lib) -> tuple:
     """(seconds per Liberty time unit, farads per capacitance unit)."""
     tu = lib["attrs"].get("time_unit", "1ns")
@@ -275,7 +321,7 @@ def run(corners=("tt", "ss"), out: Path = OUT, lib_dir: Path = None) -> dict:
             d, s = m.get(f"d_{j}"), m.get(f"s_{j}")
             load = sum(pin_cap(lib, c, p) for c, _, p in rx.get(b, [])) + wires.get(b, 0.0) * 1e-15 / cu
             row = dict(edge=k, stage=f"{inst} {rp}->{op}", net=f"{a}->{b}", rises=rises, state=state,
-                       sim=d, slew=s, load=load)
+                       sim=d, slew=s, load=load, cell=cell, rp=rp, op=op)
             if d is None or s is None:
                 row.update(table=None, err=None, ok=False)
             else:
@@ -283,7 +329,8 @@ def run(corners=("tt", "ss"), out: Path = OUT, lib_dir: Path = None) -> dict:
                 err = (d - tab) / tab
                 row.update(table=tab, err=err, ok=abs(err) <= TOL)
             rows.append(row)
-        res["corners"][corner] = dict(captures=caps, stages=rows, sim_s=sim_s, slew=slew)
+        arr = arrivals(rows, lib, slew / tu)
+        res["corners"][corner] = dict(captures=caps, stages=rows, arrivals=arr, sim_s=sim_s, slew=slew)
     return res
 
 
@@ -300,6 +347,14 @@ def report(res: dict) -> str:
               "Captured sum after each rising edge (expected / simulated): " +
               ", ".join(f"{w}/{g}" for _, w, g in r["captures"]) +
               f" -> **{'pass' if ok_caps else 'FAIL'}**", "",
+              "Sum and carry arrival times from the clk pin (50 %), simulated and propagated through "
+              "the Liberty tables:", "",
+              "| edge | net | out | ngspice (us) | Liberty (us) | diff | verdict |",
+              "|---:|---|---|---:|---:|---:|---|"]
+        for x in r["arrivals"]:
+            L.append(f"| {x['edge']} | {x['net']} | {'rise' if x['rises'] else 'fall'} | {x['sim'] * 1e6:.3f} | "
+                     f"{x['table'] * 1e6:.3f} | {x['err'] * 100:+.1f} % | {'pass' if x['ok'] else 'FAIL'} |")
+        L += ["", "Single stages (table at the simulated input transition):", "",
               "| edge | stage | net | out | state | input slew (us) | load (fF) | ngspice (us) | Liberty (us) | diff | verdict |",
               "|---:|---|---|---|---|---:|---:|---:|---:|---:|---|"]
         for x in r["stages"]:
@@ -332,7 +387,8 @@ def main(argv=None) -> int:
     tmp.replace(a.report)
     print(text)
     bad = [c for c, r in res["corners"].items()
-           if not all(x["ok"] for x in r["stages"]) or not all(w == g for _, w, g in r["captures"])]
+           if not all(x["ok"] for x in r["stages"] + r["arrivals"])
+           or not all(w == g for _, w, g in r["captures"])]
     return 2 if bad else 0
 
 
