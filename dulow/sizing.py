@@ -12,6 +12,7 @@ The chosen inverter fixes the library VDD; gates are then sized at that VDD.
 
   python -m dulow.sizing --search          full search (make sizing, about an hour on 2 cores)
                                            -> dulow/sizing_choice.toml (choice + every candidate's numbers)
+  python -m dulow.sizing --search-fa       only the full adder's stack rules (a few minutes)
   python -m dulow.sizing --cdls            the chosen sizes -> cells/*/ CDLs of the logic cells
   python -m dulow.sizing --report PATH     the build: re-simulate the chosen cells from their CDLs
                                            and the kit's nearest cells -> report (a few CPU-minutes)
@@ -165,6 +166,7 @@ class Circ:
     inputs: list
     logic: object          # callable(dict) -> 0/1
     area: float = float("nan")
+    all_sides: bool = False  # every sensitising state of the other inputs (the full adder), not the first
 
     def inst(self, tag, conn: dict):
         return f"X{tag} " + " ".join(conn[p] for p in self.pins) + f" {self.name}"
@@ -215,14 +217,28 @@ def _kit_subckt(name):
 def sensitise(c: Circ):
     """For each input: an assignment of the others that makes the output follow it."""
     out = {}
+    for i, v in sides(c):
+        out.setdefault(i, v)
+    return out
+
+
+def sides(c: Circ):
+    """[(input, assignment of the others)] that make the output follow the input: per input the
+    first one, or every one when c.all_sides."""
+    out = []
     for i in c.inputs:
         others = [x for x in c.inputs if x != i]
         for vals in itertools.product((0, 1), repeat=len(others)):
             v = dict(zip(others, vals))
             if c.logic({**v, i: 0}) != c.logic({**v, i: 1}):
-                out[i] = v
-                break
+                out.append((i, v))
+                if not getattr(c, "all_sides", False):
+                    break
     return out
+
+
+def inverting(c: Circ, i, side) -> bool:
+    return c.logic({**side, i: 1}) < c.logic({**side, i: 0})
 
 
 # ------------------------------------------------------------------ VTC / noise margins
@@ -240,13 +256,13 @@ def vtc(items, corner, workdir, name="vtc", npts=201):
     for k, (c, v) in enumerate(items):
         parts.append(f"vs{k} s{k} 0 {v:.6g}")
         parts.append(f"e{k} in{k} 0 x 0 {v:.6g}")
-        for i, side in sensitise(c).items():
+        for i, side in sides(c):
             j = len(outs)
             conn = {"Y": f"o{j}", "VDD": f"s{k}", "VSS": "0", i: f"in{k}"}
             conn.update({x: (f"s{k}" if b else "0") for x, b in side.items()})
             parts.append(c.inst(f"v{j}", conn))
             outs.append(f"v(o{j})")
-            meta.append((k, i, v))
+            meta.append((k, i, v, inverting(c, i, side)))
     step = 1.0 / (npts - 1)
     parts += [".control", "set wr_singlescale", "set wr_vecnames", f"dc vx 0 {1 + step / 10:.6g} {step:.6g}"]
     files = []
@@ -264,8 +280,8 @@ def vtc(items, corner, workdir, name="vtc", npts=201):
         x = d[:, 0]
         cols += [d[:, j] for j in range(1, d.shape[1])]
     res = [[] for _ in items]
-    for (k, i, v), y in zip(meta, cols):
-        res[k].append((nm(x * v, y, v), i))
+    for (k, i, v, inv), y in zip(meta, cols):
+        res[k].append((nm(x * v, y, v, inv), i))
     out = []
     for r in res:
         nml = min(a[0][0] for a in r)
@@ -275,20 +291,23 @@ def vtc(items, corner, workdir, name="vtc", npts=201):
     return out
 
 
-def nm(vin, vout, vdd):
+def nm(vin, vout, vdd, inverting=True):
     """Noise margins from the unity-gain points: NM_L = VIL - VOL, NM_H = VOH - VIH with
-    VOH = Vout(Vin = 0), VOL = Vout(Vin = VDD)."""
-    g = np.gradient(vout, vin)
-    steep = np.where(g < -1)[0]
+    VOH = Vout(Vin = 0), VOL = Vout(Vin = VDD) (inverting; a non-inverting output: the slope
+    +1 points, VOL = Vout(Vin = 0), VOH = Vout(Vin = VDD))."""
+    sg = -1 if inverting else 1
+    g = np.gradient(vout, vin) * sg
+    steep = np.where(g > 1)[0]
     if len(steep) == 0:
         return (0.0, 0.0)
 
-    def cross(a, b):      # linear interpolation of g == -1 between samples a, b
-        return vin[a] + (-1 - g[a]) * (vin[b] - vin[a]) / (g[b] - g[a])
+    def cross(a, b):      # linear interpolation of |g| == 1 between samples a, b
+        return vin[a] + (1 - g[a]) * (vin[b] - vin[a]) / (g[b] - g[a])
     i0, i1 = steep[0], steep[-1]
     vil = cross(i0 - 1, i0) if i0 > 0 else vin[0]
     vih = cross(i1, i1 + 1) if i1 + 1 < len(vin) else vin[-1]
-    return (max(vil - vout[-1], 0.0), max(vout[0] - vih, 0.0))
+    vol, voh = (vout[-1], vout[0]) if inverting else (vout[0], vout[-1])
+    return (max(vil - vol, 0.0), max(voh - vih, 0.0))
 
 
 # ------------------------------------------------------------------ delay (gates) and energy
@@ -306,7 +325,7 @@ def gate_delays(items, inv: Circ, corner, workdir, name="gdel"):
             parts.append(c.text)
     meta = []
     for k, (c, v) in enumerate(items):
-        for i, side in sensitise(c).items():
+        for i, side in sides(c):
             j = len(meta)
             s = f"s{j}"
             parts += [f"vdd{j} {s} 0 {v:.6g}",
@@ -321,8 +340,9 @@ def gate_delays(items, inv: Circ, corner, workdir, name="gdel"):
             parts += [inv.inst(f"ld{j}_{q}", {"A": f"o{j}", "Y": f"y{j}_{q}", "VDD": s, "VSS": "0"})
                       for q in range(4)]
             h = v / 2
-            parts.append(f".meas tran tr{j} trig v(i{j}) val={h:.6g} fall=1 targ v(o{j}) val={h:.6g} rise=1")
-            parts.append(f".meas tran tf{j} trig v(i{j}) val={h:.6g} rise=1 targ v(o{j}) val={h:.6g} fall=1")
+            a, b = ("fall", "rise") if inverting(c, i, side) else ("rise", "fall")
+            parts.append(f".meas tran tr{j} trig v(i{j}) val={h:.6g} {a}=1 targ v(o{j}) val={h:.6g} rise=1")
+            parts.append(f".meas tran tf{j} trig v(i{j}) val={h:.6g} {b}=1 targ v(o{j}) val={h:.6g} fall=1")
             meta.append(k)
     tmax = supply.FINE_TMAX * 2
     parts += [f".tran {tmax:.4g} {t0 + 2 * half:.6g} 0 {tmax:.4g}", ".end", ""]
@@ -361,7 +381,7 @@ def energy(items, corner, workdir, load: Circ = None, name="energy"):
             parts += [f"vls{j} ls{j} 0 {v:.6g}", c.inst(f"st{j}", conn)]
             stat.append(k)
         # toggling copies, one per input (others sensitising)
-        for i, side in sensitise(c).items():
+        for i, side in sides(c):
             j = len(tog)
             s, g = f"ts{j}", f"tg{j}"
             parts += [f"vts{j} {s} 0 {v:.6g}", f"vtg{j} {g} 0 {v:.6g}",
@@ -583,7 +603,8 @@ def _net_toml(n: Net):
 
 def _nums(r, keys):
     conv = {"vdd": ("vdd", 1, 3), "edyn": ("edyn_aj", 1e18, 3), "eleak": ("eleak_aj", 1e18, 3),
-            "nml": ("nml_mv", 1e3, 2), "nmh": ("nmh_mv", 1e3, 2), "t_ss": ("t_ss_us", 1e6, 3)}
+            "nml": ("nml_mv", 1e3, 2), "nmh": ("nmh_mv", 1e3, 2), "t_ss": ("t_ss_us", 1e6, 3),
+            "t_co": ("t_co_us", 1e6, 3), "t_s": ("t_s_us", 1e6, 3), "vmin": ("vmin", 1, 3)}
     out = []
     for k in keys:
         name, f, nd = conv[k]
@@ -593,10 +614,11 @@ def _nums(r, keys):
 
 
 INV_KEYS = ("vdd", "edyn", "eleak", "nml", "nmh")
+FA_KEYS = ("t_co", "t_s", "vmin", "edyn", "eleak", "nml", "nmh")
 GATE_KEYS = ("t_ss", "edyn", "eleak", "nml", "nmh")
 
 
-def write_choice(inv_rows, vlib, gate_rows, chosen_gates, path=CHOICE):
+def write_choice(inv_rows, vlib, gate_rows, chosen_gates, path=CHOICE, fa=None):
     """The search's result: the chosen sizes and every candidate with its measured numbers."""
     L = ["# Written by `python -m dulow.sizing --search` (make sizing); do not edit. Per network:",
          "# stack = series devices per logical transistor, w = um per finger, l = um, ng = fingers.",
@@ -604,11 +626,15 @@ def write_choice(inv_rows, vlib, gate_rows, chosen_gates, path=CHOICE):
          "# [tried.*]: the candidates with the numbers the search measured (inverters at their own",
          "# VDD_min(ss), gates at the library VDD): E in aJ at 1 kHz (tt), NM in mV (tt), t_ss = t_FO4",
          "# at ss in us. reports/sizing.md lists them and re-simulates the chosen cells.",
+         "# [chosen.fa] / tried.fa: the full adder's stack rule (FA_RULES; `--search-fa` reruns only",
+         "# this part): t_co/t_s = t_FO4 at ss per output, vmin = interpolated VDD_min(ss) in V.",
          f"vdd = {vlib:.2f}", ""]
     kinds = ["inv"] + [k for k in GATES if k != "inv"]
     for k in kinds:
         g = inv_rows[0]["gate"] if k == "inv" else chosen_gates[k]
         L += [f"[chosen.{k}]", f"n = {_net_toml(g.n)}", f"p = {_net_toml(g.p)}", ""]
+    if fa:
+        L += ["[chosen.fa]", f'rule = "{fa[1]}"', ""]
     L.append("[tried]")
     L.append("inv = [")
     L += [f"  {{ n = {_net_toml(r['gate'].n)}, p = {_net_toml(r['gate'].p)}, {_nums(r, INV_KEYS)} }},"
@@ -618,6 +644,10 @@ def write_choice(inv_rows, vlib, gate_rows, chosen_gates, path=CHOICE):
         L.append(f"{k} = [")
         L += [f"  {{ n = {_net_toml(r['gate'].n)}, p = {_net_toml(r['gate'].p)}, {_nums(r, GATE_KEYS)} }},"
               for r in gate_rows[k]]
+        L.append("]")
+    if fa:
+        L.append("fa = [")
+        L += [f'  {{ rule = "{r["rule"]}", {_nums(r, FA_KEYS)} }},' for r in fa[0]]
         L.append("]")
     tmp = Path(path).with_suffix(".tmp")
     tmp.write_text("\n".join(L) + "\n")
@@ -646,6 +676,22 @@ def gate_from(kind, d, where="sizing_choice.toml"):
         return Gate(kind, Net(**d["n"]), Net(**d["p"]))
     except (KeyError, TypeError) as e:
         raise SizingError(f"{where}: bad {kind} entry {d}: {e}") from None
+
+
+def stored_fa(choice):
+    """tried.fa with its stored numbers (SI units) and the chosen rule (None: not searched)."""
+    back = {"t_co_us": 1e-6, "t_s_us": 1e-6, "vmin": 1, "edyn_aj": 1e-18, "eleak_aj": 1e-18,
+            "nml_mv": 1e-3, "nmh_mv": 1e-3}
+    rows = []
+    for d in choice["tried"].get("fa", []):
+        if d.get("rule") not in FA_RULES:
+            raise SizingError(f"{CHOICE}: tried.fa entry {d}: unknown rule")
+        r = {"rule": d["rule"]}
+        for key, f in back.items():
+            r[key.rsplit("_", 1)[0] if key.endswith(("_us", "_aj", "_mv")) else key] = float(d[key]) * f
+        r["etot"] = r["edyn"] + r["eleak"]
+        rows.append(r)
+    return rows, choice["chosen"].get("fa", {}).get("rule")
 
 
 def stored_rows(choice, kind):
@@ -684,13 +730,120 @@ def cell_circ(kind: str) -> Circ:
     return Circ(c.name, "\n".join(lines), tuple(c.pins), proto.inputs, proto.logic, area)
 
 
+FA = "dulow_fa_1"
+FA_OUT = {"CO": lambda v: int(v["A"] + v["B"] + v["CI"] >= 2), "S": lambda v: (v["A"] + v["B"] + v["CI"]) & 1}
+
+
+def fa_circs(cdl=None) -> dict:
+    """dulow_fa_1 (from its committed CDL, or the CDL file `cdl`) as one Circ per output: a
+    wrapper subcircuit whose Y is that output (the other output unloaded), every sensitising
+    state of the other inputs (all_sides). -> {"CO": Circ, "S": Circ}"""
+    from . import cells
+    c = cells.parse_cdl(cdl)[FA] if cdl else cells.load(FA)
+    if sorted(c.pins) != sorted(["A", "B", "CI", "CO", "S", "VDD", "VSS"]):
+        raise SizingError(f"{c.cdl}: pins {c.pins} are not those of a full adder (A B CI CO S)")
+    tag = "" if cdl is None else "_" + "".join(ch if ch.isalnum() else "_" for ch in Path(cdl).stem)
+    core = f"{FA}{tag}"
+    lines = [f".subckt {core} {' '.join(c.pins)}"]
+    for m in c.mos:
+        lines.append(f"X{m.name} {m.d} {m.g} {m.s} {m.b} {m.model} w={m.w:.4g}u l={m.l:.4g}u ng={m.ng} m={m.m}")
+    lines.append(".ends")
+    area = sum(m.w * m.l * m.m for m in c.mos)
+    out = {}
+    for o in ("CO", "S"):
+        other = "S" if o == "CO" else "CO"
+        conn = {"A": "A", "B": "B", "CI": "CI", o: "Y", other: "nc", "VDD": "VDD", "VSS": "VSS"}
+        # the core is nested in the wrapper (ngspice scopes it): decks holding both views
+        # define it once per view
+        text = "\n".join([f".subckt {core}__{o} A B CI Y VDD VSS"] + lines +
+                          [f"X0 {' '.join(conn[p] for p in c.pins)} {core}", ".ends"])
+        out[o] = Circ(f"{core}__{o}", text, ("A", "B", "CI", "Y", "VDD", "VSS"), ["A", "B", "CI"],
+                      FA_OUT[o], area, all_sides=True)
+    return out
+
+
+# The full adder's delay limits at ss, library VDD: the supply rule's 20 us per FO4 stage, a
+# complex gate counting as two stages (GATE_DELAY_LIMIT), along each output's path through the
+# mirror adder: CO = inverter(con), con a complex gate: 2 + 1 stages; S = inverter(sn), sn a
+# complex gate fed by con: 2 + 2 + 1 stages.
+FA_STAGES = {"CO": 3, "S": 5}
+FA_DELAY_LIMIT = {o: k * supply.TARGET for o, k in FA_STAGES.items()}
+FA_DV = 0.02       # V: delays also at VDD -/+ this, for the interpolated VDD_min(ss)
+
+
+def fa_measure(views: dict, vlib, inv: Circ, wd, corners_nm=("tt",), vmin=False):
+    """One full adder (fa_circs views) at the library VDD: t_FO4(ss) per output, energy (tt; the
+    S view toggles every input in every sensitising state), NM per output at corners_nm (worst of
+    the two outputs); vmin: also the delays at vlib -/+ FA_DV and the VDD where the slower output
+    reaches its limit (log-linear interpolation of t(VDD), the subthreshold law)."""
+    jobs, collect = fa_jobs(views, vlib, inv, wd, corners_nm, vmin)
+    return collect(supply.parallel(jobs))
+
+
+def fa_jobs(views: dict, vlib, inv: Circ, wd, corners_nm=("tt",), vmin=False):
+    """fa_measure's decks as jobs for supply.parallel (keys ("fa", ...)) and the function that
+    turns parallel()'s result into fa_measure's dict."""
+    wd = Path(wd)
+    vs = [vlib] + ([round(vlib - FA_DV, 3), round(vlib + FA_DV, 3)] if vmin else [])
+    jobs = {("fa", "d", v): (lambda v=v: gate_delays([(views["CO"], v), (views["S"], v)], inv, "ss",
+                                                     wd / f"d{int(round(v * 1000))}"))
+            for v in vs}
+    jobs[("fa", "e")] = lambda: energy([(views["S"], vlib)], "tt", wd / "e", load=inv)
+    for c in corners_nm:
+        jobs[("fa", "nm", c)] = lambda c=c: vtc([(views["CO"], vlib), (views["S"], vlib)], c,
+                                                wd / f"nm_{c}", "vtc")
+    return jobs, lambda res: _fa_collect({k[1:]: v for k, v in res.items() if k[0] == "fa"},
+                                         views, vlib, vs, corners_nm, vmin)
+
+
+def _fa_collect(r, views, vlib, vs, corners_nm, vmin):
+    (ed, el), = r[("e",)]
+    t = dict(zip(("CO", "S"), r[("d", vlib)]))
+    out = {"t_co": t["CO"], "t_s": t["S"], "edyn": ed, "eleak": el, "etot": ed + el,
+           "area": views["S"].area,
+           "nm": {c: (min(x[0] for x in r[("nm", c)]), min(x[1] for x in r[("nm", c)])) for c in corners_nm}}
+    out["nml"], out["nmh"] = out["nm"][corners_nm[0]]
+    if vmin:
+        ratio = {v: max(tt / FA_DELAY_LIMIT[o] for o, tt in zip(("CO", "S"), r[("d", v)])) for v in vs}
+        pts = sorted(ratio.items())
+        x = np.array([v for v, _ in pts])
+        y = np.log([q for _, q in pts])
+        k, b = np.polyfit(x, y, 1)
+        out["vmin"] = float(-b / k) if k < 0 else float("nan")
+    return out
+
+
+def search_fa(vlib, wd, choice=None, log=print):
+    """The full adder's stack rules (FA_RULES), each simulated from its CDL (fa_measure, with
+    VDD_min); the lowest energy within FA_DELAY_LIMIT wins. -> (rows, chosen rule)"""
+    wd = Path(wd)
+    wd.mkdir(parents=True, exist_ok=True)
+    inv = cell_circ("inv")
+    rows = []
+    for rule in FA_RULES:
+        path = wd / f"fa_{rule}.cdl"
+        path.write_text(cell_cdl(FA, choice, rule=rule))
+        m = fa_measure(fa_circs(path), vlib, inv, wd / rule, vmin=True)
+        m["rule"] = rule
+        rows.append(m)
+        log(f"fa {rule}: t_ss CO {m['t_co'] * 1e6:.1f} us, S {m['t_s'] * 1e6:.1f} us, "
+            f"E {m['etot'] * 1e18:.1f} aJ, VDD_min(ss) {m['vmin']:.3f} V")
+    ok = [r for r in rows if fa_ok(r)]
+    if not ok:
+        raise SizingError(f"{FA}: no stack rule meets t(ss) <= {FA_DELAY_LIMIT}")
+    return rows, min(ok, key=lambda r: r["etot"])["rule"]
+
+
+def fa_ok(r):
+    return r["t_co"] <= FA_DELAY_LIMIT["CO"] and r["t_s"] <= FA_DELAY_LIMIT["S"]
+
+
 # ------------------------------------------------------------------ cell netlists
 
 # Logical transistors (type, drain, gate, source, drive) of the sized logic cells; every logical
 # device becomes the chosen stack of its type (gates: their own [chosen.kind]; the rest: the
-# inverter's). drive multiplies the fingers (ng), never the finger width. Not here: dulow_fa_1
-# (the generator does not route the mirror adder with stacked NMOS: 42 NMOS fingers; it keeps
-# its provisional sizing, reports/sizing.md), the tie cells (a DC level, not switching energy).
+# inverter's; dulow_fa_1: its stack rule, FA_RULES). drive multiplies the fingers (ng), never the
+# finger width. Not here: the tie cells (a DC level, not switching energy).
 # The gates' series order is the one the search simulated (Gate.devices(): the first input of a
 # series group next to the output).
 LOGICAL = {
@@ -730,28 +883,72 @@ LOGICAL = {
                       ("p", "p1", "S", "VDD", 1), ("p", "p1", "A1", "VDD", 1),
                       ("p", "xn", "sn", "p1", 1), ("p", "xn", "A0", "p1", 1),
                       ("n", "X", "xn", "VSS", 1), ("p", "X", "xn", "VDD", 1)]),
+    # the full adder: a 6th field per device = its series depth (logical devices between the
+    # output node and the rail in its network; FA_RULES may use it)
+    "dulow_fa_1": ("inv", "A B CI CO S",
+                   "28-transistor mirror adder: con = !maj(A,B,CI), sn = !(A^B^CI) from con; "
+                   "outputs inverted: CO = !con, S = !sn",
+                   [("n", "n1", "A", "VSS", 1, 2), ("n", "n1", "B", "VSS", 1, 2), ("n", "con", "CI", "n1", 1, 2),
+                    ("n", "n2", "A", "VSS", 1, 2), ("n", "con", "B", "n2", 1, 2),
+                    ("p", "p1", "A", "VDD", 1, 2), ("p", "p1", "B", "VDD", 1, 2), ("p", "con", "CI", "p1", 1, 2),
+                    ("p", "p2", "A", "VDD", 1, 2), ("p", "con", "B", "p2", 1, 2),
+                    ("n", "n3", "A", "VSS", 1, 2), ("n", "n3", "B", "VSS", 1, 2), ("n", "n3", "CI", "VSS", 1, 2),
+                    ("n", "sn", "con", "n3", 1, 2),
+                    ("n", "n4", "A", "VSS", 1, 3), ("n", "n5", "B", "n4", 1, 3), ("n", "sn", "CI", "n5", 1, 3),
+                    ("p", "p3", "A", "VDD", 1, 2), ("p", "p3", "B", "VDD", 1, 2), ("p", "p3", "CI", "VDD", 1, 2),
+                    ("p", "sn", "con", "p3", 1, 2),
+                    ("p", "p4", "A", "VDD", 1, 3), ("p", "p5", "B", "p4", 1, 3), ("p", "sn", "CI", "p5", 1, 3),
+                    ("n", "CO", "con", "VSS", 1, 1), ("p", "CO", "con", "VDD", 1, 1),
+                    ("n", "S", "sn", "VSS", 1, 1), ("p", "S", "sn", "VDD", 1, 1)]),
 }
 
 
-def cell_cdl(name, choice=None) -> str:
-    """The CDL text of a sized logic cell: LOGICAL expanded with the chosen stacks."""
+# Stack rules for the full adder (its deep series chains already stack): the stack of a logical
+# device from the chosen stack s of its type and its series depth d.
+FA_RULES = {
+    "uniform": ("every logical device the chosen stack, as in the gates", lambda s, d: s),
+    "depth": ("stack round(s / d) (at least 1): about s devices in series between output and rail "
+              "on every path, as in the gates", lambda s, d: max(1, round(s / d))),
+    "stack2": ("stacks of at most 2", lambda s, d: min(s, 2)),
+}
+
+
+def fa_rule(choice=None):
+    """The full adder's stack rule: [chosen.fa] rule in sizing_choice.toml (default uniform)."""
+    choice = choice or read_choice()
+    r = choice.get("chosen", {}).get("fa", {}).get("rule", "uniform")
+    if r not in FA_RULES:
+        raise SizingError(f"{CHOICE}: [chosen.fa] rule {r!r} is not one of {sorted(FA_RULES)}")
+    return r
+
+
+def cell_cdl(name, choice=None, rule=None) -> str:
+    """The CDL text of a sized logic cell: LOGICAL expanded with the chosen stacks (the full
+    adder: its stack rule, FA_RULES; `rule` overrides the chosen one)."""
     choice = choice or read_choice()
     kind, pins, what, devs = LOGICAL[name]
+    devs = [tuple(d) + (1,) * (6 - len(d)) for d in devs]
     g = gate_from(kind, choice["chosen"][kind])
-    outs = {x for _, d, _, src, _ in devs for x in (d, src)}      # pins on a diffusion: outputs
+    stack_of = lambda net, depth: net.stack
+    how = f"every logical NMOS a stack of {g.n.stack} x W/L {g.n.w:g}/{g.n.l:g} um, every logical PMOS {g.p.stack} x " \
+          f"{g.p.w:g}/{g.p.l:g} um;"
+    if name == FA:
+        rule = rule or fa_rule(choice)
+        stack_of = lambda net, depth: FA_RULES[rule][1](net.stack, depth)
+        how = (f"W/L {g.n.w:g}/{g.n.l:g} um per NMOS, {g.p.w:g}/{g.p.l:g} um per PMOS; stacks by the rule "
+               f"{rule!r} ([chosen.fa]): {FA_RULES[rule][0]} (s = {g.n.stack} NMOS, {g.p.stack} PMOS);")
+    outs = {x for _, d, _, src, _, _ in devs for x in (d, src)}      # pins on a diffusion: outputs
     lines = [f"* {name} -- {what}",
-             f"* Sizes from dulow/sizing_choice.toml [chosen.{kind}] (reports/sizing.md): every logical "
-             f"NMOS a stack of {g.n.stack} x W/L {g.n.w:g}/{g.n.l:g} um, every logical PMOS {g.p.stack} x "
-             f"{g.p.w:g}/{g.p.l:g} um;",
+             f"* Sizes from dulow/sizing_choice.toml [chosen.{kind}] (reports/sizing.md): {how}",
              "* written by `python -m dulow.sizing --cdls` (tests/test_sizing.py checks the sizes).",
              f".SUBCKT {name} {pins} VDD VSS",
              "*.PININFO " + " ".join(f"{p}:{'O' if p in outs else 'I'}" for p in pins.split()) + " VDD:B VSS:B"]
     cnt = {"n": 0, "p": 0}
     inner = 0
-    for typ, d, gate, src, drive in devs:
+    for typ, d, gate, src, drive, depth in devs:
         net = g.n if typ == "n" else g.p
         nodes = [d]
-        for _ in range(net.stack - 1):
+        for _ in range(stack_of(net, depth) - 1):
             nodes.append(f"{typ}s{inner}")
             inner += 1
         nodes.append(src)
@@ -806,6 +1003,8 @@ def evaluate(choice, wd, log=print):
                                                                   if r["gate"] == chosen["inv"]][0]["vdd"]})}
     for c in CORNERS5:
         jobs[("nm", c)] = lambda c=c: vtc(both, c, wd / f"nm_{c}", "vtc")
+    fjobs, fcollect = fa_jobs(fa_circs(), vlib, inv, wd / "fa", CORNERS5)
+    jobs.update(fjobs)
     r = supply.parallel(jobs)
     r["e"] = r[("e", 0)] + r[("e", 1)]
     r["d"] = r[("d", 0)] + r[("d", 1)]
@@ -829,7 +1028,7 @@ def evaluate(choice, wd, log=print):
             rows[(k, who)] = row
     return {"vlib": vlib, "rows": rows, "vmin": r["vmin"][inv.name],
             "stored": {k: stored_rows(choice, k) for k in kinds},
-            "chosen": chosen}
+            "chosen": chosen, "fa": fcollect(r), "stored_fa": stored_fa(choice)}
 
 
 def _as_inv(c: Circ):
@@ -965,11 +1164,51 @@ def report(ev) -> str:
           "multiply the fingers (ng = 2, 4) of every device, not the width. Narrow fingers (W < 0.3 um) "
           "are drawn with dog-bone contacts (Activ widened at the contact only; internal stack nodes "
           "have no contact).", "",
-          "Not sized here: dulow_fa_1 keeps its provisional sizing: with the unit stacks the mirror "
-          "adder has 42 NMOS fingers (28 with stacks of 2) and the layout generator does not route it "
-          "(tried with every spread); the tie cells keep theirs (their job is a DC level under load, not "
-          "switching energy; reports/postlayout.md).", ""]
+          f"{FA} is sized by its stack rule (below). Not sized here: the tie cells keep their sizing "
+          "(their job is a DC level under load, not switching energy; reports/postlayout.md).", ""]
+    L += fa_report(ev)
     return "\n".join(L)
+
+
+def fa_report(ev) -> list:
+    vlib = ev["vlib"]
+    rows, rule = ev["stored_fa"]
+    fa = ev["fa"]
+    inv = ev["chosen"]["inv"]
+    lim = ", ".join(f"{o} {FA_DELAY_LIMIT[o] * 1e6:g} us ({FA_STAGES[o]} stages)" for o in ("CO", "S"))
+    L = [f"## Full adder ({FA})", "",
+         "The 28-transistor mirror adder (con = !maj(A, B, CI), sn from con; CO = !con, S = !sn) with the "
+         f"chosen inverter's devices: W/L {inv.n.w:g}/{inv.n.l:g} um per NMOS finger, {inv.p.w:g}/{inv.p.l:g} um "
+         "per PMOS. Its series chains (depth 2 in the carry and sum gates, 3 in the sum's A-B-CI chain) "
+         "already stack, so the stack per logical device is searched as a rule (`python -m dulow.sizing "
+         "--search-fa`, stored in `dulow/sizing_choice.toml`): " +
+         "; ".join(f"**{k}**: {FA_RULES[k][0]}" for k in FA_RULES) + ". s = the chosen inverter's stack "
+         f"({inv.n.stack} NMOS, {inv.p.stack} PMOS).", "",
+         "Measured as the gates are, per output (each output a view of the cell, the other output "
+         "unloaded): t_FO4 at ss = (max rise + max fall)/2 over every input in every sensitising state "
+         "of the others (input driven by dulow_inv_1, output loading four); energy at tt with every "
+         "input toggled in every state that switches S (both outputs switch where they do), leakage "
+         "over all 8 input states; NM the worst of both outputs and all sensitised inputs. Delay "
+         "limit: the supply rule's 20 us per FO4 stage with a complex gate as two stages (as for the "
+         f"gates), along each output's path: {lim}. VDD_min(ss): the VDD where the slower output "
+         f"reaches its limit, interpolated log-linearly from t at {vlib - FA_DV:.2f}, {vlib:.2f} and "
+         f"{vlib + FA_DV:.2f} V. The lowest E_tot within the limits is chosen.", "",
+         f"| rule | NMOS fingers | t_FO4 ss CO [us] | t_FO4 ss S [us] | VDD_min ss [V] | E_dyn [aJ] | E_leak [aJ] "
+         "| E_tot [aJ] | NM_L [mV] | NM_H [mV] | choice |", "|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|"]
+    for r in rows:
+        nf = sum(FA_RULES[r["rule"]][1](inv.n.stack, d[5]) for d in LOGICAL[FA][3] if d[0] == "n")
+        mark = "**chosen**" if r["rule"] == rule else ("too slow" if not fa_ok(r) else "")
+        L.append(f"| {r['rule']} | {nf} | {supply._us(r['t_co'])} | {supply._us(r['t_s'])} | {r['vmin']:.3f} | "
+                 f"{_aj(r['edyn'])} | {_aj(r['eleak'])} | {_aj(r['etot'])} | {_mv(r['nml'])} | {_mv(r['nmh'])} "
+                 f"| {mark} |")
+    L += ["", f"Re-simulated from `cells/{FA}/{FA}.cdl` ({vlib:.2f} V): t_FO4 ss CO {supply._us(fa['t_co'])} us, "
+          f"S {supply._us(fa['t_s'])} us; E_dyn {_aj(fa['edyn'])} aJ, E_leak {_aj(fa['eleak'])} aJ, E_tot "
+          f"{_aj(fa['etot'])} aJ; area {fa['area']:.4f} um^2. NM_L / NM_H [mV]: " +
+          ", ".join(f"{c} {_mv(fa['nm'][c][0])} / {_mv(fa['nm'][c][1])}" for c in CORNERS5) + ".", "",
+          "Layout: the klayout.db generator with `[layout] place = \"stacks\"` (recipe): each NMOS "
+          "stack sits under the long-L PMOS of the same gate (one poly net, one gate contact), so the "
+          "stacked NMOS fingers cost no width beyond the PMOS pitch; width in reports/cells.md.", ""]
+    return L
 
 
 def _runner_up(ev, k):
@@ -983,6 +1222,8 @@ def cli(argv=None):
     ap = argparse.ArgumentParser(prog="dulow sizing", description=__doc__.split("\n")[0])
     ap.add_argument("--search", action="store_true", help="full search; rewrites dulow/sizing_choice.toml")
     ap.add_argument("--report", help="re-simulate the chosen cells and write the report here")
+    ap.add_argument("--search-fa", action="store_true",
+                    help="only the full adder's stack rules (a few minutes); rewrites their part of the choice file")
     ap.add_argument("--cdls", action="store_true", help="write the chosen sizes into the logic cells' CDLs")
     ap.add_argument("--workdir", default=str(BUILD / "sizing"))
     a = ap.parse_args(argv)
@@ -990,6 +1231,11 @@ def cli(argv=None):
         if a.search:
             rows, vlib, gate_rows, chosen = search(Path(a.workdir) / "search")
             write_choice(rows, vlib, gate_rows, chosen)
+        if a.search or a.search_fa:
+            ch = read_choice()
+            fa = search_fa(ch["vdd"], Path(a.workdir) / "search_fa", ch)
+            write_choice(stored_rows(ch, "inv"), ch["vdd"], {k: stored_rows(ch, k) for k in list(GATES)[1:]},
+                         {k: gate_from(k, ch["chosen"][k]) for k in list(GATES)[1:]}, fa=fa)
         if a.cdls:
             write_cdls()
         if a.report:

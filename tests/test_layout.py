@@ -165,6 +165,49 @@ def test_recipe_router_must_be_known(tmp_path):
     assert "recipe.toml" in str(e.value)
 
 
+def test_stacks_sit_under_the_long_gate(tmp_path):
+    """[layout] place = "stacks": a forced NMOS stack is one unit with the long-L PMOS of the same
+    gate over its middle finger; the unit's fingers sit inside the PMOS pitch (the cell is no wider
+    than the PMOS alone needs), their poly is one shape with one gate contact, and the layout
+    passes the build check."""
+    g = geom()
+    body = """\
+        .SUBCKT t_stk A B Y VDD VSS
+        MN0 Y A a0 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1
+        MN1 a0 A a1 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1
+        MN2 a1 A n0 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1
+        MN3 n0 B b0 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1
+        MN4 b0 B b1 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1
+        MN5 b1 B VSS VSS sg13_lv_nmos W=0.15u L=0.13u ng=1
+        MP0 Y A VDD VDD sg13_lv_pmos W=0.15u L=1.5u ng=1
+        MP1 Y B VDD VDD sg13_lv_pmos W=0.15u L=1.5u ng=1
+        .ENDS
+        """
+    c = _cell(tmp_path, "t_stk", body)
+    c.recipe = {"kind": "logic", "layout": {"place": "stacks"}}
+    devs = gen.expand(c)
+    cols = gen.place_stacks(devs, gen.bare_nets(devs, ["A", "B", "Y"]), n=1)[0]
+    units = {}
+    for k, col in enumerate(cols):
+        units.setdefault(col.unit, []).append((k, col))
+    assert len(units) == 2
+    for u in units.values():
+        ks = [k for k, _ in u]
+        assert ks == list(range(ks[0], ks[0] + 3))                       # contiguous
+        assert [col.p is not None for _, col in u] == [False, True, False]   # PMOS over the middle
+        assert len({col.n.g for _, col in u} | {u[1][1].p.g}) == 1
+    ly, top, info = gen.generate(c)
+    assert quick_check(ly, top, c) == []
+    poly = _layer(ly, top, "GatPoly").merged()
+    assert poly.count() == 2                               # one poly shape per gate net
+    c.recipe = {"kind": "logic"}
+    wide = gen.Gen(c).run()                                # the column placement, for comparison
+    assert info["width_sites"] < wide.width // g.site
+    c.recipe = {"kind": "logic", "layout": {"place": "tetris"}}
+    with pytest.raises(gen.LayoutError, match="recipe.toml.*place"):
+        gen.generate(c)
+
+
 def test_recipe_status_error_names_file_and_line(tmp_path, monkeypatch):
     for n, st in (("t_ok", ""), ("t_st", 'status = "study"\n'), ("t_bad", 'status = "maybe"\n')):
         d = tmp_path / n

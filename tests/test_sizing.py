@@ -37,6 +37,13 @@ def test_choice_matches_library_vdd():
         rows = [r for r in sizing.stored_rows(ch, k) if r["t_ss"] <= sizing.GATE_DELAY_LIMIT]
         best = min(rows, key=lambda r: r["etot"])
         assert best["gate"] == sizing.gate_from(k, ch["chosen"][k]), k
+    # the full adder: every stack rule tried, the chosen one the lowest energy within its limits
+    rows, rule = sizing.stored_fa(ch)
+    assert {r["rule"] for r in rows} == set(sizing.FA_RULES)
+    assert rule == min((r for r in rows if sizing.fa_ok(r)), key=lambda r: r["etot"])["rule"]
+    assert sizing.fa_rule(ch) == rule
+    (row,) = [r for r in rows if r["rule"] == rule]
+    assert row["vmin"] <= library.VDD          # the supply rule holds for the adder at the library VDD
 
 
 def _devs(text_or_cell):
@@ -78,6 +85,12 @@ def test_cells_agree_with_the_search(ev):
         assert got["nm"]["tt"][1] == pytest.approx(st["nmh"], abs=3e-3), k
     inv = [r for r in ev["stored"]["inv"] if r["gate"] == ev["chosen"]["inv"]][0]
     assert ev["vmin"]["vdd"] == pytest.approx(inv["vdd"], abs=1e-6)
+    rows, rule = ev["stored_fa"]
+    (st,) = [r for r in rows if r["rule"] == rule]
+    for key in ("t_co", "t_s", "edyn", "eleak"):
+        assert ev["fa"][key] == pytest.approx(st[key], rel=0.03), ("fa", key)
+    assert ev["fa"]["nm"]["tt"][0] == pytest.approx(st["nml"], abs=3e-3)
+    assert ev["fa"]["nm"]["tt"][1] == pytest.approx(st["nmh"], abs=3e-3)
 
 
 def test_rule_balance_and_leakage(ev):
@@ -94,6 +107,10 @@ def test_rule_balance_and_leakage(ev):
         if k != "inv":
             assert r["t_ss"] <= sizing.GATE_DELAY_LIMIT, (k, r["t_ss"])
             assert math.isfinite(r["etot"])
+    fa = ev["fa"]
+    assert fa["t_co"] <= sizing.FA_DELAY_LIMIT["CO"] and fa["t_s"] <= sizing.FA_DELAY_LIMIT["S"], fa
+    assert all(min(fa["nm"][c]) > 0 for c in sizing.CORNERS5), fa["nm"]
+    assert fa["nm"]["tt"][0] > 0.2 * vdd and fa["nm"]["tt"][1] > 0.2 * vdd, fa["nm"]
 
 
 def boolean(expr: str, vals: dict) -> int:

@@ -62,6 +62,7 @@ class Col:
     nflip: bool = False       # True: left = d, right = s ; False: left = s, right = d
     pflip: bool = False
     x: int = 0                # gate centre
+    unit: int = -1            # place_stacks(): columns of one stack unit (same gate net) share it
 
     def dev(self, row):
         return self.n if row == "n" else self.p
@@ -303,6 +304,122 @@ def _greedy(cols, start, o0):
         score += g
         take(-i, o)
     return seq, score
+
+
+def bare_nets(devs, ports):
+    """Nets on exactly two diffusion terminals and nothing else (internal stack nodes): where
+    the two share a diffusion region it needs no contact, so no contact pitch either."""
+    terms = {}
+    for d in devs:
+        for n in (d.d, d.s):
+            terms[n] = terms.get(n, 0) + 1
+    gates = {d.g for d in devs}
+    return {n for n, k in terms.items() if k == 2 and n not in gates and n not in RAILS and n not in ports}
+
+
+def _chains(devs, bare):
+    """Series chains of same-gate devices of one type joined by bare nets (a forced stack),
+    each as [(dev, flip)] ordered so that consecutive fingers share their bare net (flip as in
+    Col: True = left terminal is d). A bare net has two terminals, so a chain is a path."""
+    nbr = {id(d): [] for d in devs}
+    by_net = {}
+    for d in devs:
+        for n in {d.d, d.s} & bare:
+            by_net.setdefault(n, []).append(d)
+    for n, ds in by_net.items():
+        if len(ds) == 2 and ds[0].g == ds[1].g and ds[0] is not ds[1]:
+            nbr[id(ds[0])].append((ds[1], n))
+            nbr[id(ds[1])].append((ds[0], n))
+    seen, out = set(), []
+    for d0 in devs:
+        if id(d0) in seen or len(nbr[id(d0)]) > 1:
+            continue                     # start at an end of its path
+        chain, d, came = [], d0, None
+        while d is not None and id(d) not in seen:
+            seen.add(id(d))
+            nxt = [(o, n) for o, n in nbr[id(d)] if n != came]
+            right = nxt[0][1] if nxt else (d.s if came == d.d else d.d if came is not None else d.d)
+            chain.append((d, d.s == right))
+            d, came = (nxt[0][0], nxt[0][1]) if nxt else (None, None)
+        out.append(chain)
+    if len(seen) != len(devs):
+        raise LayoutError("place_stacks: a stack forms a loop")
+    return out
+
+
+def place_stacks(devs, bare, n=6):
+    """Placement for forced stacks under long-L devices (recipe `[layout] place = "stacks"`):
+    each NMOS stack (a chain of same-gate fingers joined by internal, contact-less nodes) becomes
+    one unit with the PMOS of the same gate over its middle finger; the stack's other fingers sit
+    under that PMOS's long gate (build_rows() lets a unit's columns overlap the long poly: they
+    are one poly net, joined by one gate-contact strap, Gen.setup()). Units are chained like
+    place() (every start and orientation, greedy diffusion sharing); the n best orders."""
+    ns = [d for d in devs if not d.p]
+    ps = [d for d in devs if d.p]
+    units = []
+    for ch in _chains(ns, bare):
+        g = ch[0][0].g
+        mate = next((p for p in ps if p.g == g), None)
+        if mate is not None:
+            ps.remove(mate)
+        mid = len(ch) // 2
+        units.append([Col(n=d, p=(mate if k == mid else None), nflip=f) for k, (d, f) in enumerate(ch)])
+    units += [[Col(p=p)] for p in ps]
+
+    def variants(u):
+        """(columns, (n left, n right), (p left, p right)) for the unit's orientations."""
+        out = []
+        for rev in ((False, True) if u[0].n else (False,)):
+            seq = [Col(n=c.n, p=c.p, nflip=(not c.nflip) if rev else c.nflip) for c in (u[::-1] if rev else u)]
+            for pf in ((False, True) if any(c.p for c in seq) else (False,)):
+                cs = [Col(n=c.n, p=c.p, nflip=c.nflip, pflip=pf if c.p else False) for c in seq]
+                nn = [c.nets("n") for c in cs if c.n]
+                pp = [c.nets("p") for c in cs if c.p]
+                out.append((cs, (nn[0][0], nn[-1][1]) if nn else (None, None),
+                            (pp[0][0], pp[-1][1]) if pp else (None, None)))
+        return out
+    var = [variants(u) for u in units]
+    cands = []
+    for start in range(len(units)):
+        for v0 in range(len(var[start])):
+            left = [i for i in range(len(units)) if i != start]
+            seq = [(start, v0)]
+            last = {"n": var[start][v0][1][1], "p": var[start][v0][2][1]}
+            score = 0
+            while left:
+                best = None
+                for i in left:
+                    for vk, (_, (nl, nr), (pl, pr)) in enumerate(var[i]):
+                        s = 0
+                        for a, b in ((nl, last["n"]), (pl, last["p"])):
+                            if a is not None and b is not None:
+                                s += 2 if a == b else -1
+                        if best is None or (s, -i, -vk) > best[0]:
+                            best = ((s, -i, -vk), i, vk)
+                (s, _, _), i, vk = best
+                score += s
+                seq.append((i, vk))
+                left.remove(i)
+                _, (nl, nr), (pl, pr) = var[i][vk]
+                last["n"] = nr if nr is not None else last["n"]
+                last["p"] = pr if pr is not None else last["p"]
+            cands.append((-score, len(cands), seq))
+    cands.sort(key=lambda t: (t[0], t[1]))
+    out, seen = [], set()
+    for _, _, seq in cands:
+        key = tuple(seq)
+        if key in seen:
+            continue
+        seen.add(key)
+        cols = []
+        for ui, (i, vk) in enumerate(seq):
+            for c in var[i][vk][0]:
+                c.unit = ui if len(var[i][vk][0]) > 1 else -1
+                cols.append(Col(n=c.n, p=c.p, nflip=c.nflip, pflip=c.pflip, unit=c.unit))
+        out.append(cols)
+        if len(out) >= n:
+            break
+    return out
 
 
 # ----------------------------------------------------------------------------- router
@@ -820,6 +937,10 @@ class Gen:
         self.metal2 = metal2 or bool(cell.recipe.get("layout", {}).get("metal2", False))
         self.extra_sites = extra_sites
         self.ports = [p for p in cell.pins if p not in RAILS]
+        self.placement = cell.recipe.get("layout", {}).get("place", "columns")
+        if self.placement not in ("columns", "stacks"):
+            raise LayoutError(f"{cell.cdl.parent / 'recipe.toml'}: [layout] place must be "
+                              f"\"columns\" or \"stacks\", not {self.placement!r}")
         for r in RAILS:
             if r not in cell.pins:
                 raise LayoutError(f"{cell.cdl}: {cell.name} has no {r} pin")
@@ -832,12 +953,20 @@ class Gen:
         # sweep gate centres
         last = {"n": None, "p": None}     # (col index, right net)
         prev_x, prev_pw = None, None
+        poly_right = []                   # stack units: (unit, right poly edge) of placed columns
         for ci, c in enumerate(cols):
             L = max(d.l for d in (c.n, c.p) if d)
             pw = max(g.pad, L)
             lo = max(g.edge_act + g.cnt_c + sd(d) + L / 2 for d in (c.n, c.p) if d)
             lo = max(lo, g.edge_poly + pw / 2)
-            if prev_x is not None:
+            if c.unit >= 0 or any(u >= 0 for u, _ in poly_right):
+                # stack units (place_stacks): a unit's columns are one poly net joined by one
+                # strap (setup) and may sit under its long gate; every other column keeps Gat.b
+                # from all the unit's poly
+                other = [r for u, r in poly_right if u < 0 or u != c.unit]
+                if other:
+                    lo = max(lo, max(other) + g.gat_b + pw / 2 + self.spread)
+            elif prev_x is not None:
                 lo = max(lo, prev_x + prev_pw / 2 + g.gat_b + pw / 2 + self.spread)
             for row in "np":
                 d = c.dev(row)
@@ -855,6 +984,7 @@ class Gen:
                 lo = max(lo, cols[a].x + need + self.spread)
             c.x = up5(lo)
             prev_x, prev_pw = c.x, pw
+            poly_right.append((c.unit, c.x + pw / 2))
             for row in "np":
                 if c.dev(row):
                     last[row] = (ci, c.nets(row)[1])
@@ -958,19 +1088,13 @@ class Gen:
     def run(self):
         cell, g = self.cell, self.g
         devs = expand(cell, g)
+        self.bare = bare_nets(devs, self.ports)
         if self.fixed_cols is not None:
-            cols = [Col(n=c.n, p=c.p, nflip=c.nflip, pflip=c.pflip) for c in self.fixed_cols]
+            cols = [Col(n=c.n, p=c.p, nflip=c.nflip, pflip=c.pflip, unit=c.unit) for c in self.fixed_cols]
+        elif self.placement == "stacks":
+            cols = place_stacks(devs, self.bare, n=1)[0]
         else:
             cols = place(devs)
-        # nets on exactly two diffusion terminals and nothing else (internal stack nodes): where
-        # the two share a diffusion region it needs no contact, so no contact pitch either
-        terms = {}
-        for d in devs:
-            for n in (d.d, d.s):
-                terms[n] = terms.get(n, 0) + 1
-        gates = {d.g for d in devs}
-        self.bare = {n for n, k in terms.items()
-                     if k == 2 and n not in gates and n not in RAILS and n not in self.ports}
         width = self.build_rows(cols)
         regs = self.regions(cols, "n") + self.regions(cols, "p")
 
@@ -1083,6 +1207,10 @@ class Gen:
                 continue
             kind, net = parts[0]
             last = groups[-1] if groups else None
+            same_unit = c.unit >= 0 and last is not None and last["members"][-1][0].unit == c.unit
+            if same_unit and not (set(ok[kind]) & last["js"]):
+                # a stack unit's columns may be closer than Gat.b: their poly must be one shape
+                raise LayoutError(f"{self.cell.name}: the stack unit at x={c.x} has no common gate-contact row")
             if last and not last["split"] and last["net"] == net and set(ok[kind]) & last["js"]:
                 last["members"].append((c, kind))
                 last["js"] &= set(ok[kind])
@@ -1468,7 +1596,11 @@ def _negotiated(cell, last=None):
     place_alternatives() and the spreads of PF_TRIES; the first legal result is kept."""
     t0 = time.time()
     errs = []
-    alts = place_alternatives(expand(cell))
+    devs = expand(cell)
+    if cell.recipe.get("layout", {}).get("place") == "stacks":
+        alts = place_stacks(devs, bare_nets(devs, [p for p in cell.pins if p not in RAILS]), n=12)
+    else:
+        alts = place_alternatives(devs)
     for k, spread in PF_TRIES:
         if k >= len(alts):
             continue

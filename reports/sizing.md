@@ -155,6 +155,22 @@ dulow_inv_1 at ss, 0.28 V: t_FO4 = 19.370 us (rule: <= 20 us). Energy per operat
 
 ## Cells
 
-The CDLs of dulow_aoi21_1, dulow_buf_2, dulow_inv_1, dulow_inv_2, dulow_inv_4, dulow_mux2_1, dulow_nand2_1, dulow_nand3_1, dulow_nor2_1, dulow_oai21_1, dulow_xor2_1 carry these sizes (written by `python -m dulow.sizing --cdls`; `tests/test_sizing.py` checks them): every logical NMOS is a stack of 3 x 0.15/0.13 um, every logical PMOS 1 x 0.15/1.5 um, as chosen for each gate above; xor2 (NOR2 + AOI21), mux2 (inverter, AOI22, inverter) and buf_2 use the inverter's stacks per logical device. Drive _2 and _4 multiply the fingers (ng = 2, 4) of every device, not the width. Narrow fingers (W < 0.3 um) are drawn with dog-bone contacts (Activ widened at the contact only; internal stack nodes have no contact).
+The CDLs of dulow_aoi21_1, dulow_buf_2, dulow_fa_1, dulow_inv_1, dulow_inv_2, dulow_inv_4, dulow_mux2_1, dulow_nand2_1, dulow_nand3_1, dulow_nor2_1, dulow_oai21_1, dulow_xor2_1 carry these sizes (written by `python -m dulow.sizing --cdls`; `tests/test_sizing.py` checks them): every logical NMOS is a stack of 3 x 0.15/0.13 um, every logical PMOS 1 x 0.15/1.5 um, as chosen for each gate above; xor2 (NOR2 + AOI21), mux2 (inverter, AOI22, inverter) and buf_2 use the inverter's stacks per logical device. Drive _2 and _4 multiply the fingers (ng = 2, 4) of every device, not the width. Narrow fingers (W < 0.3 um) are drawn with dog-bone contacts (Activ widened at the contact only; internal stack nodes have no contact).
 
-Not sized here: dulow_fa_1 keeps its provisional sizing: with the unit stacks the mirror adder has 42 NMOS fingers (28 with stacks of 2) and the layout generator does not route it (tried with every spread); the tie cells keep theirs (their job is a DC level under load, not switching energy; reports/postlayout.md).
+dulow_fa_1 is sized by its stack rule (below). Not sized here: the tie cells keep their sizing (their job is a DC level under load, not switching energy; reports/postlayout.md).
+
+## Full adder (dulow_fa_1)
+
+The 28-transistor mirror adder (con = !maj(A, B, CI), sn from con; CO = !con, S = !sn) with the chosen inverter's devices: W/L 0.15/0.13 um per NMOS finger, 0.15/1.5 um per PMOS. Its series chains (depth 2 in the carry and sum gates, 3 in the sum's A-B-CI chain) already stack, so the stack per logical device is searched as a rule (`python -m dulow.sizing --search-fa`, stored in `dulow/sizing_choice.toml`): **uniform**: every logical device the chosen stack, as in the gates; **depth**: stack round(s / d) (at least 1): about s devices in series between output and rail on every path, as in the gates; **stack2**: stacks of at most 2. s = the chosen inverter's stack (3 NMOS, 1 PMOS).
+
+Measured as the gates are, per output (each output a view of the cell, the other output unloaded): t_FO4 at ss = (max rise + max fall)/2 over every input in every sensitising state of the others (input driven by dulow_inv_1, output loading four); energy at tt with every input toggled in every state that switches S (both outputs switch where they do), leakage over all 8 input states; NM the worst of both outputs and all sensitised inputs. Delay limit: the supply rule's 20 us per FO4 stage with a complex gate as two stages (as for the gates), along each output's path: CO 60 us (3 stages), S 100 us (5 stages). VDD_min(ss): the VDD where the slower output reaches its limit, interpolated log-linearly from t at 0.26, 0.28 and 0.30 V. The lowest E_tot within the limits is chosen.
+
+| rule | NMOS fingers | t_FO4 ss CO [us] | t_FO4 ss S [us] | VDD_min ss [V] | E_dyn [aJ] | E_leak [aJ] | E_tot [aJ] | NM_L [mV] | NM_H [mV] | choice |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
+| uniform | 42 | 50.958 | 69.743 | 0.274 | 128.55 | 628.66 | 757.21 | 131.6 | 141.9 | **chosen** |
+| depth | 27 | 41.418 | 52.516 | 0.266 | 114.18 | 864.86 | 979.03 | 112.8 | 149.8 |  |
+| stack2 | 28 | 37.926 | 49.768 | 0.263 | 110.53 | 839.56 | 950.09 | 124.6 | 148.8 |  |
+
+Re-simulated from `cells/dulow_fa_1/dulow_fa_1.cdl` (0.28 V): t_FO4 ss CO 50.958 us, S 69.743 us; E_dyn 128.55 aJ, E_leak 628.66 aJ, E_tot 757.21 aJ; area 3.9690 um^2. NM_L / NM_H [mV]: tt 131.6 / 142.0, ss 149.8 / 123.6, ff 134.4 / 138.6, sf 181.2 / 90.0, fs 88.2 / 182.2.
+
+Layout: the klayout.db generator with `[layout] place = "stacks"` (recipe): each NMOS stack sits under the long-L PMOS of the same gate (one poly net, one gate contact), so the stacked NMOS fingers cost no width beyond the PMOS pitch; width in reports/cells.md.
