@@ -22,6 +22,10 @@
   negotiated router is also the fallback when the rip-up router fails; its tries (column orders
   from `place_alternatives` x spreads, `PF_TRIES`) are bounded by iteration counts, not by a
   clock, so its result does not depend on the machine's load.
+  `place = "stacks"` (dulow_fa_1): each forced NMOS stack (same-gate fingers joined by
+  contact-less nodes) is placed as one unit under the long-L PMOS of the same gate (one poly
+  net, one gate contact), so the stacked fingers cost no width beyond the PMOS pitch
+  (`place_stacks`); the default `"columns"` gives every NMOS finger a column of its own.
 - Make: each stage has `mk/<stage>.mk` adding its rules and appending its outputs to
   `ALL_TARGETS`. Outputs go to `build/` (ignored). Committed views: `lib/`, `macro/`, `reports/`.
 - Tests: `tests/test_<stage>.py`, real tool runs only; inputs we write in `tests/cases/`,
