@@ -1231,6 +1231,7 @@ def cli(argv=None):
         if a.search:
             rows, vlib, gate_rows, chosen = search(Path(a.workdir) / "search")
             write_choice(rows, vlib, gate_rows, chosen)
+            write_cdls()         # the full adder's search drives and loads it with dulow_inv_1's CDL
         if a.search or a.search_fa:
             ch = read_choice()
             fa = search_fa(ch["vdd"], Path(a.workdir) / "search_fa", ch)

@@ -20,8 +20,9 @@ ALL_TARGETS += reports/supply.md
 # Sizing: the full search (`make sizing`, about an hour on 2 cores) rewrites dulow/sizing_choice.toml
 # (chosen sizes + every candidate's numbers); `python -m dulow.sizing --cdls` writes the chosen
 # sizes into the logic cells' CDLs. The build re-simulates only the chosen cells (from their
-# CDLs) and the kit's nearest cells for reports/sizing.md (a few CPU-minutes).
-SIZED_CDLS := $(foreach c,inv_1 nand2_1 nor2_1 nand3_1 aoi21_1 oai21_1,cells/dulow_$(c)/dulow_$(c).cdl)
+# CDLs) and the kit's nearest cells for reports/sizing.md (a few CPU-minutes). The full adder's
+# stack rule alone: `python -m dulow.sizing --search-fa` (about 8 min on 2 cores), then --cdls.
+SIZED_CDLS := $(foreach c,inv_1 nand2_1 nor2_1 nand3_1 aoi21_1 oai21_1 fa_1,cells/dulow_$(c)/dulow_$(c).cdl)
 SIZING_DEPS := dulow/sizing.py dulow/supply.py dulow/cells.py dulow/sizing_choice.toml $(SIZED_CDLS) $(DULOW_CORE)
 reports/sizing.md: $(SIZING_DEPS) | $(VENV)/.stamp
 	$(PY) -m dulow.sizing --report $@ --workdir $(BUILD)/sizing
