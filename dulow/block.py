@@ -696,7 +696,8 @@ def view_mismatch(lef: Path, lib: Path) -> list:
     areas = {c: float(a) for c, a in
              re.findall(r"^\s*cell\s*\(\s*\"?(\w+)\"?\s*\)\s*\{.*?area\s*:\s*([\d.]+)", Path(lib).read_text(), re.S | re.M)}
     return sorted(f"{c} (Liberty {areas[c]:g} um^2, LEF {sizes[c]:.3f} um^2)"
-                  for c in sizes if c in areas and abs(sizes[c] - areas[c]) > 0.01)
+                  # the Liberty writes areas to 4 significant digits (dulow_fa_1: 107.0496 -> 107)
+                  for c in sizes if c in areas and abs(float(f"{sizes[c]:.4g}") - areas[c]) > 1e-9)
 
 
 def write_report(r: dict, path: Path = REPORT):

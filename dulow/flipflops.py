@@ -781,14 +781,11 @@ def render(data):
                  f"run `python -m dulow.flipflops promote`.")
     else:
         L.append("No flip-flop captures at every corner and in every Monte Carlo sample: no winner.")
-    if retries:
-        groups = {}
-        for d, o in retries:
-            deck, _, sample = d.partition(" sample ")
-            groups.setdefault((deck, o), []).append(sample)
-        L += ["", "Decks rerun with another integration setting after ngspice's \"Timestep too small\": "
-              + "; ".join(f"{d}{' samples ' + ', '.join(sorted((x for x in v if x), key=int)) if any(v) else ''} ({o})"
-                          for (d, o), v in sorted(groups.items())) + "."]
+    # which samples need the second setting is not the same from run to run (measured: clff
+    # sample 0 in one of two identical runs), so the list stays out of the committed report
+    L += ["", "Monte Carlo samples and decks that stop with ngspice's \"Timestep too small\" "
+          "are rerun with another integration setting (same circuit and stimulus); the list of "
+          "this run is in build/flipflops/results.json (`retries`)."]
     L += [""]
     return "\n".join(L)
 

@@ -28,10 +28,12 @@ def lib_lines(corner: str, hv: bool = False) -> str:
     return s
 
 
-def prepare_dir(workdir: Path, threads: int = None) -> Path:
+def prepare_dir(workdir: Path, threads: int = 1) -> Path:
     """The kit's .spiceinit beside the deck. threads: ngspice's OpenMP device-evaluation
-    threads (`set num_threads`; ngspice takes 2 when unset, whatever OMP_NUM_THREADS says:
-    two such runs side by side on two cores then fight over them, measured 2x the CPU)."""
+    threads (`set num_threads`; ngspice takes 2 when unset, whatever OMP_NUM_THREADS says).
+    One by default: the parallelism is in running decks side by side, and OpenMP threads spin
+    while they wait for each other: measured on 2 cores with four 2-thread runs of the Liberty
+    bench of tests/test_lib.py, 65 s of CPU for a deck that takes 2.6 s with one thread."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     shutil.copy(kit.ngspice_dir() / ".spiceinit", workdir / ".spiceinit")
@@ -45,10 +47,11 @@ def env() -> dict:
     e = dict(os.environ)
     e["PDK_ROOT"] = str(kit.pdk_root().parent)
     e["PDK"] = "ihp-sg13g2"
+    e["OMP_WAIT_POLICY"] = "PASSIVE"       # waiting OpenMP threads sleep instead of spinning
     return e
 
 
-def run(deck: str, workdir=None, name="deck", timeout=1800, threads=None) -> str:
+def run(deck: str, workdir=None, name="deck", timeout=1800, threads=1) -> str:
     """Run `deck` (full netlist text, ending in .end) in batch mode; return the log text.
     A deck that wants its waveforms writes them itself (.control: run, write <name>.raw;
     ngspice does no .meas in batch mode with -r) and reads them back with read_raw."""

@@ -44,4 +44,4 @@ Definitions: t_d-q = t_setup + t_clk-q from the D 50 % point to the Q 50 % point
 **dulow_dfrbp_tg** -> `dulow_dfrbp_1`: lowest energy per cycle at 1 kHz (5.938 fJ, of which 5.359 fJ leakage) among the flip-flops that capture at every corner and in every Monte Carlo sample (dulow_dfrbp_tg, dulow_dfrbp_clff, dulow_dfrbp_saff).
 
 
-Decks rerun with another integration setting after ngspice's "Timestep too small": mc_dulow_dfrbp_clff_tt/mc samples 0, 102, 164, 178, 181, 187 (method=trap); mc_dulow_dfrbp_saff_tt/mc samples 39 (method=trap); mc_dulow_dfrbp_tg_tt/mc samples 126, 186, 193 (method=trap).
+Monte Carlo samples and decks that stop with ngspice's "Timestep too small" are rerun with another integration setting (same circuit and stimulus); the list of this run is in build/flipflops/results.json (`retries`).

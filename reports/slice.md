@@ -25,11 +25,11 @@ Written by `python -m dulow.slice` (`make slice`; run by tests/test_slice.py).
    between a linear ramp, a flip-flop's Q and an inverter's output of equal transition), so
    single stages scatter more than arrivals.
 
-Layout and extraction: 113 s. Wire capacitance per net (fF): VSS 23.87, c1 1.94, clk 0.52, clk_g0 4.52, d0 1.48, d1 1.78, rst_g0 6.75, rst_n 0.82, sum[0] 3.63, sum[1] 4.93, x[0] 1.68, x[1] 1.69.
+Layout and extraction: 116 s. Wire capacitance per net (fF): VSS 32.39, c1 2.77, clk 0.49, clk_g0 7.15, d0 1.56, d1 1.58, rst_g0 8.62, rst_n 0.78, sum[0] 4.83, sum[1] 6.39, x[0] 1.28, x[1] 1.22.
 
 ## tt, VDD = 0.28 V
 
-clk slew (20-80 %) 4.3 us; ngspice 47 s.
+clk slew (20-80 %) 4.3 us; ngspice 99 s.
 
 Captured sum after each rising edge (expected / simulated): 1/1, 2/2, 3/3, 0/0, 1/1 -> **pass**
 
@@ -37,61 +37,61 @@ Sum and carry arrival times from the clk pin (50 %), simulated and propagated th
 
 | edge | net | out | ngspice (us) | Liberty (us) | diff | verdict |
 |---:|---|---|---:|---:|---:|---|
-| 0 | clk_g0 | rise | 5.003 | 5.006 | -0.1 % | pass |
-| 0 | sum[0] | rise | 7.793 | 7.603 | +2.5 % | pass |
-| 0 | c1 | rise | 9.220 | 8.985 | +2.6 % | pass |
-| 0 | d0 | fall | 9.574 | 9.451 | +1.3 % | pass |
-| 0 | d1 | rise | 10.324 | 10.169 | +1.5 % | pass |
-| 1 | clk_g0 | rise | 5.003 | 5.006 | -0.1 % | pass |
-| 1 | sum[0] | fall | 7.150 | 6.956 | +2.8 % | pass |
-| 1 | c1 | fall | 8.394 | 8.064 | +4.1 % | pass |
-| 1 | d0 | rise | 8.758 | 8.579 | +2.1 % | pass |
-| 2 | clk_g0 | rise | 5.003 | 5.006 | -0.1 % | pass |
-| 2 | sum[0] | rise | 7.794 | 7.603 | +2.5 % | pass |
-| 2 | c1 | rise | 9.223 | 8.985 | +2.6 % | pass |
-| 2 | d0 | fall | 9.575 | 9.451 | +1.3 % | pass |
-| 2 | d1 | fall | 10.884 | 10.671 | +2.0 % | pass |
-| 3 | clk_g0 | rise | 5.003 | 5.006 | -0.1 % | pass |
-| 3 | sum[0] | fall | 7.103 | 6.956 | +2.1 % | pass |
-| 3 | c1 | fall | 8.341 | 8.064 | +3.4 % | pass |
-| 3 | d0 | rise | 8.712 | 8.579 | +1.6 % | pass |
-| 4 | clk_g0 | rise | 5.003 | 5.006 | -0.1 % | pass |
-| 4 | sum[0] | rise | 7.793 | 7.603 | +2.5 % | pass |
-| 4 | c1 | rise | 9.220 | 8.985 | +2.6 % | pass |
-| 4 | d0 | fall | 9.574 | 9.451 | +1.3 % | pass |
-| 4 | d1 | rise | 10.324 | 10.169 | +1.5 % | pass |
+| 0 | clk_g0 | rise | 5.158 | 5.158 | -0.0 % | pass |
+| 0 | sum[0] | rise | 8.241 | 8.049 | +2.4 % | pass |
+| 0 | c1 | rise | 15.287 | 15.095 | +1.3 % | pass |
+| 0 | d0 | fall | 16.557 | 16.841 | -1.7 % | pass |
+| 0 | d1 | rise | 20.925 | 21.110 | -0.9 % | pass |
+| 1 | clk_g0 | rise | 5.158 | 5.158 | +0.0 % | pass |
+| 1 | sum[0] | fall | 7.649 | 7.448 | +2.7 % | pass |
+| 1 | c1 | fall | 14.028 | 13.848 | +1.3 % | pass |
+| 1 | d0 | rise | 15.642 | 15.689 | -0.3 % | pass |
+| 2 | clk_g0 | rise | 5.158 | 5.158 | +0.0 % | pass |
+| 2 | sum[0] | rise | 8.243 | 8.049 | +2.4 % | pass |
+| 2 | c1 | rise | 15.308 | 15.095 | +1.4 % | pass |
+| 2 | d0 | fall | 16.561 | 16.841 | -1.7 % | pass |
+| 2 | d1 | fall | 24.257 | 24.379 | -0.5 % | pass |
+| 3 | clk_g0 | rise | 5.158 | 5.158 | -0.0 % | pass |
+| 3 | sum[0] | fall | 7.593 | 7.448 | +2.0 % | pass |
+| 3 | c1 | fall | 14.235 | 13.848 | +2.8 % | pass |
+| 3 | d0 | rise | 15.489 | 15.689 | -1.3 % | pass |
+| 4 | clk_g0 | rise | 5.158 | 5.158 | -0.0 % | pass |
+| 4 | sum[0] | rise | 8.241 | 8.049 | +2.4 % | pass |
+| 4 | c1 | rise | 15.287 | 15.095 | +1.3 % | pass |
+| 4 | d0 | fall | 16.557 | 16.841 | -1.7 % | pass |
+| 4 | d1 | rise | 20.925 | 21.110 | -0.9 % | pass |
 
 Single stages (table at the simulated input transition):
 
 | edge | stage | net | out | state | input slew (us) | load (fF) | ngspice (us) | Liberty (us) | diff | verdict |
 |---:|---|---|---|---|---:|---:|---:|---:|---:|---|
-| 0 | clkbuf_0 A->X | clk->clk_g0 | rise | - | 4.300 | 8.70 | 5.003 | 5.006 | -0.1 % | pass |
-| 0 | s0_ff CLK->Q | clk_g0->sum[0] | rise | - | 0.788 | 10.16 | 2.790 | 2.580 | +8.1 % | pass |
-| 0 | s0_fa A->CO | sum[0]->c1 | rise | B&!CI | 0.550 | 6.75 | 1.427 | 1.419 | +0.6 % | pass |
-| 0 | s0_fa A->S | sum[0]->d0 | fall | B&!CI | 0.550 | 8.04 | 1.781 | 1.884 | -5.5 % | pass |
-| 0 | s1_fa CI->S | c1->d1 | rise | !A&!B | 0.437 | 8.34 | 1.104 | 1.221 | -9.5 % | pass |
-| 1 | clkbuf_0 A->X | clk->clk_g0 | rise | - | 4.300 | 8.70 | 5.003 | 5.006 | -0.1 % | pass |
-| 1 | s0_ff CLK->Q | clk_g0->sum[0] | fall | - | 0.788 | 10.16 | 2.147 | 1.934 | +11.0 % | FAIL |
-| 1 | s0_fa A->CO | sum[0]->c1 | fall | B&!CI | 0.599 | 6.75 | 1.244 | 1.133 | +9.8 % | pass |
-| 1 | s0_fa A->S | sum[0]->d0 | rise | B&!CI | 0.599 | 8.04 | 1.608 | 1.648 | -2.4 % | pass |
-| 2 | clkbuf_0 A->X | clk->clk_g0 | rise | - | 4.300 | 8.70 | 5.003 | 5.006 | -0.1 % | pass |
-| 2 | s0_ff CLK->Q | clk_g0->sum[0] | rise | - | 0.788 | 10.16 | 2.792 | 2.580 | +8.2 % | pass |
-| 2 | s0_fa A->CO | sum[0]->c1 | rise | B&!CI | 0.550 | 6.75 | 1.428 | 1.419 | +0.7 % | pass |
-| 2 | s0_fa A->S | sum[0]->d0 | fall | B&!CI | 0.550 | 8.04 | 1.781 | 1.884 | -5.5 % | pass |
-| 2 | s1_fa CI->S | c1->d1 | fall | A&!B | 0.437 | 8.34 | 1.661 | 1.721 | -3.4 % | pass |
-| 3 | clkbuf_0 A->X | clk->clk_g0 | rise | - | 4.300 | 8.70 | 5.003 | 5.006 | -0.1 % | pass |
-| 3 | s0_ff CLK->Q | clk_g0->sum[0] | fall | - | 0.788 | 10.16 | 2.100 | 1.934 | +8.6 % | pass |
-| 3 | s0_fa A->CO | sum[0]->c1 | fall | B&!CI | 0.590 | 6.75 | 1.238 | 1.129 | +9.7 % | pass |
-| 3 | s0_fa A->S | sum[0]->d0 | rise | B&!CI | 0.590 | 8.04 | 1.609 | 1.643 | -2.1 % | pass |
-| 4 | clkbuf_0 A->X | clk->clk_g0 | rise | - | 4.300 | 8.70 | 5.003 | 5.006 | -0.1 % | pass |
-| 4 | s0_ff CLK->Q | clk_g0->sum[0] | rise | - | 0.788 | 10.16 | 2.790 | 2.580 | +8.1 % | pass |
-| 4 | s0_fa A->CO | sum[0]->c1 | rise | B&!CI | 0.550 | 6.75 | 1.427 | 1.419 | +0.6 % | pass |
-| 4 | s0_fa A->S | sum[0]->d0 | fall | B&!CI | 0.550 | 8.04 | 1.781 | 1.884 | -5.5 % | pass |
-| 4 | s1_fa CI->S | c1->d1 | rise | !A&!B | 0.437 | 8.34 | 1.104 | 1.221 | -9.5 % | pass |
+| 0 | clkbuf_0 A->X | clk->clk_g0 | rise | - | 4.300 | 11.33 | 5.158 | 5.158 | -0.0 % | pass |
+| 0 | s0_ff CLK->Q | clk_g0->sum[0] | rise | - | 0.957 | 17.40 | 3.083 | 2.871 | +7.4 % | pass |
+| 0 | s0_fa A->CO | sum[0]->c1 | rise | B&!CI | 0.659 | 11.98 | 7.046 | 7.070 | -0.3 % | pass |
+| 0 | s0_fa A->S | sum[0]->d0 | fall | B&!CI | 0.659 | 8.12 | 8.317 | 8.816 | -5.7 % | pass |
+| 0 | s1_fa CI->S | c1->d1 | rise | !A&!B | 2.064 | 8.14 | 5.638 | 5.968 | -5.5 % | pass |
+| 1 | clkbuf_0 A->X | clk->clk_g0 | rise | - | 4.300 | 11.33 | 5.158 | 5.158 | +0.0 % | pass |
+| 1 | s0_ff CLK->Q | clk_g0->sum[0] | fall | - | 0.957 | 17.40 | 2.491 | 2.270 | +9.7 % | pass |
+| 1 | s0_fa A->CO | sum[0]->c1 | fall | B&!CI | 0.850 | 11.98 | 6.379 | 6.397 | -0.3 % | pass |
+| 1 | s0_fa A->S | sum[0]->d0 | rise | B&!CI | 0.850 | 8.12 | 7.993 | 8.238 | -3.0 % | pass |
+| 2 | clkbuf_0 A->X | clk->clk_g0 | rise | - | 4.300 | 11.33 | 5.158 | 5.158 | +0.0 % | pass |
+| 2 | s0_ff CLK->Q | clk_g0->sum[0] | rise | - | 0.957 | 17.40 | 3.084 | 2.872 | +7.4 % | pass |
+| 2 | s0_fa A->CO | sum[0]->c1 | rise | B&!CI | 0.659 | 11.98 | 7.066 | 7.070 | -0.1 % | pass |
+| 2 | s0_fa A->S | sum[0]->d0 | fall | B&!CI | 0.659 | 8.12 | 8.318 | 8.816 | -5.6 % | pass |
+| 2 | s1_fa CI->S | c1->d1 | fall | A&!B | 2.124 | 8.14 | 8.948 | 9.272 | -3.5 % | pass |
+| 3 | clkbuf_0 A->X | clk->clk_g0 | rise | - | 4.300 | 11.33 | 5.158 | 5.158 | -0.0 % | pass |
+| 3 | s0_ff CLK->Q | clk_g0->sum[0] | fall | - | 0.957 | 17.40 | 2.436 | 2.270 | +7.3 % | pass |
+| 3 | s0_fa A->CO | sum[0]->c1 | fall | B&!CI | 0.830 | 11.98 | 6.642 | 6.386 | +4.0 % | pass |
+| 3 | s0_fa A->S | sum[0]->d0 | rise | B&!CI | 0.830 | 8.12 | 7.896 | 8.226 | -4.0 % | pass |
+| 4 | clkbuf_0 A->X | clk->clk_g0 | rise | - | 4.300 | 11.33 | 5.158 | 5.158 | -0.0 % | pass |
+| 4 | s0_ff CLK->Q | clk_g0->sum[0] | rise | - | 0.957 | 17.40 | 3.083 | 2.871 | +7.4 % | pass |
+| 4 | s0_fa A->CO | sum[0]->c1 | rise | B&!CI | 0.659 | 11.98 | 7.046 | 7.070 | -0.3 % | pass |
+| 4 | s0_fa A->S | sum[0]->d0 | fall | B&!CI | 0.659 | 8.12 | 8.317 | 8.816 | -5.7 % | pass |
+| 4 | s1_fa CI->S | c1->d1 | rise | !A&!B | 2.064 | 8.14 | 5.638 | 5.968 | -5.5 % | pass |
 
 ## ss, VDD = 0.28 V
 
-clk slew (20-80 %) 30 us; ngspice 8 s.
+clk slew (20-80 %) 30 us; ngspice 16 s.
 
 Captured sum after each rising edge (expected / simulated): 1/1, 2/2, 3/3, 0/0, 1/1 -> **pass**
 
@@ -99,54 +99,54 @@ Sum and carry arrival times from the clk pin (50 %), simulated and propagated th
 
 | edge | net | out | ngspice (us) | Liberty (us) | diff | verdict |
 |---:|---|---|---:|---:|---:|---|
-| 0 | clk_g0 | rise | 58.278 | 57.763 | +0.9 % | pass |
-| 0 | sum[0] | rise | 86.608 | 84.687 | +2.3 % | pass |
-| 0 | c1 | rise | 103.566 | 101.271 | +2.3 % | pass |
-| 0 | d0 | fall | 107.942 | 107.238 | +0.7 % | pass |
-| 0 | d1 | rise | 117.585 | 116.291 | +1.1 % | pass |
-| 1 | clk_g0 | rise | 58.162 | 57.763 | +0.7 % | pass |
-| 1 | sum[0] | fall | 79.632 | 77.886 | +2.2 % | pass |
-| 1 | c1 | fall | 94.990 | 91.775 | +3.5 % | pass |
-| 1 | d0 | rise | 100.049 | 98.386 | +1.7 % | pass |
-| 2 | clk_g0 | rise | 58.162 | 57.763 | +0.7 % | pass |
-| 2 | sum[0] | rise | 86.478 | 84.687 | +2.1 % | pass |
-| 2 | c1 | rise | 103.452 | 101.271 | +2.2 % | pass |
-| 2 | d0 | fall | 107.823 | 107.238 | +0.5 % | pass |
-| 2 | d1 | fall | 124.280 | 122.791 | +1.2 % | pass |
-| 3 | clk_g0 | rise | 58.161 | 57.763 | +0.7 % | pass |
-| 3 | sum[0] | fall | 79.374 | 77.886 | +1.9 % | pass |
-| 3 | c1 | fall | 94.740 | 91.775 | +3.2 % | pass |
-| 3 | d0 | rise | 99.728 | 98.386 | +1.4 % | pass |
-| 4 | clk_g0 | rise | 58.161 | 57.763 | +0.7 % | pass |
-| 4 | sum[0] | rise | 86.461 | 84.687 | +2.1 % | pass |
-| 4 | c1 | rise | 103.425 | 101.271 | +2.1 % | pass |
-| 4 | d0 | fall | 107.806 | 107.238 | +0.5 % | pass |
-| 4 | d1 | rise | 117.555 | 116.291 | +1.1 % | pass |
+| 0 | clk_g0 | rise | 59.947 | 59.207 | +1.2 % | pass |
+| 0 | sum[0] | rise | 90.635 | 88.455 | +2.5 % | pass |
+| 0 | c1 | rise | 209.612 | 206.958 | +1.3 % | pass |
+| 0 | d0 | fall | 226.670 | 235.519 | -3.8 % | pass |
+| 0 | d1 | rise | 299.839 | 302.206 | -0.8 % | pass |
+| 1 | clk_g0 | rise | 59.836 | 59.207 | +1.1 % | pass |
+| 1 | sum[0] | fall | 85.073 | 83.087 | +2.4 % | pass |
+| 1 | c1 | fall | 160.685 | 161.198 | -0.3 % | pass |
+| 1 | d0 | rise | 186.771 | 187.338 | -0.3 % | pass |
+| 2 | clk_g0 | rise | 59.850 | 59.207 | +1.1 % | pass |
+| 2 | sum[0] | rise | 90.527 | 88.455 | +2.3 % | pass |
+| 2 | c1 | rise | 209.060 | 206.958 | +1.0 % | pass |
+| 2 | d0 | fall | 225.951 | 235.519 | -4.1 % | pass |
+| 2 | d1 | fall | 349.089 | 356.921 | -2.2 % | pass |
+| 3 | clk_g0 | rise | 59.814 | 59.207 | +1.0 % | pass |
+| 3 | sum[0] | fall | 84.729 | 83.087 | +2.0 % | pass |
+| 3 | c1 | fall | 165.732 | 161.198 | +2.8 % | pass |
+| 3 | d0 | rise | 185.706 | 187.338 | -0.9 % | pass |
+| 4 | clk_g0 | rise | 59.829 | 59.207 | +1.0 % | pass |
+| 4 | sum[0] | rise | 90.509 | 88.455 | +2.3 % | pass |
+| 4 | c1 | rise | 208.888 | 206.958 | +0.9 % | pass |
+| 4 | d0 | fall | 225.912 | 235.519 | -4.1 % | pass |
+| 4 | d1 | rise | 297.728 | 302.206 | -1.5 % | pass |
 
 Single stages (table at the simulated input transition):
 
 | edge | stage | net | out | state | input slew (us) | load (fF) | ngspice (us) | Liberty (us) | diff | verdict |
 |---:|---|---|---|---|---:|---:|---:|---:|---:|---|
-| 0 | clkbuf_0 A->X | clk->clk_g0 | rise | - | 30.000 | 8.60 | 58.278 | 57.763 | +0.9 % | pass |
-| 0 | s0_ff CLK->Q | clk_g0->sum[0] | rise | - | 9.005 | 10.05 | 28.330 | 26.865 | +5.4 % | pass |
-| 0 | s0_fa A->CO | sum[0]->c1 | rise | B&!CI | 4.689 | 6.70 | 16.958 | 16.837 | +0.7 % | pass |
-| 0 | s0_fa A->S | sum[0]->d0 | fall | B&!CI | 4.689 | 7.99 | 21.335 | 22.806 | -6.5 % | pass |
-| 0 | s1_fa CI->S | c1->d1 | rise | !A&!B | 4.715 | 8.29 | 14.019 | 15.159 | -7.5 % | pass |
-| 1 | clkbuf_0 A->X | clk->clk_g0 | rise | - | 30.000 | 8.60 | 58.162 | 57.763 | +0.7 % | pass |
-| 1 | s0_ff CLK->Q | clk_g0->sum[0] | fall | - | 9.003 | 10.05 | 21.470 | 20.063 | +7.0 % | pass |
-| 1 | s0_fa A->CO | sum[0]->c1 | fall | B&!CI | 6.503 | 6.70 | 15.358 | 13.912 | +10.4 % | FAIL |
-| 1 | s0_fa A->S | sum[0]->d0 | rise | B&!CI | 6.503 | 7.99 | 20.417 | 20.523 | -0.5 % | pass |
-| 2 | clkbuf_0 A->X | clk->clk_g0 | rise | - | 30.000 | 8.60 | 58.162 | 57.763 | +0.7 % | pass |
-| 2 | s0_ff CLK->Q | clk_g0->sum[0] | rise | - | 9.003 | 10.05 | 28.316 | 26.864 | +5.4 % | pass |
-| 2 | s0_fa A->CO | sum[0]->c1 | rise | B&!CI | 4.714 | 6.70 | 16.974 | 16.852 | +0.7 % | pass |
-| 2 | s0_fa A->S | sum[0]->d0 | fall | B&!CI | 4.714 | 7.99 | 21.345 | 22.821 | -6.5 % | pass |
-| 2 | s1_fa CI->S | c1->d1 | fall | A&!B | 4.716 | 8.29 | 20.828 | 21.640 | -3.8 % | pass |
-| 3 | clkbuf_0 A->X | clk->clk_g0 | rise | - | 30.000 | 8.60 | 58.161 | 57.763 | +0.7 % | pass |
-| 3 | s0_ff CLK->Q | clk_g0->sum[0] | fall | - | 9.004 | 10.05 | 21.214 | 20.064 | +5.7 % | pass |
-| 3 | s0_fa A->CO | sum[0]->c1 | fall | B&!CI | 6.428 | 6.70 | 15.366 | 13.871 | +10.8 % | FAIL |
-| 3 | s0_fa A->S | sum[0]->d0 | rise | B&!CI | 6.428 | 7.99 | 20.354 | 20.482 | -0.6 % | pass |
-| 4 | clkbuf_0 A->X | clk->clk_g0 | rise | - | 30.000 | 8.60 | 58.161 | 57.763 | +0.7 % | pass |
-| 4 | s0_ff CLK->Q | clk_g0->sum[0] | rise | - | 9.004 | 10.05 | 28.300 | 26.865 | +5.3 % | pass |
-| 4 | s0_fa A->CO | sum[0]->c1 | rise | B&!CI | 4.716 | 6.70 | 16.964 | 16.854 | +0.7 % | pass |
-| 4 | s0_fa A->S | sum[0]->d0 | fall | B&!CI | 4.716 | 7.99 | 21.345 | 22.822 | -6.5 % | pass |
-| 4 | s1_fa CI->S | c1->d1 | rise | !A&!B | 4.694 | 8.29 | 14.129 | 15.147 | -6.7 % | pass |
+| 0 | clkbuf_0 A->X | clk->clk_g0 | rise | - | 30.000 | 11.22 | 59.947 | 59.207 | +1.2 % | pass |
+| 0 | s0_ff CLK->Q | clk_g0->sum[0] | rise | - | 10.278 | 17.20 | 30.689 | 29.110 | +5.4 % | pass |
+| 0 | s0_fa A->CO | sum[0]->c1 | rise | B&!CI | 5.081 | 11.91 | 118.976 | 118.669 | +0.3 % | pass |
+| 0 | s0_fa A->S | sum[0]->d0 | fall | B&!CI | 5.081 | 8.07 | 136.034 | 147.235 | -7.6 % | pass |
+| 0 | s1_fa CI->S | c1->d1 | rise | !A&!B | 25.707 | 8.09 | 90.227 | 95.111 | -5.1 % | pass |
+| 1 | clkbuf_0 A->X | clk->clk_g0 | rise | - | 30.000 | 11.22 | 59.836 | 59.207 | +1.1 % | pass |
+| 1 | s0_ff CLK->Q | clk_g0->sum[0] | fall | - | 10.274 | 17.20 | 25.237 | 23.738 | +6.3 % | pass |
+| 1 | s0_fa A->CO | sum[0]->c1 | fall | B&!CI | 10.017 | 11.91 | 75.612 | 77.868 | -2.9 % | pass |
+| 1 | s0_fa A->S | sum[0]->d0 | rise | B&!CI | 10.017 | 8.07 | 101.698 | 104.009 | -2.2 % | pass |
+| 2 | clkbuf_0 A->X | clk->clk_g0 | rise | - | 30.000 | 11.22 | 59.850 | 59.207 | +1.1 % | pass |
+| 2 | s0_ff CLK->Q | clk_g0->sum[0] | rise | - | 10.281 | 17.20 | 30.677 | 29.112 | +5.4 % | pass |
+| 2 | s0_fa A->CO | sum[0]->c1 | rise | B&!CI | 5.091 | 11.91 | 118.533 | 118.675 | -0.1 % | pass |
+| 2 | s0_fa A->S | sum[0]->d0 | fall | B&!CI | 5.091 | 8.07 | 135.424 | 147.241 | -8.0 % | pass |
+| 2 | s1_fa CI->S | c1->d1 | fall | A&!B | 26.274 | 8.09 | 140.029 | 150.133 | -6.7 % | pass |
+| 3 | clkbuf_0 A->X | clk->clk_g0 | rise | - | 30.000 | 11.22 | 59.814 | 59.207 | +1.0 % | pass |
+| 3 | s0_ff CLK->Q | clk_g0->sum[0] | fall | - | 10.266 | 17.20 | 24.915 | 23.733 | +5.0 % | pass |
+| 3 | s0_fa A->CO | sum[0]->c1 | fall | B&!CI | 9.842 | 11.91 | 81.003 | 77.764 | +4.2 % | pass |
+| 3 | s0_fa A->S | sum[0]->d0 | rise | B&!CI | 9.842 | 8.07 | 100.977 | 103.905 | -2.8 % | pass |
+| 4 | clkbuf_0 A->X | clk->clk_g0 | rise | - | 30.000 | 11.22 | 59.829 | 59.207 | +1.0 % | pass |
+| 4 | s0_ff CLK->Q | clk_g0->sum[0] | rise | - | 10.274 | 17.20 | 30.680 | 29.107 | +5.4 % | pass |
+| 4 | s0_fa A->CO | sum[0]->c1 | rise | B&!CI | 5.090 | 11.91 | 118.379 | 118.674 | -0.2 % | pass |
+| 4 | s0_fa A->S | sum[0]->d0 | fall | B&!CI | 5.090 | 8.07 | 135.404 | 147.241 | -8.0 % | pass |
+| 4 | s1_fa CI->S | c1->d1 | rise | !A&!B | 25.667 | 8.09 | 88.840 | 95.087 | -6.6 % | pass |

@@ -7,15 +7,15 @@ logic cell, dulow library, IHP SG13G2 (lv devices). Characterised at tt, VDD 0.2
 | CO | `(A&B)|(A&CI)|(B&CI)` |
 | S | `A^B^CI` |
 
-Size 10.56 um x 3.78 um, area 39.92 um^2; 28 transistors.
+Size 28.32 um x 3.78 um, area 107 um^2; 56 transistors.
 
 ## Pins
 
 | pin | direction | capacitance (fF) |
 |---|---|---:|
-| A | input | 6.53 |
-| B | input | 6.196 |
-| CI | input | 4.816 |
+| A | input | 12.57 |
+| B | input | 11.34 |
+| CI | input | 9.205 |
 | CO | output | - |
 | S | output | - |
 | VDD, VSS | supply | - |
@@ -24,40 +24,40 @@ Size 10.56 um x 3.78 um, area 39.92 um^2; 28 transistors.
 
 | arc | when | sense | rise delay | fall delay | rise transition | fall transition | internal energy rise/fall (fJ) |
 |---|---|---|---:|---:|---:|---:|---:|
-| A -> CO | !B&CI | positive | 3.477 us | 2.757 us | 0.4626 us | 0.5883 us | 0.3647 / 0.8762 |
-| A -> CO | B&!CI | positive | 3.49 us | 2.741 us | 0.4613 us | 0.5931 us | 0.3586 / 0.8696 |
-| B -> CO | !A&CI | positive | 3.486 us | 2.714 us | 0.4988 us | 0.5992 us | 0.3942 / 0.8664 |
-| B -> CO | A&!CI | positive | 3.36 us | 2.74 us | 0.4927 us | 0.6121 us | 0.4324 / 0.8067 |
-| CI -> CO | !A&B | positive | 3.282 us | 2.615 us | 0.5461 us | 0.6105 us | 0.4826 / 0.7854 |
-| CI -> CO | A&!B | positive | 3.262 us | 2.624 us | 0.5087 us | 0.6168 us | 0.477 / 0.7776 |
-| A -> S | !B&!CI | positive | 3.275 us | 2.692 us | 0.3841 us | 0.5447 us | 0.05746 / 0.5715 |
-| A -> S | !B&CI | negative | 3.171 us | 3.866 us | 0.3419 us | 0.4525 us | 0.8762 / 0.3647 |
-| A -> S | B&!CI | negative | 3.131 us | 3.887 us | 0.3223 us | 0.4504 us | 0.8696 / 0.3586 |
-| A -> S | B&CI | positive | 3.564 us | 2.548 us | 0.4253 us | 0.5288 us | 0.012 / 0.6105 |
-| B -> S | !A&!CI | positive | 3.215 us | 2.631 us | 0.3873 us | 0.5505 us | 0.06382 / 0.5589 |
-| B -> S | !A&CI | negative | 3.114 us | 3.886 us | 0.3391 us | 0.4566 us | 0.8664 / 0.3942 |
-| B -> S | A&!CI | negative | 3.15 us | 3.752 us | 0.3271 us | 0.4522 us | 0.8067 / 0.4324 |
-| B -> S | A&CI | positive | 3.472 us | 2.476 us | 0.4379 us | 0.5319 us | 0.07615 / 0.5262 |
-| CI -> S | !A&!B | positive | 3.195 us | 2.54 us | 0.4348 us | 0.5552 us | 0.1165 / 0.4977 |
-| CI -> S | !A&B | negative | 2.982 us | 3.666 us | 0.3231 us | 0.4599 us | 0.7854 / 0.4826 |
-| CI -> S | A&!B | negative | 3.015 us | 3.632 us | 0.3282 us | 0.4547 us | 0.7776 / 0.477 |
-| CI -> S | A&B | positive | 3.285 us | 2.447 us | 0.4603 us | 0.5587 us | 0.1363 / 0.4607 |
+| A -> CO | !B&CI | positive | 8.666 us | 7.869 us | 1.665 us | 1.805 us | 0.3929 / 1.157 |
+| A -> CO | B&!CI | positive | 8.622 us | 7.902 us | 1.69 us | 1.795 us | 0.3764 / 1.114 |
+| B -> CO | !A&CI | positive | 8.924 us | 7.969 us | 1.703 us | 1.808 us | 0.3921 / 1.208 |
+| B -> CO | A&!CI | positive | 8.431 us | 7.823 us | 1.691 us | 1.782 us | 0.3477 / 1.106 |
+| CI -> CO | !A&B | positive | 8.333 us | 7.615 us | 1.71 us | 1.796 us | 0.5106 / 1.016 |
+| CI -> CO | A&!B | positive | 8.037 us | 7.46 us | 1.664 us | 1.782 us | 0.4679 / 0.9715 |
+| A -> S | !B&!CI | positive | 7.149 us | 7.784 us | 1.454 us | 1.793 us | -0.06954 / 0.7809 |
+| A -> S | !B&CI | negative | 10.56 us | 11.07 us | 1.48 us | 1.682 us | 1.157 / 0.3929 |
+| A -> S | B&!CI | negative | 10.29 us | 10.86 us | 1.444 us | 1.666 us | 1.114 / 0.3764 |
+| A -> S | B&CI | positive | 8.752 us | 6.744 us | 1.627 us | 1.698 us | -0.07129 / 0.7904 |
+| B -> S | !A&!CI | positive | 6.952 us | 7.574 us | 1.449 us | 1.802 us | -0.1241 / 0.8192 |
+| B -> S | !A&CI | negative | 10.63 us | 11.46 us | 1.48 us | 1.7 us | 1.208 / 0.3921 |
+| B -> S | A&!CI | negative | 10.28 us | 10.66 us | 1.449 us | 1.667 us | 1.106 / 0.3477 |
+| B -> S | A&CI | positive | 8.373 us | 6.642 us | 1.628 us | 1.684 us | -0.07973 / 0.7423 |
+| CI -> S | !A&!B | positive | 7.249 us | 7.616 us | 1.481 us | 1.799 us | 0.03602 / 0.6982 |
+| CI -> S | !A&B | negative | 9.997 us | 10.84 us | 1.446 us | 1.701 us | 1.016 / 0.5106 |
+| CI -> S | A&!B | negative | 9.906 us | 10.43 us | 1.451 us | 1.683 us | 0.9715 / 0.4679 |
+| CI -> S | A&B | positive | 7.938 us | 6.478 us | 1.628 us | 1.665 us | 0.01617 / 0.6062 |
 
 ## Leakage (tt)
 
 | state | leakage (pW) |
 |---|---:|
-| !A&!B&!CI | 7.328 |
-| !A&!B&CI | 8.889 |
-| !A&B&!CI | 8.54 |
-| !A&B&CI | 8.597 |
-| A&!B&!CI | 8.547 |
-| A&!B&CI | 8.488 |
-| A&B&!CI | 9.307 |
-| A&B&CI | 10.23 |
-| mean | 8.742 |
+| !A&!B&!CI | 0.7706 |
+| !A&!B&CI | 0.681 |
+| !A&B&!CI | 0.6046 |
+| !A&B&CI | 0.59 |
+| A&!B&!CI | 0.5984 |
+| A&!B&CI | 0.582 |
+| A&B&!CI | 0.6005 |
+| A&B&CI | 0.4988 |
+| mean | 0.6157 |
 
-Energy per cycle at 1 kHz (output CO toggling up and down once via A, load 8.4 fF): leakage 8.742 fJ + switching 1.899 fJ = 10.64 fJ.
+Energy per cycle at 1 kHz (output CO toggling up and down once via A, load 8.4 fF): leakage 0.6157 fJ + switching 2.208 fJ = 2.824 fJ.
 
 ## Nearest sg13g2_stdcell cell
 
