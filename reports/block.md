@@ -4,16 +4,16 @@ Written by `python -m dulow.block` (`make block`); the run lives in `build/block
 
 **What this proves and what not.** The Dulow cells are characterised at 0.28 V (subthreshold), the kit cells at 1.2 V. In this block both share the same VDD/VSS rails: it proves that the Dulow cells abut the kit cells in rows, that the router reaches their pins, and that the merged GDS is DRC-clean and LVS-matches the netlist. It is not a power domain; the timing below is each cell at its own Liberty corner, not a working mixed-supply circuit.
 
-Mode: kit + Dulow; NUM_CORES=8.
+Mode: kit + Dulow; NUM_CORES=6.
 
 ## Instances
 
 | library | instances | cell area (um^2) |
 |---|---:|---:|
-| dulow | 594 | 6003.8 |
-| sg13g2 | 304 | 4675.7 |
+| dulow | 581 | 6158.1 |
+| sg13g2 | 303 | 4668.5 |
 
-Die 140.12 x 140.12 um (19632 um^2); core 104.64 x 102.06 um.
+Die 141.38 x 141.38 um (19990 um^2); core 106.08 x 102.06 um.
 
 Dulow masters placed:
 
@@ -23,10 +23,10 @@ Dulow masters placed:
 | dulow_buf_2 | 2 |
 | dulow_dfrbp_1 | 2 |
 | dulow_fa_1 | 2 |
-| dulow_fill_1 | 101 |
-| dulow_fill_2 | 116 |
-| dulow_fill_4 | 92 |
-| dulow_fill_8 | 255 |
+| dulow_fill_1 | 112 |
+| dulow_fill_2 | 98 |
+| dulow_fill_4 | 71 |
+| dulow_fill_8 | 270 |
 | dulow_inv_1 | 2 |
 | dulow_inv_2 | 2 |
 | dulow_inv_4 | 2 |
@@ -39,7 +39,7 @@ Dulow masters placed:
 | dulow_tielo | 2 |
 | dulow_xor2_1 | 2 |
 
-Fill cells placed: dulow_fill_1 101, dulow_fill_2 116, dulow_fill_4 92, dulow_fill_8 255
+Fill cells placed: dulow_fill_1 112, dulow_fill_2 98, dulow_fill_4 71, dulow_fill_8 270
 
 ## Flow settings (`flow/block/config.mk`)
 
@@ -66,10 +66,10 @@ The LEF declares all cell-internal Metal2 and Via1 as OBS (the router must avoid
 
 | corner | setup WNS (ns) | setup TNS (ns) | hold WNS (ns) | max-slew violations | max-cap violations |
 |---|---:|---:|---:|---:|---:|
-| tt | 7976.993 | 0.000 | 0.304 | 78 | 0 |
-| ss | -86548.516 | -86548.516 | 0.485 | 86 | 0 |
+| tt | 3187.006 | 0.000 | 0.306 | 78 | 0 |
+| ss | -136041.172 | -136041.172 | 0.488 | 88 | 0 |
 
-At ss the worst setup path (negative slack) runs through dulow_nand3_1: the Dulow cell delay at its own corner, microseconds at 0.28 V, against the 20 us clock with 4 us input and output delays.
+At ss the worst setup path (negative slack) runs through dulow_fa_1: the Dulow cell delay at its own corner, microseconds at 0.28 V, against the 20 us clock with 4 us input and output delays.
 
 Kit corners: typ 1.20 V 25 C (tt), slow 1.08 V 125 C (ss); Dulow corners tt/ss at 0.28 V 25 C. The clock is 20 us. Slew/capacitance violations sit on the nets of the Dulow pins, left as routed (dont_touch): a subthreshold output slews in microseconds into 1.2 V kit inputs, which no kit buffer repairs. They are expected in this mixed-rail proof and would not exist in a real Dulow-only domain.
 Full paths: `build/block/base/sta_tt.rpt`, `sta_ss.rpt`.
@@ -79,11 +79,11 @@ Full paths: `build/block/base/sta_tt.rpt`, `sta_ss.rpt`.
 | step | seconds |
 |---|---:|
 | pin check | 0.1 |
-| flow | 342.9 |
-| write_cdl | 0.3 |
-| sta | 1.4 |
-| drc | 135.3 |
-| lvs | 16.8 |
-| total | 497.5 |
+| flow | 231.5 |
+| write_cdl | 0.2 |
+| sta | 1.0 |
+| drc | 98.9 |
+| lvs | 13.2 |
+| total | 345.7 |
 
-CPU seconds (user+sys of the tools): flow 773, DRC 111, LVS 16. Run with NUM_CORES=8 on 8 CPUs (process affinity; `taskset -c 0,1` gives 2); machine load average 1.3 at the start, 8.8 at the end. Other jobs share those CPUs when the load is high, so the wall times above are then pessimistic; the CPU seconds are the load-independent part.
+CPU seconds (user+sys of the tools): flow 643, DRC 103, LVS 13. Run with NUM_CORES=6 on 6 CPUs (process affinity; `taskset -c 0,1` gives 2); machine load average 0.4 at the start, 7.3 at the end. Other jobs share those CPUs when the load is high, so the wall times above are then pessimistic; the CPU seconds are the load-independent part.
