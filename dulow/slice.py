@@ -14,16 +14,16 @@
    related pin, `when` state and output edge, at the input slew measured in the same run (20-80 %)
    and the load = the receivers' Liberty pin capacitances + the net's wire capacitance (the
    extracted capacitance of the macro net less that of the cell pins in the cells' own
-   extractions). Per stage, table and simulation are compared (informative: see below).
+   extractions). Table and simulation must agree within 10 %.
 5. Sum and carry timing: the arrival times, from the clk pin's 50 % crossing, at the sum[0],
    carry (c1) and sum-input (d0, d1) nets at every edge, simulated, against the same arrivals
    propagated through the Liberty tables as a static timing analyser does (each stage's delay
    and output transition from its tables, the next stage's input transition being the table's
    transition, only the clk pin's transition taken from the bench). They must agree within 10 %.
-   A stage's delay depends on the shape of its input edge, which NLDM tables describe by the
-   20-80 % transition alone (measured on the extracted dulow_fa_1 at tt, A->S: -4 % to +9 %
-   between a linear ramp, a flip-flop's Q and an inverter's output of equal transition), so
-   single stages scatter more than arrivals.
+   A stage's delay also depends on the shape of its input edge, which NLDM tables describe by
+   the 20-80 % transition alone (measured on the extracted provisional dulow_fa_1 at tt, A->S:
+   -4 % to +9 % between a linear ramp, a flip-flop's Q and an inverter's output of equal
+   transition): single stages scatter more than arrivals.
 """
 import argparse
 import math

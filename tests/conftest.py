@@ -10,13 +10,6 @@ PENDING = {
                                "the empty Metal4/Metal5 reach only 34.0 % (35 % needed) and Activ "
                                "18.6 % (the cell rows leave no room for Activ fill): "
                                "reports/signoff.md",
-    "test_slice_stages.py": "issue 9: single stages of the extracted two-slice carry path against "
-                            "their tables at the simulated input transition: 6 of 46 are 10.0 to "
-                            "13.1 % off at tt and ss (flip-flop CLK->Q fall, FA A->CO fall; "
-                            "reports/slice.md). A stage's delay depends on its input edge's shape, "
-                            "which NLDM reduces to the 20-80 % transition (dulow_fa_1 A->S: -4 % to "
-                            "+9 % between a ramp, a flip-flop's Q and an inverter's output); the "
-                            "sum and carry arrival times agree within 4.1 % (tests/test_slice.py)",
     "test_tie_dc.py": "issue 7: the stated tie test (within 1 % of the rail with a 10 nA load) "
                       "fails at every corner: at 0.28 V with 2.8 mV across it an on lv device "
                       "passes 0.17 nA/um (PMOS) and 0.11 nA/um (NMOS) at ss, so a tie meeting it "

@@ -1,8 +1,8 @@
 """Issue 9 (and issue 7's macro slice): two chained slices of the accumulator, laid out by the
 tiler, extracted by klayout-pex and simulated in ngspice at tt and ss at the library VDD. The
 flip-flops must capture the running sum every cycle, and the sum and carry arrival times must
-agree with the Liberty tables (propagated as STA does) within 10 % (dulow.slice.TOL). The
-per-stage comparison is tests/test_slice_stages.py."""
+agree with the Liberty tables (propagated as STA does) within 10 % (dulow.slice.TOL), and so
+must every single stage of the carry path at its simulated input transition."""
 import pytest
 
 from dulow import slice as slc
@@ -27,6 +27,16 @@ def test_sum_and_carry_timing_matches_liberty(res, corner):
     assert {"clk_g0", "sum[0]", "c1", "d0", "d1"} <= {a["net"] for a in arr}, arr
     assert len({a["edge"] for a in arr}) >= 4
     bad = [a for a in arr if not a["ok"]]
+    assert not bad, bad
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_carry_path_matches_liberty(res, corner):
+    rows = res["corners"][corner]["stages"]
+    kinds = {r["stage"] for r in rows}
+    # the clock buffer, the flip-flop, the carry (A->CO), the sum of slice 0 and slice 1 (CI->S)
+    assert {"clkbuf_0 A->X", "s0_ff CLK->Q", "s0_fa A->CO", "s0_fa A->S", "s1_fa CI->S"} <= kinds, kinds
+    bad = [r for r in rows if not r["ok"]]
     assert not bad, bad
 
 

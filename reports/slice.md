@@ -14,22 +14,22 @@ Written by `python -m dulow.slice` (`make slice`; run by tests/test_slice.py).
    related pin, `when` state and output edge, at the input slew measured in the same run (20-80 %)
    and the load = the receivers' Liberty pin capacitances + the net's wire capacitance (the
    extracted capacitance of the macro net less that of the cell pins in the cells' own
-   extractions). Per stage, table and simulation are compared (informative: see below).
+   extractions). Table and simulation must agree within 10 %.
 5. Sum and carry timing: the arrival times, from the clk pin's 50 % crossing, at the sum[0],
    carry (c1) and sum-input (d0, d1) nets at every edge, simulated, against the same arrivals
    propagated through the Liberty tables as a static timing analyser does (each stage's delay
    and output transition from its tables, the next stage's input transition being the table's
    transition, only the clk pin's transition taken from the bench). They must agree within 10 %.
-   A stage's delay depends on the shape of its input edge, which NLDM tables describe by the
-   20-80 % transition alone (measured on the extracted dulow_fa_1 at tt, A->S: -4 % to +9 %
-   between a linear ramp, a flip-flop's Q and an inverter's output of equal transition), so
-   single stages scatter more than arrivals.
+   A stage's delay also depends on the shape of its input edge, which NLDM tables describe by
+   the 20-80 % transition alone (measured on the extracted provisional dulow_fa_1 at tt, A->S:
+   -4 % to +9 % between a linear ramp, a flip-flop's Q and an inverter's output of equal
+   transition): single stages scatter more than arrivals.
 
-Layout and extraction: 116 s. Wire capacitance per net (fF): VSS 32.39, c1 2.77, clk 0.49, clk_g0 7.15, d0 1.56, d1 1.58, rst_g0 8.62, rst_n 0.78, sum[0] 4.83, sum[1] 6.39, x[0] 1.28, x[1] 1.22.
+Layout and extraction: 84 s. Wire capacitance per net (fF): VSS 32.39, c1 2.77, clk 0.49, clk_g0 7.15, d0 1.56, d1 1.58, rst_g0 8.62, rst_n 0.78, sum[0] 4.83, sum[1] 6.39, x[0] 1.28, x[1] 1.22.
 
 ## tt, VDD = 0.28 V
 
-clk slew (20-80 %) 4.3 us; ngspice 99 s.
+clk slew (20-80 %) 4.3 us; ngspice 92 s.
 
 Captured sum after each rising edge (expected / simulated): 1/1, 2/2, 3/3, 0/0, 1/1 -> **pass**
 
@@ -91,7 +91,7 @@ Single stages (table at the simulated input transition):
 
 ## ss, VDD = 0.28 V
 
-clk slew (20-80 %) 30 us; ngspice 16 s.
+clk slew (20-80 %) 30 us; ngspice 13 s.
 
 Captured sum after each rising edge (expected / simulated): 1/1, 2/2, 3/3, 0/0, 1/1 -> **pass**
 
