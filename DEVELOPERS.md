@@ -22,7 +22,7 @@
   negotiated router is also the fallback when the rip-up router fails; its tries (column orders
   from `place_alternatives` x spreads, `PF_TRIES`) are bounded by iteration counts, not by a
   clock, so its result does not depend on the machine's load.
-  `place = "stacks"` (every logic cell but dulow_inv_2/_4, where it gains no site): each forced NMOS stack (same-gate fingers joined by
+  `place = "stacks"` (dulow_fa_1): each forced NMOS stack (same-gate fingers joined by
   contact-less nodes) is placed as one unit under the long-L PMOS of the same gate (one poly
   net, one gate contact), so the stacked fingers cost no width beyond the PMOS pitch
   (`place_stacks`); the default `"columns"` gives every NMOS finger a column of its own.
