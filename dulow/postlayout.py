@@ -326,6 +326,26 @@ def report(res: dict) -> str:
     return "\n".join(L) + "\n"
 
 
+RESULTS = kit.BUILD / "postlayout" / "results.pkl"
+
+
+def save_results(res: dict, path: Path = RESULTS):
+    """The build's results (tests/test_postlayout.py asserts on them instead of simulating the
+    same decks a second time in `make test`)."""
+    import pickle
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(".tmp")
+    tmp.write_bytes(pickle.dumps(res))
+    tmp.replace(path)
+
+
+def load_results(path: Path = RESULTS) -> dict:
+    import pickle
+    if not path.exists():
+        raise PostLayoutError(f"{path} missing: `make` (reports/postlayout.md) writes it")
+    return pickle.loads(path.read_bytes())
+
+
 def main(argv=None) -> int:
     """Writes reports/postlayout.md (the build's report, failures included); with --check
     the exit status is 1 when any cell fails (the tests are the gate in `make test`)."""
@@ -338,6 +358,7 @@ def main(argv=None) -> int:
         raise PostLayoutError(f"extracted netlists missing for {missing} (make lib extracts them)")
     res = run_all()
     (kit.REPO / "reports" / "postlayout.md").write_text(report(res))
+    save_results(res)
     bad = [m for v in res["verdict"].values() for m in v]
     bad += [f"{n} {c}: {t}" for (n, c), (_, ok, t) in res["dc"].items() if not ok]
     for b in bad:

@@ -1218,6 +1218,26 @@ def _runner_up(ev, k):
     return f"{rows[1]['etot'] / rows[0]['etot']:.2f} x"
 
 
+EVAL = BUILD / "sizing" / "report" / "eval.pkl"
+
+
+def save_eval(ev: dict, path: Path = EVAL):
+    """The build's evaluation behind reports/sizing.md (tests/test_sizing.py asserts on it
+    instead of simulating the same decks a second time in `make test`)."""
+    import pickle
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(".tmp")
+    tmp.write_bytes(pickle.dumps(ev))
+    tmp.replace(path)
+
+
+def load_eval(path: Path = EVAL) -> dict:
+    import pickle
+    if not path.exists():
+        raise SizingError(f"{path} missing: `make` (reports/sizing.md) writes it")
+    return pickle.loads(path.read_bytes())
+
+
 def cli(argv=None):
     ap = argparse.ArgumentParser(prog="dulow sizing", description=__doc__.split("\n")[0])
     ap.add_argument("--search", action="store_true", help="full search; rewrites dulow/sizing_choice.toml")
@@ -1242,6 +1262,7 @@ def cli(argv=None):
         if a.report:
             ev = evaluate(read_choice(), Path(a.workdir) / "report")
             supply.write(a.report, report(ev))
+            save_eval(ev, Path(a.workdir) / "report" / "eval.pkl")
     except (SizingError, supply.SupplyError, spice.SpiceError, kit.KitError) as e:
         print(f"dulow sizing: {e}", file=sys.stderr)
         return 2

@@ -429,15 +429,13 @@ FF_NAME = "dulow_dfrbp_1"
 
 
 @pytest.fixture(scope="module")
-def ff_tt(tmp_path_factory):
-    """dulow_dfrbp_1 characterised at tt (its extracted netlist once it routes, until then its
-    schematic CDL), with the library inverter for the table axes; its Liberty written."""
-    os.environ["OMP_NUM_THREADS"] = "1"
-    tmp = tmp_path_factory.mktemp("ff_tt")
-    r = characterise.characterise_corner("tt", ["dulow_inv_1", FF_NAME], workdir=tmp / "work")
-    lib = tmp / "ff_tt.lib"
-    liberty.write(r, lib)
-    return r, lib
+def ff_tt():
+    """dulow_dfrbp_1 as this run's `make lib` characterised it at tt (its extracted netlist):
+    the characteriser's numbers and the Liberty written from them."""
+    import pickle
+    res = OUT / "results_tt.pkl"
+    assert res.exists(), f"{res} missing: run `make lib` first (make test does)"
+    return pickle.loads(res.read_bytes()), OUT / "lib" / library.liberty_name("tt")
 
 
 def test_flipflop_values_sane(ff_tt):

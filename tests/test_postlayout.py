@@ -12,7 +12,8 @@ def results():
     for n in cells.names():     # extraction is part of the build (make all); must be there
         p = extract.PEX / f"{n}.spice"
         assert p.exists(), f"{p} missing: the build did not extract {n}"
-    return postlayout.run_all()
+    # this run's build simulated them for reports/postlayout.md and kept the results
+    return postlayout.load_results()
 
 
 def test_every_logic_cell_matches_its_verilog_model(results):

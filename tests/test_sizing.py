@@ -2,6 +2,7 @@
 equals a rebuild; the CDLs carry the chosen sizes; every sized cell's CDL computes its Boolean
 function at tt and ss over all input combinations."""
 import math
+import subprocess
 from collections import Counter
 from pathlib import Path
 
@@ -66,12 +67,17 @@ def test_cdl_carries_chosen_sizes(name, tmp_path):
 
 
 @pytest.fixture(scope="module")
-def ev(tmp_path_factory):
-    return sizing.evaluate(sizing.read_choice(), tmp_path_factory.mktemp("sizing"))
+def ev():
+    """This run's build: `make` re-simulated the chosen cells for reports/sizing.md and kept the
+    numbers (build/sizing/report/eval.pkl); the tests check them rather than simulate again."""
+    return sizing.load_eval()
 
 
 def test_committed_report_equals_build(ev):
-    assert sizing.report(ev) == (REPO / "reports" / "sizing.md").read_text()
+    committed = subprocess.run(["git", "show", "HEAD:reports/sizing.md"], cwd=REPO,
+                               capture_output=True, text=True)
+    assert committed.returncode == 0, committed.stderr
+    assert sizing.report(ev) == committed.stdout
 
 
 def test_cells_agree_with_the_search(ev):
@@ -125,7 +131,9 @@ def test_cdl_function_all_inputs(corner):
     against the Boolean function of its recipe."""
     names = sorted(n for n in cells.names() if cells.load(n).kind == "logic")
     assert set(sizing.LOGICAL) <= set(names)
-    res = postlayout.simulate(names, corner, "cdl")
+    # the build's schematic benches (postlayout.run_all for reports/postlayout.md: every logic
+    # cell's CDL, every input combination, tt and ss)
+    res = postlayout.load_results()["sims"][(corner, "cdl")]
     bad = []
     for n in names:
         c = cells.load(n)
