@@ -1396,4 +1396,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    # through the package: the pickled results (build) name dulow.characterise classes
+    from dulow import characterise as _m
+    sys.exit(_m.main())

@@ -40,3 +40,23 @@ def klayout_tech() -> Path:
 def eda_python() -> str:
     """The Python that the kit's run_drc.py / run_lvs.py want (klayout, docopt, pandas)."""
     return os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+
+
+def save_build_result(obj, path: Path):
+    """Keep a build stage's numbers in build/ (pickle, written atomically) for the tests that
+    assert on them, so `make test` does not simulate the same decks a second time."""
+    import pickle
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(".tmp")
+    tmp.write_bytes(pickle.dumps(obj))
+    tmp.replace(path)
+
+
+def load_build_result(path: Path, target: str):
+    """What save_build_result kept; KitError naming the make target that writes it."""
+    import pickle
+    path = Path(path)
+    if not path.exists():
+        raise KitError(f"{path} missing: `make` ({target}) writes it")
+    return pickle.loads(path.read_bytes())

@@ -330,20 +330,12 @@ RESULTS = kit.BUILD / "postlayout" / "results.pkl"
 
 
 def save_results(res: dict, path: Path = RESULTS):
-    """The build's results (tests/test_postlayout.py asserts on them instead of simulating the
-    same decks a second time in `make test`)."""
-    import pickle
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_suffix(".tmp")
-    tmp.write_bytes(pickle.dumps(res))
-    tmp.replace(path)
+    """The build's results (tests/test_postlayout.py asserts on them)."""
+    kit.save_build_result(res, path)
 
 
 def load_results(path: Path = RESULTS) -> dict:
-    import pickle
-    if not path.exists():
-        raise PostLayoutError(f"{path} missing: `make` (reports/postlayout.md) writes it")
-    return pickle.loads(path.read_bytes())
+    return kit.load_build_result(path, "reports/postlayout.md")
 
 
 def main(argv=None) -> int:
@@ -367,7 +359,9 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    # through the package: what the build pickles (save_results) names dulow.postlayout classes
+    from dulow import postlayout as _m
+    raise SystemExit(_m.main())
 
 
 def swap_labels(src_gds: Path, out_gds: Path, a: str, b: str) -> Path:

@@ -1222,20 +1222,12 @@ EVAL = BUILD / "sizing" / "report" / "eval.pkl"
 
 
 def save_eval(ev: dict, path: Path = EVAL):
-    """The build's evaluation behind reports/sizing.md (tests/test_sizing.py asserts on it
-    instead of simulating the same decks a second time in `make test`)."""
-    import pickle
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_suffix(".tmp")
-    tmp.write_bytes(pickle.dumps(ev))
-    tmp.replace(path)
+    """The build's evaluation behind reports/sizing.md (tests/test_sizing.py asserts on it)."""
+    kit.save_build_result(ev, path)
 
 
 def load_eval(path: Path = EVAL) -> dict:
-    import pickle
-    if not path.exists():
-        raise SizingError(f"{path} missing: `make` (reports/sizing.md) writes it")
-    return pickle.loads(path.read_bytes())
+    return kit.load_build_result(path, "reports/sizing.md")
 
 
 def cli(argv=None):
@@ -1272,4 +1264,6 @@ def cli(argv=None):
 main = cli
 
 if __name__ == "__main__":
-    sys.exit(cli())
+    # through the package: what the build pickles (save_eval) names dulow.sizing classes
+    from dulow import sizing as _m
+    sys.exit(_m.cli())

@@ -197,34 +197,30 @@ def pin_cap(lib, cell, pin) -> float:
     return float(p[0]["attrs"]["capacitance"])
 
 
-def table_delay(lib, cell, rp, op, state, rises, slew_lib, load_lib) -> float:
+def _lookup(lib, cell, rp, op, state, table, slew_lib, load_lib) -> float:
+    """Interpolated value of one table (cell_rise, rise_transition, ...) of the arc rp->op whose
+    `when` matches `state`."""
     tmpl = {t["name"]: t["attrs"] for t in liberty.groups(lib, "lu_table_template")}
     pin = liberty.groups(_cell(lib, cell), "pin", op)[0]
     for t in liberty.groups(pin, "timing"):
         a = t["attrs"]
         if a.get("related_pin") != rp or not _when_ok(a.get("when", ""), state):
             continue
-        g = next(g for g in t["groups"] if g["type"] == ("cell_rise" if rises else "cell_fall"))
+        g = next(g for g in t["groups"] if g["type"] == table)
         tt = tmpl[g["name"]]
         xs = [float(v) for v in (g["attrs"].get("index_1") or tt["index_1"])[0].split(",")]
         ys = [float(v) for v in (g["attrs"].get("index_2") or tt["index_2"])[0].split(",")]
         return _interp(xs, ys, liberty.values(g), slew_lib, load_lib)
     raise SliceError(f"no timing arc {cell} {rp}->{op} for state {state} in the Liberty file")
+
+
+def table_delay(lib, cell, rp, op, state, rises, slew_lib, load_lib) -> float:
+    return _lookup(lib, cell, rp, op, state, "cell_rise" if rises else "cell_fall", slew_lib, load_lib)
 
 
 def table_transition(lib, cell, rp, op, state, rises, slew_lib, load_lib) -> float:
-    tmpl = {t["name"]: t["attrs"] for t in liberty.groups(lib, "lu_table_template")}
-    pin = liberty.groups(_cell(lib, cell), "pin", op)[0]
-    for t in liberty.groups(pin, "timing"):
-        a = t["attrs"]
-        if a.get("related_pin") != rp or not _when_ok(a.get("when", ""), state):
-            continue
-        g = next(g for g in t["groups"] if g["type"] == ("rise_transition" if rises else "fall_transition"))
-        tt = tmpl[g["name"]]
-        xs = [float(v) for v in (g["attrs"].get("index_1") or tt["index_1"])[0].split(",")]
-        ys = [float(v) for v in (g["attrs"].get("index_2") or tt["index_2"])[0].split(",")]
-        return _interp(xs, ys, liberty.values(g), slew_lib, load_lib)
-    raise SliceError(f"no timing arc {cell} {rp}->{op} for state {state} in the Liberty file")
+    return _lookup(lib, cell, rp, op, state, "rise_transition" if rises else "fall_transition",
+                   slew_lib, load_lib)
 
 
 def arrivals(rows, lib, clk_slew_lib) -> list:
