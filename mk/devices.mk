@@ -24,13 +24,18 @@ ALL_TARGETS += reports/supply.md
 # stack rule alone: `python -m dulow.sizing --search-fa` (about 8 min on 2 cores), then --cdls.
 SIZED_CDLS := $(foreach c,inv_1 nand2_1 nor2_1 nand3_1 aoi21_1 oai21_1 fa_1,cells/dulow_$(c)/dulow_$(c).cdl)
 SIZING_DEPS := dulow/sizing.py dulow/supply.py dulow/cells.py dulow/sizing_choice.toml $(SIZED_CDLS) $(DULOW_CORE)
-reports/sizing.md: $(SIZING_DEPS) | $(VENV)/.stamp
-	$(PY) -m dulow.sizing --report $@ --workdir $(BUILD)/sizing
+# The build's numbers (build/sizing/report/eval.pkl, which tests/test_sizing.py checks) are the
+# target: a fresh clone's committed report is never older than its sources, the numbers are
+# always missing there, so every clean build re-simulates and rewrites the report.
+SIZING_EVAL := $(BUILD)/sizing/report/eval.pkl
+$(SIZING_EVAL): $(SIZING_DEPS) | $(VENV)/.stamp
+	$(PY) -m dulow.sizing --report reports/sizing.md --workdir $(BUILD)/sizing
+reports/sizing.md: $(SIZING_EVAL)
 
 sizing: | $(VENV)/.stamp
 	$(PY) -m dulow.sizing --search --workdir $(BUILD)/sizing
 	$(PY) -m dulow.sizing --cdls
 	$(MAKE) --no-print-directory reports/sizing.md reports/supply.md
 
-ALL_TARGETS += reports/sizing.md
+ALL_TARGETS += $(SIZING_EVAL) reports/sizing.md
 .PHONY: sizing

@@ -1,26 +1,41 @@
 # CI stage times
 
-One `bash .ci/run` on a fresh clone, this session's 8-core machine, 2026-12-16 (make all with one
-job per CPU): 1282 s (21.4 min) wall, all stages ok (152 passed, 240 warnings in 988.44s (0:16:28)).
-Not yet measured on 2 cores (`taskset -c 0,1`, issue 10). PENDING (tests/conftest.py):
-test_slice, test_signoff_density, test_tie_dc, test_ff_leakage, each with its measured reason.
+## Two cores (`taskset -c 0,1 bash .ci/run` on a fresh clone), 2026-12-16
+
+Commit 427b74c, this session's machine with cores 0 and 1 reserved (other work on cores 2-7):
+**2836 s (47.3 min) wall**, make all 1480 s, pytest 1355 s. Eight tests of that commit failed at
+once for one defect (pickled build results named `__main__` classes, and the sizing numbers
+were not rebuilt in a fresh clone), fixed in the next two commits. Their cost in the fixed
+commit: make all re-simulates the sizing report's cells (about 5.7 CPU-minutes, ~3 min on
+2 cores) and those tests read the build's numbers (seconds): about 51 min expected on 2 cores.
 
 | stage | seconds | result |
 |---|---:|---|
-| build (make all) | 292.3 | ok |
-| pytest tests/test_block.py | 345.1 | ok |
-| pytest tests/test_checks.py | 105.7 | ok |
-| pytest tests/test_damage.py | 44.4 | ok |
-| pytest tests/test_devices.py | 4.2 | ok |
-| pytest tests/test_energy.py | 1.5 | ok |
-| pytest tests/test_flipflops.py | 7.9 | ok |
-| pytest tests/test_layout.py | 10.2 | ok |
-| pytest tests/test_lclayout.py | 4.8 | ok |
-| pytest tests/test_lib.py | 163.5 | ok |
-| pytest tests/test_macro.py | 45.5 | ok |
-| pytest tests/test_postlayout.py | 72.5 | ok |
-| pytest tests/test_signoff.py | 57.8 | ok |
-| pytest tests/test_sizing.py | 87.9 | ok |
-| pytest tests/test_supply.py | 36.3 | ok |
-| pytest (all) | 989.4 | ok |
-| total | 1281.7 | ok |
+| build (make all) | 1480.3 | ok |
+| pytest tests/test_block.py | 414.9 | ok |
+| pytest tests/test_checks.py | 156.4 | ok |
+| pytest tests/test_damage.py | 80.1 | ok |
+| pytest tests/test_devices.py | 4.1 | ok |
+| pytest tests/test_energy.py | 1.8 | ok |
+| pytest tests/test_ff_leakage.py | 44.6 | ok |
+| pytest tests/test_flipflops.py | 9.4 | ok |
+| pytest tests/test_layout.py | 8.7 | ok |
+| pytest tests/test_lclayout.py | 5.8 | ok |
+| pytest tests/test_lib.py | 226.0 | FAILED |
+| pytest tests/test_macro.py | 44.8 | ok |
+| pytest tests/test_postlayout.py | 17.3 | FAILED |
+| pytest tests/test_signoff.py | 87.5 | ok |
+| pytest tests/test_sizing.py | 0.2 | FAILED |
+| pytest tests/test_slice.py | 196.4 | ok |
+| pytest tests/test_supply.py | 53.9 | ok |
+| pytest (all) | 1355.5 | FAILED (1) |
+| total | 2835.8 | FAILED |
+
+Before this session's fixes a 2-core run took 3677 s (61.3 min; commit 2a47017): four ngspice
+runs with two OpenMP threads each spun on two cores (65 s of CPU for a 2.6 s deck), and the
+tests re-simulated the post-layout benches and the flip-flop characterisation the build had
+just run. ngspice now runs one thread per deck (spice.run), and those tests read the build's
+results.
+
+PENDING (tests/conftest.py): test_signoff_density (chip-level density rule), test_tie_dc (the
+10 nA tie spec), each with its measured reason.
