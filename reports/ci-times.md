@@ -1,5 +1,31 @@
 # CI stage times
 
+## Final commit, all 8 cores (fresh clone, `bash .ci/run`), 2026-12-16
+
+1465 s (24.4 min), 168 passed, every stage ok. Not re-measured on two cores (see below).
+
+| stage | seconds | result |
+|---|---:|---|
+| build (make all) | 543.6 | ok |
+| pytest tests/test_block.py | 276.8 | ok |
+| pytest tests/test_checks.py | 80.9 | ok |
+| pytest tests/test_damage.py | 57.4 | ok |
+| pytest tests/test_devices.py | 3.8 | ok |
+| pytest tests/test_energy.py | 1.7 | ok |
+| pytest tests/test_ff_leakage.py | 31.7 | ok |
+| pytest tests/test_flipflops.py | 8.1 | ok |
+| pytest tests/test_layout.py | 5.4 | ok |
+| pytest tests/test_lclayout.py | 3.8 | ok |
+| pytest tests/test_lib.py | 121.0 | ok |
+| pytest tests/test_macro.py | 34.6 | ok |
+| pytest tests/test_postlayout.py | 19.2 | ok |
+| pytest tests/test_signoff.py | 80.4 | ok |
+| pytest tests/test_sizing.py | 0.3 | ok |
+| pytest tests/test_slice.py | 151.6 | ok |
+| pytest tests/test_supply.py | 42.9 | ok |
+| pytest (all) | 921.7 | ok |
+| total | 1465.3 | ok |
+
 ## Two cores (`taskset -c 0,1 bash .ci/run` on a fresh clone), 2026-12-16
 
 Commit 427b74c, this session's machine with cores 0 and 1 reserved (other work on cores 2-7):
