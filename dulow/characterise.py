@@ -1202,11 +1202,10 @@ def build(outdir: Path, jobs: int = 2, names=None, report: Path = None) -> dict:
         futs = {c: ex.submit(characterise_corner, c, names) for c in library.CORNERS}
         results = {c: f.result() for c, f in futs.items()}
     wall, cpu = time.time() - t0, _cpu() - c0
-    import pickle
     for c, r in results.items():
         liberty.write(r, outdir / "lib" / library.liberty_name(c))
         # the numbers behind the Liberty, for tests that check them (tests/test_lib.py)
-        (outdir / f"results_{c}.pkl").write_bytes(pickle.dumps(r))
+        kit.save_build_result(r, outdir / f"results_{c}.pkl")
     tt = outdir / "lib" / library.liberty_name("tt")
     cdl.write(outdir / "cdl" / f"{library.NAME}.cdl", names)
     verilog.write(outdir / "verilog" / f"{library.NAME}.v", tt, names)

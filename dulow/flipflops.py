@@ -682,7 +682,7 @@ def _fj(x):
 
 def render(data):
     """reports/flipflops.md from the build's results (build/flipflops/results.json, as loaded)"""
-    res, retries = data["results"], data["retries"]
+    res = data["results"]
     vdd = library.VDD
     win, ok = pick(res)
     L = ["# Flip-flops with asynchronous reset compared (issue 6)", "",

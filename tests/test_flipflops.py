@@ -4,13 +4,14 @@ The same bench takes the schematic CDL and, once it exists, the extracted netlis
 dulow_dfrbp_1 (any build/ netlist named dulow_dfrbp_1*.{spice,sp,cir,cdl} outside
 build/flipflops/)."""
 import json
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from dulow import flipflops as ff
 from dulow import library
+
+from .committed import committed
 
 REPO = Path(__file__).resolve().parent.parent
 WIN = REPO / "cells" / ff.WINNER_NAME / f"{ff.WINNER_NAME}.cdl"
@@ -106,12 +107,6 @@ def _q_values(log):
     return {k: v for k, v in spice.measures(Path(log).read_text()).items() if k.startswith(("q_", "qn_"))}
 
 
-def _committed(rel):
-    p = subprocess.run(["git", "show", f"HEAD:{rel}"], cwd=REPO, capture_output=True, text=True)
-    assert p.returncode == 0, f"{rel} is not committed: {p.stderr.strip()}"
-    return p.stdout
-
-
 def test_committed_report_equals_build():
     """`make all` ran the benches (build/flipflops/results.json) and rendered the report from
     them; the committed reports/flipflops.md is that report, and it renders from the numbers."""
@@ -120,7 +115,7 @@ def test_committed_report_equals_build():
     assert set(data["results"]) == set(ff.FLOPS)
     built = ff.BUILT_REPORT.read_text()
     assert ff.render(data) == built
-    assert built == _committed("reports/flipflops.md"), \
+    assert built == committed("reports/flipflops.md"), \
         "reports/flipflops.md differs from the rebuilt build/flipflops/flipflops.md: commit the rebuild"
     for r in data["results"].values():
         assert r["mc"]["n"] == ff.MC_SAMPLES and r["mc"]["fails"] is not None

@@ -13,6 +13,8 @@ from dulow import cells as cellsmod
 from dulow import characterise, kit, library, spice
 from dulow.views import liberty
 
+from .committed import committed
+
 REPO = kit.REPO
 OUT = REPO / "build" / "dulow-lib"        # what `make lib` regenerated in this run
 LIBDIR = REPO / "lib"
@@ -21,12 +23,6 @@ TOL = 0.10
 
 def lib_path(corner, root=LIBDIR):
     return root / "lib" / library.liberty_name(corner)
-
-
-def committed(rel: str) -> str:
-    p = subprocess.run(["git", "show", f"HEAD:{rel}"], cwd=REPO, capture_output=True, text=True)
-    assert p.returncode == 0, f"{rel} is not committed: {p.stderr.strip()}"
-    return p.stdout
 
 
 # ---------------------------------------------------------------- byte for byte
@@ -432,10 +428,8 @@ FF_NAME = "dulow_dfrbp_1"
 def ff_tt():
     """dulow_dfrbp_1 as this run's `make lib` characterised it at tt (its extracted netlist):
     the characteriser's numbers and the Liberty written from them."""
-    import pickle
-    res = OUT / "results_tt.pkl"
-    assert res.exists(), f"{res} missing: run `make lib` first (make test does)"
-    return pickle.loads(res.read_bytes()), OUT / "lib" / library.liberty_name("tt")
+    return (kit.load_build_result(OUT / "results_tt.pkl", "make lib"),
+            OUT / "lib" / library.liberty_name("tt"))
 
 
 def test_flipflop_values_sane(ff_tt):

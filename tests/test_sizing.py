@@ -2,13 +2,14 @@
 equals a rebuild; the CDLs carry the chosen sizes; every sized cell's CDL computes its Boolean
 function at tt and ss over all input combinations."""
 import math
-import subprocess
 from collections import Counter
 from pathlib import Path
 
 import pytest
 
 from dulow import cells, library, postlayout, sizing, supply
+
+from .committed import committed
 
 REPO = Path(__file__).resolve().parent.parent
 
@@ -74,10 +75,7 @@ def ev():
 
 
 def test_committed_report_equals_build(ev):
-    committed = subprocess.run(["git", "show", "HEAD:reports/sizing.md"], cwd=REPO,
-                               capture_output=True, text=True)
-    assert committed.returncode == 0, committed.stderr
-    assert sizing.report(ev) == committed.stdout
+    assert sizing.report(ev) == committed("reports/sizing.md")
 
 
 def test_cells_agree_with_the_search(ev):
