@@ -37,12 +37,18 @@ $(VENV)/.stamp: requirements.txt
 	.venv-kpex/bin/python -m pip install -q -r requirements-kpex.txt
 	touch $@
 
-# The references, copied unchanged (index included).
+# The references, copied unchanged (index included) from ../shared/references beside the
+# checkout. Nothing in the build reads them: a checkout without that folder (a clone elsewhere)
+# builds and tests as usual, with a note saying where the papers were looked for.
 REFS_SRC := $(wildcard ../shared/references/*)
 docs/references/.stamp: $(REFS_SRC)
+ifeq ($(REFS_SRC),)
+	@echo "note: $(abspath ..)/shared/references not found: the method's papers are not copied to docs/references/" >&2
+else
 	mkdir -p docs/references
-	cp ../shared/references/* docs/references/
+	cp $(REFS_SRC) docs/references/
 	touch $@
+endif
 docs: docs/references/.stamp
 
 include $(sort $(wildcard mk/*.mk))

@@ -541,10 +541,18 @@ def instances(arcs, i, j) -> list:
 def plan_decks(names, cells, arcs, leaks) -> list:
     """[(timing instances, leakage instances)] per ngspice deck: one deck per instance group
     (an input in one state of the others, all its outputs) and input transition, with its four
-    loads; all leakage states in one more deck. A deck is stepped through the edges of all its
-    instances: small decks whose instances switch together cost the least (measured on
-    dulow_fa_1, tt, fastest slew: 12 such decks 18.4 s CPU, one deck with the 48 instances
-    30.2 s, 48 one-instance decks 22.6 s)."""
+    loads; the leakage states of each cell in one more deck. A deck is stepped through the edges
+    of all its instances: small decks whose instances switch together cost the least (measured
+    on dulow_fa_1, tt, fastest slew: 12 such decks 18.4 s CPU, one deck with the 48 instances
+    30.2 s, 48 one-instance decks 22.6 s).
+    Leakage is one operating point per cell, not one for the library: ngspice's Newton
+    convergence is global, so in a deck of every cell's states the hardest cells (dulow_fa_1,
+    dulow_nand3_1: gmin then source stepping) decide where the iteration stops, and the tie
+    cell's ~4 fA (its NMOS gate held by a diode-connected PMOS 0.2 mV below VDD) moved by up to
+    1.4e-3 of itself with the instances' order or abstol/reltol/vntol (measured at tt; a fresh
+    clone printed another 4th digit). Alone, dulow_tielo converges without stepping to the same
+    current in either order and at abstol 1e-16 or reltol 1e-5 (within 1e-4 at vntol 1e-9);
+    the other cells move by at most 1.1e-5 of their current either way."""
     decks = []
     for n in names:
         for i in range(NSLEW):
@@ -553,8 +561,10 @@ def plan_decks(names, cells, arcs, leaks) -> list:
                 for x in instances([a for a in arcs if a.cell == n], i, j):
                     by.setdefault(x.arc.key, []).append(x)
             decks += [(v, []) for v in by.values()]
-    if leaks:
-        decks.append(([], leaks))
+    for n in names:
+        lk = [x for x in leaks if x[0] == n]
+        if lk:
+            decks.append(([], lk))
     return decks
 
 
@@ -1255,7 +1265,8 @@ def write_report(path: Path, results: dict, wall: float, jobs: int, cpu: float =
           "table point, measuring every arc of that input and state: dulow_fa_1's S and CO arcs "
           "of one input share an instance, both outputs loaded; or one leakage state). One deck per "
           "instance group (an input in one state of the others) and input transition, holding "
-          "its four loads; all leakage states share one DC operating-point deck.", "",
+          "its four loads; the leakage states of each cell share one DC operating-point deck "
+          "(one per cell: see `plan_decks`).", "",
           "Flip-flop leakage: every state (D, CLK, RESET_B, stored Q) is reached by one documented "
           "sequence (`ff_leak_sequence`: clear, release, a CLK edge storing Q, then CLK, D and "
           "RESET_B moved to the state), shared with the transient bench of tests/test_lib.py; "

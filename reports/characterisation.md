@@ -1,12 +1,12 @@
 # Characterisation run
 
-Written by `make lib` (`python -m dulow.characterise --build lib`), 2 ngspice processes at a time, corners in parallel; wall time 1162.0 s for all corners, ngspice CPU time 2021 s (33.7 min).
+Written by `make lib` (`python -m dulow.characterise --build lib`), 8 ngspice processes at a time, corners in parallel; wall time 264.8 s for all corners, ngspice CPU time 1454 s (24.2 min).
 
 | corner | VDD | simulations (instances) | ngspice decks | seconds (corner, wall, sharing the cores) | slews (us) | loads (fF) | windows / max steps per slew (us) | flip-flop window P (us) |
 |---|---:|---:|---:|---:|---|---|---|---:|
-| tt | 0.28 | 874 | 276 | 1152.5 | 0.47, 1.4, 4.3, 13 | 1.4, 2.8, 8.4, 22 | 27/0.47, 28/0.947, 33/0.947, 48/0.947 | 43 |
-| ss | 0.28 | 874 | 276 | 1154.0 | 2.8, 9.1, 30, 99 | 1.4, 2.7, 8.1, 22 | 200/2.8, 210/5.57, 250/5.57, 360/5.57 | 330 |
-| ff | 0.28 | 874 | 276 | 1162.0 | 0.054, 0.16, 0.5, 1.5 | 2, 4, 12, 32 | 3.1/0.054, 3.3/0.108, 3.9/0.108, 5.5/0.108 | 5 |
+| tt | 0.28 | 874 | 289 | 264.8 | 0.47, 1.4, 4.3, 13 | 1.4, 2.8, 8.4, 22 | 27/0.47, 28/0.947, 33/0.947, 48/0.947 | 43 |
+| ss | 0.28 | 874 | 289 | 264.1 | 2.8, 9.1, 30, 99 | 1.4, 2.7, 8.1, 22 | 200/2.8, 210/5.57, 250/5.57, 360/5.57 | 330 |
+| ff | 0.28 | 874 | 289 | 261.8 | 0.054, 0.16, 0.5, 1.5 | 2, 4, 12, 32 | 3.1/0.054, 3.3/0.108, 3.9/0.108, 5.5/0.108 | 5 |
 
 Netlist characterised per cell:
 
@@ -30,7 +30,7 @@ Netlist characterised per cell:
 - dulow_tielo: klayout-pex, 0 arcs, 1 leakage states
 - dulow_xor2_1: klayout-pex, 4 arcs, 4 leakage states
 
-One simulation = one independent cell instance in a deck (one input edge pair at one table point, measuring every arc of that input and state: dulow_fa_1's S and CO arcs of one input share an instance, both outputs loaded; or one leakage state). One deck per instance group (an input in one state of the others) and input transition, holding its four loads; all leakage states share one DC operating-point deck.
+One simulation = one independent cell instance in a deck (one input edge pair at one table point, measuring every arc of that input and state: dulow_fa_1's S and CO arcs of one input share an instance, both outputs loaded; or one leakage state). One deck per instance group (an input in one state of the others) and input transition, holding its four loads; the leakage states of each cell share one DC operating-point deck (one per cell: see `plan_decks`).
 
 Flip-flop leakage: every state (D, CLK, RESET_B, stored Q) is reached by one documented sequence (`ff_leak_sequence`: clear, release, a CLK edge storing Q, then CLK, D and RESET_B moved to the state), shared with the transient bench of tests/test_lib.py; its level is the DC operating point at the state's inputs, seeded (.nodeset) with every node's voltage at the end of the sequence (a short transient of 5 P, then one .op deck). A long hold was not enough: a stack node held only by leakage (NJ, between the slave feedback's two off NMOS in CLK=1, Q=0 states) settles with a time constant of ~1.5 ms at ss (the former 9 P = 3 ms hold read 0.4252 pW for !D&CLK&RESET_B&!Q, the settled level is 0.4373 pW). The level is unique per state: operating points seeded with each internal node at 0 or VDD instead (tt, ff, ss) give the same leakage or flip the stored Q; the characteriser fails if Q at the operating point is not the state's. The former 16 % disagreement at ff (!D&!CLK&RESET_B&Q: 50.2 pW in the Liberty, 43.1 pW in the bench) was the bench's: with ngspice's default charge tolerance (1e-14 C, above every node charge of the cell) its 5 us steps lost the stored 1 when D fell, and it measured the !Q state (43.09 pW in the Liberty).
 

@@ -19,10 +19,10 @@ Size 1.44 um x 3.78 um, area 5.443 um^2; 2 transistors.
 
 | state | leakage (pW) |
 |---|---:|
-| any | 0.001087 |
-| mean | 0.001087 |
+| any | 0.001088 |
+| mean | 0.001088 |
 
-Energy per cycle at 1 kHz (leakage only): 0.001087 fJ.
+Energy per cycle at 1 kHz (leakage only): 0.001088 fJ.
 
 ## Nearest sg13g2_stdcell cell
 
