@@ -1,8 +1,36 @@
 # CI stage times
 
-## Final commit, all 8 cores (fresh clone, `bash .ci/run`), 2026-12-16
+## Two cores, commit 128ebb1 (`taskset -c 0,1 bash .ci/run` on a fresh clone), 2026-12-16
 
-1465 s (24.4 min), 168 passed, every stage ok. Not re-measured on two cores (see below).
+A fresh clone in /check/work/main (`git clone`, then `CI=true taskset -c 0,1 bash .ci/run`,
+venvs created by the run itself), on this session's machine with cores 0 and 1 reserved for it
+(other work ran on cores 2-7). **2627 s (43.8 min)**, 168 passed, every stage ok.
+
+| stage | seconds | result |
+|---|---:|---|
+| build (make all) | 1516.1 | ok |
+| pytest tests/test_block.py | 390.6 | ok |
+| pytest tests/test_checks.py | 123.0 | ok |
+| pytest tests/test_damage.py | 56.9 | ok |
+| pytest tests/test_devices.py | 3.6 | ok |
+| pytest tests/test_energy.py | 1.5 | ok |
+| pytest tests/test_ff_leakage.py | 35.4 | ok |
+| pytest tests/test_flipflops.py | 8.1 | ok |
+| pytest tests/test_layout.py | 7.6 | ok |
+| pytest tests/test_lclayout.py | 4.2 | ok |
+| pytest tests/test_lib.py | 173.8 | ok |
+| pytest tests/test_macro.py | 29.7 | ok |
+| pytest tests/test_postlayout.py | 13.0 | ok |
+| pytest tests/test_signoff.py | 65.6 | ok |
+| pytest tests/test_sizing.py | 0.2 | ok |
+| pytest tests/test_slice.py | 156.1 | ok |
+| pytest tests/test_supply.py | 39.4 | ok |
+| pytest (all) | 1110.6 | ok |
+| total | 2626.7 | ok |
+
+## Commit a9ceccf, all 8 cores (fresh clone, `bash .ci/run`), 2026-12-16
+
+1465 s (24.4 min), 168 passed, every stage ok.
 
 | stage | seconds | result |
 |---|---:|---|
