@@ -318,6 +318,59 @@ def check_pin_access(lef: Path, cells=None) -> list:
     return errors
 
 
+PA_ROWS = 2     # placements per cell in drt_pin_access: one R0, one MX, on another track phase
+
+
+def drt_pin_access(lef: Path, cells=None, rows: int = PA_ROWS, workdir: Path = None) -> list:
+    """OpenROAD's own pin access (the detailed router's FlexPA, `pin_access`) on the cells of
+    `lef`: each cell placed `rows` times, alternately R0 and MX, one site further right each
+    time (the platform's Metal2 tracks, pitch 0.42 um, meet the 0.48 um sites at another
+    phase), on the stock ihp-sg13g2 tracks. Returns one error per pin without an access point
+    ("<cell> pin <pin>: ..."), which the block flow would stop on (DRT-0073). check_pin_access
+    is a geometric estimate of the same; this is the router itself (~5 s for a flip-flop)."""
+    macros = parse_lef(lef)
+    sizes = {n: (float(w), float(h)) for n, w, h in
+             re.findall(r"^MACRO (\S+).*?^\s*SIZE ([\d.]+) BY ([\d.]+)", Path(lef).read_text(), re.S | re.M)}
+    wd = Path(workdir or BUILD / "pin_access")
+    wd.mkdir(parents=True, exist_ok=True)
+    v, place, row_x, who = ["module pa_top ();"], [], [10.0] * rows, {}
+    for name, m in sorted(macros.items()):
+        if cells is not None and name not in cells:
+            continue
+        pins = [p for p in m["pins"] if p not in ("VDD", "VSS")]
+        if not pins:
+            continue
+        for r in range(rows):
+            inst = f"i{len(who)}"
+            who[inst] = name
+            v.append(f"  wire {', '.join(f'{inst}_{p}' for p in pins)};")
+            v.append(f"  {name} {inst} ({', '.join(f'.{p}({inst}_{p})' for p in pins)});")
+            orient = "R0" if r % 2 == 0 else "MX"
+            x = row_x[r] + r * 0.48
+            y = 10 + (r + (1 if orient == "MX" else 0)) * 3.78
+            place.append(f"{inst} {x:.2f} {y:.2f} {orient}")
+            row_x[r] = x + sizes[name][0] + 8 * 0.48
+    if not who:
+        raise BlockError(f"{lef}: no cell with signal pins to check")
+    v.append("endmodule")
+    (wd / "pa.v").write_text("\n".join(v) + "\n")
+    w = 0.48 * round((max(row_x) + 20) / 0.48)
+    env = dict(os.environ, FLOW_HOME=str(FLOW_HOME), PA_LEF=str(Path(lef).resolve()), PA_V=str(wd / "pa.v"),
+               PA_W=f"{w:.2f}", PA_H=f"{20 + 3.78 * (rows + 1):.2f}", PA_PLACE=";".join(place))
+    p = subprocess.run(["openroad", "-no_splash", "-exit", str(REPO / "flow" / "pin_access" / "pin_access.tcl")],
+                       cwd=wd, env=env, capture_output=True, text=True)
+    out = p.stdout + p.stderr
+    (wd / "pin_access.log").write_text(out)
+    missing = re.findall(r"No access point for (\w+)/(\S+) \((\S+)\)", out)
+    if not missing and (p.returncode != 0 or "DULOW_PIN_ACCESS_DONE" not in out):
+        raise BlockError(f"openroad pin_access failed (exit {p.returncode}); log {wd / 'pin_access.log'}")
+    errs = collections.defaultdict(int)
+    for inst, pin, master in missing:
+        errs[(master, pin)] += 1
+    return [f"{c} pin {pin}: no access point for OpenROAD's router (DRT-0073) at {n} of {rows} placements"
+            for (c, pin), n in sorted(errs.items())]
+
+
 def check_fill_metal(gds: Path, names) -> list:
     """Fill cells go in after detailed routing, so the router never sees them: a fill
     cell with Metal1 besides its VDD/VSS rails can land within M1.b (0.18 um) of a
@@ -629,6 +682,8 @@ def run(variant: str = "base", kit_only: bool = False, lef: Path = None,
         r["times"]["pin check"] = time.time() - t
         errs += check_lef_obs(v["lef"], v["gds"])
         errs += check_pin_access(v["lef"])
+        if not errs:        # the router's own pin access, before a flow that would stop on it
+            errs += drt_pin_access(v["lef"], cells=set(dcells.names()), workdir=d / "pin_access")
         if errs:
             raise BlockError(f"LEF/GDS pin check failed ({v['lef']} vs {v['gds']}):\n  " +
                              "\n  ".join(errs))

@@ -22,6 +22,15 @@ $(BUILD)/gds/$(1).gds: cells/$(1)/$(1).cdl cells/$(1)/recipe.toml $(CELLS_SRC) |
 endef
 $(foreach c,$(CELL_NAMES) $(STUDY_NAMES),$(eval $(call CELL_RULE,$(c))))
 
+# Extraction (klayout-pex 2.5D) of every built cell, library and study: build/pex/<cell>.spice
+# (mk/lib.mk characterises the library cells' extractions, mk/flipflops.mk compares the study
+# flip-flops' extractions).
+define PEX_RULE
+$(BUILD)/pex/$(1).spice: $(BUILD)/gds/$(1).gds cells/$(1)/$(1).cdl dulow/extract.py | .venv-kpex/.stamp
+	$(PY) -m dulow.extract $(1)
+endef
+$(foreach c,$(CELL_NAMES) $(STUDY_NAMES),$(eval $(call PEX_RULE,$(c))))
+
 $(BUILD)/gds/dulow.gds: $(CELLS_GDS)
 	$(PY) -m dulow.build --merge-only $(CELL_NAMES)
 

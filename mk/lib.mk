@@ -10,11 +10,6 @@ LIB_PEX  := $(CELL_NAMES:%=$(BUILD)/pex/%.spice)
 LIB_DEPS := dulow/characterise.py $(wildcard dulow/views/*.py) dulow/cells.py dulow/kit.py \
             dulow/spice.py dulow/library.py $(wildcard cells/*/*) $(CELLS_GDS) $(LIB_PEX)
 
-define LIB_PEX_RULE
-$(BUILD)/pex/$(1).spice: $(BUILD)/gds/$(1).gds cells/$(1)/$(1).cdl dulow/extract.py | .venv-kpex/.stamp
-	$(PY) -m dulow.extract $(1)
-endef
-$(foreach c,$(CELL_NAMES),$(eval $(call LIB_PEX_RULE,$(c))))
 LIB_JOBS ?= $(NPROC)
 
 $(LIB_OUT)/.stamp: $(LIB_DEPS) | $(VENV)/.stamp

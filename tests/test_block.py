@@ -93,7 +93,7 @@ def test_decaps_are_not_post_route_fill():
 
 def test_pin_access_check(tmp_path):
     """The DRT-0073 cause caught before the flow: Metal2 OBS over a Metal1 pin leaves the
-    router no Via1 onto it. The library LEF and the kit LEF pass; a copy with a Metal2 OBS
+    router no Via1 onto it (the geometric estimate and OpenROAD's pin_access). The library LEF and the kit LEF pass; a copy with a Metal2 OBS
     rectangle over one pin fails, naming that cell and pin."""
     views = block.dulow_views()
     assert block.check_pin_access(views["lef"]) == []
@@ -110,3 +110,8 @@ def test_pin_access_check(tmp_path):
     errs = block.check_pin_access(bad)
     assert any(e.startswith(f"{cell} pin {pin}:") for e in errs), errs
     assert all(e.startswith(f"{cell} pin ") for e in errs), errs
+    # OpenROAD's own pin access (run on the library LEF by block.run before the flow) finds
+    # no access point for that pin either, and for no other pin of the cell
+    errs = block.drt_pin_access(bad, cells={cell}, workdir=tmp_path / "pa")
+    assert any(e.startswith(f"{cell} pin {pin}: no access point") for e in errs), errs
+    assert all(e.startswith(f"{cell} pin {pin}:") for e in errs), errs

@@ -1,8 +1,7 @@
 """Flip-flops (issue 6): real ngspice runs of the capture / reset sequence.
 
-The same bench takes the schematic CDL and, once it exists, the extracted netlist of
-dulow_dfrbp_1 (any build/ netlist named dulow_dfrbp_1*.{spice,sp,cir,cdl} outside
-build/flipflops/)."""
+The same bench takes the schematic CDL and the extracted netlist (build/pex/, made by the
+build's pex rule) of dulow_dfrbp_1."""
 import json
 from pathlib import Path
 
@@ -19,15 +18,6 @@ SAFF = REPO / "cells" / "dulow_dfrbp_saff" / "dulow_dfrbp_saff.cdl"
 WORK = REPO / "build" / "test_flipflops"
 
 
-def _extracted():
-    out = []
-    for ext in ("spice", "sp", "cir", "cdl"):
-        for p in (REPO / "build").rglob(f"{ff.WINNER_NAME}*.{ext}"):
-            if "flipflops" not in p.parts and "test_flipflops" not in p.parts:
-                out.append(p)
-    return sorted(out)
-
-
 def _check(r):
     assert r.ok, "capture sequence failed: " + "; ".join(r.fails)
 
@@ -41,7 +31,16 @@ def test_winner_schematic_captures_0_1_and_resets_at_ss():
     assert all(t and 0 < t < 0.4 * ff.PERIOD for t in r.tcq)
 
 
-# The same capture test on the extracted winner joins when its layout routes (issue 6).
+def test_winner_extracted_captures_0_1_and_resets_at_ss():
+    """The library flip-flop's extracted netlist (klayout-pex of build/gds/dulow_dfrbp_1.gds)
+    at ss, library VDD: reset with CLK low and high, capture 1, 0, 1, recovery, Q and Q_N."""
+    pex = ff.extracted(ff.WINNER_NAME)
+    assert "Cext_" in pex.read_text()       # the extraction (its parasitics), not the CDL
+    r = ff.capture(pex, "ss", library.VDD, workdir=WORK / "winner_pex_ss")
+    _check(r)
+    names = {n for n, _, _ in ff.SEQ_SAMPLES}
+    assert {"cap1_lo", "cap0_lo", "rst_clk0", "rst_clk1", "rst_rel1", "rec1_lo"} <= names
+    assert all(t and 0 < t < 0.4 * ff.PERIOD for t in r.tcq)
 
 
 def test_planted_fault_saff_latch_node_cut_fails_capture():

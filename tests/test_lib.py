@@ -450,8 +450,14 @@ def test_flipflop_values_sane(ff_tt):
             assert all(0 < x < P for row in t[key] for x in row), (o, key)
     k = ff["constraints"]
     assert all(abs(x) < P / 2 for x in k.values()), k
-    # sampling windows of positive width, pulse widths positive
-    assert k["setup_r"] + k["hold_f"] > 0 and k["setup_f"] + k["hold_r"] > 0, k
+    # one edge, two verdicts: a D edge setup_x before CLK is captured, one hold_x after it is
+    # not, so the edge's uncertain window [-setup_x, hold_x] cannot be negative (else an edge
+    # inside it would be both); the same for the RESET_B release (recovery, removal). Mixed
+    # pairs (setup_f + hold_r: a 0 held from its falling to its rising edge) may be negative in
+    # a flip-flop whose rising and falling D paths differ: dulow_dfrbp_1 (contention-less) at
+    # tt, setup_r 0.840 / hold_r -0.504, setup_f 0.336 / hold_f 0.168 us: a rising D needs
+    # 0.84 us to be captured, so one 0.504 us before the edge is not, and the 0 stays.
+    assert k["setup_r"] + k["hold_r"] > 0 and k["setup_f"] + k["hold_f"] > 0, k
     assert k["recovery"] + k["removal"] > 0, k
     assert min(k["mpwh"], k["mpwl"], k["mpwr"]) > 0, k
     assert all(0 < cr < 20 and 0 < cf < 20 for cr, cf in ff["caps"].values()), ff["caps"]

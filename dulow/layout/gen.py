@@ -638,13 +638,21 @@ class Router:
     # width) along the pin's Metal2 track or, failing that, across it, so that the access via
     # alone is a legal Metal2 shape.
     ACCESS = "<pin access>"     # pseudo net of the keep-out: blocks Metal2 of every net
+    # [layout] access_slack = ["PIN", ...]: those pins' keep-out stretches are this much longer
+    # at each end. OpenROAD places its access via where its own track grid (Metal2 pitch 0.42 um,
+    # not the cell's 0.48 um) and the pin shape put it, not on this router's node, so a pin whose
+    # min-area stretch fits with no room to spare can still have no legal access point: measured
+    # on dulow_dfrbp_1 (contention-less), pin D boxed by Metal2 0.85 um apart along the track, no
+    # access point at any of 8 placements (DRT-0073); with 0.12 um more, every placement passes.
+    # All pins at once leave the flip-flops unroutable (every try), hence per pin.
+    ACCESS_SLACK = 120
 
     def access_options(self, node, term):
         """-> [[box, ...], ...]: alternative keep-outs, any one of which gives access"""
         g = self.g
         x, y = self.node_xy(node)
         hp = g.v1 // 2 + g.m2_c1
-        hl = up5(g.m2_area * 1e6 / g.m2_a / 2)
+        hl = up5(g.m2_area * 1e6 / g.m2_a / 2) + term.info.get("slack", 0)
         hw = g.m2_a // 2
         hy = term.info["hy"]
         pad = (x - hp, y - hy, x + hp, y + hy)
@@ -1233,7 +1241,8 @@ class Gen:
                 for j, y in enumerate(self.ys):
                     if (y - g.m1_offset) % g.m1_pitch == 0 and x in grid.ix:
                         nodes.append((0, grid.ix[x], j))
-            terms[net].append(Term("pin", nodes, dict(hx=hx, hy=hy)))
+            slack = Router.ACCESS_SLACK if net in self.cell.recipe.get("layout", {}).get("access_slack", []) else 0
+            terms[net].append(Term("pin", nodes, dict(hx=hx, hy=hy, slack=slack)))
         return rt, terms
 
     def _gate_contact_ok(self, c, kind, y):
@@ -1601,7 +1610,10 @@ def _negotiated(cell, last=None):
         alts = place_stacks(devs, bare_nets(devs, [p for p in cell.pins if p not in RAILS]), n=12)
     else:
         alts = place_alternatives(devs)
-    for k, spread in PF_TRIES:
+    # [layout] first_try = N: the first N entries of PF_TRIES are known not to give a usable
+    # layout (the recipe says why); skipping them saves their bounded but long tries
+    first = int(cell.recipe.get("layout", {}).get("first_try", 0))
+    for k, spread in PF_TRIES[first:]:
         if k >= len(alts):
             continue
         gen = Gen(cell, spread=spread, cols=alts[k]).run()

@@ -21,7 +21,12 @@
   negotiated-congestion router (`Gen.negotiate`, PathFinder style; the flip-flops). The
   negotiated router is also the fallback when the rip-up router fails; its tries (column orders
   from `place_alternatives` x spreads, `PF_TRIES`) are bounded by iteration counts, not by a
-  clock, so its result does not depend on the machine's load.
+  clock, so its result does not depend on the machine's load. `first_try = N` skips the
+  first N (order, spread) tries of `PF_TRIES` (known not to give a usable layout; the recipe
+  says why). `access_slack = ["PIN", ...]` lengthens those pins' Metal2 access keep-outs by
+  `Router.ACCESS_SLACK` at each end (dulow_dfrbp_1's D: OpenROAD found no access point with
+  the default). OpenROAD's own pin access runs on the library LEF before the block flow
+  (`block.drt_pin_access`, flow/pin_access/pin_access.tcl).
   `place = "stacks"` (dulow_fa_1): each forced NMOS stack (same-gate fingers joined by
   contact-less nodes) is placed as one unit under the long-L PMOS of the same gate (one poly
   net, one gate contact), so the stacked fingers cost no width beyond the PMOS pitch
