@@ -649,19 +649,19 @@ def compare(names=FLOPS):
     t_all = time.time()
 
     def one(name):
-        cdl = extracted(name)
-        r = {"devices": len(cells.load(name).mos), "netlist": str(cdl.relative_to(REPO))}
+        nl = extracted(name)
+        r = {"devices": len(cells.load(name).mos), "netlist": str(nl.relative_to(REPO))}
         t = time.time()
-        caps = {c: capture(cdl, c, vdd) for c in spice.CORNERS}
+        caps = {c: capture(nl, c, vdd) for c in spice.CORNERS}
         r["capture"] = {c: (k.ok, k.fails[:3]) for c, k in caps.items()}
-        r["timing"] = timing(cdl, "tt", vdd, tcq_hint=max(caps["tt"].tcq)) if caps["tt"].ok else None
-        r["energy"] = energy(cdl, "tt", vdd)
+        r["timing"] = timing(nl, "tt", vdd, tcq_hint=max(caps["tt"].tcq)) if caps["tt"].ok else None
+        r["energy"] = energy(nl, "tt", vdd)
         r["area"] = area(name)
-        low, passed, _ = vmin(cdl, "ss")
+        low, passed, _ = vmin(nl, "ss")
         r["vmin_ss"] = low
         r["vmin_runs"] = {f"{v:.2f}": ok for v, ok in sorted(passed.items())}
         try:
-            fails, n, secs, first = monte_carlo(cdl)
+            fails, n, secs, first = monte_carlo(nl)
             r["mc"] = {"fails": fails, "n": n, "first": first, "seconds": secs}
         except (spice.SpiceError, BenchError) as e:   # not run is not "no failures": excluded from the pick
             r["mc"] = {"fails": None, "n": MC_SAMPLES, "first": {}, "seconds": 0,

@@ -93,8 +93,9 @@ def test_decaps_are_not_post_route_fill():
 
 def test_pin_access_check(tmp_path):
     """The DRT-0073 cause caught before the flow: Metal2 OBS over a Metal1 pin leaves the
-    router no Via1 onto it (the geometric estimate and OpenROAD's pin_access). The library LEF and the kit LEF pass; a copy with a Metal2 OBS
-    rectangle over one pin fails, naming that cell and pin."""
+    router no Via1 onto it (the geometric estimate, then OpenROAD's pin_access). The library
+    LEF and the kit LEF pass; a copy with a Metal2 OBS rectangle over one pin fails, naming
+    that cell and pin."""
     views = block.dulow_views()
     assert block.check_pin_access(views["lef"]) == []
     assert block.check_pin_access(stdcell("lef", "sg13g2_stdcell.lef")) == []

@@ -22,8 +22,8 @@ def _check(r):
     assert r.ok, "capture sequence failed: " + "; ".join(r.fails)
 
 
-def test_winner_schematic_captures_0_1_and_resets_at_ss():
-    r = ff.capture(WIN, "ss", library.VDD, workdir=WORK / "winner_ss")
+def _captures_0_1_and_resets_at_ss(netlist, workdir):
+    r = ff.capture(netlist, "ss", library.VDD, workdir=workdir)
     _check(r)
     # the sequence really contains both captures and both reset cases
     names = {n for n, _, _ in ff.SEQ_SAMPLES}
@@ -31,16 +31,16 @@ def test_winner_schematic_captures_0_1_and_resets_at_ss():
     assert all(t and 0 < t < 0.4 * ff.PERIOD for t in r.tcq)
 
 
+def test_winner_schematic_captures_0_1_and_resets_at_ss():
+    _captures_0_1_and_resets_at_ss(WIN, WORK / "winner_ss")
+
+
 def test_winner_extracted_captures_0_1_and_resets_at_ss():
     """The library flip-flop's extracted netlist (klayout-pex of build/gds/dulow_dfrbp_1.gds)
     at ss, library VDD: reset with CLK low and high, capture 1, 0, 1, recovery, Q and Q_N."""
     pex = ff.extracted(ff.WINNER_NAME)
     assert "Cext_" in pex.read_text()       # the extraction (its parasitics), not the CDL
-    r = ff.capture(pex, "ss", library.VDD, workdir=WORK / "winner_pex_ss")
-    _check(r)
-    names = {n for n, _, _ in ff.SEQ_SAMPLES}
-    assert {"cap1_lo", "cap0_lo", "rst_clk0", "rst_clk1", "rst_rel1", "rec1_lo"} <= names
-    assert all(t and 0 < t < 0.4 * ff.PERIOD for t in r.tcq)
+    _captures_0_1_and_resets_at_ss(pex, WORK / "winner_pex_ss")
 
 
 def test_planted_fault_saff_latch_node_cut_fails_capture():
