@@ -706,6 +706,10 @@ def write_report(s: dict, path) -> None:
         lines.append(f"| {c} | {n} | {v['summary']} | {x} |")
     for c in s.get("missing", []):
         lines.append(f"| {c} | not built | not built | not built |")
+    if s.get("fill"):
+        lines += ["", "Fillers (no device: the kit LVS deck extracts no layout circuit, as for its own "
+                  "sg13g2_fill_1), connectivity check instead (VDD and VSS one net each, not shorted, "
+                  "no gate): " + ", ".join(f"{n} {'; '.join(p) or 'ok'}" for n, p in sorted(s["fill"].items()))]
     lines += ["", f"Unattributed DRC violations: {s['drc_cells']['per_cell'].get('?', {})}", ""]
     if "drc_abut" in s:
         a = s["drc_abut"]
@@ -742,18 +746,17 @@ def main(argv=None) -> int:
     except (CheckError, cellsrc.CellError, kit.KitError) as e:
         print(f"checks: {e}", file=sys.stderr)
         return 1
+    # fillers: the kit LVS deck extracts no circuit from a device-less layout (the kit's own
+    # sg13g2_fill_1 fails it alike); their connectivity check stands in (tests/test_checks.py)
+    s["fill"] = {n: run_fill_check(Path(a.gds_dir) / f"{n}.gds", n).problems
+                 for n in s["lvs"] if cellsrc.load(n).kind == "fill"}
     Path(a.out, "results.json").write_text(json.dumps(s, indent=1))
     write_report(s, a.report)
     bad = (sum(s["drc_cells"]["counts"].values()) + sum(s.get("drc_abut", {}).get("counts", {}).values())
-           + sum(v["verdict"] != "match" for v in s["lvs"].values()) + len(s["xor"]["equal"])
-           + len(s["missing"]))
+           + sum(v["verdict"] != "match" for n, v in s["lvs"].items() if n not in s["fill"])
+           + sum(map(len, s["fill"].values())) + len(s["xor"]["equal"]) + len(s["missing"]))
     print(f"checks: {a.report}: {'all clean' if not bad else f'{bad} problems'}")
     return 1 if bad else 0
-
-
-if __name__ == "__main__":
-    import sys
-    sys.exit(main())
 
 
 # --------------------------------------------------------------- cells without devices
@@ -822,3 +825,8 @@ def run_fill_check(gds, topcell, pins=("VDD", "VSS")) -> FillResult:
         res.shorted = True
         res.problems.append(f"{' and '.join(pins)} are shorted")
     return res
+
+
+if __name__ == "__main__":
+    import sys
+    sys.exit(main())

@@ -23,37 +23,95 @@ class ExtractError(RuntimeError):
     pass
 
 
-def _safe(text: str) -> str:
-    """kpex writes KLayout's anonymous nets as \\$6 and instances as X$1. The anonymous net
-    numbers, and with them the order of the capacitor lines, vary from run to run on the same
-    layout (measured on dulow_fa_1), which reorders ngspice's matrix and moved a Liberty value in
-    its 4th digit. So the text is made canonical: anonymous nets renumbered in order of first
-    appearance on the device lines (whose order is stable), capacitors written in sorted order of
-    their net pair, and the header's date dropped. The same layout gives the same netlist text."""
-    text = re.sub(r"\n\+", " ", text)
-    lines = text.splitlines()
-    order = {}
-    for l in lines:
-        if l[:1].upper() == "X":
-            for m in re.finditer(r"\\\$(\d+)\b", l):
-                order.setdefault(m.group(1), len(order) + 1)
-    for l in lines:
-        for m in re.finditer(r"\\\$(\d+)\b", l):
-            order.setdefault(m.group(1), len(order) + 1)
-    ren = [re.sub(r"\\\$(\d+)\b", lambda m: f"n_{order[m.group(1)]}", l).replace("$", "_")
-           for l in lines if "Date:" not in l]
-    caps = []
+def _canonical_devices(devs, named):
+    """Device lines of one subcircuit in a canonical order, with anonymous nets renamed.
+
+    kpex lists the same layout's devices in varying orders from run to run (measured on
+    dulow_dfrbp_tg: a fresh clone's extraction listed the same 31 devices in another order,
+    with other continuation-line breaks). Order matters beyond the text: ngspice's Monte Carlo
+    draws mismatch per device in netlist order, so the same sample number was another circuit
+    (the flip-flop report's verdict changed with it). So devices are ordered by what they
+    connect to, not by kpex's listing: each anonymous net is coloured by the devices around it
+    (model, parameters, terminal) and the colours refined a few rounds (Weisfeiler-Lehman), each
+    device keyed by its model, parameters and its nets' colours; ties keep kpex's order. A MOS
+    lists drain and source by colour (with as/ad, ps/pd), the anonymous nets are then numbered
+    in order of first appearance. devs: [(tokens before the model, model, params)]."""
+    import hashlib
+
+    def h(x):
+        return hashlib.sha1(repr(x).encode()).hexdigest()[:16]
+
+    color = {n: ("=" + n if n in named else "?") for _, nodes, _, _ in devs for n in nodes}
+    for _ in range(6):
+        sig = [h((model, params, tuple(color[n] for n in nodes))) for _, nodes, model, params in devs]
+        around = {n: [] for n in color}
+        for k, (_, nodes, _, _) in enumerate(devs):
+            for pos, n in enumerate(nodes):
+                # drain and source (positions 0 and 2 of a MOS) are one kind of terminal
+                around[n].append((sig[k], 0 if pos == 2 else pos))
+        color = {n: (c if c.startswith("=") else h((c, sorted(around[n])))) for n, c in color.items()}
     out = []
-    for l in ren:
-        t = l.split()
-        if t and t[0].upper().startswith("C") and len(t) >= 4:
-            a, b = sorted(t[1:3])
-            caps.append((a, b, t[3]))
+    for _, nodes, model, params in devs:
+        nodes, params = list(nodes), dict(params)
+        if len(nodes) == 4 and color[nodes[2]] < color[nodes[0]]:      # MOS: d g s b
+            nodes[0], nodes[2] = nodes[2], nodes[0]
+            for a, b in (("as", "ad"), ("ps", "pd")):
+                if a in params and b in params:
+                    params[a], params[b] = params[b], params[a]
+        key = h((model, sorted(params.items()), [color[n] for n in nodes]))
+        out.append((key, nodes, model, params))
+    order = sorted(range(len(out)), key=lambda k: out[k][0])
+    return [out[k][1:] for k in order]
+
+
+def _safe(text: str) -> str:
+    """kpex writes KLayout's anonymous nets as \\$6 and instances as X$1; their numbers, the
+    devices' order (see _canonical_devices), the capacitor lines' order and where lines wrap
+    vary from run to run on the same layout (a moved net numbering moved a Liberty value of
+    dulow_fa_1 in its 4th digit). So the text is made canonical: devices in canonical order,
+    numbered X_1.., anonymous nets n_1.. in order of first appearance on them, capacitors
+    sorted by net pair, single spaces, the header's date dropped. The same layout gives the same
+    netlist text."""
+    text = re.sub(r"\n\+", " ", text)
+    out, devs, caps, sub = [], [], [], None
+    for line in text.splitlines():
+        t = line.split()
+        if not t:
+            out.append(line)
             continue
-        if t and t[0].upper() == ".ENDS" and caps:
-            out += [f"Cext_{k} {a} {b} {v}" for k, (a, b, v) in enumerate(sorted(caps), 1)]
-            caps = []
-        out.append(l)
+        if t[0].upper() == ".SUBCKT":
+            sub = [x for x in t[2:] if "=" not in x]
+            out.append(" ".join(t))
+        elif sub is not None and t[0][:1].upper() == "X":
+            nodes = [x for x in t[1:] if "=" not in x]
+            model, nodes = nodes[-1], nodes[:-1]
+            params = [tuple(x.split("=", 1)) for x in t[1:] if "=" in x]
+            devs.append((t[0], nodes, model, params))
+        elif sub is not None and t[0][:1].upper() == "C" and len(t) >= 4:
+            caps.append((t[1], t[2], t[3]))
+        elif t[0].upper() == ".ENDS":
+            named = {n for n in sub or [] if not n.startswith("\\$")} | \
+                    {n for _, nodes, _, _ in devs for n in nodes if not n.startswith("\\$")}
+            canon = _canonical_devices(devs, named)
+            num = {}
+            for nodes, _, _ in canon:
+                for n in nodes:
+                    if n not in named:
+                        num.setdefault(n, f"n_{len(num) + 1}")
+            for a, b, _ in caps:
+                for n in (a, b):
+                    if n not in named:
+                        num.setdefault(n, f"n_{len(num) + 1}")
+            ren = lambda n: num.get(n, n)
+            for k, (nodes, model, params) in enumerate(canon, 1):
+                out.append(" ".join([f"X_{k}"] + [ren(n) for n in nodes] + [model]
+                                    + [f"{a}={v}" for a, v in params.items()]))
+            cs = sorted((*sorted((ren(a), ren(b))), v) for a, b, v in caps)
+            out += [f"Cext_{k} {a} {b} {v}" for k, (a, b, v) in enumerate(cs, 1)]
+            out.append(" ".join(t))
+            devs, caps, sub = [], [], None
+        elif "Date:" not in line:
+            out.append(line)
     return "\n".join(out) + "\n"
 
 

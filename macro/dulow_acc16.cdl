@@ -65,40 +65,37 @@ MPC0 CN CLK VDD VDD sg13_lv_pmos W=0.36u L=0.5u ng=1
 MNC0 CN CLK VSS VSS sg13_lv_nmos W=0.36u L=0.13u ng=1
 MPC1 CP CN VDD VDD sg13_lv_pmos W=0.36u L=0.5u ng=1
 MNC1 CP CN VSS VSS sg13_lv_nmos W=0.36u L=0.13u ng=1
-* master input clocked inverter D -> MB, enabled while CLK=0
-MPM0 PA D VDD VDD sg13_lv_pmos W=0.36u L=0.5u ng=1
-MPM1 MB CP PA VDD sg13_lv_pmos W=0.36u L=0.5u ng=1
-MNM1 MB CN NA VSS sg13_lv_nmos W=0.5u L=0.13u ng=1
-MNM0 NA D NR VSS sg13_lv_nmos W=0.5u L=0.13u ng=1
-* master feedback clocked inverter M -> MB, enabled while CLK=1
-MPM2 PB M VDD VDD sg13_lv_pmos W=0.36u L=0.5u ng=1
-MPM3 MB CN PB VDD sg13_lv_pmos W=0.36u L=0.5u ng=1
-MNM3 MB CP NB VSS sg13_lv_nmos W=0.5u L=0.13u ng=1
-MNM2 NB M NR VSS sg13_lv_nmos W=0.5u L=0.13u ng=1
-* master reset: shared pull-down cut, pull-up of MB
-MNR0 NR RESET_B VSS VSS sg13_lv_nmos W=0.72u L=0.13u ng=2
-MPR0 MB RESET_B VDD VDD sg13_lv_pmos W=0.36u L=0.5u ng=1
-* M = !MB
-MPI0 M MB VDD VDD sg13_lv_pmos W=0.36u L=0.5u ng=1
-MNI0 M MB VSS VSS sg13_lv_nmos W=0.36u L=0.13u ng=1
-* slave input clocked inverter M -> SB, enabled while CLK=1
-MPS0 PC M VDD VDD sg13_lv_pmos W=0.36u L=0.5u ng=1
-MPS1 SB CN PC VDD sg13_lv_pmos W=0.36u L=0.5u ng=1
-MNS1 SB CP NC VSS sg13_lv_nmos W=0.5u L=0.13u ng=1
-MNS0 NC M NS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1
-* slave feedback clocked inverter Q -> SB, enabled while CLK=0
-MPS2 PD Q VDD VDD sg13_lv_pmos W=0.36u L=0.5u ng=1
-MPS3 SB CP PD VDD sg13_lv_pmos W=0.36u L=0.5u ng=1
-MNS3 SB CN ND VSS sg13_lv_nmos W=0.5u L=0.13u ng=1
-MNS2 ND Q NS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1
-* slave reset
-MNR1 NS RESET_B VSS VSS sg13_lv_nmos W=0.72u L=0.13u ng=2
-MPR1 SB RESET_B VDD VDD sg13_lv_pmos W=0.36u L=0.5u ng=1
-* Q = !SB, Q_N = !Q
-MPO0 Q SB VDD VDD sg13_lv_pmos W=0.36u L=0.5u ng=1
-MNO0 Q SB VSS VSS sg13_lv_nmos W=0.36u L=0.13u ng=1
-MPO1 Q_N Q VDD VDD sg13_lv_pmos W=0.36u L=0.5u ng=1
-MNO1 Q_N Q VSS VSS sg13_lv_nmos W=0.36u L=0.13u ng=1
+* master input TG, open while CLK=0
+MNT0 M CN D VSS sg13_lv_nmos W=0.36u L=0.13u ng=1
+MPT0 M CP D VDD sg13_lv_pmos W=0.36u L=0.5u ng=1
+* MB = NAND(M, RESET_B)
+MPA0 MB M VDD VDD sg13_lv_pmos W=0.36u L=0.5u ng=1
+MPA1 MB RESET_B VDD VDD sg13_lv_pmos W=0.36u L=0.5u ng=1
+MNA0 MB M NA VSS sg13_lv_nmos W=0.5u L=0.13u ng=1
+MNA1 NA RESET_B VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1
+* master feedback: clocked inverter MB -> M, active while CLK=1
+MPF0 NF MB VDD VDD sg13_lv_pmos W=0.36u L=0.5u ng=1
+MPF1 M CN NF VDD sg13_lv_pmos W=0.36u L=0.5u ng=1
+MNF1 M CP NG VSS sg13_lv_nmos W=0.5u L=0.13u ng=1
+MNF0 NG MB VSS VSS sg13_lv_nmos W=0.5u L=0.13u ng=1
+* slave input TG, open while CLK=1
+MNT1 S CP MB VSS sg13_lv_nmos W=0.36u L=0.13u ng=1
+MPT1 S CN MB VDD sg13_lv_pmos W=0.36u L=0.5u ng=1
+* SQ = !S
+MPB0 SQ S VDD VDD sg13_lv_pmos W=0.36u L=0.5u ng=1
+MNB0 SQ S VSS VSS sg13_lv_nmos W=0.36u L=0.13u ng=1
+* slave feedback: clocked NAND(SQ, RESET_B) -> S, active while CLK=0
+MPG0 NH SQ VDD VDD sg13_lv_pmos W=0.36u L=0.5u ng=1
+MPG1 NH RESET_B VDD VDD sg13_lv_pmos W=0.36u L=0.5u ng=1
+MPG2 S CP NH VDD sg13_lv_pmos W=0.36u L=0.5u ng=1
+MNG2 S CN NJ VSS sg13_lv_nmos W=0.72u L=0.13u ng=2
+MNG0 NJ SQ NK VSS sg13_lv_nmos W=0.72u L=0.13u ng=2
+MNG1 NK RESET_B VSS VSS sg13_lv_nmos W=0.72u L=0.13u ng=2
+* output inverters
+MPO0 Q S VDD VDD sg13_lv_pmos W=0.36u L=0.5u ng=1
+MNO0 Q S VSS VSS sg13_lv_nmos W=0.36u L=0.13u ng=1
+MPO1 Q_N SQ VDD VDD sg13_lv_pmos W=0.36u L=0.5u ng=1
+MNO1 Q_N SQ VSS VSS sg13_lv_nmos W=0.36u L=0.13u ng=1
 .ENDS
 .SUBCKT dulow_buf_2 A X VDD VSS
 *.PININFO A:I X:O VDD:B VSS:B

@@ -6,10 +6,10 @@ repeat this list. A stage leaves the list in the commit that makes its tests pas
 """
 PENDING = {
     "test_signoff_density.py": "issue 9: the kit's global density rules are chip-level (normalised "
-                               "by the whole layout); on the 16-bit macro after the kit filler even "
-                               "the empty Metal4/Metal5 reach only 34.0 % (35 % needed) and Activ "
-                               "18.6 % (the cell rows leave no room for Activ fill): "
-                               "reports/signoff.md",
+                               "by the whole layout); on the 16-bit macro after the kit filler "
+                               "Metal1/2/3 reach 25.6/14.9/12.0 % (35 % needed), TopMetal1/2 24.1 % "
+                               "(25 %) and Activ 16.9 % (the cell rows leave no room for Activ "
+                               "fill): reports/signoff.md",
     "test_tie_dc.py": "issue 7: the stated tie test (within 1 % of the rail with a 10 nA load) "
                       "fails at every corner: at 0.28 V with 2.8 mV across it an on lv device "
                       "passes 0.17 nA/um (PMOS) and 0.11 nA/um (NMOS) at ss, so a tie meeting it "

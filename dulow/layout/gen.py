@@ -642,8 +642,8 @@ class Router:
     # at each end. OpenROAD places its access via where its own track grid (Metal2 pitch 0.42 um,
     # not the cell's 0.48 um) and the pin shape put it, not on this router's node, so a pin whose
     # min-area stretch fits with no room to spare can still have no legal access point: measured
-    # on dulow_dfrbp_1 (contention-less), pin D boxed by Metal2 0.85 um apart along the track, no
-    # access point at any of 8 placements (DRT-0073); with 0.12 um more, every placement passes.
+    # on dulow_dfrbp_clff, pin D boxed by Metal2 0.85 um apart along the track, no access point
+    # at any of 8 placements (DRT-0073); with 0.12 um more, every placement passes.
     # All pins at once leave the flip-flops unroutable (every try), hence per pin.
     ACCESS_SLACK = 120
 

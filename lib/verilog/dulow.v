@@ -60,10 +60,10 @@ module dulow_dfrbp_1 (D, CLK, RESET_B, Q, Q_N);
   buf (Q, q_int);
   not (Q_N, q_int);
   specify
-    (posedge CLK => (Q +: D)) = (4524, 3928);
-    (RESET_B => Q) = (3148, 3148);
-    (posedge CLK => (Q_N +: D)) = (4672, 5173);
-    (RESET_B => Q_N) = (3885, 3885);
+    (posedge CLK => (Q +: D)) = (4518, 3893);
+    (RESET_B => Q) = (3384, 3384);
+    (posedge CLK => (Q_N +: D)) = (4196, 4885);
+    (RESET_B => Q_N) = (3686, 3686);
   endspecify
 endmodule
 

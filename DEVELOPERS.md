@@ -24,8 +24,8 @@
   clock, so its result does not depend on the machine's load. `first_try = N` skips the
   first N (order, spread) tries of `PF_TRIES` (known not to give a usable layout; the recipe
   says why). `access_slack = ["PIN", ...]` lengthens those pins' Metal2 access keep-outs by
-  `Router.ACCESS_SLACK` at each end (dulow_dfrbp_1's D: OpenROAD found no access point with
-  the default). OpenROAD's own pin access runs on the library LEF before the block flow
+  `Router.ACCESS_SLACK` at each end (dulow_dfrbp_clff's D: OpenROAD found no access point
+  with the default). OpenROAD's own pin access runs on the library LEF before the block flow
   (`block.drt_pin_access`, flow/pin_access/pin_access.tcl).
   `place = "stacks"` (dulow_fa_1): each forced NMOS stack (same-gate fingers joined by
   contact-less nodes) is placed as one unit under the long-L PMOS of the same gate (one poly

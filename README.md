@@ -63,6 +63,6 @@ See `DEVELOPERS.md` for conventions.
 | energy at 1 kHz, Dulow vs sg13g2_stdcell | `make energy` (not in CI: minutes of transistor-level simulation) | `reports/energy.md` |
 
 Stages still failing their checks are listed, with the reason, in `tests/conftest.py` (PENDING);
-`dulow_dfrbp_1` (the contention-less flip-flop, the winner of reports/flipflops.md on extracted
-netlists) is a library cell; `dulow_dfrbp_tg`, `dulow_dfrbp_saff` and `dulow_dfrbp_clff` are
+`dulow_dfrbp_1` (the transmission-gate flip-flop, the winner of reports/flipflops.md on
+extracted netlists) is a library cell; `dulow_dfrbp_tg`, `dulow_dfrbp_saff` and `dulow_dfrbp_clff` are
 `status = "study"` cells (laid out and checked, not in the library views).

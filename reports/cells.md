@@ -13,7 +13,7 @@ Kit DRC / LVS / XOR / abutment results: reports/checks.md (`make check-cells`).
 |---|---|---|---|---|---|---|---|---|---|
 | dulow_aoi21_1 | klayout.db | 19 | 34.474 | 0.82 | yes | sg13g2_a21oi_1 | 9.072 | 3.80 | LclayoutError: /work/main/cells/dulow_aoi21_1/dulow_aoi21_1.cdl: MP0: L=1.5 um does not fit lclayout's fixed gate pitch  |
 | dulow_buf_2 | klayout.db | 20 | 36.288 | 0.33 | yes | sg13g2_buf_2 | 9.072 | 4.00 | LclayoutError: /work/main/cells/dulow_buf_2/dulow_buf_2.cdl: MP0: L=1.5 um does not fit lclayout's fixed gate pitch 0.72 |
-| dulow_dfrbp_1 | klayout.db | 35 | 63.504 | 52.74 | yes | sg13g2_dfrbp_1 | 52.618 | 1.21 | recipe asks for the klayout.db generator |
+| dulow_dfrbp_1 | klayout.db | 34 | 61.690 | 22.82 | yes | sg13g2_dfrbp_1 | 52.618 | 1.17 | recipe asks for the klayout.db generator |
 | dulow_fa_1 | klayout.db | 59 | 107.050 | 2.92 | yes | - | - | - | LclayoutError: /work/main/cells/dulow_fa_1/dulow_fa_1.cdl: MP0: L=1.5 um does not fit lclayout's fixed gate pitch 0.72 u |
 | dulow_fill_1 | klayout.db | 1 | 1.814 | 0.04 | no | sg13g2_fill_1 | 1.814 | 1.00 | recipe asks for the klayout.db generator |
 | dulow_fill_2 | klayout.db | 2 | 3.629 | 0.02 | no | sg13g2_fill_2 | 3.629 | 1.00 | recipe asks for the klayout.db generator |
@@ -30,7 +30,7 @@ Kit DRC / LVS / XOR / abutment results: reports/checks.md (`make check-cells`).
 | dulow_tiehi | klayout.db | 3 | 5.443 | 2.92 | no | sg13g2_tiehi | 7.258 | 0.75 | lclayout result 3 sites, klayout.db 3 sites: tie, the reproducible klayout.db layout kept |
 | dulow_tielo | klayout.db | 3 | 5.443 | 1.75 | no | sg13g2_tielo | 7.258 | 0.75 | lclayout result 3 sites, klayout.db 3 sites: tie, the reproducible klayout.db layout kept |
 | dulow_xor2_1 | klayout.db | 33 | 59.875 | 1.89 | yes | sg13g2_xor2_1 | 14.515 | 4.12 | LclayoutError: /work/main/cells/dulow_xor2_1/dulow_xor2_1.cdl: MP0: L=1.5 um does not fit lclayout's fixed gate pitch 0. |
-| dulow_dfrbp_clff (study, not in the library) | klayout.db | 35 | 63.504 | 52.09 | yes | sg13g2_dfrbp_1 | 52.618 | 1.21 | recipe asks for the klayout.db generator |
+| dulow_dfrbp_clff (study, not in the library) | klayout.db | 35 | 63.504 | 51.10 | yes | sg13g2_dfrbp_1 | 52.618 | 1.21 | recipe asks for the klayout.db generator |
 | dulow_dfrbp_saff (study, not in the library) | klayout.db | 42 | 76.205 | 27.48 | yes | sg13g2_dfrbp_1 | 52.618 | 1.45 | recipe asks for the klayout.db generator |
 | dulow_dfrbp_tg (study, not in the library) | klayout.db | 34 | 61.690 | 26.16 | yes | sg13g2_dfrbp_1 | 52.618 | 1.17 | recipe asks for the klayout.db generator |
 

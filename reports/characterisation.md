@@ -1,12 +1,12 @@
 # Characterisation run
 
-Written by `make lib` (`python -m dulow.characterise --build lib`), 6 ngspice processes at a time, corners in parallel; wall time 350.8 s for all corners, ngspice CPU time 1752 s (29.2 min).
+Written by `make lib` (`python -m dulow.characterise --build lib`), 6 ngspice processes at a time, corners in parallel; wall time 428.7 s for all corners, ngspice CPU time 1454 s (24.2 min).
 
 | corner | VDD | simulations (instances) | ngspice decks | seconds (corner, wall, sharing the cores) | slews (us) | loads (fF) | windows / max steps per slew (us) | flip-flop window P (us) |
 |---|---:|---:|---:|---:|---|---|---|---:|
-| tt | 0.28 | 874 | 289 | 350.8 | 0.47, 1.4, 4.3, 13 | 1.4, 2.8, 8.4, 22 | 27/0.47, 28/0.947, 33/0.947, 48/0.947 | 43 |
-| ss | 0.28 | 874 | 289 | 350.6 | 2.8, 9.1, 30, 99 | 1.4, 2.7, 8.1, 22 | 200/2.8, 210/5.57, 250/5.57, 360/5.57 | 330 |
-| ff | 0.28 | 874 | 289 | 345.1 | 0.054, 0.16, 0.5, 1.5 | 2, 4, 12, 32 | 3.1/0.054, 3.3/0.108, 3.9/0.108, 5.5/0.108 | 5 |
+| tt | 0.28 | 874 | 289 | 428.7 | 0.47, 1.4, 4.3, 13 | 1.4, 2.8, 8.4, 22 | 27/0.47, 28/0.947, 33/0.947, 48/0.947 | 43 |
+| ss | 0.28 | 874 | 289 | 424.4 | 2.8, 9.1, 30, 99 | 1.4, 2.7, 8.1, 22 | 200/2.8, 210/5.57, 250/5.57, 360/5.57 | 330 |
+| ff | 0.28 | 874 | 289 | 419.1 | 0.054, 0.16, 0.5, 1.5 | 2, 4, 12, 32 | 3.1/0.054, 3.3/0.108, 3.9/0.108, 5.5/0.108 | 5 |
 
 Netlist characterised per cell:
 

@@ -7,15 +7,15 @@ seq cell, dulow library, IHP SG13G2 (lv devices). Characterised at tt, VDD 0.28 
 | Q | `IQ` |
 | Q_N | `!IQ` |
 
-Size 16.8 um x 3.78 um, area 63.5 um^2; 30 transistors.
+Size 16.32 um x 3.78 um, area 61.69 um^2; 28 transistors.
 
 ## Pins
 
 | pin | direction | capacitance (fF) |
 |---|---|---:|
-| D | input | 2.172 |
-| CLK | input | 2.114 |
-| RESET_B | input | 5.125 |
+| D | input | 6.56 |
+| CLK | input | 2.088 |
+| RESET_B | input | 5.021 |
 | Q | output | - |
 | Q_N | output | - |
 | VDD, VSS | supply | - |
@@ -24,21 +24,21 @@ Size 16.8 um x 3.78 um, area 63.5 um^2; 30 transistors.
 
 | state | leakage (pW) |
 |---|---:|
-| !D&!CLK&!RESET_B&!Q | 4.225 |
-| !D&!CLK&RESET_B&!Q | 5.775 |
-| !D&!CLK&RESET_B&Q | 5.638 |
-| !D&CLK&!RESET_B&!Q | 4.216 |
-| !D&CLK&RESET_B&!Q | 5.766 |
-| !D&CLK&RESET_B&Q | 5.579 |
-| D&!CLK&!RESET_B&!Q | 4.889 |
-| D&!CLK&RESET_B&!Q | 6.333 |
-| D&!CLK&RESET_B&Q | 5.344 |
-| D&CLK&!RESET_B&!Q | 4.279 |
-| D&CLK&RESET_B&!Q | 6.381 |
-| D&CLK&RESET_B&Q | 5.341 |
-| mean | 5.314 |
+| !D&!CLK&!RESET_B&!Q | 4.205 |
+| !D&!CLK&RESET_B&!Q | 5.554 |
+| !D&!CLK&RESET_B&Q | 6.524 |
+| !D&CLK&!RESET_B&!Q | 4.217 |
+| !D&CLK&RESET_B&!Q | 5.031 |
+| !D&CLK&RESET_B&Q | 6.514 |
+| D&!CLK&!RESET_B&!Q | 4.495 |
+| D&!CLK&RESET_B&!Q | 6.287 |
+| D&!CLK&RESET_B&Q | 4.93 |
+| D&CLK&!RESET_B&!Q | 4.208 |
+| D&CLK&RESET_B&!Q | 5.024 |
+| D&CLK&RESET_B&Q | 5.34 |
+| mean | 5.194 |
 
-Energy per cycle at 1 kHz (leakage only): 5.314 fJ.
+Energy per cycle at 1 kHz (leakage only): 5.194 fJ.
 
 ## Nearest sg13g2_stdcell cell
 

@@ -48,8 +48,8 @@ Size 28.32 um x 3.78 um, area 107 um^2; 56 transistors.
 | state | leakage (pW) |
 |---|---:|
 | !A&!B&!CI | 0.7706 |
-| !A&!B&CI | 0.681 |
-| !A&B&!CI | 0.6046 |
+| !A&!B&CI | 0.6811 |
+| !A&B&!CI | 0.6047 |
 | !A&B&CI | 0.59 |
 | A&!B&!CI | 0.5984 |
 | A&!B&CI | 0.582 |
