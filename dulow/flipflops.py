@@ -189,10 +189,14 @@ class Deck:
 # ngspice now and then stops with "Timestep too small" at a clock edge (PSP, pA currents);
 # which option set trips it varies from deck to deck, so a failing deck is rerun with the next
 # integration setting. Only the solver settings change, never a check or the stimulus.
-RETRY_OPTS = ("method=gear", "method=trap", "method=gear abstol=1e-15", "method=gear", )
-# the last entry is run with a 4x smaller max step
+RETRY_OPTS = ("method=gear", "method=trap", "method=gear abstol=1e-15", "method=gear maxord=1",
+              "method=gear", )
+# the last entry is run with a 4x smaller max step. Backward Euler (maxord=1) finishes the one
+# Monte Carlo sample of the extracted contention-less flip-flop (32 of 200) that stopped with
+# "Timestep too small" at a clock edge under every other setting (so did trap trtol=1 and gear
+# chgtol=1e-17)
 RETRIES = []      # (deck name, options that worked) when the first setting failed
-_OPT_DEFAULTS = {"method": "gear", "abstol": "1e-12"}   # restored after a retry setting
+_OPT_DEFAULTS = {"method": "gear", "abstol": "1e-12", "maxord": "2"}   # restored after a retry setting
 
 
 def _run(deck: Deck, tstop, tmax, workdir, name):
