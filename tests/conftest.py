@@ -7,8 +7,8 @@ repeat this list. A stage leaves the list in the commit that makes its tests pas
 PENDING = {
     "test_signoff_density.py": "issue 9: the kit's global density rules are chip-level (normalised "
                                "by the whole layout); on the 16-bit macro after the kit filler "
-                               "Metal1/2/3 reach 25.6/14.9/12.0 % (35 % needed), TopMetal1/2 24.1 % "
-                               "(25 %) and Activ 16.9 % (the cell rows leave no room for Activ "
+                               "Metal1/2/3 reach 25.3/13.7/12.0 % (35 % needed), TopMetal1/2 24.2 % "
+                               "(25 %) and Activ 16.7 % (the cell rows leave no room for Activ "
                                "fill): reports/signoff.md",
     "test_tie_dc.py": "issue 7: the stated tie test (within 1 % of the rail with a 10 nA load) "
                       "fails at every corner: at 0.28 V with 2.8 mV across it an on lv device "

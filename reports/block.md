@@ -79,11 +79,11 @@ Full paths: `build/block/base/sta_tt.rpt`, `sta_ss.rpt`.
 | step | seconds |
 |---|---:|
 | pin check | 0.1 |
-| flow | 231.5 |
-| write_cdl | 0.2 |
-| sta | 1.0 |
-| drc | 98.9 |
-| lvs | 13.2 |
-| total | 345.7 |
+| flow | 162.2 |
+| write_cdl | 0.1 |
+| sta | 0.5 |
+| drc | 46.5 |
+| lvs | 8.3 |
+| total | 249.8 |
 
-CPU seconds (user+sys of the tools): flow 643, DRC 103, LVS 13. Run with NUM_CORES=6 on 6 CPUs (process affinity; `taskset -c 0,1` gives 2); machine load average 0.4 at the start, 7.3 at the end. Other jobs share those CPUs when the load is high, so the wall times above are then pessimistic; the CPU seconds are the load-independent part.
+CPU seconds (user+sys of the tools): flow 508, DRC 52, LVS 8. Run with NUM_CORES=6 on 6 CPUs (process affinity; `taskset -c 0,1` gives 2); machine load average 2.1 at the start, 5.5 at the end. Other jobs share those CPUs when the load is high, so the wall times above are then pessimistic; the CPU seconds are the load-independent part.

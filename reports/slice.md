@@ -25,11 +25,11 @@ Written by `python -m dulow.slice` (`make slice`; run by tests/test_slice.py).
    -4 % to +9 % between a linear ramp, a flip-flop's Q and an inverter's output of equal
    transition): single stages scatter more than arrivals.
 
-Layout and extraction: 84 s. Wire capacitance per net (fF): VSS 32.39, c1 2.77, clk 0.49, clk_g0 7.15, d0 1.56, d1 1.58, rst_g0 8.62, rst_n 0.78, sum[0] 4.83, sum[1] 6.39, x[0] 1.28, x[1] 1.22.
+Layout and extraction: 57 s. Wire capacitance per net (fF): VSS 32.39, c1 2.77, clk 0.49, clk_g0 7.15, d0 1.56, d1 1.58, rst_g0 8.62, rst_n 0.78, sum[0] 4.83, sum[1] 6.39, x[0] 1.28, x[1] 1.22.
 
 ## tt, VDD = 0.28 V
 
-clk slew (20-80 %) 4.3 us; ngspice 92 s.
+clk slew (20-80 %) 4.3 us; ngspice 53 s.
 
 Captured sum after each rising edge (expected / simulated): 1/1, 2/2, 3/3, 0/0, 1/1 -> **pass**
 
@@ -91,7 +91,7 @@ Single stages (table at the simulated input transition):
 
 ## ss, VDD = 0.28 V
 
-clk slew (20-80 %) 30 us; ngspice 13 s.
+clk slew (20-80 %) 30 us; ngspice 11 s.
 
 Captured sum after each rising edge (expected / simulated): 1/1, 2/2, 3/3, 0/0, 1/1 -> **pass**
 
@@ -102,7 +102,7 @@ Sum and carry arrival times from the clk pin (50 %), simulated and propagated th
 | 0 | clk_g0 | rise | 59.947 | 59.207 | +1.2 % | pass |
 | 0 | sum[0] | rise | 90.635 | 88.455 | +2.5 % | pass |
 | 0 | c1 | rise | 209.612 | 206.958 | +1.3 % | pass |
-| 0 | d0 | fall | 226.670 | 235.519 | -3.8 % | pass |
+| 0 | d0 | fall | 226.669 | 235.519 | -3.8 % | pass |
 | 0 | d1 | rise | 299.839 | 302.206 | -0.8 % | pass |
 | 1 | clk_g0 | rise | 59.836 | 59.207 | +1.1 % | pass |
 | 1 | sum[0] | fall | 85.073 | 83.087 | +2.4 % | pass |
@@ -148,5 +148,5 @@ Single stages (table at the simulated input transition):
 | 4 | clkbuf_0 A->X | clk->clk_g0 | rise | - | 30.000 | 11.22 | 59.829 | 59.207 | +1.0 % | pass |
 | 4 | s0_ff CLK->Q | clk_g0->sum[0] | rise | - | 10.274 | 17.20 | 30.680 | 29.107 | +5.4 % | pass |
 | 4 | s0_fa A->CO | sum[0]->c1 | rise | B&!CI | 5.090 | 11.91 | 118.379 | 118.674 | -0.2 % | pass |
-| 4 | s0_fa A->S | sum[0]->d0 | fall | B&!CI | 5.090 | 8.07 | 135.404 | 147.241 | -8.0 % | pass |
+| 4 | s0_fa A->S | sum[0]->d0 | fall | B&!CI | 5.090 | 8.07 | 135.403 | 147.241 | -8.0 % | pass |
 | 4 | s1_fa CI->S | c1->d1 | rise | !A&!B | 25.667 | 8.09 | 88.840 | 95.087 | -6.6 % | pass |
