@@ -30,8 +30,9 @@ def _canonical_devices(devs, named):
     dulow_dfrbp_tg: a fresh clone's extraction listed the same 31 devices in another order,
     with other continuation-line breaks). Order matters beyond the text: ngspice's Monte Carlo
     draws mismatch per device in netlist order, so the same sample number was another circuit
-    (the flip-flop report's verdict changed with it). So devices are ordered by what they
-    connect to, not by kpex's listing: each anonymous net is coloured by the devices around it
+    (the flip-flop report's verdict changed with it). kpex kept each device's drain/source
+    orientation; its order, net numbers and line breaks varied. So devices are ordered by what
+    they connect to, not by kpex's listing: each anonymous net is coloured by the devices around it
     (model, parameters, terminal) and the colours refined a few rounds (Weisfeiler-Lehman), each
     device keyed by its model, parameters and its nets' colours; ties keep kpex's order. A MOS
     lists drain and source by colour (with as/ad, ps/pd), the anonymous nets are then numbered
@@ -89,6 +90,9 @@ def _safe(text: str) -> str:
             devs.append((t[0], nodes, model, params))
         elif sub is not None and t[0][:1].upper() == "C" and len(t) >= 4:
             caps.append((t[1], t[2], t[3]))
+        elif sub is not None and t[0][:1].isalpha():
+            # an element kind this canonical form does not number (kpex 2.5D writes X and C)
+            raise ExtractError(f"kpex netlist: unexpected element line in a subcircuit: {line}")
         elif t[0].upper() == ".ENDS":
             named = {n for n in sub or [] if not n.startswith("\\$")} | \
                     {n for _, nodes, _, _ in devs for n in nodes if not n.startswith("\\$")}
