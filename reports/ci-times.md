@@ -1,5 +1,39 @@
 # CI stage times
 
+## Two cores, commit c304d59 (`CI=true taskset -c 0,1 bash .ci/run` on a fresh clone), 2026-12-16
+
+A fresh clone in /check/work/main, venvs made by the run itself, cores 0 and 1 reserved for it
+(a `make energy` run shared the machine on cores 2-7 during its build stage). **2599 s
+(43.3 min)**, 169 passed, every stage ok. The commits after it change reports, one test file
+(tests/test_extract.py, 0.1 s) and an error branch of dulow/extract.py.
+
+| stage | seconds | result |
+|---|---:|---|
+| build (make all) | 1737.8 | ok |
+| pytest tests/test_block.py | 315.5 | ok |
+| pytest tests/test_checks.py | 90.2 | ok |
+| pytest tests/test_damage.py | 40.0 | ok |
+| pytest tests/test_devices.py | 2.5 | ok |
+| pytest tests/test_energy.py | 1.2 | ok |
+| pytest tests/test_ff_leakage.py | 26.1 | ok |
+| pytest tests/test_flipflops.py | 6.2 | ok |
+| pytest tests/test_layout.py | 5.2 | ok |
+| pytest tests/test_lclayout.py | 2.7 | ok |
+| pytest tests/test_lib.py | 129.2 | ok |
+| pytest tests/test_macro.py | 22.4 | ok |
+| pytest tests/test_postlayout.py | 10.2 | ok |
+| pytest tests/test_signoff.py | 53.2 | ok |
+| pytest tests/test_sizing.py | 0.2 | ok |
+| pytest tests/test_slice.py | 124.3 | ok |
+| pytest tests/test_supply.py | 30.6 | ok |
+| pytest (all) | 861.2 | ok |
+| total | 2598.9 | ok |
+
+Before it, commit 9478528 (the contention-less flip-flop as dulow_dfrbp_1): 2742 s (45.7 min),
+168 passed, 1 failed: the fresh clone's kpex listed dulow_dfrbp_tg's devices in another order,
+its Monte Carlo samples were other circuits and its report picked another winner
+(test_flipflops::test_committed_report_equals_build); fixed by the canonical extraction.
+
 ## Two cores, commit 128ebb1 (`taskset -c 0,1 bash .ci/run` on a fresh clone), 2026-12-16
 
 A fresh clone in /check/work/main (`git clone`, then `CI=true taskset -c 0,1 bash .ci/run`,
