@@ -1,5 +1,35 @@
 # CI stage times
 
+## Two cores, commit c41e7fc (`CI=true taskset -c 2,3 bash .ci/run` on a fresh clone), 2026-12-16
+
+A fresh clone in /check2/work/main, venvs made by the run, cores 2 and 3 reserved for it; its
+first 17 minutes overlapped the c304d59 run below on cores 0 and 1, the rest had the machine to
+itself (hence faster than that run). **1835 s (30.6 min)**, 173 passed, every stage ok. The
+commits after it change reports/ci-times.md and README only.
+
+| stage | seconds | result |
+|---|---:|---|
+| build (make all) | 1142.4 | ok |
+| pytest tests/test_block.py | 286.4 | ok |
+| pytest tests/test_checks.py | 72.1 | ok |
+| pytest tests/test_damage.py | 30.1 | ok |
+| pytest tests/test_devices.py | 2.1 | ok |
+| pytest tests/test_energy.py | 0.9 | ok |
+| pytest tests/test_extract.py | 0.0 | ok |
+| pytest tests/test_ff_leakage.py | 19.6 | ok |
+| pytest tests/test_flipflops.py | 5.1 | ok |
+| pytest tests/test_layout.py | 3.6 | ok |
+| pytest tests/test_lclayout.py | 2.5 | ok |
+| pytest tests/test_lib.py | 108.4 | ok |
+| pytest tests/test_macro.py | 17.1 | ok |
+| pytest tests/test_postlayout.py | 7.0 | ok |
+| pytest tests/test_signoff.py | 33.4 | ok |
+| pytest tests/test_sizing.py | 0.1 | ok |
+| pytest tests/test_slice.py | 81.0 | ok |
+| pytest tests/test_supply.py | 21.7 | ok |
+| pytest (all) | 692.2 | ok |
+| total | 1834.7 | ok |
+
 ## Two cores, commit c304d59 (`CI=true taskset -c 0,1 bash .ci/run` on a fresh clone), 2026-12-16
 
 A fresh clone in /check/work/main, venvs made by the run itself, cores 0 and 1 reserved for it
