@@ -14,7 +14,8 @@ The method follows the papers in `docs/references/` (copied from `../shared/refe
     make test     # everything CI checks; prints a per-stage time summary
 
 `.ci/run` calls `make test` and nothing else. A second `make` with nothing changed does nothing.
-On two cores a fresh clone's `.ci/run` takes about 44 minutes (measured, `reports/ci-times.md`).
+On two cores a fresh clone's `.ci/run` takes 31 to 46 minutes (measured, `reports/ci-times.md`; the
+longer runs shared the machine with other work).
 
 Needs, as on the `chip` machines: the IHP kit in `$PDK_ROOT` (default `/opt/pdk`), ngspice,
 KLayout, Magic/netgen, OpenROAD-flow-scripts in `$FLOW_HOME`, Icarus Verilog, Yosys, OpenSTA,
