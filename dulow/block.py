@@ -318,6 +318,12 @@ def check_pin_access(lef: Path, cells=None) -> list:
     return errors
 
 
+def lef_sizes(lef: Path) -> dict:
+    """{macro: (width, height)} in um from the LEF's SIZE lines."""
+    return {m: (float(w), float(h)) for m, w, h in
+            re.findall(r"^MACRO (\S+).*?^\s*SIZE ([\d.]+) BY ([\d.]+)", Path(lef).read_text(), re.S | re.M)}
+
+
 PA_ROWS = 2     # placements per cell in drt_pin_access: one R0, one MX, on another track phase
 
 
@@ -328,12 +334,10 @@ def drt_pin_access(lef: Path, cells=None, rows: int = PA_ROWS, workdir: Path = N
     phase), on the stock ihp-sg13g2 tracks. Returns one error per pin without an access point
     ("<cell> pin <pin>: ..."), which the block flow would stop on (DRT-0073). check_pin_access
     is a geometric estimate of the same; this is the router itself (~5 s for a flip-flop)."""
-    macros = parse_lef(lef)
-    sizes = {n: (float(w), float(h)) for n, w, h in
-             re.findall(r"^MACRO (\S+).*?^\s*SIZE ([\d.]+) BY ([\d.]+)", Path(lef).read_text(), re.S | re.M)}
+    macros, sizes = parse_lef(lef), lef_sizes(lef)
     wd = Path(workdir or BUILD / "pin_access")
     wd.mkdir(parents=True, exist_ok=True)
-    v, place, row_x, who = ["module pa_top ();"], [], [10.0] * rows, {}
+    v, place, row_x = ["module pa_top ();"], [], [10.0] * rows
     for name, m in sorted(macros.items()):
         if cells is not None and name not in cells:
             continue
@@ -341,8 +345,7 @@ def drt_pin_access(lef: Path, cells=None, rows: int = PA_ROWS, workdir: Path = N
         if not pins:
             continue
         for r in range(rows):
-            inst = f"i{len(who)}"
-            who[inst] = name
+            inst = f"i{len(place)}"
             v.append(f"  wire {', '.join(f'{inst}_{p}' for p in pins)};")
             v.append(f"  {name} {inst} ({', '.join(f'.{p}({inst}_{p})' for p in pins)});")
             orient = "R0" if r % 2 == 0 else "MX"
@@ -350,7 +353,7 @@ def drt_pin_access(lef: Path, cells=None, rows: int = PA_ROWS, workdir: Path = N
             y = 10 + (r + (1 if orient == "MX" else 0)) * 3.78
             place.append(f"{inst} {x:.2f} {y:.2f} {orient}")
             row_x[r] = x + sizes[name][0] + 8 * 0.48
-    if not who:
+    if not place:
         raise BlockError(f"{lef}: no cell with signal pins to check")
     v.append("endmodule")
     (wd / "pa.v").write_text("\n".join(v) + "\n")
@@ -746,8 +749,7 @@ def run(variant: str = "base", kit_only: bool = False, lef: Path = None,
 def view_mismatch(lef: Path, lib: Path) -> list:
     """Cells whose Liberty area differs from their LEF SIZE (views made from different
     layouts: the LEF rebuilt by `make lef`, the Liberty not yet by `make lib`)."""
-    sizes = {m: float(w) * float(h) for m, w, h in
-             re.findall(r"^MACRO (\S+).*?^\s*SIZE ([\d.]+) BY ([\d.]+)", Path(lef).read_text(), re.S | re.M)}
+    sizes = {m: w * h for m, (w, h) in lef_sizes(lef).items()}
     areas = {c: float(a) for c, a in
              re.findall(r"^\s*cell\s*\(\s*\"?(\w+)\"?\s*\)\s*\{.*?area\s*:\s*([\d.]+)", Path(lib).read_text(), re.S | re.M)}
     return sorted(f"{c} (Liberty {areas[c]:g} um^2, LEF {sizes[c]:.3f} um^2)"
