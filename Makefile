@@ -49,7 +49,21 @@ else
 	cp $(REFS_SRC) docs/references/
 	touch $@
 endif
-docs: docs/references/.stamp
+docs: docs/references/.stamp docs/brief.md
+
+# The brief (every row, cell and fault the library owes), copied unchanged from ../shared/brief.md
+# and committed as docs/brief.md: tests/brief_map.toml maps its rows to tests, tests/unmet.toml
+# lists the rows not yet met (python -m dulow.brief). tests/test_brief.py fails when the
+# committed copy differs from ../shared/brief.md. Without ../shared the committed copy is kept.
+ifneq ($(wildcard ../shared/brief.md),)
+docs/brief.md: ../shared/brief.md
+	mkdir -p docs
+	cp $< $@
+ALL_TARGETS += docs/brief.md
+else
+docs/brief.md:
+	@echo "note: $(abspath ..)/shared/brief.md not found: docs/brief.md (committed) is kept as it is" >&2
+endif
 
 include $(sort $(wildcard mk/*.mk))
 
@@ -58,7 +72,14 @@ all: venvs $(ALL_TARGETS)
 test: venvs
 	$(PY) -m dulow.ci
 
+# No release (tag, version) while the unmet list (tests/unmet.toml) holds a row: refused, naming
+# the rows. With an empty list: make release VERSION=x.y tags vX.Y.
+release: venvs
+	$(PY) -m dulow.brief release
+	@test -n "$(VERSION)" || { echo "make release: give VERSION=x.y" >&2; exit 1; }
+	git tag -a v$(VERSION) -m "Dulow $(VERSION)"
+
 clean:
 	rm -rf $(BUILD)
 
-.PHONY: all test venvs docs clean
+.PHONY: all test venvs docs clean release
