@@ -15,8 +15,11 @@ MACRO_LAYOUT   := macro/$(MACRO).cdl macro/$(MACRO).lef $(BUILD)/macro/$(MACRO).
 $(MACRO_NETLISTS) &: $(MACRO_SRC) | $(VENV)/.stamp
 	$(PY) -m dulow.tile --bits $(MACRO_BITS) --netlist-only
 
+# the tiler leaves an unchanged file's time stamp alone; the touch marks the group as made,
+# so that a second `make` does not tile again
 $(MACRO_LAYOUT) &: $(MACRO_SRC) $(MACRO_GDS) $(MACRO_CDL) $(MACRO_NETLISTS) | $(VENV)/.stamp
 	$(PY) -m dulow.tile --bits $(MACRO_BITS)
+	touch $(MACRO_LAYOUT)
 
 macro: $(MACRO_NETLISTS) $(MACRO_LAYOUT)
 ALL_TARGETS += $(MACRO_NETLISTS)

@@ -35,7 +35,20 @@
   `ALL_TARGETS`. Outputs go to `build/` (ignored). Committed views: `lib/`, `macro/`, `reports/`.
 - Tests: `tests/test_<stage>.py`, real tool runs only; inputs we write in `tests/cases/`,
   taken from elsewhere in `tests/fixtures/`. `make test` runs `python -m dulow.ci`, which
-  runs `make all` then pytest and prints the per-stage time table. CI budget: 60 min on 2 cores.
+  runs `make all` then pytest, checks that the work tree is as it was (`git status`), prints the
+  per-stage time table and then the unmet list. CI budget: 60 min on 2 cores.
+- The brief and the unmet list (`dulow/brief.py`): `docs/brief.md` is copied from
+  `../shared/brief.md` (`make docs/brief.md`; tests/test_brief.py fails when they differ). Every
+  brief row id has an entry in `tests/brief_map.toml` (the tests proving it: node ids or prefixes,
+  or `ci:build` / `ci:time`). A row not yet met goes on `tests/unmet.toml` with its figure,
+  measured value and reason: `status = "failing"` names the `tests` that must fail and a `match`
+  regex their failure message must contain (tests/conftest.py reports them as the row's expected
+  failure, strictly: a pass or another failure fails the run), `status = "not built"` when no test
+  proves it yet. Nothing is skipped, xfailed or left out of collection otherwise (the plug-in
+  turns a skip or an xfail mark into a failure). When your commit proves a row, map its tests and
+  take it off the list in the same commit; `make test` tells you when a listed test passes.
+- Benches a designer can run by hand: `benches/*.sp` (the kit's `.spiceinit` beside them,
+  `PDK=ihp-sg13g2`); tests render them by rewriting the lines marked in their header.
 - Kit DRC: `$PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=X.gds
   --topcell=T --run_dir=D --no_density` (record the exact invocation in reports). Kit LVS:
   `run_lvs.py --layout --netlist --topcell --run_dir`; it exits 0 on mismatch: read the verdict.

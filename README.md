@@ -11,7 +11,7 @@ The method follows the papers in `docs/references/` (copied from `../shared/refe
 ## Set-up: two commands
 
     make          # creates the venvs, installs pinned packages, builds the library (and macro)
-    make test     # everything CI checks; prints a per-stage time summary
+    make test     # everything CI checks; prints a per-stage time summary, then the unmet list
 
 `.ci/run` calls `make test` and nothing else. A second `make` with nothing changed does nothing.
 On two cores a fresh clone's `.ci/run` takes 31 to 46 minutes (measured, `reports/ci-times.md`; the
@@ -60,10 +60,16 @@ See `DEVELOPERS.md` for conventions.
 | OpenROAD block (every Dulow cell with sg13g2_stdcell) | `make block` (run by `make test`) | `reports/block.md` |
 | accumulator macro (tiler) | `make macro` (in `make`) | `macro/`, `build/macro/` |
 | two extracted slices against the Liberty tables | `make slice` (run by `make test`) | `reports/slice.md` |
-| macro sign-off (kit fill, DRC with density, antenna, grid) | `make signoff` (run by `make test`) | `reports/signoff.md` (density fails: PENDING) |
+| macro sign-off (kit fill, DRC with density, antenna, grid) | `make signoff` (run by `make test`) | `reports/signoff.md` (density fails: row P4 of the unmet list) |
 | energy at 1 kHz, Dulow vs sg13g2_stdcell | `make energy` (not in CI: minutes of transistor-level simulation) | `reports/energy.md` |
 
-Stages still failing their checks are listed, with the reason, in `tests/conftest.py` (PENDING);
+What the library owes is `docs/brief.md` (a copy of `../shared/brief.md`, made by `make`): every
+row, cell and fault, each with its proof. `tests/brief_map.toml` maps each row to the tests that
+prove it; `tests/unmet.toml` is the one list of rows not yet met (figure, measured value, reason).
+`make test` prints that list, with its count, at its very end (after the per-stage time summary)
+and writes it to `build/unmet.md`; it fails when a row is neither proven by its tests in that run
+nor on the list, and a listed row's failing tests must fail for the listed reason. `make release`
+refuses while the list holds a row.
 `dulow_dfrbp_1` (the transmission-gate flip-flop, the winner of reports/flipflops.md on
 extracted netlists) is a library cell; `dulow_dfrbp_tg`, `dulow_dfrbp_saff` and `dulow_dfrbp_clff` are
 `status = "study"` cells (laid out and checked, not in the library views).
