@@ -61,6 +61,15 @@ class Unmet:
         return any(covers(t, nodeid) for t in self.tests)
 
 
+def rel(path) -> str:
+    """A path as the messages show it: relative to the repository when inside it."""
+    p = Path(path).resolve()
+    try:
+        return str(p.relative_to(REPO))
+    except ValueError:
+        return str(path)
+
+
 def _where(path: Path, text: str, needle: str) -> int:
     """1-based line of the first line holding `needle` (0 when none)."""
     for k, line in enumerate(text.splitlines(), 1):
@@ -170,6 +179,7 @@ def validate(brief: dict, rows: dict, unmet: list, map_path=MAP, unmet_path=UNME
     failing tests the map does not give for that row."""
     errs = []
     map_text = Path(map_path).read_text() if Path(map_path).exists() else ""
+    map_path, unmet_path = rel(map_path), rel(unmet_path)
     for rid in rows:
         if rid not in brief:
             errs.append(f"{map_path}:{_where(map_path, map_text, rid)}: {rid} is not a row of the brief")
@@ -191,6 +201,7 @@ def check(brief: dict, rows: dict, unmet: list, outcomes: dict, stages: dict,
     """Errors of this run. outcomes: {nodeid: "passed" | "failed" | "unmet" | ...} written by the
     tests' plug-in ("unmet" = failed for its listed reason); stages: {"build": bool, "time": bool}."""
     errs = validate(brief, rows, unmet, map_path, unmet_path)
+    map_path, unmet_path = rel(map_path), rel(unmet_path)
     listed = {u.id: u for u in unmet}
 
     def results(entry):

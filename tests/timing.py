@@ -5,6 +5,7 @@ from pathlib import Path
 
 _t = collections.defaultdict(float)
 _bad = set()
+_unmet = collections.Counter()
 
 
 def pytest_runtest_logreport(report):
@@ -12,9 +13,15 @@ def pytest_runtest_logreport(report):
     _t[f] += report.duration
     if report.failed:
         _bad.add(f)
+    elif getattr(report, "_dulow_unmet", False):
+        _unmet[f] += 1
 
 
 def pytest_sessionfinish(session, exitstatus):
     out = Path(session.config.rootpath) / "build" / "pytest-times.tsv"
     out.parent.mkdir(exist_ok=True)
-    out.write_text("".join(f"{f}\t{s:.1f}\t{'FAILED' if f in _bad else 'ok'}\n" for f, s in _t.items()))
+    def verdict(f):
+        if f in _bad:
+            return "FAILED"
+        return f"ok ({_unmet[f]} on the unmet list)" if _unmet[f] else "ok"
+    out.write_text("".join(f"{f}\t{s:.1f}\t{verdict(f)}\n" for f, s in _t.items()))
