@@ -7,8 +7,6 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)
 
-PY311  ?= $(firstword $(wildcard /root/.pyenv/versions/3.11.*/bin/python3) python3.11)
-PY312  ?= $(firstword $(wildcard /root/.pyenv/versions/3.12.*/bin/python3) python3.12)
 VENV   := .venv
 PY     := $(VENV)/bin/python
 LCL_PY := .venv-lclayout/bin/python
@@ -19,23 +17,38 @@ NPROC  ?= $(shell nproc)
 # Each stage adds its own rules, and its outputs to ALL_TARGETS, in mk/*.mk.
 ALL_TARGETS := docs/references/.stamp
 
-venvs: $(VENV)/.stamp .venv-lclayout/.stamp .venv-kpex/.stamp
+# External tools (ngspice, KLayout, OpenROAD, the kit, the venvs' Pythons, ...): listed once, in
+# tools.toml. `make tools` checks them all, installs the missing ones that Debian provides
+# (apt-get, as root) and stops naming any other; with everything present it touches nothing.
+# dulow/tools.py runs on the system's python3 (standard library only), before any venv exists.
+TOOLS_PY := $(firstword $(wildcard /usr/bin/python3) python3)
+TOOLS    := $(TOOLS_PY) dulow/tools.py
+tools:
+	@command -v $(TOOLS_PY) >/dev/null || { echo "make tools: python3 missing (Debian: apt-get install python3)" >&2; exit 1; }
+	@$(TOOLS) check --install --quiet
 
-$(VENV)/.stamp: requirements.txt
-	$(PY311) -m venv $(VENV)
-	$(PY) -m pip install -q --upgrade pip
-	$(PY) -m pip install -q -r requirements.txt
-	touch $@
+# The venvs' interpreters: [tool.python3-11] / [tool.python3-12] of tools.toml (PY311=/PY312= to
+# choose one), looked up when a venv is made, after `make tools`.
+PY311 ?= $(shell $(TOOLS) where python3-11)
+PY312 ?= $(shell $(TOOLS) where python3-12)
 
-.venv-lclayout/.stamp: requirements-lclayout.txt
-	$(PY311) -m venv .venv-lclayout
-	$(LCL_PY) -m pip install -q -r requirements-lclayout.txt
-	touch $@
+# Every package pinned, pip included (requirements-pip.txt); a venv is made anew when its pins
+# change, and `tools.py pins` stops the build when it holds anything its files do not pin.
+export PIP_DISABLE_PIP_VERSION_CHECK := 1
+define VENV_RULE
+$(1)/.stamp: $(2) requirements-pip.txt | tools
+	rm -rf $(1)
+	$$($(3)) -m venv $(1)
+	$(1)/bin/python -m pip install -q -r requirements-pip.txt
+	$(1)/bin/python -m pip install -q -r $(2)
+	$(TOOLS) pins $(1) requirements-pip.txt $(2)
+	touch $$@
+endef
+$(eval $(call VENV_RULE,$(VENV),requirements.txt,PY311))
+$(eval $(call VENV_RULE,.venv-lclayout,requirements-lclayout.txt,PY311))
+$(eval $(call VENV_RULE,.venv-kpex,requirements-kpex.txt,PY312))
 
-.venv-kpex/.stamp: requirements-kpex.txt
-	$(PY312) -m venv .venv-kpex
-	.venv-kpex/bin/python -m pip install -q -r requirements-kpex.txt
-	touch $@
+venvs: tools $(VENV)/.stamp .venv-lclayout/.stamp .venv-kpex/.stamp
 
 # The references, copied unchanged (index included) from ../shared/references beside the
 # checkout. Nothing in the build reads them: a checkout without that folder (a clone elsewhere)
@@ -53,12 +66,12 @@ docs: docs/references/.stamp
 
 include $(sort $(wildcard mk/*.mk))
 
-all: venvs $(ALL_TARGETS)
+all: tools venvs $(ALL_TARGETS)
 
-test: venvs
+test: tools venvs
 	$(PY) -m dulow.ci
 
 clean:
 	rm -rf $(BUILD)
 
-.PHONY: all test venvs docs clean
+.PHONY: all test tools venvs docs clean

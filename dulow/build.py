@@ -4,7 +4,9 @@ Per cell (recipe generator = "auto"): lclayout first (dulow.layout.lclayout_driv
 imported lazily: a missing module or any exception is a failure with its reason), then the
 post-pass, then a quick in-process check of the result (rule widths/spacings of the drawn layers,
 Metal1 area, pins on the routing grid, labels); if any of that fails, the klayout.db generator
-(dulow.layout.gen). recipe generator = "klayout" skips lclayout.
+(dulow.layout.gen). recipe generator = "klayout" skips lclayout. Not a failure but a stop: an
+lclayout run past its hang guard (lclayout_driver.LclayoutHang) fails the build (BuildError), so
+no clock chooses the generator.
 
 When lclayout succeeds, the klayout.db generator (well under a second) is run too and the
 narrower of the two checked layouts is kept (klayout.db on a tie: lclayout's output is not
@@ -120,10 +122,6 @@ def quick_check(layout, top, cell) -> list:
 # ----------------------------------------------------------------------------- generators
 def _try_lclayout(cell, workdir: Path):
     """-> (layout, top) after the post-pass, or raises with the reason."""
-    # lclayout's SAT placement/routing grows fast with the cell; past this it falls back.
-    # Measured (lclayout + post-pass, 1 core): inv/buf/nand/nor/aoi/oai/tie 1.4-3.6 s, xor2_1
-    # 12 s (its 11 sites lose to klayout.db's 8 anyway), mux2_1 and bigger do not finish.
-    os.environ.setdefault("DULOW_LCLAYOUT_TIMEOUT", "6")
     from .layout import lclayout_driver      # lazily: another module, may be missing
     raw = lclayout_driver.generate(cell, workdir)
     ly = db.Layout()
@@ -162,6 +160,9 @@ def build_cell(name: str, outdir: Path = GDS, use_lclayout=True) -> dict:
                     raise BuildError("check: " + "; ".join(prob[:4]))
                 result = ("lclayout", ly, top)
             except Exception as e:          # noqa: BLE001 - any failure means: fall back
+                drv = sys.modules.get("dulow.layout.lclayout_driver")
+                if isinstance(e, getattr(drv, "LclayoutHang", ())):   # the hang guard: the build stops
+                    raise BuildError(f"{name}: {e}") from None
                 reason = f"{type(e).__name__}: {e}".strip()[:400]
     elif want == "klayout":
         reason = "recipe asks for the klayout.db generator"

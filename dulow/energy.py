@@ -307,12 +307,11 @@ def report(rows, info, xs) -> str:
 
 
 def _ngspice_version() -> str:
-    try:
-        p = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60)
-        m = re.search(r"ngspice-\S+", p.stdout + p.stderr)
-        return m.group(0) if m else "ngspice"
-    except (OSError, subprocess.SubprocessError):
-        return "ngspice"
+    # timeout: a hang guard (`ngspice -v` answers at once); TimeoutExpired stops the run
+    # (main reports it) instead of a report that names no version
+    p = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60)
+    m = re.search(r"ngspice-\S+", p.stdout + p.stderr)
+    return m.group(0) if m else "ngspice"
 
 
 def main(argv=None) -> int:
@@ -358,11 +357,12 @@ def main(argv=None) -> int:
             return j[0], j[1], r
         with ThreadPoolExecutor(2) as ex:
             res = list(ex.map(one, jobs))
-    except (EnergyError, extract.ExtractError, spice.SpiceError, kit.KitError, OSError,
+        ngspice = _ngspice_version()
+    except (EnergyError, extract.ExtractError, spice.SpiceError, spice.SpiceHang, kit.KitError, OSError,
             subprocess.SubprocessError) as e:
         print(f"dulow energy: error: {e}", file=sys.stderr)
         return 1
-    info = dict(dulow_kind=kind, dulow_src=src, std_cells=ncells, ngspice=_ngspice_version(),
+    info = dict(dulow_kind=kind, dulow_src=src, std_cells=ncells, ngspice=ngspice,
                 jobs=len(jobs), wall=time.time() - t0)
     text = report(res, info, xs)
     a.report.parent.mkdir(parents=True, exist_ok=True)

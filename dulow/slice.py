@@ -373,7 +373,7 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     try:
         res = run(a.corners, lib_dir=a.lib_dir)
-    except (SliceError, extract.ExtractError, spice.SpiceError, kit.KitError, liberty.LibertyError,
+    except (SliceError, extract.ExtractError, spice.SpiceError, spice.SpiceHang, kit.KitError, liberty.LibertyError,
             tile.TileError, OSError) as e:
         print(f"dulow slice: error: {e}", file=sys.stderr)
         return 1

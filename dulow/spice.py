@@ -19,6 +19,11 @@ class SpiceError(RuntimeError):
     pass
 
 
+class SpiceHang(RuntimeError):
+    """ngspice ran past run()'s hang guard. Not a SpiceError: no caller may take it as a
+    simulation result (a failed bench, a retry with other options); it stops the stage."""
+
+
 def lib_lines(corner: str, hv: bool = False) -> str:
     if corner not in CORNERS:
         raise SpiceError(f"unknown corner {corner!r}; one of {CORNERS}")
@@ -63,8 +68,17 @@ def run(deck: str, workdir=None, name="deck", timeout=1800, threads=1) -> str:
     cir = wd / f"{name}.cir"
     log = wd / f"{name}.log"
     cir.write_text(deck)
-    p = subprocess.run(["ngspice", "-b", cir.name], cwd=wd, env=env(), capture_output=True,
-                       text=True, timeout=timeout)
+    try:
+        # timeout: a hang guard for a stuck ngspice, far above any deck's run time; it raises
+        # SpiceHang, which no caller takes as a result
+        p = subprocess.run(["ngspice", "-b", cir.name], cwd=wd, env=env(), capture_output=True,
+                           text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as e:
+        out = e.stdout or b""
+        log.write_text((out.decode(errors="replace") if isinstance(out, bytes) else out) +
+                       f"\n*** stopped by the hang guard after {timeout} s\n")
+        raise SpiceHang(f"ngspice on {cir} still running after {timeout} s, taken as hung "
+                        f"(hang guard, not a result); partial log {log}") from None
     text = p.stdout + p.stderr
     log.write_text(text)
     if p.returncode != 0 or re.search(r"^\s*(Error|error):(?!\s*measure)", text, re.M):

@@ -1591,7 +1591,14 @@ def _dist(a, b):
 
 
 SPREADS = (0, 160, 200, 220, 240, 260, 320, 480)
-SPREAD_BUDGET_S = float(os.environ.get("DULOW_GEN_BUDGET", "8"))   # keeps `make cells` short when a cell cannot route
+# The rip-up router tries the first SPREAD_TRIES spreads, then hands the cell to the negotiated
+# router: a count, not a clock, so the layout does not depend on the machine's speed or load.
+# 2 is what the former 8 s wall-clock budget gave on the build machine for every cell that got
+# past the first spread: all rip-up cells route at spread 0 (one try), and the flip-flops, run
+# through the rip-up router, failed spreads 0 and 160 in 13 to 30 s, after which the budget
+# always gave up (measured 2026-12-16; the flip-flops now say router = "negotiated").
+# The wider spreads are tried only when SPREAD_TRIES is raised.
+SPREAD_TRIES = 2
 
 
 # (place_alternatives rank, spread) tried in this order by the negotiated router, narrowest
@@ -1632,11 +1639,7 @@ def _ripup(cell):
     # a cell that does not route at the smallest pitch is spread: extra space between all gate
     # columns gives more vertical Metal1/Metal2 tracks where the jam is (extra sites at the right
     # edge did not help). Routing success is not monotonic in the spread: a few values are tried.
-    t0 = time.time()
-    for k, spread in enumerate(SPREADS):
-        if k >= 2 and time.time() - t0 > SPREAD_BUDGET_S:     # the first two are always tried
-            return _negotiated(cell, LayoutError(
-                f"{last} [gave up after {time.time() - t0:.0f} s, spreads from {spread} nm not tried]"))
+    for spread in SPREADS[:SPREAD_TRIES]:
         try:
             gen = Gen(cell, spread=spread).run()
             gen.route()
@@ -1645,6 +1648,9 @@ def _ripup(cell):
             last = e
             if "routing failed" not in str(e):
                 raise
+    if SPREAD_TRIES < len(SPREADS):
+        last = LayoutError(f"{last} [rip-up router: {SPREAD_TRIES} spreads tried (SPREAD_TRIES), "
+                           f"from {SPREADS[SPREAD_TRIES]} nm not tried]")
     return _negotiated(cell, last)
 
 

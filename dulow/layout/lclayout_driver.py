@@ -41,11 +41,20 @@ LCL_PYTHON = REPO / ".venv-lclayout" / "bin" / "python"
 TECH_FILE = REPO / "dulow" / "tech" / "sg13g2.py"
 MODEL_MAP = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 MODEL_BACK = {v: k for k, v in MODEL_MAP.items()}
+# A hang guard, not a budget: lclayout's own work is bounded by counts (place candidates, router
+# iterations), and a run that has not finished after TIMEOUT_S is taken as hung: LclayoutHang
+# stops the build (dulow/build.py does not fall back on it), so a slow machine cannot turn an
+# lclayout layout into a klayout.db one. The cells lclayout is run on finish in seconds.
 TIMEOUT_S = int(os.environ.get("DULOW_LCLAYOUT_TIMEOUT", "600"))
 
 
 class LclayoutError(RuntimeError):
-    pass
+    """lclayout cannot lay the cell out (refused device, lclayout failure, bad result): the
+    build falls back to the klayout.db generator."""
+
+
+class LclayoutHang(RuntimeError):
+    """lclayout ran past the hang guard TIMEOUT_S: not a result, the build stops."""
 
 
 # ----------------------------------------------------------------------------- netlist
@@ -130,7 +139,13 @@ def run_lclayout(cell_name: str, netlist: Path, workdir: Path, log: Path,
     try:
         r = subprocess.run(cmd, cwd=workdir, env=env, capture_output=True, text=True, timeout=TIMEOUT_S)
     except subprocess.TimeoutExpired:
-        raise LclayoutError(f"{cell_name}: lclayout did not finish in {TIMEOUT_S} s") from None
+        # the work folder is temporary: the end of lclayout's log goes into the message
+        tail = log.read_text(errors="replace").splitlines()[-5:] if log.exists() else []
+        raise LclayoutHang(
+            f"{cell_name}: lclayout still running after {TIMEOUT_S} s, taken as hung (hang guard "
+            f"DULOW_LCLAYOUT_TIMEOUT; the cells it lays out take seconds). Not a fallback to the "
+            f"klayout.db generator: set generator = \"klayout\" in the cell's recipe.toml if "
+            f"lclayout cannot do this cell. End of lclayout's log:\n  " + "\n  ".join(tail)) from None
     dt = time.monotonic() - t0
     gds = workdir / f"{cell_name}.gds"
     if r.returncode != 0 or not gds.exists():
@@ -314,7 +329,7 @@ def main(argv=None):
     a = ap.parse_args(argv)
     try:
         p = generate(cells.load(a.cell), a.outdir)
-    except (LclayoutError, cells.CellError) as e:
+    except (LclayoutError, LclayoutHang, cells.CellError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 1
     print(p)

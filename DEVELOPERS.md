@@ -4,7 +4,23 @@
   (the Makefile exports PYTHONPATH). CLI entry `python -m dulow <command>`.
 - Venvs (made by `make venvs`): `.venv` (Python 3.11: klayout 0.30, numpy, matplotlib, pytest),
   `.venv-lclayout` (lclayout 0.0.18 + klayout==0.29.12), `.venv-kpex` (Python 3.12, klayout-pex).
-  Add a package to the right requirements file, pinned.
+  Add a package to the right requirements file, pinned, with every dependency it pulls in
+  (`make venvs` remakes the venv and `python3 dulow/tools.py pins VENV requirements-pip.txt
+  REQS` stops it when the venv holds an unpinned package; tests/test_tools.py checks the same).
+  pip itself is pinned in `requirements-pip.txt`.
+- External tools: every program, path and interpreter the build or the tests call is listed
+  once, in `tools.toml` (`[tool.NAME]`: `command`/`paths`/`python`/`candidates`, `needed_by`,
+  `debian` packages or `get`), read by `dulow/tools.py`; `make tools` (first in `make`,
+  `make venvs`, `make test`) checks them and installs the missing Debian ones. To add a tool:
+  add its table (look the Debian package up with `apt-cache policy NAME` after one
+  `apt-get update`; say `get = "..."` when Debian has none, or none that works), then run
+  `make tools` and `pytest tests/test_tools.py` (which also fails when a `subprocess` call in
+  dulow/ or tests/ names a command the list does not have).
+- No clock decides a result. A timeout is a hang guard only, far above the normal run time,
+  and fails loudly: `spice.run` raises `SpiceHang` (not a `SpiceError`: no bench takes it as a
+  failed simulation), lclayout's `LclayoutHang` stops the build (no fallback to the klayout.db
+  generator), test and tool timeouts raise. Searches are bounded by counts (`SPREAD_TRIES`,
+  `PF_TRIES`/`PF_ITERS`, lclayout's place candidates and router iterations).
 - Kit paths only through `dulow/kit.py` (clear error if the kit is missing). ngspice only
   through `dulow/spice.py` (copies the kit .spiceinit, sets PDK). Batch measurements per deck.
 - Library VDD, corners, names: `dulow/library.py`.
@@ -18,8 +34,10 @@
   `"candidate"` = not built at all. Anything else is an error naming the recipe line.
 - Layout generator hints (`[layout]` in the recipe): `metal2 = true` (Metal2 from the start);
   `router = "negotiated"` skips the rip-up router's tries and goes straight to the
-  negotiated-congestion router (`Gen.negotiate`, PathFinder style; the flip-flops). The
-  negotiated router is also the fallback when the rip-up router fails; its tries (column orders
+  negotiated-congestion router (`Gen.negotiate`, PathFinder style; the flip-flops). The rip-up
+  router tries the first `SPREAD_TRIES` (2) spreads of `SPREADS` (a count, not a clock; every
+  current rip-up cell routes at the first); the
+  negotiated router is the fallback when those fail; its tries (column orders
   from `place_alternatives` x spreads, `PF_TRIES`) are bounded by iteration counts, not by a
   clock, so its result does not depend on the machine's load. `first_try = N` skips the
   first N (order, spread) tries of `PF_TRIES` (known not to give a usable layout; the recipe

@@ -18,10 +18,17 @@ On two cores a fresh clone's `.ci/run` takes 31 to 46 minutes (measured, `report
 longer runs shared the machine with other work).
 
 Needs, as on the `chip` machines: the IHP kit in `$PDK_ROOT` (default `/opt/pdk`), ngspice,
-KLayout, Magic/netgen, OpenROAD-flow-scripts in `$FLOW_HOME`, Icarus Verilog, Yosys, OpenSTA,
-and the kit's Python (`$PYTHON_EXE`, `/opt/eda/bin/python3`) for its `run_drc.py`/`run_lvs.py`.
+KLayout, OpenROAD-flow-scripts in `$FLOW_HOME`, OpenROAD, OpenSTA, Icarus Verilog, Yosys, the
+kit's Python (`$PYTHON_EXE`, `/opt/eda/bin/python3`) for its `run_drc.py`/`run_lvs.py`, and
+Python 3.11 and 3.12 for the venvs. Every one of them is listed, with what needs it, in
+**`tools.toml`** (the one place): `make tools`, run first by `make`, `make venvs` and `make test`,
+checks them where they are (PATH, the given paths), installs the missing ones that Debian
+provides (`apt-get`, as root, non-interactive) and stops naming the others and how to get
+them; with everything present it installs nothing. `python3 dulow/tools.py check` runs the same
+check alone. To add a tool, see `DEVELOPERS.md`.
 
-Venvs made by `make`:
+Venvs made by `make`, every package pinned, dependencies and pip itself included
+(`requirements-pip.txt`: pip 26.3.1; a venv holding anything its files do not pin stops the build):
 
 | venv | Python | what |
 |---|---|---|
