@@ -187,13 +187,14 @@ def install(lst: dict, missing: dict, dry_run=False, out=sys.stdout) -> str:
                 pkgs.append(p)
     if not pkgs:
         return ""
-    if not shutil.which("apt-get"):
+    apt = shutil.which("apt-get") or ("/usr/bin/apt-get" if os.path.exists("/usr/bin/apt-get") else None)
+    if not apt:
         return f"no apt-get here: install the Debian packages {' '.join(pkgs)} by hand"
     if os.geteuid() != 0 and not dry_run:
         return f"not root: run `apt-get install -y --no-install-recommends {' '.join(pkgs)}` as root"
-    if _apt(["apt-get", "update", "-q"], dry_run, out) != 0:
+    if _apt([apt, "update", "-q"], dry_run, out) != 0:
         return "`apt-get update` failed"
-    rc = _apt(["apt-get", "install", "-y", "-q", "--no-install-recommends", *pkgs], dry_run, out)
+    rc = _apt([apt, "install", "-y", "-q", "--no-install-recommends", *pkgs], dry_run, out)
     return "" if rc == 0 else f"`apt-get install {' '.join(pkgs)}` failed (exit {rc})"
 
 
