@@ -151,7 +151,7 @@ def find(name: str, t: dict, defaults: dict) -> (str, str):
         exes = sorted(glob.glob(c)) if "/" in c else [shutil.which(c)] if shutil.which(c) else []
         if not exes:
             whys.append(f"{c}: none")
-        for exe in reversed(exes):      # the newest patch release first
+        for exe in exes:                # in sorted order, as the Makefile's $(wildcard) gave them
             why = _python_ok(exe, t["version"], t.get("modules", ()))
             if not why:
                 return exe, ""
