@@ -24,7 +24,8 @@ ALL_TARGETS := docs/references/.stamp
 TOOLS_PY := $(firstword $(wildcard /usr/bin/python3) python3)
 TOOLS    := $(TOOLS_PY) dulow/tools.py
 tools:
-	@command -v $(TOOLS_PY) >/dev/null || { echo "make tools: python3 missing (Debian: apt-get install python3)" >&2; exit 1; }
+	@command -v $(TOOLS_PY) >/dev/null || { echo "make tools: python3 missing: apt-get install python3" >&2; \
+	  [ "$$(id -u)" = 0 ] && apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q --no-install-recommends python3; }
 	@$(TOOLS) check --install --quiet
 
 # The venvs' interpreters: [tool.python3-11] / [tool.python3-12] of tools.toml (PY311=/PY312= to
