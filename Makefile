@@ -83,8 +83,13 @@ include $(sort $(wildcard mk/*.mk))
 
 all: tools venvs $(ALL_TARGETS)
 
-test: tools venvs
-	$(PY) -m dulow.ci
+# The unmet list is printed at the end whatever happens: when the tools or the venvs cannot be
+# set up, the system's python3 prints it (dulow/brief.py needs the standard library only).
+test:
+	@rc=0; $(MAKE) --no-print-directory tools venvs || rc=$$?; \
+	if [ $$rc = 0 ]; then $(PY) -m dulow.ci || rc=$$?; \
+	else echo "make test: the tools or the venvs could not be set up (above)"; \
+	     $(TOOLS_PY) -m dulow.brief list; fi; exit $$rc
 
 # No release (tag, version) while the unmet list (tests/unmet.toml) holds a row: refused, naming
 # the rows. With an empty list: make release VERSION=x.y tags vX.Y.
