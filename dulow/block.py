@@ -31,7 +31,7 @@ from pathlib import Path
 
 from . import cells as dcells
 from . import library
-from .kit import BUILD, REPO, eda_python, kit_path, stdcell
+from .kit import BUILD, REPO, eda_python, kit_path, portable, stdcell
 
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 BLOCK_CFG = REPO / "flow" / "block"
@@ -743,6 +743,7 @@ def run(variant: str = "base", kit_only: bool = False, lef: Path = None,
         r["under_two"] = sorted(n for n in list(r["generated"]) + fills
                                 if placed.get(n, 0) < 2)
     (d / "result.json").write_text(json.dumps(r, indent=1, default=str))
+    (d / "times.md").write_text(times_text(r))
     return r
 
 
@@ -757,9 +758,9 @@ def view_mismatch(lef: Path, lib: Path) -> list:
                   for c in sizes if c in areas and abs(float(f"{sizes[c]:.4g}") - areas[c]) > 1e-9)
 
 
-def write_report(r: dict, path: Path = REPORT):
+def report_text(r: dict) -> str:
+    """reports/block.md from a run's result."""
     s = r["stats"]
-    t = r["times"]
     pm = s["per_master"]
     lines = [
         "# Block: Dulow cells placed and routed with sg13g2_stdcell (issue 8)",
@@ -773,8 +774,7 @@ def write_report(r: dict, path: Path = REPORT):
         "LVS-matches the netlist. It is not a power domain; the timing below is each "
         "cell at its own Liberty corner, not a working mixed-supply circuit.",
         "",
-        f"Mode: {'kit cells only (Dulow views not yet built)' if r['kit_only'] else 'kit + Dulow'}; "
-        f"NUM_CORES={r['nproc']}.",
+        f"Mode: {'kit cells only (Dulow views not yet built)' if r['kit_only'] else 'kit + Dulow'}.",
     ]
     if r.get("partial_missing"):
         lines += [
@@ -889,14 +889,16 @@ def write_report(r: dict, path: Path = REPORT):
         "this mixed-rail proof and would not exist in a real Dulow-only domain.",
         f"Full paths: `build/block/{r['variant']}/sta_tt.rpt`, `sta_ss.rpt`.",
     ]
-    lines += [
-        "",
-        "## Run time",
-        "",
-        "| step | seconds |",
-        "|---|---:|",
-    ]
-    lines += [f"| {k} | {v:.1f} |" for k, v in t.items()]
+    lines += ["", f"Run times (wall and CPU seconds per step, cores, load): "
+              f"`build/block/{r['variant']}/times.md`.", ""]
+    return "\n".join(lines)
+
+
+def times_text(r: dict) -> str:
+    """The run's times (build/block/<variant>/times.md): they vary with the machine and its
+    load, so reports/block.md does not carry them."""
+    lines = [f"# Block run times ({r['variant']})", "", "| step | seconds |", "|---|---:|"]
+    lines += [f"| {k} | {v:.1f} |" for k, v in r["times"].items()]
     cpu = r.get("cpu", {})
     if cpu:
         lines += [
@@ -908,12 +910,19 @@ def write_report(r: dict, path: Path = REPORT):
             "at the end. Other jobs share those CPUs when the load is high, so the wall times "
             "above are then pessimistic; the CPU seconds are the load-independent part.",
         ]
-    lines.append("")
-    path.write_text("\n".join(lines))
+    return "\n".join(lines) + "\n"
+
+
+def write_report(r: dict, path: Path = REPORT):
+    """reports/block.md: no run times (run() keeps them in build/block/<variant>/times.md) and
+    no machine paths, so the same run gives the same text."""
+    tmp = Path(path).with_name(Path(path).name + ".tmp")
+    tmp.write_text(report_text(r))
+    tmp.replace(path)
 
 
 def _short(cmd: str) -> str:
-    return cmd.replace(str(REPO) + "/", "").replace(str(kit_path()) + "/", "$PDK_ROOT/ihp-sg13g2/")
+    return portable(cmd)
 
 
 def main(argv=None) -> int:

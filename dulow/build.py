@@ -27,7 +27,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import cells
-from .kit import BUILD
+from .kit import BUILD, portable
 from .layout import gen, postpass
 from .layout.geom import geom, layer_numbers
 
@@ -162,7 +162,8 @@ def build_cell(name: str, outdir: Path = GDS, use_lclayout=True) -> dict:
                     raise BuildError("check: " + "; ".join(prob[:4]))
                 result = ("lclayout", ly, top)
             except Exception as e:          # noqa: BLE001 - any failure means: fall back
-                reason = f"{type(e).__name__}: {e}".strip()[:400]
+                # repo-relative paths: the reason goes into the committed reports/cells.md
+                reason = portable(f"{type(e).__name__}: {e}").strip()[:400]
     elif want == "klayout":
         reason = "recipe asks for the klayout.db generator"
     if result is not None and want == "auto":
@@ -237,24 +238,27 @@ def kit_areas() -> dict:
     return out
 
 
-def report(names, outdir: Path, path: Path):
+def report_text(names, outdir: Path = GDS) -> str:
+    """reports/cells.md from build/gds/<cell>.json. No build times (they vary from run to run:
+    each cell's stays in its build/gds/<cell>.json), so a rebuild gives the same text."""
     ka = kit_areas()
     g = geom()
     rows = ["# Cell layouts", "",
             "Written by `make cells` (`python -m dulow.build --report`): per cell the generator that",
             "made the layout (lclayout first, the klayout.db generator `dulow/layout/gen.py` when",
             "lclayout fails or its result fails the build check), width in 0.48 um sites, area",
-            "(row height 3.78 um), build time, and the nearest sg13g2_stdcell cell's area.",
+            "(row height 3.78 um), and the nearest sg13g2_stdcell cell's area (build times:",
+            "build/gds/<cell>.json).",
             "Metal2 = the cell uses Metal2 inside (the LEF must declare it as OBS).",
             "Cells marked (study) are laid out and checked but not in the library views",
             "(recipe status, dulow/cells.py).",
             "Kit DRC / LVS / XOR / abutment results: reports/checks.md (`make check-cells`).", "",
-            "| cell | generator | sites | area um2 | time s | Metal2 | nearest kit cell | kit area um2 | ratio | lclayout failure |",
-            "|---|---|---|---|---|---|---|---|---|---|"]
+            "| cell | generator | sites | area um2 | Metal2 | nearest kit cell | kit area um2 | ratio | lclayout failure |",
+            "|---|---|---|---|---|---|---|---|---|"]
     for n in names:
         p = outdir / f"{n}.json"
         if not p.exists():
-            rows.append(f"| {n} | NOT BUILT | | | | | | | | |")
+            rows.append(f"| {n} | NOT BUILT | | | | | | | |")
             continue
         d = json.loads(p.read_text())
         short = n.replace("dulow_", "", 1)
@@ -265,12 +269,16 @@ def report(names, outdir: Path, path: Path):
         ksz = ka.get(kname) if kname else None
         karea = f"{ksz[0] * ksz[1]:.3f}" if ksz else "-"
         ratio = f"{d['area_um2'] / (ksz[0] * ksz[1]):.2f}" if ksz else "-"
-        why = (d.get("lclayout_failure_reason") or "").replace("|", "/")[:120]
+        why = portable(d.get("lclayout_failure_reason") or "").replace("|", "/")[:200]
         st = cells.status(n)
-        rows.append(f"| {n}{'' if st == 'library' else f' ({st}, not in the library)'} | {d['generator']} | {d['width_sites']} | {d['area_um2']:.3f} | {d['seconds']:.2f} | "
+        rows.append(f"| {n}{'' if st == 'library' else f' ({st}, not in the library)'} | {d['generator']} | {d['width_sites']} | {d['area_um2']:.3f} | "
                     f"{'yes' if d.get('metal2') else 'no'} | {kname or '-'} | {karea} | {ratio} | {why} |")
     rows += ["", f"Row {g.height / 1000} um, site {g.site / 1000} um (kit CoreSite).", ""]
-    _atomic_write_text(path, "\n".join(rows))
+    return "\n".join(rows)
+
+
+def report(names, outdir: Path, path: Path):
+    _atomic_write_text(path, report_text(names, outdir))
 
 
 def main(argv=None):

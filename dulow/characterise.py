@@ -1231,31 +1231,34 @@ def build(outdir: Path, jobs: int = 2, names=None, report: Path = None) -> dict:
         datasheet = None
     if datasheet:
         datasheet.write_all(outdir / "doc", results["tt"], tt, jobs=jobs)
+    # run times vary with the machine and its load: kept here, not in the report
+    kit.write_times(outdir / "times.json", {
+        "ngspice processes at a time": jobs, "wall s (all corners)": round(wall, 1),
+        "ngspice CPU s": round(cpu, 1),
+        "wall s per corner (sharing the cores)": {c: round(r["seconds"], 1) for c, r in results.items()}})
     if report:
-        write_report(report, results, wall, jobs, cpu)
+        write_report(report, results)
     return results
 
 
 ACCURACY = Path(__file__).resolve().parent.parent / "reports" / "characterisation-accuracy.md"
 
 
-def write_report(path: Path, results: dict, wall: float, jobs: int, cpu: float = None):
-    """reports/characterisation.md. Run times vary from run to run; this report is written by
-    `make lib` but is not part of the byte-for-byte check. The accuracy table is the one
-    `--accuracy` wrote (reports/characterisation-accuracy.md), quoted."""
+def write_report(path: Path, results: dict):
+    """reports/characterisation.md, compared byte for byte with the committed one
+    (tests/test_lib.py): no run times (build/dulow-lib/times.json keeps them) and no core
+    count. The accuracy table is the one `--accuracy` wrote
+    (reports/characterisation-accuracy.md), quoted."""
     r0 = next(iter(results.values()))
     L = ["# Characterisation run", "",
-         f"Written by `make lib` (`python -m dulow.characterise --build lib`), {jobs} ngspice "
-         f"processes at a time, corners in parallel; wall time {wall:.1f} s for all corners"
-         + (f", ngspice CPU time {cpu:.0f} s ({cpu / 60:.1f} min)" if cpu is not None else "")
-         + ".", "",
-         "| corner | VDD | simulations (instances) | ngspice decks | seconds (corner, wall, "
-         "sharing the cores) | slews (us) | loads (fF) | windows / max steps per slew (us) | "
-         "flip-flop window P (us) |",
-         "|---|---:|---:|---:|---:|---|---|---|---:|"]
+         "Written by `make lib` (`python -m dulow.characterise --build lib`), corners in "
+         "parallel (run times: build/dulow-lib/times.json).", "",
+         "| corner | VDD | simulations (instances) | ngspice decks | slews (us) | loads (fF) | "
+         "windows / max steps per slew (us) | flip-flop window P (us) |",
+         "|---|---:|---:|---:|---|---|---|---:|"]
     for c, r in results.items():
         ws = ", ".join(f"{w:g}/{st:.3g}" for w, st in r["windows"])
-        L.append(f"| {c} | {r['vdd']:g} | {r['nsim']} | {r['ndecks']} | {r['seconds']:.1f} | "
+        L.append(f"| {c} | {r['vdd']:g} | {r['nsim']} | {r['ndecks']} | "
                  f"{', '.join(f'{x:g}' for x in r['slews'])} | "
                  f"{', '.join(f'{x:g}' for x in r['loads'])} | {ws} | {r['ff_period']:g} |")
     L += ["", "Netlist characterised per cell:", ""]
@@ -1356,20 +1359,23 @@ def accuracy(names, corners, jobs, path: Path):
         for n, w in compare(r, ref).items():
             if w:
                 rows.append((corner, n, w, c1 - c0, c2 - c1))
-    cmd = " ".join([f"python -m dulow.characterise --accuracy {path}"]
+    cmd = " ".join([f"python -m dulow.characterise --accuracy {kit.portable(str(path))}"]
                    + [f"--corner {c}" for c in corners] + [f"--cell {n}" for n in names])
+    # the CPU times (make lib settings / reference) stay in build/, not in the report
+    kit.write_times(kit.BUILD / "accuracy" / f"{Path(path).stem}.times.json",
+                    {"command": cmd, "ngspice CPU s (make lib settings / reference, all listed cells)":
+                     {corner: [round(ca), round(cb)] for corner, _, _, ca, cb in rows}})
     L = [f"`{cmd}`: the characterisation of `make lib` against a fine reference (fixed maximum step "
          f"min(input transition, FO1 transition) / {REF_STEP_DIV}, error control as in make lib, "
          "each arc on an instance of its own with only its output loaded). Largest deviation per "
          "cell over all arcs and table points; delay and 20-80 % transition relative to the "
          "reference value, internal energy relative to the largest value of its table (it "
          "crosses zero), input capacitance at the entry the pin capacitance comes from.", "",
-         "| corner | cell | delay | transition | internal energy | input cap | ngspice CPU s (make lib settings / reference, all listed cells) |",
-         "|---|---|---|---|---|---|---|"]
+         "| corner | cell | delay | transition | internal energy | input cap |",
+         "|---|---|---|---|---|---|"]
     for corner, n, w, ca, cb in rows:
         f = lambda q: f"{w[q][0] * 100:.2f} % ({w[q][1]})" if q in w else "-"
-        L.append(f"| {corner} | {n} | {f('delay')} | {f('tran')} | {f('energy')} | {f('cin')} | "
-                 f"{ca:.0f} / {cb:.0f} |")
+        L.append(f"| {corner} | {n} | {f('delay')} | {f('tran')} | {f('energy')} | {f('cin')} |")
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(L) + "\n")
 

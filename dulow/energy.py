@@ -269,19 +269,19 @@ def report(rows, info, xs) -> str:
          f"{len(xs) + 1} ms simulated per run (a few cycles, to bound the run time).", "",
          f"Dulow netlist: **{info['dulow_kind']}** -- {info['dulow_src']}",
          f"Reference: Yosys on sg13g2_stdcell, {info['std_cells']} cells.",
-         f"ngspice: {info['ngspice']}; {info['jobs']} runs, 2 at a time; wall time of the whole "
-         f"command {info['wall']:.0f} s.", "",
+         f"ngspice: {info['ngspice']}; {info['jobs']} runs, 2 at a time (run times: "
+         f"build/energy/times.json).", "",
          "| design | netlist | corner | VDD (V) | energy per cycle (pJ) | mean power at 1 kHz (nW) "
-         "| sum correct | ngspice (s) | .option |",
-         "|---|---|---|---:|---:|---:|---|---:|---|"]
+         "| sum correct | .option |",
+         "|---|---|---|---:|---:|---:|---|---|"]
     for name, kind, r in rows:
         if r["error"]:
             L.append(f"| {name} | {kind} | {r['corner']} | {r['vdd']:.2f} | -- | -- | ngspice failed | "
-                     f"{r['seconds']:.0f} | {'; '.join(r['failed'])} |")
+                     f"{'; '.join(r['failed'])} |")
             continue
         L.append(f"| {name} | {kind} | {r['corner']} | {r['vdd']:.2f} | {r['energy'] * 1e12:.4g} | "
                  f"{r['energy'] / PERIOD * 1e9:.4g} | {len(xs) - r['wrong']}/{len(xs)} | "
-                 f"{r['seconds']:.0f} | {r['options']}"
+                 f"{r['options']}"
                  + "".join(f" (after {f})" for f in r["failed"]) + " |")
     ok = {(n, r["corner"], round(r["vdd"], 2)): r["energy"] for n, _, r in rows
           if not r["error"] and not r["wrong"]}
@@ -337,8 +337,7 @@ def main(argv=None) -> int:
         if a.gds.exists() and not a.schematic:
             dul, dul_ports, pex_s = dulow_netlist(a.gds, a.cdl)
             kind, sub = "extracted", f"{TOP}_pex"
-            src = (f"klayout-pex (2.5D) of `{_rel(a.gds)}` against `{_rel(a.cdl)}`, "
-                   f"extraction {pex_s:.0f} s.")
+            src = f"klayout-pex (2.5D) of `{_rel(a.gds)}` against `{_rel(a.cdl)}`."
         else:
             dul, dul_ports, cdls = dulow_schematic(a.gl)
             kind, sub = "schematic", f"{TOP}_sch"
@@ -363,7 +362,12 @@ def main(argv=None) -> int:
         print(f"dulow energy: error: {e}", file=sys.stderr)
         return 1
     info = dict(dulow_kind=kind, dulow_src=src, std_cells=ncells, ngspice=_ngspice_version(),
-                jobs=len(jobs), wall=time.time() - t0)
+                jobs=len(jobs))
+    # run times vary with the machine and its load: kept in build/, not in the report
+    kit.write_times(OUT / "times.json", {
+        "wall s (whole command)": round(time.time() - t0, 1),
+        "extraction s": round(pex_s, 1) if kind == "extracted" else None,
+        "ngspice s": {f"{n} {r['corner']} {r['vdd']:.2f} V": round(r["seconds"], 1) for n, _, r in res}})
     text = report(res, info, xs)
     a.report.parent.mkdir(parents=True, exist_ok=True)
     tmp = a.report.with_name(a.report.name + ".tmp")

@@ -42,6 +42,42 @@ def eda_python() -> str:
     return os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
 
 
+def portable(text: str) -> str:
+    """`text` as a committed report may carry it: no machine paths. The kit's Python becomes
+    $PYTHON_EXE, the kit $PDK_ROOT/ihp-sg13g2, OpenROAD-flow-scripts $FLOW_HOME, and paths in
+    this checkout become repo-relative (build/..., cells/...)."""
+    subs = []
+
+    def add(path, name, resolve=True):
+        for p in {str(path), str(Path(path).resolve())} if resolve else {str(path)}:
+            if p not in ("", "/", "."):
+                subs.append((p, name))
+    py = eda_python()
+    if os.path.isabs(py):
+        add(py, "$PYTHON_EXE", resolve=False)
+    try:
+        add(pdk_root(), "$PDK_ROOT/ihp-sg13g2")
+    except KitError:
+        pass
+    add(os.environ.get("FLOW_HOME", "/opt/orfs/flow"), "$FLOW_HOME")
+    for p, name in sorted(subs, key=lambda s: -len(s[0])):   # longest first: nested locations
+        text = text.replace(p, name)
+    for p in sorted({str(REPO), str(REPO.resolve())}, key=len, reverse=True):
+        text = text.replace(p + "/", "").replace(p, ".")
+    return text
+
+
+def write_times(path: Path, times: dict):
+    """Keep a stage's run times (wall/CPU seconds, cores, load) in build/ as JSON: they vary
+    from run to run and machine to machine, so the committed reports do not carry them."""
+    import json
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_name(path.name + ".tmp")
+    tmp.write_text(json.dumps(times, indent=1, default=str) + "\n")
+    tmp.replace(path)
+
+
 def save_build_result(obj, path: Path):
     """Keep a build stage's numbers in build/ (pickle, written atomically) for the tests that
     assert on them, so `make test` does not simulate the same decks a second time."""

@@ -1069,7 +1069,7 @@ def report(ev) -> str:
          "VTC unity-gain points (NM_L = V_IL - V_OL, NM_H = V_OH - V_IH, V_OH/V_OL the outputs at input "
          "0/VDD), worst input, other inputs sensitising. Area: sum of W x L over the devices [um^2] "
          "(the reference's measure; diffusion and wiring not included).", "",
-         "Two parts: the **search** (`make sizing`, about an hour on 2 cores) tried the candidates below "
+         "Two parts: the **search** (`make sizing`, not part of `make`) tried the candidates below "
          "and stored each one's numbers in `dulow/sizing_choice.toml`; the candidate tables print those "
          "stored numbers. The **build** (this report) re-simulates the chosen cells from their CDLs "
          "(`cells/<name>/<name>.cdl`) and the kit's nearest cells at the library VDD; those numbers are "

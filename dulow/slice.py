@@ -327,19 +327,24 @@ def run(corners=("tt", "ss"), out: Path = OUT, lib_dir: Path = None) -> dict:
             rows.append(row)
         arr = arrivals(rows, lib, slew / tu)
         res["corners"][corner] = dict(captures=caps, stages=rows, arrivals=arr, sim_s=sim_s, slew=slew)
+    # run times stay in build/ (reports/slice.md carries none: they vary from run to run)
+    kit.write_times(out / "times.json", {"layout and extraction s": round(t_build, 1),
+                                         **{f"ngspice {c} s": round(r["sim_s"], 1)
+                                            for c, r in res["corners"].items()}})
     return res
 
 
 def report(res: dict) -> str:
+    """reports/slice.md; no run times (build/slice/times.json), so a rerun gives the same text."""
     L = ["# Two chained slices of the accumulator, extracted (issue 9)", "",
          "Written by `python -m dulow.slice` (`make slice`; run by tests/test_slice.py).", "",
          __doc__.split("\n\n", 2)[2].strip(), "",
-         f"Layout and extraction: {res['build_s']:.0f} s. Wire capacitance per net (fF): " +
+         "Wire capacitance per net (fF): " +
          ", ".join(f"{n} {v:.2f}" for n, v in sorted(res["wires"].items())) + ".", ""]
     for corner, r in res["corners"].items():
         ok_caps = all(got == want for _, want, got in r["captures"])
         L += [f"## {corner}, VDD = {library.VDD} V", "",
-              f"clk slew (20-80 %) {r['slew'] * 1e6:.3g} us; ngspice {r['sim_s']:.0f} s.", "",
+              f"clk slew (20-80 %) {r['slew'] * 1e6:.3g} us.", "",
               "Captured sum after each rising edge (expected / simulated): " +
               ", ".join(f"{w}/{g}" for _, w, g in r["captures"]) +
               f" -> **{'pass' if ok_caps else 'FAIL'}**", "",

@@ -12,12 +12,25 @@ import pytest
 from dulow import block
 from dulow.kit import stdcell
 
+from .committed import committed
+
 KIT_ONLY = False
 
 
 @pytest.fixture(scope="module")
 def result():
-    return block.run("test", kit_only=KIT_ONLY)
+    # the run `make block` makes (variant base): reports/block.md is written from it
+    return block.run("base", kit_only=KIT_ONLY)
+
+
+def test_report_equals_committed(result):
+    """reports/block.md is this run's report (no run times, no machine paths; OpenROAD's
+    placement and routing are deterministic): the committed one must equal it."""
+    text = block.report_text(result)
+    out = block.BUILD / "block" / "base" / "block.md"
+    out.write_text(text)
+    assert text == committed("reports/block.md"), \
+        f"reports/block.md differs from this run's {out}: `make block` and commit"
 
 
 def test_drc_clean(result):

@@ -9,8 +9,10 @@ import pytest
 from dulow import abut, cells, checks
 from dulow.kit import BUILD
 
+from .committed import committed
+
 GDS = BUILD / "gds"
-OUT = BUILD / "checks" / "test"
+OUT = BUILD / "checks"          # where `make check-cells` runs: the same invocations, the same report
 NAMES = cells.names(study=True)      # library cells and the flip-flop study cells
 JOBS = max(1, len(os.sched_getaffinity(0)))
 
@@ -39,6 +41,27 @@ def runs():
                             OUT / "lvs" / n) for n in BUILT}
         return {"where": where, "placed": placed, "drc_cells": d_cells.result(),
                 "drc_abut": d_abut.result(), "lvs": {n: f.result() for n, f in lvs.items()}}
+
+
+@pytest.fixture(scope="module")
+def xor():
+    ours = {}
+    for n in BUILT:
+        ours.update(checks._regions_of(_gds(n), [n]))
+    return checks.xor_against_kit(ours)
+
+
+def test_report_equals_committed(runs, xor):
+    """reports/checks.md is what `make check-cells` writes from these runs (no date, no run
+    times, no machine paths): the committed one must equal it."""
+    missing = [n for n in NAMES if n not in BUILT]
+    s = checks.summarise(missing, runs["drc_cells"], runs["drc_abut"],
+                         [runs["lvs"][n] for n in BUILT], xor, runs["where"])
+    s["fill"] = checks.fill_checks(s["lvs"], GDS)
+    text = checks.report_text(s)
+    (OUT / "checks.md").write_text(text)
+    assert text == committed("reports/checks.md"), \
+        f"reports/checks.md differs from this run's {OUT / 'checks.md'}: `make check-cells` and commit"
 
 
 def test_cell_list_is_the_library():
@@ -83,11 +106,8 @@ def test_lvs_matches_cdl(runs, name):
     assert r.match, f"{name}: {r.summary()}\n{r.command}\nrun dir {r.run_dir}"
 
 
-def test_no_cell_equals_a_kit_cell():
-    ours = {}
-    for n in BUILT:
-        ours.update(checks._regions_of(_gds(n), [n]))
-    res = checks.xor_against_kit(ours)
+def test_no_cell_equals_a_kit_cell(xor):
+    res = xor
     assert res.pairs >= len(BUILT) * 80
     assert not res.equal, f"Dulow cells equal to kit cells (Activ, GatPoly, Metal1): {res.equal}"
 

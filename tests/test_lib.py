@@ -50,6 +50,14 @@ def test_regenerated_equal_committed():
     assert not stale, f"committed views no longer generated: {stale}"
 
 
+def test_characterisation_report_equals_committed():
+    """reports/characterisation.md is what `make lib` wrote in this run (no run times, no core
+    count: those are in build/dulow-lib/times.json)."""
+    assert (OUT / ".stamp").exists(), "run `make lib` first (make test does)"
+    assert (OUT / "characterisation.md").read_text() == committed("reports/characterisation.md"), \
+        f"reports/characterisation.md differs from this run's {OUT / 'characterisation.md'}: commit the rebuild"
+
+
 # ---------------------------------------------------------------- independent benches
 
 def _bench_delay(cell, inp, out, state, sense, slew_us, load_ff, edge, corner, workdir):

@@ -18,6 +18,8 @@ import pytest
 from dulow import tile
 from dulow.kit import REPO, BUILD, eda_python, klayout_tech
 
+from .committed import committed
+
 N = 16
 TOP = f"dulow_acc{N}"
 CASES = REPO / "tests" / "cases" / "acc16"
@@ -122,6 +124,20 @@ def test_netlists_are_current(tmp_path):
     tile.write_behavioural(nl, tmp_path / "beh.v")
     assert (tmp_path / "gl.v").read_text() == GL.read_text(), f"{GL} is stale: run make macro"
     assert (tmp_path / "beh.v").read_text() == BEH.read_text(), f"{BEH} is stale: run make macro"
+
+
+def test_regenerated_views_equal_committed(tmp_path):
+    """The tiler's views (netlists, LVS schematic, LEF) regenerated from this build's cell
+    layouts and CDL equal the committed macro/ files, as the library views do (test_lib.py)."""
+    assert (BUILD / "gds" / "dulow_fa_1.gds").exists(), "the cell layouts are built by `make`"
+    out = tmp_path / "macro"
+    r = subprocess.run([sys.executable, "-m", "dulow.tile", "--bits", str(N), "--macro-dir", str(out),
+                        "--out-gds", str(tmp_path / f"{TOP}.gds")], capture_output=True, text=True, cwd=REPO)
+    assert r.returncode == 0, r.stdout[-2000:] + r.stderr[-3000:]
+    names = [f"{TOP}.v", f"{TOP}_gl.v", f"{TOP}.cdl", f"{TOP}.lef"]
+    bad = [f"macro/{n}" for n in names if (out / n).read_text() != committed(f"macro/{n}")]
+    assert not bad, f"regenerated macro views differ from the committed ones: {bad} " \
+                    f"(new ones in {out}; `make macro` and commit)"
 
 
 def test_behavioural_model_streams(tmp_path):

@@ -15,6 +15,8 @@ import pytest
 from dulow import signoff
 from dulow.kit import REPO, BUILD
 
+from .committed import committed
+
 TOP = "dulow_acc16"
 OUT = BUILD / "signoff"
 
@@ -30,7 +32,17 @@ def run(tmp_path_factory):
     v = json.loads(js.read_text())
     assert rep.exists()
     assert p.returncode == (0 if not any(v["verdicts"].values()) else 2), p.stderr[-2000:]
+    v["report"] = rep
     return v
+
+
+def test_report_equals_committed(run):
+    """`make signoff`'s report (no run times, no machine paths) on this build equals the
+    committed reports/signoff.md."""
+    text = run["report"].read_text()
+    (OUT / "signoff.md").write_text(text)
+    assert text == committed("reports/signoff.md"), \
+        f"reports/signoff.md differs from this run's {OUT / 'signoff.md'}: `make signoff` and commit"
 
 
 def _gds_lef(v):
@@ -144,6 +156,13 @@ def test_macro_liberty_per_corner(tmp_path):
             m = re.search(rf'pin\("x\[{i}\]"\).*?setup_rising.*?values\("([-\d.]+)"\)', text, re.S)
             return float(m.group(1))
         assert setup(0) > setup(15), (c, setup(0), setup(15))
+    if not extra:
+        # the committed macro Liberty is what this build regenerates (as for the library views)
+        bad = [f"macro/{macro_lib.lib_name(c)}.lib" for c in library.CORNERS
+               if (tmp_path / f"{macro_lib.lib_name(c)}.lib").read_text()
+               != committed(f"macro/{macro_lib.lib_name(c)}.lib")]
+        assert not bad, f"regenerated macro Liberty differs from the committed one: {bad} " \
+                        f"(new ones in {tmp_path}; `make macro-lib` and commit)"
 
 
 def test_macro_liberty_missing_cell_is_named(tmp_path):

@@ -7,6 +7,8 @@ import pytest
 
 from dulow import slice as slc
 
+from .committed import committed
+
 
 @pytest.fixture(scope="module")
 def res():
@@ -38,6 +40,16 @@ def test_carry_path_matches_liberty(res, corner):
     assert {"clkbuf_0 A->X", "s0_ff CLK->Q", "s0_fa A->CO", "s0_fa A->S", "s1_fa CI->S"} <= kinds, kinds
     bad = [r for r in rows if not r["ok"]]
     assert not bad, bad
+
+
+def test_report_equals_committed(res):
+    """reports/slice.md is this run's report (`make slice` runs the same; no run times, the
+    extraction is canonical, ngspice single-threaded): the committed one must equal it."""
+    text = slc.report(res)
+    out = slc.OUT / "slice.md"
+    out.write_text(text)
+    assert text == committed("reports/slice.md"), \
+        f"reports/slice.md differs from this run's {out}: `make slice` and commit"
 
 
 def test_liberty_lookup_interpolates():

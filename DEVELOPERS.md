@@ -40,3 +40,10 @@
   --topcell=T --run_dir=D --no_density` (record the exact invocation in reports). Kit LVS:
   `run_lvs.py --layout --netlist --topcell --run_dir`; it exits 0 on mismatch: read the verdict.
 - Never commit GDS, raw, extraction output, routed results.
+- Committed files (`reports/*.md`, `lib/`, `macro/`) are what a fresh clone's `make` writes, byte
+  for byte: no machine paths (write commands through `kit.portable`: `$PYTHON_EXE`,
+  `$PDK_ROOT/ihp-sg13g2/...`, `$FLOW_HOME`, repo-relative `build/...`), no dates, no wall/CPU
+  times, core counts or load (keep them in `build/`, e.g. `kit.write_times(build/<stage>/times.json)`).
+  A report that `make` or a test regenerates has a test comparing it with the committed one
+  (`tests/committed.py`); `tests/test_reports.py` scans every committed report for machine paths
+  and run times.

@@ -14,8 +14,10 @@ The method follows the papers in `docs/references/` (copied from `../shared/refe
     make test     # everything CI checks; prints a per-stage time summary
 
 `.ci/run` calls `make test` and nothing else. A second `make` with nothing changed does nothing.
-On two cores a fresh clone's `.ci/run` takes 31 to 46 minutes (measured, `reports/ci-times.md`; the
-longer runs shared the machine with other work).
+On two cores a fresh clone's `.ci/run` took 31 to 46 minutes when measured (the longer runs
+shared the machine with other work); each run writes its per-stage times to `build/ci-times.md`.
+The committed files are what a fresh clone's `make` writes: reports carry no machine paths and no
+run times (each stage keeps its times in `build/`), so `make && make test` leaves `git status` clean.
 
 Needs, as on the `chip` machines: the IHP kit in `$PDK_ROOT` (default `/opt/pdk`), ngspice,
 KLayout, Magic/netgen, OpenROAD-flow-scripts in `$FLOW_HOME`, Icarus Verilog, Yosys, OpenSTA,
