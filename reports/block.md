@@ -4,7 +4,7 @@ Written by `python -m dulow.block` (`make block`); the run lives in `build/block
 
 **What this proves and what not.** The Dulow cells are characterised at 0.28 V (subthreshold), the kit cells at 1.2 V. In this block both share the same VDD/VSS rails: it proves that the Dulow cells abut the kit cells in rows, that the router reaches their pins, and that the merged GDS is DRC-clean and LVS-matches the netlist. It is not a power domain; the timing below is each cell at its own Liberty corner, not a working mixed-supply circuit.
 
-Mode: kit + Dulow; NUM_CORES=6.
+Mode: kit + Dulow.
 
 ## Instances
 
@@ -58,9 +58,9 @@ The LEF declares all cell-internal Metal2 and Via1 as OBS (the router must avoid
 ## Checks
 
 - DRC (kit `run_drc.py --no_density`): **0 violations**
-  `/opt/eda/bin/python3 $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=build/block/base/work/results/ihp-sg13g2/dulow_block/base/6_final.gds --topcell=dulow_block --run_dir=build/block/base/drc --no_density`
+  `$PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=build/block/base/work/results/ihp-sg13g2/dulow_block/base/6_final.gds --topcell=dulow_block --run_dir=build/block/base/drc --no_density`
 - LVS (kit `run_lvs.py --run_mode=deep`, netlist from `write_cdl -include_fillers`): **match**
-  `/opt/eda/bin/python3 $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py --layout=build/block/base/work/results/ihp-sg13g2/dulow_block/base/6_final.gds --netlist=build/block/base/dulow_block_lvs.cdl --topcell=dulow_block --run_dir=build/block/base/lvs --run_mode=deep`
+  `$PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py --layout=build/block/base/work/results/ihp-sg13g2/dulow_block/base/6_final.gds --netlist=build/block/base/dulow_block_lvs.cdl --topcell=dulow_block --run_dir=build/block/base/lvs --run_mode=deep`
 
 ## Timing (OpenSTA on the routed block, SPEF from OpenRCX)
 
@@ -74,16 +74,4 @@ At ss the worst setup path (negative slack) runs through dulow_fa_1: the Dulow c
 Kit corners: typ 1.20 V 25 C (tt), slow 1.08 V 125 C (ss); Dulow corners tt/ss at 0.28 V 25 C. The clock is 20 us. Slew/capacitance violations sit on the nets of the Dulow pins, left as routed (dont_touch): a subthreshold output slews in microseconds into 1.2 V kit inputs, which no kit buffer repairs. They are expected in this mixed-rail proof and would not exist in a real Dulow-only domain.
 Full paths: `build/block/base/sta_tt.rpt`, `sta_ss.rpt`.
 
-## Run time
-
-| step | seconds |
-|---|---:|
-| pin check | 0.1 |
-| flow | 162.2 |
-| write_cdl | 0.1 |
-| sta | 0.5 |
-| drc | 46.5 |
-| lvs | 8.3 |
-| total | 249.8 |
-
-CPU seconds (user+sys of the tools): flow 508, DRC 52, LVS 8. Run with NUM_CORES=6 on 6 CPUs (process affinity; `taskset -c 0,1` gives 2); machine load average 2.1 at the start, 5.5 at the end. Other jobs share those CPUs when the load is high, so the wall times above are then pessimistic; the CPU seconds are the load-independent part.
+Run times (wall and CPU seconds per step, cores, load): `build/block/base/times.md`.

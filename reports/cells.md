@@ -3,35 +3,36 @@
 Written by `make cells` (`python -m dulow.build --report`): per cell the generator that
 made the layout (lclayout first, the klayout.db generator `dulow/layout/gen.py` when
 lclayout fails or its result fails the build check), width in 0.48 um sites, area
-(row height 3.78 um), build time, and the nearest sg13g2_stdcell cell's area.
+(row height 3.78 um), and the nearest sg13g2_stdcell cell's area (build times:
+build/gds/<cell>.json).
 Metal2 = the cell uses Metal2 inside (the LEF must declare it as OBS).
 Cells marked (study) are laid out and checked but not in the library views
 (recipe status, dulow/cells.py).
 Kit DRC / LVS / XOR / abutment results: reports/checks.md (`make check-cells`).
 
-| cell | generator | sites | area um2 | time s | Metal2 | nearest kit cell | kit area um2 | ratio | lclayout failure |
-|---|---|---|---|---|---|---|---|---|---|
-| dulow_aoi21_1 | klayout.db | 19 | 34.474 | 0.82 | yes | sg13g2_a21oi_1 | 9.072 | 3.80 | LclayoutError: /work/main/cells/dulow_aoi21_1/dulow_aoi21_1.cdl: MP0: L=1.5 um does not fit lclayout's fixed gate pitch  |
-| dulow_buf_2 | klayout.db | 20 | 36.288 | 0.33 | yes | sg13g2_buf_2 | 9.072 | 4.00 | LclayoutError: /work/main/cells/dulow_buf_2/dulow_buf_2.cdl: MP0: L=1.5 um does not fit lclayout's fixed gate pitch 0.72 |
-| dulow_dfrbp_1 | klayout.db | 34 | 61.690 | 22.82 | yes | sg13g2_dfrbp_1 | 52.618 | 1.17 | recipe asks for the klayout.db generator |
-| dulow_fa_1 | klayout.db | 59 | 107.050 | 2.92 | yes | - | - | - | LclayoutError: /work/main/cells/dulow_fa_1/dulow_fa_1.cdl: MP0: L=1.5 um does not fit lclayout's fixed gate pitch 0.72 u |
-| dulow_fill_1 | klayout.db | 1 | 1.814 | 0.04 | no | sg13g2_fill_1 | 1.814 | 1.00 | recipe asks for the klayout.db generator |
-| dulow_fill_2 | klayout.db | 2 | 3.629 | 0.02 | no | sg13g2_fill_2 | 3.629 | 1.00 | recipe asks for the klayout.db generator |
-| dulow_fill_4 | klayout.db | 4 | 7.258 | 0.02 | no | sg13g2_fill_4 | 7.258 | 1.00 | recipe asks for the klayout.db generator |
-| dulow_fill_8 | klayout.db | 8 | 14.515 | 0.04 | no | sg13g2_fill_8 | 14.515 | 1.00 | recipe asks for the klayout.db generator |
-| dulow_inv_1 | klayout.db | 7 | 12.701 | 0.04 | no | sg13g2_inv_1 | 5.443 | 2.33 | LclayoutError: /work/main/cells/dulow_inv_1/dulow_inv_1.cdl: MP0: L=1.5 um does not fit lclayout's fixed gate pitch 0.72 |
-| dulow_inv_2 | klayout.db | 14 | 25.402 | 0.24 | yes | sg13g2_inv_2 | 7.258 | 3.50 | LclayoutError: /work/main/cells/dulow_inv_2/dulow_inv_2.cdl: MP0: L=1.5 um does not fit lclayout's fixed gate pitch 0.72 |
-| dulow_inv_4 | klayout.db | 26 | 47.174 | 1.06 | yes | sg13g2_inv_4 | 10.886 | 4.33 | LclayoutError: /work/main/cells/dulow_inv_4/dulow_inv_4.cdl: MP0: L=1.5 um does not fit lclayout's fixed gate pitch 0.72 |
-| dulow_mux2_1 | klayout.db | 38 | 68.947 | 1.97 | yes | sg13g2_mux2_1 | 18.144 | 3.80 | LclayoutError: /work/main/cells/dulow_mux2_1/dulow_mux2_1.cdl: MP0: L=1.5 um does not fit lclayout's fixed gate pitch 0. |
-| dulow_nand2_1 | klayout.db | 13 | 23.587 | 0.12 | no | sg13g2_nand2_1 | 7.258 | 3.25 | LclayoutError: /work/main/cells/dulow_nand2_1/dulow_nand2_1.cdl: MP0: L=1.5 um does not fit lclayout's fixed gate pitch  |
-| dulow_nand3_1 | klayout.db | 19 | 34.474 | 0.16 | no | sg13g2_nand3_1 | 9.072 | 3.80 | LclayoutError: /work/main/cells/dulow_nand3_1/dulow_nand3_1.cdl: MP0: L=1.5 um does not fit lclayout's fixed gate pitch  |
-| dulow_nor2_1 | klayout.db | 14 | 25.402 | 0.35 | yes | sg13g2_nor2_1 | 7.258 | 3.50 | LclayoutError: /work/main/cells/dulow_nor2_1/dulow_nor2_1.cdl: MP0: L=1.5 um does not fit lclayout's fixed gate pitch 0. |
-| dulow_oai21_1 | klayout.db | 19 | 34.474 | 0.72 | yes | sg13g2_o21ai_1 | 9.072 | 3.80 | LclayoutError: /work/main/cells/dulow_oai21_1/dulow_oai21_1.cdl: MP0: L=1.5 um does not fit lclayout's fixed gate pitch  |
-| dulow_tiehi | klayout.db | 3 | 5.443 | 2.92 | no | sg13g2_tiehi | 7.258 | 0.75 | lclayout result 3 sites, klayout.db 3 sites: tie, the reproducible klayout.db layout kept |
-| dulow_tielo | klayout.db | 3 | 5.443 | 1.75 | no | sg13g2_tielo | 7.258 | 0.75 | lclayout result 3 sites, klayout.db 3 sites: tie, the reproducible klayout.db layout kept |
-| dulow_xor2_1 | klayout.db | 33 | 59.875 | 1.89 | yes | sg13g2_xor2_1 | 14.515 | 4.12 | LclayoutError: /work/main/cells/dulow_xor2_1/dulow_xor2_1.cdl: MP0: L=1.5 um does not fit lclayout's fixed gate pitch 0. |
-| dulow_dfrbp_clff (study, not in the library) | klayout.db | 35 | 63.504 | 51.10 | yes | sg13g2_dfrbp_1 | 52.618 | 1.21 | recipe asks for the klayout.db generator |
-| dulow_dfrbp_saff (study, not in the library) | klayout.db | 42 | 76.205 | 27.48 | yes | sg13g2_dfrbp_1 | 52.618 | 1.45 | recipe asks for the klayout.db generator |
-| dulow_dfrbp_tg (study, not in the library) | klayout.db | 34 | 61.690 | 26.16 | yes | sg13g2_dfrbp_1 | 52.618 | 1.17 | recipe asks for the klayout.db generator |
+| cell | generator | sites | area um2 | Metal2 | nearest kit cell | kit area um2 | ratio | lclayout failure |
+|---|---|---|---|---|---|---|---|---|
+| dulow_aoi21_1 | klayout.db | 19 | 34.474 | yes | sg13g2_a21oi_1 | 9.072 | 3.80 | LclayoutError: cells/dulow_aoi21_1/dulow_aoi21_1.cdl: MP0: L=1.5 um does not fit lclayout's fixed gate pitch 0.72 um (max L 0.340 um = pitch - Cnt.a - 2*Cnt.f) |
+| dulow_buf_2 | klayout.db | 20 | 36.288 | yes | sg13g2_buf_2 | 9.072 | 4.00 | LclayoutError: cells/dulow_buf_2/dulow_buf_2.cdl: MP0: L=1.5 um does not fit lclayout's fixed gate pitch 0.72 um (max L 0.340 um = pitch - Cnt.a - 2*Cnt.f) |
+| dulow_dfrbp_1 | klayout.db | 34 | 61.690 | yes | sg13g2_dfrbp_1 | 52.618 | 1.17 | recipe asks for the klayout.db generator |
+| dulow_fa_1 | klayout.db | 59 | 107.050 | yes | - | - | - | LclayoutError: cells/dulow_fa_1/dulow_fa_1.cdl: MP0: L=1.5 um does not fit lclayout's fixed gate pitch 0.72 um (max L 0.340 um = pitch - Cnt.a - 2*Cnt.f) |
+| dulow_fill_1 | klayout.db | 1 | 1.814 | no | sg13g2_fill_1 | 1.814 | 1.00 | recipe asks for the klayout.db generator |
+| dulow_fill_2 | klayout.db | 2 | 3.629 | no | sg13g2_fill_2 | 3.629 | 1.00 | recipe asks for the klayout.db generator |
+| dulow_fill_4 | klayout.db | 4 | 7.258 | no | sg13g2_fill_4 | 7.258 | 1.00 | recipe asks for the klayout.db generator |
+| dulow_fill_8 | klayout.db | 8 | 14.515 | no | sg13g2_fill_8 | 14.515 | 1.00 | recipe asks for the klayout.db generator |
+| dulow_inv_1 | klayout.db | 7 | 12.701 | no | sg13g2_inv_1 | 5.443 | 2.33 | LclayoutError: cells/dulow_inv_1/dulow_inv_1.cdl: MP0: L=1.5 um does not fit lclayout's fixed gate pitch 0.72 um (max L 0.340 um = pitch - Cnt.a - 2*Cnt.f) |
+| dulow_inv_2 | klayout.db | 14 | 25.402 | yes | sg13g2_inv_2 | 7.258 | 3.50 | LclayoutError: cells/dulow_inv_2/dulow_inv_2.cdl: MP0: L=1.5 um does not fit lclayout's fixed gate pitch 0.72 um (max L 0.340 um = pitch - Cnt.a - 2*Cnt.f) |
+| dulow_inv_4 | klayout.db | 26 | 47.174 | yes | sg13g2_inv_4 | 10.886 | 4.33 | LclayoutError: cells/dulow_inv_4/dulow_inv_4.cdl: MP0: L=1.5 um does not fit lclayout's fixed gate pitch 0.72 um (max L 0.340 um = pitch - Cnt.a - 2*Cnt.f) |
+| dulow_mux2_1 | klayout.db | 38 | 68.947 | yes | sg13g2_mux2_1 | 18.144 | 3.80 | LclayoutError: cells/dulow_mux2_1/dulow_mux2_1.cdl: MP0: L=1.5 um does not fit lclayout's fixed gate pitch 0.72 um (max L 0.340 um = pitch - Cnt.a - 2*Cnt.f) |
+| dulow_nand2_1 | klayout.db | 13 | 23.587 | no | sg13g2_nand2_1 | 7.258 | 3.25 | LclayoutError: cells/dulow_nand2_1/dulow_nand2_1.cdl: MP0: L=1.5 um does not fit lclayout's fixed gate pitch 0.72 um (max L 0.340 um = pitch - Cnt.a - 2*Cnt.f) |
+| dulow_nand3_1 | klayout.db | 19 | 34.474 | no | sg13g2_nand3_1 | 9.072 | 3.80 | LclayoutError: cells/dulow_nand3_1/dulow_nand3_1.cdl: MP0: L=1.5 um does not fit lclayout's fixed gate pitch 0.72 um (max L 0.340 um = pitch - Cnt.a - 2*Cnt.f) |
+| dulow_nor2_1 | klayout.db | 14 | 25.402 | yes | sg13g2_nor2_1 | 7.258 | 3.50 | LclayoutError: cells/dulow_nor2_1/dulow_nor2_1.cdl: MP0: L=1.5 um does not fit lclayout's fixed gate pitch 0.72 um (max L 0.340 um = pitch - Cnt.a - 2*Cnt.f) |
+| dulow_oai21_1 | klayout.db | 19 | 34.474 | yes | sg13g2_o21ai_1 | 9.072 | 3.80 | LclayoutError: cells/dulow_oai21_1/dulow_oai21_1.cdl: MP0: L=1.5 um does not fit lclayout's fixed gate pitch 0.72 um (max L 0.340 um = pitch - Cnt.a - 2*Cnt.f) |
+| dulow_tiehi | klayout.db | 3 | 5.443 | no | sg13g2_tiehi | 7.258 | 0.75 | lclayout result 3 sites, klayout.db 3 sites: tie, the reproducible klayout.db layout kept |
+| dulow_tielo | klayout.db | 3 | 5.443 | no | sg13g2_tielo | 7.258 | 0.75 | lclayout result 3 sites, klayout.db 3 sites: tie, the reproducible klayout.db layout kept |
+| dulow_xor2_1 | klayout.db | 33 | 59.875 | yes | sg13g2_xor2_1 | 14.515 | 4.12 | LclayoutError: cells/dulow_xor2_1/dulow_xor2_1.cdl: MP0: L=1.5 um does not fit lclayout's fixed gate pitch 0.72 um (max L 0.340 um = pitch - Cnt.a - 2*Cnt.f) |
+| dulow_dfrbp_clff (study, not in the library) | klayout.db | 35 | 63.504 | yes | sg13g2_dfrbp_1 | 52.618 | 1.21 | recipe asks for the klayout.db generator |
+| dulow_dfrbp_saff (study, not in the library) | klayout.db | 42 | 76.205 | yes | sg13g2_dfrbp_1 | 52.618 | 1.45 | recipe asks for the klayout.db generator |
+| dulow_dfrbp_tg (study, not in the library) | klayout.db | 34 | 61.690 | yes | sg13g2_dfrbp_1 | 52.618 | 1.17 | recipe asks for the klayout.db generator |
 
 Row 3.78 um, site 0.48 um (kit CoreSite).

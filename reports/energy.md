@@ -42,18 +42,18 @@ a shunt cshunt) leave chgtol at 1e-14 and do not help. The circuit is unchanged.
 
 Stream: 4 random 16-bit words (seed 9) after one reset cycle, 5 ms simulated per run (a few cycles, to bound the run time).
 
-Dulow netlist: **extracted** -- klayout-pex (2.5D) of `build/macro/dulow_acc16.gds` against `macro/dulow_acc16.cdl`, extraction 689 s.
+Dulow netlist: **extracted** -- klayout-pex (2.5D) of `build/macro/dulow_acc16.gds` against `macro/dulow_acc16.cdl`.
 Reference: Yosys on sg13g2_stdcell, 89 cells.
-ngspice: ngspice-45; 6 runs, 2 at a time; wall time of the whole command 1425 s.
+ngspice: ngspice-45; 6 runs, 2 at a time (run times: build/energy/times.json).
 
-| design | netlist | corner | VDD (V) | energy per cycle (pJ) | mean power at 1 kHz (nW) | sum correct | ngspice (s) | .option |
-|---|---|---|---:|---:|---:|---|---:|---|
-| Dulow | extracted | tt | 0.28 | 0.1918 | 0.1918 | 4/4 | 294 | method=gear maxord=1 chgtol=1e-17 (after method=gear chgtol=1e-17: stopped at t=1.50523 ms, timestep too small, trouble with node "sum_0") |
-| Dulow | extracted | ss | 0.28 | 0.08081 | 0.08081 | 4/4 | 233 | method=gear chgtol=1e-19 abstol=1e-15 (after method=gear chgtol=1e-17: stopped at t=1.57853 ms, timestep too small, trouble with node "sum_1") (after method=gear maxord=1 chgtol=1e-17: stopped at t=1.56834 ms, timestep too small, trouble with node "sum_0") |
-| sg13g2_stdcell | kit schematic | tt | 0.28 | 1.123 | 1.123 | 4/4 | 42 | method=gear chgtol=1e-17 |
-| sg13g2_stdcell | kit schematic | ss | 0.28 | 0.1201 | 0.1201 | 4/4 | 92 | method=gear maxord=1 chgtol=1e-17 (after method=gear chgtol=1e-17: stopped at t=1.02213 ms, timestep too small, trouble with node "sum_7") |
-| sg13g2_stdcell | kit schematic | tt | 1.20 | 19.94 | 19.94 | 4/4 | 88 | method=gear chgtol=1e-17 |
-| sg13g2_stdcell | kit schematic | ss | 1.20 | 4.122 | 4.122 | 4/4 | 369 | method=gear maxord=1 chgtol=1e-17 (after method=gear chgtol=1e-17: stopped at t=1 ms, timestep too small, trouble with node "sum_0") |
+| design | netlist | corner | VDD (V) | energy per cycle (pJ) | mean power at 1 kHz (nW) | sum correct | .option |
+|---|---|---|---:|---:|---:|---|---|
+| Dulow | extracted | tt | 0.28 | 0.1918 | 0.1918 | 4/4 | method=gear maxord=1 chgtol=1e-17 (after method=gear chgtol=1e-17: stopped at t=1.50523 ms, timestep too small, trouble with node "sum_0") |
+| Dulow | extracted | ss | 0.28 | 0.08081 | 0.08081 | 4/4 | method=gear chgtol=1e-19 abstol=1e-15 (after method=gear chgtol=1e-17: stopped at t=1.57853 ms, timestep too small, trouble with node "sum_1") (after method=gear maxord=1 chgtol=1e-17: stopped at t=1.56834 ms, timestep too small, trouble with node "sum_0") |
+| sg13g2_stdcell | kit schematic | tt | 0.28 | 1.123 | 1.123 | 4/4 | method=gear chgtol=1e-17 |
+| sg13g2_stdcell | kit schematic | ss | 0.28 | 0.1201 | 0.1201 | 4/4 | method=gear maxord=1 chgtol=1e-17 (after method=gear chgtol=1e-17: stopped at t=1.02213 ms, timestep too small, trouble with node "sum_7") |
+| sg13g2_stdcell | kit schematic | tt | 1.20 | 19.94 | 19.94 | 4/4 | method=gear chgtol=1e-17 |
+| sg13g2_stdcell | kit schematic | ss | 1.20 | 4.122 | 4.122 | 4/4 | method=gear maxord=1 chgtol=1e-17 (after method=gear chgtol=1e-17: stopped at t=1 ms, timestep too small, trouble with node "sum_0") |
 
 tt: Dulow uses 0.171x the energy per cycle of sg13g2_stdcell at 0.28 V and 0.00962x the energy per cycle of sg13g2_stdcell at 1.20 V.
 

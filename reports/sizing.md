@@ -5,7 +5,7 @@ Method of the first reference (Feyerick et al., *Exploration and Design of Low-E
 
 Objective: E = E_dyn + E_leak per operation at 1 kHz, E_dyn at activity 0.2 (supply energy of the gate per full output cycle, leakage removed; an inverter is driven by and loads a copy of itself, a gate (Dulow or kit) is driven by and loads one dulow_inv_1, each input toggled in turn, mean), E_leak = mean leakage over all input states (DC) x VDD x 1 ms; tt, 25 C. Noise margins from the VTC unity-gain points (NM_L = V_IL - V_OL, NM_H = V_OH - V_IH, V_OH/V_OL the outputs at input 0/VDD), worst input, other inputs sensitising. Area: sum of W x L over the devices [um^2] (the reference's measure; diffusion and wiring not included).
 
-Two parts: the **search** (`make sizing`, about an hour on 2 cores) tried the candidates below and stored each one's numbers in `dulow/sizing_choice.toml`; the candidate tables print those stored numbers. The **build** (this report) re-simulates the chosen cells from their CDLs (`cells/<name>/<name>.cdl`) and the kit's nearest cells at the library VDD; those numbers are the tables from "Table II" on.
+Two parts: the **search** (`make sizing`, not part of `make`) tried the candidates below and stored each one's numbers in `dulow/sizing_choice.toml`; the candidate tables print those stored numbers. The **build** (this report) re-simulates the chosen cells from their CDLs (`cells/<name>/<name>.cdl`) and the kit's nearest cells at the library VDD; those numbers are the tables from "Table II" on.
 
 ## Search space
 

@@ -25,11 +25,11 @@ Written by `python -m dulow.slice` (`make slice`; run by tests/test_slice.py).
    -4 % to +9 % between a linear ramp, a flip-flop's Q and an inverter's output of equal
    transition): single stages scatter more than arrivals.
 
-Layout and extraction: 57 s. Wire capacitance per net (fF): VSS 32.39, c1 2.77, clk 0.49, clk_g0 7.15, d0 1.56, d1 1.58, rst_g0 8.62, rst_n 0.78, sum[0] 4.83, sum[1] 6.39, x[0] 1.28, x[1] 1.22.
+Wire capacitance per net (fF): VSS 32.39, c1 2.77, clk 0.49, clk_g0 7.15, d0 1.56, d1 1.58, rst_g0 8.62, rst_n 0.78, sum[0] 4.83, sum[1] 6.39, x[0] 1.28, x[1] 1.22.
 
 ## tt, VDD = 0.28 V
 
-clk slew (20-80 %) 4.3 us; ngspice 53 s.
+clk slew (20-80 %) 4.3 us.
 
 Captured sum after each rising edge (expected / simulated): 1/1, 2/2, 3/3, 0/0, 1/1 -> **pass**
 
@@ -91,7 +91,7 @@ Single stages (table at the simulated input transition):
 
 ## ss, VDD = 0.28 V
 
-clk slew (20-80 %) 30 us; ngspice 11 s.
+clk slew (20-80 %) 30 us.
 
 Captured sum after each rising edge (expected / simulated): 1/1, 2/2, 3/3, 0/0, 1/1 -> **pass**
 
