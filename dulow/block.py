@@ -889,8 +889,7 @@ def report_text(r: dict) -> str:
         "this mixed-rail proof and would not exist in a real Dulow-only domain.",
         f"Full paths: `build/block/{r['variant']}/sta_tt.rpt`, `sta_ss.rpt`.",
     ]
-    lines += ["", f"Run times (wall and CPU seconds per step, cores, load): "
-              f"`build/block/{r['variant']}/times.md`.", ""]
+    lines += ["", f"Run times: `build/block/{r['variant']}/times.md`.", ""]
     return "\n".join(lines)
 
 

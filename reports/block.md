@@ -74,4 +74,4 @@ At ss the worst setup path (negative slack) runs through dulow_fa_1: the Dulow c
 Kit corners: typ 1.20 V 25 C (tt), slow 1.08 V 125 C (ss); Dulow corners tt/ss at 0.28 V 25 C. The clock is 20 us. Slew/capacitance violations sit on the nets of the Dulow pins, left as routed (dont_touch): a subthreshold output slews in microseconds into 1.2 V kit inputs, which no kit buffer repairs. They are expected in this mixed-rail proof and would not exist in a real Dulow-only domain.
 Full paths: `build/block/base/sta_tt.rpt`, `sta_ss.rpt`.
 
-Run times (wall and CPU seconds per step, cores, load): `build/block/base/times.md`.
+Run times: `build/block/base/times.md`.
