@@ -1341,7 +1341,8 @@ def compare(r, ref) -> dict:
 def accuracy(names, corners, jobs, path: Path):
     """Characterise `names` at `corners` as `make lib` does and again with the fine reference
     (fixed maximum step min(slew, FO1 transition) / REF_STEP_DIV, every arc on an instance of
-    its own); write the largest deviations and the CPU times to `path` (markdown)."""
+    its own); write the largest deviations to `path` (markdown), the CPU times to
+    build/accuracy/<path stem>.times.json."""
     global STEP_DIV, SHARE
     set_jobs(jobs)
     rows = []
