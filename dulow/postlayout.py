@@ -5,7 +5,13 @@ the library VDD, tt and ss: each input through a dulow_inv_1 (realistic slope), 
 loaded by four dulow_inv_1 (FO4-like), stepping through every input combination (sequential
 cells: a capture/hold/reset sequence). The settled outputs are compared with what the cell's
 Verilog model (lib/verilog/dulow.v) gives in Icarus for the same stimulus. The same bench on
-the schematic CDL gives the delay difference. Fill and tie cells get stated DC tests.
+the schematic CDL gives the delay difference.
+
+Fill cells: VDD-VSS leakage below 1 fA at every corner (`dc_tests`). Tie cells: the stated test
+of dulow/ties.py (benches/tie_dc.sp, tie_kick.sp): driving the inputs of 16 extracted Dulow
+cells, the output stays within 1 % of its rail at tt/ss/ff/sf/fs x -40/25/85 C (DC operating
+point), and at ss, 25 C a full-swing edge coupled through 1 fF moves it less than VDD/4 and it
+is back within 1 % of its rail within 100 us.
 """
 import itertools
 import re
@@ -15,7 +21,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import cells, extract, kit, library, spice
+from . import cells, extract, kit, library, spice, ties
 
 OUT = kit.BUILD / "postlayout"
 VERILOG = kit.REPO / "lib" / "verilog" / "dulow.v"
@@ -211,18 +217,17 @@ def logic_cells() -> list:
     return [n for n in cells.names() if cells.load(n).kind in ("logic", "seq")]
 
 
-# ---- fill and tie cells: stated DC tests -------------------------------------------------
+# ---- fill cells: stated DC test (tie cells: dulow/ties.py) --------------------------------
 def dc_tests(corners=spice.CORNERS, vdd: float = None) -> dict:
-    """Tie cells: output within 1 % of its rail with a 10 nA load, every corner.
-    Fill cells: VDD-VSS leakage below 1 fA, every corner. Returns {(cell, corner): (value, ok, text)}."""
+    """Fill cells: VDD-VSS leakage below 1 fA, every corner.
+    Returns {(cell, corner): (value, ok, text)}."""
     vdd = library.VDD if vdd is None else vdd
     out = {}
-    names = [n for n in cells.names() if cells.load(n).kind in ("tie", "fill")]
+    names = [n for n in cells.names() if cells.load(n).kind == "fill"]
     jobs = []
     for corner in corners:
         inc, body, meas = [], [], []
         for name in names:
-            c = cells.load(name)
             path = extract.PEX / f"{name}.spice"
             if not path.exists():
                 raise PostLayoutError(f"{path}: extracted netlist missing (dulow.extract)")
@@ -236,17 +241,10 @@ def dc_tests(corners=spice.CORNERS, vdd: float = None) -> dict:
                 conn.append(f"vdd_{tag}" if p == "VDD" else "0" if p in ("VSS", "VSUBS") else f"{tag}_{p}")
             body.append(f"V_{tag} vdd_{tag} 0 {vdd}")
             body.append(f"X_{tag} {' '.join(conn)} {name}_pex")
-            if c.kind == "tie":
-                o = c.outputs[0]
-                hi = c.function[o].strip() in ("1", "1'b1")
-                # 10 nA drawn from a high output, pushed into a low output
-                body.append(f"I_{tag} {tag}_{o} 0 10n" if hi else f"I_{tag} vdd_{tag} {tag}_{o} 10n")
-                meas.append((name, "tie", hi, f"{tag}_{o}"))
-            else:
-                meas.append((name, "fill", None, f"V_{tag}"))
+            meas.append((name, f"V_{tag}"))
         deck = (f"* dulow DC tests {corner}\n" + spice.lib_lines(corner) + "\n".join(inc) + "\n"
                 + "\n".join(body) + "\n.control\nop\n"
-                + "\n".join(f"print v({n})" if k == "tie" else f"print i({n.lower()})" for _, k, _, n in meas)
+                + "\n".join(f"print i({n.lower()})" for _, n in meas)
                 + "\n.endc\n.end\n")
         jobs.append((corner, deck, meas))
 
@@ -254,22 +252,15 @@ def dc_tests(corners=spice.CORNERS, vdd: float = None) -> dict:
         corner, deck, meas = job
         log = spice.run(deck, OUT / f"dc_{corner}", name="dc")
         vals = {}
-        for m in re.finditer(r"^\s*(v\([^)]+\)|i\([^)]+\))\s*=\s*([-+0-9.eE]+)", log, re.M):
+        for m in re.finditer(r"^\s*(i\([^)]+\))\s*=\s*([-+0-9.eE]+)", log, re.M):
             vals[m.group(1).lower()] = float(m.group(2))
         r = {}
-        for name, kind, hi, node in meas:
-            if kind == "tie":
-                v = vals.get(f"v({node.lower()})")
-                if v is None:
-                    raise PostLayoutError(f"no DC result for {name} at {corner}")
-                ok = v >= 0.99 * vdd if hi else v <= 0.01 * vdd
-                r[(name, corner)] = (v, ok, f"V(out) = {v * 1e3:.3f} mV with 10 nA load")
-            else:
-                i = vals.get(f"i({node.lower()})")
-                if i is None:
-                    raise PostLayoutError(f"no DC result for {name} at {corner}")
-                ok = abs(i) < 1e-15
-                r[(name, corner)] = (i, ok, f"|I(VDD)| = {abs(i):.3g} A")
+        for name, node in meas:
+            i = vals.get(f"i({node.lower()})")
+            if i is None:
+                raise PostLayoutError(f"no DC result for {name} at {corner}")
+            ok = abs(i) < 1e-15
+            r[(name, corner)] = (i, ok, f"|I(VDD)| = {abs(i):.3g} A")
         return r
 
     with ThreadPoolExecutor(len(jobs)) as ex:
@@ -290,7 +281,8 @@ def run_all(corners=("tt", "ss")) -> dict:
         model = verilog_outputs(c, vectors(c))
         for corner in corners:
             verdict[(name, corner)] = compare(sims[(corner, "pex")][name], model)
-    return {"sims": sims, "verdict": verdict, "dc": dc_tests(), "corners": corners}
+    return {"sims": sims, "verdict": verdict, "dc": dc_tests(), "corners": corners,
+            "ties": ties.run_all()}
 
 
 def report(res: dict) -> str:
@@ -318,12 +310,71 @@ def report(res: dict) -> str:
             else:
                 diffs.append("n/a")
         L.append(f"| {name} | " + " | ".join(verd) + f" | {capt} | " + " | ".join(diffs) + " |")
-    L += ["", "## Fill and tie cells (DC tests at every corner)", "",
-          "Tie cells: output within 1 % of its rail with a 10 nA load. Fill cells: VDD-VSS leakage below 1 fA.", "",
+    L += ["", "## Fill and tie cells", "",
+          "Fill cells: VDD-VSS leakage below 1 fA at every corner (DC operating point).", "",
           "| cell | corner | result | verdict |", "|---|---|---|---|"]
     for (name, corner), (v, ok, text) in sorted(res["dc"].items()):
         L.append(f"| {name} | {corner} | {text} | {'pass' if ok else 'FAIL'} |")
+    L += [""] + tie_report(res["ties"])
     return "\n".join(L) + "\n"
+
+
+def tie_report(t: dict) -> list:
+    """The tie cells' stated test and its numbers (reports/postlayout.md)."""
+    vdd = t["vdd"]
+    band, bump = ties.BAND * vdd * 1e3, ties.BUMP * vdd * 1e3
+    L = [f"Tie cells, the stated test (dulow/ties.py; benches `benches/tie_dc.sp`, "
+         f"`benches/tie_kick.sp`, `benches/tie_loads.sp`). Each tie cell's extracted netlist drives "
+         f"the inputs of 16 Dulow cells, extracted too (their gate and junction leakage is the DC "
+         f"load, their input capacitance the node's); other inputs on a rail, outputs open; "
+         f"the flip-flops out of reset hold Q = 0 (their state after a reset). At VDD = {vdd:.2f} V:",
+         "",
+         f"1. DC operating point at {', '.join(t['corners'])} and "
+         f"{', '.join(f'{x:g}' for x in t['temps'])} C: the output stays within 1 % of its rail "
+         f"(dulow_tiehi V >= 0.99 VDD = {vdd * 1e3 - band:.1f} mV, dulow_tielo V <= 0.01 VDD = "
+         f"{band:.1f} mV).",
+         f"2. At {ties.KICK_CORNER}, {ties.KICK_TEMP} C a full-swing aggressor edge "
+         f"(0 -> VDD and VDD -> 0, {ties.TEDGE * 1e9:g} ns) coupled through "
+         f"{ties.CC * 1e15:g} fF onto the output moves it less than VDD/4 = {bump:.0f} mV, and it is "
+         f"back within 1 % of its rail (|V - rail| <= {band:.1f} mV) within "
+         f"{ties.RECOVERY * 1e6:.0f} us after the edge (transient, {(ties.T2 - ties.T1) * 1e6:.0f} us "
+         f"per edge).",
+         "", "Loads (tied input; the other inputs):", "", "| # | dulow_tiehi | dulow_tielo |",
+         "|---:|---|---|"]
+    def fmt(row):
+        cell, tied, other = row
+        o = ", ".join(f"{p} = {v}" for p, v in other.items())
+        return f"{cell} {'/'.join(tied)}" + (f" ({o})" if o else "")
+    hi, lo = t["loads"]["dulow_tiehi"], t["loads"]["dulow_tielo"]
+    for k, (a, b) in enumerate(zip(hi, lo), 1):
+        L.append(f"| {k} | {fmt(a)} | {fmt(b)} |")
+    L += ["", "Inputs' leakage: the current the 16 inputs draw from dulow_tiehi's output and push into "
+          "dulow_tielo's (0 V ammeter between the tie and its loads).", "",
+          "| cell | corner | temp (C) | V(out) (mV) | from the rail (mV) | (% of VDD) | "
+          "inputs' leakage (pA) | verdict |", "|---|---|---:|---:|---:|---:|---:|---|"]
+    for (name, corner, temp), d in sorted(t["dc"].items(), key=lambda kv: (kv[0][0], t["corners"].index(kv[0][1]), kv[0][2])):
+        L.append(f"| {name} | {corner} | {temp:g} | {d.v * 1e3:.4f} | {d.deviation * 1e3:.4f} | "
+                 f"{d.deviation / vdd * 100:.3f} | {abs(d.i_load) * 1e12:.3f} | "
+                 f"{'pass' if d.ok else 'FAIL'} |")
+    L += ["", "| cell | edge | before (mV) | extreme (mV) | moved (mV) | back in the band after (us) | verdict |",
+          "|---|---|---:|---:|---:|---:|---|"]
+    for (name, e), k in sorted(t["kick"].items()):
+        ext = k.vmax if k.vmax - k.pre >= k.pre - k.vmin else k.vmin
+        rec = "not within the window" if k.recovery is None else f"{k.recovery * 1e6:.2f}"
+        L.append(f"| {name} | {ties.EDGES[e]} | {k.pre * 1e3:.4f} | {ext * 1e3:.4f} | "
+                 f"{k.bump * 1e3:.3f} | {rec} | {'pass' if k.ok else 'FAIL'} |")
+    L += [""]
+    for name in sorted(t["loads"]):
+        w = max((d for (n, _, _), d in t["dc"].items() if n == name), key=lambda d: d.deviation)
+        ks = [k for (n, _), k in t["kick"].items() if n == name]
+        recs = [k.recovery for k in ks if k.recovery is not None]
+        verdict = all(d.ok for (n, _, _), d in t["dc"].items() if n == name) and all(k.ok for k in ks)
+        L.append(f"{name}: worst DC level {w.deviation * 1e3:.3f} mV from its rail "
+                 f"({w.deviation / vdd * 100:.3f} % of VDD, {w.corner} {w.temp:g} C); kick: moved at "
+                 f"most {max(k.bump for k in ks) * 1e3:.2f} mV, back in the band after at most "
+                 f"{max(recs) * 1e6 if recs else float('nan'):.2f} us; "
+                 f"{'passes' if verdict else 'FAILS'} the stated test.")
+    return L
 
 
 RESULTS = kit.BUILD / "postlayout" / "results.pkl"
@@ -353,6 +404,8 @@ def main(argv=None) -> int:
     save_results(res)
     bad = [m for v in res["verdict"].values() for m in v]
     bad += [f"{n} {c}: {t}" for (n, c), (_, ok, t) in res["dc"].items() if not ok]
+    bad += [d.reason() for d in res["ties"]["dc"].values() if not d.ok]
+    bad += [r for k in res["ties"]["kick"].values() for r in k.reasons()]
     for b in bad:
         print("FAIL", b)
     return 1 if bad and "--check" in argv else 0

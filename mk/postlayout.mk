@@ -1,7 +1,9 @@
 # Post-layout proof (issue 7): klayout-pex extraction of every cell, ngspice against the
-# Verilog models at tt and ss; reports/postlayout.md. Needs the GDS and lib/verilog/dulow.v.
+# Verilog models at tt and ss; fill cells' leakage; the tie cells' stated test (dulow/ties.py,
+# benches/tie_*.sp); reports/postlayout.md. Needs the GDS and lib/verilog/dulow.v.
 PEX_DIR := $(BUILD)/pex
-reports/postlayout.md: dulow/postlayout.py dulow/extract.py $(wildcard $(BUILD)/gds/*.gds) \
+reports/postlayout.md: dulow/postlayout.py dulow/ties.py dulow/extract.py $(wildcard benches/*.sp) \
+                       $(wildcard $(BUILD)/gds/*.gds) \
                        $(wildcard cells/*/*) $(LIB_OUT)/.stamp | $(VENV)/.stamp
 	$(PY) -m dulow.postlayout
 

@@ -66,7 +66,16 @@
   turns a skip or an xfail mark into a failure). When your commit proves a row, map its tests and
   take it off the list in the same commit; `make test` tells you when a listed test passes.
 - Benches a designer can run by hand: `benches/*.sp` (the kit's `.spiceinit` beside them,
-  `PDK=ihp-sg13g2`); tests render them by rewriting the lines marked in their header.
+  `PDK=ihp-sg13g2`); tests render them by rewriting the lines marked in their header, or (the
+  tie benches, `dulow/ties.py`) by filling in the `{NAME}` placeholders their header lists
+  (`{PINS PIN=net ...}`: an instance's nets in the port order of the extracted .SUBCKT); the
+  rendered decks run in `build/`. An unknown placeholder or a pin list that does not match is
+  an error naming the bench file and line.
+- Operating points of many subthreshold cells: ngspice's Newton iteration does not converge
+  from its own start on a bench of a few dozen extracted cells (their internal nodes carry fA),
+  and its fallback, the 'Transient op', returns 10 us of transient, not a DC solution. Give it
+  an initial guess (`.nodeset`) from smaller pieces solved alone (`ties.nodeset`) and treat a
+  log with 'Transient op' in it as no result (`ties.converged`).
 - Kit DRC: `$PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=X.gds
   --topcell=T --run_dir=D --no_density` (record the exact invocation in reports). Kit LVS:
   `run_lvs.py --layout --netlist --topcell --run_dir`; it exits 0 on mismatch: read the verdict.

@@ -64,7 +64,7 @@ See `DEVELOPERS.md` for conventions.
 | cell layouts (lclayout first, klayout.db generator) | `make cells` | `build/gds/`, `reports/cells.md` (generator per cell) |
 | kit DRC / LVS / XOR / abutment | `make check-cells` and `make test` | `reports/checks.md` |
 | extraction + characterisation + views | `make lib` | `lib/`, `reports/characterisation.md` |
-| post-layout proof | `make` | `reports/postlayout.md` |
+| post-layout proof (logic cells against their Verilog; fill leakage; the tie cells' stated test: within 1 % of the rail driving 16 extracted cell inputs at 5 corners x -40/25/85 C, and a 1 fF full-swing kick at ss, benches `benches/tie_*.sp`) | `make` | `reports/postlayout.md` |
 | flip-flop study (3-4 CPU-minutes) | `make` (`make flipflops`) | `reports/flipflops.md` |
 | OpenROAD block (every Dulow cell with sg13g2_stdcell) | `make block` (run by `make test`) | `reports/block.md` |
 | accumulator macro (tiler) | `make macro` (in `make`) | `macro/`, `build/macro/` |

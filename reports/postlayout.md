@@ -18,9 +18,9 @@ Extracted netlists (klayout-pex 2.5D, `build/pex/`) simulated in ngspice at VDD 
 | dulow_oai21_1 | pass | pass | A1 1.26, A2 1.25, B1 1.01, Y 0.68, n_1 0.01, n_2 0.00, n_3 0.00, n_4 0.99, n_5 0.00, n_6 0.00, n_7 0.01, n_8 0.01 | +28.1 % | +27.8 % |
 | dulow_xor2_1 | pass | pass | A 2.55, B 2.91, X 0.48, n_1 0.01, n_10 2.17, n_11 0.03, n_12 0.00, n_13 0.00, n_14 0.00, n_2 3.44, n_3 0.00, n_4 0.00, n_5 0.01, n_6 1.35, n_7 0.00, n_8 0.03, n_9 0.00 | +60.4 % | +84.9 % |
 
-## Fill and tie cells (DC tests at every corner)
+## Fill and tie cells
 
-Tie cells: output within 1 % of its rail with a 10 nA load. Fill cells: VDD-VSS leakage below 1 fA.
+Fill cells: VDD-VSS leakage below 1 fA at every corner (DC operating point).
 
 | cell | corner | result | verdict |
 |---|---|---|---|
@@ -44,13 +44,74 @@ Tie cells: output within 1 % of its rail with a 10 nA load. Fill cells: VDD-VSS 
 | dulow_fill_8 | sf | |I(VDD)| = 0 A | pass |
 | dulow_fill_8 | ss | |I(VDD)| = 0 A | pass |
 | dulow_fill_8 | tt | |I(VDD)| = 0 A | pass |
-| dulow_tiehi | ff | V(out) = 272.185 mV with 10 nA load | FAIL |
-| dulow_tiehi | fs | V(out) = -1516.500 mV with 10 nA load | FAIL |
-| dulow_tiehi | sf | V(out) = 245.358 mV with 10 nA load | FAIL |
-| dulow_tiehi | ss | V(out) = -1362.070 mV with 10 nA load | FAIL |
-| dulow_tiehi | tt | V(out) = -251.396 mV with 10 nA load | FAIL |
-| dulow_tielo | ff | V(out) = 16.700 mV with 10 nA load | FAIL |
-| dulow_tielo | fs | V(out) = 106.272 mV with 10 nA load | FAIL |
-| dulow_tielo | sf | V(out) = 2761.955 mV with 10 nA load | FAIL |
-| dulow_tielo | ss | V(out) = 1943.801 mV with 10 nA load | FAIL |
-| dulow_tielo | tt | V(out) = 734.407 mV with 10 nA load | FAIL |
+
+Tie cells, the stated test (dulow/ties.py; benches `benches/tie_dc.sp`, `benches/tie_kick.sp`, `benches/tie_loads.sp`). Each tie cell's extracted netlist drives the inputs of 16 Dulow cells, extracted too (their gate and junction leakage is the DC load, their input capacitance the node's); other inputs on a rail, outputs open; the flip-flops out of reset hold Q = 0 (their state after a reset). At VDD = 0.28 V:
+
+1. DC operating point at tt, ss, ff, sf, fs and -40, 25, 85 C: the output stays within 1 % of its rail (dulow_tiehi V >= 0.99 VDD = 277.2 mV, dulow_tielo V <= 0.01 VDD = 2.8 mV).
+2. At ss, 25 C a full-swing aggressor edge (0 -> VDD and VDD -> 0, 1 ns) coupled through 1 fF onto the output moves it less than VDD/4 = 70 mV, and it is back within 1 % of its rail (|V - rail| <= 2.8 mV) within 100 us after the edge (transient, 400 us per edge).
+
+Loads (tied input; the other inputs):
+
+| # | dulow_tiehi | dulow_tielo |
+|---:|---|---|
+| 1 | dulow_inv_1 A | dulow_inv_1 A |
+| 2 | dulow_inv_2 A | dulow_inv_2 A |
+| 3 | dulow_inv_4 A | dulow_inv_4 A |
+| 4 | dulow_buf_2 A | dulow_buf_2 A |
+| 5 | dulow_nand2_1 A (B = 0) | dulow_nand2_1 A (B = 1) |
+| 6 | dulow_nand3_1 B (A = 0, C = 0) | dulow_nand3_1 C (A = 1, B = 1) |
+| 7 | dulow_nor2_1 A (B = 0) | dulow_nor2_1 B (A = 1) |
+| 8 | dulow_aoi21_1 A1 (A2 = 0, B1 = 0) | dulow_aoi21_1 B1 (A1 = 1, A2 = 1) |
+| 9 | dulow_oai21_1 B1 (A1 = 0, A2 = 0) | dulow_oai21_1 A2 (A1 = 1, B1 = 1) |
+| 10 | dulow_mux2_1 S (A0 = 0, A1 = 1) | dulow_mux2_1 S (A0 = 1, A1 = 0) |
+| 11 | dulow_mux2_1 A1 (A0 = 0, S = 0) | dulow_mux2_1 A0 (A1 = 1, S = 1) |
+| 12 | dulow_xor2_1 A (B = 0) | dulow_xor2_1 B (A = 1) |
+| 13 | dulow_fa_1 CI (A = 0, B = 0) | dulow_fa_1 CI (A = 1, B = 1) |
+| 14 | dulow_fa_1 A (B = 1, CI = 0) | dulow_fa_1 B (A = 0, CI = 1) |
+| 15 | dulow_dfrbp_1 RESET_B (D = 0, CLK = 0) | dulow_dfrbp_1 D (CLK = 0, RESET_B = 1) |
+| 16 | dulow_dfrbp_1 D (CLK = 1, RESET_B = 0) | dulow_dfrbp_1 CLK (D = 1, RESET_B = 1) |
+
+Inputs' leakage: the current the 16 inputs draw from dulow_tiehi's output and push into dulow_tielo's (0 V ammeter between the tie and its loads).
+
+| cell | corner | temp (C) | V(out) (mV) | from the rail (mV) | (% of VDD) | inputs' leakage (pA) | verdict |
+|---|---|---:|---:|---:|---:|---:|---|
+| dulow_tiehi | tt | -40 | 279.9772 | 0.0228 | 0.008 | 0.211 | pass |
+| dulow_tiehi | tt | 25 | 279.9752 | 0.0248 | 0.009 | 4.433 | pass |
+| dulow_tiehi | tt | 85 | 279.9104 | 0.0896 | 0.032 | 76.006 | pass |
+| dulow_tiehi | ss | -40 | 279.2906 | 0.7094 | 0.253 | 0.039 | pass |
+| dulow_tiehi | ss | 25 | 279.9682 | 0.0318 | 0.011 | 0.409 | pass |
+| dulow_tiehi | ss | 85 | 279.9116 | 0.0884 | 0.032 | 10.164 | pass |
+| dulow_tiehi | ff | -40 | 279.9925 | 0.0075 | 0.003 | 1.480 | pass |
+| dulow_tiehi | ff | 25 | 279.9746 | 0.0254 | 0.009 | 33.974 | pass |
+| dulow_tiehi | ff | 85 | 279.8939 | 0.1061 | 0.038 | 422.255 | pass |
+| dulow_tiehi | sf | -40 | 279.9614 | 0.0386 | 0.014 | 0.264 | pass |
+| dulow_tiehi | sf | 25 | 279.9876 | 0.0124 | 0.004 | 5.017 | pass |
+| dulow_tiehi | sf | 85 | 279.9562 | 0.0438 | 0.016 | 83.243 | pass |
+| dulow_tiehi | fs | -40 | 279.9102 | 0.0898 | 0.032 | 0.358 | pass |
+| dulow_tiehi | fs | 25 | 279.8479 | 0.1521 | 0.054 | 8.632 | pass |
+| dulow_tiehi | fs | 85 | 279.6200 | 0.3800 | 0.136 | 124.545 | pass |
+| dulow_tielo | tt | -40 | 0.0442 | 0.0442 | 0.016 | 0.531 | pass |
+| dulow_tielo | tt | 25 | 0.0157 | 0.0157 | 0.006 | 1.730 | pass |
+| dulow_tielo | tt | 85 | 0.0362 | 0.0362 | 0.013 | 18.837 | pass |
+| dulow_tielo | ss | -40 | 0.2972 | 0.2972 | 0.106 | 0.130 | pass |
+| dulow_tielo | ss | 25 | 0.0376 | 0.0376 | 0.013 | 0.352 | pass |
+| dulow_tielo | ss | 85 | 0.0757 | 0.0757 | 0.027 | 5.326 | pass |
+| dulow_tielo | ff | -40 | 0.0180 | 0.0180 | 0.006 | 2.309 | pass |
+| dulow_tielo | ff | 25 | 0.0134 | 0.0134 | 0.005 | 9.762 | pass |
+| dulow_tielo | ff | 85 | 0.0361 | 0.0361 | 0.013 | 88.181 | pass |
+| dulow_tielo | sf | -40 | 0.3978 | 0.3978 | 0.142 | 1.055 | pass |
+| dulow_tielo | sf | 25 | 0.1185 | 0.1185 | 0.042 | 4.014 | pass |
+| dulow_tielo | sf | 85 | 0.2023 | 0.2023 | 0.072 | 40.293 | pass |
+| dulow_tielo | fs | -40 | 0.0088 | 0.0088 | 0.003 | 0.300 | pass |
+| dulow_tielo | fs | 25 | 0.0030 | 0.0030 | 0.001 | 0.854 | pass |
+| dulow_tielo | fs | 85 | 0.0086 | 0.0086 | 0.003 | 9.865 | pass |
+
+| cell | edge | before (mV) | extreme (mV) | moved (mV) | back in the band after (us) | verdict |
+|---|---|---:|---:|---:|---:|---|
+| dulow_tiehi | VDD -> 0 | 279.9684 | 275.4888 | 4.480 | 2.06 | pass |
+| dulow_tiehi | 0 -> VDD | 279.9683 | 284.4470 | 4.479 | 1.78 | pass |
+| dulow_tielo | VDD -> 0 | 0.0377 | -4.7824 | 4.820 | 2.74 | pass |
+| dulow_tielo | 0 -> VDD | 0.0376 | 4.8595 | 4.822 | 3.16 | pass |
+
+dulow_tiehi: worst DC level 0.709 mV from its rail (0.253 % of VDD, ss -40 C); kick: moved at most 4.48 mV, back in the band after at most 2.06 us; passes the stated test.
+dulow_tielo: worst DC level 0.398 mV from its rail (0.142 % of VDD, sf -40 C); kick: moved at most 4.82 mV, back in the band after at most 3.16 us; passes the stated test.
