@@ -15,7 +15,8 @@ The method follows the papers in `docs/references/` (copied from `../shared/refe
 
 `.ci/run` calls `make test` and nothing else. A second `make` with nothing changed does nothing.
 On two cores a fresh clone's `.ci/run` took 31 to 46 minutes when measured (the longer runs
-shared the machine with other work); each run writes its per-stage times to `build/ci-times.md`.
+shared the machine with other work; the last, with an empty HOME and the venvs made by the run,
+41 minutes: build 25, tests 16); each run writes its per-stage times to `build/ci-times.md`.
 The committed files are what a fresh clone's `make` writes: reports carry no machine paths and no
 run times (each stage keeps its times in `build/`), so `make && make test` leaves `git status` clean.
 
