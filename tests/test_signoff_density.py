@@ -1,7 +1,7 @@
 """Issue 9 sign-off, density: the kit's global density rules on the filled macro.
 
 Shares the run of tests/test_signoff.py (build/signoff/verdicts.json) when it is there, else runs
-`make signoff` itself. Listed in tests/conftest.py PENDING: the global rules (Activ 35 %, Metal1-5
+`make signoff` itself. On the unmet list (tests/unmet.toml, row P4): the global rules (Activ 35 %, Metal1-5
 35 %, TopMetal 25 %) are chip-level rules normalised by the whole layout's area, and a 16-bit macro
 of standard-cell rows cannot meet them after the kit's filler (see reports/signoff.md).
 """
