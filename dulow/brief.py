@@ -29,7 +29,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .kit import REPO, BUILD
+from .kit import REPO, BUILD, write_text
 
 BRIEF = REPO / "docs" / "brief.md"
 SHARED_BRIEF = REPO.parent / "shared" / "brief.md"
@@ -70,7 +70,7 @@ def rel(path) -> str:
         return str(path)
 
 
-def _where(path: Path, text: str, needle: str) -> int:
+def _where(text: str, needle: str) -> int:
     """1-based line of the first line holding `needle` (0 when none)."""
     for k, line in enumerate(text.splitlines(), 1):
         if needle in line:
@@ -121,10 +121,10 @@ def load_map(path: Path = MAP) -> dict:
     out = {}
     for rid, tests in rows.items():
         if not isinstance(tests, list) or not all(isinstance(t, str) and t for t in tests):
-            raise BriefError(f"{path}:{_where(path, text, rid)}: {rid} must be a list of test names")
+            raise BriefError(f"{path}:{_where(text, rid)}: {rid} must be a list of test names")
         for t in tests:
             if not (t.startswith("tests/") or t in ("ci:build", "ci:time")):
-                raise BriefError(f"{path}:{_where(path, text, t)}: {rid}: {t!r} is neither a test "
+                raise BriefError(f"{path}:{_where(text, t)}: {rid}: {t!r} is neither a test "
                                  "under tests/ nor a CI stage (ci:build, ci:time)")
         out[rid] = tests
     return out
@@ -182,7 +182,7 @@ def validate(brief: dict, rows: dict, unmet: list, map_path=MAP, unmet_path=UNME
     map_path, unmet_path = rel(map_path), rel(unmet_path)
     for rid in rows:
         if rid not in brief:
-            errs.append(f"{map_path}:{_where(map_path, map_text, rid)}: {rid} is not a row of the brief")
+            errs.append(f"{map_path}:{_where(map_text, rid)}: {rid} is not a row of the brief")
     for u in unmet:
         if u.id not in brief:
             errs.append(f"{unmet_path}:{u.line}: {u.id} is not a row of the brief")
@@ -301,15 +301,11 @@ def main(argv=None) -> int:
     except BriefError as e:
         print(f"error: {e}", file=sys.stderr)
         text = f"# Unmet figures: the list could not be read\n\n- {e}\n"
-        a.out.parent.mkdir(parents=True, exist_ok=True)
-        a.out.write_text(text)
+        write_text(a.out, text)
         print("\n" + text)
         return 2
     text = render(unmet, brief, errs)
-    a.out.parent.mkdir(parents=True, exist_ok=True)
-    tmp = a.out.with_suffix(".tmp")
-    tmp.write_text(text)
-    tmp.replace(a.out)
+    write_text(a.out, text)
     print("\n" + text)
     return 1 if errs else 0
 

@@ -674,31 +674,26 @@ def check_cells(names, gds_dir, out_dir, abut_gds=None, jobs=2, netlist_of=None)
 
 def summarise(missing, drc_cells, drc_abut, lvs, xr, where) -> dict:
     """The JSON-able summary of the checks (build/checks/results.json, reports/checks.md)."""
-    drc = [drc_cells, drc_abut]
-    per = locate(drc[0], where)
     summary = {
         "missing": missing,
-        "drc_cells": {"command": drc[0].command, "seconds": round(drc[0].seconds, 1),
-                      "rules_checked": drc[0].rules_checked, "counts": drc[0].counts,
-                      "per_cell": per},
+        "drc_cells": {"command": drc_cells.command, "seconds": round(drc_cells.seconds, 1),
+                      "rules_checked": drc_cells.rules_checked, "counts": drc_cells.counts,
+                      "per_cell": locate(drc_cells, where)},
         "lvs": {r.topcell: {"verdict": r.verdict, "summary": r.summary(), "command": r.command,
                             "seconds": round(r.seconds, 1)} for r in lvs},
         "xor": {"equal": xr.equal, "pairs": xr.pairs,
                 "nearest": {a: [b, round(v, 4)] for a, (b, v) in xr.nearest.items()}},
     }
     if drc_abut is not None:
-        summary["drc_abut"] = {"command": drc[1].command, "seconds": round(drc[1].seconds, 1),
-                               "rules_checked": drc[1].rules_checked, "counts": drc[1].counts,
+        summary["drc_abut"] = {"command": drc_abut.command, "seconds": round(drc_abut.seconds, 1),
+                               "rules_checked": drc_abut.rules_checked, "counts": drc_abut.counts,
                                "first": {r: [str(b) for _, b in v[:4]]
-                                         for r, v in drc[1].violations.items()}}
+                                         for r, v in drc_abut.violations.items()}}
     return summary
 
 
 def write_report(s: dict, path) -> None:
-    p = Path(path)
-    tmp = p.with_suffix(".tmp")
-    tmp.write_text(report_text(s))
-    tmp.replace(p)
+    kit.write_text(path, report_text(s))
 
 
 def report_text(s: dict) -> str:

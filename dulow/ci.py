@@ -34,14 +34,13 @@ def main() -> int:
     TREE_BEFORE.write_text(before)
     rows, failed = [], []
     t0 = time.time()
-    build_ok = True
     for name, cmd in BUILD_STAGES:
         t = time.time()
         rc = subprocess.call(cmd, cwd=REPO)
         rows.append((name, time.time() - t, "ok" if rc == 0 else f"FAILED ({rc})"))
         if rc:
             failed.append(name)
-            build_ok = False
+    build_ok = not failed
     brief.OUTCOMES.unlink(missing_ok=True)
     if not failed:
         times = BUILD / "pytest-times.tsv"

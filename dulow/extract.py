@@ -171,13 +171,20 @@ def flat_copy(gds: Path, top: str, out: Path) -> Path:
     return out
 
 
-def subckt_ports(path: Path, name: str) -> list:
-    """Port order of .SUBCKT `name` in a netlist (continuation lines joined)."""
+def subckts(path: Path) -> dict:
+    """{name: port order} of every .SUBCKT in a netlist (continuation lines joined, parameters
+    dropped)."""
     text = re.sub(r"\n\+", " ", Path(path).read_text())
-    m = re.search(rf"^\.SUBCKT\s+{re.escape(name)}\s+(.*)$", text, re.M | re.I)
-    if not m:
+    return {m.group(1): [t for t in m.group(2).split() if "=" not in t]
+            for m in re.finditer(r"^\s*\.SUBCKT\s+(\S+)([^\n]*)$", text, re.M | re.I)}
+
+
+def subckt_ports(path: Path, name: str) -> list:
+    """Port order of .SUBCKT `name` in a netlist (the name in any case, as SPICE reads it)."""
+    found = [p for n, p in subckts(path).items() if n.lower() == name.lower()]
+    if not found:
         raise ExtractError(f"{path}: no .SUBCKT {name}")
-    return [t for t in m.group(1).split() if "=" not in t]
+    return found[0]
 
 
 def total_caps(path: Path) -> dict:

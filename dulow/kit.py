@@ -67,15 +67,22 @@ def portable(text: str) -> str:
     return text
 
 
+def write_text(path: Path, text: str) -> Path:
+    """Write `text` to `path` atomically (a .tmp beside it, then renamed), making its folder:
+    a reader never sees half a file, and a failure leaves the old one."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_name(path.name + ".tmp")
+    tmp.write_text(text)
+    tmp.replace(path)
+    return path
+
+
 def write_times(path: Path, times: dict):
     """Keep a stage's run times (wall/CPU seconds, cores, load) in build/ as JSON: they vary
     from run to run and machine to machine, so the committed reports do not carry them."""
     import json
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_name(path.name + ".tmp")
-    tmp.write_text(json.dumps(times, indent=1, default=str) + "\n")
-    tmp.replace(path)
+    write_text(path, json.dumps(times, indent=1, default=str) + "\n")
 
 
 def save_build_result(obj, path: Path):

@@ -68,13 +68,6 @@ _PH = re.compile(r"\{([A-Z][A-Z0-9_]*)\}")
 _PINS = re.compile(r"\{PINS\s+([^}]*)\}")
 
 
-def subckt_ports(path: Path) -> dict:
-    """{subckt name: [ports]} of every .SUBCKT in `path` (continuation lines joined)."""
-    text = re.sub(r"\n\+", " ", Path(path).read_text())
-    return {m.group(1): m.group(2).split()
-            for m in re.finditer(r"^\s*\.subckt\s+(\S+)([^\n]*)", text, re.M | re.I)}
-
-
 def render(template: Path, values: dict, out: Path) -> Path:
     """Fill in `template`'s placeholders ({NAME} from `values`, {PINS PIN=net ...} in the port
     order of the .SUBCKT named at the end of the line, looked up in the files the rendered text
@@ -100,7 +93,7 @@ def render(template: Path, values: dict, out: Path) -> Path:
             inc = Path(m.group(1))
             if not inc.exists():
                 raise TieError(f"{where}: included file {inc} missing")
-            ports.update(subckt_ports(inc))
+            ports.update(extract.subckts(inc))
         done.append((k, line))
     result = []
     for item in done:
@@ -128,12 +121,7 @@ def render(template: Path, values: dict, out: Path) -> Path:
         if "{" in line or "}" in line:
             raise TieError(f"{where}: unresolved placeholder in {line.strip()!r}")
         result.append(line)
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    tmp = out.with_suffix(out.suffix + ".tmp")
-    tmp.write_text("\n".join(result) + "\n")
-    tmp.replace(out)
-    return out
+    return kit.write_text(out, "\n".join(result) + "\n")
 
 
 def _values(wd: Path, corner: str, temp: float, vdd: float, netlists: dict,
@@ -212,7 +200,7 @@ def nodeset(wd: Path, v: dict, vdd: float, iextra: dict) -> Path:
     body = [f".include {v['TIEHI']}", f".include {v['TIELO']}", f"VDD vdd 0 {vdd:g}"]
     for name, node in NODE.items():
         path = Path(v["TIE" + node.upper()])
-        ports = subckt_ports(path).get(name)
+        ports = extract.subckts(path).get(name)
         if ports is None:
             raise TieError(f"{path}: no .SUBCKT {name}")
         conn = {"VDD": "vdd", "VSS": "0", cells.load(name).outputs[0]: node}
