@@ -85,20 +85,28 @@ all: tools venvs $(ALL_TARGETS)
 
 # The unmet list is printed at the end whatever happens: when the tools or the venvs cannot be
 # set up, the system's python3 prints it (dulow/brief.py needs the standard library only).
+# DULOW_CI_T0 (when make test started) and DULOW_CI_FRESH (1: no build/ then) let dulow/ci.py judge
+# K1 and K9 on the whole run, tools and venvs included.
 test:
-	@rc=0; $(MAKE) --no-print-directory tools venvs || rc=$$?; \
+	@export DULOW_CI_T0=$$(date +%s.%N) DULOW_CI_FRESH=$$([ -e $(BUILD) ] && echo 0 || echo 1); \
+	rc=0; $(MAKE) --no-print-directory tools venvs || rc=$$?; \
 	if [ $$rc = 0 ]; then $(PY) -m dulow.ci || rc=$$?; \
 	else echo "make test: the tools or the venvs could not be set up (above)"; \
 	     $(TOOLS_PY) -m dulow.brief list; fi; exit $$rc
 
-# No release (tag, version) while the unmet list (tests/unmet.toml) holds a row: refused, naming
-# the rows. With an empty list: make release VERSION=x.y tags vX.Y.
+# tests/brief_map.toml (each row's tests, from their @pytest.mark.brief marks) and
+# tests/collected.txt (every collected test id), regenerated from a `pytest --collect-only`;
+# commit both. `make test` fails when either differs from the run's marks and collection.
+test-lists: venvs
+	$(PY) -m dulow.brief map
+
+# No release (tag, version) while the unmet list as committed at HEAD holds a row, the work tree
+# has changes, or the last make test (build/ci-result.json) did not pass on HEAD in a CI run:
+# refused, naming every reason. make release VERSION=x.y tags vX.Y.
 release: venvs
-	$(PY) -m dulow.brief release
-	@test -n "$(VERSION)" || { echo "make release: give VERSION=x.y" >&2; exit 1; }
-	git tag -a v$(VERSION) -m "Dulow $(VERSION)"
+	$(PY) -m dulow.brief release --version "$(VERSION)"
 
 clean:
 	rm -rf $(BUILD)
 
-.PHONY: all test tools venvs docs clean release
+.PHONY: all test test-lists tools venvs docs clean release

@@ -1,22 +1,37 @@
 """`make test`: every CI stage in order, each timed; a per-stage summary, then the unmet list.
 
-Stages: the build (`make all`), the pytest suite (one summary row per test file), the work tree
-(`git status --porcelain` after the build and the tests equals what it was before the build:
-the build and the tests write only below build/). The run fails if any stage fails. At the end,
-always (pass or fail): the per-stage time summary (also build/ci-times.md), then the ONE list of
-unmet figures with its count (tests/unmet.toml, also build/unmet.md) and the check of the brief's
-rows against this run's test outcomes (`python -m dulow.brief check`), which fails the run when a
-row is neither proven nor listed.
+Stages: the tools and venvs (`make tools venvs`, run by the Makefile before this module; its
+time is taken from DULOW_CI_T0, the moment `make test` started), the build (`make all`), the
+pytest suite (one summary row per test file), the work tree (`git status --porcelain` after the
+build and the tests equals what it was before the build: the build and the tests write only below
+build/). The run fails if any stage fails. At the end, always (pass or fail): the per-stage time
+summary with the CPUs the run had (also build/ci-times.md), then the ONE list of unmet figures
+with its count (tests/unmet.toml, also build/unmet.md) and the check of the brief's rows against
+this run (`python -m dulow.brief check`), which fails the run when a row is neither proven nor
+listed. build/ci-result.json records the HEAD, whether the tree was clean and whether the run
+passed (`make release` reads it).
+
+K1 and K9 are judged by the run itself (tests/brief_map.toml: ci:build, ci:time), strictly in a
+CI run (CI=true, as .ci/run is run):
+  K1 (ci:build) ok when `make all` passed, build/ did not exist when `make test` started
+     (DULOW_CI_FRESH=1, set by the Makefile), and every cell's GDS and extraction and every
+     corner's Liberty (holding every library cell) were written in this run;
+  K9 (ci:time)  ok when, besides, the whole run (`make test` from its start: tools, venvs,
+     build, tests) took at most 3600 s on at most two CPUs.
+On a pre-built tree or with more CPUs they are "not proven in this run" and the run fails. Outside
+CI (a user's local `make test`) they are "judged by .ci/run only" and count neither way.
 """
+import json
 import os
+import re
 import subprocess
 import sys
 import time
+from pathlib import Path
 
 from . import brief
-from .kit import REPO, BUILD
+from .kit import REPO, BUILD, write_text
 
-BUILD_STAGES = [("build (make all)", ["make", "--no-print-directory", f"-j{len(os.sched_getaffinity(0))}", "all"])]
 TREE_BEFORE = BUILD / "git-status-before.txt"
 
 
@@ -28,21 +43,103 @@ def git_status() -> str:
     return p.stdout
 
 
+def cpus() -> list:
+    return sorted(os.sched_getaffinity(0))
+
+
+def cpu_list(cs) -> str:
+    """[0, 1, 2, 5] -> '0-2,5'."""
+    out, cs = [], sorted(cs)
+    i = 0
+    while i < len(cs):
+        j = i
+        while j + 1 < len(cs) and cs[j + 1] == cs[j] + 1:
+            j += 1
+        out.append(str(cs[i]) if i == j else f"{cs[i]}-{cs[j]}")
+        i = j + 1
+    return ",".join(out)
+
+
+def rebuilt_since(t0: float, build: Path = BUILD) -> list:
+    """What K1 needs written in this run and was not: every cell's (library and study) GDS and
+    extraction, every corner's Liberty, each holding every library cell. [] when all were."""
+    from . import cells, library
+    missing = []
+
+    def fresh(p: Path):
+        if not p.exists():
+            missing.append(f"{brief.rel(p)} missing")
+            return False
+        if p.stat().st_mtime < t0:
+            missing.append(f"{brief.rel(p)} not written in this run")
+            return False
+        return True
+
+    for name in cells.names(study=True):
+        fresh(build / "gds" / f"{name}.gds")
+        fresh(build / "pex" / f"{name}.spice")
+    lib_cells = cells.names()
+    for corner in library.CORNERS:
+        p = build / "dulow-lib" / "lib" / library.liberty_name(corner)
+        if fresh(p):
+            have = set(re.findall(r"^\s*cell\s*\(\s*\"?(\w+)\"?\s*\)", p.read_text(), re.M))
+            for name in lib_cells:
+                if name not in have:
+                    missing.append(f"{brief.rel(p)} has no cell {name}")
+    return missing
+
+
+def judge_build(build_ok: bool, fresh: bool, strict: bool, missing: list) -> tuple:
+    """K1 (ci:build): (state, why)."""
+    if not build_ok:
+        return "failed", "make all failed"
+    if not strict:
+        return "unjudged", ("built from a clean tree" if fresh and not missing
+                            else "build/ existed when make test started" if not fresh
+                            else "; ".join(missing[:5]))
+    if not fresh:
+        return "not proven", "build/ existed when make test started: nothing was rebuilt from a clean tree"
+    if missing:
+        return "failed", "not rebuilt in this run: " + "; ".join(missing[:10]) + \
+            (f" (and {len(missing) - 10} more)" if len(missing) > 10 else "")
+    return "ok", "every cell's GDS and extraction and every corner's Liberty written in this run"
+
+
+def judge_time(total: float, ncpu: int, build_state: str, strict: bool) -> tuple:
+    """K9 (ci:time): (state, why). The whole run, build included, on at most two CPUs."""
+    said = f"{total:.1f} s on {ncpu} CPU(s)"
+    if not strict:
+        return "unjudged", said
+    if build_state != "ok":
+        return "not proven", f"{said}, but the build was not rebuilt from a clean tree in this run (K1)"
+    if ncpu > brief.CI_MAX_CPUS:
+        return "not proven", f"{said}: K9 is judged on at most {brief.CI_MAX_CPUS} CPUs (.ci/run pins them)"
+    if total > brief.CI_BUDGET_S:
+        return "failed", f"{said}: over the {brief.CI_BUDGET_S} s budget"
+    return "ok", f"{said}, within {brief.CI_BUDGET_S} s"
+
+
 def main() -> int:
+    t_ci = time.time()
+    t0 = float(os.environ.get("DULOW_CI_T0") or t_ci)
+    fresh_env = os.environ.get("DULOW_CI_FRESH")
+    fresh = fresh_env == "1" if fresh_env in ("0", "1") else not BUILD.exists()
+    strict = os.environ.get("CI", "").lower() == "true"
+    cs = cpus()
     BUILD.mkdir(exist_ok=True)
     before = git_status()
-    TREE_BEFORE.write_text(before)
-    rows, failed = [], []
-    t0 = time.time()
-    for name, cmd in BUILD_STAGES:
-        t = time.time()
-        rc = subprocess.call(cmd, cwd=REPO)
-        rows.append((name, time.time() - t, "ok" if rc == 0 else f"FAILED ({rc})"))
-        if rc:
-            failed.append(name)
+    write_text(TREE_BEFORE, before)
+    rows, failed = [("tools and venvs (make tools venvs)", t_ci - t0, "ok")], []
+    t = time.time()
+    rc = subprocess.call(["make", "--no-print-directory", f"-j{len(cs)}", "all"], cwd=REPO)
+    rows.append(("build (make all)", time.time() - t, "ok" if rc == 0 else f"FAILED ({rc})"))
+    if rc:
+        failed.append("build")
     build_ok = not failed
+    missing = rebuilt_since(t0) if build_ok and fresh else []
+    k1 = judge_build(build_ok, fresh, strict, missing)
     brief.OUTCOMES.unlink(missing_ok=True)
-    if not failed:
+    if build_ok:
         times = BUILD / "pytest-times.tsv"
         times.unlink(missing_ok=True)
         t = time.time()
@@ -64,20 +161,28 @@ def main() -> int:
     else:
         rows.append(("work tree unchanged", time.time() - t, "ok"))
     total = time.time() - t0
+    k9 = judge_time(total, len(cs), k1[0], strict)
     lines = ["| stage | seconds | result |", "|---|---:|---|"]
     lines += [f"| {n} | {s:.1f} | {r} |" for n, s, r in rows]
-    lines.append(f"| total ({len(os.sched_getaffinity(0))} CPUs) | {total:.1f} | "
+    lines.append(f"| total (make test from its start; CPUs {cpu_list(cs)}: {len(cs)}) | {total:.1f} | "
                  f"{'FAILED' if failed else 'ok'} |")
     text = "\n".join(lines)
-    (BUILD / "ci-times.md").write_text("# CI stage times\n\n" + text + "\n")
-    print("\n== per-stage time summary ==\n" + text, flush=True)
+    judged = (f"K1 (ci:build): {k1[0]}: {k1[1]}\nK9 (ci:time): {k9[0]}: {k9[1]}\n"
+              f"({'CI run: judged strictly' if strict else 'not a CI run (CI=true): judged by .ci/run only'}; "
+              f"build/ {'absent' if fresh else 'present'} when make test started)")
+    write_text(BUILD / "ci-times.md", "# CI stage times\n\n" + text + "\n\n" + judged + "\n")
+    print("\n== per-stage time summary ==\n" + text + "\n\n" + judged, flush=True)
     # the unmet list, always, after the summary
-    stages = [f"build={'ok' if build_ok else 'failed'}",
-              f"time={'ok' if total <= brief.CI_BUDGET_S else 'failed'}"]
+    stages = [f"build={k1[0]}:{k1[1]}", f"time={k9[0]}:{k9[1]}"]
     rc = brief.main(["check"] + [a for s in stages for a in ("--stage", s)])
     if rc:
         failed.append("unmet list / brief map check")
         print("FAILED: the check of the brief's rows (above)")
+    head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=REPO, capture_output=True, text=True)
+    write_text(brief.CI_RESULT, json.dumps({
+        "head": head.stdout.strip(), "tree_clean": before == "" and after == "",
+        "passed": not failed, "failed": failed, "ci": strict,
+        "unjudged": [r for r, s in (("K1", k1), ("K9", k9)) if s[0] == "unjudged"]}, indent=1) + "\n")
     return 1 if failed else 0
 
 

@@ -13,6 +13,7 @@ from dulow import block
 from dulow.kit import stdcell
 
 from .committed import committed
+from . import rows
 
 KIT_ONLY = False
 
@@ -33,10 +34,12 @@ def test_report_equals_committed(result):
         f"reports/block.md differs from this run's {out}: `make block` and commit"
 
 
+@pytest.mark.brief(*rows.LIBRARY, "P3", "K5")
 def test_drc_clean(result):
     assert result["drc"]["violations"] == 0, result["drc"]["by_rule"]
 
 
+@pytest.mark.brief(*rows.LIBRARY, "P3", "K5")
 def test_lvs_match(result):
     assert result["lvs"]["verdict"] == "match", result["lvs"]["log"]
 
@@ -46,6 +49,7 @@ def test_timing_reported_tt_ss(result):
         assert "wns_ns" in result["sta"][corner], corner
 
 
+@pytest.mark.brief(*rows.LIBRARY, "P3", "K5")
 def test_instances(result):
     per = result["stats"]["per_master"]
     assert sum(n for m, n in per.items() if m.startswith("sg13g2_")) > 200
@@ -71,6 +75,7 @@ def _move_pin(lef: Path, out: Path, cell: str, pin: str, dx: float) -> Path:
     raise AssertionError(f"no RECT for {cell}/{pin} in {lef}")
 
 
+@pytest.mark.brief("F6")
 def test_moved_pin_is_caught(tmp_path):
     """A LEF copy with one pin rectangle moved off its layout shape fails the block,
     and the failure names the cell and pin."""

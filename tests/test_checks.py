@@ -10,6 +10,7 @@ from dulow import abut, cells, checks
 from dulow.kit import BUILD
 
 from .committed import committed
+from . import rows
 
 GDS = BUILD / "gds"
 OUT = BUILD / "checks"          # where `make check-cells` runs: the same invocations, the same report
@@ -68,11 +69,13 @@ def test_cell_list_is_the_library():
     assert "dulow_inv_1" in NAMES and len(NAMES) >= 10, NAMES
 
 
+@pytest.mark.brief("K2")
 def test_every_cell_is_built():
     missing = [str(_gds(n)) for n in NAMES if n not in BUILT]
     assert not missing, f"cells/<name>/recipe.toml without a built GDS: {missing}"
 
 
+@pytest.mark.brief(*rows.LIBRARY, *rows.STUDY, "K2")
 def test_drc_cells_alone(runs):
     r = runs["drc_cells"]
     assert r.rules_checked > 500, f"the kit deck ran only {r.rules_checked} rules: {r.command}"
@@ -81,6 +84,7 @@ def test_drc_cells_alone(runs):
     assert r.clean, f"{r.command}\n" + "\n".join(f"{c}: {v}" for c, v in per.items() if v)
 
 
+@pytest.mark.brief(*rows.LIBRARY, *rows.STUDY, "K2")
 def test_drc_abutment_array(runs):
     r, placed = runs["drc_abut"], runs["placed"]
     n = len(BUILT) + len(abut.KIT_CELLS)
@@ -99,20 +103,21 @@ def test_drc_abutment_array(runs):
 FILLS = [n for n in NAMES if cells.load(n).kind == "fill"]
 
 
-@pytest.mark.parametrize("name", [n for n in NAMES if n not in FILLS])
+@pytest.mark.parametrize("name", rows.cell_params([n for n in NAMES if n not in FILLS], "K3"))
 def test_lvs_matches_cdl(runs, name):
     assert name in runs["lvs"], f"{_gds(name)} missing: not built, so not LVS-checked"
     r = runs["lvs"][name]
     assert r.match, f"{name}: {r.summary()}\n{r.command}\nrun dir {r.run_dir}"
 
 
+@pytest.mark.brief(*rows.WITH_VIEWS, *rows.STUDY, "K8")
 def test_no_cell_equals_a_kit_cell(xor):
     res = xor
     assert res.pairs >= len(BUILT) * 80
     assert not res.equal, f"Dulow cells equal to kit cells (Activ, GatPoly, Metal1): {res.equal}"
 
 
-@pytest.mark.parametrize("name", FILLS)
+@pytest.mark.parametrize("name", rows.cell_params(FILLS, "K3"))
 def test_fill_cells_connectivity(runs, name):
     """Fillers hold no device, and the kit deck extracts no circuit from such a layout (its
     own sg13g2_fill_1 fails LVS the same way): assert exactly that, then check what LVS would
@@ -124,6 +129,7 @@ def test_fill_cells_connectivity(runs, name):
     assert f.ok, f.problems
 
 
+@pytest.mark.brief("C19")
 def test_fill_check_catches_a_short(tmp_path):
     import klayout.db as db
     from dulow.tech import rules

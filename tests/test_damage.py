@@ -57,16 +57,19 @@ def xor_case(kit_cell, out_dir):
     return res
 
 
+@pytest.mark.brief("F4")
 def test_damage_spacing_fails_drc():
     DAMAGE.mkdir(parents=True, exist_ok=True)
     spacing_case(_src(), CELL, DAMAGE)
 
 
+@pytest.mark.brief("F5")
 def test_damage_contact_fails_lvs():
     DAMAGE.mkdir(parents=True, exist_ok=True)
     contact_case(_src(), CELL, cells.CELLS / CELL / f"{CELL}.cdl", DAMAGE)
 
 
+@pytest.mark.brief("K8")
 def test_xor_flags_kit_cell_against_itself():
     DAMAGE.mkdir(parents=True, exist_ok=True)
     res = xor_case("sg13g2_nand2_1", DAMAGE)
@@ -95,6 +98,7 @@ def saff_cut():
     return dict(cell=cell, cdl=cdl, good=good, bad=bad, box=box)
 
 
+@pytest.mark.brief("C13", "F2")
 def test_damage_saff_latch_node_cut_fails_lvs(saff_cut):
     """Issue 6/10: a copy of the SAFF layout with its output-latch node QI cut (one gate-poly
     contact of QI removed: MPB1/MNB2 lose the node, as in the schematic fault of
@@ -106,6 +110,7 @@ def test_damage_saff_latch_node_cut_fails_lvs(saff_cut):
     assert "QI" in r.names, f"mismatch does not name QI: {r.summary()}"
 
 
+@pytest.mark.brief("C13", "F2")
 def test_damage_saff_latch_node_cut_fails_extracted_capture(saff_cut):
     """Issue 6: the same damaged SAFF copy, extracted with kpex like the good cell, fails the
     capture bench at ss for the planted reason (a captured 1 is lost once CLK falls: the QNI gate's

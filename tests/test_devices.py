@@ -20,6 +20,7 @@ def res(tmp_path_factory):
     return devices.study(("tt", "ss"), VDDS, devs, tmp_path_factory.mktemp("dev"))
 
 
+@pytest.mark.brief("S1")
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 @pytest.mark.parametrize("t", ["n", "p"])
 def test_stack_lowers_ioff_and_ion(res, corner, t):
@@ -32,6 +33,7 @@ def test_stack_lowers_ioff_and_ion(res, corner, t):
         assert r[(one, False)][k] < r[(one, True)][k]
 
 
+@pytest.mark.brief("S1")
 def test_ion_p_over_n_falls_with_vdd(res):
     for c in ("tt", "ss"):
         n, p = res[c][(Dev("n", W_REF, L0), True)], res[c][(Dev("p", W_REF, L0), True)]
@@ -40,6 +42,7 @@ def test_ion_p_over_n_falls_with_vdd(res):
         assert ratio[0] > 1.0          # PMOS is the stronger device deep in subthreshold
 
 
+@pytest.mark.brief("S1")
 def test_long_l_lowers_pmos_ioff_not_nmos(res):
     r = res["tt"]
     for k in range(len(VDDS)):
@@ -47,6 +50,7 @@ def test_long_l_lowers_pmos_ioff_not_nmos(res):
         assert r[(Dev("n", W_REF, 1.0), False)][k] > r[(Dev("n", W_REF, L0), False)][k]
 
 
+@pytest.mark.brief("S1")
 def test_committed_report_equals_build(tmp_path):
     committed = (REPO / "reports" / "devices.md").read_text()
     out = tmp_path / "devices.md"

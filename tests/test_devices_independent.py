@@ -110,11 +110,13 @@ def compare(report) -> list:
     return bad
 
 
+@pytest.mark.brief("S1")
 def test_device_figures_resimulated_independently(report):
     bad = compare(report)
     assert not bad, "\n".join(bad)
 
 
+@pytest.mark.brief("S1")
 @pytest.mark.parametrize("factor", [2.0, 1.015, 0.985])
 def test_a_scaled_figure_is_caught(factor):
     """A copy of the report with one figure (sec. 2, PMOS L = 1 um, Ioff tt) scaled just past

@@ -8,11 +8,14 @@
 """
 import re
 
+import pytest
+
 from dulow import energy, kit, spice
 
 GL = kit.REPO / "macro" / "dulow_acc16_gl.v"
 
 
+@pytest.mark.brief("P5")
 def test_schematic_is_the_gate_level_netlist():
     text, ports, srcs = energy.dulow_schematic(GL)
     body = text[text.index(".SUBCKT dulow_acc16_sch"):]
@@ -23,6 +26,7 @@ def test_schematic_is_the_gate_level_netlist():
     assert ports[:2] == ["clk", "rst_n"] and ports[-2:] == ["VDD", "VSS"] and len(ports) == 36
 
 
+@pytest.mark.brief("P5")
 def test_kit_flop_slice_captures_with_bench_options(tmp_path):
     vdd, p = 1.2, energy.PERIOD
     tr = 1e-8

@@ -12,6 +12,7 @@ import pytest
 from tests.test_lib import check_leakage, lib_path
 
 
+@pytest.mark.brief("C16")
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_flipflop_leakage_agrees_with_bench(corner, tmp_path):
     fails, n = check_leakage(lib_path(corner), corner, tmp_path, seq=True)

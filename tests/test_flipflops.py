@@ -11,6 +11,7 @@ from dulow import flipflops as ff
 from dulow import library
 
 from .committed import committed
+from . import rows
 
 REPO = Path(__file__).resolve().parent.parent
 WIN = REPO / "cells" / ff.WINNER_NAME / f"{ff.WINNER_NAME}.cdl"
@@ -31,10 +32,12 @@ def _captures_0_1_and_resets_at_ss(netlist, workdir):
     assert all(t and 0 < t < 0.4 * ff.PERIOD for t in r.tcq)
 
 
+@pytest.mark.brief("C16")
 def test_winner_schematic_captures_0_1_and_resets_at_ss():
     _captures_0_1_and_resets_at_ss(WIN, WORK / "winner_ss")
 
 
+@pytest.mark.brief("C16")
 def test_winner_extracted_captures_0_1_and_resets_at_ss():
     """The library flip-flop's extracted netlist (klayout-pex of build/gds/dulow_dfrbp_1.gds)
     at ss, library VDD: reset with CLK low and high, capture 1, 0, 1, recovery, Q and Q_N."""
@@ -43,6 +46,7 @@ def test_winner_extracted_captures_0_1_and_resets_at_ss():
     _captures_0_1_and_resets_at_ss(pex, WORK / "winner_pex_ss")
 
 
+@pytest.mark.brief("F2")
 def test_planted_fault_saff_latch_node_cut_fails_capture():
     """Split the SAFF output-latch node QI: the NOR keeps driving QI (and Q_N's inverter),
     the feedback gates of the QNI gate move to a floating QI_CUT. The intact cell passes."""
@@ -106,6 +110,7 @@ def _q_values(log):
     return {k: v for k, v in spice.measures(Path(log).read_text()).items() if k.startswith(("q_", "qn_"))}
 
 
+@pytest.mark.brief(*rows.STUDY)
 def test_committed_report_equals_build():
     """`make all` ran the benches (build/flipflops/results.json) and rendered the report from
     them; the committed reports/flipflops.md is that report, and it renders from the numbers."""

@@ -3,8 +3,10 @@ the tables agree with separate simple benches, planted faults are caught, and th
 (OpenSTA, Yosys, Icarus) read the views."""
 import concurrent.futures as cf
 import os
+import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -14,6 +16,7 @@ from dulow import characterise, kit, library, spice
 from dulow.views import liberty
 
 from .committed import committed
+from . import rows
 
 REPO = kit.REPO
 OUT = REPO / "build" / "dulow-lib"        # what `make lib` regenerated in this run
@@ -33,6 +36,7 @@ def regenerated_files():
     return files
 
 
+@pytest.mark.brief(*rows.WITH_VIEWS, "C20", "K6")
 def test_regenerated_equal_committed():
     assert (OUT / ".stamp").exists(), "run `make lib` first (make test does)"
     files = regenerated_files()
@@ -242,6 +246,7 @@ def work(tmp_path_factory):
     return tmp_path_factory.mktemp("libbench")
 
 
+@pytest.mark.brief(*rows.WITH_VIEWS)
 def test_every_cell_has_arc_and_leakage():
     lib = liberty.read(lib_path("tt"))
     names = [c["name"] for c in liberty.groups(lib, "cell")]
@@ -254,6 +259,7 @@ def test_every_cell_has_arc_and_leakage():
             assert liberty.groups(liberty.groups(lib, "cell", n)[0], "leakage_power"), f"{n}: no leakage"
 
 
+@pytest.mark.brief(*rows.WITH_VIEWS, "K7")
 @pytest.mark.parametrize("corner", library.CORNERS)
 def test_delays_agree_with_bench(corner, work):
     fails, n = check_delays(lib_path(corner), corner, work)
@@ -261,6 +267,7 @@ def test_delays_agree_with_bench(corner, work):
     assert not fails, "\n".join(fails)
 
 
+@pytest.mark.brief(*rows.WITH_VIEWS)
 @pytest.mark.parametrize("corner", library.CORNERS)
 def test_leakage_agrees_with_op(corner, work):
     # combinational cells here; the flip-flop's states in tests/test_ff_leakage.py
@@ -279,6 +286,7 @@ def _planted(tmp, mutate):
     return p, what
 
 
+@pytest.mark.brief("F7", "K7")
 def test_halved_delay_is_caught(work):
     lib = liberty.read(lib_path("tt"))
     cname = next(c["name"] for c in liberty.groups(lib, "cell") if _timing_groups(lib, c["name"]))
@@ -306,6 +314,7 @@ def test_halved_delay_is_caught(work):
     assert fails[0].startswith(f"{cname} {t['attrs']['related_pin']}->{out}"), fails
 
 
+@pytest.mark.brief("F3")
 def test_leakage_times_ten_is_caught(work):
     lib = liberty.read(lib_path("tt"))
     c = next(c for c in liberty.groups(lib, "cell") if len(liberty.groups(c, "leakage_power")) > 1)
@@ -327,6 +336,7 @@ def test_leakage_times_ten_is_caught(work):
 
 # ---------------------------------------------------------------- tools read the views
 
+@pytest.mark.brief(*rows.WITH_VIEWS, "K5")
 def test_opensta_reads_and_times(tmp_path):
     if not shutil.which("sta"):
         pytest.fail("OpenSTA (sta) not installed")
@@ -389,6 +399,7 @@ def test_yosys_maps_onto_dulow(tmp_path):
     assert "Warning" not in text and "ERROR" not in text, text
 
 
+@pytest.mark.brief(*rows.WITH_VIEWS)
 def test_verilog_compiles_in_icarus(tmp_path):
     v = LIBDIR / "verilog" / f"{library.NAME}.v"
     tb = tmp_path / "tb.v"
@@ -419,6 +430,7 @@ def test_lef_reproduces_kit_cell():
     assert area == pytest.approx(0.77 * 0.185 + 0.26 * 0.44 + 0.26 * 1.915, abs=1e-3)
 
 
+@pytest.mark.brief(*rows.WITH_VIEWS)
 def test_lef_has_every_laid_out_cell():
     lef = (LIBDIR / "lef" / f"{library.NAME}.lef").read_text()
     from dulow.views import gds_path
@@ -440,6 +452,7 @@ def ff_tt():
             OUT / "lib" / library.liberty_name("tt"))
 
 
+@pytest.mark.brief("C16")
 def test_flipflop_values_sane(ff_tt):
     r, _ = ff_tt
     c = r["cells"][FF_NAME]
@@ -472,6 +485,7 @@ def test_flipflop_values_sane(ff_tt):
     assert len(c["leakage"]) == 12 and all(x > 0 for _, x in c["leakage"]), c["leakage"]
 
 
+@pytest.mark.brief("C16", "K5")
 def test_flipflop_liberty_read_by_opensta_and_mapped_by_yosys(ff_tt, tmp_path):
     _, lib = ff_tt
     v = tmp_path / "ff.v"
@@ -505,3 +519,149 @@ def test_flipflop_liberty_read_by_opensta_and_mapped_by_yosys(ff_tt, tmp_path):
     text = p.stdout + p.stderr
     assert p.returncode == 0, text
     assert "Warning" not in text and "ERROR" not in text, text
+
+
+# ---------------------------------------------------------------- every view of every cell
+
+DELAY_ARCS = ("combinational", "rising_edge", "falling_edge", "clear", "preset")
+KIT_VDDS = (f"{library.VDD:g} V", "1.2 V")
+
+
+_PARSED = {}
+
+
+def _liberty_cells(path: Path) -> dict:
+    """{cell name: group} of a Liberty file, parsed once per text (copies share the parse)."""
+    text = Path(path).read_text()
+    if text not in _PARSED:
+        _PARSED[text] = {c["name"]: c for c in liberty.groups(liberty.read(path), "cell")}
+    return _PARSED[text]
+
+
+def view_gaps(name: str) -> list:
+    """What the cell's committed views (lib/) lack, as messages naming the file: the LEF macro
+    with every pin; in every corner's Liberty the cell, its pins and leakage per input state
+    (every state of its inputs, `when`); the Verilog module with its ports and, for each delay
+    arc of the Liberty, a specify path; the CDL subcircuit; the one-page datasheet with the
+    nearest sg13g2_stdcell cell simulated at the library VDD and at 1.2 V."""
+    c = cellsmod.load(name)
+    sig = c.inputs + c.outputs
+    gaps = []
+    lef_f = LIBDIR / "lef" / f"{library.NAME}.lef"
+    m = re.search(rf"^MACRO {name}\n(.*?)^END {name}$", lef_f.read_text(), re.S | re.M)
+    if not m:
+        gaps.append(f"lib/lef/{lef_f.name}: no MACRO {name}")
+    else:
+        gaps += [f"lib/lef/{lef_f.name}: MACRO {name} has no PIN {p}" for p in sig + ["VDD", "VSS"]
+                 if not re.search(rf"^\s*PIN {re.escape(p)}\n", m.group(1), re.M)]
+        if not re.search(r"^\s*SIZE [\d.]+ BY [\d.]+", m.group(1), re.M):
+            gaps.append(f"lib/lef/{lef_f.name}: MACRO {name} has no SIZE")
+    arcs = set()
+    for corner in library.CORNERS:
+        lf = lib_path(corner, LIBDIR)
+        where = f"lib/lib/{lf.name}"
+        cg = _liberty_cells(lf).get(name)
+        cg = [cg] if cg else []
+        if not cg:
+            gaps.append(f"{where}: no cell {name}")
+            continue
+        pins = {p["name"]: p for p in liberty.groups(cg[0], "pin")}
+        gaps += [f"{where}: {name} has no pin {p}" for p in sig if p not in pins]
+        for p in pins.values():
+            for t in liberty.groups(p, "timing"):
+                if t["attrs"].get("timing_type", "combinational") in DELAY_ARCS:
+                    arcs.add((t["attrs"]["related_pin"], p["name"]))
+        whens = [g["attrs"].get("when") for g in liberty.groups(cg[0], "leakage_power")]
+        if c.kind in ("logic", "seq"):
+            states = set()
+            for w in whens:
+                lits = dict((x.lstrip("!"), not x.startswith("!")) for x in (w or "").split("&") if x)
+                states.add(tuple(lits.get(p) for p in c.inputs))
+            need = 2 ** len(c.inputs)
+            have = len({s for s in states if None not in s})
+            if have != need:
+                gaps.append(f"{where}: {name} leakage covers {have} of the {need} states of "
+                            f"{', '.join(c.inputs)} (leakage_power with `when`)")
+        elif c.kind == "tie" and not whens and "cell_leakage_power" not in cg[0]["attrs"]:
+            gaps.append(f"{where}: {name} has no leakage")
+    v = (LIBDIR / "verilog" / f"{library.NAME}.v").read_text()
+    m = re.search(rf"^module {name} \(([^)]*)\);\n(.*?)^endmodule", v, re.S | re.M)
+    if not m:
+        gaps.append(f"lib/verilog/{library.NAME}.v: no module {name}")
+    else:
+        ports = {p.strip() for p in m.group(1).split(",")} - {""}
+        if ports != set(sig):
+            gaps.append(f"lib/verilog/{library.NAME}.v: module {name} ports {sorted(ports)}, "
+                        f"the cell's {sorted(sig)}")
+        paths = set(re.findall(r"\(\s*(?:posedge\s+|negedge\s+)?(\w+)\s*[*=]>\s*\(?\s*(\w+)",
+                               (re.search(r"specify(.*?)endspecify", m.group(2), re.S) or [None, ""])[1]))
+        gaps += [f"lib/verilog/{library.NAME}.v: module {name} has no specify path {a} -> {b} "
+                 "(a delay arc of its Liberty)" for a, b in sorted(arcs - paths)]
+    cdl = (LIBDIR / "cdl" / f"{library.NAME}.cdl").read_text()
+    m = re.search(rf"^\.SUBCKT {name} (.*)$", cdl, re.M | re.I)
+    if not m or m.group(1).split() != c.pins:
+        gaps.append(f"lib/cdl/{library.NAME}.cdl: no .SUBCKT {name} {' '.join(c.pins)}")
+    ds = LIBDIR / "doc" / f"{name}.md"
+    if not ds.exists():
+        return gaps + [f"lib/doc/{ds.name}: missing (the cell's datasheet)"]
+    text = ds.read_text()
+    kit_part = text.split("## Nearest sg13g2_stdcell cell", 1)
+    if len(kit_part) < 2:
+        return gaps + [f"lib/doc/{ds.name}: no 'Nearest sg13g2_stdcell cell' section"]
+    for vdd in KIT_VDDS:
+        row = re.search(rf"^\| (sg13g2_\w+)[^|]* \| {re.escape(vdd)} \|(.*)\|$", kit_part[1], re.M)
+        if not row:
+            gaps.append(f"lib/doc/{ds.name}: no sg13g2_stdcell cell compared at {vdd} "
+                        f"({' '.join(kit_part[1].split())[:80]})")
+            continue
+        cols = [x.strip() for x in row.group(2).split("|")]      # transition, load, rise, fall, leakage
+        want = {"logic": ("rise delay", "fall delay", "mean leakage"), "seq": ("rise delay", "fall delay", "mean leakage"),
+                "tie": ("mean leakage",)}.get(c.kind, ())
+        for what in want:
+            k = {"rise delay": 2, "fall delay": 3, "mean leakage": 4}[what]
+            if k >= len(cols) or not re.match(r"[-+]?\d", cols[k]):
+                gaps.append(f"lib/doc/{ds.name}: the {row.group(1)} row at {vdd} gives no {what} "
+                            f"({cols[k] if k < len(cols) else 'no column'!r})")
+    return gaps
+
+
+@pytest.mark.parametrize("name", rows.cell_params(cellsmod.names()))
+def test_every_view_of_the_cell(name):
+    gaps = view_gaps(name)
+    assert not gaps, f"{name}: " + "; ".join(gaps)
+
+
+def test_view_check_names_what_is_missing(tmp_path, monkeypatch):
+    """The view check on copies of lib/ each with one planted gap, in one cell: it names that
+    cell, file and item, and the other cells of the same copy pass."""
+    src = LIBDIR
+
+    def damaged(rel, old, new):
+        root = tmp_path / rel.replace("/", "_")
+        shutil.copytree(src, root)
+        p = root / rel
+        text = p.read_text()
+        assert old in text, (rel, old)
+        p.write_text(text.replace(old, new, 1))
+        return root
+    cases = [
+        ("verilog/dulow.v", "    (A2 => Y) = (", "    (A3 => Y) = (", "dulow_aoi21_1",
+         "module dulow_aoi21_1 has no specify path A2 -> Y"),
+        ("lib/" + library.liberty_name("ss"), 'leakage_power () {\n      when : "!A&B";',
+         'leakage_power () {\n      when : "!A";', "dulow_nand2_1",
+         f"lib/lib/{library.liberty_name('ss')}: dulow_nand2_1 leakage covers 3 of the 4 states"),
+        ("doc/dulow_nor2_1.md", "| 1.2 V |", "| 1.3 V |", "dulow_nor2_1",
+         "lib/doc/dulow_nor2_1.md: no sg13g2_stdcell cell compared at 1.2 V"),
+        ("lef/dulow.lef", "MACRO dulow_inv_2\n", "MACRO dulow_inv_2x\n", "dulow_inv_2",
+         "lib/lef/dulow.lef: no MACRO dulow_inv_2"),
+    ]
+    for rel, old, new, cell, msg in cases:
+        monkeypatch.setattr(sys.modules[__name__], "LIBDIR", damaged(rel, old, new))
+        got = {n: view_gaps(n) for n in cellsmod.names()}
+        assert any(msg in g for g in got[cell]), (rel, got[cell])
+        others = {n: g for n, g in got.items() if g and n != cell and n not in NO_KIT_COMPARISON}
+        assert not others, (rel, others)
+
+
+# cells whose datasheet has no simulated kit comparison yet (rows C12 and C16 of the unmet list)
+NO_KIT_COMPARISON = ("dulow_fa_1", "dulow_dfrbp_1")

@@ -92,6 +92,7 @@ def _assert_streams(result):
     assert not msgs, "\n".join(msgs)
 
 
+@pytest.mark.brief("P1")
 def test_streams_are_generated_and_cover_the_cases(tmp_path):
     sys.path.insert(0, str(CASES))
     try:
@@ -118,6 +119,7 @@ def test_streams_are_generated_and_cover_the_cases(tmp_path):
     assert sum(1 for r, _ in mid[2:] if r == 0) >= 10
 
 
+@pytest.mark.brief("M1")
 def test_netlists_are_current(tmp_path):
     nl = tile.build_netlist(N, 4)
     tile.write_gl_verilog(nl, tmp_path / "gl.v")
@@ -140,15 +142,18 @@ def test_regenerated_views_equal_committed(tmp_path):
                     f"(new ones in {out}; `make macro` and commit)"
 
 
+@pytest.mark.brief("M1")
 def test_behavioural_model_streams(tmp_path):
     _assert_streams(run_streams([BEH], tmp_path))
 
 
+@pytest.mark.brief("P1")
 def test_gate_level_streams(tmp_path):
     assert MODELS.exists(), f"cell Verilog models missing: {MODELS} (the views stage builds it)"
     _assert_streams(run_streams([MODELS, GL], tmp_path))
 
 
+@pytest.mark.brief("P1")
 def test_gate_level_catches_a_wrong_netlist(tmp_path):
     """The stream check is not vacuous: a netlist with two carry nets swapped must fail it."""
     assert MODELS.exists(), f"cell Verilog models missing: {MODELS}"
@@ -165,6 +170,7 @@ def _kit(script: str) -> Path:
     return klayout_tech() / sub / script
 
 
+@pytest.mark.brief("M1")
 def test_macro_views_exist():
     for f in (GDS, LEF, CDL):
         assert f.exists(), f"{f} missing: run make macro"
@@ -177,6 +183,31 @@ def test_macro_views_exist():
         assert f"PIN {p}\n" in text, f"{LEF}: no PIN {p}"
 
 
+def signal_pins_off_metal2(lef_text: str) -> list:
+    """Signal pins of the macro LEF with a PORT shape on a layer other than Metal2 (brief M1:
+    signal pins on Metal2 at the macro edge; the edge is signoff.grid_check's)."""
+    bad = []
+    for name, body in re.findall(r"^  PIN (\S+)\n(.*?)^  END \1$", lef_text, re.S | re.M):
+        if re.search(r"USE (POWER|GROUND)", body):
+            continue
+        layers = sorted(set(re.findall(r"LAYER (\w+)", body)))
+        if layers != ["Metal2"]:
+            bad.append(f"pin {name} on {', '.join(layers) or 'no layer'}")
+    return bad
+
+
+@pytest.mark.brief("M1")
+def test_macro_signal_pins_on_metal2():
+    text = LEF.read_text()
+    pins = re.findall(r"^  PIN (\S+)$", text, re.M)
+    assert len(pins) == 2 * N + 4, pins
+    assert signal_pins_off_metal2(text) == []
+    # one pin moved to Metal3 in a copy: named, the others pass
+    moved = re.sub(r"(  PIN x\[3\]\n(?:(?!  END).*\n)*?\s*LAYER )Metal2", r"\1Metal3", text, count=1)
+    assert signal_pins_off_metal2(moved) == ["pin x[3] on Metal3"]
+
+
+@pytest.mark.brief("M1")
 def test_macro_drc(tmp_path):
     assert GDS.exists(), f"{GDS} missing: run make macro"
     run = BUILD / "macro" / "drc"
@@ -211,11 +242,13 @@ def _run_lvs(gds: Path, run: Path):
     return False
 
 
+@pytest.mark.brief("M1")
 def test_macro_lvs():
     assert GDS.exists() and CDL.exists(), "run make macro"
     assert _run_lvs(GDS, BUILD / "macro" / "lvs"), f"LVS mismatch, see {BUILD / 'macro' / 'lvs'}"
 
 
+@pytest.mark.brief("M1")
 def test_macro_lvs_catches_an_open(tmp_path):
     """Planted fault: the macro with three Via2 cuts removed must not match."""
     import klayout.db as db
@@ -233,6 +266,7 @@ def test_macro_lvs_catches_an_open(tmp_path):
     assert not _run_lvs(bad, tmp_path / "lvs"), "LVS matched a macro with three vias removed"
 
 
+@pytest.mark.brief("M1")
 def test_tiler_bad_input_names_the_file_and_writes_nothing(tmp_path):
     """A cell GDS that is not a layout: the tiler stops naming it and leaves no views behind."""
     gds_dir = tmp_path / "gds"

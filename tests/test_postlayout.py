@@ -3,6 +3,7 @@ a layout copy of dulow_aoi21_1 with A1 and B1 swapped fails both this test and L
 import pytest
 
 from dulow import cells, checks, extract, kit, postlayout
+from . import rows
 
 DAMAGE = kit.BUILD / "damage" / "aoi21_swap"
 
@@ -16,9 +17,16 @@ def results():
     return postlayout.load_results()
 
 
+@pytest.mark.brief(*rows.LOGIC, "K4")
 def test_every_logic_cell_matches_its_verilog_model(results):
     names = postlayout.logic_cells()
-    assert {"dulow_inv_1", "dulow_nand2_1", "dulow_aoi21_1"} <= set(names)
+    assert {"dulow_inv_1", "dulow_nand2_1", "dulow_aoi21_1", "dulow_fa_1", "dulow_dfrbp_1"} <= set(names)
+    # every logic cell's extracted netlist was compared with its model at tt and at ss
+    judged = set(results["verdict"])
+    missing = [f"{n} {c}" for n in names for c in ("tt", "ss") if (n, c) not in judged]
+    assert not missing, f"not compared with the Verilog model: {missing}"
+    for c in ("tt", "ss"):
+        assert set(names) <= set(results["sims"][(c, "pex")]), c
     bad = [m for v in results["verdict"].values() for m in v]
     assert not bad, "\n".join(bad)
     # every vector of every cell gave a settled logic level at both corners
@@ -27,6 +35,7 @@ def test_every_logic_cell_matches_its_verilog_model(results):
             assert all(v is not None for step in r.spice for v in step.values()), (n, c, src)
 
 
+@pytest.mark.brief("C19", "K4")
 def test_fill_dc(results):
     dc = results["dc"]
     fills = {n for n in cells.names() if cells.load(n).kind == "fill"}
@@ -35,6 +44,7 @@ def test_fill_dc(results):
     assert not bad, "\n".join(bad)
 
 
+@pytest.mark.brief("C08", "F1")
 def test_aoi21_with_a1_b1_swapped_fails_simulation_and_lvs():
     name = "dulow_aoi21_1"
     gds = postlayout.swap_labels(kit.BUILD / "gds" / f"{name}.gds", DAMAGE / f"{name}.gds", "A1", "B1")

@@ -49,6 +49,7 @@ def _gds_lef(v):
     return REPO / v["gds"], REPO / v["lef"]
 
 
+@pytest.mark.brief("P4")
 def test_fill_inserted_and_design_unchanged(run):
     """The kit filler added fill, and the filled layout equals the macro on every drawn layer."""
     import klayout.db as db
@@ -68,17 +69,20 @@ def test_fill_inserted_and_design_unchanged(run):
     assert es is None or db.Region(cb.begin_shapes_rec(es)).is_empty(), "temporary EdgeSeal frame left in"
 
 
+@pytest.mark.brief("P4")
 def test_kit_drc_main_deck_clean(run):
     assert run["main_rules"] > 100
     bad = {k: n for k, (d, n) in run["violations"].items() if not k.startswith("Ant.") and "density" not in d.lower()}
     assert run["verdicts"]["drc"] == 0, f"kit DRC violations on the filled macro: {bad}"
 
 
+@pytest.mark.brief("P4")
 def test_kit_antenna_clean(run):
     assert run["antenna_rules"] > 10, "antenna deck did not run"
     assert run["verdicts"]["antenna"] == 0, {k: v for k, v in run["violations"].items() if k.startswith("Ant.")}
 
 
+@pytest.mark.brief("M1", "P4")
 def test_grid(run):
     assert run["verdicts"]["grid"] == 0, "\n".join(run["grid"])
 
@@ -93,6 +97,7 @@ def _lef_with(run, tmp_path, old, new):
     return bad
 
 
+@pytest.mark.brief("M1", "P4")
 def test_grid_catches_an_off_track_pin(run, tmp_path):
     gds, lef = _gds_lef(run)
     m = re.search(r"PIN (x\[3\]).*?RECT ([\d.]+) ([\d.]+) ([\d.]+) ([\d.]+) ;", lef.read_text(), re.S)
@@ -104,6 +109,7 @@ def test_grid_catches_an_off_track_pin(run, tmp_path):
     assert any("pin x[3]" in p and "not covered" in p for p in probs), probs
 
 
+@pytest.mark.brief("M1", "P4")
 def test_grid_catches_an_off_grid_size(run, tmp_path):
     gds, lef = _gds_lef(run)
     m = re.search(r"SIZE ([\d.]+) BY ([\d.]+) ;", lef.read_text())

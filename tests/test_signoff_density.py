@@ -25,6 +25,7 @@ def run():
     return json.loads(js.read_text())
 
 
+@pytest.mark.brief("P4")
 def test_kit_density_clean_after_fill(run):
     """Density rules are checked, not waived: the filled macro must meet every one."""
     assert run["density_rules"] > 5 and run["density"], "density deck did not run"

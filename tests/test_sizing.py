@@ -26,6 +26,7 @@ def test_gate_netlists_follow_topology():
     assert [aoi.logic(dict(zip(c.inputs, v))) for v in ((1, 1, 0), (0, 1, 0), (0, 0, 1))] == [0, 1, 0]
 
 
+@pytest.mark.brief("S3")
 def test_choice_matches_library_vdd():
     ch = sizing.read_choice()
     assert abs(ch["vdd"] - library.VDD) < 1e-9
@@ -52,6 +53,7 @@ def _devs(text_or_cell):
     return Counter((m.model, round(m.w, 4), round(m.l, 4), m.ng, m.m) for m in text_or_cell.mos)
 
 
+@pytest.mark.brief("S3")
 @pytest.mark.parametrize("name", sorted(sizing.LOGICAL))
 def test_cdl_carries_chosen_sizes(name, tmp_path):
     committed = cells.load(name)
@@ -74,6 +76,7 @@ def ev():
     return sizing.load_eval()
 
 
+@pytest.mark.brief("S3")
 def test_committed_report_equals_build(ev):
     assert sizing.report(ev) == committed("reports/sizing.md")
 
@@ -97,6 +100,7 @@ def test_cells_agree_with_the_search(ev):
     assert ev["fa"]["nm"]["tt"][1] == pytest.approx(st["nmh"], abs=3e-3)
 
 
+@pytest.mark.brief("S3")
 def test_rule_balance_and_leakage(ev):
     vdd = library.VDD
     mi, ki = ev["rows"][("inv", "dulow")], ev["rows"][("inv", "kit")]

@@ -15,6 +15,7 @@ def res():
     return slc.run(("tt", "ss"))
 
 
+@pytest.mark.brief("C16", "P2")
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_flipflops_capture_every_cycle(res, corner):
     caps = res["corners"][corner]["captures"]
@@ -22,6 +23,7 @@ def test_flipflops_capture_every_cycle(res, corner):
     assert all(want == got for _, want, got in caps), caps
 
 
+@pytest.mark.brief("P2")
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_sum_and_carry_timing_matches_liberty(res, corner):
     arr = res["corners"][corner]["arrivals"]
@@ -32,6 +34,7 @@ def test_sum_and_carry_timing_matches_liberty(res, corner):
     assert not bad, bad
 
 
+@pytest.mark.brief("P2", "K7")
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_carry_path_matches_liberty(res, corner):
     rows = res["corners"][corner]["stages"]

@@ -16,10 +16,12 @@ def rows(tmp_path_factory):
     return supply.rule(supply.default_inverters(), tmp_path_factory.mktemp("supply"))
 
 
+@pytest.mark.brief("S2")
 def test_committed_report_equals_build(rows):
     assert supply.report(rows) == (REPO / "reports" / "supply.md").read_text()
 
 
+@pytest.mark.brief("S2")
 def test_reported_vdd_is_lowest_to_1mv(rows, tmp_path):
     """Fresh deck at the reported VDD and 1 mV below: delay(V) <= 20 us < delay(V - 1 mV)."""
     text = (REPO / "reports" / "supply.md").read_text()
@@ -35,6 +37,7 @@ def test_reported_vdd_is_lowest_to_1mv(rows, tmp_path):
         assert supply.tfo4(d[k + 1]) > supply.TARGET, pts[k + 1]
 
 
+@pytest.mark.brief("S2")
 def test_corners_order(rows):
     for r in rows:
         ff, tt, ss = (supply.tfo4(r["at_lib"][c]) for c in ("ff", "tt", "ss"))
@@ -55,6 +58,7 @@ def test_bad_netlist_names_file_and_line(tmp_path):
     assert p.returncode == 2 and f"{bad}:2" in p.stderr
 
 
+@pytest.mark.brief("S2")
 def test_library_vdd_is_the_rule_on_dulow_inv_1(rows):
     """The library VDD is dulow_inv_1's VDD_min(ss) rounded up to 10 mV (reports/sizing.md)."""
     import math

@@ -58,6 +58,7 @@ def _pair(f, a, b):
         return list(ex.map(f, (a, b)))
 
 
+@pytest.mark.brief("C17", "C18", "K4")
 def test_dc_every_corner_and_temperature(results):
     """Both tie cells, every corner x temperature (30 points): the level driving 16 cell inputs
     is within 1 % of the rail, and the 16 inputs were there (their leakage current was drawn)."""
@@ -74,6 +75,7 @@ def test_dc_every_corner_and_temperature(results):
         assert abs(d.i_load) > 0, d          # the loads draw (tielo: push) a leakage current
 
 
+@pytest.mark.brief("C17", "C18", "K4")
 def test_kick_at_ss_25c(results):
     """At ss, 25 C, 1 fF: both edges move each tie output less than VDD/4, and it is back within
     1 % of its rail within 100 us."""
@@ -98,6 +100,7 @@ def test_report_states_the_results(results):
             assert f"| {n} | {e} |" in tie
 
 
+@pytest.mark.brief("C17", "C18")
 def test_band_just_past(results):
     """An extra DC load just past the 1 % band fails naming the band, the cell and the corner;
     just inside it passes. Each at the cell's worst point of the stated DC test."""
@@ -121,6 +124,7 @@ def test_band_just_past(results):
         assert (1 - JUST) * band <= d.deviation <= band, d
 
 
+@pytest.mark.brief("C17", "C18")
 def test_bump_just_past():
     """A coupling capacitor just large enough that the bump exceeds VDD/4 fails naming that
     limit, the cell, ss 25 C and the edge (not the recovery); one just smaller passes."""
@@ -138,6 +142,7 @@ def test_bump_just_past():
         assert (1 - JUST) * lim <= max(k.bump for k in ks) < lim
 
 
+@pytest.mark.brief("C17", "C18")
 def test_recovery_just_past():
     """A tie whose driving device is made k times weaker (a damaged copy of its extracted
     netlist) recovers later than 100 us: it fails naming the recovery limit, the cell, ss 25 C

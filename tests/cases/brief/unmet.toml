@@ -2,7 +2,7 @@
 [[unmet]]
 id = "X1"
 status = "failing"
-tests = ["tests/cases/unmet/cases.py::test_density"]
+tests = ["tests/test_sample.py::test_density"]
 match = "Metal1 density 12\\.0 % below 35 %"
 figure = "Metal1 density after fill"
 measured = "12.0 %"

@@ -55,16 +55,28 @@
   taken from elsewhere in `tests/fixtures/`. `make test` runs `python -m dulow.ci`, which
   runs `make all` then pytest, checks that the work tree is as it was (`git status`), prints the
   per-stage time table and then the unmet list. CI budget: 60 min on 2 cores.
-- The brief and the unmet list (`dulow/brief.py`): `docs/brief.md` is copied from
-  `../shared/brief.md` (`make docs/brief.md`; tests/test_brief.py fails when they differ). Every
-  brief row id has an entry in `tests/brief_map.toml` (the tests proving it: node ids or prefixes,
-  or `ci:build` / `ci:time`). A row not yet met goes on `tests/unmet.toml` with its figure,
-  measured value and reason: `status = "failing"` names the `tests` that must fail and a `match`
-  regex their failure message must contain (tests/conftest.py reports them as the row's expected
-  failure, strictly: a pass or another failure fails the run), `status = "not built"` when no test
-  proves it yet. Nothing is skipped, xfailed or left out of collection otherwise (the plug-in
-  turns a skip or an xfail mark into a failure). When your commit proves a row, map its tests and
-  take it off the list in the same commit; `make test` tells you when a listed test passes.
+- The brief and the unmet list (`dulow/brief.py`, plug-in `dulow/pytest_brief.py` loaded by
+  tests/conftest.py): `docs/brief.md` is copied from `../shared/brief.md` (`make docs/brief.md`;
+  tests/test_brief.py fails when they differ). A test that proves a row carries the mark
+  `@pytest.mark.brief("C05", ...)` (per-cell parameters: `rows.cell_params`, the cell's row from
+  tests/rows.py). `make test-lists` regenerates `tests/brief_map.toml` (every row's tests, named,
+  never a file; `ci:build` / `ci:time` for K1 / K9, judged by dulow/ci.py) and
+  `tests/collected.txt` from a `pytest --collect-only`; commit both with the marks. A row not yet
+  met goes on `tests/unmet.toml` with its figure, measured value and reason: `status = "failing"`
+  names the `tests` that must fail, the `exception` type they fail with (AssertionError when not
+  given) and a `match` regex their failure MESSAGE must contain (the assert's message or the
+  exception's text; not the traceback, not pytest's explanation of the expression; a regex that
+  finds something in an empty or one-character text is refused), reported as the row's expected
+  failure, strictly (a pass or another failure fails the run); `status = "not built"` when no test
+  proves the whole row yet. Nothing is skipped, xfailed, deselected or left out of collection:
+  the plug-in turns a skip, an xfail mark and a module-level skip into a failure, and the check
+  names every test of tests/collected.txt that did not run. When your commit proves a row, mark its
+  tests, take it off the list and run `make test-lists` in the same commit; `make test` tells you
+  when a listed test passes. A row whose tests prove less than the brief's proof column stays on
+  the list with the measured reason.
+- `make test` (dulow/ci.py) times the whole run from its start (tools and venvs included) and
+  writes build/ci-times.md (with the CPUs), build/unmet.md and build/ci-result.json (HEAD, clean
+  tree, passed: what `make release` reads). `.ci/run` pins it to two CPUs when there are more.
 - Benches a designer can run by hand: `benches/*.sp` (the kit's `.spiceinit` beside them,
   `PDK=ihp-sg13g2`); tests render them by rewriting the lines marked in their header, or (the
   tie benches, `dulow/ties.py`) by filling in the `{NAME}` placeholders their header lists

@@ -13,10 +13,12 @@ The method follows the papers in `docs/references/` (copied from `../shared/refe
     make          # creates the venvs, installs pinned packages, builds the library (and macro)
     make test     # everything CI checks; prints a per-stage time summary, then the unmet list
 
-`.ci/run` calls `make test` and nothing else. A second `make` with nothing changed does nothing.
-On two cores a fresh clone's `.ci/run` took 31 to 46 minutes when measured (the longer runs
-shared the machine with other work; the last, with an empty HOME and the venvs made by the run,
-41 minutes: build 25, tests 16); each run writes its per-stage times to `build/ci-times.md`.
+`.ci/run` calls `make test` and nothing else, pinned to the first two of the CPUs it may use when
+it has more (`taskset`): the landing check is judged on two CPUs. A second `make` with nothing
+changed does nothing. On two cores a fresh clone's `.ci/run` took 31 to 46 minutes when measured
+(the longer runs shared the machine with other work; the last, with an empty HOME and the venvs
+made by the run, 41 minutes: build 25, tests 16); each run writes its per-stage times, with the
+CPUs it had, to `build/ci-times.md`.
 The committed files are what a fresh clone's `make` writes: reports carry no machine paths and no
 run times (each stage keeps its times in `build/`), so `make && make test` leaves `git status` clean.
 
@@ -74,12 +76,21 @@ See `DEVELOPERS.md` for conventions.
 | energy at 1 kHz, Dulow vs sg13g2_stdcell | `make energy` (not in CI: minutes of transistor-level simulation) | `reports/energy.md` |
 
 What the library owes is `docs/brief.md` (a copy of `../shared/brief.md`, made by `make`): every
-row, cell and fault, each with its proof. `tests/brief_map.toml` maps each row to the tests that
-prove it; `tests/unmet.toml` is the one list of rows not yet met (figure, measured value, reason).
+row, cell and fault, each with its proof. A test that proves a row says so where it is written,
+`@pytest.mark.brief("K4")`; `make test-lists` generates from those marks `tests/brief_map.toml`
+(each row's tests, by name) and `tests/collected.txt` (every test id the suite collects), both
+committed. `tests/unmet.toml` is the one list of rows not yet met (figure, measured value, reason).
 `make test` prints that list, with its count, at its very end (after the per-stage time summary)
-and writes it to `build/unmet.md`; it fails when a row is neither proven by its tests in that run
-nor on the list, and a listed row's failing tests must fail for the listed reason. `make release`
-refuses while the list holds a row.
+and writes it to `build/unmet.md`. It fails when a row is neither proven by its tests, all passed
+in that run, nor on the list; when the marks and the map differ; when a test of
+`tests/collected.txt` did not run (removed, renamed, deselected, ignored, skipped at collection) or
+one ran that it does not list; and when a listed test does not fail with its listed exception type
+and a message matching its listed reason. K1 (every cell rebuilt) and K9 (the whole landing,
+build included, within 60 minutes on at most two CPUs) are judged by the CI run itself
+(`CI=true`, as `.ci/run` is run): on a pre-built tree or with more CPUs they are not proven and the
+run fails; a local `make test` prints them as judged by `.ci/run` only. `make release VERSION=x.y`
+reads the list as committed at HEAD and refuses while it holds a row, on a dirty tree, or unless
+the last `make test` passed on HEAD in a CI run.
 `dulow_dfrbp_1` (the transmission-gate flip-flop, the winner of reports/flipflops.md on
 extracted netlists) is a library cell; `dulow_dfrbp_tg`, `dulow_dfrbp_saff` and `dulow_dfrbp_clff` are
 `status = "study"` cells (laid out and checked, not in the library views).
