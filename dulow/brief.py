@@ -372,7 +372,10 @@ def check(brief: dict, rows: dict, unmet: list, run: dict, stages: dict, collect
     if run.get("collect_only"):
         errs.append("the run only collected the tests (--collect-only): no row is proven")
     for where, why in sorted(run.get("collection_errors", {}).items()):
-        errs.append(f"collection error in {where}: {why.strip().splitlines()[-1] if why.strip() else '?'}")
+        last = why.strip().splitlines()[-1] if why.strip() else "?"
+        for r in sorted({str(Path(files.root).resolve()), str(REPO)}, key=len, reverse=True):
+            last = last.replace(r + "/", "")
+        errs.append(f"collection error in {where}: {last}")
     for n in run.get("deselected", []):
         errs.append(f"{n} was deselected in this run: nothing may be left out (-k, -m, --deselect, addopts)")
     # the collection against the committed list
