@@ -89,7 +89,7 @@ all: tools venvs $(ALL_TARGETS)
 # K1 and K9 on the whole run, tools and venvs included.
 test:
 	@export DULOW_CI_T0=$$(date +%s.%N) DULOW_CI_FRESH=$$([ -e $(BUILD) ] && echo 0 || echo 1); \
-	rc=0; $(MAKE) --no-print-directory tools venvs || rc=$$?; \
+	rc=0; $(MAKE) --no-print-directory -j3 tools venvs || rc=$$?; \
 	if [ $$rc = 0 ]; then $(PY) -m dulow.ci || rc=$$?; \
 	else echo "make test: the tools or the venvs could not be set up (above)"; \
 	     $(TOOLS_PY) -m dulow.brief list; fi; exit $$rc

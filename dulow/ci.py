@@ -2,7 +2,9 @@
 
 Stages: the tools and venvs (`make tools venvs`, run by the Makefile before this module; its
 time is taken from DULOW_CI_T0, the moment `make test` started), the build (`make all`), the
-pytest suite (one summary row per test file), the work tree (`git status --porcelain` after the
+pytest suite (the lanes of tests/lanes.toml side by side, one pytest process each, at most one a
+CPU; one summary row per test file and per lane; their outcomes merged into
+build/pytest-outcomes.json), the work tree (`git status --porcelain` after the
 build and the tests equals what it was before the build: the build and the tests write only below
 build/). The run fails if any stage fails. At the end, always (pass or fail): the per-stage time
 summary with the CPUs the run had (also build/ci-times.md), then the ONE list of unmet figures
@@ -27,12 +29,14 @@ import re
 import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 from . import brief
 from .kit import REPO, BUILD, write_text
 
 TREE_BEFORE = BUILD / "git-status-before.txt"
+LANES = REPO / "tests" / "lanes.toml"
 
 
 def git_status() -> str:
@@ -119,6 +123,93 @@ def judge_time(total: float, ncpu: int, build_state: str, strict: bool) -> tuple
     return "ok", f"{said}, within {brief.CI_BUDGET_S} s"
 
 
+class LaneError(RuntimeError):
+    pass
+
+
+def lanes(ncpu: int, path: Path = LANES, tests: Path = REPO / "tests") -> list:
+    """The test files in lanes (tests/lanes.toml), at most `ncpu` of them (the last ones merged
+    into the first when fewer CPUs): every tests/test_*.py in exactly one lane, else LaneError
+    naming the file."""
+    label = brief.rel(path)
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as e:
+        raise LaneError(f"{label}: {e}") from None
+    groups, seen = [], {}
+    for name in sorted(data, key=lambda k: (len(k), k)):
+        files = data[name]
+        if not re.fullmatch(r"lane\d+", name) or not isinstance(files, list) or \
+                not all(isinstance(f, str) for f in files):
+            raise LaneError(f"{label}: {name}: expected laneN = [\"tests/test_x.py\", ...]")
+        for f in files:
+            if f in seen:
+                raise LaneError(f"{label}: {f} is in {seen[f]} and in {name}")
+            seen[f] = name
+        groups.append(list(files))
+    have = {f"tests/{p.name}" for p in Path(tests).glob("test_*.py")}
+    for f in sorted(have - set(seen)):
+        raise LaneError(f"{label}: {f} is in no lane (add it to the lighter lane)")
+    for f in sorted(set(seen) - have):
+        raise LaneError(f"{label}: {f} is listed but there is no such test file")
+    groups = [g for g in groups if g]
+    n = max(1, min(ncpu, len(groups)))
+    return [g + [f for h in groups[n:] for f in h] if k == 0 else g for k, g in enumerate(groups[:n])]
+
+
+def merge_runs(paths) -> dict:
+    """The plug-in's JSON of each lane as one run; a test in two lanes raises LaneError."""
+    out = {"collect_only": False, "tests": {}, "deselected": [], "collection_errors": {}}
+    for p in paths:
+        if not Path(p).exists():
+            continue                 # the check then names every test of that lane as not run
+        d = json.loads(Path(p).read_text())
+        both = sorted(set(d["tests"]) & set(out["tests"]))
+        if both:
+            raise LaneError(f"{brief.rel(p)}: ran in two lanes: {', '.join(both[:5])}")
+        out["tests"].update(d["tests"])
+        out["deselected"] += d.get("deselected", [])
+        out["collection_errors"].update(d.get("collection_errors", {}))
+        out["collect_only"] |= bool(d.get("collect_only"))
+    return out
+
+
+def run_lanes(groups) -> tuple:
+    """One pytest process a lane, side by side (its own temporary folder, log, outcomes and
+    times); the logs are printed lane after lane, the outcomes merged into build/
+    pytest-outcomes.json. Returns (worst exit code, time-summary rows)."""
+    procs, rows, rc = [], [], 0
+    for k, files in enumerate(groups, 1):
+        stem = BUILD / f"pytest-lane{k}"
+        for suffix in (".log", ".json", ".tsv"):
+            stem.with_suffix(suffix).unlink(missing_ok=True)
+        cmd = [sys.executable, "-m", "pytest", "-q", *files, "-p", "tests.timing",
+               "--outcomes", str(stem.with_suffix(".json")), "--times", str(stem.with_suffix(".tsv")),
+               f"--basetemp={BUILD / 'pytest-tmp' / f'lane{k}'}"]
+        (BUILD / "pytest-tmp").mkdir(parents=True, exist_ok=True)     # pytest makes laneN itself
+        log = open(stem.with_suffix(".log"), "w")
+        procs.append((k, files, stem, log, time.time(), subprocess.Popen(cmd, cwd=REPO, stdout=log,
+                                                                         stderr=subprocess.STDOUT)))
+    for k, files, stem, log, t, p in procs:
+        code = p.wait()
+        log.close()
+        secs = time.time() - t
+        rc = max(rc, code)
+        print(f"\n== pytest lane {k} ({len(files)} files) ==\n" + stem.with_suffix(".log").read_text(), flush=True)
+        if stem.with_suffix(".tsv").exists():
+            for line in stem.with_suffix(".tsv").read_text().splitlines():
+                f, s, outcome = line.split("\t")
+                rows.append((f"pytest {f} (lane {k})", float(s), outcome))
+        rows.append((f"pytest lane {k} ({len(files)} files)", secs, "ok" if code == 0 else f"FAILED ({code})"))
+    try:
+        run = merge_runs([stem.with_suffix(".json") for _, _, stem, _, _, _ in procs])
+    except LaneError as e:
+        print(f"error: {e}", flush=True)
+        return 1, rows
+    write_text(brief.OUTCOMES, json.dumps(run, indent=1, sort_keys=True) + "\n")
+    return rc, rows
+
+
 def main() -> int:
     t_ci = time.time()
     t0 = float(os.environ.get("DULOW_CI_T0") or t_ci)
@@ -140,18 +231,21 @@ def main() -> int:
     k1 = judge_build(build_ok, fresh, strict, missing)
     brief.OUTCOMES.unlink(missing_ok=True)
     if build_ok:
-        times = BUILD / "pytest-times.tsv"
-        times.unlink(missing_ok=True)
         t = time.time()
-        rc = subprocess.call([sys.executable, "-m", "pytest", "-q", "tests", "-p", "tests.timing",
-                              "--outcomes", str(brief.OUTCOMES)], cwd=REPO)
-        if times.exists():
-            for line in times.read_text().splitlines():
-                f, secs, outcome = line.split("\t")
-                rows.append((f"pytest {f}", float(secs), outcome))
-        rows.append(("pytest (all)", time.time() - t, "ok" if rc == 0 else f"FAILED ({rc})"))
-        if rc:
+        try:
+            groups = lanes(len(cs))
+        except LaneError as e:
+            print(f"error: {e}", flush=True)
+            groups = []
+            rows.append(("pytest lanes (tests/lanes.toml)", 0.0, f"FAILED: {e}"))
             failed.append("pytest")
+        if groups:
+            rc, lane_rows = run_lanes(groups)
+            rows += lane_rows
+            rows.append((f"pytest (all, {len(groups)} lane(s) side by side)", time.time() - t,
+                         "ok" if rc == 0 else "FAILED"))
+            if rc:
+                failed.append("pytest")
     t = time.time()
     after = git_status()
     if after != before:

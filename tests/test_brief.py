@@ -344,24 +344,25 @@ def test_ci_rows_are_judged_by_the_run(proj):
 
 def test_bad_list_is_named_with_file_and_line(tmp_path):
     bad = tmp_path / "bad.toml"
+    where = brief.rel(bad)          # repository-relative when the temporary folder is in it
     bad.write_text('[[unmet]]\nid = "X1"\nstatus = "failing"\nfigure = "f"\nmeasured = "-"\nreason = "r"\n')
-    with pytest.raises(brief.BriefError, match=re.escape(f"{bad}:2: X1: a failing row names its `tests`")):
+    with pytest.raises(brief.BriefError, match=re.escape(f"{where}:2: X1: a failing row names its `tests`")):
         brief.load_unmet(bad)
     bad.write_text('[[unmet]]\nid = "X1"\nstatus = "done"\nfigure = "f"\nmeasured = "-"\nreason = "r"\n')
-    with pytest.raises(brief.BriefError, match=re.escape(f"{bad}:2: X1: status must be")):
+    with pytest.raises(brief.BriefError, match=re.escape(f"{where}:2: X1: status must be")):
         brief.load_unmet(bad)
     bad.write_text('[[unmet]]\nid = "X1"\nstatus = "failing"\ntests = ["tests/a.py::t"]\n'
                    'match = "x y"\nexception = "not a type"\nfigure = "f"\nmeasured = "-"\nreason = "r"\n')
-    with pytest.raises(brief.BriefError, match=re.escape(f"{bad}:2: X1: `exception` must name an exception type")):
+    with pytest.raises(brief.BriefError, match=re.escape(f"{where}:2: X1: `exception` must name an exception type")):
         brief.load_unmet(bad)
     bad.write_text('[[unmet]]\nid = "X1"\nstatus = "not built\n')
-    with pytest.raises(brief.BriefError, match=re.escape(f"{bad}: ") + r".*line 3"):
+    with pytest.raises(brief.BriefError, match=re.escape(f"{where}: ") + r".*line 3"):
         brief.load_unmet(bad)
     # the plug-in refuses to start on it, naming the file
     p = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
                         "tests/test_brief.py::test_docs_brief_equals_shared_brief", "--unmet-list", str(bad),
                         "--outcomes", str(tmp_path / "o.json")], cwd=REPO, capture_output=True, text=True)
-    assert p.returncode != 0 and str(bad) in p.stdout + p.stderr
+    assert p.returncode != 0 and where in p.stdout + p.stderr
     assert not (tmp_path / "o.json").exists()
 
 

@@ -6,7 +6,9 @@ are 'not proven'), built from a clean tree in this run (K1), in a CI run (CI=tru
 'unjudged'). K1's gate: make all passed, no build/ when make test started, and every cell's GDS
 and extraction and every corner's Liberty written in this run: one file older than the run's
 start or missing is named while the others pass."""
+import json
 import os
+import re
 import shutil
 import subprocess
 import time
@@ -14,7 +16,7 @@ from pathlib import Path
 
 import pytest
 
-from dulow import cells, ci, library
+from dulow import brief, cells, ci, library
 from dulow.kit import REPO
 
 
@@ -64,16 +66,16 @@ def test_rebuilt_names_the_one_file_not_written_in_this_run(tmp_path):
     assert ci.rebuilt_since(t0, tmp_path) == []
     old = tmp_path / "pex" / "dulow_nand2_1.spice"
     os.utime(old, (t0 - 1, t0 - 1))
-    assert ci.rebuilt_since(t0, tmp_path) == [f"{old} not written in this run"]
+    assert ci.rebuilt_since(t0, tmp_path) == [f"{brief.rel(old)} not written in this run"]
     os.utime(old, (t0, t0))                      # written at the run's start: counts
     assert ci.rebuilt_since(t0, tmp_path) == []
     gone = tmp_path / "gds" / "dulow_dfrbp_saff.gds"
     gone.unlink()
-    assert ci.rebuilt_since(t0, tmp_path) == [f"{gone} missing"]
+    assert ci.rebuilt_since(t0, tmp_path) == [f"{brief.rel(gone)} missing"]
     gone.write_text("planted\n")
     lib = tmp_path / "dulow-lib" / "lib" / library.liberty_name("ss")
     lib.write_text(lib.read_text().replace("cell (dulow_tielo)", "cell (dulow_tielo_x)"))
-    assert ci.rebuilt_since(t0, tmp_path) == [f"{lib} has no cell dulow_tielo"]
+    assert ci.rebuilt_since(t0, tmp_path) == [f"{brief.rel(lib)} has no cell dulow_tielo"]
     assert len(files) == 2 * len(cells.names(study=True)) + len(library.CORNERS)
 
 
@@ -112,3 +114,44 @@ def test_ci_run_pins_the_first_two_of_any_set(tmp_path, k):
     given = mine[-k:] if len(mine) >= k else mine
     out = _ci_run(tmp_path, given)
     assert out.split()[-1] == ci.cpu_list(given[:2]), (given, out)
+
+
+def test_lanes_hold_every_test_file_once():
+    files = sorted(f"tests/{p.name}" for p in (REPO / "tests").glob("test_*.py"))
+    two = ci.lanes(2)
+    assert len(two) == 2 and sorted(f for g in two for f in g) == files
+    assert "tests/test_block.py" in two[0] and "tests/test_tree.py" in two[0]   # both run make
+    one = ci.lanes(1)
+    assert len(one) == 1 and sorted(one[0]) == files
+
+
+def test_lanes_name_a_file_missing_twice_or_unknown(tmp_path):
+    for n in ("a", "b", "c"):
+        (tmp_path / f"test_{n}.py").write_text("")
+    lanes = tmp_path / "lanes.toml"
+    lanes.write_text('lane1 = ["tests/test_a.py"]\nlane2 = ["tests/test_b.py", "tests/test_c.py"]\n')
+    assert ci.lanes(2, lanes, tmp_path) == [["tests/test_a.py"], ["tests/test_b.py", "tests/test_c.py"]]
+    assert ci.lanes(1, lanes, tmp_path) == [["tests/test_a.py", "tests/test_b.py", "tests/test_c.py"]]
+    for text, msg in [('lane1 = ["tests/test_a.py"]\nlane2 = ["tests/test_b.py"]\n',
+                       "tests/test_c.py is in no lane"),
+                      ('lane1 = ["tests/test_a.py", "tests/test_c.py"]\nlane2 = ["tests/test_b.py", "tests/test_c.py"]\n',
+                       "tests/test_c.py is in lane1 and in lane2"),
+                      ('lane1 = ["tests/test_a.py", "tests/test_d.py"]\nlane2 = ["tests/test_b.py", "tests/test_c.py"]\n',
+                       "tests/test_d.py is listed but there is no such test file")]:
+        lanes.write_text(text)
+        with pytest.raises(ci.LaneError, match=re.escape(msg)):
+            ci.lanes(2, lanes, tmp_path)
+
+
+def test_merged_lanes_name_a_test_run_twice(tmp_path):
+    a, b = tmp_path / "a.json", tmp_path / "b.json"
+    a.write_text(json.dumps({"tests": {"tests/test_a.py::t": {"outcome": "passed", "rows": []}},
+                             "deselected": [], "collection_errors": {}}))
+    b.write_text(json.dumps({"tests": {"tests/test_b.py::t": {"outcome": "failed", "rows": ["K4"]}},
+                             "deselected": ["tests/test_b.py::u"], "collection_errors": {}}))
+    run = ci.merge_runs([a, b, tmp_path / "missing.json"])
+    assert run["tests"] == {"tests/test_a.py::t": {"outcome": "passed", "rows": []},
+                            "tests/test_b.py::t": {"outcome": "failed", "rows": ["K4"]}}
+    assert run["deselected"] == ["tests/test_b.py::u"]
+    with pytest.raises(ci.LaneError, match=r"ran in two lanes: tests/test_a\.py::t"):
+        ci.merge_runs([a, a])

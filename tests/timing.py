@@ -8,6 +8,11 @@ _bad = set()
 _unmet = collections.Counter()
 
 
+def pytest_addoption(parser):
+    parser.addoption("--times", default=None,
+                     help="where the per-file seconds go (default build/pytest-times.tsv)")
+
+
 def pytest_runtest_logreport(report):
     f = report.nodeid.split("::")[0]
     _t[f] += report.duration
@@ -18,8 +23,9 @@ def pytest_runtest_logreport(report):
 
 
 def pytest_sessionfinish(session, exitstatus):
-    out = Path(session.config.rootpath) / "build" / "pytest-times.tsv"
-    out.parent.mkdir(exist_ok=True)
+    out = Path(session.config.getoption("--times") or
+               Path(session.config.rootpath) / "build" / "pytest-times.tsv")
+    out.parent.mkdir(parents=True, exist_ok=True)
     def verdict(f):
         if f in _bad:
             return "FAILED"

@@ -74,6 +74,11 @@
   tests, take it off the list and run `make test-lists` in the same commit; `make test` tells you
   when a listed test passes. A row whose tests prove less than the brief's proof column stays on
   the list with the measured reason.
+- `make test` runs the test files in the lanes of `tests/lanes.toml`, one pytest process a lane,
+  side by side (at most one lane a CPU): a new test file goes into the lighter lane, and files
+  that share build state or run `make` stay in one lane (dulow/ci.py names a file in no lane or in
+  two). Each lane has its own temporary folder (build/pytest-tmp/laneN) and log
+  (build/pytest-laneN.log, printed when the lanes are done).
 - `make test` (dulow/ci.py) times the whole run from its start (tools and venvs included) and
   writes build/ci-times.md (with the CPUs), build/unmet.md and build/ci-result.json (HEAD, clean
   tree, passed: what `make release` reads). `.ci/run` pins it to two CPUs when there are more.
