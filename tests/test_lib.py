@@ -64,6 +64,19 @@ def test_characterisation_report_equals_committed():
 
 # ---------------------------------------------------------------- independent benches
 
+_LOGS = {}
+
+
+def _run(deck: str, workdir: Path, name: str) -> str:
+    """spice.run, once per deck text in this test session: the planted-fault tests (a halved
+    delay, a leakage x10) compare their damaged tables with the same independent benches that
+    test_delays_agree_with_bench[tt], test_leakage_agrees_with_op[tt] and
+    tests/test_ff_leakage.py ran, instead of simulating the identical decks again."""
+    if deck not in _LOGS:
+        _LOGS[deck] = spice.run(deck, workdir, name)
+    return _LOGS[deck]
+
+
 def _bench_delay(cell, inp, out, state, sense, slew_us, load_ff, edge, corner, workdir):
     """One cell, one input edge, one load: the 50 % delay in us. A plain bench of its own."""
     v = library.VDD
@@ -86,7 +99,7 @@ def _bench_delay(cell, inp, out, state, sense, slew_us, load_ff, edge, corner, w
     lines.append(f".meas tran d TRIG v({nets[inp]}) VAL={v / 2} {edge.upper()}=1 "
                  f"TARG v({nets[out]}) VAL={v / 2} {'RISE' if out_rises else 'FALL'}=1")
     lines += [f".tran {slew_us / 50}u {t0 + full + 200 * slew_us}u", ".end"]
-    m = spice.measures(spice.run("\n".join(lines) + "\n", workdir / f"bench_{cell.name}_{edge}",
+    m = spice.measures(_run("\n".join(lines) + "\n", workdir / f"bench_{cell.name}_{edge}",
                                  "bench"))
     return m["d"] * 1e6, out_rises
 
@@ -179,7 +192,7 @@ def check_leakage(lib_file: Path, corner: str, workdir: Path, seq=None) -> list:
             lines.append(f"X{k} " + " ".join(nets[p] for p in cell.pins) + f" {cell.name}")
             ctl += [f"let leak{k} = -i(vdd{k})*{v}", f"print leak{k}"]
         lines += [".control", "op"] + ctl + [".endc", ".end"]
-        m = spice.measures(spice.run("\n".join(lines) + "\n", workdir / f"leak_{cell.name}", "leak"))
+        m = spice.measures(_run("\n".join(lines) + "\n", workdir / f"leak_{cell.name}", "leak"))
         for k, lp in enumerate(lps):
             n += 1
             val = float(lp["attrs"]["value"])
@@ -225,7 +238,7 @@ def _check_ff_leakage(cell, lps, corner, workdir):
         meas.append(f".meas tran leak{k} AVG i(vdd{k}) FROM={0.9 * TEND:g}u TO={TEND:g}u")
         meas.append(f".meas tran q{k} FIND v({nets[q]}) AT={TEND:g}u")
     lines += meas + [".option chgtol=1e-18 abstol=1e-14 trtol=1", f".tran 0.2u {TEND:g}u 0 10u", ".end"]
-    m = spice.measures(spice.run("\n".join(lines) + "\n", workdir / f"leak_{cell.name}", "leak"))
+    m = spice.measures(_run("\n".join(lines) + "\n", workdir / f"leak_{cell.name}", "leak"))
     fails = []
     for k, lp in enumerate(lps):
         if abs(m[f"q{k}"] - states[k]["Q"] * v) > 0.1 * v:

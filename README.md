@@ -15,10 +15,12 @@ The method follows the papers in `docs/references/` (copied from `../shared/refe
 
 `.ci/run` calls `make test` and nothing else, pinned to the first two of the CPUs it may use when
 it has more (`taskset`): the landing check is judged on two CPUs. A second `make` with nothing
-changed does nothing. On two cores a fresh clone's `.ci/run` took 31 to 46 minutes when measured
-(the longer runs shared the machine with other work; the last, with an empty HOME and the venvs
-made by the run, 41 minutes: build 25, tests 16); each run writes its per-stage times, with the
-CPUs it had, to `build/ci-times.md`.
+changed does nothing. The test files run in two lanes side by side (`tests/lanes.toml`). Measured
+on a fresh clone with an empty HOME, `.ci/run` pinning itself to CPUs 0-1 of an 8-core machine:
+3627 s with the tests in one process (venvs 97 s, build 1985 s, tests 1545 s: K9 failed), then
+3584 s with two lanes (venvs 57, build 2117, tests 1409 s: K9 proven, 16 s inside the budget); the
+lanes were then rebalanced (the flow alone in lane 1) and test_lib's planted faults reuse its own
+benches. Each run writes its per-stage times, with the CPUs it had, to `build/ci-times.md`.
 The committed files are what a fresh clone's `make` writes: reports carry no machine paths and no
 run times (each stage keeps its times in `build/`), so `make && make test` leaves `git status` clean.
 
