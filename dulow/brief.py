@@ -262,7 +262,11 @@ def read_unmet_text(text: str, label: str) -> tuple:
         else:
             u.tests = tests
             for t in tests:
-                if not NODE_ID.fullmatch(t):
+                if t.startswith("ci:"):
+                    if CI_ROWS.get(rid) != t:
+                        bad.append(f"{t!r}: only {', '.join(f'{k} lists {v!r}' for k, v in CI_ROWS.items())} "
+                                   "(the CI run's own stages)")
+                elif not NODE_ID.fullmatch(t):
                     bad.append(f"{t!r} is not a named test (tests/<file>.py::<test>[params])")
         exc = e.get("exception", "AssertionError")
         if not isinstance(exc, str) or not EXCEPTION.fullmatch(exc):
@@ -286,6 +290,9 @@ def read_unmet_text(text: str, label: str) -> tuple:
                     if _trivial(e["match"]):
                         bad.append(f"match {e['match']!r} matches any message (it finds something in "
                                    "an empty or one-character text): state the listed reason")
+        elif u.status == "not built" and rid in CI_ROWS:
+            bad.append(f"{rid} is judged by the CI run itself: list it as failing, with tests = "
+                       f"[\"{CI_ROWS[rid]}\"] and the `match` its stage's reason must contain")
         elif u.status == "not built" and (e.get("tests") or e.get("match") or "exception" in e):
             bad.append("a 'not built' row has no tests that must fail "
                        "(make it 'failing' with tests and match, or drop them)")
@@ -411,7 +418,14 @@ def check(brief: dict, rows: dict, unmet: list, run: dict, stages: dict, collect
                 state, why = stages.get(t[3:], ("not proven", "the CI run did not judge it"))
                 if state == "unjudged":
                     notes.append(f"row {rid} ({t}): judged by .ci/run only ({why})")
-                elif state != "ok" and u is None:
+                elif u is not None and t in u.tests:       # listed: must fail for its reason
+                    if state == "ok":
+                        errs.append(f"row {rid}: {t} ok in this run ({why}): take {rid} off {ul} "
+                                    f"(line {u.line})")
+                    elif not re.search(u.match, why):
+                        errs.append(f"row {rid}: {t} {state} in this run: {why}, not for the listed "
+                                    f"reason /{u.match}/")
+                elif state != "ok":
                     errs.append(f"row {rid}: {t} {state} in this run: {why}")
                 continue
             o = tests.get(t, {}).get("outcome")
@@ -428,6 +442,8 @@ def check(brief: dict, rows: dict, unmet: list, run: dict, stages: dict, collect
             errs.append(f"row {rid}: no test proves it and it is not on {ul} (list it as 'not built')")
     for u in unmet:
         for t in u.tests:
+            if t.startswith("ci:"):
+                continue                # judged with the row above
             rec = tests.get(t)
             o = rec.get("outcome") if rec else None
             if o == "passed":

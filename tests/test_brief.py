@@ -444,3 +444,29 @@ def test_make_release_runs_the_release_check():
     assert r.returncode == 0, r.stderr
     assert re.search(r"-m dulow\.brief release --version \"?0\.0", r.stdout), r.stdout
     assert "git tag" not in r.stdout       # the tag is made by the check, only when it allows
+
+
+def test_a_listed_ci_row_fails_for_its_reason(proj):
+    """K9 on the list (over budget): its stage must fail with the listed reason; met, it must come
+    off; it cannot be 'not built'."""
+    entry = ('\n[[unmet]]\nid = "K9"\nstatus = "failing"\ntests = ["ci:time"]\n'
+             'match = "over the 3600 s budget"\nfigure = "the landing within 3600 s on 2 CPUs"\n'
+             'measured = "3627 s"\nreason = "planted"\n')
+    (proj / "tests" / "unmet.toml").write_text((proj / "tests" / "unmet.toml").read_text() + entry)
+    over = ("build=ok:fresh", "time=failed:3600.5 s on 2 CPU(s): over the 3600 s budget")
+    p, data, rc, out = run(proj, stages=over)
+    assert rc == 0 and "| K9 | failing |" in out, out
+    p, data, rc, out = run(proj, stages=("build=ok:fresh", "time=ok:3599.5 s on 2 CPU(s), within 3600 s"))
+    assert rc == 1 and "row K9: ci:time ok in this run (3599.5 s on 2 CPU(s), within 3600 s): take K9 off" in out, out
+    p, data, rc, out = run(proj, stages=("build=ok:fresh", "time=not proven:100.0 s on 3 CPU(s): K9 is "
+                                         "judged on at most 2 CPUs (.ci/run pins them)"))
+    assert rc == 1 and "not for the listed reason /over the 3600 s budget/" in out, out
+    text = (proj / "tests" / "unmet.toml").read_text()
+    (proj / "tests" / "unmet.toml").write_text(text.replace(
+        'id = "K9"\nstatus = "failing"\ntests = ["ci:time"]\nmatch = "over the 3600 s budget"\n',
+        'id = "K9"\nstatus = "not built"\n'))
+    p, data, rc, out = run(proj, stages=over)
+    assert rc == 1 and "K9 is judged by the CI run itself: list it as failing" in out, out
+    (proj / "tests" / "unmet.toml").write_text(text.replace('tests = ["ci:time"]', 'tests = ["ci:build"]'))
+    p, data, rc, out = run(proj, stages=over)
+    assert rc == 1 and "'ci:build': only K1 lists 'ci:build', K9 lists 'ci:time'" in out, out

@@ -68,7 +68,9 @@
   exception's text; not the traceback, not pytest's explanation of the expression; a regex that
   finds something in an empty or one-character text is refused), reported as the row's expected
   failure, strictly (a pass or another failure fails the run); `status = "not built"` when no test
-  proves the whole row yet. Nothing is skipped, xfailed, deselected or left out of collection:
+  proves the whole row yet. K1 and K9 (judged by the CI run itself) are listed only as
+  `failing` with `tests = ["ci:build"]` / `["ci:time"]` and a `match` on the stage's reason (e.g.
+  "over the 3600 s budget"): strict both ways like a test. Nothing is skipped, xfailed, deselected or left out of collection:
   the plug-in turns a skip, an xfail mark and a module-level skip into a failure, and the check
   names every test of tests/collected.txt that did not run. When your commit proves a row, mark its
   tests, take it off the list and run `make test-lists` in the same commit; `make test` tells you
