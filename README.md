@@ -16,11 +16,13 @@ The method follows the papers in `docs/references/` (copied from `../shared/refe
 `.ci/run` calls `make test` and nothing else, pinned to the first two of the CPUs it may use when
 it has more (`taskset`): the landing check is judged on two CPUs. A second `make` with nothing
 changed does nothing. The test files run in two lanes side by side (`tests/lanes.toml`). Measured
-on a fresh clone with an empty HOME, `.ci/run` pinning itself to CPUs 0-1 of an 8-core machine:
-3627 s with the tests in one process (venvs 97 s, build 1985 s, tests 1545 s: K9 failed), then
-3584 s with two lanes (venvs 57, build 2117, tests 1409 s: K9 proven, 16 s inside the budget); the
-lanes were then rebalanced (the flow alone in lane 1) and test_lib's planted faults reuse its own
-benches. Each run writes its per-stage times, with the CPUs it had, to `build/ci-times.md`.
+on fresh clones with an empty HOME, `.ci/run` pinning itself to CPUs 0-1 of an 8-core machine:
+3627 s with the tests in one process (venvs 97 s, build 1985 s, tests 1545 s), 3584 s with two
+lanes (venvs 57, build 2117, tests 1409 s), 3895 s with the lanes rebalanced (venvs 70, build
+2407, tests 1418 s): the same work, on a machine whose speed varied by a third between runs.
+**K9 (60 minutes on two CPUs) is on the unmet list**: the build alone takes 2000-2400 s of it, and
+the characteriser and the flows must do less redundant work before the landing fits with a
+margin. Each run writes its per-stage times, with the CPUs it had, to `build/ci-times.md`.
 The committed files are what a fresh clone's `make` writes: reports carry no machine paths and no
 run times (each stage keeps its times in `build/`), so `make && make test` leaves `git status` clean.
 
