@@ -81,6 +81,12 @@
   that share build state or run `make` stay in one lane (dulow/ci.py names a file in no lane or in
   two). Each lane has its own temporary folder (build/pytest-tmp/laneN) and log
   (build/pytest-laneN.log, printed when the lanes are done).
+- Measured here (fresh clones, empty HOME, CI=true, `.ci/run` pinned to CPUs 0-1 of an 8-core
+  machine): whole landing 3627 / 3584 / 3895 s; build 1985 / 2117 / 2407 s (characterisation
+  1259 s wall and 2160 ngspice CPU-s for tt/ss/ff; the flip-flop study 314 / 350 / 443 ngspice
+  CPU-s for the same work: the machine's speed varies by a third between runs); venvs 97 s one
+  at a time, 57-70 s three at a time; tests 1545 s in one process, 1409-1418 s in two lanes (the
+  OpenROAD flow alone 754 CPU-s, mostly one thread, 942-1013 s wall beside the other lane).
 - `make test` (dulow/ci.py) times the whole run from its start (tools and venvs included) and
   writes build/ci-times.md (with the CPUs), build/unmet.md and build/ci-result.json (HEAD, clean
   tree, passed: what `make release` reads). `.ci/run` pins it to two CPUs when there are more.
