@@ -12,6 +12,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -266,10 +267,12 @@ def test_skip_and_xfail_are_failures(proj):
     assert rc == 1 and "tests/test_skips.py::test_skipped ran but is not in tests/collected.txt" in out, out
 
 
-@pytest.mark.parametrize("skip", ['pytest.skip("planted", allow_module_level=True)',
-                                  'pytest.importorskip("dulow_nokit_module")'])
-def test_a_module_skipped_at_collection_is_named(proj, skip):
-    edit(proj / "tests" / "test_other.py", "import pytest\n", f"import pytest\n\n{skip}\n")
+PLANTED = tomllib.loads((CASES / "planted.toml").read_text())
+
+
+@pytest.mark.parametrize("route", sorted(PLANTED["module"]))
+def test_a_module_that_leaves_itself_out_is_named(proj, route):
+    edit(proj / "tests" / "test_other.py", "import pytest\n", f"import pytest\n\n{PLANTED['module'][route]}\n")
     p, data, rc, out = run(proj)
     assert p.returncode != 0 and "tests/test_other.py: skipped at collection" in p.stdout, p.stdout[-3000:]
     assert rc == 1, out
@@ -277,9 +280,9 @@ def test_a_module_skipped_at_collection_is_named(proj, skip):
     assert re.search(r"tests/test_other\.py::test_clean_too \(tests/collected\.txt:\d+\) was not collected", out), out
 
 
-def test_collect_ignore_is_named(proj):
+def test_a_conftest_ignore_list_is_named(proj):
     (proj / "tests" / "conftest.py").write_text("from dulow.pytest_brief import *  # noqa\n"
-                                                 "collect_ignore = [\"test_other.py\"]\n")
+                                                 + PLANTED["conftest"]["ignore_list"] + "\n")
     p, data, rc, out = run(proj)
     assert p.returncode == 0 and "tests/test_other.py::test_clean_too" not in data["tests"]
     assert rc == 1 and re.search(r"tests/test_other\.py::test_clean_too \(tests/collected\.txt:\d+\) "
