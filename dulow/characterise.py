@@ -6,18 +6,19 @@ Design
   of the other inputs that sensitises the input gives one arc (unate sense from the direction;
   a `when` condition whenever an input is sensitised in more than one state).
 - Table axes are derived per corner from a probe deck (the library inverter driving FO1 and FO8
-  loads of itself): loads are multiples of the inverter's input capacitance, input transitions
+  loads of itself; its window and step scale with the corner, see probe): loads are multiples of the inverter's input capacitance, input transitions
   span half the FO1 to twice the FO8 output transition. Rounded to two significant digits.
 - Every (arc, transition, load) point is an independent instance in a deck with its own
   supply source, input sources and load capacitor (arcs of different outputs with the same
   input and state, dulow_fa_1's S and CO, share one instance). The sensitised input rises at T1
-  and falls at T2. One deck per arc and input transition (its four loads switch together, see
-  plan_decks), corners run in parallel. ngspice's error control picks the time steps (tran_lines); the deck writes the
+  and falls at T2. One ngspice run per instance group (its four loads switch together), its
+  four input transitions one transient after the other (see plan_decks), corners in parallel. ngspice's error control picks the time steps (tran_lines); the deck writes the
   waveforms, and delay (50 %), transition (20-80 %, output crossings on a cubic through the
   nearest samples), supply and input charge per edge and the settle check (the output must
   reach the rail before the next edge) come from them (wave_measures).
 - Leakage: one instance per cell and input state, DC inputs, all in one operating-point deck.
-- Nothing is cached: every run simulates everything.
+- Nothing is cached: every run simulates everything. The cost (ngspice CPU seconds, decks,
+  simulations, timepoints) per corner and entry type goes to build/dulow-lib/cost.json.
 
 Units in the result: time us, capacitance fF, energy fJ, leakage power pW.
 """
@@ -174,8 +175,15 @@ def sig2(x: float) -> float:
 # ---------------------------------------------------------------- decks
 
 def _header(corner, title):
-    return (f"* {title}\n{spice.lib_lines(corner)}.option temp={library.TEMP} "
-            f"tnom={library.TEMP}\n")
+    t = temp()
+    return f"* {title}\n{spice.lib_lines(corner)}.option temp={t} tnom={t}\n"
+
+
+TEMP = None                 # deg C of every deck; None: the library's (library.TEMP). --temp sets it
+
+
+def temp():
+    return library.TEMP if TEMP is None else TEMP
 
 
 def _ramp(t0, tr, v0, v1):
@@ -184,19 +192,28 @@ def _ramp(t0, tr, v0, v1):
     return f"{t0:.6g}u {v0} {t0 + full:.6g}u {v1}"
 
 
-def probe(corner: str, inv, workdir: Path) -> dict:
-    """Inverter FO1/FO8: input capacitance (fF) and output transitions (us)."""
+PROBE_WINDOW = 50           # probe window: 50 FO8 output transitions (charge, then as long quiet)
+PROBE_STEPS = 10            # probe maximum step: a tenth of the FO1 output transition
+PROBE_PASSES = 6            # at most this many probe runs (a limit by count)
+
+
+def probe_deck(corner, inv, window, step, title=None):
+    """The probe's deck: the inverter driving FO1 and FO8 loads of itself, its input edge at
+    window / 400 from a shaping inverter; the input charge over the first half of the window,
+    the gate leakage over the second (equally long) half. Time step: the decks' error control
+    (tran_lines) bounded by `step` (us)."""
     v = library.VDD
     a = inv.inputs[0]
     y = inv.outputs[0]
     pins = lambda inp, out, vdd: " ".join([{a: inp, y: out, "VDD": vdd, "VSS": "0"}[p]
                                            for p in inv.pins] + [inv.name])
-    d = _header(corner, f"probe {inv.name} {corner}") + spice_subckt(inv)
+    d = _header(corner, title or f"probe {inv.name} {corner}") + spice_subckt(inv)
     d += f"VDD vdd 0 {v}\n"
     meas = []
+    t_e, half = window / 400, window / 2
     for fo in (1, 8):
         # edge source -> shaping inverter -> meter -> DUT -> fo inverters
-        d += f"Vs{fo} s{fo} 0 PWL(0 0 {_ramp(1, 0.01, 0, v)})\n"
+        d += f"Vs{fo} s{fo} 0 PWL(0 0 {_ramp(t_e, t_e / 100, 0, v)})\n"
         d += f"Xsh{fo} {pins(f's{fo}', f'a{fo}', 'vdd')}\n"
         d += f"Vm{fo} a{fo} b{fo} 0\n"
         d += f"Xd{fo} {pins(f'b{fo}', f'y{fo}', 'vdd')}\n"
@@ -205,18 +222,39 @@ def probe(corner: str, inv, workdir: Path) -> dict:
         meas.append(f".meas tran tr{fo} TRIG v(y{fo}) VAL={VTH_LO * v} RISE=1 "
                     f"TARG v(y{fo}) VAL={VTH_HI * v} RISE=1")
         # the DUT input falls (shaping inverter output) while the DUT output rises
-        meas.append(f".meas tran q{fo} INTEG i(vm{fo}) FROM=0.5u TO=200u")
-        meas.append(f".meas tran qz{fo} INTEG i(vm{fo}) FROM=200u TO=399.5u")
-    d += "\n".join(meas) + "\n.tran 1u 400u\n.end\n"
-    m = run_deck(d, workdir, f"probe_{corner}")
-    try:
+        meas.append(f".meas tran q{fo} INTEG i(vm{fo}) FROM={t_e / 2:.6g}u TO={half:.6g}u")
+        meas.append(f".meas tran qz{fo} INTEG i(vm{fo}) FROM={half:.6g}u TO={window - t_e / 2:.6g}u")
+    ticks = [t_e / 2, half, window - t_e / 2]
+    d += "Vtick tick 0 PWL(0 0 " + " ".join(f"{t:.6g}u 0" for t in ticks) + f" {window:.6g}u 0)\n"
+    return d + "\n".join(meas + tran_lines(window, step)) + "\n.end\n"
+
+
+def probe(corner: str, inv, workdir: Path, book=None) -> dict:
+    """Inverter FO1/FO8: input capacitance (fF) and output transitions (us), on a window and a
+    step that scale with the corner: the first run on a 400 us window with 1 us steps; a run
+    whose edges did not complete is rerun on a ten times longer window and step; then the
+    window is set to PROBE_WINDOW FO8 transitions and the step to the FO1 transition /
+    PROBE_STEPS, and the probe reruns until its last run was at least that long and that fine
+    (within 20 %), at most PROBE_PASSES runs."""
+    v = library.VDD
+    window, step = 400.0, 1.0
+    for k in range(PROBE_PASSES):
+        name = f"probe_{corner}_{k}"
+        m = run_deck(probe_deck(corner, inv, window, step), workdir, name,
+                     cost=book.adder("probe", sims=1) if book else None)
+        if "tr1" not in m or "tr8" not in m:
+            window, step = window * 10, step * 10
+            continue
         # charge leaving the meter towards the shaping inverter while the DUT input falls;
         # subtract the steady (gate leakage) current measured over an equally long quiet window
-        cin = abs(m["q1"] - m["qz1"]) / v * 1e15
-        return {"cin": cin, "tr1": m["tr1"] * 1e6, "tr8": m["tr8"] * 1e6}
-    except KeyError as e:
-        raise CharError(f"probe {inv.name} at {corner}: measurement {e} failed "
-                        f"(see {workdir}/probe_{corner}.log)") from None
+        pr = {"cin": abs(m["q1"] - m["qz1"]) / v * 1e15, "tr1": m["tr1"] * 1e6,
+              "tr8": m["tr8"] * 1e6, "window": window, "step": step, "runs": k + 1}
+        want_w, want_s = sig2(PROBE_WINDOW * pr["tr8"]), sig2(pr["tr1"] / PROBE_STEPS)
+        if window >= want_w / 1.2 and step <= want_s * 1.2:
+            return pr
+        window, step = want_w, want_s
+    raise CharError(f"probe {inv.name} at {corner}: no settled window and step in {PROBE_PASSES} "
+                    f"runs (last: window {window:g} us, step {step:g} us; logs in {workdir}/probe_{corner}_*)")
 
 
 def axes(pr: dict) -> tuple:
@@ -254,12 +292,19 @@ def _inst_net(p, k):
 
 
 def build_deck(corner, cells_by_name, insts, leak_insts, slews, loads, period, title,
-               vdd=None, subckts=None, step=None, raw=None):
+               vdd=None, subckts=None, step=None, raw=None, more=()):
     """One deck: the given timing instances and leakage instances. `subckts` replaces the
     cell subcircuits (e.g. an .include of the kit library). `step` is the maximum time step
     (the simulator's error control takes smaller ones, see tran_lines). raw: a file name; the
     deck then writes the waveforms of every timing instance to it instead of measuring them
-    (wave_measures gives the same results from the file); leakage stays a .meas."""
+    (wave_measures gives the same results from the file); leakage stays a .meas.
+    more: [(instances, period, step, raw)] further transients of the same circuit in the same
+    ngspice run, one per other input transition: the same instances in the same order (the
+    circuit keeps the names of `insts`, see wave_measures' `keys`), the input sources and the
+    breakpoints altered (`alter @vi_<key>[pwl]`), then `tran` and `write`. One netlist
+    expansion for them all (the kit's models and an extracted cell's subcircuits take a
+    second or more of every run: measured 1.3 s of dulow_fa_1's 4.8 s deck at tt); each
+    transient gives the timepoints a deck of its own would (checked: the same waveforms)."""
     v = library.VDD if vdd is None else vdd
     t1, t2 = period * 0.1, period * 1.1
     tend = period * 2.2
@@ -280,7 +325,7 @@ def build_deck(corner, cells_by_name, insts, leak_insts, slews, loads, period, t
         d.append(f"Vdd_{k} vdd_{k} 0 {v}")
         for p in cell.inputs:
             if p == a.inp:
-                d.append(f"Vi_{k} {net(p)} 0 PWL(0 0 {_ramp(t1, tr, 0, v)} {_ramp(t2, tr, v, 0)})")
+                d.append(f"Vi_{k} {net(p)} 0 PWL(" + " ".join(f"{t:.6g}u {y:g}" for t, y in _edge_pair(t1, t2, tr, v)) + ")")
             else:
                 d.append(f"V{p}_{k} {net(p)} 0 {v if a.state[p] else 0}")
         d.append(f"X_{k} {_pins_line(cell, k, net)}")
@@ -334,17 +379,38 @@ def build_deck(corner, cells_by_name, insts, leak_insts, slews, loads, period, t
         # breakpoints (a timepoint exactly on every bound of wave_measures' integrals and
         # samples): with steps chosen by the error control the few samples of a quiet stretch
         # then still give exact charges (trapezoid sums of a trapezoidal integration)
-        ticks = [t1, 1.05 * period, t2, 2.05 * period, 2.1 * period]
+        ticks = [t * period for t in TICKS]
         d.append("Vtick tick 0 PWL(0 0 " + " ".join(f"{t:.6g}u 0" for t in ticks) + ")")
+        again = []
+        for insts_k, period_k, step_k, raw_k in more:
+            if len(insts_k) != len(insts) or any(
+                    (x.arc.key, x.j) != (y.arc.key, y.j) for x, y in zip(insts, insts_k)):
+                raise CharError(f"{title}: a further run must hold the same instances in the same order")
+            for x0, x in zip(insts, insts_k):
+                pts = _edge_pair(period_k * 0.1, period_k * 1.1, slews[x.i], v)
+                again.append(f"alter @vi_{x0.key}[pwl] = [ " + " ".join(f"{t:.6g}e-6 {y:g}" for t, y in pts) + " ]")
+            again.append("alter @vtick[pwl] = [ 0 0 " + " ".join(f"{t * period_k:.6g}e-6 0" for t in TICKS) + " ]")
+            again += [tran_lines(period_k * 2.2, step_k)[1].replace(".tran", "tran", 1), f"write {raw_k}"]
         vecs = []
         for x in insts:
             vecs += [f"v({_inst_net(x.arc.inp, x.key)})", f"i(vdd_{x.key})", f"i(vi_{x.key})"]
             vecs += [f"v({_inst_net(b.out, x.key)})" for b, _ in x.measured()]
         vecs += [f"i(vdd_lk_{c}_{''.join(str(st[p]) for p in cells_by_name[c].inputs)})"
                  for c, st in leak_insts]
-        d += save_lines(vecs, raw)
+        d += save_lines(vecs, raw, again)
+    elif more:
+        raise CharError(f"{title}: further runs need raw waveforms")
     d.append(".end")
     return "\n".join(d) + "\n"
+
+
+TICKS = (0.1, 1.05, 1.1, 2.05, 2.1)     # breakpoints, in windows: the edges and wave_measures' bounds
+
+
+def _edge_pair(t1, t2, tr, v):
+    """[(t us, V)]: the sensitised input's PWL, a rise at t1 and a fall at t2 (20-80 % time tr)."""
+    full = tr / (VTH_HI - VTH_LO)
+    return [(0, 0), (t1, 0), (t1 + full, v), (t2, v), (t2 + full, 0)]
 
 
 # Time stepping. ngspice's local truncation error control decides the step; its default
@@ -366,13 +432,14 @@ def tran_lines(tend, tmax):
             f".tran {tmax / 10:.6g}u {tend:.6g}u 0 {tmax:.6g}u"]
 
 
-def save_lines(vecs, raw):
+def save_lines(vecs, raw, then=()):
     """Save only `vecs` and write them to `raw` after the run (.meas still works: ngspice
-    refuses .meas in batch mode with -r, not with a control-block write)."""
+    refuses .meas in batch mode with -r, not with a control-block write); `then`: further
+    control lines after the write."""
     out = []
     for k in range(0, len(vecs), 8):
         out.append(".save " + " ".join(vecs[k:k + 8]))
-    return out + [".control", "set filetype=binary", "run", f"write {raw}", ".endc"]
+    return out + [".control", "set filetype=binary", "run", f"write {raw}", *then, ".endc"]
 
 
 def crossing(t, y, val, rising, cubic=True, after=None):
@@ -426,19 +493,21 @@ def _integ(t, y, a, b):
     return float(np.sum((ts[1:] - ts[:-1]) * (ys[1:] + ys[:-1]) * 0.5))
 
 
-def wave_measures(raw_path, insts, v, period) -> dict:
+def wave_measures(raw_path, insts, v, period, keys=None) -> dict:
     """The measurements of every timing instance of a build_deck(raw=...) deck from its
     waveforms, under the names and in the units (s, C, A, V) of the .meas lines they replace:
     d/t = 50 % delay and 20-80 % transition (output crossings on a cubic through four samples,
     see crossing), e/q = supply/input charge over the edge's window, l/g = their average
-    current over its last 5 %, s = output voltage at its end; a = input rise, b = input fall."""
+    current over its last 5 %, s = output voltage at its end; a = input rise, b = input fall.
+    keys: {instance key: its name in the circuit} for a further run of a circuit built for
+    other instances (build_deck's `more`); the results keep the instances' own keys."""
     R = spice.read_raw(raw_path)
     t = R["time"]
     out = {}
     lo, hi, mid = VTH_LO * v, VTH_HI * v, VTH_DELAY * v
     us = 1e-6
     for x in insts:
-        k = x.key
+        k = (keys or {}).get(x.key, x.key)
         try:
             vi = R[f"v({_inst_net(x.arc.inp, k)})"]
             idd, iin = R[f"i(vdd_{k})"], R[f"i(vi_{k})"]
@@ -471,7 +540,16 @@ def wave_measures(raw_path, insts, v, period) -> dict:
 
 
 STEP_DIV = 1
-REF_STEP_DIV = 20         # the fine reference (--accuracy): fixed steps of a twentieth
+FAST_MULT = 2             # see max_step
+REF_STEP_DIV = 20
+
+
+def step_text(div=None):
+    """The maximum time step of the timing decks, in words (the Liberty header states it)."""
+    div = STEP_DIV if div is None else div
+    f = f" / {div:g}" if div != 1 else ""
+    return (f"{FAST_MULT:g} x min(input transition, FO1 output transition){f} for input transitions "
+            f"up to the FO8 output transition, the FO1 output transition{f} beyond")
 
 
 def stack_depth(cell) -> int:
@@ -514,8 +592,22 @@ def deck_timing(slews, i, pr, cell=None):
     3-stacks (window_factor); the settle check at the end of every window proves it for every
     point. Step: the faster of the input transition and the FO1 output transition, divided by
     STEP_DIV; an upper bound only, the error control (tran_lines) takes the steps."""
-    w = sig2((slews[i] / (VTH_HI - VTH_LO) + 8 * pr["tr8"]) * window_factor(cell))
-    return w, min(slews[i], pr["tr1"]) / STEP_DIV
+    wf = window_factor(cell)
+    w = sig2((slews[i] / (VTH_HI - VTH_LO) + 8 * pr["tr8"]) * wf)
+    return w, max_step(slews[i], pr)
+
+
+def max_step(slew, pr, div=None):
+    """The maximum time step (us) of a timing deck whose input transition is `slew`: twice the
+    faster of the input transition and the FO1 output transition for input transitions up to
+    the FO8 output transition; the FO1 output transition for slower ones (their output edges
+    are slow and smooth, the error control takes long steps through them, and the crossings
+    read between the samples: measured at ss, the slowest slew, dulow_inv_1's fall transition
+    1.03 % off the fine-step reference at twice that step, 0.7 % at it). Divided by STEP_DIV.
+    The fine-step reference (dulow/reference.py) takes min(slew, FO1) / REF_STEP_DIV."""
+    div = STEP_DIV if div is None else div
+    fast = slew <= pr["tr8"]
+    return (FAST_MULT * min(slew, pr["tr1"]) if fast else pr["tr1"]) / div
 
 
 SHARE = True
@@ -538,10 +630,15 @@ def instances(arcs, i, j) -> list:
     return out
 
 
+GROUP_SLEWS = True          # False: one deck per group and input transition (the former plan)
+
+
 def plan_decks(names, cells, arcs, leaks) -> list:
-    """[(timing instances, leakage instances)] per ngspice deck: one deck per instance group
-    (an input in one state of the others, all its outputs) and input transition, with its four
-    loads; the leakage states of each cell in one more deck. A deck is stepped through the edges
+    """[(timing instances per input transition, leakage instances)] per ngspice deck: one deck
+    per instance group (an input in one state of the others, all its outputs) with its four
+    loads, one transient per input transition (build_deck's `more`: the circuit is expanded
+    once); the leakage states of each cell in one more deck. Groups of the cells with the most
+    devices first (the longest decks start first when the cores are shared). A deck is stepped through the edges
     of all its instances: small decks whose instances switch together cost the least (measured
     on dulow_fa_1, tt, fastest slew: 12 such decks 18.4 s CPU, one deck with the 48 instances
     30.2 s, 48 one-instance decks 22.6 s).
@@ -554,13 +651,14 @@ def plan_decks(names, cells, arcs, leaks) -> list:
     current in either order and at abstol 1e-16 or reltol 1e-5 (within 1e-4 at vntol 1e-9);
     the other cells move by at most 1.1e-5 of their current either way."""
     decks = []
-    for n in names:
+    for n in sorted(names, key=lambda n: -len(cells[n].mos)):
+        by = {}
         for i in range(NSLEW):
-            by = {}
             for j in range(NLOAD):
                 for x in instances([a for a in arcs if a.cell == n], i, j):
-                    by.setdefault(x.arc.key, []).append(x)
-            decks += [(v, []) for v in by.values()]
+                    by.setdefault(x.arc.key, [[] for _ in range(NSLEW)])[i].append(x)
+        decks += [(v, []) for v in by.values()] if GROUP_SLEWS else \
+            [([insts], []) for v in by.values() for insts in v]
     for n in names:
         lk = [x for x in leaks if x[0] == n]
         if lk:
@@ -820,9 +918,15 @@ def ff_leak_op_deck(corner, cell, insts, finals, title):
     return "\n".join(lines) + "\n"
 
 
-def ff_deck(corner, cell, insts, slews, loads, P, title, tend=FF_TEND, step=None, raw="ff.raw"):
+def ff_deck(corner, cell, insts, slews, loads, P, title, tend=FF_TEND, step=None, raw="ff.raw",
+            more=()):
     """(deck text, measurement specs): the deck writes the waveforms the specs need to `raw`,
-    with a breakpoint on every integration bound and sampling time (exact charges)."""
+    with a breakpoint on every integration bound and sampling time (exact charges).
+    more: [(instance, raw)] further transients of the one-instance circuit of `insts` in the
+    same ngspice run (one netlist expansion), each another point of the same sweep (same kind,
+    another offset or width): its sources altered (`alter @vck_<key>[pwl]`, ...), then `tran`
+    and `write`. Their specs (their own names, the circuit's vectors) follow in the third
+    element: (text, specs, [specs of each further run])."""
     v = library.VDD
     d = [_header(corner, title), spice_subckt(cell)]
     specs = []
@@ -839,9 +943,29 @@ def ff_deck(corner, cell, insts, slews, loads, P, title, tend=FF_TEND, step=None
             ticks.update(float(f"{x:.6g}") for x in sp[3:])
     d.append("Vtick tick 0 PWL(0 0 " + " ".join(f"{t:.6g}u 0" for t in sorted(ticks) if 0 < t < tend * P)
              + f" {tend * P:.6g}u 0)")
-    d += tran_lines(tend * P, step or P / FF_CONS_DIV)
-    d += save_lines(list(dict.fromkeys(vecs)), raw)
+    tran = tran_lines(tend * P, step or P / FF_CONS_DIV)
+    d += tran
+    again, more_specs = [], []
+    if more and (len(insts) != 1 or any(x.kind != insts[0].kind for x, _ in more)):
+        raise CharError(f"{title}: further runs need one instance and the same kind")
+    for x, raw_k in more:
+        x0 = insts[0]
+        lines, m = ff_instance(cell, x, slews, loads, P, v, tend)
+        for ln in lines:
+            src, rest = ln.split(" ", 1)
+            if "PWL(" in rest:
+                pts = rest[rest.index("PWL(") + 4:rest.rindex(")")].split()
+                pts = [t[:-1] + "e-6" if t.endswith("u") else t for t in pts]
+                again.append(f"alter @{src.lower().replace(x.key.lower(), x0.key.lower())}[pwl] = "
+                             f"[ {' '.join(pts)} ]")
+        ren = lambda vec: vec.replace(f"_{x.key})", f"_{x0.key})").replace(f"x_{x.key}.", f"x_{x0.key}.")
+        more_specs.append([(sp[0], sp[1], ren(sp[2]), *sp[3:5], ren(sp[5]), *sp[6:])
+                           if sp[0] == "delay" else (sp[0], sp[1], ren(sp[2]), *sp[3:]) for sp in m])
+        again += [tran[1].replace(".tran", "tran", 1), f"write {raw_k}"]
+    d += save_lines(list(dict.fromkeys(vecs)), raw, again)
     d.append(".end")
+    if more:
+        return "\n".join(d) + "\n", specs, more_specs
     return "\n".join(d) + "\n", specs
 
 
@@ -898,10 +1022,15 @@ def _passes(x, m, v, nominal):
     return True
 
 
-def characterise_ff(corner, cell, slews, loads, P, tmp, run, timing):
+FF_KIND = {"clkq": "flip-flop clock-to-Q", "leak": "flip-flop leakage"}
+
+
+def characterise_ff(corner, cell, slews, loads, P, tmp, run, timing, book=None):
     """Clock-to-Q and clear tables, constraints (setup, hold, recovery, removal, minimum pulse
-    widths), pin capacitances and leakage per state of one flip-flop. `run(deck, name)` runs a
-    deck and returns its measurements."""
+    widths), pin capacitances and leakage per state of one flip-flop. `run(deck, name, kind,
+    sims)` runs a deck and returns its measurements; `book` (a CostBook) counts the
+    timepoints."""
+    book = book or CostBook()
     v = library.VDD
     ck, d, rb, q, qn = ff_pins(cell)
     n = cell.name
@@ -929,17 +1058,32 @@ def characterise_ff(corner, cell, slews, loads, P, tmp, run, timing):
     # path's stack nodes settle over hundreds of us (ff: 37.0 pW 1P after the edge, 32.1 pW
     # settled; the 2 ms hold this replaces read the same 32.1 pW)
     decks.append((f"ff_{corner}_{n}_lk", lk, FF_TEND_LEAK, P, None))
-    decks += [(f"ff_{corner}_{n}_{x.key}", [x], FF_TEND_CONS, P, None)
-              for kind in FF_CONSTRAINTS for x in coarse[kind]]
+    # each constraint's coarse sweep: one ngspice run, one transient per point (ff_deck's `more`)
+    decks += [(f"ff_{corner}_{n}_{kind}_a", coarse[kind], FF_TEND_CONS, P, None)
+              for kind in FF_CONSTRAINTS]
 
     def go(name, insts, tend, P_, step):
+        kind = FF_KIND.get(insts[0].kind, "flip-flop constraints")
+        if kind == "flip-flop constraints" and len(insts) > 1:       # a sweep: one run
+            raws = [f"{name}_{k}.raw" for k in range(len(insts))]
+            text, specs, more = ff_deck(corner, cell, insts[:1], slews, loads, P_, name, tend, step,
+                                        raws[0], more=list(zip(insts[1:], raws[1:])))
+            m_ = run(text, name, kind, len(insts))
+            for raw_k, sp in zip(raws, [specs] + more):
+                raw = Path(tmp) / name / raw_k
+                m_.update(wave_specs(raw, sp))
+                book.add(kind, points=spice.raw_points(raw))
+                raw.unlink()
+            return m_
         text, specs = ff_deck(corner, cell, insts, slews, loads, P_, name, tend, step, f"{name}.raw")
-        m_ = run(text, name)
+        m_ = run(text, name, kind, len(insts))
         raw = Path(tmp) / name / f"{name}.raw"
         m_.update(wave_specs(raw, specs))
+        book.add(kind, points=spice.raw_points(raw))
         raw.unlink()
         if insts[0].kind == "leak":
-            m_.update(run(ff_leak_op_deck(corner, cell, insts, m_, f"{name}_op"), f"{name}_op"))
+            m_.update(run(ff_leak_op_deck(corner, cell, insts, m_, f"{name}_op"), f"{name}_op",
+                          kind, len(insts)))
         return m_
 
     with cf.ThreadPoolExecutor(max_workers=len(decks)) as ex:
@@ -1053,12 +1197,40 @@ RETRY_METHODS = ("method=gear", "method=gear maxord=1")
 RETRIED = []
 
 
-def run_deck(deck, workdir, name):
+class CostBook:
+    """ngspice cost per entry type of one corner: CPU seconds of the ngspice processes (their
+    own, from wait4), decks (ngspice runs), simulations (instances x transients or operating
+    points) and timepoints (accepted, as written to the raw files)."""
+    FIELDS = ("ngspice CPU s", "decks", "simulations", "timepoints")
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.rows = {}
+        self.cells = {}         # {cell: the same fields}: where the CPU goes
+
+    def add(self, kind, cpu=0.0, decks=0, sims=0, points=0, cell=None):
+        with self.lock:
+            for book, key in ((self.rows, kind), (self.cells, cell)):
+                if key is None:
+                    continue
+                r = book.setdefault(key, dict.fromkeys(self.FIELDS, 0))
+                for f_, x in zip(self.FIELDS, (cpu, decks, sims, points)):
+                    r[f_] += x
+
+    def adder(self, kind, sims=0, cell=None):
+        """cost callable for one run: its CPU seconds, one deck, `sims` simulations."""
+        return lambda cpu: self.add(kind, cpu=cpu, decks=1, sims=sims, cell=cell)
+
+    def total(self):
+        return {f_: sum(r[f_] for r in self.rows.values()) for f_ in self.FIELDS}
+
+
+def run_deck(deck, workdir, name, cost=None):
     with _SLOTS:
         # one folder per deck: spice.run copies .spiceinit into it, parallel runs must not share
         # one thread per ngspice: the parallelism is in the number of decks run at a time
         try:
-            return spice.measures(spice.run(deck, Path(workdir) / name, name, threads=1))
+            return spice.measures(spice.run(deck, Path(workdir) / name, name, threads=1, cost=cost))
         except spice.SpiceError as e:
             err = e
         for k, m in enumerate(RETRY_METHODS):
@@ -1066,7 +1238,7 @@ def run_deck(deck, workdir, name):
                 raise err
             try:
                 out = spice.measures(spice.run(deck.replace(".option trtol=", f".option {m} trtol=", 1),
-                                               Path(workdir) / name, name, threads=1))
+                                               Path(workdir) / name, name, threads=1, cost=cost))
                 RETRIED.append((name, m))
                 return out
             except spice.SpiceError as e2:
@@ -1074,8 +1246,28 @@ def run_deck(deck, workdir, name):
         raise err
 
 
+def point_values(get, a, k, tag, win, load, rose, where) -> dict:
+    """One table point of arc `a` from the measurements of its instance `k` (tag a: input
+    rise, b: input fall): delay, 20-80 % transition (us), internal energy (fJ: supply energy
+    over the window less its leakage and the load energy CV^2 of each of the instance's `rose`
+    outputs that rose) and input capacitance (fF: input charge less the gate leakage). The
+    output must have settled (within 2 % of VDD of its rail) at the end of the window `win`
+    (us). get(name, what) returns a measurement."""
+    v = library.VDD
+    out_high = (tag == "a") == (a.sense == "positive_unate")
+    s = get(f"s{tag}_{k}", f"{a.label} settle")
+    if abs(s - (v if out_high else 0)) > 0.02 * v:
+        raise CharError(f"{where}: output did not settle ({s:.4g} V) within {win} us")
+    w = win * 0.95
+    e = -(get(f"e{tag}_{k}", a.label) - get(f"l{tag}_{k}", a.label) * w * 1e-6) * v
+    q = -(get(f"q{tag}_{k}", a.label) - get(f"g{tag}_{k}", a.label) * w * 1e-6)
+    return {"delay": get(f"d{tag}_{k}", a.label) * 1e6, "tran": get(f"t{tag}_{k}", a.label) * 1e6,
+            "energy": e * 1e15 - load * v * v * rose, "cin": abs(q) / v * 1e15}
+
+
 def characterise_corner(corner: str, names=None, workdir=None, jobs=8, keep=False) -> dict:
     t_start = time.time()
+    book = CostBook()
     names = names or cellsmod.names()
     cells = {n: cellsmod.load(n) for n in names}
     tmp = Path(workdir or tempfile.mkdtemp(prefix=f"dulow_char_{corner}_"))
@@ -1085,7 +1277,7 @@ def characterise_corner(corner: str, names=None, workdir=None, jobs=8, keep=Fals
                 and evaluate(parse(c.function[c.outputs[0]]), {c.inputs[0]: 1}) == 0), None)
     if inv is None:
         raise CharError("no inverter among the cells: the table axes are set from the library inverter")
-    pr = probe(corner, inv, tmp)
+    pr = probe(corner, inv, tmp, book)
     slews, loads = axes(pr)
     # the slowest edge: the largest input transition into the largest load through a 3-stack;
     # the settle check below proves the window long enough for every instance
@@ -1096,30 +1288,40 @@ def characterise_corner(corner: str, names=None, workdir=None, jobs=8, keep=Fals
     leaks = [(n, st) for n in names for st in states(cells[n].inputs)
              if cells[n].kind in ("logic", "tie")]
     decks = plan_decks(names, cells, arcs, leaks)
-    nsim = sum(len(x) for x, _ in decks) + len(leaks)
-    timing = [deck_timing(slews, insts[0].i if insts else 0, pr, [cells[x.arc.cell] for x in insts])
-              for insts, _ in decks]
-    windows = {(a.key, x.i, x.j): timing[k][0] for k, (insts, _) in enumerate(decks)
-               for x in insts for a, _ in x.measured()}
+    nsim = sum(len(x) for g, _ in decks for x in g) + len(leaks)
+    # (window, maximum step) per deck and input transition
+    timing = [[deck_timing(slews, insts[0].i, pr, [cells[x.arc.cell] for x in insts]) for insts in g]
+              for g, _ in decks]
+    windows = {(a.key, x.i, x.j): timing[k][i][0] for k, (g, _) in enumerate(decks)
+               for i, insts in enumerate(g) for x in insts for a, _ in x.measured()}
     # the outputs loaded on the instance that measures each arc (their load energy is taken
     # out of the supply energy of every arc the instance measures)
-    shared = {(a.key, x.i, x.j): [b for b, _ in x.measured()] for insts, _ in decks
-              for x in insts for a, _ in x.measured()}
+    shared = {(a.key, x.i, x.j): [b for b, _ in x.measured()] for g, _ in decks
+              for insts in g for x in insts for a, _ in x.measured()}
 
     def run_one(idx):
-        insts, lk = decks[idx]
-        w, step = timing[idx]
-        if not insts:           # leakage only: DC inputs, the operating point
-            step = "op"
+        g, lk = decks[idx]
         name = f"char_{corner}_{idx}"
-        deck = build_deck(corner, cells, insts, lk, slews, loads, w,
-                          f"dulow characterisation {corner} deck {idx}", step=step,
-                          raw=f"{name}.raw" if insts else None)
-        m = run_deck(deck, tmp, name)
-        if insts:
+        if not g:               # leakage only: DC inputs, the operating point
+            deck = build_deck(corner, cells, [], lk, slews, loads, period,
+                              f"dulow characterisation {corner} deck {idx}", step="op")
+            m = run_deck(deck, tmp, name, cost=book.adder("leakage", sims=len(lk), cell=lk[0][0]))
+            return m
+        raws = [f"{name}_s{i}.raw" for i in range(len(g))]
+        more = [(g[i], *timing[idx][i], raws[i]) for i in range(1, len(g))]
+        deck = build_deck(corner, cells, g[0], [], slews, loads, timing[idx][0][0],
+                          f"dulow characterisation {corner} deck {idx}", step=timing[idx][0][1],
+                          raw=raws[0], more=more)
+        cell_ = g[0][0].arc.cell
+        m = run_deck(deck, tmp, name, cost=book.adder("combinational timing",
+                                                      sims=sum(len(x) for x in g), cell=cell_))
+        for i, insts in enumerate(g):
             # every timing measurement from the waveforms (cubic edge interpolation)
-            raw = Path(tmp) / name / f"{name}.raw"
-            m.update(wave_measures(raw, insts, library.VDD, w))
+            raw = Path(tmp) / name / raws[i]
+            keys = {x.key: x0.key for x, x0 in zip(insts, g[0])}
+            w = timing[idx][i][0]
+            m.update(wave_measures(raw, insts, library.VDD, w, keys=keys))
+            book.add("combinational timing", points=spice.raw_points(raw), cell=cell_)
             if not keep:
                 raw.unlink()
         return m
@@ -1130,8 +1332,9 @@ def characterise_corner(corner: str, names=None, workdir=None, jobs=8, keep=Fals
         # the flip-flop's own window: clock-to-Q is ~1/10 of the combinational window (tt,
         # slowest slew and load); the settle check on every clock-to-Q point proves it long enough
         return characterise_ff(corner, cells[n], slews, loads, sig2(period / FF_P_DIV), tmp,
-                               lambda deck, name: run_deck(deck, tmp, name),
-                               lambda i: deck_timing(slews, i, pr))
+                               lambda deck, name, kind, sims: run_deck(
+                                   deck, tmp, name, cost=book.adder(kind, sims=sims, cell=n)),
+                               lambda i: deck_timing(slews, i, pr), book)
 
     with cf.ThreadPoolExecutor(max_workers=max(1, jobs) + len(seqs)) as ex:
         ffs = {n: ex.submit(run_ff, n) for n in seqs}
@@ -1153,24 +1356,13 @@ def characterise_corner(corner: str, names=None, workdir=None, jobs=8, keep=Fals
         for i in range(NSLEW):
             for j in range(NLOAD):
                 k = f"a{a.key}_{i}_{j}"
-                win = windows[(a.key, i, j)]
                 for tag in "ab":
-                    out_high = (tag == "a") == (a.sense == "positive_unate")
-                    s = get(f"s{tag}_{k}", f"{a.label} settle")
-                    if abs(s - (v if out_high else 0)) > 0.02 * v:
-                        raise CharError(f"{corner}: {a.label} slew {slews[i]} load {loads[j]}: output "
-                                        f"did not settle ({s:.4g} V) within {win} us")
-                    w = win * 0.95
-                    e = -(get(f"e{tag}_{k}", a.label) - get(f"l{tag}_{k}", a.label) * w * 1e-6) * v
-                    # fJ; the load energy of every output of the instance that rose
                     rose = sum(1 for b in shared[(a.key, i, j)]
                                if (tag == "a") == (b.sense == "positive_unate"))
-                    e = e * 1e15 - loads[j] * v * v * rose
-                    q = -(get(f"q{tag}_{k}", a.label) - get(f"g{tag}_{k}", a.label) * w * 1e-6)
-                    a.tables[f"delay_{tag}"][i][j] = get(f"d{tag}_{k}", a.label) * 1e6
-                    a.tables[f"tran_{tag}"][i][j] = get(f"t{tag}_{k}", a.label) * 1e6
-                    a.tables[f"energy_{tag}"][i][j] = e
-                    a.tables[f"cin_{tag}"][i][j] = abs(q) / v * 1e15
+                    pv = point_values(get, a, k, tag, windows[(a.key, i, j)], loads[j], rose,
+                                      f"{corner}: {a.label} slew {slews[i]} load {loads[j]}")
+                    for q_, x_ in pv.items():
+                        a.tables[f"{q_}_{tag}"][i][j] = x_
     out_cells = {}
     for n in names:
         c = cells[n]
@@ -1194,10 +1386,11 @@ def characterise_corner(corner: str, names=None, workdir=None, jobs=8, keep=Fals
     if not keep and workdir is None:
         shutil.rmtree(tmp, ignore_errors=True)
     nsim += sum(f["nsim"] for f in ffs.values())
-    return {"corner": corner, "vdd": v, "temp": library.TEMP, "slews": slews, "loads": loads,
+    return {"corner": corner, "vdd": v, "temp": temp(), "slews": slews, "loads": loads,
             "period": period, "windows": [deck_timing(slews, i, pr) for i in range(NSLEW)],
             "ff_period": sig2(period / FF_P_DIV), "probe": pr, "cells": out_cells, "nsim": nsim,
-            "ndecks": len(decks) + 1 + sum(f["ndecks"] for f in ffs.values()), "seconds": time.time() - t_start}
+            "ndecks": len(decks) + 1 + sum(f["ndecks"] for f in ffs.values()), "seconds": time.time() - t_start,
+            "cost": book.rows, "cost_cells": book.cells}
 
 
 def build(outdir: Path, jobs: int = 2, names=None, report: Path = None) -> dict:
@@ -1232,6 +1425,7 @@ def build(outdir: Path, jobs: int = 2, names=None, report: Path = None) -> dict:
     if datasheet:
         datasheet.write_all(outdir / "doc", results["tt"], tt, jobs=jobs)
     # run times vary with the machine and its load: kept here, not in the report
+    write_cost(outdir / "cost.json", results)
     kit.write_times(outdir / "times.json", {
         "ngspice processes at a time": jobs, "wall s (all corners)": round(wall, 1),
         "ngspice CPU s": round(cpu, 1),
@@ -1241,14 +1435,29 @@ def build(outdir: Path, jobs: int = 2, names=None, report: Path = None) -> dict:
     return results
 
 
-ACCURACY = Path(__file__).resolve().parent.parent / "reports" / "characterisation-accuracy.md"
+def write_cost(path: Path, results: dict):
+    """build/dulow-lib/cost.json: per corner and entry type, ngspice CPU seconds, decks,
+    simulations and timepoints (CostBook), with each corner's total. CPU seconds vary with the
+    machine: kept in build/, quoted by hand in the README with the machine named."""
+    import json
+    out = {}
+    for c, r in results.items():
+        rows = {k: {f: round(x, 1) if isinstance(x, float) else x for f, x in v.items()}
+                for k, v in sorted(r["cost"].items())}
+        tot = {f: sum(v[f] for v in r["cost"].values()) for f in CostBook.FIELDS}
+        rows["total"] = {f: round(x, 1) if isinstance(x, float) else x for f, x in tot.items()}
+        rows["by cell"] = {n: {f: round(x, 1) if isinstance(x, float) else x for f, x in v.items()}
+                           for n, v in sorted(r.get("cost_cells", {}).items())}
+        out[c] = rows
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text(json.dumps(out, indent=1) + "\n")
 
 
 def write_report(path: Path, results: dict):
     """reports/characterisation.md, compared byte for byte with the committed one
     (tests/test_lib.py): no run times (build/dulow-lib/times.json keeps them) and no core
-    count. The accuracy table is the one `--accuracy` wrote
-    (reports/characterisation-accuracy.md), quoted."""
+    count. The accuracy against a fine-step reference is reports/characterisation-reference.md
+    (dulow/reference.py, tests/test_reference.py)."""
     r0 = next(iter(results.values()))
     L = ["# Characterisation run", "",
          "Written by `make lib` (`python -m dulow.characterise --build lib`), corners in "
@@ -1269,7 +1478,10 @@ def write_report(path: Path, results: dict):
           "of one input share an instance, both outputs loaded; or one leakage state). One deck per "
           "instance group (an input in one state of the others) and input transition, holding "
           "its four loads; the leakage states of each cell share one DC operating-point deck "
-          "(one per cell: see `plan_decks`).", "",
+          "(one per cell: see `plan_decks`). A timing deck runs the four input transitions of its "
+          "group one after the other in one ngspice run (the netlist expanded once, the sources "
+          "altered between transients); a flip-flop constraint's coarse sweep is one ngspice run "
+          "likewise, its bisection one run a point.", "",
           "Flip-flop leakage: every state (D, CLK, RESET_B, stored Q) is reached by one documented "
           "sequence (`ff_leak_sequence`: clear, release, a CLK edge storing Q, then CLK, D and "
           "RESET_B moved to the state), shared with the transient bench of tests/test_lib.py; "
@@ -1288,7 +1500,7 @@ def write_report(path: Path, results: dict):
           f"Time step: ngspice's error control (trtol {TRTOL:g}, chgtol {CHGTOL:g} C: the default "
           f"1e-14 C is above every charge of these cells, so the default control did not act; "
           f"abstol {ABSTOL:g} A, below the capacitor currents at ss), "
-          "bounded by the faster of the input transition and the FO1 output transition; "
+          f"bounded by {step_text()} (flip-flop constraint and leakage decks: P / {FF_CONS_DIV}); "
           "breakpoints on every integration bound. Delays and transitions come from the "
           "waveforms: output crossings on the cubic through the four nearest samples (linear "
           "interpolation as in .meas needs about twice the samples for the same error). The "
@@ -1297,12 +1509,14 @@ def write_report(path: Path, results: dict):
     if RETRIED:
         L += ["Decks rerun with another integration method after ngspice's \"Timestep too small\" "
               "(solver setting only): " + ", ".join(f"{n} ({m})" for n, m in sorted(RETRIED)) + ".", ""]
-    L += ["## Accuracy", ""]
-    if ACCURACY.exists():
-        L += [ACCURACY.read_text().rstrip(), ""]
-    else:
-        L += ["(no accuracy run recorded: `python -m dulow.characterise --accuracy "
-              "reports/characterisation-accuracy.md`)", ""]
+    pr = {c: r["probe"] for c, r in results.items()}
+    L += ["Probe (the library inverter, FO1 and FO8): " + "; ".join(
+              f"{c} window {p['window']:g} us, maximum step {p['step']:g} us ({p['runs']} runs)"
+              for c, p in pr.items()) + " (`probe`: the window and step scale with the corner).", "",
+          "## Accuracy", "",
+          "Against a fine-step reference of the same decks on a stated sample of every cell and "
+          "entry type at every corner: reports/characterisation-reference.md "
+          "(`python -m dulow.reference`, checked by tests/test_reference.py).", ""]
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(L))
 
@@ -1343,19 +1557,19 @@ def accuracy(names, corners, jobs, path: Path):
     (fixed maximum step min(slew, FO1 transition) / REF_STEP_DIV, every arc on an instance of
     its own); write the largest deviations to `path` (markdown), the CPU times to
     build/accuracy/<path stem>.times.json."""
-    global STEP_DIV, SHARE
+    global STEP_DIV, SHARE, FAST_MULT
     set_jobs(jobs)
     rows = []
     for corner in corners:
         c0 = _cpu()
         r = characterise_corner(corner, names, jobs=jobs)
         c1 = _cpu()
-        saved = STEP_DIV, SHARE
-        STEP_DIV, SHARE = REF_STEP_DIV, False
+        saved = STEP_DIV, SHARE, FAST_MULT
+        STEP_DIV, SHARE, FAST_MULT = REF_STEP_DIV, False, 1
         try:
             ref = characterise_corner(corner, names, jobs=jobs)
         finally:
-            STEP_DIV, SHARE = saved
+            STEP_DIV, SHARE, FAST_MULT = saved
         c2 = _cpu()
         for n, w in compare(r, ref).items():
             if w:
@@ -1390,7 +1604,15 @@ def main(argv=None):
     ap.add_argument("--build", metavar="DIR", help="characterise all corners, write every view under DIR")
     ap.add_argument("--report", help="with --build: the run-time report to write")
     ap.add_argument("--accuracy", metavar="MD", help="compare with the fine reference, write MD")
+    ap.add_argument("--temp", type=float, help="deg C (default: the library's); a study on a copy: "
+                    "--build refuses it (the committed views are at the library's temperature)")
+    ap.add_argument("--cost", metavar="JSON", help="without --build: write the cost per corner and entry type")
     args = ap.parse_args(argv)
+    global TEMP
+    if args.temp is not None:
+        if args.build:
+            ap.error("--temp with --build: the committed views are at the library's temperature")
+        TEMP = int(args.temp) if float(args.temp).is_integer() else args.temp
     if args.accuracy:
         os.environ["OMP_NUM_THREADS"] = "1"
         accuracy(args.cell or cellsmod.names(), args.corner or list(library.CORNERS), args.jobs,
@@ -1400,8 +1622,16 @@ def main(argv=None):
         build(Path(args.build), args.jobs, args.cell, Path(args.report) if args.report else None)
         return 0
     os.environ.setdefault("OMP_NUM_THREADS", "1")
+    set_jobs(args.jobs)         # at most -j ngspice processes at a time on this path too
+    results = {}
     for corner in args.corner or library.CORNERS:
         r = characterise_corner(corner, args.cell, args.workdir, args.jobs)
+        results[corner] = r
+        tot = {f: sum(v[f] for v in r["cost"].values()) for f in CostBook.FIELDS}
+        for kind, row in sorted(r["cost"].items()) + [("total", tot)] + sorted(
+                (f"cell {n}", x) for n, x in r.get("cost_cells", {}).items()):
+            print(f"{corner} cost {kind}: " + ", ".join(f"{f} {x:.1f}" if isinstance(x, float) else f"{f} {x}"
+                                                       for f, x in row.items()))
         print(f"{corner}: {r['nsim']} simulations in {r['ndecks']} decks, {r['seconds']:.1f} s; "
               f"slews {r['slews']} us, loads {r['loads']} fF")
         for n, c in r["cells"].items():
@@ -1409,6 +1639,8 @@ def main(argv=None):
                 print(f"  {a.label} {a.sense}: delay {a.tables['delay_a'][2][2]:.4g}/"
                       f"{a.tables['delay_b'][2][2]:.4g} us")
             print(f"  {n} caps {c['caps']} leakage {c['leakage']}")
+    if args.cost:
+        write_cost(Path(args.cost), results)
     return 0
 
 

@@ -8,6 +8,7 @@ import re
 import shutil
 import subprocess
 import tempfile
+import threading
 from pathlib import Path
 
 from . import kit
@@ -56,10 +57,12 @@ def env() -> dict:
     return e
 
 
-def run(deck: str, workdir=None, name="deck", timeout=1800, threads=1) -> str:
+def run(deck: str, workdir=None, name="deck", timeout=1800, threads=1, cost=None) -> str:
     """Run `deck` (full netlist text, ending in .end) in batch mode; return the log text.
     A deck that wants its waveforms writes them itself (.control: run, write <name>.raw;
-    ngspice does no .meas in batch mode with -r) and reads them back with read_raw."""
+    ngspice does no .meas in batch mode with -r) and reads them back with read_raw.
+    cost: a callable given the run's own CPU seconds (user + system of this ngspice process,
+    from wait4: exact with other runs side by side)."""
     tmp = None
     if workdir is None:
         tmp = tempfile.mkdtemp(prefix="dulow_spice_")
@@ -68,19 +71,30 @@ def run(deck: str, workdir=None, name="deck", timeout=1800, threads=1) -> str:
     cir = wd / f"{name}.cir"
     log = wd / f"{name}.log"
     cir.write_text(deck)
-    try:
-        # timeout: a hang guard for a stuck ngspice, far above any deck's run time; it raises
-        # SpiceHang, which no caller takes as a result
-        p = subprocess.run(["ngspice", "-b", cir.name], cwd=wd, env=env(), capture_output=True,
-                           text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as e:
-        out = e.stdout or b""
-        log.write_text((out.decode(errors="replace") if isinstance(out, bytes) else out) +
-                       f"\n*** stopped by the hang guard after {timeout} s\n")
+    # timeout: a hang guard for a stuck ngspice, far above any deck's run time; it raises
+    # SpiceHang, which no caller takes as a result
+    hung = threading.Event()
+    with open(log, "w") as f:
+        p = subprocess.Popen(["ngspice", "-b", cir.name], cwd=wd, env=env(), stdout=f,
+                             stderr=subprocess.STDOUT, text=True)
+
+        def guard():
+            hung.set()
+            p.kill()
+        timer = threading.Timer(timeout, guard)
+        timer.start()
+        try:
+            _, status, ru = os.wait4(p.pid, 0)
+        finally:
+            timer.cancel()
+        p.returncode = os.waitstatus_to_exitcode(status)
+    text = log.read_text(errors="replace")
+    if hung.is_set():
+        log.write_text(text + f"\n*** stopped by the hang guard after {timeout} s\n")
         raise SpiceHang(f"ngspice on {cir} still running after {timeout} s, taken as hung "
-                        f"(hang guard, not a result); partial log {log}") from None
-    text = p.stdout + p.stderr
-    log.write_text(text)
+                        f"(hang guard, not a result); partial log {log}")
+    if cost is not None:
+        cost(ru.ru_utime + ru.ru_stime)
     if p.returncode != 0 or re.search(r"^\s*(Error|error):(?!\s*measure)", text, re.M):
         tail = "\n".join(text.splitlines()[-30:])
         raise SpiceError(f"ngspice failed on {cir} (exit {p.returncode}):\n{tail}")
@@ -115,6 +129,16 @@ def read_raw(path) -> dict:
         raise SpiceError(f"{path}: truncated ({len(body)} bytes for {npts} points of {nv} vectors)")
     data = np.frombuffer(body[:nv * npts * 8], dtype="<f8").reshape(npts, nv)
     return {n.lower(): data[:, k].copy() for k, n in enumerate(names)}
+
+
+def raw_points(path) -> int:
+    """The number of points (timepoints of a transient) in the header of an ngspice raw file."""
+    with open(path, "rb") as f:
+        head = f.read(4096).decode(errors="replace")
+    m = re.search(r"^No\. Points:\s*(\d+)", head, re.M)
+    if not m:
+        raise SpiceError(f"{path}: raw header without a point count")
+    return int(m.group(1))
 
 
 _MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)", re.M)

@@ -331,6 +331,19 @@ def default_inverters():
     return [kit_inv1(), dulow_inv1()]
 
 
+ROWS = BUILD / "supply" / "rows.pkl"
+
+
+def save_rows(rows, path: Path = ROWS):
+    """The build's rule results behind reports/supply.md (tests/test_supply.py asserts on
+    them: the tests do not simulate the same FO4 benches a second time)."""
+    kit.save_build_result(rows, path)
+
+
+def load_rows(path: Path = ROWS):
+    return kit.load_build_result(path, "reports/supply.md")
+
+
 def cli(argv=None):
     ap = argparse.ArgumentParser(prog="dulow supply", description=__doc__.split("\n")[0])
     ap.add_argument("--cell", action="append", help="inverter netlist PATH[:SUBCKT] (CDL or SPICE); repeatable")
@@ -340,7 +353,9 @@ def cli(argv=None):
     a = ap.parse_args(argv)
     try:
         if a.report:
-            write(a.report, report(rule(default_inverters(), a.workdir)))
+            rows = rule(default_inverters(), a.workdir)
+            save_rows(rows)
+            write(a.report, report(rows))
             return 0
         invs = [load(c) for c in (a.cell or [])] or [kit_inv1()]
         res = min_vdd_many(invs, a.corner, Path(a.workdir) / f"cli_{a.corner}")

@@ -10,11 +10,15 @@ ALL_TARGETS += reports/devices.md
 .PHONY: devices
 
 SUPPLY_DEPS := dulow/supply.py dulow/cells.py $(DULOW_CORE) cells/dulow_inv_1/dulow_inv_1.cdl
-reports/supply.md: $(SUPPLY_DEPS) | $(VENV)/.stamp
-	$(PY) -m dulow.supply --report $@ --workdir $(BUILD)/supply
+# The build's rule results (build/supply/rows.pkl, which tests/test_supply.py reads) are the
+# target, as for sizing below: a fresh clone has none, so every clean build applies the rule.
+SUPPLY_ROWS := $(BUILD)/supply/rows.pkl
+$(SUPPLY_ROWS): $(SUPPLY_DEPS) | $(VENV)/.stamp
+	$(PY) -m dulow.supply --report reports/supply.md --workdir $(BUILD)/supply
+reports/supply.md: $(SUPPLY_ROWS)
 
 supply: reports/supply.md
-ALL_TARGETS += reports/supply.md
+ALL_TARGETS += $(SUPPLY_ROWS) reports/supply.md
 .PHONY: supply
 
 # Sizing: the full search (`make sizing`, about an hour on 2 cores) rewrites dulow/sizing_choice.toml

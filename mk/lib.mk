@@ -4,14 +4,13 @@
 # The layout (GDS from the cells stage, CELLS_GDS/CELL_NAMES from mk/cells.mk) is a dependency:
 # LEF and area come from it, and every cell is extracted by dulow.extract (klayout-pex 2.5D,
 # the same build/pex/<cell>.spice the post-layout proof uses); the characteriser simulates
-# those extracted netlists and names them in the Liberty header. reports/characterisation.md
-# quotes reports/characterisation-accuracy.md (written by hand from `--accuracy` runs), so it is a
-# dependency too: the committed report must stay what a fresh clone's `make lib` writes.
+# those extracted netlists and names them in the Liberty header. The accuracy against a fine-step
+# reference: reports/characterisation-reference.md (python -m dulow.reference; tests/test_reference.py
+# regenerates it in `make test`).
 LIB_OUT  := $(BUILD)/dulow-lib
 LIB_PEX  := $(CELL_NAMES:%=$(BUILD)/pex/%.spice)
 LIB_DEPS := dulow/characterise.py $(wildcard dulow/views/*.py) dulow/cells.py dulow/kit.py \
-            dulow/spice.py dulow/library.py $(wildcard cells/*/*) $(CELLS_GDS) $(LIB_PEX) \
-            reports/characterisation-accuracy.md
+            dulow/spice.py dulow/library.py $(wildcard cells/*/*) $(CELLS_GDS) $(LIB_PEX)
 
 LIB_JOBS ?= $(NPROC)
 

@@ -62,6 +62,39 @@ def test_characterisation_report_equals_committed():
         f"reports/characterisation.md differs from this run's {OUT / 'characterisation.md'}: commit the rebuild"
 
 
+COST_KINDS = {"probe", "combinational timing", "leakage", "flip-flop clock-to-Q",
+              "flip-flop constraints", "flip-flop leakage"}
+
+
+@pytest.mark.brief(*rows.WITH_VIEWS)
+def test_build_writes_cost_per_corner_and_entry_type():
+    """build/dulow-lib/cost.json: per corner and entry type the ngspice CPU seconds, decks,
+    simulations and timepoints of this run's characterisation; the simulations of the
+    combinational timing decks are the instances the tables need (every arc group, input
+    transition and load)."""
+    import json
+    cost = json.loads((OUT / "cost.json").read_text())
+    assert set(cost) == set(library.CORNERS), sorted(cost)
+    groups = 0
+    for n in cellsmod.names():
+        arcs = characterise.arcs_of(cellsmod.load(n))
+        for k, a in enumerate(arcs):
+            a.key = k
+        groups += len(characterise.instances(arcs, 0, 0))
+    for c, rows_ in cost.items():
+        kinds = set(rows_) - {"total", "by cell"}
+        assert kinds == COST_KINDS, f"{c}: entry types {sorted(kinds)}"
+        for k in kinds:
+            r = rows_[k]
+            assert r["ngspice CPU s"] > 0 and r["decks"] >= 1 and r["simulations"] >= 1, (c, k, r)
+            if k not in ("leakage", "probe"):
+                assert r["timepoints"] > 0, (c, k, r)
+        assert rows_["combinational timing"]["simulations"] == \
+            groups * characterise.NSLEW * characterise.NLOAD, (c, rows_["combinational timing"])
+        tot = rows_["total"]["ngspice CPU s"]
+        assert abs(tot - sum(rows_[k]["ngspice CPU s"] for k in kinds)) < 0.1 * len(kinds), (c, tot)
+
+
 # ---------------------------------------------------------------- independent benches
 
 _LOGS = {}

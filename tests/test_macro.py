@@ -128,18 +128,14 @@ def test_netlists_are_current(tmp_path):
     assert (tmp_path / "beh.v").read_text() == BEH.read_text(), f"{BEH} is stale: run make macro"
 
 
-def test_regenerated_views_equal_committed(tmp_path):
-    """The tiler's views (netlists, LVS schematic, LEF) regenerated from this build's cell
-    layouts and CDL equal the committed macro/ files, as the library views do (test_lib.py)."""
-    assert (BUILD / "gds" / "dulow_fa_1.gds").exists(), "the cell layouts are built by `make`"
-    out = tmp_path / "macro"
-    r = subprocess.run([sys.executable, "-m", "dulow.tile", "--bits", str(N), "--macro-dir", str(out),
-                        "--out-gds", str(tmp_path / f"{TOP}.gds")], capture_output=True, text=True, cwd=REPO)
-    assert r.returncode == 0, r.stdout[-2000:] + r.stderr[-3000:]
+def test_regenerated_views_equal_committed():
+    """The tiler's views (netlists, LVS schematic, LEF) as this run's build regenerated them
+    (`make` tiles the macro from the cell layouts and CDL into macro/) equal the committed
+    macro/ files, as the library views do (test_lib.py); the build is not repeated here."""
+    assert GDS.exists(), "the macro layout is built by `make` (build/macro/)"
     names = [f"{TOP}.v", f"{TOP}_gl.v", f"{TOP}.cdl", f"{TOP}.lef"]
-    bad = [f"macro/{n}" for n in names if (out / n).read_text() != committed(f"macro/{n}")]
-    assert not bad, f"regenerated macro views differ from the committed ones: {bad} " \
-                    f"(new ones in {out}; `make macro` and commit)"
+    bad = [f"macro/{n}" for n in names if (REPO / "macro" / n).read_text() != committed(f"macro/{n}")]
+    assert not bad, f"the build's macro views differ from the committed ones: {bad} (commit them)"
 
 
 @pytest.mark.brief("M1")

@@ -12,8 +12,10 @@ REPO = Path(__file__).resolve().parent.parent
 
 
 @pytest.fixture(scope="module")
-def rows(tmp_path_factory):
-    return supply.rule(supply.default_inverters(), tmp_path_factory.mktemp("supply"))
+def rows():
+    """The rule as this run's build applied it (build/supply/rows.pkl, written with
+    reports/supply.md); test_reported_vdd_is_lowest_to_1mv re-simulates its figure apart."""
+    return supply.load_rows()
 
 
 @pytest.mark.brief("S2")

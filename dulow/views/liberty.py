@@ -55,7 +55,13 @@ def write(result: dict, path: Path) -> str:
          " Netlist characterised per cell:"]
     for cname, c in result["cells"].items():
         L.append(f"   {cname}: {_netlist_text(c['netlist'])}")
-    L += [" Table axes: input transition (20-80 %) in us from the library inverter's FO1/FO8",
+    from .. import characterise as ch
+    L += [" Time step (set once for the library): ngspice's error control, trtol "
+          f"{ch.TRTOL:g}, chgtol {ch.CHGTOL:g} C, abstol {ch.ABSTOL:g} A; the maximum step",
+          f" {ch.step_text()} (flip-flop constraint and leakage decks: the window P / "
+          f"{ch.FF_CONS_DIV}); a breakpoint",
+          " on every measurement bound; output crossings on a cubic through the nearest samples.",
+          " Table axes: input transition (20-80 %) in us from the library inverter's FO1/FO8",
           " output transitions; output load in fF, multiples of the inverter's input capacitance.",
           " Internal energy = supply energy per edge - leakage x window - C_load x VDD^2 (rising",
           " output only).",

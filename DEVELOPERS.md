@@ -112,3 +112,29 @@
   A report that `make` or a test regenerates has a test comparing it with the committed one
   (`tests/committed.py`); `tests/test_reports.py` scans every committed report for machine paths
   and run times.
+
+## Characterisation cost (measured here; rows S2/K9)
+
+- `make lib` writes `build/dulow-lib/cost.json`: per corner and entry type (probe, combinational
+  timing, leakage, flip-flop clock-to-Q, constraints, leakage) the ngspice CPU seconds of the
+  ngspice processes themselves (`wait4`, exact beside other runs: `spice.run(cost=...)`), decks
+  (ngspice runs), simulations and timepoints, and the same per cell. `python -m dulow.characterise
+  --corner C --temp T --cost F.json -j N` characterises one corner on a copy (no views written)
+  and writes the same; `-j` bounds the ngspice processes on every path.
+- One ngspice run per instance group: its four input transitions are four transients of one
+  circuit (`alter @vi_<key>[pwl]`, then `tran`); the waveforms equal a deck per transition (within
+  1e-5: the PWL points are printed in seconds instead of `u`). Measured: netlist loading and
+  subcircuit expansion are 1.3 s of dulow_fa_1's 4.8 s deck (56 PSP devices in each of 4
+  instances); at tt the grouping took the combinational decks from 172 to 43 runs. A flip-flop
+  constraint's coarse sweep is one run likewise (5 % of its cost: the dfrbp_1 deck parses in 0.3 s).
+- Where the CPU goes: device evaluation at the timepoints the error control (trtol 0.3, chgtol
+  1e-18 C, abstol 1e-14 A) asks for; dulow_fa_1 is about two thirds of the combinational cost. Tried
+  against the fine-step reference (`python -m dulow.reference`) and rejected: the maximum step
+  x5 (transitions at the slowest slew 1.3-1.4 % off at ss: inv_1, fa_1), x20 (pin capacitances
+  2-12 % off at tt and ff, an energy 7 %), trtol 1 with x5 (delays and transitions 1.1-2 % off at tt),
+  abstol 1e-13 or chgtol 1e-16 (transitions 0.9-5 % off on one deck); a `.nodeset` from the
+  leakage operating point (the operating point falls from 330 to 5 iterations, the deck only 2 %).
+- The probe's window and step scale with the corner (`probe`): the former fixed `.tran 1u 400u`
+  without the error control read the FO1 transition 1.85x too long at tt and 2.1x at ff (so the
+  maximum step of every deck was that much longer than `min(slew, FO1)` says) and failed at ss,
+  -40 C.
