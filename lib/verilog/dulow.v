@@ -31,11 +31,11 @@ module dulow_aoi21_1 (A1, A2, B1, Y);
   output Y;
   assign Y = ~(((A1 & A2) | B1));
   specify
-    (A1 => Y) = (5078, 5533);
-    (A2 => Y) = (5175, 5828);
-    if ((~A1 & ~A2)) (B1 => Y) = (4810, 4357);
-    if ((~A1 & A2)) (B1 => Y) = (5373, 4333);
-    if ((A1 & ~A2)) (B1 => Y) = (5555, 4342);
+    (A1 => Y) = (4590, 5083);
+    (A2 => Y) = (4683, 5361);
+    if ((~A1 & ~A2)) (B1 => Y) = (4278, 3812);
+    if ((~A1 & A2)) (B1 => Y) = (4869, 3788);
+    if ((A1 & ~A2)) (B1 => Y) = (5052, 3797);
   endspecify
 endmodule
 
@@ -44,7 +44,7 @@ module dulow_buf_2 (A, X);
   output X;
   assign X = A;
   specify
-    (A => X) = (4989, 4915);
+    (A => X) = (4438, 4345);
   endspecify
 endmodule
 
@@ -60,10 +60,10 @@ module dulow_dfrbp_1 (D, CLK, RESET_B, Q, Q_N);
   buf (Q, q_int);
   not (Q_N, q_int);
   specify
-    (posedge CLK => (Q +: D)) = (4518, 3893);
-    (RESET_B => Q) = (3384, 3384);
-    (posedge CLK => (Q_N +: D)) = (4196, 4885);
-    (RESET_B => Q_N) = (3686, 3686);
+    (posedge CLK => (Q +: D)) = (4073, 3430);
+    (RESET_B => Q) = (2944, 2944);
+    (posedge CLK => (Q_N +: D)) = (3732, 4439);
+    (RESET_B => Q_N) = (3245, 3245);
   endspecify
 endmodule
 
@@ -76,24 +76,24 @@ module dulow_fa_1 (A, B, CI, CO, S);
   assign CO = (((A & B) | (A & CI)) | (B & CI));
   assign S = ((A ^ B) ^ CI);
   specify
-    if ((~B & CI)) (A => CO) = (8666, 7869);
-    if ((B & ~CI)) (A => CO) = (8622, 7902);
-    if ((~A & CI)) (B => CO) = (8924, 7969);
-    if ((A & ~CI)) (B => CO) = (8431, 7823);
-    if ((~A & B)) (CI => CO) = (8333, 7615);
-    if ((A & ~B)) (CI => CO) = (8037, 7460);
-    if ((~B & ~CI)) (A => S) = (7149, 7784);
-    if ((~B & CI)) (A => S) = (1.056e+04, 1.107e+04);
-    if ((B & ~CI)) (A => S) = (1.029e+04, 1.086e+04);
-    if ((B & CI)) (A => S) = (8752, 6744);
-    if ((~A & ~CI)) (B => S) = (6952, 7574);
-    if ((~A & CI)) (B => S) = (1.063e+04, 1.146e+04);
-    if ((A & ~CI)) (B => S) = (1.028e+04, 1.066e+04);
-    if ((A & CI)) (B => S) = (8373, 6642);
-    if ((~A & ~B)) (CI => S) = (7249, 7616);
-    if ((~A & B)) (CI => S) = (9997, 1.084e+04);
-    if ((A & ~B)) (CI => S) = (9906, 1.043e+04);
-    if ((A & B)) (CI => S) = (7938, 6478);
+    if ((~B & CI)) (A => CO) = (8173, 7381);
+    if ((B & ~CI)) (A => CO) = (8150, 7404);
+    if ((~A & CI)) (B => CO) = (8442, 7482);
+    if ((A & ~CI)) (B => CO) = (7976, 7330);
+    if ((~A & B)) (CI => CO) = (7872, 7124);
+    if ((A & ~B)) (CI => CO) = (7577, 6968);
+    if ((~B & ~CI)) (A => S) = (6662, 7341);
+    if ((~B & CI)) (A => S) = (1.007e+04, 1.058e+04);
+    if ((B & ~CI)) (A => S) = (9788, 1.039e+04);
+    if ((B & CI)) (A => S) = (8306, 6248);
+    if ((~A & ~CI)) (B => S) = (6470, 7122);
+    if ((~A & CI)) (B => S) = (1.014e+04, 1.098e+04);
+    if ((A & ~CI)) (B => S) = (9785, 1.02e+04);
+    if ((A & CI)) (B => S) = (7956, 6143);
+    if ((~A & ~B)) (CI => S) = (6773, 7169);
+    if ((~A & B)) (CI => S) = (9507, 1.039e+04);
+    if ((A & ~B)) (CI => S) = (9417, 9975);
+    if ((A & B)) (CI => S) = (7529, 5982);
   endspecify
 endmodule
 
@@ -114,7 +114,7 @@ module dulow_inv_1 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (3906, 4048);
+    (A => Y) = (3338, 3504);
   endspecify
 endmodule
 
@@ -123,7 +123,7 @@ module dulow_inv_2 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (3362, 3433);
+    (A => Y) = (2816, 2895);
   endspecify
 endmodule
 
@@ -132,7 +132,7 @@ module dulow_inv_4 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (2990, 3024);
+    (A => Y) = (2521, 2571);
   endspecify
 endmodule
 
@@ -143,12 +143,12 @@ module dulow_mux2_1 (A0, A1, S, X);
   output X;
   assign X = ((S & A1) | (~S & A0));
   specify
-    if ((~A1 & ~S)) (A0 => X) = (6466, 5704);
-    if ((A1 & ~S)) (A0 => X) = (6880, 6387);
-    if ((~A0 & S)) (A1 => X) = (7106, 6310);
-    if ((A0 & S)) (A1 => X) = (7465, 7098);
-    if ((~A0 & A1)) (S => X) = (6980, 6735);
-    if ((A0 & ~A1)) (S => X) = (8335, 8020);
+    if ((~A1 & ~S)) (A0 => X) = (6000, 5177);
+    if ((A1 & ~S)) (A0 => X) = (6415, 5888);
+    if ((~A0 & S)) (A1 => X) = (6639, 5766);
+    if ((A0 & S)) (A1 => X) = (6999, 6571);
+    if ((~A0 & A1)) (S => X) = (6500, 6206);
+    if ((A0 & ~A1)) (S => X) = (7776, 7484);
   endspecify
 endmodule
 
@@ -158,8 +158,8 @@ module dulow_nand2_1 (A, B, Y);
   output Y;
   assign Y = ~((A & B));
   specify
-    (A => Y) = (3924, 5142);
-    (B => Y) = (3978, 5475);
+    (A => Y) = (3357, 4689);
+    (B => Y) = (3409, 5006);
   endspecify
 endmodule
 
@@ -170,9 +170,9 @@ module dulow_nand3_1 (A, B, C, Y);
   output Y;
   assign Y = ~(((A & B) & C));
   specify
-    (A => Y) = (4033, 6705);
-    (B => Y) = (4109, 7281);
-    (C => Y) = (4152, 7657);
+    (A => Y) = (3467, 6320);
+    (B => Y) = (3542, 6878);
+    (C => Y) = (3584, 7227);
   endspecify
 endmodule
 
@@ -182,8 +182,8 @@ module dulow_nor2_1 (A, B, Y);
   output Y;
   assign Y = ~((A | B));
   specify
-    (A => Y) = (4937, 4199);
-    (B => Y) = (4882, 4129);
+    (A => Y) = (4448, 3655);
+    (B => Y) = (4393, 3583);
   endspecify
 endmodule
 
@@ -194,11 +194,11 @@ module dulow_oai21_1 (A1, A2, B1, Y);
   output Y;
   assign Y = ~(((A1 | A2) & B1));
   specify
-    (A1 => Y) = (4925, 5305);
-    (A2 => Y) = (4968, 5350);
-    if ((~A1 & A2)) (B1 => Y) = (4113, 6028);
-    if ((A1 & ~A2)) (B1 => Y) = (4111, 5966);
-    if ((A1 & A2)) (B1 => Y) = (4180, 5452);
+    (A1 => Y) = (4436, 4853);
+    (A2 => Y) = (4482, 4897);
+    if ((~A1 & A2)) (B1 => Y) = (3544, 5536);
+    if ((A1 & ~A2)) (B1 => Y) = (3542, 5474);
+    if ((A1 & A2)) (B1 => Y) = (3612, 4933);
   endspecify
 endmodule
 
@@ -218,9 +218,9 @@ module dulow_xor2_1 (A, B, X);
   output X;
   assign X = (A ^ B);
   specify
-    if (~B) (A => X) = (6493, 6492);
-    if (B) (A => X) = (5496, 5879);
-    if (~A) (B => X) = (6570, 6446);
-    if (A) (B => X) = (5425, 5663);
+    if (~B) (A => X) = (5962, 5996);
+    if (B) (A => X) = (4977, 5414);
+    if (~A) (B => X) = (6043, 5946);
+    if (A) (B => X) = (4902, 5213);
   endspecify
 endmodule

@@ -15,14 +15,11 @@ The method follows the papers in `docs/references/` (copied from `../shared/refe
 
 `.ci/run` calls `make test` and nothing else, pinned to the first two of the CPUs it may use when
 it has more (`taskset`): the landing check is judged on two CPUs. A second `make` with nothing
-changed does nothing. The test files run in two lanes side by side (`tests/lanes.toml`). Measured
-on fresh clones with an empty HOME, `.ci/run` pinning itself to CPUs 0-1 of an 8-core machine:
-3627 s with the tests in one process (venvs 97 s, build 1985 s, tests 1545 s), 3584 s with two
-lanes (venvs 57, build 2117, tests 1409 s), 3895 s with the lanes rebalanced (venvs 70, build
-2407, tests 1418 s): the same work, on a machine whose speed varied by a third between runs.
-**K9 (60 minutes on two CPUs) is on the unmet list**: the build alone takes 2000-2400 s of it, and
-the characteriser and the flows must do less redundant work before the landing fits with a
-margin. Each run writes its per-stage times, with the CPUs it had, to `build/ci-times.md`.
+changed does nothing. The test files run in two lanes side by side (`tests/lanes.toml`). K9 (the
+whole landing within 60 minutes on two CPUs) is judged by each CI run: the project's CI machine
+took 2639-3215 s before the characteriser work below (`build/ci-times.md` holds each run's
+per-stage times, with the CPUs it had). The cost of the characterisation, and why the landing does not
+yet fit in 35 minutes, is measured under **Characterisation cost** below.
 The committed files are what a fresh clone's `make` writes: reports carry no machine paths and no
 run times (each stage keeps its times in `build/`), so `make && make test` leaves `git status` clean.
 
@@ -48,6 +45,66 @@ Venvs made by `make`, every package pinned, dependencies and pip itself included
 LibreCell's characteriser **lctime is not served** by the package registry here, so Dulow's
 characteriser is its own ngspice driver (`dulow/characterise.py`).
 
+## Characterisation cost
+
+`make lib` writes the ngspice cost per corner, entry type and cell to `build/dulow-lib/cost.json`
+(CPU seconds of the ngspice processes themselves, decks, simulations, timepoints);
+`python -m dulow.characterise --corner C [--temp T] --cost F.json -j N` does the same for one
+corner on a copy. Measured on one `chip` machine (8 cores, shared; each run alone on one core,
+`-j 1`, other runs on the other cores): *before* is the characteriser as it was (one ngspice run
+per instance group and input transition, the fixed 400 us / 1 us probe), *after* is this one (one
+run per instance group, its four input transitions as transients of one circuit; a flip-flop
+constraint's coarse sweep as one run; the probe scaled to the corner; the maximum step
+`2 x min(slew, FO1)` up to the FO8 transition, `FO1` beyond):
+
+| corner | entry type | ngspice CPU-s before | after | decks before / after | simulations | timepoints before / after |
+|---|---|---:|---:|---:|---:|---:|
+| tt | probe | 1 | 3 | 1 / 2 | 2 | 0 / 0 |
+| tt | combinational timing | 584 | 456 | 172 / 43 | 688 | 145044 / 173501 |
+| tt | leakage | 12 | 8 | 14 / 14 | 62 | 0 / 0 |
+| tt | flip-flop clock-to-Q | 30 | 29 | 4 / 4 | 16 | 8077 / 8470 |
+| tt | flip-flop constraints | 97 | 84 | 96 / 60 | 96 | 77447 / 76669 |
+| tt | flip-flop leakage | 13 | 13 | 2 / 2 | 24 | 764 / 759 |
+| tt | **total** | **736** | **593** | 289 / 125 | 888 | 231332 / 259399 |
+| ss | probe | 1 | 3 | 1 / 2 | 2 | 0 / 0 |
+| ss | combinational timing | 581 | 375 | 172 / 43 | 688 | 150885 / 122949 |
+| ss | leakage | 9 | 14 | 14 / 14 | 62 | 0 / 0 |
+| ss | flip-flop clock-to-Q | 25 | 26 | 4 / 4 | 16 | 7351 / 7030 |
+| ss | flip-flop constraints | 87 | 73 | 96 / 60 | 96 | 68692 / 68644 |
+| ss | flip-flop leakage | 12 | 12 | 2 / 2 | 24 | 677 / 679 |
+| ss | **total** | **716** | **504** | 289 / 125 | 888 | 227605 / 199302 |
+| ff | probe | 1 | 4 | 1 / 2 | 2 | 0 / 0 |
+| ff | combinational timing | 525 | 525 | 172 / 43 | 688 | 150612 / 184785 |
+| ff | leakage | 10 | 8 | 14 / 14 | 62 | 0 / 0 |
+| ff | flip-flop clock-to-Q | 21 | 34 | 4 / 4 | 16 | 8071 / 8484 |
+| ff | flip-flop constraints | 66 | 75 | 96 / 63 | 99 | 76805 / 78223 |
+| ff | flip-flop leakage | 9 | 10 | 2 / 2 | 24 | 768 / 755 |
+| ff | **total** | **632** | **656** | 289 / 128 | 891 | 236256 / 272247 |
+
+The after total is 19 % lower at tt, 30 % at ss and 4 % higher at ff (1753 against 2084 CPU-s for
+the three corners), not the 2x the landing needs. Why: the old probe read the FO1 transition
+1.85x too long at tt and 2.1x at ff (without the decks' error control, on 1 us steps), so the old
+maximum step `min(slew, FO1)` was that much longer than it says there; scaled to the corner, the
+probe makes every tt and ff deck finer. Coarser steps fail the fine-step reference
+(reports/characterisation-reference.md, `dulow/reference.py`): 2x everywhere puts dulow_inv_1's fall
+transition at ss, slowest slew, 1.03 % off (bound 1 %); 5x fails it by 1.3-1.4 %, 20x puts pin
+capacitances 2-12 % off. The rest is device evaluation at the timepoints the error control
+(trtol 0.3, chgtol 1e-18 C, abstol 1e-14 A) asks for: dulow_fa_1 (56 PSP devices an instance)
+is about two thirds of the combinational CPU; looser trtol (1), abstol (1e-13) or chgtol (1e-16)
+moved delays and transitions 1-5 % on single decks, and a `.nodeset` from the leakage operating
+point saved 2 % of a deck. The fine-step reference check itself costs 344 CPU-s for its sample at
+the three corners.
+
+Projection from the measured per-point cost (after; 4 x 4 tables: 688 combinational
+simulations a corner at 0.55-0.76 CPU-s each, 16 flip-flop clock-to-Q simulations at 1.6-2.1 s):
+- nine corners (tt/ss/ff at -40, 25 and 85 C) at 4 x 4: about 3 x 1753 = 5300 CPU-s, 44 minutes
+  of two CPUs for the characterisation alone: more than the 35-minute landing. (On a copy, ss at
+  -40 C stops at dulow_fa_1, CI->CO when !A&B, slowest slew: the output has not risen after the
+  30 ms window at 0.28 V; the operating point's row, S2, owns that.)
+- 7 x 7 tables at the three corners: the combinational and clock-to-Q simulations grow by 49/16
+  (seven transients of seven loads a group), the constraints, leakage and probe stay: about
+  4700 CPU-s, 39 minutes of two CPUs.
+
 ## Layout
 
 | path | what |
@@ -70,7 +127,8 @@ See `DEVELOPERS.md` for conventions.
 | sizing | search: `make sizing` (about an hour; rewrites the choice and the logic cells' CDLs); report: `make` | `dulow/sizing_choice.toml`, `reports/sizing.md` |
 | cell layouts (lclayout first, klayout.db generator) | `make cells` | `build/gds/`, `reports/cells.md` (generator per cell) |
 | kit DRC / LVS / XOR / abutment | `make check-cells` and `make test` | `reports/checks.md` |
-| extraction + characterisation + views | `make lib` | `lib/`, `reports/characterisation.md` |
+| extraction + characterisation + views | `make lib` (cost: `build/dulow-lib/cost.json`) | `lib/`, `reports/characterisation.md` |
+| the Liberty against a fine-step reference (a stated sample of every cell and entry type, three corners) | `python -m dulow.reference --report ...` (run by `make test`) | `reports/characterisation-reference.md` |
 | post-layout proof (logic cells against their Verilog; fill leakage; the tie cells' stated test: within 1 % of the rail driving 16 extracted cell inputs at 5 corners x -40/25/85 C, and a 1 fF full-swing kick at ss, benches `benches/tie_*.sp`) | `make` | `reports/postlayout.md` |
 | flip-flop study (3-4 CPU-minutes) | `make` (`make flipflops`) | `reports/flipflops.md` |
 | OpenROAD block (every Dulow cell with sg13g2_stdcell) | `make block` (run by `make test`) | `reports/block.md` |

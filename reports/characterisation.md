@@ -4,9 +4,9 @@ Written by `make lib` (`python -m dulow.characterise --build lib`), corners in p
 
 | corner | VDD | simulations (instances) | ngspice decks | slews (us) | loads (fF) | windows / max steps per slew (us) | flip-flop window P (us) |
 |---|---:|---:|---:|---|---|---|---:|
-| tt | 0.28 | 874 | 289 | 0.47, 1.4, 4.3, 13 | 1.4, 2.8, 8.4, 22 | 27/0.47, 28/0.947, 33/0.947, 48/0.947 | 43 |
-| ss | 0.28 | 874 | 289 | 2.8, 9.1, 30, 99 | 1.4, 2.7, 8.1, 22 | 200/2.8, 210/5.57, 250/5.57, 360/5.57 | 330 |
-| ff | 0.28 | 874 | 289 | 0.054, 0.16, 0.5, 1.5 | 2, 4, 12, 32 | 3.1/0.054, 3.3/0.108, 3.9/0.108, 5.5/0.108 | 5 |
+| tt | 0.28 | 874 | 124 | 0.26, 0.94, 3.4, 13 | 1.4, 2.8, 8.5, 23 | 26/0.52, 27/1.03, 31/0.513, 47/0.513 | 43 |
+| ss | 0.28 | 874 | 124 | 2.8, 9.1, 30, 98 | 1.4, 2.7, 8.2, 22 | 200/5.6, 210/11, 250/5.52, 360/5.52 | 330 |
+| ff | 0.28 | 877 | 127 | 0.026, 0.097, 0.36, 1.4 | 1.5, 3, 8.9, 24 | 2.8/0.052, 2.9/0.102, 3.4/0.0512, 5.1/0.0512 | 4.7 |
 
 Netlist characterised per cell:
 
@@ -30,89 +30,14 @@ Netlist characterised per cell:
 - dulow_tielo: klayout-pex, 0 arcs, 1 leakage states
 - dulow_xor2_1: klayout-pex, 4 arcs, 4 leakage states
 
-One simulation = one independent cell instance in a deck (one input edge pair at one table point, measuring every arc of that input and state: dulow_fa_1's S and CO arcs of one input share an instance, both outputs loaded; or one leakage state). One deck per instance group (an input in one state of the others) and input transition, holding its four loads; the leakage states of each cell share one DC operating-point deck (one per cell: see `plan_decks`).
+One simulation = one independent cell instance in a deck (one input edge pair at one table point, measuring every arc of that input and state: dulow_fa_1's S and CO arcs of one input share an instance, both outputs loaded; or one leakage state). One deck per instance group (an input in one state of the others) and input transition, holding its four loads; the leakage states of each cell share one DC operating-point deck (one per cell: see `plan_decks`). A timing deck runs the four input transitions of its group one after the other in one ngspice run (the netlist expanded once, the sources altered between transients); a flip-flop constraint's coarse sweep is one ngspice run likewise, its bisection one run a point.
 
 Flip-flop leakage: every state (D, CLK, RESET_B, stored Q) is reached by one documented sequence (`ff_leak_sequence`: clear, release, a CLK edge storing Q, then CLK, D and RESET_B moved to the state), shared with the transient bench of tests/test_lib.py; its level is the DC operating point at the state's inputs, seeded (.nodeset) with every node's voltage at the end of the sequence (a short transient of 5 P, then one .op deck). A long hold was not enough: a stack node held only by leakage (NJ, between the slave feedback's two off NMOS in CLK=1, Q=0 states) settles with a time constant of ~1.5 ms at ss (the former 9 P = 3 ms hold read 0.4252 pW for !D&CLK&RESET_B&!Q, the settled level is 0.4373 pW). The level is unique per state: operating points seeded with each internal node at 0 or VDD instead (tt, ff, ss) give the same leakage or flip the stored Q; the characteriser fails if Q at the operating point is not the state's. The former 16 % disagreement at ff (!D&!CLK&RESET_B&Q: 50.2 pW in the Liberty, 43.1 pW in the bench) was the bench's: with ngspice's default charge tolerance (1e-14 C, above every node charge of the cell) its 5 us steps lost the stored 1 when D fell, and it measured the !Q state (43.09 pW in the Liberty).
 
-Time step: ngspice's error control (trtol 0.3, chgtol 1e-18 C: the default 1e-14 C is above every charge of these cells, so the default control did not act; abstol 1e-14 A, below the capacitor currents at ss), bounded by the faster of the input transition and the FO1 output transition; breakpoints on every integration bound. Delays and transitions come from the waveforms: output crossings on the cubic through the four nearest samples (linear interpolation as in .meas needs about twice the samples for the same error). The window is the input ramp plus 8 FO8 output transitions (twice that for 3-stacks; settle check on every point).
+Time step: ngspice's error control (trtol 0.3, chgtol 1e-18 C: the default 1e-14 C is above every charge of these cells, so the default control did not act; abstol 1e-14 A, below the capacitor currents at ss), bounded by 2 x min(input transition, FO1 output transition) for input transitions up to the FO8 output transition, the FO1 output transition beyond (flip-flop constraint and leakage decks: P / 10); breakpoints on every integration bound. Delays and transitions come from the waveforms: output crossings on the cubic through the four nearest samples (linear interpolation as in .meas needs about twice the samples for the same error). The window is the input ramp plus 8 FO8 output transitions (twice that for 3-stacks; settle check on every point).
+
+Probe (the library inverter, FO1 and FO8): tt window 160 us, maximum step 0.051 us (2 runs); ss window 1200 us, maximum step 0.55 us (2 runs); ff window 17 us, maximum step 0.0051 us (2 runs) (`probe`: the window and step scale with the corner).
 
 ## Accuracy
 
-# Characterisation accuracy
-
-The characterisation of `make lib` against a fine reference: `python -m dulow.characterise --accuracy FILE --corner C --cell ...` characterises the cells as `make lib` does and again with a fixed maximum step min(input transition, FO1 transition) / 20 (error control as in make lib; every arc on an instance of its own with only its output loaded), and lists the largest deviation per cell over all arcs and table points: delay and 20-80 % transition relative to the reference value, internal energy relative to the largest value of its table (it crosses zero), input capacitance at the entry the pin capacitance comes from. dulow_fa_1's delays include the effect of sharing an instance between its S and CO arcs (the other output loaded too; the reference loads only the measured output). On the runs below the reference cost 2.6 to 7.9 times the ngspice effort of the make lib settings on the same cells (`--accuracy` keeps each run's timings in build/accuracy/).
-
-## With the make lib settings of this commit (abstol 1e-14 A)
-
-`python -m dulow.characterise --accuracy build/accS_tt.md --corner tt --cell dulow_inv_1 --cell dulow_fa_1`
-
-| corner | cell | delay | transition | internal energy | input cap |
-|---|---|---|---|---|---|
-| tt | dulow_inv_1 | 0.18 % (A->Y delay_a[0][0]) | 0.46 % (A->Y tran_a[0][0]) | 0.34 % (A->Y energy_a[3][0]) | 0.30 % (A->Y cin_b[0][0]) |
-| tt | dulow_fa_1 | 2.33 % (CI->S A&!B delay_a[0][3]) | 0.80 % (CI->S !A&B tran_a[3][1]) | 2.49 % (A->CO !B&CI energy_a[1][3]) | 1.19 % (A->S !B&CI cin_b[0][0]) |
-
-`python -m dulow.characterise --accuracy build/accS_ss.md --corner ss --cell dulow_inv_1 --cell dulow_fa_1`
-
-| corner | cell | delay | transition | internal energy | input cap |
-|---|---|---|---|---|---|
-| ss | dulow_inv_1 | 0.21 % (A->Y delay_a[0][0]) | 0.63 % (A->Y tran_a[3][0]) | 0.52 % (A->Y energy_a[2][0]) | 0.07 % (A->Y cin_b[0][0]) |
-| ss | dulow_fa_1 | 2.32 % (CI->S !A&B delay_a[0][3]) | 0.74 % (CI->S !A&B tran_b[3][3]) | 2.80 % (A->S !B&CI energy_a[0][3]) | 0.21 % (CI->S !A&B cin_a[0][0]) |
-
-`python -m dulow.characterise --accuracy build/acc_ss_abs14.md --corner ss --cell dulow_inv_1 --cell dulow_inv_2 --cell dulow_nand2_1 --cell dulow_xor2_1 --cell dulow_oai21_1`
-
-| corner | cell | delay | transition | internal energy | input cap |
-|---|---|---|---|---|---|
-| ss | dulow_inv_1 | 0.21 % (A->Y delay_a[0][0]) | 0.63 % (A->Y tran_a[3][0]) | 0.52 % (A->Y energy_a[2][0]) | 0.07 % (A->Y cin_b[0][0]) |
-| ss | dulow_inv_2 | 0.21 % (A->Y delay_b[3][0]) | 0.81 % (A->Y tran_a[2][0]) | 0.52 % (A->Y energy_a[2][0]) | 0.03 % (A->Y cin_b[0][0]) |
-| ss | dulow_nand2_1 | 0.18 % (B->Y delay_a[3][0]) | 0.58 % (B->Y tran_a[3][0]) | 0.84 % (B->Y energy_a[2][0]) | 0.04 % (A->Y cin_b[0][0]) |
-| ss | dulow_xor2_1 | 0.15 % (B->X A delay_a[3][0]) | 0.51 % (B->X A tran_a[3][0]) | 0.36 % (B->X A energy_a[2][0]) | 0.07 % (A->X B cin_b[0][0]) |
-| ss | dulow_oai21_1 | 0.21 % (B1->Y A1&A2 delay_a[3][0]) | 0.71 % (B1->Y A1&A2 tran_a[3][0]) | 0.73 % (B1->Y A1&A2 energy_a[2][0]) | 0.18 % (A2->Y cin_b[0][0]) |
-
-`python -m dulow.characterise --accuracy build/accS_ff.md --corner ff --cell dulow_inv_1 --cell dulow_nand2_1 --cell dulow_nand3_1 --cell dulow_xor2_1 --cell dulow_mux2_1 --cell dulow_aoi21_1`
-
-| corner | cell | delay | transition | internal energy | input cap |
-|---|---|---|---|---|---|
-| ff | dulow_inv_1 | 0.21 % (A->Y delay_b[3][0]) | 0.37 % (A->Y tran_b[2][0]) | 0.56 % (A->Y energy_a[0][0]) | 0.95 % (A->Y cin_a[0][0]) |
-| ff | dulow_nand2_1 | 0.20 % (B->Y delay_b[3][0]) | 0.34 % (A->Y tran_b[3][0]) | 0.50 % (A->Y energy_a[0][1]) | 1.23 % (A->Y cin_a[0][0]) |
-| ff | dulow_nand3_1 | 0.20 % (C->Y delay_b[3][0]) | 0.42 % (A->Y tran_b[3][0]) | 1.47 % (C->Y energy_a[0][0]) | 1.29 % (A->Y cin_b[0][0]) |
-| ff | dulow_xor2_1 | 0.09 % (B->X A delay_b[3][1]) | 0.30 % (B->X !A tran_a[3][0]) | 1.04 % (B->X A energy_a[0][0]) | 1.37 % (A->X B cin_a[0][0]) |
-| ff | dulow_mux2_1 | 0.03 % (A1->X !A0&S delay_b[1][0]) | 0.35 % (A0->X !A1&!S tran_a[0][0]) | 0.13 % (A0->X !A1&!S energy_a[0][0]) | 1.28 % (S->X A0&!A1 cin_b[0][0]) |
-| ff | dulow_aoi21_1 | 0.22 % (B1->Y !A1&!A2 delay_b[3][0]) | 0.33 % (B1->Y !A1&A2 tran_a[3][0]) | 1.01 % (A1->Y energy_a[0][0]) | 1.18 % (A2->Y cin_a[0][0]) |
-
-## Before the abstol change (default 1e-12 A; otherwise the same settings), every cell
-
-The ss transitions up to 5 % off are what made abstol 1e-14 A the setting (the same cells within 1 % above).
-
-`python -m dulow.characterise --accuracy build/acc_tt.md --corner tt --cell dulow_aoi21_1 --cell dulow_buf_2 --cell dulow_fa_1 --cell dulow_fill_1 --cell dulow_fill_2 --cell dulow_fill_4 --cell dulow_fill_8 --cell dulow_inv_1 --cell dulow_inv_2 --cell dulow_inv_4 --cell dulow_mux2_1 --cell dulow_nand2_1 --cell dulow_nand3_1 --cell dulow_nor2_1 --cell dulow_oai21_1 --cell dulow_tiehi --cell dulow_tielo --cell dulow_xor2_1`
-
-| corner | cell | delay | transition | internal energy | input cap |
-|---|---|---|---|---|---|
-| tt | dulow_aoi21_1 | 0.51 % (A1->Y delay_a[2][0]) | 1.42 % (B1->Y A1&!A2 tran_a[2][0]) | 2.35 % (A1->Y energy_a[2][0]) | 0.67 % (B1->Y !A1&A2 cin_b[0][0]) |
-| tt | dulow_buf_2 | 0.33 % (A->X delay_b[2][0]) | 1.26 % (A->X tran_b[3][0]) | 0.26 % (A->X energy_b[3][0]) | 0.19 % (A->X cin_b[0][0]) |
-| tt | dulow_fa_1 | 2.36 % (CI->S !A&B delay_a[1][3]) | 1.75 % (CI->S !A&!B tran_b[3][0]) | 2.54 % (A->CO !B&CI energy_a[0][3]) | 1.23 % (A->CO !B&CI cin_a[0][0]) |
-| tt | dulow_inv_1 | 0.53 % (A->Y delay_a[2][0]) | 2.08 % (A->Y tran_a[2][0]) | 1.27 % (A->Y energy_a[2][0]) | 0.39 % (A->Y cin_b[0][0]) |
-| tt | dulow_inv_2 | 0.56 % (A->Y delay_a[2][0]) | 1.85 % (A->Y tran_a[2][0]) | 1.14 % (A->Y energy_a[2][0]) | 0.80 % (A->Y cin_b[0][0]) |
-| tt | dulow_inv_4 | 0.44 % (A->Y delay_a[2][0]) | 1.37 % (A->Y tran_a[2][0]) | 1.10 % (A->Y energy_a[2][0]) | 0.26 % (A->Y cin_b[0][0]) |
-| tt | dulow_mux2_1 | 0.36 % (A1->X !A0&S delay_a[2][0]) | 0.83 % (A0->X !A1&!S tran_b[3][0]) | 0.15 % (A0->X !A1&!S energy_a[2][0]) | 0.69 % (S->X A0&!A1 cin_b[0][0]) |
-| tt | dulow_nand2_1 | 0.43 % (A->Y delay_b[3][0]) | 1.24 % (A->Y tran_a[3][0]) | 1.48 % (B->Y energy_a[2][0]) | 0.66 % (A->Y cin_b[0][0]) |
-| tt | dulow_nand3_1 | 0.42 % (C->Y delay_a[1][0]) | 0.94 % (A->Y tran_b[2][0]) | 2.63 % (C->Y energy_a[2][0]) | 0.80 % (A->Y cin_a[0][0]) |
-| tt | dulow_nor2_1 | 0.44 % (A->Y delay_b[3][0]) | 1.50 % (A->Y tran_a[2][0]) | 1.89 % (A->Y energy_a[2][0]) | 0.31 % (B->Y cin_b[0][0]) |
-| tt | dulow_oai21_1 | 0.45 % (B1->Y A1&!A2 delay_a[2][0]) | 1.49 % (B1->Y A1&A2 tran_a[2][0]) | 2.37 % (B1->Y A1&!A2 energy_a[2][0]) | 0.39 % (A1->Y cin_b[0][0]) |
-| tt | dulow_xor2_1 | 0.50 % (B->X A delay_a[2][0]) | 1.15 % (B->X !A tran_b[3][0]) | 0.93 % (B->X A energy_a[2][0]) | 0.49 % (A->X B cin_a[0][0]) |
-
-`python -m dulow.characterise --accuracy build/acc_ss.md --corner ss --cell dulow_aoi21_1 --cell dulow_buf_2 --cell dulow_fa_1 --cell dulow_fill_1 --cell dulow_fill_2 --cell dulow_fill_4 --cell dulow_fill_8 --cell dulow_inv_1 --cell dulow_inv_2 --cell dulow_inv_4 --cell dulow_mux2_1 --cell dulow_nand2_1 --cell dulow_nand3_1 --cell dulow_nor2_1 --cell dulow_oai21_1 --cell dulow_tiehi --cell dulow_tielo --cell dulow_xor2_1`
-
-| corner | cell | delay | transition | internal energy | input cap |
-|---|---|---|---|---|---|
-| ss | dulow_aoi21_1 | 1.53 % (A1->Y delay_a[1][0]) | 4.02 % (B1->Y !A1&!A2 tran_b[2][0]) | 1.28 % (B1->Y !A1&!A2 energy_a[1][0]) | 0.04 % (A1->Y cin_a[0][0]) |
-| ss | dulow_buf_2 | 2.78 % (A->X delay_b[1][0]) | 1.95 % (A->X tran_b[3][0]) | 0.65 % (A->X energy_b[2][0]) | 0.01 % (A->X cin_b[0][0]) |
-| ss | dulow_fa_1 | 2.97 % (CI->S !A&B delay_a[1][3]) | 4.95 % (CI->CO A&!B tran_b[2][0]) | 2.84 % (B->S !A&CI energy_a[0][3]) | 0.15 % (B->S A&CI cin_b[0][0]) |
-| ss | dulow_inv_1 | 1.29 % (A->Y delay_b[2][0]) | 3.96 % (A->Y tran_b[2][0]) | 1.23 % (A->Y energy_a[0][0]) | 0.01 % (A->Y cin_a[0][0]) |
-| ss | dulow_inv_2 | 1.15 % (A->Y delay_b[2][0]) | 5.03 % (A->Y tran_a[2][0]) | 0.68 % (A->Y energy_a[2][0]) | 0.04 % (A->Y cin_b[0][0]) |
-| ss | dulow_inv_4 | 0.92 % (A->Y delay_b[2][0]) | 3.10 % (A->Y tran_a[2][0]) | 0.89 % (A->Y energy_a[2][0]) | 0.05 % (A->Y cin_a[0][0]) |
-| ss | dulow_mux2_1 | 1.95 % (A0->X !A1&!S delay_a[1][0]) | 2.49 % (A1->X A0&S tran_a[1][0]) | 0.39 % (A0->X !A1&!S energy_a[1][3]) | 0.10 % (A1->X !A0&S cin_b[0][0]) |
-| ss | dulow_nand2_1 | 1.24 % (B->Y delay_a[1][0]) | 4.42 % (B->Y tran_b[2][0]) | 1.40 % (A->Y energy_a[2][3]) | 0.03 % (B->Y cin_b[0][0]) |
-| ss | dulow_nand3_1 | 1.23 % (C->Y delay_a[1][0]) | 2.98 % (C->Y tran_b[2][0]) | 1.56 % (C->Y energy_a[0][0]) | 0.13 % (A->Y cin_b[0][0]) |
-| ss | dulow_nor2_1 | 1.44 % (B->Y delay_b[2][0]) | 3.98 % (B->Y tran_b[2][0]) | 1.05 % (A->Y energy_a[2][0]) | 0.03 % (A->Y cin_a[0][0]) |
-| ss | dulow_oai21_1 | 1.71 % (A2->Y delay_a[1][0]) | 4.51 % (B1->Y A1&!A2 tran_b[2][0]) | 1.61 % (A1->Y energy_a[0][0]) | 0.04 % (B1->Y !A1&A2 cin_b[0][0]) |
-| ss | dulow_xor2_1 | 3.10 % (B->X !A delay_a[1][0]) | 2.09 % (B->X A tran_a[1][0]) | 2.63 % (B->X !A energy_a[1][2]) | 0.05 % (B->X !A cin_b[0][0]) |
+Against a fine-step reference of the same decks on a stated sample of every cell and entry type at every corner: reports/characterisation-reference.md (`python -m dulow.reference`, checked by tests/test_reference.py).

@@ -13,9 +13,9 @@ Size 16.32 um x 3.78 um, area 61.69 um^2; 28 transistors.
 
 | pin | direction | capacitance (fF) |
 |---|---|---:|
-| D | input | 6.56 |
+| D | input | 6.559 |
 | CLK | input | 2.088 |
-| RESET_B | input | 5.021 |
+| RESET_B | input | 5.019 |
 | Q | output | - |
 | Q_N | output | - |
 | VDD, VSS | supply | - |
@@ -46,5 +46,5 @@ Energy per cycle at 1 kHz (leakage only): 5.194 fJ.
 
 | | VDD | input transition | load | rise delay | fall delay | mean leakage (pW) |
 |---|---:|---:|---:|---:|---:|---:|
-| sg13g2_dfrbp_1  | 0.28 V | 4.3 us | 8.4 fF | - | - | - |
+| sg13g2_dfrbp_1  | 0.28 V | 3.4 us | 8.5 fF | - | - | - |
 | sg13g2_dfrbp_1  | 1.2 V | 0.1 ns | 5 fF | - | - | - |

@@ -16,5 +16,5 @@ Size 0.96 um x 3.78 um, area 3.629 um^2; 0 transistors.
 
 | | VDD | input transition | load | rise delay | fall delay | mean leakage (pW) |
 |---|---:|---:|---:|---:|---:|---:|
-| sg13g2_fill_2  | 0.28 V | 4.3 us | 8.4 fF | - | - | - |
+| sg13g2_fill_2  | 0.28 V | 3.4 us | 8.5 fF | - | - | - |
 | sg13g2_fill_2  | 1.2 V | 0.1 ns | 5 fF | - | - | - |

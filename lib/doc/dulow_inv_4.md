@@ -12,15 +12,15 @@ Size 12.48 um x 3.78 um, area 47.17 um^2; 4 transistors.
 
 | pin | direction | capacitance (fF) |
 |---|---|---:|
-| A | input | 10.42 |
+| A | input | 10.39 |
 | Y | output | - |
 | VDD, VSS | supply | - |
 
-## Timing at input transition 4.3 us, load 8.4 fF
+## Timing at input transition 3.4 us, load 8.5 fF
 
 | arc | when | sense | rise delay | fall delay | rise transition | fall transition | internal energy rise/fall (fJ) |
 |---|---|---|---:|---:|---:|---:|---:|
-| A -> Y | - | negative | 2.99 us | 3.024 us | 0.9422 us | 1.026 us | 0.6419 / -0.2924 |
+| A -> Y | - | negative | 2.521 us | 2.571 us | 0.7434 us | 0.8025 us | 0.6428 / -0.2923 |
 
 ## Leakage (tt)
 
@@ -30,7 +30,7 @@ Size 12.48 um x 3.78 um, area 47.17 um^2; 4 transistors.
 | A | 0.1988 |
 | mean | 0.3746 |
 
-Energy per cycle at 1 kHz (output Y toggling up and down once via A, load 8.4 fF): leakage 0.3746 fJ + switching 1.008 fJ = 1.383 fJ.
+Energy per cycle at 1 kHz (output Y toggling up and down once via A, load 8.5 fF): leakage 0.3746 fJ + switching 1.017 fJ = 1.391 fJ.
 
 ## Nearest sg13g2_stdcell cell
 
@@ -38,5 +38,5 @@ Energy per cycle at 1 kHz (output Y toggling up and down once via A, load 8.4 fF
 
 | | VDD | input transition | load | rise delay | fall delay | mean leakage (pW) |
 |---|---:|---:|---:|---:|---:|---:|
-| sg13g2_inv_4 A->Y | 0.28 V | 4.3 us | 8.4 fF | 0.3615 us | 1.379 us | 14.13 |
+| sg13g2_inv_4 A->Y | 0.28 V | 3.4 us | 8.5 fF | 0.3938 us | 1.191 us | 14.13 |
 | sg13g2_inv_4 A->Y | 1.2 V | 0.1 ns | 5 fF | 0.03741 ns | 0.03709 ns | 188.6 |

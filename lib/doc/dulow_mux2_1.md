@@ -12,22 +12,22 @@ Size 18.24 um x 3.78 um, area 68.95 um^2; 24 transistors.
 
 | pin | direction | capacitance (fF) |
 |---|---|---:|
-| A0 | input | 2.7 |
-| A1 | input | 2.681 |
-| S | input | 5.112 |
+| A0 | input | 2.698 |
+| A1 | input | 2.676 |
+| S | input | 5.125 |
 | X | output | - |
 | VDD, VSS | supply | - |
 
-## Timing at input transition 4.3 us, load 8.4 fF
+## Timing at input transition 3.4 us, load 8.5 fF
 
 | arc | when | sense | rise delay | fall delay | rise transition | fall transition | internal energy rise/fall (fJ) |
 |---|---|---|---:|---:|---:|---:|---:|
-| A0 -> X | !A1&!S | positive | 6.466 us | 5.704 us | 1.428 us | 1.6 us | 0.1425 / 0.4133 |
-| A0 -> X | A1&!S | positive | 6.88 us | 6.387 us | 1.477 us | 1.661 us | 0.1435 / 0.4697 |
-| A1 -> X | !A0&S | positive | 7.106 us | 6.31 us | 1.485 us | 1.607 us | 0.2342 / 0.4882 |
-| A1 -> X | A0&S | positive | 7.465 us | 7.098 us | 1.534 us | 1.664 us | 0.2241 / 0.5449 |
-| S -> X | !A0&A1 | positive | 6.98 us | 6.735 us | 1.486 us | 1.66 us | 0.234 / 0.8059 |
-| S -> X | A0&!A1 | negative | 8.335 us | 8.02 us | 1.426 us | 1.664 us | 0.6959 / 0.3809 |
+| A0 -> X | !A1&!S | positive | 6 us | 5.177 us | 1.441 us | 1.617 us | 0.1435 / 0.4144 |
+| A0 -> X | A1&!S | positive | 6.415 us | 5.888 us | 1.489 us | 1.678 us | 0.1445 / 0.4709 |
+| A1 -> X | !A0&S | positive | 6.639 us | 5.766 us | 1.498 us | 1.624 us | 0.2347 / 0.4891 |
+| A1 -> X | A0&S | positive | 6.999 us | 6.571 us | 1.546 us | 1.68 us | 0.2245 / 0.5458 |
+| S -> X | !A0&A1 | positive | 6.5 us | 6.206 us | 1.498 us | 1.676 us | 0.2346 / 0.8075 |
+| S -> X | A0&!A1 | negative | 7.776 us | 7.484 us | 1.439 us | 1.68 us | 0.6976 / 0.3827 |
 
 ## Leakage (tt)
 
@@ -43,7 +43,7 @@ Size 18.24 um x 3.78 um, area 68.95 um^2; 24 transistors.
 | A0&A1&S | 0.2872 |
 | mean | 0.3671 |
 
-Energy per cycle at 1 kHz (output X toggling up and down once via A0, load 8.4 fF): leakage 0.3671 fJ + switching 1.214 fJ = 1.581 fJ.
+Energy per cycle at 1 kHz (output X toggling up and down once via A0, load 8.5 fF): leakage 0.3671 fJ + switching 1.224 fJ = 1.591 fJ.
 
 ## Nearest sg13g2_stdcell cell
 
@@ -51,5 +51,5 @@ Energy per cycle at 1 kHz (output X toggling up and down once via A0, load 8.4 f
 
 | | VDD | input transition | load | rise delay | fall delay | mean leakage (pW) |
 |---|---:|---:|---:|---:|---:|---:|
-| sg13g2_mux2_1 A0->X | 0.28 V | 4.3 us | 8.4 fF | 2.432 us | 1.624 us | 11.95 |
+| sg13g2_mux2_1 A0->X | 0.28 V | 3.4 us | 8.5 fF | 2.119 us | 1.49 us | 11.95 |
 | sg13g2_mux2_1 A0->X | 1.2 V | 0.1 ns | 5 fF | 0.1213 ns | 0.1421 ns | 194.4 |

@@ -12,17 +12,17 @@ Size 6.24 um x 3.78 um, area 23.59 um^2; 8 transistors.
 
 | pin | direction | capacitance (fF) |
 |---|---|---:|
-| A | input | 2.625 |
-| B | input | 2.377 |
+| A | input | 2.63 |
+| B | input | 2.376 |
 | Y | output | - |
 | VDD, VSS | supply | - |
 
-## Timing at input transition 4.3 us, load 8.4 fF
+## Timing at input transition 3.4 us, load 8.5 fF
 
 | arc | when | sense | rise delay | fall delay | rise transition | fall transition | internal energy rise/fall (fJ) |
 |---|---|---|---:|---:|---:|---:|---:|
-| A -> Y | - | negative | 3.924 us | 5.142 us | 1.389 us | 3.253 us | 0.1683 / -0.03994 |
-| B -> Y | - | negative | 3.978 us | 5.475 us | 1.442 us | 3.253 us | 0.2208 / -0.03276 |
+| A -> Y | - | negative | 3.357 us | 4.689 us | 1.338 us | 3.287 us | 0.1693 / -0.03937 |
+| B -> Y | - | negative | 3.409 us | 5.006 us | 1.398 us | 3.287 us | 0.2208 / -0.0325 |
 
 ## Leakage (tt)
 
@@ -34,7 +34,7 @@ Size 6.24 um x 3.78 um, area 23.59 um^2; 8 transistors.
 | A&B | 0.0994 |
 | mean | 0.1132 |
 
-Energy per cycle at 1 kHz (output Y toggling up and down once via A, load 8.4 fF): leakage 0.1132 fJ + switching 0.7869 fJ = 0.9001 fJ.
+Energy per cycle at 1 kHz (output Y toggling up and down once via A, load 8.5 fF): leakage 0.1132 fJ + switching 0.7963 fJ = 0.9096 fJ.
 
 ## Nearest sg13g2_stdcell cell
 
@@ -42,5 +42,5 @@ Energy per cycle at 1 kHz (output Y toggling up and down once via A, load 8.4 fF
 
 | | VDD | input transition | load | rise delay | fall delay | mean leakage (pW) |
 |---|---:|---:|---:|---:|---:|---:|
-| sg13g2_nand2_1 A->Y | 0.28 V | 4.3 us | 8.4 fF | 1.103 us | 2.251 us | 3.693 |
+| sg13g2_nand2_1 A->Y | 0.28 V | 3.4 us | 8.5 fF | 1.03 us | 1.951 us | 3.693 |
 | sg13g2_nand2_1 A->Y | 1.2 V | 0.1 ns | 5 fF | 0.06544 ns | 0.07714 ns | 58.59 |

@@ -12,19 +12,19 @@ Size 9.12 um x 3.78 um, area 34.47 um^2; 12 transistors.
 
 | pin | direction | capacitance (fF) |
 |---|---|---:|
-| A | input | 2.659 |
+| A | input | 2.658 |
 | B | input | 2.583 |
-| C | input | 2.538 |
+| C | input | 2.539 |
 | Y | output | - |
 | VDD, VSS | supply | - |
 
-## Timing at input transition 4.3 us, load 8.4 fF
+## Timing at input transition 3.4 us, load 8.5 fF
 
 | arc | when | sense | rise delay | fall delay | rise transition | fall transition | internal energy rise/fall (fJ) |
 |---|---|---|---:|---:|---:|---:|---:|
-| A -> Y | - | negative | 4.033 us | 6.705 us | 1.488 us | 5.374 us | 0.2035 / -6.401e-05 |
-| B -> Y | - | negative | 4.109 us | 7.281 us | 1.537 us | 5.374 us | 0.2674 / 0.003062 |
-| C -> Y | - | negative | 4.152 us | 7.657 us | 1.563 us | 5.374 us | 0.3142 / 0.009144 |
+| A -> Y | - | negative | 3.467 us | 6.32 us | 1.453 us | 5.424 us | 0.2047 / 0.0006135 |
+| B -> Y | - | negative | 3.542 us | 6.878 us | 1.515 us | 5.424 us | 0.2682 / 0.003667 |
+| C -> Y | - | negative | 3.584 us | 7.227 us | 1.549 us | 5.424 us | 0.3142 / 0.009705 |
 
 ## Leakage (tt)
 
@@ -40,7 +40,7 @@ Size 9.12 um x 3.78 um, area 34.47 um^2; 12 transistors.
 | A&B&C | 0.1491 |
 | mean | 0.1083 |
 
-Energy per cycle at 1 kHz (output Y toggling up and down once via A, load 8.4 fF): leakage 0.1083 fJ + switching 0.862 fJ = 0.9703 fJ.
+Energy per cycle at 1 kHz (output Y toggling up and down once via A, load 8.5 fF): leakage 0.1083 fJ + switching 0.8717 fJ = 0.98 fJ.
 
 ## Nearest sg13g2_stdcell cell
 
@@ -48,5 +48,5 @@ Energy per cycle at 1 kHz (output Y toggling up and down once via A, load 8.4 fF
 
 | | VDD | input transition | load | rise delay | fall delay | mean leakage (pW) |
 |---|---:|---:|---:|---:|---:|---:|
-| sg13g2_nand3_1 A->Y | 0.28 V | 4.3 us | 8.4 fF | 1.141 us | 2.491 us | 2.984 |
+| sg13g2_nand3_1 A->Y | 0.28 V | 3.4 us | 8.5 fF | 1.065 us | 2.173 us | 2.984 |
 | sg13g2_nand3_1 A->Y | 1.2 V | 0.1 ns | 5 fF | 0.06888 ns | 0.09549 ns | 60.43 |

@@ -12,17 +12,17 @@ Size 6.72 um x 3.78 um, area 25.4 um^2; 8 transistors.
 
 | pin | direction | capacitance (fF) |
 |---|---|---:|
-| A | input | 3.623 |
+| A | input | 3.634 |
 | B | input | 2.63 |
 | Y | output | - |
 | VDD, VSS | supply | - |
 
-## Timing at input transition 4.3 us, load 8.4 fF
+## Timing at input transition 3.4 us, load 8.5 fF
 
 | arc | when | sense | rise delay | fall delay | rise transition | fall transition | internal energy rise/fall (fJ) |
 |---|---|---|---:|---:|---:|---:|---:|
-| A -> Y | - | negative | 4.937 us | 4.199 us | 2.72 us | 1.701 us | 0.243 / -0.06826 |
-| B -> Y | - | negative | 4.882 us | 4.129 us | 2.723 us | 1.759 us | 0.2206 / -0.04842 |
+| A -> Y | - | negative | 4.448 us | 3.655 us | 2.749 us | 1.687 us | 0.2444 / -0.0674 |
+| B -> Y | - | negative | 4.393 us | 3.583 us | 2.75 us | 1.723 us | 0.2213 / -0.04825 |
 
 ## Leakage (tt)
 
@@ -34,7 +34,7 @@ Size 6.72 um x 3.78 um, area 25.4 um^2; 8 transistors.
 | A&B | 0.02486 |
 | mean | 0.1022 |
 
-Energy per cycle at 1 kHz (output Y toggling up and down once via A, load 8.4 fF): leakage 0.1022 fJ + switching 0.8333 fJ = 0.9354 fJ.
+Energy per cycle at 1 kHz (output Y toggling up and down once via A, load 8.5 fF): leakage 0.1022 fJ + switching 0.8434 fJ = 0.9456 fJ.
 
 ## Nearest sg13g2_stdcell cell
 
@@ -42,5 +42,5 @@ Energy per cycle at 1 kHz (output Y toggling up and down once via A, load 8.4 fF
 
 | | VDD | input transition | load | rise delay | fall delay | mean leakage (pW) |
 |---|---:|---:|---:|---:|---:|---:|
-| sg13g2_nor2_1 A->Y | 0.28 V | 4.3 us | 8.4 fF | 1.344 us | 2.176 us | 4.068 |
+| sg13g2_nor2_1 A->Y | 0.28 V | 3.4 us | 8.5 fF | 1.244 us | 1.87 us | 4.068 |
 | sg13g2_nor2_1 A->Y | 1.2 V | 0.1 ns | 5 fF | 0.09397 ns | 0.06743 ns | 53.97 |

@@ -12,21 +12,21 @@ Size 9.12 um x 3.78 um, area 34.47 um^2; 12 transistors.
 
 | pin | direction | capacitance (fF) |
 |---|---|---:|
-| A1 | input | 2.786 |
-| A2 | input | 2.73 |
-| B1 | input | 2.38 |
+| A1 | input | 2.785 |
+| A2 | input | 2.728 |
+| B1 | input | 2.375 |
 | Y | output | - |
 | VDD, VSS | supply | - |
 
-## Timing at input transition 4.3 us, load 8.4 fF
+## Timing at input transition 3.4 us, load 8.5 fF
 
 | arc | when | sense | rise delay | fall delay | rise transition | fall transition | internal energy rise/fall (fJ) |
 |---|---|---|---:|---:|---:|---:|---:|
-| A1 -> Y | - | negative | 4.925 us | 5.305 us | 2.799 us | 3.463 us | 0.2149 / -0.02908 |
-| A2 -> Y | - | negative | 4.968 us | 5.35 us | 2.799 us | 3.51 us | 0.2282 / -0.0284 |
-| B1 -> Y | !A1&A2 | negative | 4.113 us | 6.028 us | 1.565 us | 3.516 us | 0.3401 / -0.02407 |
-| B1 -> Y | A1&!A2 | negative | 4.111 us | 5.966 us | 1.536 us | 3.469 us | 0.3297 / -0.02929 |
-| B1 -> Y | A1&A2 | negative | 4.18 us | 5.452 us | 1.579 us | 2.63 us | 0.3737 / -0.02909 |
+| A1 -> Y | - | negative | 4.436 us | 4.853 us | 2.827 us | 3.498 us | 0.2161 / -0.02849 |
+| A2 -> Y | - | negative | 4.482 us | 4.897 us | 2.827 us | 3.544 us | 0.2295 / -0.028 |
+| B1 -> Y | !A1&A2 | negative | 3.544 us | 5.536 us | 1.545 us | 3.549 us | 0.3391 / -0.02381 |
+| B1 -> Y | A1&!A2 | negative | 3.542 us | 5.474 us | 1.516 us | 3.503 us | 0.3287 / -0.02902 |
+| B1 -> Y | A1&A2 | negative | 3.612 us | 4.933 us | 1.568 us | 2.655 us | 0.3726 / -0.02885 |
 
 ## Leakage (tt)
 
@@ -42,7 +42,7 @@ Size 9.12 um x 3.78 um, area 34.47 um^2; 12 transistors.
 | A1&A2&B1 | 0.07456 |
 | mean | 0.137 |
 
-Energy per cycle at 1 kHz (output Y toggling up and down once via A1, load 8.4 fF): leakage 0.137 fJ + switching 0.8444 fJ = 0.9814 fJ.
+Energy per cycle at 1 kHz (output Y toggling up and down once via A1, load 8.5 fF): leakage 0.137 fJ + switching 0.854 fJ = 0.9911 fJ.
 
 ## Nearest sg13g2_stdcell cell
 
@@ -50,5 +50,5 @@ Energy per cycle at 1 kHz (output Y toggling up and down once via A1, load 8.4 f
 
 | | VDD | input transition | load | rise delay | fall delay | mean leakage (pW) |
 |---|---:|---:|---:|---:|---:|---:|
-| sg13g2_o21ai_1 A1->Y | 0.28 V | 4.3 us | 8.4 fF | 1.559 us | 2.129 us | 4.442 |
+| sg13g2_o21ai_1 A1->Y | 0.28 V | 3.4 us | 8.5 fF | 1.407 us | 1.856 us | 4.442 |
 | sg13g2_o21ai_1 A1->Y | 1.2 V | 0.1 ns | 5 fF | 0.1256 ns | 0.09321 ns | 69.25 |

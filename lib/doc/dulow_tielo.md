@@ -30,5 +30,5 @@ Energy per cycle at 1 kHz (leakage only): 0.001088 fJ.
 
 | | VDD | input transition | load | rise delay | fall delay | mean leakage (pW) |
 |---|---:|---:|---:|---:|---:|---:|
-| sg13g2_tielo  | 0.28 V | 4.3 us | 8.4 fF | - | - | 0.07368 |
+| sg13g2_tielo  | 0.28 V | 3.4 us | 8.5 fF | - | - | 0.07368 |
 | sg13g2_tielo  | 1.2 V | 0.1 ns | 5 fF | - | - | 58.03 |

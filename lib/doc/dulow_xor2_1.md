@@ -12,19 +12,19 @@ Size 15.84 um x 3.78 um, area 59.88 um^2; 20 transistors.
 
 | pin | direction | capacitance (fF) |
 |---|---|---:|
-| A | input | 5.499 |
-| B | input | 5.595 |
+| A | input | 5.489 |
+| B | input | 5.589 |
 | X | output | - |
 | VDD, VSS | supply | - |
 
-## Timing at input transition 4.3 us, load 8.4 fF
+## Timing at input transition 3.4 us, load 8.5 fF
 
 | arc | when | sense | rise delay | fall delay | rise transition | fall transition | internal energy rise/fall (fJ) |
 |---|---|---|---:|---:|---:|---:|---:|
-| A -> X | !B | positive | 6.493 us | 6.492 us | 2.624 us | 1.689 us | 0.1382 / 0.5111 |
-| A -> X | B | negative | 5.496 us | 5.879 us | 2.741 us | 3.573 us | 0.3746 / -0.04502 |
-| B -> X | !A | positive | 6.57 us | 6.446 us | 2.746 us | 1.689 us | 0.1512 / 0.5347 |
-| B -> X | A | negative | 5.425 us | 5.663 us | 2.618 us | 3.573 us | 0.3397 / -0.0501 |
+| A -> X | !B | positive | 5.962 us | 5.996 us | 2.652 us | 1.706 us | 0.1396 / 0.5124 |
+| A -> X | B | negative | 4.977 us | 5.414 us | 2.768 us | 3.607 us | 0.3738 / -0.0457 |
+| B -> X | !A | positive | 6.043 us | 5.946 us | 2.774 us | 1.706 us | 0.1529 / 0.5358 |
+| B -> X | A | negative | 4.902 us | 5.213 us | 2.645 us | 3.607 us | 0.3395 / -0.05036 |
 
 ## Leakage (tt)
 
@@ -36,7 +36,7 @@ Size 15.84 um x 3.78 um, area 59.88 um^2; 20 transistors.
 | A&B | 0.1244 |
 | mean | 0.2821 |
 
-Energy per cycle at 1 kHz (output X toggling up and down once via A, load 8.4 fF): leakage 0.2821 fJ + switching 1.308 fJ = 1.59 fJ.
+Energy per cycle at 1 kHz (output X toggling up and down once via A, load 8.5 fF): leakage 0.2821 fJ + switching 1.318 fJ = 1.6 fJ.
 
 ## Nearest sg13g2_stdcell cell
 
@@ -44,5 +44,5 @@ Energy per cycle at 1 kHz (output X toggling up and down once via A, load 8.4 fF
 
 | | VDD | input transition | load | rise delay | fall delay | mean leakage (pW) |
 |---|---:|---:|---:|---:|---:|---:|
-| sg13g2_xor2_1 A->X | 0.28 V | 4.3 us | 8.4 fF | 2.482 us | 1.452 us | 9.103 |
+| sg13g2_xor2_1 A->X | 0.28 V | 3.4 us | 8.5 fF | 2.142 us | 1.357 us | 9.103 |
 | sg13g2_xor2_1 A->X | 1.2 V | 0.1 ns | 5 fF | 0.1288 ns | 0.1282 ns | 139.3 |
