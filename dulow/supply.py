@@ -372,4 +372,6 @@ def cli(argv=None):
 main = cli
 
 if __name__ == "__main__":
-    sys.exit(cli())
+    # through the package: the pickled rows (save_rows) name dulow.supply classes
+    from dulow import supply as _m
+    sys.exit(_m.cli())
