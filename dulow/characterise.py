@@ -503,6 +503,7 @@ def wave_measures(raw_path, insts, v, period, keys=None) -> dict:
     other instances (build_deck's `more`); the results keep the instances' own keys."""
     R = spice.read_raw(raw_path)
     t = R["time"]
+    _covers(raw_path, t, 2.2 * period)
     out = {}
     lo, hi, mid = VTH_LO * v, VTH_HI * v, VTH_DELAY * v
     us = 1e-6
@@ -537,6 +538,14 @@ def wave_measures(raw_path, insts, v, period, keys=None) -> dict:
                 out[f"q{tag}_{mk}"], out[f"g{tag}_{mk}"] = q, g
                 out[f"s{tag}_{mk}"] = float(np.interp(te * us, t, vo))
     return out
+
+
+def _covers(raw_path, t, tend_us):
+    """A raw file must hold the whole transient: one that stopped early (ngspice aborts a
+    transient inside a .control block with exit code 0) is an error, never a short record."""
+    if len(t) == 0 or t[-1] < tend_us * 1e-6 * (1 - 1e-6):
+        raise CharError(f"{raw_path}: the transient stops at {t[-1] * 1e6 if len(t) else 0:.6g} us "
+                        f"of {tend_us:.6g} us (see the log beside it)")
 
 
 STEP_DIV = 1
@@ -976,6 +985,9 @@ def wave_specs(raw_path, specs) -> dict:
     vector); ("find", name, vector, t); ("integ" | "avg" | "max", name, vector, from, to)."""
     R = spice.read_raw(raw_path)
     t = R["time"]
+    ends = [sp[3] for sp in specs if sp[0] == "find"] + [sp[4] for sp in specs if sp[0] in ("integ", "avg", "max")]
+    if ends:
+        _covers(raw_path, t, max(ends))
     us = 1e-6
     out = {}
     for sp in specs:
@@ -1230,15 +1242,17 @@ def run_deck(deck, workdir, name, cost=None):
         # one folder per deck: spice.run copies .spiceinit into it, parallel runs must not share
         # one thread per ngspice: the parallelism is in the number of decks run at a time
         try:
-            return spice.measures(spice.run(deck, Path(workdir) / name, name, threads=1, cost=cost))
+            return spice.measures(spice.check_complete(
+                spice.run(deck, Path(workdir) / name, name, threads=1, cost=cost), Path(workdir) / name))
         except spice.SpiceError as e:
             err = e
         for k, m in enumerate(RETRY_METHODS):
             if "Timestep too small" not in str(err) or f".option trtol=" not in deck:
                 raise err
             try:
-                out = spice.measures(spice.run(deck.replace(".option trtol=", f".option {m} trtol=", 1),
-                                               Path(workdir) / name, name, threads=1, cost=cost))
+                out = spice.measures(spice.check_complete(spice.run(
+                    deck.replace(".option trtol=", f".option {m} trtol=", 1),
+                    Path(workdir) / name, name, threads=1, cost=cost), Path(workdir) / name))
                 RETRIED.append((name, m))
                 return out
             except spice.SpiceError as e2:

@@ -97,9 +97,27 @@ def run(deck: str, workdir=None, name="deck", timeout=1800, threads=1, cost=None
         cost(ru.ru_utime + ru.ru_stime)
     if p.returncode != 0 or re.search(r"^\s*(Error|error):(?!\s*measure)", text, re.M):
         tail = "\n".join(text.splitlines()[-30:])
-        raise SpiceError(f"ngspice failed on {cir} (exit {p.returncode}):\n{tail}")
+        why = [ln.strip() for ln in text.splitlines()
+               if re.search(r"Timestep too small|^\s*(Error|error):(?!\s*measure)", ln)]
+        raise SpiceError(f"ngspice failed on {cir} (exit {p.returncode}):\n" +
+                         "".join(f"{w}\n" for w in why[:5]) + tail)
     if tmp:
         shutil.rmtree(tmp, ignore_errors=True)
+    return text
+
+
+ABORTED = re.compile(r"Timestep too small|simulation\(s\) aborted")
+
+
+def check_complete(text: str, where) -> str:
+    """A transient that stops early inside a .control block (`tran`/`run`: "Timestep too
+    small", "simulation(s) aborted") leaves ngspice's exit code 0 and a truncated raw file. For a
+    deck that never expects that (the characteriser's), it is an error: SpiceError naming the
+    lines. (A deck that retries inside its own .control loop, the flip-flop Monte Carlo, reads
+    its log itself.)"""
+    why = [ln.strip() for ln in text.splitlines() if ABORTED.search(ln)]
+    if why:
+        raise SpiceError(f"ngspice stopped a transient early in {where}:\n" + "\n".join(why[:5]))
     return text
 
 

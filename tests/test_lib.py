@@ -711,3 +711,23 @@ def test_view_check_names_what_is_missing(tmp_path, monkeypatch):
 
 # cells whose datasheet has no simulated kit comparison yet (rows C12 and C16 of the unmet list)
 NO_KIT_COMPARISON = ("dulow_fa_1", "dulow_dfrbp_1")
+
+
+@pytest.mark.brief(*rows.WITH_VIEWS)
+def test_a_transient_stopped_early_is_an_error(tmp_path):
+    """ngspice ends a transient that stops early inside a .control block with exit code 0 and
+    a short raw file: the characteriser takes the log's "Timestep too small" as an error (and
+    reruns with another method), and a raw file that ends short of the window as an error
+    naming where it stops; one that ends at the window passes."""
+    log = ('doAnalyses: TRAN:  Timestep too small; time = 0.00314059, timestep = 2.6e-16: '
+           'trouble with node "x.n_1"\ntran simulation(s) aborted\n')
+    with pytest.raises(spice.SpiceError, match=r"Timestep too small; time = 0.00314059"):
+        spice.check_complete(log, "deck")
+    assert spice.check_complete("Transient analysis done\n", "deck")
+    deck = ("* rc\nV1 a 0 PWL(0 0 1u 1)\nR1 a b 1k\nC1 b 0 1n\n.save v(b)\n.control\n"
+            "set filetype=binary\ntran 0.1u 22u\nwrite rc.raw\n.endc\n.end\n")
+    spice.run(deck, tmp_path, "rc")
+    t = spice.read_raw(tmp_path / "rc.raw")["time"]
+    characterise._covers(tmp_path / "rc.raw", t, 22.0)          # the whole window: passes
+    with pytest.raises(characterise.CharError, match=r"rc.raw: the transient stops at 22 us of 22.0001 us"):
+        characterise._covers(tmp_path / "rc.raw", t, 22.0001)
