@@ -98,9 +98,24 @@ the three corners.
 Projection from the measured per-point cost (after; 4 x 4 tables: 688 combinational
 simulations a corner at 0.55-0.76 CPU-s each, 16 flip-flop clock-to-Q simulations at 1.6-2.1 s):
 - nine corners (tt/ss/ff at -40, 25 and 85 C) at 4 x 4: about 3 x 1753 = 5300 CPU-s, 44 minutes
-  of two CPUs for the characterisation alone: more than the 35-minute landing. (On a copy, ss at
-  -40 C stops at dulow_fa_1, CI->CO when !A&B, slowest slew: the output has not risen after the
-  30 ms window at 0.28 V; the operating point's row, S2, owns that.)
+  of two CPUs for the characterisation alone: more than the 35-minute landing. Measured on copies
+  (`python -m dulow.characterise --corner C --temp T -j 1 --cost ...`; the 25 C rows from `make lib`
+  with six ngspice at a time), every corner characterises to completion at 0.28 V, 5028 CPU-s in
+  all (at ss, -40 C three dulow_fa_1 decks are rerun with Gear after ngspice stopped a transient
+  early):
+
+| corner | T (C) | probe | combinational timing | leakage | flip-flop clock-to-Q | flip-flop constraints | flip-flop leakage | total | timepoints |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| tt | -40 | 4 | 383 | 8 | 22 | 70 | 10 | 496 | 223659 |
+| tt | 25 | 4 | 507 | 11 | 26 | 82 | 12 | 642 | 259399 |
+| tt | 85 | 5 | 486 | 7 | 26 | 81 | 11 | 618 | 277746 |
+| ss | -40 | 3 | 352 | 28 | 15 | 48 | 7 | 454 | 126329 |
+| ss | 25 | 3 | 387 | 12 | 22 | 67 | 9 | 501 | 199302 |
+| ss | 85 | 4 | 405 | 7 | 25 | 74 | 9 | 524 | 236297 |
+| ff | -40 | 4 | 442 | 7 | 28 | 82 | 11 | 573 | 241692 |
+| ff | 25 | 5 | 491 | 8 | 26 | 86 | 12 | 628 | 272247 |
+| ff | 85 | 5 | 463 | 7 | 28 | 82 | 8 | 593 | 272305 |
+
 - 7 x 7 tables at the three corners: the combinational and clock-to-Q simulations grow by 49/16
   (seven transients of seven loads a group), the constraints, leakage and probe stay: about
   4700 CPU-s, 39 minutes of two CPUs.
