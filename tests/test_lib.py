@@ -89,8 +89,12 @@ def test_build_writes_cost_per_corner_and_entry_type():
             assert r["ngspice CPU s"] > 0 and r["decks"] >= 1 and r["simulations"] >= 1, (c, k, r)
             if k not in ("leakage", "probe"):
                 assert r["timepoints"] > 0, (c, k, r)
-        assert rows_["combinational timing"]["simulations"] == \
-            groups * characterise.NSLEW * characterise.NLOAD, (c, rows_["combinational timing"])
+        # every instance once; a deck rerun with another method (listed in the report) runs its
+        # instances again
+        reruns = "rerun with another integration method" in (OUT / "characterisation.md").read_text()
+        want = groups * characterise.NSLEW * characterise.NLOAD
+        got = rows_["combinational timing"]["simulations"]
+        assert got == want or (reruns and got > want), (c, rows_["combinational timing"], want)
         tot = rows_["total"]["ngspice CPU s"]
         assert abs(tot - sum(rows_[k]["ngspice CPU s"] for k in kinds)) < 0.1 * len(kinds), (c, tot)
 

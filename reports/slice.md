@@ -29,7 +29,7 @@ Wire capacitance per net (fF): VSS 32.39, c1 2.77, clk 0.49, clk_g0 7.15, d0 1.5
 
 ## tt, VDD = 0.28 V
 
-clk slew (20-80 %) 4.3 us.
+clk slew (20-80 %) 3.4 us.
 
 Captured sum after each rising edge (expected / simulated): 1/1, 2/2, 3/3, 0/0, 1/1 -> **pass**
 
@@ -37,57 +37,57 @@ Sum and carry arrival times from the clk pin (50 %), simulated and propagated th
 
 | edge | net | out | ngspice (us) | Liberty (us) | diff | verdict |
 |---:|---|---|---:|---:|---:|---|
-| 0 | clk_g0 | rise | 5.158 | 5.158 | -0.0 % | pass |
-| 0 | sum[0] | rise | 8.241 | 8.049 | +2.4 % | pass |
-| 0 | c1 | rise | 15.287 | 15.095 | +1.3 % | pass |
-| 0 | d0 | fall | 16.557 | 16.841 | -1.7 % | pass |
-| 0 | d1 | rise | 20.925 | 21.110 | -0.9 % | pass |
-| 1 | clk_g0 | rise | 5.158 | 5.158 | +0.0 % | pass |
-| 1 | sum[0] | fall | 7.649 | 7.448 | +2.7 % | pass |
-| 1 | c1 | fall | 14.028 | 13.848 | +1.3 % | pass |
-| 1 | d0 | rise | 15.642 | 15.689 | -0.3 % | pass |
-| 2 | clk_g0 | rise | 5.158 | 5.158 | +0.0 % | pass |
-| 2 | sum[0] | rise | 8.243 | 8.049 | +2.4 % | pass |
-| 2 | c1 | rise | 15.308 | 15.095 | +1.4 % | pass |
-| 2 | d0 | fall | 16.561 | 16.841 | -1.7 % | pass |
-| 2 | d1 | fall | 24.257 | 24.379 | -0.5 % | pass |
-| 3 | clk_g0 | rise | 5.158 | 5.158 | -0.0 % | pass |
-| 3 | sum[0] | fall | 7.593 | 7.448 | +2.0 % | pass |
-| 3 | c1 | fall | 14.235 | 13.848 | +2.8 % | pass |
-| 3 | d0 | rise | 15.489 | 15.689 | -1.3 % | pass |
-| 4 | clk_g0 | rise | 5.158 | 5.158 | -0.0 % | pass |
-| 4 | sum[0] | rise | 8.241 | 8.049 | +2.4 % | pass |
-| 4 | c1 | rise | 15.287 | 15.095 | +1.3 % | pass |
-| 4 | d0 | fall | 16.557 | 16.841 | -1.7 % | pass |
-| 4 | d1 | rise | 20.925 | 21.110 | -0.9 % | pass |
+| 0 | clk_g0 | rise | 4.602 | 4.601 | +0.0 % | pass |
+| 0 | sum[0] | rise | 7.675 | 7.489 | +2.5 % | pass |
+| 0 | c1 | rise | 14.712 | 14.537 | +1.2 % | pass |
+| 0 | d0 | fall | 15.982 | 16.282 | -1.8 % | pass |
+| 0 | d1 | rise | 20.349 | 20.550 | -1.0 % | pass |
+| 1 | clk_g0 | rise | 4.602 | 4.601 | +0.0 % | pass |
+| 1 | sum[0] | fall | 7.080 | 6.889 | +2.8 % | pass |
+| 1 | c1 | fall | 13.457 | 13.292 | +1.2 % | pass |
+| 1 | d0 | rise | 15.071 | 15.131 | -0.4 % | pass |
+| 2 | clk_g0 | rise | 4.602 | 4.601 | +0.0 % | pass |
+| 2 | sum[0] | rise | 7.677 | 7.489 | +2.5 % | pass |
+| 2 | c1 | rise | 14.734 | 14.537 | +1.4 % | pass |
+| 2 | d0 | fall | 15.985 | 16.282 | -1.8 % | pass |
+| 2 | d1 | fall | 23.679 | 23.823 | -0.6 % | pass |
+| 3 | clk_g0 | rise | 4.601 | 4.601 | +0.0 % | pass |
+| 3 | sum[0] | fall | 7.024 | 6.889 | +2.0 % | pass |
+| 3 | c1 | fall | 13.662 | 13.292 | +2.8 % | pass |
+| 3 | d0 | rise | 14.916 | 15.131 | -1.4 % | pass |
+| 4 | clk_g0 | rise | 4.602 | 4.601 | +0.0 % | pass |
+| 4 | sum[0] | rise | 7.675 | 7.489 | +2.5 % | pass |
+| 4 | c1 | rise | 14.712 | 14.537 | +1.2 % | pass |
+| 4 | d0 | fall | 15.982 | 16.282 | -1.8 % | pass |
+| 4 | d1 | rise | 20.349 | 20.550 | -1.0 % | pass |
 
 Single stages (table at the simulated input transition):
 
 | edge | stage | net | out | state | input slew (us) | load (fF) | ngspice (us) | Liberty (us) | diff | verdict |
 |---:|---|---|---|---|---:|---:|---:|---:|---:|---|
-| 0 | clkbuf_0 A->X | clk->clk_g0 | rise | - | 4.300 | 11.33 | 5.158 | 5.158 | -0.0 % | pass |
-| 0 | s0_ff CLK->Q | clk_g0->sum[0] | rise | - | 0.957 | 17.40 | 3.083 | 2.871 | +7.4 % | pass |
-| 0 | s0_fa A->CO | sum[0]->c1 | rise | B&!CI | 0.659 | 11.98 | 7.046 | 7.070 | -0.3 % | pass |
-| 0 | s0_fa A->S | sum[0]->d0 | fall | B&!CI | 0.659 | 8.12 | 8.317 | 8.816 | -5.7 % | pass |
-| 0 | s1_fa CI->S | c1->d1 | rise | !A&!B | 2.064 | 8.14 | 5.638 | 5.968 | -5.5 % | pass |
-| 1 | clkbuf_0 A->X | clk->clk_g0 | rise | - | 4.300 | 11.33 | 5.158 | 5.158 | +0.0 % | pass |
-| 1 | s0_ff CLK->Q | clk_g0->sum[0] | fall | - | 0.957 | 17.40 | 2.491 | 2.270 | +9.7 % | pass |
-| 1 | s0_fa A->CO | sum[0]->c1 | fall | B&!CI | 0.850 | 11.98 | 6.379 | 6.397 | -0.3 % | pass |
-| 1 | s0_fa A->S | sum[0]->d0 | rise | B&!CI | 0.850 | 8.12 | 7.993 | 8.238 | -3.0 % | pass |
-| 2 | clkbuf_0 A->X | clk->clk_g0 | rise | - | 4.300 | 11.33 | 5.158 | 5.158 | +0.0 % | pass |
-| 2 | s0_ff CLK->Q | clk_g0->sum[0] | rise | - | 0.957 | 17.40 | 3.084 | 2.872 | +7.4 % | pass |
-| 2 | s0_fa A->CO | sum[0]->c1 | rise | B&!CI | 0.659 | 11.98 | 7.066 | 7.070 | -0.1 % | pass |
-| 2 | s0_fa A->S | sum[0]->d0 | fall | B&!CI | 0.659 | 8.12 | 8.318 | 8.816 | -5.6 % | pass |
-| 2 | s1_fa CI->S | c1->d1 | fall | A&!B | 2.124 | 8.14 | 8.948 | 9.272 | -3.5 % | pass |
-| 3 | clkbuf_0 A->X | clk->clk_g0 | rise | - | 4.300 | 11.33 | 5.158 | 5.158 | -0.0 % | pass |
-| 3 | s0_ff CLK->Q | clk_g0->sum[0] | fall | - | 0.957 | 17.40 | 2.436 | 2.270 | +7.3 % | pass |
-| 3 | s0_fa A->CO | sum[0]->c1 | fall | B&!CI | 0.830 | 11.98 | 6.642 | 6.386 | +4.0 % | pass |
-| 3 | s0_fa A->S | sum[0]->d0 | rise | B&!CI | 0.830 | 8.12 | 7.896 | 8.226 | -4.0 % | pass |
-| 4 | clkbuf_0 A->X | clk->clk_g0 | rise | - | 4.300 | 11.33 | 5.158 | 5.158 | -0.0 % | pass |
-| 4 | s0_ff CLK->Q | clk_g0->sum[0] | rise | - | 0.957 | 17.40 | 3.083 | 2.871 | +7.4 % | pass |
-| 4 | s0_fa A->CO | sum[0]->c1 | rise | B&!CI | 0.659 | 11.98 | 7.046 | 7.070 | -0.3 % | pass |
-| 4 | s0_fa A->S | sum[0]->d0 | fall | B&!CI | 0.659 | 8.12 | 8.317 | 8.816 | -5.7 % | pass |
-| 4 | s1_fa CI->S | c1->d1 | rise | !A&!B | 2.064 | 8.14 | 5.638 | 5.968 | -5.5 % | pass |
+| 0 | clkbuf_0 A->X | clk->clk_g0 | rise | - | 3.400 | 11.33 | 4.602 | 4.601 | +0.0 % | pass |
+| 0 | s0_ff CLK->Q | clk_g0->sum[0] | rise | - | 0.950 | 17.42 | 3.074 | 2.865 | +7.3 % | pass |
+| 0 | s0_fa A->CO | sum[0]->c1 | rise | B&!CI | 0.634 | 11.99 | 7.037 | 7.058 | -0.3 % | pass |
+| 0 | s0_fa A->S | sum[0]->d0 | fall | B&!CI | 0.634 | 8.12 | 8.306 | 8.803 | -5.6 % | pass |
+| 0 | s1_fa CI->S | c1->d1 | rise | !A&!B | 2.062 | 8.14 | 5.637 | 5.962 | -5.5 % | pass |
+| 1 | clkbuf_0 A->X | clk->clk_g0 | rise | - | 3.400 | 11.33 | 4.602 | 4.601 | +0.0 % | pass |
+| 1 | s0_ff CLK->Q | clk_g0->sum[0] | fall | - | 0.950 | 17.42 | 2.478 | 2.265 | +9.4 % | pass |
+| 1 | s0_fa A->CO | sum[0]->c1 | fall | B&!CI | 0.831 | 11.99 | 6.377 | 6.388 | -0.2 % | pass |
+| 1 | s0_fa A->S | sum[0]->d0 | rise | B&!CI | 0.831 | 8.12 | 7.992 | 8.227 | -2.9 % | pass |
+| 2 | clkbuf_0 A->X | clk->clk_g0 | rise | - | 3.400 | 11.33 | 4.602 | 4.601 | +0.0 % | pass |
+| 2 | s0_ff CLK->Q | clk_g0->sum[0] | rise | - | 0.950 | 17.42 | 3.075 | 2.865 | +7.3 % | pass |
+| 2 | s0_fa A->CO | sum[0]->c1 | rise | B&!CI | 0.634 | 11.99 | 7.056 | 7.058 | -0.0 % | pass |
+| 2 | s0_fa A->S | sum[0]->d0 | fall | B&!CI | 0.634 | 8.12 | 8.308 | 8.803 | -5.6 % | pass |
+| 2 | s1_fa CI->S | c1->d1 | fall | A&!B | 2.124 | 8.14 | 8.946 | 9.273 | -3.5 % | pass |
+| 3 | clkbuf_0 A->X | clk->clk_g0 | rise | - | 3.400 | 11.33 | 4.601 | 4.601 | +0.0 % | pass |
+| 3 | s0_ff CLK->Q | clk_g0->sum[0] | fall | - | 0.950 | 17.42 | 2.422 | 2.265 | +7.0 % | pass |
+| 3 | s0_fa A->CO | sum[0]->c1 | fall | B&!CI | 0.816 | 11.99 | 6.639 | 6.379 | +4.1 % | pass |
+| 3 | s0_fa A->S | sum[0]->d0 | rise | B&!CI | 0.816 | 8.12 | 7.893 | 8.218 | -4.0 % | pass |
+| 4 | clkbuf_0 A->X | clk->clk_g0 | rise | - | 3.400 | 11.33 | 4.602 | 4.601 | +0.0 % | pass |
+| 4 | s0_ff CLK->Q | clk_g0->sum[0] | rise | - | 0.950 | 17.42 | 3.074 | 2.865 | +7.3 % | pass |
+| 4 | s0_fa A->CO | sum[0]->c1 | rise | B&!CI | 0.634 | 11.99 | 7.037 | 7.058 | -0.3 % | pass |
+| 4 | s0_fa A->S | sum[0]->d0 | fall | B&!CI | 0.634 | 8.12 | 8.306 | 8.803 | -5.6 % | pass |
+| 4 | s1_fa CI->S | c1->d1 | rise | !A&!B | 2.062 | 8.14 | 5.637 | 5.962 | -5.5 % | pass |
 
 ## ss, VDD = 0.28 V
 
@@ -99,54 +99,54 @@ Sum and carry arrival times from the clk pin (50 %), simulated and propagated th
 
 | edge | net | out | ngspice (us) | Liberty (us) | diff | verdict |
 |---:|---|---|---:|---:|---:|---|
-| 0 | clk_g0 | rise | 59.947 | 59.207 | +1.2 % | pass |
-| 0 | sum[0] | rise | 90.635 | 88.455 | +2.5 % | pass |
-| 0 | c1 | rise | 209.612 | 206.958 | +1.3 % | pass |
-| 0 | d0 | fall | 226.669 | 235.519 | -3.8 % | pass |
-| 0 | d1 | rise | 299.839 | 302.206 | -0.8 % | pass |
-| 1 | clk_g0 | rise | 59.836 | 59.207 | +1.1 % | pass |
-| 1 | sum[0] | fall | 85.073 | 83.087 | +2.4 % | pass |
-| 1 | c1 | fall | 160.685 | 161.198 | -0.3 % | pass |
-| 1 | d0 | rise | 186.771 | 187.338 | -0.3 % | pass |
-| 2 | clk_g0 | rise | 59.850 | 59.207 | +1.1 % | pass |
-| 2 | sum[0] | rise | 90.527 | 88.455 | +2.3 % | pass |
-| 2 | c1 | rise | 209.060 | 206.958 | +1.0 % | pass |
-| 2 | d0 | fall | 225.951 | 235.519 | -4.1 % | pass |
-| 2 | d1 | fall | 349.089 | 356.921 | -2.2 % | pass |
-| 3 | clk_g0 | rise | 59.814 | 59.207 | +1.0 % | pass |
-| 3 | sum[0] | fall | 84.729 | 83.087 | +2.0 % | pass |
-| 3 | c1 | fall | 165.732 | 161.198 | +2.8 % | pass |
-| 3 | d0 | rise | 185.706 | 187.338 | -0.9 % | pass |
-| 4 | clk_g0 | rise | 59.829 | 59.207 | +1.0 % | pass |
-| 4 | sum[0] | rise | 90.509 | 88.455 | +2.3 % | pass |
-| 4 | c1 | rise | 208.888 | 206.958 | +0.9 % | pass |
-| 4 | d0 | fall | 225.912 | 235.519 | -4.1 % | pass |
-| 4 | d1 | rise | 297.728 | 302.206 | -1.5 % | pass |
+| 0 | clk_g0 | rise | 59.947 | 59.211 | +1.2 % | pass |
+| 0 | sum[0] | rise | 90.635 | 88.456 | +2.5 % | pass |
+| 0 | c1 | rise | 209.612 | 206.952 | +1.3 % | pass |
+| 0 | d0 | fall | 226.669 | 235.530 | -3.8 % | pass |
+| 0 | d1 | rise | 299.839 | 302.172 | -0.8 % | pass |
+| 1 | clk_g0 | rise | 59.836 | 59.211 | +1.1 % | pass |
+| 1 | sum[0] | fall | 85.073 | 83.091 | +2.4 % | pass |
+| 1 | c1 | fall | 160.685 | 161.203 | -0.3 % | pass |
+| 1 | d0 | rise | 186.771 | 187.294 | -0.3 % | pass |
+| 2 | clk_g0 | rise | 59.850 | 59.211 | +1.1 % | pass |
+| 2 | sum[0] | rise | 90.527 | 88.456 | +2.3 % | pass |
+| 2 | c1 | rise | 209.060 | 206.952 | +1.0 % | pass |
+| 2 | d0 | fall | 225.951 | 235.530 | -4.1 % | pass |
+| 2 | d1 | fall | 349.089 | 356.943 | -2.2 % | pass |
+| 3 | clk_g0 | rise | 59.814 | 59.211 | +1.0 % | pass |
+| 3 | sum[0] | fall | 84.729 | 83.091 | +2.0 % | pass |
+| 3 | c1 | fall | 165.732 | 161.203 | +2.8 % | pass |
+| 3 | d0 | rise | 185.706 | 187.294 | -0.8 % | pass |
+| 4 | clk_g0 | rise | 59.829 | 59.211 | +1.0 % | pass |
+| 4 | sum[0] | rise | 90.509 | 88.456 | +2.3 % | pass |
+| 4 | c1 | rise | 208.888 | 206.952 | +0.9 % | pass |
+| 4 | d0 | fall | 225.912 | 235.530 | -4.1 % | pass |
+| 4 | d1 | rise | 297.728 | 302.172 | -1.5 % | pass |
 
 Single stages (table at the simulated input transition):
 
 | edge | stage | net | out | state | input slew (us) | load (fF) | ngspice (us) | Liberty (us) | diff | verdict |
 |---:|---|---|---|---|---:|---:|---:|---:|---:|---|
-| 0 | clkbuf_0 A->X | clk->clk_g0 | rise | - | 30.000 | 11.22 | 59.947 | 59.207 | +1.2 % | pass |
-| 0 | s0_ff CLK->Q | clk_g0->sum[0] | rise | - | 10.278 | 17.20 | 30.689 | 29.110 | +5.4 % | pass |
-| 0 | s0_fa A->CO | sum[0]->c1 | rise | B&!CI | 5.081 | 11.91 | 118.976 | 118.669 | +0.3 % | pass |
-| 0 | s0_fa A->S | sum[0]->d0 | fall | B&!CI | 5.081 | 8.07 | 136.034 | 147.235 | -7.6 % | pass |
-| 0 | s1_fa CI->S | c1->d1 | rise | !A&!B | 25.707 | 8.09 | 90.227 | 95.111 | -5.1 % | pass |
-| 1 | clkbuf_0 A->X | clk->clk_g0 | rise | - | 30.000 | 11.22 | 59.836 | 59.207 | +1.1 % | pass |
+| 0 | clkbuf_0 A->X | clk->clk_g0 | rise | - | 30.000 | 11.22 | 59.947 | 59.211 | +1.2 % | pass |
+| 0 | s0_ff CLK->Q | clk_g0->sum[0] | rise | - | 10.278 | 17.20 | 30.689 | 29.107 | +5.4 % | pass |
+| 0 | s0_fa A->CO | sum[0]->c1 | rise | B&!CI | 5.081 | 11.91 | 118.976 | 118.665 | +0.3 % | pass |
+| 0 | s0_fa A->S | sum[0]->d0 | fall | B&!CI | 5.081 | 8.07 | 136.034 | 147.240 | -7.6 % | pass |
+| 0 | s1_fa CI->S | c1->d1 | rise | !A&!B | 25.707 | 8.09 | 90.227 | 95.072 | -5.1 % | pass |
+| 1 | clkbuf_0 A->X | clk->clk_g0 | rise | - | 30.000 | 11.22 | 59.836 | 59.211 | +1.1 % | pass |
 | 1 | s0_ff CLK->Q | clk_g0->sum[0] | fall | - | 10.274 | 17.20 | 25.237 | 23.738 | +6.3 % | pass |
-| 1 | s0_fa A->CO | sum[0]->c1 | fall | B&!CI | 10.017 | 11.91 | 75.612 | 77.868 | -2.9 % | pass |
-| 1 | s0_fa A->S | sum[0]->d0 | rise | B&!CI | 10.017 | 8.07 | 101.698 | 104.009 | -2.2 % | pass |
-| 2 | clkbuf_0 A->X | clk->clk_g0 | rise | - | 30.000 | 11.22 | 59.850 | 59.207 | +1.1 % | pass |
-| 2 | s0_ff CLK->Q | clk_g0->sum[0] | rise | - | 10.281 | 17.20 | 30.677 | 29.112 | +5.4 % | pass |
-| 2 | s0_fa A->CO | sum[0]->c1 | rise | B&!CI | 5.091 | 11.91 | 118.533 | 118.675 | -0.1 % | pass |
-| 2 | s0_fa A->S | sum[0]->d0 | fall | B&!CI | 5.091 | 8.07 | 135.424 | 147.241 | -8.0 % | pass |
-| 2 | s1_fa CI->S | c1->d1 | fall | A&!B | 26.274 | 8.09 | 140.029 | 150.133 | -6.7 % | pass |
-| 3 | clkbuf_0 A->X | clk->clk_g0 | rise | - | 30.000 | 11.22 | 59.814 | 59.207 | +1.0 % | pass |
+| 1 | s0_fa A->CO | sum[0]->c1 | fall | B&!CI | 10.017 | 11.91 | 75.612 | 77.869 | -2.9 % | pass |
+| 1 | s0_fa A->S | sum[0]->d0 | rise | B&!CI | 10.017 | 8.07 | 101.698 | 103.961 | -2.2 % | pass |
+| 2 | clkbuf_0 A->X | clk->clk_g0 | rise | - | 30.000 | 11.22 | 59.850 | 59.211 | +1.1 % | pass |
+| 2 | s0_ff CLK->Q | clk_g0->sum[0] | rise | - | 10.281 | 17.20 | 30.677 | 29.109 | +5.4 % | pass |
+| 2 | s0_fa A->CO | sum[0]->c1 | rise | B&!CI | 5.091 | 11.91 | 118.533 | 118.671 | -0.1 % | pass |
+| 2 | s0_fa A->S | sum[0]->d0 | fall | B&!CI | 5.091 | 8.07 | 135.424 | 147.246 | -8.0 % | pass |
+| 2 | s1_fa CI->S | c1->d1 | fall | A&!B | 26.274 | 8.09 | 140.029 | 150.153 | -6.7 % | pass |
+| 3 | clkbuf_0 A->X | clk->clk_g0 | rise | - | 30.000 | 11.22 | 59.814 | 59.211 | +1.0 % | pass |
 | 3 | s0_ff CLK->Q | clk_g0->sum[0] | fall | - | 10.266 | 17.20 | 24.915 | 23.733 | +5.0 % | pass |
-| 3 | s0_fa A->CO | sum[0]->c1 | fall | B&!CI | 9.842 | 11.91 | 81.003 | 77.764 | +4.2 % | pass |
-| 3 | s0_fa A->S | sum[0]->d0 | rise | B&!CI | 9.842 | 8.07 | 100.977 | 103.905 | -2.8 % | pass |
-| 4 | clkbuf_0 A->X | clk->clk_g0 | rise | - | 30.000 | 11.22 | 59.829 | 59.207 | +1.0 % | pass |
-| 4 | s0_ff CLK->Q | clk_g0->sum[0] | rise | - | 10.274 | 17.20 | 30.680 | 29.107 | +5.4 % | pass |
-| 4 | s0_fa A->CO | sum[0]->c1 | rise | B&!CI | 5.090 | 11.91 | 118.379 | 118.674 | -0.2 % | pass |
-| 4 | s0_fa A->S | sum[0]->d0 | fall | B&!CI | 5.090 | 8.07 | 135.403 | 147.241 | -8.0 % | pass |
-| 4 | s1_fa CI->S | c1->d1 | rise | !A&!B | 25.667 | 8.09 | 88.840 | 95.087 | -6.6 % | pass |
+| 3 | s0_fa A->CO | sum[0]->c1 | fall | B&!CI | 9.842 | 11.91 | 81.003 | 77.765 | +4.2 % | pass |
+| 3 | s0_fa A->S | sum[0]->d0 | rise | B&!CI | 9.842 | 8.07 | 100.977 | 103.856 | -2.8 % | pass |
+| 4 | clkbuf_0 A->X | clk->clk_g0 | rise | - | 30.000 | 11.22 | 59.829 | 59.211 | +1.0 % | pass |
+| 4 | s0_ff CLK->Q | clk_g0->sum[0] | rise | - | 10.274 | 17.20 | 30.680 | 29.104 | +5.4 % | pass |
+| 4 | s0_fa A->CO | sum[0]->c1 | rise | B&!CI | 5.090 | 11.91 | 118.379 | 118.670 | -0.2 % | pass |
+| 4 | s0_fa A->S | sum[0]->d0 | fall | B&!CI | 5.090 | 8.07 | 135.403 | 147.245 | -8.0 % | pass |
+| 4 | s1_fa CI->S | c1->d1 | rise | !A&!B | 25.667 | 8.09 | 88.840 | 95.047 | -6.5 % | pass |
