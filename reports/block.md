@@ -10,7 +10,7 @@ Mode: kit + Dulow.
 
 | library | instances | cell area (um^2) |
 |---|---:|---:|
-| dulow | 581 | 6158.1 |
+| dulow | 576 | 6158.1 |
 | sg13g2 | 303 | 4668.5 |
 
 Die 141.38 x 141.38 um (19990 um^2); core 106.08 x 102.06 um.
@@ -23,10 +23,10 @@ Dulow masters placed:
 | dulow_buf_2 | 2 |
 | dulow_dfrbp_1 | 2 |
 | dulow_fa_1 | 2 |
-| dulow_fill_1 | 112 |
-| dulow_fill_2 | 98 |
-| dulow_fill_4 | 71 |
-| dulow_fill_8 | 270 |
+| dulow_fill_1 | 102 |
+| dulow_fill_2 | 99 |
+| dulow_fill_4 | 77 |
+| dulow_fill_8 | 268 |
 | dulow_inv_1 | 2 |
 | dulow_inv_2 | 2 |
 | dulow_inv_4 | 2 |
@@ -39,7 +39,7 @@ Dulow masters placed:
 | dulow_tielo | 2 |
 | dulow_xor2_1 | 2 |
 
-Fill cells placed: dulow_fill_1 112, dulow_fill_2 98, dulow_fill_4 71, dulow_fill_8 270
+Fill cells placed: dulow_fill_1 102, dulow_fill_2 99, dulow_fill_4 77, dulow_fill_8 268
 
 ## Flow settings (`flow/block/config.mk`)
 
@@ -66,8 +66,8 @@ The LEF declares all cell-internal Metal2 and Via1 as OBS (the router must avoid
 
 | corner | setup WNS (ns) | setup TNS (ns) | hold WNS (ns) | max-slew violations | max-cap violations |
 |---|---:|---:|---:|---:|---:|
-| tt | 3187.006 | 0.000 | 0.306 | 78 | 0 |
-| ss | -136041.172 | -136041.172 | 0.488 | 88 | 0 |
+| tt | 3201.209 | 0.000 | 0.306 | 80 | 0 |
+| ss | -135683.500 | -135683.500 | 0.488 | 88 | 0 |
 
 At ss the worst setup path (negative slack) runs through dulow_fa_1: the Dulow cell delay at its own corner, microseconds at 0.28 V, against the 20 us clock with 4 us input and output delays.
 
