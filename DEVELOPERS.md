@@ -87,6 +87,13 @@
   CPU-s for the same work: the machine's speed varies by a third between runs); venvs 97 s one
   at a time, 57-70 s three at a time; tests 1545 s in one process, 1409-1418 s in two lanes (the
   OpenROAD flow alone 754 CPU-s, mostly one thread, 942-1013 s wall beside the other lane).
+  After the characteriser work of rows S2/K9 (one ngspice run per instance group, the probe scaled
+  to the corner, the supply rows and the macro views read from the build): 2962 s (venvs 63, build
+  1581 with the characterisation 868 s wall / 1478 ngspice CPU-s, tests 1318 s in two even lanes:
+  the block test 799 s and the fine-step reference 465 s in lane 1).
+- To stop a `.ci/run` in a clone, kill every process whose working directory is in the clone
+  (`readlink /proc/PID/cwd`): `make test`, dulow.ci, the characteriser and ngspice run with
+  relative paths, so `pkill -f <clone>` misses them and they keep the two CPUs busy.
 - `make test` (dulow/ci.py) times the whole run from its start (tools and venvs included) and
   writes build/ci-times.md (with the CPUs), build/unmet.md and build/ci-result.json (HEAD, clean
   tree, passed: what `make release` reads). `.ci/run` pins it to two CPUs when there are more.
@@ -138,3 +145,7 @@
   without the error control read the FO1 transition 1.85x too long at tt and 2.1x at ff (so the
   maximum step of every deck was that much longer than `min(slew, FO1)` says) and failed at ss,
   -40 C.
+- A transient ngspice stops early inside a `.control` block ("Timestep too small", then
+  "simulation(s) aborted") ends with exit code 0 and a short raw file: `spice.check_complete`
+  makes it an error for the characteriser (run_deck reruns it with Gear) and `_covers` refuses a
+  raw file that ends before its window. Seen at ss, -40 C on dulow_fa_1.

@@ -17,8 +17,11 @@ The method follows the papers in `docs/references/` (copied from `../shared/refe
 it has more (`taskset`): the landing check is judged on two CPUs. A second `make` with nothing
 changed does nothing. The test files run in two lanes side by side (`tests/lanes.toml`). K9 (the
 whole landing within 60 minutes on two CPUs) is judged by each CI run: the project's CI machine
-took 2639-3215 s before the characteriser work below (`build/ci-times.md` holds each run's
-per-stage times, with the CPUs it had). The cost of the characterisation, and why the landing does not
+took 2639-3215 s before the characteriser work below; on a fresh clone on CPUs 0-1 of an 8-core
+`chip` machine the landing took 3584-3895 s before it and 2962 s after it (venvs 63 s, build 1581 s
+with the characterisation 868 s wall and 1478 ngspice CPU-s, the two test lanes 1318 s, the
+fine-step reference 465 s of lane 1). `build/ci-times.md` holds each run's per-stage times, with
+the CPUs it had. The cost of the characterisation, and why the landing does not
 yet fit in 35 minutes, is measured under **Characterisation cost** below.
 The committed files are what a fresh clone's `make` writes: reports carry no machine paths and no
 run times (each stage keeps its times in `build/`), so `make && make test` leaves `git status` clean.
