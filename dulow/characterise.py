@@ -553,10 +553,9 @@ FAST_MULT = 2             # see max_step
 REF_STEP_DIV = 20
 
 
-def step_text(div=None):
+def step_text():
     """The maximum time step of the timing decks, in words (the Liberty header states it)."""
-    div = STEP_DIV if div is None else div
-    f = f" / {div:g}" if div != 1 else ""
+    f = f" / {STEP_DIV:g}" if STEP_DIV != 1 else ""
     return (f"{FAST_MULT:g} x min(input transition, FO1 output transition){f} for input transitions "
             f"up to the FO8 output transition, the FO1 output transition{f} beyond")
 
@@ -606,7 +605,7 @@ def deck_timing(slews, i, pr, cell=None):
     return w, max_step(slews[i], pr)
 
 
-def max_step(slew, pr, div=None):
+def max_step(slew, pr):
     """The maximum time step (us) of a timing deck whose input transition is `slew`: twice the
     faster of the input transition and the FO1 output transition for input transitions up to
     the FO8 output transition; the FO1 output transition for slower ones (their output edges
@@ -614,9 +613,8 @@ def max_step(slew, pr, div=None):
     read between the samples: measured at ss, the slowest slew, dulow_inv_1's fall transition
     1.03 % off the fine-step reference at twice that step, 0.7 % at it). Divided by STEP_DIV.
     The fine-step reference (dulow/reference.py) takes min(slew, FO1) / REF_STEP_DIV."""
-    div = STEP_DIV if div is None else div
     fast = slew <= pr["tr8"]
-    return (FAST_MULT * min(slew, pr["tr1"]) if fast else pr["tr1"]) / div
+    return (FAST_MULT * min(slew, pr["tr1"]) if fast else pr["tr1"]) / STEP_DIV
 
 
 SHARE = True
@@ -637,9 +635,6 @@ def instances(arcs, i, j) -> list:
         by[stim] = x
         out.append(x)
     return out
-
-
-GROUP_SLEWS = True          # False: one deck per group and input transition (the former plan)
 
 
 def plan_decks(names, cells, arcs, leaks) -> list:
@@ -666,8 +661,7 @@ def plan_decks(names, cells, arcs, leaks) -> list:
             for j in range(NLOAD):
                 for x in instances([a for a in arcs if a.cell == n], i, j):
                     by.setdefault(x.arc.key, [[] for _ in range(NSLEW)])[i].append(x)
-        decks += [(v, []) for v in by.values()] if GROUP_SLEWS else \
-            [([insts], []) for v in by.values() for insts in v]
+        decks += [(v, []) for v in by.values()]
     for n in names:
         lk = [x for x in leaks if x[0] == n]
         if lk:
@@ -1080,19 +1074,16 @@ def characterise_ff(corner, cell, slews, loads, P, tmp, run, timing, book=None):
             raws = [f"{name}_{k}.raw" for k in range(len(insts))]
             text, specs, more = ff_deck(corner, cell, insts[:1], slews, loads, P_, name, tend, step,
                                         raws[0], more=list(zip(insts[1:], raws[1:])))
-            m_ = run(text, name, kind, len(insts))
-            for raw_k, sp in zip(raws, [specs] + more):
-                raw = Path(tmp) / name / raw_k
-                m_.update(wave_specs(raw, sp))
-                book.add(kind, points=spice.raw_points(raw))
-                raw.unlink()
-            return m_
-        text, specs = ff_deck(corner, cell, insts, slews, loads, P_, name, tend, step, f"{name}.raw")
+            runs = list(zip(raws, [specs] + more))
+        else:
+            text, specs = ff_deck(corner, cell, insts, slews, loads, P_, name, tend, step, f"{name}.raw")
+            runs = [(f"{name}.raw", specs)]
         m_ = run(text, name, kind, len(insts))
-        raw = Path(tmp) / name / f"{name}.raw"
-        m_.update(wave_specs(raw, specs))
-        book.add(kind, points=spice.raw_points(raw))
-        raw.unlink()
+        for raw_k, sp in runs:
+            raw = Path(tmp) / name / raw_k
+            m_.update(wave_specs(raw, sp))
+            book.add(kind, points=spice.raw_points(raw))
+            raw.unlink()
         if insts[0].kind == "leak":
             m_.update(run(ff_leak_op_deck(corner, cell, insts, m_, f"{name}_op"), f"{name}_op",
                           kind, len(insts)))
@@ -1233,8 +1224,10 @@ class CostBook:
         """cost callable for one run: its CPU seconds, one deck, `sims` simulations."""
         return lambda cpu: self.add(kind, cpu=cpu, decks=1, sims=sims, cell=cell)
 
-    def total(self):
-        return {f_: sum(r[f_] for r in self.rows.values()) for f_ in self.FIELDS}
+    @classmethod
+    def total(cls, rows: dict) -> dict:
+        """The fields summed over the entry types of `rows` (a CostBook's rows)."""
+        return {f_: sum(r[f_] for r in rows.values()) for f_ in cls.FIELDS}
 
 
 def run_deck(deck, workdir, name, cost=None):
@@ -1454,14 +1447,13 @@ def write_cost(path: Path, results: dict):
     simulations and timepoints (CostBook), with each corner's total. CPU seconds vary with the
     machine: kept in build/, quoted by hand in the README with the machine named."""
     import json
+    def rounded(row):
+        return {f: round(x, 1) if isinstance(x, float) else x for f, x in row.items()}
     out = {}
     for c, r in results.items():
-        rows = {k: {f: round(x, 1) if isinstance(x, float) else x for f, x in v.items()}
-                for k, v in sorted(r["cost"].items())}
-        tot = {f: sum(v[f] for v in r["cost"].values()) for f in CostBook.FIELDS}
-        rows["total"] = {f: round(x, 1) if isinstance(x, float) else x for f, x in tot.items()}
-        rows["by cell"] = {n: {f: round(x, 1) if isinstance(x, float) else x for f, x in v.items()}
-                           for n, v in sorted(r.get("cost_cells", {}).items())}
+        rows = {k: rounded(v) for k, v in sorted(r["cost"].items())}
+        rows["total"] = rounded(CostBook.total(r["cost"]))
+        rows["by cell"] = {n: rounded(v) for n, v in sorted(r.get("cost_cells", {}).items())}
         out[c] = rows
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text(json.dumps(out, indent=1) + "\n")
@@ -1641,8 +1633,7 @@ def main(argv=None):
     for corner in args.corner or library.CORNERS:
         r = characterise_corner(corner, args.cell, args.workdir, args.jobs)
         results[corner] = r
-        tot = {f: sum(v[f] for v in r["cost"].values()) for f in CostBook.FIELDS}
-        for kind, row in sorted(r["cost"].items()) + [("total", tot)] + sorted(
+        for kind, row in sorted(r["cost"].items()) + [("total", CostBook.total(r["cost"]))] + sorted(
                 (f"cell {n}", x) for n, x in r.get("cost_cells", {}).items()):
             print(f"{corner} cost {kind}: " + ", ".join(f"{f} {x:.1f}" if isinstance(x, float) else f"{f} {x}"
                                                        for f, x in row.items()))

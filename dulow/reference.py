@@ -44,7 +44,6 @@ from .views import liberty
 
 OUT = kit.BUILD / "dulow-lib"
 LIBDIR = kit.REPO / "lib" / "lib"
-REPORT = kit.REPO / "reports" / "characterisation-reference.md"
 REF_STEP_DIV = 10      # converged: a twentieth moves no sampled value by more than 0.15 % (measured at
                        # tt, ss, ff on inv_1, inv_2, nand3_1, xor2_1, mux2_1, fa_1: 0.14 % at most, an
                        # energy), against bounds of 1 and 2 %
@@ -96,13 +95,6 @@ def judge(entries) -> list:
 
 
 # ---------------------------------------------------------------- Liberty lookups
-
-def _cell(lib, name):
-    g = liberty.groups(lib, "cell", name)
-    if not g:
-        raise ReferenceError_(f"cell {name} missing from the Liberty")
-    return g[0]
-
 
 def _arc_groups(cellg, out, inp, when, gtype):
     pin = liberty.groups(cellg, "pin", out)[0]
@@ -187,7 +179,7 @@ def _run_comb(corner, r, cell, insts, i, workdir, tag):
 
 
 def comb_entries(corner, r, lib, cell, x, caps, workdir):
-    cellg = _cell(lib, cell.name)
+    cellg = liberty.cell(lib, cell.name)
     i, j = x.i, x.j
     vals = _run_comb(corner, r, cell, [x], i, workdir, "pt")
     out = []
@@ -223,7 +215,7 @@ def ff_entries(corner, r, lib, cell, workdir, jobs=1):
     pr, slews, loads = r["probe"], r["slews"], r["loads"]
     P = r["ff_period"]
     ck, d, rb, q, qn = ch.ff_pins(cell)
-    cellg = _cell(lib, cell.name)
+    cellg = liberty.cell(lib, cell.name)
     v = library.VDD
 
     def run(insts, tend, P_, step, tag):

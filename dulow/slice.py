@@ -183,15 +183,9 @@ def _when_ok(when: str, state: dict) -> bool:
     return True
 
 
-def _cell(lib, name):
-    c = liberty.groups(lib, "cell", name)
-    if not c:
-        raise SliceError(f"no cell {name} in the Liberty file")
-    return c[0]
-
 
 def pin_cap(lib, cell, pin) -> float:
-    p = liberty.groups(_cell(lib, cell), "pin", pin)
+    p = liberty.groups(liberty.cell(lib, cell), "pin", pin)
     if not p:
         raise SliceError(f"no pin {cell}/{pin} in the Liberty file")
     return float(p[0]["attrs"]["capacitance"])
@@ -201,7 +195,7 @@ def _lookup(lib, cell, rp, op, state, table, slew_lib, load_lib) -> float:
     """Interpolated value of one table (cell_rise, rise_transition, ...) of the arc rp->op whose
     `when` matches `state`."""
     tmpl = {t["name"]: t["attrs"] for t in liberty.groups(lib, "lu_table_template")}
-    pin = liberty.groups(_cell(lib, cell), "pin", op)[0]
+    pin = liberty.groups(liberty.cell(lib, cell), "pin", op)[0]
     for t in liberty.groups(pin, "timing"):
         a = t["attrs"]
         if a.get("related_pin") != rp or not _when_ok(a.get("when", ""), state):

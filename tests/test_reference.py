@@ -91,7 +91,7 @@ def setup_threshold(ref, tmp_path_factory):
     r, lib_file = R._env(corner)
     from dulow.views import liberty
     cell = cellsmod.load("dulow_dfrbp_1")
-    cellg = R._cell(liberty.read(lib_file), cell.name)
+    cellg = liberty.cell(liberty.read(lib_file), cell.name)
     L = R.liberty_constraints(cellg, cell)[kind][0]
     P = r["ff_period"]
     tol = R.constraint_tol(L, P)

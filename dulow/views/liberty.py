@@ -338,6 +338,14 @@ def read(path: Path) -> dict:
     return lib
 
 
+def cell(lib, name):
+    """The cell group `name` of a read() Liberty; LibertyError when it holds none."""
+    g = groups(lib, "cell", name)
+    if not g:
+        raise LibertyError(f"no cell {name} in the Liberty file")
+    return g[0]
+
+
 def groups(g, gtype, name=None):
     return [x for x in g["groups"] if x["type"] == gtype and (name is None or x["name"] == name)]
 
