@@ -1,8 +1,30 @@
-"""Library-wide decisions. VDD is set by the supply rule applied to the chosen inverter
-(reports/supply.md, reports/sizing.md); every later stage reads it from here."""
+"""Library-wide decisions. The VDD is set by the supply rule (brief S2) applied to the extracted
+dulow_inv_1 (reports/supply.md); the supply stage writes it to dulow/operating_point.toml and
+every later stage reads it from here."""
+import tomllib
+from pathlib import Path
+
 NAME = "dulow"
-VDD = 0.28          # volts; decided by sizing: dulow_inv_1 VDD_min(ss) 0.279 V rounded up (reports/sizing.md)
-TEMP = 25           # deg C
+OPERATING_POINT = Path(__file__).with_name("operating_point.toml")
+
+
+def _read_vdd(path: Path = OPERATING_POINT) -> float:
+    try:
+        with open(path, "rb") as f:
+            d = tomllib.load(f)
+    except FileNotFoundError:
+        raise RuntimeError(f"{path}: missing (the supply stage writes it: make reports/supply.md)") from None
+    except tomllib.TOMLDecodeError as e:
+        raise RuntimeError(f"{path}: {e}") from None
+    v = d.get("vdd")
+    if not isinstance(v, float) or not 0.1 <= v <= 1.5:
+        raise RuntimeError(f"{path}: vdd must be a number of volts in 0.1..1.5, has {v!r}")
+    return v
+
+
+VDD = _read_vdd()   # volts: extracted dulow_inv_1 VDD_min(ss, 25 C) rounded up to 10 mV
+TEMP = 25           # deg C: the nominal temperature (the 25 C Liberty set)
+TEMPS = (-40, 25, 85)   # deg C of the Liberty sets: 25 C plus the always-on set (brief M6)
 CORNERS = ("tt", "ss", "ff")
 ROW_HEIGHT = 3.78   # um, sg13g2 CoreSite
 SITE_WIDTH = 0.48   # um
@@ -14,5 +36,12 @@ def vtag(v: float = None) -> str:
     return f"{v:.2f}".replace(".", "p") + "V"
 
 
-def liberty_name(corner: str) -> str:
-    return f"{NAME}_{corner}_{vtag()}_{TEMP}C.lib"
+def ttag(t: float = None) -> str:
+    """-40 -> 'm40C', 25 -> '25C' (kit-style temperature tag, as sg13g2_stdcell_fast_1p32V_m40C)."""
+    t = TEMP if t is None else t
+    s = f"{t:g}"
+    return ("m" + s[1:] if s.startswith("-") else s) + "C"
+
+
+def liberty_name(corner: str, temp: float = None) -> str:
+    return f"{NAME}_{corner}_{vtag()}_{ttag(temp)}.lib"

@@ -1,6 +1,6 @@
 # Device study, supply rule and sizing (issues 2 and 4). Outputs: reports/devices.md,
 # reports/supply.md, reports/sizing.md; plots in build/.
-DULOW_CORE := dulow/__init__.py dulow/kit.py dulow/spice.py dulow/library.py
+DULOW_CORE := dulow/__init__.py dulow/kit.py dulow/spice.py dulow/library.py dulow/operating_point.toml
 
 reports/devices.md: dulow/devices.py $(DULOW_CORE) | $(VENV)/.stamp
 	$(PY) -m dulow.devices --out $@ --plots $(BUILD)/devices

@@ -5,7 +5,7 @@
 # committed report must equal the rebuilt one: tests/test_flipflops.py). Area comes from
 # build/gds/<cell>.json (the three are study cells, built by `make cells`). About 3-4 CPU-minutes.
 FLOP_NAMES := dulow_dfrbp_saff dulow_dfrbp_tg dulow_dfrbp_clff
-FLOP_DEPS  := dulow/flipflops.py dulow/cells.py dulow/kit.py dulow/spice.py dulow/library.py \
+FLOP_DEPS  := dulow/flipflops.py dulow/cells.py dulow/kit.py dulow/spice.py dulow/library.py dulow/operating_point.toml \
               $(foreach f,$(FLOP_NAMES),cells/$(f)/$(f).cdl cells/$(f)/recipe.toml) \
               $(FLOP_NAMES:%=$(BUILD)/gds/%.gds) $(FLOP_NAMES:%=$(BUILD)/pex/%.spice)
 

@@ -10,7 +10,7 @@
 LIB_OUT  := $(BUILD)/dulow-lib
 LIB_PEX  := $(CELL_NAMES:%=$(BUILD)/pex/%.spice)
 LIB_DEPS := dulow/characterise.py $(wildcard dulow/views/*.py) dulow/cells.py dulow/kit.py \
-            dulow/spice.py dulow/library.py $(wildcard cells/*/*) $(CELLS_GDS) $(LIB_PEX)
+            dulow/spice.py dulow/library.py dulow/operating_point.toml $(wildcard cells/*/*) $(CELLS_GDS) $(LIB_PEX)
 
 LIB_JOBS ?= $(NPROC)
 

@@ -3,7 +3,7 @@
 #                abstract (macro/dulow_acc16.lef) and build/macro/dulow_acc16.gds
 MACRO_BITS  := 16
 MACRO       := dulow_acc$(MACRO_BITS)
-MACRO_SRC   := dulow/tile.py dulow/tile_layout.py dulow/cells.py dulow/kit.py dulow/library.py
+MACRO_SRC   := dulow/tile.py dulow/tile_layout.py dulow/cells.py dulow/kit.py dulow/library.py dulow/operating_point.toml
 MACRO_CELLS := dulow_fa_1 dulow_dfrbp_1 dulow_buf_2
 MACRO_GDS   := $(MACRO_CELLS:%=$(BUILD)/gds/%.gds)
 MACRO_CDL   := $(wildcard lib/cdl/dulow.cdl) $(foreach c,$(MACRO_CELLS),$(wildcard cells/$(c)/$(c).cdl)) \

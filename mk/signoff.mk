@@ -17,8 +17,8 @@ signoff: $(SIGNOFF_GDS) $(SIGNOFF_LEF) dulow/signoff.py | $(VENV)/.stamp
 # Liberty and the gate-level netlist): macro/dulow_acc16_<corner>_<VDD>_<T>C.lib.
 # MACRO_LIB_EXTRA: further CORNER=FILE Liberty files (e.g. stand-in cells while developing).
 MACRO_LIB_EXTRA ?=
-# kit-style voltage tag of the library VDD (dulow/library.py: VDD = 0.28 -> 0p28V)
-LIB_VTAG   := $(shell sed -n 's/^VDD *= *\([0-9.]*\).*/\1/p' dulow/library.py | sed 's/\./p/')V
+# kit-style voltage tag of the library VDD (dulow/operating_point.toml: vdd = 0.28 -> 0p28V)
+LIB_VTAG   := $(shell sed -n 's/^vdd *= *\([0-9.]*\).*/\1/p' dulow/operating_point.toml | sed 's/\./p/')V
 MACRO_LIBS := $(foreach c,tt ss ff,macro/$(MACRO)_$(c)_$(LIB_VTAG)_25C.lib)
 $(MACRO_LIBS) &: macro/$(MACRO)_gl.v dulow/macro_lib.py $(LIB_OUT)/.stamp | $(VENV)/.stamp
 	$(PY) -m dulow.macro_lib --top $(MACRO) --bits $(MACRO_BITS) $(if $(MACRO_LIB_EXTRA),--extra-lib $(MACRO_LIB_EXTRA))
