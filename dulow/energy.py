@@ -151,7 +151,8 @@ def bench(sub: str, subname: str, ports: list, vdd: float, corner: str, xs: list
                 pts += [f"{k * PERIOD:.9g} {prev}", f"{k * PERIOD + tr:.9g} {v}"]
             prev = v
         return f"PWL({' '.join(pts)})"
-    L = [f"* {subname} energy bench, {corner}, VDD={vdd}", spice.lib_lines(corner), sub,
+    L = [f"* {subname} energy bench, {corner}, VDD={vdd}, {library.TEMP} C", spice.lib_lines(corner),
+         f".temp {library.TEMP}", sub,
          f"VSUP vdd 0 {vdd}", f".option {options}"]
     clk = " ".join(f"{k * PERIOD + PERIOD / 2:.9g} 0 {k * PERIOD + PERIOD / 2 + tr:.9g} {vdd} "
                    f"{(k + 1) * PERIOD - PERIOD / 10:.9g} {vdd} {(k + 1) * PERIOD - PERIOD / 10 + tr:.9g} 0"
@@ -269,7 +270,7 @@ def report(rows, info, xs) -> str:
          f"{len(xs) + 1} ms simulated per run (a few cycles, to bound the run time).", "",
          f"Dulow netlist: **{info['dulow_kind']}** -- {info['dulow_src']}",
          f"Reference: Yosys on sg13g2_stdcell, {info['std_cells']} cells.",
-         f"ngspice: {info['ngspice']}; {info['jobs']} runs, 2 at a time (run times: "
+         f"ngspice at {library.TEMP} C: {info['ngspice']}; {info['jobs']} runs, 2 at a time (run times: "
          f"build/energy/times.json).", "",
          "| design | netlist | corner | VDD (V) | energy per cycle (pJ) | mean power at 1 kHz (nW) "
          "| sum correct | .option |",

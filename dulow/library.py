@@ -8,7 +8,7 @@ NAME = "dulow"
 OPERATING_POINT = Path(__file__).with_name("operating_point.toml")
 
 
-def _read_vdd(path: Path = OPERATING_POINT) -> float:
+def _read_op(path: Path = OPERATING_POINT) -> dict:
     try:
         with open(path, "rb") as f:
             d = tomllib.load(f)
@@ -19,10 +19,21 @@ def _read_vdd(path: Path = OPERATING_POINT) -> float:
     v = d.get("vdd")
     if not isinstance(v, float) or not 0.1 <= v <= 1.5:
         raise RuntimeError(f"{path}: vdd must be a number of volts in 0.1..1.5, has {v!r}")
-    return v
+    t = d.get("temp_1khz_ss")
+    if t is not None and not isinstance(t, (int, float)):
+        raise RuntimeError(f"{path}: temp_1khz_ss must be a temperature in deg C, has {t!r}")
+    return d
 
 
-VDD = _read_vdd()   # volts: extracted dulow_inv_1 VDD_min(ss, 25 C) rounded up to 10 mV
+def _read_vdd(path: Path = OPERATING_POINT) -> float:
+    return _read_op(path)["vdd"]
+
+
+_OP = _read_op()
+VDD = _OP["vdd"]    # volts: extracted dulow_inv_1 VDD_min(ss, 25 C) rounded up to 10 mV
+# deg C: the lowest temperature at which 1 kHz (the supply rule's depth-250 chain) holds at ss
+# and VDD (reports/supply.md); None before the rule ran
+TEMP_1KHZ_SS = _OP.get("temp_1khz_ss")
 TEMP = 25           # deg C: the nominal temperature (the 25 C Liberty set)
 TEMPS = (-40, 25, 85)   # deg C of the Liberty sets: 25 C plus the always-on set (brief M6)
 CORNERS = ("tt", "ss", "ff")

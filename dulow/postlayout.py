@@ -146,7 +146,7 @@ def simulate(names, corner: str, source: str = "pex", vdd: float = None) -> dict
         bodies.append(body)
         allmeas[name] = (c, vecs, meas)
     deck = (f"* dulow post-layout bench ({source}, {corner}, VDD={vdd})\n"
-            + spice.lib_lines(corner) + "\n".join(inc) + f"\nVDD vdd 0 {vdd}\n"
+            + spice.lib_lines(corner) + f".temp {library.TEMP}\n" + "\n".join(inc) + f"\nVDD vdd 0 {vdd}\n"
             + "\n".join(bodies)
             + f"\n.tran {STEP / 400:.6g} {nsteps * STEP:.9g}\n.end\n")
     wd = OUT / f"{source}_{corner}"
@@ -242,7 +242,8 @@ def dc_tests(corners=spice.CORNERS, vdd: float = None) -> dict:
             body.append(f"V_{tag} vdd_{tag} 0 {vdd}")
             body.append(f"X_{tag} {' '.join(conn)} {name}_pex")
             meas.append((name, f"V_{tag}"))
-        deck = (f"* dulow DC tests {corner}\n" + spice.lib_lines(corner) + "\n".join(inc) + "\n"
+        deck = (f"* dulow DC tests {corner}\n" + spice.lib_lines(corner) + f".temp {library.TEMP}\n"
+                + "\n".join(inc) + "\n"
                 + "\n".join(body) + "\n.control\nop\n"
                 + "\n".join(f"print i({n.lower()})" for _, n in meas)
                 + "\n.endc\n.end\n")

@@ -351,7 +351,7 @@ def write_report(path: Path, by_corner: dict):
     L = ["# Characterisation against a fine-step reference", "",
          "Written by `python -m dulow.reference --report reports/characterisation-reference.md` "
          "(tests/test_reference.py regenerates it and compares). The committed Liberty "
-         "(`lib/lib/`) against the same decks re-simulated with the maximum time step cut to "
+         f"(`lib/lib/`, {library.TEMP} C) against the same decks re-simulated with the maximum time step cut to "
          f"min(input transition, FO1 transition) / {REF_STEP_DIV} (flip-flop constraint decks: "
          f"P / {ch.FF_CONS_DIV * REF_STEP_DIV}), on the sample stated in `dulow/reference.py`: "
          "each combinational cell's first instance group at one table point (rotating over the "

@@ -57,8 +57,19 @@ def env() -> dict:
     return e
 
 
+_TEMP_RE = re.compile(r"^[ \t]*(\.temp[ \t]+\S|\.options?\b[^\n]*\btemp[ \t]*=)", re.I | re.M)
+
+
+def check_temp(deck: str, where: str):
+    """Every bench states its temperature (`.temp T` or `.option temp=T`): ngspice's default is
+    27 C, which no report or Liberty file states."""
+    if not _TEMP_RE.search(deck):
+        raise SpiceError(f"{where}: the deck sets no temperature (.temp or .option temp=)")
+
+
 def run(deck: str, workdir=None, name="deck", timeout=1800, threads=1, cost=None) -> str:
     """Run `deck` (full netlist text, ending in .end) in batch mode; return the log text.
+    A deck without a stated temperature is refused (check_temp).
     A deck that wants its waveforms writes them itself (.control: run, write <name>.raw;
     ngspice does no .meas in batch mode with -r) and reads them back with read_raw.
     cost: a callable given the run's own CPU seconds (user + system of this ngspice process,
@@ -70,6 +81,7 @@ def run(deck: str, workdir=None, name="deck", timeout=1800, threads=1, cost=None
     wd = prepare_dir(Path(workdir), threads)
     cir = wd / f"{name}.cir"
     log = wd / f"{name}.log"
+    check_temp(deck, str(cir))
     cir.write_text(deck)
     # timeout: a hang guard for a stuck ngspice, far above any deck's run time; it raises
     # SpiceHang, which no caller takes as a result

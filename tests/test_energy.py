@@ -10,7 +10,7 @@ import re
 
 import pytest
 
-from dulow import energy, kit, spice
+from dulow import energy, kit, library, spice
 
 GL = kit.REPO / "macro" / "dulow_acc16_gl.v"
 
@@ -34,7 +34,8 @@ def test_kit_flop_slice_captures_with_bench_options(tmp_path):
                    f"{(k + 1) * p - p / 10:.9g} {vdd} {(k + 1) * p - p / 10 + tr:.9g} 0"
                    for k in range(3))
     deck = f"""* kit dfrbpq_1 bit-0 slice with the energy bench's options
-{spice.lib_lines('tt')}.include {kit.stdcell('spice', 'sg13g2_stdcell.spice')}
+{spice.lib_lines('tt')}.temp {library.TEMP}
+.include {kit.stdcell('spice', 'sg13g2_stdcell.spice')}
 VSUP vdd 0 {vdd}
 .option {energy.OPTION_SETS[0]}
 VCLK clk 0 PWL(0 0 {clk})

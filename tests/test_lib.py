@@ -728,7 +728,7 @@ def test_a_transient_stopped_early_is_an_error(tmp_path):
     with pytest.raises(spice.SpiceError, match=r"Timestep too small; time = 0.00314059"):
         spice.check_complete(log, "deck")
     assert spice.check_complete("Transient analysis done\n", "deck")
-    deck = ("* rc\nV1 a 0 PWL(0 0 1u 1)\nR1 a b 1k\nC1 b 0 1n\n.save v(b)\n.control\n"
+    deck = ("* rc\n.temp 25\nV1 a 0 PWL(0 0 1u 1)\nR1 a b 1k\nC1 b 0 1n\n.save v(b)\n.control\n"
             "set filetype=binary\ntran 0.1u 22u\nwrite rc.raw\n.endc\n.end\n")
     spice.run(deck, tmp_path, "rc")
     t = spice.read_raw(tmp_path / "rc.raw")["time"]

@@ -122,7 +122,7 @@ def test_lclayout_hang_is_not_a_layout_failure(tmp_path, monkeypatch):
 def test_ngspice_hang_guard_is_not_a_spice_error(tmp_path):
     """A deck that runs far past the guard (a 1 s transient in 1 ps steps): SpiceHang, which is
     not a SpiceError (no bench takes it as a failed simulation), with the partial log kept."""
-    deck = (".title hang guard\nV1 a 0 SIN(0 1 1meg)\nR1 a b 1k\nC1 b 0 1p\n"
+    deck = (".title hang guard\n.temp 25\nV1 a 0 SIN(0 1 1meg)\nR1 a b 1k\nC1 b 0 1p\n"
             ".control\ntran 1p 1\n.endc\n.end\n")
     with pytest.raises(spice.SpiceHang, match=r"still running after 1 s") as e:
         spice.run(deck, tmp_path, name="hang", timeout=1)

@@ -197,3 +197,22 @@ def test_operating_point_errors_name_the_file(tmp_path):
         library._read_vdd(bad)
     with pytest.raises(RuntimeError, match=re.escape(str(tmp_path / "none.toml")) + ": missing"):
         library._read_vdd(tmp_path / "none.toml")
+
+
+def test_every_deck_states_its_temperature(tmp_path):
+    """ngspice's default temperature is 27 C, which nothing states: spice.run refuses a deck
+    that sets none (`.temp` or `.option temp=`), and every bench template carries one."""
+    body = "V1 a 0 1\nR1 a 0 1k\n.op\n.end\n"
+    with pytest.raises(spice.SpiceError, match=re.escape(str(tmp_path / "bare.cir"))
+                       + ": the deck sets no temperature"):
+        spice.run("* bare\n" + body, tmp_path, name="bare")
+    # a comment or another option naming temp is not a temperature
+    with pytest.raises(spice.SpiceError, match="sets no temperature"):
+        spice.run("* .temp 25 in a comment\n.option gmin=1e-15 tempx\n" + body, tmp_path, name="c")
+    assert spice.run("* t\n.temp -40\n" + body, tmp_path, name="t")
+    assert spice.run("* o\n.option gmin=1e-15 temp=85 tnom=85\n" + body, tmp_path, name="o")
+    benches = [sp for sp in sorted((REPO / "benches").glob("*.sp"))
+               if re.search(r"^\.end\s*$", sp.read_text(), re.M | re.I)]    # not the included parts
+    assert len(benches) >= 3
+    for sp in benches:
+        spice.check_temp(sp.read_text(), str(sp))

@@ -13,6 +13,17 @@ from . import cell_area, cell_width, states
 from .liberty import fmt, liberty_tables
 
 KIT_VDD = 1.2
+
+
+def operating_range() -> str:
+    """The temperature range of the library at its VDD (reports/supply.md, brief S2, M6)."""
+    temps = ", ".join(f"{t} C" for t in library.TEMPS)
+    hold = (f"from {library.TEMP_1KHZ_SS} C up" if library.TEMP_1KHZ_SS is not None
+            else "at no temperature of the range")
+    return (f"Operating range: VDD {library.VDD:g} V; Liberty at tt, ss and ff at {temps} "
+            f"(`lib/lib/`). At ss a depth-250 chain of these cells runs at 1 kHz {hold} "
+            f"(the supply rule on the extracted dulow_inv_1, reports/supply.md); colder, at ss, "
+            f"it needs a lower clock.")
 KIT_SLEW_US = 1e-4          # 0.1 ns
 KIT_LOAD_FF = 5.0
 ALIAS = {"aoi21": "a21oi", "oai21": "o21ai", "tie": "tiehi", "fill": "fill", "tg": None}
@@ -107,7 +118,8 @@ def page(n, c, r, kitres, kit_name, period_energy_load) -> str:
     v, slews, loads = r["vdd"], r["slews"], r["loads"]
     i, j = len(slews) // 2, len(loads) // 2
     L = [f"# {n}", "", f"{cell.kind} cell, {library.NAME} library, IHP SG13G2 (lv devices). "
-         f"Characterised at tt, VDD {v:g} V, {r['temp']} C ({c['netlist']} netlist).", ""]
+         f"Characterised at tt, VDD {v:g} V, {r['temp']} C ({c['netlist']} netlist).", "",
+         operating_range(), ""]
     if cell.function:
         L += ["| output | function |", "|---|---|"] + [f"| {o} | `{e}` |" for o, e in cell.function.items()] + [""]
     L += [f"Size {fmt(cell_width(cell))} um x {library.ROW_HEIGHT} um, area {fmt(cell_area(cell))} um^2; "
