@@ -142,8 +142,10 @@ def _width(ly, top):
     return db.Region(top.begin_shapes_rec(ly.layer(*layer_numbers()["prBoundary.boundary"]))).bbox().width()
 
 
-def build_cell(name: str, outdir: Path = GDS, use_lclayout=True) -> dict:
-    cell = cells.load(name)
+def build_cell(name: str, outdir: Path = GDS, use_lclayout=True, cell=None) -> dict:
+    """Lay out cells/<name>/ (or `cell`, a dulow.cells.Cell with its recipe, e.g. a sizing
+    candidate's generated CDL: dulow/sizing_post.py) -> outdir/<name>.gds and .json."""
+    cell = cell or cells.load(name)
     t0 = time.time()
     reason = None
     result = None

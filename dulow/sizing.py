@@ -13,6 +13,8 @@ The chosen inverter fixes the library VDD; gates are then sized at that VDD.
   python -m dulow.sizing --search          full search (make sizing, about an hour on 2 cores)
                                            -> dulow/sizing_choice.toml (choice + every candidate's numbers)
   python -m dulow.sizing --search-fa       only the full adder's stack rules (a few minutes)
+  python -m dulow.sizing --search-post     only the post-layout ranking of the best inverter
+                                           candidates (brief S3, dulow/sizing_post.py; part of --search)
   python -m dulow.sizing --cdls            the chosen sizes -> cells/*/ CDLs of the logic cells
   python -m dulow.sizing --report PATH     the build: re-simulate the chosen cells from their CDLs
                                            and the kit's nearest cells -> report (a few CPU-minutes)
@@ -618,8 +620,9 @@ FA_KEYS = ("t_co", "t_s", "vmin", "edyn", "eleak", "nml", "nmh")
 GATE_KEYS = ("t_ss", "edyn", "eleak", "nml", "nmh")
 
 
-def write_choice(inv_rows, vlib, gate_rows, chosen_gates, path=CHOICE, fa=None):
-    """The search's result: the chosen sizes and every candidate with its measured numbers."""
+def write_choice(inv_rows, vlib, gate_rows, chosen_gates, path=CHOICE, fa=None, post=None):
+    """The search's result: the chosen sizes and every candidate with its measured numbers
+    (post: the post-layout rows of dulow/sizing_post.py, brief S3)."""
     L = ["# Written by `python -m dulow.sizing --search` (make sizing); do not edit. Per network:",
          "# stack = series devices per logical transistor, w = um per finger, l = um, ng = fingers.",
          "# [chosen.*]: the sizes in the cell CDLs (tests/test_sizing.py checks them).",
@@ -649,6 +652,9 @@ def write_choice(inv_rows, vlib, gate_rows, chosen_gates, path=CHOICE, fa=None):
         L.append("fa = [")
         L += [f'  {{ rule = "{r["rule"]}", {_nums(r, FA_KEYS)} }},' for r in fa[0]]
         L.append("]")
+    if post:
+        from . import sizing_post
+        L += [""] + sizing_post.toml_lines(post)[:-1]
     tmp = Path(path).with_suffix(".tmp")
     tmp.write_text("\n".join(L) + "\n")
     tmp.replace(path)
@@ -1011,6 +1017,9 @@ def evaluate(choice, wd, log=print):
     # the inverter's t_FO4 at ss (supply-rule bench) at the library VDD
     (inv_ss,) = supply.delays([(_as_inv(inv), vlib)], "ss", wd / "inv_ss",
                               half=supply.FINE_HALF_T, tmax=supply.FINE_TMAX)
+    # brief S3: the chosen inverter post-layout (the library's extraction), at its stored VDD_min
+    from . import sizing_post
+    post = sizing_post.rerun_chosen(choice, chosen["inv"], wd / "post")
     rows = {}
     n = len(kinds)
     for j, k in enumerate(kinds):
@@ -1028,7 +1037,7 @@ def evaluate(choice, wd, log=print):
             rows[(k, who)] = row
     return {"vlib": vlib, "rows": rows, "vmin": r["vmin"][inv.name],
             "stored": {k: stored_rows(choice, k) for k in kinds},
-            "chosen": chosen, "fa": fcollect(r), "stored_fa": stored_fa(choice)}
+            "chosen": chosen, "fa": fcollect(r), "stored_fa": stored_fa(choice), "post": post}
 
 
 def _as_inv(c: Circ):
@@ -1102,6 +1111,8 @@ def report(ev) -> str:
           f"{supply._us(vm['t_below'])} us at 1 mV less; the search stored {ch['vdd']:.3f} V). The library "
           f"VDD is that rounded up to the 10 mV of the library's voltage tag: **{vlib:.2f} V** "
           "(`dulow/library.py`; reports/supply.md applies the rule to the cells).", ""]
+    from . import sizing_post
+    L += sizing_post.report_lines(ev["post"], inv, st_inv)
     rows = ev["rows"]
     mi, ki = rows[("inv", "dulow")], rows[("inv", "kit")]
     L += [f"## Table II analogue: dulow_inv_1 next to sg13g2_inv_1, tt, FO4 load, {vlib:.2f} V", "",
@@ -1231,11 +1242,15 @@ def load_eval(path: Path = EVAL) -> dict:
 
 
 def cli(argv=None):
+    from . import sizing_post
     ap = argparse.ArgumentParser(prog="dulow sizing", description=__doc__.split("\n")[0])
     ap.add_argument("--search", action="store_true", help="full search; rewrites dulow/sizing_choice.toml")
     ap.add_argument("--report", help="re-simulate the chosen cells and write the report here")
     ap.add_argument("--search-fa", action="store_true",
                     help="only the full adder's stack rules (a few minutes); rewrites their part of the choice file")
+    ap.add_argument("--search-post", action="store_true",
+                    help="only the post-layout ranking of the best inverter candidates (brief S3; "
+                         "about 10 CPU-minutes); rewrites its part of the choice file")
     ap.add_argument("--cdls", action="store_true", help="write the chosen sizes into the logic cells' CDLs")
     ap.add_argument("--workdir", default=str(BUILD / "sizing"))
     a = ap.parse_args(argv)
@@ -1248,14 +1263,21 @@ def cli(argv=None):
             ch = read_choice()
             fa = search_fa(ch["vdd"], Path(a.workdir) / "search_fa", ch)
             write_choice(stored_rows(ch, "inv"), ch["vdd"], {k: stored_rows(ch, k) for k in list(GATES)[1:]},
-                         {k: gate_from(k, ch["chosen"][k]) for k in list(GATES)[1:]}, fa=fa)
+                         {k: gate_from(k, ch["chosen"][k]) for k in list(GATES)[1:]}, fa=fa,
+                         post=None if a.search else sizing_post.stored(ch))
+        if a.search or a.search_post:
+            # brief S3: the best schematic candidates laid out, extracted and ranked again
+            ch = read_choice()
+            post = sizing_post.search_post(ch, Path(a.workdir) / "post")
+            write_choice(stored_rows(ch, "inv"), ch["vdd"], {k: stored_rows(ch, k) for k in list(GATES)[1:]},
+                         {k: gate_from(k, ch["chosen"][k]) for k in list(GATES)[1:]}, fa=stored_fa(ch) if ch["tried"].get("fa") else None, post=post)
         if a.cdls:
             write_cdls()
         if a.report:
             ev = evaluate(read_choice(), Path(a.workdir) / "report")
             supply.write(a.report, report(ev))
             save_eval(ev, Path(a.workdir) / "report" / "eval.pkl")
-    except (SizingError, supply.SupplyError, spice.SpiceError, kit.KitError) as e:
+    except (SizingError, supply.SupplyError, spice.SpiceError, kit.KitError) + sizing_post.ERRORS as e:
         print(f"dulow sizing: {e}", file=sys.stderr)
         return 2
     return 0

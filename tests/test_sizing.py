@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from dulow import cells, library, postlayout, sizing, supply
+from dulow import cells, library, postlayout, sizing, sizing_post, supply
 
 from .committed import committed
 
@@ -119,6 +119,72 @@ def test_rule_balance_and_leakage(ev):
     assert fa["t_co"] <= sizing.FA_DELAY_LIMIT["CO"] and fa["t_s"] <= sizing.FA_DELAY_LIMIT["S"], fa
     assert all(min(fa["nm"][c]) > 0 for c in sizing.CORNERS5), fa["nm"]
     assert fa["nm"]["tt"][0] > 0.2 * vdd and fa["nm"]["tt"][1] > 0.2 * vdd, fa["nm"]
+
+
+def _temps(root: Path) -> list:
+    """The ngspice decks under root without a `.temp` line at library.TEMP."""
+    decks = sorted(Path(root).rglob("*.cir"))
+    assert decks, root
+    return [d for d in decks if f".temp {library.TEMP}" not in d.read_text().splitlines()]
+
+
+@pytest.mark.brief("S3")
+def test_postlayout_table(ev):
+    """The post-layout ranking stored by the search covers the best POST_N schematic inverter
+    candidates, each kit-DRC clean and LVS-matched, sorted by post-layout E_tot; the build
+    re-simulated the chosen inverter from the library's extraction (build/pex/dulow_inv_1.spice):
+    the same netlist as the search's layout of the chosen sizes, the same numbers to the stored
+    digits, every deck at 25 C, NM > 0 at every corner."""
+    ch = sizing.read_choice()
+    rows = sizing_post.stored(ch)
+    cand = sizing_post.candidates(ch)
+    assert len(rows) == len(cand) >= 5
+    assert {r["gate"]: r["rank_sch"] for r in rows} == {r["gate"]: k for k, r in cand}
+    assert [r["etot"] for r in rows] == sorted(r["etot"] for r in rows)
+    bad = [(r["gate"].name, r["drc"], r["lvs"]) for r in rows if r["drc"] != 0 or r["lvs"] != "match"]
+    assert not bad, bad
+    post = ev["post"]
+    assert post["rows"] == rows
+    (st,) = [r for r in rows if r["gate"] == ev["chosen"]["inv"]]
+    assert post["sha"] == st["sha"], "the library's extraction differs from the search's layout of the chosen sizes"
+    assert post["differs"] == [], post["differs"]
+    assert all(min(nm) > 0 for nm in post["chosen"]["nm"].values()), post["chosen"]["nm"]
+    assert set(post["chosen"]["nm"]) == set(sizing.CORNERS5)
+    assert not _temps(sizing.EVAL.parent / "post")
+
+
+@pytest.mark.brief("S3")
+def test_postlayout_runner_up_rechecked(tmp_path):
+    """A stored runner-up re-checked from scratch: the best post-layout candidate other than the
+    chosen inverter laid out again from its stored sizes, kit DRC and LVS, extracted (the same
+    netlist hash) and re-simulated at its stored VDD_min: every stored number reproduced."""
+    ch = sizing.read_choice()
+    chosen = sizing.gate_from("inv", ch["chosen"]["inv"])
+    ru = next(r for r in sizing_post.stored(ch) if r["gate"] != chosen)
+    it = sizing_post.layout(ru["gate"], tmp_path)
+    ck = sizing_post.kit_checks([it], tmp_path)[it["name"]]
+    assert (sum(ck["drc"].values()), ck["lvs"]) == (ru["drc"], ru["lvs"]) == (0, "match"), ck
+    p = sizing_post.extracted(it)
+    assert sizing_post.netlist_sha(p, it["name"]) == ru["sha"]
+    got = sizing_post.final(sizing_post.named(p, it["name"]), ru["vdd"], tmp_path / "sim", ru["area"])
+    assert sizing_post.compare(ru, got, it["name"]) == []
+    assert not _temps(tmp_path / "sim")
+
+
+@pytest.mark.brief("S3")
+@pytest.mark.parametrize("key", sizing_post.STORED)
+def test_postlayout_compare_planted(key):
+    """The stored-row check (sizing_post.compare) on planted re-simulations: just inside half a
+    unit of the stored digit on either side passes, just outside on either side fails naming
+    the number."""
+    st = {"vdd": 0.308, "t_ss": 19.646e-6, "edyn": 83.149e-18, "eleak": 107.783e-18,
+          "nml": 133.25e-3, "nmh": 140.99e-3}
+    name, f, nd = sizing_post.UNITS[key]
+    half = 0.5 * 10 ** -nd / f
+    for sign in (1, -1):
+        assert sizing_post.compare(st, dict(st, **{key: st[key] + sign * 0.98 * half}), "planted") == []
+        bad = sizing_post.compare(st, dict(st, **{key: st[key] + sign * 1.02 * half}), "planted")
+        assert len(bad) == 1 and bad[0].startswith(f"planted: {name} stored "), bad
 
 
 def boolean(expr: str, vals: dict) -> int:

@@ -142,7 +142,7 @@ See `DEVELOPERS.md` for conventions.
 | stage | command | where |
 |---|---|---|
 | device study, supply rule | `make` (reports) / `python -m dulow supply --cell NETLIST --corner ss` | `reports/devices.md`, `reports/supply.md` |
-| sizing | search: `make sizing` (about an hour; rewrites the choice and the logic cells' CDLs); report: `make` | `dulow/sizing_choice.toml`, `reports/sizing.md` |
+| sizing | search: `make sizing` (about an hour; rewrites the choice and the logic cells' CDLs; its post-layout ranking of the best inverter candidates alone: `python -m dulow.sizing --search-post`); report: `make` (re-simulates the chosen cells, the inverter also from its extraction) | `dulow/sizing_choice.toml`, `reports/sizing.md` |
 | cell layouts (lclayout first, klayout.db generator) | `make cells` | `build/gds/`, `reports/cells.md` (generator per cell) |
 | kit DRC / LVS / XOR / abutment | `make check-cells` and `make test` | `reports/checks.md` |
 | extraction + characterisation + views | `make lib` (cost: `build/dulow-lib/cost.json`) | `lib/`, `reports/characterisation.md` |
