@@ -35,6 +35,33 @@ Two parts: the **search** (`make sizing`, not part of `make`) tried the candidat
 
 Chosen inverter: P: stack 1, 1 x 0.15/1.5 | N: stack 3, 1 x 0.15/0.13 (`cells/dulow_inv_1/dulow_inv_1.cdl`). Its VDD_min(ss) re-simulated from the CDL: **0.279 V** (t_FO4 19.912 us; 20.470 us at 1 mV less; the search stored 0.279 V). The library VDD is that rounded up to the 10 mV of the library's voltage tag: **0.28 V** (`dulow/library.py`; reports/supply.md applies the rule to the cells).
 
+## Inverter candidates post-layout (brief S3), each at its own VDD_min(ss), 25 C
+
+The best 16 candidates of the schematic ranking above (schematic # 1..16), each written as a CDL with dulow_inv_1's device order, laid out by the project's generator (`dulow/build.py` with dulow_inv_1's recipe), checked with the kit DRC (no density; all candidates in one run) and the kit LVS, extracted with klayout-pex (2.5D) and measured on the extracted netlist as the schematic ranking is: VDD_min(ss) with the supply rule's FO4 bench (1 mV grid), E_dyn, E_leak and E_tot at tt at that VDD, NM at tt. Every bench (schematic and post-layout) sets `.temp 25`. Search part: `python -m dulow.sizing --search-post` (run by `make sizing`), stored in `dulow/sizing_choice.toml` [postlayout]; sorted by post-layout E_tot.
+
+| post-layout # | schematic # | sizing (W/L in um per finger) | VDD_min ss [V] | t_FO4 ss [us] | E_dyn [aJ] | E_leak [aJ] | E_tot [aJ] | E_tot post / schematic | NM_L [mV] | NM_H [mV] | width [sites] | DRC | LVS | |
+|---:|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|---|
+| 1 | 3 | P: stack 1, 1 x 0.15/1 | N: stack 3, 1 x 0.15/0.13 | 0.299 | 19.845 | 68.00 | 119.05 | 187.05 | 1.39 | 134.3 | 130.6 | 6 | 0 | match |  |
+| 2 | 2 | P: stack 1, 1 x 0.15/1.25 | N: stack 3, 1 x 0.15/0.13 | 0.304 | 19.824 | 76.71 | 111.86 | 188.57 | 1.46 | 133.8 | 136.4 | 7 | 0 | match |  |
+| 3 | 1 | P: stack 1, 1 x 0.15/1.5 | N: stack 3, 1 x 0.15/0.13 | 0.308 | 19.646 | 83.15 | 107.78 | 190.93 | 1.50 | 133.2 | 141.0 | 7 | 0 | match | **chosen** |
+| 4 | 4 | P: stack 2, 1 x 0.15/0.5 | N: stack 3, 1 x 0.15/0.13 | 0.302 | 19.484 | 65.85 | 135.90 | 201.75 | 1.29 | 133.9 | 132.9 | 6 | 0 | match |  |
+| 5 | 6 | P: stack 1, 1 x 0.15/1 | N: stack 3, 1 x 0.3/0.13 | 0.298 | 19.475 | 86.49 | 136.79 | 223.28 | 1.29 | 131.8 | 131.0 | 6 | 0 | match |  |
+| 6 | 5 | P: stack 1, 1 x 0.15/1.25 | N: stack 3, 1 x 0.3/0.13 | 0.302 | 19.693 | 94.67 | 129.50 | 224.17 | 1.33 | 130.7 | 136.2 | 7 | 0 | match |  |
+| 7 | 10 | P: stack 1, 1 x 0.15/0.5 | N: stack 2, 1 x 0.15/0.13 | 0.271 | 19.871 | 40.84 | 196.26 | 237.10 | 1.23 | 122.7 | 112.8 | 4 | 0 | match |  |
+| 8 | 12 | P: stack 2, 1 x 0.15/0.5 | N: stack 3, 1 x 0.3/0.13 | 0.300 | 19.976 | 84.24 | 153.19 | 237.43 | 1.21 | 130.8 | 132.8 | 6 | 0 | match |  |
+| 9 | 14 | P: stack 1, 1 x 0.3/1.75 | N: stack 2, 1 x 0.15/0.13 | 0.292 | 19.978 | 84.08 | 178.56 | 262.63 | 1.29 | 131.3 | 126.6 | 7 | 0 | match |  |
+| 10 | 13 | P: stack 1, 1 x 0.3/2 | N: stack 2, 1 x 0.15/0.13 | 0.295 | 19.875 | 89.62 | 174.78 | 264.41 | 1.30 | 131.1 | 129.9 | 7 | 0 | match |  |
+| 11 | 16 | P: stack 1, 1 x 0.3/1.5 | N: stack 2, 1 x 0.15/0.13 | 0.290 | 19.555 | 80.12 | 185.28 | 265.40 | 1.29 | 132.4 | 123.5 | 6 | 0 | match |  |
+| 12 | 11 | P: stack 1, 2 x 0.15/1.25 | N: stack 2, 1 x 0.15/0.13 | 0.296 | 19.491 | 83.94 | 184.66 | 268.59 | 1.38 | 133.8 | 127.8 | 9 | 0 | match |  |
+| 13 | 9 | P: stack 1, 2 x 0.15/1.5 | N: stack 2, 1 x 0.15/0.13 | 0.300 | 19.701 | 93.04 | 176.18 | 269.22 | 1.42 | 133.3 | 132.4 | 10 | 0 | match |  |
+| 14 | 7 | P: stack 1, 2 x 0.15/1.75 | N: stack 3, 1 x 0.15/0.13 | 0.319 | 19.463 | 127.27 | 142.19 | 269.46 | 1.56 | 148.4 | 136.9 | 12 | 0 | match |  |
+| 15 | 8 | P: stack 1, 2 x 0.15/1.75 | N: stack 2, 1 x 0.15/0.13 | 0.303 | 19.828 | 101.55 | 170.67 | 272.22 | 1.44 | 132.6 | 136.2 | 11 | 0 | match |  |
+| 16 | 15 | P: stack 1, 2 x 0.15/1 | N: stack 2, 1 x 0.15/0.13 | 0.291 | 19.761 | 76.47 | 199.26 | 275.73 | 1.35 | 134.4 | 122.0 | 8 | 0 | match |  |
+
+**The post-layout ranking's first differs from the chosen inverter**: P: stack 1, 1 x 0.15/1 | N: stack 3, 1 x 0.15/0.13 (schematic #3) needs 187.05 aJ, 2.0 % less than the chosen inverter (P: stack 1, 1 x 0.15/1.5 | N: stack 3, 1 x 0.15/0.13, schematic #1, post-layout #3: 190.93 aJ). The choice (`cells/dulow_inv_1/dulow_inv_1.cdl`, [chosen.inv]) stays the schematic ranking's first until it is decided: changing the inverter moves every gate's sizing and the whole library.
+
+Re-simulated by this build from the library's extraction (`build/pex/dulow_inv_1.spice`, netlist hash 5f8e96877ad41660: the search's layout of the chosen sizes gave the same netlist), 25 C: VDD_min(ss) **0.308 V** (t_FO4 19.646 us; 20.200 us at 1 mV less), E_dyn 83.15 aJ, E_leak 107.78 aJ, E_tot 190.93 aJ; equal to its stored row to the stored digits. NM_L / NM_H [mV] at that VDD: tt 133.2 / 141.0, ss 150.8 / 124.7, ff 136.2 / 137.5, sf 181.6 / 93.1, fs 93.7 / 180.5.
+
 ## Table II analogue: dulow_inv_1 next to sg13g2_inv_1, tt, FO4 load, 0.28 V
 
 | cell | t_d tt [us] (mean of max rise, fall) | E_leak [aJ] | E_dyn [aJ] | E_tot 1 kHz [aJ] | NM_L [mV] | NM_H [mV] | area [um^2] |
