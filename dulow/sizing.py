@@ -1,4 +1,4 @@
-"""Sizing engine (issue 4, "Sizing") -> dulow/sizing_choice.toml, the logic cells' CDLs, reports/sizing.md.
+"""Sizing engine (brief S3) -> dulow/sizing_choice.toml, the logic cells' CDLs, reports/sizing.md.
 
 Design space (as in the first reference, without body bias, which the kit cells cannot use):
 forced stack depth per network (each logical transistor -> 1, 2 or 3 series devices), L per
@@ -8,13 +8,17 @@ generator draws dog-bone contacts; or 0.3 um) and the finger count of the weak n
 Per candidate topology the weak network's fingers are chosen to balance NM_L = NM_H (VTC
 unity-gain points, worst input, tt); the inverter's VDD is its own supply-rule VDD (lowest VDD
 with t_FO4 <= 20 us at ss); energy at 1 kHz = E_dyn (activity 0.2) + E_leak (1 ms), at tt.
-The chosen inverter fixes the library VDD; gates are then sized at that VDD.
+The best schematic candidates are laid out, extracted and ranked again (dulow/sizing_post.py);
+the choice follows the post-layout ranking, whose first fixes the library VDD (its post-layout
+VDD_min(ss) rounded up to 10 mV); gates and the full adder are then sized at that VDD.
 
   python -m dulow.sizing --search          full search (make sizing, about an hour on 2 cores)
                                            -> dulow/sizing_choice.toml (choice + every candidate's numbers)
   python -m dulow.sizing --search-fa       only the full adder's stack rules (a few minutes)
   python -m dulow.sizing --search-post     only the post-layout ranking of the best inverter
                                            candidates (brief S3, dulow/sizing_post.py; part of --search)
+  python -m dulow.sizing --search-gates    the end of --search from the stored inverter rows and
+                                           post-layout ranking: choose, size the gates and the adder
   python -m dulow.sizing --cdls            the chosen sizes -> cells/*/ CDLs of the logic cells
   python -m dulow.sizing --report PATH     the build: re-simulate the chosen cells from their CDLs
                                            and the kit's nearest cells -> report (a few CPU-minutes)
@@ -487,8 +491,9 @@ def chunked(fn, items, workdir, size=CHUNK, **kw):
     return [x for k in range(len(parts)) for x in r[k]]
 
 
-def search(workdir=None, log=print):
-    """The full search (`make sizing`). -> (inverter rows, library VDD, {gate kind: rows}, chosen)."""
+def search_inverters(workdir=None, log=print):
+    """The inverter part of the full search (`make sizing`): every topology balanced, its
+    VDD_min(ss) and energy on the schematic. -> rows, best schematic E_tot first."""
     wd = Path(workdir or BUILD / "sizing")
     topo = list(inv_space())
     groups = {t: finger_options("inv", *t) for t in topo}
@@ -524,10 +529,33 @@ def search(workdir=None, log=print):
     cand = {t: bal2[t][0] for t in bal2}
     rows = evaluate_inverters(list(cand.values()), {cand[t].name: vmin[t] for t in cand}, wd)
     log(f"inverters evaluated: {len(rows)}; best {rows[0]['gate'].name} at {rows[0]['vdd']} V")
-    inv = rows[0]["gate"]
-    vlib = math.ceil(round(rows[0]["vdd"] * 100, 6)) / 100
-    gate_rows, chosen = search_gates(inv, vlib, wd, log)
-    return rows, vlib, gate_rows, chosen
+    return rows
+
+
+def post_choice(post):
+    """The inverter the library takes and the library VDD: the post-layout ranking's first
+    (brief S3: where the post-layout ranking differs from the schematic one, the choice follows
+    the post-layout one), and its post-layout VDD_min(ss) rounded up to 10 mV (brief S2)."""
+    if not post:
+        raise SizingError(f"{CHOICE}: no post-layout ranking ([postlayout]); run `make sizing`")
+    best = min(post, key=lambda r: r["etot"])
+    return best["gate"], math.ceil(round(best["vdd"] * 100, 6)) / 100
+
+
+def search_from_post(inv_rows, post, wd, log=print):
+    """The gates and the full adder for the post-layout choice: gates sized with the chosen
+    inverter's finger W and L at the library VDD, the full adder's stack rule at it; writes the
+    choice file and the cells' CDLs."""
+    from . import sizing_post
+    inv, vlib = post_choice(post)
+    log(f"chosen inverter (post-layout first): {inv.name}; library VDD {vlib:.2f} V")
+    gate_rows, chosen = search_gates(inv, vlib, Path(wd), log)
+    write_choice(inv_rows, vlib, gate_rows, chosen, post=post, chosen_inv=inv)
+    write_cdls()         # the full adder's search drives and loads it with dulow_inv_1's CDL
+    ch = read_choice()
+    fa = search_fa(vlib, Path(wd) / "fa", ch)
+    write_choice(inv_rows, vlib, gate_rows, chosen, fa=fa, post=sizing_post.stored(ch), chosen_inv=inv)
+    write_cdls()
 
 
 def search_gates(inv: Gate, vlib, wd, log=print):
@@ -620,7 +648,8 @@ FA_KEYS = ("t_co", "t_s", "vmin", "edyn", "eleak", "nml", "nmh")
 GATE_KEYS = ("t_ss", "edyn", "eleak", "nml", "nmh")
 
 
-def write_choice(inv_rows, vlib, gate_rows, chosen_gates, path=CHOICE, fa=None, post=None):
+def write_choice(inv_rows, vlib, gate_rows, chosen_gates, path=CHOICE, fa=None, post=None,
+                 chosen_inv=None):
     """The search's result: the chosen sizes and every candidate with its measured numbers
     (post: the post-layout rows of dulow/sizing_post.py, brief S3)."""
     L = ["# Written by `python -m dulow.sizing --search` (make sizing); do not edit. Per network:",
@@ -634,7 +663,7 @@ def write_choice(inv_rows, vlib, gate_rows, chosen_gates, path=CHOICE, fa=None, 
          f"vdd = {vlib:.2f}", ""]
     kinds = ["inv"] + [k for k in GATES if k != "inv"]
     for k in kinds:
-        g = inv_rows[0]["gate"] if k == "inv" else chosen_gates[k]
+        g = (chosen_inv or inv_rows[0]["gate"]) if k == "inv" else chosen_gates[k]
         L += [f"[chosen.{k}]", f"n = {_net_toml(g.n)}", f"p = {_net_toml(g.p)}", ""]
     if fa:
         L += ["[chosen.fa]", f'rule = "{fa[1]}"', ""]
@@ -1106,11 +1135,14 @@ def report(ev) -> str:
         L.append(f"| {k} | {_desc(r['gate'])} | {r['vdd']:.3f} | {_aj(r['edyn'])} | {_aj(r['eleak'])} | "
                  f"{_aj(r['etot'])} | {r['eleak'] / r['edyn']:.2f} | {_mv(r['nml'])} | {_mv(r['nmh'])} | "
                  f"{r['area']:.4f} | {'**chosen**' if r['gate'] == inv else ''} |")
-    L += ["", f"Chosen inverter: {_desc(inv)} (`cells/dulow_inv_1/dulow_inv_1.cdl`). Its VDD_min(ss) "
-          f"re-simulated from the CDL: **{vm['vdd']:.3f} V** (t_FO4 {supply._us(vm['t'])} us; "
-          f"{supply._us(vm['t_below'])} us at 1 mV less; the search stored {ch['vdd']:.3f} V). The library "
-          f"VDD is that rounded up to the 10 mV of the library's voltage tag: **{vlib:.2f} V** "
-          "(`dulow/library.py`; reports/supply.md applies the rule to the cells).", ""]
+    L += ["", f"Chosen inverter: {_desc(inv)} (`cells/dulow_inv_1/dulow_inv_1.cdl`): the first of the "
+          "post-layout ranking below (where it differs from the schematic ranking above, the choice "
+          f"follows the post-layout one). Its schematic VDD_min(ss) re-simulated from the CDL: "
+          f"{vm['vdd']:.3f} V (t_FO4 {supply._us(vm['t'])} us; {supply._us(vm['t_below'])} us at 1 mV "
+          f"less). The library VDD is its post-layout VDD_min(ss) rounded up to the 10 mV of the "
+          f"library's voltage tag: **{vlib:.2f} V** (`dulow/operating_point.toml`, written by the supply "
+          "rule on the library's extracted dulow_inv_1, reports/supply.md); the gates and the full adder "
+          "are sized at it.", ""]
     from . import sizing_post
     L += sizing_post.report_lines(ev["post"], inv, st_inv)
     rows = ev["rows"]
@@ -1251,26 +1283,37 @@ def cli(argv=None):
     ap.add_argument("--search-post", action="store_true",
                     help="only the post-layout ranking of the best inverter candidates (brief S3; "
                          "about 10 CPU-minutes); rewrites its part of the choice file")
+    ap.add_argument("--search-gates", action="store_true",
+                    help="the stored inverter rows and post-layout ranking: choose the post-layout first, "
+                         "size the gates and the full adder at its library VDD (the end of --search)")
     ap.add_argument("--cdls", action="store_true", help="write the chosen sizes into the logic cells' CDLs")
     ap.add_argument("--workdir", default=str(BUILD / "sizing"))
     a = ap.parse_args(argv)
     try:
         if a.search:
-            rows, vlib, gate_rows, chosen = search(Path(a.workdir) / "search")
-            write_choice(rows, vlib, gate_rows, chosen)
-            write_cdls()         # the full adder's search drives and loads it with dulow_inv_1's CDL
-        if a.search or a.search_fa:
+            # schematic ranking, then the best candidates laid out, extracted and ranked again
+            # (brief S3); the choice follows the post-layout ranking, the gates and the full
+            # adder are sized for it at its library VDD
+            rows = search_inverters(Path(a.workdir) / "search")
+            post = sizing_post.search_post(None, Path(a.workdir) / "post", rows=rows)
+            search_from_post(rows, post, Path(a.workdir) / "search")
+        elif a.search_gates:
+            ch = read_choice()
+            search_from_post(stored_rows(ch, "inv"), sizing_post.stored(ch), Path(a.workdir) / "search")
+        if a.search_fa and not a.search:
             ch = read_choice()
             fa = search_fa(ch["vdd"], Path(a.workdir) / "search_fa", ch)
             write_choice(stored_rows(ch, "inv"), ch["vdd"], {k: stored_rows(ch, k) for k in list(GATES)[1:]},
                          {k: gate_from(k, ch["chosen"][k]) for k in list(GATES)[1:]}, fa=fa,
-                         post=None if a.search else sizing_post.stored(ch))
-        if a.search or a.search_post:
+                         post=sizing_post.stored(ch), chosen_inv=gate_from("inv", ch["chosen"]["inv"]))
+        if a.search_post and not a.search:
             # brief S3: the best schematic candidates laid out, extracted and ranked again
             ch = read_choice()
             post = sizing_post.search_post(ch, Path(a.workdir) / "post")
             write_choice(stored_rows(ch, "inv"), ch["vdd"], {k: stored_rows(ch, k) for k in list(GATES)[1:]},
-                         {k: gate_from(k, ch["chosen"][k]) for k in list(GATES)[1:]}, fa=stored_fa(ch) if ch["tried"].get("fa") else None, post=post)
+                         {k: gate_from(k, ch["chosen"][k]) for k in list(GATES)[1:]},
+                         fa=stored_fa(ch) if ch["tried"].get("fa") else None, post=post,
+                         chosen_inv=gate_from("inv", ch["chosen"]["inv"]))
         if a.cdls:
             write_cdls()
         if a.report:

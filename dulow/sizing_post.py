@@ -173,13 +173,14 @@ def candidates(choice, n: int = POST_N) -> list:
     return [(k, r) for k, r in enumerate(rows[:n], 1)]
 
 
-def search_post(choice, wd: Path = POST_DIR, n: int = POST_N, log=print) -> list:
+def search_post(choice, wd: Path = POST_DIR, n: int = POST_N, log=print, rows=None) -> list:
     """Lay out, check, extract and measure the best n schematic candidates -> rows sorted by
     post-layout E_tot (each: gate, rank_sch, the measures, layout sites, DRC, LVS, netlist hash,
     cpu seconds per step)."""
     wd = Path(wd)
     wd.mkdir(parents=True, exist_ok=True)
-    cand = candidates(choice, n)
+    cand = candidates(choice, n) if rows is None else \
+        [(k, r) for k, r in enumerate(sorted(rows, key=lambda r: r["etot"])[:n], 1)]
     t0 = cpu_children()
     items = [layout(r["gate"], wd) for _, r in cand]
     ck = kit_checks(items, wd)

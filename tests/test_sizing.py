@@ -31,11 +31,15 @@ def test_choice_matches_library_vdd():
     ch = sizing.read_choice()
     assert abs(ch["vdd"] - library.VDD) < 1e-9
     inv = sizing.gate_from("inv", ch["chosen"]["inv"])
-    (row,) = [r for r in sizing.stored_rows(ch, "inv") if r["gate"] == inv]
+    # the chosen inverter is the lowest-energy candidate of the post-layout ranking (brief S3:
+    # the choice follows it where it differs from the schematic one), and the library VDD is its
+    # post-layout VDD_min(ss) rounded up to 10 mV (brief S2, reports/supply.md)
+    post = sizing_post.stored(ch)
+    (row,) = [r for r in post if r["gate"] == inv]
+    assert row["etot"] == min(r["etot"] for r in post)
     assert row["vdd"] <= library.VDD < row["vdd"] + 0.01 + 1e-9
-    # the chosen inverter is the lowest-energy stored candidate; each chosen gate the lowest-energy
-    # stored candidate within the delay limit
-    assert row["etot"] == min(r["etot"] for r in sizing.stored_rows(ch, "inv"))
+    assert sizing.post_choice(post) == (inv, library.VDD)
+    # each chosen gate the lowest-energy stored candidate within the delay limit
     for k in list(sizing.GATES)[1:]:
         rows = [r for r in sizing.stored_rows(ch, k) if r["t_ss"] <= sizing.GATE_DELAY_LIMIT]
         best = min(rows, key=lambda r: r["etot"])
