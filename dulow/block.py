@@ -1,4 +1,4 @@
-"""Issue 8: a real block. OpenROAD-flow-scripts (stock ihp-sg13g2 platform) places and
+"""The block (brief P3, K5). OpenROAD-flow-scripts (stock ihp-sg13g2 platform) places and
 routes every Dulow row cell mixed with sg13g2_stdcell cells; the kit's KLayout DRC and
 LVS check the final GDS; OpenSTA reports timing at tt and ss.
 
@@ -763,7 +763,7 @@ def report_text(r: dict) -> str:
     s = r["stats"]
     pm = s["per_master"]
     lines = [
-        "# Block: Dulow cells placed and routed with sg13g2_stdcell (issue 8)",
+        "# Block: Dulow cells placed and routed with sg13g2_stdcell (brief P3, K5)",
         "",
         "Written by `python -m dulow.block` (`make block`); the run lives in `build/block/base/`.",
         "",
@@ -779,7 +779,7 @@ def report_text(r: dict) -> str:
     if r.get("partial_missing"):
         lines += [
             "",
-            "**PARTIAL development run (`--partial`), not the issue's proof:** left out "
+            "**PARTIAL development run (`--partial`), not the proof of P3 and K5:** left out "
             + ", ".join(r["partial_missing"]) + ".",
         ]
     lines += [

@@ -1,4 +1,4 @@
-"""Device study (issue 2, mission step 1) -> reports/devices.md, plots in build/devices/.
+"""Device study (brief S1) -> reports/devices.md, plots in build/devices/.
 
 One ngspice deck per corner: every device variant (type, W, L, ng, stack depth, on/off) is an
 independent instance tied to one swept supply node, each with its own 0 V ammeter; a single

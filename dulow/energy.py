@@ -1,4 +1,4 @@
-"""Energy per cycle of the accumulator at 1 kHz (issue 9; reported only, not a pass mark).
+"""Energy per cycle of the accumulator at 1 kHz (brief P5; reported only, not a pass mark).
 
     python -m dulow.energy [--cycles 4] [--gds G --cdl C]  -> reports/energy.md
 

@@ -1,4 +1,4 @@
-"""Liberty timing abstract of the macro, one per corner (issue 9).
+"""Liberty timing abstract of the macro, one per corner (brief M1).
 
     python -m dulow.macro_lib                       # every corner of dulow.library.CORNERS
     python -m dulow.macro_lib --corners tt ss --extra-lib tt=x.lib ...

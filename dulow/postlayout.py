@@ -1,4 +1,4 @@
-"""Post-layout proof (issue 7): extracted cells against their Verilog models.
+"""Post-layout proof (brief K4): extracted cells against their Verilog models.
 
 For every logic cell, the extracted netlist (build/pex/<cell>.spice) is driven in ngspice at
 the library VDD, tt and ss: each input through a dulow_inv_1 (realistic slope), each output

@@ -1,4 +1,4 @@
-"""Sign-off of the tiled macro (issue 9): kit metal fill, full kit DRC with density, kit antenna
+"""Sign-off of the tiled macro (brief P4): kit metal fill, full kit DRC with density, kit antenna
 deck, and the placement-grid check of the abstract.
 
     python -m dulow.signoff                      # build/macro/dulow_acc16.gds + macro/dulow_acc16.lef

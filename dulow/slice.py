@@ -1,4 +1,4 @@
-"""Two chained bit slices of the accumulator, extracted and simulated (issue 9; issue 7's macro slice).
+"""Two chained bit slices of the accumulator, extracted and simulated (brief P2).
 
     python -m dulow.slice [--corners tt ss]      -> reports/slice.md, work in build/slice/
 
@@ -330,7 +330,7 @@ def run(corners=("tt", "ss"), out: Path = OUT, lib_dir: Path = None) -> dict:
 
 def report(res: dict) -> str:
     """reports/slice.md; no run times (build/slice/times.json), so a rerun gives the same text."""
-    L = ["# Two chained slices of the accumulator, extracted (issue 9)", "",
+    L = ["# Two chained slices of the accumulator, extracted (brief P2)", "",
          "Written by `python -m dulow.slice` (`make slice`; run by tests/test_slice.py).", "",
          __doc__.split("\n\n", 2)[2].strip(), "",
          "Wire capacitance per net (fF): " +

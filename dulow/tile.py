@@ -1,4 +1,4 @@
-"""The tiler (issue 9): an N-bit running-sum accumulator macro `dulow_acc<N>` built from Dulow cells.
+"""The tiler (brief M1): an N-bit running-sum accumulator macro `dulow_acc<N>` of Dulow cells.
 
     python -m dulow.tile --bits 16            # netlists + layout + LEF
     python -m dulow.tile --bits 16 --netlist-only

@@ -1,4 +1,5 @@
-"""Layout of the accumulator macro (issue 9): place the cells, route on Metal2/Metal3, write GDS + LEF.
+"""Layout of the accumulator macro (brief M1): place the cells, route on Metal2/Metal3, write
+GDS + LEF.
 
 Floorplan (all lengths in nm, data-base unit 1 nm):
 

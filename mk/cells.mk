@@ -1,10 +1,10 @@
-# Cell layouts (issues 3, 4). `make cells` builds build/gds/<cell>.gds (+ .json) for every
-# cells/<name>/recipe.toml (lclayout first, klayout.db generator as fallback: dulow/build.py),
-# merges build/gds/dulow.gds and writes reports/cells.md. Per-cell rules: a cell is rebuilt only
-# when its CDL/recipe or the generator sources change.
+# Cell layouts (brief K1; the cells of C01-C19). `make cells` builds build/gds/<cell>.gds
+# (+ .json) for every cells/<name>/recipe.toml (lclayout first, klayout.db generator as
+# fallback: dulow/build.py), merges build/gds/dulow.gds and writes reports/cells.md. Per-cell
+# rules: a cell is rebuilt only when its CDL/recipe or the generator sources change.
 # Recipe status (dulow/cells.py): none = a library cell (CELL_NAMES: merged into dulow.gds,
 # extracted, characterised); status = "study" = laid out and checked like a library cell but
-# kept out of the library views (STUDY_NAMES: the flip-flop study of issue 6);
+# kept out of the library views (STUDY_NAMES: the flip-flop study of C13-C15);
 # status = "candidate" = not built.
 _STATUS_OF = $(shell grep -l '^status *= *"$(1)"' cells/*/recipe.toml)
 _NAMES_OF  = $(sort $(notdir $(patsubst %/recipe.toml,%,$(1))))

@@ -1,4 +1,5 @@
-# Cell checks of issue 3: kit DRC (cells alone, abutment array), kit LVS per cell, XOR vs kit.
+# Cell checks (brief K2, K3, K8): kit DRC (cells alone, abutment array), kit LVS per cell,
+# XOR vs kit.
 #   make check-cells   -> build/checks/ (runs, results.json, abut.gds) and reports/checks.md
 # Not in ALL_TARGETS (about 1.5-2 min on 2 cores): tests/test_checks.py runs the same checks in
 # `make test`. The abutment array is build/checks/abut.gds, not in build/gds/ (mk/lib.mk depends

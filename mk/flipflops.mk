@@ -1,4 +1,4 @@
-# Flip-flops with asynchronous reset compared (issue 6): SAFF-PMOS, transmission-gate and
+# Flip-flops with asynchronous reset compared (brief C13-C16): SAFF-PMOS, transmission-gate and
 # contention-less flip-flops; ngspice benches on their extracted netlists (build/pex/, the
 # cells stage's pex rule) in dulow/flipflops.py -> build/flipflops/results.json
 # (the numbers), build/flipflops/flipflops.md and reports/flipflops.md (rendered from them; the

@@ -1,4 +1,4 @@
-# The tiler (issue 9): dulow_acc16, a 16-bit running-sum accumulator macro of Dulow cells.
+# The tiler (brief M1): dulow_acc16, a 16-bit running-sum accumulator macro of Dulow cells.
 #   make macro   netlists (macro/dulow_acc16{.v,_gl.v}), LVS schematic (macro/dulow_acc16.cdl),
 #                abstract (macro/dulow_acc16.lef) and build/macro/dulow_acc16.gds
 MACRO_BITS  := 16
@@ -32,7 +32,7 @@ endif
 endif
 .PHONY: macro
 
-# Two chained slices, extracted and simulated against the Liberty tables (issue 9):
+# Two chained slices, extracted and simulated against the Liberty tables (brief P2):
 # reports/slice.md. tests/test_slice.py runs the same in `make test`.
 slice: | $(VENV)/.stamp
 	$(PY) -m dulow.slice

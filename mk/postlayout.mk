@@ -1,4 +1,4 @@
-# Post-layout proof (issue 7): klayout-pex extraction of every cell, ngspice against the
+# Post-layout proof (brief K4): klayout-pex extraction of every cell, ngspice against the
 # Verilog models at tt and ss; fill cells' leakage; the tie cells' stated test (dulow/ties.py,
 # benches/tie_*.sp); reports/postlayout.md. Needs the GDS and lib/verilog/dulow.v.
 PEX_DIR := $(BUILD)/pex

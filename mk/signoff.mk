@@ -1,4 +1,4 @@
-# Sign-off of the macro (issue 9): kit metal fill, full kit DRC with density, kit antenna deck,
+# Sign-off of the macro (brief P4): kit metal fill, full kit DRC with density, kit antenna deck,
 # placement-grid check; reports/signoff.md. Not in ALL_TARGETS: tests/test_signoff.py runs it.
 #   make signoff                                    on build/macro/dulow_acc16.gds + macro/dulow_acc16.lef
 #   make signoff SIGNOFF_GDS=x.gds SIGNOFF_LEF=x.lef  on another layout of the same macro

@@ -1,4 +1,4 @@
-"""Issue 8: every Dulow row cell placed and routed with sg13g2_stdcell through
+"""The block (brief P3, K5): every Dulow row cell placed and routed with sg13g2_stdcell through
 OpenROAD-flow-scripts, kit DRC (zero violations) and LVS (match) on the final GDS,
 OpenSTA at tt and ss. Missing or inconsistent Dulow views make these tests fail (never
 skip): block.run raises naming the cells/pins. KIT_ONLY = True is the plumbing check on

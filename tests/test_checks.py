@@ -1,4 +1,4 @@
-"""Cell checks of issue 3, run for real with the kit's tools on the cells `make cells` built:
+"""Cell checks (brief K2, K3, K8), run for real with the kit's tools on the cells `make cells` built:
 kit DRC (no density) on all Dulow cells in one GDS and on the abutment array, kit LVS of
 every cell against cells/<c>/<c>.cdl, and the XOR against every sg13g2_stdcell cell."""
 import os

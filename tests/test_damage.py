@@ -1,5 +1,5 @@
-"""Planted faults (issue 10): damaged copies under build/damage/ must be caught by the check
-that should catch them, for the planted reason."""
+"""Planted faults (brief F2, F4, F5; the XOR of K8): damaged copies under build/damage/ must be
+caught by the check that should catch them, for the planted reason."""
 import klayout.db as db
 import pytest
 
@@ -100,7 +100,7 @@ def saff_cut():
 
 @pytest.mark.brief("C13", "F2")
 def test_damage_saff_latch_node_cut_fails_lvs(saff_cut):
-    """Issue 6/10: a copy of the SAFF layout with its output-latch node QI cut (one gate-poly
+    """Brief F2: a copy of the SAFF layout with its output-latch node QI cut (one gate-poly
     contact of QI removed: MPB1/MNB2 lose the node, as in the schematic fault of
     tests/test_flipflops.py) fails the kit LVS, and the report names QI. The undamaged layout
     matches first (its cross reference locates the unlabelled internal net)."""
@@ -112,7 +112,7 @@ def test_damage_saff_latch_node_cut_fails_lvs(saff_cut):
 
 @pytest.mark.brief("C13", "F2")
 def test_damage_saff_latch_node_cut_fails_extracted_capture(saff_cut):
-    """Issue 6: the same damaged SAFF copy, extracted with kpex like the good cell, fails the
+    """Brief F2: the same damaged SAFF copy, extracted with kpex like the good cell, fails the
     capture bench at ss for the planted reason (a captured 1 is lost once CLK falls: the QNI gate's
     feedback from QI is cut), while the good layout's extraction passes the same bench."""
     c, cell = saff_cut, saff_cut["cell"]

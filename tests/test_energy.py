@@ -1,4 +1,4 @@
-"""Issue 9, energy bench (dulow/energy.py); the full `make energy` run is too slow for CI.
+"""Energy bench (brief P5; dulow/energy.py); the full `make energy` run is too slow for CI.
 
 * The Dulow schematic the bench simulates before the macro layout exists is the tiler's netlist
   (equal to macro/dulow_acc16_gl.v): 16 full adders, 16 flip-flops, 8 buffers.

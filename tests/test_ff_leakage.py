@@ -1,5 +1,6 @@
-"""Issue 5: the flip-flop's leakage per state in the Liberty files against a transient bench of
-its own (tests/test_lib.py check_leakage, flip-flops only), at every corner.
+"""Flip-flop leakage (brief C16): the flip-flop's leakage per state in the Liberty files
+against a transient bench of its own (tests/test_lib.py check_leakage, flip-flops only), at
+every corner.
 
 Both reach each state by characterise.ff_leak_sequence; the characteriser then takes the DC
 operating point seeded from the sequence's end, the bench holds to 10 ms and averages the supply

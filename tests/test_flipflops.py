@@ -1,4 +1,4 @@
-"""Flip-flops (issue 6): real ngspice runs of the capture / reset sequence.
+"""Flip-flops (brief C13-C16, F2): real ngspice runs of the capture / reset sequence.
 
 The same bench takes the schematic CDL and the extracted netlist (build/pex/, made by the
 build's pex rule) of dulow_dfrbp_1."""

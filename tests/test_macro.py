@@ -1,4 +1,4 @@
-"""Issue 9: the dulow_acc16 macro.
+"""The dulow_acc16 macro (brief M1, P1).
 
 * Streams: Icarus runs macro/dulow_acc16_gl.v with the cells' Verilog models (lib/verilog/dulow.v)
   on the streams in tests/cases/acc16/ (made by gen_streams.py); every cycle, bit for bit, the sum

@@ -1,5 +1,6 @@
-"""Issue 7: every extracted cell works like its Verilog model at tt and ss; fill/tie DC tests;
-a layout copy of dulow_aoi21_1 with A1 and B1 swapped fails both this test and LVS."""
+"""Post-layout proof (brief K4, F1): every extracted cell works like its Verilog model at tt
+and ss; fill/tie DC tests; a layout copy of dulow_aoi21_1 with A1 and B1 swapped fails both
+this test and LVS."""
 import pytest
 
 from dulow import cells, checks, extract, kit, postlayout

@@ -1,4 +1,4 @@
-"""Issue 9 sign-off: `make signoff` on the macro (kit fill, full kit DRC with density, kit antenna
+"""Sign-off (brief P4): `make signoff` on the macro (kit fill, full kit DRC with density, kit antenna
 deck, placement grid), one run shared by the verdict tests; plus planted faults for the grid check.
 
 The layout is build/macro/dulow_acc16.gds + macro/dulow_acc16.lef (make's defaults); SIGNOFF_GDS /

@@ -1,4 +1,4 @@
-"""Issue 9 sign-off, density: the kit's global density rules on the filled macro.
+"""Sign-off (brief P4), density: the kit's global density rules on the filled macro.
 
 Shares the run of tests/test_signoff.py (build/signoff/verdicts.json) when it is there, else runs
 `make signoff` itself. On the unmet list (tests/unmet.toml, row P4): the global rules (Activ 35 %, Metal1-5

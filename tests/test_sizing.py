@@ -1,4 +1,4 @@
-"""Sizing (issue 4): real ngspice runs of the chosen cells from their CDLs; the committed report
+"""Sizing (brief S3): real ngspice runs of the chosen cells from their CDLs; the committed report
 equals a rebuild; the CDLs carry the chosen sizes; every sized cell's CDL computes its Boolean
 function at tt and ss over all input combinations."""
 import math

@@ -1,4 +1,4 @@
-"""Issue 9 (and issue 7's macro slice): two chained slices of the accumulator, laid out by the
+"""The slice (brief P2): two chained slices of the accumulator, laid out by the
 tiler, extracted by klayout-pex and simulated in ngspice at tt and ss at the library VDD. The
 flip-flops must capture the running sum every cycle, and the sum and carry arrival times must
 agree with the Liberty tables (propagated as STA does) within 10 % (dulow.slice.TOL), and so

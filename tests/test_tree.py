@@ -1,4 +1,4 @@
-"""Issue 15: committed files are what a fresh clone's `make` writes.
+"""Committed files are what a fresh clone's `make` writes (brief K6, for every committed file).
 
 `make all` (a second time: `make test` ran it before the tests) leaves `git status --porcelain`
 as it was, and as it was before `make test` started its build (build/git-status-before.txt, written

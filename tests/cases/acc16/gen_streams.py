@@ -1,4 +1,4 @@
-"""Generate the accumulator sample streams (issue 9). Deterministic: `python gen_streams.py`.
+"""Generate the accumulator sample streams (brief P1). Deterministic: `python gen_streams.py`.
 
 One file per stream, `<name>.mem`, read by tb_acc.v with $readmemh. Each line is one clock cycle:
 `R_XXXX` = rst_n (1 hex digit, 0 asserts the asynchronous clear during the cycle) and x (16 bits).

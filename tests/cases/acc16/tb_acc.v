@@ -1,4 +1,4 @@
-// Stream testbench for dulow_acc<N> (issue 9). Run with +stream=<file.mem> +out=<file.txt>.
+// Stream testbench for dulow_acc<N> (brief P1). Run with +stream=<file.mem> +out=<file.txt>.
 // Per cycle (period PERIOD ns): at 0 apply x and rst_n (clk low); at PERIOD/4 log sum (shows the
 // asynchronous clear); at PERIOD/2 clk rises; at PERIOD-1 log sum again. Output line: "<mid> <end>" in binary.
 `timescale 1ns/1ps

@@ -30,7 +30,7 @@
   (`dulow.cells.names()`, `CELL_NAMES` in mk/cells.mk: merged into build/gds/dulow.gds,
   extracted, characterised, in every view); `"study"` = laid out by `make cells` and checked by
   `make check-cells` / tests/test_checks.py (DRC, LVS, abutment array, XOR) like a library cell,
-  but in no library view (`names(study=True)`, `STUDY_NAMES`: the issue-6 flip-flop study);
+  but in no library view (`names(study=True)`, `STUDY_NAMES`: the C13-C15 flip-flop study);
   `"candidate"` = not built at all. Anything else is an error naming the recipe line.
 - Layout generator hints (`[layout]` in the recipe): `metal2 = true` (Metal2 from the start);
   `router = "negotiated"` skips the rip-up router's tries and goes straight to the

@@ -1,4 +1,4 @@
-# Block: Dulow cells placed and routed with sg13g2_stdcell (issue 8)
+# Block: Dulow cells placed and routed with sg13g2_stdcell (brief P3, K5)
 
 Written by `python -m dulow.block` (`make block`); the run lives in `build/block/base/`.
 

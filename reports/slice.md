@@ -1,4 +1,4 @@
-# Two chained slices of the accumulator, extracted (issue 9)
+# Two chained slices of the accumulator, extracted (brief P2)
 
 Written by `python -m dulow.slice` (`make slice`; run by tests/test_slice.py).
 
