@@ -631,7 +631,7 @@ class Router:
                       and self.sgrid.clear(1, net, (x - h2, y - h2, x + h2, y + h2), g.m2_b))
         return c[key]
 
-    # Pin access for the block router (issue 8): the Metal2 that a Via1 onto the pin needs.
+    # Pin access for the block router (brief P3, K5): the Metal2 that a Via1 onto the pin needs.
     # The LEF declares all cell-internal Metal2 as OBS (whatever its net), so no Metal2 of the
     # cell may come within M2.b of it. Kept out: the Via1 Metal2 pad (V1 + M2.c1 each side) at
     # every via position inside the pin, plus the pad stretched to M2.d (minimum area at M2.a

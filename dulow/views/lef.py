@@ -82,7 +82,7 @@ def macro_facts(gds: Path, name: str) -> dict:
         pins[pname] = {"rects": _rects(shapes), "gate": gate, "diff": diff}
     obs = _rects(m1 - used.merged())
     # Layout above Metal1 (cell-internal Metal2 straps and their Via1) is OBS too: the
-    # router sees the cell only through the LEF (issue 8: M2.b/V1 errors in the block).
+    # router sees the cell only through the LEF (M2.b/V1 errors in the block of brief P3, K5).
     obs_up = {}
     for lname, lp in UPPER:
         r = reg(lp).merged()
