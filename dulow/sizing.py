@@ -1182,7 +1182,7 @@ def report(ev) -> str:
             L.append(f"| {_desc(r['gate'])} | {supply._us(r['t_ss'])} | {_aj(r['edyn'])} | {_aj(r['eleak'])} | "
                      f"{_aj(r['etot'])} | {_mv(r['nml'])} | {_mv(r['nmh'])} | {r['area']:.4f} | {mark} |")
         L.append("")
-    # issue 4 (c): is "every gate chose the inverter's networks" an optimum or an artefact?
+    # S3 check: is "every gate chose the inverter's networks" an optimum or an artefact?
     same = [k for k in list(GATES)[1:] if (ev["chosen"][k].n, ev["chosen"][k].p) == (inv.n, inv.p)]
     lp_edge = inv.p.l in (min(INV_LP), max(INV_LP))
     L += ["## Check of the result", "",

@@ -1,4 +1,4 @@
-"""Supply rule (issue 2, mission step 2) -> reports/supply.md.
+"""Supply rule (brief S2) -> reports/supply.md.
 
 A chain of depth 250 runs at 1 kHz when the FO4 inverter delay is (4+1)/(250 x 1 kHz) = 20 us.
 FO4 bench: an identical inverter (itself loaded FO4: the DUT plus three copies) shapes the
