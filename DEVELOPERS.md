@@ -23,7 +23,15 @@
   `PF_TRIES`/`PF_ITERS`, lclayout's place candidates and router iterations).
 - Kit paths only through `dulow/kit.py` (clear error if the kit is missing). ngspice only
   through `dulow/spice.py` (copies the kit .spiceinit, sets PDK). Batch measurements per deck.
-- Library VDD, corners, names: `dulow/library.py`.
+- Library VDD, corners, temperatures, names: `dulow/library.py`. The VDD itself is not typed
+  anywhere: the supply rule (brief S2, `python -m dulow.supply --report`, target
+  `build/supply/rows.pkl`) applies the FO4 rule to the klayout-pex extraction of dulow_inv_1 at
+  ss, 25 C and writes the VDD (rounded up to 10 mV) and the temperature from which 1 kHz holds at
+  ss to `dulow/operating_point.toml`; every later stage depends on that file (`$(OP_POINT)` in
+  mk/devices.mk) and reads it through `library.VDD`. When a layout or sizing change moves the VDD,
+  `make` rewrites the file, every Liberty name and table follows, and `git status` shows it.
+- Every ngspice deck states its temperature (`.temp T` or `.option temp=T`); `spice.run`
+  refuses one that does not (ngspice's default is 27 C, which no report states).
 - Cells: `cells/<name>/<name>.cdl` (hand-written, kit device names sg13_lv_nmos/pmos, pins:
   inputs, outputs, VDD, VSS) and `cells/<name>/recipe.toml`; read them with `dulow/cells.py`.
 - Cell status (recipe `status`, `dulow.cells.status()`): none = a library cell
