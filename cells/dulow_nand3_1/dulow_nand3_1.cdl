@@ -1,5 +1,5 @@
 * dulow_nand3_1 -- Y = !(A & B & C)
-* Sizes from dulow/sizing_choice.toml [chosen.nand3] (reports/sizing.md): every logical NMOS a stack of 3 x W/L 0.15/0.13 um, every logical PMOS 1 x 0.15/1.5 um;
+* Sizes from dulow/sizing_choice.toml [chosen.nand3] (reports/sizing.md): every logical NMOS a stack of 3 x W/L 0.15/0.13 um, every logical PMOS 1 x 0.15/1 um;
 * written by `python -m dulow.sizing --cdls` (tests/test_sizing.py checks the sizes).
 .SUBCKT dulow_nand3_1 A B C Y VDD VSS
 *.PININFO A:I B:I C:I Y:O VDD:B VSS:B
@@ -12,7 +12,7 @@ MN5 ns3 B n1 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN6 n1 C ns4 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN7 ns4 C ns5 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN8 ns5 C VSS VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
-MP0 Y A VDD VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
-MP1 Y B VDD VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
-MP2 Y C VDD VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
+MP0 Y A VDD VDD sg13_lv_pmos W=0.15u L=1u ng=1 m=1
+MP1 Y B VDD VDD sg13_lv_pmos W=0.15u L=1u ng=1 m=1
+MP2 Y C VDD VDD sg13_lv_pmos W=0.15u L=1u ng=1 m=1
 .ENDS
