@@ -5,7 +5,9 @@ Low-leakage, subthreshold standard cells for the IHP SG13G2 open kit
 always-on sensor front end sampling at 1 kHz. At that rate the kit's `sg13g2_stdcell` cells leak
 far more energy than they switch; Dulow cells trade leakage against switching (stacking, chosen
 L, fingers instead of width, balanced noise margins) and run at the lowest VDD that meets the
-speed rule (t_FO4 <= 20 us at the ss corner, i.e. a 250-deep gate chain at 1 kHz).
+speed rule (t_FO4 <= 20 us at the ss corner, i.e. a 250-deep gate chain at 1 kHz), applied to the
+extracted inverter at 25 C; `reports/supply.md` gives the temperature from which 1 kHz holds at ss
+(in subthreshold the cold corner is the slow one).
 The method follows the papers in `docs/references/` (copied from `../shared/references/` by `make`).
 
 ## Set-up: two commands
@@ -141,8 +143,8 @@ See `DEVELOPERS.md` for conventions.
 
 | stage | command | where |
 |---|---|---|
-| device study, supply rule | `make` (reports) / `python -m dulow supply --cell NETLIST --corner ss` | `reports/devices.md`, `reports/supply.md` |
-| sizing | search: `make sizing` (about an hour; rewrites the choice and the logic cells' CDLs; its post-layout ranking of the best inverter candidates alone: `python -m dulow.sizing --search-post`); report: `make` (re-simulates the chosen cells, the inverter also from its extraction) | `dulow/sizing_choice.toml`, `reports/sizing.md` |
+| device study, supply rule (on the schematics and the klayout-pex extractions of dulow_inv_1 and the kit's sg13g2_inv_1, at -40/0/25/85 C; the library VDD from the extracted dulow_inv_1 at ss, 25 C) | `make` (reports, `dulow/operating_point.toml`) / `python -m dulow supply --cell NETLIST --corner ss --temp T` | `reports/devices.md`, `reports/supply.md` |
+| sizing | search: `make sizing` (about an hour; schematic ranking, then the best 16 inverters laid out, extracted and ranked again; the choice follows the post-layout ranking; then the gates and the full adder at its VDD; rewrites the choice and the logic cells' CDLs; the post-layout ranking alone: `python -m dulow.sizing --search-post`, the choice and the gates from the stored rankings: `--search-gates`, 15 min on 2 cores); report: `make` (re-simulates the chosen cells, the inverter also from its extraction) | `dulow/sizing_choice.toml`, `reports/sizing.md` |
 | cell layouts (lclayout first, klayout.db generator) | `make cells` | `build/gds/`, `reports/cells.md` (generator per cell) |
 | kit DRC / LVS / XOR / abutment | `make check-cells` and `make test` | `reports/checks.md` |
 | extraction + characterisation + views | `make lib` (cost: `build/dulow-lib/cost.json`) | `lib/`, `reports/characterisation.md` |
