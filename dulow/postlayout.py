@@ -117,6 +117,9 @@ def _deck_body(cell, vecs, sub: str, ports: list, tag: str, vdd: float) -> tuple
     return "\n".join(lines), meas
 
 
+GEAR = ".option method=gear"
+
+
 def simulate(names, corner: str, source: str = "pex", vdd: float = None) -> dict:
     """One ngspice deck for all `names` at `corner`; source 'pex' or 'cdl'."""
     vdd = library.VDD if vdd is None else vdd
@@ -150,7 +153,16 @@ def simulate(names, corner: str, source: str = "pex", vdd: float = None) -> dict
             + "\n".join(bodies)
             + f"\n.tran {STEP / 400:.6g} {nsteps * STEP:.9g}\n.end\n")
     wd = OUT / f"{source}_{corner}"
-    log = spice.run(deck, wd, name="bench")
+    try:
+        log = spice.run(deck, wd, name="bench")
+    except spice.SpiceError as e:
+        # trapezoidal integration now and then stops at a flip-flop's clock edge ("Timestep too
+        # small", PSP, pA currents: seen on dulow_dfrbp_1's schematic at tt, 0.30 V); the deck is
+        # run again with Gear, as the characteriser and the flip-flop study do
+        if "Timestep too small" not in str(e):
+            raise
+        log = spice.run(deck.replace(f".temp {library.TEMP}\n", f".temp {library.TEMP}\n{GEAR}\n", 1),
+                        wd, name="bench_gear")
     m = spice.measures(log)
     res = {}
     for name, (c, vecs, meas) in allmeas.items():
@@ -292,7 +304,8 @@ def report(res: dict) -> str:
          f"Extracted netlists (klayout-pex 2.5D, `build/pex/`) simulated in ngspice at "
          f"VDD = {library.VDD:.2f} V, every input combination (flip-flops: reset, capture 0/1, hold), "
          f"inputs through dulow_inv_1, outputs loaded by four dulow_inv_1, each vector held "
-         f"{STEP * 1e6:.0f} us; settled outputs compared with the Verilog model in Icarus. "
+         f"{STEP * 1e6:.0f} us, {library.TEMP} C (a deck that stops with \"Timestep too small\" is "
+         f"run again with `{GEAR}`); settled outputs compared with the Verilog model in Icarus. "
          "Delay difference: mean over measured arcs of (extracted - schematic) / schematic.", "",
          "| cell | " + " | ".join(corners) + " | extracted cap per net (fF) | delay diff " +
          " | ".join(corners) + " |",

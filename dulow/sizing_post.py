@@ -325,17 +325,22 @@ def report_lines(post: dict, chosen: sizing.Gate, schematic: list) -> list:
                  f"{'**chosen**' if r['gate'] == chosen else ''} |")
     first = rows[0]
     L.append("")
-    if first["gate"] == chosen:
+    if first["gate"] == chosen and first["rank_sch"] == 1:
         L.append(f"The post-layout ranking's first is the chosen inverter ({sizing._desc(chosen)}, "
                  "`cells/dulow_inv_1/dulow_inv_1.cdl`), as in the schematic ranking.")
+    elif first["gate"] == chosen:
+        sch1 = next(r for r in rows if r["rank_sch"] == 1)
+        L.append(f"The post-layout ranking differs from the schematic one: its first, the chosen inverter "
+                 f"({sizing._desc(chosen)}, `cells/dulow_inv_1/dulow_inv_1.cdl`), is schematic "
+                 f"#{first['rank_sch']}; the schematic first ({sizing._desc(sch1['gate'])}) needs "
+                 f"{aj(sch1['etot'])} aJ post-layout, {(sch1['etot'] / first['etot'] - 1) * 100:.1f} % more. "
+                 "The choice follows the post-layout ranking (brief S3).")
     else:
         L.append(f"**The post-layout ranking's first differs from the chosen inverter**: {sizing._desc(first['gate'])} "
                  f"(schematic #{first['rank_sch']}) needs {aj(first['etot'])} aJ, "
                  f"{(1 - first['etot'] / st['etot']) * 100:.1f} % less than the chosen inverter "
-                 f"({sizing._desc(chosen)}, schematic #{st['rank_sch']}, post-layout #{k_me}: {aj(st['etot'])} aJ). "
-                 "The choice (`cells/dulow_inv_1/dulow_inv_1.cdl`, [chosen.inv]) stays the schematic "
-                 "ranking's first until it is decided: changing the inverter moves every gate's sizing "
-                 "and the whole library.")
+                 f"({sizing._desc(chosen)}, schematic #{st['rank_sch']}, post-layout #{k_me}: {aj(st['etot'])} aJ): "
+                 "rerun `make sizing` (the choice follows the post-layout ranking).")
     nm = me["nm"]
     same = "equal to its stored row to the stored digits" if not post["differs"] else \
         "NOT equal to its stored row: " + "; ".join(post["differs"])

@@ -64,7 +64,9 @@ STRAP = 480              # power strap width
 
 
 class LayoutError(RuntimeError):
-    pass
+    def __init__(self, msg, net=None):
+        super().__init__(msg)
+        self.net = net          # the net that could not be routed (None: not a routing failure)
 
 
 # --------------------------------------------------------------------------------- cell masters
@@ -308,7 +310,7 @@ class Router:
             return self.route_spine(net, terms, left=left, right=right)
         except LayoutError:
             pass
-        raise LayoutError(f"net {net} (row {row}): no free Metal3 track for {[t.label for t in terms]}")
+        raise LayoutError(f"net {net} (row {row}): no free Metal3 track for {[t.label for t in terms]}", net)
 
     def _pick_sites(self, terms, ty):
         items, xs = [], []
@@ -374,7 +376,7 @@ class Router:
                         if bottom_pin:
                             return [(bottom_pin, db.Box(xs - HALF, 0, xs + HALF, MIN_LEN))]
                         return pins
-        raise LayoutError(f"net {net}: no spine position for {[t.label for t in terms]}")
+        raise LayoutError(f"net {net}: no spine position for {[t.label for t in terms]}", net)
 
     def _branch(self, tm, xs, sofar):
         order = sorted(self.tracks(tm.row), key=lambda t: abs(t - tm.sites[0][1]))
@@ -388,10 +390,35 @@ class Router:
 
 
 # --------------------------------------------------------------------------------- the macro
+ROUTE_TRIES = 6     # routing attempts: each failed net goes first in the next (a limit by count)
+
+
 def build(nl, lib, gds_dir: Path, label_nets: bool = False):
     """-> (klayout Layout with top cell nl.name, LEF text). Writes nothing.
     label_nets: also put each routed net's name on its Metal3 (text layer 30/25), so that an
-    extraction names the internal nets (used by dulow.slice on a copy; the macro has none)."""
+    extraction names the internal nets (used by dulow.slice on a copy; the macro has none).
+    The nets are routed one by one in a fixed order; when one finds no way, the whole routing
+    starts again with that net, and every net joining the same cell pins (d0 .. d15: dulow_fa_1 S
+    to dulow_dfrbp_1 D), first (the nets routed before them took their tracks), at most
+    ROUTE_TRIES times. Measured: with L_P = 1 um cells, dulow_fa_1's S pin reaches Metal3 only on
+    the row's two lowest tracks, which the carries' branches had taken before d0 came."""
+    sig = {}
+    for ins in nl.insts:
+        for pin, net in ins.conns.items():
+            if net is not None:
+                sig.setdefault(net, set()).add((ins.cell, pin))
+    first = []
+    for _ in range(ROUTE_TRIES):
+        try:
+            return _build(nl, lib, gds_dir, label_nets, first)
+        except LayoutError as e:
+            if e.net is None or e.net in first:
+                raise
+            first += sorted(n for n in sig if sig[n] == sig[e.net] and n not in first)
+    raise LayoutError(f"no routing within {ROUTE_TRIES} attempts (nets put first: {first})")
+
+
+def _build(nl, lib, gds_dir: Path, label_nets: bool, first: list):
     masters = {c: load_master(c, gds_dir) for c in lib.cells()}
     for role, cellname, pins in (("fa", lib.fa, lib.fa_pins), ("ff", lib.ff, lib.ff_pins),
                                  ("buf", lib.buf, lib.buf_pins)):
@@ -511,6 +538,7 @@ def build(nl, lib, gds_dir: Path, label_nets: bool = False):
     groups = [n for n in multi if n not in carries and n not in roots]
     plan = ([("spine", n) for n in carries + groups] + [("row", n) for n in single]
             + [("spine", n) for n in roots])
+    plan = sorted(plan, key=lambda kn: first.index(kn[1]) if kn[1] in first else len(first))
     for kind, net in plan:
         terms = [term(i, p) for i, p in by_net[net]]
         if kind == "row":
