@@ -38,7 +38,6 @@ T1, T2, TSTOP = 10e-6, 410e-6, 810e-6   # s: rising edge, falling edge, end (400
 TEDGE = 1e-9                        # s: the aggressor's edges (faster than any cell: worst case)
 TSTEP = 0.5e-6                      # s: the largest time step of the kick transient
 COMB_GROUP = 7                      # combinational load cells solved together for the guess
-RELEASE_STEPS = 7                   # a flip-flop's way out of reset in the initial guess
 NODE = {"dulow_tiehi": "hi", "dulow_tielo": "lo"}
 EDGES = {"r": "0 -> VDD", "f": "VDD -> 0"}
 
@@ -176,6 +175,36 @@ def _piece(wd: Path, tag: str, head: str, body: list, newton_only: bool = False)
     return _op_nodes(log)
 
 
+RELEASE_RAMP = 1e-6                 # s: the tie inputs' and rstb's ramp out of reset
+RELEASE_HOLD = 10e-3                # s: held at the bench levels after it (many FO4 at ss, -40 C)
+
+
+def _release(wd: Path, tag: str, head: str, bench: list, group: dict, names: dict, vdd: float):
+    """The flip-flop loads out of reset in a transient: from the reset operating point, the tie
+    inputs and rstb ramp to the bench levels in RELEASE_RAMP, then hold for RELEASE_HOLD.
+    -> {node: V} at its last point, None when the transient did not run to its end."""
+    t0, t1, tend = RELEASE_RAMP, 2 * RELEASE_RAMP, 2 * RELEASE_RAMP + RELEASE_HOLD
+
+    def ramp(node, level):
+        return f"pwl(0 0 {t0:g} 0 {t1:g} {level:g})"
+    src = [f"VT{n.upper()} {n}_in 0 {ramp(n, rail(names[n]) * vdd)}" for n in group]
+    src.append(f"VR rstb 0 {ramp('rstb', vdd)}")
+    raw = f"{tag}.raw"
+    deck = (head + "\n".join(bench + src)
+            + f"\n.control\nset filetype=binary\ntran {RELEASE_RAMP / 10:g} {tend:g} 0 {RELEASE_HOLD / 200:g}\n"
+            f"write {raw}\n.endc\n.end\n")
+    try:
+        log = spice.run(deck, wd / "pieces", name=tag)
+        spice.check_complete(log, str(wd / "pieces" / f"{tag}.cir"))
+    except spice.SpiceError:
+        return None
+    vec = spice.read_raw(wd / "pieces" / raw)
+    t = vec.get("time")
+    if t is None or t[-1] < tend * (1 - 1e-9):
+        return None
+    return {k[2:-1]: float(v[-1]) for k, v in vec.items() if k.startswith("v(") and k.endswith(")")}
+
+
 def _nodeset_lines(guess: dict) -> list:
     return [f".nodeset v({k})={x:.9g}" for k, x in sorted(guess.items())]
 
@@ -187,11 +216,10 @@ def nodeset(wd: Path, v: dict, vdd: float, iextra: dict) -> Path:
     (with the extra load, if any); each load's combinational cells in groups of COMB_GROUP
     (split in two when ngspice does not converge on one); the flip-flops of both loads
     together, first in reset (tie inputs and rstb at 0: every node determined), then released
-    to the bench levels in RELEASE_STEPS steps, each by plain Newton iteration from the one
-    before (a step that needs gmin or source stepping is halved; if they still do not converge
-    together, one at a time). So the flip-flops hold Q = 0, the state after a reset, instead of
-    the metastable midpoint Newton finds from ngspice's own start; a flip-flop that lost its
-    state on the way is an error."""
+    to the bench levels by a transient (_release: a 1 us ramp, then 10 ms held) and plain Newton
+    iteration from its last point (if they do not converge together, one at a time). So the
+    flip-flops hold Q = 0, the state after a reset, instead of the metastable midpoint Newton
+    finds from ngspice's own start; a flip-flop that lost its state on the way is an error."""
     wd = Path(wd)
     loads_text = Path(v["LOADS"]).read_text()
     head = (f"* dulow tie bench: pieces for the initial guess\n{v['CORNER_LIB']}\n"
@@ -262,22 +290,17 @@ def nodeset(wd: Path, v: dict, vdd: float, iextra: dict) -> Path:
         got = None
         if held:
             reset = _piece(wd, tag + "_reset", head, bench + levels(0.0))
-            # out of reset in steps, each solved by plain Newton iteration from the one before
-            # (a jump from reset to the held state lets ngspice's gmin stepping land in either
-            # state); a step that needs more is halved
-            f, df, k, cur = 0.0, 1.0 / RELEASE_STEPS, 0, reset
-            while cur is not None and f < 1.0:
-                g = min(1.0, f + df)
-                k += 1
-                nxt = _piece(wd, f"{tag}_{k}", head, bench + levels(g) + _nodeset_lines(mine(cur)),
-                             newton_only=True)
-                if nxt is not None:
-                    cur, f = nxt, g
-                elif df > 1.0 / RELEASE_STEPS / 64:
-                    df /= 2
-                else:
-                    cur = None
-            got = cur
+            # out of reset as a circuit leaves it: the tie inputs and rstb ramp from the reset
+            # levels to the bench levels in a transient that starts from the reset state, then
+            # plain Newton iteration from the transient's last point. A release in DC steps is
+            # no way out of reset: at a mid-rail RESET_B the reset state can stop being a DC
+            # solution (measured: dulow_dfrbp_1 with D = 1, CLK = 0 at tt, 85 C, 0.30 V flipped
+            # to Q = 1 at RESET_B = 0.17 V), which a real edge passes in microseconds
+            got = None
+            if reset is not None:
+                end = _release(wd, tag + "_release", head, bench, group, names, vdd)
+                got = _piece(wd, tag + "_held", head, bench + levels(1.0) + _nodeset_lines(mine(end)),
+                             newton_only=True) if end is not None else None
             if got is not None:
                 flipped = [k for k in mine(got) if re.fullmatch(r"xl\w+\.[yz]\d+", k)
                            and abs(got[k] - reset[k]) > vdd / 2]
