@@ -16,11 +16,11 @@ MN11 ns7 A VSS VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN12 con B ns8 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN13 ns8 B ns9 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN14 ns9 B n2 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
-MP0 p1 A VDD VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
-MP1 p1 B VDD VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
-MP2 con CI p1 VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
-MP3 p2 A VDD VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
-MP4 con B p2 VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
+MP0 p1 A VDD VDD sg13_lv_pmos W=0.15u L=1u ng=1 m=1
+MP1 p1 B VDD VDD sg13_lv_pmos W=0.15u L=1u ng=1 m=1
+MP2 con CI p1 VDD sg13_lv_pmos W=0.15u L=1u ng=1 m=1
+MP3 p2 A VDD VDD sg13_lv_pmos W=0.15u L=1u ng=1 m=1
+MP4 con B p2 VDD sg13_lv_pmos W=0.15u L=1u ng=1 m=1
 MN15 n3 A ns10 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN16 ns10 A ns11 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN17 ns11 A VSS VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
@@ -42,21 +42,21 @@ MN32 ns21 B n4 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN33 sn CI ns22 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN34 ns22 CI ns23 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN35 ns23 CI n5 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
-MP5 p3 A VDD VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
-MP6 p3 B VDD VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
-MP7 p3 CI VDD VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
-MP8 sn con p3 VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
-MP9 p4 A VDD VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
-MP10 p5 B p4 VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
-MP11 sn CI p5 VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
+MP5 p3 A VDD VDD sg13_lv_pmos W=0.15u L=1u ng=1 m=1
+MP6 p3 B VDD VDD sg13_lv_pmos W=0.15u L=1u ng=1 m=1
+MP7 p3 CI VDD VDD sg13_lv_pmos W=0.15u L=1u ng=1 m=1
+MP8 sn con p3 VDD sg13_lv_pmos W=0.15u L=1u ng=1 m=1
+MP9 p4 A VDD VDD sg13_lv_pmos W=0.15u L=1u ng=1 m=1
+MP10 p5 B p4 VDD sg13_lv_pmos W=0.15u L=1u ng=1 m=1
+MP11 sn CI p5 VDD sg13_lv_pmos W=0.15u L=1u ng=1 m=1
 MN36 CO con ns24 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN37 ns24 con ns25 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN38 ns25 con VSS VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
-MP12 CO con VDD VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
+MP12 CO con VDD VDD sg13_lv_pmos W=0.15u L=1u ng=1 m=1
 MN39 S sn ns26 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN40 ns26 sn ns27 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN41 ns27 sn VSS VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
-MP13 S sn VDD VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
+MP13 S sn VDD VDD sg13_lv_pmos W=0.15u L=1u ng=1 m=1
 .ENDS
 .SUBCKT dulow_dfrbp_1 D CLK RESET_B Q Q_N VDD VSS
 *.PININFO D:I CLK:I RESET_B:I Q:O Q_N:O VDD:B VSS:B
@@ -102,11 +102,11 @@ MNO1 Q_N SQ VSS VSS sg13_lv_nmos W=0.36u L=0.13u ng=1
 MN0 an A ns0 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN1 ns0 A ns1 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN2 ns1 A VSS VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
-MP0 an A VDD VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
+MP0 an A VDD VDD sg13_lv_pmos W=0.15u L=1u ng=1 m=1
 MN3 X an ns2 VSS sg13_lv_nmos W=0.3u L=0.13u ng=2 m=1
 MN4 ns2 an ns3 VSS sg13_lv_nmos W=0.3u L=0.13u ng=2 m=1
 MN5 ns3 an VSS VSS sg13_lv_nmos W=0.3u L=0.13u ng=2 m=1
-MP1 X an VDD VDD sg13_lv_pmos W=0.3u L=1.5u ng=2 m=1
+MP1 X an VDD VDD sg13_lv_pmos W=0.3u L=1u ng=2 m=1
 .ENDS
 .SUBCKT dulow_acc16 clk rst_n x[0] x[1] x[2] x[3] x[4] x[5] x[6] x[7] x[8] x[9] x[10] x[11] x[12] x[13] x[14] x[15] sum[0] sum[1] sum[2] sum[3] sum[4] sum[5] sum[6] sum[7] sum[8] sum[9] sum[10] sum[11] sum[12] sum[13] sum[14] sum[15] VDD VSS
 Xclkbuf_0 clk clk_g0 VDD VSS dulow_buf_2

@@ -2,7 +2,7 @@
 
 * ---- dulow_aoi21_1 (cells/dulow_aoi21_1/dulow_aoi21_1.cdl)
 * dulow_aoi21_1 -- Y = !((A1 & A2) | B1)
-* Sizes from dulow/sizing_choice.toml [chosen.aoi21] (reports/sizing.md): every logical NMOS a stack of 3 x W/L 0.15/0.13 um, every logical PMOS 1 x 0.15/1.5 um;
+* Sizes from dulow/sizing_choice.toml [chosen.aoi21] (reports/sizing.md): every logical NMOS a stack of 3 x W/L 0.15/0.13 um, every logical PMOS 1 x 0.15/1 um;
 * written by `python -m dulow.sizing --cdls` (tests/test_sizing.py checks the sizes).
 .SUBCKT dulow_aoi21_1 A1 A2 B1 Y VDD VSS
 *.PININFO A1:I A2:I B1:I Y:O VDD:B VSS:B
@@ -15,25 +15,25 @@ MN5 ns3 A2 VSS VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN6 Y B1 ns4 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN7 ns4 B1 ns5 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN8 ns5 B1 VSS VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
-MP0 Y A1 p0 VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
-MP1 Y A2 p0 VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
-MP2 p0 B1 VDD VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
+MP0 Y A1 p0 VDD sg13_lv_pmos W=0.15u L=1u ng=1 m=1
+MP1 Y A2 p0 VDD sg13_lv_pmos W=0.15u L=1u ng=1 m=1
+MP2 p0 B1 VDD VDD sg13_lv_pmos W=0.15u L=1u ng=1 m=1
 .ENDS
 
 * ---- dulow_buf_2 (cells/dulow_buf_2/dulow_buf_2.cdl)
 * dulow_buf_2 -- X = A: a dulow_inv_1 stage into a drive-2 stage (two fingers)
-* Sizes from dulow/sizing_choice.toml [chosen.inv] (reports/sizing.md): every logical NMOS a stack of 3 x W/L 0.15/0.13 um, every logical PMOS 1 x 0.15/1.5 um;
+* Sizes from dulow/sizing_choice.toml [chosen.inv] (reports/sizing.md): every logical NMOS a stack of 3 x W/L 0.15/0.13 um, every logical PMOS 1 x 0.15/1 um;
 * written by `python -m dulow.sizing --cdls` (tests/test_sizing.py checks the sizes).
 .SUBCKT dulow_buf_2 A X VDD VSS
 *.PININFO A:I X:O VDD:B VSS:B
 MN0 an A ns0 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN1 ns0 A ns1 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN2 ns1 A VSS VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
-MP0 an A VDD VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
+MP0 an A VDD VDD sg13_lv_pmos W=0.15u L=1u ng=1 m=1
 MN3 X an ns2 VSS sg13_lv_nmos W=0.3u L=0.13u ng=2 m=1
 MN4 ns2 an ns3 VSS sg13_lv_nmos W=0.3u L=0.13u ng=2 m=1
 MN5 ns3 an VSS VSS sg13_lv_nmos W=0.3u L=0.13u ng=2 m=1
-MP1 X an VDD VDD sg13_lv_pmos W=0.3u L=1.5u ng=2 m=1
+MP1 X an VDD VDD sg13_lv_pmos W=0.3u L=1u ng=2 m=1
 .ENDS
 
 * ---- dulow_dfrbp_1 (cells/dulow_dfrbp_1/dulow_dfrbp_1.cdl)
@@ -86,7 +86,7 @@ MNO1 Q_N SQ VSS VSS sg13_lv_nmos W=0.36u L=0.13u ng=1
 
 * ---- dulow_fa_1 (cells/dulow_fa_1/dulow_fa_1.cdl)
 * dulow_fa_1 -- 28-transistor mirror adder: con = !maj(A,B,CI), sn = !(A^B^CI) from con; outputs inverted: CO = !con, S = !sn
-* Sizes from dulow/sizing_choice.toml [chosen.inv] (reports/sizing.md): W/L 0.15/0.13 um per NMOS, 0.15/1.5 um per PMOS; stacks by the rule 'uniform' ([chosen.fa]): every logical device the chosen stack, as in the gates (s = 3 NMOS, 1 PMOS);
+* Sizes from dulow/sizing_choice.toml [chosen.inv] (reports/sizing.md): W/L 0.15/0.13 um per NMOS, 0.15/1 um per PMOS; stacks by the rule 'uniform' ([chosen.fa]): every logical device the chosen stack, as in the gates (s = 3 NMOS, 1 PMOS);
 * written by `python -m dulow.sizing --cdls` (tests/test_sizing.py checks the sizes).
 .SUBCKT dulow_fa_1 A B CI CO S VDD VSS
 *.PININFO A:I B:I CI:I CO:O S:O VDD:B VSS:B
@@ -105,11 +105,11 @@ MN11 ns7 A VSS VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN12 con B ns8 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN13 ns8 B ns9 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN14 ns9 B n2 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
-MP0 p1 A VDD VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
-MP1 p1 B VDD VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
-MP2 con CI p1 VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
-MP3 p2 A VDD VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
-MP4 con B p2 VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
+MP0 p1 A VDD VDD sg13_lv_pmos W=0.15u L=1u ng=1 m=1
+MP1 p1 B VDD VDD sg13_lv_pmos W=0.15u L=1u ng=1 m=1
+MP2 con CI p1 VDD sg13_lv_pmos W=0.15u L=1u ng=1 m=1
+MP3 p2 A VDD VDD sg13_lv_pmos W=0.15u L=1u ng=1 m=1
+MP4 con B p2 VDD sg13_lv_pmos W=0.15u L=1u ng=1 m=1
 MN15 n3 A ns10 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN16 ns10 A ns11 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN17 ns11 A VSS VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
@@ -131,21 +131,21 @@ MN32 ns21 B n4 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN33 sn CI ns22 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN34 ns22 CI ns23 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN35 ns23 CI n5 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
-MP5 p3 A VDD VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
-MP6 p3 B VDD VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
-MP7 p3 CI VDD VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
-MP8 sn con p3 VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
-MP9 p4 A VDD VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
-MP10 p5 B p4 VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
-MP11 sn CI p5 VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
+MP5 p3 A VDD VDD sg13_lv_pmos W=0.15u L=1u ng=1 m=1
+MP6 p3 B VDD VDD sg13_lv_pmos W=0.15u L=1u ng=1 m=1
+MP7 p3 CI VDD VDD sg13_lv_pmos W=0.15u L=1u ng=1 m=1
+MP8 sn con p3 VDD sg13_lv_pmos W=0.15u L=1u ng=1 m=1
+MP9 p4 A VDD VDD sg13_lv_pmos W=0.15u L=1u ng=1 m=1
+MP10 p5 B p4 VDD sg13_lv_pmos W=0.15u L=1u ng=1 m=1
+MP11 sn CI p5 VDD sg13_lv_pmos W=0.15u L=1u ng=1 m=1
 MN36 CO con ns24 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN37 ns24 con ns25 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN38 ns25 con VSS VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
-MP12 CO con VDD VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
+MP12 CO con VDD VDD sg13_lv_pmos W=0.15u L=1u ng=1 m=1
 MN39 S sn ns26 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN40 ns26 sn ns27 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN41 ns27 sn VSS VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
-MP13 S sn VDD VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
+MP13 S sn VDD VDD sg13_lv_pmos W=0.15u L=1u ng=1 m=1
 .ENDS
 
 * ---- dulow_fill_1 (cells/dulow_fill_1/dulow_fill_1.cdl)
@@ -174,50 +174,50 @@ MP13 S sn VDD VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
 
 * ---- dulow_inv_1 (cells/dulow_inv_1/dulow_inv_1.cdl)
 * dulow_inv_1 -- Y = !A
-* Sizes from dulow/sizing_choice.toml [chosen.inv] (reports/sizing.md): every logical NMOS a stack of 3 x W/L 0.15/0.13 um, every logical PMOS 1 x 0.15/1.5 um;
+* Sizes from dulow/sizing_choice.toml [chosen.inv] (reports/sizing.md): every logical NMOS a stack of 3 x W/L 0.15/0.13 um, every logical PMOS 1 x 0.15/1 um;
 * written by `python -m dulow.sizing --cdls` (tests/test_sizing.py checks the sizes).
 .SUBCKT dulow_inv_1 A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B
 MN0 Y A ns0 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN1 ns0 A ns1 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN2 ns1 A VSS VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
-MP0 Y A VDD VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
+MP0 Y A VDD VDD sg13_lv_pmos W=0.15u L=1u ng=1 m=1
 .ENDS
 
 * ---- dulow_inv_2 (cells/dulow_inv_2/dulow_inv_2.cdl)
 * dulow_inv_2 -- Y = !A, drive 2: twice the fingers of dulow_inv_1
-* Sizes from dulow/sizing_choice.toml [chosen.inv] (reports/sizing.md): every logical NMOS a stack of 3 x W/L 0.15/0.13 um, every logical PMOS 1 x 0.15/1.5 um;
+* Sizes from dulow/sizing_choice.toml [chosen.inv] (reports/sizing.md): every logical NMOS a stack of 3 x W/L 0.15/0.13 um, every logical PMOS 1 x 0.15/1 um;
 * written by `python -m dulow.sizing --cdls` (tests/test_sizing.py checks the sizes).
 .SUBCKT dulow_inv_2 A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B
 MN0 Y A ns0 VSS sg13_lv_nmos W=0.3u L=0.13u ng=2 m=1
 MN1 ns0 A ns1 VSS sg13_lv_nmos W=0.3u L=0.13u ng=2 m=1
 MN2 ns1 A VSS VSS sg13_lv_nmos W=0.3u L=0.13u ng=2 m=1
-MP0 Y A VDD VDD sg13_lv_pmos W=0.3u L=1.5u ng=2 m=1
+MP0 Y A VDD VDD sg13_lv_pmos W=0.3u L=1u ng=2 m=1
 .ENDS
 
 * ---- dulow_inv_4 (cells/dulow_inv_4/dulow_inv_4.cdl)
 * dulow_inv_4 -- Y = !A, drive 4: four times the fingers of dulow_inv_1
-* Sizes from dulow/sizing_choice.toml [chosen.inv] (reports/sizing.md): every logical NMOS a stack of 3 x W/L 0.15/0.13 um, every logical PMOS 1 x 0.15/1.5 um;
+* Sizes from dulow/sizing_choice.toml [chosen.inv] (reports/sizing.md): every logical NMOS a stack of 3 x W/L 0.15/0.13 um, every logical PMOS 1 x 0.15/1 um;
 * written by `python -m dulow.sizing --cdls` (tests/test_sizing.py checks the sizes).
 .SUBCKT dulow_inv_4 A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B
 MN0 Y A ns0 VSS sg13_lv_nmos W=0.6u L=0.13u ng=4 m=1
 MN1 ns0 A ns1 VSS sg13_lv_nmos W=0.6u L=0.13u ng=4 m=1
 MN2 ns1 A VSS VSS sg13_lv_nmos W=0.6u L=0.13u ng=4 m=1
-MP0 Y A VDD VDD sg13_lv_pmos W=0.6u L=1.5u ng=4 m=1
+MP0 Y A VDD VDD sg13_lv_pmos W=0.6u L=1u ng=4 m=1
 .ENDS
 
 * ---- dulow_mux2_1 (cells/dulow_mux2_1/dulow_mux2_1.cdl)
 * dulow_mux2_1 -- X = S ? A1 : A0, static CMOS: sn = !S ; xn = !((S & A1) | (sn & A0)) (AOI22) ; X = !xn
-* Sizes from dulow/sizing_choice.toml [chosen.inv] (reports/sizing.md): every logical NMOS a stack of 3 x W/L 0.15/0.13 um, every logical PMOS 1 x 0.15/1.5 um;
+* Sizes from dulow/sizing_choice.toml [chosen.inv] (reports/sizing.md): every logical NMOS a stack of 3 x W/L 0.15/0.13 um, every logical PMOS 1 x 0.15/1 um;
 * written by `python -m dulow.sizing --cdls` (tests/test_sizing.py checks the sizes).
 .SUBCKT dulow_mux2_1 A0 A1 S X VDD VSS
 *.PININFO A0:I A1:I S:I X:O VDD:B VSS:B
 MN0 sn S ns0 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN1 ns0 S ns1 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN2 ns1 S VSS VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
-MP0 sn S VDD VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
+MP0 sn S VDD VDD sg13_lv_pmos W=0.15u L=1u ng=1 m=1
 MN3 n1 S ns2 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN4 ns2 S ns3 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN5 ns3 S VSS VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
@@ -230,19 +230,19 @@ MN11 ns7 sn VSS VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN12 xn A0 ns8 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN13 ns8 A0 ns9 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN14 ns9 A0 n2 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
-MP1 p1 S VDD VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
-MP2 p1 A1 VDD VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
-MP3 xn sn p1 VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
-MP4 xn A0 p1 VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
+MP1 p1 S VDD VDD sg13_lv_pmos W=0.15u L=1u ng=1 m=1
+MP2 p1 A1 VDD VDD sg13_lv_pmos W=0.15u L=1u ng=1 m=1
+MP3 xn sn p1 VDD sg13_lv_pmos W=0.15u L=1u ng=1 m=1
+MP4 xn A0 p1 VDD sg13_lv_pmos W=0.15u L=1u ng=1 m=1
 MN15 X xn ns10 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN16 ns10 xn ns11 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN17 ns11 xn VSS VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
-MP5 X xn VDD VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
+MP5 X xn VDD VDD sg13_lv_pmos W=0.15u L=1u ng=1 m=1
 .ENDS
 
 * ---- dulow_nand2_1 (cells/dulow_nand2_1/dulow_nand2_1.cdl)
 * dulow_nand2_1 -- Y = !(A & B)
-* Sizes from dulow/sizing_choice.toml [chosen.nand2] (reports/sizing.md): every logical NMOS a stack of 3 x W/L 0.15/0.13 um, every logical PMOS 1 x 0.15/1.5 um;
+* Sizes from dulow/sizing_choice.toml [chosen.nand2] (reports/sizing.md): every logical NMOS a stack of 3 x W/L 0.15/0.13 um, every logical PMOS 1 x 0.15/1 um;
 * written by `python -m dulow.sizing --cdls` (tests/test_sizing.py checks the sizes).
 .SUBCKT dulow_nand2_1 A B Y VDD VSS
 *.PININFO A:I B:I Y:O VDD:B VSS:B
@@ -252,13 +252,13 @@ MN2 ns1 A n0 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN3 n0 B ns2 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN4 ns2 B ns3 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN5 ns3 B VSS VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
-MP0 Y A VDD VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
-MP1 Y B VDD VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
+MP0 Y A VDD VDD sg13_lv_pmos W=0.15u L=1u ng=1 m=1
+MP1 Y B VDD VDD sg13_lv_pmos W=0.15u L=1u ng=1 m=1
 .ENDS
 
 * ---- dulow_nand3_1 (cells/dulow_nand3_1/dulow_nand3_1.cdl)
 * dulow_nand3_1 -- Y = !(A & B & C)
-* Sizes from dulow/sizing_choice.toml [chosen.nand3] (reports/sizing.md): every logical NMOS a stack of 3 x W/L 0.15/0.13 um, every logical PMOS 1 x 0.15/1.5 um;
+* Sizes from dulow/sizing_choice.toml [chosen.nand3] (reports/sizing.md): every logical NMOS a stack of 3 x W/L 0.15/0.13 um, every logical PMOS 1 x 0.15/1 um;
 * written by `python -m dulow.sizing --cdls` (tests/test_sizing.py checks the sizes).
 .SUBCKT dulow_nand3_1 A B C Y VDD VSS
 *.PININFO A:I B:I C:I Y:O VDD:B VSS:B
@@ -271,14 +271,14 @@ MN5 ns3 B n1 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN6 n1 C ns4 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN7 ns4 C ns5 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN8 ns5 C VSS VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
-MP0 Y A VDD VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
-MP1 Y B VDD VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
-MP2 Y C VDD VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
+MP0 Y A VDD VDD sg13_lv_pmos W=0.15u L=1u ng=1 m=1
+MP1 Y B VDD VDD sg13_lv_pmos W=0.15u L=1u ng=1 m=1
+MP2 Y C VDD VDD sg13_lv_pmos W=0.15u L=1u ng=1 m=1
 .ENDS
 
 * ---- dulow_nor2_1 (cells/dulow_nor2_1/dulow_nor2_1.cdl)
 * dulow_nor2_1 -- Y = !(A | B)
-* Sizes from dulow/sizing_choice.toml [chosen.nor2] (reports/sizing.md): every logical NMOS a stack of 3 x W/L 0.15/0.13 um, every logical PMOS 1 x 0.15/1.5 um;
+* Sizes from dulow/sizing_choice.toml [chosen.nor2] (reports/sizing.md): every logical NMOS a stack of 3 x W/L 0.15/0.13 um, every logical PMOS 1 x 0.15/1 um;
 * written by `python -m dulow.sizing --cdls` (tests/test_sizing.py checks the sizes).
 .SUBCKT dulow_nor2_1 A B Y VDD VSS
 *.PININFO A:I B:I Y:O VDD:B VSS:B
@@ -288,13 +288,13 @@ MN2 ns1 A VSS VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN3 Y B ns2 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN4 ns2 B ns3 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN5 ns3 B VSS VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
-MP0 Y A p0 VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
-MP1 p0 B VDD VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
+MP0 Y A p0 VDD sg13_lv_pmos W=0.15u L=1u ng=1 m=1
+MP1 p0 B VDD VDD sg13_lv_pmos W=0.15u L=1u ng=1 m=1
 .ENDS
 
 * ---- dulow_oai21_1 (cells/dulow_oai21_1/dulow_oai21_1.cdl)
 * dulow_oai21_1 -- Y = !((A1 | A2) & B1)
-* Sizes from dulow/sizing_choice.toml [chosen.oai21] (reports/sizing.md): every logical NMOS a stack of 3 x W/L 0.15/0.13 um, every logical PMOS 1 x 0.15/1.5 um;
+* Sizes from dulow/sizing_choice.toml [chosen.oai21] (reports/sizing.md): every logical NMOS a stack of 3 x W/L 0.15/0.13 um, every logical PMOS 1 x 0.15/1 um;
 * written by `python -m dulow.sizing --cdls` (tests/test_sizing.py checks the sizes).
 .SUBCKT dulow_oai21_1 A1 A2 B1 Y VDD VSS
 *.PININFO A1:I A2:I B1:I Y:O VDD:B VSS:B
@@ -307,9 +307,9 @@ MN5 ns3 A2 n0 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN6 n0 B1 ns4 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN7 ns4 B1 ns5 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN8 ns5 B1 VSS VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
-MP0 Y A1 p0 VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
-MP1 p0 A2 VDD VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
-MP2 Y B1 VDD VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
+MP0 Y A1 p0 VDD sg13_lv_pmos W=0.15u L=1u ng=1 m=1
+MP1 p0 A2 VDD VDD sg13_lv_pmos W=0.15u L=1u ng=1 m=1
+MP2 Y B1 VDD VDD sg13_lv_pmos W=0.15u L=1u ng=1 m=1
 .ENDS
 
 * ---- dulow_tiehi (cells/dulow_tiehi/dulow_tiehi.cdl)
@@ -330,7 +330,7 @@ MP0 net1 net1 VDD VDD sg13_lv_pmos W=0.36u L=0.13u ng=1 m=1
 
 * ---- dulow_xor2_1 (cells/dulow_xor2_1/dulow_xor2_1.cdl)
 * dulow_xor2_1 -- X = A ^ B: NOR2 into an AOI21 (X = !((A & B) | nor(A,B))), static CMOS
-* Sizes from dulow/sizing_choice.toml [chosen.inv] (reports/sizing.md): every logical NMOS a stack of 3 x W/L 0.15/0.13 um, every logical PMOS 1 x 0.15/1.5 um;
+* Sizes from dulow/sizing_choice.toml [chosen.inv] (reports/sizing.md): every logical NMOS a stack of 3 x W/L 0.15/0.13 um, every logical PMOS 1 x 0.15/1 um;
 * written by `python -m dulow.sizing --cdls` (tests/test_sizing.py checks the sizes).
 .SUBCKT dulow_xor2_1 A B X VDD VSS
 *.PININFO A:I B:I X:O VDD:B VSS:B
@@ -340,8 +340,8 @@ MN2 ns1 A VSS VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN3 nr B ns2 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN4 ns2 B ns3 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN5 ns3 B VSS VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
-MP0 p0 A VDD VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
-MP1 nr B p0 VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
+MP0 p0 A VDD VDD sg13_lv_pmos W=0.15u L=1u ng=1 m=1
+MP1 nr B p0 VDD sg13_lv_pmos W=0.15u L=1u ng=1 m=1
 MN6 n1 A ns4 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN7 ns4 A ns5 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN8 ns5 A VSS VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
@@ -351,7 +351,7 @@ MN11 ns7 B n1 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN12 X nr ns8 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN13 ns8 nr ns9 VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
 MN14 ns9 nr VSS VSS sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
-MP2 p1 A VDD VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
-MP3 p1 B VDD VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
-MP4 X nr p1 VDD sg13_lv_pmos W=0.15u L=1.5u ng=1 m=1
+MP2 p1 A VDD VDD sg13_lv_pmos W=0.15u L=1u ng=1 m=1
+MP3 p1 B VDD VDD sg13_lv_pmos W=0.15u L=1u ng=1 m=1
+MP4 X nr p1 VDD sg13_lv_pmos W=0.15u L=1u ng=1 m=1
 .ENDS

@@ -4,9 +4,9 @@ Written by `make lib` (`python -m dulow.characterise --build lib`), corners in p
 
 | corner | VDD | simulations (instances) | ngspice decks | slews (us) | loads (fF) | windows / max steps per slew (us) | flip-flop window P (us) |
 |---|---:|---:|---:|---|---|---|---:|
-| tt | 0.28 | 874 | 124 | 0.26, 0.94, 3.4, 13 | 1.4, 2.8, 8.5, 23 | 26/0.52, 27/1.03, 31/0.513, 47/0.513 | 43 |
-| ss | 0.28 | 874 | 124 | 2.8, 9.1, 30, 98 | 1.4, 2.7, 8.2, 22 | 200/5.6, 210/11, 250/5.52, 360/5.52 | 330 |
-| ff | 0.28 | 877 | 127 | 0.026, 0.097, 0.36, 1.4 | 1.5, 3, 8.9, 24 | 2.8/0.052, 2.9/0.102, 3.4/0.0512, 5.1/0.0512 | 4.7 |
+| tt | 0.3 | 874 | 124 | 0.1, 0.36, 1.2, 4.4 | 1.2, 2.4, 7.2, 19 | 8.9/0.2, 9.3/0.407, 11/0.204, 16/0.204 | 15 |
+| ss | 0.3 | 874 | 124 | 1.1, 3.5, 11, 34 | 1.1, 2.2, 6.6, 18 | 70/2.2, 74/4.51, 87/2.26, 130/2.26 | 110 |
+| ff | 0.3 | 877 | 127 | 0.011, 0.042, 0.15, 0.54 | 1.3, 2.5, 7.6, 20 | 1.1/0.022, 1.2/0.0459, 1.3/0.023, 2/0.023 | 1.8 |
 
 Netlist characterised per cell:
 
@@ -36,7 +36,7 @@ Flip-flop leakage: every state (D, CLK, RESET_B, stored Q) is reached by one doc
 
 Time step: ngspice's error control (trtol 0.3, chgtol 1e-18 C: the default 1e-14 C is above every charge of these cells, so the default control did not act; abstol 1e-14 A, below the capacitor currents at ss), bounded by 2 x min(input transition, FO1 output transition) for input transitions up to the FO8 output transition, the FO1 output transition beyond (flip-flop constraint and leakage decks: P / 10); breakpoints on every integration bound. Delays and transitions come from the waveforms: output crossings on the cubic through the four nearest samples (linear interpolation as in .meas needs about twice the samples for the same error). The window is the input ramp plus 8 FO8 output transitions (twice that for 3-stacks; settle check on every point).
 
-Probe (the library inverter, FO1 and FO8): tt window 160 us, maximum step 0.051 us (2 runs); ss window 1200 us, maximum step 0.55 us (2 runs); ff window 17 us, maximum step 0.0051 us (2 runs) (`probe`: the window and step scale with the corner).
+Probe (the library inverter, FO1 and FO8): tt window 55 us, maximum step 0.02 us (2 runs); ss window 430 us, maximum step 0.23 us (2 runs); ff window 6.8 us, maximum step 0.0023 us (2 runs) (`probe`: the window and step scale with the corner).
 
 ## Accuracy
 

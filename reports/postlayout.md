@@ -1,22 +1,22 @@
 # Post-layout proof
 
-Extracted netlists (klayout-pex 2.5D, `build/pex/`) simulated in ngspice at VDD = 0.28 V, every input combination (flip-flops: reset, capture 0/1, hold), inputs through dulow_inv_1, outputs loaded by four dulow_inv_1, each vector held 200 us; settled outputs compared with the Verilog model in Icarus. Delay difference: mean over measured arcs of (extracted - schematic) / schematic.
+Extracted netlists (klayout-pex 2.5D, `build/pex/`) simulated in ngspice at VDD = 0.30 V, every input combination (flip-flops: reset, capture 0/1, hold), inputs through dulow_inv_1, outputs loaded by four dulow_inv_1, each vector held 200 us, 25 C (a deck that stops with "Timestep too small" is run again with `.option method=gear`); settled outputs compared with the Verilog model in Icarus. Delay difference: mean over measured arcs of (extracted - schematic) / schematic.
 
 | cell | tt | ss | extracted cap per net (fF) | delay diff tt | ss |
 |---|---|---|---|---:|---:|
-| dulow_aoi21_1 | pass | pass | A1 1.27, A2 1.10, B1 1.04, Y 1.54, n_1 0.01, n_2 0.01, n_3 0.66, n_4 0.00, n_5 0.00, n_6 0.01, n_7 0.01, n_8 0.00 | +40.4 % | +48.2 % |
-| dulow_buf_2 | pass | pass | A 1.15, X 0.48, n_1 0.01, n_2 3.16, n_3 0.81, n_4 1.09, n_5 0.00 | +91.0 % | +110.3 % |
-| dulow_dfrbp_1 | pass | pass | CLK 0.45, D 0.71, Q 0.38, Q_N 0.76, RESET_B 1.44, n_1 1.59, n_10 0.02, n_11 0.04, n_12 0.47, n_2 2.80, n_3 2.38, n_4 2.14, n_5 0.63, n_6 0.95, n_7 0.48, n_8 1.95, n_9 2.29 | +39.9 % | +51.1 % |
-| dulow_fa_1 | pass | pass | A 7.09, B 5.93, CI 5.14, CO 0.39, S 0.54, n_1 0.00, n_10 0.01, n_11 0.01, n_12 0.00, n_13 2.73, n_14 0.63, n_15 0.01, n_16 0.00, n_17 0.71, n_18 0.00, n_19 0.00, n_2 0.00, n_20 0.01, n_21 0.00, n_22 0.01, n_23 0.01, n_24 0.01, n_25 0.01, n_26 0.01, n_27 0.00, n_28 0.00, n_29 0.01, n_3 0.00, n_30 0.01, n_31 0.00, n_32 0.00, n_33 0.01, n_34 0.00, n_35 0.00, n_36 0.00, n_37 0.01, n_38 0.01, n_39 0.01, n_4 0.74, n_40 0.00, n_5 0.01, n_6 4.69, n_7 0.01, n_8 0.01, n_9 0.68 | +100.0 % | +110.3 % |
-| dulow_inv_1 | pass | pass | A 1.20, Y 0.56, n_1 0.01, n_2 0.00 | +28.5 % | +27.2 % |
-| dulow_inv_2 | pass | pass | A 2.36, Y 0.49, n_1 1.23, n_2 0.95 | +62.8 % | +48.0 % |
-| dulow_inv_4 | pass | pass | A 4.61, Y 1.43, n_1 1.99, n_2 2.11 | +72.2 % | +83.5 % |
-| dulow_mux2_1 | pass | pass | A0 1.18, A1 1.20, S 2.11, X 0.37, n_1 0.01, n_10 0.00, n_11 0.01, n_12 0.00, n_13 0.00, n_14 0.01, n_15 0.00, n_16 0.01, n_17 0.00, n_2 2.48, n_3 0.00, n_4 1.33, n_5 2.96, n_6 0.01, n_7 0.01, n_8 0.02, n_9 0.00 | +94.0 % | +110.9 % |
-| dulow_nand2_1 | pass | pass | A 1.09, B 1.01, Y 0.53, n_1 0.01, n_2 0.00, n_3 0.00, n_4 0.01, n_5 0.01 | +17.8 % | +16.9 % |
-| dulow_nand3_1 | pass | pass | A 1.11, B 1.08, C 1.07, Y 1.27, n_1 0.01, n_2 0.01, n_3 0.00, n_4 0.01, n_5 0.01, n_6 0.00, n_7 0.01, n_8 0.00 | +28.8 % | +30.5 % |
-| dulow_nor2_1 | pass | pass | A 1.99, B 1.22, Y 0.70, n_1 1.34, n_2 0.00, n_3 0.01, n_4 0.01, n_5 0.01 | +25.6 % | +27.3 % |
-| dulow_oai21_1 | pass | pass | A1 1.26, A2 1.25, B1 1.01, Y 0.68, n_1 0.01, n_2 0.00, n_3 0.00, n_4 0.99, n_5 0.00, n_6 0.00, n_7 0.01, n_8 0.01 | +28.1 % | +27.8 % |
-| dulow_xor2_1 | pass | pass | A 2.55, B 2.91, X 0.48, n_1 0.01, n_10 2.17, n_11 0.03, n_12 0.00, n_13 0.00, n_14 0.00, n_2 3.44, n_3 0.00, n_4 0.00, n_5 0.01, n_6 1.35, n_7 0.00, n_8 0.03, n_9 0.00 | +60.4 % | +84.9 % |
+| dulow_aoi21_1 | pass | pass | A1 1.02, A2 0.92, B1 0.88, Y 1.30, n_1 0.52, n_2 0.00, n_3 0.01, n_4 0.01, n_5 0.01, n_6 0.00, n_7 0.01, n_8 0.01 | +21.9 % | +47.6 % |
+| dulow_buf_2 | pass | pass | A 0.99, X 0.45, n_1 2.66, n_2 0.01, n_3 0.01, n_4 0.71, n_5 0.96 | +67.3 % | +111.4 % |
+| dulow_dfrbp_1 | pass | pass | CLK 0.45, D 0.71, Q 0.38, Q_N 0.76, RESET_B 1.44, n_1 1.59, n_10 0.02, n_11 0.04, n_12 0.47, n_2 2.80, n_3 2.38, n_4 2.14, n_5 0.63, n_6 0.95, n_7 0.48, n_8 1.95, n_9 2.29 | +35.4 % | +52.4 % |
+| dulow_fa_1 | pass | pass | A 5.54, B 5.33, CI 4.27, CO 0.39, S 0.60, n_1 2.51, n_10 0.55, n_11 0.00, n_12 0.01, n_13 0.00, n_14 0.00, n_15 0.00, n_16 0.01, n_17 0.00, n_18 0.01, n_19 0.00, n_2 4.28, n_20 0.01, n_21 0.00, n_22 0.01, n_23 0.57, n_24 0.01, n_25 0.01, n_26 0.00, n_27 0.00, n_28 0.00, n_29 0.01, n_3 0.01, n_30 0.00, n_31 0.00, n_32 0.01, n_33 0.00, n_34 0.00, n_35 0.01, n_36 0.00, n_37 0.00, n_38 0.00, n_39 0.01, n_4 0.00, n_40 0.00, n_5 0.00, n_6 0.00, n_7 0.47, n_8 0.01, n_9 0.71 | +111.7 % | +120.8 % |
+| dulow_inv_1 | pass | pass | A 0.97, Y 0.49, n_1 0.01, n_2 0.00 | +9.7 % | +24.8 % |
+| dulow_inv_2 | pass | pass | A 1.99, Y 0.62, n_1 1.24, n_2 0.51 | +46.2 % | +43.1 % |
+| dulow_inv_4 | pass | pass | A 4.20, Y 1.34, n_1 2.04, n_2 2.01 | +92.0 % | +81.4 % |
+| dulow_mux2_1 | pass | pass | A0 1.01, A1 0.98, S 1.74, X 0.30, n_1 0.00, n_10 0.00, n_11 0.01, n_12 0.02, n_13 0.01, n_14 0.01, n_15 0.00, n_16 0.01, n_17 0.01, n_2 0.00, n_3 0.00, n_4 2.38, n_5 0.01, n_6 1.30, n_7 0.00, n_8 0.00, n_9 2.16 | +81.1 % | +98.8 % |
+| dulow_nand2_1 | pass | pass | A 0.95, B 0.85, Y 0.49, n_1 0.01, n_2 0.00, n_3 0.01, n_4 0.00, n_5 0.00 | +6.4 % | +16.3 % |
+| dulow_nand3_1 | pass | pass | A 0.95, B 0.93, C 0.88, Y 1.08, n_1 0.01, n_2 0.00, n_3 0.00, n_4 0.01, n_5 0.00, n_6 0.00, n_7 0.00, n_8 0.00 | +17.1 % | +27.4 % |
+| dulow_nor2_1 | pass | pass | A 1.59, B 1.04, Y 0.81, n_1 0.00, n_2 1.12, n_3 0.01, n_4 0.01, n_5 0.01 | +12.0 % | +29.1 % |
+| dulow_oai21_1 | pass | pass | A1 0.98, A2 1.07, B1 0.88, Y 0.59, n_1 0.00, n_2 0.01, n_3 0.94, n_4 0.00, n_5 0.01, n_6 0.00, n_7 0.01, n_8 0.00 | +17.3 % | +25.4 % |
+| dulow_xor2_1 | pass | pass | A 2.01, B 2.86, X 0.50, n_1 1.42, n_10 1.66, n_11 0.01, n_12 0.01, n_13 0.02, n_14 0.00, n_2 0.00, n_3 0.00, n_4 0.00, n_5 0.01, n_6 3.01, n_7 0.01, n_8 0.00, n_9 0.00 | +66.7 % | +95.7 % |
 
 ## Fill and tie cells
 
@@ -45,10 +45,10 @@ Fill cells: VDD-VSS leakage below 1 fA at every corner (DC operating point).
 | dulow_fill_8 | ss | |I(VDD)| = 0 A | pass |
 | dulow_fill_8 | tt | |I(VDD)| = 0 A | pass |
 
-Tie cells, the stated test (dulow/ties.py; benches `benches/tie_dc.sp`, `benches/tie_kick.sp`, `benches/tie_loads.sp`). Each tie cell's extracted netlist drives the inputs of 16 Dulow cells, extracted too (their gate and junction leakage is the DC load, their input capacitance the node's); other inputs on a rail, outputs open; the flip-flops out of reset hold Q = 0 (their state after a reset). At VDD = 0.28 V:
+Tie cells, the stated test (dulow/ties.py; benches `benches/tie_dc.sp`, `benches/tie_kick.sp`, `benches/tie_loads.sp`). Each tie cell's extracted netlist drives the inputs of 16 Dulow cells, extracted too (their gate and junction leakage is the DC load, their input capacitance the node's); other inputs on a rail, outputs open; the flip-flops out of reset hold Q = 0 (their state after a reset). At VDD = 0.30 V:
 
-1. DC operating point at tt, ss, ff, sf, fs and -40, 25, 85 C: the output stays within 1 % of its rail (dulow_tiehi V >= 0.99 VDD = 277.2 mV, dulow_tielo V <= 0.01 VDD = 2.8 mV).
-2. At ss, 25 C a full-swing aggressor edge (0 -> VDD and VDD -> 0, 1 ns) coupled through 1 fF onto the output moves it less than VDD/4 = 70 mV, and it is back within 1 % of its rail (|V - rail| <= 2.8 mV) within 100 us after the edge (transient, 400 us per edge).
+1. DC operating point at tt, ss, ff, sf, fs and -40, 25, 85 C: the output stays within 1 % of its rail (dulow_tiehi V >= 0.99 VDD = 297.0 mV, dulow_tielo V <= 0.01 VDD = 3.0 mV).
+2. At ss, 25 C a full-swing aggressor edge (0 -> VDD and VDD -> 0, 1 ns) coupled through 1 fF onto the output moves it less than VDD/4 = 75 mV, and it is back within 1 % of its rail (|V - rail| <= 3.0 mV) within 100 us after the edge (transient, 400 us per edge).
 
 Loads (tied input; the other inputs):
 
@@ -75,43 +75,43 @@ Inputs' leakage: the current the 16 inputs draw from dulow_tiehi's output and pu
 
 | cell | corner | temp (C) | V(out) (mV) | from the rail (mV) | (% of VDD) | inputs' leakage (pA) | verdict |
 |---|---|---:|---:|---:|---:|---:|---|
-| dulow_tiehi | tt | -40 | 279.9772 | 0.0228 | 0.008 | 0.211 | pass |
-| dulow_tiehi | tt | 25 | 279.9752 | 0.0248 | 0.009 | 4.433 | pass |
-| dulow_tiehi | tt | 85 | 279.9104 | 0.0896 | 0.032 | 76.006 | pass |
-| dulow_tiehi | ss | -40 | 279.2906 | 0.7094 | 0.253 | 0.039 | pass |
-| dulow_tiehi | ss | 25 | 279.9682 | 0.0318 | 0.011 | 0.409 | pass |
-| dulow_tiehi | ss | 85 | 279.9116 | 0.0884 | 0.032 | 10.164 | pass |
-| dulow_tiehi | ff | -40 | 279.9925 | 0.0075 | 0.003 | 1.480 | pass |
-| dulow_tiehi | ff | 25 | 279.9746 | 0.0254 | 0.009 | 33.974 | pass |
-| dulow_tiehi | ff | 85 | 279.8939 | 0.1061 | 0.038 | 422.255 | pass |
-| dulow_tiehi | sf | -40 | 279.9614 | 0.0386 | 0.014 | 0.264 | pass |
-| dulow_tiehi | sf | 25 | 279.9876 | 0.0124 | 0.004 | 5.017 | pass |
-| dulow_tiehi | sf | 85 | 279.9562 | 0.0438 | 0.016 | 83.243 | pass |
-| dulow_tiehi | fs | -40 | 279.9102 | 0.0898 | 0.032 | 0.358 | pass |
-| dulow_tiehi | fs | 25 | 279.8479 | 0.1521 | 0.054 | 8.632 | pass |
-| dulow_tiehi | fs | 85 | 279.6200 | 0.3800 | 0.136 | 124.545 | pass |
-| dulow_tielo | tt | -40 | 0.0442 | 0.0442 | 0.016 | 0.531 | pass |
-| dulow_tielo | tt | 25 | 0.0157 | 0.0157 | 0.006 | 1.730 | pass |
-| dulow_tielo | tt | 85 | 0.0362 | 0.0362 | 0.013 | 18.837 | pass |
-| dulow_tielo | ss | -40 | 0.2972 | 0.2972 | 0.106 | 0.130 | pass |
-| dulow_tielo | ss | 25 | 0.0376 | 0.0376 | 0.013 | 0.352 | pass |
-| dulow_tielo | ss | 85 | 0.0757 | 0.0757 | 0.027 | 5.326 | pass |
-| dulow_tielo | ff | -40 | 0.0180 | 0.0180 | 0.006 | 2.309 | pass |
-| dulow_tielo | ff | 25 | 0.0134 | 0.0134 | 0.005 | 9.762 | pass |
-| dulow_tielo | ff | 85 | 0.0361 | 0.0361 | 0.013 | 88.181 | pass |
-| dulow_tielo | sf | -40 | 0.3978 | 0.3978 | 0.142 | 1.055 | pass |
-| dulow_tielo | sf | 25 | 0.1185 | 0.1185 | 0.042 | 4.014 | pass |
-| dulow_tielo | sf | 85 | 0.2023 | 0.2023 | 0.072 | 40.293 | pass |
-| dulow_tielo | fs | -40 | 0.0088 | 0.0088 | 0.003 | 0.300 | pass |
-| dulow_tielo | fs | 25 | 0.0030 | 0.0030 | 0.001 | 0.854 | pass |
-| dulow_tielo | fs | 85 | 0.0086 | 0.0086 | 0.003 | 9.865 | pass |
+| dulow_tiehi | tt | -40 | 299.9860 | 0.0140 | 0.005 | 0.225 | pass |
+| dulow_tiehi | tt | 25 | 299.9844 | 0.0156 | 0.005 | 4.547 | pass |
+| dulow_tiehi | tt | 85 | 299.9385 | 0.0615 | 0.020 | 77.530 | pass |
+| dulow_tiehi | ss | -40 | 299.5958 | 0.4042 | 0.135 | 0.040 | pass |
+| dulow_tiehi | ss | 25 | 299.9808 | 0.0192 | 0.006 | 0.416 | pass |
+| dulow_tiehi | ss | 85 | 299.9432 | 0.0568 | 0.019 | 10.293 | pass |
+| dulow_tiehi | ff | -40 | 299.9953 | 0.0047 | 0.002 | 1.566 | pass |
+| dulow_tiehi | ff | 25 | 299.9828 | 0.0172 | 0.006 | 34.812 | pass |
+| dulow_tiehi | ff | 85 | 299.9204 | 0.0796 | 0.027 | 431.105 | pass |
+| dulow_tiehi | sf | -40 | 299.9753 | 0.0247 | 0.008 | 0.278 | pass |
+| dulow_tiehi | sf | 25 | 299.9920 | 0.0080 | 0.003 | 5.067 | pass |
+| dulow_tiehi | sf | 85 | 299.9691 | 0.0309 | 0.010 | 83.858 | pass |
+| dulow_tiehi | fs | -40 | 299.9480 | 0.0520 | 0.017 | 0.385 | pass |
+| dulow_tiehi | fs | 25 | 299.9063 | 0.0937 | 0.031 | 8.924 | pass |
+| dulow_tiehi | fs | 85 | 299.7460 | 0.2540 | 0.085 | 128.081 | pass |
+| dulow_tielo | tt | -40 | 0.0250 | 0.0250 | 0.008 | 0.586 | pass |
+| dulow_tielo | tt | 25 | 0.0096 | 0.0096 | 0.003 | 1.827 | pass |
+| dulow_tielo | tt | 85 | 0.0233 | 0.0233 | 0.008 | 19.093 | pass |
+| dulow_tielo | ss | -40 | 0.1579 | 0.1579 | 0.053 | 0.144 | pass |
+| dulow_tielo | ss | 25 | 0.0221 | 0.0221 | 0.007 | 0.377 | pass |
+| dulow_tielo | ss | 85 | 0.0471 | 0.0471 | 0.016 | 5.467 | pass |
+| dulow_tielo | ff | -40 | 0.0104 | 0.0104 | 0.003 | 2.530 | pass |
+| dulow_tielo | ff | 25 | 0.0083 | 0.0083 | 0.003 | 10.081 | pass |
+| dulow_tielo | ff | 85 | 0.0243 | 0.0243 | 0.008 | 88.707 | pass |
+| dulow_tielo | sf | -40 | 0.2140 | 0.2140 | 0.071 | 1.161 | pass |
+| dulow_tielo | sf | 25 | 0.0698 | 0.0698 | 0.023 | 4.185 | pass |
+| dulow_tielo | sf | 85 | 0.1266 | 0.1266 | 0.042 | 40.641 | pass |
+| dulow_tielo | fs | -40 | 0.0052 | 0.0052 | 0.002 | 0.333 | pass |
+| dulow_tielo | fs | 25 | 0.0019 | 0.0019 | 0.001 | 0.916 | pass |
+| dulow_tielo | fs | 85 | 0.0057 | 0.0057 | 0.002 | 10.059 | pass |
 
 | cell | edge | before (mV) | extreme (mV) | moved (mV) | back in the band after (us) | verdict |
 |---|---|---:|---:|---:|---:|---|
-| dulow_tiehi | VDD -> 0 | 279.9684 | 275.4888 | 4.480 | 2.06 | pass |
-| dulow_tiehi | 0 -> VDD | 279.9683 | 284.4470 | 4.479 | 1.78 | pass |
-| dulow_tielo | VDD -> 0 | 0.0377 | -4.7824 | 4.820 | 2.74 | pass |
-| dulow_tielo | 0 -> VDD | 0.0376 | 4.8595 | 4.822 | 3.16 | pass |
+| dulow_tiehi | VDD -> 0 | 299.9808 | 294.3073 | 5.673 | 1.45 | pass |
+| dulow_tiehi | 0 -> VDD | 299.9808 | 305.6528 | 5.672 | 1.29 | pass |
+| dulow_tielo | VDD -> 0 | 0.0221 | -5.9526 | 5.975 | 1.73 | pass |
+| dulow_tielo | 0 -> VDD | 0.0221 | 6.0010 | 5.979 | 1.95 | pass |
 
-dulow_tiehi: worst DC level 0.709 mV from its rail (0.253 % of VDD, ss -40 C); kick: moved at most 4.48 mV, back in the band after at most 2.06 us; passes the stated test.
-dulow_tielo: worst DC level 0.398 mV from its rail (0.142 % of VDD, sf -40 C); kick: moved at most 4.82 mV, back in the band after at most 3.16 us; passes the stated test.
+dulow_tiehi: worst DC level 0.404 mV from its rail (0.135 % of VDD, ss -40 C); kick: moved at most 5.67 mV, back in the band after at most 1.45 us; passes the stated test.
+dulow_tielo: worst DC level 0.214 mV from its rail (0.071 % of VDD, sf -40 C); kick: moved at most 5.98 mV, back in the band after at most 1.95 us; passes the stated test.

@@ -16,9 +16,9 @@ Two parts: the **search** (`make sizing`, not part of `make`) tried the candidat
 
 | # | sizing (W/L in um per finger) | VDD_min ss [V] | E_dyn [aJ] | E_leak [aJ] | E_tot [aJ] | E_leak/E_dyn | NM_L [mV] | NM_H [mV] | area [um^2] | |
 |---:|---|---:|---:|---:|---:|---:|---:|---:|---:|---|
-| 1 | P: stack 1, 1 x 0.15/1.5 | N: stack 3, 1 x 0.15/0.13 | 0.279 | 31.55 | 95.49 | 127.04 | 3.03 | 117.8 | 127.5 | 0.2835 | **chosen** |
+| 1 | P: stack 1, 1 x 0.15/1.5 | N: stack 3, 1 x 0.15/0.13 | 0.279 | 31.55 | 95.49 | 127.04 | 3.03 | 117.8 | 127.5 | 0.2835 |  |
 | 2 | P: stack 1, 1 x 0.15/1.25 | N: stack 3, 1 x 0.15/0.13 | 0.276 | 29.69 | 99.68 | 129.36 | 3.36 | 118.9 | 123.3 | 0.2460 |  |
-| 3 | P: stack 1, 1 x 0.15/1 | N: stack 3, 1 x 0.15/0.13 | 0.272 | 27.69 | 106.66 | 134.34 | 3.85 | 120.1 | 117.9 | 0.2085 |  |
+| 3 | P: stack 1, 1 x 0.15/1 | N: stack 3, 1 x 0.15/0.13 | 0.272 | 27.69 | 106.66 | 134.34 | 3.85 | 120.1 | 117.9 | 0.2085 | **chosen** |
 | 4 | P: stack 2, 1 x 0.15/0.5 | N: stack 3, 1 x 0.15/0.13 | 0.279 | 32.46 | 123.68 | 156.14 | 3.81 | 122.1 | 121.7 | 0.2085 |  |
 | 5 | P: stack 1, 1 x 0.15/1.25 | N: stack 3, 1 x 0.3/0.13 | 0.282 | 49.57 | 119.13 | 168.70 | 2.40 | 120.0 | 127.1 | 0.3045 |  |
 | 6 | P: stack 1, 1 x 0.15/1 | N: stack 3, 1 x 0.3/0.13 | 0.278 | 46.95 | 125.95 | 172.89 | 2.68 | 121.2 | 121.7 | 0.2670 |  |
@@ -33,7 +33,7 @@ Two parts: the **search** (`make sizing`, not part of `make`) tried the candidat
 | 15 | P: stack 1, 2 x 0.15/1 | N: stack 2, 1 x 0.15/0.13 | 0.262 | 28.38 | 176.13 | 204.51 | 6.21 | 119.3 | 108.3 | 0.3390 |  |
 | 16 | P: stack 1, 1 x 0.3/1.5 | N: stack 2, 1 x 0.15/0.13 | 0.268 | 37.09 | 167.88 | 204.97 | 4.53 | 120.7 | 113.3 | 0.4890 |  |
 
-Chosen inverter: P: stack 1, 1 x 0.15/1.5 | N: stack 3, 1 x 0.15/0.13 (`cells/dulow_inv_1/dulow_inv_1.cdl`). Its VDD_min(ss) re-simulated from the CDL: **0.279 V** (t_FO4 19.912 us; 20.470 us at 1 mV less; the search stored 0.279 V). The library VDD is that rounded up to the 10 mV of the library's voltage tag: **0.28 V** (`dulow/library.py`; reports/supply.md applies the rule to the cells).
+Chosen inverter: P: stack 1, 1 x 0.15/1 | N: stack 3, 1 x 0.15/0.13 (`cells/dulow_inv_1/dulow_inv_1.cdl`): the first of the post-layout ranking below (where it differs from the schematic ranking above, the choice follows the post-layout one). Its schematic VDD_min(ss) re-simulated from the CDL: 0.272 V (t_FO4 19.877 us; 20.428 us at 1 mV less). The library VDD is its post-layout VDD_min(ss) rounded up to the 10 mV of the library's voltage tag: **0.30 V** (`dulow/operating_point.toml`, written by the supply rule on the library's extracted dulow_inv_1, reports/supply.md); the gates and the full adder are sized at it.
 
 ## Inverter candidates post-layout (brief S3), each at its own VDD_min(ss), 25 C
 
@@ -41,9 +41,9 @@ The best 16 candidates of the schematic ranking above (schematic # 1..16), each 
 
 | post-layout # | schematic # | sizing (W/L in um per finger) | VDD_min ss [V] | t_FO4 ss [us] | E_dyn [aJ] | E_leak [aJ] | E_tot [aJ] | E_tot post / schematic | NM_L [mV] | NM_H [mV] | width [sites] | DRC | LVS | |
 |---:|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|---|
-| 1 | 3 | P: stack 1, 1 x 0.15/1 | N: stack 3, 1 x 0.15/0.13 | 0.299 | 19.845 | 68.00 | 119.05 | 187.05 | 1.39 | 134.3 | 130.6 | 6 | 0 | match |  |
+| 1 | 3 | P: stack 1, 1 x 0.15/1 | N: stack 3, 1 x 0.15/0.13 | 0.299 | 19.845 | 68.00 | 119.05 | 187.05 | 1.39 | 134.3 | 130.6 | 6 | 0 | match | **chosen** |
 | 2 | 2 | P: stack 1, 1 x 0.15/1.25 | N: stack 3, 1 x 0.15/0.13 | 0.304 | 19.824 | 76.71 | 111.86 | 188.57 | 1.46 | 133.8 | 136.4 | 7 | 0 | match |  |
-| 3 | 1 | P: stack 1, 1 x 0.15/1.5 | N: stack 3, 1 x 0.15/0.13 | 0.308 | 19.646 | 83.15 | 107.78 | 190.93 | 1.50 | 133.2 | 141.0 | 7 | 0 | match | **chosen** |
+| 3 | 1 | P: stack 1, 1 x 0.15/1.5 | N: stack 3, 1 x 0.15/0.13 | 0.308 | 19.646 | 83.15 | 107.78 | 190.93 | 1.50 | 133.2 | 141.0 | 7 | 0 | match |  |
 | 4 | 4 | P: stack 2, 1 x 0.15/0.5 | N: stack 3, 1 x 0.15/0.13 | 0.302 | 19.484 | 65.85 | 135.90 | 201.75 | 1.29 | 133.9 | 132.9 | 6 | 0 | match |  |
 | 5 | 6 | P: stack 1, 1 x 0.15/1 | N: stack 3, 1 x 0.3/0.13 | 0.298 | 19.475 | 86.49 | 136.79 | 223.28 | 1.29 | 131.8 | 131.0 | 6 | 0 | match |  |
 | 6 | 5 | P: stack 1, 1 x 0.15/1.25 | N: stack 3, 1 x 0.3/0.13 | 0.302 | 19.693 | 94.67 | 129.50 | 224.17 | 1.33 | 130.7 | 136.2 | 7 | 0 | match |  |
@@ -58,146 +58,146 @@ The best 16 candidates of the schematic ranking above (schematic # 1..16), each 
 | 15 | 8 | P: stack 1, 2 x 0.15/1.75 | N: stack 2, 1 x 0.15/0.13 | 0.303 | 19.828 | 101.55 | 170.67 | 272.22 | 1.44 | 132.6 | 136.2 | 11 | 0 | match |  |
 | 16 | 15 | P: stack 1, 2 x 0.15/1 | N: stack 2, 1 x 0.15/0.13 | 0.291 | 19.761 | 76.47 | 199.26 | 275.73 | 1.35 | 134.4 | 122.0 | 8 | 0 | match |  |
 
-**The post-layout ranking's first differs from the chosen inverter**: P: stack 1, 1 x 0.15/1 | N: stack 3, 1 x 0.15/0.13 (schematic #3) needs 187.05 aJ, 2.0 % less than the chosen inverter (P: stack 1, 1 x 0.15/1.5 | N: stack 3, 1 x 0.15/0.13, schematic #1, post-layout #3: 190.93 aJ). The choice (`cells/dulow_inv_1/dulow_inv_1.cdl`, [chosen.inv]) stays the schematic ranking's first until it is decided: changing the inverter moves every gate's sizing and the whole library.
+The post-layout ranking differs from the schematic one: its first, the chosen inverter (P: stack 1, 1 x 0.15/1 | N: stack 3, 1 x 0.15/0.13, `cells/dulow_inv_1/dulow_inv_1.cdl`), is schematic #3; the schematic first (P: stack 1, 1 x 0.15/1.5 | N: stack 3, 1 x 0.15/0.13) needs 190.93 aJ post-layout, 2.1 % more. The choice follows the post-layout ranking (brief S3).
 
-Re-simulated by this build from the library's extraction (`build/pex/dulow_inv_1.spice`, netlist hash 5f8e96877ad41660: the search's layout of the chosen sizes gave the same netlist), 25 C: VDD_min(ss) **0.308 V** (t_FO4 19.646 us; 20.200 us at 1 mV less), E_dyn 83.15 aJ, E_leak 107.78 aJ, E_tot 190.93 aJ; equal to its stored row to the stored digits. NM_L / NM_H [mV] at that VDD: tt 133.2 / 141.0, ss 150.8 / 124.7, ff 136.2 / 137.5, sf 181.6 / 93.1, fs 93.7 / 180.5.
+Re-simulated by this build from the library's extraction (`build/pex/dulow_inv_1.spice`, netlist hash 3e3a346a4216333e: the search's layout of the chosen sizes gave the same netlist), 25 C: VDD_min(ss) **0.299 V** (t_FO4 19.845 us; 20.399 us at 1 mV less), E_dyn 68.00 aJ, E_leak 119.05 aJ, E_tot 187.05 aJ; equal to its stored row to the stored digits. NM_L / NM_H [mV] at that VDD: tt 134.3 / 130.6, ss 152.0 / 114.2, ff 136.7 / 127.7, sf 182.9 / 82.4, fs 94.4 / 170.5.
 
-## Table II analogue: dulow_inv_1 next to sg13g2_inv_1, tt, FO4 load, 0.28 V
+## Table II analogue: dulow_inv_1 next to sg13g2_inv_1, tt, FO4 load, 0.30 V
 
 | cell | t_d tt [us] (mean of max rise, fall) | E_leak [aJ] | E_dyn [aJ] | E_tot 1 kHz [aJ] | NM_L [mV] | NM_H [mV] | area [um^2] |
 |---|---:|---:|---:|---:|---:|---:|---:|
-| dulow_inv_1 | 1.364 | 95.90 | 31.79 | 127.69 | 118.4 | 127.9 | 0.2835 |
-| sg13g2_inv_1 | 0.307 | 3546.37 | 83.68 | 3630.05 | 136.5 | 95.4 | 0.2418 |
+| dulow_inv_1 | 0.646 | 119.52 | 33.65 | 153.17 | 134.9 | 131.1 | 0.2085 |
+| sg13g2_inv_1 | 0.209 | 3894.37 | 95.93 | 3990.30 | 145.5 | 105.3 | 0.2418 |
 
-dulow_inv_1 at ss, 0.28 V: t_FO4 = 19.370 us (rule: <= 20 us). Energy per operation: dulow_inv_1 0.04 x sg13g2_inv_1 (leakage 0.03 x, dynamic 0.38 x).
+dulow_inv_1 at ss, 0.30 V: t_FO4 = 9.196 us (rule: <= 20 us). Energy per operation: dulow_inv_1 0.04 x sg13g2_inv_1 (leakage 0.03 x, dynamic 0.35 x).
 
 ## Noise margins at the corners (NM_L / NM_H, mV), library VDD
 
 | cell | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| dulow_inv_1 | 118.4 / 127.9 | 136.4 / 111.1 | 121.4 / 124.5 | 167.1 / 79.7 | 78.7 / 167.5 |
-| sg13g2_inv_1 | 136.5 / 95.4 | 138.0 / 97.2 | 141.7 / 88.6 | 180.4 / 51.1 | 95.1 / 137.4 |
-| dulow_nand2_1 | 118.8 / 127.4 | 136.9 / 110.4 | 121.9 / 123.9 | 168.3 / 77.6 | 78.8 / 167.3 |
-| sg13g2_nand2_1 | 137.7 / 93.3 | 138.8 / 95.7 | 143.4 / 85.6 | 182.8 / 44.1 | 95.5 / 136.7 |
-| dulow_nor2_1 | 117.7 / 128.4 | 136.0 / 111.4 | 120.5 / 124.9 | 166.9 / 79.8 | 76.3 / 168.7 |
-| sg13g2_nor2_1 | 135.8 / 95.8 | 137.6 / 97.5 | 141.0 / 89.0 | 180.2 / 51.2 | 93.1 / 138.4 |
-| dulow_nand3_1 | 119.2 / 126.9 | 137.4 / 109.6 | 122.3 / 123.2 | 169.5 / 75.5 | 78.9 / 167.2 |
-| sg13g2_nand3_1 | 138.8 / 91.1 | 139.4 / 94.1 | 144.8 / 82.5 | 184.0 / 35.9 | 95.9 / 136.1 |
-| dulow_aoi21_1 | 118.0 / 127.9 | 136.1 / 110.6 | 120.9 / 124.5 | 166.9 / 77.7 | 76.4 / 168.1 |
-| sg13g2_a21oi_1 | 136.2 / 95.6 | 137.8 / 97.3 | 141.4 / 88.3 | 180.3 / 46.0 | 93.5 / 137.9 |
-| dulow_oai21_1 | 118.1 / 127.4 | 136.5 / 110.4 | 120.9 / 123.9 | 168.1 / 77.6 | 76.4 / 167.3 |
-| sg13g2_o21ai_1 | 127.3 / 106.6 | 132.4 / 104.2 | 128.6 / 104.0 | 168.6 / 63.8 | 89.8 / 145.0 |
+| dulow_inv_1 | 134.9 / 131.1 | 152.4 / 114.7 | 137.2 / 128.1 | 183.5 / 82.9 | 95.0 / 170.9 |
+| sg13g2_inv_1 | 145.5 / 105.3 | 147.0 / 107.2 | 150.6 / 98.6 | 189.3 / 61.4 | 104.3 / 147.0 |
+| dulow_nand2_1 | 135.2 / 130.6 | 152.9 / 114.0 | 137.7 / 127.5 | 184.5 / 81.0 | 95.1 / 170.8 |
+| sg13g2_nand2_1 | 146.4 / 103.7 | 147.5 / 106.1 | 151.9 / 96.3 | 191.5 / 56.1 | 104.7 / 146.5 |
+| dulow_nor2_1 | 134.3 / 131.4 | 152.1 / 114.9 | 136.6 / 128.4 | 183.3 / 83.0 | 93.4 / 171.8 |
+| sg13g2_nor2_1 | 144.9 / 105.6 | 146.6 / 107.4 | 150.0 / 99.0 | 189.1 / 61.5 | 102.8 / 147.8 |
+| dulow_nand3_1 | 135.5 / 130.1 | 153.3 / 113.3 | 138.1 / 126.9 | 185.3 / 78.9 | 95.2 / 170.6 |
+| sg13g2_nand3_1 | 147.4 / 102.0 | 148.0 / 104.9 | 153.1 / 93.9 | 193.1 / 50.3 | 105.0 / 145.9 |
+| dulow_aoi21_1 | 134.6 / 131.0 | 152.1 / 114.2 | 137.0 / 128.0 | 183.3 / 81.0 | 93.5 / 171.4 |
+| sg13g2_a21oi_1 | 145.2 / 105.4 | 146.8 / 107.3 | 150.3 / 98.8 | 189.2 / 58.1 | 103.1 / 147.4 |
+| dulow_oai21_1 | 134.7 / 130.6 | 152.5 / 114.0 | 137.0 / 127.6 | 184.4 / 81.0 | 93.5 / 170.8 |
+| sg13g2_o21ai_1 | 136.3 / 116.9 | 141.3 / 114.6 | 137.4 / 114.4 | 177.0 / 75.2 | 98.7 / 154.9 |
 
-## Chosen gates next to the kit, 0.28 V (re-simulated from the CDLs)
+## Chosen gates next to the kit, 0.30 V (re-simulated from the CDLs)
 
 | cell | sizing | t_FO4 ss [us] | E_dyn [aJ] | E_leak [aJ] | E_tot [aJ] | NM_L tt [mV] | NM_H tt [mV] | area [um^2] |
 |---|---|---:|---:|---:|---:|---:|---:|---:|
-| dulow_nand2_1 | P: stack 1, 1 x 0.15/1.5 | N: stack 3, 1 x 0.15/0.13 | 28.921 | 41.26 | 115.87 | 157.13 | 118.8 | 127.4 | 0.5670 |
-| sg13g2_nand2_1 | kit | 8.983 | 78.68 | 3708.90 | 3787.58 | 137.7 | 93.3 | 0.4836 |
-| dulow_nor2_1 | P: stack 1, 1 x 0.15/1.5 | N: stack 3, 1 x 0.15/0.13 | 21.931 | 37.49 | 105.90 | 143.39 | 117.7 | 128.4 | 0.5670 |
-| sg13g2_nor2_1 | kit | 8.643 | 78.58 | 4091.76 | 4170.34 | 135.8 | 95.8 | 0.4836 |
-| dulow_nand3_1 | P: stack 1, 1 x 0.15/1.5 | N: stack 3, 1 x 0.15/0.13 | 39.263 | 49.63 | 110.90 | 160.53 | 119.2 | 126.9 | 0.8505 |
-| sg13g2_nand3_1 | kit | 10.694 | 101.92 | 2996.42 | 3098.35 | 138.8 | 91.1 | 0.7254 |
-| dulow_aoi21_1 | P: stack 1, 1 x 0.15/1.5 | N: stack 3, 1 x 0.15/0.13 | 31.281 | 44.83 | 138.39 | 183.23 | 118.0 | 127.9 | 0.8505 |
-| sg13g2_a21oi_1 | kit | 10.635 | 95.57 | 4865.61 | 4961.18 | 136.2 | 95.6 | 0.7254 |
-| dulow_oai21_1 | P: stack 1, 1 x 0.15/1.5 | N: stack 3, 1 x 0.15/0.13 | 32.083 | 46.62 | 140.81 | 187.43 | 118.1 | 127.4 | 0.8505 |
-| sg13g2_o21ai_1 | kit | 8.503 | 95.44 | 4466.00 | 4561.43 | 127.3 | 106.6 | 0.8370 |
+| dulow_nand2_1 | P: stack 1, 1 x 0.15/1 | N: stack 3, 1 x 0.15/0.13 | 14.293 | 44.28 | 141.50 | 185.77 | 135.2 | 130.6 | 0.4170 |
+| sg13g2_nand2_1 | kit | 4.851 | 88.31 | 4073.36 | 4161.67 | 146.4 | 103.7 | 0.4836 |
+| dulow_nor2_1 | P: stack 1, 1 x 0.15/1 | N: stack 3, 1 x 0.15/0.13 | 10.270 | 39.92 | 134.54 | 174.47 | 134.3 | 131.4 | 0.4170 |
+| sg13g2_nor2_1 | kit | 4.842 | 87.92 | 4483.14 | 4571.06 | 144.9 | 105.6 | 0.4836 |
+| dulow_nand3_1 | P: stack 1, 1 x 0.15/1 | N: stack 3, 1 x 0.15/0.13 | 19.987 | 53.96 | 132.67 | 186.62 | 135.5 | 130.1 | 0.6255 |
+| sg13g2_nand3_1 | kit | 5.851 | 115.78 | 3293.83 | 3409.61 | 147.4 | 102.0 | 0.7254 |
+| dulow_aoi21_1 | P: stack 1, 1 x 0.15/1 | N: stack 3, 1 x 0.15/0.13 | 15.232 | 48.29 | 172.57 | 220.86 | 134.6 | 131.0 | 0.6255 |
+| sg13g2_a21oi_1 | kit | 5.906 | 108.10 | 5339.74 | 5447.84 | 145.2 | 105.4 | 0.7254 |
+| dulow_oai21_1 | P: stack 1, 1 x 0.15/1 | N: stack 3, 1 x 0.15/0.13 | 15.775 | 50.31 | 174.66 | 224.97 | 134.7 | 130.6 | 0.6255 |
+| sg13g2_o21ai_1 | kit | 4.787 | 107.47 | 4894.63 | 5002.10 | 136.3 | 116.9 | 0.8370 |
 
-## Gate candidates of the search (stored numbers), 0.28 V
+## Gate candidates of the search (stored numbers), 0.30 V
 
 ### nand2
 
 | sizing | t_FO4 ss [us] | E_dyn [aJ] | E_leak [aJ] | E_tot [aJ] | NM_L [mV] | NM_H [mV] | area [um^2] | choice |
 |---|---:|---:|---:|---:|---:|---:|---:|---|
-| P: stack 1, 1 x 0.15/1.5 | N: stack 3, 1 x 0.15/0.13 | 28.920 | 40.95 | 115.87 | 156.83 | 118.5 | 127.2 | 0.5670 | **chosen** |
-| P: stack 2, 3 x 0.15/1.5 | N: stack 3, 1 x 0.15/0.13 | 34.366 | 49.74 | 176.11 | 225.85 | 125.3 | 120.3 | 2.8170 |  |
-| P: stack 1, 2 x 0.15/1.5 | N: stack 2, 1 x 0.15/0.13 | 21.805 | 38.83 | 193.02 | 231.84 | 122.9 | 122.3 | 0.9780 |  |
-| P: stack 3, 4 x 0.15/1.5 | N: stack 3, 1 x 0.15/0.13 | 41.081 | 56.17 | 227.40 | 283.57 | 123.3 | 122.2 | 5.5170 | too slow |
-| P: stack 2, 4 x 0.15/1.5 | N: stack 2, 1 x 0.15/0.13 | 28.093 | 48.04 | 249.90 | 297.94 | 122.9 | 122.2 | 3.6780 |  |
-| P: stack 3, 5 x 0.15/1.5 | N: stack 2, 1 x 0.15/0.13 | 35.414 | 57.34 | 306.00 | 363.34 | 119.7 | 125.3 | 6.8280 |  |
-| P: stack 1, 4 x 0.15/1.5 | N: stack 1, 1 x 0.15/0.13 | 15.851 | 40.73 | 408.29 | 449.02 | 121.0 | 122.2 | 1.8390 |  |
-| P: stack 2, 5 x 0.15/1.5 | N: stack 1, 1 x 0.15/0.13 | 22.026 | 48.62 | 426.61 | 475.24 | 112.9 | 130.0 | 4.5390 |  |
-| P: stack 3, 5 x 0.15/1.5 | N: stack 1, 1 x 0.15/0.13 | 27.575 | 53.50 | 451.00 | 504.51 | 106.1 | 137.0 | 6.7890 |  |
+| P: stack 1, 1 x 0.15/1 | N: stack 3, 1 x 0.15/0.13 | 14.294 | 44.30 | 141.50 | 185.80 | 134.9 | 130.4 | 0.4170 | **chosen** |
+| P: stack 2, 2 x 0.15/1 | N: stack 3, 1 x 0.15/0.13 | 16.042 | 49.07 | 174.91 | 223.98 | 134.8 | 130.3 | 1.3170 |  |
+| P: stack 1, 1 x 0.15/1 | N: stack 2, 1 x 0.15/0.13 | 10.795 | 39.60 | 187.10 | 226.70 | 127.3 | 137.3 | 0.3780 |  |
+| P: stack 3, 3 x 0.15/1 | N: stack 3, 1 x 0.15/0.13 | 18.891 | 59.01 | 229.23 | 288.24 | 134.8 | 130.2 | 2.8170 |  |
+| P: stack 2, 3 x 0.15/1 | N: stack 2, 1 x 0.15/0.13 | 12.925 | 49.97 | 264.25 | 314.22 | 134.2 | 130.2 | 1.8780 |  |
+| P: stack 3, 4 x 0.15/1 | N: stack 2, 1 x 0.15/0.13 | 15.613 | 58.20 | 322.00 | 380.20 | 132.2 | 132.3 | 3.6780 |  |
+| P: stack 1, 3 x 0.15/1 | N: stack 1, 1 x 0.15/0.13 | 7.369 | 41.97 | 455.08 | 497.05 | 132.2 | 130.2 | 0.9390 |  |
+| P: stack 2, 5 x 0.15/1 | N: stack 1, 1 x 0.15/0.13 | 10.097 | 53.62 | 511.19 | 564.81 | 129.0 | 133.2 | 3.0390 |  |
+| P: stack 3, 5 x 0.15/1 | N: stack 1, 1 x 0.15/0.13 | 12.438 | 59.85 | 528.71 | 588.56 | 122.0 | 140.2 | 4.5390 |  |
 
 ### nor2
 
 | sizing | t_FO4 ss [us] | E_dyn [aJ] | E_leak [aJ] | E_tot [aJ] | NM_L [mV] | NM_H [mV] | area [um^2] | choice |
 |---|---:|---:|---:|---:|---:|---:|---:|---|
-| P: stack 1, 1 x 0.15/1.5 | N: stack 3, 1 x 0.15/0.13 | 21.931 | 37.37 | 105.90 | 143.27 | 117.4 | 128.2 | 0.5670 | **chosen** |
-| P: stack 2, 3 x 0.15/1.5 | N: stack 3, 1 x 0.15/0.13 | 27.662 | 51.40 | 160.72 | 212.12 | 124.1 | 121.3 | 2.8170 |  |
-| P: stack 1, 2 x 0.15/1.5 | N: stack 2, 1 x 0.15/0.13 | 17.426 | 37.88 | 180.47 | 218.35 | 121.7 | 123.4 | 0.9780 |  |
-| P: stack 3, 4 x 0.15/1.5 | N: stack 3, 1 x 0.15/0.13 | 36.616 | 65.95 | 199.98 | 265.93 | 121.9 | 123.3 | 5.5170 |  |
-| P: stack 2, 4 x 0.15/1.5 | N: stack 2, 1 x 0.15/0.13 | 24.884 | 54.15 | 226.91 | 281.06 | 121.6 | 123.3 | 3.6780 |  |
-| P: stack 3, 5 x 0.15/1.5 | N: stack 2, 1 x 0.15/0.13 | 34.306 | 71.60 | 268.00 | 339.60 | 118.3 | 126.3 | 6.8280 |  |
-| P: stack 1, 4 x 0.15/1.5 | N: stack 1, 1 x 0.15/0.13 | 14.313 | 42.03 | 384.87 | 426.91 | 119.8 | 123.2 | 1.8390 |  |
-| P: stack 2, 5 x 0.15/1.5 | N: stack 1, 1 x 0.15/0.13 | 21.968 | 58.02 | 382.93 | 440.95 | 111.7 | 131.1 | 4.5390 |  |
-| P: stack 3, 5 x 0.15/1.5 | N: stack 1, 1 x 0.15/0.13 | 29.506 | 70.01 | 392.39 | 462.41 | 104.5 | 138.0 | 6.7890 |  |
+| P: stack 1, 1 x 0.15/1 | N: stack 3, 1 x 0.15/0.13 | 10.270 | 40.33 | 134.55 | 174.87 | 134.0 | 131.2 | 0.4170 | **chosen** |
+| P: stack 1, 1 x 0.15/1 | N: stack 2, 1 x 0.15/0.13 | 8.635 | 37.65 | 172.15 | 209.80 | 126.5 | 138.2 | 0.3780 |  |
+| P: stack 2, 2 x 0.15/1 | N: stack 3, 1 x 0.15/0.13 | 12.498 | 49.45 | 161.75 | 211.20 | 133.8 | 131.1 | 1.3170 |  |
+| P: stack 3, 3 x 0.15/1 | N: stack 3, 1 x 0.15/0.13 | 15.973 | 65.32 | 205.36 | 270.68 | 133.7 | 131.1 | 2.8170 |  |
+| P: stack 2, 3 x 0.15/1 | N: stack 2, 1 x 0.15/0.13 | 10.969 | 53.89 | 244.46 | 298.35 | 133.3 | 131.1 | 1.8780 |  |
+| P: stack 3, 4 x 0.15/1 | N: stack 2, 1 x 0.15/0.13 | 14.572 | 70.84 | 287.47 | 358.31 | 131.2 | 133.1 | 3.6780 |  |
+| P: stack 1, 3 x 0.15/1 | N: stack 1, 1 x 0.15/0.13 | 6.480 | 43.29 | 435.86 | 479.15 | 131.2 | 131.1 | 0.9390 |  |
+| P: stack 2, 5 x 0.15/1 | N: stack 1, 1 x 0.15/0.13 | 9.846 | 63.62 | 472.08 | 535.70 | 128.0 | 134.1 | 3.0390 |  |
+| P: stack 3, 5 x 0.15/1 | N: stack 1, 1 x 0.15/0.13 | 13.031 | 77.77 | 469.39 | 547.17 | 120.9 | 141.1 | 4.5390 |  |
 
 ### nand3
 
 | sizing | t_FO4 ss [us] | E_dyn [aJ] | E_leak [aJ] | E_tot [aJ] | NM_L [mV] | NM_H [mV] | area [um^2] | choice |
 |---|---:|---:|---:|---:|---:|---:|---:|---|
-| P: stack 1, 1 x 0.15/1.5 | N: stack 3, 1 x 0.15/0.13 | 39.263 | 49.37 | 110.90 | 160.26 | 118.8 | 126.7 | 0.8505 | **chosen** |
-| P: stack 1, 2 x 0.15/1.5 | N: stack 2, 1 x 0.15/0.13 | 28.697 | 46.24 | 183.44 | 229.68 | 123.3 | 121.7 | 1.4670 |  |
-| P: stack 2, 3 x 0.15/1.5 | N: stack 3, 1 x 0.15/0.13 | 46.724 | 61.52 | 189.18 | 250.69 | 125.8 | 119.5 | 4.2255 | too slow |
-| P: stack 2, 4 x 0.15/1.5 | N: stack 2, 1 x 0.15/0.13 | 36.400 | 58.95 | 265.78 | 324.72 | 123.3 | 121.5 | 5.5170 |  |
-| P: stack 3, 4 x 0.15/1.5 | N: stack 3, 1 x 0.15/0.13 | 54.397 | 69.38 | 267.35 | 336.72 | 123.7 | 121.5 | 8.2755 | too slow |
-| P: stack 3, 5 x 0.15/1.5 | N: stack 2, 1 x 0.15/0.13 | 44.783 | 70.85 | 354.17 | 425.02 | 120.1 | 124.7 | 10.2420 | too slow |
-| P: stack 1, 4 x 0.15/1.5 | N: stack 1, 1 x 0.15/0.13 | 19.485 | 48.90 | 382.88 | 431.77 | 121.4 | 121.5 | 2.7585 |  |
-| P: stack 2, 5 x 0.15/1.5 | N: stack 1, 1 x 0.15/0.13 | 26.182 | 59.41 | 436.40 | 495.80 | 113.3 | 129.6 | 6.8085 |  |
-| P: stack 3, 5 x 0.15/1.5 | N: stack 1, 1 x 0.15/0.13 | 31.843 | 64.70 | 487.71 | 552.41 | 106.4 | 136.5 | 10.1835 |  |
+| P: stack 1, 1 x 0.15/1 | N: stack 3, 1 x 0.15/0.13 | 19.985 | 53.99 | 132.67 | 186.66 | 135.2 | 129.9 | 0.6255 | **chosen** |
+| P: stack 1, 1 x 0.15/1 | N: stack 2, 1 x 0.15/0.13 | 14.336 | 46.97 | 175.58 | 222.55 | 127.6 | 136.9 | 0.5670 |  |
+| P: stack 2, 2 x 0.15/1 | N: stack 3, 1 x 0.15/0.13 | 22.233 | 60.46 | 181.07 | 241.53 | 135.2 | 129.8 | 1.9755 |  |
+| P: stack 3, 3 x 0.15/1 | N: stack 3, 1 x 0.15/0.13 | 25.989 | 72.66 | 260.52 | 333.18 | 135.1 | 129.8 | 4.2255 |  |
+| P: stack 2, 3 x 0.15/1 | N: stack 2, 1 x 0.15/0.13 | 17.270 | 61.42 | 272.20 | 333.62 | 134.6 | 129.8 | 2.8170 |  |
+| P: stack 3, 4 x 0.15/1 | N: stack 2, 1 x 0.15/0.13 | 20.366 | 70.97 | 361.94 | 432.90 | 132.5 | 131.9 | 5.5170 |  |
+| P: stack 1, 3 x 0.15/1 | N: stack 1, 1 x 0.15/0.13 | 9.251 | 50.64 | 418.86 | 469.51 | 132.5 | 129.7 | 1.4085 |  |
+| P: stack 2, 5 x 0.15/1 | N: stack 1, 1 x 0.15/0.13 | 12.418 | 66.16 | 515.12 | 581.28 | 129.3 | 132.8 | 4.5585 |  |
+| P: stack 3, 5 x 0.15/1 | N: stack 1, 1 x 0.15/0.13 | 14.845 | 72.66 | 566.99 | 639.64 | 122.3 | 139.8 | 6.8085 |  |
 
 ### aoi21
 
 | sizing | t_FO4 ss [us] | E_dyn [aJ] | E_leak [aJ] | E_tot [aJ] | NM_L [mV] | NM_H [mV] | area [um^2] | choice |
 |---|---:|---:|---:|---:|---:|---:|---:|---|
-| P: stack 1, 1 x 0.15/1.5 | N: stack 3, 1 x 0.15/0.13 | 31.280 | 44.60 | 138.40 | 183.00 | 117.8 | 127.7 | 0.8505 | **chosen** |
-| P: stack 2, 3 x 0.15/1.5 | N: stack 3, 1 x 0.15/0.13 | 37.340 | 64.66 | 212.93 | 277.58 | 124.3 | 120.7 | 4.2255 |  |
-| P: stack 1, 2 x 0.15/1.5 | N: stack 2, 1 x 0.15/0.13 | 23.008 | 44.61 | 233.49 | 278.10 | 122.0 | 122.8 | 1.4670 |  |
-| P: stack 3, 4 x 0.15/1.5 | N: stack 3, 1 x 0.15/0.13 | 46.564 | 83.51 | 270.25 | 353.76 | 121.9 | 122.7 | 8.2755 | too slow |
-| P: stack 2, 4 x 0.15/1.5 | N: stack 2, 1 x 0.15/0.13 | 31.154 | 67.26 | 300.65 | 367.91 | 121.8 | 122.7 | 5.5170 |  |
-| P: stack 3, 5 x 0.15/1.5 | N: stack 2, 1 x 0.15/0.13 | 41.147 | 90.65 | 362.01 | 452.66 | 118.4 | 125.8 | 10.2420 | too slow |
-| P: stack 1, 4 x 0.15/1.5 | N: stack 1, 1 x 0.15/0.13 | 17.130 | 50.15 | 495.66 | 545.81 | 120.2 | 122.7 | 2.7585 |  |
-| P: stack 2, 5 x 0.15/1.5 | N: stack 1, 1 x 0.15/0.13 | 25.251 | 71.83 | 507.24 | 579.07 | 112.1 | 130.6 | 6.8085 |  |
-| P: stack 3, 5 x 0.15/1.5 | N: stack 1, 1 x 0.15/0.13 | 33.239 | 87.12 | 527.63 | 614.75 | 104.9 | 137.6 | 10.1835 |  |
+| P: stack 1, 1 x 0.15/1 | N: stack 3, 1 x 0.15/0.13 | 15.231 | 48.23 | 172.57 | 220.80 | 134.2 | 130.7 | 0.6255 | **chosen** |
+| P: stack 1, 1 x 0.15/1 | N: stack 2, 1 x 0.15/0.13 | 11.601 | 43.93 | 223.43 | 267.36 | 126.7 | 137.8 | 0.5670 |  |
+| P: stack 2, 2 x 0.15/1 | N: stack 3, 1 x 0.15/0.13 | 17.451 | 61.03 | 211.92 | 272.95 | 134.0 | 130.6 | 1.9755 |  |
+| P: stack 3, 3 x 0.15/1 | N: stack 3, 1 x 0.15/0.13 | 21.306 | 82.26 | 274.16 | 356.41 | 133.8 | 130.6 | 4.2255 |  |
+| P: stack 2, 3 x 0.15/1 | N: stack 2, 1 x 0.15/0.13 | 14.276 | 66.43 | 319.79 | 386.22 | 133.4 | 130.6 | 2.8170 |  |
+| P: stack 3, 4 x 0.15/1 | N: stack 2, 1 x 0.15/0.13 | 18.088 | 88.66 | 383.70 | 472.36 | 131.3 | 132.6 | 5.5170 |  |
+| P: stack 1, 3 x 0.15/1 | N: stack 1, 1 x 0.15/0.13 | 7.942 | 50.59 | 556.02 | 606.61 | 131.5 | 130.5 | 1.4085 |  |
+| P: stack 2, 5 x 0.15/1 | N: stack 1, 1 x 0.15/0.13 | 11.632 | 79.10 | 616.50 | 695.60 | 128.2 | 133.6 | 4.5585 |  |
+| P: stack 3, 5 x 0.15/1 | N: stack 1, 1 x 0.15/0.13 | 15.024 | 97.20 | 625.02 | 722.22 | 121.1 | 140.7 | 6.8085 |  |
 
 ### oai21
 
 | sizing | t_FO4 ss [us] | E_dyn [aJ] | E_leak [aJ] | E_tot [aJ] | NM_L [mV] | NM_H [mV] | area [um^2] | choice |
 |---|---:|---:|---:|---:|---:|---:|---:|---|
-| P: stack 1, 1 x 0.15/1.5 | N: stack 3, 1 x 0.15/0.13 | 32.082 | 46.36 | 140.80 | 187.16 | 117.8 | 127.2 | 0.8505 | **chosen** |
-| P: stack 1, 2 x 0.15/1.5 | N: stack 2, 1 x 0.15/0.13 | 24.125 | 46.31 | 236.75 | 283.07 | 122.2 | 122.3 | 1.4670 |  |
-| P: stack 2, 3 x 0.15/1.5 | N: stack 3, 1 x 0.15/0.13 | 40.651 | 66.03 | 224.47 | 290.49 | 124.5 | 120.3 | 4.2255 | too slow |
-| P: stack 3, 4 x 0.15/1.5 | N: stack 3, 1 x 0.15/0.13 | 51.910 | 85.23 | 295.81 | 381.05 | 122.3 | 122.2 | 8.2755 | too slow |
-| P: stack 2, 4 x 0.15/1.5 | N: stack 2, 1 x 0.15/0.13 | 33.633 | 68.56 | 315.86 | 384.42 | 122.0 | 122.2 | 5.5170 |  |
-| P: stack 3, 5 x 0.15/1.5 | N: stack 2, 1 x 0.15/0.13 | 44.937 | 92.73 | 393.93 | 486.66 | 118.7 | 125.3 | 10.2420 | too slow |
-| P: stack 1, 4 x 0.15/1.5 | N: stack 1, 1 x 0.15/0.13 | 17.828 | 52.06 | 498.11 | 550.17 | 120.4 | 122.2 | 2.7585 |  |
-| P: stack 2, 5 x 0.15/1.5 | N: stack 1, 1 x 0.15/0.13 | 26.341 | 73.06 | 524.16 | 597.22 | 112.1 | 130.1 | 6.8085 |  |
-| P: stack 3, 5 x 0.15/1.5 | N: stack 1, 1 x 0.15/0.13 | 34.341 | 88.69 | 558.21 | 646.91 | 104.8 | 137.0 | 10.1835 |  |
+| P: stack 1, 1 x 0.15/1 | N: stack 3, 1 x 0.15/0.13 | 15.774 | 50.60 | 174.66 | 225.26 | 134.4 | 130.4 | 0.6255 | **chosen** |
+| P: stack 1, 1 x 0.15/1 | N: stack 2, 1 x 0.15/0.13 | 12.024 | 45.45 | 226.13 | 271.58 | 126.7 | 137.3 | 0.5670 |  |
+| P: stack 2, 2 x 0.15/1 | N: stack 3, 1 x 0.15/0.13 | 18.913 | 63.11 | 221.12 | 284.23 | 134.2 | 130.3 | 1.9755 |  |
+| P: stack 3, 3 x 0.15/1 | N: stack 3, 1 x 0.15/0.13 | 23.849 | 85.14 | 296.55 | 381.68 | 134.1 | 130.3 | 4.2255 |  |
+| P: stack 2, 3 x 0.15/1 | N: stack 2, 1 x 0.15/0.13 | 15.468 | 68.71 | 333.06 | 401.77 | 133.6 | 130.2 | 2.8170 |  |
+| P: stack 3, 4 x 0.15/1 | N: stack 2, 1 x 0.15/0.13 | 19.981 | 91.61 | 413.36 | 504.97 | 131.5 | 132.3 | 5.5170 |  |
+| P: stack 1, 3 x 0.15/1 | N: stack 1, 1 x 0.15/0.13 | 8.290 | 52.87 | 556.62 | 609.50 | 131.7 | 130.2 | 1.4085 |  |
+| P: stack 2, 5 x 0.15/1 | N: stack 1, 1 x 0.15/0.13 | 12.300 | 81.78 | 634.87 | 716.65 | 128.4 | 133.2 | 4.5585 |  |
+| P: stack 3, 5 x 0.15/1 | N: stack 1, 1 x 0.15/0.13 | 15.778 | 100.20 | 659.61 | 759.81 | 121.2 | 140.2 | 6.8085 |  |
 
 ## Check of the result
 
-- L_P of the chosen inverter, 1.5 um, is inside of the searched range 0.5..2 um. (An earlier search stopped at L_P = 1 um and chose 1 um, i.e. its own edge; extending the range moved the optimum. Past it the PMOS is too weak for one finger: the balanced candidates need more PMOS fingers, and VDD_min and E_dyn rise.)
-- Gates choosing the inverter's networks (5 of 5: nand2, nor2, nand3, aoi21, oai21): each gate's choice comes from its own simulated, individually balanced candidates (tables above). Runner-up per gate (E_tot over the choice): nand2 1.44 x, nor2 1.48 x, nand3 1.43 x, aoi21 1.52 x, oai21 1.51 x. Deep NMOS stacks with a single long-L PMOS have the lowest leakage in every gate while meeting the delay limit; the energies are measured per gate at the library VDD, not carried over from the inverter.
+- L_P of the chosen inverter, 1 um, is inside of the searched range 0.5..2 um. (An earlier search stopped at L_P = 1 um and chose 1 um, i.e. its own edge; extending the range moved the optimum. Past it the PMOS is too weak for one finger: the balanced candidates need more PMOS fingers, and VDD_min and E_dyn rise.)
+- Gates choosing the inverter's networks (5 of 5: nand2, nor2, nand3, aoi21, oai21): each gate's choice comes from its own simulated, individually balanced candidates (tables above). Runner-up per gate (E_tot over the choice): nand2 1.21 x, nor2 1.20 x, nand3 1.19 x, aoi21 1.21 x, oai21 1.21 x. Deep NMOS stacks with a single long-L PMOS have the lowest leakage in every gate while meeting the delay limit; the energies are measured per gate at the library VDD, not carried over from the inverter.
 
 ## Cells
 
-The CDLs of dulow_aoi21_1, dulow_buf_2, dulow_fa_1, dulow_inv_1, dulow_inv_2, dulow_inv_4, dulow_mux2_1, dulow_nand2_1, dulow_nand3_1, dulow_nor2_1, dulow_oai21_1, dulow_xor2_1 carry these sizes (written by `python -m dulow.sizing --cdls`; `tests/test_sizing.py` checks them): every logical NMOS is a stack of 3 x 0.15/0.13 um, every logical PMOS 1 x 0.15/1.5 um, as chosen for each gate above; xor2 (NOR2 + AOI21), mux2 (inverter, AOI22, inverter) and buf_2 use the inverter's stacks per logical device. Drive _2 and _4 multiply the fingers (ng = 2, 4) of every device, not the width. Narrow fingers (W < 0.3 um) are drawn with dog-bone contacts (Activ widened at the contact only; internal stack nodes have no contact).
+The CDLs of dulow_aoi21_1, dulow_buf_2, dulow_fa_1, dulow_inv_1, dulow_inv_2, dulow_inv_4, dulow_mux2_1, dulow_nand2_1, dulow_nand3_1, dulow_nor2_1, dulow_oai21_1, dulow_xor2_1 carry these sizes (written by `python -m dulow.sizing --cdls`; `tests/test_sizing.py` checks them): every logical NMOS is a stack of 3 x 0.15/0.13 um, every logical PMOS 1 x 0.15/1 um, as chosen for each gate above; xor2 (NOR2 + AOI21), mux2 (inverter, AOI22, inverter) and buf_2 use the inverter's stacks per logical device. Drive _2 and _4 multiply the fingers (ng = 2, 4) of every device, not the width. Narrow fingers (W < 0.3 um) are drawn with dog-bone contacts (Activ widened at the contact only; internal stack nodes have no contact).
 
 dulow_fa_1 is sized by its stack rule (below). Not sized here: the tie cells keep their sizing (their job is a DC level under load, not switching energy; reports/postlayout.md).
 
 ## Full adder (dulow_fa_1)
 
-The 28-transistor mirror adder (con = !maj(A, B, CI), sn from con; CO = !con, S = !sn) with the chosen inverter's devices: W/L 0.15/0.13 um per NMOS finger, 0.15/1.5 um per PMOS. Its series chains (depth 2 in the carry and sum gates, 3 in the sum's A-B-CI chain) already stack, so the stack per logical device is searched as a rule (`python -m dulow.sizing --search-fa`, stored in `dulow/sizing_choice.toml`): **uniform**: every logical device the chosen stack, as in the gates; **depth**: stack round(s / d) (at least 1): about s devices in series between output and rail on every path, as in the gates; **stack2**: stacks of at most 2. s = the chosen inverter's stack (3 NMOS, 1 PMOS).
+The 28-transistor mirror adder (con = !maj(A, B, CI), sn from con; CO = !con, S = !sn) with the chosen inverter's devices: W/L 0.15/0.13 um per NMOS finger, 0.15/1 um per PMOS. Its series chains (depth 2 in the carry and sum gates, 3 in the sum's A-B-CI chain) already stack, so the stack per logical device is searched as a rule (`python -m dulow.sizing --search-fa`, stored in `dulow/sizing_choice.toml`): **uniform**: every logical device the chosen stack, as in the gates; **depth**: stack round(s / d) (at least 1): about s devices in series between output and rail on every path, as in the gates; **stack2**: stacks of at most 2. s = the chosen inverter's stack (3 NMOS, 1 PMOS).
 
-Measured as the gates are, per output (each output a view of the cell, the other output unloaded): t_FO4 at ss = (max rise + max fall)/2 over every input in every sensitising state of the others (input driven by dulow_inv_1, output loading four); energy at tt with every input toggled in every state that switches S (both outputs switch where they do), leakage over all 8 input states; NM the worst of both outputs and all sensitised inputs. Delay limit: the supply rule's 20 us per FO4 stage with a complex gate as two stages (as for the gates), along each output's path: CO 60 us (3 stages), S 100 us (5 stages). VDD_min(ss): the VDD where the slower output reaches its limit, interpolated log-linearly from t at 0.26, 0.28 and 0.30 V. The lowest E_tot within the limits is chosen.
+Measured as the gates are, per output (each output a view of the cell, the other output unloaded): t_FO4 at ss = (max rise + max fall)/2 over every input in every sensitising state of the others (input driven by dulow_inv_1, output loading four); energy at tt with every input toggled in every state that switches S (both outputs switch where they do), leakage over all 8 input states; NM the worst of both outputs and all sensitised inputs. Delay limit: the supply rule's 20 us per FO4 stage with a complex gate as two stages (as for the gates), along each output's path: CO 60 us (3 stages), S 100 us (5 stages). VDD_min(ss): the VDD where the slower output reaches its limit, interpolated log-linearly from t at 0.28, 0.30 and 0.32 V. The lowest E_tot within the limits is chosen.
 
 | rule | NMOS fingers | t_FO4 ss CO [us] | t_FO4 ss S [us] | VDD_min ss [V] | E_dyn [aJ] | E_leak [aJ] | E_tot [aJ] | NM_L [mV] | NM_H [mV] | choice |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
-| uniform | 42 | 50.958 | 69.743 | 0.274 | 128.55 | 628.66 | 757.21 | 131.6 | 141.9 | **chosen** |
-| depth | 27 | 41.418 | 52.516 | 0.266 | 114.18 | 864.86 | 979.03 | 112.8 | 149.8 |  |
-| stack2 | 28 | 37.926 | 49.768 | 0.263 | 110.53 | 839.56 | 950.09 | 124.6 | 148.8 |  |
+| uniform | 42 | 24.604 | 33.833 | 0.267 | 140.07 | 781.86 | 921.92 | 148.5 | 145.5 | **chosen** |
+| depth | 27 | 19.670 | 25.173 | 0.259 | 123.34 | 1039.54 | 1162.88 | 129.0 | 153.0 |  |
+| stack2 | 28 | 17.885 | 23.691 | 0.256 | 121.18 | 1010.76 | 1131.94 | 141.0 | 152.2 |  |
 
-Re-simulated from `cells/dulow_fa_1/dulow_fa_1.cdl` (0.28 V): t_FO4 ss CO 50.958 us, S 69.743 us; E_dyn 128.55 aJ, E_leak 628.66 aJ, E_tot 757.21 aJ; area 3.9690 um^2. NM_L / NM_H [mV]: tt 131.6 / 142.0, ss 149.8 / 123.6, ff 134.4 / 138.6, sf 181.2 / 90.0, fs 88.2 / 182.2.
+Re-simulated from `cells/dulow_fa_1/dulow_fa_1.cdl` (0.30 V): t_FO4 ss CO 24.604 us, S 33.833 us; E_dyn 140.07 aJ, E_leak 781.86 aJ, E_tot 921.92 aJ; area 2.9190 um^2. NM_L / NM_H [mV]: tt 148.5 / 145.5, ss 166.5 / 127.5, ff 151.5 / 142.5, sf 197.9 / 93.2, fs 106.5 / 186.0.
 
 Layout: the klayout.db generator with `[layout] place = "stacks"` (recipe): each NMOS stack sits under the long-L PMOS of the same gate (one poly net, one gate contact), so the stacked NMOS fingers cost no width beyond the PMOS pitch; width in reports/cells.md.

@@ -8,9 +8,9 @@ Rule (brief S2): a chain of depth 250 at 1 kHz needs t_FO4 <= (4+1)/(250 x 1 kHz
 | inverter | view | netlist | -40 C | 0 C | 25 C | 85 C |
 |---|---|---|---:|---:|---:|---:|
 | sg13g2_inv_1 | schematic | `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice` | 0.317 | 0.253 | 0.208 | < 0.10 |
-| dulow_inv_1 | schematic | `cells/dulow_inv_1/dulow_inv_1.cdl` | 0.367 | 0.315 | 0.279 | 0.180 |
+| dulow_inv_1 | schematic | `cells/dulow_inv_1/dulow_inv_1.cdl` | 0.363 | 0.309 | 0.272 | 0.169 |
 | sg13g2_inv_1 | extracted | `build/pex/kit/sg13g2_inv_1.spice` | 0.320 | 0.257 | 0.213 | < 0.10 |
-| dulow_inv_1 | extracted | `build/pex/dulow_inv_1.spice` | 0.390 | 0.341 | 0.308 | 0.216 |
+| dulow_inv_1 | extracted | `build/pex/dulow_inv_1.spice` | 0.384 | 0.334 | 0.299 | 0.202 |
 
 `< 0.10`: meets 20 us at the floor of the range searched (0.10 .. 0.70 V). In subthreshold the cold corner is the slow one.
 
@@ -18,23 +18,23 @@ Rule (brief S2): a chain of depth 250 at 1 kHz needs t_FO4 <= (4+1)/(250 x 1 kHz
 
 | inverter | view | VDD_min ss [V] | t_FO4 ss at VDD_min [us] | t_FO4 ss at VDD_min - 1 mV [us] | t_rise / t_fall ss [us] | t_FO4 tt at VDD_min [us] | t_FO4 ff at VDD_min [us] |
 |---|---|---:|---:|---:|---:|---:|---:|
-| sg13g2_inv_1 | schematic | 0.208 | 19.794 | 20.291 | 20.595 / 18.993 | 1.568 | 0.276 |
-| dulow_inv_1 | schematic | 0.279 | 19.912 | 20.469 | 19.593 / 20.230 | 1.408 | 0.168 |
-| sg13g2_inv_1 | extracted | 0.213 | 19.566 | 20.059 | 20.436 / 18.696 | 1.564 | 0.274 |
-| dulow_inv_1 | extracted | 0.308 | 19.646 | 20.200 | 20.165 / 19.127 | 1.421 | 0.177 |
+| sg13g2_inv_1 | schematic | 0.208 | 19.794 | 20.291 | 20.595 / 18.993 | 1.569 | 0.277 |
+| dulow_inv_1 | schematic | 0.272 | 19.877 | 20.427 | 19.472 / 20.283 | 1.334 | 0.160 |
+| sg13g2_inv_1 | extracted | 0.213 | 19.566 | 20.059 | 20.436 / 18.695 | 1.565 | 0.274 |
+| dulow_inv_1 | extracted | 0.299 | 19.845 | 20.399 | 20.162 / 19.527 | 1.355 | 0.164 |
 
-## At the library VDD = 0.31 V
+## At the library VDD = 0.30 V
 
 | inverter | view | t_FO4 ss [us] | t_FO4 tt [us] | t_FO4 ff [us] | margin to 20 us at ss, 25 C | 1 kHz at ss holds from |
 |---|---|---:|---:|---:|---:|---|
-| sg13g2_inv_1 | schematic | 1.416 | 0.187 | 0.080 | 92.9 % | -35 C |
-| dulow_inv_1 | schematic | 8.409 | 0.636 | 0.125 | 58.0 % | 4 C |
-| sg13g2_inv_1 | extracted | 1.587 | 0.194 | 0.086 | 92.1 % | -33 C |
-| dulow_inv_1 | extracted | 18.582 | 1.351 | 0.172 | 7.1 % | 24 C |
+| sg13g2_inv_1 | schematic | 1.849 | 0.209 | 0.086 | 90.8 % | -29 C |
+| dulow_inv_1 | schematic | 9.196 | 0.649 | 0.120 | 54.0 % | 6 C |
+| sg13g2_inv_1 | extracted | 2.071 | 0.228 | 0.091 | 89.6 % | -27 C |
+| dulow_inv_1 | extracted | 19.305 | 1.320 | 0.162 | 3.5 % | 25 C |
 
-t_FO4 at 25 C. "1 kHz at ss holds from": the lowest whole degree C in -40..125 C at which t_FO4 at ss, 0.31 V is within 20 us (one degree colder it is not); the delay falls as the temperature rises.
+t_FO4 at 25 C. "1 kHz at ss holds from": the lowest whole degree C in -40..125 C at which t_FO4 at ss, 0.30 V is within 20 us (one degree colder it is not); the delay falls as the temperature rises.
 
 ## Library VDD
 
-The library VDD is **0.31 V**: the extracted dulow_inv_1's VDD_min at ss, 25 C (0.308 V, above) rounded up to the next 10 mV (the library's voltage tag has 10 mV resolution), the rounding being the margin kept. The supply stage writes it to `dulow/operating_point.toml`; every later stage (Liberty names and tables, views, macro, reports) reads it from there. At ss and this VDD, 1 kHz holds from 24 C; the datasheets state that range.
+The library VDD is **0.30 V**: the extracted dulow_inv_1's VDD_min at ss, 25 C (0.299 V, above) rounded up to the next 10 mV (the library's voltage tag has 10 mV resolution), the rounding being the margin kept. The supply stage writes it to `dulow/operating_point.toml`; every later stage (Liberty names and tables, views, macro, reports) reads it from there. At ss and this VDD, 1 kHz holds from 25 C; the datasheets state that range.
 

@@ -1,6 +1,8 @@
 # dulow_dfrbp_1
 
-seq cell, dulow library, IHP SG13G2 (lv devices). Characterised at tt, VDD 0.28 V, 25 C (klayout-pex netlist).
+seq cell, dulow library, IHP SG13G2 (lv devices). Characterised at tt, VDD 0.3 V, 25 C (klayout-pex netlist).
+
+Operating range: VDD 0.3 V; Liberty at tt, ss and ff at -40 C, 25 C, 85 C (`lib/lib/`). At ss a depth-250 chain of these cells runs at 1 kHz from 25 C up (the supply rule on the extracted dulow_inv_1, reports/supply.md); colder, at ss, it needs a lower clock.
 
 | output | function |
 |---|---|
@@ -13,9 +15,9 @@ Size 16.32 um x 3.78 um, area 61.69 um^2; 28 transistors.
 
 | pin | direction | capacitance (fF) |
 |---|---|---:|
-| D | input | 6.559 |
-| CLK | input | 2.088 |
-| RESET_B | input | 5.019 |
+| D | input | 6.56 |
+| CLK | input | 2.1 |
+| RESET_B | input | 5.011 |
 | Q | output | - |
 | Q_N | output | - |
 | VDD, VSS | supply | - |
@@ -24,21 +26,21 @@ Size 16.32 um x 3.78 um, area 61.69 um^2; 28 transistors.
 
 | state | leakage (pW) |
 |---|---:|
-| !D&!CLK&!RESET_B&!Q | 4.205 |
-| !D&!CLK&RESET_B&!Q | 5.554 |
-| !D&!CLK&RESET_B&Q | 6.524 |
-| !D&CLK&!RESET_B&!Q | 4.217 |
-| !D&CLK&RESET_B&!Q | 5.031 |
-| !D&CLK&RESET_B&Q | 6.514 |
-| D&!CLK&!RESET_B&!Q | 4.495 |
-| D&!CLK&RESET_B&!Q | 6.287 |
-| D&!CLK&RESET_B&Q | 4.93 |
-| D&CLK&!RESET_B&!Q | 4.208 |
-| D&CLK&RESET_B&!Q | 5.024 |
-| D&CLK&RESET_B&Q | 5.34 |
-| mean | 5.194 |
+| !D&!CLK&!RESET_B&!Q | 4.597 |
+| !D&!CLK&RESET_B&!Q | 6.103 |
+| !D&!CLK&RESET_B&Q | 7.148 |
+| !D&CLK&!RESET_B&!Q | 4.606 |
+| !D&CLK&RESET_B&!Q | 5.509 |
+| !D&CLK&RESET_B&Q | 7.132 |
+| D&!CLK&!RESET_B&!Q | 4.929 |
+| D&!CLK&RESET_B&!Q | 6.874 |
+| D&!CLK&RESET_B&Q | 5.375 |
+| D&CLK&!RESET_B&!Q | 4.596 |
+| D&CLK&RESET_B&!Q | 5.5 |
+| D&CLK&RESET_B&Q | 5.848 |
+| mean | 5.685 |
 
-Energy per cycle at 1 kHz (leakage only): 5.194 fJ.
+Energy per cycle at 1 kHz (leakage only): 5.685 fJ.
 
 ## Nearest sg13g2_stdcell cell
 
@@ -46,5 +48,5 @@ Energy per cycle at 1 kHz (leakage only): 5.194 fJ.
 
 | | VDD | input transition | load | rise delay | fall delay | mean leakage (pW) |
 |---|---:|---:|---:|---:|---:|---:|
-| sg13g2_dfrbp_1  | 0.28 V | 3.4 us | 8.5 fF | - | - | - |
+| sg13g2_dfrbp_1  | 0.3 V | 1.2 us | 7.2 fF | - | - | - |
 | sg13g2_dfrbp_1  | 1.2 V | 0.1 ns | 5 fF | - | - | - |

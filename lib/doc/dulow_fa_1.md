@@ -1,63 +1,65 @@
 # dulow_fa_1
 
-logic cell, dulow library, IHP SG13G2 (lv devices). Characterised at tt, VDD 0.28 V, 25 C (klayout-pex netlist).
+logic cell, dulow library, IHP SG13G2 (lv devices). Characterised at tt, VDD 0.3 V, 25 C (klayout-pex netlist).
+
+Operating range: VDD 0.3 V; Liberty at tt, ss and ff at -40 C, 25 C, 85 C (`lib/lib/`). At ss a depth-250 chain of these cells runs at 1 kHz from 25 C up (the supply rule on the extracted dulow_inv_1, reports/supply.md); colder, at ss, it needs a lower clock.
 
 | output | function |
 |---|---|
 | CO | `(A&B)|(A&CI)|(B&CI)` |
 | S | `A^B^CI` |
 
-Size 28.32 um x 3.78 um, area 107 um^2; 56 transistors.
+Size 23.52 um x 3.78 um, area 88.91 um^2; 56 transistors.
 
 ## Pins
 
 | pin | direction | capacitance (fF) |
 |---|---|---:|
-| A | input | 12.59 |
-| B | input | 11.34 |
-| CI | input | 9.22 |
+| A | input | 10.42 |
+| B | input | 9.826 |
+| CI | input | 7.953 |
 | CO | output | - |
 | S | output | - |
 | VDD, VSS | supply | - |
 
-## Timing at input transition 3.4 us, load 8.5 fF
+## Timing at input transition 1.2 us, load 7.2 fF
 
 | arc | when | sense | rise delay | fall delay | rise transition | fall transition | internal energy rise/fall (fJ) |
 |---|---|---|---:|---:|---:|---:|---:|
-| A -> CO | !B&CI | positive | 8.173 us | 7.381 us | 1.679 us | 1.822 us | 0.3944 / 1.159 |
-| A -> CO | B&!CI | positive | 8.15 us | 7.404 us | 1.704 us | 1.811 us | 0.3782 / 1.116 |
-| B -> CO | !A&CI | positive | 8.442 us | 7.482 us | 1.716 us | 1.825 us | 0.3943 / 1.211 |
-| B -> CO | A&!CI | positive | 7.976 us | 7.33 us | 1.704 us | 1.798 us | 0.3504 / 1.109 |
-| CI -> CO | !A&B | positive | 7.872 us | 7.124 us | 1.722 us | 1.812 us | 0.5134 / 1.018 |
-| CI -> CO | A&!B | positive | 7.577 us | 6.968 us | 1.677 us | 1.799 us | 0.4695 / 0.9749 |
-| A -> S | !B&!CI | positive | 6.662 us | 7.341 us | 1.467 us | 1.809 us | -0.06829 / 0.7832 |
-| A -> S | !B&CI | negative | 10.07 us | 10.58 us | 1.492 us | 1.699 us | 1.159 / 0.3944 |
-| A -> S | B&!CI | negative | 9.788 us | 10.39 us | 1.457 us | 1.683 us | 1.116 / 0.3782 |
-| A -> S | B&CI | positive | 8.306 us | 6.248 us | 1.64 us | 1.715 us | -0.07004 / 0.7919 |
-| B -> S | !A&!CI | positive | 6.47 us | 7.122 us | 1.461 us | 1.818 us | -0.1231 / 0.8202 |
-| B -> S | !A&CI | negative | 10.14 us | 10.98 us | 1.492 us | 1.716 us | 1.211 / 0.3943 |
-| B -> S | A&!CI | negative | 9.785 us | 10.2 us | 1.462 us | 1.683 us | 1.109 / 0.3504 |
-| B -> S | A&CI | positive | 7.956 us | 6.143 us | 1.64 us | 1.7 us | -0.07893 / 0.7449 |
-| CI -> S | !A&!B | positive | 6.773 us | 7.169 us | 1.493 us | 1.815 us | 0.03716 / 0.7016 |
-| CI -> S | !A&B | negative | 9.507 us | 10.39 us | 1.459 us | 1.717 us | 1.018 / 0.5134 |
-| CI -> S | A&!B | negative | 9.417 us | 9.975 us | 1.464 us | 1.699 us | 0.9749 / 0.4695 |
-| CI -> S | A&B | positive | 7.529 us | 5.982 us | 1.641 us | 1.681 us | 0.01754 / 0.6071 |
+| A -> CO | !B&CI | positive | 3.982 us | 3.099 us | 0.7381 us | 0.9038 us | 0.4435 / 1.254 |
+| A -> CO | B&!CI | positive | 4.019 us | 3.127 us | 0.7489 us | 0.8976 us | 0.4309 / 1.223 |
+| B -> CO | !A&CI | positive | 4.034 us | 3.081 us | 0.7655 us | 0.9058 us | 0.5049 / 1.231 |
+| B -> CO | A&!CI | positive | 3.786 us | 3.013 us | 0.7494 us | 0.8912 us | 0.47 / 1.127 |
+| CI -> CO | !A&B | positive | 3.906 us | 3.042 us | 0.7717 us | 0.8981 us | 0.539 / 1.164 |
+| CI -> CO | A&!B | positive | 3.762 us | 2.993 us | 0.7376 us | 0.8915 us | 0.496 / 1.131 |
+| A -> S | !B&!CI | positive | 3.077 us | 3.038 us | 0.6108 us | 0.9169 us | -0.04931 / 0.8027 |
+| A -> S | !B&CI | negative | 4.524 us | 5.211 us | 0.6295 us | 0.8784 us | 1.254 / 0.4435 |
+| A -> S | B&!CI | negative | 4.398 us | 5.192 us | 0.604 us | 0.8716 us | 1.223 / 0.4309 |
+| A -> S | B&CI | positive | 4.072 us | 2.644 us | 0.7161 us | 0.8846 us | -0.04567 / 0.8321 |
+| B -> S | !A&!CI | positive | 3.072 us | 3.041 us | 0.6077 us | 0.9167 us | -0.004695 / 0.7604 |
+| B -> S | !A&CI | negative | 4.47 us | 5.311 us | 0.6263 us | 0.8852 us | 1.231 / 0.5049 |
+| B -> S | A&!CI | negative | 4.327 us | 4.951 us | 0.6068 us | 0.8719 us | 1.127 / 0.47 |
+| B -> S | A&CI | positive | 3.96 us | 2.618 us | 0.7175 us | 0.8772 us | -0.006497 / 0.7505 |
+| CI -> S | !A&!B | positive | 3.197 us | 3.032 us | 0.6321 us | 0.9197 us | 0.01256 / 0.7837 |
+| CI -> S | !A&B | negative | 4.312 us | 5.18 us | 0.6043 us | 0.8854 us | 1.164 / 0.539 |
+| CI -> S | A&!B | negative | 4.306 us | 4.99 us | 0.6071 us | 0.8786 us | 1.131 / 0.496 |
+| CI -> S | A&B | positive | 3.785 us | 2.583 us | 0.7165 us | 0.8702 us | 0.03493 / 0.6682 |
 
 ## Leakage (tt)
 
 | state | leakage (pW) |
 |---|---:|
-| !A&!B&!CI | 0.7706 |
-| !A&!B&CI | 0.6811 |
-| !A&B&!CI | 0.6047 |
-| !A&B&CI | 0.59 |
-| A&!B&!CI | 0.5984 |
-| A&!B&CI | 0.582 |
-| A&B&!CI | 0.6005 |
-| A&B&CI | 0.4988 |
-| mean | 0.6157 |
+| !A&!B&!CI | 0.9025 |
+| !A&!B&CI | 0.8353 |
+| !A&B&!CI | 0.7514 |
+| !A&B&CI | 0.7344 |
+| A&!B&!CI | 0.7439 |
+| A&!B&CI | 0.725 |
+| A&B&!CI | 0.7596 |
+| A&B&CI | 0.6786 |
+| mean | 0.7663 |
 
-Energy per cycle at 1 kHz (output CO toggling up and down once via A, load 8.5 fF): leakage 0.6157 fJ + switching 2.22 fJ = 2.836 fJ.
+Energy per cycle at 1 kHz (output CO toggling up and down once via A, load 7.2 fF): leakage 0.7663 fJ + switching 2.346 fJ = 3.112 fJ.
 
 ## Nearest sg13g2_stdcell cell
 

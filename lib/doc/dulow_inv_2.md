@@ -1,36 +1,38 @@
 # dulow_inv_2
 
-logic cell, dulow library, IHP SG13G2 (lv devices). Characterised at tt, VDD 0.28 V, 25 C (klayout-pex netlist).
+logic cell, dulow library, IHP SG13G2 (lv devices). Characterised at tt, VDD 0.3 V, 25 C (klayout-pex netlist).
+
+Operating range: VDD 0.3 V; Liberty at tt, ss and ff at -40 C, 25 C, 85 C (`lib/lib/`). At ss a depth-250 chain of these cells runs at 1 kHz from 25 C up (the supply rule on the extracted dulow_inv_1, reports/supply.md); colder, at ss, it needs a lower clock.
 
 | output | function |
 |---|---|
 | Y | `!A` |
 
-Size 6.72 um x 3.78 um, area 25.4 um^2; 4 transistors.
+Size 5.76 um x 3.78 um, area 21.77 um^2; 4 transistors.
 
 ## Pins
 
 | pin | direction | capacitance (fF) |
 |---|---|---:|
-| A | input | 5.265 |
+| A | input | 4.521 |
 | Y | output | - |
 | VDD, VSS | supply | - |
 
-## Timing at input transition 3.4 us, load 8.5 fF
+## Timing at input transition 1.2 us, load 7.2 fF
 
 | arc | when | sense | rise delay | fall delay | rise transition | fall transition | internal energy rise/fall (fJ) |
 |---|---|---|---:|---:|---:|---:|---:|
-| A -> Y | - | negative | 2.816 us | 2.895 us | 0.8488 us | 0.9815 us | 0.3148 / -0.1445 |
+| A -> Y | - | negative | 1.024 us | 1.173 us | 0.2996 us | 0.4381 us | 0.3026 / -0.1233 |
 
 ## Leakage (tt)
 
 | state | leakage (pW) |
 |---|---:|
-| !A | 0.2752 |
-| A | 0.0994 |
-| mean | 0.1873 |
+| !A | 0.2986 |
+| A | 0.1689 |
+| mean | 0.2338 |
 
-Energy per cycle at 1 kHz (output Y toggling up and down once via A, load 8.5 fF): leakage 0.1873 fJ + switching 0.8367 fJ = 1.024 fJ.
+Energy per cycle at 1 kHz (output Y toggling up and down once via A, load 7.2 fF): leakage 0.2338 fJ + switching 0.8273 fJ = 1.061 fJ.
 
 ## Nearest sg13g2_stdcell cell
 
@@ -38,5 +40,5 @@ Energy per cycle at 1 kHz (output Y toggling up and down once via A, load 8.5 fF
 
 | | VDD | input transition | load | rise delay | fall delay | mean leakage (pW) |
 |---|---:|---:|---:|---:|---:|---:|
-| sg13g2_inv_2 A->Y | 0.28 V | 3.4 us | 8.5 fF | 0.638 us | 1.42 us | 7.063 |
+| sg13g2_inv_2 A->Y | 0.3 V | 1.2 us | 7.2 fF | 0.372 us | 0.6122 us | 7.754 |
 | sg13g2_inv_2 A->Y | 1.2 V | 0.1 ns | 5 fF | 0.04664 ns | 0.04527 ns | 94.47 |

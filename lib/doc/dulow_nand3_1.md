@@ -1,46 +1,48 @@
 # dulow_nand3_1
 
-logic cell, dulow library, IHP SG13G2 (lv devices). Characterised at tt, VDD 0.28 V, 25 C (klayout-pex netlist).
+logic cell, dulow library, IHP SG13G2 (lv devices). Characterised at tt, VDD 0.3 V, 25 C (klayout-pex netlist).
+
+Operating range: VDD 0.3 V; Liberty at tt, ss and ff at -40 C, 25 C, 85 C (`lib/lib/`). At ss a depth-250 chain of these cells runs at 1 kHz from 25 C up (the supply rule on the extracted dulow_inv_1, reports/supply.md); colder, at ss, it needs a lower clock.
 
 | output | function |
 |---|---|
 | Y | `!(A&B&C)` |
 
-Size 9.12 um x 3.78 um, area 34.47 um^2; 12 transistors.
+Size 7.2 um x 3.78 um, area 27.22 um^2; 12 transistors.
 
 ## Pins
 
 | pin | direction | capacitance (fF) |
 |---|---|---:|
-| A | input | 2.658 |
-| B | input | 2.583 |
-| C | input | 2.539 |
+| A | input | 2.37 |
+| B | input | 2.249 |
+| C | input | 2.156 |
 | Y | output | - |
 | VDD, VSS | supply | - |
 
-## Timing at input transition 3.4 us, load 8.5 fF
+## Timing at input transition 1.2 us, load 7.2 fF
 
 | arc | when | sense | rise delay | fall delay | rise transition | fall transition | internal energy rise/fall (fJ) |
 |---|---|---|---:|---:|---:|---:|---:|
-| A -> Y | - | negative | 3.467 us | 6.32 us | 1.453 us | 5.424 us | 0.2047 / 0.0006135 |
-| B -> Y | - | negative | 3.542 us | 6.878 us | 1.515 us | 5.424 us | 0.2682 / 0.003667 |
-| C -> Y | - | negative | 3.584 us | 7.227 us | 1.549 us | 5.424 us | 0.3142 / 0.009705 |
+| A -> Y | - | negative | 1.275 us | 3.1 us | 0.5496 us | 2.822 us | 0.1994 / 0.02258 |
+| B -> Y | - | negative | 1.297 us | 3.363 us | 0.5724 us | 2.822 us | 0.263 / 0.01838 |
+| C -> Y | - | negative | 1.31 us | 3.52 us | 0.5846 us | 2.822 us | 0.3002 / 0.02591 |
 
 ## Leakage (tt)
 
 | state | leakage (pW) |
 |---|---:|
-| !A&!B&!C | 0.06894 |
-| !A&!B&C | 0.08094 |
-| !A&B&!C | 0.08032 |
-| !A&B&C | 0.1375 |
-| A&!B&!C | 0.08044 |
-| A&!B&C | 0.135 |
-| A&B&!C | 0.1341 |
-| A&B&C | 0.1491 |
-| mean | 0.1083 |
+| !A&!B&!C | 0.0767 |
+| !A&!B&C | 0.0888 |
+| !A&B&!C | 0.08803 |
+| !A&B&C | 0.1492 |
+| A&!B&!C | 0.08822 |
+| A&!B&C | 0.1465 |
+| A&B&!C | 0.1455 |
+| A&B&C | 0.2534 |
+| mean | 0.1295 |
 
-Energy per cycle at 1 kHz (output Y toggling up and down once via A, load 8.5 fF): leakage 0.1083 fJ + switching 0.8717 fJ = 0.98 fJ.
+Energy per cycle at 1 kHz (output Y toggling up and down once via A, load 7.2 fF): leakage 0.1295 fJ + switching 0.87 fJ = 0.9995 fJ.
 
 ## Nearest sg13g2_stdcell cell
 
@@ -48,5 +50,5 @@ Energy per cycle at 1 kHz (output Y toggling up and down once via A, load 8.5 fF
 
 | | VDD | input transition | load | rise delay | fall delay | mean leakage (pW) |
 |---|---:|---:|---:|---:|---:|---:|
-| sg13g2_nand3_1 A->Y | 0.28 V | 3.4 us | 8.5 fF | 1.065 us | 2.173 us | 2.984 |
+| sg13g2_nand3_1 A->Y | 0.3 V | 1.2 us | 7.2 fF | 0.5421 us | 0.9406 us | 3.279 |
 | sg13g2_nand3_1 A->Y | 1.2 V | 0.1 ns | 5 fF | 0.06888 ns | 0.09549 ns | 60.43 |

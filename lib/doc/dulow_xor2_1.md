@@ -1,42 +1,44 @@
 # dulow_xor2_1
 
-logic cell, dulow library, IHP SG13G2 (lv devices). Characterised at tt, VDD 0.28 V, 25 C (klayout-pex netlist).
+logic cell, dulow library, IHP SG13G2 (lv devices). Characterised at tt, VDD 0.3 V, 25 C (klayout-pex netlist).
+
+Operating range: VDD 0.3 V; Liberty at tt, ss and ff at -40 C, 25 C, 85 C (`lib/lib/`). At ss a depth-250 chain of these cells runs at 1 kHz from 25 C up (the supply rule on the extracted dulow_inv_1, reports/supply.md); colder, at ss, it needs a lower clock.
 
 | output | function |
 |---|---|
 | X | `(A^B)` |
 
-Size 15.84 um x 3.78 um, area 59.88 um^2; 20 transistors.
+Size 13.44 um x 3.78 um, area 50.8 um^2; 20 transistors.
 
 ## Pins
 
 | pin | direction | capacitance (fF) |
 |---|---|---:|
-| A | input | 5.489 |
-| B | input | 5.589 |
+| A | input | 4.53 |
+| B | input | 5.298 |
 | X | output | - |
 | VDD, VSS | supply | - |
 
-## Timing at input transition 3.4 us, load 8.5 fF
+## Timing at input transition 1.2 us, load 7.2 fF
 
 | arc | when | sense | rise delay | fall delay | rise transition | fall transition | internal energy rise/fall (fJ) |
 |---|---|---|---:|---:|---:|---:|---:|
-| A -> X | !B | positive | 5.962 us | 5.996 us | 2.652 us | 1.706 us | 0.1396 / 0.5124 |
-| A -> X | B | negative | 4.977 us | 5.414 us | 2.768 us | 3.607 us | 0.3738 / -0.0457 |
-| B -> X | !A | positive | 6.043 us | 5.946 us | 2.774 us | 1.706 us | 0.1529 / 0.5358 |
-| B -> X | A | negative | 4.902 us | 5.213 us | 2.645 us | 3.607 us | 0.3395 / -0.05036 |
+| A -> X | !B | positive | 2.456 us | 2.445 us | 1.007 us | 0.8639 us | 0.1606 / 0.4965 |
+| A -> X | B | negative | 1.876 us | 2.61 us | 1.05 us | 1.903 us | 0.3655 / -0.01817 |
+| B -> X | !A | positive | 2.515 us | 2.451 us | 1.053 us | 0.8642 us | 0.1421 / 0.5664 |
+| B -> X | A | negative | 1.857 us | 2.532 us | 1.004 us | 1.903 us | 0.3599 / -0.04281 |
 
 ## Leakage (tt)
 
 | state | leakage (pW) |
 |---|---:|
-| !A&!B | 0.3474 |
-| !A&B | 0.3313 |
-| A&!B | 0.3251 |
-| A&B | 0.1244 |
-| mean | 0.2821 |
+| !A&!B | 0.4094 |
+| !A&B | 0.3908 |
+| A&!B | 0.3832 |
+| A&B | 0.2113 |
+| mean | 0.3487 |
 
-Energy per cycle at 1 kHz (output X toggling up and down once via A, load 8.5 fF): leakage 0.2821 fJ + switching 1.318 fJ = 1.6 fJ.
+Energy per cycle at 1 kHz (output X toggling up and down once via A, load 7.2 fF): leakage 0.3487 fJ + switching 1.305 fJ = 1.654 fJ.
 
 ## Nearest sg13g2_stdcell cell
 
@@ -44,5 +46,5 @@ Energy per cycle at 1 kHz (output X toggling up and down once via A, load 8.5 fF
 
 | | VDD | input transition | load | rise delay | fall delay | mean leakage (pW) |
 |---|---:|---:|---:|---:|---:|---:|
-| sg13g2_xor2_1 A->X | 0.28 V | 3.4 us | 8.5 fF | 2.142 us | 1.357 us | 9.103 |
+| sg13g2_xor2_1 A->X | 0.3 V | 1.2 us | 7.2 fF | 0.9359 us | 0.7193 us | 9.984 |
 | sg13g2_xor2_1 A->X | 1.2 V | 0.1 ns | 5 fF | 0.1288 ns | 0.1282 ns | 139.3 |
