@@ -186,6 +186,14 @@ def main(argv=None) -> int:
         tmp.write_text(t)
         tmp.replace(p)
         print(f"dulow macro-lib: {p}")
+    # abstracts of another library VDD or temperature (a moved operating point) are not views
+    # of this library any more
+    written = {f"{lib_name(c, a.top)}.lib" for c in texts}
+    if set(a.corners) == set(library.CORNERS):
+        for old in a.out_dir.glob(f"{a.top}_*_*V_*C.lib"):
+            if old.name not in written:
+                old.unlink()
+                print(f"dulow macro-lib: removed {old} (another VDD or temperature)")
     return 0
 
 
