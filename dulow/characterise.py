@@ -23,10 +23,12 @@ Design
 Units in the result: time us, capacitance fF, energy fJ, leakage power pW.
 """
 import argparse
+import contextvars
 import functools
 import concurrent.futures as cf
 import math
 import os
+import re
 import shutil
 import sys
 import tempfile
@@ -179,11 +181,39 @@ def _header(corner, title):
     return f"* {title}\n{spice.lib_lines(corner)}.option temp={t} tnom={t}\n"
 
 
-TEMP = None                 # deg C of every deck; None: the library's (library.TEMP). --temp sets it
+TEMP = None                 # deg C of every deck; None: the library's (library.TEMP)
+# The temperature of the (corner, temperature) point being characterised: build() runs every
+# point in one pass, each in a thread of its own, so the temperature travels with the point's
+# threads (a context variable, copied into every pool task by _Pool), not in a module global.
+_POINT_TEMP = contextvars.ContextVar("dulow_characterise_temp", default=None)
 
 
 def temp():
+    t = _POINT_TEMP.get()
+    if t is not None:
+        return t
     return library.TEMP if TEMP is None else TEMP
+
+
+class _Pool(cf.ThreadPoolExecutor):
+    """A thread pool whose tasks run in a copy of the submitting thread's context: the decks of
+    a (corner, temperature) point are written at that point's temperature, whichever worker
+    thread writes them."""
+    def submit(self, fn, /, *args, **kwargs):
+        return super().submit(contextvars.copy_context().run, fn, *args, **kwargs)
+
+
+def point_label(corner: str, t=None) -> str:
+    """'ss -40 C': a (corner, temperature) point, as cost.json and the report name it."""
+    return f"{corner} {temp() if t is None else t:g} C"
+
+
+def result_name(corner: str, t=None) -> str:
+    """The build's pickled result of a point (build/dulow-lib/): results_<corner>.pkl at the
+    library's temperature (read by dulow/reference.py and tests/test_lib.py), else
+    results_<corner>_<temperature tag>.pkl (results_ss_m40C.pkl)."""
+    t = library.TEMP if t is None else t
+    return f"results_{corner}.pkl" if t == library.TEMP else f"results_{corner}_{library.ttag(t)}.pkl"
 
 
 def _ramp(t0, tr, v0, v1):
@@ -1089,7 +1119,7 @@ def characterise_ff(corner, cell, slews, loads, P, tmp, run, timing, book=None):
                           kind, len(insts)))
         return m_
 
-    with cf.ThreadPoolExecutor(max_workers=len(decks)) as ex:
+    with _Pool(max_workers=len(decks)) as ex:
         res = list(ex.map(lambda dk: go(*dk), decks))
     m = {}
     for r in res:
@@ -1171,7 +1201,7 @@ def characterise_ff(corner, cell, slews, loads, P, tmp, run, timing, book=None):
                 a = x.x
         return b, sims
 
-    with cf.ThreadPoolExecutor(max_workers=len(FF_CONSTRAINTS)) as ex:
+    with _Pool(max_workers=len(FF_CONSTRAINTS)) as ex:
         found = dict(zip(FF_CONSTRAINTS, ex.map(bracket, FF_CONSTRAINTS)))
     ndecks = len(decks) + 1 + sum(k for _, k in found.values())      # + 1: the leakage .op
     nsim += sum(k for _, k in found.values())
@@ -1198,6 +1228,19 @@ def set_jobs(n: int):
 # that needed it are listed in the report (RETRIED).
 RETRY_METHODS = ("method=gear", "method=gear maxord=1")
 RETRIED = []
+# An operating-point deck (`op` in its .control block: leakage) whose Newton iteration, gmin
+# stepping and source stepping all fail ends in ngspice's "Transient op" fallback, whose values
+# are a short transient's, not a DC solution (its log still says "finished successfully"):
+# run_deck raises OpFallback for it. Seen on dulow_fa_1's eight leakage states in one deck at
+# ss, -40 C (4.4 pW read for A&!B&!CI against 0.0090 pW at the DC solution, found by gmin
+# stepping when the state has a deck of its own): the leakage deck of such a cell is rerun one
+# state a deck (LEAK_SPLIT lists them in the report); a state that still has no DC solution
+# stops the build.
+LEAK_SPLIT = []
+
+
+class OpFallback(CharError):
+    pass
 
 
 class CostBook:
@@ -1230,23 +1273,33 @@ class CostBook:
         return {f_: sum(r[f_] for r in rows.values()) for f_ in cls.FIELDS}
 
 
+def _dc(log: str, deck: str, where) -> str:
+    """The log of an operating-point deck that found a DC solution; OpFallback otherwise."""
+    if re.search(r"^op$", deck, re.M) and "Transient op" in log:
+        raise OpFallback(f"{where}: ngspice found no DC operating point (gmin and source stepping "
+                         "failed; its 'Transient op' fallback is not a DC solution)")
+    return log
+
+
 def run_deck(deck, workdir, name, cost=None):
     with _SLOTS:
         # one folder per deck: spice.run copies .spiceinit into it, parallel runs must not share
         # one thread per ngspice: the parallelism is in the number of decks run at a time
         try:
-            return spice.measures(spice.check_complete(
-                spice.run(deck, Path(workdir) / name, name, threads=1, cost=cost), Path(workdir) / name))
+            return spice.measures(_dc(spice.check_complete(
+                spice.run(deck, Path(workdir) / name, name, threads=1, cost=cost), Path(workdir) / name),
+                deck, Path(workdir) / name))
         except spice.SpiceError as e:
             err = e
         for k, m in enumerate(RETRY_METHODS):
             if "Timestep too small" not in str(err) or f".option trtol=" not in deck:
                 raise err
             try:
-                out = spice.measures(spice.check_complete(spice.run(
+                out = spice.measures(_dc(spice.check_complete(spice.run(
                     deck.replace(".option trtol=", f".option {m} trtol=", 1),
-                    Path(workdir) / name, name, threads=1, cost=cost), Path(workdir) / name))
-                RETRIED.append((name, m))
+                    Path(workdir) / name, name, threads=1, cost=cost), Path(workdir) / name),
+                    deck, Path(workdir) / name))
+                RETRIED.append((f"{name} at {temp():g} C", m))
                 return out
             except spice.SpiceError as e2:
                 err = e2
@@ -1272,12 +1325,27 @@ def point_values(get, a, k, tag, win, load, rose, where) -> dict:
             "energy": e * 1e15 - load * v * v * rose, "cin": abs(q) / v * 1e15}
 
 
-def characterise_corner(corner: str, names=None, workdir=None, jobs=8, keep=False) -> dict:
+def characterise_corner(corner: str, names=None, workdir=None, jobs=8, keep=False, temp_=None) -> dict:
+    """Every cell at one (corner, temperature) point: temp_ in deg C (None: temp(), the
+    library's unless the caller's context or TEMP says otherwise). Its decks, probe and axes
+    are its own: nothing is shared with another point but the ngspice job slots."""
+    if temp_ is None:
+        return _characterise_corner(corner, names, workdir, jobs, keep)
+    tok = _POINT_TEMP.set(temp_)
+    try:
+        return _characterise_corner(corner, names, workdir, jobs, keep)
+    except CharError as e:
+        raise CharError(f"{point_label(corner)}: {e}") from None
+    finally:
+        _POINT_TEMP.reset(tok)
+
+
+def _characterise_corner(corner, names, workdir, jobs, keep) -> dict:
     t_start = time.time()
     book = CostBook()
     names = names or cellsmod.names()
     cells = {n: cellsmod.load(n) for n in names}
-    tmp = Path(workdir or tempfile.mkdtemp(prefix=f"dulow_char_{corner}_"))
+    tmp = Path(workdir or tempfile.mkdtemp(prefix=f"dulow_char_{corner}_{library.ttag(temp())}_"))
     tmp.mkdir(parents=True, exist_ok=True)
     inv = next((c for c in cells.values()
                 if c.kind == "logic" and len(c.inputs) == 1 and len(c.outputs) == 1
@@ -1312,7 +1380,18 @@ def characterise_corner(corner: str, names=None, workdir=None, jobs=8, keep=Fals
         if not g:               # leakage only: DC inputs, the operating point
             deck = build_deck(corner, cells, [], lk, slews, loads, period,
                               f"dulow characterisation {corner} deck {idx}", step="op")
-            m = run_deck(deck, tmp, name, cost=book.adder("leakage", sims=len(lk), cell=lk[0][0]))
+            try:
+                return run_deck(deck, tmp, name, cost=book.adder("leakage", sims=len(lk), cell=lk[0][0]))
+            except OpFallback:
+                pass
+            # no DC solution for the states together: one deck a state (see LEAK_SPLIT)
+            LEAK_SPLIT.append((f"{name} at {temp():g} C", lk[0][0]))
+            m = {}
+            for s_, one in enumerate(lk):
+                deck = build_deck(corner, cells, [], [one], slews, loads, period,
+                                  f"dulow characterisation {corner} deck {idx} state {s_}", step="op")
+                m.update(run_deck(deck, tmp, f"{name}_s{s_}",
+                                  cost=book.adder("leakage", sims=1, cell=lk[0][0])))
             return m
         raws = [f"{name}_s{i}.raw" for i in range(len(g))]
         more = [(g[i], *timing[idx][i], raws[i]) for i in range(1, len(g))]
@@ -1343,7 +1422,7 @@ def characterise_corner(corner: str, names=None, workdir=None, jobs=8, keep=Fals
                                    deck, tmp, name, cost=book.adder(kind, sims=sims, cell=n)),
                                lambda i: deck_timing(slews, i, pr), book)
 
-    with cf.ThreadPoolExecutor(max_workers=max(1, jobs) + len(seqs)) as ex:
+    with _Pool(max_workers=max(1, jobs) + len(seqs)) as ex:
         ffs = {n: ex.submit(run_ff, n) for n in seqs}
         results = list(ex.map(run_one, range(len(decks))))
         ffs = {n: f.result() for n, f in ffs.items()}
@@ -1400,22 +1479,38 @@ def characterise_corner(corner: str, names=None, workdir=None, jobs=8, keep=Fals
             "cost": book.rows, "cost_cells": book.cells}
 
 
-def build(outdir: Path, jobs: int = 2, names=None, report: Path = None) -> dict:
-    """`make lib`: all corners (in parallel, at most `jobs` ngspice processes), then the
-    Liberty, CDL, Verilog, LEF and datasheet views under outdir."""
+def build_points(temps=None) -> list:
+    """The (corner, temperature) points of the build: every library corner at every
+    temperature of `temps` (default library.TEMPS: the 25 C set and the always-on set of
+    brief M6), temperatures in the given order."""
+    temps = list(library.TEMPS if temps is None else temps)
+    if library.TEMP not in temps:
+        raise CharError(f"the build's temperatures {temps} lack the library's {library.TEMP} C: "
+                        "the CDL, Verilog, LEF and datasheets come from tt at that temperature")
+    if len(set(temps)) != len(temps):
+        raise CharError(f"the build's temperatures {temps} repeat one")
+    return [(c, t) for t in temps for c in library.CORNERS]
+
+
+def build(outdir: Path, jobs: int = 2, names=None, report: Path = None, temps=None) -> dict:
+    """`make lib` (and `make aon`): every (corner, temperature) point of build_points(temps)
+    in one pass, each point in a thread of its own, at most `jobs` ngspice processes over all
+    of them; then one Liberty per point and the CDL, Verilog, LEF and datasheet views (from tt
+    at the library's temperature) under outdir. Results keyed by (corner, temperature)."""
     from .views import cdl, liberty, verilog
     os.environ["OMP_NUM_THREADS"] = "1"      # deterministic and fair on shared cores
     set_jobs(jobs)
     outdir = Path(outdir)
+    points = build_points(temps)
     t0, c0 = time.time(), _cpu()
-    with cf.ThreadPoolExecutor(max_workers=len(library.CORNERS)) as ex:
-        futs = {c: ex.submit(characterise_corner, c, names) for c in library.CORNERS}
-        results = {c: f.result() for c, f in futs.items()}
+    with _Pool(max_workers=len(points)) as ex:
+        futs = {(c, t): ex.submit(characterise_corner, c, names, temp_=t) for c, t in points}
+        results = {k: f.result() for k, f in futs.items()}
     wall, cpu = time.time() - t0, _cpu() - c0
-    for c, r in results.items():
-        liberty.write(r, outdir / "lib" / library.liberty_name(c))
+    for (c, t), r in results.items():
+        liberty.write(r, outdir / "lib" / library.liberty_name(c, t))
         # the numbers behind the Liberty, for tests that check them (tests/test_lib.py)
-        kit.save_build_result(r, outdir / f"results_{c}.pkl")
+        kit.save_build_result(r, outdir / result_name(c, t))
     tt = outdir / "lib" / library.liberty_name("tt")
     cdl.write(outdir / "cdl" / f"{library.NAME}.cdl", names)
     verilog.write(outdir / "verilog" / f"{library.NAME}.v", tt, names)
@@ -1430,27 +1525,30 @@ def build(outdir: Path, jobs: int = 2, names=None, report: Path = None) -> dict:
     except ImportError:
         datasheet = None
     if datasheet:
-        datasheet.write_all(outdir / "doc", results["tt"], tt, jobs=jobs)
+        datasheet.write_all(outdir / "doc", results[("tt", library.TEMP)], tt, jobs=jobs)
     # run times vary with the machine and its load: kept here, not in the report
     write_cost(outdir / "cost.json", results)
     kit.write_times(outdir / "times.json", {
-        "ngspice processes at a time": jobs, "wall s (all corners)": round(wall, 1),
+        "ngspice processes at a time": jobs, "wall s (all points)": round(wall, 1),
         "ngspice CPU s": round(cpu, 1),
-        "wall s per corner (sharing the cores)": {c: round(r["seconds"], 1) for c, r in results.items()}})
+        "wall s per point (sharing the cores)": {point_label(c, r["temp"]): round(r["seconds"], 1)
+                                                  for (c, _), r in results.items()}})
     if report:
         write_report(report, results)
     return results
 
 
 def write_cost(path: Path, results: dict):
-    """build/dulow-lib/cost.json: per corner and entry type, ngspice CPU seconds, decks,
-    simulations and timepoints (CostBook), with each corner's total. CPU seconds vary with the
-    machine: kept in build/, quoted by hand in the README with the machine named."""
+    """build/dulow-lib/cost.json: per (corner, temperature) point ("ss -40 C", point_label) and
+    entry type, ngspice CPU seconds, decks, simulations and timepoints (CostBook), with each
+    point's total. CPU seconds vary with the machine: kept in build/, quoted by hand in the
+    README with the machine named."""
     import json
     def rounded(row):
         return {f: round(x, 1) if isinstance(x, float) else x for f, x in row.items()}
     out = {}
-    for c, r in results.items():
+    for r in results.values():
+        c = point_label(r["corner"], r["temp"])
         rows = {k: rounded(v) for k, v in sorted(r["cost"].items())}
         rows["total"] = rounded(CostBook.total(r["cost"]))
         rows["by cell"] = {n: rounded(v) for n, v in sorted(r.get("cost_cells", {}).items())}
@@ -1464,16 +1562,25 @@ def write_report(path: Path, results: dict):
     (tests/test_lib.py): no run times (build/dulow-lib/times.json keeps them) and no core
     count. The accuracy against a fine-step reference is reports/characterisation-reference.md
     (dulow/reference.py, tests/test_reference.py)."""
-    r0 = next(iter(results.values()))
+    order = lambda r: (library.CORNERS.index(r["corner"]) if r["corner"] in library.CORNERS
+                       else len(library.CORNERS), r["corner"], r["temp"])
+    rs = sorted(results.values(), key=order)
+    r0 = rs[0]
+    temps = sorted({r["temp"] for r in rs})
     L = ["# Characterisation run", "",
-         "Written by `make lib` (`python -m dulow.characterise --build lib`), corners in "
-         "parallel (run times: build/dulow-lib/times.json).", "",
-         "| corner | VDD | simulations (instances) | ngspice decks | slews (us) | loads (fF) | "
+         "Written by `make lib` (`python -m dulow.characterise --build lib`; `make aon` is the "
+         "same target), every (corner, temperature) point in one pass, each point's probe, axes "
+         "and decks its own, at most `-j` ngspice processes over all of them (run times: "
+         "build/dulow-lib/times.json). Temperatures: "
+         + ", ".join(f"{t:g} C" for t in temps) + f" (the {library.TEMP} C set and the always-on "
+         "set of brief M6); one Liberty per point, `" + library.liberty_name("ss", temps[0]) + "` and so on.", "",
+         "| corner | T (C) | VDD | simulations (instances) | ngspice decks | slews (us) | loads (fF) | "
          "windows / max steps per slew (us) | flip-flop window P (us) |",
-         "|---|---:|---:|---:|---|---|---|---:|"]
-    for c, r in results.items():
+         "|---|---:|---:|---:|---:|---|---|---|---:|"]
+    for r in rs:
+        c = r["corner"]
         ws = ", ".join(f"{w:g}/{st:.3g}" for w, st in r["windows"])
-        L.append(f"| {c} | {r['vdd']:g} | {r['nsim']} | {r['ndecks']} | "
+        L.append(f"| {c} | {r['temp']:g} | {r['vdd']:g} | {r['nsim']} | {r['ndecks']} | "
                  f"{', '.join(f'{x:g}' for x in r['slews'])} | "
                  f"{', '.join(f'{x:g}' for x in r['loads'])} | {ws} | {r['ff_period']:g} |")
     L += ["", "Netlist characterised per cell:", ""]
@@ -1512,17 +1619,24 @@ def write_report(path: Path, results: dict):
           "interpolation as in .meas needs about twice the samples for the same error). The "
           "window is the input ramp plus 8 FO8 output transitions (twice that for 3-stacks; "
           "settle check on every point).", ""]
+    if LEAK_SPLIT:
+        L += ["Leakage decks rerun one input state a deck after ngspice found no DC operating point "
+              "for the states together (gmin and source stepping failed; its 'Transient op' fallback "
+              "is no DC solution): " + ", ".join(f"{n} ({c})" for n, c in sorted(LEAK_SPLIT)) + ".", ""]
     if RETRIED:
         L += ["Decks rerun with another integration method after ngspice's \"Timestep too small\" "
               "(solver setting only): " + ", ".join(f"{n} ({m})" for n, m in sorted(RETRIED)) + ".", ""]
-    pr = {c: r["probe"] for c, r in results.items()}
     L += ["Probe (the library inverter, FO1 and FO8): " + "; ".join(
-              f"{c} window {p['window']:g} us, maximum step {p['step']:g} us ({p['runs']} runs)"
-              for c, p in pr.items()) + " (`probe`: the window and step scale with the corner).", "",
+              f"{point_label(r['corner'], r['temp'])} window {r['probe']['window']:g} us, maximum step "
+              f"{r['probe']['step']:g} us ({r['probe']['runs']} runs)"
+              for r in rs) + " (`probe`: the window and step scale with the corner and temperature).", "",
           "## Accuracy", "",
           "Against a fine-step reference of the same decks on a stated sample of every cell and "
-          "entry type at every corner: reports/characterisation-reference.md "
-          "(`python -m dulow.reference`, checked by tests/test_reference.py).", ""]
+          f"entry type at every corner at {library.TEMP} C: reports/characterisation-reference.md "
+          "(`python -m dulow.reference`, checked by tests/test_reference.py). The always-on set "
+          "(tt, ss, ff at the other temperatures) against benches of its own: one delay table "
+          "entry and one leakage state of every cell at each of those points, re-simulated "
+          "within 10 % (tests/test_aon.py, brief M6).", ""]
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(L))
 
@@ -1607,32 +1721,41 @@ def main(argv=None):
     ap.add_argument("--cell", action="append")
     ap.add_argument("-j", "--jobs", type=int, default=2)
     ap.add_argument("--workdir")
-    ap.add_argument("--build", metavar="DIR", help="characterise all corners, write every view under DIR")
+    ap.add_argument("--build", metavar="DIR", help="characterise every corner at every --temp (default: "
+                    "the library's temperatures, library.TEMPS) in one pass, write every view under DIR")
     ap.add_argument("--report", help="with --build: the run-time report to write")
     ap.add_argument("--accuracy", metavar="MD", help="compare with the fine reference, write MD")
-    ap.add_argument("--temp", type=float, help="deg C (default: the library's); a study on a copy: "
-                    "--build refuses it (the committed views are at the library's temperature)")
+    ap.add_argument("--temp", type=float, action="append", help="deg C, repeatable: the points are every "
+                    "--corner at every --temp (default: the library's temperature; with --build the "
+                    "library's temperatures, which must include the library's own)")
     ap.add_argument("--cost", metavar="JSON", help="without --build: write the cost per corner and entry type")
     args = ap.parse_args(argv)
-    global TEMP
-    if args.temp is not None:
-        if args.build:
-            ap.error("--temp with --build: the committed views are at the library's temperature")
-        TEMP = int(args.temp) if float(args.temp).is_integer() else args.temp
+    temps = [int(t) if float(t).is_integer() else t for t in args.temp] if args.temp else None
     if args.accuracy:
+        if temps:
+            ap.error("--temp with --accuracy: the fine-step reference is at the library's temperature")
         os.environ["OMP_NUM_THREADS"] = "1"
         accuracy(args.cell or cellsmod.names(), args.corner or list(library.CORNERS), args.jobs,
                  Path(args.accuracy))
         return 0
     if args.build:
-        build(Path(args.build), args.jobs, args.cell, Path(args.report) if args.report else None)
+        if args.corner:
+            ap.error("--corner with --build: the build characterises every library corner")
+        try:
+            build(Path(args.build), args.jobs, args.cell, Path(args.report) if args.report else None, temps)
+        except CharError as e:
+            print(f"dulow characterise: error: {e}", file=sys.stderr)
+            return 1
         return 0
     os.environ.setdefault("OMP_NUM_THREADS", "1")
     set_jobs(args.jobs)         # at most -j ngspice processes at a time on this path too
     results = {}
-    for corner in args.corner or library.CORNERS:
-        r = characterise_corner(corner, args.cell, args.workdir, args.jobs)
-        results[corner] = r
+    for t, corner in [(t, c) for t in temps or [None] for c in args.corner or library.CORNERS]:
+        wd = args.workdir and (Path(args.workdir) / f"{corner}_{library.ttag(t)}" if temps and len(temps) > 1
+                               else args.workdir)
+        r = characterise_corner(corner, args.cell, wd, args.jobs, temp_=t)
+        results[(corner, r["temp"])] = r
+        corner = point_label(corner, r["temp"])
         for kind, row in sorted(r["cost"].items()) + [("total", CostBook.total(r["cost"]))] + sorted(
                 (f"cell {n}", x) for n, x in r.get("cost_cells", {}).items()):
             print(f"{corner} cost {kind}: " + ", ".join(f"{f} {x:.1f}" if isinstance(x, float) else f"{f} {x}"

@@ -1,6 +1,10 @@
 # Characterisation and views (issue 5). `make lib` characterises every cell at every corner
-# (python -m dulow.characterise --build) into $(BUILD)/dulow-lib/ and copies the views to lib/
-# (committed); tests/test_lib.py checks the committed files equal the regenerated ones.
+# (tt, ss, ff) and every temperature of dulow/library.py TEMPS (-40, 25, 85 C: the 25 C set and
+# the always-on set of brief M6) in one pass (python -m dulow.characterise --build: one thread a
+# point, at most LIB_JOBS ngspice processes over all nine) into $(BUILD)/dulow-lib/ and copies
+# the views to lib/ (committed: one Liberty per corner and temperature, dulow_ss_0p28V_m40C.lib
+# and so on); tests/test_lib.py and tests/test_aon.py check the committed files equal the
+# regenerated ones. `make aon` is the same target (the always-on set is written with the rest).
 # The layout (GDS from the cells stage, CELLS_GDS/CELL_NAMES from mk/cells.mk) is a dependency:
 # LEF and area come from it, and every cell is extracted by dulow.extract (klayout-pex 2.5D,
 # the same build/pex/<cell>.spice the post-layout proof uses); the characteriser simulates
@@ -28,9 +32,9 @@ $(LIB_OUT)/.stamp: $(LIB_DEPS) | $(VENV)/.stamp
 	cp $(LIB_OUT)/characterisation.md reports/characterisation.md
 	touch $@
 
-lib: $(LIB_OUT)/.stamp
+lib aon: $(LIB_OUT)/.stamp
 ALL_TARGETS += $(LIB_OUT)/.stamp
-.PHONY: lib
+.PHONY: lib aon
 
 # The LEF alone (cell abstracts from build/gds, no characterisation): for layout changes that
 # leave the electrical views alone. `make lib` writes the same lib/lef/dulow.lef.

@@ -44,7 +44,8 @@ def liberty_tables(arc):
 
 def write(result: dict, path: Path) -> str:
     corner, v, temp = result["corner"], result["vdd"], result["temp"]
-    name = Path(library.liberty_name(corner)).stem
+    name = Path(library.liberty_name(corner, temp)).stem
+    cond = f"{corner}_{library.vtag(v)}_{library.ttag(temp)}"
     slews, loads = result["slews"], result["loads"]
     n1, n2 = len(slews), len(loads)
     dt, pt = f"delay_{n1}x{n2}", f"energy_{n1}x{n2}"
@@ -107,12 +108,12 @@ def write(result: dict, path: Path) -> str:
           "  default_output_pin_cap : 0;",
           f"  default_max_transition : {fmt(slews[-1])};",
           f"  default_max_capacitance : {fmt(loads[-1])};",
-          f"  operating_conditions ({corner}_{library.vtag(v)}_{temp}C) {{",
+          f"  operating_conditions ({cond}) {{",
           "    process : 1;",
           f"    temperature : {temp};",
           f"    voltage : {v:g};",
           "  }",
-          f"  default_operating_conditions : {corner}_{library.vtag(v)}_{temp}C;"]
+          f"  default_operating_conditions : {cond};"]
     for kind, tn in (("lu_table_template", dt), ("power_lut_template", pt)):
         L += [f"  {kind} ({tn}) {{",
               "    variable_1 : input_transition_time;" if kind == "power_lut_template"

@@ -129,7 +129,7 @@ simulations a corner at 0.55-0.76 CPU-s each, 16 flip-flop clock-to-Q simulation
 |---|---|
 | `dulow/` | the Python package, one module per stage |
 | `cells/<name>/` | each cell's hand-written CDL and its recipe (`recipe.toml`) |
-| `lib/` | committed library views: `lef/`, `lib/` (one Liberty per corner), `verilog/`, `cdl/`, `doc/` |
+| `lib/` | committed library views: `lef/`, `lib/` (one Liberty per corner and temperature: tt, ss, ff at -40, 25 and 85 C), `verilog/`, `cdl/`, `doc/` |
 | `macro/` | the tiler's committed LEF and Verilog |
 | `reports/` | Markdown reports the build regenerates |
 | `tests/` | pytest; our own inputs in `tests/cases/`, others' in `tests/fixtures/` |
@@ -145,7 +145,8 @@ See `DEVELOPERS.md` for conventions.
 | sizing | search: `make sizing` (about an hour; rewrites the choice and the logic cells' CDLs); report: `make` | `dulow/sizing_choice.toml`, `reports/sizing.md` |
 | cell layouts (lclayout first, klayout.db generator) | `make cells` | `build/gds/`, `reports/cells.md` (generator per cell) |
 | kit DRC / LVS / XOR / abutment | `make check-cells` and `make test` | `reports/checks.md` |
-| extraction + characterisation + views | `make lib` (cost: `build/dulow-lib/cost.json`) | `lib/`, `reports/characterisation.md` |
+| extraction + characterisation + views, the 25 C set and the always-on set (tt/ss/ff at -40 and 85 C, row M6) in one pass | `make lib` = `make aon` (cost per corner and temperature: `build/dulow-lib/cost.json`) | `lib/`, `reports/characterisation.md` |
+| the always-on set against benches of its own (one delay entry and one leakage state of every cell at each of the six points, within 10 %) and read by OpenSTA | `make test` (tests/test_aon.py) | - |
 | the Liberty against a fine-step reference (a stated sample of every cell and entry type, three corners) | `python -m dulow.reference --report ...` (run by `make test`) | `reports/characterisation-reference.md` |
 | post-layout proof (logic cells against their Verilog; fill leakage; the tie cells' stated test: within 1 % of the rail driving 16 extracted cell inputs at 5 corners x -40/25/85 C, and a 1 fF full-swing kick at ss, benches `benches/tie_*.sp`) | `make` | `reports/postlayout.md` |
 | flip-flop study (3-4 CPU-minutes) | `make` (`make flipflops`) | `reports/flipflops.md` |

@@ -1,12 +1,18 @@
 # Characterisation run
 
-Written by `make lib` (`python -m dulow.characterise --build lib`), corners in parallel (run times: build/dulow-lib/times.json).
+Written by `make lib` (`python -m dulow.characterise --build lib`; `make aon` is the same target), every (corner, temperature) point in one pass, each point's probe, axes and decks its own, at most `-j` ngspice processes over all of them (run times: build/dulow-lib/times.json). Temperatures: -40 C, 25 C, 85 C (the 25 C set and the always-on set of brief M6); one Liberty per point, `dulow_ss_0p28V_m40C.lib` and so on.
 
-| corner | VDD | simulations (instances) | ngspice decks | slews (us) | loads (fF) | windows / max steps per slew (us) | flip-flop window P (us) |
-|---|---:|---:|---:|---|---|---|---:|
-| tt | 0.28 | 874 | 124 | 0.26, 0.94, 3.4, 13 | 1.4, 2.8, 8.5, 23 | 26/0.52, 27/1.03, 31/0.513, 47/0.513 | 43 |
-| ss | 0.28 | 874 | 124 | 2.8, 9.1, 30, 98 | 1.4, 2.7, 8.2, 22 | 200/5.6, 210/11, 250/5.52, 360/5.52 | 330 |
-| ff | 0.28 | 877 | 127 | 0.026, 0.097, 0.36, 1.4 | 1.5, 3, 8.9, 24 | 2.8/0.052, 2.9/0.102, 3.4/0.0512, 5.1/0.0512 | 4.7 |
+| corner | T (C) | VDD | simulations (instances) | ngspice decks | slews (us) | loads (fF) | windows / max steps per slew (us) | flip-flop window P (us) |
+|---|---:|---:|---:|---:|---|---|---|---:|
+| tt | -40 | 0.28 | 874 | 124 | 2.1, 7.4, 26, 89 | 1.4, 2.7, 8.2, 22 | 180/4.2, 190/8.55, 220/4.27, 330/4.27 | 300 |
+| tt | 25 | 0.28 | 874 | 124 | 0.26, 0.94, 3.4, 13 | 1.4, 2.8, 8.5, 23 | 26/0.52, 27/1.03, 31/0.513, 47/0.513 | 43 |
+| tt | 85 | 0.28 | 874 | 124 | 0.064, 0.25, 0.95, 3.7 | 1.4, 2.9, 8.6, 23 | 7.4/0.128, 7.8/0.258, 8.9/0.129, 14/0.129 | 12 |
+| ss | -40 | 0.28 | 874 | 124 | 53, 160, 490, 1500 | 1.3, 2.6, 7.9, 21 | 3000/106, 3200/213, 3800/107, 5500/107 | 5000 |
+| ss | 25 | 0.28 | 874 | 124 | 2.8, 9.1, 30, 98 | 1.4, 2.7, 8.2, 22 | 200/5.6, 210/11, 250/5.52, 360/5.52 | 330 |
+| ss | 85 | 0.28 | 874 | 124 | 0.39, 1.4, 4.8, 17 | 1.4, 2.8, 8.3, 22 | 35/0.78, 36/1.58, 42/0.788, 62/0.788 | 57 |
+| ff | -40 | 0.28 | 875 | 125 | 0.09, 0.31, 1, 3.6 | 1.4, 2.8, 8.5, 23 | 7.3/0.18, 7.6/0.359, 8.8/0.179, 13/0.179 | 12 |
+| ff | 25 | 0.28 | 877 | 127 | 0.026, 0.097, 0.36, 1.4 | 1.5, 3, 8.9, 24 | 2.8/0.052, 2.9/0.102, 3.4/0.0512, 5.1/0.0512 | 4.7 |
+| ff | 85 | 0.28 | 874 | 124 | 0.013, 0.05, 0.19, 0.73 | 1.6, 3.2, 9.7, 26 | 1.5/0.026, 1.6/0.0519, 1.8/0.026, 2.7/0.026 | 2.4 |
 
 Netlist characterised per cell:
 
@@ -36,8 +42,12 @@ Flip-flop leakage: every state (D, CLK, RESET_B, stored Q) is reached by one doc
 
 Time step: ngspice's error control (trtol 0.3, chgtol 1e-18 C: the default 1e-14 C is above every charge of these cells, so the default control did not act; abstol 1e-14 A, below the capacitor currents at ss), bounded by 2 x min(input transition, FO1 output transition) for input transitions up to the FO8 output transition, the FO1 output transition beyond (flip-flop constraint and leakage decks: P / 10); breakpoints on every integration bound. Delays and transitions come from the waveforms: output crossings on the cubic through the four nearest samples (linear interpolation as in .meas needs about twice the samples for the same error). The window is the input ramp plus 8 FO8 output transitions (twice that for 3-stacks; settle check on every point).
 
-Probe (the library inverter, FO1 and FO8): tt window 160 us, maximum step 0.051 us (2 runs); ss window 1200 us, maximum step 0.55 us (2 runs); ff window 17 us, maximum step 0.0051 us (2 runs) (`probe`: the window and step scale with the corner).
+Leakage decks rerun one input state a deck after ngspice found no DC operating point for the states together (gmin and source stepping failed; its 'Transient op' fallback is no DC solution): char_ss_45 at -40 C (dulow_fa_1).
+
+Decks rerun with another integration method after ngspice's "Timestep too small" (solver setting only): char_ss_4 at -40 C (method=gear), char_ss_8 at -40 C (method=gear), char_ss_9 at -40 C (method=gear).
+
+Probe (the library inverter, FO1 and FO8): tt -40 C window 1100 us, maximum step 0.43 us (2 runs); tt 25 C window 160 us, maximum step 0.051 us (2 runs); tt 85 C window 46 us, maximum step 0.013 us (2 runs); ss -40 C window 18000 us, maximum step 11 us (3 runs); ss 25 C window 1200 us, maximum step 0.55 us (2 runs); ss 85 C window 210 us, maximum step 0.079 us (2 runs); ff -40 C window 45 us, maximum step 0.018 us (2 runs); ff 25 C window 17 us, maximum step 0.0051 us (2 runs); ff 85 C window 9.2 us, maximum step 0.0026 us (2 runs) (`probe`: the window and step scale with the corner and temperature).
 
 ## Accuracy
 
-Against a fine-step reference of the same decks on a stated sample of every cell and entry type at every corner: reports/characterisation-reference.md (`python -m dulow.reference`, checked by tests/test_reference.py).
+Against a fine-step reference of the same decks on a stated sample of every cell and entry type at every corner at 25 C: reports/characterisation-reference.md (`python -m dulow.reference`, checked by tests/test_reference.py). The always-on set (tt, ss, ff at the other temperatures) against benches of its own: one delay table entry and one leakage state of every cell at each of those points, re-simulated within 10 % (tests/test_aon.py, brief M6).
