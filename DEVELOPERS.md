@@ -122,7 +122,17 @@
 
 ## Characterisation cost (measured here; rows S2/K9)
 
-- `make lib` writes `build/dulow-lib/cost.json`: per corner and entry type (probe, combinational
+- `make lib` (= `make aon`) characterises every corner at every temperature of
+  `library.TEMPS` (-40, 25, 85 C: the 25 C set and the always-on set of row M6) in one pass
+  (`characterise.build`): one thread a (corner, temperature) point, each with its own probe, axes,
+  decks and working folder, the ngspice job slots (`-j`) shared; the point's temperature is a
+  context variable (`characterise.temp()`) copied into every task of the point's thread pools
+  (`_Pool`), never a module global. One Liberty per point (`library.liberty_name(corner, temp)`),
+  `results_<corner>.pkl` at 25 C and `results_<corner>_<tag>.pkl` (`results_ss_m40C.pkl`) at the
+  others; `--build DIR --temp T ...` builds another set of temperatures (it must hold 25 C: the
+  other views come from tt at 25 C). K1 (dulow/ci.py) wants all nine files written in the run.
+- `make lib` writes `build/dulow-lib/cost.json`: per (corner, temperature) point (`"ss -40 C"`)
+  and entry type (probe, combinational
   timing, leakage, flip-flop clock-to-Q, constraints, leakage) the ngspice CPU seconds of the
   ngspice processes themselves (`wait4`, exact beside other runs: `spice.run(cost=...)`), decks
   (ngspice runs), simulations and timepoints, and the same per cell. `python -m dulow.characterise
@@ -149,3 +159,12 @@
   "simulation(s) aborted") ends with exit code 0 and a short raw file: `spice.check_complete`
   makes it an error for the characteriser (run_deck reruns it with Gear) and `_covers` refuses a
   raw file that ends before its window. Seen at ss, -40 C on dulow_fa_1.
+- An `op` whose Newton iteration, gmin stepping and source stepping all fail ends in ngspice's
+  "Transient op" fallback and "finished successfully": not a DC solution. `run_deck` raises
+  `OpFallback` for an op deck whose log says so; a leakage deck is then rerun one state a deck
+  (listed in the report). Seen on dulow_fa_1's eight leakage states in one deck at ss, -40 C
+  (1.7-6.1 pW read, 0.003-0.015 pW at the DC solution each state finds alone by gmin stepping).
+- A delay depends on the idle time before the edge at -40 C: dulow_buf_2's cell_fall at ss, -40 C
+  is 720 us one window after the opposite edge (the characteriser's instance), 737 us ten windows
+  after, 784 us from the DC operating point (tests/test_aon.py's bench; README, Characterisation
+  cost).

@@ -50,7 +50,7 @@ characteriser is its own ngspice driver (`dulow/characterise.py`).
 
 ## Characterisation cost
 
-`make lib` writes the ngspice cost per corner, entry type and cell to `build/dulow-lib/cost.json`
+`make lib` writes the ngspice cost per corner and temperature, entry type and cell to `build/dulow-lib/cost.json`
 (CPU seconds of the ngspice processes themselves, decks, simulations, timepoints);
 `python -m dulow.characterise --corner C [--temp T] --cost F.json -j N` does the same for one
 corner on a copy. Measured on one `chip` machine (8 cores, shared; each run alone on one core,
@@ -100,25 +100,41 @@ the three corners.
 
 Projection from the measured per-point cost (after; 4 x 4 tables: 688 combinational
 simulations a corner at 0.55-0.76 CPU-s each, 16 flip-flop clock-to-Q simulations at 1.6-2.1 s):
-- nine corners (tt/ss/ff at -40, 25 and 85 C) at 4 x 4: about 3 x 1753 = 5300 CPU-s, 44 minutes
-  of two CPUs for the characterisation alone: more than the 35-minute landing. Measured on copies
-  (`python -m dulow.characterise --corner C --temp T -j 1 --cost ...`; the 25 C rows from `make lib`
-  with six ngspice at a time), every corner characterises to completion at 0.28 V, 5028 CPU-s in
-  all (at ss, -40 C three dulow_fa_1 decks are rerun with Gear after ngspice stopped a transient
-  early):
+- nine corners (tt/ss/ff at -40, 25 and 85 C) at 4 x 4: about 3 x 1753 = 5300 CPU-s projected.
+  Measured: `make lib` (= `make aon`, row M6) characterises all nine (corner, temperature) points in
+  one pass, at most two ngspice at a time on two CPUs of a shared `chip` machine: 3732 ngspice CPU-s
+  (2496 for the six always-on points, 1236 for the 25 C set), 1944 s wall for the nine, against
+  868 s wall / 1478 CPU-s for the 25 C set alone in the CI landing above: about 1300 s more on two
+  CPUs, so the landing (2962 s) is projected at about 4260 s, over K9's 3600 s until the
+  characteriser is faster. At ss, -40 C three dulow_fa_1 timing decks are rerun with Gear after
+  ngspice stopped a transient early, and dulow_fa_1's leakage deck has no DC solution for its eight
+  states together (gmin and source stepping fail; ngspice's 'Transient op' fallback had read
+  1.7-6.1 pW where the DC solution is 0.003-0.015 pW), so it is rerun one state a deck (listed in
+  reports/characterisation.md). Per point, `build/dulow-lib/cost.json`:
 
-| corner | T (C) | probe | combinational timing | leakage | flip-flop clock-to-Q | flip-flop constraints | flip-flop leakage | total | timepoints |
-|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| tt | -40 | 4 | 383 | 8 | 22 | 70 | 10 | 496 | 223659 |
-| tt | 25 | 4 | 507 | 11 | 26 | 82 | 12 | 642 | 259399 |
-| tt | 85 | 5 | 486 | 7 | 26 | 81 | 11 | 618 | 277746 |
-| ss | -40 | 3 | 352 | 28 | 15 | 48 | 7 | 454 | 126329 |
-| ss | 25 | 3 | 387 | 12 | 22 | 67 | 9 | 501 | 199302 |
-| ss | 85 | 4 | 405 | 7 | 25 | 74 | 9 | 524 | 236297 |
-| ff | -40 | 4 | 442 | 7 | 28 | 82 | 11 | 573 | 241692 |
-| ff | 25 | 5 | 491 | 8 | 26 | 86 | 12 | 628 | 272247 |
-| ff | 85 | 5 | 463 | 7 | 28 | 82 | 8 | 593 | 272305 |
+| corner | T (C) | probe | combinational timing | leakage | flip-flop clock-to-Q | flip-flop constraints | flip-flop leakage | total | decks | timepoints |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| tt | -40 | 4 | 326 | 6 | 21 | 55 | 11 | 421 | 125 | 223659 |
+| tt | 25 | 4 | 338 | 9 | 23 | 57 | 8 | 439 | 125 | 259399 |
+| tt | 85 | 3 | 343 | 7 | 20 | 58 | 7 | 438 | 125 | 277746 |
+| ss | -40 | 3 | 267 | 31 | 13 | 33 | 5 | 352 | 137 | 126329 |
+| ss | 25 | 3 | 303 | 8 | 21 | 49 | 7 | 391 | 125 | 199302 |
+| ss | 85 | 3 | 311 | 6 | 17 | 63 | 9 | 409 | 125 | 236297 |
+| ff | -40 | 2 | 330 | 6 | 21 | 60 | 8 | 427 | 126 | 241692 |
+| ff | 25 | 3 | 315 | 6 | 18 | 57 | 7 | 405 | 128 | 272247 |
+| ff | 85 | 3 | 358 | 5 | 20 | 54 | 10 | 449 | 125 | 272305 |
 
+  The always-on set's independent check (tests/test_aon.py: one delay entry and one leakage state
+  of every cell at each of the six points, 168 entries, benches of its own) costs 133 CPU-s
+  (pytest and ngspice together) on the same machine; its largest deviation is 8.4 %
+  (dulow_buf_2 cell_fall[2][1] at ss, -40 C), every other entry within 2.4 %. That entry is not
+  a bench error (the bench is converged: a fifth of its step moves it by 0.01 %): dulow_buf_2's
+  falling output depends on how long the input was high before. The characteriser's falling
+  edge comes one window (3.8 ms at ss, -40 C, slew index 2) after the rising one: 720 us; ten
+  windows later 737 us; from the DC operating point (the bench) 784 us. Over the table's slews
+  the Liberty's cell_fall at the second load is 4.2-12.9 % below the DC start at ss, -40 C,
+  0.8-3.9 % at tt, -40 C and 0.8-3.3 % at ss, 25 C; its cell_rise, and dulow_inv_2 either way,
+  within 2.2 %. Not resolved here: which idle time the Liberty should assume.
 - 7 x 7 tables at the three corners: the combinational and clock-to-Q simulations grow by 49/16
   (seven transients of seven loads a group), the constraints, leakage and probe stay: about
   4700 CPU-s, 39 minutes of two CPUs.
