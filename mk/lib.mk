@@ -1,4 +1,4 @@
-# Characterisation and views (issue 5). `make lib` characterises every cell at every corner
+# Characterisation and views (brief K6, K7; the C rows' Liberty and views). `make lib` characterises every cell at every corner
 # (tt, ss, ff) and every temperature of dulow/library.py TEMPS (-40, 25, 85 C: the 25 C set and
 # the always-on set of brief M6) in one pass (python -m dulow.characterise --build: one thread a
 # point, at most LIB_JOBS ngspice processes over all nine) into $(BUILD)/dulow-lib/ and copies

@@ -1,4 +1,4 @@
-"""Characterisation and views (issue 5): the committed lib/ files equal the regenerated ones,
+"""Characterisation and views (brief K6, K7, F3, F7; the C rows' views): the committed lib/ files equal the regenerated ones,
 the tables agree with separate simple benches, planted faults are caught, and the tools
 (OpenSTA, Yosys, Icarus) read the views."""
 import concurrent.futures as cf
