@@ -26,20 +26,21 @@ CASES = kit.BUILD / "tie_cases"
 TIES = ("dulow_tiehi", "dulow_tielo")
 
 # 1 % band: an extra DC load at the cell's worst DC point (A, just past; A, just inside).
-# Measured: tiehi ss -40 C 125 fA -> 277.175 mV (2.825 mV = 1.009 % of VDD below it), 120 fA ->
-# 277.259 mV (0.979 %); tielo sf -40 C 6.2 pA -> 2.869 mV (1.025 %), 6.0 pA -> 2.785 mV (0.995 %).
-BAND_CASES = {"dulow_tiehi": ("ss", -40, 125e-15, 120e-15),
-              "dulow_tielo": ("sf", -40, 6.2e-12, 6.0e-12)}
+# Measured (VDD 0.30 V, band 3 mV): tiehi ss -40 C 275 fA -> 296.957 mV (3.043 mV = 1.014 % of
+# VDD below it), 270 fA -> 297.006 mV (0.998 %); tielo sf -40 C 14.5 pA -> 3.065 mV (1.022 %),
+# 14 pA -> 2.961 mV (0.987 %).
+BAND_CASES = {"dulow_tiehi": ("ss", -40, 275e-15, 270e-15),
+              "dulow_tielo": ("sf", -40, 14.5e-12, 14e-12)}
 # VDD/4 bump: the coupling capacitor at ss, 25 C (F, just past; F, just inside). Measured:
-# tiehi 21 fF moves it 71.40 / 71.07 mV (VDD -> 0 / 0 -> VDD edge), 20 fF 68.83 / 68.53 mV;
-# tielo 19.5 fF 70.62 / 71.43 mV, 18.5 fF 67.92 / 68.66 mV (limit 70 mV).
-BUMP_CASES = {"dulow_tiehi": (21e-15, 20e-15), "dulow_tielo": (19.5e-15, 18.5e-15)}
+# tiehi 17.5 fF moves it 75.80 / 75.42 mV (VDD -> 0 / 0 -> VDD edge), 17 fF 74.17 / 73.81 mV;
+# tielo 16.5 fF 74.30 / 75.60 mV, 16 fF 72.65 / 73.87 mV (limit 75 mV).
+BUMP_CASES = {"dulow_tiehi": (17.5e-15, 17e-15), "dulow_tielo": (16.5e-15, 16e-15)}
 # 100 us recovery: the tie's driving device made k times weaker (m = 1/k), 1 fF, ss, 25 C
-# (k just past, k just inside; the edge that fails). Measured: tiehi k = 35 back after 107.7 us
-# on the VDD -> 0 edge, k = 32 after 95.3 us; tielo k = 20 after 107.7 us on the 0 -> VDD edge,
-# k = 18 after 92.4 us. (k = 10, the brief's example, passes: tiehi back after 21.6 us, tielo
-# after 42.0 us.)
-RECOVERY_CASES = {"dulow_tiehi": (35, 32, "f"), "dulow_tielo": (20, 18, "r")}
+# (k just past, k just inside; the edge that fails). Measured: tiehi k = 55 back after 101.2 us
+# on the VDD -> 0 edge, k = 52 after 94.0 us; tielo k = 35 after 105.5 us on the 0 -> VDD edge,
+# k = 33 after 97.3 us. (k = 10, the brief's example, passes: tiehi back after 13.3 us, tielo
+# after 22.6 us.)
+RECOVERY_CASES = {"dulow_tiehi": (55, 52, "f"), "dulow_tielo": (35, 33, "r")}
 JUST = 0.05         # a just-past case lies within 5 % past its limit, a just-inside one within 5 % inside
 JUST_T = 0.10       # recovery: within 10 %
 
