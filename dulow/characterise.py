@@ -221,6 +221,9 @@ def probe_deck(corner, inv, window, step, title=None):
             d += f"Xl{fo}_{k} {pins(f'y{fo}', f'z{fo}_{k}', 'vdd')}\n"
         meas.append(f".meas tran tr{fo} TRIG v(y{fo}) VAL={VTH_LO * v} RISE=1 "
                     f"TARG v(y{fo}) VAL={VTH_HI * v} RISE=1")
+        # the shaping inverter's output falls into one inverter (the DUT): the FO1 fall
+        meas.append(f".meas tran tf{fo} TRIG v(a{fo}) VAL={VTH_HI * v} FALL=1 "
+                    f"TARG v(a{fo}) VAL={VTH_LO * v} FALL=1")
         # the DUT input falls (shaping inverter output) while the DUT output rises
         meas.append(f".meas tran q{fo} INTEG i(vm{fo}) FROM={t_e / 2:.6g}u TO={half:.6g}u")
         meas.append(f".meas tran qz{fo} INTEG i(vm{fo}) FROM={half:.6g}u TO={window - t_e / 2:.6g}u")
@@ -249,6 +252,8 @@ def probe(corner: str, inv, workdir: Path, book=None) -> dict:
         # subtract the steady (gate leakage) current measured over an equally long quiet window
         pr = {"cin": abs(m["q1"] - m["qz1"]) / v * 1e15, "tr1": m["tr1"] * 1e6,
               "tr8": m["tr8"] * 1e6, "window": window, "step": step, "runs": k + 1}
+        if "tf1" in m:
+            pr["tf1"] = m["tf1"] * 1e6
         want_w, want_s = sig2(PROBE_WINDOW * pr["tr8"]), sig2(pr["tr1"] / PROBE_STEPS)
         if window >= want_w / 1.2 and step <= want_s * 1.2:
             return pr
@@ -292,7 +297,7 @@ def _inst_net(p, k):
 
 
 def build_deck(corner, cells_by_name, insts, leak_insts, slews, loads, period, title,
-               vdd=None, subckts=None, step=None, raw=None, more=()):
+               vdd=None, subckts=None, step=None, raw=None, more=(), dense=None):
     """One deck: the given timing instances and leakage instances. `subckts` replaces the
     cell subcircuits (e.g. an .include of the kit library). `step` is the maximum time step
     (the simulator's error control takes smaller ones, see tran_lines). raw: a file name; the
@@ -374,23 +379,28 @@ def build_deck(corner, cells_by_name, insts, leak_insts, slews, loads, period, t
         return "\n".join(d) + "\n"
     d += meas
     # the maximum step is tied to the fastest edge of the deck (see deck_timing)
-    d += tran_lines(tend, step or period / 100)
+    if dense is not None and not raw:
+        raise CharError(f"{title}: dense edge regions need raw waveforms")
+    d += tran_lines(tend, step or period / 100, tail_step(period, step, dense))
     if raw:
         # breakpoints (a timepoint exactly on every bound of wave_measures' integrals and
         # samples): with steps chosen by the error control the few samples of a quiet stretch
         # then still give exact charges (trapezoid sums of a trapezoidal integration)
-        ticks = [t * period for t in TICKS]
+        ticks = deck_ticks(period, step, dense)
         d.append("Vtick tick 0 PWL(0 0 " + " ".join(f"{t:.6g}u 0" for t in ticks) + ")")
         again = []
-        for insts_k, period_k, step_k, raw_k in more:
+        for insts_k, period_k, step_k, raw_k, *dense_k in more:
+            dense_k = dense_k[0] if dense_k else None
             if len(insts_k) != len(insts) or any(
                     (x.arc.key, x.j) != (y.arc.key, y.j) for x, y in zip(insts, insts_k)):
                 raise CharError(f"{title}: a further run must hold the same instances in the same order")
             for x0, x in zip(insts, insts_k):
                 pts = _edge_pair(period_k * 0.1, period_k * 1.1, slews[x.i], v)
                 again.append(f"alter @vi_{x0.key}[pwl] = [ " + " ".join(f"{t:.6g}e-6 {y:g}" for t, y in pts) + " ]")
-            again.append("alter @vtick[pwl] = [ 0 0 " + " ".join(f"{t * period_k:.6g}e-6 0" for t in TICKS) + " ]")
-            again += [tran_lines(period_k * 2.2, step_k)[1].replace(".tran", "tran", 1), f"write {raw_k}"]
+            again.append("alter @vtick[pwl] = [ 0 0 " + " ".join(
+                f"{t:.6g}e-6 0" for t in deck_ticks(period_k, step_k, dense_k)) + " ]")
+            again += [tran_lines(period_k * 2.2, step_k, tail_step(period_k, step_k, dense_k))[1]
+                      .replace(".tran", "tran", 1), f"write {raw_k}"]
         vecs = []
         for x in insts:
             vecs += [f"v({_inst_net(x.arc.inp, x.key)})", f"i(vdd_{x.key})", f"i(vi_{x.key})"]
@@ -405,6 +415,126 @@ def build_deck(corner, cells_by_name, insts, leak_insts, slews, loads, period, t
 
 
 TICKS = (0.1, 1.05, 1.1, 2.05, 2.1)     # breakpoints, in windows: the edges and wave_measures' bounds
+
+# Dense edge regions (rows S2/K9: the characterisation cost). The window of a timing deck is
+# the input ramp plus 8 FO8 output transitions (window_factor times that for stacks), but the
+# outputs switch early in it: measured at tt, ss and ff on every combinational cell, the last
+# 20/50/80 % output crossing comes at most 7.3 and the supply current falls below a tenth of
+# its peak at most 9.1 inverter FO8 transitions (the slower of rise and fall, see edge_unit)
+# after the input ramp's end (dulow_nand3_1 at ss), dulow_fa_1 at most 4.7, while its window
+# is about 70 of them long. The maximum step `step` (max_step) is therefore kept only in a dense
+# region after each input edge's start, DENSE_K units past the ramp's end, forced by
+# breakpoints (a PWL source's corners, Vtick) every DENSE_SPACING x step; the rest of the
+# transient (the quiet tail: the settle check, the leakage averages, the rest of the energy
+# integral) is stepped by the error control under the maximum step window / TAIL_DIV. The
+# error control alone does not bound the tail's share of the smallest energies: dulow_nand3_1's
+# output-fall energies at tt (4e-3 fJ, about 1e-17 C of supply charge, near chgtol) were 3.3 %
+# of their table's largest value off the fine-step reference at window / 40, 1.7 % at / 80,
+# 0.9 % at / 160 (the former single step: 0.6 %); dulow_fa_1's 0.20, 0.05 and 0.02 %.
+# ngspice restarts at most at a tenth of the interval after every breakpoint and at most
+# doubles its step, so no step inside the region exceeds (1 + 0.1) / 2 x DENSE_SPACING x step,
+# 0.99 step (checked on every transient, with the crossings and the current, by check_dense;
+# at 2.5 x step a 1.28 step gap was seen on dulow_xor2_1 at ss). A transient where the region
+# would not save timepoints (fast cells' short windows) keeps the one maximum step throughout.
+DENSE_K = 12
+DENSE_SPACING = 1.8
+TAIL_DIV = 160
+DENSE_CURRENT = 0.1      # "significant": a supply current over its leakage above this fraction of its peak
+
+
+def edge_unit(pr) -> float:
+    """The library inverter's FO8 output transition (us), the slower of rise and fall: the
+    probe measures the FO8 rise (tr8) and both FO1 edges (tr1, tf1); the fall is taken as
+    tr8 x tf1 / tr1 (at ss the fall is 2.0x slower than the rise, at tt 1.05x)."""
+    if "tf1" not in pr:
+        raise CharError("probe result without the FO1 fall transition (tf1): rerun the probe")
+    return pr["tr8"] * max(1.0, pr["tf1"] / pr["tr1"])
+
+
+def deck_dense(slews, i, pr, cell=None):
+    """The dense region (us from each input edge's start) of a timing transient whose input
+    transition is slews[i]: the full ramp plus DENSE_K edge units (edge_unit); None (the
+    maximum step throughout) where it would not save timepoints: estimated from the steps the
+    bounds force, 4 per DENSE_SPACING x step inside the region (the restart after each
+    breakpoint), one per tail step outside, against one per step over the whole transient."""
+    w, step = deck_timing(slews, i, pr, cell)
+    d = slews[i] / (VTH_HI - VTH_LO) + DENSE_K * edge_unit(pr)
+    tend = 2.2 * w
+    dense_pts = 2 * d * 4 / (DENSE_SPACING * step) + (tend - 2 * d) / max(step, w / TAIL_DIV)
+    if d >= 0.9 * w or dense_pts >= tend / step:
+        return None
+    return d
+
+
+def deck_ticks(period, step, dense):
+    """Breakpoints (us) of a timing transient of window `period`: TICKS and, with a dense
+    region (`dense` us), one every DENSE_SPACING x step (or closer) over it after each input
+    edge's start."""
+    ticks = {float(f"{t * period:.6g}") for t in TICKS}
+    if dense is not None:
+        n = max(1, math.ceil(dense / (DENSE_SPACING * step)))
+        for t0 in (0.1 * period, 1.1 * period):
+            ticks |= {float(f"{t0 + dense * m / n:.6g}") for m in range(1, n + 1)}
+    return sorted(ticks)
+
+
+def tail_step(period, step, dense):
+    """The .tran maximum step of a timing transient: `step` without a dense region, else the
+    tail's (window / TAIL_DIV, never below `step`)."""
+    if dense is None:
+        return step or period / 100
+    return max(step, period / TAIL_DIV)
+
+
+def dense_ratios(t, t0, te, dense, step, outs, idd, lk, v) -> dict:
+    """What check_dense judges, for one input edge whose dense region is [t0, t0 + dense] (us)
+    and whose window ends at te (us): "crossing": (the latest 20/50/80 % crossing of an output
+    in `outs` ([(name, waveform)]) up to te, in s, its output and threshold), "current": the
+    largest excess of the supply current `idd` over the leakage `lk` (A) after the region,
+    relative to its peak inside it, "gap": the longest time step inside it / `step`. t in s."""
+    us = 1e-6
+    a, b, e = t0 * us, (t0 + dense) * us, te * us
+    inside = (t >= a) & (t <= b)
+    gaps = np.diff(t[inside])
+    last = (a, "", 0.0)
+    for name, y in outs:
+        for th in (VTH_LO, VTH_DELAY, VTH_HI):
+            s = y - th * v
+            hit = np.flatnonzero(((s[:-1] < 0) & (s[1:] >= 0)) | ((s[:-1] > 0) & (s[1:] <= 0)))
+            hit = hit[(t[hit + 1] > a) & (t[hit] < e)]
+            if len(hit) and float(t[hit[-1] + 1]) > last[0]:
+                last = (float(t[hit[-1] + 1]), name, th)
+    ex = np.abs(idd - lk)
+    tail = (t > b) & (t <= e)
+    peak = float(ex[inside].max()) if inside.any() else 0.0
+    after = float(ex[tail].max()) if tail.any() else 0.0
+    return {"crossing": last, "current": after / peak if peak > 0 else 0.0,
+            "gap": float(gaps.max()) / (step * us) if len(gaps) else 0.0}
+
+
+def check_dense(where, t, t0, te, dense, step, outs, idd, lk, v, stats=None):
+    """The dense region [t0, t0 + dense] (us) of one input edge (its window ends at te) must
+    hold its switching (dense_ratios): every 20/50/80 % crossing of every output up to te, the
+    supply current above DENSE_CURRENT of its peak excess over the leakage, and no time step
+    longer than `step` inside it. Raises CharError naming what falls outside; `stats` (a dict)
+    keeps the largest ratios seen (latest crossing's time from t0 / dense span, current after /
+    peak, longest step / step)."""
+    r = dense_ratios(t, t0, te, dense, step, outs, idd, lk, v)
+    tc, name, th = r["crossing"]
+    if r["gap"] > 1 + 1e-6:
+        raise CharError(f"{where}: a time step of {r['gap'] * step:.4g} us inside the dense region "
+                        f"({t0:.6g} to {t0 + dense:.6g} us; maximum step {step:.4g} us)")
+    if tc > (t0 + dense) * 1e-6:
+        raise CharError(f"{where}: output {name} crosses {th * 100:g} % of VDD at {tc * 1e6:.6g} us, "
+                        f"after the dense region ({t0:.6g} to {t0 + dense:.6g} us): DENSE_K too small")
+    if r["current"] > DENSE_CURRENT:
+        raise CharError(f"{where}: the supply current over its leakage is {r['current'] * 100:.3g} % "
+                        f"of its peak after the dense region ({t0:.6g} to {t0 + dense:.6g} us), "
+                        f"above {DENSE_CURRENT * 100:g} %: DENSE_K too small")
+    if stats is not None:
+        for key, x in (("crossing", (tc - t0 * 1e-6) / (dense * 1e-6)), ("current", r["current"]),
+                       ("gap", r["gap"])):
+            stats[key] = max(stats.get(key, 0.0), x)
 
 
 def _edge_pair(t1, t2, tr, v):
@@ -427,9 +557,11 @@ CHGTOL = 1e-18
 ABSTOL = 1e-14
 
 
-def tran_lines(tend, tmax):
+def tran_lines(tend, tmax, tail=None):
+    """The options and .tran line: initial step tmax / 10, maximum step `tail` (default tmax)."""
+    tail = tmax if tail is None else tail
     return [f".option trtol={TRTOL:g} chgtol={CHGTOL:g} abstol={ABSTOL:g}",
-            f".tran {tmax / 10:.6g}u {tend:.6g}u 0 {tmax:.6g}u"]
+            f".tran {tmax / 10:.6g}u {tend:.6g}u 0 {tail:.6g}u"]
 
 
 def save_lines(vecs, raw, then=()):
@@ -493,14 +625,17 @@ def _integ(t, y, a, b):
     return float(np.sum((ts[1:] - ts[:-1]) * (ys[1:] + ys[:-1]) * 0.5))
 
 
-def wave_measures(raw_path, insts, v, period, keys=None) -> dict:
+def wave_measures(raw_path, insts, v, period, keys=None, dense=None, step=None, stats=None) -> dict:
     """The measurements of every timing instance of a build_deck(raw=...) deck from its
     waveforms, under the names and in the units (s, C, A, V) of the .meas lines they replace:
     d/t = 50 % delay and 20-80 % transition (output crossings on a cubic through four samples,
     see crossing), e/q = supply/input charge over the edge's window, l/g = their average
     current over its last 5 %, s = output voltage at its end; a = input rise, b = input fall.
     keys: {instance key: its name in the circuit} for a further run of a circuit built for
-    other instances (build_deck's `more`); the results keep the instances' own keys."""
+    other instances (build_deck's `more`); the results keep the instances' own keys.
+    dense, step: the transient's dense region (us, see deck_dense) and maximum step: every
+    edge of every instance is checked to switch inside it (check_dense, its ratios kept in
+    `stats`)."""
     R = spice.read_raw(raw_path)
     t = R["time"]
     _covers(raw_path, t, 2.2 * period)
@@ -537,6 +672,10 @@ def wave_measures(raw_path, insts, v, period, keys=None) -> dict:
                 out[f"e{tag}_{mk}"], out[f"l{tag}_{mk}"] = e, ll
                 out[f"q{tag}_{mk}"], out[f"g{tag}_{mk}"] = q, g
                 out[f"s{tag}_{mk}"] = float(np.interp(te * us, t, vo))
+            if dense is not None:
+                outs = [(a.out, R[f"v({_inst_net(a.out, k)})"]) for a, _ in x.measured()]
+                check_dense(f"{raw_path}: {x.arc.label} ({x.key}) input {'rise' if in_up else 'fall'}",
+                            t, t0_, te, dense, step, outs, idd, ll, v, stats)
     return out
 
 
@@ -557,7 +696,13 @@ def step_text():
     """The maximum time step of the timing decks, in words (the Liberty header states it)."""
     f = f" / {STEP_DIV:g}" if STEP_DIV != 1 else ""
     return (f"{FAST_MULT:g} x min(input transition, FO1 output transition){f} for input transitions "
-            f"up to the FO8 output transition, the FO1 output transition{f} beyond")
+            f"up to the FO8 output transition, the FO1 output transition{f} beyond, inside a dense "
+            f"region after each input edge (its ramp plus {DENSE_K:g} FO8 output transitions of the "
+            f"library inverter, the slower of rise and fall; a breakpoint every {DENSE_SPACING:g} "
+            f"maximum steps; every output crossing and the supply current above "
+            f"{DENSE_CURRENT * 100:g} % of its peak checked to fall inside it), the window / "
+            f"{TAIL_DIV:g} outside it (combinational decks, where that saves timepoints; "
+            f"flip-flop clock-to-Q decks: the first bound throughout)")
 
 
 def stack_depth(cell) -> int:
@@ -1299,6 +1444,11 @@ def characterise_corner(corner: str, names=None, workdir=None, jobs=8, keep=Fals
     # (window, maximum step) per deck and input transition
     timing = [[deck_timing(slews, insts[0].i, pr, [cells[x.arc.cell] for x in insts]) for insts in g]
               for g, _ in decks]
+    # the dense region per deck and input transition (None: the maximum step throughout)
+    dense = [[deck_dense(slews, insts[0].i, pr, [cells[x.arc.cell] for x in insts]) for insts in g]
+             for g, _ in decks]
+    dense_stats = {}
+    stats_lock = threading.Lock()
     windows = {(a.key, x.i, x.j): timing[k][i][0] for k, (g, _) in enumerate(decks)
                for i, insts in enumerate(g) for x in insts for a, _ in x.measured()}
     # the outputs loaded on the instance that measures each arc (their load energy is taken
@@ -1315,10 +1465,10 @@ def characterise_corner(corner: str, names=None, workdir=None, jobs=8, keep=Fals
             m = run_deck(deck, tmp, name, cost=book.adder("leakage", sims=len(lk), cell=lk[0][0]))
             return m
         raws = [f"{name}_s{i}.raw" for i in range(len(g))]
-        more = [(g[i], *timing[idx][i], raws[i]) for i in range(1, len(g))]
+        more = [(g[i], *timing[idx][i], raws[i], dense[idx][i]) for i in range(1, len(g))]
         deck = build_deck(corner, cells, g[0], [], slews, loads, timing[idx][0][0],
                           f"dulow characterisation {corner} deck {idx}", step=timing[idx][0][1],
-                          raw=raws[0], more=more)
+                          raw=raws[0], more=more, dense=dense[idx][0])
         cell_ = g[0][0].arc.cell
         m = run_deck(deck, tmp, name, cost=book.adder("combinational timing",
                                                       sims=sum(len(x) for x in g), cell=cell_))
@@ -1326,8 +1476,13 @@ def characterise_corner(corner: str, names=None, workdir=None, jobs=8, keep=Fals
             # every timing measurement from the waveforms (cubic edge interpolation)
             raw = Path(tmp) / name / raws[i]
             keys = {x.key: x0.key for x, x0 in zip(insts, g[0])}
-            w = timing[idx][i][0]
-            m.update(wave_measures(raw, insts, library.VDD, w, keys=keys))
+            w, step = timing[idx][i]
+            st = {}
+            m.update(wave_measures(raw, insts, library.VDD, w, keys=keys, dense=dense[idx][i],
+                                   step=step, stats=st))
+            with stats_lock:
+                for key_, x_ in st.items():
+                    dense_stats[key_] = max(dense_stats.get(key_, 0.0), x_)
             book.add("combinational timing", points=spice.raw_points(raw), cell=cell_)
             if not keep:
                 raw.unlink()
@@ -1396,6 +1551,7 @@ def characterise_corner(corner: str, names=None, workdir=None, jobs=8, keep=Fals
     return {"corner": corner, "vdd": v, "temp": temp(), "slews": slews, "loads": loads,
             "period": period, "windows": [deck_timing(slews, i, pr) for i in range(NSLEW)],
             "ff_period": sig2(period / FF_P_DIV), "probe": pr, "cells": out_cells, "nsim": nsim,
+            "dense": [deck_dense(slews, i, pr) for i in range(NSLEW)], "dense_stats": dense_stats,
             "ndecks": len(decks) + 1 + sum(f["ndecks"] for f in ffs.values()), "seconds": time.time() - t_start,
             "cost": book.rows, "cost_cells": book.cells}
 
@@ -1637,6 +1793,8 @@ def main(argv=None):
                 (f"cell {n}", x) for n, x in r.get("cost_cells", {}).items()):
             print(f"{corner} cost {kind}: " + ", ".join(f"{f} {x:.1f}" if isinstance(x, float) else f"{f} {x}"
                                                        for f, x in row.items()))
+        print(f"{corner}: dense regions: largest crossing time / span, current after / peak, "
+              f"gap / maximum step: " + ", ".join(f"{k} {x:.3g}" for k, x in sorted(r["dense_stats"].items())))
         print(f"{corner}: {r['nsim']} simulations in {r['ndecks']} decks, {r['seconds']:.1f} s; "
               f"slews {r['slews']} us, loads {r['loads']} fF")
         for n, c in r["cells"].items():

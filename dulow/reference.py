@@ -2,12 +2,14 @@
 at every corner.
 
 The characteriser's time step is an upper bound on ngspice's error control (`characterise.
-tran_lines`, `deck_timing`); the reference runs the same decks (the same instances, sources,
-windows, breakpoints, tolerances and measurements, from the build's own probe and axes in
+tran_lines`, `deck_timing`), kept only in a dense region after each input edge of a
+combinational deck and the window / TAIL_DIV outside it (`characterise.deck_dense`); the
+reference runs the same decks (the same instances, sources, windows, measurement breakpoints,
+tolerances and measurements, from the build's own probe and axes in
 build/dulow-lib/results_<corner>.pkl) with the maximum step cut to min(input transition, FO1
-transition) / REF_STEP_DIV (constraint decks: P / (FF_CONS_DIV x REF_STEP_DIV)): 5 to 20 times
-finer than the characteriser's (characterise.max_step), and itself converged (REF_STEP_DIV),
-and compares the committed Liberty's values with it.
+transition) / REF_STEP_DIV over the whole transient (constraint decks: P / (FF_CONS_DIV x
+REF_STEP_DIV)): 5 to 20 times finer than the characteriser's (characterise.max_step), and
+itself converged (REF_STEP_DIV), and compares the committed Liberty's values with it.
 
 Sample, per corner:
 - every combinational cell k (library order, cells with arcs): its first instance group (the

@@ -9,6 +9,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from dulow import cells as cellsmod
@@ -735,3 +736,56 @@ def test_a_transient_stopped_early_is_an_error(tmp_path):
     characterise._covers(tmp_path / "rc.raw", t, 22.0)          # the whole window: passes
     with pytest.raises(characterise.CharError, match=r"rc.raw: the transient stops at 22 us of 22.0001 us"):
         characterise._covers(tmp_path / "rc.raw", t, 22.0001)
+
+
+@pytest.mark.brief(*rows.WITH_VIEWS)
+def test_dense_region_check_catches_what_falls_outside(tmp_path, monkeypatch):
+    """A timing transient keeps the maximum step only in a dense region after each input edge
+    (characterise.deck_dense); check_dense fails unless the region holds every output crossing,
+    the supply current above DENSE_CURRENT of its peak and no step longer than the maximum one.
+    On a real run (dulow_inv_1 at tt, fastest slew, largest load, a region far longer than its
+    edge): a region ending just after the last crossing passes and just before it fails; a
+    current limit just above the measured ratio passes and just below fails; a maximum step
+    just above the longest step inside passes and just below fails, each naming its reason."""
+    r = kit.load_build_result(OUT / "results_tt.pkl", "make lib")
+    slews, loads, pr = r["slews"], r["loads"], r["probe"]
+    cell = cellsmod.load("dulow_inv_1")
+    arcs = characterise.arcs_of(cell)
+    for k, a in enumerate(arcs):
+        a.key = k
+    x = characterise.instances(arcs, 0, len(loads) - 1)[0]
+    w, step = characterise.deck_timing(slews, 0, pr, [cell])
+    dense = 0.5 * w
+    deck = characterise.build_deck("tt", {cell.name: cell}, [x], [], slews, loads, w, "dense check",
+                                   step=step, raw="d.raw", dense=dense)
+    characterise.run_deck(deck, tmp_path, "d")
+    R = spice.read_raw(tmp_path / "d" / "d.raw")
+    t, v = R["time"], library.VDD
+    outs = [(a.out, R[f"v({characterise._inst_net(a.out, x.key)})"]) for a, _ in x.measured()]
+    idd = R[f"i(vdd_{x.key})"]
+    t0, te = 0.1 * w, 1.1 * w
+    lk = float(np.mean(idd[(t >= 1.05 * w * 1e-6) & (t <= te * 1e-6)]))
+
+    def check(span, st=step):
+        characterise.check_dense("planted", t, t0, te, span, st, outs, idd, lk, v)
+
+    check(dense)                                  # the region as simulated: passes
+    tc = characterise.dense_ratios(t, t0, te, dense, step, outs, idd, lk, v)["crossing"][0] * 1e6
+    span = (tc - t0) * 1.001
+    monkeypatch.setattr(characterise, "DENSE_CURRENT", 1.0)
+    check(span)
+    with pytest.raises(characterise.CharError, match=r"planted: output Y crosses \d+ % of VDD at .* after the dense region"):
+        check((tc - t0) * 0.999)
+    cur = characterise.dense_ratios(t, t0, te, span, step, outs, idd, lk, v)["current"]
+    assert 0 < cur < 1
+    monkeypatch.setattr(characterise, "DENSE_CURRENT", cur * 1.01)
+    check(span)
+    monkeypatch.setattr(characterise, "DENSE_CURRENT", cur * 0.99)
+    with pytest.raises(characterise.CharError, match=r"planted: the supply current over its leakage is .* of its peak after the dense region"):
+        check(span)
+    monkeypatch.setattr(characterise, "DENSE_CURRENT", 1.0)
+    gap = characterise.dense_ratios(t, t0, te, dense, step, outs, idd, lk, v)["gap"] * step
+    assert gap <= step * (1 + 1e-6)
+    check(dense, gap * 1.001)
+    with pytest.raises(characterise.CharError, match=r"planted: a time step of .* inside the dense region"):
+        check(dense, gap * 0.998)
