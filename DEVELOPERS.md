@@ -141,6 +141,19 @@
   2-12 % off at tt and ff, an energy 7 %), trtol 1 with x5 (delays and transitions 1.1-2 % off at tt),
   abstol 1e-13 or chgtol 1e-16 (transitions 0.9-5 % off on one deck); a `.nodeset` from the
   leakage operating point (the operating point falls from 330 to 5 iterations, the deck only 2 %).
+- Dense edge regions (`deck_dense`, `check_dense`; the probe also measures the FO1 fall, `tf1`,
+  for the slower-of-rise-and-fall unit): the maximum step only in a region after each input
+  edge, forced by Vtick breakpoints (`deck_ticks`; `alter @vtick[pwl]` takes a vector of
+  another length per transient), the window / TAIL_DIV outside. Measured side by side at tt:
+  1.15x less ngspice CPU, 15 % fewer timepoints; at ss about none. Costs found on the way:
+  ngspice restarts at 0.1 x min(previous step, next breakpoint interval) after every breakpoint
+  and grows at most 2x a step, so a breakpoint every S gives four timepoints per S and steps up
+  to 0.55 S (at S = 2.5 steps a 1.28-step gap was seen; S = 1.8); the error control does not
+  bound the tail's part of 1e-17 C supply charges (window / 40 put dulow_nand3_1's output-fall
+  energies 3.3 % of their table off the reference). The fine-step reference (`python -m
+  dulow.reference`) keeps the fine step over the whole transient. Without the regions the
+  former build was 5.0 % of its table off the reference on dulow_fa_1 S `CI when A&B`
+  rise_power[0][0] at ff (outside the reference's sample); with them at most 0.9 % over that table.
 - The probe's window and step scale with the corner (`probe`): the former fixed `.tran 1u 400u`
   without the error control read the FO1 transition 1.85x too long at tt and 2.1x at ff (so the
   maximum step of every deck was that much longer than `min(slew, FO1)` says) and failed at ss,

@@ -123,6 +123,29 @@ simulations a corner at 0.55-0.76 CPU-s each, 16 flip-flop clock-to-Q simulation
   (seven transients of seven loads a group), the constraints, leakage and probe stay: about
   4700 CPU-s, 39 minutes of two CPUs.
 
+Dense edge regions (`characterise.deck_dense`, rows S2/K9): the maximum step above is kept only in
+a region after each input edge of a combinational deck (the ramp plus 12 FO8 output transitions
+of the library inverter, the slower of rise and fall; breakpoints every 1.8 maximum steps) and
+the window / 160 outside it, where that saves timepoints; `check_dense` fails the run if an
+output crossing, a supply current above 10 % of its peak or a longer step falls outside the
+region. Measured side by side on the same two cores (base and new, one ngspice each, `-j 1`):
+
+| corner | T (C) | ngspice CPU-s before / after | combinational CPU-s before / after | dulow_fa_1 CPU-s before / after | combinational timepoints before / after |
+|---|---:|---:|---:|---:|---:|
+| tt | 25 | 456.5 / 397.5 | 353.8 / 302.1 | 268.4 / 216.7 | 173501 / 147928 |
+| ss | -40 | 391.4 / 387.4 | 310.1 / 314.7 | 276.4 / 272.3 | 85851 / 85177 |
+
+Timepoints at the other corners (the 25 C build, `make lib`): ss 122949 / 119362, ff 184785 /
+153371. The gain is small: the region must hold the slowest cell's switching at every corner
+(crossings up to 7.3 and the current above 10 % up to 9.1 FO8 transitions after the ramp:
+dulow_nand3_1 at ss; at ss, -40 C the fall is 2.9x slower than the rise, so most ss regions would
+cover the window and keep the one step), a breakpoint costs about four timepoints (ngspice
+restarts at a tenth of the interval after each), and a coarser tail moves the smallest
+energies (dulow_nand3_1's output-fall energies 3.3 % of their table off the fine reference at
+window / 40, 0.9 % at / 160). What remains is device evaluation at the timepoints the error
+control asks for at the edges, and an operating point of about 330 Newton iterations (gmin
+stepping) per transient, four per deck. Nine corners stay about 4400-4600 CPU-s (5028 before).
+
 ## Layout
 
 | path | what |
