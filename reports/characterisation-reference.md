@@ -6,19 +6,19 @@ Bounds: delay and transition 1 % of the reference; internal energy 2 % of the la
 
 | corner | entry type | values | largest deviation (% of its bound's scale) | at |
 |---|---|---:|---:|---|
-| tt | delay | 32 | 0.131 | dulow_nand2_1 Y related_pin A cell_rise[3][1] |
-| tt | transition | 32 | 0.313 | dulow_xor2_1 X related_pin A when !B fall_transition[3][1] |
-| tt | energy | 26 | 0.481 | dulow_nand3_1 Y related_pin A internal_power fall_power[0][2] |
+| tt | delay | 32 | 0.121 | dulow_inv_1 Y related_pin A cell_rise[3][1] |
+| tt | transition | 32 | 0.210 | dulow_mux2_1 X related_pin A0 when !A1&!S rise_transition[2][0] |
+| tt | energy | 26 | 0.731 | dulow_nand3_1 Y related_pin A internal_power fall_power[0][2] |
 | tt | capacitance | 30 | 0.781 | dulow_inv_2 A rise_capacitance |
 | tt | constraint | 9 | all inside the bracket | - |
 | ss | delay | 32 | 0.235 | dulow_nand2_1 Y related_pin A cell_rise[3][1] |
-| ss | transition | 32 | 0.720 | dulow_fa_1 CO related_pin A when !B&CI rise_transition[2][0] |
+| ss | transition | 32 | 0.607 | dulow_mux2_1 X related_pin A0 when !A1&!S rise_transition[2][0] |
 | ss | energy | 26 | 0.185 | dulow_oai21_1 Y related_pin A1 internal_power fall_power[2][0] |
 | ss | capacitance | 30 | 0.839 | dulow_fa_1 A rise_capacitance |
 | ss | constraint | 9 | all inside the bracket | - |
 | ff | delay | 32 | 0.111 | dulow_inv_1 Y related_pin A cell_rise[3][1] |
-| ff | transition | 32 | 0.221 | dulow_mux2_1 X related_pin A0 when !A1&!S rise_transition[2][0] |
-| ff | energy | 26 | 0.920 | dulow_nand3_1 Y related_pin A internal_power fall_power[0][2] |
+| ff | transition | 32 | 0.323 | dulow_mux2_1 X related_pin A0 when !A1&!S rise_transition[2][0] |
+| ff | energy | 26 | 0.504 | dulow_nand3_1 Y related_pin A internal_power fall_power[0][2] |
 | ff | capacitance | 30 | 1.587 | dulow_inv_2 A fall_capacitance |
 | ff | constraint | 9 | all inside the bracket | - |
 

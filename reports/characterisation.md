@@ -34,7 +34,7 @@ One simulation = one independent cell instance in a deck (one input edge pair at
 
 Flip-flop leakage: every state (D, CLK, RESET_B, stored Q) is reached by one documented sequence (`ff_leak_sequence`: clear, release, a CLK edge storing Q, then CLK, D and RESET_B moved to the state), shared with the transient bench of tests/test_lib.py; its level is the DC operating point at the state's inputs, seeded (.nodeset) with every node's voltage at the end of the sequence (a short transient of 5 P, then one .op deck). A long hold was not enough: a stack node held only by leakage (NJ, between the slave feedback's two off NMOS in CLK=1, Q=0 states) settles with a time constant of ~1.5 ms at ss (the former 9 P = 3 ms hold read 0.4252 pW for !D&CLK&RESET_B&!Q, the settled level is 0.4373 pW). The level is unique per state: operating points seeded with each internal node at 0 or VDD instead (tt, ff, ss) give the same leakage or flip the stored Q; the characteriser fails if Q at the operating point is not the state's. The former 16 % disagreement at ff (!D&!CLK&RESET_B&Q: 50.2 pW in the Liberty, 43.1 pW in the bench) was the bench's: with ngspice's default charge tolerance (1e-14 C, above every node charge of the cell) its 5 us steps lost the stored 1 when D fell, and it measured the !Q state (43.09 pW in the Liberty).
 
-Time step: ngspice's error control (trtol 0.3, chgtol 1e-18 C: the default 1e-14 C is above every charge of these cells, so the default control did not act; abstol 1e-14 A, below the capacitor currents at ss), bounded by 2 x min(input transition, FO1 output transition) for input transitions up to the FO8 output transition, the FO1 output transition beyond (flip-flop constraint and leakage decks: P / 10); breakpoints on every integration bound. Delays and transitions come from the waveforms: output crossings on the cubic through the four nearest samples (linear interpolation as in .meas needs about twice the samples for the same error). The window is the input ramp plus 8 FO8 output transitions (twice that for 3-stacks; settle check on every point).
+Time step: ngspice's error control (trtol 0.3, chgtol 1e-18 C: the default 1e-14 C is above every charge of these cells, so the default control did not act; abstol 1e-14 A, below the capacitor currents at ss), bounded by 2 x min(input transition, FO1 output transition) for input transitions up to the FO8 output transition, the FO1 output transition beyond, inside a dense region after each input edge (its ramp plus 12 FO8 output transitions of the library inverter, the slower of rise and fall; a breakpoint every 1.8 maximum steps; every output crossing and the supply current above 10 % of its peak checked to fall inside it), the window / 160 outside it (combinational decks, where that saves timepoints; flip-flop clock-to-Q decks: the first bound throughout) (flip-flop constraint and leakage decks: P / 10); breakpoints on every integration bound. Delays and transitions come from the waveforms: output crossings on the cubic through the four nearest samples (linear interpolation as in .meas needs about twice the samples for the same error). The window is the input ramp plus 8 FO8 output transitions (twice that for 3-stacks; settle check on every point).
 
 Probe (the library inverter, FO1 and FO8): tt window 160 us, maximum step 0.051 us (2 runs); ss window 1200 us, maximum step 0.55 us (2 runs); ff window 17 us, maximum step 0.0051 us (2 runs) (`probe`: the window and step scale with the corner).
 

@@ -12,9 +12,9 @@ Size 18.24 um x 3.78 um, area 68.95 um^2; 24 transistors.
 
 | pin | direction | capacitance (fF) |
 |---|---|---:|
-| A0 | input | 2.698 |
-| A1 | input | 2.676 |
-| S | input | 5.125 |
+| A0 | input | 2.699 |
+| A1 | input | 2.681 |
+| S | input | 5.111 |
 | X | output | - |
 | VDD, VSS | supply | - |
 
@@ -22,12 +22,12 @@ Size 18.24 um x 3.78 um, area 68.95 um^2; 24 transistors.
 
 | arc | when | sense | rise delay | fall delay | rise transition | fall transition | internal energy rise/fall (fJ) |
 |---|---|---|---:|---:|---:|---:|---:|
-| A0 -> X | !A1&!S | positive | 6 us | 5.177 us | 1.441 us | 1.617 us | 0.1435 / 0.4144 |
+| A0 -> X | !A1&!S | positive | 6.001 us | 5.177 us | 1.44 us | 1.617 us | 0.1435 / 0.4144 |
 | A0 -> X | A1&!S | positive | 6.415 us | 5.888 us | 1.489 us | 1.678 us | 0.1445 / 0.4709 |
-| A1 -> X | !A0&S | positive | 6.639 us | 5.766 us | 1.498 us | 1.624 us | 0.2347 / 0.4891 |
-| A1 -> X | A0&S | positive | 6.999 us | 6.571 us | 1.546 us | 1.68 us | 0.2245 / 0.5458 |
-| S -> X | !A0&A1 | positive | 6.5 us | 6.206 us | 1.498 us | 1.676 us | 0.2346 / 0.8075 |
-| S -> X | A0&!A1 | negative | 7.776 us | 7.484 us | 1.439 us | 1.68 us | 0.6976 / 0.3827 |
+| A1 -> X | !A0&S | positive | 6.639 us | 5.767 us | 1.498 us | 1.624 us | 0.2347 / 0.4891 |
+| A1 -> X | A0&S | positive | 6.999 us | 6.572 us | 1.546 us | 1.68 us | 0.2246 / 0.5458 |
+| S -> X | !A0&A1 | positive | 6.501 us | 6.206 us | 1.498 us | 1.676 us | 0.2346 / 0.8074 |
+| S -> X | A0&!A1 | negative | 7.777 us | 7.484 us | 1.439 us | 1.68 us | 0.6976 / 0.3827 |
 
 ## Leakage (tt)
 

@@ -12,9 +12,9 @@ Size 9.12 um x 3.78 um, area 34.47 um^2; 12 transistors.
 
 | pin | direction | capacitance (fF) |
 |---|---|---:|
-| A | input | 2.658 |
+| A | input | 2.659 |
 | B | input | 2.583 |
-| C | input | 2.539 |
+| C | input | 2.538 |
 | Y | output | - |
 | VDD, VSS | supply | - |
 
@@ -22,9 +22,9 @@ Size 9.12 um x 3.78 um, area 34.47 um^2; 12 transistors.
 
 | arc | when | sense | rise delay | fall delay | rise transition | fall transition | internal energy rise/fall (fJ) |
 |---|---|---|---:|---:|---:|---:|---:|
-| A -> Y | - | negative | 3.467 us | 6.32 us | 1.453 us | 5.424 us | 0.2047 / 0.0006135 |
-| B -> Y | - | negative | 3.542 us | 6.878 us | 1.515 us | 5.424 us | 0.2682 / 0.003667 |
-| C -> Y | - | negative | 3.584 us | 7.227 us | 1.549 us | 5.424 us | 0.3142 / 0.009705 |
+| A -> Y | - | negative | 3.467 us | 6.32 us | 1.453 us | 5.424 us | 0.2047 / 0.0006244 |
+| B -> Y | - | negative | 3.543 us | 6.878 us | 1.515 us | 5.424 us | 0.2682 / 0.003676 |
+| C -> Y | - | negative | 3.584 us | 7.227 us | 1.549 us | 5.424 us | 0.3142 / 0.009715 |
 
 ## Leakage (tt)
 
