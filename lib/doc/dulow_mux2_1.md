@@ -14,9 +14,9 @@ Size 15.36 um x 3.78 um, area 58.06 um^2; 24 transistors.
 
 | pin | direction | capacitance (fF) |
 |---|---|---:|
-| A0 | input | 2.383 |
-| A1 | input | 2.348 |
-| S | input | 4.407 |
+| A0 | input | 2.371 |
+| A1 | input | 2.343 |
+| S | input | 4.404 |
 | X | output | - |
 | VDD, VSS | supply | - |
 
@@ -24,10 +24,10 @@ Size 15.36 um x 3.78 um, area 58.06 um^2; 24 transistors.
 
 | arc | when | sense | rise delay | fall delay | rise transition | fall transition | internal energy rise/fall (fJ) |
 |---|---|---|---:|---:|---:|---:|---:|
-| A0 -> X | !A1&!S | positive | 2.693 us | 2.11 us | 0.5715 us | 0.8172 us | 0.1896 / 0.3694 |
-| A0 -> X | A1&!S | positive | 2.923 us | 2.38 us | 0.6133 us | 0.8356 us | 0.1902 / 0.4316 |
-| A1 -> X | !A0&S | positive | 2.965 us | 2.302 us | 0.5855 us | 0.8182 us | 0.2574 / 0.4298 |
-| A1 -> X | A0&S | positive | 3.171 us | 2.61 us | 0.6312 us | 0.8364 us | 0.2471 / 0.4911 |
+| A0 -> X | !A1&!S | positive | 2.693 us | 2.111 us | 0.5716 us | 0.8172 us | 0.1896 / 0.3694 |
+| A0 -> X | A1&!S | positive | 2.923 us | 2.38 us | 0.6133 us | 0.8357 us | 0.1902 / 0.4316 |
+| A1 -> X | !A0&S | positive | 2.965 us | 2.303 us | 0.5855 us | 0.8181 us | 0.2574 / 0.4298 |
+| A1 -> X | A0&S | positive | 3.171 us | 2.611 us | 0.631 us | 0.8363 us | 0.2471 / 0.4911 |
 | S -> X | !A0&A1 | positive | 2.957 us | 2.499 us | 0.5854 us | 0.8348 us | 0.2676 / 0.7725 |
 | S -> X | A0&!A1 | negative | 3.354 us | 3.122 us | 0.5711 us | 0.8362 us | 0.7108 / 0.3428 |
 

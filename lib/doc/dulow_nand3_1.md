@@ -24,9 +24,9 @@ Size 7.2 um x 3.78 um, area 27.22 um^2; 12 transistors.
 
 | arc | when | sense | rise delay | fall delay | rise transition | fall transition | internal energy rise/fall (fJ) |
 |---|---|---|---:|---:|---:|---:|---:|
-| A -> Y | - | negative | 1.275 us | 3.1 us | 0.5496 us | 2.822 us | 0.1994 / 0.02258 |
-| B -> Y | - | negative | 1.297 us | 3.363 us | 0.5724 us | 2.822 us | 0.263 / 0.01838 |
-| C -> Y | - | negative | 1.31 us | 3.52 us | 0.5846 us | 2.822 us | 0.3002 / 0.02591 |
+| A -> Y | - | negative | 1.275 us | 3.1 us | 0.5496 us | 2.822 us | 0.1994 / 0.02259 |
+| B -> Y | - | negative | 1.297 us | 3.363 us | 0.5724 us | 2.822 us | 0.263 / 0.0184 |
+| C -> Y | - | negative | 1.31 us | 3.52 us | 0.5846 us | 2.822 us | 0.3002 / 0.02592 |
 
 ## Leakage (tt)
 
