@@ -824,6 +824,13 @@ def report_text(r: dict) -> str:
         "so Yosys/ABC and the resizer never pick Dulow cells on their own; `PRE_FLOORPLAN_TCL` "
         "(`flow/block/dont_touch.tcl`) sets dont_touch on the Dulow instances so remove_buffers "
         "and sizing leave them alone.",
+        "- `PRE_GLOBAL_PLACE_TCL` (`flow/block/pdn_keepout.tcl`): no cell under the power grid's via "
+        "stacks. The platform's PDN drops a Metal1-to-TopMetal1 via stack on the row rails under every "
+        "vertical TopMetal1 stripe; its Metal2 pad reaches 0.145 um into the row, and the Dulow cells "
+        "draw internal Metal2 closer to their edges (dulow_dfrbp_1 0.11 um: placed under a stripe, its "
+        "D-side node was shorted to VDD and the block's LVS failed). A hard placement blockage covers "
+        "each vertical TopMetal1 stripe and one site either side, until the cells keep their Metal2 "
+        "clear of the pads.",
         "- `FILL_CELLS = dulow_fill_1 dulow_fill_2 dulow_fill_4 dulow_fill_8 sg13g2_fill_1 "
         "sg13g2_fill_2` (no decaps, see below; among fill cells of one width the filler takes the "
         "first listed, so the Dulow fills are the ones placed); `CORE_UTILIZATION 50`, `PLACE_DENSITY 0.60`, "

@@ -19,8 +19,9 @@ both). sum is sampled at 95 % of each cycle and compared with the running sum.
 
 Solver: `.option method=gear chgtol=1e-17`; if ngspice still stops on "Timestep too small",
 the run is repeated with `method=gear maxord=1 chgtol=1e-17` (backward Euler, ~3x slower), then
-`method=gear chgtol=1e-19 abstol=1e-15` (OPTION_SETS; the report gives the setting each run
-used). Why: ngspice's default chgtol (1e-14 C) is the floor of its charge
+`method=gear chgtol=1e-19 abstol=1e-15`, then `method=gear chgtol=1e-18 abstol=1e-15
+reltol=1e-4` (OPTION_SETS; the report gives the setting each run used; the kit's deck at ss,
+1.2 V, 25 C stopped at a clock edge with the first three and ran with the fourth). Why: ngspice's default chgtol (1e-14 C) is the floor of its charge
 truncation-error test, and the charges on these nodes are 1e-16..1e-15 C, so with the default
 the step control ignores them: ngspice crosses a clock edge in ~2 ns steps and the integration
 error flips the master latch of the kit's sg13g2_dfrbpq_1 (one flip-flop with its xor feedback
@@ -59,7 +60,8 @@ PERIOD = 1e-3
 SEED = 9
 # solver settings, tried in order when ngspice stops on "Timestep too small" (module docstring)
 OPTION_SETS = ("method=gear chgtol=1e-17", "method=gear maxord=1 chgtol=1e-17",
-               "method=gear chgtol=1e-19 abstol=1e-15")
+               "method=gear chgtol=1e-19 abstol=1e-15",
+               "method=gear chgtol=1e-18 abstol=1e-15 reltol=1e-4")
 
 
 class EnergyError(RuntimeError):

@@ -337,7 +337,7 @@ def report(res: dict) -> str:
          ", ".join(f"{n} {v:.2f}" for n, v in sorted(res["wires"].items())) + ".", ""]
     for corner, r in res["corners"].items():
         ok_caps = all(got == want for _, want, got in r["captures"])
-        L += [f"## {corner}, VDD = {library.VDD} V, {library.TEMP} C", "",
+        L += [f"## {corner}, VDD = {library.VDD:.2f} V, {library.TEMP} C", "",
               f"clk slew (20-80 %) {r['slew'] * 1e6:.3g} us.", "",
               "Captured sum after each rising edge (expected / simulated): " +
               ", ".join(f"{w}/{g}" for _, w, g in r["captures"]) +

@@ -36,3 +36,6 @@ export PLACE_DENSITY    = 0.60
 export TNS_END_PERCENT  = 100
 
 export PRE_FLOORPLAN_TCL = $(BLOCK_DIR)dont_touch.tcl
+# No cell under the power grid's via stacks (flow/block/pdn_keepout.tcl): the Dulow cells'
+# internal Metal2 reaches closer to their edges than the stacks' Metal2 pads allow
+export PRE_GLOBAL_PLACE_TCL = $(BLOCK_DIR)pdn_keepout.tcl

@@ -2,7 +2,7 @@
 
 Written by `python -m dulow.block` (`make block`); the run lives in `build/block/base/`.
 
-**What this proves and what not.** The Dulow cells are characterised at 0.28 V (subthreshold), the kit cells at 1.2 V. In this block both share the same VDD/VSS rails: it proves that the Dulow cells abut the kit cells in rows, that the router reaches their pins, and that the merged GDS is DRC-clean and LVS-matches the netlist. It is not a power domain; the timing below is each cell at its own Liberty corner, not a working mixed-supply circuit.
+**What this proves and what not.** The Dulow cells are characterised at 0.3 V (subthreshold), the kit cells at 1.2 V. In this block both share the same VDD/VSS rails: it proves that the Dulow cells abut the kit cells in rows, that the router reaches their pins, and that the merged GDS is DRC-clean and LVS-matches the netlist. It is not a power domain; the timing below is each cell at its own Liberty corner, not a working mixed-supply circuit.
 
 Mode: kit + Dulow.
 
@@ -10,10 +10,10 @@ Mode: kit + Dulow.
 
 | library | instances | cell area (um^2) |
 |---|---:|---:|
-| dulow | 576 | 6158.1 |
-| sg13g2 | 303 | 4668.5 |
+| dulow | 554 | 4891.6 |
+| sg13g2 | 302 | 4661.2 |
 
-Die 141.38 x 141.38 um (19990 um^2); core 106.08 x 102.06 um.
+Die 139.94 x 139.94 um (19585 um^2); core 104.64 x 102.06 um.
 
 Dulow masters placed:
 
@@ -23,10 +23,10 @@ Dulow masters placed:
 | dulow_buf_2 | 2 |
 | dulow_dfrbp_1 | 2 |
 | dulow_fa_1 | 2 |
-| dulow_fill_1 | 102 |
-| dulow_fill_2 | 99 |
-| dulow_fill_4 | 77 |
-| dulow_fill_8 | 268 |
+| dulow_fill_1 | 154 |
+| dulow_fill_2 | 104 |
+| dulow_fill_4 | 88 |
+| dulow_fill_8 | 178 |
 | dulow_inv_1 | 2 |
 | dulow_inv_2 | 2 |
 | dulow_inv_4 | 2 |
@@ -39,12 +39,13 @@ Dulow masters placed:
 | dulow_tielo | 2 |
 | dulow_xor2_1 | 2 |
 
-Fill cells placed: dulow_fill_1 102, dulow_fill_2 99, dulow_fill_4 77, dulow_fill_8 268
+Fill cells placed: dulow_fill_1 154, dulow_fill_2 104, dulow_fill_4 88, dulow_fill_8 178
 
 ## Flow settings (`flow/block/config.mk`)
 
 - ORFS stock platform `ihp-sg13g2`; design `dulow_block` = `flow/block/core.v` (16-bit accumulator + counter, kit cells by Yosys/ABC) plus the generated top (`build/block/<variant>/src/dulow_block.v`) holding two `(* keep *)` instances of every Dulow row cell (list from `dulow.cells.names()`, fill cells excepted).
 - Dulow views: `ADDITIONAL_LEFS` lib/lef/dulow.lef, `ADDITIONAL_GDS` build/gds/dulow.gds, `ADDITIONAL_TYP_LIBS`/`ADDITIONAL_SLOW_LIBS`/`ADDITIONAL_FAST_LIBS` = Dulow tt/ss/ff Liberty (plain `ADDITIONAL_LIBS` would only black-box them). `DONT_USE_CELLS += dulow_*` so Yosys/ABC and the resizer never pick Dulow cells on their own; `PRE_FLOORPLAN_TCL` (`flow/block/dont_touch.tcl`) sets dont_touch on the Dulow instances so remove_buffers and sizing leave them alone.
+- `PRE_GLOBAL_PLACE_TCL` (`flow/block/pdn_keepout.tcl`): no cell under the power grid's via stacks. The platform's PDN drops a Metal1-to-TopMetal1 via stack on the row rails under every vertical TopMetal1 stripe; its Metal2 pad reaches 0.145 um into the row, and the Dulow cells draw internal Metal2 closer to their edges (dulow_dfrbp_1 0.11 um: placed under a stripe, its D-side node was shorted to VDD and the block's LVS failed). A hard placement blockage covers each vertical TopMetal1 stripe and one site either side, until the cells keep their Metal2 clear of the pads.
 - `FILL_CELLS = dulow_fill_1 dulow_fill_2 dulow_fill_4 dulow_fill_8 sg13g2_fill_1 sg13g2_fill_2` (no decaps, see below; among fill cells of one width the filler takes the first listed, so the Dulow fills are the ones placed); `CORE_UTILIZATION 50`, `PLACE_DENSITY 0.60`, routing Metal2-Metal5 (platform default), clock period 20 us (`flow/block/constraint.sdc`: Dulow delays are microseconds).
 
 ## M1.b in the stock flow: cause and fix
@@ -66,12 +67,12 @@ The LEF declares all cell-internal Metal2 and Via1 as OBS (the router must avoid
 
 | corner | setup WNS (ns) | setup TNS (ns) | hold WNS (ns) | max-slew violations | max-cap violations |
 |---|---:|---:|---:|---:|---:|
-| tt | 3201.209 | 0.000 | 0.306 | 80 | 0 |
-| ss | -135683.500 | -135683.500 | 0.488 | 88 | 0 |
+| tt | 7304.450 | 0.000 | 0.309 | 76 | 0 |
+| ss | -66322.438 | -66322.438 | 0.493 | 96 | 0 |
 
-At ss the worst setup path (negative slack) runs through dulow_fa_1: the Dulow cell delay at its own corner, microseconds at 0.28 V, against the 20 us clock with 4 us input and output delays.
+At ss the worst setup path (negative slack) runs through dulow_fa_1: the Dulow cell delay at its own corner, microseconds at 0.3 V, against the 20 us clock with 4 us input and output delays.
 
-Kit corners: typ 1.20 V 25 C (tt), slow 1.08 V 125 C (ss); Dulow corners tt/ss at 0.28 V 25 C. The clock is 20 us. Slew/capacitance violations sit on the nets of the Dulow pins, left as routed (dont_touch): a subthreshold output slews in microseconds into 1.2 V kit inputs, which no kit buffer repairs. They are expected in this mixed-rail proof and would not exist in a real Dulow-only domain.
+Kit corners: typ 1.20 V 25 C (tt), slow 1.08 V 125 C (ss); Dulow corners tt/ss at 0.3 V 25 C. The clock is 20 us. Slew/capacitance violations sit on the nets of the Dulow pins, left as routed (dont_touch): a subthreshold output slews in microseconds into 1.2 V kit inputs, which no kit buffer repairs. They are expected in this mixed-rail proof and would not exist in a real Dulow-only domain.
 Full paths: `build/block/base/sta_tt.rpt`, `sta_ss.rpt`.
 
 Run times: `build/block/base/times.md`.
