@@ -163,6 +163,11 @@ energies (dulow_nand3_1's output-fall energies 3.3 % of their table off the fine
 window / 40, 0.9 % at / 160). What remains is device evaluation at the timepoints the error
 control asks for at the edges, and an operating point of about 330 Newton iterations (gmin
 stepping) per transient, four per deck. Nine corners stay about 4400-4600 CPU-s (5028 before).
+At the library VDD 0.30 V (the supply rule on the extracted inverter) with the L_P = 1 um cells
+the nine points took 3527 ngspice CPU-s in `make lib` (365-416 a point, dulow_fa_1 194-242 of
+each; six ngspice at a time: 593 s wall). A region sized per cell does not pay: dulow_fa_1's
+outputs settle within 4.7 units at 0.28 V, but at 0.30 V, ss, -40 C its S output crossed 20 %
+of VDD 7.1 units after the ramp (a region of 7 failed the dense check).
 
 ## Layout
 

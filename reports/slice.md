@@ -25,73 +25,11 @@ Written by `python -m dulow.slice` (`make slice`; run by tests/test_slice.py).
    -4 % to +9 % between a linear ramp, a flip-flop's Q and an inverter's output of equal
    transition): single stages scatter more than arrivals.
 
-Wire capacitance per net (fF): VSS 32.39, c1 2.77, clk 0.49, clk_g0 7.15, d0 1.56, d1 1.58, rst_g0 8.62, rst_n 0.78, sum[0] 4.83, sum[1] 6.39, x[0] 1.28, x[1] 1.22.
+Wire capacitance per net (fF): VSS 29.38, c1 3.47, clk 0.38, clk_g0 6.26, d0 1.72, d1 2.12, rst_g0 8.47, rst_n 0.87, sum[0] 4.97, sum[1] 7.54, x[0] 1.59, x[1] 1.45.
 
-## tt, VDD = 0.28 V
+## tt, VDD = 0.30 V, 25 C
 
-clk slew (20-80 %) 3.4 us.
-
-Captured sum after each rising edge (expected / simulated): 1/1, 2/2, 3/3, 0/0, 1/1 -> **pass**
-
-Sum and carry arrival times from the clk pin (50 %), simulated and propagated through the Liberty tables:
-
-| edge | net | out | ngspice (us) | Liberty (us) | diff | verdict |
-|---:|---|---|---:|---:|---:|---|
-| 0 | clk_g0 | rise | 4.602 | 4.601 | +0.0 % | pass |
-| 0 | sum[0] | rise | 7.675 | 7.489 | +2.5 % | pass |
-| 0 | c1 | rise | 14.712 | 14.537 | +1.2 % | pass |
-| 0 | d0 | fall | 15.982 | 16.282 | -1.8 % | pass |
-| 0 | d1 | rise | 20.349 | 20.550 | -1.0 % | pass |
-| 1 | clk_g0 | rise | 4.602 | 4.601 | +0.0 % | pass |
-| 1 | sum[0] | fall | 7.080 | 6.889 | +2.8 % | pass |
-| 1 | c1 | fall | 13.457 | 13.292 | +1.2 % | pass |
-| 1 | d0 | rise | 15.071 | 15.131 | -0.4 % | pass |
-| 2 | clk_g0 | rise | 4.602 | 4.601 | +0.0 % | pass |
-| 2 | sum[0] | rise | 7.677 | 7.489 | +2.5 % | pass |
-| 2 | c1 | rise | 14.734 | 14.537 | +1.4 % | pass |
-| 2 | d0 | fall | 15.985 | 16.282 | -1.8 % | pass |
-| 2 | d1 | fall | 23.679 | 23.823 | -0.6 % | pass |
-| 3 | clk_g0 | rise | 4.601 | 4.601 | +0.0 % | pass |
-| 3 | sum[0] | fall | 7.024 | 6.889 | +2.0 % | pass |
-| 3 | c1 | fall | 13.662 | 13.292 | +2.8 % | pass |
-| 3 | d0 | rise | 14.916 | 15.131 | -1.4 % | pass |
-| 4 | clk_g0 | rise | 4.602 | 4.601 | +0.0 % | pass |
-| 4 | sum[0] | rise | 7.675 | 7.489 | +2.5 % | pass |
-| 4 | c1 | rise | 14.712 | 14.537 | +1.2 % | pass |
-| 4 | d0 | fall | 15.982 | 16.282 | -1.8 % | pass |
-| 4 | d1 | rise | 20.349 | 20.550 | -1.0 % | pass |
-
-Single stages (table at the simulated input transition):
-
-| edge | stage | net | out | state | input slew (us) | load (fF) | ngspice (us) | Liberty (us) | diff | verdict |
-|---:|---|---|---|---|---:|---:|---:|---:|---:|---|
-| 0 | clkbuf_0 A->X | clk->clk_g0 | rise | - | 3.400 | 11.33 | 4.602 | 4.601 | +0.0 % | pass |
-| 0 | s0_ff CLK->Q | clk_g0->sum[0] | rise | - | 0.950 | 17.42 | 3.074 | 2.865 | +7.3 % | pass |
-| 0 | s0_fa A->CO | sum[0]->c1 | rise | B&!CI | 0.634 | 11.99 | 7.037 | 7.058 | -0.3 % | pass |
-| 0 | s0_fa A->S | sum[0]->d0 | fall | B&!CI | 0.634 | 8.12 | 8.306 | 8.803 | -5.6 % | pass |
-| 0 | s1_fa CI->S | c1->d1 | rise | !A&!B | 2.062 | 8.14 | 5.637 | 5.962 | -5.5 % | pass |
-| 1 | clkbuf_0 A->X | clk->clk_g0 | rise | - | 3.400 | 11.33 | 4.602 | 4.601 | +0.0 % | pass |
-| 1 | s0_ff CLK->Q | clk_g0->sum[0] | fall | - | 0.950 | 17.42 | 2.478 | 2.265 | +9.4 % | pass |
-| 1 | s0_fa A->CO | sum[0]->c1 | fall | B&!CI | 0.831 | 11.99 | 6.377 | 6.388 | -0.2 % | pass |
-| 1 | s0_fa A->S | sum[0]->d0 | rise | B&!CI | 0.831 | 8.12 | 7.992 | 8.227 | -2.9 % | pass |
-| 2 | clkbuf_0 A->X | clk->clk_g0 | rise | - | 3.400 | 11.33 | 4.602 | 4.601 | +0.0 % | pass |
-| 2 | s0_ff CLK->Q | clk_g0->sum[0] | rise | - | 0.950 | 17.42 | 3.075 | 2.865 | +7.3 % | pass |
-| 2 | s0_fa A->CO | sum[0]->c1 | rise | B&!CI | 0.634 | 11.99 | 7.056 | 7.058 | -0.0 % | pass |
-| 2 | s0_fa A->S | sum[0]->d0 | fall | B&!CI | 0.634 | 8.12 | 8.308 | 8.803 | -5.6 % | pass |
-| 2 | s1_fa CI->S | c1->d1 | fall | A&!B | 2.124 | 8.14 | 8.946 | 9.273 | -3.5 % | pass |
-| 3 | clkbuf_0 A->X | clk->clk_g0 | rise | - | 3.400 | 11.33 | 4.601 | 4.601 | +0.0 % | pass |
-| 3 | s0_ff CLK->Q | clk_g0->sum[0] | fall | - | 0.950 | 17.42 | 2.422 | 2.265 | +7.0 % | pass |
-| 3 | s0_fa A->CO | sum[0]->c1 | fall | B&!CI | 0.816 | 11.99 | 6.639 | 6.379 | +4.1 % | pass |
-| 3 | s0_fa A->S | sum[0]->d0 | rise | B&!CI | 0.816 | 8.12 | 7.893 | 8.218 | -4.0 % | pass |
-| 4 | clkbuf_0 A->X | clk->clk_g0 | rise | - | 3.400 | 11.33 | 4.602 | 4.601 | +0.0 % | pass |
-| 4 | s0_ff CLK->Q | clk_g0->sum[0] | rise | - | 0.950 | 17.42 | 3.074 | 2.865 | +7.3 % | pass |
-| 4 | s0_fa A->CO | sum[0]->c1 | rise | B&!CI | 0.634 | 11.99 | 7.037 | 7.058 | -0.3 % | pass |
-| 4 | s0_fa A->S | sum[0]->d0 | fall | B&!CI | 0.634 | 8.12 | 8.306 | 8.803 | -5.6 % | pass |
-| 4 | s1_fa CI->S | c1->d1 | rise | !A&!B | 2.062 | 8.14 | 5.637 | 5.962 | -5.5 % | pass |
-
-## ss, VDD = 0.28 V
-
-clk slew (20-80 %) 30 us.
+clk slew (20-80 %) 1.2 us.
 
 Captured sum after each rising edge (expected / simulated): 1/1, 2/2, 3/3, 0/0, 1/1 -> **pass**
 
@@ -99,54 +37,116 @@ Sum and carry arrival times from the clk pin (50 %), simulated and propagated th
 
 | edge | net | out | ngspice (us) | Liberty (us) | diff | verdict |
 |---:|---|---|---:|---:|---:|---|
-| 0 | clk_g0 | rise | 59.947 | 59.211 | +1.2 % | pass |
-| 0 | sum[0] | rise | 90.635 | 88.456 | +2.5 % | pass |
-| 0 | c1 | rise | 209.612 | 206.952 | +1.3 % | pass |
-| 0 | d0 | fall | 226.669 | 235.530 | -3.8 % | pass |
-| 0 | d1 | rise | 299.839 | 302.172 | -0.8 % | pass |
-| 1 | clk_g0 | rise | 59.836 | 59.211 | +1.1 % | pass |
-| 1 | sum[0] | fall | 85.073 | 83.091 | +2.4 % | pass |
-| 1 | c1 | fall | 160.685 | 161.203 | -0.3 % | pass |
-| 1 | d0 | rise | 186.771 | 187.294 | -0.3 % | pass |
-| 2 | clk_g0 | rise | 59.850 | 59.211 | +1.1 % | pass |
-| 2 | sum[0] | rise | 90.527 | 88.456 | +2.3 % | pass |
-| 2 | c1 | rise | 209.060 | 206.952 | +1.0 % | pass |
-| 2 | d0 | fall | 225.951 | 235.530 | -4.1 % | pass |
-| 2 | d1 | fall | 349.089 | 356.943 | -2.2 % | pass |
-| 3 | clk_g0 | rise | 59.814 | 59.211 | +1.0 % | pass |
-| 3 | sum[0] | fall | 84.729 | 83.091 | +2.0 % | pass |
-| 3 | c1 | fall | 165.732 | 161.203 | +2.8 % | pass |
-| 3 | d0 | rise | 185.706 | 187.294 | -0.8 % | pass |
-| 4 | clk_g0 | rise | 59.829 | 59.211 | +1.0 % | pass |
-| 4 | sum[0] | rise | 90.509 | 88.456 | +2.3 % | pass |
-| 4 | c1 | rise | 208.888 | 206.952 | +0.9 % | pass |
-| 4 | d0 | fall | 225.912 | 235.530 | -4.1 % | pass |
-| 4 | d1 | rise | 297.728 | 302.172 | -1.5 % | pass |
+| 0 | clk_g0 | rise | 1.981 | 1.979 | +0.1 % | pass |
+| 0 | sum[0] | rise | 3.700 | 3.615 | +2.4 % | pass |
+| 0 | c1 | rise | 7.494 | 7.403 | +1.2 % | pass |
+| 0 | d0 | fall | 8.157 | 8.402 | -2.9 % | pass |
+| 0 | d1 | rise | 10.417 | 10.545 | -1.2 % | pass |
+| 1 | clk_g0 | rise | 1.982 | 1.979 | +0.1 % | pass |
+| 1 | sum[0] | fall | 3.307 | 3.222 | +2.6 % | pass |
+| 1 | c1 | fall | 6.284 | 6.270 | +0.2 % | pass |
+| 1 | d0 | rise | 7.193 | 7.232 | -0.6 % | pass |
+| 2 | clk_g0 | rise | 1.981 | 1.979 | +0.1 % | pass |
+| 2 | sum[0] | rise | 3.702 | 3.615 | +2.4 % | pass |
+| 2 | c1 | rise | 7.499 | 7.403 | +1.3 % | pass |
+| 2 | d0 | fall | 8.160 | 8.402 | -2.9 % | pass |
+| 2 | d1 | fall | 12.242 | 12.402 | -1.3 % | pass |
+| 3 | clk_g0 | rise | 1.981 | 1.979 | +0.1 % | pass |
+| 3 | sum[0] | fall | 3.274 | 3.222 | +1.6 % | pass |
+| 3 | c1 | fall | 6.518 | 6.270 | +3.9 % | pass |
+| 3 | d0 | rise | 7.129 | 7.232 | -1.4 % | pass |
+| 4 | clk_g0 | rise | 1.981 | 1.979 | +0.1 % | pass |
+| 4 | sum[0] | rise | 3.700 | 3.615 | +2.4 % | pass |
+| 4 | c1 | rise | 7.494 | 7.403 | +1.2 % | pass |
+| 4 | d0 | fall | 8.157 | 8.402 | -2.9 % | pass |
+| 4 | d1 | rise | 10.417 | 10.545 | -1.2 % | pass |
 
 Single stages (table at the simulated input transition):
 
 | edge | stage | net | out | state | input slew (us) | load (fF) | ngspice (us) | Liberty (us) | diff | verdict |
 |---:|---|---|---|---|---:|---:|---:|---:|---:|---|
-| 0 | clkbuf_0 A->X | clk->clk_g0 | rise | - | 30.000 | 11.22 | 59.947 | 59.211 | +1.2 % | pass |
-| 0 | s0_ff CLK->Q | clk_g0->sum[0] | rise | - | 10.278 | 17.20 | 30.689 | 29.107 | +5.4 % | pass |
-| 0 | s0_fa A->CO | sum[0]->c1 | rise | B&!CI | 5.081 | 11.91 | 118.976 | 118.665 | +0.3 % | pass |
-| 0 | s0_fa A->S | sum[0]->d0 | fall | B&!CI | 5.081 | 8.07 | 136.034 | 147.240 | -7.6 % | pass |
-| 0 | s1_fa CI->S | c1->d1 | rise | !A&!B | 25.707 | 8.09 | 90.227 | 95.072 | -5.1 % | pass |
-| 1 | clkbuf_0 A->X | clk->clk_g0 | rise | - | 30.000 | 11.22 | 59.836 | 59.211 | +1.1 % | pass |
-| 1 | s0_ff CLK->Q | clk_g0->sum[0] | fall | - | 10.274 | 17.20 | 25.237 | 23.738 | +6.3 % | pass |
-| 1 | s0_fa A->CO | sum[0]->c1 | fall | B&!CI | 10.017 | 11.91 | 75.612 | 77.869 | -2.9 % | pass |
-| 1 | s0_fa A->S | sum[0]->d0 | rise | B&!CI | 10.017 | 8.07 | 101.698 | 103.961 | -2.2 % | pass |
-| 2 | clkbuf_0 A->X | clk->clk_g0 | rise | - | 30.000 | 11.22 | 59.850 | 59.211 | +1.1 % | pass |
-| 2 | s0_ff CLK->Q | clk_g0->sum[0] | rise | - | 10.281 | 17.20 | 30.677 | 29.109 | +5.4 % | pass |
-| 2 | s0_fa A->CO | sum[0]->c1 | rise | B&!CI | 5.091 | 11.91 | 118.533 | 118.671 | -0.1 % | pass |
-| 2 | s0_fa A->S | sum[0]->d0 | fall | B&!CI | 5.091 | 8.07 | 135.424 | 147.246 | -8.0 % | pass |
-| 2 | s1_fa CI->S | c1->d1 | fall | A&!B | 26.274 | 8.09 | 140.029 | 150.153 | -6.7 % | pass |
-| 3 | clkbuf_0 A->X | clk->clk_g0 | rise | - | 30.000 | 11.22 | 59.814 | 59.211 | +1.0 % | pass |
-| 3 | s0_ff CLK->Q | clk_g0->sum[0] | fall | - | 10.266 | 17.20 | 24.915 | 23.733 | +5.0 % | pass |
-| 3 | s0_fa A->CO | sum[0]->c1 | fall | B&!CI | 9.842 | 11.91 | 81.003 | 77.765 | +4.2 % | pass |
-| 3 | s0_fa A->S | sum[0]->d0 | rise | B&!CI | 9.842 | 8.07 | 100.977 | 103.856 | -2.8 % | pass |
-| 4 | clkbuf_0 A->X | clk->clk_g0 | rise | - | 30.000 | 11.22 | 59.829 | 59.211 | +1.0 % | pass |
-| 4 | s0_ff CLK->Q | clk_g0->sum[0] | rise | - | 10.274 | 17.20 | 30.680 | 29.104 | +5.4 % | pass |
-| 4 | s0_fa A->CO | sum[0]->c1 | rise | B&!CI | 5.090 | 11.91 | 118.379 | 118.670 | -0.2 % | pass |
-| 4 | s0_fa A->S | sum[0]->d0 | fall | B&!CI | 5.090 | 8.07 | 135.403 | 147.245 | -8.0 % | pass |
-| 4 | s1_fa CI->S | c1->d1 | rise | !A&!B | 25.667 | 8.09 | 88.840 | 95.047 | -6.5 % | pass |
+| 0 | clkbuf_0 A->X | clk->clk_g0 | rise | - | 1.200 | 10.46 | 1.981 | 1.979 | +0.1 % | pass |
+| 0 | s0_ff CLK->Q | clk_g0->sum[0] | rise | - | 0.396 | 15.38 | 1.719 | 1.621 | +6.0 % | pass |
+| 0 | s0_fa A->CO | sum[0]->c1 | rise | B&!CI | 0.351 | 11.44 | 3.794 | 3.793 | +0.0 % | pass |
+| 0 | s0_fa A->S | sum[0]->d0 | fall | B&!CI | 0.351 | 8.28 | 4.458 | 4.791 | -7.0 % | pass |
+| 0 | s1_fa CI->S | c1->d1 | rise | !A&!B | 0.951 | 8.68 | 2.923 | 3.124 | -6.4 % | pass |
+| 1 | clkbuf_0 A->X | clk->clk_g0 | rise | - | 1.200 | 10.46 | 1.982 | 1.979 | +0.1 % | pass |
+| 1 | s0_ff CLK->Q | clk_g0->sum[0] | fall | - | 0.396 | 15.38 | 1.325 | 1.229 | +7.8 % | pass |
+| 1 | s0_fa A->CO | sum[0]->c1 | fall | B&!CI | 0.443 | 11.44 | 2.978 | 3.036 | -1.9 % | pass |
+| 1 | s0_fa A->S | sum[0]->d0 | rise | B&!CI | 0.443 | 8.28 | 3.886 | 3.998 | -2.8 % | pass |
+| 2 | clkbuf_0 A->X | clk->clk_g0 | rise | - | 1.200 | 10.46 | 1.981 | 1.979 | +0.1 % | pass |
+| 2 | s0_ff CLK->Q | clk_g0->sum[0] | rise | - | 0.396 | 15.38 | 1.720 | 1.621 | +6.1 % | pass |
+| 2 | s0_fa A->CO | sum[0]->c1 | rise | B&!CI | 0.351 | 11.44 | 3.797 | 3.793 | +0.1 % | pass |
+| 2 | s0_fa A->S | sum[0]->d0 | fall | B&!CI | 0.351 | 8.28 | 4.458 | 4.791 | -7.0 % | pass |
+| 2 | s1_fa CI->S | c1->d1 | fall | A&!B | 0.980 | 8.68 | 4.743 | 4.998 | -5.1 % | pass |
+| 3 | clkbuf_0 A->X | clk->clk_g0 | rise | - | 1.200 | 10.46 | 1.981 | 1.979 | +0.1 % | pass |
+| 3 | s0_ff CLK->Q | clk_g0->sum[0] | fall | - | 0.396 | 15.38 | 1.292 | 1.229 | +5.2 % | pass |
+| 3 | s0_fa A->CO | sum[0]->c1 | fall | B&!CI | 0.433 | 11.44 | 3.244 | 3.030 | +7.1 % | pass |
+| 3 | s0_fa A->S | sum[0]->d0 | rise | B&!CI | 0.433 | 8.28 | 3.855 | 3.992 | -3.4 % | pass |
+| 4 | clkbuf_0 A->X | clk->clk_g0 | rise | - | 1.200 | 10.46 | 1.981 | 1.979 | +0.1 % | pass |
+| 4 | s0_ff CLK->Q | clk_g0->sum[0] | rise | - | 0.396 | 15.38 | 1.719 | 1.621 | +6.0 % | pass |
+| 4 | s0_fa A->CO | sum[0]->c1 | rise | B&!CI | 0.351 | 11.44 | 3.794 | 3.793 | +0.0 % | pass |
+| 4 | s0_fa A->S | sum[0]->d0 | fall | B&!CI | 0.351 | 8.28 | 4.458 | 4.791 | -7.0 % | pass |
+| 4 | s1_fa CI->S | c1->d1 | rise | !A&!B | 0.951 | 8.68 | 2.923 | 3.124 | -6.4 % | pass |
+
+## ss, VDD = 0.30 V, 25 C
+
+clk slew (20-80 %) 11 us.
+
+Captured sum after each rising edge (expected / simulated): 1/1, 2/2, 3/3, 0/0, 1/1 -> **pass**
+
+Sum and carry arrival times from the clk pin (50 %), simulated and propagated through the Liberty tables:
+
+| edge | net | out | ngspice (us) | Liberty (us) | diff | verdict |
+|---:|---|---|---:|---:|---:|---|
+| 0 | clk_g0 | rise | 26.879 | 26.554 | +1.2 % | pass |
+| 0 | sum[0] | rise | 43.591 | 42.595 | +2.3 % | pass |
+| 0 | c1 | rise | 106.518 | 105.177 | +1.3 % | pass |
+| 0 | d0 | fall | 115.886 | 121.809 | -4.9 % | pass |
+| 0 | d1 | rise | 152.326 | 153.968 | -1.1 % | pass |
+| 1 | clk_g0 | rise | 26.842 | 26.554 | +1.1 % | pass |
+| 1 | sum[0] | fall | 39.721 | 38.924 | +2.0 % | pass |
+| 1 | c1 | fall | 75.397 | 76.454 | -1.4 % | pass |
+| 1 | d0 | rise | 89.446 | 89.800 | -0.4 % | pass |
+| 2 | clk_g0 | rise | 26.831 | 26.554 | +1.0 % | pass |
+| 2 | sum[0] | rise | 43.548 | 42.595 | +2.2 % | pass |
+| 2 | c1 | rise | 106.241 | 105.177 | +1.0 % | pass |
+| 2 | d0 | fall | 115.596 | 121.809 | -5.1 % | pass |
+| 2 | d1 | fall | 180.728 | 186.145 | -2.9 % | pass |
+| 3 | clk_g0 | rise | 26.839 | 26.554 | +1.1 % | pass |
+| 3 | sum[0] | fall | 39.531 | 38.924 | +1.6 % | pass |
+| 3 | c1 | fall | 79.943 | 76.454 | +4.6 % | pass |
+| 3 | d0 | rise | 89.028 | 89.800 | -0.9 % | pass |
+| 4 | clk_g0 | rise | 26.827 | 26.554 | +1.0 % | pass |
+| 4 | sum[0] | rise | 43.532 | 42.595 | +2.2 % | pass |
+| 4 | c1 | rise | 106.218 | 105.177 | +1.0 % | pass |
+| 4 | d0 | fall | 115.572 | 121.809 | -5.1 % | pass |
+| 4 | d1 | rise | 151.430 | 153.968 | -1.6 % | pass |
+
+Single stages (table at the simulated input transition):
+
+| edge | stage | net | out | state | input slew (us) | load (fF) | ngspice (us) | Liberty (us) | diff | verdict |
+|---:|---|---|---|---|---:|---:|---:|---:|---:|---|
+| 0 | clkbuf_0 A->X | clk->clk_g0 | rise | - | 11.000 | 10.34 | 26.879 | 26.554 | +1.2 % | pass |
+| 0 | s0_ff CLK->Q | clk_g0->sum[0] | rise | - | 4.374 | 15.17 | 16.711 | 15.976 | +4.6 % | pass |
+| 0 | s0_fa A->CO | sum[0]->c1 | rise | B&!CI | 2.698 | 11.37 | 62.928 | 62.631 | +0.5 % | pass |
+| 0 | s0_fa A->S | sum[0]->d0 | fall | B&!CI | 2.698 | 8.23 | 72.296 | 79.263 | -8.8 % | pass |
+| 0 | s1_fa CI->S | c1->d1 | rise | !A&!B | 12.130 | 8.64 | 45.807 | 48.852 | -6.2 % | pass |
+| 1 | clkbuf_0 A->X | clk->clk_g0 | rise | - | 11.000 | 10.34 | 26.842 | 26.554 | +1.1 % | pass |
+| 1 | s0_ff CLK->Q | clk_g0->sum[0] | fall | - | 4.381 | 15.17 | 12.879 | 12.309 | +4.6 % | pass |
+| 1 | s0_fa A->CO | sum[0]->c1 | fall | B&!CI | 5.048 | 11.37 | 35.676 | 37.361 | -4.5 % | pass |
+| 1 | s0_fa A->S | sum[0]->d0 | rise | B&!CI | 5.048 | 8.23 | 49.725 | 50.706 | -1.9 % | pass |
+| 2 | clkbuf_0 A->X | clk->clk_g0 | rise | - | 11.000 | 10.34 | 26.831 | 26.554 | +1.0 % | pass |
+| 2 | s0_ff CLK->Q | clk_g0->sum[0] | rise | - | 4.373 | 15.17 | 16.716 | 15.976 | +4.6 % | pass |
+| 2 | s0_fa A->CO | sum[0]->c1 | rise | B&!CI | 2.701 | 11.37 | 62.693 | 62.633 | +0.1 % | pass |
+| 2 | s0_fa A->S | sum[0]->d0 | fall | B&!CI | 2.701 | 8.23 | 72.048 | 79.265 | -9.1 % | pass |
+| 2 | s1_fa CI->S | c1->d1 | fall | A&!B | 12.385 | 8.64 | 74.488 | 81.158 | -8.2 % | pass |
+| 3 | clkbuf_0 A->X | clk->clk_g0 | rise | - | 11.000 | 10.34 | 26.839 | 26.554 | +1.1 % | pass |
+| 3 | s0_ff CLK->Q | clk_g0->sum[0] | fall | - | 4.379 | 15.17 | 12.693 | 12.308 | +3.1 % | pass |
+| 3 | s0_fa A->CO | sum[0]->c1 | fall | B&!CI | 4.958 | 11.37 | 40.412 | 37.305 | +8.3 % | pass |
+| 3 | s0_fa A->S | sum[0]->d0 | rise | B&!CI | 4.958 | 8.23 | 49.497 | 50.650 | -2.3 % | pass |
+| 4 | clkbuf_0 A->X | clk->clk_g0 | rise | - | 11.000 | 10.34 | 26.827 | 26.554 | +1.0 % | pass |
+| 4 | s0_ff CLK->Q | clk_g0->sum[0] | rise | - | 4.372 | 15.17 | 16.704 | 15.975 | +4.6 % | pass |
+| 4 | s0_fa A->CO | sum[0]->c1 | rise | B&!CI | 2.701 | 11.37 | 62.687 | 62.633 | +0.1 % | pass |
+| 4 | s0_fa A->S | sum[0]->d0 | fall | B&!CI | 2.701 | 8.23 | 72.041 | 79.265 | -9.1 % | pass |
+| 4 | s1_fa CI->S | c1->d1 | rise | !A&!B | 12.124 | 8.64 | 45.212 | 48.848 | -7.4 % | pass |
