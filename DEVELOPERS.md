@@ -116,6 +116,26 @@
   and its fallback, the 'Transient op', returns 10 us of transient, not a DC solution. Give it
   an initial guess (`.nodeset`) from smaller pieces solved alone (`ties.nodeset`) and treat a
   log with 'Transient op' in it as no result (`ties.converged`).
+- A flip-flop's state out of reset: release the reset (and any tie input) in a transient from
+  the reset operating point (`ties._release`: 1 us ramp, 10 ms held), then Newton from its last
+  point. A release in DC steps is not a way out of reset: dulow_dfrbp_1 with D = 1, CLK = 0 at
+  tt, 85 C, 0.30 V has no reset-state DC solution at RESET_B = 0.17 V and flipped there.
+- The supply rule at -40 C: without a `.nodeset` of the FO4 benches' logic state ngspice's
+  operating point fails (gmin and source stepping) and the 'Transient op' leaves the nodes
+  mid-rail, so the first edges measured are garbage (negative delays); `supply.bench` sets it and
+  `supply.delays` rejects a negative delay. A wide VDD grid in one deck is slow (84 benches over
+  0.10-0.60 V at -40 C: 171 s, the fast high-VDD benches force tiny steps): `supply.estimate`
+  simulates two VDDs an inverter a pass around the interpolated crossing instead (6 s for four
+  inverters at -40 C), then the 1 mV grid. At 85 C the kit's sg13g2_inv_1 meets 20 us at 0.10 V
+  (the floor searched), reported as `< 0.10`.
+- The platform PDN's via stacks (Metal1 to TopMetal1 under every vertical TopMetal1 stripe) put a
+  Metal2 pad 0.145 um into the row; dulow_dfrbp_1's internal Metal2 is 0.11 um from its edge. In
+  the block a flip-flop under a stripe had its D-side node shorted to VDD (kit LVS: pin `$5`,
+  "additional physical connections are made to the subcircuit"); `flow/block/pdn_keepout.tcl`
+  keeps every cell out from under the stripes until the cells keep their Metal2 clear.
+- The tiler routes its nets in a fixed order; when one finds no way it starts again with that net
+  and every net joining the same cell pins first (`tile_layout.ROUTE_TRIES`): with the L_P = 1 um
+  dulow_fa_1 the S pin reaches Metal3 only on the row's two lowest tracks, which the carries took.
 - Kit DRC: `$PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=X.gds
   --topcell=T --run_dir=D --no_density` (record the exact invocation in reports). Kit LVS:
   `run_lvs.py --layout --netlist --topcell --run_dir`; it exits 0 on mismatch: read the verdict.
