@@ -300,6 +300,19 @@ class Capture:
     tcq: list = field(default_factory=list)     # s, clock-to-Q of the three long-setup captures
     seconds: float = 0.0
 
+    def output_latch_broken(self, vdd) -> list:
+        """The checks that show a broken output-latch loop: a captured 1 lost once CLK falls
+        (cap1_lo, cap1b_lo, rec1_lo), or Q and Q_N within a fifth of VDD of each other (the two
+        sides of the loop no longer complementary). Measured on the SAFF with QI's feedback cut:
+        at 0.28 V a held 1 was lost; at 0.30 V Q and Q_N both stood at VDD when a 0 was captured."""
+        out = []
+        for f in self.fails:
+            m = re.search(r"Q=([-0-9.]+) Q_N=([-0-9.]+)", f)
+            if f.startswith(("cap1_lo", "cap1b_lo", "rec1_lo")) or \
+                    (m and abs(float(m.group(1)) - float(m.group(2))) < 0.2 * vdd):
+                out.append(f)
+        return out
+
 
 def capture(netlist, corner="ss", vdd=None, period=PERIOD, tr=None, workdir=None, subckt=None,
             tmax_frac=CAPTURE_TMAX_FRAC) -> Capture:

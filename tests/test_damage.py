@@ -124,5 +124,5 @@ def test_damage_saff_latch_node_cut_fails_extracted_capture(saff_cut):
     assert ok.ok, "extracted SAFF fails capture: " + "; ".join(ok.fails)
     r = ff.capture(bad, "ss", library.VDD, workdir=DAMAGE / "cap_saff_qi_cut", subckt=cell)
     assert not r.ok, f"the SAFF layout with QI cut at {c['box']} captured at ss"
-    # holding a captured 1 after CLK falls needs the latch loop
-    assert any(f.startswith(("cap1_lo", "cap1b_lo", "rec1_lo")) for f in r.fails), r.fails
+    # the output latch's loop is broken (a held 1 lost, or Q and Q_N no longer complementary)
+    assert r.output_latch_broken(library.VDD), r.fails

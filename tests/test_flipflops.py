@@ -55,8 +55,8 @@ def test_planted_fault_saff_latch_node_cut_fails_capture():
     assert "QI_CUT" in bad.read_text()
     r = ff.capture(bad, "ss", library.VDD, workdir=WORK / "saff_cut")
     assert not r.ok
-    # holding a captured 1 after CLK falls needs the latch loop
-    assert any(f.startswith(("cap1_lo", "cap1b_lo", "rec1_lo")) for f in r.fails), r.fails
+    # the output latch's loop is broken (a held 1 lost, or Q and Q_N no longer complementary)
+    assert r.output_latch_broken(library.VDD), r.fails
 
 
 def test_bad_netlist_named_with_line(tmp_path):

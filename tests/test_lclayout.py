@@ -1,8 +1,10 @@
 """lclayout path: real lclayout runs (in .venv-lclayout) on an inverter and on bad inputs."""
 import json
+import re
 from pathlib import Path
 
 import klayout.db as db
+
 import pytest
 
 from dulow import cells
@@ -20,10 +22,12 @@ def inv(tmp_path_factory):
 
 
 def test_sized_inverter_is_refused(tmp_path):
-    """The library inverter's 1.5 um PMOS does not fit lclayout's gate pitch: a clear error
-    naming the CDL and the device, and no layout written."""
+    """The library inverter's long PMOS (L_P from the sizing, 1 um) does not fit lclayout's gate
+    pitch: a clear error naming the CDL and the device, and no layout written."""
     c = cells.load("dulow_inv_1")
-    with pytest.raises(drv.LclayoutError, match=r"dulow_inv_1\.cdl: MP0: L=1\.5 um"):
+    (mp,) = [m for m in c.mos if m.name == "MP0"]
+    assert mp.l > 0.34
+    with pytest.raises(drv.LclayoutError, match=rf"dulow_inv_1\.cdl: MP0: L={re.escape(f'{mp.l:.1f}')} um"):
         drv.generate(c, tmp_path)
     assert not list(tmp_path.glob("*.gds"))
 
