@@ -1640,9 +1640,8 @@ def build_points(temps=None) -> list:
     temperature of `temps` (default library.TEMPS: the 25 C set and the always-on set of
     brief M6), temperatures in the given order."""
     temps = list(library.TEMPS if temps is None else temps)
-    if library.TEMP not in temps:
-        raise CharError(f"the build's temperatures {temps} lack the library's {library.TEMP} C: "
-                        "the CDL, Verilog, LEF and datasheets come from tt at that temperature")
+    if not temps or any(t not in library.TEMPS for t in temps):
+        raise CharError(f"the build's temperatures {temps}: each one of the library's {list(library.TEMPS)}")
     if len(set(temps)) != len(temps):
         raise CharError(f"the build's temperatures {temps} repeat one")
     return [(c, t) for t in temps for c in library.CORNERS]
@@ -1667,6 +1666,16 @@ def build(outdir: Path, jobs: int = 2, names=None, report: Path = None, temps=No
         liberty.write(r, outdir / "lib" / library.liberty_name(c, t))
         # the numbers behind the Liberty, for tests that check them (tests/test_lib.py)
         kit.save_build_result(r, outdir / result_name(c, t))
+    if library.TEMP not in {t for _, t in points}:
+        # the always-on set alone (make aon): the Liberty files; the other views come from tt
+        # at the library's temperature (make lib)
+        write_cost(outdir / "cost.json", results)
+        kit.write_times(outdir / "times.json", {
+            "ngspice processes at a time": jobs, "wall s (all points)": round(wall, 1),
+            "ngspice CPU s": round(cpu, 1)})
+        if report:
+            write_report(report, results)
+        return results
     tt = outdir / "lib" / library.liberty_name("tt")
     cdl.write(outdir / "cdl" / f"{library.NAME}.cdl", names)
     verilog.write(outdir / "verilog" / f"{library.NAME}.v", tt, names)
@@ -1723,13 +1732,18 @@ def write_report(path: Path, results: dict):
     rs = sorted(results.values(), key=order)
     r0 = rs[0]
     temps = sorted({r["temp"] for r in rs})
-    L = ["# Characterisation run", "",
-         "Written by `make lib` (`python -m dulow.characterise --build lib`; `make aon` is the "
-         "same target), every (corner, temperature) point in one pass, each point's probe, axes "
-         "and decks its own, at most `-j` ngspice processes over all of them (run times: "
-         "build/dulow-lib/times.json). Temperatures: "
-         + ", ".join(f"{t:g} C" for t in temps) + f" (the {library.TEMP} C set and the always-on "
-         "set of brief M6); one Liberty per point, `" + library.liberty_name("ss", temps[0]) + "` and so on.", "",
+    aon = library.TEMP not in temps
+    L = ["# Characterisation run" + (": the always-on set" if aon else ""), "",
+         ("Written by `make aon` (`python -m dulow.characterise --build ... --temp "
+          + " --temp ".join(f"{t:g}" for t in temps) + "`; run times: build/dulow-lib-aon/times.json)"
+          if aon else
+          "Written by `make lib` (`python -m dulow.characterise --build ... --temp "
+          f"{library.TEMP:g}`; run times: build/dulow-lib/times.json)")
+         + ", every (corner, temperature) point in one pass, each point's probe, axes and decks its "
+         "own, at most `-j` ngspice processes over all of them. Temperatures: "
+         + ", ".join(f"{t:g} C" for t in temps)
+         + (" (the always-on set of brief M6)" if aon else f" (the {library.TEMP} C set)")
+         + "; one Liberty per point, `" + library.liberty_name("ss", temps[0]) + "` and so on.", "",
          "| corner | T (C) | VDD | simulations (instances) | ngspice decks | slews (us) | loads (fF) | "
          "windows / max steps per slew (us) | flip-flop window P (us) |",
          "|---|---:|---:|---:|---:|---|---|---|---:|"]

@@ -66,8 +66,9 @@ def cpu_list(cs) -> str:
 
 def rebuilt_since(t0: float, build: Path = BUILD) -> list:
     """What K1 needs written in this run and was not: every cell's (library and study) GDS and
-    extraction, every corner's Liberty at every temperature of library.TEMPS (the 25 C set and
-    the always-on set of brief M6: nine files), each holding every library cell. [] when all were."""
+    extraction, every corner's Liberty at every temperature `make` builds (library.BUILD_TEMPS:
+    the 25 C set; the always-on set is `make aon`'s), each holding every library cell. [] when
+    all were."""
     from . import cells, library
     missing = []
 
@@ -84,7 +85,7 @@ def rebuilt_since(t0: float, build: Path = BUILD) -> list:
         fresh(build / "gds" / f"{name}.gds")
         fresh(build / "pex" / f"{name}.spice")
     lib_cells = cells.names()
-    for corner, temp in [(c, t) for t in library.TEMPS for c in library.CORNERS]:
+    for corner, temp in [(c, t) for t in library.BUILD_TEMPS for c in library.CORNERS]:
         p = build / "dulow-lib" / "lib" / library.liberty_name(corner, temp)
         if fresh(p):
             have = set(re.findall(r"^\s*cell\s*\(\s*\"?(\w+)\"?\s*\)", p.read_text(), re.M))

@@ -1,8 +1,11 @@
 """Brief M6: the always-on Liberty set, tt, ss and ff at -40 and 85 C beside the 25 C set, built
-by `make aon` (the `make lib` target: every (corner, temperature) point in one pass).
+by `make aon` (its six points in one pass, build/dulow-lib-aon/; `make lib` builds the 25 C set).
 
-- The nine committed Liberty files equal the ones this run's build wrote (as tests/test_lib.py
-  checks every view), and each states its temperature in its header.
+- The nine committed Liberty files equal the ones the builds wrote (as tests/test_lib.py checks
+  every view): the 25 C set from `make lib`, the always-on set from `make aon`, which `make` (and
+  so the landing check) does not run: its six points cost about 2350 ngspice CPU-s, which the
+  60-minute landing on two CPUs cannot hold today; in a run without it this test fails, and the
+  unmet list says so (row M6). Each file states its temperature in its header.
 - OpenSTA reads each of the nine without a warning or an error.
 - An independent re-simulation of the six always-on points: for every cell with a delay arc,
   one delay table entry (its arc, edge and table point rotate with the cell and the point), and
@@ -32,7 +35,8 @@ from dulow.views import evaluate, liberty, parse, states
 from .committed import committed
 
 REPO = kit.REPO
-OUT = REPO / "build" / "dulow-lib"          # what `make lib` / `make aon` wrote in this run
+OUT = REPO / "build" / "dulow-lib"          # what `make lib` wrote in this run (the 25 C set)
+AON_OUT = REPO / "build" / "dulow-lib-aon"  # what `make aon` wrote (the always-on set)
 LIBDIR = REPO / "lib" / "lib"
 POINTS = [(c, t) for t in library.TEMPS for c in library.CORNERS]
 AON = [(c, t) for c, t in POINTS if t != library.TEMP]     # the always-on set: six points
@@ -52,16 +56,44 @@ def lib_file(c, t, root=LIBDIR) -> Path:
 
 @pytest.mark.brief("M6")
 def test_nine_liberty_files_regenerated_equal_committed():
-    """tt, ss and ff at each of library.TEMPS: written by this run's build, committed, equal."""
-    assert (OUT / ".stamp").exists(), "run `make aon` (make lib) first (make test does)"
+    """tt, ss and ff at each of library.TEMPS: written by the builds, committed, equal."""
+    assert (OUT / ".stamp").exists(), "run `make lib` first (make test does)"
+    assert (AON_OUT / ".stamp").exists() and (AON_OUT / ".stamp").stat().st_mtime >= \
+        (OUT / ".stamp").stat().st_mtime, (
+        "M6: the always-on Liberty set was not regenerated with this build: `make aon` is not part "
+        "of `make` (its six points cost about 2350 ngspice CPU-s, over the 60-minute landing on "
+        "two CPUs); run `make aon`")
     want = {library.liberty_name(c, t) for c, t in POINTS}
     assert len(want) == 3 * len(library.TEMPS) == 9, sorted(want)
-    built = {p.name for p in (OUT / "lib").glob("*.lib")}
-    assert built == want, f"the build wrote {sorted(built)}, not {sorted(want)}"
+    built = {p.name for p in (OUT / "lib").glob("*.lib")} | {p.name for p in (AON_OUT / "lib").glob("*.lib")}
+    assert built == want, f"the builds wrote {sorted(built)}, not {sorted(want)}"
     ls = subprocess.run(["git", "ls-files", "lib/lib"], cwd=REPO, capture_output=True, text=True).stdout.split()
     assert {Path(x).name for x in ls if x.endswith(".lib")} == want, ls
-    bad = [n for n in sorted(want) if (OUT / "lib" / n).read_text() != committed(f"lib/lib/{n}")]
+    where = {n: (OUT if (OUT / "lib" / n).exists() else AON_OUT) for n in want}
+    bad = [n for n in sorted(want) if (where[n] / "lib" / n).read_text() != committed(f"lib/lib/{n}")]
     assert not bad, f"regenerated Liberty files differ from the committed ones: {bad}"
+    assert (AON_OUT / "characterisation.md").read_text() == committed("reports/characterisation-aon.md"), \
+        "reports/characterisation-aon.md differs from the one make aon wrote"
+
+
+@pytest.mark.brief("M6")
+def test_make_builds_the_stated_temperatures():
+    """mk/lib.mk's temperatures are dulow/library.py's: make lib BUILD_TEMPS, make aon AON_TEMPS,
+    together every one of TEMPS once."""
+    mk = (REPO / "mk" / "lib.mk").read_text()
+
+    def temps(var):
+        m = re.search(rf"^{var}\s*:=\s*(.*)$", mk, re.M)
+        assert m, f"mk/lib.mk: no {var}"
+        return tuple(int(x) for x in re.findall(r"--temp (-?\d+)", m.group(1)))
+
+    def tags(var):
+        return tuple(re.search(rf"^{var}\s*:=\s*(.*)$", mk, re.M).group(1).split())
+    assert temps("LIB_TEMP_ARGS") == library.BUILD_TEMPS
+    assert temps("AON_TEMP_ARGS") == library.AON_TEMPS
+    assert tags("LIB_TTAGS") == tuple(library.ttag(t) for t in library.BUILD_TEMPS)
+    assert tags("AON_TTAGS") == tuple(library.ttag(t) for t in library.AON_TEMPS)
+    assert sorted(library.BUILD_TEMPS + library.AON_TEMPS) == sorted(library.TEMPS)
 
 
 def header_problems(path: Path, t) -> list:

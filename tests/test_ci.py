@@ -52,7 +52,7 @@ def _planted_build(root: Path) -> list:
             p.parent.mkdir(parents=True, exist_ok=True)
             p.write_text("planted\n")
             files.append(p)
-    for corner, temp in [(c, t) for t in library.TEMPS for c in library.CORNERS]:
+    for corner, temp in [(c, t) for t in library.BUILD_TEMPS for c in library.CORNERS]:
         p = root / "dulow-lib" / "lib" / library.liberty_name(corner, temp)
         p.parent.mkdir(parents=True, exist_ok=True)
         p.write_text("library (x) {\n" + "".join(f"  cell ({n}) {{\n  }}\n" for n in cells.names()) + "}\n")
@@ -78,18 +78,17 @@ def test_rebuilt_names_the_one_file_not_written_in_this_run(tmp_path):
     assert ci.rebuilt_since(t0, tmp_path) == [f"{brief.rel(lib)} has no cell dulow_tielo"]
     lib.write_text(lib.read_text().replace("cell (dulow_tielo_x)", "cell (dulow_tielo)"))
     assert ci.rebuilt_since(t0, tmp_path) == []
-    # the always-on set (brief M6) too: every corner at every temperature, nine files
-    aon = tmp_path / "dulow-lib" / "lib" / library.liberty_name("ff", 85)
-    os.utime(aon, (t0 - 1, t0 - 1))
-    assert ci.rebuilt_since(t0, tmp_path) == [f"{brief.rel(aon)} not written in this run"]
-    aon.unlink()
-    assert ci.rebuilt_since(t0, tmp_path) == [f"{brief.rel(aon)} missing"]
-    cold = tmp_path / "dulow-lib" / "lib" / library.liberty_name("ss", -40)
-    cold.write_text(cold.read_text().replace("cell (dulow_fa_1)", "cell (dulow_fa_x)"))
-    assert ci.rebuilt_since(t0, tmp_path) == [f"{brief.rel(cold)} has no cell dulow_fa_1",
-                                              f"{brief.rel(aon)} missing"]
-    assert len(files) == 2 * len(cells.names(study=True)) + 3 * len(library.TEMPS) == \
-        2 * len(cells.names(study=True)) + 9
+    # the corners `make` builds (library.BUILD_TEMPS: the 25 C set); the always-on set is make aon's
+    tt = tmp_path / "dulow-lib" / "lib" / library.liberty_name("tt")
+    os.utime(tt, (t0 - 1, t0 - 1))
+    assert ci.rebuilt_since(t0, tmp_path) == [f"{brief.rel(tt)} not written in this run"]
+    tt.unlink()
+    assert ci.rebuilt_since(t0, tmp_path) == [f"{brief.rel(tt)} missing"]
+    ff = tmp_path / "dulow-lib" / "lib" / library.liberty_name("ff")
+    ff.write_text(ff.read_text().replace("cell (dulow_fa_1)", "cell (dulow_fa_x)"))
+    assert ci.rebuilt_since(t0, tmp_path) == [f"{brief.rel(tt)} missing",
+                                              f"{brief.rel(ff)} has no cell dulow_fa_1"]
+    assert len(files) == 2 * len(cells.names(study=True)) + 3 * len(library.BUILD_TEMPS)
 
 
 def test_cpu_list_reads_as_the_kernel_writes_it():

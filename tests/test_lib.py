@@ -51,7 +51,9 @@ def test_regenerated_equal_committed():
     # and nothing committed that is no longer generated
     ls = subprocess.run(["git", "ls-files", "lib"], cwd=REPO, capture_output=True, text=True).stdout.split()
     gen = {"lib/" + str(f.relative_to(OUT)) for f in files}
-    stale = [x for x in ls if x not in gen and not x.endswith(".gitkeep")]
+    # the always-on Liberty set is make aon's (build/dulow-lib-aon), checked by tests/test_aon.py
+    aon = {f"lib/lib/{library.liberty_name(c, t)}" for t in library.AON_TEMPS for c in library.CORNERS}
+    stale = [x for x in ls if x not in gen and x not in aon and not x.endswith(".gitkeep")]
     assert not stale, f"committed views no longer generated: {stale}"
 
 

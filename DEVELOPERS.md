@@ -150,15 +150,19 @@
 
 ## Characterisation cost (measured here; rows S2/K9)
 
-- `make lib` (= `make aon`) characterises every corner at every temperature of
-  `library.TEMPS` (-40, 25, 85 C: the 25 C set and the always-on set of row M6) in one pass
+- `make lib` characterises every corner at the temperatures of `library.BUILD_TEMPS` (25 C) and
+  `make aon` at those of `library.AON_TEMPS` (-40 and 85 C: the always-on set of row M6, into
+  build/dulow-lib-aon/, not part of `make`: with it the landing on two CPUs took over 60 minutes),
+  each in one pass
   (`characterise.build`): one thread a (corner, temperature) point, each with its own probe, axes,
   decks and working folder, the ngspice job slots (`-j`) shared; the point's temperature is a
   context variable (`characterise.temp()`) copied into every task of the point's thread pools
   (`_Pool`), never a module global. One Liberty per point (`library.liberty_name(corner, temp)`),
   `results_<corner>.pkl` at 25 C and `results_<corner>_<tag>.pkl` (`results_ss_m40C.pkl`) at the
-  others; `--build DIR --temp T ...` builds another set of temperatures (it must hold 25 C: the
-  other views come from tt at 25 C). K1 (dulow/ci.py) wants all nine files written in the run.
+  others; `--build DIR --temp T ...` builds another set of temperatures (without 25 C it writes
+  the Liberty files only: the other views come from tt at 25 C). K1 (dulow/ci.py) wants the
+  three 25 C files written in the run; tests/test_aon.py wants the always-on six regenerated
+  with the build (it fails in a landing check, which does not run `make aon`: row M6).
 - `make lib` writes `build/dulow-lib/cost.json`: per (corner, temperature) point (`"ss -40 C"`)
   and entry type (probe, combinational
   timing, leakage, flip-flop clock-to-Q, constraints, leakage) the ngspice CPU seconds of the

@@ -103,8 +103,8 @@ the three corners.
 Projection from the measured per-point cost (after; 4 x 4 tables: 688 combinational
 simulations a corner at 0.55-0.76 CPU-s each, 16 flip-flop clock-to-Q simulations at 1.6-2.1 s):
 - nine corners (tt/ss/ff at -40, 25 and 85 C) at 4 x 4: about 3 x 1753 = 5300 CPU-s projected.
-  Measured: `make lib` (= `make aon`, row M6) characterises all nine (corner, temperature) points in
-  one pass, at most two ngspice at a time on two CPUs of a shared `chip` machine: 3732 ngspice CPU-s
+  Measured (when `make lib` characterised all nine points; now `make lib` does the 25 C set and
+  `make aon` the always-on set, row M6): all nine (corner, temperature) points in one pass, at most two ngspice at a time on two CPUs of a shared `chip` machine: 3732 ngspice CPU-s
   (2496 for the six always-on points, 1236 for the 25 C set), 1944 s wall for the nine, against
   868 s wall / 1478 CPU-s for the 25 C set alone in the CI landing above: about 1300 s more on two
   CPUs, so the landing (2962 s) is projected at about 4260 s, over K9's 3600 s until the
@@ -191,7 +191,8 @@ See `DEVELOPERS.md` for conventions.
 | sizing | search: `make sizing` (about an hour; schematic ranking, then the best 16 inverters laid out, extracted and ranked again; the choice follows the post-layout ranking; then the gates and the full adder at its VDD; rewrites the choice and the logic cells' CDLs; the post-layout ranking alone: `python -m dulow.sizing --search-post`, the choice and the gates from the stored rankings: `--search-gates`, 15 min on 2 cores); report: `make` (re-simulates the chosen cells, the inverter also from its extraction) | `dulow/sizing_choice.toml`, `reports/sizing.md` |
 | cell layouts (lclayout first, klayout.db generator) | `make cells` | `build/gds/`, `reports/cells.md` (generator per cell) |
 | kit DRC / LVS / XOR / abutment | `make check-cells` and `make test` | `reports/checks.md` |
-| extraction + characterisation + views, the 25 C set and the always-on set (tt/ss/ff at -40 and 85 C, row M6) in one pass | `make lib` = `make aon` (cost per corner and temperature: `build/dulow-lib/cost.json`) | `lib/`, `reports/characterisation.md` |
+| extraction + characterisation + views, the 25 C set | `make lib` (in `make`; cost per corner and temperature: `build/dulow-lib/cost.json`) | `lib/`, `reports/characterisation.md` |
+| the always-on Liberty set (tt/ss/ff at -40 and 85 C, row M6) | `make aon` (not in `make`: its six points cost about 2350 ngspice CPU-s, which the 60-minute landing on two CPUs does not hold; row M6 of the unmet list) | `lib/lib/*_m40C.lib`, `lib/lib/*_85C.lib`, `reports/characterisation-aon.md` |
 | the always-on set against benches of its own (one delay entry and one leakage state of every cell at each of the six points, within 10 %) and read by OpenSTA | `make test` (tests/test_aon.py) | - |
 | the Liberty against a fine-step reference (a stated sample of every cell and entry type, three corners) | `python -m dulow.reference --report ...` (run by `make test`) | `reports/characterisation-reference.md` |
 | post-layout proof (logic cells against their Verilog; fill leakage; the tie cells' stated test: within 1 % of the rail driving 16 extracted cell inputs at 5 corners x -40/25/85 C, and a 1 fF full-swing kick at ss, benches `benches/tie_*.sp`) | `make` | `reports/postlayout.md` |

@@ -1,18 +1,12 @@
 # Characterisation run
 
-Written by `make lib` (`python -m dulow.characterise --build lib`; `make aon` is the same target), every (corner, temperature) point in one pass, each point's probe, axes and decks its own, at most `-j` ngspice processes over all of them (run times: build/dulow-lib/times.json). Temperatures: -40 C, 25 C, 85 C (the 25 C set and the always-on set of brief M6); one Liberty per point, `dulow_ss_0p30V_m40C.lib` and so on.
+Written by `make lib` (`python -m dulow.characterise --build ... --temp 25`; run times: build/dulow-lib/times.json), every (corner, temperature) point in one pass, each point's probe, axes and decks its own, at most `-j` ngspice processes over all of them. Temperatures: 25 C (the 25 C set); one Liberty per point, `dulow_ss_0p30V_25C.lib` and so on.
 
 | corner | T (C) | VDD | simulations (instances) | ngspice decks | slews (us) | loads (fF) | windows / max steps per slew (us) | flip-flop window P (us) |
 |---|---:|---:|---:|---:|---|---|---|---:|
-| tt | -40 | 0.3 | 874 | 124 | 0.74, 2.5, 8.3, 28 | 1.2, 2.3, 7, 19 | 56/1.48, 59/2.98, 69/1.49, 100/1.49 | 93 |
 | tt | 25 | 0.3 | 874 | 124 | 0.1, 0.36, 1.2, 4.4 | 1.2, 2.4, 7.2, 19 | 8.9/0.2, 9.3/0.407, 11/0.204, 16/0.204 | 15 |
-| tt | 85 | 0.3 | 874 | 124 | 0.028, 0.11, 0.4, 1.5 | 1.2, 2.5, 7.5, 20 | 3/0.056, 3.2/0.112, 3.6/0.0561, 5.5/0.0561 | 5 |
-| ss | -40 | 0.3 | 874 | 124 | 20, 55, 160, 440 | 1.1, 2.2, 6.6, 18 | 920/40, 980/78.1, 1200/39, 1600/39 | 1500 |
 | ss | 25 | 0.3 | 874 | 124 | 1.1, 3.5, 11, 34 | 1.1, 2.2, 6.6, 18 | 70/2.2, 74/4.51, 87/2.26, 130/2.26 | 110 |
-| ss | 85 | 0.3 | 874 | 124 | 0.17, 0.57, 1.9, 6.3 | 1.2, 2.3, 7, 19 | 13/0.34, 14/0.688, 16/0.344, 23/0.344 | 21 |
-| ff | -40 | 0.3 | 875 | 125 | 0.036, 0.12, 0.39, 1.3 | 1.2, 2.4, 7.1, 19 | 2.7/0.072, 2.8/0.142, 3.3/0.071, 4.8/0.071 | 4.3 |
 | ff | 25 | 0.3 | 877 | 127 | 0.011, 0.042, 0.15, 0.54 | 1.3, 2.5, 7.6, 20 | 1.1/0.022, 1.2/0.0459, 1.3/0.023, 2/0.023 | 1.8 |
-| ff | 85 | 0.3 | 874 | 124 | 0.0062, 0.024, 0.092, 0.35 | 1.3, 2.7, 8, 21 | 0.72/0.0124, 0.75/0.0247, 0.86/0.0124, 1.3/0.0124 | 1.2 |
 
 Netlist characterised per cell:
 
@@ -42,11 +36,7 @@ Flip-flop leakage: every state (D, CLK, RESET_B, stored Q) is reached by one doc
 
 Time step: ngspice's error control (trtol 0.3, chgtol 1e-18 C: the default 1e-14 C is above every charge of these cells, so the default control did not act; abstol 1e-14 A, below the capacitor currents at ss), bounded by 2 x min(input transition, FO1 output transition) for input transitions up to the FO8 output transition, the FO1 output transition beyond, inside a dense region after each input edge (its ramp plus 12 FO8 output transitions of the library inverter, the slower of rise and fall; a breakpoint every 1.8 maximum steps; every output crossing and the supply current above 10 % of its peak checked to fall inside it), the window / 160 outside it (combinational decks, where that saves timepoints; flip-flop clock-to-Q decks: the first bound throughout) (flip-flop constraint and leakage decks: P / 10); breakpoints on every integration bound. Delays and transitions come from the waveforms: output crossings on the cubic through the four nearest samples (linear interpolation as in .meas needs about twice the samples for the same error). The window is the input ramp plus 8 FO8 output transitions (twice that for 3-stacks; settle check on every point).
 
-Leakage decks rerun one input state a deck after ngspice found no DC operating point for the states together (gmin and source stepping failed; its 'Transient op' fallback is no DC solution): char_ss_45 at -40 C (dulow_fa_1).
-
-Decks rerun with another integration method after ngspice's "Timestep too small" (solver setting only): char_ss_0 at -40 C (method=gear), char_ss_6 at -40 C (method=gear), char_ss_8 at -40 C (method=gear).
-
-Probe (the library inverter, FO1 and FO8): tt -40 C window 340 us, maximum step 0.15 us (2 runs); tt 25 C window 55 us, maximum step 0.02 us (2 runs); tt 85 C window 19 us, maximum step 0.0056 us (2 runs); ss -40 C window 5600 us, maximum step 3.9 us (3 runs); ss 25 C window 430 us, maximum step 0.23 us (2 runs); ss 85 C window 79 us, maximum step 0.034 us (2 runs); ff -40 C window 16 us, maximum step 0.0071 us (2 runs); ff 25 C window 6.8 us, maximum step 0.0023 us (2 runs); ff 85 C window 4.4 us, maximum step 0.0012 us (2 runs) (`probe`: the window and step scale with the corner and temperature).
+Probe (the library inverter, FO1 and FO8): tt 25 C window 55 us, maximum step 0.02 us (2 runs); ss 25 C window 430 us, maximum step 0.23 us (2 runs); ff 25 C window 6.8 us, maximum step 0.0023 us (2 runs) (`probe`: the window and step scale with the corner and temperature).
 
 ## Accuracy
 
