@@ -13,12 +13,12 @@ The kit's filler fills the inside of the EdgeSeal ring (39/0); a block has none,
 
 | fill layer | area (um^2) |
 |---|---:|
-| 10/22 | 56.2 |
-| 30/22 | 12.0 |
-| 50/22 | 1333.0 |
-| 67/22 | 1333.0 |
-| 126/22 | 900.0 |
-| 134/22 | 900.0 |
+| 10/22 | 17.0 |
+| 30/22 | 5.0 |
+| 50/22 | 1187.0 |
+| 67/22 | 1187.0 |
+| 126/22 | 750.0 |
+| 134/22 | 750.0 |
 
 ## 2. Kit DRC, main deck (filled macro): PASS
 
@@ -30,18 +30,18 @@ The kit's filler fills the inside of the EdgeSeal ring (39/0); a block has none,
 
 | layer | density after fill | kit limits |
 |---|---:|---|
-| Activ | 16.70 % | Min = 35.00%,  Max = 55.00% |
-| GatPoly | 29.88 % | Min = 15.00% |
-| Metal1 | 25.27 % | Min = 35.00%,  Max = 60.00% |
-| Metal2 | 13.73 % | Min = 35.00%,  Max = 60.00% |
-| Metal3 | 12.04 % | Min = 35.00%,  Max = 60.00% |
-| Metal4 | 35.89 % | Min = 35.00%,  Max = 60.00% |
-| Metal5 | 35.89 % | Min = 35.00%,  Max = 60.00% |
-| TopMetal1 | 24.23 % | Min = 25.00%,  Max = 70.00% |
-| TopMetal2 | 24.23 % | Min = 25.00%,  Max = 70.00% |
+| Activ | 17.06 % | Min = 35.00%,  Max = 55.00% |
+| GatPoly | 26.63 % | Min = 15.00% |
+| Metal1 | 25.54 % | Min = 35.00%,  Max = 60.00% |
+| Metal2 | 14.09 % | Min = 35.00%,  Max = 60.00% |
+| Metal3 | 13.06 % | Min = 35.00%,  Max = 60.00% |
+| Metal4 | 35.92 % | Min = 35.00%,  Max = 60.00% |
+| Metal5 | 35.92 % | Min = 35.00%,  Max = 60.00% |
+| TopMetal1 | 22.70 % | Min = 25.00%,  Max = 70.00% |
+| TopMetal2 | 22.70 % | Min = 25.00%,  Max = 70.00% |
 | LBE | 0.00 % | Max = 20.00% |
 
-Same deck on the unfilled macro, for comparison: Activ 16.70 %, GatPoly 29.88 %, Metal1 25.27 %, Metal2 12.22 %, Metal3 11.72 %, Metal4 0.00 %, Metal5 0.00 %, TopMetal1 0.00 %, TopMetal2 0.00 %, LBE 0.00 %.
+Same deck on the unfilled macro, for comparison: Activ 17.06 %, GatPoly 26.63 %, Metal1 25.54 %, Metal2 13.57 %, Metal3 12.90 %, Metal4 0.00 %, Metal5 0.00 %, TopMetal1 0.00 %, TopMetal2 0.00 %, LBE 0.00 %.
 
 | rule | count | kit description |
 |---|---:|---|
