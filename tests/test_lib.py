@@ -71,15 +71,15 @@ COST_KINDS = {"probe", "combinational timing", "leakage", "flip-flop clock-to-Q"
 
 @pytest.mark.brief(*rows.WITH_VIEWS)
 def test_build_writes_cost_per_corner_and_entry_type():
-    """build/dulow-lib/cost.json: per (corner, temperature) point (the 25 C set and the
-    always-on set of brief M6, "ss -40 C") and entry type the ngspice CPU seconds, decks,
+    """build/dulow-lib/cost.json: per (corner, temperature) point of `make lib` (the 25 C set,
+    library.BUILD_TEMPS: "ss 25 C"; make aon writes its own) and entry type the ngspice CPU seconds, decks,
     simulations and timepoints of this run's characterisation; the simulations of the
     combinational timing decks are the instances the tables need (every arc group, input
     transition and load)."""
     import json
     cost = json.loads((OUT / "cost.json").read_text())
-    want = {characterise.point_label(c, t) for t in library.TEMPS for c in library.CORNERS}
-    assert set(cost) == want and len(want) == 9, sorted(cost)
+    want = {characterise.point_label(c, t) for t in library.BUILD_TEMPS for c in library.CORNERS}
+    assert set(cost) == want and len(want) == 3 * len(library.BUILD_TEMPS), sorted(cost)
     groups = 0
     for n in cellsmod.names():
         arcs = characterise.arcs_of(cellsmod.load(n))
