@@ -25,6 +25,10 @@ with the characterisation 868 s wall and 1478 ngspice CPU-s, the two test lanes 
 fine-step reference 465 s of lane 1). `build/ci-times.md` holds each run's per-stage times, with
 the CPUs it had. The cost of the characterisation, and why the landing does not
 yet fit in 35 minutes, is measured under **Characterisation cost** below.
+With the supply rule on extracted cells (library VDD 0.30 V) and the always-on Liberty set
+apart (`make aon`, row M6), a fresh clone's `.ci/run` on CPUs 0-1 of the same machine took
+3001 s (K1 and K9 ok); with the nine Liberty points inside `make` it was still building after
+44 minutes.
 The committed files are what a fresh clone's `make` writes: reports carry no machine paths and no
 run times (each stage keeps its times in `build/`), so `make && make test` leaves `git status` clean.
 
