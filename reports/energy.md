@@ -19,8 +19,9 @@ both). sum is sampled at 95 % of each cycle and compared with the running sum.
 
 Solver: `.option method=gear chgtol=1e-17`; if ngspice still stops on "Timestep too small",
 the run is repeated with `method=gear maxord=1 chgtol=1e-17` (backward Euler, ~3x slower), then
-`method=gear chgtol=1e-19 abstol=1e-15` (OPTION_SETS; the report gives the setting each run
-used). Why: ngspice's default chgtol (1e-14 C) is the floor of its charge
+`method=gear chgtol=1e-19 abstol=1e-15`, then `method=gear chgtol=1e-18 abstol=1e-15
+reltol=1e-4` (OPTION_SETS; the report gives the setting each run used; the kit's deck at ss,
+1.2 V, 25 C stopped at a clock edge with the first three and ran with the fourth). Why: ngspice's default chgtol (1e-14 C) is the floor of its charge
 truncation-error test, and the charges on these nodes are 1e-16..1e-15 C, so with the default
 the step control ignores them: ngspice crosses a clock edge in ~2 ns steps and the integration
 error flips the master latch of the kit's sg13g2_dfrbpq_1 (one flip-flop with its xor feedback
@@ -44,24 +45,24 @@ Stream: 4 random 16-bit words (seed 9) after one reset cycle, 5 ms simulated per
 
 Dulow netlist: **extracted** -- klayout-pex (2.5D) of `build/macro/dulow_acc16.gds` against `macro/dulow_acc16.cdl`.
 Reference: Yosys on sg13g2_stdcell, 89 cells.
-ngspice: ngspice-45; 6 runs, 2 at a time (run times: build/energy/times.json).
+ngspice at 25 C: ngspice-45; 6 runs, 2 at a time (run times: build/energy/times.json).
 
 | design | netlist | corner | VDD (V) | energy per cycle (pJ) | mean power at 1 kHz (nW) | sum correct | .option |
 |---|---|---|---:|---:|---:|---|---|
-| Dulow | extracted | tt | 0.28 | 0.1918 | 0.1918 | 4/4 | method=gear maxord=1 chgtol=1e-17 (after method=gear chgtol=1e-17: stopped at t=1.50523 ms, timestep too small, trouble with node "sum_0") |
-| Dulow | extracted | ss | 0.28 | 0.08081 | 0.08081 | 4/4 | method=gear chgtol=1e-19 abstol=1e-15 (after method=gear chgtol=1e-17: stopped at t=1.57853 ms, timestep too small, trouble with node "sum_1") (after method=gear maxord=1 chgtol=1e-17: stopped at t=1.56834 ms, timestep too small, trouble with node "sum_0") |
-| sg13g2_stdcell | kit schematic | tt | 0.28 | 1.123 | 1.123 | 4/4 | method=gear chgtol=1e-17 |
-| sg13g2_stdcell | kit schematic | ss | 0.28 | 0.1201 | 0.1201 | 4/4 | method=gear maxord=1 chgtol=1e-17 (after method=gear chgtol=1e-17: stopped at t=1.02213 ms, timestep too small, trouble with node "sum_7") |
-| sg13g2_stdcell | kit schematic | tt | 1.20 | 19.94 | 19.94 | 4/4 | method=gear chgtol=1e-17 |
-| sg13g2_stdcell | kit schematic | ss | 1.20 | 4.122 | 4.122 | 4/4 | method=gear maxord=1 chgtol=1e-17 (after method=gear chgtol=1e-17: stopped at t=1 ms, timestep too small, trouble with node "sum_0") |
+| Dulow | extracted | tt | 0.30 | 0.2013 | 0.2013 | 4/4 | method=gear maxord=1 chgtol=1e-17 (after method=gear chgtol=1e-17: stopped at t=1.50706 ms, timestep too small, trouble with node "sum_0") |
+| Dulow | extracted | ss | 0.30 | 0.09088 | 0.09088 | 4/4 | method=gear chgtol=1e-19 abstol=1e-15 (after method=gear chgtol=1e-17: stopped at t=1.0463 ms, timestep too small, trouble with node "sum_0") (after method=gear maxord=1 chgtol=1e-17: stopped at t=1.04212 ms, timestep too small, trouble with node "sum_3") |
+| sg13g2_stdcell | kit schematic | tt | 0.30 | 1.121 | 1.121 | 4/4 | method=gear chgtol=1e-17 |
+| sg13g2_stdcell | kit schematic | ss | 0.30 | 0.1274 | 0.1274 | 4/4 | method=gear maxord=1 chgtol=1e-17 (after method=gear chgtol=1e-17: stopped at t=1.01369 ms, timestep too small, trouble with node "sum_0") |
+| sg13g2_stdcell | kit schematic | tt | 1.20 | 18.86 | 18.86 | 4/4 | method=gear chgtol=1e-17 |
+| sg13g2_stdcell | kit schematic | ss | 1.20 | 4.018 | 4.018 | 4/4 | method=gear chgtol=1e-18 abstol=1e-15 reltol=1e-4 (after method=gear chgtol=1e-17: stopped at t=2.50001 ms, timestep too small, trouble with node "sum_3") (after method=gear maxord=1 chgtol=1e-17: stopped at t=1.9 ms, timestep too small, trouble with node "sum_10") (after method=gear chgtol=1e-19 abstol=1e-15: stopped at t=3 ms, timestep too small, trouble with node "sum_1") |
 
-tt: Dulow uses 0.171x the energy per cycle of sg13g2_stdcell at 0.28 V and 0.00962x the energy per cycle of sg13g2_stdcell at 1.20 V.
+tt: Dulow uses 0.179x the energy per cycle of sg13g2_stdcell at 0.30 V and 0.0107x the energy per cycle of sg13g2_stdcell at 1.20 V.
 
-ss: Dulow uses 0.673x the energy per cycle of sg13g2_stdcell at 0.28 V and 0.0196x the energy per cycle of sg13g2_stdcell at 1.20 V.
+ss: Dulow uses 0.714x the energy per cycle of sg13g2_stdcell at 0.30 V and 0.0226x the energy per cycle of sg13g2_stdcell at 1.20 V.
 
 sum sampled at 95 % of each cycle (hex; `?` = a bit between 10 % and 90 % of VDD):
 
-| cycle | x | running sum | Dulow tt 0.28 V | Dulow ss 0.28 V | sg13g2_stdcell tt 0.28 V | sg13g2_stdcell ss 0.28 V | sg13g2_stdcell tt 1.20 V | sg13g2_stdcell ss 1.20 V |
+| cycle | x | running sum | Dulow tt 0.30 V | Dulow ss 0.30 V | sg13g2_stdcell tt 0.30 V | sg13g2_stdcell ss 0.30 V | sg13g2_stdcell tt 1.20 V | sg13g2_stdcell ss 1.20 V |
 |---:|---|---|---|---|---|---|---|---|
 | 1 | ed0f | ed0f | ed0f | ed0f | ed0f | ed0f | ed0f | ed0f |
 | 2 | bf22 | ac31 | ac31 | ac31 | ac31 | ac31 | ac31 | ac31 |
