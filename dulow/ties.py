@@ -185,10 +185,10 @@ def _release(wd: Path, tag: str, head: str, bench: list, group: dict, names: dic
     -> {node: V} at its last point, None when the transient did not run to its end."""
     t0, t1, tend = RELEASE_RAMP, 2 * RELEASE_RAMP, 2 * RELEASE_RAMP + RELEASE_HOLD
 
-    def ramp(node, level):
+    def ramp(level):
         return f"pwl(0 0 {t0:g} 0 {t1:g} {level:g})"
-    src = [f"VT{n.upper()} {n}_in 0 {ramp(n, rail(names[n]) * vdd)}" for n in group]
-    src.append(f"VR rstb 0 {ramp('rstb', vdd)}")
+    src = [f"VT{n.upper()} {n}_in 0 {ramp(rail(names[n]) * vdd)}" for n in group]
+    src.append(f"VR rstb 0 {ramp(vdd)}")
     raw = f"{tag}.raw"
     deck = (head + "\n".join(bench + src)
             + f"\n.control\nset filetype=binary\ntran {RELEASE_RAMP / 10:g} {tend:g} 0 {RELEASE_HOLD / 200:g}\n"

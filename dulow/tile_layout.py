@@ -407,10 +407,11 @@ def build(nl, lib, gds_dir: Path, label_nets: bool = False):
         for pin, net in ins.conns.items():
             if net is not None:
                 sig.setdefault(net, set()).add((ins.cell, pin))
+    masters = {c: load_master(c, gds_dir) for c in lib.cells()}     # read once for every try
     first = []
     for _ in range(ROUTE_TRIES):
         try:
-            return _build(nl, lib, gds_dir, label_nets, first)
+            return _build(nl, lib, masters, label_nets, first)
         except LayoutError as e:
             if e.net is None or e.net in first:
                 raise
@@ -418,8 +419,7 @@ def build(nl, lib, gds_dir: Path, label_nets: bool = False):
     raise LayoutError(f"no routing within {ROUTE_TRIES} attempts (nets put first: {first})")
 
 
-def _build(nl, lib, gds_dir: Path, label_nets: bool, first: list):
-    masters = {c: load_master(c, gds_dir) for c in lib.cells()}
+def _build(nl, lib, masters: dict, label_nets: bool, first: list):
     for role, cellname, pins in (("fa", lib.fa, lib.fa_pins), ("ff", lib.ff, lib.ff_pins),
                                  ("buf", lib.buf, lib.buf_pins)):
         for r, p in pins.items():
